@@ -1,0 +1,3 @@
+library (bad) {
+  cell (X) {
+    area : 1.0;
