@@ -1,0 +1,28 @@
+// SPDX-License-Identifier: Apache-2.0
+#pragma once
+
+#include <CLI/CLI.hpp>
+
+#include <string>
+
+namespace yaps::app {
+
+// Options shared by the subcommands; each subcommand registers the ones it
+// takes.
+struct CommonArgs {
+  std::string cells = "all";
+  double dvthn = 0, dvthp = 0, temp = 25;
+  std::string out = "out";
+  int jobs = 0;
+  std::string cache;
+  bool noCache = false;
+  bool keep = false;
+  std::string reference;
+  std::string report;
+  std::vector<std::string> netlists; // cell=file
+};
+
+void registerCommands(CLI::App &app, CommonArgs &args);
+int dispatch(CLI::App &app, const CommonArgs &args);
+
+} // namespace yaps::app

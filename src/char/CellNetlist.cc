@@ -1,0 +1,148 @@
+// SPDX-License-Identifier: Apache-2.0
+#include "char/CellNetlist.hh"
+
+#include "spice/DeckTemplate.hh"
+#include "util/Message.hh"
+
+#include <algorithm>
+#include <cctype>
+#include <cstdio>
+#include <sstream>
+
+namespace yaps::chr {
+
+namespace {
+
+std::string lower(std::string s) {
+  std::transform(s.begin(), s.end(), s.begin(),
+                 [](unsigned char c) { return std::tolower(c); });
+  return s;
+}
+
+// The kit writes w=420000u: a number with an SI suffix, here in metres.
+double spiceNumber(const std::string &text) {
+  char *end = nullptr;
+  double v = std::strtod(text.c_str(), &end);
+  std::string suffix = lower(end ? end : "");
+  if (suffix.rfind("meg", 0) == 0) return v * 1e6;
+  if (suffix.empty()) return v;
+  switch (suffix[0]) {
+  case 'f': return v * 1e-15;
+  case 'p': return v * 1e-12;
+  case 'n': return v * 1e-9;
+  case 'u': return v * 1e-6;
+  case 'm': return v * 1e-3;
+  case 'k': return v * 1e3;
+  case 'g': return v * 1e9;
+  default: return v;
+  }
+}
+
+} // namespace
+
+bool Device::isNfet() const { return model.find("nfet") != std::string::npos; }
+bool Device::isPfet() const { return model.find("pfet") != std::string::npos; }
+
+CellNetlist CellNetlist::load(const std::string &spiceFile,
+                              const std::string &cellName) {
+  return parse(spice::readTextFile(spiceFile), cellName, spiceFile);
+}
+
+CellNetlist CellNetlist::parse(const std::string &text,
+                               const std::string &cellName,
+                               const std::string &sourceName) {
+  // Join continuation lines first.
+  std::istringstream in(text);
+  std::vector<std::string> lines;
+  std::string line;
+  while (std::getline(in, line)) {
+    if (!line.empty() && line.back() == '\r')
+      line.pop_back();
+    if (!line.empty() && line[0] == '+' && !lines.empty())
+      lines.back() += " " + line.substr(1);
+    else
+      lines.push_back(line);
+  }
+  CellNetlist net;
+  net.name_ = cellName;
+  bool inside = false;
+  for (const auto &l : lines) {
+    std::istringstream ls(l);
+    std::vector<std::string> tok;
+    std::string t;
+    while (ls >> t)
+      tok.push_back(t);
+    if (tok.empty())
+      continue;
+    std::string head = lower(tok[0]);
+    if (!inside) {
+      if (head == ".subckt" && tok.size() > 1 && tok[1] == cellName) {
+        inside = true;
+        net.ports_.assign(tok.begin() + 2, tok.end());
+        net.text_ = l + "\n";
+      }
+      continue;
+    }
+    net.text_ += l + "\n";
+    if (head == ".ends")
+      break;
+    if (head[0] == 'x' && tok.size() >= 6) {
+      Device d;
+      d.instance = tok[0];
+      d.model = tok[5];
+      d.drain = tok[1];
+      d.gate = tok[2];
+      d.source = tok[3];
+      d.bulk = tok[4];
+      for (size_t i = 6; i < tok.size(); ++i) {
+        std::string k = lower(tok[i]);
+        if (k.rfind("w=", 0) == 0) d.wUm = spiceNumber(tok[i].substr(2)) * 1e6;
+        if (k.rfind("l=", 0) == 0) d.lUm = spiceNumber(tok[i].substr(2)) * 1e6;
+      }
+      if (d.isNfet() || d.isPfet())
+        net.devices_.push_back(d);
+    }
+  }
+  if (!inside)
+    throw UserError("CHR", 1,
+                    "cell '" + cellName + "' has no .subckt in " + sourceName);
+  if (net.devices_.empty())
+    throw UserError("CHR", 2,
+                    "cell '" + cellName + "' in " + sourceName +
+                        " has no nfet/pfet devices");
+  return net;
+}
+
+bool CellNetlist::hasPort(const std::string &port) const {
+  return std::find(ports_.begin(), ports_.end(), port) != ports_.end();
+}
+
+bool CellNetlist::feedsDevice(const std::string &net) const {
+  for (const auto &d : devices_)
+    if (d.drain == net || d.source == net)
+      return true;
+  return false;
+}
+
+std::string flattenedDeviceName(const std::string &xinst, const Device &d) {
+  return "m." + lower(xinst) + "." + lower(d.instance) + ".m" + lower(d.model);
+}
+
+std::string CellNetlist::delvtoLines(const std::string &xinst,
+                                     const Condition &c) const {
+  std::string out;
+  char buf[512];
+  for (const auto &d : devices_) {
+    double shiftV = d.isNfet() ? c.dVthnMv * 1e-3 : -c.dVthpMv * 1e-3;
+    if (shiftV == 0)
+      continue;
+    std::string dev = flattenedDeviceName(xinst, d);
+    std::snprintf(buf, sizeof buf,
+                  "let yaps_dv = @%s[delvto] + (%.9g)\nalter @%s[delvto] = yaps_dv\n",
+                  dev.c_str(), shiftV, dev.c_str());
+    out += buf;
+  }
+  return out;
+}
+
+} // namespace yaps::chr

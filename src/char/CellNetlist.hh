@@ -1,0 +1,56 @@
+// SPDX-License-Identifier: Apache-2.0
+#pragma once
+
+#include "sens/Condition.hh"
+
+#include <string>
+#include <vector>
+
+namespace yaps::chr {
+
+// One transistor of a cell's subcircuit as the kit writes it.
+struct Device {
+  std::string instance; // X0
+  std::string model;    // sky130_fd_pr__nfet_01v8
+  std::string drain, gate, source, bulk;
+  double wUm = 0, lUm = 0;
+  bool isNfet() const;
+  bool isPfet() const;
+};
+
+// A cell's transistor netlist taken from the kit's (or a given) SPICE file.
+class CellNetlist {
+public:
+  // Extracts subckt `cellName` (the full name, sky130_fd_sc_hd__...) from
+  // `spiceFile`; a missing cell or file is a UserError naming both.
+  static CellNetlist load(const std::string &spiceFile,
+                          const std::string &cellName);
+  static CellNetlist parse(const std::string &text, const std::string &cellName,
+                           const std::string &sourceName);
+
+  const std::string &name() const { return name_; }
+  const std::vector<std::string> &ports() const { return ports_; }
+  const std::vector<Device> &devices() const { return devices_; }
+  const std::string &subcktText() const { return text_; }
+  bool hasPort(const std::string &port) const;
+  // True when some device's drain or source sits on `net`.
+  bool feedsDevice(const std::string &net) const;
+
+  // ngspice control lines that add the condition's threshold shifts to the
+  // delvto the kit already sets, on every device of instance `xinst`.
+  // ΔVthn adds to nfet delvto; ΔVthp raises |Vthp|, so it is subtracted from
+  // the pfet delvto (a pMOS threshold is negative in BSIM4).
+  std::string delvtoLines(const std::string &xinst,
+                          const Condition &condition) const;
+
+private:
+  std::string name_;
+  std::vector<std::string> ports_;
+  std::vector<Device> devices_;
+  std::string text_;
+};
+
+// The flattened ngspice name of a device: m.<xinst>.<xdev>.m<model>.
+std::string flattenedDeviceName(const std::string &xinst, const Device &device);
+
+} // namespace yaps::chr

@@ -1,0 +1,142 @@
+// SPDX-License-Identifier: Apache-2.0
+#include "char/CharFlow.hh"
+
+#include "liberty/LibertyParser.hh"
+#include "liberty/LibertyReader.hh"
+#include "liberty/LibertyWriter.hh"
+#include "spice/DeckTemplate.hh"
+#include "util/Message.hh"
+
+#include <algorithm>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+namespace yaps::chr {
+
+const std::vector<std::string> &missionCells() {
+  static const std::vector<std::string> cells = {
+      "lpflow_inputiso0p_1",      "lpflow_inputiso1n_1",
+      "lpflow_isobufsrc_4",       "lpflow_isobufsrckapwr_16",
+      "lpflow_clkbufkapwr_2",     "lpflow_clkinvkapwr_8",
+      "lpflow_inputisolatch_1"};
+  return cells;
+}
+
+std::vector<std::string> resolveCells(const std::string &list) {
+  if (list == "all" || list.empty())
+    return missionCells();
+  std::vector<std::string> out;
+  std::stringstream ss(list);
+  std::string item;
+  while (std::getline(ss, item, ',')) {
+    item = shortCellName(item);
+    if (std::find(missionCells().begin(), missionCells().end(), item) ==
+        missionCells().end()) {
+      std::string known;
+      for (const auto &c : missionCells())
+        known += " " + c;
+      throw UserError("CLI", 10, "unknown cell '" + item +
+                                     "' in --cells; expected 'all' or a comma "
+                                     "list of:" + known);
+    }
+    out.push_back(item);
+  }
+  return out;
+}
+
+std::string shippedLibertyPath() {
+  return spice::pdkRoot() +
+         "/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+}
+
+FlowResult characterise(const std::vector<std::string> &cells,
+                        const FlowOptions &options) {
+  const std::string refPath = options.referenceLiberty.empty()
+                                  ? shippedLibertyPath()
+                                  : options.referenceLiberty;
+  liberty::Group lib = liberty::parseLibertyFile(refPath);
+  FlowResult result;
+  result.header = liberty::readHeader(lib);
+  Characteriser ch(result.header, options.charOptions);
+  std::vector<spice::DeckJob> jobs;
+  std::vector<CellPlan> plans;
+  for (const auto &shortName : cells) {
+    liberty::Cell ref = liberty::readCell(lib, fullCellName(shortName));
+    auto it = options.netlists.find(shortName);
+    std::string spiceFile =
+        it != options.netlists.end() ? it->second : spice::cellSpicePath();
+    CellNetlist net = CellNetlist::load(spiceFile, fullCellName(shortName));
+    plans.push_back(ch.plan(ref, net, jobs));
+  }
+  spice::NgspiceRunner runner(options.runner);
+  std::vector<spice::DeckResult> results = runner.run(jobs);
+  for (const auto &r : results) {
+    ++result.decks;
+    result.decksCached += r.fromCache;
+    result.transientPoints += r.points.size();
+  }
+  for (size_t i = 0; i < plans.size(); ++i)
+    result.cells.push_back(
+        {cells[i], ch.assemble(plans[i], results), plans[i].reference});
+  return result;
+}
+
+std::string conditionTag(const Condition &c) {
+  char buf[96];
+  std::snprintf(buf, sizeof buf, "n%+gmV_p%+gmV_%gC", c.dVthnMv, c.dVthpMv,
+                c.tempC);
+  std::string s = buf;
+  std::replace(s.begin(), s.end(), '.', 'p');
+  return s;
+}
+
+std::string libertyFileName(const std::string &shortCell, const Condition &c) {
+  return shortCell + "__" + conditionTag(c) + ".lib";
+}
+
+void writeCellLibrary(const std::string &path,
+                      const liberty::LibraryHeader &header,
+                      const liberty::Cell &cell, const std::string &shortCell,
+                      const Condition &c, const std::string &origin,
+                      const std::vector<std::string> &notes) {
+  liberty::WriteOptions wo;
+  std::string tag = conditionTag(c);
+  std::string libName = "yaps_" + shortCell + "__" + tag;
+  std::replace(libName.begin(), libName.end(), '+', 'P');
+  std::replace(libName.begin(), libName.end(), '-', 'M');
+  wo.libraryName = libName;
+  char buf[200];
+  std::snprintf(buf, sizeof buf,
+                "Yaps %s model of %s at dVthn = %+g mV, dVthp = %+g mV, T = %g C",
+                origin.c_str(), shortCell.c_str(), c.dVthnMv, c.dVthpMv, c.tempC);
+  wo.comments.push_back(buf);
+  wo.comments.push_back("Every value comes from ngspice runs of the kit's "
+                        "transistor netlist (sky130 tt models).");
+  for (const auto &n : notes)
+    wo.comments.push_back(n);
+  wo.temperature = c.tempC;
+  wo.voltage = 1.8;
+  wo.operatingConditionsName = "yaps_" + tag;
+  std::replace(wo.operatingConditionsName.begin(),
+               wo.operatingConditionsName.end(), '+', 'P');
+  std::replace(wo.operatingConditionsName.begin(),
+               wo.operatingConditionsName.end(), '-', 'M');
+  std::snprintf(buf, sizeof buf, "dvthn=%gmV dvthp=%gmV temp=%gC", c.dVthnMv,
+                c.dVthpMv, c.tempC);
+  wo.extraStringAttributes.push_back({"yaps_condition", buf});
+  wo.extraStringAttributes.push_back({"yaps_origin", origin});
+  if (c.isExtrapolatedTemperature()) {
+    wo.comments.push_back("WARNING: temperature outside -40..125 C: model "
+                          "extrapolation.");
+    wo.extraStringAttributes.push_back({"yaps_model_extrapolation", "true"});
+  }
+  wo.voltageMap = {{"VPWR", 1.8}, {"KAPWR", 1.8}, {"VGND", 0.0},
+                   {"VPB", 1.8},  {"VNB", 0.0}};
+  std::ostringstream os;
+  liberty::writeLiberty(os, header, {cell}, wo);
+  spice::writeTextFileAtomic(path, os.str());
+}
+
+} // namespace yaps::chr

@@ -1,0 +1,58 @@
+// SPDX-License-Identifier: Apache-2.0
+#pragma once
+
+// The whole direct-characterisation flow for a list of cells at one
+// condition: read the reference structure, plan decks, run them in the
+// worker pool, assemble and write one Liberty file per cell.
+
+#include "char/Characteriser.hh"
+
+#include <string>
+#include <vector>
+
+namespace yaps::chr {
+
+// The seven lpflow cells of the mission, short names.
+const std::vector<std::string> &missionCells();
+// Resolves "all" or a comma list of short names; unknown names are UserErrors.
+std::vector<std::string> resolveCells(const std::string &list);
+
+// The shipped tt_025C_1v80 Liberty of the kit.
+std::string shippedLibertyPath();
+
+struct FlowOptions {
+  CharOptions charOptions;
+  spice::RunnerConfig runner;
+  std::string referenceLiberty;              // empty: the shipped file
+  std::map<std::string, std::string> netlists; // short cell -> SPICE file override
+};
+
+struct CellResult {
+  std::string shortName;
+  liberty::Cell cell;
+  liberty::Cell reference;
+};
+
+struct FlowResult {
+  liberty::LibraryHeader header;
+  std::vector<CellResult> cells;
+  size_t decks = 0, decksCached = 0;
+  double transientPoints = 0;
+};
+
+FlowResult characterise(const std::vector<std::string> &cells,
+                        const FlowOptions &options);
+
+// File and library names carry the cell and the condition:
+// lpflow_clkbufkapwr_2__n+0mV_p+0mV_25C.lib
+std::string conditionTag(const Condition &c);
+std::string libertyFileName(const std::string &shortCell, const Condition &c);
+
+// Writes one cell's library. `origin` is "characterised" or "predicted";
+// notes are extra comment lines (anchors used, ...).
+void writeCellLibrary(const std::string &path, const liberty::LibraryHeader &header,
+                      const liberty::Cell &cell, const std::string &shortCell,
+                      const Condition &c, const std::string &origin,
+                      const std::vector<std::string> &notes = {});
+
+} // namespace yaps::chr

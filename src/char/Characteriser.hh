@@ -1,0 +1,90 @@
+// SPDX-License-Identifier: Apache-2.0
+#pragma once
+
+// Direct characterisation of one cell at one condition: the reference
+// (shipped) Liberty gives the structure (pins, functions, arcs, grids, `when`
+// states), our ngspice runs give every value.
+
+#include "char/CellNetlist.hh"
+#include "liberty/LibertyModel.hh"
+#include "sens/Condition.hh"
+#include "spice/NgspiceRunner.hh"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace yaps::chr {
+
+struct CharOptions {
+  Condition condition;
+  double vdd = 1.8;
+  // Transient controls; the step bounds the solver's largest step.
+  std::string tstep = "5e-12";
+  std::string options = "method=gear";
+  double windowBase = 2e-9;  // s, plus two input ramps
+  double windowAtMaxLoad = 12e-9; // s added at the grid's largest load
+};
+
+using PinState = std::map<std::string, bool>;
+
+// What to measure for a cell, and where each result lands.
+struct ArcPlan {
+  std::string outPin, relatedPin, timingSense, timingType, deck;
+  PinState side;          // held inputs
+  bool outRisesFirst = true; // output edge on the input's (or enable's) first edge
+  std::vector<double> slews, loads;
+  size_t job = 0;
+};
+
+struct HiddenPlan {
+  std::string pin, outPin, when;
+  PinState side;
+  std::vector<double> slews;
+  double load = 0;
+  size_t job = 0;
+};
+
+struct LeakagePlan {
+  std::vector<std::string> whens;
+  std::vector<PinState> states; // may name the output (a latch's stored Q)
+  size_t job = 0;
+};
+
+struct CellPlan {
+  liberty::Cell reference;
+  CellNetlist netlist;
+  std::vector<std::string> supplies; // power pins whose net feeds a device
+  std::vector<ArcPlan> arcs;
+  std::vector<HiddenPlan> hidden;
+  LeakagePlan leakage;
+};
+
+class Characteriser {
+public:
+  Characteriser(liberty::LibraryHeader header, CharOptions options);
+
+  // Adds the cell's decks to `jobs` and returns the plan that reads them back.
+  CellPlan plan(const liberty::Cell &reference, const CellNetlist &netlist,
+                std::vector<spice::DeckJob> &jobs) const;
+  // Builds the Liberty cell from the deck results (indexed like `jobs`).
+  liberty::Cell assemble(const CellPlan &plan,
+                         const std::vector<spice::DeckResult> &results) const;
+
+  const CharOptions &options() const { return options_; }
+  const liberty::LibraryHeader &header() const { return header_; }
+
+private:
+  std::map<std::string, std::string> commonValues(const CellPlan &plan,
+                                                  const std::string &title) const;
+  std::string slewList(const std::vector<double> &v) const;
+
+  liberty::LibraryHeader header_;
+  CharOptions options_;
+};
+
+// Short cell name: "lpflow_clkbufkapwr_2" for "sky130_fd_sc_hd__lpflow_clkbufkapwr_2".
+std::string shortCellName(const std::string &cellName);
+std::string fullCellName(const std::string &shortName);
+
+} // namespace yaps::chr

@@ -1,0 +1,246 @@
+// SPDX-License-Identifier: Apache-2.0
+#include "char/Compare.hh"
+
+#include "spice/DeckTemplate.hh"
+#include "util/Message.hh"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+namespace yaps::chr {
+
+using liberty::Cell;
+using liberty::Table;
+
+namespace {
+
+double quantile(std::vector<double> v, double q) {
+  if (v.empty())
+    return 0;
+  std::sort(v.begin(), v.end());
+  double pos = q * (v.size() - 1);
+  size_t lo = static_cast<size_t>(std::floor(pos));
+  size_t hi = std::min(lo + 1, v.size() - 1);
+  return v[lo] + (pos - lo) * (v[hi] - v[lo]);
+}
+
+// Reference values at our grid points. The shipped grids match ours up to
+// rounding of the index values, so entries pair by position.
+void compareTable(KindStats &k, const Table &ours, const Table &ref,
+                  double floor, const std::string &where) {
+  if (ours.values.rows() != ref.values.rows() ||
+      ours.values.cols() != ref.values.cols())
+    throw InternalError("CMP", 1, where + ": table shape " +
+                                      std::to_string(ours.values.rows()) + "x" +
+                                      std::to_string(ours.values.cols()) +
+                                      " differs from the reference's " +
+                                      std::to_string(ref.values.rows()) + "x" +
+                                      std::to_string(ref.values.cols()));
+  for (Eigen::Index i = 0; i < ours.values.rows(); ++i)
+    for (Eigen::Index j = 0; j < ours.values.cols(); ++j) {
+      double r = ref.values(i, j), o = ours.values(i, j);
+      double e = std::fabs(o - r) / std::max(std::fabs(r), floor);
+      k.errors.push_back(e);
+      if (e > k.worst) {
+        k.worst = e;
+        char buf[200];
+        std::snprintf(buf, sizeof buf, "%s[%ld,%ld] ours %.5g ref %.5g",
+                      where.c_str(), long(i), long(j), o, r);
+        k.worstWhere = buf;
+      }
+    }
+}
+
+// Our groups of one arc summed over supplies (the shipped file has one group
+// without related_pg_pin).
+Table sumPower(const liberty::Pin &pin, const std::string &relatedPin,
+               bool rise, bool input) {
+  Table sum;
+  for (const auto &ip : pin.internalPowers) {
+    if (ip.relatedPin != relatedPin)
+      continue;
+    const Table &t = rise ? ip.risePower : ip.fallPower;
+    if (t.empty())
+      continue;
+    if (sum.empty())
+      sum = t;
+    else
+      sum.values += t.values;
+    if (input)
+      break; // one `when` state: the first state's supplies only
+  }
+  return sum;
+}
+
+Table sumPowerWhen(const liberty::Pin &pin, const std::string &when, bool rise) {
+  Table sum;
+  for (const auto &ip : pin.internalPowers) {
+    if (!ip.relatedPin.empty() || ip.when != when)
+      continue;
+    const Table &t = rise ? ip.risePower : ip.fallPower;
+    if (sum.empty())
+      sum = t;
+    else
+      sum.values += t.values;
+  }
+  return sum;
+}
+
+} // namespace
+
+CompareSummary compareWithShipped(const FlowResult &result) {
+  CompareSummary s;
+  for (const auto &cr : result.cells) {
+    const Cell &ours = cr.cell, &ref = cr.reference;
+    std::map<std::string, KindStats> kinds;
+    auto kind = [&](const std::string &name, bool timing) -> KindStats & {
+      KindStats &k = kinds[name];
+      k.cell = cr.shortName;
+      k.kind = name;
+      k.isTiming = timing;
+      k.isPower = !timing && name.find("power") != std::string::npos;
+      return k;
+    };
+    for (const auto &rp : ref.pins) {
+      const liberty::Pin *op = ours.findPin(rp.name);
+      if (!op)
+        throw InternalError("CMP", 2, cr.shortName + ": pin " + rp.name +
+                                          " missing from our cell");
+      for (const auto &rt : rp.timings) {
+        const liberty::TimingArc *ot = nullptr;
+        for (const auto &t : op->timings)
+          if (t.relatedPin == rt.relatedPin && t.timingType == rt.timingType)
+            ot = &t;
+        if (!ot)
+          continue; // constraints we do not characterise yet
+        for (const auto &[name, table] : rt.tables) {
+          auto it = ot->tables.find(name);
+          if (it == ot->tables.end())
+            continue;
+          compareTable(kind(name, true), it->second, table, 0,
+                       rp.name + " " + rt.relatedPin + " " + name);
+        }
+      }
+      bool input = rp.direction == "input";
+      for (const auto &ri : rp.internalPowers) {
+        for (bool rise : {true, false}) {
+          const Table &rtab = rise ? ri.risePower : ri.fallPower;
+          if (rtab.empty())
+            continue;
+          Table otab;
+          if (input) {
+            // Hidden power: our first `when` state of this pin.
+            for (const auto &ip : op->internalPowers)
+              if (ip.relatedPin.empty()) {
+                otab = sumPowerWhen(*op, ip.when, rise);
+                break;
+              }
+          } else {
+            otab = sumPower(*op, ri.relatedPin, rise, false);
+          }
+          if (otab.empty())
+            continue;
+          compareTable(kind(input ? "hidden_power" : "output_power", false),
+                       otab, rtab, kEnergyFloorPj,
+                       rp.name + " " + ri.relatedPin + (rise ? " rise_power" : " fall_power"));
+        }
+      }
+      if (input && rp.capacitance && op->capacitance) {
+        KindStats &k = kind("capacitance", false);
+        double e = std::fabs(*op->capacitance - *rp.capacitance) / *rp.capacitance;
+        k.errors.push_back(e);
+        if (e > k.worst) {
+          k.worst = e;
+          k.worstWhere = rp.name;
+        }
+      }
+    }
+    for (const auto &rl : ref.leakagePowers)
+      for (const auto &ol : ours.leakagePowers)
+        if (ol.when == rl.when) {
+          KindStats &k = kind("leakage", false);
+          double e = std::fabs(ol.value - rl.value) / std::fabs(rl.value);
+          k.errors.push_back(e);
+          if (e > k.worst) {
+            k.worst = e;
+            k.worstWhere = rl.when;
+          }
+        }
+    CellVerdict v;
+    v.cell = cr.shortName;
+    std::vector<double> timing, power;
+    for (auto &[name, k] : kinds) {
+      k.median = quantile(k.errors, 0.5);
+      k.p90 = quantile(k.errors, 0.9);
+      if (k.isTiming)
+        timing.insert(timing.end(), k.errors.begin(), k.errors.end());
+      if (k.isPower)
+        power.insert(power.end(), k.errors.begin(), k.errors.end());
+      s.kinds.push_back(k);
+    }
+    v.timingMedian = quantile(timing, 0.5);
+    v.powerMedian = quantile(power, 0.5);
+    v.pass = !timing.empty() && !power.empty() &&
+             v.timingMedian <= s.timingBound && v.powerMedian <= s.powerBound;
+    s.cells.push_back(v);
+  }
+  s.pass = !s.cells.empty();
+  for (const auto &c : s.cells)
+    s.pass = s.pass && c.pass;
+  return s;
+}
+
+std::string formatCompareSummary(const CompareSummary &s) {
+  std::ostringstream os;
+  char buf[200];
+  for (const auto &c : s.cells) {
+    std::snprintf(buf, sizeof buf,
+                  "%-26s timing median %5.1f%% (<= %.0f%%)  power median %5.1f%% "
+                  "(<= %.0f%%)  %s\n",
+                  c.cell.c_str(), 100 * c.timingMedian, 100 * s.timingBound,
+                  100 * c.powerMedian, 100 * s.powerBound,
+                  c.pass ? "ok" : "FAIL");
+    os << buf;
+  }
+  return os.str();
+}
+
+void writeCompareReport(const std::string &path, const CompareSummary &s,
+                        const FlowResult &result) {
+  std::ostringstream os;
+  os << "# Yaps against the shipped sky130_fd_sc_hd__tt_025C_1v80 tables\n\n"
+     << "Our ngspice characterisation at the nominal condition (tt, 25 C, "
+        "1.8 V, no threshold shift) of the kit's plain transistor netlists, "
+        "compared entry by entry with the shipped tables. Error = |ours - "
+        "shipped| / max(|shipped|, floor); the floor is 0 for timing and "
+     << kEnergyFloorPj * 1000
+     << " fJ for energies, where near-zero entries (fall_power crossing zero "
+        "with the load) would otherwise give meaningless ratios. Power kinds "
+        "sum our per-supply groups, since the shipped file has one group "
+        "per arc. Bounds: median timing <= 25%, median power <= 35% per "
+        "cell.\n\n"
+     << "| cell | timing median | power median | verdict |\n|---|---|---|---|\n";
+  char buf[300];
+  for (const auto &c : s.cells) {
+    std::snprintf(buf, sizeof buf, "| %s | %.1f%% | %.1f%% | %s |\n",
+                  c.cell.c_str(), 100 * c.timingMedian, 100 * c.powerMedian,
+                  c.pass ? "pass" : "FAIL");
+    os << buf;
+  }
+  os << "\n| cell | kind | entries | median | p90 | worst (where) |\n"
+        "|---|---|---|---|---|---|\n";
+  for (const auto &k : s.kinds) {
+    std::snprintf(buf, sizeof buf, "| %s | %s | %zu | %.1f%% | %.1f%% | %.1f%% (%s) |\n",
+                  k.cell.c_str(), k.kind.c_str(), k.errors.size(),
+                  100 * k.median, 100 * k.p90, 100 * k.worst,
+                  k.worstWhere.c_str());
+    os << buf;
+  }
+  os << "\n" << result.decks << " decks, " << result.transientPoints
+     << " table points.\n";
+  spice::writeTextFileAtomic(path, os.str());
+}
+
+} // namespace yaps::chr

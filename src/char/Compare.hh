@@ -1,0 +1,46 @@
+// SPDX-License-Identifier: Apache-2.0
+#pragma once
+
+// Our characterised cells against the kit's shipped tables (the independent
+// reference): per cell and table kind, the median and 90th percentile of the
+// relative error.
+
+#include "char/CharFlow.hh"
+
+#include <string>
+#include <vector>
+
+namespace yaps::chr {
+
+// Energies below this magnitude (pJ) are compared on an absolute scale: the
+// error is divided by the floor instead of the reference value. See
+// reports/vs_shipped.md for the measured integration noise behind it.
+constexpr double kEnergyFloorPj = 2e-3;
+
+struct KindStats {
+  std::string cell, kind; // kind: cell_rise, ..., output_power, hidden_power, ...
+  bool isTiming = false, isPower = false;
+  std::vector<double> errors; // relative, per entry
+  double median = 0, p90 = 0, worst = 0;
+  std::string worstWhere;
+};
+
+struct CellVerdict {
+  std::string cell;
+  double timingMedian = 0, powerMedian = 0;
+  bool pass = false;
+};
+
+struct CompareSummary {
+  std::vector<KindStats> kinds;
+  std::vector<CellVerdict> cells;
+  double timingBound = 0.25, powerBound = 0.35;
+  bool pass = false;
+};
+
+CompareSummary compareWithShipped(const FlowResult &result);
+std::string formatCompareSummary(const CompareSummary &s);
+void writeCompareReport(const std::string &path, const CompareSummary &s,
+                        const FlowResult &result);
+
+} // namespace yaps::chr

@@ -1,0 +1,169 @@
+// SPDX-License-Identifier: Apache-2.0
+#include "spice/NgspiceRunner.hh"
+
+#include "spice/DeckCache.hh"
+#include "spice/DeckTemplate.hh"
+#include "util/Message.hh"
+#include "util/Process.hh"
+
+#include <atomic>
+#include <chrono>
+#include <cstdlib>
+#include <exception>
+#include <filesystem>
+#include <mutex>
+#include <thread>
+#include <unistd.h>
+
+namespace yaps::spice {
+
+namespace fs = std::filesystem;
+
+std::string pdkRoot() {
+  const char *root = std::getenv("PDK_ROOT");
+  if (!root || !*root)
+    throw UserError("SPC", 40,
+                    "PDK_ROOT is not set: point it at the folder that holds "
+                    "sky130A");
+  std::string p = std::string(root) + "/sky130A";
+  if (!fs::exists(p))
+    throw UserError("SPC", 41, "no sky130A kit under PDK_ROOT (" + p + ")");
+  return p;
+}
+
+std::string modelLibPath() {
+  return pdkRoot() + "/libs.tech/combined/sky130.lib.spice";
+}
+std::string cellSpicePath() {
+  return pdkRoot() + "/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+}
+std::string spinitPath() { return pdkRoot() + "/libs.tech/combined/spinit"; }
+
+NgspiceRunner::NgspiceRunner(RunnerConfig config) : config_(std::move(config)) {
+  if (config_.jobs <= 0)
+    config_.jobs = std::max(1u, std::thread::hardware_concurrency());
+  ProcessResult r = runProcess({config_.ngspice, "--version"});
+  if (r.exitCode != 0)
+    throw UserError("SPC", 42,
+                    "cannot run '" + config_.ngspice + " --version': " +
+                        r.output);
+  for (size_t at = 0; at < r.output.size();) {
+    size_t nl = r.output.find('\n', at);
+    std::string line = r.output.substr(at, nl - at);
+    if (line.find("ngspice-") != std::string::npos) {
+      version_ = line;
+      break;
+    }
+    if (nl == std::string::npos)
+      break;
+    at = nl + 1;
+  }
+  if (version_.empty())
+    version_ = r.output;
+}
+
+std::string NgspiceRunner::simulate(const std::string &name,
+                                    const std::string &text) const {
+  fs::path base = config_.workDir.empty()
+                      ? fs::temp_directory_path() / "yaps-ngspice"
+                      : fs::path(config_.workDir);
+  static std::atomic<unsigned long> counter{0};
+  fs::path dir = base / (std::to_string(::getpid()) + "-" +
+                         std::to_string(counter++));
+  fs::create_directories(dir);
+  writeTextFileAtomic((dir / ".spiceinit").string(), readTextFile(spinitPath()));
+  writeTextFileAtomic((dir / "deck.sp").string(), text);
+  ProcessResult r = runProcess({config_.ngspice, "-b", "deck.sp"}, dir.string());
+  if (config_.keepFiles)
+    writeTextFileAtomic((dir / "ngspice.out").string(), r.output);
+  else
+    fs::remove_all(dir);
+  if (r.exitCode != 0)
+    throw InternalError("SPC", 43,
+                        "deck " + name + ": ngspice exited with code " +
+                            std::to_string(r.exitCode) +
+                            ngspiceComplaints(r.output) +
+                            (config_.keepFiles ? "\n    (kept in " +
+                                                     dir.string() + ")"
+                                               : ""));
+  return r.output;
+}
+
+DeckResult NgspiceRunner::runOne(const DeckJob &job) const {
+  DeckResult res;
+  res.name = job.name;
+  res.key = DeckCache::key(job.text, version_);
+  DeckCache cache(config_.cacheDir);
+  if (!config_.cacheDir.empty()) {
+    if (auto hit = cache.load(res.key)) {
+      try {
+        res.points = parseMeasures(*hit, job.name, job.points, job.expected);
+        res.fromCache = true;
+        return res;
+      } catch (const InternalError &) {
+        warn("SPC", 44, "cache entry of deck " + job.name +
+                            " does not parse; re-running");
+      }
+    }
+  }
+  auto t0 = std::chrono::steady_clock::now();
+  std::string out = simulate(job.name, job.text);
+  res.seconds = std::chrono::duration<double>(
+                    std::chrono::steady_clock::now() - t0)
+                    .count();
+  res.points = parseMeasures(out, job.name, job.points, job.expected);
+  if (!config_.cacheDir.empty())
+    cache.store(res.key, measureLines(out));
+  return res;
+}
+
+std::vector<DeckResult>
+NgspiceRunner::run(const std::vector<DeckJob> &jobs) const {
+  std::vector<DeckResult> results(jobs.size());
+  std::atomic<size_t> next{0};
+  std::atomic<size_t> done{0};
+  std::atomic<bool> failed{false};
+  std::exception_ptr firstError;
+  std::mutex mutex;
+  auto t0 = std::chrono::steady_clock::now();
+  auto worker = [&]() {
+    while (!failed) {
+      size_t i = next++;
+      if (i >= jobs.size())
+        return;
+      try {
+        results[i] = runOne(jobs[i]);
+      } catch (...) {
+        std::lock_guard<std::mutex> lock(mutex);
+        if (!failed) {
+          failed = true;
+          firstError = std::current_exception();
+        }
+        return;
+      }
+      size_t n = ++done;
+      if (config_.progress && jobs.size() > 1) {
+        double el = std::chrono::duration<double>(
+                        std::chrono::steady_clock::now() - t0)
+                        .count();
+        double eta = el / n * (jobs.size() - n);
+        char buf[160];
+        std::snprintf(buf, sizeof buf, "decks %zu/%zu, %.0f s elapsed, ETA %.0f s (%s%s)",
+                      n, jobs.size(), el, eta, jobs[i].name.c_str(),
+                      results[i].fromCache ? ", cached" : "");
+        info("SPC", 45, buf);
+      }
+    }
+  };
+  int nThreads = std::min<int>(config_.jobs, static_cast<int>(jobs.size()));
+  std::vector<std::thread> pool;
+  for (int t = 0; t < nThreads; ++t)
+    pool.emplace_back(worker);
+  for (auto &t : pool)
+    t.join();
+  if (firstError)
+    std::rethrow_exception(firstError);
+  return results;
+}
+
+} // namespace yaps::spice
