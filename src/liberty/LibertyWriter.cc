@@ -1,0 +1,422 @@
+// SPDX-License-Identifier: Apache-2.0
+#include "liberty/LibertyWriter.hh"
+
+#include "liberty/BoolExpr.hh"
+#include "util/Message.hh"
+
+#include <cmath>
+#include <cstdio>
+#include <set>
+
+namespace yaps::liberty {
+
+namespace {
+
+std::string formatNumber(double v) {
+  char buf[32];
+  std::snprintf(buf, sizeof buf, "%.10g", v);
+  return buf;
+}
+
+std::string quote(const std::string &s) { return "\"" + s + "\""; }
+
+std::string joinNumbers(const std::vector<double> &values) {
+  std::string s;
+  for (size_t i = 0; i < values.size(); ++i)
+    s += (i ? ", " : "") + formatNumber(values[i]);
+  return s;
+}
+
+// Liberty text with indentation owned by the group nesting, so no caller
+// counts spaces.
+class Emitter {
+public:
+  explicit Emitter(std::ostream &out) : out_(out) {}
+
+  void simple(const std::string &name, const std::string &rawValue) {
+    line(name + " : " + rawValue + ";");
+  }
+  void string(const std::string &name, const std::string &value) {
+    simple(name, quote(value));
+  }
+  void number(const std::string &name, double value) {
+    simple(name, formatNumber(value));
+  }
+  void flag(const std::string &name, bool value) {
+    simple(name, value ? "true" : "false");
+  }
+  // name(a, b, ...); with each argument given as it is to be printed.
+  void complex(const std::string &name, const std::vector<std::string> &rawArgs) {
+    std::string s = name + "(";
+    for (size_t i = 0; i < rawArgs.size(); ++i)
+      s += (i ? ", " : "") + rawArgs[i];
+    line(s + ");");
+  }
+  // name("row", \ "row", ...); one row per line.
+  void rows(const std::string &name, const std::vector<std::string> &rowTexts) {
+    if (rowTexts.size() <= 1) {
+      complex(name, {quote(rowTexts.empty() ? "" : rowTexts.front())});
+      return;
+    }
+    std::string lead = name + "(";
+    for (size_t i = 0; i < rowTexts.size(); ++i) {
+      bool last = i + 1 == rowTexts.size();
+      line((i ? std::string(lead.size(), ' ') : lead) + quote(rowTexts[i]) +
+           (last ? ");" : ", \\"));
+    }
+  }
+  void comment(const std::vector<std::string> &lines) {
+    if (lines.empty())
+      return;
+    line("/*");
+    for (std::string l : lines) {
+      for (size_t p; (p = l.find("*/")) != std::string::npos;)
+        l.replace(p, 2, "* /");
+      line(l.empty() ? std::string() : "  " + l);
+    }
+    line("*/");
+  }
+
+  // Opens "type(args) {" and closes it when the returned scope ends.
+  class Scope {
+  public:
+    explicit Scope(Emitter &e) : e_(e) {}
+    Scope(const Scope &) = delete;
+    Scope &operator=(const Scope &) = delete;
+    ~Scope() {
+      --e_.depth_;
+      e_.line("}");
+    }
+  private:
+    Emitter &e_;
+  };
+
+  [[nodiscard]] Scope group(const std::string &type,
+                            const std::vector<std::string> &quotedArgs) {
+    std::string s = type + "(";
+    for (size_t i = 0; i < quotedArgs.size(); ++i)
+      s += (i ? ", " : "") + quote(quotedArgs[i]);
+    line(s + ") {");
+    ++depth_;
+    return Scope(*this);
+  }
+
+private:
+  void line(const std::string &text) {
+    if (!text.empty())
+      out_ << std::string(static_cast<size_t>(depth_) * 2, ' ') << text;
+    out_ << '\n';
+  }
+
+  std::ostream &out_;
+  int depth_ = 0;
+};
+
+// The internal_power tables with their attribute names, so that each name is
+// bound to its member once and a rise table cannot land under "fall_power".
+struct PowerTableSlot {
+  const char *name;
+  Table InternalPower::*table;
+};
+constexpr PowerTableSlot powerTableSlots[] = {
+    {"rise_power", &InternalPower::risePower},
+    {"fall_power", &InternalPower::fallPower},
+};
+
+class LibertyWriter {
+public:
+  LibertyWriter(std::ostream &out, const LibraryHeader &header,
+                const std::vector<Cell> &cells, const WriteOptions &options)
+      : e_(out), header_(header), cells_(cells), options_(options) {}
+
+  void write() {
+    checkCells();
+    std::string name = options_.libraryName.empty() ? header_.name : options_.libraryName;
+    if (name.empty())
+      throw UserError("LIB", 301, "writeLiberty: the library has no name");
+    auto lib = e_.group("library", {name});
+    e_.comment(options_.comments);
+    writeHeader();
+    for (const Cell &cell : cells_)
+      writeCell(cell);
+  }
+
+private:
+  // The checks below turn what OpenSTA would warn about (unknown template,
+  // table shape not matching its axes, non-increasing axis, unknown port in
+  // related_pin/related_pg_pin/function/when) into errors before writing.
+  void checkTable(const Table &t, const std::string &context) {
+    if (t.empty())
+      return;
+    if (!t.values.allFinite())
+      throw UserError("LIB", 304, context + ": table has a NaN or infinite value");
+    if (t.templateName.empty() || t.templateName == "scalar") {
+      if (t.values.size() != 1)
+        throw UserError("LIB", 302, context + ": a table of " +
+                                        std::to_string(t.values.size()) +
+                                        " values needs a template");
+      return;
+    }
+    const TableTemplate *tmpl = header_.findTemplate(t.templateName);
+    if (!tmpl)
+      throw UserError("LIB", 303, context + ": table template '" + t.templateName +
+                                      "' is not in the library header");
+    usedTemplates_.insert(t.templateName);
+    auto axis = [&](size_t i, const std::vector<double> &own) -> const std::vector<double> & {
+      static const std::vector<double> none;
+      if (!own.empty())
+        return own;
+      return i < tmpl->indices.size() ? tmpl->indices[i] : none;
+    };
+    const std::vector<double> &i1 = axis(0, t.index1);
+    const std::vector<double> &i2 = axis(1, t.index2);
+    for (const std::vector<double> *ax : {&i1, &i2})
+      for (size_t k = 1; k < ax->size(); ++k)
+        if (!((*ax)[k] > (*ax)[k - 1]))
+          throw UserError("LIB", 305, context + ": table index values do not increase");
+    const size_t dims = tmpl->variables.size();
+    const size_t rows = static_cast<size_t>(t.values.rows());
+    const size_t cols = static_cast<size_t>(t.values.cols());
+    bool ok = dims == 1 ? rows == 1 && cols == i1.size()
+                        : dims == 2 && rows == i1.size() && cols == i2.size();
+    if (!ok)
+      throw UserError("LIB", 306, context + ": table of " + std::to_string(rows) +
+                                      "x" + std::to_string(cols) +
+                                      " values does not match its " +
+                                      std::to_string(dims) + "-D axes (" +
+                                      std::to_string(i1.size()) + ", " +
+                                      std::to_string(i2.size()) + ")");
+  }
+
+  // names may list several pins separated by spaces, as related_pin allows.
+  void checkNames(const std::set<std::string> &known, const std::string &names,
+                  const std::string &context) {
+    size_t i = 0;
+    while (i < names.size()) {
+      size_t end = names.find(' ', i);
+      if (end == std::string::npos)
+        end = names.size();
+      std::string name = names.substr(i, end - i);
+      if (!name.empty() && !known.count(name))
+        throw UserError("LIB", 307, context + ": '" + name + "' is not a pin of the cell");
+      i = end + 1;
+    }
+  }
+
+  void checkExpr(const std::set<std::string> &known, const std::string &text,
+                 const std::string &context) {
+    if (text.empty())
+      return;
+    for (const std::string &v : BoolExpr::parse(text).variables())
+      checkNames(known, v, context + " \"" + text + "\"");
+  }
+
+  void checkCells() {
+    for (const Cell &cell : cells_) {
+      std::set<std::string> signals, supplies;
+      for (const Pin &pin : cell.pins)
+        signals.insert(pin.name);
+      if (cell.latch) {
+        signals.insert(cell.latch->iq);
+        signals.insert(cell.latch->iqn);
+      }
+      for (const PgPin &pg : cell.pgPins)
+        supplies.insert(pg.name);
+      std::set<std::string> all = signals;
+      all.insert(supplies.begin(), supplies.end());
+      const std::string c = "cell " + cell.name;
+      for (const LeakagePower &lp : cell.leakagePowers)
+        checkExpr(signals, lp.when, c + " leakage_power when");
+      if (cell.latch) {
+        checkExpr(signals, cell.latch->dataIn, c + " latch data_in");
+        checkExpr(signals, cell.latch->enable, c + " latch enable");
+      }
+      for (const Pin &pin : cell.pins) {
+        const std::string ctx = c + " pin " + pin.name;
+        checkExpr(signals, pin.function, ctx + " function");
+        checkExpr(all, pin.powerDownFunction, ctx + " power_down_function");
+        checkNames(supplies, pin.relatedPowerPin, ctx + " related_power_pin");
+        checkNames(supplies, pin.relatedGroundPin, ctx + " related_ground_pin");
+        for (const TimingArc &arc : pin.timings) {
+          checkNames(signals, arc.relatedPin, ctx + " timing related_pin");
+          checkExpr(signals, arc.when, ctx + " timing when");
+          for (const auto &[kind, table] : arc.tables)
+            checkTable(table, ctx + " " + kind);
+        }
+        for (const InternalPower &ip : pin.internalPowers) {
+          checkNames(signals, ip.relatedPin, ctx + " internal_power related_pin");
+          checkNames(supplies, ip.relatedPgPin, ctx + " internal_power related_pg_pin");
+          checkExpr(signals, ip.when, ctx + " internal_power when");
+          for (const PowerTableSlot &slot : powerTableSlots)
+            checkTable(ip.*slot.table, ctx + " " + slot.name);
+        }
+      }
+    }
+  }
+
+  void writeHeader() {
+    for (const auto &[attr, value] : options_.extraStringAttributes)
+      e_.complex("define", {attr, "library", "string"});
+    e_.complex("technology", {"cmos"});
+    e_.string("delay_model", header_.delayModel);
+    e_.string("time_unit", header_.timeUnit);
+    e_.string("voltage_unit", header_.voltageUnit);
+    e_.string("leakage_power_unit", header_.leakagePowerUnit);
+    e_.string("current_unit", header_.currentUnit);
+    e_.string("pulling_resistance_unit", header_.pullingResistanceUnit);
+    e_.complex("capacitive_load_unit", {formatNumber(header_.capacitiveLoadUnit),
+                                        quote(header_.capacitiveLoadUnitName)});
+    e_.number("nom_process", header_.nomProcess);
+    e_.number("nom_temperature", header_.nomTemperature);
+    e_.number("nom_voltage", header_.nomVoltage);
+    e_.number("input_threshold_pct_rise", header_.inputThresholdPctRise);
+    e_.number("input_threshold_pct_fall", header_.inputThresholdPctFall);
+    e_.number("output_threshold_pct_rise", header_.outputThresholdPctRise);
+    e_.number("output_threshold_pct_fall", header_.outputThresholdPctFall);
+    e_.number("slew_lower_threshold_pct_rise", header_.slewLowerThresholdPctRise);
+    e_.number("slew_lower_threshold_pct_fall", header_.slewLowerThresholdPctFall);
+    e_.number("slew_upper_threshold_pct_rise", header_.slewUpperThresholdPctRise);
+    e_.number("slew_upper_threshold_pct_fall", header_.slewUpperThresholdPctFall);
+    e_.number("slew_derate_from_library", header_.slewDerateFromLibrary);
+    e_.number("default_max_transition", header_.defaultMaxTransition);
+    for (const auto &[attr, value] : options_.extraStringAttributes)
+      e_.string(attr, value);
+
+    const auto &vmap = options_.voltageMap.empty() ? header_.voltageMap : options_.voltageMap;
+    for (const auto &[supply, volts] : vmap)
+      e_.complex("voltage_map", {quote(supply), formatNumber(volts)});
+
+    const std::string opName = options_.operatingConditionsName.empty()
+                                   ? std::string("nominal")
+                                   : options_.operatingConditionsName;
+    {
+      auto oc = e_.group("operating_conditions", {opName});
+      e_.number("process", header_.nomProcess);
+      e_.number("temperature", options_.temperature);
+      e_.number("voltage", options_.voltage);
+      e_.string("tree_type", "balanced_tree");
+    }
+    e_.string("default_operating_conditions", opName);
+
+    for (const TableTemplate &t : header_.templates) {
+      if (!usedTemplates_.count(t.name))
+        continue;
+      auto g = e_.group(t.kind.empty() ? "lu_table_template" : t.kind, {t.name});
+      for (size_t i = 0; i < t.variables.size(); ++i)
+        e_.simple("variable_" + std::to_string(i + 1), t.variables[i]);
+      for (size_t i = 0; i < t.indices.size(); ++i)
+        if (!t.indices[i].empty())
+          e_.complex("index_" + std::to_string(i + 1), {quote(joinNumbers(t.indices[i]))});
+    }
+  }
+
+  void writeTable(const std::string &kind, const Table &t) {
+    if (t.empty())
+      return;
+    auto g = e_.group(kind, {t.templateName.empty() ? std::string("scalar") : t.templateName});
+    if (!t.index1.empty())
+      e_.complex("index_1", {quote(joinNumbers(t.index1))});
+    if (!t.index2.empty())
+      e_.complex("index_2", {quote(joinNumbers(t.index2))});
+    std::vector<std::string> rowTexts;
+    for (Eigen::Index r = 0; r < t.values.rows(); ++r) {
+      std::vector<double> row(static_cast<size_t>(t.values.cols()));
+      for (Eigen::Index c = 0; c < t.values.cols(); ++c)
+        row[static_cast<size_t>(c)] = t.values(r, c);
+      rowTexts.push_back(joinNumbers(row));
+    }
+    e_.rows("values", rowTexts);
+  }
+
+  void stringIfSet(const std::string &name, const std::string &value) {
+    if (!value.empty())
+      e_.string(name, value);
+  }
+  void numberIfSet(const std::string &name, const std::optional<double> &value) {
+    if (value)
+      e_.number(name, *value);
+  }
+
+  void writeCell(const Cell &cell) {
+    auto g = e_.group("cell", {cell.name});
+    if (cell.area > 0)
+      e_.number("area", cell.area);
+    stringIfSet("cell_footprint", cell.footprint);
+    if (cell.isIsolationCell)
+      e_.flag("is_isolation_cell", true);
+    for (const LeakagePower &lp : cell.leakagePowers) {
+      auto l = e_.group("leakage_power", {});
+      e_.number("value", lp.value);
+      stringIfSet("when", lp.when);
+    }
+    numberIfSet("cell_leakage_power", cell.cellLeakagePower);
+    for (const PgPin &pg : cell.pgPins) {
+      auto p = e_.group("pg_pin", {pg.name});
+      stringIfSet("pg_type", pg.pgType);
+      stringIfSet("voltage_name", pg.voltageName.empty() ? pg.name : pg.voltageName);
+      stringIfSet("related_bias_pin", pg.relatedBiasPin);
+      stringIfSet("physical_connection", pg.physicalConnection);
+    }
+    if (cell.latch) {
+      auto l = e_.group("latch", {cell.latch->iq, cell.latch->iqn});
+      stringIfSet("data_in", cell.latch->dataIn);
+      stringIfSet("enable", cell.latch->enable);
+    }
+    for (const Pin &pin : cell.pins)
+      writePin(pin);
+  }
+
+  void writePin(const Pin &pin) {
+    auto g = e_.group("pin", {pin.name});
+    stringIfSet("direction", pin.direction);
+    stringIfSet("function", pin.function);
+    stringIfSet("related_power_pin", pin.relatedPowerPin);
+    stringIfSet("related_ground_pin", pin.relatedGroundPin);
+    stringIfSet("power_down_function", pin.powerDownFunction);
+    if (pin.clock)
+      e_.flag("clock", true);
+    if (pin.isolationCellEnablePin)
+      e_.flag("isolation_cell_enable_pin", true);
+    if (pin.isolationCellDataPin)
+      e_.flag("isolation_cell_data_pin", true);
+    numberIfSet("capacitance", pin.capacitance);
+    numberIfSet("rise_capacitance", pin.riseCapacitance);
+    numberIfSet("fall_capacitance", pin.fallCapacitance);
+    numberIfSet("max_transition", pin.maxTransition);
+    numberIfSet("max_capacitance", pin.maxCapacitance);
+    for (const TimingArc &arc : pin.timings) {
+      auto t = e_.group("timing", {});
+      stringIfSet("related_pin", arc.relatedPin);
+      stringIfSet("timing_sense", arc.timingSense);
+      stringIfSet("timing_type", arc.timingType);
+      stringIfSet("when", arc.when);
+      for (const auto &[kind, table] : arc.tables)
+        writeTable(kind, table);
+    }
+    for (const InternalPower &ip : pin.internalPowers) {
+      if (ip.risePower.empty() && ip.fallPower.empty())
+        continue;
+      auto p = e_.group("internal_power", {});
+      stringIfSet("related_pin", ip.relatedPin);
+      stringIfSet("related_pg_pin", ip.relatedPgPin);
+      stringIfSet("when", ip.when);
+      for (const PowerTableSlot &slot : powerTableSlots)
+        writeTable(slot.name, ip.*slot.table);
+    }
+  }
+
+  Emitter e_;
+  const LibraryHeader &header_;
+  const std::vector<Cell> &cells_;
+  const WriteOptions &options_;
+  std::set<std::string> usedTemplates_;
+};
+
+} // namespace
+
+void writeLiberty(std::ostream &out, const LibraryHeader &header,
+                  const std::vector<Cell> &cells, const WriteOptions &options) {
+  LibertyWriter(out, header, cells, options).write();
+}
+
+} // namespace yaps::liberty

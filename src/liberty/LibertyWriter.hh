@@ -1,0 +1,35 @@
+// SPDX-License-Identifier: Apache-2.0
+#pragma once
+
+// Prints a library header and cells as Liberty that OpenSTA and Yosys read
+// without warnings.
+
+#include "liberty/LibertyModel.hh"
+
+#include <ostream>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace yaps::liberty {
+
+struct WriteOptions {
+  std::string libraryName; // empty: the header's name
+  // Printed as one block comment after the library line.
+  std::vector<std::string> comments;
+  double temperature = 25;
+  double voltage = 1.8;
+  std::string operatingConditionsName; // empty: "nominal"
+  // Library-level user attributes, each declared with
+  // define(name, library, string) so that readers accept them.
+  std::vector<std::pair<std::string, std::string>> extraStringAttributes;
+  // VPWR, KAPWR, VGND, VPB, VNB; empty: the header's voltage_map.
+  std::vector<std::pair<std::string, double>> voltageMap;
+};
+
+// Writes one library. Only templates named by some table are written; a
+// table naming a template the header lacks throws UserError.
+void writeLiberty(std::ostream &out, const LibraryHeader &header,
+                  const std::vector<Cell> &cells, const WriteOptions &options);
+
+} // namespace yaps::liberty
