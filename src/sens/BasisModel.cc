@@ -102,6 +102,12 @@ BasisFitReport BasisModel::fit(const std::vector<Condition>& conditions,
     const double rms = values.col(j).norm() / std::sqrt(static_cast<double>(rows));
     weight(j) = rms > 0.0 ? 1.0 / rms : 1.0;
   }
+  Eigen::VectorXd fitWeight = weight;
+  if (options.entryWeights.size() != 0) {
+    if (options.entryWeights.size() != entries)
+      throw UserError("SNS", 10, "basis fit entry weights do not match the entry count");
+    fitWeight = weight.cwiseProduct(options.entryWeights);
+  }
 
   std::vector<int> active;
   for (int i = 0; i < kGlobalCount; ++i) {
@@ -125,7 +131,7 @@ BasisFitReport BasisModel::fit(const std::vector<Condition>& conditions,
     BasisModel m(kind_, constants_, trial);
     const Eigen::MatrixXd gm = m.design(conditions);
     const Eigen::MatrixXd coef = gm.colPivHouseholderQr().solve(values);
-    const Eigen::MatrixXd r = (values - gm * coef) * weight.asDiagonal();
+    const Eigen::MatrixXd r = (values - gm * coef) * fitWeight.asDiagonal();
     return Eigen::VectorXd(Eigen::Map<const Eigen::VectorXd>(r.data(), r.size()));
   };
   auto clampTheta = [&](Eigen::VectorXd& theta) {

@@ -48,6 +48,10 @@ struct BasisFitOptions {
   bool fitAlpha = true;
   bool fitMobility = true;
   bool fitKvt = true;
+  // Per-entry weight in the fit of the globals (empty = all 1). Weight 0
+  // keeps an entry of another kind (leakage in an alpha fit) from bending the
+  // globals; its scales are still fitted.
+  Eigen::VectorXd entryWeights;
 };
 
 struct BasisFitReport {
