@@ -17,7 +17,7 @@ ProcessResult runProcess(const std::vector<std::string> &argv,
   if (argv.empty())
     throw InternalError("PRC", 1, "runProcess: empty argument vector");
   int pipeFd[2] = {-1, -1};
-  if (stdoutFile.empty() && ::pipe(pipeFd) != 0)
+  if (stdoutFile.empty() && ::pipe2(pipeFd, O_CLOEXEC) != 0)
     throw InternalError("PRC", 2, std::string("pipe: ") + std::strerror(errno));
   std::vector<char *> args;
   for (const auto &a : argv)

@@ -1,0 +1,57 @@
+# Yaps — Yet Another Power Surrogate
+
+Set-up on a fresh machine (Debian, with ngspice, OpenSTA `sta`, Yosys and the sky130A kit under `$PDK_ROOT`):
+
+```sh
+bash scripts/main.sh     # installs missing packages, builds, characterises the 7 lpflow cells into out/, compares with the kit
+bash scripts/test.sh     # installs, builds and runs every test (ctest; unit + ngspice/OpenSTA/Yosys tests)
+```
+
+Yaps characterises the sky130_fd_sc_hd lpflow cells with our own ngspice runs and writes Liberty power and timing
+models at a shifted nMOS threshold, pMOS threshold and temperature. The user's requirement is in
+`../shared/MISSION.md`.
+
+## Commands
+
+```sh
+build/yaps char --cells all --dvthn 20 --dvthp -10 --temp 85 --out out   # one Liberty file per cell and condition
+build/yaps compare --cells all --report reports/vs_shipped.md            # nominal run against the shipped tables
+```
+
+- `--cells`: `all` or a comma list of `lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_4,
+  lpflow_isobufsrckapwr_16, lpflow_clkbufkapwr_2, lpflow_clkinvkapwr_8, lpflow_inputisolatch_1`.
+- `--dvthn`, `--dvthp` in mV (|x| ≤ 300). A positive shift raises |Vth| of that polarity: it is added to the
+  `delvto` the kit already sets on every nfet_01v8/special_nfet_01v8 and subtracted from the one on every
+  pfet_01v8_hvt (a pMOS threshold is negative in BSIM4). `--temp` in °C; outside −40..125 °C a warning is printed
+  and every Liberty written carries `yaps_model_extrapolation : "true"`.
+- `--jobs N` ngspice processes (default: all cores); `--cache DIR` (default `.cache/ngspice` or `$YAPS_CACHE`),
+  `--no-cache`, `--keep` (keep decks and ngspice logs); `--netlist CELL=FILE` takes a cell's subckt from another
+  SPICE file (used by the planted faults).
+
+Output file names carry the cell and the condition: `lpflow_clkbufkapwr_2__n+20mV_p-10mV_85C.lib`.
+
+## Layout
+
+| folder | what |
+|---|---|
+| `src/liberty/` | Liberty parser (group tree), header and cell-structure reader, writer, boolean `function`/`when` expressions |
+| `src/spice/` | deck templates, ngspice worker pool, measure parser, SHA-256 keyed result cache |
+| `src/char/` | cell netlists and `delvto`, arc/hidden-power/leakage planning, energy accounting, compare |
+| `src/sens/` | conditions, anchors, central differences, basis functions (alpha-power, mobility, Vth(T)) |
+| `src/ringosc/` | phase 2: inverse problem (cond(A), triple selection, iterative solve) |
+| `app/` | the `yaps` CLI (parsing and dispatch only) |
+| `decks/` | ngspice deck templates (`{{key}}` placeholders) |
+| `sta/`, `synth/` | OpenSTA Tcl and Yosys scripts |
+| `tests/unit`, `tests/spice` | GoogleTest; `spice` label tests run ngspice, sta, yosys |
+| `tests/cases/`, `tests/fixtures/` | inputs we wrote / files taken from elsewhere |
+
+## How values are measured
+
+See `docs/energy.md` for the energy convention. Every table point is a transient of the kit's transistor netlist
+(`libs.ref/sky130_fd_sc_hd/spice`, models `libs.tech/combined/sky130.lib.spice` section `tt`); one ngspice process
+sweeps all points of an arc (`alter` on the input source and the load). A failed measure stops the run with an
+error naming the deck and the point; it never becomes a default.
+
+## Packages
+
+Debian: cmake, g++, libeigen3-dev, libgtest-dev (GoogleTest), libcli11-dev, gnuplot-nox, parallel.
