@@ -21,10 +21,10 @@ InverseResult solveIterative(const InverseProblem& problem,
   for (int k = 0; k < 3; ++k) {
     const int r = rows[static_cast<size_t>(k)];
     if (r < 0 || r >= n)
-      throw UserError("RO", 10, "measure index " + std::to_string(r) + " out of range");
+      throw UserError("RO", 12, "measure index " + std::to_string(r) + " out of range");
     nom(k) = problem.nominal(r);
     if (nom(k) == 0.0)
-      throw UserError("RO", 10, "nominal measure " + std::to_string(r) + " is zero; relative change undefined");
+      throw UserError("RO", 13, "nominal measure " + std::to_string(r) + " is zero; relative change undefined");
     yTarget(k) = (targetMeasures(r) - nom(k)) / nom(k);
   }
 
@@ -35,7 +35,7 @@ InverseResult solveIterative(const InverseProblem& problem,
     const Eigen::VectorXd m = problem.measures(x);
     const Eigen::MatrixXd jFull = problem.jacobian(x);
     if (m.size() != n || jFull.rows() != n || jFull.cols() != 3)
-      throw UserError("RO", 10, "measure or Jacobian callback returned the wrong shape");
+      throw UserError("RO", 14, "measure or Jacobian callback returned the wrong shape");
     Eigen::Vector3d y;
     Eigen::Matrix3d j;
     for (int k = 0; k < 3; ++k) {

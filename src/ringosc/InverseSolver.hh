@@ -48,7 +48,7 @@ struct InverseResult {
 // Newton on the relative-change model y_i(x) = (m_i(x) − m_i(0))/m_i(0) over
 // the three measures of a triple: re-linearises at each estimate through
 // problem.jacobian and stops when every component of the step is within
-// tolerance. Throws UserError (RO-0010) on size mismatches or a zero nominal.
+// tolerance. Throws UserError (RO-0010, -0012..-0014) on size mismatches or a zero nominal.
 InverseResult solveIterative(const InverseProblem& problem,
                              const Eigen::VectorXd& targetMeasures,
                              const std::array<int, 3>& rows,

@@ -35,7 +35,7 @@ void AnchorSamples::validate() const {
       vthpMinus.size() != n || tempPlus.size() != n || tempMinus.size() != n)
     throw InternalError("SNS", 1, "anchor samples differ in entry count");
   if (!(stepVthnMv > 0.0) || !(stepVthpMv > 0.0) || !(stepTempC > 0.0))
-    throw InternalError("SNS", 1, "anchor step sizes must be positive");
+    throw InternalError("SNS", 3, "anchor step sizes must be positive");
 }
 
 } // namespace yaps

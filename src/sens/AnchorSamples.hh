@@ -26,7 +26,7 @@ struct AnchorSamples {
   // The same order as rows: a 7 × entries matrix.
   Eigen::MatrixXd valuesByCondition() const;
   Eigen::Index entryCount() const { return atBase.size(); }
-  // Throws InternalError (SNS-0001) if sizes differ or a step is not positive.
+  // Throws InternalError (SNS-0001/-0003) if sizes differ or a step is not positive.
   void validate() const;
 };
 

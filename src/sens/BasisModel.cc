@@ -94,7 +94,7 @@ BasisFitReport BasisModel::fit(const std::vector<Condition>& conditions,
   const Eigen::Index rows = values.rows();
   const Eigen::Index entries = values.cols();
   if (rows != static_cast<Eigen::Index>(conditions.size()) || rows < 4 || entries < 1)
-    throw UserError("SNS", 10, "basis fit needs one row of values per condition, at least 4 conditions and 1 entry");
+    throw UserError("SNS", 12, "basis fit needs one row of values per condition, at least 4 conditions and 1 entry");
 
   // Relative residuals: each entry weighted by its rms value.
   Eigen::VectorXd weight(entries);
@@ -105,7 +105,7 @@ BasisFitReport BasisModel::fit(const std::vector<Condition>& conditions,
   Eigen::VectorXd fitWeight = weight;
   if (options.entryWeights.size() != 0) {
     if (options.entryWeights.size() != entries)
-      throw UserError("SNS", 10, "basis fit entry weights do not match the entry count");
+      throw UserError("SNS", 13, "basis fit entry weights do not match the entry count");
     fitWeight = weight.cwiseProduct(options.entryWeights);
   }
 

@@ -78,7 +78,7 @@ public:
   Eigen::Vector2d basis(const Condition& c) const;
 
   // Fits globals and per-entry scales to values (conditions × entries).
-  // Throws UserError (SNS-0010) if shapes disagree or data are too few.
+  // Throws UserError (SNS-0010/-0012/-0013) if shapes disagree or data are too few.
   BasisFitReport fit(const std::vector<Condition>& conditions,
                      const Eigen::MatrixXd& values,
                      const BasisFitOptions& options = BasisFitOptions());

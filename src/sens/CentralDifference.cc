@@ -38,7 +38,7 @@ StepChoice chooseStepSize(const std::vector<DerivativeAtStep>& samples,
     b(i) = samples[static_cast<size_t>(i)].derivative;
   }
   if (n < 2 || a.col(1).maxCoeff() == a.col(1).minCoeff())
-    throw UserError("SNS", 2, "the step choice needs derivatives at two or more distinct steps");
+    throw UserError("SNS", 4, "the step choice needs derivatives at two or more distinct steps");
   const Eigen::Vector2d c = a.colPivHouseholderQr().solve(b);
   StepChoice out;
   out.firstDerivative = c(0);

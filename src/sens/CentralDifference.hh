@@ -29,7 +29,7 @@ struct StepChoice {
 // Picks the central-difference step from measured D(h) at several steps and
 // the value noise of one run (same unit as f): truncation |f'''|h²/6 against
 // noise/h. The optimum (3·noise/|f'''|)^(1/3) is clamped to [minStep, maxStep].
-// Throws UserError (SNS-0002) with fewer than two distinct steps.
+// Throws UserError (SNS-0002/-0004) on a bad step or too few distinct steps.
 StepChoice chooseStepSize(const std::vector<DerivativeAtStep>& samples,
                           double noise, double minStep, double maxStep);
 
