@@ -1,6 +1,7 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "char/CharFlow.hh"
 
+#include "char/LayoutExtractor.hh"
 #include "liberty/LibertyParser.hh"
 #include "liberty/LibertyReader.hh"
 #include "liberty/LibertyWriter.hh"
@@ -65,8 +66,20 @@ FlowResult characterise(const std::vector<std::string> &cells,
   for (const auto &shortName : cells) {
     liberty::Cell ref = liberty::readCell(lib, fullCellName(shortName));
     auto it = options.netlists.find(shortName);
-    std::string spiceFile =
-        it != options.netlists.end() ? it->second : spice::cellSpicePath();
+    std::string spiceFile;
+    if (it != options.netlists.end())
+      spiceFile = it->second;
+    else if (options.netlistSource == "extracted")
+      spiceFile = extractCellLayout(
+          fullCellName(shortName),
+          options.workDir.empty()
+              ? (std::filesystem::temp_directory_path() / "yaps-extract").string()
+              : options.workDir);
+    else if (options.netlistSource == "plain")
+      spiceFile = spice::cellSpicePath();
+    else
+      throw UserError("CLI", 14, "--netlist-source '" + options.netlistSource +
+                                     "': expected plain or extracted");
     CellNetlist net = CellNetlist::load(spiceFile, fullCellName(shortName));
     plans.push_back(ch.plan(ref, net, jobs));
   }

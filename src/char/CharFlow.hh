@@ -25,6 +25,10 @@ struct FlowOptions {
   spice::RunnerConfig runner;
   std::string referenceLiberty;              // empty: the shipped file
   std::map<std::string, std::string> netlists; // short cell -> SPICE file override
+  // "plain": the kit's schematic netlist; "extracted": Magic on the kit's
+  // layout (adds junction areas and wiring capacitance).
+  std::string netlistSource = "plain";
+  std::string workDir; // scratch for extraction; empty: the temp dir
 };
 
 struct CellResult {
