@@ -6,6 +6,7 @@
 #include "util/Message.hh"
 #include "util/Process.hh"
 
+#include <algorithm>
 #include <atomic>
 #include <chrono>
 #include <cstdlib>
@@ -120,6 +121,15 @@ DeckResult NgspiceRunner::runOne(const DeckJob &job) const {
 std::vector<DeckResult>
 NgspiceRunner::run(const std::vector<DeckJob> &jobs) const {
   std::vector<DeckResult> results(jobs.size());
+  // Longest decks first (points times deck size as the cost), so that no
+  // core idles at the end on one big deck.
+  std::vector<size_t> order(jobs.size());
+  for (size_t i = 0; i < order.size(); ++i)
+    order[i] = i;
+  std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) {
+    return double(jobs[a].points) * jobs[a].text.size() >
+           double(jobs[b].points) * jobs[b].text.size();
+  });
   std::atomic<size_t> next{0};
   std::atomic<size_t> done{0};
   std::atomic<bool> failed{false};
@@ -128,9 +138,10 @@ NgspiceRunner::run(const std::vector<DeckJob> &jobs) const {
   auto t0 = std::chrono::steady_clock::now();
   auto worker = [&]() {
     while (!failed) {
-      size_t i = next++;
-      if (i >= jobs.size())
+      size_t k = next++;
+      if (k >= jobs.size())
         return;
+      size_t i = order[k];
       try {
         results[i] = runOne(jobs[i]);
       } catch (...) {
