@@ -3,6 +3,8 @@
 
 #include "char/CharFlow.hh"
 #include "char/Compare.hh"
+#include "char/VthCheck.hh"
+#include "ringosc/RingStudy.hh"
 #include "util/Message.hh"
 
 #include <chrono>
@@ -33,6 +35,10 @@ void addRunner(CLI::App *cmd, CommonArgs &a) {
   cmd->add_flag("--keep", a.keep, "keep decks and ngspice logs");
   cmd->add_option("--reference", a.reference,
                   "reference Liberty (default: the kit's tt_025C_1v80)");
+  cmd->add_option("--netlist-source", a.netlistSource,
+                  "plain (the kit's SPICE netlist) or extracted (Magic on the "
+                  "kit's layout)")
+      ->check(CLI::IsMember({"plain", "extracted"}));
   cmd->add_option("--netlist", a.netlists,
                   "cell=SPICE file: take that cell's subckt from the file");
 }
@@ -51,6 +57,7 @@ chr::FlowOptions flowOptions(const CommonArgs &a) {
       fo.runner.cacheDir = ".cache/ngspice";
   }
   fo.referenceLiberty = a.reference;
+  fo.netlistSource = a.netlistSource;
   for (const auto &n : a.netlists) {
     size_t eq = n.find('=');
     if (eq == std::string::npos || eq == 0 || eq + 1 == n.size())
@@ -101,6 +108,97 @@ int runCompare(const CommonArgs &a) {
   return s.pass ? 0 : 3;
 }
 
+// Reads a vth-check list option, or the default when it was not given.
+std::string listOption(CLI::App &cmd, const char *name) {
+  CLI::Option *opt = cmd.get_option(name);
+  return opt->count() ? opt->as<std::string>() : std::string();
+}
+
+int runVthCheck(CLI::App &cmd, const CommonArgs &a) {
+  chr::VthCheckOptions o;
+  if (auto s = listOption(cmd, "--shifts"); !s.empty())
+    o.shiftsMv = chr::parseShiftList(s);
+  if (auto s = listOption(cmd, "--temps"); !s.empty())
+    o.tempsC = chr::parseTemperatureList(s);
+  if (auto s = listOption(cmd, "--kinds"); !s.empty())
+    o.kinds = chr::parseDeviceKinds(s);
+  for (double t : o.tempsC)
+    if (Condition{0, 0, t}.isExtrapolatedTemperature())
+      warn("CLI", 14, "temperature " + std::to_string(t) +
+                          " C lies outside -40..125 C: the sky130 models are "
+                          "extrapolated there");
+  chr::FlowOptions fo = flowOptions(a);
+  chr::VthCheckResult r = chr::runVthCheck(o, fo.runner);
+  std::string report = a.report.empty() ? "reports/vth_check.md" : a.report;
+  chr::writeVthReport(report, r, o);
+  for (const auto &kind : o.kinds)
+    std::cout << kind << ": worst |cc dVth - requested| at low Vds "
+              << r.worstCcLowMv(kind) << " mV\n";
+  std::cout << "vth-check " << (r.pass(o) ? "PASS" : "FAIL") << ", "
+            << r.seconds << " s; wrote " << report << "\n";
+  return r.pass(o) ? 0 : 3;
+}
+
+ro::StudyOptions roOptions(CLI::App &cmd, const CommonArgs &a) {
+  ro::StudyOptions o;
+  o.runner.jobs = a.jobs > 0 ? a.jobs : 3;
+  if (!a.noCache)
+    o.runner.cacheDir = a.cache.empty() ? ".cache/ngspice" : a.cache;
+  o.runner.keepFiles = a.keep;
+  if (cmd.count("--chips"))
+    o.chips = cmd.get_option("--chips")->as<int>();
+  if (cmd.count("--seed"))
+    o.seed = cmd.get_option("--seed")->as<unsigned>();
+  if (cmd.count("--top-m"))
+    o.topM = {1, cmd.get_option("--top-m")->as<int>()};
+  return o;
+}
+
+int runRoEstimate(CLI::App &cmd, const CommonArgs &a) {
+  ro::StudyOptions o = roOptions(cmd, a);
+  if (!cmd.count("--chips"))
+    o.chips = 0;
+  ro::RingStudy study(o);
+  study.anchor();
+  Eigen::Vector3d x(cmd.get_option("--dvthn")->as<double>(),
+                    cmd.get_option("--dvthp")->as<double>(),
+                    cmd.get_option("--dtemp")->as<double>());
+  ro::InjectedResult r = study.recover(x);
+  const auto &t = study.ranked().front();
+  std::cout << "triple: " << study.rows()[t.rows[0]].name << ", "
+            << study.rows()[t.rows[1]].name << ", " << study.rows()[t.rows[2]].name
+            << "  cond(A) = " << t.cond << "\n";
+  int k = 0;
+  for (const auto &it : r.solve.history)
+    std::cout << "iteration " << ++k << ": " << it.estimate.transpose()
+              << "  step " << it.step.transpose() << "\n";
+  std::cout.precision(6);
+  std::cout << "injected  " << x.transpose() << "\nrecovered " << r.recovered.transpose()
+            << "\nerror     " << r.error.transpose() << "\n";
+  if (o.chips > 0) {
+    auto chips = study.chipStudy();
+    for (size_t c = 0; c < chips.size(); ++c)
+      for (size_t m = 0; m < o.topM.size(); ++m)
+        std::cout << "chip " << c + 1 << " truth " << chips[c].truth.transpose()
+                  << " top-" << o.topM[m] << " error " << chips[c].errorByM[m].transpose()
+                  << "\n";
+  }
+  return r.solve.converged ? 0 : 3;
+}
+
+int runRoReport(CLI::App &cmd, const CommonArgs &a) {
+  ro::StudyOptions o = roOptions(cmd, a);
+  bool reduced = cmd.count("--reduced") > 0;
+  if (reduced && !cmd.count("--chips"))
+    o.chips = 4;
+  ro::RingStudy study(o);
+  ro::StudyReport rep = ro::runRingStudy(study, reduced);
+  std::string out = a.report.empty() ? "reports/ro.md" : a.report;
+  ro::writeRingReport(out, study, rep);
+  std::cout << "ro-report: " << rep.seconds << " s; wrote " << out << "\n";
+  return 0;
+}
+
 } // namespace
 
 void registerCommands(CLI::App &app, CommonArgs &a) {
@@ -117,13 +215,61 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   cmp->add_option("--cells", a.cells, "'all' or a comma list of lpflow cells");
   cmp->add_option("--report", a.report, "report file (reports/vs_shipped.md)");
   addRunner(cmp, a);
+
+  auto *vth = app.add_subcommand(
+      "vth-check", "sweep V_GS of every device kind and size the cells use and "
+                   "prove the threshold shift that delvto applies");
+  vth->add_option("--out", a.report, "report file (reports/vth_check.md)");
+  vth->add_option("--shifts", "requested shifts, mV (-60,-30,-10,0,10,30,60)");
+  vth->add_option("--temps", "temperatures, C (-40,25,125)");
+  vth->add_option("--kinds", "device kinds (nfet_01v8,special_nfet_01v8,"
+                             "pfet_01v8_hvt)");
+  vth->add_option("--jobs,-j", a.jobs, "parallel ngspice processes (0: all cores)")
+      ->check(CLI::NonNegativeNumber);
+  vth->add_option("--cache", a.cache, "deck result cache folder");
+  vth->add_flag("--no-cache", a.noCache, "run every deck afresh");
+  vth->add_flag("--keep", a.keep, "keep decks and ngspice logs");
+
+  auto *roe = app.add_subcommand(
+      "ro-estimate", "inject (dVthn, dVthp, dT) into the lpflow rings, recover "
+                     "it from their frequencies and energies");
+  roe->add_option("--dvthn", "injected nMOS threshold shift, mV")->required();
+  roe->add_option("--dvthp", "injected pMOS threshold shift, mV (+ raises |Vthp|)")
+      ->required();
+  roe->add_option("--dtemp", "injected temperature change from 25 C")->required();
+  roe->add_option("--chips", "model chips with mismatch (default 0)");
+  roe->add_option("--seed", "chip random seed (1)");
+  roe->add_option("--top-m", "average the top m triples (chips only)");
+  roe->add_option("--jobs,-j", a.jobs, "parallel ngspice processes (default 3)");
+  roe->add_option("--cache", a.cache, "deck result cache folder");
+  roe->add_flag("--no-cache", a.noCache, "run every deck afresh");
+  roe->add_flag("--keep", a.keep, "keep decks and ngspice logs");
+
+  auto *ror = app.add_subcommand(
+      "ro-report", "the ring-oscillator study: sensitivities, triples, the four "
+                   "injected sets and the top-m averaging over model chips");
+  ror->add_option("--out", a.report, "report file (reports/ro.md)");
+  ror->add_flag("--reduced", "CI form: the four sets and 4 chips");
+  ror->add_option("--chips", "model chips (30)");
+  ror->add_option("--seed", "chip random seed (1)");
+  ror->add_option("--top-m", "largest m besides 1");
+  ror->add_option("--jobs,-j", a.jobs, "parallel ngspice processes (default 3)");
+  ror->add_option("--cache", a.cache, "deck result cache folder");
+  ror->add_flag("--no-cache", a.noCache, "run every deck afresh");
+  ror->add_flag("--keep", a.keep, "keep decks and ngspice logs");
 }
 
 int dispatch(CLI::App &app, const CommonArgs &a) {
+  if (app.got_subcommand("ro-estimate"))
+    return runRoEstimate(*app.get_subcommand("ro-estimate"), a);
+  if (app.got_subcommand("ro-report"))
+    return runRoReport(*app.get_subcommand("ro-report"), a);
   if (app.got_subcommand("char"))
     return runChar(a);
   if (app.got_subcommand("compare"))
     return runCompare(a);
+  if (app.got_subcommand("vth-check"))
+    return runVthCheck(*app.get_subcommand("vth-check"), a);
   return 2;
 }
 

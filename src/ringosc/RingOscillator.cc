@@ -1,0 +1,157 @@
+// SPDX-License-Identifier: Apache-2.0
+#include "ringosc/RingOscillator.hh"
+
+#include "spice/DeckTemplate.hh"
+#include "util/Message.hh"
+
+#include <algorithm>
+#include <cstdio>
+#include <set>
+#include <sstream>
+
+namespace yaps::ro {
+
+namespace {
+
+std::string fmt(double v) {
+  char buf[64];
+  std::snprintf(buf, sizeof buf, "%.9g", v);
+  return buf;
+}
+
+} // namespace
+
+std::string SupplyPoint::label() const {
+  char buf[64];
+  std::snprintf(buf, sizeof buf, "%.2f/%.2f", vpwr, kapwr);
+  return buf;
+}
+
+std::vector<RingConfig> standardConfigs() {
+  // Drive points run 20 cycles after 2 settling cycles; the near-threshold
+  // points are slower, so their step and stop time scale with the period.
+  std::vector<RingConfig> c;
+  c.push_back({"bal", "drive",
+               "strong-inversion nfet_01v8 and pfet_01v8_hvt on equal rails",
+               {{1.8, 1.8, "4p", "18n", 2, 20}, {1.3, 1.3, "8p", "40n", 2, 20}}});
+  c.push_back({"kapwr_low", "drive",
+               "inverter pull-up pfet_01v8_hvt with |Vgs| = KAPWR < VPWR; isolation "
+               "cells' input nfet driven only to KAPWR",
+               {{1.8, 1.3, "4p", "24n", 2, 20}, {1.4, 1.0, "8p", "60n", 2, 20}}});
+  c.push_back({"vpwr_low", "drive",
+               "inverter pull-down nfet_01v8 with Vgs = VPWR < KAPWR and the "
+               "VPWR-powered isolation cells",
+               {{1.3, 1.8, "8p", "48n", 2, 20}, {1.0, 1.4, "16p", "120n", 2, 20}}});
+  c.push_back({"near_vt", "leakage",
+               "pfet_01v8_hvt pull-ups in weak inversion (|Vgs| = VDD below or at "
+               "|Vthp|): sub-threshold current carries every rising edge",
+               {{0.6, 0.6, "1n", "40u", 2, 20}, {0.7, 0.7, "0.25n", "10u", 2, 20}}});
+  return c;
+}
+
+const std::vector<std::string> &ringMeasureNames() {
+  static const std::vector<std::string> names{"freq", "e_vpwr", "e_kapwr"};
+  return names;
+}
+
+RingNetlist RingNetlist::loadFromKit() {
+  RingNetlist r;
+  const std::string p = "sky130_fd_sc_hd__lpflow_";
+  // Odd-inverting: three inverters, three non-inverting isolation cells.
+  r.stages_ = {
+      {"xi1", p + "clkinvkapwr_1", "n0 kapwr vgnd vnb vpb vpwr n1"},
+      {"xb1", p + "isobufsrc_4", "n1 sleep vgnd vnb vpb vpwr n2"},
+      {"xi2", p + "clkinvkapwr_1", "n2 kapwr vgnd vnb vpb vpwr n3"},
+      {"xb2", p + "inputiso1n_1", "n3 sleep_b vgnd vnb vpb vpwr n4"},
+      {"xi3", p + "clkinvkapwr_1", "n4 kapwr vgnd vnb vpb vpwr n5"},
+      {"xb3", p + "inputiso0p_1", "n5 sleep vgnd vnb vpb vpwr n0"},
+  };
+  std::string file = spice::cellSpicePath();
+  for (const auto &s : r.stages_)
+    if (!r.cells_.count(s.cell))
+      r.cells_.emplace(s.cell, chr::CellNetlist::load(file, s.cell));
+  return r;
+}
+
+const chr::CellNetlist &RingNetlist::cell(const std::string &name) const {
+  auto it = cells_.find(name);
+  if (it == cells_.end())
+    throw InternalError("RO", 101, "ring cell '" + name + "' not loaded");
+  return it->second;
+}
+
+std::vector<RingNetlist::RingDevice> RingNetlist::devices() const {
+  std::vector<RingDevice> out;
+  for (const auto &s : stages_)
+    for (const auto &d : cell(s.cell).devices())
+      out.push_back({chr::flattenedDeviceName(s.inst, d), d.isNfet(), d.wUm, d.lUm});
+  return out;
+}
+
+std::string RingNetlist::subckts() const {
+  std::string out;
+  for (const auto &[name, c] : cells_)
+    out += c.subcktText() + "\n";
+  return out;
+}
+
+std::string RingNetlist::stageLines() const {
+  std::string out;
+  for (const auto &s : stages_)
+    out += s.inst + " " + s.pins + " " + s.cell + "\n";
+  return out;
+}
+
+spice::DeckJob buildRingDeck(const RingNetlist &ring, const RingConfig &config,
+                             const SupplyPoint &point, const Condition &condition,
+                             const DeviceOffsets &mismatch) {
+  static const spice::DeckTemplate tmpl = spice::DeckTemplate::load("ring.sp");
+  std::string delvto;
+  for (const auto &s : ring.stages())
+    delvto += ring.cell(s.cell).delvtoLines(s.inst, condition);
+  for (const auto &[dev, mv] : mismatch) {
+    if (mv == 0)
+      continue;
+    // Offsets are threshold magnitudes: a pfet's |Vthp| rises when its
+    // (negative) delvto falls, as in CellNetlist::delvtoLines.
+    bool nfet = dev.find("nfet") != std::string::npos;
+    double shiftV = (nfet ? mv : -mv) * 1e-3;
+    delvto += "let yaps_dv = @" + dev + "[delvto] + (" + fmt(shiftV) +
+              ")\nalter @" + dev + "[delvto] = yaps_dv\n";
+  }
+  std::ostringstream enables;
+  // SLEEP low and SLEEP_B high: every isolation cell passes its input.
+  enables << "vsleep sleep 0 0\nvsleep_b sleep_b 0 " << fmt(point.vpwr) << "\n";
+  std::map<std::string, std::string> v{
+      {"title", config.name + " " + point.label()},
+      {"models", spice::modelLibPath()},
+      {"cells", ring.subckts()},
+      {"temp", fmt(condition.tempC)},
+      {"options", "reltol=1e-4 abstol=1e-14 vntol=1e-7"},
+      {"vpwr", fmt(point.vpwr)},
+      {"kapwr", fmt(point.kapwr)},
+      {"vpb", fmt(std::max(point.vpwr, point.kapwr))},
+      {"enables", enables.str()},
+      {"stages", ring.stageLines()},
+      {"probe", "n0"},
+      {"delvto", delvto},
+      {"tstep", point.tstep},
+      {"tstop", point.tstop},
+      {"vmid", fmt(point.vpwr / 2)},
+      {"rise_a", std::to_string(point.skipCycles + 1)},
+      {"rise_b", std::to_string(point.skipCycles + 1 + point.cycles)},
+      {"cycles", std::to_string(point.cycles)},
+  };
+  spice::DeckJob job;
+  char cond[96];
+  std::snprintf(cond, sizeof cond, "%+.4g/%+.4g/%.4gC", condition.dVthnMv,
+                condition.dVthpMv, condition.tempC);
+  job.name = "ring/" + config.name + "@" + point.label() + "/" + cond +
+             (mismatch.empty() ? "" : "/mm");
+  job.text = tmpl.fill(v);
+  job.points = 1;
+  job.expected = ringMeasureNames();
+  return job;
+}
+
+} // namespace yaps::ro
