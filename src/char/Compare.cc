@@ -29,7 +29,9 @@ double quantile(std::vector<double> v, double q) {
 // Reference values at our grid points. The shipped grids match ours up to
 // rounding of the index values, so entries pair by position.
 void compareTable(KindStats &k, const Table &ours, const Table &ref,
-                  double floor, const std::string &where) {
+                  double floor, const std::string &where,
+                  std::vector<TableStats> *tables = nullptr) {
+  size_t first = k.errors.size();
   if (ours.values.rows() != ref.values.rows() ||
       ours.values.cols() != ref.values.cols())
     throw InternalError("CMP", 1, where + ": table shape " +
@@ -51,6 +53,26 @@ void compareTable(KindStats &k, const Table &ours, const Table &ref,
         k.worstWhere = buf;
       }
     }
+  if (tables) {
+    TableStats t;
+    t.cell = k.cell;
+    t.table = where;
+    t.isTiming = k.isTiming;
+    std::vector<double> e(k.errors.begin() + first, k.errors.end());
+    t.median = quantile(e, 0.5);
+    t.worst = e.empty() ? 0 : *std::max_element(e.begin(), e.end());
+    for (Eigen::Index i = 0; i < ours.values.rows(); ++i)
+      for (Eigen::Index j = 0; j < ours.values.cols(); ++j) {
+        double r = ref.values(i, j), o = ours.values(i, j);
+        if (std::fabs(o - r) / std::max(std::fabs(r), floor) == t.worst) {
+          char buf[200];
+          std::snprintf(buf, sizeof buf, "[%ld,%ld] ours %.5g reference %.5g",
+                        long(i), long(j), o, r);
+          t.worstWhere = buf;
+        }
+      }
+    tables->push_back(t);
+  }
 }
 
 // Our groups of one arc summed over supplies (the shipped file has one group
@@ -120,7 +142,7 @@ CompareSummary compareWithShipped(const FlowResult &result) {
           if (it == ot->tables.end())
             continue;
           compareTable(kind(name, true), it->second, table, 0,
-                       rp.name + " " + rt.relatedPin + " " + name);
+                       rp.name + " " + rt.relatedPin + " " + name, &s.tables);
         }
       }
       bool input = rp.direction == "input";
@@ -144,7 +166,8 @@ CompareSummary compareWithShipped(const FlowResult &result) {
             continue;
           compareTable(kind(input ? "hidden_power" : "output_power", false),
                        otab, rtab, kEnergyFloorPj,
-                       rp.name + " " + ri.relatedPin + (rise ? " rise_power" : " fall_power"));
+                       rp.name + " " + ri.relatedPin + (rise ? " rise_power" : " fall_power"),
+                       &s.tables);
         }
       }
       if (input && rp.capacitance && op->capacitance) {
@@ -190,6 +213,14 @@ CompareSummary compareWithShipped(const FlowResult &result) {
   for (const auto &c : s.cells)
     s.pass = s.pass && c.pass;
   return s;
+}
+
+const TableStats *findTable(const CompareSummary &s, const std::string &cell,
+                            const std::string &table) {
+  for (const auto &t : s.tables)
+    if (t.cell == cell && t.table == table)
+      return &t;
+  return nullptr;
 }
 
 std::string formatCompareSummary(const CompareSummary &s) {

@@ -25,6 +25,14 @@ struct KindStats {
   std::string worstWhere;
 };
 
+// One table of one arc: "X A cell_fall".
+struct TableStats {
+  std::string cell, table; // table: "<pin> <related pin> <group>"
+  bool isTiming = false;
+  double median = 0, worst = 0;
+  std::string worstWhere;
+};
+
 struct CellVerdict {
   std::string cell;
   double timingMedian = 0, powerMedian = 0;
@@ -33,6 +41,7 @@ struct CellVerdict {
 
 struct CompareSummary {
   std::vector<KindStats> kinds;
+  std::vector<TableStats> tables;
   std::vector<CellVerdict> cells;
   double timingBound = 0.25, powerBound = 0.35;
   bool pass = false;
@@ -40,6 +49,9 @@ struct CompareSummary {
 
 CompareSummary compareWithShipped(const FlowResult &result);
 std::string formatCompareSummary(const CompareSummary &s);
+// The stats of one arc table, or nullptr.
+const TableStats *findTable(const CompareSummary &s, const std::string &cell,
+                            const std::string &table);
 void writeCompareReport(const std::string &path, const CompareSummary &s,
                         const FlowResult &result);
 
