@@ -20,6 +20,7 @@ struct CommonArgs {
   std::string reference;
   std::string report;
   std::vector<std::string> netlists; // cell=file
+  std::string netlistSource = "plain";
 };
 
 void registerCommands(CLI::App &app, CommonArgs &args);
