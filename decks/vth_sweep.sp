@@ -1,0 +1,60 @@
+* Yaps threshold-check deck: {{title}}
+* One device of one kind and size, wrapped in subckt yaps_dev and placed as
+* xdut, so its flattened name is the one characterisation alters. For each
+* temperature, requested shift and |V_DS| the deck sweeps |V_GS| and prints, per
+* sweep point, |V_GS|, |I_D| and BSIM4's own vth and vgsteff.
+.lib "{{models}}" tt
+{{wrapper_subckt}}
+.option {{options}}
+
+vd d 0 0
+vg g 0 0
+xdut d g 0 0 yaps_dev
+
+.control
+set numdgt=12
+save all @{{device}}[vth] @{{device}}[vgsteff]
+compose temps values {{temps}}
+compose vdss values {{vds_list}}
+let nt = length(temps)
+let nv = length(vdss)
+let pt = 0
+let it = 0
+while it < nt
+  let tc = temps[it]
+  option temp = $&tc
+  let is = 0
+  while is < {{shift_count}}
+{{apply_shift}}
+    let iv = 0
+    while iv < nv
+      let vds = {{polarity}} * vdss[iv]
+      alter vd dc = vds
+      dc vg 0 {{vg_stop}} {{vg_step}}
+      let yaps_vgs = abs(v(g))
+      let yaps_id = abs(i(vd))
+      let yaps_vth = abs(@{{device}}[vth])
+      let yaps_veff = @{{device}}[vgsteff]
+      let np = length(yaps_vgs)
+      let k = 0
+      while k < np
+        echo "@yaps-point $&pt"
+        let vgs = yaps_vgs[k]
+        let id = yaps_id[k]
+        let vth = yaps_vth[k]
+        let veff = yaps_veff[k]
+        print vgs id vth veff
+        let k = k + 1
+        let pt = pt + 1
+      end
+      destroy all
+      let iv = iv + 1
+    end
+{{remove_shift}}
+    let is = is + 1
+  end
+  let it = it + 1
+end
+echo "@yaps-end"
+.endc
+.end

@@ -1,0 +1,116 @@
+// SPDX-License-Identifier: Apache-2.0
+#pragma once
+
+// The direct threshold check: every device kind and size of the mission cells,
+// swept in V_GS with the requested threshold shifts applied through the same
+// delvto lines that characterisation uses, and Vth extracted from the I-V
+// curves, so the report proves the path the Liberty tables take.
+
+#include "spice/NgspiceRunner.hh"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace yaps::chr {
+
+// One transfer curve: |V_GS| ascending and |I_D| at each point.
+struct IvCurve {
+  std::vector<double> vgs;
+  std::vector<double> id;
+};
+
+// |V_GS| at which `y` first rises through `target`, interpolating log(y)
+// linearly between the two samples around the crossing (exact for a
+// subthreshold exponential). An InternalError naming `what` when the curve
+// starts above the target or never reaches it.
+double crossingVoltage(const std::vector<double> &vgs,
+                       const std::vector<double> &y, double target,
+                       const std::string &what);
+// Constant-current threshold: |V_GS| where |I_D| = `current`.
+double constantCurrentVth(const IvCurve &curve, double current,
+                          const std::string &what);
+// Maximum-g_m extrapolation. In the linear region (`saturation` false) the
+// tangent of I_D at its steepest point is extended to I_D = 0, less |V_DS|/2;
+// in saturation the same is done on sqrt(I_D). Derivatives are central
+// differences on the sweep grid.
+double maxGmVth(const IvCurve &curve, double vdsAbs, bool saturation,
+                const std::string &what);
+
+// One device kind at one size, as the kit's netlists write it.
+struct VthDevice {
+  std::string model;            // sky130_fd_pr__nfet_01v8
+  std::string wText, lText;     // w=..., l=... exactly as in the kit netlist
+  double wOverL = 0;
+  double wUm = 0, lUm = 0;      // drawn size in µm
+  std::vector<std::string> cells; // mission cells that use it
+  bool isPfet() const;
+};
+
+// The device kinds the mission cells use, full model names.
+const std::vector<std::string> &vthDeviceKinds();
+
+struct VthCheckOptions {
+  std::vector<std::string> kinds = vthDeviceKinds();
+  std::vector<double> shiftsMv = {-60, -30, -10, 0, 10, 30, 60};
+  std::vector<double> tempsC = {-40, 25, 125};
+  std::vector<double> vdsV = {0.05, 1.8};
+  double currentPerSquare = 100e-9; // A: the criterion is this times W/L
+  double vgStop = 1.8, vgStep = 0.005;
+  double boundMv = 1.0;             // acceptance at low |V_DS|, constant current
+  std::string spiceOptions = "method=gear";
+};
+
+// Command-line lists. Errors are UserErrors that name the offending item:
+// a non-number, a shift beyond ±300 mV, an unknown device kind.
+std::vector<double> parseShiftList(const std::string &text);
+std::vector<double> parseTemperatureList(const std::string &text);
+// Accepts full names or names without the sky130_fd_pr__ prefix.
+std::vector<std::string> parseDeviceKinds(const std::string &text);
+
+// Every (kind, W, L) of `kinds` in the kit netlists of the mission cells.
+std::vector<VthDevice> missionDevices(const std::vector<std::string> &kinds);
+
+// The wrapper subckt yaps_dev holding one device as X0.
+std::string wrapperSubckt(const VthDevice &device);
+// One deck per device: all temperatures, shifts and |V_DS| inside.
+spice::DeckJob vthDeck(const VthDevice &device, const VthCheckOptions &options);
+
+// Extracted shifts of one (device, T, |V_DS|, requested shift), in mV, each
+// relative to the unshifted device at the same T and |V_DS|.
+struct VthRow {
+  size_t device = 0;
+  double tempC = 0, vdsV = 0, requestedMv = 0;
+  double vthCcV = 0;      // absolute constant-current Vth
+  double ccMv = 0;        // constant current
+  double gmMv = 0;        // max-gm extrapolation
+  double modelMv = 0;     // BSIM4's own vth output
+  double equalVeffMv = 0; // V_GS step that restores BSIM4's vgsteff at the
+                          // unshifted device's constant-current point
+};
+
+struct VthCheckResult {
+  std::vector<VthDevice> devices;
+  std::vector<VthRow> rows;
+  size_t decks = 0, decksCached = 0;
+  double seconds = 0;
+  std::string ngspiceVersion;
+  // Worst |extracted − requested| by constant current at the lowest |V_DS|.
+  double worstCcLowMv(const std::string &model) const;
+  bool pass(const VthCheckOptions &options) const;
+};
+
+// Reads the deck results back into rows.
+VthCheckResult analyseVth(const std::vector<VthDevice> &devices,
+                          const VthCheckOptions &options,
+                          const std::vector<spice::DeckResult> &results);
+VthCheckResult runVthCheck(const VthCheckOptions &options,
+                           const spice::RunnerConfig &runner);
+// The Markdown report.
+std::string formatVthReport(const VthCheckResult &result,
+                            const VthCheckOptions &options);
+// Writes the report, creating its folder.
+void writeVthReport(const std::string &path, const VthCheckResult &result,
+                    const VthCheckOptions &options);
+
+} // namespace yaps::chr

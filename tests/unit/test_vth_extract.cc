@@ -1,0 +1,145 @@
+// SPDX-License-Identifier: Apache-2.0
+#include "char/VthCheck.hh"
+#include "util/Message.hh"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+using namespace yaps;
+using namespace yaps::chr;
+
+namespace {
+
+// A synthetic transistor: exponential below vth, quadratic-like above (EKV
+// interpolation), so both extraction methods have something to find.
+IvCurve ekv(double vth, double n = 1.4, double vt = 0.0257, double k = 1e-4,
+            double step = 0.005) {
+  IvCurve c;
+  for (int i = 0; i <= 360; ++i) {
+    double vg = i * step;
+    double f = std::log1p(std::exp((vg - vth) / (2 * n * vt)));
+    c.vgs.push_back(vg);
+    c.id.push_back(k * f * f);
+  }
+  return c;
+}
+
+// Linear-region device: I = beta (Vg - Vt - Vds/2) Vds above Vt, zero below.
+IvCurve linear(double vt, double vds) {
+  IvCurve c;
+  for (int i = 0; i <= 360; ++i) {
+    double vg = i * 0.005;
+    c.vgs.push_back(vg);
+    c.id.push_back(std::max(0.0, 1e-3 * (vg - vt - vds / 2) * vds) + 1e-15);
+  }
+  return c;
+}
+
+} // namespace
+
+TEST(VthExtract, ConstantCurrentFindsExponentialExactly) {
+  IvCurve c;
+  for (int i = 0; i <= 100; ++i) {
+    c.vgs.push_back(i * 0.01);
+    c.id.push_back(1e-12 * std::exp(c.vgs.back() / 0.04));
+  }
+  double v = constantCurrentVth(c, 1e-7, "synthetic");
+  EXPECT_NEAR(v, 0.04 * std::log(1e5), 1e-12);
+}
+
+TEST(VthExtract, ConstantCurrentShiftFollowsCurveShift) {
+  for (double dv : {-0.06, -0.01, 0.0, 0.03, 0.06}) {
+    double a = constantCurrentVth(ekv(0.5), 1e-6, "a");
+    double b = constantCurrentVth(ekv(0.5 + dv), 1e-6, "b");
+    EXPECT_NEAR(b - a, dv, 2e-5) << dv;
+  }
+}
+
+TEST(VthExtract, MaxGmLinearRecoversThreshold) {
+  EXPECT_NEAR(maxGmVth(linear(0.42, 0.05), 0.05, false, "lin"), 0.42, 1e-9);
+}
+
+TEST(VthExtract, MaxGmSaturationRecoversThreshold) {
+  IvCurve c;
+  for (int i = 0; i <= 360; ++i) {
+    double vg = i * 0.005;
+    double ov = std::max(0.0, vg - 0.61);
+    c.vgs.push_back(vg);
+    // sqrt(I) linear above Vt; a gentle roll-off keeps the maximum unique.
+    c.id.push_back(1e-4 * ov * ov / (1 + 0.1 * ov) + 1e-15);
+  }
+  EXPECT_NEAR(maxGmVth(c, 1.8, true, "sat"), 0.61, 3e-3);
+}
+
+TEST(VthExtract, MaxGmShiftFollowsCurveShift) {
+  double a = maxGmVth(ekv(0.5), 0.05, false, "a");
+  double b = maxGmVth(ekv(0.53), 0.05, false, "b");
+  EXPECT_NEAR(b - a, 0.03, 2e-4);
+}
+
+TEST(VthExtract, CurveThatNeverReachesTheCurrentIsAnErrorNamingIt) {
+  IvCurve c{{0, 0.1, 0.2}, {1e-12, 1e-11, 1e-10}};
+  try {
+    constantCurrentVth(c, 1e-6, "nfet w=1 T=25");
+    FAIL();
+  } catch (const InternalError &e) {
+    EXPECT_NE(std::string(e.what()).find("nfet w=1 T=25"), std::string::npos);
+    EXPECT_NE(std::string(e.what()).find("never reaches"), std::string::npos);
+  }
+  IvCurve high{{0, 0.1}, {1e-3, 2e-3}};
+  EXPECT_THROW(constantCurrentVth(high, 1e-6, "x"), InternalError);
+  IvCurve flat{{0, 0.1, 0.2}, {1e-9, 1e-9, 1e-9}};
+  EXPECT_THROW(maxGmVth(flat, 0.05, false, "x"), InternalError);
+}
+
+TEST(VthInput, ShiftListParses) {
+  auto v = parseShiftList("-60, -30,0,+10, 300");
+  ASSERT_EQ(v.size(), 5u);
+  EXPECT_DOUBLE_EQ(v[0], -60);
+  EXPECT_DOUBLE_EQ(v[3], 10);
+  EXPECT_DOUBLE_EQ(v[4], 300);
+}
+
+TEST(VthInput, ShiftBeyond300mVNamesIt) {
+  try {
+    parseShiftList("0,301");
+    FAIL();
+  } catch (const UserError &e) {
+    std::string m = e.what();
+    EXPECT_NE(m.find("301"), std::string::npos) << m;
+    EXPECT_NE(m.find("300 mV"), std::string::npos) << m;
+    EXPECT_NE(m.find("VTH-"), std::string::npos) << m;
+  }
+  EXPECT_THROW(parseShiftList("-300.5"), UserError);
+}
+
+TEST(VthInput, NonNumberNamesIt) {
+  for (const char *bad : {"0,ten", "0,10mV", "0,,10", "nan"}) {
+    try {
+      parseShiftList(bad);
+      FAIL() << bad;
+    } catch (const UserError &e) {
+      EXPECT_NE(std::string(e.what()).find("not a number"), std::string::npos)
+          << e.what();
+    }
+  }
+  try {
+    parseTemperatureList("25,hot");
+    FAIL();
+  } catch (const UserError &e) {
+    EXPECT_NE(std::string(e.what()).find("'hot'"), std::string::npos);
+  }
+}
+
+TEST(VthInput, DeviceKinds) {
+  auto k = parseDeviceKinds("nfet_01v8,sky130_fd_pr__pfet_01v8_hvt");
+  ASSERT_EQ(k.size(), 2u);
+  EXPECT_EQ(k[0], "sky130_fd_pr__nfet_01v8");
+  try {
+    parseDeviceKinds("nfet_01v8,pfet_01v8_lvt");
+    FAIL();
+  } catch (const UserError &e) {
+    EXPECT_NE(std::string(e.what()).find("'pfet_01v8_lvt'"), std::string::npos);
+  }
+}
