@@ -1,8 +1,8 @@
 * Yaps ring-oscillator deck: {{title}}
 * An odd-inverting ring of lpflow cells; the configuration is set by the
 * enable levels and by which supply (VPWR, KAPWR) each pin is hooked to.
-* Per point (one condition): frequency over {{cycles}} cycles after {{skip}}
-* settling cycles, and the energy per cycle drawn from VPWR and from KAPWR
+* Per point (one condition): frequency over {{cycles}} cycles after the first
+* {{rise_a}} - 1 settling cycles, and the energy per cycle drawn from VPWR and from KAPWR
 * over exactly those cycles.
 .lib "{{models}}" tt
 {{cells}}

@@ -33,19 +33,19 @@ std::vector<RingConfig> standardConfigs() {
   std::vector<RingConfig> c;
   c.push_back({"bal", "drive",
                "strong-inversion nfet_01v8 and pfet_01v8_hvt on equal rails",
-               {{1.8, 1.8, "4p", "18n", 2, 20}, {1.3, 1.3, "8p", "40n", 2, 20}}});
+               {{1.8, 1.8, "4p", "30n", 2, 20}, {1.3, 1.3, "8p", "80n", 2, 20}}});
   c.push_back({"kapwr_low", "drive",
                "inverter pull-up pfet_01v8_hvt with |Vgs| = KAPWR < VPWR; isolation "
                "cells' input nfet driven only to KAPWR",
-               {{1.8, 1.3, "4p", "24n", 2, 20}, {1.4, 1.0, "8p", "60n", 2, 20}}});
+               {{1.8, 1.3, "4p", "36n", 2, 20}, {1.4, 1.0, "10p", "200n", 2, 20}}});
   c.push_back({"vpwr_low", "drive",
                "inverter pull-down nfet_01v8 with Vgs = VPWR < KAPWR and the "
                "VPWR-powered isolation cells",
-               {{1.3, 1.8, "8p", "48n", 2, 20}, {1.0, 1.4, "16p", "120n", 2, 20}}});
+               {{1.3, 1.8, "8p", "70n", 2, 20}, {1.0, 1.4, "25p", "450n", 2, 20}}});
   c.push_back({"near_vt", "leakage",
                "pfet_01v8_hvt pull-ups in weak inversion (|Vgs| = VDD below or at "
                "|Vthp|): sub-threshold current carries every rising edge",
-               {{0.6, 0.6, "1n", "40u", 2, 20}, {0.7, 0.7, "0.25n", "10u", 2, 20}}});
+               {{0.6, 0.6, "2n", "200u", 2, 20}, {0.7, 0.7, "1n", "60u", 2, 20}}});
   return c;
 }
 

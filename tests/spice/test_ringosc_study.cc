@@ -1,0 +1,50 @@
+// SPDX-License-Identifier: Apache-2.0
+// The reduced ring-oscillator study (label spice): the four injected sets of
+// issue 6 recovered through ngspice runs of decks/ring.sp, and two model chips.
+#include "ringosc/RingStudy.hh"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+
+namespace {
+
+yaps::ro::StudyOptions reducedOptions() {
+  yaps::ro::StudyOptions o;
+  o.runner.jobs = 2;
+  if (const char *c = std::getenv("YAPS_CACHE"))
+    o.runner.cacheDir = c;
+  o.runner.progress = false;
+  o.chips = 2;
+  o.topM = {1, 3};
+  return o;
+}
+
+// Stated bounds for the noise-free sets: the issue's target is 1 mV / 1 °C;
+// see reports/ro.md for the measured errors.
+constexpr double kVthBoundMv = 1.0;
+constexpr double kTempBoundC = 1.0;
+
+TEST(RingStudy, RecoversTheFourInjectedSets) {
+  yaps::ro::RingStudy study(reducedOptions());
+  study.anchor();
+  ASSERT_FALSE(study.ranked().empty());
+  EXPECT_LT(study.ranked().front().cond, 100.0);
+  for (const auto &set : yaps::ro::injectedSets()) {
+    yaps::ro::InjectedResult r = study.recover(set);
+    SCOPED_TRACE(::testing::Message() << "set " << set.transpose() << " recovered "
+                                      << r.recovered.transpose());
+    EXPECT_TRUE(r.solve.converged);
+    EXPECT_LE(std::abs(r.error(0)), kVthBoundMv);
+    EXPECT_LE(std::abs(r.error(1)), kVthBoundMv);
+    EXPECT_LE(std::abs(r.error(2)), kTempBoundC);
+  }
+  auto chips = study.chipStudy();
+  ASSERT_EQ(chips.size(), 2u);
+  for (const auto &c : chips)
+    for (const auto &e : c.errorByM)
+      EXPECT_TRUE(e.allFinite());
+}
+
+} // namespace
