@@ -73,9 +73,9 @@ TEST(VthExtract, MaxGmSaturationRecoversThreshold) {
 }
 
 TEST(VthExtract, MaxGmShiftFollowsCurveShift) {
-  double a = maxGmVth(ekv(0.5), 0.05, false, "a");
-  double b = maxGmVth(ekv(0.53), 0.05, false, "b");
-  EXPECT_NEAR(b - a, 0.03, 2e-4);
+  double a = maxGmVth(linear(0.5, 0.05), 0.05, false, "a");
+  double b = maxGmVth(linear(0.53, 0.05), 0.05, false, "b");
+  EXPECT_NEAR(b - a, 0.03, 1e-9);
 }
 
 TEST(VthExtract, CurveThatNeverReachesTheCurrentIsAnErrorNamingIt) {
