@@ -3,6 +3,7 @@
 
 #include "char/CharFlow.hh"
 #include "char/Compare.hh"
+#include "char/ModelCheck.hh"
 #include "char/VthCheck.hh"
 #include "ringosc/RingStudy.hh"
 #include "util/Message.hh"
@@ -199,6 +200,16 @@ int runRoReport(CLI::App &cmd, const CommonArgs &a) {
   return 0;
 }
 
+int runCheck(CLI::App &cmd, const CommonArgs &a) {
+  chr::ModelCheckOptions o;
+  if (cmd.count("--tolerance"))
+    o.tolerance = cmd.get_option("--tolerance")->as<double>();
+  chr::ModelCheckResult r = chr::checkModelFile(
+      cmd.get_option("--model")->as<std::string>(), flowOptions(a), o);
+  std::cout << chr::formatModelCheck(r, o);
+  return r.pass() ? 0 : 3;
+}
+
 } // namespace
 
 void registerCommands(CLI::App &app, CommonArgs &a) {
@@ -229,6 +240,14 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   vth->add_option("--cache", a.cache, "deck result cache folder");
   vth->add_flag("--no-cache", a.noCache, "run every deck afresh");
   vth->add_flag("--keep", a.keep, "keep decks and ngspice logs");
+
+  auto *chk = app.add_subcommand(
+      "check", "play a Liberty model Yaps wrote back against a direct ngspice "
+               "characterisation at its condition, entry by entry");
+  chk->add_option("--model", "Liberty file written by Yaps")->required();
+  chk->add_option("--tolerance", "worst relative error per arc table (0.05)")
+      ->check(CLI::Range(0.0, 1.0));
+  addRunner(chk, a);
 
   auto *roe = app.add_subcommand(
       "ro-estimate", "inject (dVthn, dVthp, dT) into the lpflow rings, recover "
@@ -264,6 +283,8 @@ int dispatch(CLI::App &app, const CommonArgs &a) {
     return runRoEstimate(*app.get_subcommand("ro-estimate"), a);
   if (app.got_subcommand("ro-report"))
     return runRoReport(*app.get_subcommand("ro-report"), a);
+  if (app.got_subcommand("check"))
+    return runCheck(*app.get_subcommand("check"), a);
   if (app.got_subcommand("char"))
     return runChar(a);
   if (app.got_subcommand("compare"))
