@@ -131,7 +131,7 @@ public:
   void text(const std::string &arc, const std::string &what, const std::string &m,
             const std::string &d) {
     if (m != d)
-      fail(arc, what, "model '" + m + "' direct '" + d + "'");
+      fail(arc, what, "entry [0] model '" + m + "' direct '" + d + "'");
   }
 
   void missing(const std::string &arc, const std::string &table, bool inModel) {
@@ -269,6 +269,8 @@ void checkCell(const std::string &shortCell, const Cell &model,
         c.missing(arc, "timing", false);
         continue;
       }
+      // The direct run measures the output edge that the function gives for
+      // each input edge; the sense must be that one.
       c.text(arc, "timing_sense", mt->timingSense, dt.timingSense);
       std::set<std::string> tables;
       for (const auto &[n, t] : mt->tables)
@@ -298,15 +300,31 @@ void checkCell(const std::string &shortCell, const Cell &model,
       mg[powerKey(ip)] = &ip;
     for (const auto &ip : dp->internalPowers)
       dg[powerKey(ip)] = &ip;
+    // A group on one side only is named, then its energies are compared
+    // with zero (no energy booked to that supply on the other side), so
+    // the failure also shows the entries that moved.
+    auto zeroed = [](const liberty::InternalPower &ip) {
+      liberty::InternalPower z = ip;
+      for (Table *t : {&z.risePower, &z.fallPower})
+        t->values.setZero();
+      return z;
+    };
+    std::vector<liberty::InternalPower> zeros;
+    zeros.reserve(mg.size() + dg.size());
     for (const auto &[key, dip] : dg)
-      if (!mg.count(key))
+      if (!mg.count(key)) {
         c.missing(powerArc(name, *dip), "internal_power", false);
+        zeros.push_back(zeroed(*dip));
+        mg[key] = &zeros.back();
+      }
+    for (const auto &[key, mip] : mg)
+      if (!dg.count(key)) {
+        c.missing(powerArc(name, *mip), "internal_power", true);
+        zeros.push_back(zeroed(*mip));
+        dg[key] = &zeros.back();
+      }
     for (const auto &[key, mip] : mg) {
       auto it = dg.find(key);
-      if (it == dg.end()) {
-        c.missing(powerArc(name, *mip), "internal_power", true);
-        continue;
-      }
       const std::string arc = powerArc(name, *mip);
       for (bool rise : {true, false}) {
         const Table &mt = rise ? mip->risePower : mip->fallPower;
