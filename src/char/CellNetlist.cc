@@ -96,8 +96,10 @@ CellNetlist CellNetlist::parse(const std::string &text,
       d.bulk = tok[4];
       for (size_t i = 6; i < tok.size(); ++i) {
         std::string k = lower(tok[i]);
-        if (k.rfind("w=", 0) == 0) d.wUm = spiceNumber(tok[i].substr(2)) * 1e6;
-        if (k.rfind("l=", 0) == 0) d.lUm = spiceNumber(tok[i].substr(2)) * 1e6;
+        // Under the kit's `.option scale=1e-6` a size's SPICE value is in
+        // µm: w=420000u is 0.42 and the extracted w=0.42 is 0.42 too.
+        if (k.rfind("w=", 0) == 0) d.wUm = spiceNumber(tok[i].substr(2));
+        if (k.rfind("l=", 0) == 0) d.lUm = spiceNumber(tok[i].substr(2));
       }
       if (d.isNfet() || d.isPfet())
         net.devices_.push_back(d);

@@ -335,6 +335,69 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
     }
   }
 
+  // Latch constraints: setup/hold of the data pin against the enable.
+  for (const auto &pin : reference.pins) {
+    if (pin.direction != "input")
+      continue;
+    for (const auto &arc : pin.timings) {
+      bool setup = arc.timingType == "setup_falling";
+      bool hold = arc.timingType == "hold_falling";
+      if (!setup && !hold)
+        continue;
+      if (!latch || pin.name != latch->dataIn || arc.relatedPin != latch->enable)
+        throw InternalError("CHR", 16, "cell " + shortName + ": " +
+                                           arc.timingType + " on " + pin.name +
+                                           " is not a latch data constraint");
+      const Table *grid = nullptr;
+      for (const char *k : {"rise_constraint", "fall_constraint"}) {
+        auto it = arc.tables.find(k);
+        if (it != arc.tables.end() && !it->second.empty())
+          grid = &it->second;
+      }
+      if (!grid)
+        continue;
+      ConstraintPlan c;
+      c.pin = pin.name;
+      c.relatedPin = arc.relatedPin;
+      c.timingType = arc.timingType;
+      c.relatedSlews = grid->index1;
+      c.constrainedSlews = grid->index2.empty() ? grid->index1 : grid->index2;
+      for (bool rise : {true, false}) {
+        auto v = commonValues(plan, shortName + " " + arc.timingType + " " +
+                                        pin.name + (rise ? " rise" : " fall"));
+        thresholds(v);
+        v.erase("window_base");
+        if (hold) {
+          v.erase("in_pct");
+          v.erase("out_pct");
+        } else {
+          v["d_edge"] = rise ? "rise" : "fall";
+        }
+        v["clk_node"] = lower(arc.relatedPin);
+        v["data_node"] = lower(pin.name);
+        v["out_node"] = lower(outPin->name);
+        v["d_old"] = rise ? "0" : num(vdd);
+        v["d_new"] = rise ? num(vdd) : "0";
+        v["load"] = num(firstArc.loads.front() * 1e-12);
+        v["clk_slews"] = slewList(c.relatedSlews);
+        v["d_slews"] = slewList(c.constrainedSlews);
+        v["iterations"] = std::to_string(options_.bisections);
+        spice::DeckJob job;
+        job.name = shortName + "/" + arc.timingType + " " + pin.name +
+                   (rise ? " rise" : " fall");
+        job.text = spice::DeckTemplate::load(setup ? "latch_setup.sp"
+                                                   : "latch_hold.sp")
+                       .fill(v);
+        job.points =
+            static_cast<int>(c.relatedSlews.size() * c.constrainedSlews.size());
+        job.expected = {setup ? "setup" : "hold", "resolution"};
+        (rise ? c.jobRise : c.jobFall) = jobs.size();
+        jobs.push_back(std::move(job));
+      }
+      plan.constraints.push_back(std::move(c));
+    }
+  }
+
   // Leakage: one point per `when` state of the reference.
   {
     LeakagePlan &lp = plan.leakage;
@@ -564,6 +627,42 @@ Cell Characteriser::assemble(const CellPlan &plan,
       g.fallPower = power[s].second;
       ip.internalPowers.push_back(g);
     }
+  }
+
+  for (const auto &c : plan.constraints) {
+    liberty::TimingArc t;
+    t.relatedPin = c.relatedPin;
+    t.timingType = c.timingType;
+    std::string tmpl = "vio_3_3_1";
+    for (const auto &rt : ref.findPin(c.pin)->timings)
+      if (rt.timingType == c.timingType)
+        for (const auto &[k, tb] : rt.tables)
+          tmpl = tb.templateName;
+    const std::string key = c.timingType.rfind("setup", 0) == 0 ? "setup" : "hold";
+    for (bool rise : {true, false}) {
+      const auto &res = results.at(rise ? c.jobRise : c.jobFall);
+      Table tb;
+      tb.templateName = tmpl;
+      tb.index1 = c.relatedSlews;
+      tb.index2 = c.constrainedSlews;
+      tb.values = Eigen::MatrixXd::Zero(c.relatedSlews.size(), c.constrainedSlews.size());
+      for (size_t i = 0; i < c.relatedSlews.size(); ++i)
+        for (size_t j = 0; j < c.constrainedSlews.size(); ++j) {
+          const auto &m = res.points.at(i * c.constrainedSlews.size() + j);
+          double value = m.at(key);
+          // The search starts at +-3 ns; a result on the bound means no
+          // crossing was found, which is a failure, not a value.
+          if (std::fabs(std::fabs(value) - 3e-9) < 2 * m.at("resolution"))
+            throw InternalError("CHR", 24,
+                                "deck " + res.name + ", point " +
+                                    std::to_string(i * c.constrainedSlews.size() + j) +
+                                    ": " + key + " search ended on its bound (" +
+                                    num(value) + " s): no pass/fail boundary");
+          tb.values(i, j) = value * 1e9;
+        }
+      t.tables[rise ? "rise_constraint" : "fall_constraint"] = tb;
+    }
+    pins[c.pin].timings.push_back(t);
   }
 
   for (auto &[name, p] : pins) {

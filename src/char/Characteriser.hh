@@ -24,6 +24,7 @@ struct CharOptions {
   std::string options = "method=gear";
   double windowBase = 2e-9;  // s, plus two input ramps
   double windowAtMaxLoad = 12e-9; // s added at the grid's largest load
+  int bisections = 12;            // constraint search: 6 ns / 2^12 = 1.5 ps
 };
 
 using PinState = std::map<std::string, bool>;
@@ -45,6 +46,14 @@ struct HiddenPlan {
   size_t job = 0;
 };
 
+// setup_falling / hold_falling of a latch's data pin against its enable:
+// one bisection deck per D edge.
+struct ConstraintPlan {
+  std::string pin, relatedPin, timingType;
+  std::vector<double> relatedSlews, constrainedSlews;
+  size_t jobRise = 0, jobFall = 0;
+};
+
 struct LeakagePlan {
   std::vector<std::string> whens;
   std::vector<PinState> states; // may name the output (a latch's stored Q)
@@ -57,6 +66,7 @@ struct CellPlan {
   std::vector<std::string> supplies; // power pins whose net feeds a device
   std::vector<ArcPlan> arcs;
   std::vector<HiddenPlan> hidden;
+  std::vector<ConstraintPlan> constraints;
   LeakagePlan leakage;
 };
 

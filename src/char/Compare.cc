@@ -141,8 +141,17 @@ CompareSummary compareWithShipped(const FlowResult &result) {
           auto it = ot->tables.find(name);
           if (it == ot->tables.end())
             continue;
-          compareTable(kind(name, true), it->second, table, 0,
-                       rp.name + " " + rt.relatedPin + " " + name, &s.tables);
+          // Timing medians cover delays and transitions; constraints are
+          // reported as their own kind.
+          bool delayOrSlew = name == "cell_rise" || name == "cell_fall" ||
+                             name == "rise_transition" ||
+                             name == "fall_transition";
+          compareTable(kind(name, delayOrSlew), it->second, table, 0,
+                       rp.name + " " + rt.relatedPin + " " + name +
+                           (rt.timingType == "combinational"
+                                ? ""
+                                : " (" + rt.timingType + ")"),
+                       &s.tables);
         }
       }
       bool input = rp.direction == "input";
@@ -267,6 +276,14 @@ void writeCompareReport(const std::string &path, const CompareSummary &s,
                   k.cell.c_str(), k.kind.c_str(), k.errors.size(),
                   100 * k.median, 100 * k.p90, 100 * k.worst,
                   k.worstWhere.c_str());
+    os << buf;
+  }
+  os << "\n## Per arc table\n\n| cell | table | median | worst (entry) |\n"
+        "|---|---|---|---|\n";
+  for (const auto &t : s.tables) {
+    std::snprintf(buf, sizeof buf, "| %s | %s | %.1f%% | %.1f%% %s |\n",
+                  t.cell.c_str(), t.table.c_str(), 100 * t.median,
+                  100 * t.worst, t.worstWhere.c_str());
     os << buf;
   }
   os << "\n" << result.decks << " decks, " << result.transientPoints

@@ -190,9 +190,8 @@ std::vector<VthDevice> missionDevices(const std::vector<std::string> &kinds) {
       for (const auto &d : net.devices()) {
         if (d.model != kind)
           continue;
-        // CellNetlist keeps the kit's number (w=420000u) times 1e6; under the
-        // kit's scale=1e-6 that number in µm is the drawn size times 1e6.
-        std::string w = num(d.wUm) + "u", l = num(d.lUm) + "u";
+        // Sizes in µm; the kit's scale=1e-6 makes a plain number µm.
+        std::string w = num(d.wUm), l = num(d.lUm);
         auto it = std::find_if(out.begin(), out.end(), [&](const VthDevice &v) {
           return v.model == kind && v.wText == w && v.lText == l;
         });
@@ -201,8 +200,8 @@ std::vector<VthDevice> missionDevices(const std::vector<std::string> &kinds) {
           v.model = kind;
           v.wText = w;
           v.lText = l;
-          v.wUm = d.wUm * 1e-6;
-          v.lUm = d.lUm * 1e-6;
+          v.wUm = d.wUm;
+          v.lUm = d.lUm;
           v.wOverL = d.wUm / d.lUm;
           out.push_back(v);
           it = out.end() - 1;

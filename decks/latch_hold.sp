@@ -1,0 +1,79 @@
+* Yaps latch hold deck: {{title}}
+* hold_falling of D against the closing (falling) enable. Per (enable slew,
+* D slew) point, bisection on the offset h = t50(D) - t50(enable): a trial
+* passes when Q keeps the old value, with no glitch beyond 10% of VDD.
+.lib "{{models}}" tt
+{{cell_subckt}}
+.temp {{temp}}
+.option {{options}}
+
+vvpwr vpwr 0 {{vdd}}
+vkapwr kapwr 0 {{vdd}}
+rkapwr kapwr 0 1e12
+vvgnd vgnd 0 0
+vvpb vpb 0 {{vdd}}
+vvnb vnb 0 0
+vclk {{clk_node}} 0 pwl(0 {{vdd}} 1n {{vdd}} 2n 0)
+vd {{data_node}} 0 pwl(0 {{d_old}} 1n {{d_old}} 2n {{d_new}})
+xdut {{dut_pins}} {{cell}}
+cload {{out_node}} 0 {{load}}
+
+.control
+set numdgt=12
+{{delvto}}
+compose cslews values {{clk_slews}}
+compose dslews values {{d_slews}}
+let vdd = {{vdd}}
+let rampfrac = ({{slew_hi_pct}} - {{slew_lo_pct}}) / 100
+let qold = {{d_old}}
+let nc = length(cslews)
+let nd = length(dslews)
+let pt = 0
+let i = 0
+while i < nc
+  let j = 0
+  while j < nd
+    let rc = cslews[i] / rampfrac
+    let rd = dslews[j] / rampfrac
+    let tc = 4e-9 + rc / 2
+    let tend = tc + 4e-9 + rc + rd
+    let tc0 = tc - rc / 2
+    let tc1 = tc + rc / 2
+    alter @vclk[pwl] = [ 0 $&vdd $&tc0 $&vdd $&tc1 0 ]
+    let hlo = -3e-9
+    let hhi = 3e-9
+    let k = 0
+    while k < {{iterations}}
+      let h = (hlo + hhi) / 2
+      let td = tc + h
+      let td0 = td - rd / 2
+      let td1 = td + rd / 2
+      alter @vd[pwl] = [ 0 {{d_old}} $&td0 {{d_old}} $&td1 {{d_new}} ]
+      tran {{tstep}} $&tend
+      meas tran qmax max v({{out_node}}) from=$&tc to=$&tend
+      meas tran qmin min v({{out_node}}) from=$&tc to=$&tend
+      * Results cross `destroy all` as text: plot vectors die with their plot.
+      set qmaxtext = "$&qmax"
+      set qmintext = "$&qmin"
+      destroy all
+      let okhi = abs($qmaxtext - qold) lt vdd / 10
+      let oklo = abs($qmintext - qold) lt vdd / 10
+      if okhi * oklo
+        let hhi = h
+      else
+        let hlo = h
+      end
+      let k = k + 1
+    end
+    let hold = hhi
+    let resolution = hhi - hlo
+    echo "@yaps-point $&pt"
+    print hold resolution
+    let pt = pt + 1
+    let j = j + 1
+  end
+  let i = i + 1
+end
+echo "@yaps-end"
+.endc
+.end
