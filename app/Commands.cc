@@ -6,6 +6,7 @@
 #include "char/ModelCheck.hh"
 #include "char/VthCheck.hh"
 #include "ringosc/RingStudy.hh"
+#include "sens/Validate.hh"
 #include "util/Message.hh"
 
 #include <chrono>
@@ -210,6 +211,66 @@ int runCheck(CLI::App &cmd, const CommonArgs &a) {
   return r.pass() ? 0 : 3;
 }
 
+
+// Surrogate options from the predict/validate command line.
+SurrogateOptions surrogateOptions(CLI::App &cmd) {
+  SurrogateOptions so;
+  if (cmd.count("--max-anchors"))
+    so.policy.maxAnchors = cmd.get_option("--max-anchors")->as<size_t>();
+  if (cmd.count("--fault"))
+    readSurrogateFaults(cmd.get_option("--fault")->as<std::string>(), so);
+  if (cmd.count("--no-build"))
+    so.allowBuild = false;
+  return so;
+}
+
+int runPredict(CLI::App &cmd, const CommonArgs &a) {
+  auto cells = chr::resolveCells(a.cells);
+  chr::FlowOptions fo = flowOptions(a);
+  SurrogateOptions so = surrogateOptions(cmd);
+  PredictRunResult r = predictToLiberty(cells, fo, so, fo.charOptions.condition, a.out);
+  for (const auto &f : r.files)
+    std::cout << "wrote " << f << "\n";
+  for (const auto &[k, n] : r.modelUse)
+    std::cout << "model " << k << ": " << n << " entries\n";
+  std::cout << "predicted " << r.files.size() << " cells in " << r.seconds
+            << " s; anchors built " << r.stats.anchorsBuilt << " ("
+            << r.stats.build.characterisations << " characterisations), saved "
+            << r.transientsSaved << " ngspice transients against a direct run\n";
+  return 0;
+}
+
+int runValidate(CLI::App &cmd, const CommonArgs &a) {
+  auto cells = chr::resolveCells(a.cells);
+  chr::FlowOptions fo = flowOptions(a);
+  SurrogateOptions so = surrogateOptions(cmd);
+  ValidateOptions vo;
+  vo.outDir = a.out;
+  if (cmd.count("--points"))
+    vo.points = cmd.get_option("--points")->as<int>();
+  if (cmd.count("--seed"))
+    vo.seed = cmd.get_option("--seed")->as<unsigned>();
+  if (cmd.count("--name"))
+    vo.reportName = cmd.get_option("--name")->as<std::string>();
+  if (cmd.count("--noise-study") || cmd.count("--step-study")) {
+    NoiseResult nr = measureNoise(cells, fo, "1e-12", "method=gear reltol=1e-4");
+    for (const auto &[k, v] : nr.worstAbs)
+      std::cout << "noise " << k << ": largest |default - tight| " << v
+                << ", median relative " << nr.medianRel[k] << "\n";
+    if (cmd.count("--step-study"))
+      std::cout << "wrote "
+                << stepStudy(cells, fo, {2.5, 5, 10, 20, 40}, nr, vo) << "\n";
+    return 0;
+  }
+  Surrogate s(cells, fo, so);
+  s.loadStoredAnchors();
+  ValidateResult r = validateSurrogate(cells, fo, s, vo);
+  std::string path = writeValidateReport(r, so, vo);
+  std::cout << r.verdict << "\nmedian " << r.timingAndPower.median << "; wrote "
+            << path << "\n";
+  return r.pass ? 0 : 3;
+}
+
 } // namespace
 
 void registerCommands(CLI::App &app, CommonArgs &a) {
@@ -276,6 +337,31 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   ror->add_option("--cache", a.cache, "deck result cache folder");
   ror->add_flag("--no-cache", a.noCache, "run every deck afresh");
   ror->add_flag("--keep", a.keep, "keep decks and ngspice logs");
+
+  auto *pre = app.add_subcommand(
+      "predict", "predict Liberty at a condition from stored anchors (sensitivity "
+                 "surrogate), building anchors where needed");
+  pre->add_option("--cells", a.cells, "'all' or a comma list of lpflow cells");
+  addCondition(pre, a);
+  pre->add_option("--out", a.out, "output folder");
+  pre->add_option("--max-anchors", "most anchors kept (8)");
+  pre->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
+  pre->add_flag("--no-build", "use stored anchors only, never run ngspice");
+  addRunner(pre, a);
+
+  auto *val = app.add_subcommand(
+      "validate", "compare surrogate predictions with direct runs at held-out points");
+  val->add_option("--cells", a.cells, "'all' or a comma list of lpflow cells");
+  val->add_option("--points", "held-out points (8)");
+  val->add_option("--seed", "random seed (1)");
+  val->add_option("--out", a.out, "report folder (reports)");
+  val->add_option("--name", "report name (validate)");
+  val->add_option("--max-anchors", "most anchors kept (8)");
+  val->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
+  val->add_flag("--no-build", "use stored anchors only, never build one");
+  val->add_flag("--noise-study", "measure integration noise (default vs tight runs)");
+  val->add_flag("--step-study", "measure derivatives at several steps");
+  addRunner(val, a);
 }
 
 int dispatch(CLI::App &app, const CommonArgs &a) {
@@ -285,6 +371,14 @@ int dispatch(CLI::App &app, const CommonArgs &a) {
     return runRoReport(*app.get_subcommand("ro-report"), a);
   if (app.got_subcommand("check"))
     return runCheck(*app.get_subcommand("check"), a);
+  if (app.got_subcommand("predict"))
+    return runPredict(*app.get_subcommand("predict"), a);
+  if (app.got_subcommand("validate")) {
+    CommonArgs v = a;
+    if (!app.get_subcommand("validate")->count("--out"))
+      v.out = "reports";
+    return runValidate(*app.get_subcommand("validate"), v);
+  }
   if (app.got_subcommand("char"))
     return runChar(a);
   if (app.got_subcommand("compare"))

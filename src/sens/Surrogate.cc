@@ -1,0 +1,309 @@
+// SPDX-License-Identifier: Apache-2.0
+#include "sens/Surrogate.hh"
+
+#include "sens/CentralDifference.hh"
+#include "spice/DeckTemplate.hh"
+#include "util/Message.hh"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <tuple>
+
+namespace yaps {
+
+namespace fs = std::filesystem;
+
+void readSurrogateFaults(const std::string& path, SurrogateOptions& options) {
+  std::ifstream in(path);
+  if (!in) throw UserError("SNS", 51, "fault file '" + path + "' not found");
+  std::string line;
+  while (std::getline(in, line)) {
+    auto hash = line.find('#');
+    if (hash != std::string::npos) line.erase(hash);
+    auto eq = line.find('=');
+    std::string key = line.substr(0, eq);
+    key.erase(std::remove_if(key.begin(), key.end(), ::isspace), key.end());
+    if (key.empty()) continue;
+    if (eq == std::string::npos)
+      throw UserError("SNS", 52, path + ": expected key = value, got '" + line + "'");
+    double v = std::stod(line.substr(eq + 1));
+    if (key == "kvt_sign") options.kvtSign = v;
+    else throw UserError("SNS", 50, path + ": unknown fault key '" + key + "'");
+  }
+}
+
+namespace {
+
+Eigen::VectorXd slice(const Eigen::VectorXd& v, const std::vector<Eigen::Index>& idx) {
+  Eigen::VectorXd out(static_cast<Eigen::Index>(idx.size()));
+  for (size_t k = 0; k < idx.size(); ++k) out(static_cast<Eigen::Index>(k)) = v(idx[k]);
+  return out;
+}
+
+Sensitivities sliceSens(const Sensitivities& s, const std::vector<Eigen::Index>& idx) {
+  Sensitivities o;
+  o.base = s.base;
+  o.atBase = slice(s.atBase, idx);
+  o.kn = slice(s.kn, idx);
+  o.kp = slice(s.kp, idx);
+  o.kT = slice(s.kT, idx);
+  o.curvN = slice(s.curvN, idx);
+  o.curvP = slice(s.curvP, idx);
+  o.curvT = slice(s.curvT, idx);
+  return o;
+}
+
+constexpr int kKinds = 4;
+
+} // namespace
+
+Surrogate::Surrogate(std::vector<std::string> cells, chr::FlowOptions flow,
+                     SurrogateOptions options)
+    : cells_(std::move(cells)), flow_(std::move(flow)), options_(options) {}
+
+std::string Surrogate::indexPath() const {
+  std::string stem = anchorStem("index", Condition{}, options_.steps, flow_);
+  return anchorDir(flow_) + "/" + stem.substr(stem.rfind("__") + 2) + ".index";
+}
+
+void Surrogate::saveIndex() const {
+  std::set<std::tuple<double, double, double>> all;
+  {
+    std::ifstream in(indexPath());
+    double a, b, c;
+    while (in >> a >> b >> c) all.insert({a, b, c});
+  }
+  for (const Condition& c : bases_) all.insert({c.dVthnMv, c.dVthpMv, c.tempC});
+  std::ostringstream os;
+  os.precision(17);
+  for (const auto& [a, b, c] : all) os << a << " " << b << " " << c << "\n";
+  spice::writeTextFileAtomic(indexPath(), os.str());
+}
+
+void Surrogate::loadStoredAnchors() {
+  std::ifstream in(indexPath());
+  double a, b, c;
+  AnchorStore store(anchorDir(flow_));
+  while (in >> a >> b >> c) {
+    Condition base{a, b, c};
+    if (std::find_if(bases_.begin(), bases_.end(), [&](const Condition& x) {
+          return x.scaledDistance(base) < 1e-9;
+        }) != bases_.end())
+      continue;
+    std::vector<Fitted> f;
+    for (const auto& cell : cells_) {
+      auto an = store.load(anchorStem(cell, base, options_.steps, flow_));
+      if (!an) break;
+      f.push_back(fit(std::move(*an)));
+    }
+    if (f.size() != cells_.size()) continue; // not stored for every cell
+    bases_.push_back(base);
+    fitted_.push_back(std::move(f));
+  }
+}
+
+Surrogate::Fitted Surrogate::fit(CellAnchor a) const {
+  Fitted f;
+  f.sens = centralDifference(a.samples);
+  f.groups.assign(kKinds, {});
+  for (size_t i = 0; i < a.info.size(); ++i)
+    f.groups[static_cast<int>(a.info[i].kind)].push_back(static_cast<Eigen::Index>(i));
+  const Eigen::MatrixXd values = a.samples.valuesByCondition();
+  const auto condArr = a.samples.conditions();
+  const std::vector<Condition> conds(condArr.begin(), condArr.end());
+  const BasisConstants constants;
+  for (int k = 0; k < kKinds; ++k) {
+    PredictorOptions po;
+    po.relTolerance = options_.relTolerance;
+    po.maxBasisFitRms = options_.maxBasisFitRms;
+    const EntryKind kind = static_cast<EntryKind>(k);
+    po.absFloor = kind == EntryKind::Timing    ? options_.floorTimingNs
+                  : kind == EntryKind::Power   ? options_.floorPowerPj
+                  : kind == EntryKind::Leakage ? options_.floorLeakageNw
+                                               : options_.floorCapacitancePf;
+    TablePredictor tp(sliceSens(f.sens, f.groups[k]), po);
+    if (!f.groups[k].empty() && kind != EntryKind::Capacitance) {
+      Eigen::MatrixXd v(7, static_cast<Eigen::Index>(f.groups[k].size()));
+      for (size_t j = 0; j < f.groups[k].size(); ++j)
+        v.col(static_cast<Eigen::Index>(j)) = values.col(f.groups[k][j]);
+      const BasisKind bk = kind == EntryKind::Timing  ? BasisKind::AlphaDelay
+                           : kind == EntryKind::Power ? BasisKind::AlphaCurrent
+                                                      : BasisKind::Subthreshold;
+      BasisModel bm(bk, constants);
+      std::vector<Condition> rel = conds;
+      try {
+        bm.fit(rel, v);
+        bm.setKvtSign(options_.kvtSign);
+        tp.addBasis(std::move(bm));
+      } catch (const std::exception& e) {
+        warn("SNS", 53, "cell " + a.cell + ": " + entryKindName(kind) +
+                            " basis fit failed, linear/quadratic only: " + e.what());
+      }
+    }
+    f.predictors.push_back(std::move(tp));
+  }
+  f.anchor = std::move(a);
+  return f;
+}
+
+Condition Surrogate::snap(const Condition& c) const {
+  auto r = [](double x, double g, double o) { return o + g * std::round((x - o) / g); };
+  Condition s{r(c.dVthnMv, options_.latticeVthMv, 0), r(c.dVthpMv, options_.latticeVthMv, 0),
+              r(c.tempC, options_.latticeTempC, Condition::kReferenceTempC)};
+  return s;
+}
+
+void Surrogate::addAnchor(const Condition& base, PredictStats* stats) {
+  for (const Condition& b : bases_)
+    if (b.scaledDistance(base) < 1e-9) return;
+  AnchorBuildStats bs;
+  std::vector<CellAnchor> an;
+  if (options_.allowBuild) {
+    an = buildAnchors(cells_, base, options_.steps, flow_, &bs);
+  } else {
+    AnchorStore store(anchorDir(flow_));
+    for (const auto& cell : cells_) {
+      auto a = store.load(anchorStem(cell, base, options_.steps, flow_));
+      if (!a)
+        throw UserError("SNS", 54, "no stored anchor for " + cell + " at " +
+                                       chr::conditionTag(base) +
+                                       " and building anchors is not allowed");
+      an.push_back(std::move(*a));
+    }
+  }
+  std::vector<Fitted> f;
+  for (auto& a : an) f.push_back(fit(std::move(a)));
+  bases_.push_back(base);
+  fitted_.push_back(std::move(f));
+  if (stats) {
+    stats->anchorsBuilt += bs.characterisations > 0;
+    stats->build.characterisations += bs.characterisations;
+    stats->build.decks += bs.decks;
+    stats->build.decksCached += bs.decksCached;
+    stats->build.seconds += bs.seconds;
+  }
+  if (options_.allowBuild) saveIndex();
+}
+
+std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictStats* stats) {
+  // Re-anchor while the policy asks for it; new anchors sit on the lattice.
+  for (int guard = 0; guard < 16; ++guard) {
+    AnchorSet set;
+    for (const Condition& b : bases_) {
+      AnchorSamples s;
+      s.base = b;
+      s.atBase = s.vthnPlus = s.vthnMinus = s.vthpPlus = s.vthpMinus = s.tempPlus =
+          s.tempMinus = Eigen::VectorXd::Zero(1);
+      set.add(s);
+    }
+    AnchorProposal p = set.propose(target, options_.policy);
+    if (p.action == AnchorProposal::Action::UseExisting) break;
+    if (p.action == AnchorProposal::Action::CapacityReached) {
+      if (stats) stats->capacityReached = true;
+      if (bases_.empty()) throw UserError("SNS", 55, "--max-anchors 0: no anchor may be built");
+      warn("SNS", 56, "target " + chr::conditionTag(target) + " lies " +
+                          std::to_string(p.distance) +
+                          " scaled units from the nearest anchor and --max-anchors is "
+                          "reached: predicting from it anyway");
+      break;
+    }
+    Condition where = snap(p.where);
+    const bool known = std::any_of(bases_.begin(), bases_.end(), [&](const Condition& b) {
+      return b.scaledDistance(where) < 1e-9;
+    });
+    if (known) {
+      // The lattice point is already an anchor: try the lattice point nearest the target itself.
+      where = snap(target);
+      if (std::any_of(bases_.begin(), bases_.end(),
+                      [&](const Condition& b) { return b.scaledDistance(where) < 1e-9; }))
+        break;
+    }
+    addAnchor(where, stats);
+  }
+
+  size_t best = 0;
+  double bestD = 1e300;
+  for (size_t i = 0; i < bases_.size(); ++i) {
+    double d = bases_[i].scaledDistance(target);
+    if (d < bestD) { bestD = d; best = i; }
+  }
+  if (stats) stats->anchorsUsed = bases_.size();
+  std::vector<CellPrediction> out;
+  for (Fitted& f : fitted_.at(best)) {
+    CellPrediction cp;
+    cp.cell = f.anchor.cell;
+    cp.header = f.anchor.header;
+    cp.info = f.anchor.info;
+    cp.anchor = bases_[best];
+    cp.anchorDistance = bestD;
+    cp.transientsSaved = f.anchor.transientsPerRun;
+    const Eigen::Index n = f.sens.entryCount();
+    cp.values.resize(n);
+    cp.model.assign(static_cast<size_t>(n), "linear");
+    cp.flagged.assign(static_cast<size_t>(n), false);
+    for (int k = 0; k < kKinds; ++k) {
+      if (f.groups[k].empty()) continue;
+      Prediction p = f.predictors[k].predict(target);
+      for (size_t j = 0; j < f.groups[k].size(); ++j) {
+        const Eigen::Index i = f.groups[k][j];
+        const Eigen::Index jj = static_cast<Eigen::Index>(j);
+        double v = p.values(jj);
+        std::string m = entryModelName(p.model[j]);
+        if (p.beyondTolerance[j]) {
+          // No basis fitted well enough: the diagonal quadratic of the anchor.
+          v += p.linearCurvatureError(jj);
+          m = "quadratic";
+        }
+        cp.values(i) = v;
+        cp.model[static_cast<size_t>(i)] = m;
+      }
+    }
+    cp.libertyCell = f.anchor.baseCell;
+    applyEntries(cp.libertyCell, cp.cell, cp.values);
+    out.push_back(std::move(cp));
+  }
+  return out;
+}
+
+} // namespace yaps
+
+namespace yaps {
+
+PredictRunResult predictToLiberty(const std::vector<std::string>& cells,
+                                  const chr::FlowOptions& flow, const SurrogateOptions& so,
+                                  const Condition& target, const std::string& outDir) {
+  auto t0 = std::chrono::steady_clock::now();
+  PredictRunResult r;
+  Surrogate s(cells, flow, so);
+  s.loadStoredAnchors();
+  std::vector<CellPrediction> pred = s.predict(target, &r.stats);
+  fs::create_directories(outDir);
+  for (const CellPrediction& p : pred) {
+    std::map<std::string, size_t> use;
+    for (const auto& m : p.model) use[m]++;
+    std::ostringstream note;
+    note << "Predicted by the Yaps sensitivity surrogate from anchor "
+         << chr::conditionTag(p.anchor) << " (steps " << so.steps.vthnMv << " mV, "
+         << so.steps.vthpMv << " mV, " << so.steps.tempC << " C; scaled distance "
+         << p.anchorDistance << "); models:";
+    for (const auto& [m, n] : use) {
+      note << " " << m << " " << n;
+      r.modelUse[p.cell + " " + m] += n;
+    }
+    if (so.kvtSign != 1.0) note << "; PLANTED FAULT kvt sign " << so.kvtSign;
+    const std::string path = outDir + "/" + chr::libertyFileName(p.cell, target);
+    chr::writeCellLibrary(path, p.header, p.libertyCell, p.cell, target, "predicted",
+                          {note.str()});
+    r.files.push_back(path);
+    r.transientsSaved += p.transientsSaved;
+  }
+  r.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  return r;
+}
+
+} // namespace yaps

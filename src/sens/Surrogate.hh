@@ -1,0 +1,119 @@
+// SPDX-License-Identifier: Apache-2.0
+#pragma once
+
+// Prediction of every entry of a cell at a target (ΔVthn, ΔVthp, T) from
+// stored anchors: per entry the linear model, or where its curvature error
+// exceeds the tolerance the diagonal quadratic or a fitted basis model
+// (alpha-power for timing and power, subthreshold for leakage). New anchors
+// are built on a fixed lattice when the target lies beyond maxDistance from
+// every anchor, so anchors are shared between targets and never sit on an
+// arbitrary target.
+
+#include "sens/Anchor.hh"
+#include "sens/AnchorSet.hh"
+#include "sens/TablePredictor.hh"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace yaps {
+
+struct SurrogateOptions {
+  AnchorSteps steps;
+  ReanchorPolicy policy;
+  // The lattice new anchors snap to: ΔVth multiples of latticeVthMv, T at
+  // Tr + multiples of latticeTempC.
+  double latticeVthMv = 50.0;
+  double latticeTempC = 50.0;
+  Condition firstAnchor;       // (0, 0, 25 C)
+  bool allowBuild = true;      // false: only stored anchors (predict without ngspice)
+  // Per entry kind: tolerance of the linear model and absolute floor
+  // (the measured integration noise, in the entry's unit).
+  double relTolerance = 0.01;
+  double floorTimingNs = 1e-4;
+  double floorPowerPj = 1e-4;
+  double floorLeakageNw = 1e-3;
+  double floorCapacitancePf = 1e-5;
+  double maxBasisFitRms = 0.02;
+  // Planted fault: −1 flips the sign of kvt in every basis model after its fit.
+  double kvtSign = 1.0;
+};
+
+// Reads "kvt_sign = -1" style key = value lines (tests/cases/faults/kvt_flipped.cfg);
+// an unknown key is a UserError (SNS-0050).
+void readSurrogateFaults(const std::string& path, SurrogateOptions& options);
+
+struct CellPrediction {
+  std::string cell;
+  liberty::Cell libertyCell;       // structure of the anchor, predicted values
+  liberty::LibraryHeader header;
+  std::vector<EntryInfo> info;
+  Eigen::VectorXd values;
+  std::vector<std::string> model;  // per entry: linear, quadratic, basis-alpha, basis-subthreshold
+  std::vector<bool> flagged;       // no model met the tolerance estimate
+  Condition anchor;                // the anchor that served
+  double anchorDistance = 0;       // scaled
+  double transientsSaved = 0;      // of a direct run at the target
+};
+
+struct PredictStats {
+  size_t anchorsBuilt = 0, anchorsUsed = 0;
+  bool capacityReached = false;
+  AnchorBuildStats build;
+};
+
+class Surrogate {
+public:
+  Surrogate(std::vector<std::string> cells, chr::FlowOptions flow, SurrogateOptions options);
+
+  // Loads the anchors listed in the store's index for these cells.
+  void loadStoredAnchors();
+  // Makes sure an anchor serves the target (building on the lattice while
+  // allowed), then predicts every cell.
+  std::vector<CellPrediction> predict(const Condition& target, PredictStats* stats = nullptr);
+  // Adds (building if not stored) an anchor at `base`.
+  void addAnchor(const Condition& base, PredictStats* stats = nullptr);
+  const std::vector<Condition>& anchors() const { return bases_; }
+  const SurrogateOptions& options() const { return options_; }
+
+private:
+  struct Fitted {
+    CellAnchor anchor;
+    Sensitivities sens;
+    // Per entry kind: the indices of its entries and its predictor.
+    std::vector<std::vector<Eigen::Index>> groups;
+    std::vector<TablePredictor> predictors;
+  };
+  Fitted fit(CellAnchor a) const;
+  Condition snap(const Condition& c) const;
+  std::string indexPath() const;
+  void saveIndex() const;
+
+  std::vector<std::string> cells_;
+  chr::FlowOptions flow_;
+  SurrogateOptions options_;
+  std::vector<Condition> bases_;
+  std::vector<std::vector<Fitted>> fitted_; // [anchor][cell]
+};
+
+} // namespace yaps
+
+namespace yaps {
+
+struct PredictRunResult {
+  std::vector<std::string> files;
+  double transientsSaved = 0;
+  double seconds = 0;
+  PredictStats stats;
+  std::map<std::string, size_t> modelUse; // "cell model" -> entries
+};
+
+// `yaps predict`: loads stored anchors, re-anchors if allowed and needed,
+// predicts every cell at the target and writes one Liberty file per cell
+// with the same name as `yaps char` would, marked predicted.
+PredictRunResult predictToLiberty(const std::vector<std::string>& cells,
+                                  const chr::FlowOptions& flow, const SurrogateOptions& so,
+                                  const Condition& target, const std::string& outDir);
+
+} // namespace yaps

@@ -1,0 +1,87 @@
+// SPDX-License-Identifier: Apache-2.0
+#pragma once
+
+// Held-out validation of the surrogate against direct characterisation,
+// the integration-noise measurement behind the absolute floors and the
+// step-size study behind the anchor steps.
+
+#include "sens/Surrogate.hh"
+
+#include <string>
+#include <vector>
+
+namespace yaps {
+
+struct ValidateOptions {
+  int points = 8;
+  unsigned seed = 1;
+  std::string outDir = "reports";
+  std::string reportName = "validate"; // <outDir>/<name>.md and <name>_*.png
+  double relBound = 0.05;              // worst |relative error| allowed
+  bool plots = true;
+};
+
+struct EntryError {
+  std::string cell;
+  EntryInfo info;
+  Condition point;
+  Condition anchor;
+  double predicted = 0, direct = 0;
+  double error = 0; // |p − d| / max(|d|, floor)
+  std::string model;
+};
+
+struct GroupStats {
+  size_t count = 0;
+  double worst = 0, median = 0;
+  EntryError worstEntry;
+  std::vector<size_t> histogram; // bins of histogramEdges()
+};
+
+struct ValidateResult {
+  std::vector<Condition> points;
+  std::vector<Condition> anchors;
+  std::vector<EntryError> errors;
+  std::map<std::string, GroupStats> byCellKind; // "cell kind"
+  std::map<std::string, GroupStats> byArc;      // "cell arc table-kind"
+  std::map<std::string, size_t> modelUse;       // "kind model" -> entries
+  GroupStats timingAndPower;
+  bool pass = false;
+  std::string verdict; // why it failed, naming the worst entry
+  double directTransients = 0, predictSeconds = 0;
+  PredictStats predictStats;
+};
+
+// Relative-error bin edges of the histograms (fractions).
+const std::vector<double>& histogramEdges();
+
+// N points uniform in ΔVth ±50 mV, T −40..125 C, redrawn if within 1e-6 of
+// an anchor or of the anchor lattice.
+std::vector<Condition> drawHeldOutPoints(int n, unsigned seed,
+                                         const std::vector<Condition>& avoid);
+
+ValidateResult validateSurrogate(const std::vector<std::string>& cells,
+                                 const chr::FlowOptions& flow, Surrogate& surrogate,
+                                 const ValidateOptions& options);
+
+// Writes <outDir>/<name>.md and PNG histograms (gnuplot); returns the .md path.
+std::string writeValidateReport(const ValidateResult& r, const SurrogateOptions& so,
+                                const ValidateOptions& options);
+
+// Integration noise: the same condition run with the default transient
+// controls and with tightened ones; per entry kind the largest |difference|.
+struct NoiseResult {
+  std::map<std::string, double> worstAbs; // kind -> largest |default − tight|
+  std::map<std::string, double> medianRel;
+  std::string tightTstep, tightOptions;
+};
+NoiseResult measureNoise(const std::vector<std::string>& cells, const chr::FlowOptions& flow,
+                         const std::string& tightTstep, const std::string& tightOptions);
+
+// Step study: derivative estimates at several steps per axis, chooseStepSize
+// per entry with the measured noise; written to <outDir>/<name>_steps.md.
+std::string stepStudy(const std::vector<std::string>& cells, const chr::FlowOptions& flow,
+                      const std::vector<double>& steps, const NoiseResult& noise,
+                      const ValidateOptions& options);
+
+} // namespace yaps
