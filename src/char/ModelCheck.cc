@@ -4,6 +4,8 @@
 #include "char/Compare.hh"
 #include "liberty/LibertyParser.hh"
 #include "liberty/LibertyReader.hh"
+#include "liberty/LibertyWriter.hh"
+#include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
 
 #include <algorithm>
@@ -379,6 +381,48 @@ ModelCheckResult checkModelFile(const std::string &path, FlowOptions flow,
               options, r);
   }
   return r;
+}
+
+void writeMergedLibrary(const std::vector<std::string> &modelPaths,
+                        const std::string &outPath, const std::string &libraryName) {
+  if (modelPaths.empty())
+    throw UserError("CHK", 6, "merge: no model file");
+  ModelFile first = readModelFile(modelPaths.front());
+  LibraryHeader header = first.header;
+  std::vector<Cell> cells = first.cells;
+  for (size_t i = 1; i < modelPaths.size(); ++i) {
+    ModelFile f = readModelFile(modelPaths[i]);
+    if (f.condition.toVector() != first.condition.toVector())
+      throw UserError("CHK", 7, "merge: " + f.path + " has another condition than " +
+                                    first.path);
+    if (f.header.timeUnit != header.timeUnit ||
+        f.header.leakagePowerUnit != header.leakagePowerUnit ||
+        picofaradsPerUnit(f.header) != picofaradsPerUnit(header))
+      throw UserError("CHK", 8, "merge: " + f.path + " has other units than " +
+                                    first.path);
+    for (const auto &t : f.header.templates)
+      if (!header.findTemplate(t.name))
+        header.templates.push_back(t);
+    cells.insert(cells.end(), f.cells.begin(), f.cells.end());
+  }
+  const Condition &c = first.condition;
+  liberty::WriteOptions wo;
+  wo.libraryName = libraryName;
+  wo.comments.push_back("Yaps merged library: the cells of " +
+                        std::to_string(modelPaths.size()) +
+                        " characterised model files, values unchanged.");
+  wo.temperature = c.tempC;
+  char buf[120];
+  std::snprintf(buf, sizeof buf, "dvthn=%gmV dvthp=%gmV temp=%gC", c.dVthnMv,
+                c.dVthpMv, c.tempC);
+  wo.operatingConditionsName = libraryName;
+  wo.extraStringAttributes.push_back({"yaps_condition", buf});
+  wo.extraStringAttributes.push_back({"yaps_origin", "characterised"});
+  wo.voltageMap = {{"VPWR", 1.8}, {"KAPWR", 1.8}, {"VGND", 0.0},
+                   {"VPB", 1.8},  {"VNB", 0.0}};
+  std::ostringstream os;
+  liberty::writeLiberty(os, header, cells, wo);
+  spice::writeTextFileAtomic(outPath, os.str());
 }
 
 std::string formatModelCheck(const ModelCheckResult &r,

@@ -69,6 +69,12 @@ void checkCell(const std::string &shortCell, const liberty::Cell &model,
 ModelCheckResult checkModelFile(const std::string &path, FlowOptions flow,
                                 const ModelCheckOptions &options);
 
+// Writes one library holding the cells of several model files of one
+// condition (for mapping a design onto all written cells). Files of other
+// conditions or with other units throw UserError.
+void writeMergedLibrary(const std::vector<std::string> &modelPaths,
+                        const std::string &outPath, const std::string &libraryName);
+
 // A table of the checked tables with their worst errors, then the failures.
 std::string formatModelCheck(const ModelCheckResult &r,
                              const ModelCheckOptions &options);

@@ -1,0 +1,28 @@
+* Yaps gate-level deck: {{title}}
+* A netlist of lpflow cells (a design Yosys mapped, or a chain) built from the
+* kit's transistor netlists, driven by PWL inputs, with the same supplies as
+* the characterisation decks (VPWR and KAPWR measured apart). The measures are
+* printed once as point 0 of the @yaps-point protocol.
+.lib "{{models}}" tt
+{{subckts}}
+.temp {{temp}}
+.option {{options}}
+
+vvpwr vpwr 0 {{vdd}}
+vkapwr kapwr 0 {{vdd}}
+vvgnd vgnd 0 0
+vvpb vpb 0 {{vdd}}
+vvnb vnb 0 0
+{{sources}}
+{{instances}}
+{{loads}}
+
+.control
+set numdgt=12
+tran {{tstep}} {{tstop}}
+{{measures}}
+echo "@yaps-point 0"
+print {{prints}}
+echo "@yaps-end"
+.endc
+.end
