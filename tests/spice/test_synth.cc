@@ -22,6 +22,7 @@ namespace fs = std::filesystem;
 
 namespace proof {
 
+extern const std::string kSrc;
 const std::string kSrc = YAPS_SOURCE_DIR;
 
 fs::path workDir() {
