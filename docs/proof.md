@@ -1,0 +1,68 @@
+# Proof harness
+
+How CI proves a landing (issue 5). Every figure comes from our own ngspice runs;
+`reports/ci_summary.md` holds the last full run's numbers.
+
+## Model checker: `yaps check`
+
+```sh
+build/yaps check --model samples/lpflow_isobufsrc_4__n+0mV_p+0mV_25C.lib [--netlist CELL=FILE] [--tolerance 0.05]
+```
+
+Reads a Liberty file Yaps wrote (its cells and its `yaps_condition`), characterises those cells directly
+at that condition (the deck cache makes an unchanged run free) and compares entry by entry
+(`src/char/ModelCheck.*`):
+
+- every timing arc, paired by (related_pin, timing_type, when): `timing_sense` and every table
+  (grid indices in the direct library's units, then values);
+- every `internal_power` group, paired by (related_pin, related_pg_pin, when): a group present on one side only
+  is named as a failure, and its energies are compared with zero on the other side;
+- pin capacitances (converted through `capacitive_load_unit`), `max_capacitance`, leakage per `when` and
+  `cell_leakage_power`; the library's time, voltage and leakage units.
+
+Error = |model − direct| / max(|direct|, floor), floor 0 for timing and capacitance, 2 fJ for energies
+(`kEnergyFloorPj`, Compare.hh). Worst error per table ≤ tolerance (5%). Each failure prints
+`[ERROR CHK-0010] <cell> arc <arc> table <table>: worst error ..% > 5.0% at entry [i,j] (index_1 .., index_2 ..) model .. direct ..`.
+Exit code 3 on failure.
+
+## Planted faults (tests/cases/faults/, written by make_faults.py)
+
+| case | edit | caught by |
+|---|---|---|
+| `inputiso1n_1_rise_fall_swapped.lib` | cell_rise ↔ cell_fall on A->X | A->X cell_rise 354% at [6,0] (model 0.5387, direct 0.1186 ns); cell_fall 78% |
+| `isobufsrc_4_cap_in_fF.lib` | pin A capacitance ×1000 (fF under pF) | pin A capacitance 99900% (model 2.0566, direct 0.0020566 pF) |
+| `isobufsrc_4_wrong_sense.lib` | SLEEP->X positive_unate | SLEEP->X timing_sense, entry [0]: model positive_unate, direct negative_unate |
+| `clkbufkapwr_2_energy_on_vpwr.lib` | A->X group related_pg_pin KAPWR → VPWR | both groups named; KAPWR rise_power 100% at [0,0] (model 0, direct 0.00765 pJ); VPWR rise_power at [6,6] model 0.4656 pJ, direct 0 |
+| `inputiso1n_1_pullup_2L.spice` | X7 (output pull-up) l 0.15 → 0.30 µm | A->X cell_rise 49% at [0,6] (model 1.290, direct 2.537 ns), and 11 more tables |
+| `isobufsrc_4_pulldown_2L.spice` (earlier) | output pull-down l doubled | X A cell_fall (tests/spice/test_fault_pulldown.cc) |
+
+The timing-sense fault is caught on a categorical entry: the direct deck measures the output edge the function
+gives for each input edge, and the sense must be that one. The kvt fault and the surrogate playback belong to
+`yaps validate`.
+
+## Yosys (synth/map.tcl)
+
+`yosys -c synth/map.tcl` with `YAPS_LIBERTY_FILE`, `YAPS_DESIGN`, `YAPS_MAPPED`, `YAPS_MAPPER`:
+`read_liberty -lib`, `synth`, `dfflibmap -liberty`, then
+- `abc -liberty` on the merged library of all seven cells (`writeMergedLibrary`);
+- `extract` on a one-cell library: ABC refuses a library with one cell class ("Library with only 1 cell
+  classes cannot be used", measured), so the cell's own function, read from its Liberty, is matched in the
+  synthesised gates. The buffer (clkbufkapwr_2) is instantiated: Yosys removes a buffer as no logic.
+
+`tests/cases/designs/<cell>.v` use each cell's function; `iso_domain.v` instantiates the isolation cells, the
+KAPWR buffer/gate/inverter and the latch (semantics Yosys cannot infer) and leaves its plain logic
+`(a_iso & ~b_iso) | ~c_iso` and `~sleep` to ABC, which maps them onto inputiso0p_1, inputiso1n_1 and
+clkinvkapwr_8. The script fails if a generic Yosys cell remains.
+
+## OpenSTA against ngspice (sta/report_power.tcl, sta/path_delay.tcl, decks/netlist_tran.sp)
+
+- `report_power` on the mapped iso_domain netlist with `iso_domain_power.sdc` (clk 10 ns, a 1 and d 0.5
+  transitions per period, sleep/b/c held, 0.05 ns input slews, 5 fF loads). The same netlist is built from the
+  kit's transistor subckts and run in ngspice with the same stimulus; the supplies' average power over 40 ns
+  minus STA's instance switching and leakage power is the direct internal power (input nets are charged by the
+  ideal sources, which neither side counts). Bound 10% on internal and total power (the whole-path bound:
+  a design sums many interpolated look-ups, each held to 5%).
+- The chain in → inputiso1n_1 → clkbufkapwr_2 → isobufsrc_4 → out (10 fF): `report_checks` data arrival
+  (sum of cell delays) against the 50%-to-50% delay of the chain's transient, ≤ 10% for both edges.
+
+Tests: `tests/spice/test_faults.cc` (ModelCheck.*), `test_synth.cc` (Synth.*), `test_sta.cc` (StaProof.*).
