@@ -221,6 +221,9 @@ SurrogateOptions surrogateOptions(CLI::App &cmd) {
     readSurrogateFaults(cmd.get_option("--fault")->as<std::string>(), so);
   if (cmd.count("--no-build"))
     so.allowBuild = false;
+  if (cmd.count("--max-distance"))
+    so.policy.maxDistance = so.policy.maxStep =
+        cmd.get_option("--max-distance")->as<double>();
   return so;
 }
 
@@ -259,7 +262,7 @@ int runValidate(CLI::App &cmd, const CommonArgs &a) {
                 << ", median relative " << nr.medianRel[k] << "\n";
     if (cmd.count("--step-study"))
       std::cout << "wrote "
-                << stepStudy(cells, fo, {2.5, 5, 10, 20, 40}, nr, vo) << "\n";
+                << stepStudy(cells, fo, {5, 10, 20}, nr, vo) << "\n";
     return 0;
   }
   Surrogate s(cells, fo, so);
@@ -345,6 +348,7 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   addCondition(pre, a);
   pre->add_option("--out", a.out, "output folder");
   pre->add_option("--max-anchors", "most anchors kept (8)");
+  pre->add_option("--max-distance", "scaled distance beyond which a new anchor is built");
   pre->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   pre->add_flag("--no-build", "use stored anchors only, never run ngspice");
   addRunner(pre, a);
@@ -357,6 +361,7 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   val->add_option("--out", a.out, "report folder (reports)");
   val->add_option("--name", "report name (validate)");
   val->add_option("--max-anchors", "most anchors kept (8)");
+  val->add_option("--max-distance", "scaled distance beyond which a new anchor is built");
   val->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   val->add_flag("--no-build", "use stored anchors only, never build one");
   val->add_flag("--noise-study", "measure integration noise (default vs tight runs)");

@@ -154,7 +154,7 @@ Surrogate::Fitted Surrogate::fit(CellAnchor a) const {
 Condition Surrogate::snap(const Condition& c) const {
   auto r = [](double x, double g, double o) { return o + g * std::round((x - o) / g); };
   Condition s{r(c.dVthnMv, options_.latticeVthMv, 0), r(c.dVthpMv, options_.latticeVthMv, 0),
-              r(c.tempC, options_.latticeTempC, Condition::kReferenceTempC)};
+              r(c.tempC, options_.latticeTempC, options_.latticeTempOriginC)};
   return s;
 }
 
@@ -193,7 +193,7 @@ void Surrogate::addAnchor(const Condition& base, PredictStats* stats) {
 std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictStats* stats) {
   // Re-anchor while the policy asks for it; new anchors sit on the lattice.
   for (int guard = 0; guard < 16; ++guard) {
-    AnchorSet set;
+    AnchorSet set(options_.scale);
     for (const Condition& b : bases_) {
       AnchorSamples s;
       s.base = b;
@@ -229,7 +229,7 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
   size_t best = 0;
   double bestD = 1e300;
   for (size_t i = 0; i < bases_.size(); ++i) {
-    double d = bases_[i].scaledDistance(target);
+    double d = bases_[i].scaledDistance(target, options_.scale);
     if (d < bestD) { bestD = d; best = i; }
   }
   if (stats) stats->anchorsUsed = bases_.size();

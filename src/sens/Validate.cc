@@ -94,9 +94,11 @@ ValidateResult validateSurrogate(const std::vector<std::string>& cells,
   const SurrogateOptions& so = surrogate.options();
   // Lattice points are where anchors may be built: held-out points avoid them.
   std::vector<Condition> avoid = surrogate.anchors();
-  for (double n = -50; n <= 50; n += so.latticeVthMv)
-    for (double p = -50; p <= 50; p += so.latticeVthMv)
-      for (double t = -75; t <= 125; t += so.latticeTempC) avoid.push_back({n, p, t});
+  for (int i = -2; i <= 2; ++i)
+    for (int j = -2; j <= 2; ++j)
+      for (int k = -4; k <= 4; ++k)
+        avoid.push_back({i * so.latticeVthMv, j * so.latticeVthMv,
+                         so.latticeTempOriginC + k * so.latticeTempC});
   r.points = drawHeldOutPoints(options.points, options.seed, avoid);
 
   // Direct runs at every held-out point (cached by deck hash).
@@ -177,18 +179,29 @@ std::string writeValidateReport(const ValidateResult& r, const SurrogateOptions&
      << so.floorTimingNs << " ns, power " << so.floorPowerPj << " pJ, leakage "
      << so.floorLeakageNw << " nW, capacitance " << so.floorCapacitancePf << " pF.\n\n"
      << "Anchor steps: dVthn " << so.steps.vthnMv << " mV, dVthp " << so.steps.vthpMv
-     << " mV, T " << so.steps.tempC << " C; lattice " << so.latticeVthMv << " mV / "
-     << so.latticeTempC << " C; max distance " << so.policy.maxDistance
-     << " scaled units; kvt sign " << so.kvtSign << ".\n\n"
+     << " mV, T " << so.steps.tempC << " C; anchor lattice " << so.latticeVthMv
+     << " mV / " << so.latticeTempC << " C from " << so.latticeTempOriginC
+     << " C; max distance " << so.policy.maxDistance << " in units of ("
+     << so.scale.vthnMv << " mV, " << so.scale.vthpMv << " mV, " << so.scale.tempC
+     << " C); kvt sign " << so.kvtSign << ".\n\n"
      << "**" << r.verdict << "**\n\n"
      << "Median |relative error| of timing and power entries: " << pct(r.timingAndPower.median)
      << " over " << r.timingAndPower.count << " comparisons.\n\n";
-  md << "## Points and anchors\n\n| point | anchor that served |\n|---|---|\n";
+  md << "## Points and anchors\n\n| point | anchor that served | distance (10 mV, 10 C units) | worst "
+        "timing | worst power | worst leakage |\n|---|---|---|---|---|---|\n";
   for (const auto& p : r.points) {
     std::string a = "-";
+    double dist = 0;
+    std::map<EntryKind, double> w;
     for (const auto& e : r.errors)
-      if (e.point.scaledDistance(p) < 1e-9) { a = chr::conditionTag(e.anchor); break; }
-    md << "| " << chr::conditionTag(p) << " | " << a << " |\n";
+      if (e.point.scaledDistance(p) < 1e-9) {
+        a = chr::conditionTag(e.anchor);
+        dist = e.anchor.scaledDistance(p);
+        w[e.info.kind] = std::max(w[e.info.kind], e.error);
+      }
+    md << "| " << chr::conditionTag(p) << " | " << a << " | " << dist << " | "
+       << pct(w[EntryKind::Timing]) << " | " << pct(w[EntryKind::Power]) << " | "
+       << pct(w[EntryKind::Leakage]) << " |\n";
   }
   md << "\nAnchors built or loaded: ";
   for (const auto& a : r.anchors) md << chr::conditionTag(a) << " ";

@@ -213,17 +213,23 @@ TEST_F(SurrogateFixture, FlippedKvtPushesBasisEntriesOut) {
 
 TEST_F(SurrogateFixture, NearestAnchorServesAndNoBuildWithoutPermission) {
   storeAnchor(flow, Condition{}, so.steps);
-  storeAnchor(flow, Condition{0, 0, 75}, so.steps);
+  storeAnchor(flow, Condition{0, 0, 85}, so.steps);
   Surrogate s({kCell}, flow, so);
   s.addAnchor(Condition{});
-  s.addAnchor(Condition{0, 0, 75});
+  s.addAnchor(Condition{0, 0, 85});
   auto p = s.predict(Condition{5, 5, 70});
-  EXPECT_EQ(p[0].anchor.tempC, 75);
-  p = s.predict(Condition{-5, 5, 30});
+  EXPECT_EQ(p[0].anchor.tempC, 85);
+  p = s.predict(Condition{-5, 5, 40});
   EXPECT_EQ(p[0].anchor.tempC, 25);
   // Beyond maxDistance a lattice anchor is needed; none is stored and
   // building is off: a user error, not a crash.
   EXPECT_THROW(s.predict(Condition{50, 50, -40}), UserError);
+  // The lattice anchor it asked for is T = 0 (origin 0 C, 85 C apart);
+  // once stored, it serves.
+  storeAnchor(flow, Condition{0, 0, 0}, so.steps);
+  p = s.predict(Condition{50, 50, -40});
+  EXPECT_EQ(p[0].anchor.tempC, 0);
+  EXPECT_EQ(p[0].anchor.dVthnMv, 0);
 }
 
 TEST_F(SurrogateFixture, CapacityReachedPredictsFromNearest) {
