@@ -25,5 +25,9 @@ struct CommonArgs {
 
 void registerCommands(CLI::App &app, CommonArgs &args);
 int dispatch(CLI::App &app, const CommonArgs &args);
+// plan, run-deck, collect (app/ScaleOutCommands.cc); dispatch returns -1
+// when none of them was given.
+void registerScaleOutCommands(CLI::App &app);
+int dispatchScaleOutCommands(CLI::App &app);
 
 } // namespace yaps::app

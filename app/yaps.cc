@@ -14,13 +14,15 @@ int main(int argc, char **argv) {
   app.require_subcommand(1);
   yaps::app::CommonArgs common;
   yaps::app::registerCommands(app, common);
+  yaps::app::registerScaleOutCommands(app);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError &e) {
     return app.exit(e);
   }
   try {
-    return yaps::app::dispatch(app, common);
+    int rc = yaps::app::dispatchScaleOutCommands(app);
+    return rc >= 0 ? rc : yaps::app::dispatch(app, common);
   } catch (const yaps::UserError &e) {
     std::cerr << e.what() << "\n";
     return 2;

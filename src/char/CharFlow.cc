@@ -9,6 +9,8 @@
 #include "util/Message.hh"
 
 #include <algorithm>
+#include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -52,17 +54,14 @@ std::string shippedLibertyPath() {
          "/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 }
 
-FlowResult characterise(const std::vector<std::string> &cells,
-                        const FlowOptions &options) {
+FlowPlan planFlow(const std::vector<std::string> &cells,
+                  const FlowOptions &options) {
   const std::string refPath = options.referenceLiberty.empty()
                                   ? shippedLibertyPath()
                                   : options.referenceLiberty;
   liberty::Group lib = liberty::parseLibertyFile(refPath);
-  FlowResult result;
-  result.header = liberty::readHeader(lib);
-  Characteriser ch(result.header, options.charOptions);
-  std::vector<spice::DeckJob> jobs;
-  std::vector<CellPlan> plans;
+  FlowPlan fp{liberty::readHeader(lib), cells, {}, {}};
+  Characteriser ch(fp.header, options.charOptions);
   for (const auto &shortName : cells) {
     liberty::Cell ref = liberty::readCell(lib, fullCellName(shortName));
     auto it = options.netlists.find(shortName);
@@ -81,19 +80,71 @@ FlowResult characterise(const std::vector<std::string> &cells,
       throw UserError("CLI", 14, "--netlist-source '" + options.netlistSource +
                                      "': expected plain or extracted");
     CellNetlist net = CellNetlist::load(spiceFile, fullCellName(shortName));
-    plans.push_back(ch.plan(ref, net, jobs));
+    fp.plans.push_back(ch.plan(ref, net, fp.jobs));
   }
-  spice::NgspiceRunner runner(options.runner);
-  std::vector<spice::DeckResult> results = runner.run(jobs);
+  return fp;
+}
+
+FlowResult assembleFlow(const FlowPlan &fp, const FlowOptions &options,
+                        const std::vector<spice::DeckResult> &results) {
+  FlowResult result;
+  result.header = fp.header;
+  Characteriser ch(fp.header, options.charOptions);
   for (const auto &r : results) {
     ++result.decks;
     result.decksCached += r.fromCache;
     result.transientPoints += r.points.size();
   }
-  for (size_t i = 0; i < plans.size(); ++i)
+  for (size_t i = 0; i < fp.plans.size(); ++i)
     result.cells.push_back(
-        {cells[i], ch.assemble(plans[i], results), plans[i].reference});
+        {fp.cells[i], ch.assemble(fp.plans[i], results), fp.plans[i].reference});
   return result;
+}
+
+FlowResult characterise(const std::vector<std::string> &cells,
+                        const FlowOptions &options) {
+  FlowPlan fp = planFlow(cells, options);
+  spice::NgspiceRunner runner(options.runner);
+  return assembleFlow(fp, options, runner.run(fp.jobs));
+}
+
+std::vector<Condition> readConditionsFile(const std::string &path) {
+  std::istringstream in(spice::readTextFile(path));
+  std::string line;
+  std::vector<Condition> out;
+  int n = 0;
+  while (std::getline(in, line)) {
+    ++n;
+    size_t hash = line.find('#');
+    if (hash != std::string::npos)
+      line.resize(hash);
+    std::istringstream ls(line);
+    std::vector<std::string> tok;
+    std::string t;
+    while (ls >> t)
+      tok.push_back(t);
+    if (tok.empty())
+      continue;
+    auto bad = [&](const std::string &why) {
+      return UserError("CLI", 20, path + ":" + std::to_string(n) + ": " + why +
+                                      " (expected 'dvthn_mV dvthp_mV temp_C')");
+    };
+    if (tok.size() != 3)
+      throw bad(std::to_string(tok.size()) + " fields");
+    double v[3];
+    for (int i = 0; i < 3; ++i) {
+      char *end = nullptr;
+      v[i] = std::strtod(tok[i].c_str(), &end);
+      if (end == tok[i].c_str() || *end)
+        throw bad("'" + tok[i] + "' is not a number");
+    }
+    if (std::fabs(v[0]) > 300 || std::fabs(v[1]) > 300)
+      throw bad("threshold shift beyond +-300 mV");
+    out.push_back(Condition{v[0], v[1], v[2]});
+  }
+  if (out.empty())
+    throw UserError("CLI", 21, path + ": no conditions");
+  return out;
 }
 
 std::string conditionTag(const Condition &c) {

@@ -47,6 +47,23 @@ struct FlowResult {
 FlowResult characterise(const std::vector<std::string> &cells,
                         const FlowOptions &options);
 
+// The two halves of characterise(): the decks of every cell, and the cells
+// built from the decks' results (indexed like FlowPlan::jobs).
+struct FlowPlan {
+  liberty::LibraryHeader header;
+  std::vector<std::string> cells;
+  std::vector<CellPlan> plans;
+  std::vector<spice::DeckJob> jobs;
+};
+FlowPlan planFlow(const std::vector<std::string> &cells,
+                  const FlowOptions &options);
+FlowResult assembleFlow(const FlowPlan &plan, const FlowOptions &options,
+                        const std::vector<spice::DeckResult> &results);
+
+// A conditions file: one "dvthn_mV dvthp_mV temp_C" a line; '#' starts a
+// comment. Bad lines are UserErrors naming file and line.
+std::vector<Condition> readConditionsFile(const std::string &path);
+
 // File and library names carry the cell and the condition:
 // lpflow_clkbufkapwr_2__n+0mV_p+0mV_25C.lib
 std::string conditionTag(const Condition &c);

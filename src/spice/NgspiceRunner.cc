@@ -107,6 +107,11 @@ DeckResult NgspiceRunner::runOne(const DeckJob &job) const {
       }
     }
   }
+  if (config_.cachedOnly)
+    throw UserError("SPC", 46,
+                    "deck " + job.name + " (" + res.key + ") is not in the cache " +
+                        config_.cacheDir +
+                        ": run the job list (yaps plan) before yaps collect");
   auto t0 = std::chrono::steady_clock::now();
   std::string out = simulate(job.name, job.text);
   res.seconds = std::chrono::duration<double>(

@@ -32,6 +32,7 @@ struct RunnerConfig {
   std::string workDir;           // empty: a fresh folder under the temp dir
   bool keepFiles = false;        // keep decks and logs for inspection
   bool progress = true;          // progress lines on stderr
+  bool cachedOnly = false;       // collect mode: a deck missing from the cache is an error
 };
 
 // A worker pool of `ngspice -b` processes. Every deck runs in its own folder
