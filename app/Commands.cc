@@ -221,6 +221,8 @@ SurrogateOptions surrogateOptions(CLI::App &cmd) {
     readSurrogateFaults(cmd.get_option("--fault")->as<std::string>(), so);
   if (cmd.count("--no-build"))
     so.allowBuild = false;
+  if (cmd.count("--model"))
+    so.modelChoice = cmd.get_option("--model")->as<std::string>();
   if (cmd.count("--max-distance"))
     so.policy.maxDistance = so.policy.maxStep =
         cmd.get_option("--max-distance")->as<double>();
@@ -259,7 +261,8 @@ int runValidate(CLI::App &cmd, const CommonArgs &a) {
     NoiseResult nr = measureNoise(cells, fo, "1e-12", "method=gear reltol=1e-4");
     for (const auto &[k, v] : nr.worstAbs)
       std::cout << "noise " << k << ": largest |default - tight| " << v
-                << ", median relative " << nr.medianRel[k] << "\n";
+                << ", median relative " << nr.medianRel[k] << " ("
+                << nr.worstEntry[k] << ")\n";
     if (cmd.count("--step-study"))
       std::cout << "wrote "
                 << stepStudy(cells, fo, {5, 10, 20}, nr, vo) << "\n";
@@ -349,6 +352,8 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   pre->add_option("--out", a.out, "output folder");
   pre->add_option("--max-anchors", "most anchors kept (8)");
   pre->add_option("--max-distance", "scaled distance beyond which a new anchor is built");
+  pre->add_option("--model", "auto (per entry), or linear, quadratic, basis for every entry")
+      ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis"}));
   pre->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   pre->add_flag("--no-build", "use stored anchors only, never run ngspice");
   addRunner(pre, a);
@@ -362,6 +367,8 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   val->add_option("--name", "report name (validate)");
   val->add_option("--max-anchors", "most anchors kept (8)");
   val->add_option("--max-distance", "scaled distance beyond which a new anchor is built");
+  val->add_option("--model", "auto (per entry), or linear, quadratic, basis for every entry")
+      ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis"}));
   val->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   val->add_flag("--no-build", "use stored anchors only, never build one");
   val->add_flag("--noise-study", "measure integration noise (default vs tight runs)");

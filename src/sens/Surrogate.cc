@@ -254,7 +254,19 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
         const Eigen::Index jj = static_cast<Eigen::Index>(j);
         double v = p.values(jj);
         std::string m = entryModelName(p.model[j]);
-        if (p.beyondTolerance[j]) {
+        if (options_.modelChoice == "linear") {
+          v = f.predictors[k].sensitivities().predictLinear(target)(jj);
+          m = "linear";
+        } else if (options_.modelChoice == "quadratic") {
+          v = f.predictors[k].sensitivities().predictLinear(target)(jj) +
+              p.linearCurvatureError(jj);
+          m = "quadratic";
+        } else if (options_.modelChoice == "basis" &&
+                   !f.predictors[k].bases().empty()) {
+          v = f.predictors[k].bases()[0].predict(jj, target);
+          m = f.predictors[k].bases()[0].kind() == BasisKind::Subthreshold
+                  ? "basis-subthreshold" : "basis-alpha";
+        } else if (p.beyondTolerance[j]) {
           // No basis fitted well enough: the diagonal quadratic of the anchor.
           v += p.linearCurvatureError(jj);
           m = "quadratic";

@@ -24,13 +24,13 @@ struct SurrogateOptions {
   // Distance units per axis for nearest-anchor selection and re-anchoring:
   // threshold shifts move entries far less per unit than temperature does
   // over the validated box (docs/sensitivity.md).
-  ConditionScale scale{100.0, 100.0, 42.5};
+  ConditionScale scale{50.0, 50.0, 42.5};
   ReanchorPolicy policy{1.25, 1.25, 8};
   // The lattice new anchors snap to: ΔVth multiples of latticeVthMv, T at
   // latticeTempOriginC + multiples of latticeTempC. The defaults put anchors
-  // at ΔVth = 0 and T = 0 and 85 C, so every point of ±50 mV, −40..125 C
-  // lies within 1.25 scaled units of one.
-  double latticeVthMv = 100.0;
+  // at ΔVth ∈ {−50, 0, 50} mV and T = 0 and 85 C, so every point of ±50 mV,
+  // −40..125 C lies within 1.25 scaled units of one.
+  double latticeVthMv = 50.0;
   double latticeTempC = 85.0;
   double latticeTempOriginC = 0.0;
   Condition firstAnchor;       // (0, 0, 25 C)
@@ -38,11 +38,18 @@ struct SurrogateOptions {
   // Per entry kind: tolerance of the linear model and absolute floor
   // (the measured integration noise, in the entry's unit).
   double relTolerance = 0.01;
-  double floorTimingNs = 1e-4;
-  double floorPowerPj = 1e-4;
-  double floorLeakageNw = 1e-3;
-  double floorCapacitancePf = 1e-5;
+  // Measured (docs/sensitivity.md): largest |default − tight| difference of
+  // lpflow_clkbufkapwr_2 at the nominal point, tstep 5e-12 vs 1e-12 and
+  // reltol 1e-3 vs 1e-4. Leakage is a DC operating point: no integration
+  // noise, only a guard against division by zero.
+  double floorTimingNs = 1.34e-3;
+  double floorPowerPj = 9.2e-5;
+  double floorLeakageNw = 1e-6;
+  double floorCapacitancePf = 1.7e-6;
   double maxBasisFitRms = 0.02;
+  // "auto" (per entry, the rule of docs/sensitivity.md), or one model for
+  // every entry ("linear", "quadratic", "basis") for studies.
+  std::string modelChoice = "auto";
   // Planted fault: −1 flips the sign of kvt in every basis model after its fit.
   double kvtSign = 1.0;
 };

@@ -298,7 +298,14 @@ NoiseResult measureNoise(const std::vector<std::string>& cells, const chr::FlowO
     for (Eigen::Index k = 0; k < x.size(); ++k) {
       const std::string kind = entryKindName(x.info[static_cast<size_t>(k)].kind);
       const double d = std::abs(x.values(k) - y.values(k));
-      nr.worstAbs[kind] = std::max(nr.worstAbs[kind], d);
+      if (d > nr.worstAbs[kind] || !nr.worstEntry.count(kind)) {
+        nr.worstAbs[kind] = d;
+        std::ostringstream os;
+        os.precision(6);
+        os << x.info[static_cast<size_t>(k)].name() << " default " << x.values(k)
+           << " tight " << y.values(k);
+        nr.worstEntry[kind] = os.str();
+      }
       rel[kind].push_back(d / std::max(std::abs(y.values(k)), 1e-30));
     }
   }

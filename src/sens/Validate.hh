@@ -73,6 +73,7 @@ std::string writeValidateReport(const ValidateResult& r, const SurrogateOptions&
 struct NoiseResult {
   std::map<std::string, double> worstAbs; // kind -> largest |default − tight|
   std::map<std::string, double> medianRel;
+  std::map<std::string, std::string> worstEntry; // kind -> entry name and values
   std::string tightTstep, tightOptions;
 };
 NoiseResult measureNoise(const std::vector<std::string>& cells, const chr::FlowOptions& flow,

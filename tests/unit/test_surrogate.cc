@@ -224,12 +224,12 @@ TEST_F(SurrogateFixture, NearestAnchorServesAndNoBuildWithoutPermission) {
   // Beyond maxDistance a lattice anchor is needed; none is stored and
   // building is off: a user error, not a crash.
   EXPECT_THROW(s.predict(Condition{50, 50, -40}), UserError);
-  // The lattice anchor it asked for is T = 0 (origin 0 C, 85 C apart);
-  // once stored, it serves.
-  storeAnchor(flow, Condition{0, 0, 0}, so.steps);
+  // The policy steps 1.25 units toward the target, (30, 30, −14), which snaps
+  // to the lattice point (50, 50, 0); once stored, it serves.
+  storeAnchor(flow, Condition{50, 50, 0}, so.steps);
   p = s.predict(Condition{50, 50, -40});
   EXPECT_EQ(p[0].anchor.tempC, 0);
-  EXPECT_EQ(p[0].anchor.dVthnMv, 0);
+  EXPECT_EQ(p[0].anchor.dVthnMv, 50);
 }
 
 TEST_F(SurrogateFixture, CapacityReachedPredictsFromNearest) {
