@@ -27,25 +27,39 @@ std::string SupplyPoint::label() const {
   return buf;
 }
 
+double SupplyPoint::tstop(double periodScale) const {
+  return 1.25 * (skipCycles + cycles + 1) * periodS * std::max(periodScale, 1.0);
+}
+
 std::vector<RingConfig> standardConfigs() {
-  // Drive points run 20 cycles after 2 settling cycles; the near-threshold
-  // points are slower, so their step and stop time scale with the period.
+  // Nominal periods measured at (0, 0, 25 C) with these decks (docs/ringosc.md);
+  // 200 steps per period, 20 cycles after 2 settling cycles (noise in
+  // reports/ro.md).
   std::vector<RingConfig> c;
   c.push_back({"bal", "drive",
                "strong-inversion nfet_01v8 and pfet_01v8_hvt on equal rails",
-               {{1.8, 1.8, "4p", "30n", 2, 20}, {1.3, 1.3, "8p", "80n", 2, 20}}});
+               {{1.8, 1.8, 0.75e-9}, {1.3, 1.3, 2.0e-9}}});
   c.push_back({"kapwr_low", "drive",
                "inverter pull-up pfet_01v8_hvt with |Vgs| = KAPWR < VPWR; isolation "
                "cells' input nfet driven only to KAPWR",
-               {{1.8, 1.3, "4p", "36n", 2, 20}, {1.4, 1.0, "10p", "200n", 2, 20}}});
+               {{1.8, 1.3, 0.9e-9}, {1.4, 1.0, 5.0e-9}}});
   c.push_back({"vpwr_low", "drive",
                "inverter pull-down nfet_01v8 with Vgs = VPWR < KAPWR and the "
                "VPWR-powered isolation cells",
-               {{1.3, 1.8, "8p", "70n", 2, 20}, {1.0, 1.4, "25p", "450n", 2, 20}}});
-  c.push_back({"near_vt", "leakage",
+               {{1.3, 1.8, 1.75e-9}, {1.0, 1.4, 11e-9}}});
+  c.push_back({"near_vt", "sub-threshold",
                "pfet_01v8_hvt pull-ups in weak inversion (|Vgs| = VDD below or at "
                "|Vthp|): sub-threshold current carries every rising edge",
-               {{0.6, 0.6, "2n", "200u", 2, 20}, {0.7, 0.7, "1n", "60u", 2, 20}}});
+               {{0.6, 0.6, 1.59e-6}, {0.7, 0.7, 0.45e-6}}});
+  // The leakage ring: node n1 has no pull-up but the off pfets of an
+  // lpflow_clkinvkapwr_4 whose input is held at KAPWR (the enable); each
+  // rising edge of n1 is their sub-threshold current charging n1.
+  RingConfig leak{"leak_en", "leakage",
+                  "sub-threshold current of the 4 um of off pfet_01v8_hvt "
+                  "(Vgs = 0, held off by A = KAPWR) charging n1",
+                  {{1.8, 1.8, 445.5e-6, 2200, 2, 10}},
+                  RingTopology::LeakPullUp};
+  c.push_back(leak);
   return c;
 }
 
@@ -66,10 +80,19 @@ RingNetlist RingNetlist::loadFromKit() {
       {"xi3", p + "clkinvkapwr_1", "n4 kapwr vgnd vnb vpb vpwr n5"},
       {"xb3", p + "inputiso0p_1", "n5 sleep vgnd vnb vpb vpwr n0"},
   };
+  // Leakage ring: xi1's pfets are shorted out (KAPWR pin on its own output),
+  // so n1 is pulled down by its nfet and pulled up only by the leakage of the
+  // off pfets of xk (A = KAPWR holds them off; its nfets have drain, source
+  // and body on n1, so they neither conduct nor add junction leakage).
+  r.leakStages_ = r.stages_;
+  r.leakStages_[0] = {"xi1", p + "clkinvkapwr_1", "n0 n1 vgnd vnb vpb vpwr n1"};
+  r.leakStages_.insert(r.leakStages_.begin() + 1,
+                       {"xk", p + "clkinvkapwr_4", "kapwr kapwr n1 n1 vpb vpwr n1"});
   std::string file = spice::cellSpicePath();
-  for (const auto &s : r.stages_)
-    if (!r.cells_.count(s.cell))
-      r.cells_.emplace(s.cell, chr::CellNetlist::load(file, s.cell));
+  for (const auto *list : {&r.stages_, &r.leakStages_})
+    for (const auto &s : *list)
+      if (!r.cells_.count(s.cell))
+        r.cells_.emplace(s.cell, chr::CellNetlist::load(file, s.cell));
   return r;
 }
 
@@ -80,9 +103,9 @@ const chr::CellNetlist &RingNetlist::cell(const std::string &name) const {
   return it->second;
 }
 
-std::vector<RingNetlist::RingDevice> RingNetlist::devices() const {
+std::vector<RingNetlist::RingDevice> RingNetlist::devices(RingTopology t) const {
   std::vector<RingDevice> out;
-  for (const auto &s : stages_)
+  for (const auto &s : stages(t))
     for (const auto &d : cell(s.cell).devices())
       out.push_back({chr::flattenedDeviceName(s.inst, d), d.isNfet(), d.wUm, d.lUm});
   return out;
@@ -95,22 +118,24 @@ std::string RingNetlist::subckts() const {
   return out;
 }
 
-std::string RingNetlist::stageLines() const {
+std::string RingNetlist::stageLines(RingTopology t) const {
   std::string out;
-  for (const auto &s : stages_)
+  for (const auto &s : stages(t))
     out += s.inst + " " + s.pins + " " + s.cell + "\n";
   return out;
 }
 
 spice::DeckJob buildRingDeck(const RingNetlist &ring, const RingConfig &config,
                              const SupplyPoint &point, const Condition &condition,
-                             const DeviceOffsets &mismatch) {
+                             const DeviceOffsets &mismatch, double periodScale) {
   static const spice::DeckTemplate tmpl = spice::DeckTemplate::load("ring.sp");
   std::string delvto;
-  for (const auto &s : ring.stages())
+  for (const auto &s : ring.stages(config.topology))
     delvto += ring.cell(s.cell).delvtoLines(s.inst, condition);
+  const auto devs = ring.devices(config.topology);
   for (const auto &[dev, mv] : mismatch) {
-    if (mv == 0)
+    if (mv == 0 || std::none_of(devs.begin(), devs.end(),
+                                [&](const auto &d) { return d.name == dev; }))
       continue;
     // Offsets are threshold magnitudes: a pfet's |Vthp| rises when its
     // (negative) delvto falls, as in CellNetlist::delvtoLines.
@@ -132,11 +157,11 @@ spice::DeckJob buildRingDeck(const RingNetlist &ring, const RingConfig &config,
       {"kapwr", fmt(point.kapwr)},
       {"vpb", fmt(std::max(point.vpwr, point.kapwr))},
       {"enables", enables.str()},
-      {"stages", ring.stageLines()},
+      {"stages", ring.stageLines(config.topology)},
       {"probe", "n0"},
       {"delvto", delvto},
-      {"tstep", point.tstep},
-      {"tstop", point.tstop},
+      {"tstep", fmt(point.tstep())},
+      {"tstop", fmt(point.tstop(periodScale))},
       {"vmid", fmt(point.vpwr / 2)},
       {"rise_a", std::to_string(point.skipCycles + 1)},
       {"rise_b", std::to_string(point.skipCycles + 1 + point.cycles)},

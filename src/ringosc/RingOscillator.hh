@@ -12,16 +12,25 @@
 namespace yaps::ro {
 
 // One supply point of a configuration: the levels of VPWR and KAPWR, the
-// simulated time and the cycles the measures span.
+// nominal period (measured at (0, 0, 25 C), it sizes the step and the stop
+// time) and the cycles the measures span.
 struct SupplyPoint {
   double vpwr = 1.8;
   double kapwr = 1.8;
-  std::string tstep; // ngspice tran step, also the largest internal step
-  std::string tstop;
+  double periodS = 1e-9;    // nominal period from our own run
+  int stepsPerPeriod = 200; // tran step = periodS / stepsPerPeriod (also the largest step)
   int skipCycles = 2;
   int cycles = 20;
   std::string label() const; // "1.80/1.80"
+  double tstep() const { return periodS / stepsPerPeriod; }
+  // Stop time covering the settling and measured cycles when the period is
+  // `periodScale` times the nominal one, with a quarter of margin.
+  double tstop(double periodScale) const;
 };
+
+// Which ring the configuration runs: the standard six-cell ring, or the ring
+// whose first stage has only a leaking, enable-held-off pull-up.
+enum class RingTopology { Standard, LeakPullUp };
 
 // A ring configuration: enable levels and supply hook-ups of the same
 // six-cell ring (three lpflow_clkinvkapwr_1 inverters with lpflow_isobufsrc_4,
@@ -32,6 +41,7 @@ struct RingConfig {
   std::string kind;     // drive or leakage
   std::string limiting; // the current that sets the frequency
   std::vector<SupplyPoint> points;
+  RingTopology topology = RingTopology::Standard;
 };
 
 // The configurations that oscillate (see docs/ringosc.md for the dropped one).
@@ -53,7 +63,9 @@ public:
     std::string cell; // sky130_fd_sc_hd__lpflow_clkinvkapwr_1
     std::string pins; // node list in port order
   };
-  const std::vector<Stage> &stages() const { return stages_; }
+  const std::vector<Stage> &stages(RingTopology t = RingTopology::Standard) const {
+    return t == RingTopology::Standard ? stages_ : leakStages_;
+  }
   const chr::CellNetlist &cell(const std::string &name) const;
   // Every device of the ring: (flattened name, is nfet, W um, L um).
   struct RingDevice {
@@ -61,18 +73,19 @@ public:
     bool nfet = false;
     double wUm = 0, lUm = 0;
   };
-  std::vector<RingDevice> devices() const;
+  std::vector<RingDevice> devices(RingTopology t = RingTopology::Standard) const;
   std::string subckts() const;
-  std::string stageLines() const;
+  std::string stageLines(RingTopology t) const;
 
 private:
-  std::vector<Stage> stages_;
+  std::vector<Stage> stages_, leakStages_;
   std::map<std::string, chr::CellNetlist> cells_;
 };
 
 // Fills decks/ring.sp for one configuration, supply point and condition.
 spice::DeckJob buildRingDeck(const RingNetlist &ring, const RingConfig &config,
                              const SupplyPoint &point, const Condition &condition,
-                             const DeviceOffsets &mismatch = {});
+                             const DeviceOffsets &mismatch = {},
+                             double periodScale = 1.0);
 
 } // namespace yaps::ro

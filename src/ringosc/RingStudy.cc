@@ -33,7 +33,25 @@ std::string f3(double v, const char *f = "%.3f") {
 
 RingStudy::RingStudy(StudyOptions options)
     : options_(std::move(options)), ring_(RingNetlist::loadFromKit()),
-      configs_(standardConfigs()), runner_(options_.runner) {
+      runner_(options_.runner) {
+  for (const auto &c : standardConfigs())
+    if (options_.configNames.empty() ||
+        std::count(options_.configNames.begin(), options_.configNames.end(), c.name))
+      configs_.push_back(c);
+  for (auto &c : configs_)
+    if (options_.maxPoints > 0 && static_cast<int>(c.points.size()) > options_.maxPoints)
+      c.points.resize(static_cast<size_t>(options_.maxPoints));
+  for (auto &c : configs_)
+    for (auto &p : c.points) {
+      if (options_.skipCycles > 0)
+        p.skipCycles = options_.skipCycles;
+      if (options_.cycles > 0)
+        p.cycles = options_.cycles;
+      if (options_.stepsPerPeriod > 0)
+        p.stepsPerPeriod = options_.stepsPerPeriod;
+    }
+  if (configs_.empty())
+    throw UserError("RO", 115, "no ring configuration matches the requested names");
   for (int c = 0; c < static_cast<int>(configs_.size()); ++c)
     for (int p = 0; p < static_cast<int>(configs_[c].points.size()); ++p)
       for (int m = 0; m < static_cast<int>(ringMeasureNames().size()); ++m)
@@ -42,19 +60,50 @@ RingStudy::RingStudy(StudyOptions options)
                              ":" + ringMeasureNames()[m]});
 }
 
+double RingStudy::periodScale(int config, int point, const Eigen::Vector3d &x) const {
+  // Predicted period / nominal from the anchor's frequency sensitivity
+  // (exponential, as for sub-threshold currents), rounded up to a power of
+  // sqrt(2) so that the decks of nearby conditions share their stop time.
+  if (jac0_.size() == 0)
+    return 1.0;
+  for (int r = 0; r < static_cast<int>(rows_.size()); ++r)
+    if (rows_[r].config == config && rows_[r].point == point && rows_[r].measure == 0) {
+      double s = jac0_.row(r).dot(x) / nominal_(r);
+      double scale = std::exp(-s) * 1.1;
+      return scale <= 1.0 ? 1.0 : std::pow(std::sqrt(2.0), std::ceil(std::log(scale) / std::log(std::sqrt(2.0))));
+    }
+  return 1.0;
+}
+
 Eigen::VectorXd RingStudy::measures(const Eigen::Vector3d &x,
                                     const std::vector<int> &needed,
-                                    const DeviceOffsets &mismatch) const {
+                                    const DeviceOffsets &mismatch, int cyclesFactor,
+                                    int stepFactor) const {
   std::set<std::pair<int, int>> decks;
   for (int r = 0; r < static_cast<int>(rows_.size()); ++r)
     if (needed.empty() || std::count(needed.begin(), needed.end(), r))
       decks.insert({rows_[r].config, rows_[r].point});
-  std::vector<spice::DeckJob> jobs;
   std::vector<std::pair<int, int>> order(decks.begin(), decks.end());
-  for (auto [c, p] : order)
-    jobs.push_back(buildRingDeck(ring_, configs_[c], configs_[c].points[p],
-                                 toCondition(x), mismatch));
-  std::vector<spice::DeckResult> res = runner_.run(jobs);
+  auto build = [&](double extra) {
+    std::vector<spice::DeckJob> jobs;
+    for (auto [c, p] : order) {
+      SupplyPoint sp = configs_[c].points[p];
+      sp.cycles *= cyclesFactor;
+      sp.stepsPerPeriod *= stepFactor;
+      jobs.push_back(buildRingDeck(ring_, configs_[c], sp, toCondition(x), mismatch,
+                                   extra * periodScale(c, p, x)));
+    }
+    return jobs;
+  };
+  std::vector<spice::DeckResult> res;
+  try {
+    res = runner_.run(build(1.0));
+  } catch (const InternalError &e) {
+    // A window too short for a slow condition fails its measures: once more
+    // with three times the stop time; a second failure names the deck.
+    warn("RO", 116, std::string("retrying with 3x stop time: ") + e.what());
+    res = runner_.run(build(3.0));
+  }
   Eigen::VectorXd y = Eigen::VectorXd::Constant(
       static_cast<Eigen::Index>(rows_.size()), std::numeric_limits<double>::quiet_NaN());
   for (size_t k = 0; k < order.size(); ++k) {
@@ -94,7 +143,42 @@ void RingStudy::anchor() {
   for (Eigen::Index r = 0; r < scaled_.rows(); ++r)
     for (int a = 0; a < 3; ++a)
       scaled_(r, a) = jac0_(r, a) / nominal_(r) * options_.unit(a);
-  ranked_ = rankTriples(scaled_);
+  std::vector<int> usable;
+  for (int r = 0; r < static_cast<int>(rows_.size()); ++r)
+    if (rowUsable(r))
+      usable.push_back(r);
+  Eigen::MatrixXd sub(static_cast<Eigen::Index>(usable.size()), 3);
+  for (size_t k = 0; k < usable.size(); ++k)
+    sub.row(static_cast<Eigen::Index>(k)) = scaled_.row(usable[k]);
+  ranked_ = rankTriples(sub);
+  for (auto &t : ranked_)
+    for (auto &r : t.rows)
+      r = usable[static_cast<size_t>(r)];
+  if (ranked_.empty())
+    throw UserError("RO", 117, "fewer than three usable measures to rank");
+  const auto &b = ranked_.front();
+  info("RO", 118, "cond(A) of the best of " + std::to_string(ranked_.size()) +
+                      " triples = " + f3(b.cond, "%.2f") + ": " + rows_[b.rows[0]].name +
+                      ", " + rows_[b.rows[1]].name + ", " + rows_[b.rows[2]].name);
+}
+
+bool RingStudy::rowUsable(int row) const {
+  return noise_.empty() || noise_[static_cast<size_t>(row)].worst() < options_.noiseLimit;
+}
+
+void RingStudy::measureNoise() {
+  Eigen::VectorXd base = measures(Eigen::Vector3d::Zero());
+  Eigen::VectorXd c2 = measures(Eigen::Vector3d::Zero(), {}, {}, 2, 1);
+  Eigen::VectorXd s2 = measures(Eigen::Vector3d::Zero(), {}, {}, 1, 2);
+  noise_.assign(rows_.size(), {});
+  for (size_t r = 0; r < rows_.size(); ++r) {
+    auto i = static_cast<Eigen::Index>(r);
+    noise_[r].cycles2x = c2(i) / base(i) - 1;
+    noise_[r].step2x = s2(i) / base(i) - 1;
+    info("RO", 119, "noise " + rows_[r].name + ": 2x cycles " +
+                        f3(100 * noise_[r].cycles2x, "%+.4f") + " %, step/2 " +
+                        f3(100 * noise_[r].step2x, "%+.4f") + " %");
+  }
 }
 
 InjectedResult RingStudy::recover(const Eigen::Vector3d &injected) const {
@@ -109,14 +193,22 @@ InjectedResult RingStudy::recover(const Eigen::Vector3d &injected) const {
   InverseProblem prob;
   prob.nominal = nominal_;
   prob.measures = [&](const Eigen::Vector3d &x) {
+    if (x.isZero())
+      return Eigen::VectorXd(nominal_);
     Eigen::VectorXd y = measures(x, needed);
     for (Eigen::Index r = 0; r < y.size(); ++r)
       if (!std::isfinite(y(r)))
         y(r) = nominal_(r); // rows outside the triple are not used
     return y;
   };
+  int iteration = 0;
+  info("RO", 120, "injected " + f3(injected(0), "%.1f") + ", " + f3(injected(1), "%.1f") +
+                      ", " + f3(injected(2), "%.1f") + ": triple cond(A) = " +
+                      f3(ranked_.front().cond, "%.2f"));
   prob.jacobian = [&](const Eigen::Vector3d &x) {
-    if (x.isZero())
+    info("RO", 121, "  iteration " + std::to_string(++iteration) + " at x = (" +
+                        f3(x(0)) + ", " + f3(x(1)) + ", " + f3(x(2)) + ")");
+    if (x.isZero() || !options_.relinearise)
       return jac0_;
     Eigen::MatrixXd j = jacobian(x, needed);
     for (Eigen::Index r = 0; r < j.rows(); ++r)
@@ -147,7 +239,14 @@ std::vector<ChipResult> RingStudy::chipStudy() const {
   size_t maxM = *std::max_element(options_.topM.begin(), options_.topM.end());
   maxM = std::min(maxM, ranked_.size());
   std::vector<ChipResult> out;
-  auto devices = ring_.devices();
+  std::vector<RingNetlist::RingDevice> devices = ring_.devices(RingTopology::Standard);
+  for (const auto &d : ring_.devices(RingTopology::LeakPullUp))
+    if (std::none_of(devices.begin(), devices.end(), [&](const auto &e) { return e.name == d.name; }))
+      devices.push_back(d);
+  std::vector<int> usable;
+  for (int r = 0; r < static_cast<int>(rows_.size()); ++r)
+    if (rowUsable(r))
+      usable.push_back(r);
   for (int chip = 0; chip < options_.chips; ++chip) {
     ChipResult cr;
     cr.truth = Eigen::Vector3d(options_.globalSigmaMv * gauss(rng),
@@ -156,7 +255,10 @@ std::vector<ChipResult> RingStudy::chipStudy() const {
     DeviceOffsets mm;
     for (const auto &d : devices)
       mm[d.name] = options_.pelgromMvUm / std::sqrt(d.wUm * d.lUm) * gauss(rng);
-    Eigen::VectorXd y = measures(cr.truth, {}, mm);
+    Eigen::VectorXd y = measures(cr.truth, usable, mm);
+    for (Eigen::Index r = 0; r < y.size(); ++r)
+      if (!std::isfinite(y(r)))
+        y(r) = nominal_(r); // unusable rows are never in a ranked triple
     for (Eigen::Index r = 0; r < y.size(); ++r)
       if (rows_[r].measure == 0) // frequency counter: whole counts per gate
         y(r) = std::floor(y(r) * options_.counterGateS + uni(rng)) / options_.counterGateS;
@@ -182,6 +284,8 @@ StudyReport runRingStudy(RingStudy &study, bool reduced) {
   auto t0 = std::chrono::steady_clock::now();
   StudyReport rep;
   rep.reduced = reduced;
+  if (!reduced)
+    study.measureNoise();
   study.anchor();
   for (const auto &s : injectedSets()) {
     rep.injected.push_back(study.recover(s));
@@ -217,12 +321,20 @@ void writeRingReport(const std::string &path, const RingStudy &study,
      << f3(o.diffStep(2), "%.0f") << " °C around (0, 0, 25 °C); columns in % per "
      << f3(o.unit(0), "%.0f") << " mV, " << f3(o.unit(1), "%.0f") << " mV, "
      << f3(o.unit(2), "%.0f") << " °C. ΔVthp > 0 raises |Vthp|.\n\n"
-     << "| measure | nominal | ΔVthn | ΔVthp | ΔT |\n|---|---|---|---|---|\n";
+     << "Noise: relative change of the nominal measure with twice the cycles and "
+     << "with half the step; rows with noise above " << f3(100 * o.noiseLimit, "%.2f")
+     << " % are not ranked.\n\n"
+     << "| measure | nominal | ΔVthn | ΔVthp | ΔT | noise 2x cycles % | noise step/2 % |\n"
+     << "|---|---|---|---|---|---|---|\n";
   for (size_t r = 0; r < study.rows().size(); ++r) {
     md << "| " << study.rows()[r].name << " | " << f3(study.nominal()(r), "%.6g");
     for (int a = 0; a < 3; ++a)
       md << " | " << f3(100 * study.scaledSensitivity()(r, a), "%+.3f");
-    md << " |\n";
+    if (study.noise().empty())
+      md << " | - | - |\n";
+    else
+      md << " | " << f3(100 * study.noise()[r].cycles2x, "%+.4f") << " | "
+         << f3(100 * study.noise()[r].step2x, "%+.4f") << " |\n";
   }
   md << "\n## Best triples by cond(A) = ‖A‖₂·‖A⁻¹‖₂\n\n| rank | rows | cond(A) |\n|---|---|---|\n";
   for (size_t k = 0; k < std::min<size_t>(10, study.ranked().size()); ++k) {
@@ -289,7 +401,7 @@ void writeRingReport(const std::string &path, const RingStudy &study,
     std::filesystem::create_directories(tmp);
     spice::writeTextFileAtomic((tmp / "topm.dat").string(), dat.str());
     std::string gp =
-        "set terminal pngcairo size 800,500\nset output '" +
+        "set terminal png size 800,500\nset output '" +
         std::filesystem::absolute(png).string() +
         "'\nset xlabel 'top m triples averaged'\nset ylabel 'error (mV or degC)'\n"
         "set key top right\nset grid\nset logscale x\n"

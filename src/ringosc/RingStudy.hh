@@ -23,8 +23,28 @@ struct StudyOptions {
   double pelgromMvUm = 5.0;   // σ(ΔVth) = A / sqrt(W·L), both device types
   double globalSigmaMv = 15.0; // chip-to-chip ΔVthn, ΔVthp
   double globalSigmaC = 15.0;  // ΔT
-  double counterGateS = 1e-3; // frequency counter gate time
+  double counterGateS = 10e-3; // frequency counter gate time
   std::vector<int> topM{1, 3, 5, 10};
+  // Configurations to use (by name); empty: all of standardConfigs().
+  std::vector<std::string> configNames;
+  // Supply points per configuration (the first ones); 0: all.
+  int maxPoints = 0;
+  // When > 0, replace every point's settling cycles, measured cycles and
+  // steps per period (the reduced CI study trades noise for run time).
+  int skipCycles = 0, cycles = 0, stepsPerPeriod = 0;
+  // Re-simulate the Jacobian at every estimate (Newton); false keeps the
+  // nominal-anchor Jacobian (chord iteration: same fixed point, slower
+  // convergence, a seventh of the runs), for the reduced CI study.
+  bool relinearise = true;
+  // Rows whose measured noise exceeds this are left out of the ranking.
+  double noiseLimit = 1e-3;
+};
+
+// A measure's own noise at the nominal anchor: relative change of the
+// measure when the window doubles (2x cycles) and when the step halves.
+struct RowNoise {
+  double cycles2x = 0, step2x = 0;
+  double worst() const { return std::max(std::abs(cycles2x), std::abs(step2x)); }
 };
 
 // One row of the measure vector: (configuration, supply point, measure).
@@ -58,7 +78,8 @@ public:
   // decks holding `needed` rows are run (others NaN); empty: all.
   Eigen::VectorXd measures(const Eigen::Vector3d &x,
                            const std::vector<int> &needed = {},
-                           const DeviceOffsets &mismatch = {}) const;
+                           const DeviceOffsets &mismatch = {},
+                           int cyclesFactor = 1, int stepFactor = 1) const;
   // d measure / dx by central differences at x (raw units per mV, per °C).
   Eigen::MatrixXd jacobian(const Eigen::Vector3d &x,
                            const std::vector<int> &needed = {}) const;
@@ -69,6 +90,13 @@ public:
   const Eigen::VectorXd &nominal() const { return nominal_; }
   const Eigen::MatrixXd &scaledSensitivity() const { return scaled_; }
   const std::vector<RankedTriple> &ranked() const { return ranked_; }
+
+  // Measures the noise of every row (2x cycles, step / 2) at the nominal
+  // anchor; rows above options.noiseLimit are dropped from the ranking of
+  // anchor(). Optional: without it every row is ranked.
+  void measureNoise();
+  const std::vector<RowNoise> &noise() const { return noise_; }
+  bool rowUsable(int row) const;
 
   // Injected set: "measured" values from a direct run, Newton from the
   // nominal anchor with the best triple, re-linearised by new runs.
@@ -87,6 +115,8 @@ private:
   Eigen::VectorXd nominal_;
   Eigen::MatrixXd jac0_, scaled_;
   std::vector<RankedTriple> ranked_;
+  std::vector<RowNoise> noise_;
+  double periodScale(int config, int point, const Eigen::Vector3d &x) const;
 };
 
 // Writes the study report (markdown) and the averaging plot (PNG, gnuplot).

@@ -1,6 +1,10 @@
 // SPDX-License-Identifier: Apache-2.0
 // The reduced ring-oscillator study (label spice): the four injected sets of
 // issue 6 recovered through ngspice runs of decks/ring.sp, and two model chips.
+// Reduced to fit CI: the first supply point of the three drive configurations
+// of the pfet- and nfet-limited configurations (kapwr_low, vpwr_low: two
+// short decks of 5 cycles after 1 settling cycle, 100 steps per period) and chord iterations on the
+// nominal-anchor Jacobian (same fixed point as Newton, a seventh of the runs).
 #include "ringosc/RingStudy.hh"
 
 #include <gtest/gtest.h>
@@ -18,6 +22,13 @@ yaps::ro::StudyOptions reducedOptions() {
   o.runner.progress = false;
   o.chips = 2;
   o.topM = {1, 3};
+  o.configNames = {"kapwr_low", "vpwr_low"};
+  o.maxPoints = 1;
+  o.skipCycles = 1;
+  o.cycles = 5;
+  o.stepsPerPeriod = 100;
+  o.relinearise = false;
+  o.solver.maxIterations = 6;
   return o;
 }
 

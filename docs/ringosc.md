@@ -13,6 +13,20 @@ Measures per deck: frequency over 20 cycles after 2 settling cycles (crossings
 of VPWR/2 on node n0), and the energy per cycle drawn from VPWR and from KAPWR,
 integrated over exactly those 20 cycles.
 
+Cost: each point carries its nominal period (measured at (0, 0, 25 °C)); the
+step is period/200 (also ngspice's largest step) and the stop time is 1.25 ×
+(settling + measured + 1) periods, scaled by the period predicted from the
+anchor's frequency sensitivity (exp(−s·x), rounded up to a power of √2 so
+nearby conditions share a deck length). A window still too short fails its
+measure and the decks are re-run once with 3× the stop time. Loading the kit's
+models costs ~5 s CPU per deck (19 s wall on the loaded machine), so a deck is
+never cheaper than that.
+
+Noise (`RingStudy::measureNoise`, run by `ro-report`): every nominal measure
+again with 2× the cycles and with half the step; the relative changes are
+printed (RO-0119) and tabled in reports/ro.md, and rows above 0.1 % are left
+out of the triple ranking.
+
 ## Configurations
 | name | VPWR/KAPWR (V) | limiting current |
 |---|---|---|
@@ -20,8 +34,24 @@ integrated over exactly those 20 cycles.
 | kapwr_low | 1.8/1.3, 1.4/1.0 | inverter pull-up pfet_hvt with reduced |Vgs|; isolation-cell inputs driven only to KAPWR |
 | vpwr_low | 1.3/1.8, 1.0/1.4 | inverter pull-down nfet with Vgs = VPWR, and VPWR-powered isolation cells |
 | near_vt | 0.6/0.6, 0.7/0.7 | pfet_01v8_hvt pull-ups in weak inversion (sub-threshold current carries every rising edge) |
+| leak_en | 1.8/1.8 | leakage of off pfet_01v8_hvt held off by an enable (below) |
 
-Dropped: **nleak_footer**, a stage whose VGND is a virtual ground held only by
+**leak_en** (topology `LeakPullUp`): xi1's pfets are shorted out (its KAPWR pin
+is wired to its own output n1), so n1 has only xi1's 0.42 µm nfet pulling down;
+the only pull-up is an `lpflow_clkinvkapwr_4` whose input A is held at KAPWR
+(the enable), i.e. its 4 µm of pfet_01v8_hvt are off at Vgs = 0 and leak into
+n1 (its nfets have drain, source and body on n1, so they carry nothing). Each
+rising edge of n1 is that sub-threshold current charging n1 up to the next
+stage's threshold (~0.8 V); the falling edge and the other five stages are
+fast. Measured (ngspice, tt, 25 °C, tmax 50 ns): it oscillates at 2.24 kHz
+(period 445.4 µs), n1 ramps from ~−0.1 V to 0.8 V each cycle; the single-cycle
+periods over 7 cycles were 445.4, 448.9, 445.7, 444.4, 446.4, 444.7, 449.2 µs
+(±0.5 % cycle to cycle) and with tmax 200 ns one half-period glitch appeared, so
+this ring is not as clean as the drive rings: it is measured over 10 cycles at
+2200 steps per period and enters the ranking only if its measured noise is
+below 0.1 %.
+
+Dropped earlier: **nleak_footer**, a stage whose VGND is a virtual ground held only by
 an off nfet footer (lpflow_clkinvkapwr_8 / _16 with A = 0 and KAPWR, VPB, Y
 hooked to the virtual ground; also tried lpflow_isobufsrckapwr_16 with KAPWR
 hooked to X). Measured: nfet_01v8 leaks 2 pA/µm at 25 °C, pfet_01v8_hvt 3.3
