@@ -1,0 +1,34 @@
+# CI proof summary
+
+Figures of the proof harness run on the development machine (shared 8-core host, deck cache warm for the
+clean sample cells, so a test's time is its own ngspice work). Not yet measured: the whole
+`bash scripts/test.sh` under `taskset -c 0,1` with a fresh cache.
+
+## Model checker (`yaps check`, 5% worst error per arc table, 2 fJ energy floor)
+
+| model | verdict | caught by |
+|---|---|---|
+| samples/ clkbufkapwr_2, clkinvkapwr_8, inputiso0p_1, inputiso1n_1, isobufsrc_4 | pass, worst 0.00% | — |
+| inputiso1n_1 rise/fall swapped | fail | A->X cell_rise [6,0] 354% (model 0.5387, direct 0.1186 ns) |
+| isobufsrc_4 capacitance in fF | fail | pin A capacitance 99900% (2.0566 vs 0.0020566 pF) |
+| isobufsrc_4 wrong sense | fail | SLEEP->X timing_sense: positive_unate vs measured negative_unate |
+| clkbufkapwr_2 energy on VPWR | fail | KAPWR group missing, rise_power [0,0] 100%; VPWR group [6,6] 0.4656 pJ vs 0 |
+| inputiso1n_1 pull-up length 2x (netlist) | fail | A->X cell_rise [0,6] 49% (1.290 vs 2.537 ns) |
+
+## OpenSTA against ngspice
+
+| check | STA | ngspice | agreement | bound |
+|---|---|---|---|---|
+| report_power internal, mapped iso_domain | 27.24 µW | 26.30 µW (supplies − switching − leakage) | +3.6% | 10% |
+| report_power total | 38.54 µW | 37.60 µW (VPWR 10.83 + KAPWR 26.77) | +2.5% | 10% |
+| chain delay, rising input | 0.2366 ns | 0.2411 ns | −1.9% | 10% |
+| chain delay, falling input | 0.3615 ns | 0.3605 ns | +0.3% | 10% |
+
+Yosys maps each cell's function onto each of the 7 one-cell libraries and the iso_domain design onto the
+merged library (ABC uses inputiso0p_1, inputiso1n_1, clkinvkapwr_8 for the plain logic); OpenSTA reads the
+merged library with no warning.
+
+## Time (8-core host, warm cache for the sample cells)
+
+ModelCheck.* 70 s (the pull-up fault re-characterises inputiso1n_1 with 3 processes), StaProof.* 89 s
+(the 80 ns netlist transient dominates), Synth.* 2 s.
