@@ -14,6 +14,7 @@
 #include <filesystem>
 #include <mutex>
 #include <thread>
+#include <sched.h>
 #include <unistd.h>
 
 namespace yaps::spice {
@@ -41,8 +42,15 @@ std::string cellSpicePath() {
 std::string spinitPath() { return pdkRoot() + "/libs.tech/combined/spinit"; }
 
 NgspiceRunner::NgspiceRunner(RunnerConfig config) : config_(std::move(config)) {
-  if (config_.jobs <= 0)
-    config_.jobs = std::max(1u, std::thread::hardware_concurrency());
+  if (config_.jobs <= 0) {
+    // The cores this process may run on (taskset, cgroups), not the machine's.
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    if (::sched_getaffinity(0, sizeof set, &set) == 0)
+      config_.jobs = std::max(1, CPU_COUNT(&set));
+    else
+      config_.jobs = std::max(1u, std::thread::hardware_concurrency());
+  }
   ProcessResult r = runProcess({config_.ngspice, "--version"});
   if (r.exitCode != 0)
     throw UserError("SPC", 42,
