@@ -56,6 +56,12 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
     index_1("1, 2, 3, 4, 5, 6, 7");
     index_2("1, 2, 3, 4, 5, 6, 7");
   }
+  lu_table_template("vio_3_3_1") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1("1, 2, 3");
+    index_2("1, 2, 3");
+  }
   cell("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
     area : 13.7632;
     cell_footprint : "sky130_fd_sc_hd__inputisolatch";
@@ -118,6 +124,42 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
       rise_capacitance : 0.001288393889;
       fall_capacitance : 0.001274488889;
       max_transition : 1.5;
+      timing() {
+        related_pin : "SLEEP_B";
+        timing_type : "setup_falling";
+        fall_constraint("vio_3_3_1") {
+          index_1("0.01, 0.5, 1.5");
+          index_2("0.01, 0.5, 1.5");
+          values("0.1728515625, 0.333984375, 0.57421875", \
+                 "0.0791015625, 0.2299804688, 0.4599609375", \
+                 "0.0380859375, 0.1391601562, 0.3383789062");
+        }
+        rise_constraint("vio_3_3_1") {
+          index_1("0.01, 0.5, 1.5");
+          index_2("0.01, 0.5, 1.5");
+          values("0.005859375, 0.111328125, 0.1728515625", \
+                 "-0.15234375, -0.06298828125, -0.00146484375", \
+                 "-0.3251953125, -0.251953125, -0.1948242188");
+        }
+      }
+      timing() {
+        related_pin : "SLEEP_B";
+        timing_type : "hold_falling";
+        fall_constraint("vio_3_3_1") {
+          index_1("0.01, 0.5, 1.5");
+          index_2("0.01, 0.5, 1.5");
+          values("-0.1333007812, -0.2900390625, -0.5126953125", \
+                 "-0.041015625, -0.1918945312, -0.404296875", \
+                 "0.05126953125, -0.08056640625, -0.2841796875");
+        }
+        rise_constraint("vio_3_3_1") {
+          index_1("0.01, 0.5, 1.5");
+          index_2("0.01, 0.5, 1.5");
+          values("0.00439453125, -0.09228515625, -0.140625", \
+                 "0.1640625, 0.08056640625, 0.0322265625", \
+                 "0.33984375, 0.2680664062, 0.2241210938");
+        }
+      }
       internal_power() {
         related_pg_pin : "VPWR";
         when : "!SLEEP_B";
