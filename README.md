@@ -14,8 +14,14 @@ models at a shifted nMOS threshold, pMOS threshold and temperature. The user's r
 ## Commands
 
 ```sh
-build/yaps char --cells all --dvthn 20 --dvthp -10 --temp 85 --out out   # one Liberty file per cell and condition
-build/yaps compare --cells all --report reports/vs_shipped.md            # nominal run against the shipped tables
+build/yaps char --cells all --dvthn 20 --dvthp -10 --temp 85 --out out   # direct ngspice characterisation, one Liberty per cell
+build/yaps compare --cells all --report reports/vs_shipped.md            # nominal run against the kit's shipped tables
+build/yaps predict --cells all --dvthn 20 --dvthp -10 --temp 85 --out p  # sensitivity surrogate from stored anchors
+build/yaps validate --cells lpflow_clkbufkapwr_2 --points 8 --seed 1     # surrogate against direct runs at held-out points
+build/yaps check --model samples/lpflow_clkbufkapwr_2__n+0mV_p+0mV_25C.lib   # play a model back against direct runs
+build/yaps vth-check --out reports/vth_check.md                          # prove the threshold shift with V_GS sweeps
+build/yaps ro-report --out reports/ro.md                                 # phase 2: ring oscillators, inverse problem
+build/yaps plan --cells all --conditions conds.txt --out plan            # job list for GNU parallel / Slurm (then collect)
 ```
 
 - `--cells`: `all` or a comma list of `lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_4,
@@ -23,12 +29,24 @@ build/yaps compare --cells all --report reports/vs_shipped.md            # nomin
 - `--dvthn`, `--dvthp` in mV (|x| ≤ 300). A positive shift raises |Vth| of that polarity: it is added to the
   `delvto` the kit already sets on every nfet_01v8/special_nfet_01v8 and subtracted from the one on every
   pfet_01v8_hvt (a pMOS threshold is negative in BSIM4). `--temp` in °C; outside −40..125 °C a warning is printed
-  and every Liberty written carries `yaps_model_extrapolation : "true"`.
-- `--jobs N` ngspice processes (default: all cores); `--cache DIR` (default `.cache/ngspice` or `$YAPS_CACHE`),
-  `--no-cache`, `--keep` (keep decks and ngspice logs); `--netlist CELL=FILE` takes a cell's subckt from another
-  SPICE file (used by the planted faults).
+  and every Liberty written carries a comment and `yaps_model_extrapolation : "true"`.
+- `--jobs N` ngspice processes (default: the cores this process may use); `--cache DIR` (default `.cache/ngspice`
+  or `$YAPS_CACHE`; keyed by SHA-256 of deck text + ngspice version), `--no-cache`, `--keep` (keep decks and
+  ngspice logs); `--netlist CELL=FILE` takes a cell's subckt from another SPICE file (planted faults);
+  `--netlist-source plain|extracted` (default `plain`, the kit's SPICE netlist; `extracted` runs Magic on the kit's
+  layout for junction areas and wiring capacitance, see reports/vs_shipped_extracted.md).
 
 Output file names carry the cell and the condition: `lpflow_clkbufkapwr_2__n+20mV_p-10mV_85C.lib`.
+
+### Scale-out
+
+`yaps plan --cells all --conditions conds.txt --out plan --cache /shared/cache` writes every deck of a sweep
+(`conds.txt`: one `dvthn_mV dvthp_mV temp_C` a line) and `plan/jobs.txt`, one `yaps run-deck` command a line, and
+`plan/slurm.sh`. Run them with `parallel --jobs N < plan/jobs.txt` (across hosts: `parallel --sshloginfile HOSTS`,
+with the cache on a shared folder) or `sbatch plan/slurm.sh`, then `yaps collect --cells all --conditions conds.txt
+--cache /shared/cache --out out`. The test `ScaleOut.GnuParallelJobListMatchesInProcessPool` shows the collected
+Liberty byte-identical to the in-process pool's. `cmake --build build --target bench` runs `bench/bench.sh`
+(reports/bench.md).
 
 ## Layout
 
