@@ -221,6 +221,13 @@ SurrogateOptions surrogateOptions(CLI::App &cmd) {
     readSurrogateFaults(cmd.get_option("--fault")->as<std::string>(), so);
   if (cmd.count("--no-build"))
     so.allowBuild = false;
+  if (cmd.count("--steps")) {
+    auto h = cmd.get_option("--steps")->as<std::vector<double>>();
+    if (h.size() != 3 || h[0] <= 0 || h[1] <= 0 || h[2] <= 0)
+      throw UserError("CLI", 30, "--steps: expected three positive numbers hn,hp,hT "
+                                 "(mV, mV, C), for example 20,20,40");
+    so.steps = AnchorSteps{h[0], h[1], h[2]};
+  }
   if (cmd.count("--model"))
     so.modelChoice = cmd.get_option("--model")->as<std::string>();
   if (cmd.count("--max-distance"))
@@ -352,6 +359,9 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   pre->add_option("--out", a.out, "output folder");
   pre->add_option("--max-anchors", "most anchors kept (8)");
   pre->add_option("--max-distance", "scaled distance beyond which a new anchor is built");
+  pre->add_option("--steps", "anchor steps hn,hp,hT in mV, mV, C")
+      ->delimiter(',')
+      ->expected(3);
   pre->add_option("--model", "auto (per entry), or linear, quadratic, basis for every entry")
       ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis"}));
   pre->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
@@ -367,10 +377,14 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   val->add_option("--name", "report name (validate)");
   val->add_option("--max-anchors", "most anchors kept (8)");
   val->add_option("--max-distance", "scaled distance beyond which a new anchor is built");
+  val->add_option("--steps", "anchor steps hn,hp,hT in mV, mV, C")
+      ->delimiter(',')
+      ->expected(3);
   val->add_option("--model", "auto (per entry), or linear, quadratic, basis for every entry")
       ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis"}));
   val->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   val->add_flag("--no-build", "use stored anchors only, never build one");
+  addCondition(val, a); // the base of --noise-study / --step-study
   val->add_flag("--noise-study", "measure integration noise (default vs tight runs)");
   val->add_flag("--step-study", "measure derivatives at several steps");
   addRunner(val, a);

@@ -82,6 +82,10 @@ std::optional<CellAnchor> AnchorStore::load(const std::string& stem) const {
   return a;
 }
 
+bool AnchorStore::exists(const std::string& stem) const {
+  return fs::exists(dir_ + "/" + stem + ".anchor") && fs::exists(dir_ + "/" + stem + ".lib");
+}
+
 void AnchorStore::save(const std::string& stem, const CellAnchor& a) const {
   fs::create_directories(dir_);
   chr::writeCellLibrary(dir_ + "/" + stem + ".lib", a.header, a.baseCell, a.cell,

@@ -46,6 +46,7 @@ public:
   explicit AnchorStore(std::string dir) : dir_(std::move(dir)) {}
   std::optional<CellAnchor> load(const std::string& stem) const;
   void save(const std::string& stem, const CellAnchor& anchor) const;
+  bool exists(const std::string& stem) const;
   const std::string& dir() const { return dir_; }
 
 private:

@@ -86,6 +86,8 @@ void Surrogate::saveIndex() const {
 }
 
 void Surrogate::loadStoredAnchors() {
+  // Only the conditions: an anchor is read and fitted when it first serves,
+  // so a prediction costs one anchor's fit however many are stored.
   std::ifstream in(indexPath());
   double a, b, c;
   AnchorStore store(anchorDir(flow_));
@@ -95,15 +97,12 @@ void Surrogate::loadStoredAnchors() {
           return x.scaledDistance(base) < 1e-9;
         }) != bases_.end())
       continue;
-    std::vector<Fitted> f;
-    for (const auto& cell : cells_) {
-      auto an = store.load(anchorStem(cell, base, options_.steps, flow_));
-      if (!an) break;
-      f.push_back(fit(std::move(*an)));
-    }
-    if (f.size() != cells_.size()) continue; // not stored for every cell
+    bool all = true;
+    for (const auto& cell : cells_)
+      all = all && store.exists(anchorStem(cell, base, options_.steps, flow_));
+    if (!all) continue; // not stored for every cell
     bases_.push_back(base);
-    fitted_.push_back(std::move(f));
+    fitted_.emplace_back();
   }
 }
 
@@ -233,6 +232,16 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
     if (d < bestD) { bestD = d; best = i; }
   }
   if (stats) stats->anchorsUsed = bases_.size();
+  if (fitted_.at(best).empty()) {
+    AnchorStore store(anchorDir(flow_));
+    for (const auto& cell : cells_) {
+      auto an = store.load(anchorStem(cell, bases_[best], options_.steps, flow_));
+      if (!an)
+        throw UserError("SNS", 57, "stored anchor for " + cell + " at " +
+                                       chr::conditionTag(bases_[best]) + " is unreadable");
+      fitted_[best].push_back(fit(std::move(*an)));
+    }
+  }
   std::vector<CellPrediction> out;
   for (Fitted& f : fitted_.at(best)) {
     CellPrediction cp;

@@ -24,13 +24,13 @@ struct SurrogateOptions {
   // Distance units per axis for nearest-anchor selection and re-anchoring:
   // threshold shifts move entries far less per unit than temperature does
   // over the validated box (docs/sensitivity.md).
-  ConditionScale scale{50.0, 50.0, 42.5};
+  ConditionScale scale{100.0, 100.0, 42.5};
   ReanchorPolicy policy{1.25, 1.25, 8};
   // The lattice new anchors snap to: ΔVth multiples of latticeVthMv, T at
   // latticeTempOriginC + multiples of latticeTempC. The defaults put anchors
-  // at ΔVth ∈ {−50, 0, 50} mV and T = 0 and 85 C, so every point of ±50 mV,
+  // at ΔVth = 0 and T = 0 and 85 C, so every point of ±50 mV,
   // −40..125 C lies within 1.25 scaled units of one.
-  double latticeVthMv = 50.0;
+  double latticeVthMv = 100.0;
   double latticeTempC = 85.0;
   double latticeTempOriginC = 0.0;
   Condition firstAnchor;       // (0, 0, 25 C)

@@ -224,12 +224,12 @@ TEST_F(SurrogateFixture, NearestAnchorServesAndNoBuildWithoutPermission) {
   // Beyond maxDistance a lattice anchor is needed; none is stored and
   // building is off: a user error, not a crash.
   EXPECT_THROW(s.predict(Condition{50, 50, -40}), UserError);
-  // The policy steps 1.25 units toward the target, (30, 30, −14), which snaps
-  // to the lattice point (50, 50, 0); once stored, it serves.
-  storeAnchor(flow, Condition{50, 50, 0}, so.steps);
+  // The lattice point nearest the target is (0, 0, 0) (100 mV, 85 C apart
+  // from 0 C); once stored, it serves.
+  storeAnchor(flow, Condition{0, 0, 0}, so.steps);
   p = s.predict(Condition{50, 50, -40});
   EXPECT_EQ(p[0].anchor.tempC, 0);
-  EXPECT_EQ(p[0].anchor.dVthnMv, 50);
+  EXPECT_EQ(p[0].anchor.dVthnMv, 0);
 }
 
 TEST_F(SurrogateFixture, CapacityReachedPredictsFromNearest) {
