@@ -18,9 +18,9 @@ namespace yaps {
 // Central-difference steps (docs/sensitivity.md gives the measurement behind
 // the defaults).
 struct AnchorSteps {
-  double vthnMv = 10.0;
-  double vthpMv = 10.0;
-  double tempC = 20.0;
+  double vthnMv = 20.0;
+  double vthpMv = 20.0;
+  double tempC = 40.0;
 };
 
 // One cell's seven runs at one anchor.

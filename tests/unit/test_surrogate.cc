@@ -170,7 +170,7 @@ TEST_F(SurrogateFixture, StoreRoundTripKeepsVectors) {
   auto a = AnchorStore(anchorDir(flow)).load(anchorStem(kCell, Condition{}, so.steps, flow));
   ASSERT_TRUE(a.has_value());
   EXPECT_EQ(a->samples.entryCount(), 16);
-  EXPECT_NEAR(a->samples.tempPlus(13), flattenCell(cellAt({0, 0, 45}), kCell).values(13), 1e-12);
+  EXPECT_NEAR(a->samples.tempPlus(13), flattenCell(cellAt({0, 0, 25 + so.steps.tempC}), kCell).values(13), 1e-12);
   EXPECT_EQ(a->info[1].table, "combinational.cell_rise");
   // Another step set is another anchor.
   AnchorSteps other = so.steps;
