@@ -153,13 +153,19 @@ ValidateResult validateSurrogate(const std::vector<std::string>& cells,
     r.verdict = "PASS: worst |relative error| of timing and power entries " +
                 pct(r.timingAndPower.worst) + " <= " + pct(options.relBound);
   else {
-    size_t over = 0;
+    size_t over = 0, belowNoise = 0;
     for (const auto& e : r.errors)
       if ((e.info.kind == EntryKind::Timing || e.info.kind == EntryKind::Power) &&
-          e.error > options.relBound)
+          e.error > options.relBound) {
         ++over;
+        // Information only (the verdict stands): the direct value itself
+        // moves by up to the measured noise between transient controls.
+        belowNoise += std::abs(e.predicted - e.direct) <= floorFor(e.info.kind, so);
+      }
     r.verdict = "FAIL: " + std::to_string(over) + " timing/power entries exceed " +
-                pct(options.relBound) + "; worst " + describe(r.timingAndPower.worstEntry);
+                pct(options.relBound) + " (" + std::to_string(belowNoise) +
+                " of them with |predicted - direct| below the measured integration noise "
+                "of their kind); worst " + describe(r.timingAndPower.worstEntry);
   }
   return r;
 }
@@ -258,7 +264,7 @@ std::string writeValidateReport(const ValidateResult& r, const SurrogateOptions&
       std::ostringstream gp;
       gp << "set terminal pngcairo size 800,450\nset output '" << base << ".png'\n"
          << "set title '" << cell << ": |relative error| predicted vs direct, "
-         << r.points.size() << " held-out points'\nset xlabel 'log10 |relative error|'\n"
+         << r.points.size() << " held-out points' noenhanced\nset xlabel 'log10 |relative error|'\n"
          << "set ylabel 'entries x points'\nset style fill solid 0.6\nset boxwidth "
          << w * 0.45 << "\nset arrow from log10(" << o.relBound << "),graph 0 to log10("
          << o.relBound << "),graph 1 nohead dt 2\nplot '" << base
