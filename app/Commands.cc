@@ -133,12 +133,21 @@ int runVthCheck(CLI::App &cmd, const CommonArgs &a) {
   chr::VthCheckResult r = chr::runVthCheck(o, fo.runner);
   std::string report = a.report.empty() ? "reports/vth_check.md" : a.report;
   chr::writeVthReport(report, r, o);
-  for (const auto &kind : o.kinds)
-    std::cout << kind << ": worst |cc dVth - requested| at low Vds "
-              << r.worstCcLowMv(kind) << " mV\n";
-  std::cout << "vth-check " << (r.pass(o) ? "PASS" : "FAIL") << ", "
-            << r.seconds << " s; wrote " << report << "\n";
-  return r.pass(o) ? 0 : 3;
+  for (const auto &kind : o.kinds) {
+    double cc = r.worstCcLowMv(kind), model = r.worstModelMv(kind);
+    std::cout << kind << ": BSIM4 vth worst " << model << " mV "
+              << (model <= o.boundMv ? "PASS" : "FAIL (delvto path, see report)")
+              << "; worst |cc dVth - requested| at low Vds " << cc << " mV "
+              << (cc <= o.boundMv ? "PASS" : "FAIL (constant current, see report)")
+              << "\n";
+  }
+  int status = chr::vthCheckExitCode(r, o);
+  std::cout << "vth-check: threshold proof "
+            << (r.thresholdProofHolds(o) ? "PASS" : "FAIL")
+            << ", constant-current bound " << (r.pass(o) ? "PASS" : "FAIL")
+            << " (exit " << status << "), " << r.seconds << " s; wrote " << report
+            << "\n";
+  return status;
 }
 
 ro::StudyOptions roOptions(CLI::App &cmd, const CommonArgs &a) {

@@ -13,22 +13,20 @@ xdut d g 0 0 yaps_dev
 
 .control
 set numdgt=12
+* One thread per deck: the runner parallelises over decks, and BSIM4's OpenMP
+* threads spin-waiting for a busy core made a 2-core run many times slower.
+set num_threads=1
 save all @{{device}}[vth] @{{device}}[vgsteff]
-compose temps values {{temps}}
-compose vdss values {{vds_list}}
-let nt = length(temps)
-let nv = length(vdss)
+* foreach, not compose: ngspice's compose of a single value gives a vector
+* that $& prints as nothing, which left a one-temperature run at 25 C.
 let pt = 0
-let it = 0
-while it < nt
-  let tc = temps[it]
-  option temp = $&tc
+foreach tc {{temps}}
+  option temp = $tc
   let is = 0
   while is < {{shift_count}}
 {{apply_shift}}
-    let iv = 0
-    while iv < nv
-      let vds = {{polarity}} * vdss[iv]
+    foreach vdsabs {{vds_list}}
+      let vds = {{polarity}} * $vdsabs
       alter vd dc = vds
       dc vg 0 {{vg_stop}} {{vg_step}}
       let yaps_vgs = abs(v(g))
@@ -48,12 +46,10 @@ while it < nt
         let pt = pt + 1
       end
       destroy all
-      let iv = iv + 1
     end
 {{remove_shift}}
     let is = is + 1
   end
-  let it = it + 1
 end
 echo "@yaps-end"
 .endc

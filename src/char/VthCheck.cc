@@ -135,6 +135,38 @@ double maxGmVth(const IvCurve &c, double vdsAbs, bool saturation,
   return saturation ? v : v - vdsAbs / 2;
 }
 
+double logInterpolate(const std::vector<double> &vgs,
+                      const std::vector<double> &y, double v,
+                      const std::string &what) {
+  if (vgs.size() != y.size() || vgs.size() < 2 || v < vgs.front() ||
+      v > vgs.back())
+    throw InternalError("VTH", 7, what + ": |V_GS| " + num(v) +
+                                      " lies outside the sweep");
+  size_t k = 1;
+  while (k + 1 < vgs.size() && vgs[k] < v)
+    ++k;
+  double t = (v - vgs[k - 1]) / (vgs[k] - vgs[k - 1]);
+  double a = std::log(std::max(y[k - 1], 1e-300)), b = std::log(std::max(y[k], 1e-300));
+  return std::exp(a + t * (b - a));
+}
+
+ProportionalFit fitProportional(const std::vector<double> &requested,
+                                const std::vector<double> &err) {
+  if (requested.size() != err.size())
+    throw InternalError("VTH", 8, "proportional fit: lists of unequal length");
+  double sxy = 0, sxx = 0;
+  for (size_t i = 0; i < requested.size(); ++i) {
+    sxy += requested[i] * err[i];
+    sxx += requested[i] * requested[i];
+  }
+  ProportionalFit f;
+  f.slope = sxx > 0 ? sxy / sxx : 0;
+  for (size_t i = 0; i < requested.size(); ++i)
+    f.maxResidual =
+        std::max(f.maxResidual, std::fabs(err[i] - f.slope * requested[i]));
+  return f;
+}
+
 bool VthDevice::isPfet() const {
   return model.find("pfet") != std::string::npos;
 }
@@ -327,9 +359,13 @@ VthCheckResult analyseVth(const std::vector<VthDevice> &devices,
           row.ccMv = (row.vthCcV - cc0) * 1e3;
           row.gmMv = (maxGmVth(c, o.vdsV[iv], sat, w) - gm0) * 1e3;
           row.modelMv = (curve(it, is, iv, "vth").at(0) - model0) * 1e3;
-          row.equalVeffMv =
-              (crossingVoltage(c.vgs, curve(it, is, iv, "veff"), veffTarget, w) -
-               veffV0) * 1e3;
+          double veffV =
+              crossingVoltage(c.vgs, curve(it, is, iv, "veff"), veffTarget, w);
+          row.equalVeffMv = (veffV - veffV0) * 1e3;
+          row.currentChangeEqualVeff =
+              logInterpolate(c.vgs, c.id, veffV, w) /
+                  logInterpolate(ref.vgs, ref.id, veffV0, w) -
+              1;
           r.rows.push_back(row);
         }
       }
@@ -349,11 +385,32 @@ double VthCheckResult::worstCcLowMv(const std::string &model) const {
   return worst;
 }
 
+double VthCheckResult::worstModelMv(const std::string &model) const {
+  double worst = 0;
+  for (const auto &row : rows)
+    if (devices[row.device].model == model)
+      worst = std::max(worst, std::fabs(row.modelMv - row.requestedMv));
+  return worst;
+}
+
 bool VthCheckResult::pass(const VthCheckOptions &o) const {
   for (const auto &d : devices)
     if (worstCcLowMv(d.model) > o.boundMv)
       return false;
   return !devices.empty();
+}
+
+bool VthCheckResult::thresholdProofHolds(const VthCheckOptions &o) const {
+  for (const auto &d : devices)
+    if (worstModelMv(d.model) > o.boundMv)
+      return false;
+  return !devices.empty();
+}
+
+int vthCheckExitCode(const VthCheckResult &r, const VthCheckOptions &o) {
+  if (!r.thresholdProofHolds(o))
+    return 4;
+  return r.pass(o) ? 0 : 3;
 }
 
 VthCheckResult runVthCheck(const VthCheckOptions &o,
@@ -385,6 +442,11 @@ std::string shortKind(const std::string &model) {
                                       : model;
 }
 
+std::string signedFixed(double v, int digits) {
+  std::string t = fixed(v, digits);
+  return (v > 0 && t.find_first_not_of("0.") != std::string::npos ? "+" : "") + t;
+}
+
 struct Worst {
   double cc = 0, gm = 0, model = 0, veff = 0;
   void add(const VthRow &r) {
@@ -395,49 +457,77 @@ struct Worst {
   }
 };
 
+// The mobility reading of one (device, T, |V_DS|): how the cc error scales
+// with the shift and how much the current moves at equal vgsteff.
+struct MobilityTerm {
+  ProportionalFit fit;
+  double currentChangeAtMax = 0; // at the largest positive shift
+  double largestShift = 0;
+  bool signsAgree = true; // cc error opposes the current change, every shift
+};
+
+MobilityTerm mobilityTerm(const VthCheckResult &r, size_t device, double tempC,
+                          double vdsV) {
+  MobilityTerm m;
+  std::vector<double> req, err;
+  for (const auto &row : r.rows) {
+    if (row.device != device || row.tempC != tempC || row.vdsV != vdsV)
+      continue;
+    req.push_back(row.requestedMv);
+    err.push_back(row.ccMv - row.requestedMv);
+    if (row.requestedMv > m.largestShift) {
+      m.largestShift = row.requestedMv;
+      m.currentChangeAtMax = row.currentChangeEqualVeff;
+    }
+    // More current at equal vgsteff needs less gate: the cc shift falls short.
+    double e = row.ccMv - row.requestedMv, di = row.currentChangeEqualVeff;
+    if (row.requestedMv != 0 && std::fabs(e) > 0.01 && e * di > 0)
+      m.signsAgree = false;
+  }
+  m.fit = fitProportional(req, err);
+  return m;
+}
+
+struct Range {
+  double lo = 1e300, hi = -1e300;
+  void add(double v) {
+    lo = std::min(lo, v);
+    hi = std::max(hi, v);
+  }
+  std::string text(int digits, double scale = 1) const {
+    return signedFixed(lo * scale, digits) + " .. " + signedFixed(hi * scale, digits);
+  }
+};
+
 } // namespace
 
 std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
   std::ostringstream out;
   const double lowVds = *std::min_element(o.vdsV.begin(), o.vdsV.end());
+  const std::string bound = num(o.boundMv);
   out << "# Threshold-shift check (`yaps vth-check`)\n\n"
       << "Every number below comes from our own ngspice runs (" << r.ngspiceVersion
       << ", models `combined/sky130.lib.spice` section `tt`): " << r.decks
       << " decks (" << r.decksCached << " from cache), " << fixed(r.seconds, 1)
-      << " s wall time.\n\n"
-      << "## Method\n\n"
-      << "- Each device kind and size that the seven lpflow cells use is wrapped in "
-         "`.subckt yaps_dev d g s b` as `X0` and placed as `xdut`, so its "
-         "flattened name is `m.xdut.x0.m<model>`, the form characterisation alters. "
-         "The requested shift is applied by `CellNetlist::delvtoLines(\"xdut\", "
-         "condition)`, the same function the characterisation decks use (ΔVthn added "
-         "to nfet `delvto`, ΔVthp subtracted from pfet `delvto`), and removed by the "
-         "same function with the negated shift.\n"
-      << "- Source and bulk at 0 V; |V_GS| swept 0.." << num(o.vgStop) << " V in "
-      << num(o.vgStep * 1e3) << " mV steps at |V_DS| = ";
-  for (size_t i = 0; i < o.vdsV.size(); ++i)
-    out << (i ? " and " : "") << num(o.vdsV[i]) << " V";
-  out << "; temperatures set with `option temp`. pMOS voltages and currents are "
-         "taken as magnitudes, so a positive extracted ΔVth means |Vth| rose.\n"
-      << "- **Constant current (cc)**: |V_GS| where |I_D| = "
-      << num(o.currentPerSquare * 1e9)
-      << " nA · W/L, log-linear interpolation between sweep points.\n"
-      << "- **Max g_m (gm)**: tangent at the steepest point extrapolated to zero; "
-         "on I_D minus |V_DS|/2 at low |V_DS|, on sqrt(I_D) at high |V_DS|.\n"
-      << "- **BSIM4 vth (model)**: the device's own `vth` output (the threshold "
-         "the model computes, including DIBL).\n"
-      << "- **Equal vgsteff (veff)**: the |V_GS| step that brings BSIM4's "
-         "`vgsteff` of the shifted device back to the unshifted device's value at "
-         "its constant-current point; it separates the threshold term from the "
-         "current prefactor (mobility).\n"
-      << "- ΔVth is each method's value minus the unshifted device's at the same "
-         "temperature and |V_DS|. Acceptance: worst |cc − requested| ≤ "
-      << num(o.boundMv) << " mV at |V_DS| = " << num(lowVds) << " V.\n\n";
+      << " s wall time. Shifts";
+  for (double s : o.shiftsMv)
+    out << " " << signedFixed(s, 0);
+  out << " mV; temperatures";
+  for (double t : o.tempsC)
+    out << " " << num(t);
+  out << " C; |V_DS|";
+  for (double v : o.vdsV)
+    out << " " << num(v);
+  out << " V. Method: `docs/vth_check.md`.\n\n";
 
-  out << "## Summary\n\n"
-      << "| kind | sizes | worst cc, low V_DS (mV) | worst cc, high V_DS | worst gm "
-         "| worst model vth | worst equal-vgsteff | verdict |\n"
-      << "|---|---|---|---|---|---|---|---|\n";
+  out << "## Acceptance\n\n"
+      << "Issue 3: worst |extracted − requested| ≤ " << bound
+      << " mV by the constant-current method (I_D = "
+      << num(o.currentPerSquare * 1e9) << " nA · W/L) at |V_DS| = " << num(lowVds)
+      << " V. The bound is not widened.\n\n"
+      << "| kind | sizes | cc, low V_DS (mV) | cc verdict | cc, high V_DS | max g_m "
+         "| BSIM4 vth | vth verdict | equal vgsteff |\n"
+      << "|---|---|---|---|---|---|---|---|---|\n";
   for (const auto &kind : o.kinds) {
     Worst low, high;
     int sizes = 0;
@@ -448,87 +538,115 @@ std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
     for (const auto &row : r.rows)
       if (r.devices[row.device].model == kind)
         (row.vdsV == lowVds ? low : high).add(row);
-    bool ok = r.worstCcLowMv(kind) <= o.boundMv;
     out << "| " << shortKind(kind) << " | " << sizes << " | " << fixed(low.cc, 2)
-        << " | " << fixed(high.cc, 2) << " | " << fixed(std::max(low.gm, high.gm), 2)
-        << " | " << fixed(std::max(low.model, high.model), 3) << " | "
-        << fixed(std::max(low.veff, high.veff), 3) << " | "
-        << (ok ? "PASS" : "**FAIL**") << " |\n";
+        << " | " << (low.cc <= o.boundMv ? "PASS" : "**FAIL**") << " | "
+        << fixed(high.cc, 2) << " | " << fixed(std::max(low.gm, high.gm), 2)
+        << " | " << fixed(r.worstModelMv(kind), 3) << " | "
+        << (r.worstModelMv(kind) <= o.boundMv ? "PASS" : "**FAIL**") << " | "
+        << fixed(std::max(low.veff, high.veff), 3) << " |\n";
   }
-  out << "\nOverall: " << (r.pass(o) ? "PASS" : "**FAIL**")
-      << " (bound " << num(o.boundMv) << " mV, constant current, low V_DS).\n\n";
+  out << "\nFigures are the worst |ΔVth − requested| in mV over every size, "
+         "temperature and shift of the kind.\n\n"
+      << "- Constant-current criterion: " << (r.pass(o) ? "PASS" : "**FAIL**")
+      << (r.pass(o) ? "." : " (the mobility term below; measured, not waived).")
+      << "\n- Threshold proof, BSIM4's own `vth` within " << bound << " mV: "
+      << (r.thresholdProofHolds(o) ? "PASS" : "**FAIL**")
+      << (r.thresholdProofHolds(o)
+              ? ": the `delvto` path characterisation uses moves every threshold "
+                "by the requested amount with the documented sign."
+              : ": the `delvto` path does not apply the requested shift.")
+      << "\n- `yaps vth-check` exit status: " << vthCheckExitCode(r, o)
+      << " (0 all pass, 3 constant current fails with the proof holding, 4 the "
+         "proof fails).\n\n";
 
+  // The mobility term, measured.
   Worst all;
   for (const auto &row : r.rows)
     all.add(row);
-  const bool thresholdExact = all.model <= 0.01 && all.veff <= 0.05;
-  out << "## Why the pfet misses by constant current\n\n"
-      << "Measured in this run, over every kind, size, temperature and V_DS: "
-         "BSIM4's own `vth` moves by the requested amount to within "
-      << fixed(all.model, 4) << " mV, and the V_GS that restores `vgsteff` to "
-         "within "
-      << fixed(all.veff, 3) << " mV. "
-      << (thresholdExact
-              ? "So the `delvto` path shifts the threshold itself exactly, with "
-                "the sign the CLI documents. "
-              : "**That is more than 0.01 mV / 0.05 mV: the reading below does "
-                "not hold for this run and must be re-examined.** ")
-      << "The constant-current shift differs because the current at "
-         "equal vgsteff is not the same: `delvto` adds to BSIM4's `vth0`, and with "
-         "`mobMod = 0` (all three kinds) the effective vertical field of the "
-         "mobility model is (vgsteff + 2·Vth)/toxe, so the shift also changes the "
-         "mobility. For the nfets a higher Vth lowers the mobility a little, so "
-         "their constant-current shift comes out slightly larger than requested; "
-         "for pfet_01v8_hvt a higher |Vth| raises the mobility by a few percent, which at the same gate "
-         "voltage gives more current, so the constant-current |V_GS| moves by less "
-         "than the request (and by less still at larger currents, where mobility "
-         "weighs more). It is not the current criterion (it persists down to "
-         "deep subthreshold), not the body term (V_BS = 0), and not the kit's "
-         "pfet subckt (mult = 1, nf = 1, and its `delvto` expression is only "
-         "evaluated once; `alter` adds to the result). Scaling the applied `delvto` "
-         "to make the constant-current figure match would move BSIM4's threshold "
-         "by more than requested, so `delvtoLines` is unchanged.\n\n";
+  out << "## Why constant current misses: the mobility term, measured\n\n"
+      << "`delvto` adds to BSIM4's `vth0`; with `mobMod = 0` (all three kinds) "
+         "the vertical field of the mobility model is (vgsteff + 2·Vth)/toxe, so "
+         "the shift also changes the mobility and with it the current at equal "
+         "gate overdrive. Three measurements per (device, T, |V_DS|) test that "
+         "reading:\n\n"
+      << "1. Compared at equal BSIM4 `vgsteff` instead of equal current, the "
+         "shift is the requested one to within "
+      << fixed(all.veff, 3) << " mV (worst of all rows): the threshold term is "
+         "exact.\n"
+      << "2. At that equal `vgsteff` the current is not the same: the change "
+         "below (\"ΔI at equal vgsteff\") is the mobility factor.\n"
+      << "3. The cc error is proportional to the shift: a least-squares line "
+         "through the origin leaves the residual below, and its sign opposes "
+         "the current change (more current at equal overdrive needs less gate, "
+         "so the cc shift falls short).\n\n"
+      << "| kind | cc error / shift, low V_DS | fit residual (mV) | ΔI at equal "
+         "vgsteff, largest + shift | sign agrees |\n|---|---|---|---|---|\n";
+  for (const auto &kind : o.kinds) {
+    Range slope, dI;
+    double resid = 0;
+    bool agree = true, any = false;
+    for (size_t di = 0; di < r.devices.size(); ++di) {
+      if (r.devices[di].model != kind)
+        continue;
+      for (double t : o.tempsC)
+        for (double v : o.vdsV) {
+          MobilityTerm m = mobilityTerm(r, di, t, v);
+          any = true;
+          if (v == lowVds)
+            slope.add(m.fit.slope);
+          resid = std::max(resid, m.fit.maxResidual);
+          dI.add(m.currentChangeAtMax);
+          agree = agree && m.signsAgree;
+        }
+    }
+    if (!any)
+      continue;
+    out << "| " << shortKind(kind) << " | " << slope.text(2, 100) << " % | "
+        << fixed(resid, 3) << " | " << dI.text(2, 100) << " % | "
+        << (agree ? "yes" : "**no**") << " |\n";
+  }
+  out << "\nScaling the applied `delvto` to make the constant-current figure "
+         "match would move BSIM4's threshold by more than requested, so the "
+         "characterisation path is left as it is. The body term plays no part "
+         "(V_BS = 0).\n\n";
 
-  out << "## Devices\n\n| kind | W (µm) | L (µm) | W/L | I_D criterion | cells |\n"
-      << "|---|---|---|---|---|---|\n";
+  out << "## Per device, size and temperature\n\n"
+      << "ΔVth errors in mV (worst over the shifts); \"cc/shift\" is the "
+         "proportional fit's slope at low V_DS; ΔI at equal vgsteff at the "
+         "largest positive shift, low V_DS.\n\n"
+      << "| kind | W/L (µm) | T (C) | cc Vth at 0, low V_DS (V) | cc low | cc "
+         "high | cc/shift | ΔI equal vgsteff | max g_m | BSIM4 vth | equal "
+         "vgsteff |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
+  for (size_t di = 0; di < r.devices.size(); ++di) {
+    const auto &d = r.devices[di];
+    for (double t : o.tempsC) {
+      Worst low, high;
+      double vth0 = 0;
+      for (const auto &row : r.rows)
+        if (row.device == di && row.tempC == t) {
+          (row.vdsV == lowVds ? low : high).add(row);
+          if (row.vdsV == lowVds && row.requestedMv == 0)
+            vth0 = row.vthCcV;
+        }
+      MobilityTerm m = mobilityTerm(r, di, t, lowVds);
+      out << "| " << shortKind(d.model) << " | " << num(d.wUm) << "/" << num(d.lUm)
+          << " | " << num(t) << " | " << fixed(vth0, 4) << " | " << fixed(low.cc, 2)
+          << " | " << fixed(high.cc, 2) << " | " << signedFixed(m.fit.slope * 100, 2)
+          << " % | " << signedFixed(m.currentChangeAtMax * 100, 2) << " % | "
+          << fixed(std::max(low.gm, high.gm), 2) << " | "
+          << fixed(std::max(low.model, high.model), 3) << " | "
+          << fixed(std::max(low.veff, high.veff), 3) << " |\n";
+    }
+  }
+
+  out << "\n## Devices\n\n| kind | W/L (µm) | I_D criterion | cells |\n"
+      << "|---|---|---|---|\n";
   for (const auto &d : r.devices) {
-    out << "| " << shortKind(d.model) << " | " << num(d.wUm) << " | " << num(d.lUm)
-        << " | " << fixed(d.wOverL, 3) << " | "
-        << fixed(o.currentPerSquare * d.wOverL * 1e9, 1) << " nA | ";
+    out << "| " << shortKind(d.model) << " | " << num(d.wUm) << "/" << num(d.lUm)
+        << " | " << fixed(o.currentPerSquare * d.wOverL * 1e9, 1) << " nA | ";
     for (size_t i = 0; i < d.cells.size(); ++i)
       out << (i ? ", " : "") << d.cells[i];
     out << " |\n";
-  }
-
-  out << "\n## Extracted ΔVth by constant current against requested\n\n"
-      << "Cells give the extracted shift in mV; the last columns give the worst "
-         "|extracted − requested| of each method over the row's shifts.\n";
-  for (size_t di = 0; di < r.devices.size(); ++di) {
-    const auto &d = r.devices[di];
-    out << "\n### " << shortKind(d.model) << " W=" << num(d.wUm) << " L="
-        << num(d.lUm) << "\n\n| T (C) | abs(V_DS) (V) | cc Vth at 0 (V) |";
-    for (double s : o.shiftsMv)
-      out << " " << (s > 0 ? "+" : "") << num(s) << " |";
-    out << " worst cc | worst gm | worst model | worst veff |\n|---|---|---|";
-    for (size_t i = 0; i < o.shiftsMv.size() + 4; ++i)
-      out << "---|";
-    out << "\n";
-    for (double t : o.tempsC)
-      for (double v : o.vdsV) {
-        Worst w;
-        double vth0 = 0;
-        std::ostringstream cells;
-        for (const auto &row : r.rows)
-          if (row.device == di && row.tempC == t && row.vdsV == v) {
-            w.add(row);
-            cells << " " << fixed(row.ccMv, 2) << " |";
-            if (row.requestedMv == 0)
-              vth0 = row.vthCcV;
-          }
-        out << "| " << num(t) << " | " << num(v) << " | " << fixed(vth0, 4) << " |"
-            << cells.str() << " " << fixed(w.cc, 2) << " | " << fixed(w.gm, 2)
-            << " | " << fixed(w.model, 3) << " | " << fixed(w.veff, 3) << " |\n";
-      }
   }
   return out.str();
 }

@@ -36,6 +36,20 @@ double constantCurrentVth(const IvCurve &curve, double current,
 // differences on the sweep grid.
 double maxGmVth(const IvCurve &curve, double vdsAbs, bool saturation,
                 const std::string &what);
+// y at |V_GS| = v, log-linear between the samples around v (v inside the grid).
+double logInterpolate(const std::vector<double> &vgs,
+                      const std::vector<double> &y, double v,
+                      const std::string &what);
+
+// Least-squares fit err = slope * requested through the origin, and the
+// largest |err - slope * requested|: a small residual says the error grows in
+// proportion to the shift, as a multiplicative (mobility) term would.
+struct ProportionalFit {
+  double slope = 0;
+  double maxResidual = 0;
+};
+ProportionalFit fitProportional(const std::vector<double> &requested,
+                                const std::vector<double> &err);
 
 // One device kind at one size, as the kit's netlists write it.
 struct VthDevice {
@@ -87,6 +101,9 @@ struct VthRow {
   double modelMv = 0;     // BSIM4's own vth output
   double equalVeffMv = 0; // V_GS step that restores BSIM4's vgsteff at the
                           // unshifted device's constant-current point
+  // Relative change of |I_D| between shifted and unshifted device at that
+  // equal vgsteff: the current prefactor (mobility) that delvto also moves.
+  double currentChangeEqualVeff = 0;
 };
 
 struct VthCheckResult {
@@ -97,8 +114,19 @@ struct VthCheckResult {
   std::string ngspiceVersion;
   // Worst |extracted − requested| by constant current at the lowest |V_DS|.
   double worstCcLowMv(const std::string &model) const;
+  // Worst |BSIM4 vth shift − requested| over every |V_DS|.
+  double worstModelMv(const std::string &model) const;
+  // The acceptance criterion of issue 3: constant current, low |V_DS|.
   bool pass(const VthCheckOptions &options) const;
+  // The proof that delvto applies the requested shift: BSIM4's own vth moves
+  // by the request to within the bound for every kind.
+  bool thresholdProofHolds(const VthCheckOptions &options) const;
 };
+
+// Exit status of `yaps vth-check`: 0 when the constant-current bound holds,
+// 3 when it fails while the model-vth proof holds (the known mobility term),
+// 4 when BSIM4's own vth misses the request (the delvto path is wrong).
+int vthCheckExitCode(const VthCheckResult &result, const VthCheckOptions &options);
 
 // Reads the deck results back into rows.
 VthCheckResult analyseVth(const std::vector<VthDevice> &devices,

@@ -143,3 +143,47 @@ TEST(VthInput, DeviceKinds) {
     EXPECT_NE(std::string(e.what()).find("'pfet_01v8_lvt'"), std::string::npos);
   }
 }
+
+TEST(VthExtract, LogInterpolateIsExactOnAnExponential) {
+  std::vector<double> v = {0.0, 0.1, 0.2}, y;
+  for (double x : v)
+    y.push_back(1e-9 * std::exp(x / 0.04));
+  EXPECT_NEAR(logInterpolate(v, y, 0.15, "exp") / (1e-9 * std::exp(0.15 / 0.04)),
+              1.0, 1e-12);
+  EXPECT_THROW(logInterpolate(v, y, 0.25, "exp"), InternalError);
+}
+
+TEST(VthExtract, ProportionalFitFindsSlopeAndResidual) {
+  std::vector<double> req = {-60, -30, 0, 30, 60};
+  std::vector<double> err;
+  for (double r : req)
+    err.push_back(-0.1 * r);
+  ProportionalFit f = fitProportional(req, err);
+  EXPECT_NEAR(f.slope, -0.1, 1e-12);
+  EXPECT_NEAR(f.maxResidual, 0.0, 1e-12);
+  // An offset is not proportional: it shows as residual.
+  for (auto &e : err)
+    e += 0.5;
+  f = fitProportional(req, err);
+  EXPECT_NEAR(f.slope, -0.1, 1e-12);
+  EXPECT_NEAR(f.maxResidual, 0.5, 1e-12);
+}
+
+TEST(VthExtract, ExitCodeSeparatesCcFailureFromABrokenShift) {
+  VthCheckOptions o;
+  VthCheckResult r;
+  VthDevice d;
+  d.model = "sky130_fd_pr__pfet_01v8_hvt";
+  r.devices = {d};
+  VthRow row;
+  row.vdsV = 0.05;
+  row.requestedMv = 30;
+  row.modelMv = 30;
+  row.ccMv = 30.5;
+  r.rows = {row};
+  EXPECT_EQ(vthCheckExitCode(r, o), 0);
+  r.rows[0].ccMv = 27;
+  EXPECT_EQ(vthCheckExitCode(r, o), 3);
+  r.rows[0].modelMv = 28;
+  EXPECT_EQ(vthCheckExitCode(r, o), 4);
+}

@@ -7,6 +7,11 @@ bash scripts/main.sh     # installs missing packages, builds, characterises the 
 bash scripts/test.sh     # installs, builds and runs every test (ctest; unit + ngspice/OpenSTA/Yosys tests)
 ```
 
+CI (`.ci/run` runs the test command): 99 ctest tests, 2 disabled with their measured reasons. Last full run on a
+clean clone: 16 min wall on 8 cores at load average ~25 (other jobs running), 30 CPU-minutes in all, so about
+15–20 minutes on a quiet 2-core machine (estimated from the CPU time; a `taskset -c 0,1` run on a quiet machine
+is still to be recorded).
+
 Yaps characterises the sky130_fd_sc_hd lpflow cells with our own ngspice runs and writes Liberty power and timing
 models at a shifted nMOS threshold, pMOS threshold and temperature. The user's requirement is in
 `../shared/MISSION.md`.
@@ -47,6 +52,19 @@ with the cache on a shared folder) or `sbatch plan/slurm.sh`, then `yaps collect
 --cache /shared/cache --out out`. The test `ScaleOut.GnuParallelJobListMatchesInProcessPool` shows the collected
 Liberty byte-identical to the in-process pool's. `cmake --build build --target bench` runs `bench/bench.sh`
 (reports/bench.md).
+
+### Threshold check (`yaps vth-check`)
+
+`yaps vth-check [--out reports/vth_check.md] [--shifts -60,-30,-10,0,10,30,60] [--temps -40,25,125]
+[--kinds nfet_01v8,special_nfet_01v8,pfet_01v8_hvt] [--jobs N] [--cache DIR | --no-cache]` sweeps V_GS of every
+device kind and size the seven cells use, with each shift applied through `CellNetlist::delvtoLines` (the
+characterisation's own `delvto` path), and extracts ΔVth by constant current (100 nA·W/L), max g_m, BSIM4's own
+`vth` and equal `vgsteff` (docs/vth_check.md). Exit status: **0** when the issue-3 bound (constant current,
+|V_DS| = 50 mV, ≤ 1 mV) holds; **3** when it fails while BSIM4's own `vth` moves by the request within 1 mV (the
+proof that the shift is applied); **4** when that proof fails, i.e. the `delvto` path is wrong. Today it exits 3:
+the constant-current figures miss by up to 1.7 mV (nfet) and 8.5 mV (pfet_01v8_hvt) through the `mobMod = 0`
+mobility term, measured and explained in reports/vth_check.md; the bound is not widened. A full run took 51.7 s on 2 cores
+(`taskset -c 0,1 ... --jobs 2 --no-cache`, shared machine at load average 12.4).
 
 ## Layout
 
