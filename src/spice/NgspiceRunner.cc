@@ -80,7 +80,10 @@ std::string NgspiceRunner::simulate(const std::string &name,
   fs::path dir = base / (std::to_string(::getpid()) + "-" +
                          std::to_string(counter++));
   fs::create_directories(dir);
-  writeTextFileAtomic((dir / ".spiceinit").string(), readTextFile(spinitPath()));
+  // One solver thread per ngspice: the pool runs one process per core, and
+  // ngspice's default of two threads per process only contends for them.
+  writeTextFileAtomic((dir / ".spiceinit").string(),
+                      readTextFile(spinitPath()) + "\nset num_threads=1\n");
   writeTextFileAtomic((dir / "deck.sp").string(), text);
   ProcessResult r = runProcess({config_.ngspice, "-b", "deck.sp"}, dir.string());
   if (config_.keepFiles)
