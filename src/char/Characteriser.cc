@@ -89,6 +89,14 @@ std::string powerTemplateOf(const Pin &pin, bool output) {
   return output ? "power_outputs_1" : "power_inputs_1";
 }
 
+// DC sources that hold the side inputs of an arc or a hidden-power state.
+std::string staticSources(const PinState &side, double vdd) {
+  std::string out;
+  for (const auto &[pin, value] : side)
+    out += "v" + lower(pin) + " " + lower(pin) + " 0 " + num(value ? vdd : 0) + "\n";
+  return out;
+}
+
 double median(std::vector<double> v) {
   std::sort(v.begin(), v.end());
   return v.empty() ? 0 : v[v.size() / 2];
@@ -225,11 +233,7 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
                                                " does not depend on " +
                                                a.relatedPin);
         }
-        std::string statics;
-        for (const auto &[pin, value] : a.side)
-          statics += "v" + lower(pin) + " " + lower(pin) + " 0 " +
-                     num(value ? vdd : 0) + "\n";
-        v["static_inputs"] = statics;
+        v["static_inputs"] = staticSources(a.side, vdd);
         v["v_in_1"] = "0";
         v["v_in_2"] = num(vdd);
         v["in_edge1"] = "rise";
@@ -313,11 +317,7 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
       thresholds(v);
       v.erase("in_pct");
       v.erase("out_pct");
-      std::string statics;
-      for (const auto &[p, value] : s)
-        statics += "v" + lower(p) + " " + lower(p) + " 0 " +
-                   num(value ? vdd : 0) + "\n";
-      v["static_inputs"] = statics;
+      v["static_inputs"] = staticSources(s, vdd);
       v["in_node"] = lower(pin);
       v["out_node"] = lower(outPin->name);
       v["slews"] = slewList(h.slews);
