@@ -3,6 +3,7 @@
 
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
+#include "util/Text.hh"
 
 #include <algorithm>
 #include <cctype>
@@ -67,11 +68,7 @@ CellNetlist CellNetlist::parse(const std::string &text,
   net.name_ = cellName;
   bool inside = false;
   for (const auto &l : lines) {
-    std::istringstream ls(l);
-    std::vector<std::string> tok;
-    std::string t;
-    while (ls >> t)
-      tok.push_back(t);
+    std::vector<std::string> tok = splitWords(l);
     if (tok.empty())
       continue;
     std::string head = lower(tok[0]);

@@ -7,6 +7,7 @@
 #include "liberty/LibertyWriter.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
+#include "util/Text.hh"
 
 #include <algorithm>
 #include <cmath>
@@ -118,11 +119,7 @@ std::vector<Condition> readConditionsFile(const std::string &path) {
     size_t hash = line.find('#');
     if (hash != std::string::npos)
       line.resize(hash);
-    std::istringstream ls(line);
-    std::vector<std::string> tok;
-    std::string t;
-    while (ls >> t)
-      tok.push_back(t);
+    std::vector<std::string> tok = splitWords(line);
     if (tok.empty())
       continue;
     auto bad = [&](const std::string &why) {

@@ -1,0 +1,20 @@
+// SPDX-License-Identifier: Apache-2.0
+#pragma once
+
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace yaps {
+
+// The whitespace-separated words of a line.
+inline std::vector<std::string> splitWords(const std::string &line) {
+  std::istringstream in(line);
+  std::vector<std::string> words;
+  std::string w;
+  while (in >> w)
+    words.push_back(w);
+  return words;
+}
+
+} // namespace yaps
