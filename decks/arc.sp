@@ -2,7 +2,7 @@
 * One ngspice process sweeps every (input slew, output load) point of the arc.
 * Per point: input edge 1 at t1, edge 2 at t2 = t1 + W; each edge owns a
 * window of length W in which every supply's charge is integrated.
-.lib "{{models}}" tt
+{{models}}
 {{cell_subckt}}
 .temp {{temp}}
 .option {{options}}

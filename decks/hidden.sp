@@ -1,7 +1,7 @@
 * Yaps hidden-power deck: {{title}}
 * An input toggles while the other inputs hold the output; per input slew the
 * charge of every supply is integrated over the rising and the falling window.
-.lib "{{models}}" tt
+{{models}}
 {{cell_subckt}}
 .temp {{temp}}
 .option {{options}}

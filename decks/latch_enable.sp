@@ -3,7 +3,7 @@
 * follows the enable's rising edge. Per (enable slew, load) point: close the
 * latch, change D, open it (edge 1: Q rises); close, change D back, open
 * (edge 2: Q falls). Each opening edge owns a window of length W.
-.lib "{{models}}" tt
+{{models}}
 {{cell_subckt}}
 .temp {{temp}}
 .option {{options}}

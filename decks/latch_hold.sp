@@ -2,7 +2,7 @@
 * hold_falling of D against the closing (falling) enable. Per (enable slew,
 * D slew) point, bisection on the offset h = t50(D) - t50(enable): a trial
 * passes when Q keeps the old value, with no glitch beyond 10% of VDD.
-.lib "{{models}}" tt
+{{models}}
 {{cell_subckt}}
 .temp {{temp}}
 .option {{options}}

@@ -3,7 +3,7 @@
 * D slew) point, bisection on the offset s = t50(enable) - t50(D): a trial
 * passes when Q reaches the new D value no later than 1.1x the D->Q delay of
 * an early D change (violation_delay_degrade_pct 10) and holds it.
-.lib "{{models}}" tt
+{{models}}
 {{cell_subckt}}
 .temp {{temp}}
 .option {{options}}

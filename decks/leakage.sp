@@ -2,7 +2,7 @@
 * One point per input state. Each input follows a two-phase PWL: a set-up
 * value (which sets a latch's stored state) and the state's value; the static
 * supply currents are averaged once everything has settled.
-.lib "{{models}}" tt
+{{models}}
 {{cell_subckt}}
 .temp {{temp}}
 .option {{options}}

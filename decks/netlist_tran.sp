@@ -3,7 +3,7 @@
 * kit's transistor netlists, driven by PWL inputs, with the same supplies as
 * the characterisation decks (VPWR and KAPWR measured apart). The measures are
 * printed once as point 0 of the @yaps-point protocol.
-.lib "{{models}}" tt
+{{models}}
 {{subckts}}
 .temp {{temp}}
 .option {{options}}

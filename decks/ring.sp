@@ -4,7 +4,7 @@
 * Per point (one condition): frequency over {{cycles}} cycles after the first
 * {{rise_a}} - 1 settling cycles, and the energy per cycle drawn from VPWR and from KAPWR
 * over exactly those cycles.
-.lib "{{models}}" tt
+{{models}}
 {{cells}}
 .temp {{temp}}
 .option {{options}}

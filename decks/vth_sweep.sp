@@ -3,7 +3,7 @@
 * xdut, so its flattened name is the one characterisation alters. For each
 * temperature, requested shift and |V_DS| the deck sweeps |V_GS| and prints, per
 * sweep point, |V_GS|, |I_D| and BSIM4's own vth and vgsteff.
-.lib "{{models}}" tt
+{{models}}
 {{wrapper_subckt}}
 .option {{options}}
 

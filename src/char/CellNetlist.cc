@@ -14,11 +14,6 @@ namespace yaps::chr {
 
 namespace {
 
-std::string lower(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(),
-                 [](unsigned char c) { return std::tolower(c); });
-  return s;
-}
 
 // The kit writes w=420000u: a number with an SI suffix, here in metres.
 double spiceNumber(const std::string &text) {

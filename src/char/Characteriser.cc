@@ -4,6 +4,7 @@
 #include "liberty/BoolExpr.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
+#include "util/Text.hh"
 
 #include <algorithm>
 #include <cctype>
@@ -23,11 +24,6 @@ namespace {
 
 const std::string kPrefix = "sky130_fd_sc_hd__";
 
-std::string lower(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(),
-                 [](unsigned char c) { return std::tolower(c); });
-  return s;
-}
 
 std::string num(double v) {
   char buf[40];
@@ -130,7 +126,7 @@ Characteriser::commonValues(const CellPlan &plan, const std::string &title) cons
     pins += (pins.empty() ? "" : " ") + lower(port);
   return {
       {"title", title},
-      {"models", spice::modelLibPath()},
+      {"models", spice::modelSection()},
       {"cell_subckt", plan.netlist.subcktText()},
       {"temp", num(options_.condition.tempC)},
       {"options", options_.options},

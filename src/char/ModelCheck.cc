@@ -7,6 +7,7 @@
 #include "liberty/LibertyWriter.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
+#include "util/Text.hh"
 
 #include <algorithm>
 #include <cmath>
@@ -35,8 +36,7 @@ std::string fmt(const char *f, double a, double b) {
 
 // Picofarads per capacitive_load_unit of a header.
 double picofaradsPerUnit(const LibraryHeader &h) {
-  std::string u = h.capacitiveLoadUnitName;
-  std::transform(u.begin(), u.end(), u.begin(), ::tolower);
+  std::string u = lower(h.capacitiveLoadUnitName);
   double scale = u == "pf" ? 1.0 : u == "ff" ? 1e-3 : 0.0;
   if (scale == 0)
     throw UserError("CHK", 1, "capacitive_load_unit '" + h.capacitiveLoadUnitName +

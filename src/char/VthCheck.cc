@@ -287,7 +287,7 @@ spice::DeckJob vthDeck(const VthDevice &d, const VthCheckOptions &o) {
   job.name = "vth-check/" + d.model.substr(std::string(kPrefix).size()) + "/w" +
              num(d.wUm) + "_l" + num(d.lUm);
   job.text = tpl.fill({{"title", title},
-                       {"models", spice::modelLibPath()},
+                       {"models", spice::modelSection()},
                        {"wrapper_subckt", wrapper},
                        {"options", o.spiceOptions},
                        {"device", device},

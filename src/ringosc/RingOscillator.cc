@@ -149,7 +149,7 @@ spice::DeckJob buildRingDeck(const RingNetlist &ring, const RingConfig &config,
   enables << "vsleep sleep 0 0\nvsleep_b sleep_b 0 " << fmt(point.vpwr) << "\n";
   std::map<std::string, std::string> v{
       {"title", config.name + " " + point.label()},
-      {"models", spice::modelLibPath()},
+      {"models", spice::modelSection()},
       {"cells", ring.subckts()},
       {"temp", fmt(condition.tempC)},
       {"options", "reltol=1e-4 abstol=1e-14 vntol=1e-7"},

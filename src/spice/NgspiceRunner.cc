@@ -5,6 +5,7 @@
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
 #include "util/Process.hh"
+#include "util/Text.hh"
 
 #include <algorithm>
 #include <atomic>
@@ -12,6 +13,9 @@
 #include <cstdlib>
 #include <exception>
 #include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
 #include <mutex>
 #include <thread>
 #include <sched.h>
@@ -36,6 +40,64 @@ std::string pdkRoot() {
 std::string modelLibPath() {
   return pdkRoot() + "/libs.tech/combined/sky130.lib.spice";
 }
+// ngspice's `.lib FILE tt` reads every section of sky130.lib.spice with all
+// of their includes before it keeps one: about 4 s a process. The same
+// section's own lines, with each include made absolute, load in about 0.15 s
+// and give the same models (same parameters, same files), so every deck takes
+// its models this way. Read afresh from the kit each process; never stored.
+std::string modelSection(const std::string &section) {
+  static std::mutex lock;
+  static std::map<std::string, std::string> done;
+  std::lock_guard<std::mutex> guard(lock);
+  auto hit = done.find(section);
+  if (hit != done.end())
+    return hit->second;
+  const fs::path lib = modelLibPath();
+  std::ifstream in(lib);
+  if (!in)
+    throw UserError("SPC", 43, "cannot read the model library " + lib.string());
+  std::ostringstream out;
+  out << "* models: section " << section << " of " << lib.string()
+      << ", its lines with includes made absolute\n";
+  bool inside = false, closed = false;
+  std::string line;
+  while (std::getline(in, line)) {
+    std::vector<std::string> w = splitWords(line);
+    std::string head = w.empty() ? "" : lower(w[0]);
+    if (!inside) {
+      inside = head == ".lib" && w.size() == 2 && w[1] == section;
+      continue;
+    }
+    if (head == ".endl") {
+      closed = true;
+      break;
+    }
+    if ((head == ".include" || head == ".inc" || head == ".lib") &&
+        w.size() >= 2) {
+      std::string file = w[1];
+      if (file.size() >= 2 && (file.front() == '"' || file.front() == '\''))
+        file = file.substr(1, file.size() - 2);
+      fs::path f = fs::path(file).is_absolute() ? fs::path(file)
+                                                : lib.parent_path() / file;
+      if (!fs::exists(f))
+        throw UserError("SPC", 44,
+                        "section " + section + " of " + lib.string() +
+                            " includes " + f.string() + ", which is missing");
+      out << w[0] << " \"" << f.string() << "\"";
+      for (size_t i = 2; i < w.size(); ++i)
+        out << ' ' << w[i];
+      out << '\n';
+      continue;
+    }
+    out << line << '\n';
+  }
+  if (!closed)
+    throw UserError("SPC", 45,
+                    "no section '" + section + "' (.lib " + section +
+                        " ... .endl) in " + lib.string());
+  return done[section] = out.str();
+}
+
 std::string cellSpicePath() {
   return pdkRoot() + "/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
 }

@@ -56,6 +56,9 @@ private:
 // The kit's root ($PDK_ROOT/sky130A); a UserError when PDK_ROOT is unset.
 std::string pdkRoot();
 std::string modelLibPath();  // combined/sky130.lib.spice
+// The lines of one section (tt) of modelLibPath(), includes made absolute:
+// what a deck puts where it would write `.lib FILE tt` (25x faster to load).
+std::string modelSection(const std::string &section = "tt");
 std::string cellSpicePath(); // sky130_fd_sc_hd.spice
 std::string spinitPath();    // combined/spinit
 

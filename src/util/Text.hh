@@ -1,6 +1,8 @@
 // SPDX-License-Identifier: Apache-2.0
 #pragma once
 
+#include <algorithm>
+#include <cctype>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -15,6 +17,13 @@ inline std::vector<std::string> splitWords(const std::string &line) {
   while (in >> w)
     words.push_back(w);
   return words;
+}
+
+// The string in lower case (ASCII).
+inline std::string lower(std::string s) {
+  std::transform(s.begin(), s.end(), s.begin(),
+                 [](unsigned char c) { return std::tolower(c); });
+  return s;
 }
 
 } // namespace yaps

@@ -151,7 +151,7 @@ std::string buildDeck(const GateNetlist &g, const std::map<std::string, Stimulus
   chr::CharOptions co;
   return spice::DeckTemplate::load("netlist_tran.sp")
       .fill({{"title", title},
-             {"models", spice::modelLibPath()},
+             {"models", spice::modelSection()},
              {"subckts", subckts},
              {"temp", "25"},
              {"options", co.options},
