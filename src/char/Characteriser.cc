@@ -314,6 +314,18 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
       v.erase("in_pct");
       v.erase("out_pct");
       v["static_inputs"] = staticSources(s, vdd);
+      if (latch && pin == latch->dataIn) {
+        // A closed latch holds whatever the operating point gave it, and on
+        // a bistable loop that is not always a settled state (seen at
+        // +17 mV, -23 mV, 61 C: Q moved by 1 V). Open it at t = 0 so that it
+        // takes D = 0, and close it at 0.2 ns, before the first window.
+        PinState rest = s;
+        rest.erase(latch->enable);
+        v["static_inputs"] = staticSources(rest, vdd) + "v" +
+                             lower(latch->enable) + " " +
+                             lower(latch->enable) + " 0 pwl(0 " + num(vdd) +
+                             " 0.15n " + num(vdd) + " 0.2n 0)\n";
+      }
       v["in_node"] = lower(pin);
       v["out_node"] = lower(outPin->name);
       v["slews"] = slewList(h.slews);
