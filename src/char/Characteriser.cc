@@ -23,6 +23,8 @@ using liberty::Table;
 namespace {
 
 const std::string kPrefix = "sky130_fd_sc_hd__";
+// Device-points beyond which an arc deck is cut (see plan()).
+constexpr size_t kDeckBudget = 1200;
 
 
 std::string num(double v) {
@@ -251,18 +253,38 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
                                            arc.timingType +
                                            " on an output is not supported");
       }
-      spice::DeckJob job;
-      job.name = shortName + "/" + a.relatedPin + "->" + a.outPin;
-      job.text = spice::DeckTemplate::load(a.deck).fill(v);
-      job.points = static_cast<int>(a.slews.size() * a.loads.size());
-      job.expected = {"w", "q_in_1", "q_in_2", "delay1", "delay2", "trans1",
-                      "trans2", "q_vpwr_1", "q_vpwr_2", "q_kapwr_1",
-                      "q_kapwr_2", "i_vpwr_1", "i_vpwr_2", "i_kapwr_1",
-                      "i_kapwr_2"};
-      if (a.deck == "latch_enable.sp")
-        job.expected.push_back("q_in_3");
-      a.job = jobs.size();
-      jobs.push_back(std::move(job));
+      // Transient time goes with devices x points (isobufsrckapwr_16, 70
+      // devices, 49 points: 27 s, the longest deck of the seven cells); an
+      // arc beyond kDeckBudget device-points is cut into decks of whole slew
+      // rows. A deck's model load costs 0.16 s, so the cut is cheap. Every
+      // deck keeps two rows at least: ngspice makes a one-value vector a
+      // scalar, which the deck cannot index.
+      const size_t nRows = a.slews.size();
+      const size_t cost = netlist.devices().size() * a.loads.size() * nRows;
+      const size_t nDecks = std::max<size_t>(
+          1, std::min((cost + kDeckBudget - 1) / kDeckBudget, nRows / 2));
+      for (size_t k = 0; k < nDecks; ++k)
+        a.firstRow.push_back(k * nRows / nDecks);
+      for (size_t k = 0; k < nDecks; ++k) {
+        size_t r0 = a.firstRow[k];
+        size_t r1 = k + 1 < nDecks ? a.firstRow[k + 1] : nRows;
+        std::vector<double> rows(a.slews.begin() + r0, a.slews.begin() + r1);
+        v["slews"] = slewList(rows);
+        spice::DeckJob job;
+        job.name = shortName + "/" + a.relatedPin + "->" + a.outPin;
+        if (nDecks > 1)
+          job.name += " slews " + std::to_string(r0) + "-" + std::to_string(r1 - 1);
+        job.text = spice::DeckTemplate::load(a.deck).fill(v);
+        job.points = static_cast<int>(rows.size() * a.loads.size());
+        job.expected = {"w", "q_in_1", "q_in_2", "delay1", "delay2", "trans1",
+                        "trans2", "q_vpwr_1", "q_vpwr_2", "q_kapwr_1",
+                        "q_kapwr_2", "i_vpwr_1", "i_vpwr_2", "i_kapwr_1",
+                        "i_kapwr_2"};
+        if (a.deck == "latch_enable.sp")
+          job.expected.push_back("q_in_3");
+        a.jobs.push_back(jobs.size());
+        jobs.push_back(std::move(job));
+      }
       plan.arcs.push_back(std::move(a));
     }
   }
@@ -532,7 +554,6 @@ Cell Characteriser::assemble(const CellPlan &plan,
   }
 
   for (const auto &a : plan.arcs) {
-    const auto &res = results.at(a.job);
     const size_t nl = a.loads.size();
     const Pin &refOut = *ref.findPin(a.outPin);
     liberty::TimingArc t;
@@ -559,7 +580,8 @@ Cell Characteriser::assemble(const CellPlan &plan,
       power[s] = {makeTable(pTemplate), makeTable(pTemplate)};
     for (size_t i = 0; i < a.slews.size(); ++i)
       for (size_t j = 0; j < nl; ++j) {
-        size_t pt = i * nl + j;
+        const auto &res = results.at(a.jobOfRow(i));
+        size_t pt = a.pointOf(i, j);
         const auto &m = res.points.at(pt);
         checkSettled(m, res.name, pt);
         // Window 1 holds the output edge given by outRisesFirst.
@@ -592,7 +614,7 @@ Cell Characteriser::assemble(const CellPlan &plan,
     // Input capacitance: charge the input source gives on each edge, at the
     // middle slew and the smallest load.
     size_t mid = a.slews.size() / 2;
-    const auto &m = res.points.at(mid * nl);
+    const auto &m = results.at(a.jobOfRow(mid)).points.at(a.pointOf(mid, 0));
     CapSample &cs = caps[a.relatedPin];
     cs.rise.push_back(-m.at("q_in_1") / vdd * 1e12);
     if (a.deck == "latch_enable.sp")

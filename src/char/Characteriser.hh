@@ -35,7 +35,19 @@ struct ArcPlan {
   PinState side;          // held inputs
   bool outRisesFirst = true; // output edge on the input's (or enable's) first edge
   std::vector<double> slews, loads;
-  size_t job = 0;
+  // Decks of the arc: deck k holds slew rows [firstRow[k], firstRow[k+1]), so
+  // that a big cell's arc does not leave the other cores idle at the end.
+  std::vector<size_t> jobs, firstRow;
+  size_t deckOfRow(size_t row) const {
+    size_t k = 0;
+    while (k + 1 < firstRow.size() && firstRow[k + 1] <= row)
+      ++k;
+    return k;
+  }
+  size_t jobOfRow(size_t row) const { return jobs.at(deckOfRow(row)); }
+  size_t pointOf(size_t row, size_t load) const {
+    return (row - firstRow.at(deckOfRow(row))) * loads.size() + load;
+  }
 };
 
 struct HiddenPlan {
