@@ -56,14 +56,14 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__clkbufkapwr";
     leakage_power() {
-      value : 0.0098729766;
+      value : 0.0098387928;
       when : "A";
     }
     leakage_power() {
-      value : 0.0065688336;
+      value : 0.006551739;
       when : "!A";
     }
-    cell_leakage_power : 0.0082209051;
+    cell_leakage_power : 0.0081952659;
     pg_pin("KAPWR") {
       pg_type : "backup_power";
       voltage_name : "KAPWR";
@@ -92,9 +92,9 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
       direction : "input";
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.001707145278;
-      rise_capacitance : 0.001707531111;
-      fall_capacitance : 0.001706759444;
+      capacitance : 0.0017087425;
+      rise_capacitance : 0.001709086667;
+      fall_capacitance : 0.001708398333;
       max_transition : 1.5;
     }
     pin("X") {
@@ -112,46 +112,46 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.05556963, 0.06038207, 0.07095971, 0.09406336, 0.1523406, 0.3167137, 0.7885333", \
-                 "0.06147817, 0.06627251, 0.07682652, 0.09994052, 0.158237, 0.3226161, 0.7944368", \
-                 "0.07524235, 0.08003356, 0.09052896, 0.1136494, 0.1719965, 0.3364163, 0.8082525", \
-                 "0.1068689, 0.1116435, 0.1221373, 0.1453158, 0.203807, 0.3683365, 0.8402224", \
-                 "0.1631711, 0.1690515, 0.181009, 0.2056606, 0.2650801, 0.4296111, 0.9015192", \
-                 "0.2526738, 0.2606499, 0.276091, 0.3042363, 0.3652791, 0.5306688, 1.00246", \
-                 "0.3968135, 0.4074425, 0.4282845, 0.4645171, 0.5307822, 0.695956, 1.168442");
+          values("0.0645441, 0.06877797, 0.07882369, 0.1018663, 0.1602848, 0.3246751, 0.7964986", \
+                 "0.07045567, 0.07467953, 0.08471724, 0.1077728, 0.1662062, 0.3306009, 0.8024249", \
+                 "0.08420439, 0.08841917, 0.09840068, 0.1214534, 0.1799417, 0.3443672, 0.816204", \
+                 "0.1160987, 0.1203032, 0.1302555, 0.153343, 0.211959, 0.3764903, 0.8483772", \
+                 "0.1755779, 0.180502, 0.1916515, 0.2161035, 0.2755386, 0.4400998, 0.912019", \
+                 "0.2707069, 0.277189, 0.2913005, 0.3191244, 0.3805466, 0.546018, 1.01777", \
+                 "0.422686, 0.4314466, 0.4504086, 0.4860338, 0.5532065, 0.718817, 1.19133");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.04510086, 0.05030565, 0.0623666, 0.09218254, 0.1746262, 0.4102044, 1.086847", \
-                 "0.04986061, 0.05505088, 0.06703052, 0.09685326, 0.1793662, 0.4149626, 1.091607", \
-                 "0.06116014, 0.06626765, 0.07813756, 0.1078941, 0.1904939, 0.4261703, 1.102843", \
-                 "0.08181074, 0.08731789, 0.09963965, 0.1295643, 0.2122594, 0.4480896, 1.124838", \
-                 "0.1088265, 0.11551, 0.1292463, 0.1599613, 0.2429124, 0.4787715, 1.155583", \
-                 "0.1363284, 0.1453854, 0.162648, 0.1958093, 0.2786251, 0.5147925, 1.191583", \
-                 "0.1469188, 0.1592966, 0.182993, 0.2237924, 0.308235, 0.5437014, 1.220788");
+          values("0.0535855, 0.05822696, 0.06978543, 0.09948622, 0.1819347, 0.4175383, 1.094193", \
+                 "0.05837404, 0.06299152, 0.07452554, 0.1042221, 0.1866993, 0.4223206, 1.098977", \
+                 "0.06961701, 0.07420271, 0.08565567, 0.1153357, 0.1979176, 0.4336089, 1.11029", \
+                 "0.09186108, 0.09665281, 0.1083259, 0.138097, 0.2207575, 0.4565971, 1.133355", \
+                 "0.1224306, 0.1279625, 0.140755, 0.1712253, 0.2541473, 0.490009, 1.166836", \
+                 "0.1558496, 0.1630921, 0.1787034, 0.2113265, 0.294196, 0.5303857, 1.207181", \
+                 "0.1750342, 0.1850281, 0.2061762, 0.2456935, 0.330275, 0.5657969, 1.242923");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.01132376, 0.01504464, 0.02355172, 0.0477471, 0.1208828, 0.336783, 0.9587825", \
-                 "0.01133693, 0.01505059, 0.02356315, 0.04775106, 0.1208834, 0.3367832, 0.9587826", \
-                 "0.01159437, 0.01473542, 0.02347407, 0.04778452, 0.1208725, 0.3367765, 0.9587848", \
-                 "0.01218384, 0.01520919, 0.0238377, 0.0479201, 0.1209174, 0.3367836, 0.9587862", \
-                 "0.01669332, 0.02002933, 0.02811774, 0.05099999, 0.1220637, 0.3368096, 0.9587853", \
-                 "0.02444143, 0.02876594, 0.03731764, 0.0580237, 0.1253753, 0.3382986, 0.9588199", \
-                 "0.03680783, 0.04258014, 0.05353677, 0.07426515, 0.1339098, 0.3402326, 0.9606708");
+          values("0.01515717, 0.01845592, 0.02695274, 0.05125344, 0.1240283, 0.3397009, 0.9616964", \
+                 "0.01517166, 0.01846459, 0.02696281, 0.05125684, 0.1240296, 0.3397013, 0.9616962", \
+                 "0.01494067, 0.01833623, 0.02691823, 0.0512292, 0.1240359, 0.3397038, 0.9616997", \
+                 "0.01551578, 0.01858005, 0.02725971, 0.05132379, 0.1240689, 0.3397077, 0.9617005", \
+                 "0.02023412, 0.02312854, 0.03126375, 0.05425398, 0.1251117, 0.3397287, 0.9617", \
+                 "0.02873917, 0.03243869, 0.04061317, 0.06170727, 0.1288949, 0.3411636, 0.9617203", \
+                 "0.04246149, 0.04729682, 0.05756, 0.07858971, 0.1383503, 0.3434161, 0.9634922");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.01291814, 0.01725426, 0.02994452, 0.06903844, 0.1854812, 0.5209772, 1.485306", \
-                 "0.01263953, 0.01727616, 0.02994617, 0.06905703, 0.1854857, 0.5209777, 1.485305", \
-                 "0.01280228, 0.01718651, 0.02994845, 0.06902649, 0.1854817, 0.5209771, 1.485306", \
-                 "0.0148861, 0.01922884, 0.03118294, 0.06947044, 0.185493, 0.5209779, 1.485306", \
-                 "0.01944798, 0.02342271, 0.03465927, 0.07123716, 0.1860329, 0.5209783, 1.485304", \
-                 "0.02749563, 0.03230188, 0.04320709, 0.07563013, 0.1870693, 0.5217248, 1.485328", \
-                 "0.04037202, 0.04701574, 0.06003009, 0.08882353, 0.1907381, 0.5225509, 1.48616");
+          values("0.01738266, 0.02169472, 0.03453696, 0.0736317, 0.1899804, 0.5254708, 1.4898", \
+                 "0.01733346, 0.02176155, 0.03454602, 0.07365844, 0.189983, 0.5254708, 1.489799", \
+                 "0.01730388, 0.02166016, 0.03454548, 0.07362852, 0.1899801, 0.5254706, 1.4898", \
+                 "0.01888029, 0.02293771, 0.03556613, 0.07393214, 0.1899874, 0.5254702, 1.4898", \
+                 "0.02369712, 0.02750226, 0.0389634, 0.07573266, 0.1905015, 0.5254728, 1.4898", \
+                 "0.03244693, 0.03651491, 0.0471853, 0.08019309, 0.1915943, 0.5261711, 1.489805", \
+                 "0.0468939, 0.05228355, 0.06420821, 0.09325118, 0.1954006, 0.5269689, 1.490618");
         }
       }
       internal_power() {
@@ -160,24 +160,24 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.007645231109, 0.009369969181, 0.01412154704, 0.02708398513, 0.06335619134, 0.167068281, 0.4649879396", \
-                 "0.007551193352, 0.009249853024, 0.01397981468, 0.02694198277, 0.06323940699, 0.1669615406, 0.4648828195", \
-                 "0.007338146327, 0.009021387199, 0.01370250586, 0.02664750195, 0.06299980816, 0.1667604798, 0.4646941791", \
-                 "0.007098256627, 0.008698659699, 0.01324038996, 0.02616906005, 0.06258708426, 0.1664314379, 0.4644049181", \
-                 "0.007022385847, 0.008599221519, 0.01312208958, 0.02596635767, 0.06239021388, 0.1663135335, 0.4643446153", \
-                 "0.007373278551, 0.008908199423, 0.01334805148, 0.02609562357, 0.06248761979, 0.1664625634, 0.4645634866", \
-                 "0.008666540879, 0.01013538375, 0.01448249621, 0.0271129963, 0.06341254451, 0.1673899001, 0.4655568838");
+          values("0.01068576596, 0.01234908984, 0.0170228591, 0.0299328992, 0.06620830943, 0.1699320811, 0.4678576795", \
+                 "0.01060809741, 0.01227327348, 0.01692115874, 0.02982822884, 0.06612127908, 0.1698516208, 0.4677775794", \
+                 "0.01039745338, 0.01204633766, 0.01666807792, 0.02957158402, 0.06591541226, 0.1696820599, 0.4676204391", \
+                 "0.01003058989, 0.01160438716, 0.01619507202, 0.02906950812, 0.06547072036, 0.169316298, 0.4672937382", \
+                 "0.009955833323, 0.011526702, 0.01603463366, 0.02884878776, 0.06525642599, 0.1691789537, 0.4672141755", \
+                 "0.01023814786, 0.01177591093, 0.01621591959, 0.02895011769, 0.06532589593, 0.1692964836, 0.467401367", \
+                 "0.01142137626, 0.01291974633, 0.01728540239, 0.02991419249, 0.06620121273, 0.1701712604, 0.4683400443");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.01044388911, 0.009160549981, 0.005301610039, -0.00671730947, -0.04248806746, -0.1460174946, -0.4438758436", \
-                 "0.01031818215, 0.009052438024, 0.005162644281, -0.006860098427, -0.04263312801, -0.1461672388, -0.4440274199", \
-                 "0.01020029933, 0.008902545799, 0.004974003457, -0.007054193252, -0.04278441884, -0.1462902948, -0.4441405971", \
-                 "0.009979633627, 0.008633532099, 0.004615961757, -0.007404561552, -0.04303100814, -0.1464536557, -0.4442672029", \
-                 "0.01001238205, 0.008581923519, 0.004456200177, -0.007622383932, -0.04316096712, -0.1464766011, -0.4442329031", \
-                 "0.01035941375, 0.008876920823, 0.004662248681, -0.007542187828, -0.04308334861, -0.1462984328, -0.443973332", \
-                 "0.01166940348, 0.01008415755, 0.005719000009, -0.0066232931, -0.04225574089, -0.1454168395, -0.443001776");
+          values("0.01211464376, 0.01078362084, 0.006801690496, -0.005287043805, -0.04106299477, -0.1445877221, -0.4424429969", \
+                 "0.01202220981, 0.01068355308, 0.006695007739, -0.005410898561, -0.04119522492, -0.1447219916, -0.4425784542", \
+                 "0.01188218698, 0.01052986826, 0.006502837117, -0.005595500183, -0.04133784694, -0.1448421767, -0.4426911255", \
+                 "0.01162449709, 0.01024058116, 0.006158749023, -0.005925335877, -0.04157596724, -0.145000611, -0.4428124176", \
+                 "0.01153454312, 0.0101107194, 0.005978202857, -0.006149191844, -0.04173472081, -0.1450516417, -0.4428031395", \
+                 "0.01181449966, 0.01034519713, 0.006125033192, -0.006096530308, -0.04167340847, -0.144892638, -0.4425633592", \
+                 "0.01300446726, 0.01146851613, 0.007132428592, -0.005219156108, -0.04087386627, -0.1440441466, -0.4416258393");
         }
       }
     }

@@ -56,14 +56,14 @@ library("yaps_lpflow_clkinvkapwr_8__nP0mV_pP0mV_25C") {
     area : 16.2656;
     cell_footprint : "sky130_fd_sc_hd__clkinvkapwr";
     leakage_power() {
-      value : 0.0033387264;
+      value : 0.0033387012;
       when : "A";
     }
     leakage_power() {
-      value : 0.029738916;
+      value : 0.029602242;
       when : "!A";
     }
-    cell_leakage_power : 0.0165388212;
+    cell_leakage_power : 0.0164704716;
     pg_pin("KAPWR") {
       pg_type : "backup_power";
       voltage_name : "KAPWR";
@@ -92,9 +92,9 @@ library("yaps_lpflow_clkinvkapwr_8__nP0mV_pP0mV_25C") {
       direction : "input";
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.01798124167;
-      rise_capacitance : 0.01800311667;
-      fall_capacitance : 0.01795936667;
+      capacitance : 0.01797856389;
+      rise_capacitance : 0.01797979444;
+      fall_capacitance : 0.01797733333;
       max_transition : 1.5;
     }
     pin("Y") {
@@ -112,46 +112,46 @@ library("yaps_lpflow_clkinvkapwr_8__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.01139558, 0.01269533, 0.01669966, 0.0302712, 0.07822846, 0.2566307, 0.9276642", \
-                 "0.01520713, 0.01644718, 0.02087069, 0.034726, 0.08311359, 0.261721, 0.932817", \
-                 "0.01975025, 0.02192387, 0.02869945, 0.04549782, 0.09418153, 0.2731573, 0.9443901", \
-                 "0.0244897, 0.02789173, 0.03832158, 0.06424434, 0.1199804, 0.2992201, 0.9706736", \
-                 "0.02581445, 0.03118074, 0.04751171, 0.0879343, 0.1725627, 0.3596641, 1.031186", \
-                 "0.01582077, 0.02403243, 0.04911694, 0.1118456, 0.2437981, 0.4993511, 1.171154", \
-                 "-0.0232322, -0.01112161, 0.02622459, 0.121203, 0.3254983, 0.7228476, 1.496497");
+          values("0.01550552, 0.01662107, 0.02031698, 0.03358716, 0.08139527, 0.2597815, 0.9308112", \
+                 "0.01974926, 0.02077001, 0.02457651, 0.03809687, 0.08629415, 0.2648746, 0.9359644", \
+                 "0.02676402, 0.02846364, 0.03385222, 0.04886129, 0.0973812, 0.2763108, 0.9475376", \
+                 "0.03531357, 0.03779625, 0.04619226, 0.06927506, 0.123186, 0.3023795, 0.9738217", \
+                 "0.04256332, 0.04653323, 0.05962947, 0.09567893, 0.17681, 0.3628188, 1.034334", \
+                 "0.04134439, 0.04747294, 0.06774647, 0.1238583, 0.2503697, 0.5027385, 1.174301", \
+                 "0.01438767, 0.02357746, 0.05407649, 0.1395014, 0.3356857, 0.7280621, 1.499631");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.01079355, 0.01164568, 0.01540846, 0.02809366, 0.07379959, 0.244412, 0.8860196", \
-                 "0.01638932, 0.01764898, 0.02149454, 0.0341512, 0.07994422, 0.2505676, 0.8921987", \
-                 "0.02435681, 0.02651987, 0.03303548, 0.04813537, 0.09398398, 0.2647947, 0.9065074", \
-                 "0.03689189, 0.04055406, 0.05108523, 0.07545309, 0.126277, 0.297165, 0.9390046", \
-                 "0.05669652, 0.06246531, 0.07947729, 0.1193538, 0.1969338, 0.3718585, 1.013734", \
-                 "0.09060343, 0.09923706, 0.1253941, 0.1891397, 0.3156114, 0.5450008, 1.186186", \
-                 "0.1538913, 0.1662896, 0.2046693, 0.3020201, 0.5054856, 0.8761036, 1.584968");
+          values("0.01406915, 0.01490998, 0.01851024, 0.03090234, 0.07655658, 0.247181, 0.888792", \
+                 "0.02008933, 0.02099725, 0.02447545, 0.03696498, 0.08273697, 0.253356, 0.8949858", \
+                 "0.03062273, 0.03220897, 0.03732277, 0.05096693, 0.0967729, 0.2675818, 0.9092946", \
+                 "0.04719257, 0.0497859, 0.05802586, 0.07962117, 0.1290685, 0.2999526, 0.9417918", \
+                 "0.0732024, 0.07739774, 0.09086193, 0.1261517, 0.2004283, 0.3746503, 1.016521", \
+                 "0.1156634, 0.1221192, 0.1432695, 0.2001956, 0.3212289, 0.5477872, 1.188973", \
+                 "0.1902979, 0.1998485, 0.2314968, 0.3193313, 0.5146381, 0.8804677, 1.587752");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.005176553, 0.005780766, 0.01057188, 0.02677081, 0.08894977, 0.323875, 1.208589", \
-                 "0.007090253, 0.007513214, 0.01100684, 0.02684038, 0.088983, 0.3238785, 1.208589", \
-                 "0.01135263, 0.01244962, 0.01713828, 0.02952691, 0.08895016, 0.3238696, 1.208588", \
-                 "0.01831617, 0.02069004, 0.02743341, 0.04433976, 0.09308221, 0.3238792, 1.208589", \
-                 "0.03113447, 0.03489313, 0.04606898, 0.07202124, 0.1265098, 0.3256923, 1.208586", \
-                 "0.05535956, 0.06122549, 0.07849987, 0.1193989, 0.201734, 0.3796774, 1.208589", \
-                 "0.1038681, 0.1120234, 0.1372766, 0.200146, 0.3291467, 0.5764035, 1.261792");
+          values("0.00877467, 0.01004659, 0.01438478, 0.03060172, 0.09281715, 0.3277332, 1.212448", \
+                 "0.009720375, 0.01057446, 0.01437797, 0.0306702, 0.09283472, 0.3277383, 1.212449", \
+                 "0.01508725, 0.01648598, 0.0198026, 0.03259282, 0.09281878, 0.3277278, 1.212447", \
+                 "0.02472318, 0.02639218, 0.03187646, 0.0471787, 0.09644654, 0.3277397, 1.212449", \
+                 "0.04168983, 0.04437429, 0.05315778, 0.07630632, 0.1289829, 0.3293906, 1.212445", \
+                 "0.07158402, 0.07583708, 0.08965586, 0.1261053, 0.2053184, 0.3825238, 1.212449", \
+                 "0.1267344, 0.133094, 0.1539358, 0.2106663, 0.3346734, 0.5793091, 1.265143");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.005698928, 0.006403132, 0.01127998, 0.02811495, 0.09252046, 0.3352976, 1.249705", \
-                 "0.008465404, 0.008702629, 0.01229196, 0.0281714, 0.09248642, 0.3353078, 1.249704", \
-                 "0.01358555, 0.01455081, 0.01873539, 0.03062841, 0.09247368, 0.3353084, 1.249705", \
-                 "0.02159603, 0.0237058, 0.02959146, 0.04483418, 0.09527568, 0.3353077, 1.249705", \
-                 "0.0363009, 0.03984599, 0.04991056, 0.07315987, 0.1224904, 0.3357298, 1.249702", \
-                 "0.06262423, 0.06803244, 0.08456848, 0.1233789, 0.1973874, 0.3746584, 1.249703", \
-                 "0.1135438, 0.1210185, 0.145245, 0.2077119, 0.3302822, 0.5514835, 1.278703");
+          values("0.009528695, 0.01042925, 0.01516608, 0.03205003, 0.09647235, 0.3392597, 1.253668", \
+                 "0.01080662, 0.01165182, 0.01547906, 0.03209139, 0.0964504, 0.339271, 1.253666", \
+                 "0.01738819, 0.0184025, 0.02096206, 0.03402497, 0.09643155, 0.3392711, 1.253668", \
+                 "0.02761562, 0.02925906, 0.03399668, 0.04759526, 0.09885196, 0.3392702, 1.253668", \
+                 "0.04672608, 0.04920383, 0.056935, 0.07735445, 0.1252091, 0.3396153, 1.253665", \
+                 "0.07921616, 0.08320262, 0.09623321, 0.1302019, 0.2008604, 0.3778774, 1.253666", \
+                 "0.1373571, 0.1433529, 0.1634772, 0.219159, 0.3358501, 0.554336, 1.282342");
         }
       }
       internal_power() {
@@ -160,24 +160,24 @@ library("yaps_lpflow_clkinvkapwr_8__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.0461653763, 0.04836337231, 0.05952032958, 0.09347923665, 0.2144022724, 0.6649159537, 2.359900568", \
-                 "0.04619084558, 0.04843364359, 0.05799482886, 0.09223417593, 0.2136203517, 0.6644873729, 2.359571167", \
-                 "0.04765064392, 0.04998900393, 0.05843211921, 0.09153365027, 0.21340237, 0.6649055113, 2.360251565", \
-                 "0.0481109361, 0.05040816611, 0.05899762138, 0.09132256045, 0.2124948062, 0.6645980675, 2.360409961", \
-                 "0.05023170529, 0.0523279113, 0.06043716257, 0.09190659764, 0.2118793774, 0.6637601586, 2.360138153", \
-                 "0.05624645698, 0.05804433099, 0.06537528026, 0.09538005533, 0.213340057, 0.6633544183, 2.359605333", \
-                 "0.07207730216, 0.07342413217, 0.07940151744, 0.1066220525, 0.2206904902, 0.6663436315, 2.359839286");
+          values("0.06338234044, 0.06530830245, 0.07551494973, 0.1087997928, 0.2294495526, 0.679990954, 2.374979168", \
+                 "0.06201399772, 0.06455392173, 0.07399652301, 0.1076451821, 0.2287900319, 0.6796152933, 2.374692968", \
+                 "0.06291444607, 0.06513998208, 0.07372851936, 0.1069884324, 0.2286094902, 0.6800519716, 2.375387766", \
+                 "0.06339560027, 0.06568212027, 0.07438342755, 0.1065170266, 0.2277139864, 0.6797562278, 2.375553362", \
+                 "0.06500939949, 0.0671817635, 0.07544311478, 0.1070603479, 0.2270598576, 0.6789240791, 2.375285154", \
+                 "0.07021598726, 0.07220482327, 0.07992207055, 0.1103047376, 0.2284501574, 0.6785086188, 2.374754134", \
+                 "0.08472815264, 0.08638730064, 0.09307912392, 0.121140583, 0.2356556908, 0.6814600322, 2.374986287");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("-0.0254304697, -0.02694383969, -0.03342020442, -0.06255538335, -0.1806126974, -0.6302684249, -2.324999248", \
-                 "-0.02786198242, -0.02958327041, -0.03628053114, -0.06429859407, -0.1807504269, -0.6297699715, -2.324341319", \
-                 "-0.02866689008, -0.03063373407, -0.03800858679, -0.06682901773, -0.182318504, -0.6303383663, -2.324524035", \
-                 "-0.0286316139, -0.03074944189, -0.03870348062, -0.06893917955, -0.1846812418, -0.6313962985, -2.324842205", \
-                 "-0.02699756471, -0.0293183967, -0.03787525543, -0.06937464436, -0.1869146726, -0.6331679574, -2.325496614", \
-                 "-0.02149606502, -0.02412822501, -0.03353596174, -0.06672569467, -0.186900131, -0.6350047517, -2.326615575", \
-                 "-0.005988170442, -0.009087482634, -0.01992522756, -0.05623347669, -0.1809435098, -0.6339077345, -2.32752635");
+          values("-0.02282442956, -0.02470523355, -0.03214638027, -0.06230284319, -0.1807148994, -0.6304311878, -2.325172481", \
+                 "-0.02562263828, -0.02746328427, -0.03462094899, -0.06364634591, -0.1806835693, -0.6298102425, -2.324396599", \
+                 "-0.02735164793, -0.02933692392, -0.03688056264, -0.06613274156, -0.1821690858, -0.6303364022, -2.324543061", \
+                 "-0.02803761373, -0.03015302973, -0.03813406845, -0.06849481337, -0.1844742956, -0.6313689382, -2.324846462", \
+                 "-0.02715569451, -0.0294095845, -0.03784103722, -0.06920072814, -0.1867535724, -0.6331210309, -2.325493346", \
+                 "-0.02262630274, -0.02507898473, -0.03410800145, -0.06689228437, -0.1868732026, -0.6349625052, -2.32660733", \
+                 "-0.008601307363, -0.01140191676, -0.02153648808, -0.0569454896, -0.1811171912, -0.6339138358, -2.327518735");
         }
       }
     }

@@ -61,22 +61,22 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
     cell_footprint : "sky130_fd_sc_hd__inputiso0p";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0100226178;
+      value : 0.0099887382;
       when : "!SLEEP&A";
     }
     leakage_power() {
-      value : 0.0148207788;
+      value : 0.0147522564;
       when : "!SLEEP&!A";
     }
     leakage_power() {
-      value : 0.0065648556;
+      value : 0.0065477592;
       when : "SLEEP&A";
     }
     leakage_power() {
-      value : 0.0065504916;
+      value : 0.0065312244;
       when : "SLEEP&!A";
     }
-    cell_leakage_power : 0.00948968595;
+    cell_leakage_power : 0.00945499455;
     pg_pin("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -102,20 +102,19 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 0.001059346111;
-      rise_capacitance : 0.00106607;
-      fall_capacitance : 0.001052622222;
+      capacitance : 0.001058550278;
+      rise_capacitance : 0.001064995556;
+      fall_capacitance : 0.001052105;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
-        when : "SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001234368023, -0.00120129746, -0.001192908524, -0.001188503841, -0.001186670843, -0.001185908383, -0.001185606316");
+          values("-0.001236430333, -0.001197203001, -0.001191305983, -0.00118779024, -0.001186279563, -0.001185632852, -0.001185359774");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.001193804077, 0.00117141682, 0.001178367556, 0.001181149179, 0.001182532897, 0.001183314257, 0.001183772204");
+          values("0.001163891267, 0.001165886319, 0.001177412477, 0.00118154148, 0.001183160337, 0.001183918288, 0.001184294506");
         }
       }
     }
@@ -124,20 +123,19 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : true;
-      capacitance : 0.001090088611;
-      rise_capacitance : 0.001091661111;
-      fall_capacitance : 0.001088516111;
+      capacitance : 0.001089609722;
+      rise_capacitance : 0.001089351667;
+      fall_capacitance : 0.001089867778;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
-        when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.0007573725199, 0.0005715409167, 0.0005820915915, 0.0005166609549, 0.0005785258779, 0.0008615647755, 0.001697045424");
+          values("0.0008185969067, 0.0006659519058, 0.000640017125, 0.0005522960183, 0.000579652444, 0.0008295087542, 0.001620590184");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.0032718143, 0.003148548177, 0.003096810032, 0.003081193315, 0.003141077158, 0.003372620036, 0.004061523804");
+          values("0.004334590187, 0.004196988866, 0.004125619925, 0.004091857418, 0.004147172884, 0.004360537614, 0.005012077104");
         }
       }
     }
@@ -156,46 +154,46 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.08641002, 0.0931513, 0.1058637, 0.1299029, 0.1815942, 0.3103442, 0.6485232", \
-                 "0.09215494, 0.09888973, 0.1116006, 0.1356512, 0.1873493, 0.3161015, 0.6542804", \
-                 "0.1057931, 0.1125709, 0.1252038, 0.1492691, 0.2009775, 0.3297385, 0.6679191", \
-                 "0.138313, 0.1450705, 0.1576324, 0.18169, 0.2334439, 0.3622436, 0.7004437", \
-                 "0.2093333, 0.2167361, 0.230015, 0.2546508, 0.306722, 0.4356058, 0.7738376", \
-                 "0.329184, 0.3389693, 0.3557835, 0.3839144, 0.4385374, 0.5683721, 0.9064732", \
-                 "0.525306, 0.538634, 0.561379, 0.5971767, 0.6574795, 0.7886518, 1.12722");
+          values("0.1025877, 0.1088878, 0.1216178, 0.1464904, 0.1993238, 0.3284971, 0.6667408", \
+                 "0.1083551, 0.1146534, 0.1273895, 0.1522695, 0.2051077, 0.3342819, 0.6725254", \
+                 "0.1220174, 0.1282783, 0.1409822, 0.1658629, 0.2187126, 0.3478918, 0.6861381", \
+                 "0.1544121, 0.1606546, 0.1733012, 0.1981765, 0.2510616, 0.3802726, 0.7185362", \
+                 "0.2279884, 0.2345411, 0.2474782, 0.2726266, 0.3257198, 0.4550281, 0.7933324", \
+                 "0.3569326, 0.3654875, 0.3815962, 0.4103214, 0.4662063, 0.5965472, 0.934742", \
+                 "0.5671091, 0.578697, 0.600378, 0.6368313, 0.6993544, 0.8320912, 1.170847");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.06011456, 0.06856034, 0.08711428, 0.1310163, 0.2429821, 0.5366168, 1.311096", \
-                 "0.06435688, 0.07278178, 0.09129288, 0.1352044, 0.2471947, 0.5408476, 1.315327", \
-                 "0.07216928, 0.08056266, 0.09905113, 0.1429303, 0.2550034, 0.5487167, 1.323215", \
-                 "0.08780138, 0.09644233, 0.1150771, 0.1589647, 0.2711249, 0.5649812, 1.339555", \
-                 "0.1117192, 0.1210589, 0.1404896, 0.1848237, 0.2972848, 0.5912889, 1.365992", \
-                 "0.1364039, 0.1476917, 0.1691502, 0.2144075, 0.3268271, 0.6213158, 1.396102", \
-                 "0.1376193, 0.1530419, 0.1803074, 0.2294059, 0.3419557, 0.6360967, 1.41141");
+          values("0.07256735, 0.08047695, 0.09879269, 0.1426846, 0.2546954, 0.5483916, 1.322903", \
+                 "0.0770571, 0.08498077, 0.1032701, 0.1471523, 0.2591951, 0.5528974, 1.327406", \
+                 "0.08528202, 0.0931968, 0.1114291, 0.1553061, 0.2674002, 0.5611616, 1.335691", \
+                 "0.1022694, 0.1102446, 0.1285679, 0.1724175, 0.2845732, 0.5784598, 1.353055", \
+                 "0.1298359, 0.1383949, 0.1573904, 0.2017085, 0.3141168, 0.6081419, 1.382869", \
+                 "0.1617744, 0.1717143, 0.1924238, 0.2377149, 0.3501918, 0.6446595, 1.419481", \
+                 "0.1750299, 0.1882991, 0.2139317, 0.2628864, 0.3757293, 0.6699056, 1.445233");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.01637132, 0.02040153, 0.02926774, 0.05153419, 0.1113605, 0.2771658, 0.721322", \
-                 "0.01638346, 0.02038726, 0.02928963, 0.05154204, 0.1113623, 0.2771656, 0.7213221", \
-                 "0.01634197, 0.02003852, 0.0294239, 0.05160126, 0.1113713, 0.2771573, 0.72132", \
-                 "0.01626177, 0.02006661, 0.02947612, 0.05163487, 0.1113739, 0.2771546, 0.7213191", \
-                 "0.01921315, 0.02295258, 0.03155306, 0.05293001, 0.1118385, 0.2772242, 0.7213284", \
-                 "0.02807253, 0.03254697, 0.04105027, 0.06070659, 0.1166008, 0.2789297, 0.7215207", \
-                 "0.04218414, 0.04833647, 0.05845901, 0.07730168, 0.1272926, 0.2828503, 0.7235652");
+          values("0.02046878, 0.02424902, 0.03365505, 0.05601748, 0.1152081, 0.2797705, 0.7235369", \
+                 "0.02044561, 0.02425823, 0.03365274, 0.05601776, 0.1152084, 0.27977, 0.7235368", \
+                 "0.02028647, 0.02448317, 0.03351997, 0.05599726, 0.1152035, 0.2797555, 0.7235326", \
+                 "0.02036516, 0.02453542, 0.03359542, 0.05600894, 0.1152043, 0.2797613, 0.7235311", \
+                 "0.02223479, 0.02617766, 0.03496468, 0.05680116, 0.1155079, 0.2798206, 0.7235428", \
+                 "0.03176484, 0.0359035, 0.04463578, 0.06483459, 0.120591, 0.281499, 0.7236917", \
+                 "0.0471884, 0.05260304, 0.0627685, 0.08254646, 0.1329328, 0.2865001, 0.7256453");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.01748244, 0.02536966, 0.04652777, 0.1048942, 0.2626561, 0.6806405, 1.784319", \
-                 "0.01747396, 0.0252604, 0.04646501, 0.1049182, 0.262667, 0.6806437, 1.784321", \
-                 "0.01727972, 0.02541433, 0.04654212, 0.1048762, 0.2626666, 0.6806403, 1.784321", \
-                 "0.01854844, 0.02615093, 0.04717843, 0.1050888, 0.2626632, 0.6806416, 1.784319", \
-                 "0.02085733, 0.02884263, 0.04913964, 0.1062718, 0.2630735, 0.6806448, 1.784321", \
-                 "0.02760492, 0.0351834, 0.05411725, 0.1083712, 0.2638186, 0.6812041, 1.784321", \
-                 "0.03988113, 0.04912366, 0.06721312, 0.1155814, 0.2654189, 0.681876, 1.785008");
+          values("0.02318029, 0.03110026, 0.05228135, 0.1104071, 0.2679296, 0.6858848, 1.789562", \
+                 "0.02326121, 0.03103089, 0.05223103, 0.1104206, 0.267944, 0.6858873, 1.789564", \
+                 "0.02316892, 0.03119051, 0.05229766, 0.1103935, 0.2679449, 0.6858855, 1.789564", \
+                 "0.02361028, 0.03174045, 0.05269512, 0.1105031, 0.2679476, 0.6858832, 1.789564", \
+                 "0.02651541, 0.03428708, 0.05472039, 0.1117294, 0.2682931, 0.6858882, 1.789564", \
+                 "0.03308335, 0.04043089, 0.05961704, 0.1140059, 0.2691441, 0.6863983, 1.789565", \
+                 "0.04635339, 0.05452201, 0.07249482, 0.1214286, 0.270889, 0.6870561, 1.790209");
         }
       }
       timing() {
@@ -205,46 +203,46 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.08939063, 0.09600267, 0.1084007, 0.1321172, 0.1834641, 0.3119666, 0.6499621", \
-                 "0.09382947, 0.1003862, 0.1128119, 0.1365227, 0.187866, 0.3163688, 0.6543653", \
-                 "0.1022165, 0.108708, 0.1211065, 0.1448141, 0.1961668, 0.3246766, 0.662673", \
-                 "0.1130511, 0.1196629, 0.1320006, 0.1557054, 0.2070615, 0.3355698, 0.6735674", \
-                 "0.1245471, 0.1310709, 0.1434352, 0.1671592, 0.2185478, 0.3470751, 0.6850714", \
-                 "0.1294985, 0.1360087, 0.1483356, 0.1720872, 0.2235308, 0.352067, 0.6900735", \
-                 "0.1051011, 0.1117141, 0.1241402, 0.1480305, 0.1996154, 0.3281998, 0.6662141");
+          values("0.1057141, 0.1117976, 0.1241968, 0.1486618, 0.201065, 0.329913, 0.6679166", \
+                 "0.1104242, 0.1165502, 0.1289323, 0.1533999, 0.2058043, 0.334652, 0.6726542", \
+                 "0.119539, 0.1256364, 0.1380337, 0.1624977, 0.214904, 0.3437525, 0.681755", \
+                 "0.132761, 0.1388499, 0.1512182, 0.1756794, 0.2280911, 0.3569438, 0.694948", \
+                 "0.1474766, 0.1535273, 0.1659062, 0.1903942, 0.2428421, 0.3717167, 0.7097196", \
+                 "0.1575105, 0.1635857, 0.1759711, 0.2004775, 0.2529696, 0.3818528, 0.7198675", \
+                 "0.1412151, 0.147363, 0.1597731, 0.1844007, 0.2370241, 0.365965, 0.7039887");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.09780257, 0.1061988, 0.1246875, 0.1685814, 0.2806228, 0.5743237, 1.348825", \
-                 "0.1029596, 0.1113441, 0.129843, 0.173729, 0.2857733, 0.5794735, 1.353976", \
-                 "0.1168413, 0.1252573, 0.143748, 0.1876254, 0.2996802, 0.5933805, 1.367881", \
-                 "0.148133, 0.1565705, 0.1750054, 0.2188656, 0.3309473, 0.6246812, 1.399195", \
-                 "0.2040024, 0.2124304, 0.2309293, 0.274832, 0.3869687, 0.6807829, 1.455334", \
-                 "0.2966613, 0.3051703, 0.3237503, 0.3677201, 0.4799472, 0.7738982, 1.548523", \
-                 "0.456075, 0.4648874, 0.4837098, 0.5278956, 0.6403434, 0.9343796, 1.709109");
+          values("0.1185498, 0.1264624, 0.1447129, 0.1885864, 0.3006811, 0.594456, 1.368999", \
+                 "0.123636, 0.1315349, 0.1497987, 0.1936666, 0.3057641, 0.5995375, 1.374081", \
+                 "0.1372901, 0.145202, 0.1634557, 0.2073135, 0.3194199, 0.6131937, 1.387737", \
+                 "0.1693585, 0.1772903, 0.1955223, 0.2393705, 0.3514896, 0.6452784, 1.419826", \
+                 "0.2301134, 0.2380027, 0.2562905, 0.3001881, 0.4123357, 0.7062014, 1.48079", \
+                 "0.3305838, 0.3385884, 0.3569304, 0.4008595, 0.5130965, 0.8070815, 1.581741", \
+                 "0.5007231, 0.5089397, 0.5274897, 0.5716342, 0.6840586, 0.9781266, 1.752892");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.01499918, 0.01901366, 0.0283982, 0.050837, 0.1108263, 0.276819, 0.7210551", \
-                 "0.01492442, 0.01926269, 0.02827858, 0.05075647, 0.1108385, 0.2768232, 0.7210573", \
-                 "0.015269, 0.01919945, 0.0283699, 0.0508487, 0.1108583, 0.2768128, 0.7210541", \
-                 "0.01498717, 0.01905972, 0.02842864, 0.05084402, 0.1108268, 0.27682, 0.7210555", \
-                 "0.01496662, 0.01935537, 0.02839417, 0.05086973, 0.1109062, 0.2768448, 0.7210574", \
-                 "0.01539188, 0.01916484, 0.02865862, 0.05104594, 0.110947, 0.2768357, 0.7210598", \
-                 "0.01556187, 0.01994071, 0.02902477, 0.05132889, 0.1110952, 0.2768776, 0.7210628");
+          values("0.01899498, 0.02320633, 0.03247776, 0.05499409, 0.114495, 0.2793076, 0.7231819", \
+                 "0.01920725, 0.02311734, 0.03248026, 0.05507881, 0.1145265, 0.2793062, 0.7231814", \
+                 "0.01924552, 0.02302895, 0.03250107, 0.05511775, 0.1145392, 0.2792992, 0.7231789", \
+                 "0.01922493, 0.02298773, 0.03247253, 0.0550956, 0.1145296, 0.2793018, 0.7231802", \
+                 "0.01903461, 0.02330991, 0.03257831, 0.05512349, 0.1145656, 0.2793318, 0.7231822", \
+                 "0.01938046, 0.02324313, 0.03271745, 0.05529461, 0.1146393, 0.2793218, 0.7231878", \
+                 "0.01983864, 0.02379626, 0.03306757, 0.05553191, 0.1147724, 0.2793702, 0.7231882");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.01754311, 0.02546824, 0.04656243, 0.1049348, 0.2626724, 0.6806437, 1.784321", \
-                 "0.0174054, 0.02553569, 0.04660248, 0.1049228, 0.2626725, 0.6806428, 1.784321", \
-                 "0.01748556, 0.02553745, 0.04662011, 0.1048967, 0.2626655, 0.6806385, 1.78432", \
-                 "0.01761413, 0.02538344, 0.04660531, 0.1049428, 0.26266, 0.6806424, 1.78432", \
-                 "0.01786275, 0.02579477, 0.04683066, 0.1050835, 0.2626988, 0.6806433, 1.784321", \
-                 "0.01842831, 0.02634424, 0.04728344, 0.1053641, 0.2627911, 0.6806691, 1.784321", \
-                 "0.01991427, 0.02760799, 0.0482818, 0.1060108, 0.2630437, 0.6806652, 1.784333");
+          values("0.02321138, 0.03131777, 0.05239379, 0.1104248, 0.2679431, 0.6858817, 1.789564", \
+                 "0.02330391, 0.03126108, 0.05239576, 0.1104464, 0.2679344, 0.685884, 1.789563", \
+                 "0.02340316, 0.03115398, 0.05235094, 0.1104614, 0.2679464, 0.6858871, 1.789564", \
+                 "0.02345386, 0.0312575, 0.05235937, 0.1104614, 0.2679513, 0.6858874, 1.789564", \
+                 "0.02334377, 0.03149343, 0.05260287, 0.1105785, 0.2679567, 0.6858816, 1.789564", \
+                 "0.02426282, 0.03197465, 0.05301503, 0.1108516, 0.2680618, 0.6859103, 1.789563", \
+                 "0.0255223, 0.03323604, 0.0539295, 0.1114785, 0.2683288, 0.6859177, 1.789576");
         }
       }
       internal_power() {
@@ -253,24 +251,24 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.006132864422, 0.00759078952, 0.01133631809, 0.02087867055, 0.04551055979, 0.1101507123, 0.280650116", \
-                 "0.006109869055, 0.007564712347, 0.01130236256, 0.02084376785, 0.04548511646, 0.1101289219, 0.2806283358", \
-                 "0.006058998874, 0.007510882487, 0.01123993494, 0.02077778204, 0.0454382446, 0.1100970294, 0.2806007899", \
-                 "0.005945821709, 0.007346501039, 0.01104561103, 0.02055795874, 0.04524143909, 0.1099360355, 0.2804582133", \
-                 "0.005865316456, 0.007262543227, 0.01090647296, 0.02037939372, 0.04507948801, 0.1098244482, 0.2803834617", \
-                 "0.005930988332, 0.007293382723, 0.01088711272, 0.0203106027, 0.0449950489, 0.1097806961, 0.2803885158", \
-                 "0.006423224048, 0.007746303819, 0.01128161466, 0.02063864137, 0.04527175819, 0.1100636999, 0.2807212859");
+          values("0.009112026225, 0.01054095557, 0.01424200818, 0.02375778194, 0.04839867788, 0.1130530008, 0.2835603679", \
+                 "0.009058228146, 0.01048279966, 0.01417861372, 0.02369297317, 0.04833948165, 0.1129957571, 0.2835024177", \
+                 "0.009005080124, 0.01042544334, 0.01411163109, 0.02362049368, 0.04828194857, 0.1129521894, 0.2834637466", \
+                 "0.008855099198, 0.0102730753, 0.01393470028, 0.02342475499, 0.04810366434, 0.112804378, 0.2833320351", \
+                 "0.008774779841, 0.01016003371, 0.01378934403, 0.02324097491, 0.04793369607, 0.1126812909, 0.2832452897", \
+                 "0.008794368367, 0.01015445736, 0.01373904884, 0.0231501662, 0.04782505712, 0.1126102522, 0.2832224205", \
+                 "0.009200227166, 0.01053180001, 0.01406817224, 0.02341898425, 0.04804355268, 0.112832354, 0.2834927892");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.006724139222, 0.00552641812, 0.002265916492, -0.006722732851, -0.03100026541, -0.09548113111, -0.2659126984", \
-                 "0.006666691855, 0.005457574747, 0.002193678558, -0.006789824954, -0.03107436814, -0.09555871792, -0.265991715", \
-                 "0.006583590874, 0.005378058887, 0.00210925134, -0.006888680561, -0.0311644796, -0.09564292195, -0.2660737631", \
-                 "0.006524026709, 0.005292044039, 0.001974948434, -0.007022615059, -0.03127084051, -0.09572680746, -0.2661473151", \
-                 "0.006494650456, 0.005231529427, 0.001869725963, -0.007155321479, -0.03136423499, -0.0957729864, -0.2661666969", \
-                 "0.006701516132, 0.005380655923, 0.001954695515, -0.007122385495, -0.0313298543, -0.09569222534, -0.2660489394", \
-                 "0.007431524648, 0.006035189619, 0.002512151459, -0.006651623032, -0.03089942141, -0.09523924748, -0.2655578485");
+          values("0.007381893225, 0.006156056569, 0.002856252181, -0.006150508655, -0.03042477472, -0.09489287222, -0.2653136951", \
+                 "0.007330259826, 0.006089945739, 0.002778417403, -0.006230826945, -0.03050047047, -0.09496968979, -0.265391896", \
+                 "0.007226682464, 0.00599511468, 0.002682169833, -0.00632666738, -0.03059612989, -0.0950638255, -0.2654848485", \
+                 "0.007141700078, 0.005903448584, 0.002571448963, -0.006459259733, -0.03071226858, -0.0951594021, -0.265570753", \
+                 "0.007089566741, 0.005822796007, 0.002444513728, -0.00660474499, -0.03082099563, -0.09522403795, -0.265608994", \
+                 "0.007247802427, 0.005941245418, 0.002509062505, -0.006585242141, -0.03079965802, -0.09515855356, -0.2655066063", \
+                 "0.007908022286, 0.00654693193, 0.003036190762, -0.006135742434, -0.0303950448, -0.09473480009, -0.2650447955");
         }
       }
       internal_power() {
@@ -279,24 +277,24 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.01077405515, 0.01221884465, 0.01594002168, 0.02547671663, 0.05013172702, 0.1147865593, 0.2852911564", \
-                 "0.01062925213, 0.01207494703, 0.01579513946, 0.02532935041, 0.0499838928, 0.1146389592, 0.2851433814", \
-                 "0.01054015342, 0.01198321312, 0.01570393295, 0.0252392059, 0.0498952603, 0.114550939, 0.2850551906", \
-                 "0.01045434085, 0.01189982696, 0.01561121378, 0.02513862073, 0.04980162313, 0.1144659782, 0.2849731291", \
-                 "0.01045131776, 0.01188547646, 0.01555965909, 0.02507875004, 0.04975464044, 0.114438976, 0.2849562416", \
-                 "0.01060556795, 0.01201917426, 0.01568810088, 0.02518402584, 0.04987213823, 0.1145869299, 0.2851229571", \
-                 "0.01125378944, 0.01264655175, 0.01628748658, 0.02575893153, 0.05045462192, 0.1152010757, 0.2857626824");
+          values("0.009198605811, 0.01061652852, 0.01429574755, 0.02380074451, 0.04846304493, 0.1131355889, 0.2836500754", \
+                 "0.009188527713, 0.01060625602, 0.01428292265, 0.02378727161, 0.04844935604, 0.1131219902, 0.2836364822", \
+                 "0.00916185195, 0.01058003746, 0.01425752309, 0.02376154805, 0.04842397447, 0.1130972389, 0.2836117411", \
+                 "0.009099748894, 0.010515103, 0.01419257243, 0.02369351939, 0.04835871782, 0.1130359608, 0.2835513836", \
+                 "0.00898975395, 0.01040854966, 0.01407553229, 0.02356463525, 0.04823890567, 0.1129345632, 0.2834602832", \
+                 "0.008943131444, 0.01034218115, 0.01398508338, 0.02345737434, 0.04813866477, 0.1128612326, 0.2834057175", \
+                 "0.00889399092, 0.01027565443, 0.01389721766, 0.02334731462, 0.04803292504, 0.1127845988, 0.2833543056");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.006063923145, 0.004895164851, 0.001676708276, -0.007329275171, -0.03165400718, -0.09617094412, -0.266625902", \
-                 "0.005838228125, 0.004687316832, 0.001481719456, -0.007513906791, -0.0318359586, -0.09635144099, -0.2668055298", \
-                 "0.005782116218, 0.004602815325, 0.00137064635, -0.007636859897, -0.0319618817, -0.09647875165, -0.2669332468", \
-                 "0.00554568865, 0.004367363357, 0.001130037381, -0.007872887866, -0.03218902127, -0.0967035688, -0.2671574867", \
-                 "0.005462651958, 0.004282895664, 0.001037421089, -0.007968542558, -0.03227886196, -0.09678790104, -0.2672399104", \
-                 "0.005625394551, 0.004421914258, 0.001156403882, -0.007844111165, -0.03213460717, -0.09663272185, -0.2670808017", \
-                 "0.006332026045, 0.005116874551, 0.001828424976, -0.007177866271, -0.03144261688, -0.09591582675, -0.2663515048");
+          values("0.006836749491, 0.005633648999, 0.002338294627, -0.006692779009, -0.03100732299, -0.09551370865, -0.2659632555", \
+                 "0.006824280273, 0.005623375781, 0.00234824441, -0.006669219427, -0.0309858316, -0.09549433568, -0.2659446205", \
+                 "0.00670290615, 0.005491669658, 0.002203648486, -0.00681733615, -0.03113080013, -0.09563886469, -0.2660890907", \
+                 "0.006582555094, 0.005371039602, 0.002081110431, -0.006937798806, -0.03124798498, -0.09575438043, -0.2662042528", \
+                 "0.00645243759, 0.005240014897, 0.001932850726, -0.007095110711, -0.03139556249, -0.09589591475, -0.2663438168", \
+                 "0.006315116504, 0.005094842212, 0.001789208041, -0.007242367796, -0.03153356037, -0.09602379639, -0.266466878", \
+                 "0.00618887784, 0.004954687748, 0.001626895577, -0.00740737126, -0.03167374724, -0.09614007924, -0.2665717667");
         }
       }
     }

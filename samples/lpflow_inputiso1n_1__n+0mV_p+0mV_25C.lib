@@ -61,22 +61,22 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
     cell_footprint : "sky130_fd_sc_hd__inputiso1n";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0098772318;
+      value : 0.0098430534;
       when : "!A&SLEEP_B";
     }
     leakage_power() {
-      value : 0.0100183608;
+      value : 0.0099844938;
       when : "!A&!SLEEP_B";
     }
     leakage_power() {
-      value : 0.0067090284;
+      value : 0.0066922506;
       when : "A&SLEEP_B";
     }
     leakage_power() {
-      value : 0.010014147;
+      value : 0.0099802872;
       when : "A&!SLEEP_B";
     }
-    cell_leakage_power : 0.009154692;
+    cell_leakage_power : 0.00912502125;
     pg_pin("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -102,20 +102,19 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 0.001076615556;
-      rise_capacitance : 0.001076674444;
-      fall_capacitance : 0.001076556667;
+      capacitance : 0.001077525833;
+      rise_capacitance : 0.001078822222;
+      fall_capacitance : 0.001076229444;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
-        when : "!SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.0009062493096, -0.0009889504088, -0.001030845062, -0.001058708529, -0.001079712089, -0.001096497663, -0.001110490894");
+          values("-0.0008139982251, -0.0008835884249, -0.00095066398, -0.001000893746, -0.001036765036, -0.001063363606, -0.001084058643");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.0009939487704, 0.001002528011, 0.001043314558, 0.001057909131, 0.001079035291, 0.001096078917, 0.001110117626");
+          values("0.0007830789549, 0.0008387413951, 0.00092993552, 0.0009932663143, 0.001033151804, 0.001061890094, 0.001083443217");
         }
       }
     }
@@ -124,20 +123,19 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : true;
-      capacitance : 0.001090637222;
-      rise_capacitance : 0.001091975556;
-      fall_capacitance : 0.001089298889;
+      capacitance : 0.001089734444;
+      rise_capacitance : 0.001089239444;
+      fall_capacitance : 0.001090229444;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
-        when : "A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.0007569221828, -0.0008074780318, -0.0008847338932, -0.0009722378149, -0.0009421226582, -0.0006916193747, 0.0001030028226");
+          values("-0.0007202123122, -0.0007675716781, -0.0008372325949, -0.0009418716665, -0.0009373870931, -0.000715036664, 3.926223464e-05");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.004774199177, 0.004638357168, 0.004607664067, 0.004618233325, 0.004690043502, 0.004939113805, 0.005664165283");
+          values("0.005834808808, 0.005681566422, 0.005626336105, 0.005613239814, 0.005673882947, 0.005900130736, 0.006580081481");
         }
       }
     }
@@ -156,46 +154,46 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.1456962, 0.155156, 0.1725851, 0.2039152, 0.2640178, 0.3974534, 0.7361982", \
-                 "0.1498533, 0.1592787, 0.1767059, 0.2080084, 0.2681196, 0.4015684, 0.7403279", \
-                 "0.1609549, 0.1703444, 0.1877055, 0.2189743, 0.2790834, 0.4125552, 0.7513438", \
-                 "0.1864273, 0.1958291, 0.2131614, 0.2444209, 0.3045366, 0.4380419, 0.7768695", \
-                 "0.2439031, 0.2534804, 0.2709239, 0.302273, 0.3625056, 0.4960898, 0.8349598", \
-                 "0.3505585, 0.361483, 0.3812752, 0.4157634, 0.4792985, 0.6149342, 0.9538051", \
-                 "0.5386935, 0.5521514, 0.5762962, 0.6169567, 0.6872483, 0.8275661, 1.168155");
+          values("0.1736538, 0.1824632, 0.199964, 0.2326297, 0.2953099, 0.4311789, 0.7705409", \
+                 "0.1779221, 0.1867293, 0.2041855, 0.236872, 0.2995575, 0.4354455, 0.7748255", \
+                 "0.1891212, 0.1978988, 0.2153454, 0.247997, 0.3106978, 0.4466187, 0.7860452", \
+                 "0.2149908, 0.2237463, 0.2411795, 0.2738176, 0.3365344, 0.4725065, 0.8119989", \
+                 "0.2736102, 0.2823667, 0.2997604, 0.3323932, 0.3951573, 0.5311886, 0.8707311", \
+                 "0.3874538, 0.3973217, 0.4166649, 0.4519487, 0.5175672, 0.6552312, 0.9948421", \
+                 "0.5872716, 0.5992579, 0.6225746, 0.6638207, 0.7365333, 0.8799702, 1.221711");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.04191177, 0.04924187, 0.06651382, 0.1097438, 0.2215228, 0.5151472, 1.289664", \
-                 "0.04700044, 0.05435073, 0.0715449, 0.1148198, 0.2266703, 0.5203377, 1.294869", \
-                 "0.05843283, 0.06558692, 0.08263946, 0.1258599, 0.237841, 0.5315992, 1.306168", \
-                 "0.07761538, 0.08508123, 0.10231, 0.1455135, 0.257629, 0.551586, 1.326259", \
-                 "0.1015238, 0.1097232, 0.127354, 0.1705219, 0.2828338, 0.5769277, 1.351745", \
-                 "0.1233085, 0.1335129, 0.1528735, 0.1960916, 0.3080823, 0.6025448, 1.377452", \
-                 "0.118605, 0.1326698, 0.1573488, 0.2029301, 0.3142486, 0.6082762, 1.383608");
+          values("0.05096814, 0.05801974, 0.07510501, 0.1182875, 0.2301156, 0.5238013, 1.29836", \
+                 "0.0560706, 0.06308511, 0.08013781, 0.1233126, 0.235193, 0.5289102, 1.303479", \
+                 "0.06780251, 0.07468774, 0.09158982, 0.1347525, 0.2467266, 0.5405306, 1.315139", \
+                 "0.08900383, 0.09607498, 0.113095, 0.1561885, 0.2682986, 0.5622965, 1.337014", \
+                 "0.1169985, 0.1245685, 0.1419568, 0.1851084, 0.2973638, 0.5914937, 1.366356", \
+                 "0.1457836, 0.1547895, 0.1736223, 0.2169351, 0.3289432, 0.6234036, 1.398362", \
+                 "0.1524231, 0.1645777, 0.1880587, 0.2337916, 0.3452886, 0.6393632, 1.414729");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.02482472, 0.03037939, 0.04163978, 0.06621053, 0.1253326, 0.2847224, 0.7245838", \
-                 "0.02461148, 0.0303931, 0.04164668, 0.06625917, 0.1253444, 0.2847142, 0.7245781", \
-                 "0.02475468, 0.03040895, 0.04161118, 0.06625607, 0.1253179, 0.2847133, 0.724582", \
-                 "0.02475989, 0.03023422, 0.04170269, 0.06625613, 0.1253788, 0.2847287, 0.7245828", \
-                 "0.02592917, 0.03119924, 0.04237125, 0.06667458, 0.1255607, 0.2847738, 0.7245859", \
-                 "0.03170449, 0.03772013, 0.04946522, 0.07381637, 0.1314715, 0.2875081, 0.7248143", \
-                 "0.04386512, 0.05076234, 0.06377031, 0.08872057, 0.1446428, 0.2956618, 0.7282183");
+          values("0.03088294, 0.03623751, 0.04771385, 0.07280283, 0.1321292, 0.2898084, 0.7272146", \
+                 "0.03078286, 0.03620547, 0.04767875, 0.07278201, 0.1321487, 0.2897919, 0.7272112", \
+                 "0.03086096, 0.03624239, 0.04769351, 0.07279397, 0.1321441, 0.2898045, 0.7272142", \
+                 "0.03080339, 0.03618076, 0.04770546, 0.07281936, 0.1321536, 0.2898047, 0.7272086", \
+                 "0.03102149, 0.03642351, 0.0479148, 0.07297974, 0.1322343, 0.289816, 0.727212", \
+                 "0.03706281, 0.04273343, 0.0544804, 0.07939069, 0.1373904, 0.292074, 0.7274389", \
+                 "0.04934727, 0.05575144, 0.06870147, 0.09446915, 0.1514703, 0.3016339, 0.731057");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.01444425, 0.02211934, 0.0439037, 0.1036446, 0.2619175, 0.6799062, 1.783565", \
-                 "0.0145815, 0.02202012, 0.04387404, 0.1036375, 0.2619204, 0.6799056, 1.783565", \
-                 "0.01423285, 0.02213741, 0.04391678, 0.1036459, 0.2619154, 0.6799062, 1.783565", \
-                 "0.01580226, 0.02349952, 0.04463378, 0.1037373, 0.2619172, 0.6799025, 1.783565", \
-                 "0.01898107, 0.02591731, 0.04596501, 0.1044251, 0.2622944, 0.6799245, 1.78357", \
-                 "0.02551457, 0.03242684, 0.05017425, 0.1055443, 0.2628242, 0.6804744, 1.783595", \
-                 "0.03726794, 0.04543477, 0.0620642, 0.1106548, 0.2636795, 0.6811231, 1.784262");
+          values("0.0196748, 0.02757008, 0.04941081, 0.1089521, 0.2671961, 0.6851894, 1.788845", \
+                 "0.01946419, 0.02757681, 0.04938399, 0.1089616, 0.2672047, 0.6851908, 1.788846", \
+                 "0.01965497, 0.02749736, 0.04938507, 0.1089317, 0.2672028, 0.6851861, 1.788846", \
+                 "0.02083864, 0.02854592, 0.04986782, 0.1090207, 0.2671993, 0.6851888, 1.788844", \
+                 "0.02404838, 0.03112497, 0.05142601, 0.1097367, 0.2675035, 0.6851979, 1.78885", \
+                 "0.03060784, 0.0373713, 0.05561655, 0.1110475, 0.2680622, 0.6857002, 1.788871", \
+                 "0.04339209, 0.05080458, 0.06751642, 0.1165441, 0.2689925, 0.6863469, 1.789502");
         }
       }
       timing() {
@@ -205,46 +203,46 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.1485429, 0.1580555, 0.1755449, 0.2068418, 0.2668599, 0.4001604, 0.7387442", \
-                 "0.1537791, 0.1632426, 0.1806754, 0.211973, 0.2719828, 0.4052806, 0.7438621", \
-                 "0.1599974, 0.1694246, 0.18684, 0.2180948, 0.2781077, 0.4114089, 0.7499941", \
-                 "0.1693624, 0.1787521, 0.1961022, 0.2273425, 0.2873476, 0.4206495, 0.7592337", \
-                 "0.1789566, 0.1883709, 0.205721, 0.2369667, 0.2970003, 0.4303155, 0.7688974", \
-                 "0.1808724, 0.1902892, 0.2076034, 0.2388334, 0.2988735, 0.432214, 0.770818", \
-                 "0.1519779, 0.1613898, 0.1787356, 0.2099599, 0.2700717, 0.4034868, 0.7420916");
+          values("0.1759802, 0.1847689, 0.2022531, 0.23486, 0.2973885, 0.4330267, 0.772109", \
+                 "0.1805497, 0.1893355, 0.2068304, 0.2394158, 0.3019502, 0.4375877, 0.7766702", \
+                 "0.1882347, 0.1970283, 0.214455, 0.2470549, 0.309577, 0.4452174, 0.7843015", \
+                 "0.1997882, 0.2085305, 0.2259563, 0.2585253, 0.3210461, 0.4566856, 0.7957695", \
+                 "0.2127966, 0.2215571, 0.2389837, 0.2715576, 0.3340975, 0.4697439, 0.8088271", \
+                 "0.2199547, 0.2286957, 0.2461282, 0.2786862, 0.3412409, 0.4769158, 0.8160214", \
+                 "0.1992293, 0.2080188, 0.2254267, 0.2580026, 0.3206022, 0.4563413, 0.7954516");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.0851823, 0.09257794, 0.109804, 0.1530812, 0.2648866, 0.5584589, 1.332906", \
-                 "0.09042049, 0.09779568, 0.11503, 0.1582964, 0.2701077, 0.5636784, 1.338125", \
-                 "0.1044859, 0.1117923, 0.12907, 0.1723368, 0.2841698, 0.5777364, 1.352176", \
-                 "0.1360825, 0.1433936, 0.1605895, 0.2038551, 0.3157544, 0.6093714, 1.383823", \
-                 "0.1925082, 0.1999175, 0.2170867, 0.2603612, 0.372338, 0.6660512, 1.440535", \
-                 "0.2857223, 0.2932668, 0.3105069, 0.3537556, 0.4658192, 0.7596797, 1.534244", \
-                 "0.4446131, 0.4526001, 0.4701464, 0.5133804, 0.625515, 0.9194811, 1.694147");
+          values("0.1029584, 0.1099234, 0.1269629, 0.1701302, 0.28199, 0.575623, 1.350102", \
+                 "0.1080731, 0.1150499, 0.1320668, 0.1752492, 0.2871046, 0.5807391, 1.355217", \
+                 "0.1217977, 0.128818, 0.1458312, 0.1890063, 0.3008647, 0.5945003, 1.368975", \
+                 "0.1541126, 0.1611332, 0.1781315, 0.2212939, 0.3331829, 0.6268364, 1.401309", \
+                 "0.2153364, 0.2223283, 0.2393319, 0.2824989, 0.3944762, 0.6882252, 1.46274", \
+                 "0.3162285, 0.323344, 0.3403815, 0.3835312, 0.495571, 0.7894611, 1.564056", \
+                 "0.4856596, 0.4931003, 0.5104021, 0.5535453, 0.6656529, 0.9596421, 1.734339");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.02466932, 0.03036738, 0.04165927, 0.06626134, 0.125357, 0.2847213, 0.724581", \
-                 "0.02474084, 0.03027597, 0.0416781, 0.06623964, 0.1253647, 0.2847267, 0.7245832", \
-                 "0.02461277, 0.03039728, 0.04164477, 0.066266, 0.1253515, 0.2847181, 0.7245797", \
-                 "0.02482106, 0.03038717, 0.04164297, 0.06623972, 0.1253263, 0.2847182, 0.7245823", \
-                 "0.02485415, 0.03031425, 0.04175983, 0.06628485, 0.1254295, 0.2847533, 0.724586", \
-                 "0.02493724, 0.03043496, 0.04175013, 0.06632802, 0.1254667, 0.2847911, 0.7246095", \
-                 "0.02501723, 0.03063052, 0.0418929, 0.0665192, 0.1255922, 0.2848667, 0.7246091");
+          values("0.03082333, 0.03617168, 0.04769024, 0.07279682, 0.1321469, 0.2898104, 0.727213", \
+                 "0.03088268, 0.03620143, 0.04770913, 0.07281044, 0.1321377, 0.2898123, 0.7272147", \
+                 "0.0307896, 0.03621963, 0.04767441, 0.07278554, 0.1321543, 0.2897974, 0.7272087", \
+                 "0.0308177, 0.0361735, 0.04769319, 0.07280169, 0.1321497, 0.2898113, 0.7272132", \
+                 "0.03087474, 0.03615555, 0.04777631, 0.07287221, 0.1321975, 0.2898261, 0.7272149", \
+                 "0.03093941, 0.03624614, 0.04778112, 0.07290109, 0.1322456, 0.2898759, 0.7272386", \
+                 "0.03098422, 0.03641848, 0.0478722, 0.07300164, 0.1323672, 0.2899228, 0.7272397");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.01498808, 0.02239664, 0.04401345, 0.1035491, 0.2618064, 0.6798013, 1.783476", \
-                 "0.01493376, 0.02243954, 0.0440475, 0.1035302, 0.2618012, 0.6797988, 1.783476", \
-                 "0.0147, 0.02243833, 0.04406035, 0.1035528, 0.2617892, 0.6798022, 1.783474", \
-                 "0.01466556, 0.02248402, 0.04403657, 0.1035748, 0.2617994, 0.6798041, 1.783476", \
-                 "0.01540607, 0.02269363, 0.04417123, 0.1036287, 0.2618179, 0.679803, 1.783477", \
-                 "0.01626688, 0.02357491, 0.04460093, 0.1037846, 0.2618467, 0.6798131, 1.783476", \
-                 "0.01827627, 0.02531261, 0.04563985, 0.1041227, 0.2619613, 0.679809, 1.78348");
+          values("0.02010812, 0.02770445, 0.04939058, 0.1088198, 0.2670529, 0.6850455, 1.78872", \
+                 "0.02010837, 0.02775269, 0.04942549, 0.1087986, 0.2670472, 0.6850428, 1.788719", \
+                 "0.01993877, 0.02777699, 0.04943089, 0.1088323, 0.2670378, 0.6850465, 1.788718", \
+                 "0.01984744, 0.02780615, 0.04942409, 0.1088394, 0.2670431, 0.6850474, 1.788719", \
+                 "0.02038253, 0.02795905, 0.04953421, 0.1088943, 0.2670605, 0.6850471, 1.78872", \
+                 "0.02132294, 0.02873582, 0.0500263, 0.1090048, 0.2670987, 0.6850544, 1.78872", \
+                 "0.02299454, 0.03040328, 0.05090529, 0.1094122, 0.2672173, 0.6850597, 1.788723");
         }
       }
       internal_power() {
@@ -253,24 +251,24 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.004818051029, 0.006308823027, 0.010065674, 0.0195628781, 0.04415241412, 0.1087776098, 0.279273403", \
-                 "0.004799127992, 0.00628393274, 0.01003584986, 0.01954552606, 0.04415597798, 0.1087918297, 0.2792912276", \
-                 "0.004650417807, 0.006106647501, 0.00981977448, 0.01932371205, 0.0439656817, 0.1086246095, 0.2791330164", \
-                 "0.004605656415, 0.006005105157, 0.009666755241, 0.01916077605, 0.04384187707, 0.1085506288, 0.2790849747", \
-                 "0.004509971498, 0.005904340389, 0.009537764161, 0.01899218759, 0.04367991143, 0.1084375868, 0.2790128261", \
-                 "0.004646046442, 0.006007332777, 0.009591867808, 0.01899942135, 0.04366529124, 0.1084501814, 0.2790745977", \
-                 "0.005289259678, 0.006614086675, 0.01014580357, 0.01949250472, 0.04410881821, 0.1088886482, 0.2795530392");
+          values("0.0073928667, 0.008839866881, 0.01255278836, 0.02203279241, 0.04662983822, 0.1112636234, 0.2817637314", \
+                 "0.007451776289, 0.00889732172, 0.01259810392, 0.02208009864, 0.04668963631, 0.1113314136, 0.2818345865", \
+                 "0.00745024748, 0.00887693243, 0.01255197083, 0.0220288424, 0.04666368768, 0.111326129, 0.2818381314", \
+                 "0.007330519609, 0.008717458821, 0.01237610212, 0.02184645869, 0.04651966107, 0.1112316383, 0.2817706605", \
+                 "0.007277724333, 0.008658861775, 0.01227719692, 0.02171331064, 0.04639266728, 0.1111512278, 0.2817309653", \
+                 "0.007395694231, 0.008751425971, 0.01232822506, 0.02172428487, 0.04638059871, 0.1111637813, 0.2817917983", \
+                 "0.0079967319, 0.009327099386, 0.01285851408, 0.02219803375, 0.04680556428, 0.1115808239, 0.2822470165");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.008070017429, 0.006803333427, 0.003474855202, -0.005485205501, -0.02970300968, -0.09414732519, -0.2645601452", \
-                 "0.007956056192, 0.00669697874, 0.00337805846, -0.005597896336, -0.02981148862, -0.09425437125, -0.264668056", \
-                 "0.007921343607, 0.006657143301, 0.00332457888, -0.005658738155, -0.0298737329, -0.09431390829, -0.2647254294", \
-                 "0.007852080615, 0.006587770557, 0.003253738641, -0.005742027748, -0.02995565153, -0.09438734716, -0.2647944699", \
-                 "0.007817520098, 0.006532660989, 0.003159253561, -0.005861904611, -0.03005517517, -0.09446146418, -0.2648527261", \
-                 "0.007884894442, 0.006556512777, 0.003125344408, -0.005950330051, -0.03014833656, -0.09451457684, -0.2648773383", \
-                 "0.008394369478, 0.006989750275, 0.003464219767, -0.005695278678, -0.02993793479, -0.09428163578, -0.2646111906");
+          values("0.00912440892, 0.007850820701, 0.004497104181, -0.004503999375, -0.02871619276, -0.09313571515, -0.2635290068", \
+                 "0.008967470069, 0.0076956149, 0.004329334303, -0.004670201581, -0.02887907771, -0.09330038381, -0.2636953553", \
+                 "0.00882315878, 0.00754669733, 0.004174318128, -0.004828998104, -0.02903853162, -0.0934581673, -0.2638511673", \
+                 "0.008689264549, 0.007414619361, 0.004040362055, -0.004975936571, -0.02918543679, -0.09359950701, -0.2639900266", \
+                 "0.008600847093, 0.007308800935, 0.003913988675, -0.005123529796, -0.02932397956, -0.09371527145, -0.2640914025", \
+                 "0.008595594931, 0.007280227471, 0.003845095961, -0.005245144828, -0.02945224299, -0.09381109898, -0.264161213", \
+                 "0.00897255564, 0.007604469326, 0.004095119225, -0.005075538714, -0.02932814058, -0.09367217296, -0.2639930069");
         }
       }
       internal_power() {
@@ -279,24 +277,24 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.01093209712, 0.01240081933, 0.0161440479, 0.02567068019, 0.05028954481, 0.1149195685, 0.2854133564", \
-                 "0.01079800403, 0.01227160964, 0.01601860561, 0.0255468579, 0.05016725252, 0.1147973483, 0.2852909611", \
-                 "0.01072915156, 0.01219445377, 0.01593902694, 0.02546826922, 0.05009139985, 0.1147208479, 0.2852128499", \
-                 "0.01065906341, 0.01212290942, 0.01584947539, 0.02537441567, 0.0500144483, 0.1146558667, 0.2851504075", \
-                 "0.01061548543, 0.01207560904, 0.01576575382, 0.0252862301, 0.04994995073, 0.1146155436, 0.2851187583", \
-                 "0.0107434356, 0.01217050221, 0.01584967958, 0.02535330786, 0.05004005049, 0.1147438755, 0.2852680108", \
-                 "0.01136692761, 0.01276568922, 0.01641622859, 0.02589764487, 0.0505955835, 0.1153355166, 0.285886851");
+          values("0.007860344185, 0.009296966998, 0.01299383117, 0.02249654147, 0.04712773613, 0.1117732396, 0.2822743977", \
+                 "0.007875373281, 0.009305674493, 0.01300289327, 0.02250517157, 0.04713636623, 0.1117815818, 0.2822825653", \
+                 "0.007846296329, 0.009281822941, 0.01297789692, 0.02248042721, 0.04711306188, 0.1117585118, 0.2822589651", \
+                 "0.007777478478, 0.00921115469, 0.01290318767, 0.02240285596, 0.04704236663, 0.111692587, 0.2821927004", \
+                 "0.007694718789, 0.009088609601, 0.01276683298, 0.02226237927, 0.04692345394, 0.1115982808, 0.2821088703", \
+                 "0.007551898204, 0.008960027016, 0.01261286499, 0.02209363329, 0.04677261795, 0.1114827251, 0.2820136984", \
+                 "0.007446457967, 0.008833710379, 0.01246510135, 0.02192493565, 0.04661326231, 0.1113571555, 0.28191569");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.006003421723, 0.004733181133, 0.001410045304, -0.007562163613, -0.03179497139, -0.09624999651, -0.266676745", \
-                 "0.005923744431, 0.004671941242, 0.001343243413, -0.007622697904, -0.03184728868, -0.09630245406, -0.2667300563", \
-                 "0.005757843159, 0.004490644569, 0.00115990374, -0.007829815577, -0.03205589135, -0.0965092835, -0.2669354905", \
-                 "0.005575654608, 0.004306756819, 0.0009821179896, -0.008000593927, -0.0322310923, -0.09668244826, -0.2671076699", \
-                 "0.005529983234, 0.004265095845, 0.0009368552157, -0.008052612101, -0.03227916307, -0.09672931981, -0.2671538595", \
-                 "0.005731438197, 0.004466946807, 0.001123843578, -0.007870069739, -0.03209390631, -0.09654075986, -0.266963423", \
-                 "0.006495981808, 0.005221856818, 0.001861696789, -0.007137593128, -0.0313583373, -0.09579529444, -0.2662117428");
+          values("0.008304305905, 0.007032594718, 0.003673381494, -0.005342362209, -0.02956957735, -0.09401012173, -0.264428366", \
+                 "0.008279306781, 0.007002690593, 0.00363896657, -0.005368079533, -0.02959408687, -0.09403551308, -0.2644537394", \
+                 "0.008183118629, 0.006906435841, 0.003532759617, -0.005478093486, -0.02970287682, -0.09414277454, -0.2645607588", \
+                 "0.008104075158, 0.00682894037, 0.003458050546, -0.005557145957, -0.02978217769, -0.09422142152, -0.2646388907", \
+                 "0.008029723629, 0.006747703841, 0.003380298817, -0.005633778086, -0.02986113902, -0.09429969472, -0.2647163322", \
+                 "0.007969705204, 0.006694001616, 0.003320613392, -0.005703842311, -0.02992822065, -0.09436285571, -0.2647776044", \
+                 "0.007925118413, 0.006648151225, 0.003272928801, -0.005765221302, -0.02998869424, -0.09441401608, -0.26482262");
         }
       }
     }

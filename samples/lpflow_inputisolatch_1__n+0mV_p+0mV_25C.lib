@@ -67,30 +67,30 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
     cell_footprint : "sky130_fd_sc_hd__inputisolatch";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0134929728;
+      value : 0.0134423298;
       when : "D&SLEEP_B&Q";
     }
     leakage_power() {
-      value : 0.42633486;
+      value : 0.66900006;
       when : "!D&!SLEEP_B&!Q";
     }
     leakage_power() {
-      value : 0.0182295774;
+      value : 0.0181406736;
       when : "!D&SLEEP_B&!Q";
     }
     leakage_power() {
-      value : 0.107497908;
+      value : 0.111954906;
       when : "D&!SLEEP_B&Q";
     }
     leakage_power() {
-      value : 0.015431607;
+      value : 0.37825992;
       when : "D&!SLEEP_B&!Q";
     }
     leakage_power() {
-      value : 0.107822826;
+      value : 0.1122633;
       when : "!D&!SLEEP_B&Q";
     }
-    cell_leakage_power : 0.1148016252;
+    cell_leakage_power : 0.2171768649;
     pg_pin("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -120,9 +120,9 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 0.001281441389;
-      rise_capacitance : 0.001288393889;
-      fall_capacitance : 0.001274488889;
+      capacitance : 0.001280273889;
+      rise_capacitance : 0.001287150556;
+      fall_capacitance : 0.001273397222;
       max_transition : 1.5;
       timing() {
         related_pin : "SLEEP_B";
@@ -130,16 +130,16 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         fall_constraint("vio_3_3_1") {
           index_1("0.01, 0.5, 1.5");
           index_2("0.01, 0.5, 1.5");
-          values("0.1728515625, 0.333984375, 0.57421875", \
-                 "0.0791015625, 0.2299804688, 0.4599609375", \
-                 "0.0380859375, 0.1391601562, 0.3383789062");
+          values("0.1977539062, 0.36328125, 0.6123046875", \
+                 "0.0966796875, 0.251953125, 0.4936523437", \
+                 "0.046875, 0.1596679688, 0.3662109375");
         }
         rise_constraint("vio_3_3_1") {
           index_1("0.01, 0.5, 1.5");
           index_2("0.01, 0.5, 1.5");
-          values("0.005859375, 0.111328125, 0.1728515625", \
-                 "-0.15234375, -0.06298828125, -0.00146484375", \
-                 "-0.3251953125, -0.251953125, -0.1948242188");
+          values("0.0087890625, 0.1201171875, 0.193359375", \
+                 "-0.158203125, -0.0615234375, 0.0087890625", \
+                 "-0.3427734375, -0.2607421875, -0.1948242188");
         }
       }
       timing() {
@@ -148,28 +148,27 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         fall_constraint("vio_3_3_1") {
           index_1("0.01, 0.5, 1.5");
           index_2("0.01, 0.5, 1.5");
-          values("-0.1333007812, -0.2900390625, -0.5126953125", \
-                 "-0.041015625, -0.1918945312, -0.404296875", \
-                 "0.05126953125, -0.08056640625, -0.2841796875");
+          values("-0.1552734375, -0.3178710938, -0.5522460938", \
+                 "-0.05419921875, -0.2124023438, -0.4365234375", \
+                 "0.0439453125, -0.0966796875, -0.310546875");
         }
         rise_constraint("vio_3_3_1") {
           index_1("0.01, 0.5, 1.5");
           index_2("0.01, 0.5, 1.5");
-          values("0.00439453125, -0.09228515625, -0.140625", \
-                 "0.1640625, 0.08056640625, 0.0322265625", \
-                 "0.33984375, 0.2680664062, 0.2241210938");
+          values("0.00439453125, -0.09814453125, -0.158203125", \
+                 "0.1728515625, 0.08056640625, 0.0234375", \
+                 "0.3588867188, 0.2783203125, 0.2255859375");
         }
       }
       internal_power() {
         related_pg_pin : "VPWR";
-        when : "!SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001404649448, -0.001534910638, -0.001579856297, -0.001612594512, -0.001642892604, -0.001669399479, -0.001691879121");
+          values("-0.001128437128, -0.001206358695, -0.001303199022, -0.001372768371, -0.001420334671, -0.001452278906, -0.001473280609");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.001570107592, 0.001561806662, 0.001604872903, 0.001619810388, 0.001641567576, 0.001667154141, 0.001690176339");
+          values("0.001249059752, 0.001298432385, 0.001434340878, 0.001525360869, 0.001582338389, 0.001623742534, 0.001655195171");
         }
       }
     }
@@ -188,46 +187,46 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.2081387, 0.2220276, 0.2474601, 0.2875493, 0.3544883, 0.4892174, 0.8136213", \
-                 "0.2138095, 0.2277004, 0.253126, 0.2932335, 0.3601807, 0.494921, 0.8193393", \
-                 "0.2250588, 0.2389364, 0.2643721, 0.3044763, 0.3714462, 0.5062118, 0.8306649", \
-                 "0.2482609, 0.2621339, 0.2875644, 0.3276545, 0.3946267, 0.5294145, 0.8538981", \
-                 "0.3008664, 0.3147268, 0.3401125, 0.3801641, 0.4471413, 0.5819628, 0.9064705", \
-                 "0.4094419, 0.4245189, 0.451815, 0.4939294, 0.5625853, 0.6982316, 1.022854", \
-                 "0.6049259, 0.6227959, 0.6550328, 0.7034522, 0.7784815, 0.919396, 1.246124");
+          values("0.2397082, 0.2518652, 0.2759151, 0.3173781, 0.3872413, 0.5252277, 0.8510385", \
+                 "0.2454318, 0.257595, 0.2816433, 0.3231209, 0.3929976, 0.5310019, 0.8568319", \
+                 "0.2571496, 0.2692862, 0.2933351, 0.3348299, 0.4047334, 0.5427788, 0.8686571", \
+                 "0.2809518, 0.2931054, 0.3171461, 0.3586464, 0.4285638, 0.5666546, 0.8925982", \
+                 "0.3339436, 0.3460835, 0.3700955, 0.4115567, 0.4814745, 0.6195934, 0.9455699", \
+                 "0.4467707, 0.4597024, 0.4850156, 0.5279925, 0.5990647, 0.7377066, 1.063775", \
+                 "0.6509635, 0.6660944, 0.6955866, 0.7446199, 0.8222493, 0.9665189, 1.294945");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.08858665, 0.09866272, 0.1197365, 0.16535, 0.2744254, 0.5566285, 1.294599", \
-                 "0.09273342, 0.1028016, 0.1238727, 0.169485, 0.2785608, 0.5607678, 1.298737", \
-                 "0.1010739, 0.1111479, 0.132211, 0.1777955, 0.2868724, 0.5691077, 1.307087", \
-                 "0.1202645, 0.1303436, 0.1513682, 0.1968764, 0.3059528, 0.5882733, 1.326319", \
-                 "0.1558716, 0.1667502, 0.1887381, 0.2348857, 0.3440709, 0.6265098, 1.364695", \
-                 "0.2045001, 0.2174087, 0.2419331, 0.2900145, 0.3996945, 0.6824139, 1.420734", \
-                 "0.2484913, 0.2658729, 0.2970691, 0.3506238, 0.4616796, 0.7441671, 1.482899");
+          values("0.1043053, 0.1135556, 0.1340257, 0.1799526, 0.289324, 0.5715928, 1.309612", \
+                 "0.1086085, 0.1178553, 0.1383221, 0.184252, 0.2936249, 0.5758954, 1.313913", \
+                 "0.1171396, 0.1263779, 0.146835, 0.1927524, 0.3021237, 0.5844129, 1.322437", \
+                 "0.1366166, 0.1458362, 0.1662451, 0.2120791, 0.3214356, 0.6037893, 1.341869", \
+                 "0.1748474, 0.1845918, 0.2056899, 0.2520108, 0.3614218, 0.6438851, 1.3821", \
+                 "0.2299971, 0.2411612, 0.2642804, 0.3124649, 0.4225188, 0.7052258, 1.443579", \
+                 "0.2855764, 0.3002041, 0.3286896, 0.3819101, 0.4935972, 0.7761609, 1.514903");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.03534656, 0.04419014, 0.05858915, 0.08135463, 0.1351919, 0.2823817, 0.6946413", \
-                 "0.03535447, 0.04418539, 0.0585928, 0.08135221, 0.1351935, 0.2823818, 0.6946411", \
-                 "0.0352945, 0.04419003, 0.05855433, 0.08135141, 0.1351656, 0.2823736, 0.6946404", \
-                 "0.03526495, 0.04418036, 0.05853523, 0.08135945, 0.1351599, 0.2823733, 0.6946394", \
-                 "0.03532229, 0.04422094, 0.05863561, 0.08147371, 0.1352316, 0.282387, 0.6946414", \
-                 "0.04007842, 0.04931302, 0.063843, 0.08589977, 0.1381526, 0.2835775, 0.6948409", \
-                 "0.05075655, 0.06149814, 0.07773395, 0.09967353, 0.150086, 0.2917732, 0.6980401");
+          values("0.04239577, 0.05005241, 0.06461861, 0.0892335, 0.1433274, 0.2891804, 0.6982703", \
+                 "0.04239173, 0.05005769, 0.06462456, 0.08922783, 0.1433272, 0.2891797, 0.6982699", \
+                 "0.04240639, 0.04998803, 0.06459618, 0.08925604, 0.1433394, 0.2891744, 0.6982726", \
+                 "0.04242422, 0.05005659, 0.0646481, 0.08924902, 0.1433555, 0.2891652, 0.6982709", \
+                 "0.04242847, 0.0500625, 0.0646798, 0.08932915, 0.1433973, 0.2891753, 0.6982719", \
+                 "0.04643816, 0.05424366, 0.06888166, 0.09286827, 0.1455196, 0.2899919, 0.6984261", \
+                 "0.05732819, 0.06630204, 0.08246399, 0.1068572, 0.1581044, 0.2988545, 0.7018378");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.02164686, 0.03039604, 0.05196623, 0.1065193, 0.2559105, 0.6564373, 1.707602", \
-                 "0.02162322, 0.03038123, 0.0519389, 0.106501, 0.2559021, 0.6564384, 1.707603", \
-                 "0.02138891, 0.03017933, 0.05199469, 0.1065087, 0.2559042, 0.656441, 1.707604", \
-                 "0.02171275, 0.03046912, 0.0520569, 0.1065584, 0.2559077, 0.6564401, 1.707604", \
-                 "0.02413951, 0.03305577, 0.05425566, 0.1078181, 0.25617, 0.6564577, 1.707608", \
-                 "0.03055358, 0.03950672, 0.06012288, 0.1113698, 0.2574297, 0.6568764, 1.707645", \
-                 "0.04278816, 0.05388486, 0.07467247, 0.1208567, 0.2601458, 0.6575401, 1.708231");
+          values("0.02802833, 0.03642706, 0.05804917, 0.1129165, 0.2616025, 0.6617232, 1.712874", \
+                 "0.02802119, 0.03638071, 0.05807664, 0.1129222, 0.261609, 0.661725, 1.712874", \
+                 "0.02794229, 0.03650251, 0.05805954, 0.1129408, 0.2616142, 0.6617199, 1.712872", \
+                 "0.02802136, 0.03636811, 0.05810282, 0.1129577, 0.2616176, 0.6617251, 1.712874", \
+                 "0.0304269, 0.03879642, 0.0599338, 0.114013, 0.2618178, 0.6617371, 1.712876", \
+                 "0.0365112, 0.04492801, 0.06558316, 0.1177007, 0.2632538, 0.6621217, 1.712912", \
+                 "0.04975308, 0.05909736, 0.07950746, 0.1272816, 0.2663474, 0.6628454, 1.713467");
         }
       }
       timing() {
@@ -237,46 +236,46 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.2028235, 0.2167439, 0.2421612, 0.2822929, 0.3491518, 0.4837201, 0.8079386", \
-                 "0.2073675, 0.2212706, 0.2467047, 0.2868241, 0.353673, 0.4882393, 0.8124691", \
-                 "0.216995, 0.2308716, 0.2562839, 0.2964037, 0.3632576, 0.4978338, 0.8220632", \
-                 "0.233086, 0.2469633, 0.2723529, 0.3124655, 0.3793268, 0.5138913, 0.8381225", \
-                 "0.2541194, 0.268043, 0.2934324, 0.3335248, 0.4003727, 0.5349444, 0.8591748", \
-                 "0.2755767, 0.2894641, 0.3148791, 0.3549829, 0.421861, 0.5564679, 0.8807202", \
-                 "0.2826745, 0.2965637, 0.3219665, 0.3620477, 0.4289578, 0.5636194, 0.8878857");
+          values("0.2350436, 0.2472259, 0.2712751, 0.3127031, 0.3824555, 0.5202246, 0.8457693", \
+                 "0.2397209, 0.2519249, 0.2759577, 0.3173965, 0.3871451, 0.5249091, 0.8504654", \
+                 "0.2497639, 0.2619636, 0.2859834, 0.3274195, 0.3971695, 0.5349445, 0.8605009", \
+                 "0.2674298, 0.279626, 0.303635, 0.3450627, 0.4148078, 0.5525735, 0.8781302", \
+                 "0.2909553, 0.3031402, 0.3271459, 0.3685551, 0.4382989, 0.576068, 0.9016254", \
+                 "0.3160708, 0.3282457, 0.3522834, 0.3937225, 0.4635048, 0.6013162, 0.9268916", \
+                 "0.3283684, 0.3405468, 0.3645777, 0.4059996, 0.4758023, 0.6136556, 0.9392486");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.1341911, 0.1442641, 0.1652826, 0.210859, 0.319876, 0.6021147, 1.340144", \
-                 "0.1391192, 0.14919, 0.170209, 0.2157857, 0.3248, 0.6070361, 1.345066", \
-                 "0.1495144, 0.1595861, 0.1806049, 0.2261816, 0.3351974, 0.6174317, 1.355461", \
-                 "0.165943, 0.1760083, 0.1970243, 0.2426047, 0.3516197, 0.6338514, 1.37188", \
-                 "0.1862094, 0.19628, 0.2172931, 0.2628661, 0.3719019, 0.6541313, 1.392154", \
-                 "0.2048633, 0.2149302, 0.2359414, 0.2815333, 0.3905645, 0.6727907, 1.410805", \
-                 "0.2011047, 0.2111898, 0.2322067, 0.2778081, 0.3868605, 0.6690925, 1.407098");
+          values("0.160716, 0.1699532, 0.19037, 0.2362732, 0.3456031, 0.6278965, 1.365961", \
+                 "0.1656274, 0.1748728, 0.1952943, 0.2411925, 0.3505251, 0.6328152, 1.370881", \
+                 "0.176372, 0.1856131, 0.2060311, 0.2519304, 0.3612639, 0.6435554, 1.38162", \
+                 "0.1945284, 0.2037644, 0.2241799, 0.2700858, 0.3794197, 0.6617105, 1.399773", \
+                 "0.2176972, 0.2269316, 0.2473144, 0.2932421, 0.402587, 0.6848778, 1.422938", \
+                 "0.2409461, 0.2501818, 0.2705907, 0.316501, 0.4258478, 0.7081369, 1.446191", \
+                 "0.2448962, 0.2541475, 0.2745645, 0.3204744, 0.4298324, 0.7121283, 1.450178");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.03545744, 0.04420399, 0.05854105, 0.08132794, 0.1351902, 0.2823796, 0.6946392", \
-                 "0.03546152, 0.04413492, 0.05851477, 0.08129046, 0.1351856, 0.2823787, 0.6946343", \
-                 "0.03544669, 0.04412192, 0.05848401, 0.08128659, 0.135174, 0.282378, 0.6946342", \
-                 "0.03537949, 0.0442068, 0.05848624, 0.08131956, 0.135155, 0.2823717, 0.6946396", \
-                 "0.03546478, 0.04424642, 0.05857344, 0.0813324, 0.1352011, 0.2823795, 0.6946374", \
-                 "0.03554027, 0.04422496, 0.05861043, 0.08141611, 0.1352681, 0.2824383, 0.6946556", \
-                 "0.03558803, 0.04429155, 0.05868123, 0.0815263, 0.1353447, 0.2824752, 0.6946598");
+          values("0.04250717, 0.05011055, 0.06455326, 0.08916912, 0.1433112, 0.2891713, 0.6982655", \
+                 "0.04248674, 0.05014533, 0.06459705, 0.08912384, 0.1433117, 0.2891618, 0.6982649", \
+                 "0.04248845, 0.05014552, 0.06459697, 0.08912267, 0.1433117, 0.2891607, 0.6982652", \
+                 "0.04249558, 0.05014635, 0.06459948, 0.08912559, 0.1433159, 0.2891589, 0.6982655", \
+                 "0.04247628, 0.05014348, 0.06459753, 0.08913252, 0.1433165, 0.2891636, 0.6982645", \
+                 "0.04260716, 0.05019493, 0.06468541, 0.08929175, 0.1434194, 0.2892187, 0.6982842", \
+                 "0.04265248, 0.05024555, 0.064751, 0.08937958, 0.1434902, 0.289256, 0.698297");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.02158003, 0.03031537, 0.05195752, 0.1065709, 0.255918, 0.6564377, 1.707602", \
-                 "0.02169164, 0.03039399, 0.05195121, 0.1065707, 0.2559181, 0.6564331, 1.7076", \
-                 "0.02166556, 0.03037639, 0.05195698, 0.1065721, 0.2559187, 0.6564349, 1.707601", \
-                 "0.02168099, 0.03038463, 0.0519084, 0.1065579, 0.255912, 0.6564359, 1.707602", \
-                 "0.02145884, 0.03022228, 0.05191895, 0.1065636, 0.2559246, 0.6564391, 1.707602", \
-                 "0.02149491, 0.03014092, 0.05198491, 0.1065433, 0.2559038, 0.6564375, 1.707604", \
-                 "0.02159174, 0.03032376, 0.05200014, 0.1065831, 0.2559103, 0.656436, 1.707602");
+          values("0.02799917, 0.03649836, 0.05801602, 0.1129757, 0.2616276, 0.6617168, 1.712871", \
+                 "0.02802131, 0.03645569, 0.05802612, 0.1129648, 0.2616221, 0.6617207, 1.712873", \
+                 "0.02801439, 0.03649291, 0.05799338, 0.1129742, 0.2616263, 0.6617182, 1.712872", \
+                 "0.02799441, 0.03649903, 0.05802139, 0.1129761, 0.2616278, 0.6617164, 1.712871", \
+                 "0.02794968, 0.03639618, 0.05799812, 0.1129897, 0.2616319, 0.6617181, 1.712872", \
+                 "0.02792473, 0.03648186, 0.05805838, 0.1129694, 0.2616234, 0.6617198, 1.712874", \
+                 "0.02812301, 0.03639805, 0.05807311, 0.1129628, 0.261613, 0.6617187, 1.712873");
         }
       }
       internal_power() {
@@ -285,24 +284,24 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01194115875, 0.01333106208, 0.01692833052, 0.02619587864, 0.05008078409, 0.1121821369, 0.2746183904", \
-                 "0.01189129498, 0.01328010592, 0.01687417989, 0.02614073271, 0.05002687665, 0.1121291745, 0.2745652783", \
-                 "0.01187565388, 0.01326454319, 0.01685693757, 0.02611581467, 0.05000267155, 0.112110727, 0.2745495786", \
-                 "0.01178955469, 0.01317512313, 0.01675370642, 0.02598922646, 0.04987428868, 0.1120045399, 0.2744589589", \
-                 "0.01173151098, 0.01309347309, 0.01663888742, 0.02582752936, 0.04970154598, 0.11186451, 0.2743547522", \
-                 "0.01180224217, 0.01313542302, 0.01663573281, 0.02578225201, 0.04962230448, 0.1118024069, 0.2743378495", \
-                 "0.01240249865, 0.01369838794, 0.0171438946, 0.02622394279, 0.05000492717, 0.1121662932, 0.2747356596");
+          values("0.01664042399, 0.01801334113, 0.02158404805, 0.03082436386, 0.0547034961, 0.116812383, 0.2792524725", \
+                 "0.01665034482, 0.01802471841, 0.02159521413, 0.03083412841, 0.0547137323, 0.1168234958, 0.2792630637", \
+                 "0.01671727159, 0.01809081298, 0.02166105439, 0.03089526562, 0.05477435813, 0.1168873425, 0.2793289187", \
+                 "0.01673774007, 0.01810651347, 0.02166538581, 0.03088085725, 0.05475569058, 0.1168858822, 0.2793406431", \
+                 "0.01666655557, 0.01802461132, 0.02154759388, 0.03073119888, 0.05459445219, 0.1167542674, 0.2792435074", \
+                 "0.01670601399, 0.01803932811, 0.0215356949, 0.03067394101, 0.05450358449, 0.1166781551, 0.2792119116", \
+                 "0.0172188011, 0.01852536406, 0.02197564422, 0.03105322428, 0.05482718296, 0.1169823192, 0.2795491078");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01482389655, 0.01349401968, 0.01011409572, 0.001308648442, -0.02205245911, -0.08379251205, -0.246024316", \
-                 "0.01480017238, 0.01347414232, 0.01009824549, 0.001297944514, -0.02205872235, -0.08380130609, -0.2460352415", \
-                 "0.01480204528, 0.01347104459, 0.01009099317, 0.001286134072, -0.02207160905, -0.08381672238, -0.2460463278", \
-                 "0.01473607189, 0.01340689473, 0.01003002602, 0.001214440462, -0.02214656612, -0.08388845213, -0.2461218311", \
-                 "0.01469908098, 0.01336193589, 0.009966890416, 0.001131700361, -0.02224152722, -0.08397073081, -0.2461931266", \
-                 "0.01485518257, 0.01348265022, 0.01004252361, 0.001145724011, -0.02225416692, -0.08397063311, -0.2461731347", \
-                 "0.01562814185, 0.01418746234, 0.010649185, 0.001651896186, -0.02182281823, -0.0835486554, -0.2457331776");
+          values("0.01589327891, 0.01458098665, 0.01120510117, 0.002374964984, -0.02099075478, -0.08272287589, -0.2449426124", \
+                 "0.01583360994, 0.01451802213, 0.01113247905, 0.002304793329, -0.02106598078, -0.08279925928, -0.2450205434", \
+                 "0.01569770209, 0.01438100668, 0.01099710649, 0.00216480772, -0.02120518177, -0.08293819138, -0.2451635332", \
+                 "0.01553660223, 0.01422187083, 0.01083260637, 0.001997370009, -0.02137659066, -0.08310807104, -0.2453280941", \
+                 "0.01542460831, 0.01410724846, 0.01071920482, 0.001865783825, -0.02151205287, -0.08323738162, -0.2454507897", \
+                 "0.01550329935, 0.01416070287, 0.01073241206, 0.001829083573, -0.02157977095, -0.08329574431, -0.2454939038", \
+                 "0.01610867972, 0.01471945828, 0.01121680644, 0.002226310498, -0.02125300682, -0.08297891057, -0.245160994");
         }
       }
       internal_power() {
@@ -311,24 +310,24 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01698752209, 0.01837757625, 0.021970945, 0.0312212808, 0.05509057847, 0.117201249, 0.2796520818", \
-                 "0.01687245795, 0.01826148375, 0.02185387756, 0.03110379514, 0.05497333819, 0.1170838377, 0.2795341638", \
-                 "0.01664591529, 0.01803287336, 0.02162156461, 0.03087153154, 0.05474089851, 0.1168501151, 0.2793008489", \
-                 "0.0165509512, 0.01793866769, 0.02152988692, 0.03078028437, 0.05465001423, 0.1167594359, 0.2792098863", \
-                 "0.0165377272, 0.01793181721, 0.02150280389, 0.03075948058, 0.05463052174, 0.1167378859, 0.2791870626", \
-                 "0.01680902276, 0.01819556136, 0.02178448776, 0.03103623462, 0.05491124144, 0.1170175671, 0.2794644906", \
-                 "0.01779681091, 0.01918386819, 0.02277230699, 0.03202325795, 0.05590130873, 0.1180090844, 0.2804537631");
+          values("0.02162016565, 0.02299318802, 0.02655946443, 0.03578602264, 0.05965226241, 0.1217667332, 0.284218356", \
+                 "0.02155235741, 0.02292562802, 0.02649228554, 0.0357186468, 0.05958483403, 0.1216993882, 0.28415103", \
+                 "0.02133015386, 0.02270350303, 0.02626961626, 0.03549587946, 0.05936192885, 0.1214763161, 0.2839279834", \
+                 "0.02118754921, 0.02256045904, 0.02612655681, 0.03535361777, 0.05922077672, 0.1213345575, 0.2837857238", \
+                 "0.02111580934, 0.02247770628, 0.02605291577, 0.03528087179, 0.05914970249, 0.121263254, 0.2837137775", \
+                 "0.02137020466, 0.02274232827, 0.02630810079, 0.03553574534, 0.05940690094, 0.1215209894, 0.2839697887", \
+                 "0.02227283928, 0.02364397372, 0.02720853787, 0.03643453008, 0.06030787822, 0.1224250399, 0.2848729835");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01610914189, 0.01478022405, 0.0114063094, 0.002607213603, -0.02076754333, -0.08254612075, -0.2448187134", \
-                 "0.01600747335, 0.01467099135, 0.01129786936, 0.002497611938, -0.02088022421, -0.08265311906, -0.2449264074", \
-                 "0.01574041809, 0.01440164876, 0.01103006041, 0.002232298544, -0.02112983049, -0.08291796551, -0.2451913915", \
-                 "0.0155344372, 0.01420243109, 0.01082927212, 0.002025745166, -0.02134783437, -0.08312719447, -0.2454008031", \
-                 "0.0154007842, 0.01407105661, 0.01069375709, 0.001891708781, -0.02148219386, -0.08326137055, -0.2455350198", \
-                 "0.01561027496, 0.01427050836, 0.01089027576, 0.002077235224, -0.02130029776, -0.08307409586, -0.245346384", \
-                 "0.01654091491, 0.01520936739, 0.01181544779, 0.002985656153, -0.02039915587, -0.08216378559, -0.2444278929");
+          values("0.01971758365, 0.01840360202, 0.01502326443, 0.006198504639, -0.01718795559, -0.07895970882, -0.241228428", \
+                 "0.01963663541, 0.01832382002, 0.01494485354, 0.006120058797, -0.01726224197, -0.07903463183, -0.24130299", \
+                 "0.01938816986, 0.01807638703, 0.01469900026, 0.005875475463, -0.01750863715, -0.07927838586, -0.2415467906", \
+                 "0.01915578121, 0.01784224504, 0.01445766081, 0.00563142377, -0.01775553928, -0.07952711847, -0.2417962222", \
+                 "0.01900289734, 0.01768632228, 0.01430228177, 0.005478127792, -0.01790705551, -0.07967877402, -0.2419474585", \
+                 "0.01916815666, 0.01785025227, 0.01446674679, 0.005629375337, -0.01776026906, -0.07953231461, -0.2417976113", \
+                 "0.02005801128, 0.01873769572, 0.01534810387, 0.006497326081, -0.01689907178, -0.07866260805, -0.2409246925");
         }
       }
     }
@@ -338,9 +337,9 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
       related_ground_pin : "VGND";
       clock : true;
       isolation_cell_enable_pin : true;
-      capacitance : 0.001235759444;
-      rise_capacitance : 0.001236386667;
-      fall_capacitance : 0.001235132222;
+      capacitance : 0.001235209722;
+      rise_capacitance : 0.001235232778;
+      fall_capacitance : 0.001235186667;
       max_transition : 1.5;
     }
   }

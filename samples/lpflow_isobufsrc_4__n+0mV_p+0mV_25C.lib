@@ -61,22 +61,22 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
     cell_footprint : "sky130_fd_sc_hd__isobufsrc";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0067019508;
+      value : 0.0066852252;
       when : "!A&SLEEP";
     }
     leakage_power() {
-      value : 0.0067346208;
+      value : 0.0067178772;
       when : "!A&!SLEEP";
     }
     leakage_power() {
-      value : 0.003269504736;
+      value : 0.003269511774;
       when : "A&SLEEP";
     }
     leakage_power() {
-      value : 0.030942126;
+      value : 0.030807936;
       when : "A&!SLEEP";
     }
-    cell_leakage_power : 0.01191205058;
+    cell_leakage_power : 0.01187013754;
     pg_pin("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -102,20 +102,19 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 0.002056597778;
-      rise_capacitance : 0.002057185556;
-      fall_capacitance : 0.00205601;
+      capacitance : 0.002056378889;
+      rise_capacitance : 0.002056692778;
+      fall_capacitance : 0.002056065;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
-        when : "SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001516812462, -0.001554443679, -0.001726708876, -0.001940418177, -0.002081135606, -0.001883467906, -0.0007733967214");
+          values("-0.001519165061, -0.001539688013, -0.001700965861, -0.001911937254, -0.002065127062, -0.001890668954, -0.0008237970011");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.02208109538, 0.02186460932, 0.02170775716, 0.02161415682, 0.02167073019, 0.02206561309, 0.02338423696");
+          values("0.02387009702, 0.02366619295, 0.02350102476, 0.02338983835, 0.02342360554, 0.02379132605, 0.02506509306");
         }
       }
     }
@@ -124,20 +123,19 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : true;
-      capacitance : 0.008105541667;
-      rise_capacitance : 0.008109516667;
-      fall_capacitance : 0.008101566667;
+      capacitance : 0.008098658333;
+      rise_capacitance : 0.008099383333;
+      fall_capacitance : 0.008097933333;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
-        when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.008273827348, -0.00914250585, -0.009515543051, -0.009771098108, -0.009964955347, -0.01012033048, -0.01024985451");
+          values("-0.007431026798, -0.008224647344, -0.008831930968, -0.009276546282, -0.009594396329, -0.009831824352, -0.01001812938");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.009055433252, 0.00921810435, 0.009617231149, 0.009758950492, 0.009944614253, 0.01011266672, 0.01024537749");
+          values("0.007292982202, 0.007834572856, 0.008646835832, 0.009204098718, 0.009564731671, 0.009819094248, 0.01001233902");
         }
       }
     }
@@ -156,46 +154,46 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.09374453, 0.0964298, 0.1026337, 0.1154335, 0.14011, 0.1926148, 0.326122", \
-                 "0.09946685, 0.1021523, 0.108361, 0.1211694, 0.1458669, 0.1983839, 0.3318952", \
-                 "0.1129913, 0.1156327, 0.1218679, 0.1346099, 0.1593188, 0.2118473, 0.3453686", \
-                 "0.1450279, 0.1476426, 0.1538419, 0.1665649, 0.1912797, 0.2438506, 0.3773984", \
-                 "0.2165848, 0.2194031, 0.2259948, 0.2393082, 0.2644986, 0.317384, 0.4510145", \
-                 "0.3390687, 0.3427168, 0.3512287, 0.3683027, 0.3986406, 0.4554595, 0.5902244", \
-                 "0.5384532, 0.5431841, 0.5542848, 0.5769098, 0.6168831, 0.683916, 0.8223713");
+          values("0.1057283, 0.10776, 0.1129157, 0.1245247, 0.148656, 0.2013247, 0.3350296", \
+                 "0.1114699, 0.1135083, 0.1186686, 0.1302867, 0.1544344, 0.2071119, 0.3408206", \
+                 "0.1249195, 0.1269996, 0.1321459, 0.1437363, 0.1678891, 0.2205755, 0.3542908", \
+                 "0.1568823, 0.1589424, 0.1640786, 0.1756565, 0.1998192, 0.2525403, 0.3862797", \
+                 "0.2295852, 0.2317503, 0.2370905, 0.2489451, 0.2734514, 0.3264361, 0.4602642", \
+                 "0.3570134, 0.3597914, 0.3666574, 0.3817549, 0.410803, 0.4675375, 0.602509", \
+                 "0.5635988, 0.5672359, 0.5763073, 0.5963712, 0.6344329, 0.7012029, 0.8402918");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.06656088, 0.07067015, 0.08174786, 0.1114378, 0.1920569, 0.4141178, 1.0368", \
-                 "0.07159653, 0.07574977, 0.08679384, 0.1164427, 0.1970102, 0.4191384, 1.041861", \
-                 "0.08313775, 0.08723953, 0.09825995, 0.1277253, 0.2081121, 0.4304074, 1.053354", \
-                 "0.1073571, 0.1114559, 0.1223129, 0.1514018, 0.2314197, 0.4538519, 1.077255", \
-                 "0.1427105, 0.1470743, 0.1582715, 0.1872439, 0.2668291, 0.4889776, 1.112718", \
-                 "0.183332, 0.188663, 0.2013303, 0.2310133, 0.3097758, 0.5314476, 1.15501", \
-                 "0.2097279, 0.2168956, 0.2334981, 0.2678666, 0.3465386, 0.5665588, 1.189616");
+          values("0.08214542, 0.08592833, 0.09651731, 0.1257159, 0.2059174, 0.4278548, 1.050553", \
+                 "0.08720614, 0.09100751, 0.1015656, 0.1307341, 0.210905, 0.4328923, 1.055624", \
+                 "0.09867885, 0.1024497, 0.1129654, 0.1419771, 0.2220228, 0.4441626, 1.067096", \
+                 "0.1232378, 0.12698, 0.1373488, 0.1660864, 0.2458611, 0.4681435, 1.091509", \
+                 "0.1608931, 0.1646987, 0.1751062, 0.2036356, 0.2830089, 0.5050668, 1.128767", \
+                 "0.206367, 0.2105213, 0.2214742, 0.2500973, 0.328776, 0.5504085, 1.173925", \
+                 "0.2417678, 0.2470836, 0.2604556, 0.2916809, 0.3698671, 0.589994, 1.213059");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.01975605, 0.02100143, 0.02451833, 0.03243292, 0.05273223, 0.10932, 0.2782128", \
-                 "0.01976251, 0.0209799, 0.02453576, 0.03244291, 0.0527364, 0.1093206, 0.278213", \
-                 "0.01960381, 0.02106921, 0.02459638, 0.0325217, 0.05278132, 0.1093156, 0.278214", \
-                 "0.0194619, 0.02113875, 0.02454797, 0.03259917, 0.0528438, 0.1093032, 0.2782094", \
-                 "0.02270869, 0.02417201, 0.02735507, 0.03501904, 0.05411748, 0.1097497, 0.2782675", \
-                 "0.03363883, 0.03542602, 0.0394933, 0.04792613, 0.06584677, 0.1169611, 0.2803106", \
-                 "0.05193529, 0.05403371, 0.05917592, 0.06999785, 0.09007723, 0.1357581, 0.2878403");
+          values("0.02456063, 0.02562247, 0.02866775, 0.0364401, 0.05668297, 0.1131276, 0.2815394", \
+                 "0.02455071, 0.02563612, 0.02864779, 0.03643588, 0.05667628, 0.1131269, 0.2815399", \
+                 "0.02434021, 0.02573044, 0.028636, 0.03647489, 0.05673213, 0.1131422, 0.2815433", \
+                 "0.02447079, 0.02573673, 0.02879224, 0.03659711, 0.05678699, 0.1131444, 0.2815402", \
+                 "0.02702456, 0.02820977, 0.031081, 0.03832612, 0.05775797, 0.1135073, 0.2815929", \
+                 "0.03892836, 0.04035221, 0.04370466, 0.05133289, 0.06923993, 0.120631, 0.2836115", \
+                 "0.05845827, 0.06018656, 0.06450978, 0.0742184, 0.09368735, 0.1398295, 0.2916084");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.02673059, 0.03142369, 0.04462095, 0.08254298, 0.1899355, 0.4923493, 1.346108", \
-                 "0.02670414, 0.03142529, 0.04458783, 0.082547, 0.1899377, 0.492348, 1.346108", \
-                 "0.02677946, 0.03139314, 0.04463189, 0.08254082, 0.1899348, 0.4923488, 1.346109", \
-                 "0.02748026, 0.03198266, 0.04495199, 0.08260826, 0.1899303, 0.492347, 1.346108", \
-                 "0.03122039, 0.035365, 0.04753833, 0.08380046, 0.1902507, 0.4923423, 1.346108", \
-                 "0.03935229, 0.04334886, 0.05439082, 0.08746123, 0.1913513, 0.4929328, 1.346111", \
-                 "0.05406803, 0.05888521, 0.07057586, 0.09976973, 0.195089, 0.4941074, 1.346859");
+          values("0.04185232, 0.0466253, 0.05999645, 0.09815755, 0.2055685, 0.5079846, 1.361762", \
+                 "0.0417938, 0.04659601, 0.05998353, 0.09813114, 0.2055576, 0.5079898, 1.361764", \
+                 "0.04187689, 0.04663623, 0.06002828, 0.09816492, 0.2055702, 0.5079861, 1.361761", \
+                 "0.04222677, 0.04685274, 0.06024298, 0.09820136, 0.2055765, 0.5079919, 1.361764", \
+                 "0.04494696, 0.04926911, 0.06207192, 0.09915036, 0.205818, 0.5079855, 1.361763", \
+                 "0.05211565, 0.05605148, 0.06750823, 0.1020256, 0.2068216, 0.5085298, 1.361764", \
+                 "0.06799353, 0.0720131, 0.08267119, 0.1126411, 0.2101942, 0.5096588, 1.362479");
         }
       }
       timing() {
@@ -205,46 +203,46 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.01147243, 0.01248757, 0.01499401, 0.02167458, 0.03918956, 0.08664972, 0.2190541", \
-                 "0.01652102, 0.01772036, 0.02033506, 0.02681832, 0.04427534, 0.09174456, 0.224157", \
-                 "0.02431396, 0.02577235, 0.02968186, 0.03825399, 0.05595094, 0.1033714, 0.2357847", \
-                 "0.03351314, 0.03597792, 0.04174469, 0.05481891, 0.08054145, 0.130022, 0.2623283", \
-                 "0.04125269, 0.04476294, 0.05378777, 0.07412519, 0.1145032, 0.1870113, 0.3237157", \
-                 "0.03689448, 0.04242305, 0.05648369, 0.08848084, 0.1524796, 0.2669624, 0.4604831", \
-                 "-0.007327178, 0.001249649, 0.02323707, 0.07370189, 0.1753992, 0.3577219, 0.6628115");
+          values("0.01462959, 0.01554707, 0.01806925, 0.02474354, 0.04231865, 0.08985642, 0.2223529", \
+                 "0.020093, 0.02094448, 0.0233271, 0.02983622, 0.04736503, 0.09491027, 0.2274119", \
+                 "0.02960204, 0.03079955, 0.03408876, 0.04157241, 0.05898591, 0.1064982, 0.239002", \
+                 "0.04186365, 0.04373454, 0.04863439, 0.06025329, 0.08430052, 0.1331215, 0.2655245", \
+                 "0.0542384, 0.05724085, 0.0647376, 0.08282288, 0.1205377, 0.1908584, 0.326894", \
+                 "0.05750694, 0.06205556, 0.07395286, 0.1023832, 0.1621689, 0.2730707, 0.4641851", \
+                 "0.02517772, 0.03233633, 0.05099377, 0.09593474, 0.1909683, 0.3675006, 0.6686341");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.04193844, 0.04606324, 0.05717368, 0.0865232, 0.1659526, 0.3869247, 1.009165", \
-                 "0.04710456, 0.0511163, 0.06197201, 0.09132122, 0.1712843, 0.3928586, 1.015437", \
-                 "0.05921601, 0.06319537, 0.07386388, 0.1027251, 0.1825162, 0.4046664, 1.027854", \
-                 "0.08086682, 0.0858773, 0.09861799, 0.1284718, 0.2078575, 0.4299638, 1.053773", \
-                 "0.1171302, 0.1244325, 0.1421972, 0.1817876, 0.2680235, 0.4900539, 1.114097", \
-                 "0.1759145, 0.1876043, 0.2157571, 0.2754854, 0.3915782, 0.6301371, 1.254632", \
-                 "0.2880438, 0.3050562, 0.3465818, 0.4368098, 0.6102976, 0.9266561, 1.57983");
+          values("0.05739926, 0.06119347, 0.0717382, 0.1005481, 0.1797285, 0.4006935, 1.023015", \
+                 "0.06227981, 0.06605256, 0.07654807, 0.105521, 0.1852066, 0.4067301, 1.029382", \
+                 "0.0745897, 0.07829283, 0.08860815, 0.1172464, 0.1969201, 0.419038, 1.042298", \
+                 "0.09996062, 0.1040685, 0.1148102, 0.1434221, 0.2227049, 0.444833, 1.068728", \
+                 "0.1439311, 0.1495494, 0.1641855, 0.1998589, 0.2830624, 0.5050425, 1.129163", \
+                 "0.2171365, 0.2259922, 0.2485723, 0.300595, 0.4100023, 0.6452418, 1.269755", \
+                 "0.3444478, 0.3578919, 0.392411, 0.4724479, 0.6353101, 0.9443151, 1.59491");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.007521052, 0.009026564, 0.0118793, 0.01996214, 0.04148862, 0.1025582, 0.2759694", \
-                 "0.009484669, 0.01025631, 0.01265902, 0.01999729, 0.04147327, 0.1025669, 0.2759748", \
-                 "0.01553519, 0.01621746, 0.01874478, 0.02433712, 0.04257718, 0.1025022, 0.2759606", \
-                 "0.02421643, 0.02540168, 0.02964097, 0.03808245, 0.05539717, 0.1054584, 0.2759709", \
-                 "0.03973379, 0.04227392, 0.04852967, 0.06203642, 0.08800197, 0.1359192, 0.28062", \
-                 "0.06739466, 0.07177192, 0.08225721, 0.1042339, 0.1449279, 0.2160779, 0.3447898", \
-                 "0.1169849, 0.1244673, 0.1423286, 0.1791209, 0.2450017, 0.3551652, 0.5404487");
+          values("0.0118003, 0.01314604, 0.01590696, 0.02381814, 0.04526516, 0.1062648, 0.2796599", \
+                 "0.01261042, 0.01367271, 0.0162189, 0.02350003, 0.04522742, 0.1062726, 0.2796654", \
+                 "0.01861361, 0.01953503, 0.02156205, 0.02721367, 0.04593766, 0.1062099, 0.2796519", \
+                 "0.02925722, 0.03022596, 0.03375395, 0.04137778, 0.05768967, 0.1087338, 0.2796614", \
+                 "0.04777413, 0.04981882, 0.05494658, 0.06678117, 0.09121753, 0.1381672, 0.2839847", \
+                 "0.08079064, 0.08414615, 0.0925306, 0.1116645, 0.149716, 0.2190468, 0.3471727", \
+                 "0.1396782, 0.1452896, 0.1594879, 0.1911875, 0.2524378, 0.3595855, 0.5431703");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.02582353, 0.03064819, 0.04424954, 0.08250002, 0.1899377, 0.4923415, 1.346107", \
-                 "0.02585314, 0.03076088, 0.04426688, 0.08250606, 0.1899353, 0.4923419, 1.346106", \
-                 "0.02650301, 0.03109477, 0.04457161, 0.08253978, 0.1899372, 0.4923491, 1.346109", \
-                 "0.03430949, 0.03835076, 0.049922, 0.08482127, 0.1899355, 0.4923413, 1.346106", \
-                 "0.05085343, 0.05583507, 0.06910092, 0.1031647, 0.1971452, 0.4923473, 1.346109", \
-                 "0.08862935, 0.09462407, 0.1103803, 0.1489574, 0.2417878, 0.5063945, 1.346107", \
-                 "0.1552433, 0.162748, 0.1837517, 0.2358849, 0.3491061, 0.6056334, 1.367098");
+          values("0.04147948, 0.0463409, 0.05988238, 0.09814873, 0.2055626, 0.5079939, 1.361765", \
+                 "0.04146087, 0.04635824, 0.05987465, 0.09811993, 0.2055677, 0.5079938, 1.361765", \
+                 "0.04186554, 0.04660707, 0.06006974, 0.09818086, 0.2055689, 0.5079853, 1.361762", \
+                 "0.04668898, 0.05105724, 0.06332485, 0.09918789, 0.205573, 0.5079933, 1.361763", \
+                 "0.06512467, 0.06964197, 0.08213758, 0.11477, 0.2111612, 0.5079847, 1.361763", \
+                 "0.1056011, 0.1109561, 0.1252149, 0.161679, 0.2533328, 0.520511, 1.361762", \
+                 "0.1802687, 0.1873837, 0.2064991, 0.2541389, 0.3624036, 0.6169967, 1.381589");
         }
       }
       internal_power() {
@@ -253,24 +251,24 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.02119853192, 0.02283015024, 0.02738304315, 0.03997257799, 0.07443775684, 0.169548796, 0.4363505604", \
-                 "0.02116047924, 0.02279233157, 0.02734355047, 0.03990561731, 0.07434757616, 0.1694892154, 0.4363095197", \
-                 "0.02095354967, 0.02257939, 0.0271057689, 0.03958879774, 0.0739528166, 0.1691772738, 0.4361012582", \
-                 "0.02062330007, 0.0222061024, 0.0266338593, 0.03895809214, 0.07317951499, 0.1684774302, 0.4356089548", \
-                 "0.02051527376, 0.02205478609, 0.02639002299, 0.03855502783, 0.07260701668, 0.1678661419, 0.4351818067", \
-                 "0.0208645446, 0.02235979493, 0.02659860583, 0.03860166467, 0.07244089353, 0.1675477027, 0.4349386077", \
-                 "0.02241467844, 0.02385846677, 0.02799201368, 0.03980430851, 0.07337387937, 0.1682266186, 0.4355422836");
+          values("0.03286557513, 0.03445539746, 0.03891794838, 0.05134758924, 0.08564439617, 0.1807033616, 0.4475121462", \
+                 "0.03286300341, 0.03445084574, 0.03890634065, 0.05131439952, 0.08559909244, 0.1806828438, 0.4475067485", \
+                 "0.0328103317, 0.03438984003, 0.03881973894, 0.05116377181, 0.08539307874, 0.1805498201, 0.4474673249", \
+                 "0.03257684351, 0.03413122384, 0.03850163275, 0.05073577562, 0.08486034054, 0.1800922679, 0.4472070529", \
+                 "0.03247681904, 0.03400598137, 0.03831535229, 0.05042754515, 0.08441768608, 0.1796217495, 0.4469158148", \
+                 "0.03249652587, 0.0339985442, 0.03824399712, 0.05023780398, 0.08404321091, 0.1791095923, 0.4464769179", \
+                 "0.03279960797, 0.03427046831, 0.03844114922, 0.05028229808, 0.08385379501, 0.1786834764, 0.4459770021");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.02243417792, 0.02116027224, 0.01752764715, 0.006869173987, -0.02518300916, -0.118651832, -0.3846995316", \
-                 "0.02236370724, 0.02108213357, 0.01744304647, 0.006767509308, -0.02530096384, -0.1187767166, -0.3848296183", \
-                 "0.02221650167, 0.020924488, 0.0172601469, 0.006542633744, -0.0255095314, -0.1189627302, -0.3850038958", \
-                 "0.02199067007, 0.0206624764, 0.0169232553, 0.006127388139, -0.02590009901, -0.1192382238, -0.3851985512", \
-                 "0.02185499576, 0.02045624209, 0.01655680299, 0.005505191828, -0.02654085332, -0.1196182661, -0.3853646453", \
-                 "0.0225066846, 0.02099060693, 0.01684438783, 0.005427520672, -0.02688875847, -0.1198172213, -0.3852973623", \
-                 "0.02476202244, 0.02309332277, 0.01861034168, 0.006665354515, -0.02615913663, -0.1192220414, -0.3844921584");
+          values("0.000924151052, -0.0003842786161, -0.004131779704, -0.01507110684, -0.04737021391, -0.1409056725, -0.4069535159", \
+                 "0.001036434448, -0.00027894322, -0.004037388308, -0.01498684944, -0.04728021452, -0.1408153671, -0.4068681424", \
+                 "0.00101836108, -0.000300040588, -0.004066531676, -0.01502178881, -0.04730730588, -0.1408274465, -0.4068699617", \
+                 "0.0008391139055, -0.0004965137627, -0.00430058885, -0.01530844198, -0.04756377306, -0.1409819257, -0.4069519367", \
+                 "0.0004462564426, -0.0009348032255, -0.004840164313, -0.01598164945, -0.04820749652, -0.1413823611, -0.4071469918", \
+                 "0.0003943088712, -0.001057184797, -0.005121809885, -0.01652013702, -0.04892051209, -0.1419441407, -0.4074511371", \
+                 "0.0009183199147, -0.0006301937535, -0.004913158841, -0.01669294198, -0.04950717305, -0.1426360476, -0.407937178");
         }
       }
       internal_power() {
@@ -279,24 +277,24 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.03649393915, 0.03819368756, 0.04283114469, 0.05532443424, 0.08933191106, 0.1840445615, 0.45073456", \
-                 "0.03619942246, 0.03782132089, 0.04233778205, 0.0548122976, 0.08905485444, 0.1840373609, 0.4508760394", \
-                 "0.03625621094, 0.03783408137, 0.04223300254, 0.05448403014, 0.08864569501, 0.1838827395, 0.4509894381", \
-                 "0.03610831959, 0.03765598601, 0.04200551519, 0.05412840081, 0.08805088171, 0.1832437363, 0.450618095", \
-                 "0.03601118392, 0.03754247035, 0.04184386755, 0.05387772519, 0.08764054616, 0.1825899688, 0.4499927677", \
-                 "0.03666165053, 0.03810333296, 0.04223351417, 0.05404327183, 0.08755652285, 0.1822119516, 0.4493281908", \
-                 "0.041012589, 0.04221326942, 0.04582380862, 0.05678686426, 0.08928747126, 0.182984472, 0.4493081715");
+          values("0.04188076913, 0.04348493756, 0.0479476687, 0.06024067225, 0.09415622308, 0.1888952796, 0.4556588983", \
+                 "0.04077581383, 0.04235969626, 0.04680102541, 0.05915440096, 0.0932952218, 0.1882802484, 0.4551844471", \
+                 "0.03989874935, 0.04144603778, 0.04579806895, 0.05800532054, 0.0921328574, 0.187373124, 0.4545394028", \
+                 "0.03913259312, 0.04066348354, 0.04496729272, 0.05705147832, 0.09097061123, 0.1861919779, 0.4536241169", \
+                 "0.03862966254, 0.04014665696, 0.04441858816, 0.05642270978, 0.09018985075, 0.1851779375, 0.4526439168", \
+                 "0.03869672666, 0.04017547108, 0.04436550229, 0.05623874593, 0.08980513294, 0.1845241378, 0.4517181375", \
+                 "0.04179769453, 0.04313207895, 0.04699154015, 0.05826768778, 0.09104164279, 0.1849482536, 0.4514317936");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("-0.007844479852, -0.009291941439, -0.01341438771, -0.02515780836, -0.05847654874, -0.1527354799, -0.4191386366", \
-                 "-0.008425774336, -0.009831661306, -0.01385780575, -0.0254452024, -0.05862079956, -0.1527999745, -0.419168402", \
-                 "-0.009087112062, -0.01047483343, -0.01445293946, -0.02592013926, -0.05891768219, -0.1529676585, -0.4192861089", \
-                 "-0.009651118414, -0.01106328559, -0.01507087741, -0.02653731939, -0.05938170749, -0.1532127425, -0.419406226", \
-                 "-0.00962017328, -0.01108967765, -0.01522915185, -0.02688838461, -0.05982884224, -0.1535468894, -0.4195643939", \
-                 "-0.008073888069, -0.00961500364, -0.01393732903, -0.02598579197, -0.05952718135, -0.1536283404, -0.4196680044", \
-                 "-0.002806567803, -0.004442438976, -0.009016022777, -0.02166933794, -0.05637424554, -0.1519539642, -0.4189844091");
+          values("-7.416186578e-05, -0.001544839843, -0.005707071497, -0.01749179315, -0.05083753172, -0.1451075562, -0.4115138897", \
+                 "0.0003023890305, -0.001145758345, -0.005256052794, -0.01695494684, -0.0502101598, -0.14442246, -0.4108034783", \
+                 "0.0002530941502, -0.001176848018, -0.005237592051, -0.01682930506, -0.0499365004, -0.1440517176, -0.4103807464", \
+                 "5.535923849e-06, -0.001429388659, -0.005491992084, -0.01703956908, -0.04996909897, -0.1438722995, -0.4100888191", \
+                 "7.55399409e-05, -0.001388008237, -0.005518513037, -0.01716203722, -0.05013727265, -0.1439047405, -0.4099474554", \
+                 "0.001517093057, -7.071163324e-07, -0.004269916311, -0.01623418247, -0.04969773086, -0.1437787442, -0.4098267741", \
+                 "0.006538047126, 0.004937680952, 0.0004478673485, -0.01205007902, -0.04655911061, -0.1419987694, -0.4089806588");
         }
       }
     }

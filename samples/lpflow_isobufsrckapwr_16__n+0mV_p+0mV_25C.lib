@@ -61,22 +61,22 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
     cell_footprint : "sky130_fd_sc_hd__isobufsrckapwr";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0200831958;
+      value : 0.0199981008;
       when : "!A&SLEEP";
     }
     leakage_power() {
-      value : 0.020115864;
+      value : 0.0200307438;
       when : "!A&!SLEEP";
     }
     leakage_power() {
-      value : 0.01665074772;
+      value : 0.01658239452;
       when : "A&SLEEP";
     }
     leakage_power() {
-      value : 0.083973132;
+      value : 0.083565576;
       when : "A&!SLEEP";
     }
-    cell_leakage_power : 0.03520573488;
+    cell_leakage_power : 0.03504420378;
     pg_pin("KAPWR") {
       pg_type : "backup_power";
       voltage_name : "KAPWR";
@@ -106,32 +106,30 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 0.002056954722;
-      rise_capacitance : 0.002057221111;
-      fall_capacitance : 0.002056688333;
+      capacitance : 0.002056764167;
+      rise_capacitance : 0.002056459444;
+      fall_capacitance : 0.002057068889;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "KAPWR";
-        when : "SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-1.131359435e-05, -4.084518372e-06, -1.172961071e-05, -5.397053791e-07, -3.674443331e-07, -2.480969148e-07, -1.524791898e-07");
+          values("-1.195288804e-05, -3.422874613e-06, -5.707069904e-06, 2.229340023e-07, -7.218803095e-07, -2.922910218e-07, -2.484838692e-07");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("1.156246345e-05, 3.475746228e-06, 1.739518295e-07, -1.501480291e-07, 8.39745889e-08, 4.515922921e-08, 2.64885822e-08");
+          values("8.795765955e-06, 3.019224587e-06, 1.027069358e-07, 4.536877023e-07, 1.060052105e-07, 5.236703821e-08, 3.11887728e-08");
         }
       }
       internal_power() {
         related_pg_pin : "VPWR";
-        when : "SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001516237002, -0.001554276099, -0.001726707257, -0.001940450577, -0.002081164406, -0.001883484106, -0.0007734055414");
+          values("-0.001518757721, -0.001539538793, -0.001700957222, -0.001911958855, -0.002065148662, -0.001890683354, -0.0008238036611");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.02208226538, 0.02186478932, 0.02170777516, 0.02161412082, 0.02167071219, 0.02206559509, 0.02338421896");
+          values("0.02387078102, 0.02366637295, 0.02350104276, 0.02338982035, 0.02342358754, 0.02379130805, 0.02506507506");
         }
       }
     }
@@ -140,32 +138,30 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : true;
-      capacitance : 0.008108286111;
-      rise_capacitance : 0.008113288889;
-      fall_capacitance : 0.008103283333;
+      capacitance : 0.008098830556;
+      rise_capacitance : 0.008097066667;
+      fall_capacitance : 0.008100594444;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "KAPWR";
-        when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-7.298586337e-05, -1.565018688e-05, -4.92658998e-06, -2.102811075e-06, -9.010227041e-07, -3.891973096e-07, -1.684204893e-07");
+          values("-5.94821452e-05, -1.323934027e-05, -4.122036715e-06, -1.753881239e-06, -7.525233258e-07, -3.24167116e-07, -1.400535468e-07");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("2.018211863e-05, -1.852577328e-05, -5.43960798e-06, -2.471139675e-06, -1.084322644e-06, -4.533595696e-07, -2.031477813e-07");
+          values("2.11900208e-05, -1.280154787e-05, -4.693806715e-06, -1.951975019e-06, -8.504903058e-07, -3.70365736e-07, -1.608496848e-07");
         }
       }
       internal_power() {
         related_pg_pin : "VPWR";
-        when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.008271533563, -0.009142541924, -0.009515602175, -0.009771116062, -0.00996495714, -0.01012033048, -0.01024985451");
+          values("-0.007429382958, -0.008224397571, -0.008831876965, -0.009276528282, -0.009594389129, -0.009831818952, -0.01001812758");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.009054380837, 0.009219175276, 0.009617231425, 0.009758703938, 0.00994463406, 0.01011265772, 0.01024537389");
+          values("0.007291296042, 0.007834118829, 0.008647233635, 0.009204152718, 0.009564765871, 0.009819083448, 0.01001233362");
         }
       }
     }
@@ -184,46 +180,46 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.1975335, 0.1991645, 0.2044508, 0.2185653, 0.2540239, 0.3626941, 0.7725034", \
-                 "0.2032617, 0.2048889, 0.2101749, 0.22429, 0.2597498, 0.36842, 0.7782292", \
-                 "0.2167762, 0.2183717, 0.2236508, 0.2377778, 0.2732253, 0.3818939, 0.7917045", \
-                 "0.2487287, 0.2503788, 0.2556496, 0.2697764, 0.3052126, 0.4138797, 0.82369", \
-                 "0.3220152, 0.3236601, 0.3289317, 0.3430577, 0.3784933, 0.4871606, 0.89697", \
-                 "0.4532537, 0.4549303, 0.4602228, 0.4743081, 0.5097594, 0.6184434, 1.028257", \
-                 "0.6666279, 0.6682845, 0.6735545, 0.6877064, 0.7231553, 0.8318744, 1.241699");
+          values("0.2201857, 0.2214067, 0.2256561, 0.2384688, 0.27349, 0.3823761, 0.792202", \
+                 "0.2259359, 0.2271643, 0.2314055, 0.2442229, 0.2792454, 0.3881298, 0.7979558", \
+                 "0.2393733, 0.2405983, 0.2448343, 0.2576916, 0.2927042, 0.4015893, 0.8114165", \
+                 "0.2713225, 0.2725279, 0.2767773, 0.2896464, 0.3246482, 0.4335332, 0.8433592", \
+                 "0.3449588, 0.346173, 0.3504169, 0.3632798, 0.3982859, 0.5071717, 0.9169983", \
+                 "0.4804789, 0.4816608, 0.4859203, 0.498747, 0.5337681, 0.6426674, 1.052498", \
+                 "0.7004578, 0.7016929, 0.7059442, 0.7187788, 0.7538095, 0.862743, 1.272586");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.1804034, 0.1821455, 0.1876796, 0.2028965, 0.245949, 0.3983752, 0.9859766", \
-                 "0.185432, 0.1871989, 0.1927334, 0.2079419, 0.2509979, 0.4034184, 0.9910208", \
-                 "0.1968467, 0.1985638, 0.2041011, 0.219321, 0.2623799, 0.4148013, 1.002403", \
-                 "0.2207127, 0.2224179, 0.2279642, 0.2431851, 0.2862536, 0.4386674, 1.026272", \
-                 "0.2569325, 0.2586865, 0.2642112, 0.2794174, 0.3224686, 0.4748938, 1.062496", \
-                 "0.30107, 0.3027803, 0.3083387, 0.3235835, 0.3666639, 0.5190832, 1.106693", \
-                 "0.3385659, 0.3402878, 0.3458787, 0.3611708, 0.4042834, 0.5567125, 1.144333");
+          values("0.2118511, 0.2131294, 0.2176683, 0.2317613, 0.2744574, 0.426887, 1.014522", \
+                 "0.2168949, 0.2181777, 0.2227146, 0.236796, 0.2794993, 0.4319243, 1.019561", \
+                 "0.2282158, 0.2294949, 0.234035, 0.2481318, 0.2908251, 0.4432576, 1.030891", \
+                 "0.2524454, 0.253742, 0.2582768, 0.2723738, 0.3150669, 0.4675024, 1.055136", \
+                 "0.2902324, 0.2915223, 0.2960621, 0.3101638, 0.3528527, 0.5052934, 1.092929", \
+                 "0.3371145, 0.3383988, 0.3429446, 0.3570557, 0.3997536, 0.5521916, 1.139828", \
+                 "0.3794765, 0.3807658, 0.3853232, 0.3994585, 0.4421723, 0.5946178, 1.182263");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.01485078, 0.01584934, 0.01929725, 0.02879273, 0.06153251, 0.1949746, 0.7337705", \
-                 "0.0148863, 0.01581444, 0.0193108, 0.02878229, 0.0615381, 0.1949719, 0.733771", \
-                 "0.0151118, 0.01586984, 0.01920139, 0.02865558, 0.06155198, 0.1949834, 0.7337722", \
-                 "0.01503169, 0.01598743, 0.01898538, 0.02868021, 0.06152472, 0.19499, 0.733771", \
-                 "0.01505121, 0.01597781, 0.01898453, 0.02868097, 0.06152964, 0.1949897, 0.7337712", \
-                 "0.01462262, 0.01609687, 0.01909056, 0.02882947, 0.06151763, 0.1949977, 0.7337692", \
-                 "0.01510097, 0.01606493, 0.01940128, 0.02878149, 0.06161943, 0.1950159, 0.7337718");
+          values("0.01943734, 0.01996435, 0.02292859, 0.03226256, 0.0650292, 0.1981735, 0.7366818", \
+                 "0.01945926, 0.01998982, 0.0229019, 0.03226025, 0.06501915, 0.198173, 0.7366812", \
+                 "0.0195726, 0.02027293, 0.0229333, 0.03225403, 0.0650996, 0.1981526, 0.7366864", \
+                 "0.01944058, 0.02033998, 0.02294819, 0.03219812, 0.06511777, 0.198163, 0.7366875", \
+                 "0.01953166, 0.02031682, 0.02294764, 0.03223892, 0.06511246, 0.1981575, 0.7366871", \
+                 "0.01927398, 0.02020385, 0.02307854, 0.03228561, 0.06510771, 0.1981811, 0.7366869", \
+                 "0.01966374, 0.02030288, 0.02314377, 0.03236359, 0.06516847, 0.1981839, 0.7366859");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.0159209, 0.0166112, 0.02055206, 0.03323994, 0.08456333, 0.2979517, 1.134904", \
-                 "0.01579791, 0.01679494, 0.02041327, 0.03326271, 0.08454546, 0.2979489, 1.134906", \
-                 "0.01590872, 0.01647522, 0.02057714, 0.03320625, 0.08456585, 0.2979559, 1.134903", \
-                 "0.01570358, 0.0166984, 0.02049589, 0.03328277, 0.0845504, 0.2979616, 1.134905", \
-                 "0.01578384, 0.01661623, 0.0204342, 0.03323029, 0.08455387, 0.2979477, 1.134905", \
-                 "0.01583771, 0.01672881, 0.02059555, 0.03331154, 0.08458394, 0.2979645, 1.134906", \
-                 "0.01590777, 0.01692823, 0.02069234, 0.03346768, 0.08463532, 0.2979723, 1.134906");
+          values("0.02115257, 0.02211423, 0.02530914, 0.03806133, 0.08931598, 0.3024815, 1.139398", \
+                 "0.02098658, 0.02209945, 0.02546011, 0.03800456, 0.08932204, 0.3024756, 1.139397", \
+                 "0.02122457, 0.02208973, 0.02520324, 0.03809293, 0.08930628, 0.3024834, 1.139399", \
+                 "0.02124692, 0.0218598, 0.02546006, 0.03809033, 0.08926029, 0.3024807, 1.1394", \
+                 "0.02128981, 0.02195508, 0.02540443, 0.03811998, 0.0892756, 0.302483, 1.1394", \
+                 "0.02131185, 0.02207869, 0.02530176, 0.03814834, 0.08930866, 0.3024863, 1.1394", \
+                 "0.02140684, 0.02215465, 0.02541999, 0.03823116, 0.08934355, 0.3024922, 1.1394");
         }
       }
       timing() {
@@ -233,46 +229,46 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.1034711, 0.1051324, 0.1104214, 0.1245256, 0.159976, 0.2686323, 0.6784402", \
-                 "0.1086911, 0.1103319, 0.1156166, 0.1297334, 0.1651914, 0.2738489, 0.6836559", \
-                 "0.1192507, 0.1209063, 0.1261886, 0.1402872, 0.1757412, 0.2844017, 0.6942086", \
-                 "0.1364558, 0.1380924, 0.1433746, 0.1574805, 0.1929303, 0.3016016, 0.7114138", \
-                 "0.1567222, 0.1583565, 0.1636395, 0.1777782, 0.2132324, 0.3219353, 0.7317492", \
-                 "0.1742376, 0.1758995, 0.1811811, 0.1953123, 0.2307571, 0.3394995, 0.7493364", \
-                 "0.1678859, 0.1695001, 0.1748243, 0.1889864, 0.2244877, 0.3333366, 0.7432111");
+          values("0.1194591, 0.1207106, 0.1249281, 0.1377734, 0.1727921, 0.281668, 0.6914924", \
+                 "0.1245203, 0.1257496, 0.1299835, 0.1428454, 0.1778603, 0.286736, 0.6965615", \
+                 "0.1356204, 0.1368697, 0.1410875, 0.1539222, 0.1889437, 0.2978209, 0.7076438", \
+                 "0.1555654, 0.1567548, 0.1610076, 0.1738532, 0.2088584, 0.3177472, 0.7275751", \
+                 "0.1805908, 0.1818358, 0.186062, 0.198913, 0.2339477, 0.3428659, 0.7526994", \
+                 "0.2057608, 0.2069475, 0.211212, 0.2240436, 0.259079, 0.3680438, 0.7779014", \
+                 "0.2114393, 0.2126937, 0.2169432, 0.2297921, 0.2648828, 0.3739539, 0.7838538");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.1557682, 0.1574928, 0.1630351, 0.1782769, 0.2214087, 0.3739946, 0.9618231", \
-                 "0.160499, 0.1622666, 0.1678063, 0.1830375, 0.2261656, 0.3787527, 0.9665821", \
-                 "0.1721557, 0.1738671, 0.1794135, 0.1946586, 0.2378012, 0.3904029, 0.9782662", \
-                 "0.1977632, 0.1995287, 0.2050782, 0.2203072, 0.2634444, 0.4160526, 1.003933", \
-                 "0.2510627, 0.2528637, 0.2584718, 0.2737707, 0.3169352, 0.4695842, 1.05754", \
-                 "0.3446829, 0.3465174, 0.3523021, 0.3679139, 0.4112715, 0.5639365, 1.151939", \
-                 "0.5082807, 0.5102433, 0.5164982, 0.5328001, 0.5765705, 0.7291459, 1.316945");
+          values("0.186916, 0.1881964, 0.1927447, 0.2068724, 0.2496771, 0.4023605, 0.9903462", \
+                 "0.1917779, 0.1930645, 0.1976099, 0.2117239, 0.2545386, 0.407221, 0.9952202", \
+                 "0.2036326, 0.2049172, 0.2094674, 0.2236033, 0.266414, 0.4191361, 1.007179", \
+                 "0.2298075, 0.2310929, 0.2356405, 0.2497615, 0.2925869, 0.4453159, 1.033405", \
+                 "0.2864133, 0.2877356, 0.2922866, 0.3064388, 0.3492741, 0.5020286, 1.090188", \
+                 "0.3892138, 0.3905734, 0.3952509, 0.409621, 0.4526295, 0.6054098, 1.193649", \
+                 "0.5659446, 0.5674024, 0.5723348, 0.5872478, 0.6306244, 0.7832657, 1.371244");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.01456327, 0.0160172, 0.01911447, 0.02877727, 0.06146984, 0.194986, 0.7337674", \
-                 "0.01475113, 0.01590522, 0.01923445, 0.02877746, 0.06150342, 0.1949782, 0.7337704", \
-                 "0.01461721, 0.01600157, 0.01915352, 0.02878514, 0.06147818, 0.1949848, 0.7337683", \
-                 "0.01477466, 0.0158815, 0.01924514, 0.02877417, 0.06151112, 0.194977, 0.7337709", \
-                 "0.01512892, 0.01599061, 0.01911938, 0.02873635, 0.06152723, 0.1950153, 0.733772", \
-                 "0.01508147, 0.01608237, 0.01908169, 0.02880299, 0.06165107, 0.1950312, 0.7337793", \
-                 "0.01538067, 0.01612352, 0.0196409, 0.02901017, 0.0618646, 0.195067, 0.7337794");
+          values("0.01952512, 0.0200879, 0.02285124, 0.03221848, 0.06503381, 0.1981691, 0.7366845", \
+                 "0.0195633, 0.02022583, 0.02290566, 0.03223801, 0.06508069, 0.1981575, 0.7366871", \
+                 "0.0195017, 0.02004928, 0.02283723, 0.03223077, 0.06501845, 0.1981713, 0.7366836", \
+                 "0.01920884, 0.02029921, 0.02302608, 0.03220111, 0.06511102, 0.1981711, 0.7366887", \
+                 "0.01962737, 0.02021796, 0.02295139, 0.03232251, 0.06513901, 0.1981863, 0.7366872", \
+                 "0.01933125, 0.02035431, 0.02318002, 0.03237376, 0.06522795, 0.1982129, 0.736695", \
+                 "0.01990968, 0.02046985, 0.02329349, 0.03265943, 0.06534402, 0.1982693, 0.7366888");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.01591501, 0.01651087, 0.02057199, 0.03321262, 0.08456491, 0.2979569, 1.134904", \
-                 "0.01581322, 0.01678139, 0.0204287, 0.03326112, 0.08454984, 0.2979463, 1.134905", \
-                 "0.01587302, 0.01651511, 0.02057214, 0.03318172, 0.08456312, 0.2979597, 1.134905", \
-                 "0.01562316, 0.01687079, 0.02027389, 0.0332867, 0.08453238, 0.2979514, 1.134906", \
-                 "0.01591167, 0.01705725, 0.02055647, 0.0334453, 0.08461877, 0.2979519, 1.134905", \
-                 "0.01698768, 0.01766609, 0.02166733, 0.03410733, 0.08497334, 0.2980086, 1.134906", \
-                 "0.01851093, 0.02002544, 0.02356861, 0.03588871, 0.08567101, 0.2980803, 1.134913");
+          values("0.02116371, 0.02211005, 0.02528954, 0.03806947, 0.08931082, 0.3024835, 1.139399", \
+                 "0.02096918, 0.0220882, 0.02547223, 0.03800939, 0.08932163, 0.302478, 1.139398", \
+                 "0.02126569, 0.02204305, 0.025246, 0.03811049, 0.08928497, 0.3024833, 1.1394", \
+                 "0.02099884, 0.0221084, 0.02545414, 0.03799806, 0.08932363, 0.3024799, 1.139398", \
+                 "0.02128855, 0.02218529, 0.02568108, 0.03817692, 0.08934705, 0.3024724, 1.139399", \
+                 "0.0220881, 0.02320859, 0.02653591, 0.0388499, 0.08970678, 0.3025269, 1.139399", \
+                 "0.02404855, 0.02527551, 0.02845435, 0.04043444, 0.09048284, 0.3026271, 1.139406");
         }
       }
       internal_power() {
@@ -281,24 +277,24 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.06049124777, 0.0629807446, 0.07264087157, 0.1097242464, 0.2506007569, 0.7864212533, 2.856124289", \
-                 "0.06054648818, 0.06300039901, 0.07267307199, 0.1097873708, 0.2506401753, 0.7864617517, 2.856165687", \
-                 "0.06051199653, 0.06297683336, 0.07267564233, 0.1097564252, 0.2506162317, 0.7864365481, 2.856140483", \
-                 "0.0605253621, 0.06298227893, 0.07259079991, 0.1097361488, 0.2505796833, 0.7864039597, 2.856111675", \
-                 "0.06053288468, 0.06302959952, 0.07273357449, 0.1098491514, 0.2507348238, 0.7865558602, 2.856262855", \
-                 "0.06012675992, 0.06258657476, 0.07218548373, 0.1093124546, 0.2501373591, 0.7859654155, 2.855699411", \
-                 "0.05976743075, 0.06228311758, 0.07187633856, 0.1089256214, 0.2496978759, 0.7855649923, 2.855353708");
+          values("0.083968073, 0.08643809384, 0.09594892882, 0.1327488037, 0.2731539303, 0.8089605671, 2.878805444", \
+                 "0.08397944941, 0.08644340424, 0.09601392723, 0.1327796921, 0.2731885987, 0.8089910955, 2.878834712", \
+                 "0.08396756397, 0.0864308888, 0.09600162778, 0.1327666727, 0.2731762993, 0.8089784361, 2.878822593", \
+                 "0.08395807958, 0.08641703041, 0.0959834314, 0.1327718943, 0.2731534409, 0.8089609777, 2.878805854", \
+                 "0.08390140507, 0.0863613459, 0.09586426088, 0.1326556398, 0.2730474464, 0.8088605631, 2.87871678", \
+                 "0.08366601293, 0.08613137176, 0.09569390274, 0.1324501276, 0.2728604922, 0.808650029, 2.878516506", \
+                 "0.08334357643, 0.08580760326, 0.09536118825, 0.1320968931, 0.2724476057, 0.8082706225, 2.878179759");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.06910143977, 0.0669149326, 0.05868449957, 0.02648094243, -0.1047119711, -0.6333621007, -2.700534517", \
-                 "0.06934433018, 0.06722712301, 0.05890481799, 0.02647923085, -0.1046919747, -0.6332685923, -2.700470259", \
-                 "0.06923645253, 0.06703466336, 0.05867855433, 0.02647935319, -0.1046662203, -0.6333329099, -2.700510979", \
-                 "0.0690218661, 0.06688907093, 0.05865813391, 0.02651577677, -0.1047941007, -0.6333822743, -2.700552405", \
-                 "0.06879756668, 0.06667596752, 0.05847885249, 0.02639821735, -0.1048627362, -0.6334211378, -2.700588245", \
-                 "0.06898412792, 0.06675865076, 0.05834569773, 0.02597909659, -0.1052681049, -0.6337869785, -2.700952267", \
-                 "0.06834993875, 0.06621714358, 0.05799677256, 0.02568102142, -0.1058019981, -0.6342133217, -2.701272734");
+          values("0.07605653835, 0.07392489518, 0.06562851016, 0.03302477705, -0.09894373837, -0.6277398656, -2.694876299", \
+                 "0.07620953531, 0.07405319615, 0.06566760313, 0.03296053201, -0.0989644054, -0.6276935546, -2.694859328", \
+                 "0.07602962219, 0.07389113903, 0.06561329401, 0.03299004889, -0.09889998652, -0.6277165077, -2.694857315", \
+                 "0.07606272483, 0.07392746366, 0.06565395664, 0.03309594353, -0.09901734589, -0.6277553331, -2.694891874", \
+                 "0.07600206918, 0.07386819402, 0.065605631, 0.03304887788, -0.09909378753, -0.6278136487, -2.69494956", \
+                 "0.07568198427, 0.0735442931, 0.06523995209, 0.03259847297, -0.09945388644, -0.6281629476, -2.695261995", \
+                 "0.07534058676, 0.07320941159, 0.06491819257, 0.03212711546, -0.09990580396, -0.6285463392, -2.695581468");
         }
       }
       internal_power() {
@@ -307,24 +303,24 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.04337732223, 0.04337710607, 0.04337719546, 0.04337724709, 0.04337729188, 0.0433773461, 0.0433774951", \
-                 "0.04332848755, 0.04332848739, 0.04332836078, 0.04332844841, 0.0433284932, 0.04332856543, 0.04332869642", \
-                 "0.04306244599, 0.04306244583, 0.04306240922, 0.04306255085, 0.04306261364, 0.04306266786, 0.04306279886", \
-                 "0.04252341438, 0.04252343222, 0.04252335961, 0.04252339324, 0.04252351003, 0.04252356426, 0.04252367725", \
-                 "0.04221454407, 0.04221454391, 0.0422147593, 0.04221493693, 0.04221507172, 0.04221519795, 0.04221523894", \
-                 "0.04235092891, 0.04235092876, 0.04235083815, 0.04235087178, 0.04235097057, 0.04235097079, 0.04235108379", \
-                 "0.04366231076, 0.0436623106, 0.04366238199, 0.04366230762, 0.04366235241, 0.04366233463, 0.04366244763");
+          values("0.0548441761, 0.05484417595, 0.05484415734, 0.05484415498, 0.05484419982, 0.05484425421, 0.05484438588", \
+                 "0.0548247265, 0.05482469034, 0.05482467174, 0.05482470538, 0.05482473221, 0.05482471461, 0.05482484628", \
+                 "0.05471337137, 0.05471333522, 0.05471335261, 0.05471338625, 0.05471343109, 0.05471348548, 0.05471359915", \
+                 "0.05435114142, 0.05435110526, 0.05435103265, 0.0543511563, 0.05435120113, 0.05435121953, 0.0543513332", \
+                 "0.05411658495, 0.0541165668, 0.05411654819, 0.05411654583, 0.05411657267, 0.05411660906, 0.05411670473", \
+                 "0.05399386858, 0.05399383243, 0.05399388582, 0.05399393746, 0.0539939283, 0.05399392869, 0.05399402436", \
+                 "0.05412722095, 0.05412720279, 0.05412722018, 0.05412719982, 0.05412729866, 0.05412729905, 0.05412741273");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.02419924023, 0.02419925807, 0.02419923946, 0.02419920109, 0.02419910188, 0.0241990481, 0.0241989271", \
-                 "0.02411172355, 0.02411168739, 0.02411170478, 0.02411166641, 0.0241115492, 0.02411145943, 0.02411135642", \
-                 "0.02391917599, 0.02391917583, 0.02391917522, 0.02391911885, 0.02391905564, 0.02391896586, 0.02391906086", \
-                 "0.02356113438, 0.02356203422, 0.02356073761, 0.02356068124, 0.02356069003, 0.02356061826, 0.02356049725", \
-                 "0.02313929607, 0.02313929591, 0.0231392773, 0.02313923893, 0.02313922972, 0.02313917595, 0.02313905494", \
-                 "0.02335439491, 0.02335439476, 0.02335441215, 0.02335439178, 0.02335432857, 0.02335434679, 0.02335424379", \
-                 "0.02500253876, 0.0250025566, 0.02500228599, 0.02500257162, 0.02500259841, 0.02500258063, 0.02500247763");
+          values("0.002487361364, 0.002487361208, 0.002487360601, 0.002487340242, 0.002486953077, 0.002486917472, 0.002486797144", \
+                 "0.00257890876, 0.002578890604, 0.002578871997, 0.002578851638, 0.002578932473, 0.002578356868, 0.00257827254", \
+                 "0.002548397392, 0.002548397236, 0.002548396629, 0.00254835827, 0.002548313105, 0.0025482055, 0.002548049172", \
+                 "0.002302604218, 0.002302982061, 0.002302387454, 0.002302349095, 0.002302375931, 0.002302322326, 0.002302201997", \
+                 "0.001732086754, 0.001732086598, 0.001732103991, 0.001732083632, 0.001732056468, 0.001731948863, 0.001731846534", \
+                 "0.001400725183, 0.001400725027, 0.00140074242, 0.001400884061, 0.001400712896, 0.001400605291, 0.001400502963", \
+                 "0.001534874227, 0.00153487407, 0.001534621463, 0.001534889104, 0.00153480794, 0.001534844335, 0.001534742006");
         }
       }
       internal_power() {
@@ -333,24 +329,24 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.06058338795, 0.06306088018, 0.07265452068, 0.1097939115, 0.2506616507, 0.7864890564, 2.856194473", \
-                 "0.06048256976, 0.06296342797, 0.07264111039, 0.1097122819, 0.2505943302, 0.786410575, 2.856106271", \
-                 "0.06053165489, 0.06303463503, 0.07267453526, 0.1097664783, 0.2506477876, 0.7864708716, 2.856154868", \
-                 "0.060295426, 0.06276987603, 0.07245689878, 0.1095190501, 0.2503804837, 0.7862111243, 2.85592086", \
-                 "0.06001284625, 0.06249188602, 0.07217372472, 0.109237294, 0.2499529742, 0.7858691073, 2.85569944", \
-                 "0.05945526999, 0.06187976941, 0.07145490227, 0.1082546055, 0.248736868, 0.7847667477, 2.854829996", \
-                 "0.05930368771, 0.06169845079, 0.07111628079, 0.1076074952, 0.2476580515, 0.7838284935, 2.854264694");
+          values("0.08401454888, 0.08645267565, 0.09600230827, 0.132794072, 0.2731954859, 0.80901068, 2.878855077", \
+                 "0.08394828098, 0.08642737571, 0.09594027021, 0.1327405849, 0.2731522575, 0.8089535901, 2.878797267", \
+                 "0.08401046474, 0.08647667141, 0.09598258162, 0.1327807174, 0.2731853682, 0.8089973192, 2.878873756", \
+                 "0.08380989249, 0.08628814095, 0.09579919709, 0.1325976184, 0.2729948843, 0.8088046707, 2.878662206", \
+                 "0.08343245863, 0.08590478474, 0.09542151076, 0.1321561885, 0.2724757378, 0.8083389735, 2.878283085", \
+                 "0.08294353806, 0.08538537167, 0.09487982916, 0.1314524652, 0.2716018801, 0.8075230566, 2.877679561", \
+                 "0.08265408265, 0.08507069783, 0.09446133016, 0.1307887458, 0.2705489661, 0.8065946779, 2.877108651");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.07015717395, 0.06797174818, 0.05956270668, 0.02724990748, -0.1039592113, -0.6326203416, -2.699833775", \
-                 "0.06925537376, 0.06716133397, 0.05902501039, 0.02698737789, -0.1043007978, -0.632927459, -2.700117637", \
-                 "0.06897273689, 0.06684604503, 0.05860791326, 0.02638606833, -0.1049025404, -0.6334992324, -2.700683632", \
-                 "0.069034642, 0.06690813003, 0.05851629478, 0.02612271014, -0.1050435023, -0.6336005437, -2.700796878", \
-                 "0.06858059425, 0.06646967002, 0.05826764472, 0.02581222603, -0.1055359918, -0.6340151727, -2.70115445", \
-                 "0.06836510799, 0.06614598541, 0.05773524827, 0.02527179746, -0.106154678, -0.6345264843, -2.701557568", \
-                 "0.06799613971, 0.06585295879, 0.05754422679, 0.02464900524, -0.1072006085, -0.6351829845, -2.7019201");
+          values("0.07665108704, 0.07452794182, 0.06628851644, 0.03368174818, -0.0984066879, -0.6271760779, -2.694328039", \
+                 "0.07655422877, 0.07443628551, 0.066163794, 0.03357934669, -0.0983225387, -0.6271894901, -2.694350973", \
+                 "0.07572359297, 0.07359771164, 0.06532379785, 0.03279774167, -0.09905534754, -0.6278625405, -2.695011064", \
+                 "0.07599299639, 0.07387827486, 0.06563096299, 0.03278781636, -0.09923274982, -0.6279536554, -2.695098995", \
+                 "0.07568840066, 0.07352302677, 0.06513421679, 0.03226219256, -0.09973842214, -0.6283685824, -2.695472903", \
+                 "0.07519800186, 0.07306925747, 0.06477255096, 0.03179968498, -0.1004580221, -0.6289179936, -2.695875819", \
+                 "0.07467559786, 0.07251459703, 0.06409201536, 0.031000253, -0.1013685127, -0.6295989909, -2.696253366");
         }
       }
       internal_power() {
@@ -359,24 +355,24 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.05876805733, 0.0587693172, 0.05877412268, 0.05879170665, 0.05884740872, 0.05897586151, 0.05916056279", \
-                 "0.05825532668, 0.05825646055, 0.05826101403, 0.05827759002, 0.0583319241, 0.05845643489, 0.05863566418", \
-                 "0.05805885518, 0.05806002504, 0.05806450653, 0.05808068653, 0.05813350863, 0.05825789346, 0.05843993078", \
-                 "0.05778908583, 0.0577895717, 0.05779365717, 0.05780850518, 0.05785715131, 0.0579746062, 0.05815055955", \
-                 "0.05759628017, 0.05759725204, 0.05760072553, 0.05761343153, 0.0576552737, 0.05776092068, 0.05792868412", \
-                 "0.05788768279, 0.05788816866, 0.05789007613, 0.05789738215, 0.05792270035, 0.05799299542, 0.05811881899", \
-                 "0.06109493726, 0.06109506313, 0.06109565661, 0.0610976706, 0.06110529476, 0.06112886182, 0.06117958954");
+          values("0.06377439752, 0.06377619738, 0.06378330686, 0.06380972883, 0.06389495089, 0.06409520573, 0.06438769153", \
+                 "0.06264934608, 0.06265114595, 0.06265796743, 0.06268318341, 0.06276521948, 0.06295904832, 0.06324435214", \
+                 "0.06158410379, 0.06158584966, 0.06159250914, 0.06161718513, 0.06169801522, 0.0618910341, 0.06217912794", \
+                 "0.06071243337, 0.06071353123, 0.0607195967, 0.0607419507, 0.06081615682, 0.06099873576, 0.06127788365", \
+                 "0.06014051059, 0.06014182445, 0.06014682794, 0.06016552794, 0.0602288081, 0.06039189313, 0.0606572171", \
+                 "0.06004230771, 0.06004309958, 0.06004619505, 0.06005789307, 0.06009899725, 0.06021422038, 0.06042597648", \
+                 "0.06241662819, 0.06241686206, 0.06241785154, 0.06242144953, 0.06243477968, 0.06247649082, 0.06256917706");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("-0.006934239469, -0.006934223403, -0.006934178919, -0.006934107149, -0.006934046675, -0.006934052687, -0.006934161013", \
-                 "-0.00734751292, -0.007347513053, -0.007347511768, -0.007347493979, -0.007347460499, -0.007347459307, -0.00734756222", \
-                 "-0.007923532422, -0.007923534355, -0.007923542068, -0.007923556671, -0.007923571768, -0.007923590338, -0.007923702223", \
-                 "-0.00854281857, -0.008542820503, -0.008542822831, -0.008542832025, -0.008542848893, -0.008542883602, -0.00854299905", \
-                 "-0.008740894631, -0.008740894763, -0.008740897071, -0.00874090267, -0.008740915898, -0.008740948719, -0.008741064084", \
-                 "-0.007511276213, -0.007511276344, -0.007511276866, -0.007511280648, -0.007511288454, -0.007511319382, -0.007511434613", \
-                 "-0.002678497539, -0.002678497671, -0.002678498186, -0.002678500197, -0.002678509845, -0.002678542576, -0.002678661263");
+          values("0.0007629099159, 0.0007629133816, 0.0007629200631, 0.0007629306261, 0.000762937088, 0.0007629167294, 0.0007628071328", \
+                 "0.001231328281, 0.001231329947, 0.001231334829, 0.001231347211, 0.001231360879, 0.001231349525, 0.001231241741", \
+                 "0.001267315191, 0.001267313257, 0.001267312742, 0.001267307131, 0.001267304618, 0.001267286098, 0.00126717834", \
+                 "0.001017159566, 0.001017159433, 0.001017155303, 0.001017149702, 0.001017132821, 0.001017099965, 0.001016986846", \
+                 "0.0009707071853, 0.0009707070531, 0.0009707047425, 0.0009707027369, 0.0009706912963, 0.0009706621301, 0.0009705472957", \
+                 "0.002171562508, 0.002171562376, 0.002171561854, 0.002171559866, 0.00217155205, 0.002171522978, 0.002171408277", \
+                 "0.006811821989, 0.006811821856, 0.006811819541, 0.006811819328, 0.006811809681, 0.00681178062, 0.006811664261");
         }
       }
     }

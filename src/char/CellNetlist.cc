@@ -41,7 +41,51 @@ bool Device::isPfet() const { return model.find("pfet") != std::string::npos; }
 
 CellNetlist CellNetlist::load(const std::string &spiceFile,
                               const std::string &cellName) {
-  return parse(spice::readTextFile(spiceFile), cellName, spiceFile);
+  return parse(spice::readTextFile(spiceFile), cellName, spiceFile)
+      .withEstimatedJunctions();
+}
+
+CellNetlist CellNetlist::withEstimatedJunctions() const {
+  CellNetlist net = *this;
+  // A net that no gate reads and no port names is the inner node of a series
+  // stack: uncontacted diffusion between two gates. Every other net is
+  // contacted diffusion.
+  auto diffusionLength = [&](const std::string &n) {
+    if (hasPort(n))
+      return kDiffusionLengthUm;
+    for (const auto &d : devices_)
+      if (d.gate == n)
+        return kDiffusionLengthUm;
+    return kStackDiffusionLengthUm;
+  };
+  std::istringstream in(text_);
+  std::string line, out;
+  size_t k = 0;
+  while (std::getline(in, line)) {
+    std::vector<std::string> tok = splitWords(line);
+    if (k < net.devices_.size() && !tok.empty() &&
+        tok[0] == net.devices_[k].instance) {
+      const Device &d = net.devices_[k++];
+      bool has = false;
+      for (const auto &t : tok) {
+        std::string l = lower(t);
+        has = has || l.rfind("ad=", 0) == 0 || l.rfind("as=", 0) == 0 ||
+              l.rfind("pd=", 0) == 0 || l.rfind("ps=", 0) == 0;
+      }
+      if (!has) {
+        // Values in µm and µm² under the kit's scale=1e-6.
+        const double ld = diffusionLength(d.drain), ls = diffusionLength(d.source);
+        char buf[160];
+        std::snprintf(buf, sizeof buf, " ad=%.6g as=%.6g pd=%.6g ps=%.6g",
+                      d.wUm * ld, d.wUm * ls, 2 * (d.wUm + ld),
+                      2 * (d.wUm + ls));
+        line += buf;
+      }
+    }
+    out += line + "\n";
+  }
+  net.text_ = out;
+  return net;
 }
 
 CellNetlist CellNetlist::parse(const std::string &text,

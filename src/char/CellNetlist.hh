@@ -8,6 +8,15 @@
 
 namespace yaps::chr {
 
+// sky130 contacted diffusion beyond a gate: licon-to-poly spacing 0.055 µm
+// (licon.11), licon 0.17 µm (licon.1), diff enclosure of licon 0.06 µm
+// (licon.5c); 0.285, rounded to 0.29 µm. Shared diffusion between fingers
+// is not told apart, so multi-finger stacks get a little more than layout.
+constexpr double kDiffusionLengthUm = 0.29;
+// Uncontacted diffusion shared by two gates of a series stack: poly spacing
+// 0.21 µm (poly.2), half to each gate.
+constexpr double kStackDiffusionLengthUm = 0.105;
+
 // One transistor of a cell's subcircuit as the kit writes it.
 struct Device {
   std::string instance; // X0
@@ -22,11 +31,21 @@ struct Device {
 class CellNetlist {
 public:
   // Extracts subckt `cellName` (the full name, sky130_fd_sc_hd__...) from
-  // `spiceFile`; a missing cell or file is a UserError naming both.
+  // `spiceFile`, with junction areas estimated where the file gives none (see
+  // withEstimatedJunctions); a missing cell or file is a UserError naming both.
   static CellNetlist load(const std::string &spiceFile,
                           const std::string &cellName);
   static CellNetlist parse(const std::string &text, const std::string &cellName,
                            const std::string &sourceName);
+
+  // The kit's SPICE netlists give W and L only, so BSIM4 sees no drain or
+  // source junction (the model's ad/as/pd/ps default to 0). As a pre-layout
+  // characterisation does, every device without them gets a diffusion of
+  // length Ld beyond its gate on each side: ad = W * Ld, pd = 2 (W + Ld),
+  // Ld = kDiffusionLengthUm (contacted), or kStackDiffusionLengthUm on a
+  // stack's inner node. Devices that give any of them (Magic-extracted
+  // netlists) are left as they are. Wiring stays absent.
+  CellNetlist withEstimatedJunctions() const;
 
   const std::string &name() const { return name_; }
   const std::vector<std::string> &ports() const { return ports_; }

@@ -553,6 +553,72 @@ Cell Characteriser::assemble(const CellPlan &plan,
     pins[p.name] = p;
   }
 
+  // Hidden power first, because the output arcs are written net of it.
+  // An input pin's internal_power carries no `when`, as in the kit's
+  // library: STA books it on every toggle of the pin, so the output arc that
+  // the same toggle switches holds the rest of the edge's energy (supply
+  // energy - 1/2 C V^2 - the pin's hidden energy at that input slew). A pin
+  // held in several states gets the mean of them.
+  std::map<std::string, std::map<std::string, std::pair<Table, Table>>> hidden;
+  std::map<std::string, int> heldStates;
+  for (const auto &h : plan.hidden) {
+    const auto &res = results.at(h.job);
+    auto &power = hidden[h.pin];
+    std::string pTemplate = powerTemplateOf(*ref.findPin(h.pin), false);
+    if (heldStates[h.pin]++ == 0)
+      for (const auto &s : plan.supplies) {
+        Table tb;
+        tb.templateName = pTemplate;
+        tb.index1 = h.slews;
+        tb.values = Eigen::MatrixXd::Zero(1, h.slews.size());
+        power[s] = {tb, tb};
+      }
+    for (size_t i = 0; i < h.slews.size(); ++i) {
+      const auto &m = res.points.at(i);
+      checkSettled(m, res.name, i);
+      if (m.at("vout_max") - m.at("vout_min") > 0.1 * vdd)
+        throw InternalError("CHR", 21,
+                            "deck " + res.name + ", point " + std::to_string(i) +
+                                ": the output moved by " +
+                                num(m.at("vout_max") - m.at("vout_min")) +
+                                " V while it should be held");
+      for (const auto &s : plan.supplies) {
+        power[s].first.values(0, i) += energy(m, s, 1, 0, false);
+        power[s].second.values(0, i) += energy(m, s, 2, 0, false);
+      }
+    }
+  }
+  for (auto &[pin, power] : hidden) {
+    for (const auto &s : plan.supplies) {
+      auto &[rise, fall] = power[s];
+      rise.values /= heldStates[pin];
+      fall.values /= heldStates[pin];
+      liberty::InternalPower g;
+      g.relatedPgPin = s;
+      g.risePower = rise;
+      g.fallPower = fall;
+      pins[pin].internalPowers.push_back(g);
+    }
+  }
+  // The hidden energy of `pin` on its rising (or falling) edge at input slew
+  // `slew`, linear in the slew between the hidden table's points.
+  auto hiddenAt = [&](const std::string &pin, const std::string &supply,
+                      bool inputRises, double slew) {
+    auto p = hidden.find(pin);
+    if (p == hidden.end())
+      return 0.0;
+    const auto &[rise, fall] = p->second.at(supply);
+    const Table &tb = inputRises ? rise : fall;
+    const auto &x = tb.index1;
+    if (x.size() == 1 || slew <= x.front())
+      return tb.values(0, 0);
+    for (size_t k = 1; k < x.size(); ++k)
+      if (slew <= x[k])
+        return tb.values(0, k - 1) + (tb.values(0, k) - tb.values(0, k - 1)) *
+                                         (slew - x[k - 1]) / (x[k] - x[k - 1]);
+    return tb.values(0, x.size() - 1);
+  };
+
   for (const auto &a : plan.arcs) {
     const size_t nl = a.loads.size();
     const Pin &refOut = *ref.findPin(a.outPin);
@@ -590,10 +656,17 @@ Cell Characteriser::assemble(const CellPlan &plan,
         cf.values(i, j) = m.at("delay" + std::to_string(kf)) * 1e9;
         rt.values(i, j) = m.at("trans" + std::to_string(kr)) * 1e9;
         ft.values(i, j) = m.at("trans" + std::to_string(kf)) * 1e9;
+        // Input edge 1 rises (the data edge of arc.sp and the enable's
+        // rise of latch_enable.sp); the output edge of window k comes from
+        // input edge k.
         for (const auto &s : plan.supplies) {
           bool own = s == refOut.relatedPowerPin;
-          power[s].first.values(i, j) = energy(m, s, kr, a.loads[j], own);
-          power[s].second.values(i, j) = energy(m, s, kf, a.loads[j], own);
+          power[s].first.values(i, j) =
+              energy(m, s, kr, a.loads[j], own) -
+              hiddenAt(a.relatedPin, s, kr == 1, a.slews[i]);
+          power[s].second.values(i, j) =
+              energy(m, s, kf, a.loads[j], own) -
+              hiddenAt(a.relatedPin, s, kf == 1, a.slews[i]);
         }
       }
     t.tables["cell_rise"] = cr;
@@ -621,42 +694,6 @@ Cell Characteriser::assemble(const CellPlan &plan,
       cs.fall.push_back(m.at("q_in_3") / vdd * 1e12);
     else
       cs.fall.push_back(m.at("q_in_2") / vdd * 1e12);
-  }
-
-  for (const auto &h : plan.hidden) {
-    const auto &res = results.at(h.job);
-    Pin &ip = pins[h.pin];
-    std::string pTemplate = powerTemplateOf(*ref.findPin(h.pin), false);
-    std::map<std::string, std::pair<Table, Table>> power;
-    for (const auto &s : plan.supplies) {
-      Table tb;
-      tb.templateName = pTemplate;
-      tb.index1 = h.slews;
-      tb.values = Eigen::MatrixXd::Zero(1, h.slews.size());
-      power[s] = {tb, tb};
-    }
-    for (size_t i = 0; i < h.slews.size(); ++i) {
-      const auto &m = res.points.at(i);
-      checkSettled(m, res.name, i);
-      if (m.at("vout_max") - m.at("vout_min") > 0.1 * vdd)
-        throw InternalError("CHR", 21,
-                            "deck " + res.name + ", point " + std::to_string(i) +
-                                ": the output moved by " +
-                                num(m.at("vout_max") - m.at("vout_min")) +
-                                " V while it should be held");
-      for (const auto &s : plan.supplies) {
-        power[s].first.values(0, i) = energy(m, s, 1, 0, false);
-        power[s].second.values(0, i) = energy(m, s, 2, 0, false);
-      }
-    }
-    for (const auto &s : plan.supplies) {
-      liberty::InternalPower g;
-      g.relatedPgPin = s;
-      g.when = h.when;
-      g.risePower = power[s].first;
-      g.fallPower = power[s].second;
-      ip.internalPowers.push_back(g);
-    }
   }
 
   for (const auto &c : plan.constraints) {

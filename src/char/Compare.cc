@@ -162,7 +162,8 @@ CompareSummary compareWithShipped(const FlowResult &result) {
             continue;
           Table otab;
           if (input) {
-            // Hidden power: our first `when` state of this pin.
+            // Hidden power: the pin's groups without a related pin (one
+            // `when`, none since hidden power became unconditional).
             for (const auto &ip : op->internalPowers)
               if (ip.relatedPin.empty()) {
                 otab = sumPowerWhen(*op, ip.when, rise);

@@ -117,21 +117,27 @@ TEST_F(SampleChar, MediansAgainstShippedTables) {
   std::cout << chr::formatCompareSummary(s);
   for (const auto &v : s.cells) {
     EXPECT_LE(v.timingMedian, s.timingBound) << v.cell;
-    // lpflow_isobufsrc_4's power median stands at 35.2% on the plain
-    // netlist: see reports/vs_shipped.md (SLEEP->X split). It is printed
-    // above and not asserted; the other cells are.
+    // lpflow_isobufsrc_4's power median stands at 41.9% (plain netlist,
+    // estimated junctions): its hidden powers are half the kit's and the
+    // arcs are net of them; see reports/vs_shipped.md. It is printed above
+    // and not asserted; the other cells are.
     if (v.cell != "lpflow_isobufsrc_4")
       EXPECT_LE(v.powerMedian, s.powerBound) << v.cell;
   }
 }
 
-TEST_F(SampleChar, IsolationHiddenPowerHasWhen) {
+TEST_F(SampleChar, IsolationHiddenPowerIsUnconditional) {
   const auto &c = cell("lpflow_inputiso1n_1");
   const liberty::Pin *a = c.cell.findPin("A");
   ASSERT_NE(a, nullptr);
   ASSERT_FALSE(a->internalPowers.empty());
-  // A toggles while SLEEP_B low holds X at 1.
-  EXPECT_EQ(a->internalPowers[0].when, "!SLEEP_B");
+  // Measured while SLEEP_B low holds X at 1, written without `when` as in the
+  // kit's library (docs/energy.md): STA books it on every toggle of A.
+  EXPECT_EQ(a->internalPowers[0].when, "");
+  EXPECT_EQ(a->internalPowers[0].relatedPin, "");
+  // A rising pulls charge back into VPWR through the gate, falling draws it.
+  EXPECT_LT(a->internalPowers[0].risePower.values(0, 0), 0.0);
+  EXPECT_GT(a->internalPowers[0].fallPower.values(0, 0), 0.0);
   EXPECT_EQ(a->internalPowers[0].relatedPgPin, "VPWR");
   EXPECT_EQ(a->internalPowers[0].risePower.values.cols(), 7);
   // Leakage per state from the shipped `when`s, all positive, in nW.

@@ -58,6 +58,11 @@ TEST(SurrogateSpice, KvtFaultCaughtBySameCheck) {
   readSurrogateFaults(std::string(YAPS_SOURCE_DIR) + "/tests/cases/faults/kvt_flipped.cfg",
                       faulty);
   faulty.allowBuild = false;
+  // With junction areas in the netlists, `auto` serves every timing and power
+  // entry of this sample by the linear or quadratic model (measured: no basis
+  // entry), where kvt does not act; so the faulty surrogate serves every
+  // entry by the basis model, where it does.
+  faulty.modelChoice = "basis";
   Surrogate bad(kCells, fo, faulty);
   bad.loadStoredAnchors();
   ASSERT_FALSE(bad.anchors().empty());

@@ -44,3 +44,27 @@ TEST(CellNetlist, DelvtoLinesRaiseBothThresholdMagnitudes) {
             std::string::npos) << lines;
   EXPECT_EQ(n.delvtoLines("xdut", Condition{0, 0, 85}), "");
 }
+
+// Junction estimate: contacted diffusion (0.29 µm) on ports and gate-driven
+// nets, uncontacted (0.105 µm) on a stack's inner node; given values kept.
+TEST(CellNetlist, EstimatedJunctionsByNodeKind) {
+  static const char *kNand = R"(.subckt sky130_fd_sc_hd__test_nand A B VGND VNB VPB VPWR Y
+X0 Y A mid VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u ad=0.5 as=0.5 pd=3 ps=3
+.ends
+)";
+  CellNetlist n = CellNetlist::parse(kNand, "sky130_fd_sc_hd__test_nand", "case")
+                      .withEstimatedJunctions();
+  const std::string &t = n.subcktText();
+  // X0: drain Y (port) 0.65*0.29, source mid (stack) 0.65*0.105.
+  EXPECT_NE(t.find("X0 Y A mid VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u "
+                   "ad=0.1885 as=0.06825 pd=1.88 ps=1.51"),
+            std::string::npos) << t;
+  EXPECT_NE(t.find("X1 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u "
+                   "ad=0.06825 as=0.1885 pd=1.51 ps=1.88"),
+            std::string::npos) << t;
+  // X2 gives its own: untouched.
+  EXPECT_NE(t.find("ad=0.5 as=0.5 pd=3 ps=3\n"), std::string::npos) << t;
+  EXPECT_EQ(t.find("ps=3 ad="), std::string::npos) << t;
+}

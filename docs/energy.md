@@ -19,7 +19,13 @@ cell (VPWR, KAPWR; each has its own voltage source, so they are measured separat
 - one `internal_power` group is written per supply with `related_pg_pin`; a supply that feeds no device
   (VPWR on lpflow_clkbufkapwr_2) gets no group.
 
-Hidden power (input pins, `when` = a state that holds the output) uses the same rule without the load term.
+Hidden power (input pins) uses the same rule without the load term, measured in the states that hold the
+output (the mean of them where there are several). As in the kit's library it carries no `when`: OpenSTA books
+an input pin's internal_power on every toggle of the pin, switching the output or not. So the output arc's
+`internal_power` holds the rest of the edge's energy, net of the related pin's hidden energy at that input slew
+(linear between the hidden table's slews), and a toggle that switches the output costs hidden + arc = the whole
+supply energy, once. The kit's tables follow this: on lpflow_isobufsrc_4 the shipped X/A `fall_power` is about
+0.015–0.022 pJ below our gross edge energy at every load, which is A's shipped hidden `fall_power` (0.021–0.025 pJ).
 
 ## Measured (plain netlists, 25 °C, slew index 2 = 0.053 ns, loads from the smallest to the largest)
 
