@@ -118,5 +118,13 @@ report=reports/bench.md
   echo
   echo "yaps predict, all 7 cells at (+17 mV, -23 mV, 61 C), anchors stored: ${pw} s wall; yaps char there: ${cw} s wall"
   echo "($(awk -v a=$cw -v b=$pw 'BEGIN{printf "%.0fx", a/(b>0?b:0.01)}'); /usr/bin/time resolves 0.01 s)."
+  echo
+  echo "Targets (issue 7): yaps char >= 0.8 of the limit and >= 10x the naive way, on all seven; parallel efficiency"
+  echo ">= 80% at all cores; yaps predict >= 1000x faster than yaps char at a new point. Verdicts:"
+  echo "$rows" | awk -F'|' '/all seven/ {gsub(/ |x/,"",$8); gsub(/ /,"",$9); sub(/x$/,"",$9);
+    printf "limit %s (%s), naive %sx (%s); ", $8, ($8>=0.8?"met":"NOT met"), $9, ($9>=10?"met":"NOT met")}'
+  awk -v a=$t1 -v b="$(echo "$eff" | grep -v '^$' | tail -1 | cut -d'|' -f3 | tr -d ' ')" -v j=$cores \
+    'BEGIN{e=a/(b*j); printf "efficiency %.0f%% (%s); ", 100*e, (e>=0.8?"met":"NOT met")}'
+  awk -v a=$cw -v b=$pw 'BEGIN{r=a/(b>0?b:0.01); printf "predict %.0fx (%s).\n", r, (r>=1000?"met":"NOT met")}'
 } > "$report"
 cat "$report"
