@@ -38,8 +38,9 @@ build/yaps plan --cells all --conditions conds.txt --out plan            # job l
 - `--jobs N` ngspice processes (default: the cores this process may use); `--cache DIR` (default `.cache/ngspice`
   or `$YAPS_CACHE`; keyed by SHA-256 of deck text + ngspice version), `--no-cache`, `--keep` (keep decks and
   ngspice logs); `--netlist CELL=FILE` takes a cell's subckt from another SPICE file (planted faults);
-  `--netlist-source plain|extracted` (default `plain`, the kit's SPICE netlist; `extracted` runs Magic on the kit's
-  layout for junction areas and wiring capacitance, see reports/vs_shipped_extracted.md).
+  `--netlist-source plain|extracted` (default `plain`, the kit's SPICE netlist with junction areas estimated from W
+  by the sky130 diffusion rules, since the netlist gives none (src/char/CellNetlist.hh); `extracted` runs Magic on
+  the kit's layout for junction areas and wiring capacitance, see reports/vs_shipped_extracted.md).
 
 Output file names carry the cell and the condition: `lpflow_clkbufkapwr_2__n+20mV_p-10mV_85C.lib`.
 
@@ -84,8 +85,10 @@ mobility term, measured and explained in reports/vth_check.md; the bound is not 
 ## How values are measured
 
 See `docs/energy.md` for the energy convention. Every table point is a transient of the kit's transistor netlist
-(`libs.ref/sky130_fd_sc_hd/spice`, models `libs.tech/combined/sky130.lib.spice` section `tt`); one ngspice process
-sweeps all points of an arc (`alter` on the input source and the load). A failed measure stops the run with an
+(`libs.ref/sky130_fd_sc_hd/spice`, models `libs.tech/combined/sky130.lib.spice` section `tt`, whose lines each deck
+carries with their includes made absolute: ngspice's `.lib FILE tt` parses every section, 4 s a process, the section
+alone 0.16 s, same models); one ngspice process sweeps all points of an arc (`alter` on the input source and the
+load); a big cell's arc is cut into decks of whole slew rows so that the cores finish together. A failed measure stops the run with an
 error naming the deck and the point; it never becomes a default.
 
 ## Packages

@@ -15,20 +15,23 @@ clean sample cells, so a test's time is its own ngspice work). Not yet measured:
 | clkbufkapwr_2 energy on VPWR | fail | KAPWR group missing, rise_power [0,0] 100%; VPWR group [6,6] 0.4656 pJ vs 0 |
 | inputiso1n_1 pull-up length 2x (netlist) | fail | A->X cell_rise [0,6] 49% (1.290 vs 2.537 ns) |
 
-## OpenSTA against ngspice
+## OpenSTA against ngspice (2026-12-16, plain netlists with estimated junctions, unconditional hidden power)
 
 | check | STA | ngspice | agreement | bound |
 |---|---|---|---|---|
-| report_power internal, mapped iso_domain | 27.24 µW | 26.30 µW (supplies − switching − leakage) | +3.6% | 10% |
-| report_power total | 38.54 µW | 37.60 µW (VPWR 10.83 + KAPWR 26.77) | +2.5% | 10% |
-| chain delay, rising input | 0.2366 ns | 0.2411 ns | −1.9% | 10% |
-| chain delay, falling input | 0.3615 ns | 0.3605 ns | +0.3% | 10% |
+| report_power internal, mapped iso_domain | 34.40 µW | 33.26 µW (supplies − switching − leakage) | +3.4% | 10% |
+| report_power total | | | +2.6% | 10% |
+| chain delay, rising input | 0.2716 ns | 0.2768 ns | −1.9% | 10% |
+| chain delay, falling input | 0.4109 ns | 0.4097 ns | +0.3% | 10% |
+
+Against the shipped tables (reports/vs_shipped.md): timing medians 5.3–22.1%, power medians 1.3–12.3%, except
+lpflow_isobufsrc_4 power 41.9% (printed, not asserted: its hidden powers are half the kit's, and its arcs are net of them).
 
 Yosys maps each cell's function onto each of the 7 one-cell libraries and the iso_domain design onto the
 merged library (ABC uses inputiso0p_1, inputiso1n_1, clkinvkapwr_8 for the plain logic); OpenSTA reads the
 merged library with no warning.
 
-## Time (8-core host, warm cache for the sample cells)
+## Time (earlier run, 8-core host, warm cache for the sample cells)
 
 ModelCheck.* 70 s (the pull-up fault re-characterises inputiso1n_1 with 3 processes), StaProof.* 89 s
 (the 80 ns netlist transient dominates), Synth.* 2 s.
