@@ -164,11 +164,11 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         related_pg_pin : "VPWR";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001128437128, -0.001206358695, -0.001303199022, -0.001372768371, -0.001420334671, -0.001452278906, -0.001473280609");
+          values("-0.001075723748, -0.001153634604, -0.001250440313, -0.001319946223, -0.001367408996, -0.001399223646, -0.001420105203");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.001249059752, 0.001298432385, 0.001434340878, 0.001525360869, 0.001582338389, 0.001623742534, 0.001655195171");
+          values("0.001248974092, 0.001298354376, 0.001434268687, 0.001525298477, 0.001582290784, 0.001623713274, 0.001655180217");
         }
       }
     }
@@ -284,24 +284,24 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01664042399, 0.01801334113, 0.02158404805, 0.03082436386, 0.0547034961, 0.116812383, 0.2792524725", \
-                 "0.01665034482, 0.01802471841, 0.02159521413, 0.03083412841, 0.0547137323, 0.1168234958, 0.2792630637", \
-                 "0.01671727159, 0.01809081298, 0.02166105439, 0.03089526562, 0.05477435813, 0.1168873425, 0.2793289187", \
-                 "0.01673774007, 0.01810651347, 0.02166538581, 0.03088085725, 0.05475569058, 0.1168858822, 0.2793406431", \
-                 "0.01666655557, 0.01802461132, 0.02154759388, 0.03073119888, 0.05459445219, 0.1167542674, 0.2792435074", \
-                 "0.01670601399, 0.01803932811, 0.0215356949, 0.03067394101, 0.05450358449, 0.1166781551, 0.2792119116", \
-                 "0.0172188011, 0.01852536406, 0.02197564422, 0.03105322428, 0.05482718296, 0.1169823192, 0.2795491078");
+          values("0.01658771061, 0.01796062775, 0.02153133467, 0.03077165048, 0.05465078272, 0.1167596696, 0.2791997591", \
+                 "0.01659762072, 0.01797199432, 0.02154249004, 0.03078140432, 0.05466100821, 0.1167707717, 0.2792103396", \
+                 "0.01666451288, 0.01803805427, 0.02160829568, 0.03084250691, 0.05472159942, 0.1168345838, 0.2792761599", \
+                 "0.01668491792, 0.01805369132, 0.02161256366, 0.0308280351, 0.05470286843, 0.1168330601, 0.279287821", \
+                 "0.01661362989, 0.01797168565, 0.0214946682, 0.03067827321, 0.05454152651, 0.1167013418, 0.2791905817", \
+                 "0.01665295873, 0.01798627285, 0.02148263964, 0.03062088575, 0.05445052923, 0.1166250999, 0.2791588564", \
+                 "0.0171656257, 0.01847218866, 0.02192246881, 0.03100004887, 0.05477400756, 0.1169291438, 0.2794959324");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01589327891, 0.01458098665, 0.01120510117, 0.002374964984, -0.02099075478, -0.08272287589, -0.2449426124", \
-                 "0.01583360994, 0.01451802213, 0.01113247905, 0.002304793329, -0.02106598078, -0.08279925928, -0.2450205434", \
-                 "0.01569770209, 0.01438100668, 0.01099710649, 0.00216480772, -0.02120518177, -0.08293819138, -0.2451635332", \
-                 "0.01553660223, 0.01422187083, 0.01083260637, 0.001997370009, -0.02137659066, -0.08310807104, -0.2453280941", \
-                 "0.01542460831, 0.01410724846, 0.01071920482, 0.001865783825, -0.02151205287, -0.08323738162, -0.2454507897", \
-                 "0.01550329935, 0.01416070287, 0.01073241206, 0.001829083573, -0.02157977095, -0.08329574431, -0.2454939038", \
-                 "0.01610867972, 0.01471945828, 0.01121680644, 0.002226310498, -0.02125300682, -0.08297891057, -0.245160994");
+          values("0.01589336457, 0.01458107231, 0.01120518683, 0.002375050644, -0.02099066912, -0.08272279023, -0.2449425267", \
+                 "0.01583368794, 0.01451810014, 0.01113255706, 0.002304871337, -0.02106590277, -0.08279918127, -0.2450204654", \
+                 "0.01569777428, 0.01438107887, 0.01099717868, 0.00216487991, -0.02120510958, -0.08293811919, -0.2451634611", \
+                 "0.01553666462, 0.01422193322, 0.01083266876, 0.001997432401, -0.02137652827, -0.08310800864, -0.2453280317", \
+                 "0.01542465591, 0.01410729607, 0.01071925242, 0.001865831429, -0.02151200527, -0.08323733401, -0.2454507421", \
+                 "0.01550332861, 0.01416073213, 0.01073244132, 0.001829112834, -0.02157974169, -0.08329571505, -0.2454938746", \
+                 "0.01610869468, 0.01471947324, 0.01121682139, 0.002226325452, -0.02125299186, -0.08297889562, -0.245160979");
         }
       }
       internal_power() {

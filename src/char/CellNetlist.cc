@@ -14,7 +14,6 @@ namespace yaps::chr {
 
 namespace {
 
-
 // The kit writes w=420000u: a number with an SI suffix, here in metres.
 double spiceNumber(const std::string &text) {
   char *end = nullptr;

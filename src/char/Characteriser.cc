@@ -26,7 +26,6 @@ const std::string kPrefix = "sky130_fd_sc_hd__";
 // Device-points beyond which an arc deck is cut (see plan()).
 constexpr size_t kDeckBudget = 1200;
 
-
 std::string num(double v) {
   char buf[40];
   std::snprintf(buf, sizeof buf, "%.9g", v);
@@ -93,6 +92,13 @@ std::string staticSources(const PinState &side, double vdd) {
   for (const auto &[pin, value] : side)
     out += "v" + lower(pin) + " " + lower(pin) + " 0 " + num(value ? vdd : 0) + "\n";
   return out;
+}
+
+// PWL values of a source that holds `before` and steps to `after` at t
+// (0.1 ns edge): how a latch is opened to store a value and then closed.
+std::string stepPwl(double before, double t, double after) {
+  return "0 " + num(before) + " " + num(t) + " " + num(before) + " " +
+         num(t + 0.1e-9) + " " + num(after);
 }
 
 double median(std::vector<double> v) {
@@ -340,13 +346,13 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
         // A closed latch holds whatever the operating point gave it, and on
         // a bistable loop that is not always a settled state (seen at
         // +17 mV, -23 mV, 61 C: Q moved by 1 V). Open it at t = 0 so that it
-        // takes D = 0, and close it at 0.2 ns, before the first window.
+        // takes D = 0, and close it by 0.25 ns, before the first window.
         PinState rest = s;
         rest.erase(latch->enable);
         v["static_inputs"] = staticSources(rest, vdd) + "v" +
                              lower(latch->enable) + " " +
-                             lower(latch->enable) + " 0 pwl(0 " + num(vdd) +
-                             " 0.15n " + num(vdd) + " 0.2n 0)\n";
+                             lower(latch->enable) + " 0 pwl(" +
+                             stepPwl(vdd, 0.15e-9, 0) + ")\n";
       }
       v["in_node"] = lower(pin);
       v["out_node"] = lower(outPin->name);
@@ -473,10 +479,8 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
             tChange = 15e-9; // after the latch has closed
           }
         }
-        alters += "    alter @v" + lower(pin) + "[pwl] = [ 0 " +
-                  num(setup ? vdd : 0) + " " + num(tChange) + " " +
-                  num(setup ? vdd : 0) + " " + num(tChange + 0.1e-9) + " " +
-                  num(final ? vdd : 0) + " ]\n";
+        alters += "    alter @v" + lower(pin) + "[pwl] = [ " +
+                  stepPwl(setup ? vdd : 0, tChange, final ? vdd : 0) + " ]\n";
       }
       alters += "  end\n";
     }
