@@ -6,6 +6,7 @@
 #include "spice/DeckTemplate.hh"
 #include "spice/Sha256.hh"
 #include "util/Message.hh"
+#include "util/TokenReader.hh"
 
 #include <algorithm>
 #include <atomic>
@@ -48,7 +49,7 @@ std::optional<CellAnchor> AnchorStore::load(const std::string& stem) const {
   const std::string data = dir_ + "/" + stem + ".anchor";
   const std::string lib = dir_ + "/" + stem + ".lib";
   if (!fs::exists(data) || !fs::exists(lib)) return std::nullopt;
-  std::ifstream in(data);
+  TokenReader in(data);
   CellAnchor a;
   std::string word;
   long n = 0;
@@ -114,6 +115,7 @@ std::vector<chr::CellResult> characterisePairs(
   std::vector<chr::CellResult> out(pairs.size());
   std::vector<double> points(pairs.size(), 0.0);
   std::atomic<size_t> next{0};
+  size_t finished = 0;
   std::mutex mu;
   std::exception_ptr failure;
   auto t0 = std::chrono::steady_clock::now();
@@ -135,6 +137,16 @@ std::vector<chr::CellResult> characterisePairs(
         out[i] = std::move(r.cells.at(0));
         points[i] = r.transientPoints;
         if (header) *header = r.header;
+        if (flow.runner.progress) {
+          const size_t done = ++finished;
+          const double el =
+              std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+          std::fprintf(stderr, "[yaps] characterised %s at %s (%zu/%zu, %.0f s, ETA %.0f s)\n",
+                       pairs[i].first.c_str(), chr::conditionTag(pairs[i].second).c_str(),
+                       done, pairs.size(), el,
+                       el / static_cast<double>(done) *
+                           static_cast<double>(pairs.size() - done));
+        }
         if (stats) {
           stats->characterisations++;
           stats->decks += r.decks;

@@ -203,6 +203,20 @@ BasisFitReport BasisModel::fit(const std::vector<Condition>& conditions,
   return report;
 }
 
+void BasisModel::restore(const BasisParams& p, const Eigen::MatrixXd& coefficients,
+                         const BasisFitReport& report) {
+  if (coefficients.cols() != 3 || report.entryRmsRelative.size() != coefficients.rows())
+    throw InternalError("SNS", 14, "stored basis fit has " +
+                                       std::to_string(coefficients.rows()) + " x " +
+                                       std::to_string(coefficients.cols()) +
+                                       " coefficients and " +
+                                       std::to_string(report.entryRmsRelative.size()) +
+                                       " entry errors");
+  params_ = p;
+  coefficients_ = coefficients;
+  report_ = report;
+}
+
 Eigen::VectorXd BasisModel::predict(const Condition& c) const {
   const Eigen::Vector2d b = basis(c);
   return coefficients_.col(0) + coefficients_.col(1) * (b(0) - 1.0) +

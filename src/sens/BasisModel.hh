@@ -92,6 +92,10 @@ public:
   BasisKind kind() const { return kind_; }
   const BasisParams& params() const { return params_; }
   void setParams(const BasisParams& p) { params_ = p; }
+  // Restores a stored fit (globals, per-entry scales and its report) without
+  // refitting; throws InternalError (SNS-0014) if the shapes disagree.
+  void restore(const BasisParams& p, const Eigen::MatrixXd& coefficients,
+               const BasisFitReport& report);
   double kvtSign() const { return params_.kvtSign; }
   void setKvtSign(double sign) { params_.kvtSign = sign; }
   const BasisConstants& constants() const { return constants_; }

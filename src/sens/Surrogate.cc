@@ -2,6 +2,7 @@
 #include "sens/Surrogate.hh"
 
 #include "sens/CentralDifference.hh"
+#include "sens/FitStore.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
 
@@ -10,6 +11,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <tuple>
@@ -112,10 +114,52 @@ Surrogate::Fitted Surrogate::fit(CellAnchor a) const {
   f.groups.assign(kKinds, {});
   for (size_t i = 0; i < a.info.size(); ++i)
     f.groups[static_cast<int>(a.info[i].kind)].push_back(static_cast<Eigen::Index>(i));
-  const Eigen::MatrixXd values = a.samples.valuesByCondition();
-  const auto condArr = a.samples.conditions();
-  const std::vector<Condition> conds(condArr.begin(), condArr.end());
   const BasisConstants constants;
+  const BasisFitOptions fitOptions;
+
+  // The basis fits of this anchor: read back if stored for these values and
+  // options, else fitted now and stored beside the anchor.
+  const AnchorSteps steps{a.samples.stepVthnMv, a.samples.stepVthpMv, a.samples.stepTempC};
+  const std::string fitPath =
+      anchorDir(flow_) + "/" + anchorStem(a.cell, a.samples.base, steps, flow_) + ".fit";
+  const std::string key = fitKey(a, constants, fitOptions);
+  std::optional<std::vector<StoredFit>> stored = loadFits(fitPath, key);
+  if (stored && stored->size() != static_cast<size_t>(kKinds)) stored.reset();
+  std::vector<StoredFit> fits(kKinds);
+  if (stored) {
+    fits = std::move(*stored);
+  } else {
+    const Eigen::MatrixXd values = a.samples.valuesByCondition();
+    const auto condArr = a.samples.conditions();
+    const std::vector<Condition> conds(condArr.begin(), condArr.end());
+    for (int k = 0; k < kKinds; ++k) {
+      const EntryKind kind = static_cast<EntryKind>(k);
+      if (f.groups[k].empty() || kind == EntryKind::Capacitance) continue;
+      Eigen::MatrixXd v(7, static_cast<Eigen::Index>(f.groups[k].size()));
+      for (size_t j = 0; j < f.groups[k].size(); ++j)
+        v.col(static_cast<Eigen::Index>(j)) = values.col(f.groups[k][j]);
+      StoredFit& sf = fits[static_cast<size_t>(k)];
+      sf.kind = kind == EntryKind::Timing  ? BasisKind::AlphaDelay
+                : kind == EntryKind::Power ? BasisKind::AlphaCurrent
+                                           : BasisKind::Subthreshold;
+      BasisModel bm(sf.kind, constants);
+      try {
+        sf.report = bm.fit(conds, v, fitOptions);
+        sf.fitted = true;
+        sf.params = bm.params();
+        sf.coefficients = bm.coefficients();
+      } catch (const std::exception& e) {
+        sf.failure = e.what();
+      }
+    }
+    try {
+      saveFits(fitPath, key, fits);
+    } catch (const std::exception& e) {
+      warn("SNS", 62, "basis fits of " + a.cell + " not stored (" + e.what() +
+                          "); they are redone next time");
+    }
+  }
+
   for (int k = 0; k < kKinds; ++k) {
     PredictorOptions po;
     po.relTolerance = options_.relTolerance;
@@ -126,23 +170,15 @@ Surrogate::Fitted Surrogate::fit(CellAnchor a) const {
                   : kind == EntryKind::Leakage ? options_.floorLeakageNw
                                                : options_.floorCapacitancePf;
     TablePredictor tp(sliceSens(f.sens, f.groups[k]), po);
-    if (!f.groups[k].empty() && kind != EntryKind::Capacitance) {
-      Eigen::MatrixXd v(7, static_cast<Eigen::Index>(f.groups[k].size()));
-      for (size_t j = 0; j < f.groups[k].size(); ++j)
-        v.col(static_cast<Eigen::Index>(j)) = values.col(f.groups[k][j]);
-      const BasisKind bk = kind == EntryKind::Timing  ? BasisKind::AlphaDelay
-                           : kind == EntryKind::Power ? BasisKind::AlphaCurrent
-                                                      : BasisKind::Subthreshold;
-      BasisModel bm(bk, constants);
-      std::vector<Condition> rel = conds;
-      try {
-        bm.fit(rel, v);
-        bm.setKvtSign(options_.kvtSign);
-        tp.addBasis(std::move(bm));
-      } catch (const std::exception& e) {
-        warn("SNS", 53, "cell " + a.cell + ": " + entryKindName(kind) +
-                            " basis fit failed, linear/quadratic only: " + e.what());
-      }
+    const StoredFit& sf = fits[static_cast<size_t>(k)];
+    if (sf.fitted) {
+      BasisModel bm(sf.kind, constants);
+      bm.restore(sf.params, sf.coefficients, sf.report);
+      bm.setKvtSign(options_.kvtSign);
+      tp.addBasis(std::move(bm));
+    } else if (!sf.failure.empty()) {
+      warn("SNS", 53, "cell " + a.cell + ": " + entryKindName(kind) +
+                          " basis fit failed, linear/quadratic only: " + sf.failure);
     }
     f.predictors.push_back(std::move(tp));
   }
