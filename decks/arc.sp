@@ -64,12 +64,16 @@ while i < ns
     meas tran q_vpwr_2 integ i(vvpwr) from=$&wb to=$&wc
     meas tran q_kapwr_1 integ i(vkapwr) from=$&wa to=$&wb
     meas tran q_kapwr_2 integ i(vkapwr) from=$&wb to=$&wc
+    meas tran q_vpb_1 integ i(vvpb) from=$&wa to=$&wb
+    meas tran q_vpb_2 integ i(vvpb) from=$&wb to=$&wc
     meas tran i_vpwr_1 avg i(vvpwr) from=$&sa to=$&wb
     meas tran i_vpwr_2 avg i(vvpwr) from=$&sc to=$&wc
     meas tran i_kapwr_1 avg i(vkapwr) from=$&sa to=$&wb
     meas tran i_kapwr_2 avg i(vkapwr) from=$&sc to=$&wc
+    meas tran i_vpb_1 avg i(vvpb) from=$&sa to=$&wb
+    meas tran i_vpb_2 avg i(vvpb) from=$&sc to=$&wc
     echo "@yaps-point $&pt"
-    print w q_in_1 q_in_2 delay1 delay2 trans1 trans2 q_vpwr_1 q_vpwr_2 q_kapwr_1 q_kapwr_2 i_vpwr_1 i_vpwr_2 i_kapwr_1 i_kapwr_2
+    print w q_in_1 q_in_2 delay1 delay2 trans1 trans2 q_vpwr_1 q_vpwr_2 q_kapwr_1 q_kapwr_2 q_vpb_1 q_vpb_2 i_vpwr_1 i_vpwr_2 i_kapwr_1 i_kapwr_2 i_vpb_1 i_vpb_2
     destroy all
     let pt = pt + 1
     let j = j + 1

@@ -160,24 +160,24 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.01068576596, 0.01234908984, 0.0170228591, 0.0299328992, 0.06620830943, 0.1699320811, 0.4678576795", \
-                 "0.01060809741, 0.01227327348, 0.01692115874, 0.02982822884, 0.06612127908, 0.1698516208, 0.4677775794", \
-                 "0.01039745338, 0.01204633766, 0.01666807792, 0.02957158402, 0.06591541226, 0.1696820599, 0.4676204391", \
-                 "0.01003058989, 0.01160438716, 0.01619507202, 0.02906950812, 0.06547072036, 0.169316298, 0.4672937382", \
-                 "0.009955833323, 0.011526702, 0.01603463366, 0.02884878776, 0.06525642599, 0.1691789537, 0.4672141755", \
-                 "0.01023814786, 0.01177591093, 0.01621591959, 0.02895011769, 0.06532589593, 0.1692964836, 0.467401367", \
-                 "0.01142137626, 0.01291974633, 0.01728540239, 0.02991419249, 0.06620121273, 0.1701712604, 0.4683400443");
+          values("0.009606794356, 0.01128034889, 0.01595642455, 0.02887016576, 0.065149214, 0.168874375, 0.4668004475", \
+                 "0.009564813112, 0.01121141625, 0.01586128247, 0.02876839751, 0.06506080607, 0.1687912986, 0.4667173867", \
+                 "0.009371000537, 0.01101523523, 0.01565941759, 0.02857743884, 0.06492728288, 0.1686962283, 0.4666353899", \
+                 "0.009079522584, 0.01062570966, 0.01520671436, 0.028077455, 0.06447754964, 0.1683225782, 0.4662998047", \
+                 "0.00895116501, 0.01053314311, 0.01503830373, 0.02784977235, 0.06425777223, 0.1681804074, 0.466215677", \
+                 "0.009241662024, 0.0107753202, 0.01521867152, 0.02795127638, 0.06432688004, 0.1682974771, 0.46640239", \
+                 "0.0104224514, 0.01192293216, 0.01628534072, 0.02891497478, 0.06520218818, 0.1691721461, 0.4673413054");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.01211464376, 0.01078362084, 0.006801690496, -0.005287043805, -0.04106299477, -0.1445877221, -0.4424429969", \
-                 "0.01202220981, 0.01068355308, 0.006695007739, -0.005410898561, -0.04119522492, -0.1447219916, -0.4425784542", \
-                 "0.01188218698, 0.01052986826, 0.006502837117, -0.005595500183, -0.04133784694, -0.1448421767, -0.4426911255", \
-                 "0.01162449709, 0.01024058116, 0.006158749023, -0.005925335877, -0.04157596724, -0.145000611, -0.4428124176", \
-                 "0.01153454312, 0.0101107194, 0.005978202857, -0.006149191844, -0.04173472081, -0.1450516417, -0.4428031395", \
-                 "0.01181449966, 0.01034519713, 0.006125033192, -0.006096530308, -0.04167340847, -0.144892638, -0.4425633592", \
-                 "0.01300446726, 0.01146851613, 0.007132428592, -0.005219156108, -0.04087386627, -0.1440441466, -0.4416258393");
+          values("0.0131771228, 0.01182611429, 0.007846400533, -0.004258958263, -0.04004781772, -0.1435739053, -0.4414290994", \
+                 "0.01304106923, 0.01169440593, 0.007697612869, -0.004405457047, -0.04018658569, -0.1437139507, -0.4415707772", \
+                 "0.01290461384, 0.01152380849, 0.007508197694, -0.004589098182, -0.04033623922, -0.1438404051, -0.4416879408", \
+                 "0.01260528158, 0.01123843758, 0.007170458481, -0.004917875736, -0.04056730126, -0.1439920164, -0.4418047074", \
+                 "0.01255756509, 0.01111521487, 0.006976795287, -0.005164510049, -0.04073058225, -0.1440502433, -0.4418032407", \
+                 "0.01282845524, 0.01135065798, 0.007123234881, -0.005099392835, -0.04067124358, -0.1438928552, -0.4415637822", \
+                 "0.01400277938, 0.01246578156, 0.00813551474, -0.004222669716, -0.03987344434, -0.1430453648, -0.4406257868");
         }
       }
     }

@@ -160,24 +160,24 @@ library("yaps_lpflow_clkinvkapwr_8__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.06338234044, 0.06530830245, 0.07551494973, 0.1087997928, 0.2294495526, 0.679990954, 2.374979168", \
-                 "0.06201399772, 0.06455392173, 0.07399652301, 0.1076451821, 0.2287900319, 0.6796152933, 2.374692968", \
-                 "0.06291444607, 0.06513998208, 0.07372851936, 0.1069884324, 0.2286094902, 0.6800519716, 2.375387766", \
-                 "0.06339560027, 0.06568212027, 0.07438342755, 0.1065170266, 0.2277139864, 0.6797562278, 2.375553362", \
-                 "0.06500939949, 0.0671817635, 0.07544311478, 0.1070603479, 0.2270598576, 0.6789240791, 2.375285154", \
-                 "0.07021598726, 0.07220482327, 0.07992207055, 0.1103047376, 0.2284501574, 0.6785086188, 2.374754134", \
-                 "0.08472815264, 0.08638730064, 0.09307912392, 0.121140583, 0.2356556908, 0.6814600322, 2.374986287");
+          values("0.05224627443, 0.05454830282, 0.06391567334, 0.09691356893, 0.2174055041, 0.6679312972, 2.362913483", \
+                 "0.05120189056, 0.05343287475, 0.06239432547, 0.09581992807, 0.2168436823, 0.6676307129, 2.362698375", \
+                 "0.05111850394, 0.05348232993, 0.06210448784, 0.09510197124, 0.2166589304, 0.6680821585, 2.363413868", \
+                 "0.05145729329, 0.05373207869, 0.0623732536, 0.0946733018, 0.2157448838, 0.667778535, 2.363574704", \
+                 "0.05303779513, 0.05521217832, 0.06346638384, 0.09507667383, 0.2150783106, 0.6669448571, 2.363301235", \
+                 "0.05823457414, 0.06022313073, 0.06793858004, 0.09831847284, 0.2164630784, 0.6665209039, 2.362767399", \
+                 "0.07274085343, 0.07439955642, 0.08109047093, 0.1091508531, 0.2236657947, 0.6694713488, 2.362998397");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("-0.02282442956, -0.02470523355, -0.03214638027, -0.06230284319, -0.1807148994, -0.6304311878, -2.325172481", \
-                 "-0.02562263828, -0.02746328427, -0.03462094899, -0.06364634591, -0.1806835693, -0.6298102425, -2.324396599", \
-                 "-0.02735164793, -0.02933692392, -0.03688056264, -0.06613274156, -0.1821690858, -0.6303364022, -2.324543061", \
-                 "-0.02803761373, -0.03015302973, -0.03813406845, -0.06849481337, -0.1844742956, -0.6313689382, -2.324846462", \
-                 "-0.02715569451, -0.0294095845, -0.03784103722, -0.06920072814, -0.1867535724, -0.6331210309, -2.325493346", \
-                 "-0.02262630274, -0.02507898473, -0.03410800145, -0.06689228437, -0.1868732026, -0.6349625052, -2.32660733", \
-                 "-0.008601307363, -0.01140191676, -0.02153648808, -0.0569454896, -0.1811171912, -0.6339138358, -2.327518735");
+          values("-0.01220662977, -0.01369727338, -0.02054093326, -0.04999941247, -0.1678793983, -0.6174224084, -2.312121918", \
+                 "-0.01456978544, -0.01622439465, -0.02278660473, -0.05154248273, -0.1685247455, -0.6176214205, -2.312185328", \
+                 "-0.01465487846, -0.01677045507, -0.02489171356, -0.05411477976, -0.1701410086, -0.6182690693, -2.312463588", \
+                 "-0.01598716051, -0.01812855631, -0.0261791108, -0.056382052, -0.1724817316, -0.619341534, -2.312816642", \
+                 "-0.01513713467, -0.01742282748, -0.02584836336, -0.05718891177, -0.1747430472, -0.6211116547, -2.313488766", \
+                 "-0.01062568046, -0.01307656827, -0.02211377116, -0.05489243676, -0.1748772868, -0.6229646441, -2.314608363", \
+                 "0.003395027227, 0.0005945686199, -0.009540931265, -0.04494979107, -0.1691220531, -0.6219181402, -2.315522957");
         }
       }
     }

@@ -110,11 +110,11 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         related_pg_pin : "VPWR";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001236430333, -0.001197203001, -0.001191305983, -0.00118779024, -0.001186279563, -0.001185632852, -0.001185359774");
+          values("-0.001410253379, -0.001386528577, -0.001388043989, -0.001387443894, -0.001387069766, -0.001386891281, -0.00138681675");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.001163891267, 0.001165886319, 0.001177412477, 0.00118154148, 0.001183160337, 0.001183918288, 0.001184294506");
+          values("0.001384988347, 0.001375999283, 0.001382763331, 0.001384787046, 0.001385501374, 0.001385849059, 0.00138604347");
         }
       }
     }
@@ -131,11 +131,11 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         related_pg_pin : "VPWR";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.0008185969067, 0.0006659519058, 0.000640017125, 0.0005522960183, 0.000579652444, 0.0008295087542, 0.001620590184");
+          values("0.001390785719, 0.001346523522, 0.00138594848, 0.001274582338, 0.001298203877, 0.001547390698, 0.002338087337");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.004334590187, 0.004196988866, 0.004125619925, 0.004091857418, 0.004147172884, 0.004360537614, 0.005012077104");
+          values("0.003635137499, 0.003484545342, 0.00341118896, 0.003381886618, 0.003430034957, 0.003643306378, 0.004294741517");
         }
       }
     }
@@ -251,24 +251,24 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.009112026225, 0.01054095557, 0.01424200818, 0.02375778194, 0.04839867788, 0.1130530008, 0.2835603679", \
-                 "0.009058228146, 0.01048279966, 0.01417861372, 0.02369297317, 0.04833948165, 0.1129957571, 0.2835024177", \
-                 "0.009005080124, 0.01042544334, 0.01411163109, 0.02362049368, 0.04828194857, 0.1129521894, 0.2834637466", \
-                 "0.008855099198, 0.0102730753, 0.01393470028, 0.02342475499, 0.04810366434, 0.112804378, 0.2833320351", \
-                 "0.008774779841, 0.01016003371, 0.01378934403, 0.02324097491, 0.04793369607, 0.1126812909, 0.2832452897", \
-                 "0.008794368367, 0.01015445736, 0.01373904884, 0.0231501662, 0.04782505712, 0.1126102522, 0.2832224205", \
-                 "0.009200227166, 0.01053180001, 0.01406817224, 0.02341898425, 0.04804355268, 0.112832354, 0.2834927892");
+          values("0.009514663723, 0.01093947432, 0.01464341475, 0.02416017957, 0.04880132273, 0.1134556164, 0.2839631239", \
+                 "0.009461570316, 0.01089131796, 0.01458524126, 0.02409956974, 0.04874654594, 0.1134031649, 0.2839101678", \
+                 "0.009435563442, 0.01086008155, 0.01454445854, 0.02405359642, 0.04871524316, 0.1133857021, 0.2838975632", \
+                 "0.009296268439, 0.01071240371, 0.01437373758, 0.02386284687, 0.04854146144, 0.1132420527, 0.2837698581", \
+                 "0.009215101775, 0.01059711549, 0.01422508779, 0.02367721345, 0.04837034697, 0.1131178119, 0.283681956", \
+                 "0.009227101701, 0.01058951863, 0.01417480216, 0.02358526332, 0.04826030825, 0.1130455774, 0.2836578927", \
+                 "0.009636794815, 0.01096823683, 0.01450394347, 0.02385461914, 0.0484791782, 0.1132679663, 0.2839286636");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.007381893225, 0.006156056569, 0.002856252181, -0.006150508655, -0.03042477472, -0.09489287222, -0.2653136951", \
-                 "0.007330259826, 0.006089945739, 0.002778417403, -0.006230826945, -0.03050047047, -0.09496968979, -0.265391896", \
-                 "0.007226682464, 0.00599511468, 0.002682169833, -0.00632666738, -0.03059612989, -0.0950638255, -0.2654848485", \
-                 "0.007141700078, 0.005903448584, 0.002571448963, -0.006459259733, -0.03071226858, -0.0951594021, -0.265570753", \
-                 "0.007089566741, 0.005822796007, 0.002444513728, -0.00660474499, -0.03082099563, -0.09522403795, -0.265608994", \
-                 "0.007247802427, 0.005941245418, 0.002509062505, -0.006585242141, -0.03079965802, -0.09515855356, -0.2655066063", \
-                 "0.007908022286, 0.00654693193, 0.003036190762, -0.006135742434, -0.0303950448, -0.09473480009, -0.2650447955");
+          values("0.006975260137, 0.005736792355, 0.002423155224, -0.006593304935, -0.03086246863, -0.09533020729, -0.2657516393", \
+                 "0.006881930736, 0.005656065302, 0.002347202182, -0.006665628676, -0.03093963928, -0.09540849082, -0.2658302371", \
+                 "0.006804529182, 0.005566321687, 0.002250232817, -0.006767846785, -0.0310345681, -0.09549984256, -0.2659206678", \
+                 "0.006716746579, 0.005468376408, 0.002124471358, -0.006894960567, -0.03114409972, -0.09559361395, -0.2660058949", \
+                 "0.006623854175, 0.005376459566, 0.00200295495, -0.007033548471, -0.03125307387, -0.09565643206, -0.2660416939", \
+                 "0.006815150841, 0.005505657847, 0.002071850745, -0.00701934936, -0.03123585421, -0.09559453199, -0.2659421846", \
+                 "0.007473346915, 0.006110205668, 0.002602019465, -0.006572463504, -0.03083022094, -0.09517059463, -0.2654801679");
         }
       }
       internal_power() {
@@ -277,24 +277,24 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.009198605811, 0.01061652852, 0.01429574755, 0.02380074451, 0.04846304493, 0.1131355889, 0.2836500754", \
-                 "0.009188527713, 0.01060625602, 0.01428292265, 0.02378727161, 0.04844935604, 0.1131219902, 0.2836364822", \
-                 "0.00916185195, 0.01058003746, 0.01425752309, 0.02376154805, 0.04842397447, 0.1130972389, 0.2836117411", \
-                 "0.009099748894, 0.010515103, 0.01419257243, 0.02369351939, 0.04835871782, 0.1130359608, 0.2835513836", \
-                 "0.00898975395, 0.01040854966, 0.01407553229, 0.02356463525, 0.04823890567, 0.1129345632, 0.2834602832", \
-                 "0.008943131444, 0.01034218115, 0.01398508338, 0.02345737434, 0.04813866477, 0.1128612326, 0.2834057175", \
-                 "0.00889399092, 0.01027565443, 0.01389721766, 0.02334731462, 0.04803292504, 0.1127845988, 0.2833543056");
+          values("0.009634157298, 0.01104710886, 0.01472768349, 0.02423269859, 0.04889486318, 0.1135673409, 0.2840819633", \
+                 "0.009624262972, 0.01104555735, 0.01472182171, 0.02422539518, 0.04888732199, 0.113559918, 0.2840745532", \
+                 "0.009601899035, 0.01101728546, 0.01469660945, 0.02420044086, 0.04886261158, 0.1135357624, 0.2840503964", \
+                 "0.009529618862, 0.01094132302, 0.01461867314, 0.02412044607, 0.04878588811, 0.113463213, 0.2839788263", \
+                 "0.009436728276, 0.0108551333, 0.01451746925, 0.02400565146, 0.04867959706, 0.1133750992, 0.2839008946", \
+                 "0.009380803287, 0.01077693619, 0.01442168758, 0.0238938057, 0.04857523173, 0.1132977178, 0.2838423318", \
+                 "0.009326255578, 0.01071209536, 0.01433189983, 0.02378176725, 0.04846729458, 0.1132190292, 0.2837888856");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.006836749491, 0.005633648999, 0.002338294627, -0.006692779009, -0.03100732299, -0.09551370865, -0.2659632555", \
-                 "0.006824280273, 0.005623375781, 0.00234824441, -0.006669219427, -0.0309858316, -0.09549433568, -0.2659446205", \
-                 "0.00670290615, 0.005491669658, 0.002203648486, -0.00681733615, -0.03113080013, -0.09563886469, -0.2660890907", \
-                 "0.006582555094, 0.005371039602, 0.002081110431, -0.006937798806, -0.03124798498, -0.09575438043, -0.2662042528", \
-                 "0.00645243759, 0.005240014897, 0.001932850726, -0.007095110711, -0.03139556249, -0.09589591475, -0.2663438168", \
-                 "0.006315116504, 0.005094842212, 0.001789208041, -0.007242367796, -0.03153356037, -0.09602379639, -0.266466878", \
-                 "0.00618887784, 0.004954687748, 0.001626895577, -0.00740737126, -0.03167374724, -0.09614007924, -0.2665717667");
+          values("0.00642978666, 0.005223013414, 0.001950826473, -0.007068274514, -0.03138342196, -0.09589111117, -0.266341127", \
+                 "0.006379594852, 0.005180110652, 0.001901066108, -0.00712212412, -0.03143173117, -0.09593620125, -0.2663853028", \
+                 "0.006276885575, 0.005067906736, 0.001775801391, -0.007254784856, -0.0315688442, -0.09607473957, -0.2665244342", \
+                 "0.006158740502, 0.004947029442, 0.001652266398, -0.00737644425, -0.03168591377, -0.0961903069, -0.2666396963", \
+                 "0.006012729036, 0.004790349556, 0.001496755972, -0.007524814436, -0.03182902472, -0.09633100185, -0.2667794331", \
+                 "0.005890537047, 0.004657663027, 0.001340718403, -0.007680915185, -0.03196769859, -0.0964582138, -0.2669021635", \
+                 "0.005763368338, 0.004516023578, 0.001178944874, -0.007843888774, -0.03210612954, -0.09657418343, -0.267006782");
         }
       }
     }

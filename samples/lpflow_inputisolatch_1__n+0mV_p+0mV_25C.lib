@@ -164,11 +164,11 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         related_pg_pin : "VPWR";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001075723748, -0.001153634604, -0.001250440313, -0.001319946223, -0.001367408996, -0.001399223646, -0.001420105203");
+          values("-0.001912942915, -0.001921133287, -0.001931326235, -0.001936311247, -0.001938360836, -0.001935835771, -0.001929670833");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.001248974092, 0.001298354376, 0.001434268687, 0.001525298477, 0.001582290784, 0.001623713274, 0.001655180217");
+          values("0.002029646045, 0.002044041713, 0.002066763565, 0.002080081493, 0.002088238444, 0.002093532449, 0.002097281787");
         }
       }
     }
@@ -284,24 +284,24 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01658771061, 0.01796062775, 0.02153133467, 0.03077165048, 0.05465078272, 0.1167596696, 0.2791997591", \
-                 "0.01659762072, 0.01797199432, 0.02154249004, 0.03078140432, 0.05466100821, 0.1167707717, 0.2792103396", \
-                 "0.01666451288, 0.01803805427, 0.02160829568, 0.03084250691, 0.05472159942, 0.1168345838, 0.2792761599", \
-                 "0.01668491792, 0.01805369132, 0.02161256366, 0.0308280351, 0.05470286843, 0.1168330601, 0.279287821", \
-                 "0.01661362989, 0.01797168565, 0.0214946682, 0.03067827321, 0.05454152651, 0.1167013418, 0.2791905817", \
-                 "0.01665295873, 0.01798627285, 0.02148263964, 0.03062088575, 0.05445052923, 0.1166250999, 0.2791588564", \
-                 "0.0171656257, 0.01847218866, 0.02192246881, 0.03100004887, 0.05477400756, 0.1169291438, 0.2794959324");
+          values("0.01701259351, 0.01838594728, 0.02195740466, 0.03120401653, 0.05509629461, 0.1172274532, 0.2796984068", \
+                 "0.01698036373, 0.01835420132, 0.02192828033, 0.03117388842, 0.05506715128, 0.1171992445, 0.2796697759", \
+                 "0.01696204796, 0.01833656885, 0.0219096506, 0.03114956218, 0.05504158514, 0.1171766825, 0.2796488435", \
+                 "0.01691092365, 0.01828001646, 0.02184023837, 0.031061833, 0.05494970262, 0.1171013212, 0.2795864243", \
+                 "0.01681557702, 0.01816759145, 0.02169866544, 0.03088403809, 0.05475843296, 0.1169383529, 0.2794561334", \
+                 "0.01684234896, 0.01817487182, 0.02167048573, 0.03081155385, 0.05465055548, 0.1168423763, 0.2794014453", \
+                 "0.01736301908, 0.01866947449, 0.02211997019, 0.03119934578, 0.05497978776, 0.1171485023, 0.2797363598");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01589336457, 0.01458107231, 0.01120518683, 0.002375050644, -0.02099066912, -0.08272279023, -0.2449425267", \
-                 "0.01583368794, 0.01451810014, 0.01113255706, 0.002304871337, -0.02106590277, -0.08279918127, -0.2450204654", \
-                 "0.01569777428, 0.01438107887, 0.01099717868, 0.00216487991, -0.02120510958, -0.08293811919, -0.2451634611", \
-                 "0.01553666462, 0.01422193322, 0.01083266876, 0.001997432401, -0.02137652827, -0.08310800864, -0.2453280317", \
-                 "0.01542465591, 0.01410729607, 0.01071925242, 0.001865831429, -0.02151200527, -0.08323733401, -0.2454507421", \
-                 "0.01550332861, 0.01416073213, 0.01073244132, 0.001829112834, -0.02157974169, -0.08329571505, -0.2454938746", \
-                 "0.01610869468, 0.01471947324, 0.01121682139, 0.002226325452, -0.02125299186, -0.08297889562, -0.245160979");
+          values("0.01557839185, 0.01426330216, 0.01087988822, 0.002047611308, -0.02133313567, -0.08308605888, -0.2453360695", \
+                 "0.01546848793, 0.01415711162, 0.01077656681, 0.001938093844, -0.02144163002, -0.08319505984, -0.245447381", \
+                 "0.01540280084, 0.01409040953, 0.01070801624, 0.001869774157, -0.0215114128, -0.08326655543, -0.2455243261", \
+                 "0.01532270121, 0.01400775228, 0.01062360209, 0.00177872272, -0.02160514032, -0.08335958639, -0.245611626", \
+                 "0.01525572546, 0.01393599827, 0.01054010706, 0.001685751554, -0.0217052083, -0.08344858427, -0.2456911801", \
+                 "0.0153327849, 0.01399719152, 0.01057072975, 0.001662879094, -0.021753385, -0.08348444015, -0.2457058157", \
+                 "0.01593221546, 0.01454466901, 0.01104292589, 0.002052597197, -0.021432252, -0.08316981362, -0.2453688735");
         }
       }
       internal_power() {
@@ -310,24 +310,24 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.02162016565, 0.02299318802, 0.02655946443, 0.03578602264, 0.05965226241, 0.1217667332, 0.284218356", \
-                 "0.02155235741, 0.02292562802, 0.02649228554, 0.0357186468, 0.05958483403, 0.1216993882, 0.28415103", \
-                 "0.02133015386, 0.02270350303, 0.02626961626, 0.03549587946, 0.05936192885, 0.1214763161, 0.2839279834", \
-                 "0.02118754921, 0.02256045904, 0.02612655681, 0.03535361777, 0.05922077672, 0.1213345575, 0.2837857238", \
-                 "0.02111580934, 0.02247770628, 0.02605291577, 0.03528087179, 0.05914970249, 0.121263254, 0.2837137775", \
-                 "0.02137020466, 0.02274232827, 0.02630810079, 0.03553574534, 0.05940690094, 0.1215209894, 0.2839697887", \
-                 "0.02227283928, 0.02364397372, 0.02720853787, 0.03643453008, 0.06030787822, 0.1224250399, 0.2848729835");
+          values("0.0218565238, 0.02322803777, 0.02679680075, 0.03603055863, 0.05991083312, 0.1220481807, 0.2845308501", \
+                 "0.02179150414, 0.02316355991, 0.02673328137, 0.03596651926, 0.0598465397, 0.1219838767, 0.2844665106", \
+                 "0.02161965589, 0.02299392307, 0.02656303468, 0.03579503647, 0.05967431165, 0.1218111051, 0.2842936157", \
+                 "0.02148570002, 0.02285689361, 0.02642501305, 0.03565839686, 0.05953889189, 0.121674705, 0.28415634", \
+                 "0.02143991583, 0.02278885052, 0.02636887889, 0.03560242667, 0.05948341858, 0.1216179001, 0.2840980778", \
+                 "0.02168671716, 0.02305688084, 0.0266231226, 0.03585460505, 0.05973568271, 0.1218679948, 0.2843444225", \
+                 "0.02260600184, 0.0239785112, 0.02754220455, 0.03677012019, 0.06064983325, 0.1227809143, 0.2852528661");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01971758365, 0.01840360202, 0.01502326443, 0.006198504639, -0.01718795559, -0.07895970882, -0.241228428", \
-                 "0.01963663541, 0.01832382002, 0.01494485354, 0.006120058797, -0.01726224197, -0.07903463183, -0.24130299", \
-                 "0.01938816986, 0.01807638703, 0.01469900026, 0.005875475463, -0.01750863715, -0.07927838586, -0.2415467906", \
-                 "0.01915578121, 0.01784224504, 0.01445766081, 0.00563142377, -0.01775553928, -0.07952711847, -0.2417962222", \
-                 "0.01900289734, 0.01768632228, 0.01430228177, 0.005478127792, -0.01790705551, -0.07967877402, -0.2419474585", \
-                 "0.01916815666, 0.01785025227, 0.01446674679, 0.005629375337, -0.01776026906, -0.07953231461, -0.2417976113", \
-                 "0.02005801128, 0.01873769572, 0.01534810387, 0.006497326081, -0.01689907178, -0.07866260805, -0.2409246925");
+          values("0.01956322912, 0.01825210247, 0.01487565998, 0.006048552737, -0.01733488166, -0.07910699715, -0.2413760744", \
+                 "0.01952598708, 0.0182129917, 0.01483407018, 0.00601006023, -0.01737299772, -0.07914440829, -0.241413728", \
+                 "0.01927277467, 0.01795868353, 0.01457910205, 0.005755766931, -0.01762019843, -0.07939790939, -0.2416672644", \
+                 "0.01907090277, 0.01775746974, 0.0143800824, 0.005550117372, -0.01783383068, -0.07960642355, -0.2418763217", \
+                 "0.01891399631, 0.01759911332, 0.01421758477, 0.005390555254, -0.01799479187, -0.07976529651, -0.2420345395", \
+                 "0.01907131786, 0.01775723631, 0.01437414629, 0.005536712897, -0.01785202419, -0.07962371912, -0.2418889746", \
+                 "0.01995129689, 0.01863522949, 0.01524633448, 0.006394508517, -0.01700024431, -0.07876378728, -0.2410251627");
         }
       }
     }

@@ -110,11 +110,11 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         related_pg_pin : "VPWR";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001519165061, -0.001539688013, -0.001700965861, -0.001911937254, -0.002065127062, -0.001890668954, -0.0008237970011");
+          values("0.008930791869, 0.008938216637, 0.008836742851, 0.008633615947, 0.008515420007, 0.008758550062, 0.009938358366");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.02387009702, 0.02366619295, 0.02350102476, 0.02338983835, 0.02342360554, 0.02379132605, 0.02506509306");
+          values("0.01759638355, 0.017375123, 0.01720195827, 0.01708002235, 0.01712307761, 0.01751076026, 0.01881105823");
         }
       }
     }
@@ -131,11 +131,11 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         related_pg_pin : "VPWR";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.007431026798, -0.008224647344, -0.008831930968, -0.009276546282, -0.009594396329, -0.009831824352, -0.01001812938");
+          values("-0.01260873395, -0.01284954799, -0.01285669569, -0.01287691883, -0.01289610519, -0.0129121884, -0.01292581472");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.007292982202, 0.007834572856, 0.008646835832, 0.009204098718, 0.009564731671, 0.009819094248, 0.01001233902");
+          values("0.01248081985, 0.01268320181, 0.01278990591, 0.01285021297, 0.01288455861, 0.0129071448, 0.01292350648");
         }
       }
     }
@@ -251,24 +251,24 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.03286557513, 0.03445539746, 0.03891794838, 0.05134758924, 0.08564439617, 0.1807033616, 0.4475121462", \
-                 "0.03286300341, 0.03445084574, 0.03890634065, 0.05131439952, 0.08559909244, 0.1806828438, 0.4475067485", \
-                 "0.0328103317, 0.03438984003, 0.03881973894, 0.05116377181, 0.08539307874, 0.1805498201, 0.4474673249", \
-                 "0.03257684351, 0.03413122384, 0.03850163275, 0.05073577562, 0.08486034054, 0.1800922679, 0.4472070529", \
-                 "0.03247681904, 0.03400598137, 0.03831535229, 0.05042754515, 0.08441768608, 0.1796217495, 0.4469158148", \
-                 "0.03249652587, 0.0339985442, 0.03824399712, 0.05023780398, 0.08404321091, 0.1791095923, 0.4464769179", \
-                 "0.03279960797, 0.03427046831, 0.03844114922, 0.05028229808, 0.08385379501, 0.1786834764, 0.4459770021");
+          values("0.01934196886, 0.02093574875, 0.02539570766, 0.03782522642, 0.07212521033, 0.1671861348, 0.4339964639", \
+                 "0.01932942537, 0.02091325846, 0.02537149117, 0.03778166713, 0.07206833824, 0.1671530857, 0.4339777393", \
+                 "0.01928554971, 0.0208631656, 0.02529523711, 0.03764130607, 0.07187245618, 0.1670298606, 0.4339480189", \
+                 "0.01905502259, 0.02060208889, 0.02496951519, 0.03719781556, 0.07131821167, 0.1665468673, 0.4336603582", \
+                 "0.01889860515, 0.02042292125, 0.02473602355, 0.03685146932, 0.07084006582, 0.1660427601, 0.4333367391", \
+                 "0.0188476814, 0.02035314249, 0.0245966064, 0.03659091756, 0.07039748007, 0.1654626147, 0.4328302842", \
+                 "0.01903980112, 0.02051212601, 0.02468198072, 0.03652248728, 0.07009439099, 0.1649245879, 0.4322170066");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.000924151052, -0.0003842786161, -0.004131779704, -0.01507110684, -0.04737021391, -0.1409056725, -0.4069535159", \
-                 "0.001036434448, -0.00027894322, -0.004037388308, -0.01498684944, -0.04728021452, -0.1408153671, -0.4068681424", \
-                 "0.00101836108, -0.000300040588, -0.004066531676, -0.01502178881, -0.04730730588, -0.1408274465, -0.4068699617", \
-                 "0.0008391139055, -0.0004965137627, -0.00430058885, -0.01530844198, -0.04756377306, -0.1409819257, -0.4069519367", \
-                 "0.0004462564426, -0.0009348032255, -0.004840164313, -0.01598164945, -0.04820749652, -0.1413823611, -0.4071469918", \
-                 "0.0003943088712, -0.001057184797, -0.005121809885, -0.01652013702, -0.04892051209, -0.1419441407, -0.4074511371", \
-                 "0.0009183199147, -0.0006301937535, -0.004913158841, -0.01669294198, -0.04950717305, -0.1426360476, -0.407937178");
+          values("0.01032493438, 0.009007514872, 0.005260233379, -0.005729018258, -0.03805431355, -0.1315875791, -0.3976374528", \
+                 "0.01031788161, 0.009004398703, 0.00526138501, -0.005657643227, -0.03797098652, -0.1315278303, -0.3975828591", \
+                 "0.01034099709, 0.009022285184, 0.005277408491, -0.005693445346, -0.03800216624, -0.1315264102, -0.3975686499", \
+                 "0.01017908399, 0.008850090488, 0.005038073794, -0.006004319242, -0.03826464353, -0.1316707643, -0.3976419128", \
+                 "0.009727707753, 0.008365599646, 0.004460146753, -0.006695293484, -0.03891561278, -0.1320772971, -0.3978425739", \
+                 "0.009659676799, 0.008211300092, 0.004158517198, -0.007236679439, -0.03964611573, -0.1326663075, -0.3981722778", \
+                 "0.01017125206, 0.008621616351, 0.004336376057, -0.00743831998, -0.04025710687, -0.1333829442, -0.3986851077");
         }
       }
       internal_power() {
@@ -277,24 +277,24 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.04188076913, 0.04348493756, 0.0479476687, 0.06024067225, 0.09415622308, 0.1888952796, 0.4556588983", \
-                 "0.04077581383, 0.04235969626, 0.04680102541, 0.05915440096, 0.0932952218, 0.1882802484, 0.4551844471", \
-                 "0.03989874935, 0.04144603778, 0.04579806895, 0.05800532054, 0.0921328574, 0.187373124, 0.4545394028", \
-                 "0.03913259312, 0.04066348354, 0.04496729272, 0.05705147832, 0.09097061123, 0.1861919779, 0.4536241169", \
-                 "0.03862966254, 0.04014665696, 0.04441858816, 0.05642270978, 0.09018985075, 0.1851779375, 0.4526439168", \
-                 "0.03869672666, 0.04017547108, 0.04436550229, 0.05623874593, 0.08980513294, 0.1845241378, 0.4517181375", \
-                 "0.04179769453, 0.04313207895, 0.04699154015, 0.05826768778, 0.09104164279, 0.1849482536, 0.4514317936");
+          values("0.02558078464, 0.02718872652, 0.03165857464, 0.04394236882, 0.07780384585, 0.1724328779, 0.4390531729", \
+                 "0.02447534253, 0.02606869675, 0.03051651872, 0.04286814648, 0.0769702316, 0.1718616914, 0.4386364039", \
+                 "0.02396093623, 0.02550848271, 0.02984643651, 0.04202165292, 0.07608066505, 0.1712020226, 0.4382167616", \
+                 "0.02369330892, 0.0252266982, 0.02952209845, 0.04158160154, 0.07544164257, 0.170554696, 0.437843488", \
+                 "0.02346414875, 0.0249758922, 0.02924127209, 0.04123042286, 0.07494503224, 0.1698348562, 0.437165372", \
+                 "0.02369207432, 0.0251687195, 0.02935321623, 0.04121003715, 0.07473835656, 0.1693783107, 0.4364516858", \
+                 "0.02686938347, 0.02820239301, 0.03205845591, 0.04332504665, 0.07607454703, 0.1699264964, 0.4363145614");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("-7.416186578e-05, -0.001544839843, -0.005707071497, -0.01749179315, -0.05083753172, -0.1451075562, -0.4115138897", \
-                 "0.0003023890305, -0.001145758345, -0.005256052794, -0.01695494684, -0.0502101598, -0.14442246, -0.4108034783", \
-                 "0.0002530941502, -0.001176848018, -0.005237592051, -0.01682930506, -0.0499365004, -0.1440517176, -0.4103807464", \
-                 "5.535923849e-06, -0.001429388659, -0.005491992084, -0.01703956908, -0.04996909897, -0.1438722995, -0.4100888191", \
-                 "7.55399409e-05, -0.001388008237, -0.005518513037, -0.01716203722, -0.05013727265, -0.1439047405, -0.4099474554", \
-                 "0.001517093057, -7.071163324e-07, -0.004269916311, -0.01623418247, -0.04969773086, -0.1437787442, -0.4098267741", \
-                 "0.006538047126, 0.004937680952, 0.0004478673485, -0.01205007902, -0.04655911061, -0.1419987694, -0.4089806588");
+          values("0.01574076244, 0.01441290072, 0.01050129904, -0.0009629313772, -0.03401821475, -0.1280557057, -0.3942511589", \
+                 "0.01585539993, 0.01446488875, 0.01052655392, -0.0009354025225, -0.0339303694, -0.1279156942, -0.3940828703", \
+                 "0.01606326163, 0.01457666511, 0.01037382051, -0.001274672281, -0.03428955875, -0.1282151866, -0.3943517716", \
+                 "0.01510732332, 0.0136685706, 0.009682574049, -0.001816688256, -0.03469797243, -0.1284746456, -0.3945042986", \
+                 "0.01492892855, 0.0134816196, 0.009358643089, -0.002243634345, -0.03515325656, -0.1287935786, -0.3946670962", \
+                 "0.01621681292, 0.0146981303, 0.01043901963, -0.001498858051, -0.03490288344, -0.1288710549, -0.3947634706", \
+                 "0.02115260507, 0.01955416521, 0.01507076871, 0.002590873852, -0.03187497197, -0.1272274252, -0.3940736228");
         }
       }
     }

@@ -125,11 +125,11 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         related_pg_pin : "VPWR";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001518757721, -0.001539538793, -0.001700957222, -0.001911958855, -0.002065148662, -0.001890683354, -0.0008238036611");
+          values("0.008927288117, 0.00893731166, 0.008833987596, 0.008634001909, 0.008515438524, 0.008758555863, 0.009938329341");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.02387078102, 0.02366637295, 0.02350104276, 0.02338982035, 0.02342358754, 0.02379130805, 0.02506507506");
+          values("0.01759960226, 0.0173756708, 0.01720192498, 0.01707996731, 0.01712311772, 0.01751076246, 0.01881104486");
         }
       }
     }
@@ -157,11 +157,11 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         related_pg_pin : "VPWR";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.007429382958, -0.008224397571, -0.008831876965, -0.009276528282, -0.009594389129, -0.009831818952, -0.01001812758");
+          values("-0.01263800309, -0.01285836874, -0.01286065026, -0.01287865791, -0.01289685631, -0.01291251264, -0.01292595621");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.007291296042, 0.007834118829, 0.008647233635, 0.009204152718, 0.009564765871, 0.009819083448, 0.01001233362");
+          values("0.01247483371, 0.01267265126, 0.01278570114, 0.01284845589, 0.01288378769, 0.01290680256, 0.01292336139");
         }
       }
     }
@@ -303,24 +303,24 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.0548441761, 0.05484417595, 0.05484415734, 0.05484415498, 0.05484419982, 0.05484425421, 0.05484438588", \
-                 "0.0548247265, 0.05482469034, 0.05482467174, 0.05482470538, 0.05482473221, 0.05482471461, 0.05482484628", \
-                 "0.05471337137, 0.05471333522, 0.05471335261, 0.05471338625, 0.05471343109, 0.05471348548, 0.05471359915", \
-                 "0.05435114142, 0.05435110526, 0.05435103265, 0.0543511563, 0.05435120113, 0.05435121953, 0.0543513332", \
-                 "0.05411658495, 0.0541165668, 0.05411654819, 0.05411654583, 0.05411657267, 0.05411660906, 0.05411670473", \
-                 "0.05399386858, 0.05399383243, 0.05399388582, 0.05399393746, 0.0539939283, 0.05399392869, 0.05399402436", \
-                 "0.05412722095, 0.05412720279, 0.05412722018, 0.05412719982, 0.05412729866, 0.05412729905, 0.05412741273");
+          values("0.02937081582, 0.02934644112, 0.02930346801, 0.02935522057, 0.02934307696, 0.02934277204, 0.02934334721", \
+                 "0.02928667337, 0.02930783687, 0.02929439456, 0.02925878052, 0.02928057951, 0.02927811999, 0.02927792657", \
+                 "0.02919847204, 0.02922340293, 0.02915809182, 0.02915488498, 0.02917829137, 0.02917729525, 0.02917781103", \
+                 "0.02881459797, 0.02882289507, 0.02888566476, 0.02882116431, 0.02883044251, 0.02882978839, 0.02882901716", \
+                 "0.02851325453, 0.02848646242, 0.02850777631, 0.02854643207, 0.02852299886, 0.02852213954, 0.02852239072", \
+                 "0.02835846993, 0.02838076203, 0.02830086552, 0.02831100387, 0.02832703747, 0.02832753355, 0.02832794672", \
+                 "0.02840051991, 0.0284221478, 0.02833995989, 0.02835387825, 0.02837152285, 0.02836995972, 0.0283703639");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.002487361364, 0.002487361208, 0.002487360601, 0.002487340242, 0.002486953077, 0.002486917472, 0.002486797144", \
-                 "0.00257890876, 0.002578890604, 0.002578871997, 0.002578851638, 0.002578932473, 0.002578356868, 0.00257827254", \
-                 "0.002548397392, 0.002548397236, 0.002548396629, 0.00254835827, 0.002548313105, 0.0025482055, 0.002548049172", \
-                 "0.002302604218, 0.002302982061, 0.002302387454, 0.002302349095, 0.002302375931, 0.002302322326, 0.002302201997", \
-                 "0.001732086754, 0.001732086598, 0.001732103991, 0.001732083632, 0.001732056468, 0.001731948863, 0.001731846534", \
-                 "0.001400725183, 0.001400725027, 0.00140074242, 0.001400884061, 0.001400712896, 0.001400605291, 0.001400502963", \
-                 "0.001534874227, 0.00153487407, 0.001534621463, 0.001534889104, 0.00153480794, 0.001534844335, 0.001534742006");
+          values("0.02398316688, 0.02402650638, 0.02397220227, 0.02387062723, 0.02379453142, 0.0238917091, 0.02387426447", \
+                 "0.02369413943, 0.02371936373, 0.02394844082, 0.02400728898, 0.02390610837, 0.02385272325, 0.02388409643", \
+                 "0.02395599706, 0.02403580275, 0.02403379764, 0.0239665522, 0.02376211999, 0.02388050707, 0.02387589465", \
+                 "0.02377956237, 0.02378450967, 0.02362700256, 0.02346138171, 0.02365267231, 0.02365065559, 0.02363026256", \
+                 "0.02315679293, 0.02315301202, 0.02297770471, 0.02281567487, 0.02306355026, 0.02304294674, 0.02302415032", \
+                 "0.02282092473, 0.02285193963, 0.02276051412, 0.02268711627, 0.02263194727, 0.02269600135, 0.02267494592", \
+                 "0.02287664139, 0.02293191128, 0.02285489837, 0.02285461293, 0.02265814033, 0.0227803308, 0.02278331078");
         }
       }
       internal_power() {
@@ -355,24 +355,24 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.06377439752, 0.06377619738, 0.06378330686, 0.06380972883, 0.06389495089, 0.06409520573, 0.06438769153", \
-                 "0.06264934608, 0.06265114595, 0.06265796743, 0.06268318341, 0.06276521948, 0.06295904832, 0.06324435214", \
-                 "0.06158410379, 0.06158584966, 0.06159250914, 0.06161718513, 0.06169801522, 0.0618910341, 0.06217912794", \
-                 "0.06071243337, 0.06071353123, 0.0607195967, 0.0607419507, 0.06081615682, 0.06099873576, 0.06127788365", \
-                 "0.06014051059, 0.06014182445, 0.06014682794, 0.06016552794, 0.0602288081, 0.06039189313, 0.0606572171", \
-                 "0.06004230771, 0.06004309958, 0.06004619505, 0.06005789307, 0.06009899725, 0.06021422038, 0.06042597648", \
-                 "0.06241662819, 0.06241686206, 0.06241785154, 0.06242144953, 0.06243477968, 0.06247649082, 0.06256917706");
+          values("0.0354476871, 0.03545608679, 0.03554884485, 0.03552201407, 0.03554433417, 0.03562748278, 0.03573823988", \
+                 "0.03442660908, 0.03440884157, 0.03434123733, 0.03440468864, 0.03443862606, 0.03452256229, 0.03463292128", \
+                 "0.03367964691, 0.03365207867, 0.03364934503, 0.03370689201, 0.03371878357, 0.03378791006, 0.03388601629", \
+                 "0.03334742512, 0.03332321493, 0.03325728883, 0.03331848413, 0.03334402976, 0.03341659593, 0.03351529776", \
+                 "0.03302032317, 0.03302134142, 0.03292766547, 0.03297901741, 0.03301081547, 0.03307509604, 0.03317452863", \
+                 "0.03304819797, 0.03306929859, 0.03308393587, 0.03304606346, 0.03307236386, 0.03310968564, 0.03316696851", \
+                 "0.03549062921, 0.03551052626, 0.03546107525, 0.03548501418, 0.03549899246, 0.03549128321, 0.0354648553");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.0007629099159, 0.0007629133816, 0.0007629200631, 0.0007629306261, 0.000762937088, 0.0007629167294, 0.0007628071328", \
-                 "0.001231328281, 0.001231329947, 0.001231334829, 0.001231347211, 0.001231360879, 0.001231349525, 0.001231241741", \
-                 "0.001267315191, 0.001267313257, 0.001267312742, 0.001267307131, 0.001267304618, 0.001267286098, 0.00126717834", \
-                 "0.001017159566, 0.001017159433, 0.001017155303, 0.001017149702, 0.001017132821, 0.001017099965, 0.001016986846", \
-                 "0.0009707071853, 0.0009707070531, 0.0009707047425, 0.0009707027369, 0.0009706912963, 0.0009706621301, 0.0009705472957", \
-                 "0.002171562508, 0.002171562376, 0.002171561854, 0.002171559866, 0.00217155205, 0.002171522978, 0.002171408277", \
-                 "0.006811821989, 0.006811821856, 0.006811819541, 0.006811819328, 0.006811809681, 0.00681178062, 0.006811664261");
+          values("0.0288823833, 0.02883414059, 0.02865458385, 0.02864931167, 0.02890985817, 0.02900727358, 0.02921707928", \
+                 "0.02891920488, 0.02897815517, 0.02898648033, 0.02895836204, 0.02887220706, 0.02915407309, 0.02938627048", \
+                 "0.02893740111, 0.02898651107, 0.02894415943, 0.02885014281, 0.02877517177, 0.02901552686, 0.02922706549", \
+                 "0.02811425812, 0.02800829193, 0.02793055423, 0.02818236593, 0.02830029656, 0.02839350693, 0.02861645376", \
+                 "0.02765965677, 0.02759367902, 0.02764115727, 0.02804568721, 0.02792885567, 0.02800575604, 0.02824051983", \
+                 "0.02886829557, 0.02876969619, 0.02867402947, 0.02881678706, 0.02897578346, 0.02903785704, 0.02922969711", \
+                 "0.03356061341, 0.03360140846, 0.03354398165, 0.03350324838, 0.03334149086, 0.03355611941, 0.0337249069");
         }
       }
     }

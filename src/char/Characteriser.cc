@@ -147,7 +147,7 @@ Characteriser::commonValues(const CellPlan &plan, const std::string &title) cons
 
 CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
                              std::vector<spice::DeckJob> &jobs) const {
-  CellPlan plan{reference, netlist, {}, {}, {}, {}};
+  CellPlan plan{reference, netlist, {}, {}, {}, {}, {}, {}};
   const std::string shortName = shortCellName(reference.name);
   for (const auto &pg : reference.pgPins)
     if ((pg.pgType == "primary_power" || pg.pgType == "backup_power") &&
@@ -157,6 +157,24 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
     throw UserError("CHR", 10, "cell " + shortName +
                                    ": no power pin of the Liberty feeds a "
                                    "device of the netlist");
+  // The nwell is tied to the power pin whose related_bias_pin it is; when
+  // that pin feeds no device (lpflow_clkbufkapwr_2: every pFET sits on
+  // KAPWR), to the one supply that does, since the well sits at the
+  // potential of its pFETs' sources.
+  for (const auto &pg : reference.pgPins)
+    if (pg.pgType == "nwell")
+      for (const auto &p : reference.pgPins)
+        if (p.relatedBiasPin == pg.name &&
+            std::find(plan.supplies.begin(), plan.supplies.end(), p.name) !=
+                plan.supplies.end())
+          plan.nwellSupply = p.name;
+  if (plan.nwellSupply.empty() && plan.supplies.size() == 1)
+    plan.nwellSupply = plan.supplies.front();
+  if (plan.nwellSupply.empty())
+    throw UserError("CHR", 32, "cell " + shortName +
+                                   ": no supply of the Liberty is the nwell's "
+                                   "bias (related_bias_pin) and the cell has "
+                                   "several supplies");
   const std::vector<std::string> inputs = inputPins(reference);
   const auto &latch = reference.latch;
 
@@ -284,8 +302,9 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
         job.points = static_cast<int>(rows.size() * a.loads.size());
         job.expected = {"w", "q_in_1", "q_in_2", "delay1", "delay2", "trans1",
                         "trans2", "q_vpwr_1", "q_vpwr_2", "q_kapwr_1",
-                        "q_kapwr_2", "i_vpwr_1", "i_vpwr_2", "i_kapwr_1",
-                        "i_kapwr_2"};
+                        "q_kapwr_2", "q_vpb_1", "q_vpb_2", "i_vpwr_1",
+                        "i_vpwr_2", "i_kapwr_1", "i_kapwr_2", "i_vpb_1",
+                        "i_vpb_2"};
         if (a.deck == "latch_enable.sp")
           job.expected.push_back("q_in_3");
         a.jobs.push_back(jobs.size());
@@ -363,8 +382,9 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
       job.text = spice::DeckTemplate::load("hidden.sp").fill(v);
       job.points = static_cast<int>(h.slews.size());
       job.expected = {"w", "q_in_1", "q_in_2", "q_vpwr_1", "q_vpwr_2",
-                      "q_kapwr_1", "q_kapwr_2", "i_vpwr_1", "i_vpwr_2",
-                      "i_kapwr_1", "i_kapwr_2", "vout_min", "vout_max"};
+                      "q_kapwr_1", "q_kapwr_2", "q_vpb_1", "q_vpb_2",
+                      "i_vpwr_1", "i_vpwr_2", "i_kapwr_1", "i_kapwr_2",
+                      "i_vpb_1", "i_vpb_2", "vout_min", "vout_max"};
       h.job = jobs.size();
       jobs.push_back(std::move(job));
       plan.hidden.push_back(std::move(h));
@@ -515,20 +535,27 @@ Cell Characteriser::assemble(const CellPlan &plan,
 
   // Energy of supply `s` in window k (1 or 2) of a point, in pJ, less the
   // leakage over the window and, for the output's own supply, the 1/2 C V^2
-  // that the load stores or gives back.
+  // that the load stores or gives back. The nwell's supply adds the nwell's
+  // (VPB source) charge.
   auto energy = [&](const spice::PointMeasures &m, const std::string &s, int k,
                     double loadPf, bool outputSupply) {
-    std::string key = lower(s);
-    double q = m.at("q_" + key + "_" + std::to_string(k));
-    double iLeak = 0.5 * (m.at("i_" + key + "_1") + m.at("i_" + key + "_2"));
-    double e = -vdd * (q - iLeak * m.at("w"));
+    auto netCharge = [&](const std::string &key) {
+      double q = m.at("q_" + key + "_" + std::to_string(k));
+      double iLeak = 0.5 * (m.at("i_" + key + "_1") + m.at("i_" + key + "_2"));
+      return q - iLeak * m.at("w");
+    };
+    double q = netCharge(lower(s));
+    if (s == plan.nwellSupply)
+      q += netCharge("vpb");
+    double e = -vdd * q;
     if (outputSupply)
       e -= 0.5 * loadPf * 1e-12 * vdd * vdd;
     return e * 1e12;
   };
   auto checkSettled = [&](const spice::PointMeasures &m, const std::string &deck,
                           size_t point) {
-    for (const char *k : {"i_vpwr_1", "i_vpwr_2", "i_kapwr_1", "i_kapwr_2"})
+    for (const char *k : {"i_vpwr_1", "i_vpwr_2", "i_kapwr_1", "i_kapwr_2",
+                          "i_vpb_1", "i_vpb_2"})
       if (std::fabs(m.at(k)) > 1e-6)
         throw InternalError("CHR", 20,
                             "deck " + deck + ", point " + std::to_string(point) +

@@ -80,6 +80,10 @@ struct CellPlan {
   std::vector<HiddenPlan> hidden;
   std::vector<ConstraintPlan> constraints;
   LeakagePlan leakage;
+  // The supply whose energy group also books the nwell's (VPB) charge: pFET
+  // drain junctions and gate-to-body capacitance sit on the nwell, which is
+  // tied to a supply, so its charge is that supply's energy (docs/energy.md).
+  std::string nwellSupply;
 };
 
 class Characteriser {

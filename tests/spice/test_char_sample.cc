@@ -117,12 +117,7 @@ TEST_F(SampleChar, MediansAgainstShippedTables) {
   std::cout << chr::formatCompareSummary(s);
   for (const auto &v : s.cells) {
     EXPECT_LE(v.timingMedian, s.timingBound) << v.cell;
-    // lpflow_isobufsrc_4's power median stands at 41.9% (plain netlist,
-    // estimated junctions): its hidden powers are half the kit's and the
-    // arcs are net of them; see reports/vs_shipped.md. It is printed above
-    // and not asserted; the other cells are.
-    if (v.cell != "lpflow_isobufsrc_4")
-      EXPECT_LE(v.powerMedian, s.powerBound) << v.cell;
+    EXPECT_LE(v.powerMedian, s.powerBound) << v.cell;
   }
 }
 

@@ -111,11 +111,11 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         related_pg_pin : "VPWR";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.0008139982251, -0.0008835884249, -0.00095066398, -0.001000893746, -0.001036765036, -0.001063363606, -0.001084058643");
+          values("-0.001366703482, -0.00137536303, -0.001373224031, -0.001374502704, -0.001376184928, -0.001377741777, -0.001379115534");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.0007830789549, 0.0008387413951, 0.00092993552, 0.0009932663143, 0.001033151804, 0.001061890094, 0.001083443217");
+          values("0.001336887518, 0.00134776319, 0.001362755809, 0.001370031096, 0.001374251432, 0.001376919723, 0.001378761846");
         }
       }
     }
@@ -132,11 +132,11 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         related_pg_pin : "VPWR";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.0007202123122, -0.0007675716781, -0.0008372325949, -0.0009418716665, -0.0009373870931, -0.000715036664, 3.926223464e-05");
+          values("0.0007485754114, 0.0007071981076, 0.0007355589223, 0.0006085831949, 0.0006109634355, 0.0008386198911, 0.001605786307");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.005834808808, 0.005681566422, 0.005626336105, 0.005613239814, 0.005673882947, 0.005900130736, 0.006580081481");
+          values("0.004772484231, 0.004619137028, 0.004560431302, 0.004543700895, 0.004602456416, 0.004831312571, 0.005514353953");
         }
       }
     }
@@ -252,24 +252,24 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.0073928667, 0.008839866881, 0.01255278836, 0.02203279241, 0.04662983822, 0.1112636234, 0.2817637314", \
-                 "0.007451776289, 0.00889732172, 0.01259810392, 0.02208009864, 0.04668963631, 0.1113314136, 0.2818345865", \
-                 "0.00745024748, 0.00887693243, 0.01255197083, 0.0220288424, 0.04666368768, 0.111326129, 0.2818381314", \
-                 "0.007330519609, 0.008717458821, 0.01237610212, 0.02184645869, 0.04651966107, 0.1112316383, 0.2817706605", \
-                 "0.007277724333, 0.008658861775, 0.01227719692, 0.02171331064, 0.04639266728, 0.1111512278, 0.2817309653", \
-                 "0.007395694231, 0.008751425971, 0.01232822506, 0.02172428487, 0.04638059871, 0.1111637813, 0.2817917983", \
-                 "0.0079967319, 0.009327099386, 0.01285851408, 0.02219803375, 0.04680556428, 0.1115808239, 0.2822470165");
+          values("0.008204450266, 0.009655333956, 0.01336833278, 0.02285432755, 0.04746233529, 0.1121128775, 0.2826337565", \
+                 "0.008238399958, 0.009678194129, 0.01338255165, 0.02286941977, 0.04748947459, 0.1121478976, 0.2826718651", \
+                 "0.008180215925, 0.009611897148, 0.01329963715, 0.02278746188, 0.04743501183, 0.112114622, 0.2826474418", \
+                 "0.008065326573, 0.00943571233, 0.01309806671, 0.02257229101, 0.04725500327, 0.111982715, 0.2825419168", \
+                 "0.007966800837, 0.009343618255, 0.01296367976, 0.02240522711, 0.04709308341, 0.1118665382, 0.2824658632", \
+                 "0.008060192377, 0.009419702693, 0.01299605317, 0.02239549232, 0.04705943199, 0.1118559763, 0.2825023097", \
+                 "0.008652611502, 0.00998391936, 0.01351718178, 0.02285893647, 0.04747206241, 0.1122579436, 0.282940253");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.00912440892, 0.007850820701, 0.004497104181, -0.004503999375, -0.02871619276, -0.09313571515, -0.2635290068", \
-                 "0.008967470069, 0.0076956149, 0.004329334303, -0.004670201581, -0.02887907771, -0.09330038381, -0.2636953553", \
-                 "0.00882315878, 0.00754669733, 0.004174318128, -0.004828998104, -0.02903853162, -0.0934581673, -0.2638511673", \
-                 "0.008689264549, 0.007414619361, 0.004040362055, -0.004975936571, -0.02918543679, -0.09359950701, -0.2639900266", \
-                 "0.008600847093, 0.007308800935, 0.003913988675, -0.005123529796, -0.02932397956, -0.09371527145, -0.2640914025", \
-                 "0.008595594931, 0.007280227471, 0.003845095961, -0.005245144828, -0.02945224299, -0.09381109898, -0.264161213", \
-                 "0.00897255564, 0.007604469326, 0.004095119225, -0.005075538714, -0.02932814058, -0.09367217296, -0.2639930069");
+          values("0.008275731706, 0.007002628956, 0.003637568599, -0.00536664611, -0.02958269157, -0.09401658835, -0.264426544", \
+                 "0.008114776858, 0.006839657309, 0.003484101272, -0.005522840095, -0.02974077713, -0.09417381166, -0.2645838926", \
+                 "0.008013142805, 0.006734594988, 0.003374247435, -0.00563958046, -0.02985933843, -0.09429175902, -0.2647023245", \
+                 "0.007935956253, 0.00665830855, 0.00329181953, -0.005729184054, -0.02994883525, -0.09437608648, -0.2647828761", \
+                 "0.007875718857, 0.006588136855, 0.003198848059, -0.005845263306, -0.03005570265, -0.09445926387, -0.2648509505", \
+                 "0.007894550977, 0.006579708233, 0.003140569155, -0.0059496124, -0.03016328871, -0.09453278075, -0.2648967712", \
+                 "0.008276366142, 0.0069108393, 0.003399149215, -0.005771351071, -0.03002931053, -0.09437917353, -0.2647117911");
         }
       }
       internal_power() {
@@ -278,24 +278,24 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.007860344185, 0.009296966998, 0.01299383117, 0.02249654147, 0.04712773613, 0.1117732396, 0.2822743977", \
-                 "0.007875373281, 0.009305674493, 0.01300289327, 0.02250517157, 0.04713636623, 0.1117815818, 0.2822825653", \
-                 "0.007846296329, 0.009281822941, 0.01297789692, 0.02248042721, 0.04711306188, 0.1117585118, 0.2822589651", \
-                 "0.007777478478, 0.00921115469, 0.01290318767, 0.02240285596, 0.04704236663, 0.111692587, 0.2821927004", \
-                 "0.007694718789, 0.009088609601, 0.01276683298, 0.02226237927, 0.04692345394, 0.1115982808, 0.2821088703", \
-                 "0.007551898204, 0.008960027016, 0.01261286499, 0.02209363329, 0.04677261795, 0.1114827251, 0.2820136984", \
-                 "0.007446457967, 0.008833710379, 0.01246510135, 0.02192493565, 0.04661326231, 0.1113571555, 0.28191569");
+          values("0.00794153018, 0.009376103996, 0.0130755343, 0.02257828886, 0.04720969899, 0.1118552865, 0.2823566623", \
+                 "0.007942551827, 0.009378984864, 0.01307353195, 0.02257552295, 0.04720656156, 0.1118516372, 0.2823527335", \
+                 "0.007915634355, 0.009354844791, 0.01305221931, 0.02255514884, 0.04718801679, 0.111833482, 0.2823340935", \
+                 "0.007849936509, 0.009275240685, 0.01297114389, 0.02247081883, 0.0471103952, 0.1117607011, 0.2822610644", \
+                 "0.007758044587, 0.009170990683, 0.01284065709, 0.02233638949, 0.0469974233, 0.1116721874, 0.2821829196", \
+                 "0.007621076357, 0.009028922513, 0.01268378428, 0.02216433494, 0.04684343769, 0.1115535394, 0.2820846867", \
+                 "0.007513584203, 0.008901853199, 0.01253124046, 0.02199134096, 0.04667969338, 0.1114236252, 0.2819823288");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.008304305905, 0.007032594718, 0.003673381494, -0.005342362209, -0.02956957735, -0.09401012173, -0.264428366", \
-                 "0.008279306781, 0.007002690593, 0.00363896657, -0.005368079533, -0.02959408687, -0.09403551308, -0.2644537394", \
-                 "0.008183118629, 0.006906435841, 0.003532759617, -0.005478093486, -0.02970287682, -0.09414277454, -0.2645607588", \
-                 "0.008104075158, 0.00682894037, 0.003458050546, -0.005557145957, -0.02978217769, -0.09422142152, -0.2646388907", \
-                 "0.008029723629, 0.006747703841, 0.003380298817, -0.005633778086, -0.02986113902, -0.09429969472, -0.2647163322", \
-                 "0.007969705204, 0.006694001616, 0.003320613392, -0.005703842311, -0.02992822065, -0.09436285571, -0.2647776044", \
-                 "0.007925118413, 0.006648151225, 0.003272928801, -0.005765221302, -0.02998869424, -0.09441401608, -0.26482262");
+          values("0.00776834912, 0.006497737676, 0.003135579519, -0.005873061039, -0.03009943557, -0.09454047058, -0.2649587124", \
+                 "0.007730455307, 0.006459683304, 0.003104341206, -0.005904452532, -0.0301282914, -0.09456742274, -0.2649852529", \
+                 "0.007640346135, 0.006359837931, 0.002997933574, -0.006018454725, -0.03024648399, -0.09468676417, -0.2651043413", \
+                 "0.007556934309, 0.006279819825, 0.002918262147, -0.006097605411, -0.03032517388, -0.09476456024, -0.2651816667", \
+                 "0.007477855147, 0.006197050303, 0.002836708706, -0.006184308653, -0.0304091953, -0.09484649025, -0.2652628472", \
+                 "0.007412669297, 0.006133799093, 0.002765686716, -0.006256412983, -0.03048289677, -0.09491785635, -0.265332359", \
+                 "0.007360755329, 0.006081588305, 0.002701143767, -0.006330387031, -0.03055482296, -0.09498095749, -0.265389699");
         }
       }
     }

@@ -18,6 +18,11 @@ cell (VPWR, KAPWR; each has its own voltage source, so they are measured separat
   KAPWR cells), so `fall_power` goes negative at large loads;
 - one `internal_power` group is written per supply with `related_pg_pin`; a supply that feeds no device
   (VPWR on lpflow_clkbufkapwr_2) gets no group.
+- the nwell (VPB, its own source in every deck) holds the pFET drain and source junctions and the pFET
+  gate-to-body capacitance, and it is tied to a supply in the chip, so its charge is added to that supply's
+  integral (and its static current to that supply's): the power pin whose `related_bias_pin` is VPB (VPWR in
+  all seven cells), or, where that pin feeds no device (lpflow_clkbufkapwr_2, lpflow_clkinvkapwr_8: every
+  pFET sits on KAPWR), the cell's one supply.
 
 Hidden power (input pins) uses the same rule without the load term, measured in the states that hold the
 output (the mean of them where there are several). As in the kit's library it carries no `when`: OpenSTA books
@@ -31,15 +36,51 @@ supply energy, once. The kit's tables follow this: on lpflow_isobufsrc_4 the shi
 
 | cell | table | ours | shipped |
 |---|---|---|---|
-| lpflow_clkbufkapwr_2 (KAPWR) | rise_power | 0.0073 … 0.4647 | 0.0104 … 0.4625 |
-| | fall_power | 0.0102 … −0.4441 | 0.0146 … −0.4395 |
-| lpflow_inputiso1n_1 (VPWR) | rise_power | 0.0047 … 0.2791 | 0.0095 … 0.2800 |
-| | fall_power | 0.0079 … −0.2647 | 0.0075 … −0.2639 |
+| lpflow_clkbufkapwr_2 (KAPWR) | rise_power | 0.0094 … 0.4666 | 0.0104 … 0.4625 |
+| | fall_power | 0.0129 … −0.4417 | 0.0146 … −0.4395 |
+| lpflow_inputiso1n_1 (VPWR) | rise_power | 0.0082 … 0.2826 | 0.0095 … 0.2800 |
+| | fall_power | 0.0080 … −0.2647 | 0.0075 … −0.2639 |
 
 Both cells agree with the shipped tables in sign and trend across the load axis: rise_power grows with the
 load, fall_power falls through zero to −½·C·V²-sized values at the largest load, and at the largest load both
-edges agree within 1%. At small loads ours are lower: the plain netlists carry neither junction areas nor wiring
-capacitance; with `--netlist-source extracted` (Magic on the kit's layout) the power median error of
-lpflow_clkbufkapwr_2 falls from 15.9% to 1.4% (reports/vs_shipped_extracted.md).
+edges agree within 1%. At small loads ours are mostly lower: the plain netlists carry estimated junction areas
+and no wiring capacitance; with `--netlist-source extracted` (Magic on the kit's layout) every cell's power
+median error is 1.5–11.8% (reports/vs_shipped_extracted.md).
 
 The test `SampleChar.KapwrEnergyConventionOnClkbufkapwr2` re-measures this on every CI run.
+
+## The nwell's charge (lpflow_isobufsrc_4, 2026-12)
+
+Until the nwell was measured, lpflow_isobufsrc_4 missed the power bound (median 41.9%) once junction areas
+were estimated (10.9% without them). Its decks rerun with a charge measure on VPB (plain netlist, slew index 2,
+energies in pJ, VPWR | VPB):
+
+| edge | VPWR | VPB |
+|---|---|---|
+| hidden A rise (SLEEP = 1) | −0.0017 | +0.0107 |
+| hidden A fall | +0.0235 | −0.0062 |
+| hidden SLEEP rise (A = 0) | −0.0088 | −0.0040 |
+| hidden SLEEP fall | +0.0087 | +0.0042 |
+| SLEEP rise, X falls (A = 1), load 0.0005 pF | −0.0078 | +0.0119 |
+| SLEEP fall, X rises | +0.0494 | −0.0117 |
+
+A pFET drain junction sits between its node and the nwell: when the node rises, VPWR gives the charge and the
+nwell takes the junction's share back; when it falls, the nwell gives it. With VPB left out, VPWR was booked
+C_j·ΔV·V too much on every rising node and as much too little on every falling one. On this cell that is large:
+8 pFETs on the inner node a_27_297#, 4 on X, 1 on a_419_21#, and the pFET gates of SLEEP and a_419_21# couple to
+the nwell. Hidden powers came out half the kit's (SLEEP ±0.008 against ±0.016) and of the wrong sign for A
+rising (−0.0021 against +0.0073); the output arcs, net of them, were off by the same amounts (X SLEEP
+fall_power[0,3] −0.0175 against −0.0017). With VPB in VPWR (slew index 2): hidden A rise +0.0088 (kit
++0.0069), A fall +0.0172 (+0.0209), SLEEP rise −0.0129 (−0.0155), SLEEP fall +0.0128 (+0.0163); X SLEEP
+fall_power over the loads 0.0161, 0.0146, 0.0104, −0.0013, −0.0343, −0.1282, −0.3944 against the kit's
+0.0145, 0.0131, 0.0091, −0.0025, −0.0354, −0.1292, −0.3953. The cell's power median is 3.7%.
+
+On lpflow_clkbufkapwr_2 and lpflow_clkinvkapwr_8 (nwell booked to KAPWR, their one supply) the plain-netlist
+power median rose from 2.2% to 6.4% and from 1.3% to 9.5%; with extracted netlists
+it is 1.5% and 2.2% (1.4% and 1.3% in the extracted report this replaces).
+
+Still open: the hidden A deck (SLEEP = 1) starts from the DC operating point, where the floating node a_27_297#
+sits at 1.80 V; the first A rise pulls it to 0.77 V through the X-side pFETs and it does not come back within
+the windows. After one extra A period it toggles between 0.97 V and 0.73 V, and the A rise then costs 0.0046
+pJ (VPWR + VPB) instead of 0.0089, the fall 0.0173 instead of 0.0177 (kit 0.0069 and 0.0209). Both states
+occur in use (the first A rise after a long SLEEP hold, and steady toggling); the deck is unchanged.

@@ -32,7 +32,7 @@ Exit code 3 on failure.
 | `inputiso1n_1_rise_fall_swapped.lib` | cell_rise ↔ cell_fall on A->X | A->X cell_rise 354% at [6,0] (model 0.5387, direct 0.1186 ns); cell_fall 78% |
 | `isobufsrc_4_cap_in_fF.lib` | pin A capacitance ×1000 (fF under pF) | pin A capacitance 99900% (model 2.0566, direct 0.0020566 pF) |
 | `isobufsrc_4_wrong_sense.lib` | SLEEP->X positive_unate | SLEEP->X timing_sense, entry [0]: model positive_unate, direct negative_unate |
-| `clkbufkapwr_2_energy_on_vpwr.lib` | A->X group related_pg_pin KAPWR → VPWR | both groups named; KAPWR rise_power 100% at [0,0] (model 0, direct 0.00765 pJ); VPWR rise_power at [6,6] model 0.4656 pJ, direct 0 |
+| `clkbufkapwr_2_energy_on_vpwr.lib` | A->X group related_pg_pin KAPWR → VPWR | both groups named; KAPWR rise_power 100% at [0,0] (model 0, direct 0.00961 pJ); VPWR rise_power at [6,6] model 0.4673 pJ, direct 0 |
 | `inputiso1n_1_pullup_2L.spice` | X7 (output pull-up) l 0.15 → 0.30 µm | A->X cell_rise 49% at [0,6] (model 1.290, direct 2.537 ns), and 11 more tables |
 | `isobufsrc_4_pulldown_2L.spice` (earlier) | output pull-down l doubled | X A cell_fall (tests/spice/test_fault_pulldown.cc) |
 

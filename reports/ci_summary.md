@@ -12,20 +12,20 @@ clean sample cells, so a test's time is its own ngspice work). Not yet measured:
 | inputiso1n_1 rise/fall swapped | fail | A->X cell_rise [6,0] 354% (model 0.5387, direct 0.1186 ns) |
 | isobufsrc_4 capacitance in fF | fail | pin A capacitance 99900% (2.0566 vs 0.0020566 pF) |
 | isobufsrc_4 wrong sense | fail | SLEEP->X timing_sense: positive_unate vs measured negative_unate |
-| clkbufkapwr_2 energy on VPWR | fail | KAPWR group missing, rise_power [0,0] 100%; VPWR group [6,6] 0.4656 pJ vs 0 |
+| clkbufkapwr_2 energy on VPWR | fail | KAPWR group missing, rise_power [0,0] 100%; VPWR group [6,6] 0.4673 pJ vs 0 |
 | inputiso1n_1 pull-up length 2x (netlist) | fail | A->X cell_rise [0,6] 49% (1.290 vs 2.537 ns) |
 
-## OpenSTA against ngspice (2026-12-16, plain netlists with estimated junctions, unconditional hidden power)
+## OpenSTA against ngspice (plain netlists with estimated junctions, unconditional hidden power, nwell charge booked to its supply)
 
 | check | STA | ngspice | agreement | bound |
 |---|---|---|---|---|
-| report_power internal, mapped iso_domain | 34.40 µW | 33.26 µW (supplies − switching − leakage) | +3.4% | 10% |
+| report_power internal, mapped iso_domain | 34.44 µW | 33.26 µW (supplies − switching − leakage) | +3.5% | 10% |
 | report_power total | | | +2.6% | 10% |
 | chain delay, rising input | 0.2716 ns | 0.2768 ns | −1.9% | 10% |
 | chain delay, falling input | 0.4109 ns | 0.4097 ns | +0.3% | 10% |
 
-Against the shipped tables (reports/vs_shipped.md): timing medians 5.3–22.1%, power medians 1.3–12.3%, except
-lpflow_isobufsrc_4 power 41.9% (printed, not asserted: its hidden powers are half the kit's, and its arcs are net of them).
+Against the shipped tables (reports/vs_shipped.md): timing medians 5.3–22.1%, power medians 3.7–9.5%, all asserted
+(lpflow_isobufsrc_4 was 41.9% before the nwell's charge was measured, docs/energy.md).
 
 Yosys maps each cell's function onto each of the 7 one-cell libraries and the iso_domain design onto the
 merged library (ABC uses inputiso0p_1, inputiso1n_1, clkinvkapwr_8 for the plain logic); OpenSTA reads the
