@@ -15,6 +15,7 @@
 #include <exception>
 #include <filesystem>
 #include <fstream>
+#include <iterator>
 #include <mutex>
 #include <sstream>
 #include <thread>
@@ -28,12 +29,36 @@ std::string anchorDir(const chr::FlowOptions& flow) {
   return (fs::temp_directory_path() / "yaps-anchors").string();
 }
 
+namespace {
+
+// Digest of the deck templates: an anchor measured with other decks (another
+// energy accounting, another window) must not serve, though the char options
+// are the same.
+const std::string& decksDigest() {
+  static const std::string digest = [] {
+    std::vector<fs::path> files;
+    for (const auto& e : fs::directory_iterator(spice::decksDir()))
+      if (e.path().extension() == ".sp") files.push_back(e.path());
+    std::sort(files.begin(), files.end());
+    std::string all;
+    for (const auto& f : files) {
+      std::ifstream in(f, std::ios::binary);
+      all += f.filename().string() + "\n";
+      all.append(std::istreambuf_iterator<char>(in), {});
+    }
+    return spice::sha256Hex(all);
+  }();
+  return digest;
+}
+
+} // namespace
+
 std::string anchorStem(const std::string& cell, const Condition& base,
                        const AnchorSteps& steps, const chr::FlowOptions& flow) {
   std::ostringstream key;
   key.precision(17);
   const chr::CharOptions& o = flow.charOptions;
-  key << "v1|" << o.vdd << "|" << o.tstep << "|" << o.options << "|" << o.windowBase
+  key << "v2|" << decksDigest() << "|" << o.vdd << "|" << o.tstep << "|" << o.options << "|" << o.windowBase
       << "|" << o.windowAtMaxLoad << "|" << flow.netlistSource << "|"
       << flow.referenceLiberty;
   for (const auto& [c, f] : flow.netlists) key << "|" << c << "=" << f;
