@@ -239,6 +239,10 @@ SurrogateOptions surrogateOptions(CLI::App &cmd) {
   }
   if (cmd.count("--model"))
     so.modelChoice = cmd.get_option("--model")->as<std::string>();
+  if (cmd.count("--joint-radius"))
+    so.jointWeightRadius = cmd.get_option("--joint-radius")->as<double>();
+  if (cmd.count("--joint-cubic"))
+    so.jointCubicTemperature = true;
   if (cmd.count("--max-distance"))
     so.policy.maxDistance = so.policy.maxStep =
         cmd.get_option("--max-distance")->as<double>();
@@ -371,8 +375,10 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   pre->add_option("--steps", "anchor steps hn,hp,hT in mV, mV, C")
       ->delimiter(',')
       ->expected(3);
-  pre->add_option("--model", "auto (per entry), or linear, quadratic, basis for every entry")
-      ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis"}));
+  pre->add_option("--model", "auto (per entry), or linear, quadratic, basis for every entry, or joint (timing and power from a polynomial over every anchor's runs)")
+      ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis", "joint"}));
+  pre->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)");
+  pre->add_flag("--joint-cubic", "joint model: a T^3 term when four or more temperatures are run");
   pre->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   pre->add_flag("--no-build", "use stored anchors only, never run ngspice");
   addRunner(pre, a);
@@ -389,8 +395,10 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   val->add_option("--steps", "anchor steps hn,hp,hT in mV, mV, C")
       ->delimiter(',')
       ->expected(3);
-  val->add_option("--model", "auto (per entry), or linear, quadratic, basis for every entry")
-      ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis"}));
+  val->add_option("--model", "auto (per entry), or linear, quadratic, basis for every entry, or joint (timing and power from a polynomial over every anchor's runs)")
+      ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis", "joint"}));
+  val->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)");
+  val->add_flag("--joint-cubic", "joint model: a T^3 term when four or more temperatures are run");
   val->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   val->add_flag("--no-build", "use stored anchors only, never build one");
   addCondition(val, a); // the base of --noise-study / --step-study

@@ -3,6 +3,7 @@
 
 #include "sens/CentralDifference.hh"
 #include "sens/FitStore.hh"
+#include "sens/JointQuadratic.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
 
@@ -268,18 +269,30 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
     if (d < bestD) { bestD = d; best = i; }
   }
   if (stats) stats->anchorsUsed = bases_.size();
-  if (fitted_.at(best).empty()) {
+  const bool joint = options_.modelChoice == "joint";
+  for (size_t ai = 0; ai < bases_.size(); ++ai) {
+    if (!fitted_.at(ai).empty() || (ai != best && !joint)) continue;
     AnchorStore store(anchorDir(flow_));
     for (const auto& cell : cells_) {
-      auto an = store.load(anchorStem(cell, bases_[best], options_.steps, flow_));
+      auto an = store.load(anchorStem(cell, bases_[ai], options_.steps, flow_));
       if (!an)
         throw UserError("SNS", 57, "stored anchor for " + cell + " at " +
-                                       chr::conditionTag(bases_[best]) + " is unreadable");
-      fitted_[best].push_back(fit(std::move(*an)));
+                                       chr::conditionTag(bases_[ai]) + " is unreadable");
+      fitted_[ai].push_back(fit(std::move(*an)));
     }
   }
   std::vector<CellPrediction> out;
-  for (Fitted& f : fitted_.at(best)) {
+  for (size_t ci = 0; ci < fitted_.at(best).size(); ++ci) {
+    Fitted& f = fitted_.at(best)[ci];
+    JointFit jf;
+    if (joint) {
+      std::vector<const AnchorSamples*> all;
+      for (size_t ai = 0; ai < bases_.size(); ++ai) all.push_back(&fitted_[ai][ci].anchor.samples);
+      JointOptions jo;
+      jo.weightRadius = options_.jointWeightRadius;
+      jo.cubicTemperature = options_.jointCubicTemperature;
+      jf = jointPolynomial(all, target, jo);
+    }
     CellPrediction cp;
     cp.cell = f.anchor.cell;
     cp.header = f.anchor.header;
@@ -311,6 +324,10 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
           v = f.predictors[k].bases()[0].predict(jj, target);
           m = f.predictors[k].bases()[0].kind() == BasisKind::Subthreshold
                   ? "basis-subthreshold" : "basis-alpha";
+        } else if (joint && (static_cast<EntryKind>(k) == EntryKind::Timing ||
+                             static_cast<EntryKind>(k) == EntryKind::Power)) {
+          v = jf.values(i);
+          m = "joint";
         } else if (p.beyondTolerance[j]) {
           // No basis fitted well enough: the diagonal quadratic of the anchor.
           v += p.linearCurvatureError(jj);

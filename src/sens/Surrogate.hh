@@ -50,6 +50,10 @@ struct SurrogateOptions {
   // "auto" (per entry, the rule of docs/sensitivity.md), or one model for
   // every entry ("linear", "quadratic", "basis") for studies.
   std::string modelChoice = "auto";
+  // "joint": timing and power entries from one weighted polynomial over the
+  // runs of every stored anchor (sens/JointQuadratic.hh); the rest as "auto".
+  double jointWeightRadius = 0.0;
+  bool jointCubicTemperature = false;
   // Planted fault: −1 flips the sign of kvt in every basis model after its fit.
   double kvtSign = 1.0;
 };

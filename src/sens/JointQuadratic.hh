@@ -1,0 +1,37 @@
+// SPDX-License-Identifier: Apache-2.0
+#pragma once
+
+// A per-entry polynomial in (ΔVthn, ΔVthp, T) fitted by weighted least
+// squares to the runs of every stored anchor at once, evaluated at the target.
+// One anchor's seven runs give the diagonal quadratic; two anchors at
+// different temperatures add the ΔVthn·T and ΔVthp·T cross terms and turn the
+// temperature extrapolation of either anchor into an interpolation between
+// them; anchors at different thresholds add ΔVthn·ΔVthp.
+
+#include "sens/AnchorSamples.hh"
+
+#include <string>
+#include <vector>
+
+namespace yaps {
+
+struct JointOptions {
+  // Scales of the coordinates (the units of the distance in the weights).
+  ConditionScale scale{10.0, 10.0, 10.0};
+  // Weight of a run: 1 / (1 + (d / weightRadius)²), d its scaled distance to
+  // the target; 0 weighs every run equally.
+  double weightRadius = 0.0;
+  bool cubicTemperature = false; // T³ when four or more temperatures are run
+};
+
+struct JointFit {
+  Eigen::VectorXd values;          // predicted entries at the target
+  std::vector<std::string> terms;  // the columns used, e.g. "n*t"
+  Eigen::Index runs = 0;
+};
+
+// Throws UserError (SNS-0070) with no anchors or mismatched entry counts.
+JointFit jointPolynomial(const std::vector<const AnchorSamples*>& anchors,
+                         const Condition& target, const JointOptions& options = JointOptions());
+
+} // namespace yaps
