@@ -269,7 +269,12 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
     if (d < bestD) { bestD = d; best = i; }
   }
   if (stats) stats->anchorsUsed = bases_.size();
-  const bool joint = options_.modelChoice == "joint";
+  // Timing and power come from the joint polynomial over every anchor's runs
+  // when two or more anchors are stored ("auto"): on the 8 held-out points of
+  // docs/sensitivity.md it halved the entries over 5% and cut the median
+  // error threefold against the single-anchor per-entry rule.
+  const bool joint = options_.modelChoice == "joint" ||
+                     (options_.modelChoice == "auto" && bases_.size() >= 2);
   for (size_t ai = 0; ai < bases_.size(); ++ai) {
     if (!fitted_.at(ai).empty() || (ai != best && !joint)) continue;
     AnchorStore store(anchorDir(flow_));
