@@ -1,6 +1,8 @@
 * Yaps hidden-power deck: {{title}}
 * An input toggles while the other inputs hold the output; per input slew the
 * charge of every supply is integrated over the rising and the falling window.
+* One deck per held state; each is written as its own `when` group, and their
+* mean as the group of the switching states (docs/energy.md).
 {{models}}
 {{cell_subckt}}
 .temp {{temp}}

@@ -2,6 +2,8 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
   /*
     Yaps characterised model of lpflow_inputiso0p_1 at dVthn = +0 mV, dVthp = +0 mV, T = 25 C
     Every value comes from ngspice runs of the kit's transistor netlist (sky130 tt models).
+    Input-pin internal_power: one group per state that holds the output (its `when`, the energy measured there), and one whose `when` is the states in which the pin switches the output:
+    that group holds exactly the hidden energy the output arcs' internal_power is net of, so a toggle that switches the output costs hidden + arc = the whole supply energy, once (docs/energy.md).
   */
   define(yaps_condition, library, string);
   define(yaps_origin, library, string);
@@ -108,6 +110,19 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
+        when : "SLEEP";
+        rise_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("-0.001410253379, -0.001386528577, -0.001388043989, -0.001387443894, -0.001387069766, -0.001386891281, -0.00138681675");
+        }
+        fall_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.001384988347, 0.001375999283, 0.001382763331, 0.001384787046, 0.001385501374, 0.001385849059, 0.00138604347");
+        }
+      }
+      internal_power() {
+        related_pg_pin : "VPWR";
+        when : "!SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           values("-0.001410253379, -0.001386528577, -0.001388043989, -0.001387443894, -0.001387069766, -0.001386891281, -0.00138681675");
@@ -129,6 +144,19 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
+        when : "!A";
+        rise_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.001390785719, 0.001346523522, 0.00138594848, 0.001274582338, 0.001298203877, 0.001547390698, 0.002338087337");
+        }
+        fall_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.003635137499, 0.003484545342, 0.00341118896, 0.003381886618, 0.003430034957, 0.003643306378, 0.004294741517");
+        }
+      }
+      internal_power() {
+        related_pg_pin : "VPWR";
+        when : "A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           values("0.001390785719, 0.001346523522, 0.00138594848, 0.001274582338, 0.001298203877, 0.001547390698, 0.002338087337");

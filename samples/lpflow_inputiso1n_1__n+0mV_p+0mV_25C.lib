@@ -2,6 +2,8 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
   /*
     Yaps characterised model of lpflow_inputiso1n_1 at dVthn = +0 mV, dVthp = +0 mV, T = 25 C
     Every value comes from ngspice runs of the kit's transistor netlist (sky130 tt models).
+    Input-pin internal_power: one group per state that holds the output (its `when`, the energy measured there), and one whose `when` is the states in which the pin switches the output:
+    that group holds exactly the hidden energy the output arcs' internal_power is net of, so a toggle that switches the output costs hidden + arc = the whole supply energy, once (docs/energy.md).
   */
   define(yaps_condition, library, string);
   define(yaps_origin, library, string);
@@ -108,6 +110,19 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
+        when : "!SLEEP_B";
+        rise_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("-0.001366703482, -0.00137536303, -0.001373224031, -0.001374502704, -0.001376184928, -0.001377741777, -0.001379115534");
+        }
+        fall_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.001336887518, 0.00134776319, 0.001362755809, 0.001370031096, 0.001374251432, 0.001376919723, 0.001378761846");
+        }
+      }
+      internal_power() {
+        related_pg_pin : "VPWR";
+        when : "SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           values("-0.001366703482, -0.00137536303, -0.001373224031, -0.001374502704, -0.001376184928, -0.001377741777, -0.001379115534");
@@ -129,6 +144,19 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
+        when : "A";
+        rise_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.0007485754114, 0.0007071981076, 0.0007355589223, 0.0006085831949, 0.0006109634355, 0.0008386198911, 0.001605786307");
+        }
+        fall_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.004772484231, 0.004619137028, 0.004560431302, 0.004543700895, 0.004602456416, 0.004831312571, 0.005514353953");
+        }
+      }
+      internal_power() {
+        related_pg_pin : "VPWR";
+        when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           values("0.0007485754114, 0.0007071981076, 0.0007355589223, 0.0006085831949, 0.0006109634355, 0.0008386198911, 0.001605786307");

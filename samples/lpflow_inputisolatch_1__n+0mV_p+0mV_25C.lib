@@ -2,6 +2,8 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
   /*
     Yaps characterised model of lpflow_inputisolatch_1 at dVthn = +0 mV, dVthp = +0 mV, T = 25 C
     Every value comes from ngspice runs of the kit's transistor netlist (sky130 tt models).
+    Input-pin internal_power: one group per state that holds the output (its `when`, the energy measured there), and one whose `when` is the states in which the pin switches the output:
+    that group holds exactly the hidden energy the output arcs' internal_power is net of, so a toggle that switches the output costs hidden + arc = the whole supply energy, once (docs/energy.md).
   */
   define(yaps_condition, library, string);
   define(yaps_origin, library, string);
@@ -162,6 +164,19 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
       }
       internal_power() {
         related_pg_pin : "VPWR";
+        when : "!SLEEP_B";
+        rise_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("-0.001912942915, -0.001921133287, -0.001931326235, -0.001936311247, -0.001938360836, -0.001935835771, -0.001929670833");
+        }
+        fall_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.002029646045, 0.002044041713, 0.002066763565, 0.002080081493, 0.002088238444, 0.002093532449, 0.002097281787");
+        }
+      }
+      internal_power() {
+        related_pg_pin : "VPWR";
+        when : "SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           values("-0.001912942915, -0.001921133287, -0.001931326235, -0.001936311247, -0.001938360836, -0.001935835771, -0.001929670833");

@@ -2,6 +2,8 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
   /*
     Yaps characterised model of lpflow_isobufsrc_4 at dVthn = +0 mV, dVthp = +0 mV, T = 25 C
     Every value comes from ngspice runs of the kit's transistor netlist (sky130 tt models).
+    Input-pin internal_power: one group per state that holds the output (its `when`, the energy measured there), and one whose `when` is the states in which the pin switches the output:
+    that group holds exactly the hidden energy the output arcs' internal_power is net of, so a toggle that switches the output costs hidden + arc = the whole supply energy, once (docs/energy.md).
   */
   define(yaps_condition, library, string);
   define(yaps_origin, library, string);
@@ -108,6 +110,19 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
+        when : "SLEEP";
+        rise_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.008930791869, 0.008938216637, 0.008836742851, 0.008633615947, 0.008515420007, 0.008758550062, 0.009938358366");
+        }
+        fall_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.01759638355, 0.017375123, 0.01720195827, 0.01708002235, 0.01712307761, 0.01751076026, 0.01881105823");
+        }
+      }
+      internal_power() {
+        related_pg_pin : "VPWR";
+        when : "!SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           values("0.008930791869, 0.008938216637, 0.008836742851, 0.008633615947, 0.008515420007, 0.008758550062, 0.009938358366");
@@ -129,6 +144,19 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
+        when : "!A";
+        rise_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("-0.01260873395, -0.01284954799, -0.01285669569, -0.01287691883, -0.01289610519, -0.0129121884, -0.01292581472");
+        }
+        fall_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.01248081985, 0.01268320181, 0.01278990591, 0.01285021297, 0.01288455861, 0.0129071448, 0.01292350648");
+        }
+      }
+      internal_power() {
+        related_pg_pin : "VPWR";
+        when : "A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           values("-0.01260873395, -0.01284954799, -0.01285669569, -0.01287691883, -0.01289610519, -0.0129121884, -0.01292581472");

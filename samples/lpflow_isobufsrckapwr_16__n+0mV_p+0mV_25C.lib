@@ -2,6 +2,8 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
   /*
     Yaps characterised model of lpflow_isobufsrckapwr_16 at dVthn = +0 mV, dVthp = +0 mV, T = 25 C
     Every value comes from ngspice runs of the kit's transistor netlist (sky130 tt models).
+    Input-pin internal_power: one group per state that holds the output (its `when`, the energy measured there), and one whose `when` is the states in which the pin switches the output:
+    that group holds exactly the hidden energy the output arcs' internal_power is net of, so a toggle that switches the output costs hidden + arc = the whole supply energy, once (docs/energy.md).
   */
   define(yaps_condition, library, string);
   define(yaps_origin, library, string);
@@ -112,6 +114,7 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "KAPWR";
+        when : "SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           values("-1.195288804e-05, -3.422874613e-06, -5.707069904e-06, 2.229340023e-07, -7.218803095e-07, -2.922910218e-07, -2.484838692e-07");
@@ -123,6 +126,31 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
       }
       internal_power() {
         related_pg_pin : "VPWR";
+        when : "SLEEP";
+        rise_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.008927288117, 0.00893731166, 0.008833987596, 0.008634001909, 0.008515438524, 0.008758555863, 0.009938329341");
+        }
+        fall_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.01759960226, 0.0173756708, 0.01720192498, 0.01707996731, 0.01712311772, 0.01751076246, 0.01881104486");
+        }
+      }
+      internal_power() {
+        related_pg_pin : "KAPWR";
+        when : "!SLEEP";
+        rise_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("-1.195288804e-05, -3.422874613e-06, -5.707069904e-06, 2.229340023e-07, -7.218803095e-07, -2.922910218e-07, -2.484838692e-07");
+        }
+        fall_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("8.795765955e-06, 3.019224587e-06, 1.027069358e-07, 4.536877023e-07, 1.060052105e-07, 5.236703821e-08, 3.11887728e-08");
+        }
+      }
+      internal_power() {
+        related_pg_pin : "VPWR";
+        when : "!SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           values("0.008927288117, 0.00893731166, 0.008833987596, 0.008634001909, 0.008515438524, 0.008758555863, 0.009938329341");
@@ -144,6 +172,7 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "KAPWR";
+        when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           values("-5.94821452e-05, -1.323934027e-05, -4.122036715e-06, -1.753881239e-06, -7.525233258e-07, -3.24167116e-07, -1.400535468e-07");
@@ -155,6 +184,31 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
       }
       internal_power() {
         related_pg_pin : "VPWR";
+        when : "!A";
+        rise_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("-0.01263800309, -0.01285836874, -0.01286065026, -0.01287865791, -0.01289685631, -0.01291251264, -0.01292595621");
+        }
+        fall_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.01247483371, 0.01267265126, 0.01278570114, 0.01284845589, 0.01288378769, 0.01290680256, 0.01292336139");
+        }
+      }
+      internal_power() {
+        related_pg_pin : "KAPWR";
+        when : "A";
+        rise_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("-5.94821452e-05, -1.323934027e-05, -4.122036715e-06, -1.753881239e-06, -7.525233258e-07, -3.24167116e-07, -1.400535468e-07");
+        }
+        fall_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("2.11900208e-05, -1.280154787e-05, -4.693806715e-06, -1.951975019e-06, -8.504903058e-07, -3.70365736e-07, -1.608496848e-07");
+        }
+      }
+      internal_power() {
+        related_pg_pin : "VPWR";
+        when : "A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           values("-0.01263800309, -0.01285836874, -0.01286065026, -0.01287865791, -0.01289685631, -0.01291251264, -0.01292595621");

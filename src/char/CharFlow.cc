@@ -175,6 +175,25 @@ void writeCellLibrary(const std::string &path,
   wo.comments.push_back(buf);
   wo.comments.push_back("Every value comes from ngspice runs of the kit's "
                         "transistor netlist (sky130 tt models).");
+  bool conditionalHidden = false;
+  for (const auto &p : cell.pins)
+    for (const auto &ip : p.internalPowers)
+      conditionalHidden = conditionalHidden ||
+                          (p.direction == "input" && !ip.when.empty());
+  if (conditionalHidden) {
+    wo.comments.push_back("Input-pin internal_power: one group per state that "
+                          "holds the output (its `when`, the energy measured "
+                          "there), and one whose `when` is the states in "
+                          "which the pin switches the output:");
+    wo.comments.push_back("that group holds exactly the hidden energy the "
+                          "output arcs' internal_power is net of, so a toggle "
+                          "that switches the output costs hidden + arc = the "
+                          "whole supply energy, once (docs/energy.md).");
+    if (origin != "characterised")
+      wo.comments.push_back("In this " + origin + " model each table is "
+                            "predicted on its own, so that holds to the "
+                            "prediction's accuracy.");
+  }
   for (const auto &n : notes)
     wo.comments.push_back(n);
   wo.temperature = c.tempC;

@@ -52,20 +52,6 @@ std::vector<PinState> allStates(const std::vector<std::string> &vars) {
   return out;
 }
 
-// A `when` minterm in the order of the cell's pins: "A&!SLEEP".
-std::string minterm(const Cell &cell, const PinState &s) {
-  std::string out;
-  for (const auto &p : cell.pins) {
-    auto it = s.find(p.name);
-    if (it == s.end())
-      continue;
-    if (!out.empty())
-      out += "&";
-    out += (it->second ? "" : "!") + p.name;
-  }
-  return out;
-}
-
 const Table *firstTable(const liberty::TimingArc &arc) {
   for (const char *k : {"cell_rise", "cell_fall", "rise_transition",
                         "fall_transition"}) {
@@ -107,6 +93,58 @@ double median(std::vector<double> v) {
 }
 
 } // namespace
+
+std::string whenMinterm(const Cell &cell, const PinState &s) {
+  std::string out;
+  for (const auto &p : cell.pins) {
+    auto it = s.find(p.name);
+    if (it == s.end())
+      continue;
+    if (!out.empty())
+      out += "&";
+    out += (it->second ? "" : "!") + p.name;
+  }
+  return out;
+}
+
+std::string whenOfStates(const Cell &cell, const std::vector<PinState> &states) {
+  std::string out;
+  for (const auto &s : states)
+    out += (out.empty() ? "" : "|") + whenMinterm(cell, s);
+  return out;
+}
+
+PinStates hiddenPinStates(const Cell &reference, const std::string &pin) {
+  PinStates out;
+  const auto &latch = reference.latch;
+  if (latch) {
+    if (pin == latch->dataIn) {
+      out.held.push_back({{latch->enable, false}});
+      out.switching.push_back({{latch->enable, true}});
+    }
+    return out;
+  }
+  const Pin *outPin = nullptr;
+  for (const auto &p : reference.pins)
+    if (p.direction == "output")
+      outPin = &p;
+  if (!outPin)
+    return out;
+  BoolExpr f = BoolExpr::parse(outPin->function);
+  std::vector<std::string> others;
+  for (const auto &p : inputPins(reference))
+    if (p != pin)
+      others.push_back(p);
+  for (auto s : allStates(others)) {
+    s[pin] = false;
+    bool f0 = f.evaluate(s);
+    s[pin] = true;
+    bool f1 = f.evaluate(s);
+    s.erase(pin);
+    (f0 == f1 ? out.held : out.switching).push_back(s);
+  }
+  return out;
+}
 
 std::string shortCellName(const std::string &cellName) {
   return cellName.rfind(kPrefix, 0) == 0 ? cellName.substr(kPrefix.size())
@@ -323,33 +361,16 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
     throw UserError("CHR", 14, "cell " + shortName + " has no output arc");
   const ArcPlan &firstArc = plan.arcs.front();
   for (const auto &pin : inputs) {
-    std::vector<PinState> held;
-    if (latch) {
-      if (pin == latch->dataIn)
-        held.push_back({{latch->enable, false}});
-    } else {
-      BoolExpr f = BoolExpr::parse(outPin->function);
-      std::vector<std::string> others;
-      for (const auto &p : inputs)
-        if (p != pin)
-          others.push_back(p);
-      for (auto s : allStates(others)) {
-        s[pin] = false;
-        bool f0 = f.evaluate(s);
-        s[pin] = true;
-        bool f1 = f.evaluate(s);
-        s.erase(pin);
-        if (f0 == f1)
-          held.push_back(s);
-      }
-    }
+    const PinStates states = hiddenPinStates(reference, pin);
+    const std::string switchingWhen = whenOfStates(reference, states.switching);
     const Pin *ref = reference.findPin(pin);
-    for (const auto &s : held) {
+    for (const auto &s : states.held) {
       HiddenPlan h;
       h.pin = pin;
       h.outPin = outPin->name;
       h.side = s;
-      h.when = minterm(reference, s);
+      h.when = whenMinterm(reference, s);
+      h.switchingWhen = switchingWhen;
       h.slews = firstArc.slews;
       for (const auto &ip : ref->internalPowers)
         if (!ip.risePower.empty())
@@ -475,7 +496,7 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
     }
     if (lp.states.empty()) {
       for (const auto &s : allStates(inputs)) {
-        lp.whens.push_back(minterm(reference, s));
+        lp.whens.push_back(whenMinterm(reference, s));
         lp.states.push_back(s);
       }
     }
@@ -585,25 +606,37 @@ Cell Characteriser::assemble(const CellPlan &plan,
   }
 
   // Hidden power first, because the output arcs are written net of it.
-  // An input pin's internal_power carries no `when`, as in the kit's
-  // library: STA books it on every toggle of the pin, so the output arc that
-  // the same toggle switches holds the rest of the edge's energy (supply
-  // energy - 1/2 C V^2 - the pin's hidden energy at that input slew). A pin
-  // held in several states gets the mean of them.
+  // Each input pin gets one group per supply for every state that holds the
+  // output (`when` = that state, its own measured energy), and one for the
+  // states in which the pin switches the output (`when` = their union),
+  // valued as the mean of the held states. The output arcs are written net
+  // of that mean at the arc's input slew, so in a switching state STA books
+  // hidden + arc = the whole supply energy of the edge, once; in a held state
+  // it books that state's hidden energy alone (docs/energy.md).
   std::map<std::string, std::map<std::string, std::pair<Table, Table>>> hidden;
   std::map<std::string, int> heldStates;
+  std::map<std::string, std::string> switchingWhen;
+  std::vector<std::string> hiddenPins; // in plan order
   for (const auto &h : plan.hidden) {
     const auto &res = results.at(h.job);
-    auto &power = hidden[h.pin];
+    auto &mean = hidden[h.pin];
     std::string pTemplate = powerTemplateOf(*ref.findPin(h.pin), false);
-    if (heldStates[h.pin]++ == 0)
-      for (const auto &s : plan.supplies) {
-        Table tb;
-        tb.templateName = pTemplate;
-        tb.index1 = h.slews;
-        tb.values = Eigen::MatrixXd::Zero(1, h.slews.size());
-        power[s] = {tb, tb};
-      }
+    auto zeroTable = [&] {
+      Table tb;
+      tb.templateName = pTemplate;
+      tb.index1 = h.slews;
+      tb.values = Eigen::MatrixXd::Zero(1, h.slews.size());
+      return tb;
+    };
+    if (heldStates[h.pin]++ == 0) {
+      hiddenPins.push_back(h.pin);
+      switchingWhen[h.pin] = h.switchingWhen;
+      for (const auto &s : plan.supplies)
+        mean[s] = {zeroTable(), zeroTable()};
+    }
+    std::map<std::string, std::pair<Table, Table>> state;
+    for (const auto &s : plan.supplies)
+      state[s] = {zeroTable(), zeroTable()};
     for (size_t i = 0; i < h.slews.size(); ++i) {
       const auto &m = res.points.at(i);
       checkSettled(m, res.name, i);
@@ -614,18 +647,32 @@ Cell Characteriser::assemble(const CellPlan &plan,
                                 num(m.at("vout_max") - m.at("vout_min")) +
                                 " V while it should be held");
       for (const auto &s : plan.supplies) {
-        power[s].first.values(0, i) += energy(m, s, 1, 0, false);
-        power[s].second.values(0, i) += energy(m, s, 2, 0, false);
+        state[s].first.values(0, i) = energy(m, s, 1, 0, false);
+        state[s].second.values(0, i) = energy(m, s, 2, 0, false);
       }
     }
+    for (const auto &s : plan.supplies) {
+      mean[s].first.values += state[s].first.values;
+      mean[s].second.values += state[s].second.values;
+      liberty::InternalPower g;
+      g.relatedPgPin = s;
+      g.when = h.when;
+      g.risePower = state[s].first;
+      g.fallPower = state[s].second;
+      pins[h.pin].internalPowers.push_back(g);
+    }
   }
-  for (auto &[pin, power] : hidden) {
+  for (const auto &pin : hiddenPins) {
+    auto &power = hidden[pin];
     for (const auto &s : plan.supplies) {
       auto &[rise, fall] = power[s];
       rise.values /= heldStates[pin];
       fall.values /= heldStates[pin];
+      if (switchingWhen[pin].empty())
+        continue; // the pin never switches the output: no arc is net of it
       liberty::InternalPower g;
       g.relatedPgPin = s;
+      g.when = switchingWhen[pin];
       g.risePower = rise;
       g.fallPower = fall;
       pins[pin].internalPowers.push_back(g);

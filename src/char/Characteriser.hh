@@ -52,6 +52,10 @@ struct ArcPlan {
 
 struct HiddenPlan {
   std::string pin, outPin, when;
+  // The `when` of the states in which `pin` switches the output ("" if it
+  // never does): the pin's complement group, valued as the mean of its held
+  // states, the hidden energy the output arcs are written net of.
+  std::string switchingWhen;
   PinState side;
   std::vector<double> slews;
   double load = 0;
@@ -108,6 +112,20 @@ private:
   liberty::LibraryHeader header_;
   CharOptions options_;
 };
+
+// The states of the other inputs in which toggling `pin` holds the output
+// (hidden power is measured there) and those in which it switches the output,
+// from the output's function (a latch's data pin: enable low holds, high
+// switches). A state names only input pins, so each is a `when` minterm.
+struct PinStates {
+  std::vector<PinState> held, switching;
+};
+PinStates hiddenPinStates(const liberty::Cell &reference, const std::string &pin);
+// A `when` minterm in the order of the cell's pins: "!A&SLEEP".
+std::string whenMinterm(const liberty::Cell &cell, const PinState &s);
+// The `when` of a set of states: their minterms joined by '|', "" if none.
+std::string whenOfStates(const liberty::Cell &cell,
+                         const std::vector<PinState> &states);
 
 // Short cell name: "lpflow_clkbufkapwr_2" for "sky130_fd_sc_hd__lpflow_clkbufkapwr_2".
 std::string shortCellName(const std::string &cellName);

@@ -1,6 +1,7 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "char/Compare.hh"
 
+#include "char/Characteriser.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
 
@@ -110,6 +111,34 @@ Table sumPowerWhen(const liberty::Pin &pin, const std::string &when, bool rise) 
   return sum;
 }
 
+// Our hidden power of an input pin to set against the kit's unconditional
+// group: the complement group (`when` = the states in which the pin switches
+// the output), else the mean over the held states' groups; supplies summed.
+Table hiddenForCompare(const Cell &reference, const liberty::Pin &ours,
+                       bool rise) {
+  PinStates states = hiddenPinStates(reference, ours.name);
+  if (!states.switching.empty()) {
+    Table t = sumPowerWhen(ours, whenOfStates(reference, states.switching), rise);
+    if (!t.empty())
+      return t;
+  }
+  Table mean;
+  int n = 0;
+  for (const auto &s : states.held) {
+    Table t = sumPowerWhen(ours, whenMinterm(reference, s), rise);
+    if (t.empty())
+      continue;
+    if (mean.empty())
+      mean = t;
+    else
+      mean.values += t.values;
+    ++n;
+  }
+  if (n > 1)
+    mean.values /= n;
+  return mean;
+}
+
 } // namespace
 
 CompareSummary compareWithShipped(const FlowResult &result) {
@@ -162,13 +191,12 @@ CompareSummary compareWithShipped(const FlowResult &result) {
             continue;
           Table otab;
           if (input) {
-            // Hidden power: the pin's groups without a related pin (one
-            // `when`, none since hidden power became unconditional).
-            for (const auto &ip : op->internalPowers)
-              if (ip.relatedPin.empty()) {
-                otab = sumPowerWhen(*op, ip.when, rise);
-                break;
-              }
+            // Hidden power: the kit's group is unconditional, booked on
+            // every toggle, and its output arcs are net of it; ours are net
+            // of our complement group (the states in which the pin switches
+            // the output), so that is the one compared. A pin that never
+            // switches the output has none: the mean of its held states.
+            otab = hiddenForCompare(cr.reference, *op, rise);
           } else {
             otab = sumPower(*op, ri.relatedPin, rise, false);
           }
@@ -260,7 +288,12 @@ void writeCompareReport(const std::string &path, const CompareSummary &s,
      << " fJ for energies, where near-zero entries (fall_power crossing zero "
         "with the load) would otherwise give meaningless ratios. Power kinds "
         "sum our per-supply groups, since the shipped file has one group "
-        "per arc. Bounds: median timing <= 25%, median power <= 35% per "
+        "per arc. Hidden power: the kit's input-pin groups carry no `when`; "
+        "ours has one per held state and one for the states in which the "
+        "pin switches the output (the energy our output arcs are net of, "
+        "the mean of the held states), and the kit's is compared with that "
+        "complement group (with the mean of the held states where a pin "
+        "never switches the output). Bounds: median timing <= 25%, median power <= 35% per "
         "cell.\n\n"
      << "| cell | timing median | power median | verdict |\n|---|---|---|---|\n";
   char buf[300];

@@ -121,20 +121,27 @@ TEST_F(SampleChar, MediansAgainstShippedTables) {
   }
 }
 
-TEST_F(SampleChar, IsolationHiddenPowerIsUnconditional) {
+TEST_F(SampleChar, IsolationHiddenPowerPerState) {
   const auto &c = cell("lpflow_inputiso1n_1");
   const liberty::Pin *a = c.cell.findPin("A");
   ASSERT_NE(a, nullptr);
-  ASSERT_FALSE(a->internalPowers.empty());
-  // Measured while SLEEP_B low holds X at 1, written without `when` as in the
-  // kit's library (docs/energy.md): STA books it on every toggle of A.
-  EXPECT_EQ(a->internalPowers[0].when, "");
-  EXPECT_EQ(a->internalPowers[0].relatedPin, "");
+  // One VPWR group measured while SLEEP_B low holds X at 1, and one for the
+  // states in which A switches X, holding the energy the X/A arc is net of:
+  // with one held state, the same values (docs/energy.md).
+  ASSERT_EQ(a->internalPowers.size(), 2u);
+  const auto &held = a->internalPowers[0], &sw = a->internalPowers[1];
+  EXPECT_EQ(held.when, "!SLEEP_B");
+  EXPECT_EQ(sw.when, "SLEEP_B");
+  for (const auto *g : {&held, &sw}) {
+    EXPECT_EQ(g->relatedPin, "");
+    EXPECT_EQ(g->relatedPgPin, "VPWR");
+    EXPECT_EQ(g->risePower.values.cols(), 7);
+  }
+  EXPECT_TRUE(sw.risePower.values.isApprox(held.risePower.values));
+  EXPECT_TRUE(sw.fallPower.values.isApprox(held.fallPower.values));
   // A rising pulls charge back into VPWR through the gate, falling draws it.
-  EXPECT_LT(a->internalPowers[0].risePower.values(0, 0), 0.0);
-  EXPECT_GT(a->internalPowers[0].fallPower.values(0, 0), 0.0);
-  EXPECT_EQ(a->internalPowers[0].relatedPgPin, "VPWR");
-  EXPECT_EQ(a->internalPowers[0].risePower.values.cols(), 7);
+  EXPECT_LT(held.risePower.values(0, 0), 0.0);
+  EXPECT_GT(held.fallPower.values(0, 0), 0.0);
   // Leakage per state from the shipped `when`s, all positive, in nW.
   EXPECT_EQ(c.cell.leakagePowers.size(), 4u);
   for (const auto &l : c.cell.leakagePowers)

@@ -7,7 +7,7 @@ bash scripts/main.sh     # installs missing packages, builds, characterises the 
 bash scripts/test.sh     # installs, builds and runs every test (ctest; unit + ngspice/OpenSTA/Yosys tests)
 ```
 
-CI (`.ci/run` runs the test command): 110 ctest tests, 2 disabled with their measured reasons (ring-oscillator
+CI (`.ci/run` runs the test command): 118 ctest tests, 2 disabled with their measured reasons (ring-oscillator
 recovery and the surrogate's 5% held-out bound, both not yet met). Measured on a clean clone with
 `taskset -c 0,1 bash .ci/run`: 3 min 30 s wall including the build (6 CPU-minutes), ctest 96 s, 2026-12-16.
 

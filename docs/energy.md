@@ -24,13 +24,18 @@ cell (VPWR, KAPWR; each has its own voltage source, so they are measured separat
   all seven cells), or, where that pin feeds no device (lpflow_clkbufkapwr_2, lpflow_clkinvkapwr_8: every
   pFET sits on KAPWR), the cell's one supply.
 
-Hidden power (input pins) uses the same rule without the load term, measured in the states that hold the
-output (the mean of them where there are several). As in the kit's library it carries no `when`: OpenSTA books
-an input pin's internal_power on every toggle of the pin, switching the output or not. So the output arc's
-`internal_power` holds the rest of the edge's energy, net of the related pin's hidden energy at that input slew
-(linear between the hidden table's slews), and a toggle that switches the output costs hidden + arc = the whole
-supply energy, once. The kit's tables follow this: on lpflow_isobufsrc_4 the shipped X/A `fall_power` is about
-0.015–0.022 pJ below our gross edge energy at every load, which is A's shipped hidden `fall_power` (0.021–0.025 pJ).
+Hidden power (input pins) uses the same rule without the load term, measured in each state of the other
+inputs that holds the output. Each input pin gets, per supply, one `internal_power` group per held state with
+that state as its `when` (`SLEEP`, `!A`, `!SLEEP_B` on the latch's D) and that state's energy, and one group
+whose `when` is the states in which the pin switches the output (`!SLEEP`, `A`, `SLEEP_B`), valued as the mean
+of the held states; a pin that never switches the output gets no such group. The output arc's `internal_power`
+holds the rest of the edge's energy, net of that complement group at the arc's input slew (linear between the
+hidden table's slews). OpenSTA weights an input pin's groups by the probability of their `when`, so a toggle in
+a held state costs that state's hidden energy, and one that switches the output costs hidden + arc = the whole
+supply energy, once. The kit's library writes hidden power without `when` and its arcs net of it: on
+lpflow_isobufsrc_4 the shipped X/A `fall_power` is about 0.015–0.022 pJ below our gross edge energy at every
+load, which is A's shipped hidden `fall_power` (0.021–0.025 pJ). `yaps compare` sets the kit's unconditional
+group against our complement group (the mean of the held states where there is none).
 
 ## Measured (plain netlists, 25 °C, slew index 2 = 0.053 ns, loads from the smallest to the largest)
 
