@@ -41,6 +41,8 @@ void addRunner(CLI::App *cmd, CommonArgs &a) {
                   "plain (the kit's SPICE netlist) or extracted (Magic on the "
                   "kit's layout)")
       ->check(CLI::IsMember({"plain", "extracted"}));
+  cmd->add_option("--tstep", a.tstep,
+                  "transient step and largest internal step, s (default 2e-12)");
   cmd->add_option("--netlist", a.netlists,
                   "cell=SPICE file: take that cell's subckt from the file");
 }
@@ -59,6 +61,15 @@ chr::FlowOptions flowOptions(const CommonArgs &a) {
       fo.runner.cacheDir = ".cache/ngspice";
   }
   fo.referenceLiberty = a.reference;
+  if (!a.tstep.empty()) {
+    char *end = nullptr;
+    const double t = std::strtod(a.tstep.c_str(), &end);
+    if (end == a.tstep.c_str() || *end != '\0' || !(t > 0 && t < 1e-9))
+      throw UserError("CLI", 14, "--tstep '" + a.tstep +
+                                     "': expected a step in seconds between 0 and 1e-9, "
+                                     "for example 2e-12");
+    fo.charOptions.tstep = a.tstep;
+  }
   fo.netlistSource = a.netlistSource;
   for (const auto &n : a.netlists) {
     size_t eq = n.find('=');

@@ -21,6 +21,7 @@ struct CommonArgs {
   std::string report;
   std::vector<std::string> netlists; // cell=file
   std::string netlistSource = "plain";
+  std::string tstep; // empty: the characteriser's default
 };
 
 void registerCommands(CLI::App &app, CommonArgs &args);

@@ -10,6 +10,7 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <numeric>
 #include <optional>
 #include <set>
 
@@ -338,6 +339,14 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
           job.name += " slews " + std::to_string(r0) + "-" + std::to_string(r1 - 1);
         job.text = spice::DeckTemplate::load(a.deck).fill(v);
         job.points = static_cast<int>(rows.size() * a.loads.size());
+        {
+          double ns = 0; // simulated time: two edges per point
+          for (double slew : rows)
+            for (double load : a.loads)
+              ns += 2 * (options_.windowBase * 1e9 + 2 * slew +
+                         options_.windowAtMaxLoad * 1e9 * load / maxLoad);
+          job.cost = ns * static_cast<double>(netlist.devices().size());
+        }
         job.expected = {"w", "q_in_1", "q_in_2", "delay1", "delay2", "trans1",
                         "trans2", "q_vpwr_1", "q_vpwr_2", "q_kapwr_1",
                         "q_kapwr_2", "q_vpb_1", "q_vpb_2", "i_vpwr_1",
@@ -402,6 +411,9 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
       job.name = shortName + "/hidden " + pin + " when " + h.when;
       job.text = spice::DeckTemplate::load("hidden.sp").fill(v);
       job.points = static_cast<int>(h.slews.size());
+      job.cost = static_cast<double>(netlist.devices().size()) * 2 *
+                 (static_cast<double>(h.slews.size()) * options_.windowBase * 1e9 +
+                  2 * std::accumulate(h.slews.begin(), h.slews.end(), 0.0));
       job.expected = {"w", "q_in_1", "q_in_2", "q_vpwr_1", "q_vpwr_2",
                       "q_kapwr_1", "q_kapwr_2", "q_vpb_1", "q_vpb_2",
                       "i_vpwr_1", "i_vpwr_2", "i_kapwr_1", "i_kapwr_2",
@@ -467,6 +479,9 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
                        .fill(v);
         job.points =
             static_cast<int>(c.relatedSlews.size() * c.constrainedSlews.size());
+        // Every point is a bisection: one transient per trial, a few ns each.
+        job.cost = static_cast<double>(netlist.devices().size()) * job.points *
+                   (options_.bisections + 1) * 4 * options_.windowBase * 1e9;
         job.expected = {setup ? "setup" : "hold", "resolution"};
         (rise ? c.jobRise : c.jobFall) = jobs.size();
         jobs.push_back(std::move(job));

@@ -285,8 +285,11 @@ void writeCompareReport(const std::string &path, const CompareSummary &s,
         "compared entry by entry with the shipped tables. Error = |ours - "
         "shipped| / max(|shipped|, floor); the floor is 0 for timing and "
      << kEnergyFloorPj * 1000
-     << " fJ for energies, where near-zero entries (fall_power crossing zero "
-        "with the load) would otherwise give meaningless ratios. Power kinds "
+     << " fJ for energies, our measured integration noise (the largest energy "
+        "difference between default and tightened transient controls, "
+        "`yaps validate --noise-study`, docs/sensitivity.md), where near-zero "
+        "entries (fall_power crossing zero with the load) would otherwise give "
+        "meaningless ratios. Power kinds "
         "sum our per-supply groups, since the shipped file has one group "
         "per arc. Hidden power: the kit's input-pin groups carry no `when`; "
         "ours has one per held state and one for the states in which the "

@@ -3,6 +3,7 @@
 
 #include "liberty/LibertyParser.hh"
 #include "liberty/LibertyReader.hh"
+#include "spice/NgspiceRunner.hh"
 #include "spice/DeckTemplate.hh"
 #include "spice/Sha256.hh"
 #include "util/Message.hh"
@@ -133,60 +134,74 @@ std::vector<chr::CellResult> characterisePairs(
     const std::vector<std::pair<std::string, Condition>>& pairs,
     const chr::FlowOptions& flow, std::vector<double>* transients,
     AnchorBuildStats* stats, liberty::LibraryHeader* header) {
-  const int jobs = flow.runner.jobs > 0
-                       ? flow.runner.jobs
-                       : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
-  const int threads = std::max(1, std::min<int>(jobs, static_cast<int>(pairs.size())));
+  // One plan per distinct condition (all its cells), every deck of every plan
+  // in one worker pool: no core waits for another condition's longest cell.
+  struct Group {
+    Condition condition;
+    std::vector<std::string> cells;
+    std::vector<size_t> pairIndex;
+    chr::FlowOptions options;
+    chr::FlowPlan plan;
+    size_t firstJob = 0;
+  };
+  std::vector<Group> groups;
+  for (size_t i = 0; i < pairs.size(); ++i) {
+    auto g = std::find_if(groups.begin(), groups.end(), [&](const Group& x) {
+      return x.condition.scaledDistance(pairs[i].second) < 1e-12;
+    });
+    if (g == groups.end()) {
+      groups.push_back(Group{pairs[i].second, {}, {}, flow, {}, 0});
+      g = groups.end() - 1;
+      g->options.charOptions.condition = pairs[i].second;
+    }
+    g->cells.push_back(pairs[i].first);
+    g->pairIndex.push_back(i);
+  }
+  const auto t0 = std::chrono::steady_clock::now();
+  std::vector<spice::DeckJob> jobs;
+  for (Group& g : groups) {
+    g.plan = chr::planFlow(g.cells, g.options);
+    g.firstJob = jobs.size();
+    for (auto& j : g.plan.jobs) {
+      j.name = chr::conditionTag(g.condition) + " " + j.name;
+      jobs.push_back(j);
+    }
+  }
+  spice::NgspiceRunner runner(flow.runner);
+  const std::vector<spice::DeckResult> results = runner.run(jobs);
+
   std::vector<chr::CellResult> out(pairs.size());
   std::vector<double> points(pairs.size(), 0.0);
-  std::atomic<size_t> next{0};
-  size_t finished = 0;
-  std::mutex mu;
-  std::exception_ptr failure;
-  auto t0 = std::chrono::steady_clock::now();
-  auto work = [&]() {
-    for (;;) {
-      const size_t i = next++;
-      if (i >= pairs.size()) return;
-      {
-        std::lock_guard<std::mutex> lock(mu);
-        if (failure) return;
-      }
-      try {
-        chr::FlowOptions fo = flow;
-        fo.charOptions.condition = pairs[i].second;
-        fo.runner.jobs = std::max(1, jobs / threads);
-        fo.runner.progress = false;
-        chr::FlowResult r = chr::characterise({pairs[i].first}, fo);
-        std::lock_guard<std::mutex> lock(mu);
-        out[i] = std::move(r.cells.at(0));
-        points[i] = r.transientPoints;
-        if (header) *header = r.header;
-        if (flow.runner.progress) {
-          const size_t done = ++finished;
-          const double el =
-              std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-          std::fprintf(stderr, "[yaps] characterised %s at %s (%zu/%zu, %.0f s, ETA %.0f s)\n",
-                       pairs[i].first.c_str(), chr::conditionTag(pairs[i].second).c_str(),
-                       done, pairs.size(), el,
-                       el / static_cast<double>(done) *
-                           static_cast<double>(pairs.size() - done));
-        }
-        if (stats) {
-          stats->characterisations++;
-          stats->decks += r.decks;
-          stats->decksCached += r.decksCached;
-        }
-      } catch (...) {
-        std::lock_guard<std::mutex> lock(mu);
-        if (!failure) failure = std::current_exception();
-      }
+  for (const Group& g : groups) {
+    const auto first = results.begin() + static_cast<std::ptrdiff_t>(g.firstJob);
+    const std::vector<spice::DeckResult> mine(
+        first, first + static_cast<std::ptrdiff_t>(g.plan.jobs.size()));
+    chr::FlowResult r = chr::assembleFlow(g.plan, g.options, mine);
+    if (header) *header = r.header;
+    if (stats) {
+      stats->characterisations += g.cells.size();
+      stats->decks += r.decks;
+      stats->decksCached += r.decksCached;
     }
-  };
-  std::vector<std::thread> pool;
-  for (int t = 0; t < threads; ++t) pool.emplace_back(work);
-  for (auto& t : pool) t.join();
-  if (failure) std::rethrow_exception(failure);
+    // A plan appends its cell's decks in order: cell k owns the jobs after
+    // cell k-1's last one up to its own last one.
+    size_t begin = 0;
+    for (size_t k = 0; k < g.cells.size(); ++k) {
+      const chr::CellPlan& cp = g.plan.plans.at(k);
+      size_t last = cp.leakage.job;
+      for (const auto& a : cp.arcs)
+        for (size_t j : a.jobs) last = std::max(last, j);
+      for (const auto& h : cp.hidden) last = std::max(last, h.job);
+      for (const auto& c : cp.constraints) last = std::max({last, c.jobRise, c.jobFall});
+      double n = 0;
+      for (size_t j = begin; j <= last && j < mine.size(); ++j)
+        n += static_cast<double>(mine[j].points.size());
+      begin = last + 1;
+      const size_t i = g.pairIndex[k];
+      out[i] = std::move(r.cells.at(k));
+      points[i] = n;
+    }
+  }
   if (stats)
     stats->seconds +=
         std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();

@@ -38,14 +38,15 @@ struct SurrogateOptions {
   // Per entry kind: tolerance of the linear model and absolute floor
   // (the measured integration noise, in the entry's unit).
   double relTolerance = 0.01;
-  // Measured (docs/sensitivity.md): largest |default − tight| difference of
-  // lpflow_clkbufkapwr_2 at the nominal point, tstep 5e-12 vs 1e-12 and
-  // reltol 1e-3 vs 1e-4. Leakage is a DC operating point: no integration
-  // noise, only a guard against division by zero.
-  double floorTimingNs = 1.34e-3;
-  double floorPowerPj = 9.2e-5;
+  // Measured (docs/sensitivity.md, `yaps validate --noise-study`): largest
+  // |default − tight| difference over lpflow_clkbufkapwr_2 and
+  // lpflow_isobufsrc_4 at the nominal point, tstep 2e-12 vs 1e-12 with
+  // reltol 1e-4. Leakage is a DC operating point: no integration noise, only
+  // a guard against division by zero.
+  double floorTimingNs = 1.48e-4;
+  double floorPowerPj = 1.62e-4;
   double floorLeakageNw = 1e-6;
-  double floorCapacitancePf = 1.7e-6;
+  double floorCapacitancePf = 5.4e-7;
   double maxBasisFitRms = 0.02;
   // "auto" (per entry, the rule of docs/sensitivity.md), or one model for
   // every entry ("linear", "quadratic", "basis") for studies.

@@ -204,10 +204,12 @@ NgspiceRunner::run(const std::vector<DeckJob> &jobs) const {
   std::vector<size_t> order(jobs.size());
   for (size_t i = 0; i < order.size(); ++i)
     order[i] = i;
-  std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) {
-    return double(jobs[a].points) * jobs[a].text.size() >
-           double(jobs[b].points) * jobs[b].text.size();
-  });
+  auto cost = [&](size_t i) {
+    return jobs[i].cost > 0 ? jobs[i].cost
+                            : double(jobs[i].points) * double(jobs[i].text.size());
+  };
+  std::stable_sort(order.begin(), order.end(),
+                   [&](size_t a, size_t b) { return cost(a) > cost(b); });
   std::atomic<size_t> next{0};
   std::atomic<size_t> done{0};
   std::atomic<bool> failed{false};
@@ -237,9 +239,9 @@ NgspiceRunner::run(const std::vector<DeckJob> &jobs) const {
                         .count();
         double eta = el / n * (jobs.size() - n);
         char buf[160];
-        std::snprintf(buf, sizeof buf, "decks %zu/%zu, %.0f s elapsed, ETA %.0f s (%s%s)",
+        std::snprintf(buf, sizeof buf, "decks %zu/%zu, %.0f s elapsed, ETA %.0f s (%s%s, %.1f s)",
                       n, jobs.size(), el, eta, jobs[i].name.c_str(),
-                      results[i].fromCache ? ", cached" : "");
+                      results[i].fromCache ? ", cached" : "", results[i].seconds);
         info("SPC", 45, buf);
       }
     }

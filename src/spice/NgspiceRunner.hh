@@ -15,6 +15,10 @@ struct DeckJob {
   std::string text;
   int points = 1;
   std::vector<std::string> expected;
+  // Relative CPU estimate, used only to start the longest decks first; 0
+  // takes points x deck size. The characteriser sets devices x simulated
+  // time, so that a latch deck's bisection trials count.
+  double cost = 0;
 };
 
 struct DeckResult {
