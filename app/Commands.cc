@@ -42,7 +42,9 @@ void addRunner(CLI::App *cmd, CommonArgs &a) {
                   "kit's layout)")
       ->check(CLI::IsMember({"plain", "extracted"}));
   cmd->add_option("--tstep", a.tstep,
-                  "transient step and largest internal step, s (default 2e-12)");
+                  "transient step and largest internal step, s (default 5e-12)");
+  cmd->add_option("--spice-options", a.spiceOptions,
+                  "the decks' .option line (default method=gear)");
   cmd->add_option("--netlist", a.netlists,
                   "cell=SPICE file: take that cell's subckt from the file");
 }
@@ -70,6 +72,8 @@ chr::FlowOptions flowOptions(const CommonArgs &a) {
                                      "for example 2e-12");
     fo.charOptions.tstep = a.tstep;
   }
+  if (!a.spiceOptions.empty())
+    fo.charOptions.options = a.spiceOptions;
   fo.netlistSource = a.netlistSource;
   for (const auto &n : a.netlists) {
     size_t eq = n.find('=');

@@ -22,6 +22,7 @@ struct CommonArgs {
   std::vector<std::string> netlists; // cell=file
   std::string netlistSource = "plain";
   std::string tstep; // empty: the characteriser's default
+  std::string spiceOptions; // empty: the characteriser's default
 };
 
 void registerCommands(CLI::App &app, CommonArgs &args);

@@ -92,9 +92,9 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
       direction : "input";
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.001708659167;
-      rise_capacitance : 0.001708958333;
-      fall_capacitance : 0.00170836;
+      capacitance : 0.0017087425;
+      rise_capacitance : 0.001709086667;
+      fall_capacitance : 0.001708398333;
       max_transition : 1.5;
     }
     pin("X") {
@@ -112,46 +112,46 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.06516688, 0.06937092, 0.07936248, 0.1023976, 0.1608674, 0.325272, 0.7971006", \
-                 "0.07082614, 0.075023, 0.08500969, 0.1080543, 0.166536, 0.3309432, 0.8027713", \
-                 "0.08436338, 0.08853786, 0.0984821, 0.1215257, 0.1800531, 0.3444915, 0.8163322", \
-                 "0.1161566, 0.1203081, 0.130221, 0.1533098, 0.2119708, 0.3765183, 0.8484103", \
-                 "0.175689, 0.1805854, 0.1916527, 0.2160374, 0.2754857, 0.4400648, 0.9119905", \
-                 "0.2707463, 0.277259, 0.2913483, 0.3191089, 0.3805001, 0.5459885, 1.017745", \
-                 "0.422681, 0.4314698, 0.4504504, 0.4860597, 0.5531754, 0.7187915, 1.191311");
+          values("0.0645441, 0.06877797, 0.07882369, 0.1018663, 0.1602848, 0.3246751, 0.7964986", \
+                 "0.07045567, 0.07467953, 0.08471724, 0.1077728, 0.1662062, 0.3306009, 0.8024249", \
+                 "0.08420439, 0.08841917, 0.09840068, 0.1214534, 0.1799417, 0.3443672, 0.816204", \
+                 "0.1160987, 0.1203032, 0.1302555, 0.153343, 0.211959, 0.3764903, 0.8483772", \
+                 "0.1755779, 0.180502, 0.1916515, 0.2161035, 0.2755386, 0.4400998, 0.912019", \
+                 "0.2707069, 0.277189, 0.2913005, 0.3191244, 0.3805466, 0.546018, 1.01777", \
+                 "0.422686, 0.4314466, 0.4504086, 0.4860338, 0.5532065, 0.718817, 1.19133");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.05386241, 0.05846386, 0.07003662, 0.09983714, 0.1823397, 0.417957, 1.094616", \
-                 "0.05844813, 0.06304411, 0.07459381, 0.1043953, 0.1869272, 0.4225513, 1.099208", \
-                 "0.06938931, 0.07394641, 0.08541509, 0.1151833, 0.1978132, 0.4335193, 1.110206", \
-                 "0.09179054, 0.09652545, 0.1082191, 0.1380151, 0.2207205, 0.4565753, 1.133339", \
-                 "0.1224608, 0.1279602, 0.1406646, 0.171121, 0.254088, 0.4899674, 1.166801", \
-                 "0.1558853, 0.1631487, 0.178716, 0.2112437, 0.2941451, 0.5303517, 1.207152", \
-                 "0.1750628, 0.1850642, 0.2062043, 0.2456771, 0.3302276, 0.5657678, 1.242902");
+          values("0.0535855, 0.05822696, 0.06978543, 0.09948622, 0.1819347, 0.4175383, 1.094193", \
+                 "0.05837404, 0.06299152, 0.07452554, 0.1042221, 0.1866993, 0.4223206, 1.098977", \
+                 "0.06961701, 0.07420271, 0.08565567, 0.1153357, 0.1979176, 0.4336089, 1.11029", \
+                 "0.09186108, 0.09665281, 0.1083259, 0.138097, 0.2207575, 0.4565971, 1.133355", \
+                 "0.1224306, 0.1279625, 0.140755, 0.1712253, 0.2541473, 0.490009, 1.166836", \
+                 "0.1558496, 0.1630921, 0.1787034, 0.2113265, 0.294196, 0.5303857, 1.207181", \
+                 "0.1750342, 0.1850281, 0.2061762, 0.2456935, 0.330275, 0.5657969, 1.242923");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.01448252, 0.01772994, 0.02647597, 0.05098409, 0.1239822, 0.3396788, 0.9616886", \
-                 "0.01447982, 0.01772243, 0.02645765, 0.05097607, 0.1239797, 0.3396783, 0.9616891", \
-                 "0.0144521, 0.0177188, 0.02650057, 0.0510062, 0.1239854, 0.3396792, 0.9616891", \
-                 "0.01482714, 0.01804359, 0.02676856, 0.05113818, 0.1240069, 0.3396796, 0.961689", \
-                 "0.01953427, 0.02260915, 0.03072645, 0.05401982, 0.1250252, 0.3397032, 0.9616886", \
-                 "0.02843788, 0.03207018, 0.04026273, 0.06134183, 0.1287485, 0.3411334, 0.9617094", \
-                 "0.04227161, 0.04711065, 0.05736826, 0.07836504, 0.1381972, 0.3433844, 0.9634808");
+          values("0.01515717, 0.01845592, 0.02695274, 0.05125344, 0.1240283, 0.3397009, 0.9616964", \
+                 "0.01517166, 0.01846459, 0.02696281, 0.05125684, 0.1240296, 0.3397013, 0.9616962", \
+                 "0.01494067, 0.01833623, 0.02691823, 0.0512292, 0.1240359, 0.3397038, 0.9616997", \
+                 "0.01551578, 0.01858005, 0.02725971, 0.05132379, 0.1240689, 0.3397077, 0.9617005", \
+                 "0.02023412, 0.02312854, 0.03126375, 0.05425398, 0.1251117, 0.3397287, 0.9617", \
+                 "0.02873917, 0.03243869, 0.04061317, 0.06170727, 0.1288949, 0.3411636, 0.9617203", \
+                 "0.04246149, 0.04729682, 0.05756, 0.07858971, 0.1383503, 0.3434161, 0.9634922");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.01648523, 0.0209853, 0.03414266, 0.07359641, 0.1899484, 0.5254562, 1.489794", \
-                 "0.01649023, 0.02097305, 0.03415668, 0.07360208, 0.1899468, 0.5254559, 1.489794", \
-                 "0.01651937, 0.02100144, 0.03419795, 0.07361656, 0.1899481, 0.5254558, 1.489794", \
-                 "0.01805758, 0.02244224, 0.03509445, 0.07386569, 0.1899571, 0.5254556, 1.489794", \
-                 "0.02281708, 0.02680053, 0.03845739, 0.07556689, 0.1904745, 0.5254588, 1.489794", \
-                 "0.03193147, 0.0361329, 0.04671409, 0.07991724, 0.1915528, 0.526155, 1.4898", \
-                 "0.04661685, 0.05197485, 0.06387572, 0.0930034, 0.195315, 0.5269621, 1.490615");
+          values("0.01738266, 0.02169472, 0.03453696, 0.0736317, 0.1899804, 0.5254708, 1.4898", \
+                 "0.01733346, 0.02176155, 0.03454602, 0.07365844, 0.189983, 0.5254708, 1.489799", \
+                 "0.01730388, 0.02166016, 0.03454548, 0.07362852, 0.1899801, 0.5254706, 1.4898", \
+                 "0.01888029, 0.02293771, 0.03556613, 0.07393214, 0.1899874, 0.5254702, 1.4898", \
+                 "0.02369712, 0.02750226, 0.0389634, 0.07573266, 0.1905015, 0.5254728, 1.4898", \
+                 "0.03244693, 0.03651491, 0.0471853, 0.08019309, 0.1915943, 0.5261711, 1.489805", \
+                 "0.0468939, 0.05228355, 0.06420821, 0.09325118, 0.1954006, 0.5269689, 1.490618");
         }
       }
       internal_power() {
@@ -160,24 +160,24 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.009707380696, 0.01137522275, 0.01604497429, 0.02896088666, 0.06524182742, 0.1689664711, 0.4668918392", \
-                 "0.009577633612, 0.01124129841, 0.01589876045, 0.02881419725, 0.06510867617, 0.1688362173, 0.4667604213", \
-                 "0.009332619857, 0.0109760397, 0.01559239765, 0.02849364182, 0.0648401708, 0.1686084823, 0.4665475272", \
-                 "0.009050692524, 0.01065029676, 0.01521726362, 0.0280891721, 0.0644911904, 0.1683376717, 0.4663153012", \
-                 "0.00894882789, 0.01052424859, 0.01502884941, 0.02784392253, 0.06425732673, 0.1681804202, 0.4662157847", \
-                 "0.009232806384, 0.01077392304, 0.01521409664, 0.02794834904, 0.06432464264, 0.1682969226, 0.4664021128", \
-                 "0.01041817406, 0.01191833316, 0.01628350634, 0.02891282882, 0.0652009442, 0.1691711935, 0.4673409956");
+          values("0.009606794356, 0.01128034889, 0.01595642455, 0.02887016576, 0.065149214, 0.168874375, 0.4668004475", \
+                 "0.009564813112, 0.01121141625, 0.01586128247, 0.02876839751, 0.06506080607, 0.1687912986, 0.4667173867", \
+                 "0.009371000537, 0.01101523523, 0.01565941759, 0.02857743884, 0.06492728288, 0.1686962283, 0.4666353899", \
+                 "0.009079522584, 0.01062570966, 0.01520671436, 0.028077455, 0.06447754964, 0.1683225782, 0.4662998047", \
+                 "0.00895116501, 0.01053314311, 0.01503830373, 0.02784977235, 0.06425777223, 0.1681804074, 0.466215677", \
+                 "0.009241662024, 0.0107753202, 0.01521867152, 0.02795127638, 0.06432688004, 0.1682974771, 0.46640239", \
+                 "0.0104224514, 0.01192293216, 0.01628534072, 0.02891497478, 0.06520218818, 0.1691721461, 0.4673413054");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.01317595514, 0.01184669981, 0.007872908953, -0.004223650543, -0.0400067338, -0.143535031, -0.4413907682", \
-                 "0.01305255197, 0.01171995999, 0.007741387069, -0.004348506307, -0.04012453825, -0.1436502134, -0.4415064038", \
-                 "0.01287968312, 0.01153141584, 0.007521532994, -0.004570767522, -0.0403102681, -0.1438127324, -0.4416603167", \
-                 "0.01263041372, 0.01124409012, 0.007180740261, -0.004901226275, -0.04055004214, -0.1439749119, -0.4417869646", \
-                 "0.01253151585, 0.01110539569, 0.006968611767, -0.005158716929, -0.04073454675, -0.1440521603, -0.441804199", \
-                 "0.012818219, 0.01134332928, 0.007120019721, -0.005100496775, -0.04067312566, -0.1438933844, -0.441563192", \
-                 "0.01399834328, 0.0124619976, 0.00813107846, -0.004223693736, -0.0398750836, -0.1430457379, -0.4406255279");
+          values("0.0131771228, 0.01182611429, 0.007846400533, -0.004258958263, -0.04004781772, -0.1435739053, -0.4414290994", \
+                 "0.01304106923, 0.01169440593, 0.007697612869, -0.004405457047, -0.04018658569, -0.1437139507, -0.4415707772", \
+                 "0.01290461384, 0.01152380849, 0.007508197694, -0.004589098182, -0.04033623922, -0.1438404051, -0.4416879408", \
+                 "0.01260528158, 0.01123843758, 0.007170458481, -0.004917875736, -0.04056730126, -0.1439920164, -0.4418047074", \
+                 "0.01255756509, 0.01111521487, 0.006976795287, -0.005164510049, -0.04073058225, -0.1440502433, -0.4418032407", \
+                 "0.01282845524, 0.01135065798, 0.007123234881, -0.005099392835, -0.04067124358, -0.1438928552, -0.4415637822", \
+                 "0.01400277938, 0.01246578156, 0.00813551474, -0.004222669716, -0.03987344434, -0.1430453648, -0.4406257868");
         }
       }
     }

@@ -92,9 +92,9 @@ library("yaps_lpflow_clkinvkapwr_8__nP0mV_pP0mV_25C") {
       direction : "input";
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.01798095833;
-      rise_capacitance : 0.01798399444;
-      fall_capacitance : 0.01797792222;
+      capacitance : 0.01797856389;
+      rise_capacitance : 0.01797979444;
+      fall_capacitance : 0.01797733333;
       max_transition : 1.5;
     }
     pin("Y") {
@@ -112,46 +112,46 @@ library("yaps_lpflow_clkinvkapwr_8__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.01578779, 0.01683914, 0.02065449, 0.03400024, 0.08186099, 0.2602586, 0.9312919", \
-                 "0.01991641, 0.02095, 0.02475385, 0.03831765, 0.08658711, 0.2651958, 0.936296", \
-                 "0.02695445, 0.02858408, 0.03396406, 0.04893904, 0.09749675, 0.2764488, 0.9476829", \
-                 "0.03537046, 0.03790194, 0.04626343, 0.06934151, 0.1232227, 0.3024344, 0.9738836", \
-                 "0.04258618, 0.04656588, 0.05968166, 0.09572156, 0.176831, 0.3628401, 1.03436", \
-                 "0.04135665, 0.04749219, 0.06776751, 0.1238766, 0.2503803, 0.5027498, 1.174311", \
-                 "0.01438974, 0.02357808, 0.05408182, 0.1395103, 0.3356941, 0.7280669, 1.499634");
+          values("0.01550552, 0.01662107, 0.02031698, 0.03358716, 0.08139527, 0.2597815, 0.9308112", \
+                 "0.01974926, 0.02077001, 0.02457651, 0.03809687, 0.08629415, 0.2648746, 0.9359644", \
+                 "0.02676402, 0.02846364, 0.03385222, 0.04886129, 0.0973812, 0.2763108, 0.9475376", \
+                 "0.03531357, 0.03779625, 0.04619226, 0.06927506, 0.123186, 0.3023795, 0.9738217", \
+                 "0.04256332, 0.04653323, 0.05962947, 0.09567893, 0.17681, 0.3628188, 1.034334", \
+                 "0.04134439, 0.04747294, 0.06774647, 0.1238583, 0.2503697, 0.5027385, 1.174301", \
+                 "0.01438767, 0.02357746, 0.05407649, 0.1395014, 0.3356857, 0.7280621, 1.499631");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.01435645, 0.01531125, 0.01889553, 0.03146773, 0.07708763, 0.2476144, 0.8892136", \
-                 "0.02030268, 0.02124623, 0.02470043, 0.03729566, 0.08311142, 0.2537595, 0.8953999", \
-                 "0.03079566, 0.03237035, 0.03745171, 0.05106484, 0.09693344, 0.2677619, 0.9094833", \
-                 "0.04729762, 0.04987124, 0.05812135, 0.07967743, 0.1291136, 0.3000251, 0.9418717", \
-                 "0.07324299, 0.07742721, 0.09090808, 0.1261899, 0.2004509, 0.3746724, 1.016554", \
-                 "0.115671, 0.122138, 0.1432906, 0.2002059, 0.3212428, 0.5477891, 1.188986", \
-                 "0.1903003, 0.1998521, 0.2315007, 0.3193403, 0.5146474, 0.8804735, 1.587756");
+          values("0.01406915, 0.01490998, 0.01851024, 0.03090234, 0.07655658, 0.247181, 0.888792", \
+                 "0.02008933, 0.02099725, 0.02447545, 0.03696498, 0.08273697, 0.253356, 0.8949858", \
+                 "0.03062273, 0.03220897, 0.03732277, 0.05096693, 0.0967729, 0.2675818, 0.9092946", \
+                 "0.04719257, 0.0497859, 0.05802586, 0.07962117, 0.1290685, 0.2999526, 0.9417918", \
+                 "0.0732024, 0.07739774, 0.09086193, 0.1261517, 0.2004283, 0.3746503, 1.016521", \
+                 "0.1156634, 0.1221192, 0.1432695, 0.2001956, 0.3212289, 0.5477872, 1.188973", \
+                 "0.1902979, 0.1998485, 0.2314968, 0.3193313, 0.5146381, 0.8804677, 1.587752");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.008416946, 0.009551507, 0.01389565, 0.03039101, 0.09273962, 0.3277034, 1.212439", \
-                 "0.00908119, 0.01004489, 0.01397376, 0.03038237, 0.09273859, 0.3277037, 1.212439", \
-                 "0.01455866, 0.01568924, 0.01939888, 0.03224519, 0.09274082, 0.3277043, 1.212439", \
-                 "0.0243248, 0.02603533, 0.03160413, 0.04691115, 0.09628944, 0.3277048, 1.212439", \
-                 "0.04148433, 0.04420365, 0.05296644, 0.07614816, 0.1288319, 0.3293534, 1.212439", \
-                 "0.07147648, 0.07574737, 0.0895506, 0.1260188, 0.2052482, 0.3824813, 1.212439", \
-                 "0.126672, 0.1330287, 0.1538945, 0.2106198, 0.3346367, 0.5792709, 1.265135");
+          values("0.00877467, 0.01004659, 0.01438478, 0.03060172, 0.09281715, 0.3277332, 1.212448", \
+                 "0.009720375, 0.01057446, 0.01437797, 0.0306702, 0.09283472, 0.3277383, 1.212449", \
+                 "0.01508725, 0.01648598, 0.0198026, 0.03259282, 0.09281878, 0.3277278, 1.212447", \
+                 "0.02472318, 0.02639218, 0.03187646, 0.0471787, 0.09644654, 0.3277397, 1.212449", \
+                 "0.04168983, 0.04437429, 0.05315778, 0.07630632, 0.1289829, 0.3293906, 1.212445", \
+                 "0.07158402, 0.07583708, 0.08965586, 0.1261053, 0.2053184, 0.3825238, 1.212449", \
+                 "0.1267344, 0.133094, 0.1539358, 0.2106663, 0.3346734, 0.5793091, 1.265143");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.009062143, 0.01022396, 0.01476603, 0.03189228, 0.09638825, 0.339247, 1.253661", \
-                 "0.01014721, 0.01112833, 0.01500155, 0.03189351, 0.0963868, 0.3392482, 1.253662", \
-                 "0.01643552, 0.0175092, 0.02048902, 0.03360036, 0.09638924, 0.3392462, 1.253661", \
-                 "0.02716469, 0.02860649, 0.03348666, 0.04727783, 0.09874439, 0.3392472, 1.253662", \
-                 "0.04644569, 0.04889015, 0.05667946, 0.07710954, 0.1250628, 0.3395824, 1.253662", \
-                 "0.07907192, 0.08308499, 0.09613194, 0.1300775, 0.2007768, 0.3778382, 1.253661", \
-                 "0.1372863, 0.1432782, 0.1634089, 0.2191029, 0.3357961, 0.5542935, 1.282331");
+          values("0.009528695, 0.01042925, 0.01516608, 0.03205003, 0.09647235, 0.3392597, 1.253668", \
+                 "0.01080662, 0.01165182, 0.01547906, 0.03209139, 0.0964504, 0.339271, 1.253666", \
+                 "0.01738819, 0.0184025, 0.02096206, 0.03402497, 0.09643155, 0.3392711, 1.253668", \
+                 "0.02761562, 0.02925906, 0.03399668, 0.04759526, 0.09885196, 0.3392702, 1.253668", \
+                 "0.04672608, 0.04920383, 0.056935, 0.07735445, 0.1252091, 0.3396153, 1.253665", \
+                 "0.07921616, 0.08320262, 0.09623321, 0.1302019, 0.2008604, 0.3778774, 1.253666", \
+                 "0.1373571, 0.1433529, 0.1634772, 0.219159, 0.3358501, 0.554336, 1.282342");
         }
       }
       internal_power() {
@@ -160,24 +160,24 @@ library("yaps_lpflow_clkinvkapwr_8__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.05269950003, 0.05527924502, 0.06467695454, 0.09781705913, 0.2182321775, 0.6686814454, 2.363639073", \
-                 "0.05177700316, 0.05424838455, 0.06348976767, 0.09691131667, 0.2180214943, 0.6688541873, 2.363938672", \
-                 "0.05129886754, 0.05366290593, 0.06255975824, 0.09561990324, 0.2171879216, 0.6686368069, 2.363978028", \
-                 "0.05145567329, 0.05373610889, 0.0623418202, 0.0947450012, 0.2159551256, 0.668007819, 2.363812909", \
-                 "0.05304240853, 0.05521213692, 0.06347191884, 0.09507111363, 0.215158848, 0.6670318835, 2.363401423", \
-                 "0.05823566494, 0.06022323873, 0.06793902284, 0.09831802644, 0.2164572698, 0.6665544325, 2.362808095", \
-                 "0.07274072743, 0.07439935662, 0.08108985353, 0.1091493951, 0.2236648803, 0.669470366, 2.363015246");
+          values("0.05224627443, 0.05454830282, 0.06391567334, 0.09691356893, 0.2174055041, 0.6679312972, 2.362913483", \
+                 "0.05120189056, 0.05343287475, 0.06239432547, 0.09581992807, 0.2168436823, 0.6676307129, 2.362698375", \
+                 "0.05111850394, 0.05348232993, 0.06210448784, 0.09510197124, 0.2166589304, 0.6680821585, 2.363413868", \
+                 "0.05145729329, 0.05373207869, 0.0623732536, 0.0946733018, 0.2157448838, 0.667778535, 2.363574704", \
+                 "0.05303779513, 0.05521217832, 0.06346638384, 0.09507667383, 0.2150783106, 0.6669448571, 2.363301235", \
+                 "0.05823457414, 0.06022313073, 0.06793858004, 0.09831847284, 0.2164630784, 0.6665209039, 2.362767399", \
+                 "0.07274085343, 0.07439955642, 0.08109047093, 0.1091508531, 0.2236657947, 0.6694713488, 2.362998397");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("-0.01116114477, -0.01289936758, -0.02000350546, -0.04957522447, -0.1676920291, -0.6173599124, -2.312101264", \
-                 "-0.01338235964, -0.01516210305, -0.02233630413, -0.05144185013, -0.1685978129, -0.6177423157, -2.312313074", \
-                 "-0.01521075626, -0.01719370707, -0.02477758816, -0.05406669096, -0.1701395776, -0.6182917169, -2.312491508", \
-                 "-0.01602948391, -0.01815743011, -0.0261587096, -0.0563980522, -0.1724765188, -0.6193502622, -2.312826455", \
-                 "-0.01515259487, -0.01740891168, -0.02582980536, -0.05718794337, -0.174746163, -0.6211161529, -2.313491766", \
-                 "-0.01062310826, -0.01307713347, -0.02210922076, -0.05489360496, -0.174878968, -0.6229672199, -2.314610325", \
-                 "0.003395821026, 0.0005954362188, -0.009540434466, -0.04495063707, -0.1691237937, -0.6219204856, -2.315524493");
+          values("-0.01220662977, -0.01369727338, -0.02054093326, -0.04999941247, -0.1678793983, -0.6174224084, -2.312121918", \
+                 "-0.01456978544, -0.01622439465, -0.02278660473, -0.05154248273, -0.1685247455, -0.6176214205, -2.312185328", \
+                 "-0.01465487846, -0.01677045507, -0.02489171356, -0.05411477976, -0.1701410086, -0.6182690693, -2.312463588", \
+                 "-0.01598716051, -0.01812855631, -0.0261791108, -0.056382052, -0.1724817316, -0.619341534, -2.312816642", \
+                 "-0.01513713467, -0.01742282748, -0.02584836336, -0.05718891177, -0.1747430472, -0.6211116547, -2.313488766", \
+                 "-0.01062568046, -0.01307656827, -0.02211377116, -0.05489243676, -0.1748772868, -0.6229646441, -2.314608363", \
+                 "0.003395027227, 0.0005945686199, -0.009540931265, -0.04494979107, -0.1691220531, -0.6219181402, -2.315522957");
         }
       }
     }

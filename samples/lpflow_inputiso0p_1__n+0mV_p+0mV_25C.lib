@@ -104,20 +104,20 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 0.001058874444;
-      rise_capacitance : 0.001065463889;
-      fall_capacitance : 0.001052285;
+      capacitance : 0.001058550278;
+      rise_capacitance : 0.001064995556;
+      fall_capacitance : 0.001052105;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
         when : "SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001392821986, -0.001388572693, -0.001387448241, -0.001387049711, -0.001386875775, -0.001386806176, -0.001386762037");
+          values("-0.001410253379, -0.001386528577, -0.001388043989, -0.001387443894, -0.001387069766, -0.001386891281, -0.00138681675");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.001382840834, 0.001382853107, 0.001384462119, 0.001385270689, 0.001385686005, 0.001385923904, 0.001386094583");
+          values("0.001384988347, 0.001375999283, 0.001382763331, 0.001384787046, 0.001385501374, 0.001385849059, 0.00138604347");
         }
       }
       internal_power() {
@@ -125,11 +125,11 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         when : "!SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001392821986, -0.001388572693, -0.001387448241, -0.001387049711, -0.001386875775, -0.001386806176, -0.001386762037");
+          values("-0.001410253379, -0.001386528577, -0.001388043989, -0.001387443894, -0.001387069766, -0.001386891281, -0.00138681675");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.001382840834, 0.001382853107, 0.001384462119, 0.001385270689, 0.001385686005, 0.001385923904, 0.001386094583");
+          values("0.001384988347, 0.001375999283, 0.001382763331, 0.001384787046, 0.001385501374, 0.001385849059, 0.00138604347");
         }
       }
     }
@@ -138,20 +138,20 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : true;
-      capacitance : 0.001090130556;
-      rise_capacitance : 0.001090179444;
-      fall_capacitance : 0.001090081667;
+      capacitance : 0.001089609722;
+      rise_capacitance : 0.001089351667;
+      fall_capacitance : 0.001089867778;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
         when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.00151696104, 0.001435009722, 0.00134880062, 0.001271388058, 0.001296937757, 0.001546934938, 0.002338008497");
+          values("0.001390785719, 0.001346523522, 0.00138594848, 0.001274582338, 0.001298203877, 0.001547390698, 0.002338087337");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.00364615818, 0.003515261982, 0.00342487544, 0.003387443398, 0.003430205957, 0.003643334998, 0.004294726037");
+          values("0.003635137499, 0.003484545342, 0.00341118896, 0.003381886618, 0.003430034957, 0.003643306378, 0.004294741517");
         }
       }
       internal_power() {
@@ -159,11 +159,11 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         when : "A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.00151696104, 0.001435009722, 0.00134880062, 0.001271388058, 0.001296937757, 0.001546934938, 0.002338008497");
+          values("0.001390785719, 0.001346523522, 0.00138594848, 0.001274582338, 0.001298203877, 0.001547390698, 0.002338087337");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.00364615818, 0.003515261982, 0.00342487544, 0.003387443398, 0.003430205957, 0.003643334998, 0.004294726037");
+          values("0.003635137499, 0.003484545342, 0.00341118896, 0.003381886618, 0.003430034957, 0.003643306378, 0.004294741517");
         }
       }
     }
@@ -182,46 +182,46 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.1033252, 0.1096051, 0.1222697, 0.147114, 0.1999592, 0.3291565, 0.6674075", \
-                 "0.1088027, 0.1150861, 0.127758, 0.1526086, 0.2054582, 0.3346563, 0.6729069", \
-                 "0.1222084, 0.1284835, 0.1411418, 0.1659871, 0.2188454, 0.3480491, 0.6863018", \
-                 "0.1544833, 0.1607347, 0.1733477, 0.1981824, 0.251075, 0.3803106, 0.7185797", \
-                 "0.2280604, 0.2345913, 0.2475116, 0.2726076, 0.3257019, 0.4550322, 0.7933434", \
-                 "0.3570077, 0.3655298, 0.3816474, 0.4103047, 0.4661628, 0.5965167, 0.9347193", \
-                 "0.5671273, 0.5787383, 0.6004275, 0.6368542, 0.6993334, 0.8320659, 1.170828");
+          values("0.1025877, 0.1088878, 0.1216178, 0.1464904, 0.1993238, 0.3284971, 0.6667408", \
+                 "0.1083551, 0.1146534, 0.1273895, 0.1522695, 0.2051077, 0.3342819, 0.6725254", \
+                 "0.1220174, 0.1282783, 0.1409822, 0.1658629, 0.2187126, 0.3478918, 0.6861381", \
+                 "0.1544121, 0.1606546, 0.1733012, 0.1981765, 0.2510616, 0.3802726, 0.7185362", \
+                 "0.2279884, 0.2345411, 0.2474782, 0.2726266, 0.3257198, 0.4550281, 0.7933324", \
+                 "0.3569326, 0.3654875, 0.3815962, 0.4103214, 0.4662063, 0.5965472, 0.934742", \
+                 "0.5671091, 0.578697, 0.600378, 0.6368313, 0.6993544, 0.8320912, 1.170847");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.07295038, 0.08086295, 0.09917934, 0.1431334, 0.255187, 0.5488989, 1.323417", \
-                 "0.07713108, 0.0850425, 0.1033543, 0.1473091, 0.2593795, 0.5530929, 1.327605", \
-                 "0.08509703, 0.09299177, 0.1112601, 0.1551838, 0.2672995, 0.5610592, 1.335585", \
-                 "0.102149, 0.110155, 0.1284651, 0.1723528, 0.284543, 0.5784364, 1.353035", \
-                 "0.1297887, 0.138303, 0.1572881, 0.2016413, 0.3140767, 0.6081147, 1.382846", \
-                 "0.1618106, 0.1717128, 0.1923607, 0.2376481, 0.3501608, 0.6446377, 1.419464", \
-                 "0.1750732, 0.1883267, 0.2139401, 0.2628397, 0.3756975, 0.669886, 1.445219");
+          values("0.07256735, 0.08047695, 0.09879269, 0.1426846, 0.2546954, 0.5483916, 1.322903", \
+                 "0.0770571, 0.08498077, 0.1032701, 0.1471523, 0.2591951, 0.5528974, 1.327406", \
+                 "0.08528202, 0.0931968, 0.1114291, 0.1553061, 0.2674002, 0.5611616, 1.335691", \
+                 "0.1022694, 0.1102446, 0.1285679, 0.1724175, 0.2845732, 0.5784598, 1.353055", \
+                 "0.1298359, 0.1383949, 0.1573904, 0.2017085, 0.3141168, 0.6081419, 1.382869", \
+                 "0.1617744, 0.1717143, 0.1924238, 0.2377149, 0.3501918, 0.6446595, 1.419481", \
+                 "0.1750299, 0.1882991, 0.2139317, 0.2628864, 0.3757293, 0.6699056, 1.445233");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.01991714, 0.02389071, 0.03316524, 0.05570597, 0.1150938, 0.279746, 0.7235226", \
-                 "0.01988366, 0.02385453, 0.03315721, 0.05569192, 0.115096, 0.2797459, 0.7235234", \
-                 "0.01987043, 0.0238742, 0.03316887, 0.05569795, 0.1150964, 0.2797451, 0.7235235", \
-                 "0.01992163, 0.02392882, 0.0332158, 0.0557511, 0.115107, 0.2797451, 0.7235234", \
-                 "0.02189255, 0.02568454, 0.03454059, 0.05646832, 0.1153819, 0.2797954, 0.7235294", \
-                 "0.03145682, 0.03563503, 0.04427115, 0.06457634, 0.1204236, 0.2814667, 0.7236796", \
-                 "0.0470067, 0.05242492, 0.06258246, 0.08231485, 0.1327536, 0.2864557, 0.7256362");
+          values("0.02046878, 0.02424902, 0.03365505, 0.05601748, 0.1152081, 0.2797705, 0.7235369", \
+                 "0.02044561, 0.02425823, 0.03365274, 0.05601776, 0.1152084, 0.27977, 0.7235368", \
+                 "0.02028647, 0.02448317, 0.03351997, 0.05599726, 0.1152035, 0.2797555, 0.7235326", \
+                 "0.02036516, 0.02453542, 0.03359542, 0.05600894, 0.1152043, 0.2797613, 0.7235311", \
+                 "0.02223479, 0.02617766, 0.03496468, 0.05680116, 0.1155079, 0.2798206, 0.7235428", \
+                 "0.03176484, 0.0359035, 0.04463578, 0.06483459, 0.120591, 0.281499, 0.7236917", \
+                 "0.0471884, 0.05260304, 0.0627685, 0.08254646, 0.1329328, 0.2865001, 0.7256453");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.02256359, 0.03065962, 0.05207991, 0.1103653, 0.2679227, 0.685875, 1.78956", \
-                 "0.02256433, 0.03068177, 0.05207603, 0.1103691, 0.2679212, 0.6858758, 1.78956", \
-                 "0.02255289, 0.03066784, 0.05209482, 0.1103689, 0.2679228, 0.6858754, 1.78956", \
-                 "0.02330473, 0.03130698, 0.0524524, 0.1104697, 0.2679283, 0.6858753, 1.78956", \
-                 "0.02590159, 0.0337539, 0.05448557, 0.1116646, 0.2682682, 0.6858766, 1.78956", \
-                 "0.03248047, 0.03993254, 0.05921456, 0.1139086, 0.2691224, 0.6863869, 1.78956", \
-                 "0.0460091, 0.05417971, 0.07218945, 0.1212424, 0.2708639, 0.6870479, 1.790205");
+          values("0.02318029, 0.03110026, 0.05228135, 0.1104071, 0.2679296, 0.6858848, 1.789562", \
+                 "0.02326121, 0.03103089, 0.05223103, 0.1104206, 0.267944, 0.6858873, 1.789564", \
+                 "0.02316892, 0.03119051, 0.05229766, 0.1103935, 0.2679449, 0.6858855, 1.789564", \
+                 "0.02361028, 0.03174045, 0.05269512, 0.1105031, 0.2679476, 0.6858832, 1.789564", \
+                 "0.02651541, 0.03428708, 0.05472039, 0.1117294, 0.2682931, 0.6858882, 1.789564", \
+                 "0.03308335, 0.04043089, 0.05961704, 0.1140059, 0.2691441, 0.6863983, 1.789565", \
+                 "0.04635339, 0.05452201, 0.07249482, 0.1214286, 0.270889, 0.6870561, 1.790209");
         }
       }
       timing() {
@@ -231,46 +231,46 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.106006, 0.1120976, 0.1244777, 0.1489148, 0.2013264, 0.3301942, 0.6682024", \
-                 "0.1105389, 0.1166241, 0.1289994, 0.1534402, 0.2058554, 0.3347246, 0.6727335", \
-                 "0.1196387, 0.1257112, 0.1380733, 0.1625124, 0.2149305, 0.3438007, 0.6818098", \
-                 "0.1326529, 0.1387147, 0.1510629, 0.1754939, 0.2279162, 0.356788, 0.6947976", \
-                 "0.1473782, 0.1534447, 0.1657986, 0.1902562, 0.2427154, 0.3716068, 0.7096147", \
-                 "0.1574627, 0.1635225, 0.1758656, 0.200346, 0.2528486, 0.3817535, 0.719774", \
-                 "0.1411953, 0.1472973, 0.1597016, 0.1842899, 0.2369203, 0.3658809, 0.7039102");
+          values("0.1057141, 0.1117976, 0.1241968, 0.1486618, 0.201065, 0.329913, 0.6679166", \
+                 "0.1104242, 0.1165502, 0.1289323, 0.1533999, 0.2058043, 0.334652, 0.6726542", \
+                 "0.119539, 0.1256364, 0.1380337, 0.1624977, 0.214904, 0.3437525, 0.681755", \
+                 "0.132761, 0.1388499, 0.1512182, 0.1756794, 0.2280911, 0.3569438, 0.694948", \
+                 "0.1474766, 0.1535273, 0.1659062, 0.1903942, 0.2428421, 0.3717167, 0.7097196", \
+                 "0.1575105, 0.1635857, 0.1759711, 0.2004775, 0.2529696, 0.3818528, 0.7198675", \
+                 "0.1412151, 0.147363, 0.1597731, 0.1844007, 0.2370241, 0.365965, 0.7039887");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.1187949, 0.1267005, 0.1449782, 0.1889128, 0.3010469, 0.5948282, 1.369374", \
-                 "0.1237674, 0.1316727, 0.1499498, 0.1938837, 0.3060179, 0.5997997, 1.374345", \
-                 "0.1371997, 0.1451045, 0.1633811, 0.207312, 0.3194479, 0.6132324, 1.387779", \
-                 "0.1692039, 0.1771069, 0.1953792, 0.2392976, 0.3514413, 0.6452416, 1.419792", \
-                 "0.2298912, 0.2378104, 0.2561114, 0.3000485, 0.4122304, 0.7061031, 1.480694", \
-                 "0.3304158, 0.3383972, 0.3567454, 0.4007391, 0.5130036, 0.8070002, 1.581664", \
-                 "0.5006418, 0.5088052, 0.5273573, 0.5715427, 0.6839942, 0.978075, 1.752845");
+          values("0.1185498, 0.1264624, 0.1447129, 0.1885864, 0.3006811, 0.594456, 1.368999", \
+                 "0.123636, 0.1315349, 0.1497987, 0.1936666, 0.3057641, 0.5995375, 1.374081", \
+                 "0.1372901, 0.145202, 0.1634557, 0.2073135, 0.3194199, 0.6131937, 1.387737", \
+                 "0.1693585, 0.1772903, 0.1955223, 0.2393705, 0.3514896, 0.6452784, 1.419826", \
+                 "0.2301134, 0.2380027, 0.2562905, 0.3001881, 0.4123357, 0.7062014, 1.48079", \
+                 "0.3305838, 0.3385884, 0.3569304, 0.4008595, 0.5130965, 0.8070815, 1.581741", \
+                 "0.5007231, 0.5089397, 0.5274897, 0.5716342, 0.6840586, 0.9781266, 1.752892");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.01857695, 0.02263321, 0.03205246, 0.05480431, 0.1144241, 0.279277, 0.7231668", \
-                 "0.01857852, 0.02263348, 0.03203219, 0.05480243, 0.1144246, 0.2792777, 0.7231665", \
-                 "0.01857956, 0.02263543, 0.03203475, 0.05480271, 0.1144244, 0.2792777, 0.7231665", \
-                 "0.01857778, 0.022638, 0.03208238, 0.05481499, 0.114421, 0.2792773, 0.7231665", \
-                 "0.01866282, 0.02273157, 0.03217728, 0.05489998, 0.1144826, 0.2792982, 0.7231671", \
-                 "0.01874831, 0.02282497, 0.0322604, 0.05497802, 0.1145218, 0.2793026, 0.7231748", \
-                 "0.019197, 0.02326101, 0.03264021, 0.05526323, 0.1146755, 0.2793388, 0.723173");
+          values("0.01899498, 0.02320633, 0.03247776, 0.05499409, 0.114495, 0.2793076, 0.7231819", \
+                 "0.01920725, 0.02311734, 0.03248026, 0.05507881, 0.1145265, 0.2793062, 0.7231814", \
+                 "0.01924552, 0.02302895, 0.03250107, 0.05511775, 0.1145392, 0.2792992, 0.7231789", \
+                 "0.01922493, 0.02298773, 0.03247253, 0.0550956, 0.1145296, 0.2793018, 0.7231802", \
+                 "0.01903461, 0.02330991, 0.03257831, 0.05512349, 0.1145656, 0.2793318, 0.7231822", \
+                 "0.01938046, 0.02324313, 0.03271745, 0.05529461, 0.1146393, 0.2793218, 0.7231878", \
+                 "0.01983864, 0.02379626, 0.03306757, 0.05553191, 0.1147724, 0.2793702, 0.7231882");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.02270472, 0.03079741, 0.05217605, 0.1104071, 0.2679265, 0.6858751, 1.78956", \
-                 "0.02270185, 0.03079266, 0.05217913, 0.1104064, 0.2679266, 0.6858751, 1.78956", \
-                 "0.0226816, 0.03080106, 0.05218753, 0.1104028, 0.2679265, 0.6858756, 1.78956", \
-                 "0.02268628, 0.03081767, 0.05219845, 0.1104089, 0.2679265, 0.6858758, 1.78956", \
-                 "0.02292242, 0.03102892, 0.05240307, 0.1105243, 0.267942, 0.6858755, 1.78956", \
-                 "0.02344614, 0.03152725, 0.05279028, 0.110782, 0.2680476, 0.6858999, 1.78956", \
-                 "0.02479192, 0.03269296, 0.0536831, 0.111416, 0.2683008, 0.6859058, 1.789571");
+          values("0.02321138, 0.03131777, 0.05239379, 0.1104248, 0.2679431, 0.6858817, 1.789564", \
+                 "0.02330391, 0.03126108, 0.05239576, 0.1104464, 0.2679344, 0.685884, 1.789563", \
+                 "0.02340316, 0.03115398, 0.05235094, 0.1104614, 0.2679464, 0.6858871, 1.789564", \
+                 "0.02345386, 0.0312575, 0.05235937, 0.1104614, 0.2679513, 0.6858874, 1.789564", \
+                 "0.02334377, 0.03149343, 0.05260287, 0.1105785, 0.2679567, 0.6858816, 1.789564", \
+                 "0.02426282, 0.03197465, 0.05301503, 0.1108516, 0.2680618, 0.6859103, 1.789563", \
+                 "0.0255223, 0.03323604, 0.0539295, 0.1114785, 0.2683288, 0.6859177, 1.789576");
         }
       }
       internal_power() {
@@ -279,24 +279,24 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.009535741068, 0.01096198674, 0.01465906559, 0.02417459814, 0.04881875256, 0.1134749553, 0.2839828292", \
-                 "0.009497426627, 0.01092297164, 0.01461859854, 0.02413464889, 0.04878303774, 0.1134397017, 0.2839461802", \
-                 "0.009429622089, 0.01085157912, 0.01453633145, 0.0240439627, 0.04870344951, 0.1133711793, 0.2838812842", \
-                 "0.009311976667, 0.01072033901, 0.01438096319, 0.02387072236, 0.04855028084, 0.1132511559, 0.283778968", \
-                 "0.009206569218, 0.01059253728, 0.01421912315, 0.02367669685, 0.04836861657, 0.1131167534, 0.283681069", \
-                 "0.009225763037, 0.01058640361, 0.01417183703, 0.02358432077, 0.04825911288, 0.1130450974, 0.2836576232", \
-                 "0.009633305184, 0.0109650186, 0.01450183891, 0.02385315461, 0.04847837677, 0.1132674532, 0.2839282145");
+          values("0.009514663723, 0.01093947432, 0.01464341475, 0.02416017957, 0.04880132273, 0.1134556164, 0.2839631239", \
+                 "0.009461570316, 0.01089131796, 0.01458524126, 0.02409956974, 0.04874654594, 0.1134031649, 0.2839101678", \
+                 "0.009435563442, 0.01086008155, 0.01454445854, 0.02405359642, 0.04871524316, 0.1133857021, 0.2838975632", \
+                 "0.009296268439, 0.01071240371, 0.01437373758, 0.02386284687, 0.04854146144, 0.1132420527, 0.2837698581", \
+                 "0.009215101775, 0.01059711549, 0.01422508779, 0.02367721345, 0.04837034697, 0.1131178119, 0.283681956", \
+                 "0.009227101701, 0.01058951863, 0.01417480216, 0.02358526332, 0.04826030825, 0.1130455774, 0.2836578927", \
+                 "0.009636794815, 0.01096823683, 0.01450394347, 0.02385461914, 0.0484791782, 0.1132679663, 0.2839286636");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.006982382028, 0.005750690823, 0.002443705253, -0.006569467922, -0.03083972742, -0.09530818699, -0.2657295616", \
-                 "0.006901736267, 0.005671179502, 0.002363244901, -0.006646527767, -0.030916182, -0.09538509452, -0.2658069618", \
-                 "0.006801404469, 0.005569041903, 0.00225579941, -0.006755516902, -0.03102155433, -0.09548774408, -0.265908648", \
-                 "0.006709491487, 0.005465545905, 0.002131959773, -0.006891808278, -0.03114158284, -0.09558955325, -0.2660014533", \
-                 "0.006650425578, 0.005380618925, 0.002004812394, -0.007035392386, -0.03125301939, -0.09565582915, -0.266040855", \
-                 "0.006809606477, 0.005501976725, 0.002069631349, -0.007021826048, -0.03123638556, -0.09559475627, -0.2659425294", \
-                 "0.007470649644, 0.006108450844, 0.002599995008, -0.006573065108, -0.03083098079, -0.09517078877, -0.2654801278");
+          values("0.006975260137, 0.005736792355, 0.002423155224, -0.006593304935, -0.03086246863, -0.09533020729, -0.2657516393", \
+                 "0.006881930736, 0.005656065302, 0.002347202182, -0.006665628676, -0.03093963928, -0.09540849082, -0.2658302371", \
+                 "0.006804529182, 0.005566321687, 0.002250232817, -0.006767846785, -0.0310345681, -0.09549984256, -0.2659206678", \
+                 "0.006716746579, 0.005468376408, 0.002124471358, -0.006894960567, -0.03114409972, -0.09559361395, -0.2660058949", \
+                 "0.006623854175, 0.005376459566, 0.00200295495, -0.007033548471, -0.03125307387, -0.09565643206, -0.2660416939", \
+                 "0.006815150841, 0.005505657847, 0.002071850745, -0.00701934936, -0.03123585421, -0.09559453199, -0.2659421846", \
+                 "0.007473346915, 0.006110205668, 0.002602019465, -0.006572463504, -0.03083022094, -0.09517059463, -0.2654801679");
         }
       }
       internal_power() {
@@ -305,24 +305,24 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.009625877117, 0.0110436597, 0.01472173035, 0.02422791905, 0.04889176376, 0.1135641916, 0.2840782816", \
-                 "0.009619953772, 0.01103767263, 0.01471575733, 0.02422176656, 0.04888566276, 0.1135581916, 0.2840724704", \
-                 "0.009595570595, 0.01101302882, 0.01469099849, 0.02419626558, 0.04886033782, 0.113533621, 0.284048098", \
-                 "0.009529617061, 0.0109463956, 0.01462281854, 0.02412418197, 0.04879047793, 0.1134678852, 0.2839832309", \
-                 "0.009447187356, 0.01085840642, 0.01452180257, 0.02401188468, 0.04868707768, 0.1133827865, 0.2839083003", \
-                 "0.009374957967, 0.01077344545, 0.01441810216, 0.02389006638, 0.04857354423, 0.1132965206, 0.2838409148", \
-                 "0.009323502658, 0.0107074177, 0.01432981363, 0.02378062137, 0.04846723158, 0.1132192785, 0.2837892742");
+          values("0.009634157298, 0.01104710886, 0.01472768349, 0.02423269859, 0.04889486318, 0.1135673409, 0.2840819633", \
+                 "0.009624262972, 0.01104555735, 0.01472182171, 0.02422539518, 0.04888732199, 0.113559918, 0.2840745532", \
+                 "0.009601899035, 0.01101728546, 0.01469660945, 0.02420044086, 0.04886261158, 0.1135357624, 0.2840503964", \
+                 "0.009529618862, 0.01094132302, 0.01461867314, 0.02412044607, 0.04878588811, 0.113463213, 0.2839788263", \
+                 "0.009436728276, 0.0108551333, 0.01451746925, 0.02400565146, 0.04867959706, 0.1133750992, 0.2839008946", \
+                 "0.009380803287, 0.01077693619, 0.01442168758, 0.0238938057, 0.04857523173, 0.1132977178, 0.2838423318", \
+                 "0.009326255578, 0.01071209536, 0.01433189983, 0.02378176725, 0.04846729458, 0.1132190292, 0.2837888856");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.006397918757, 0.005189893017, 0.001912868973, -0.007111578194, -0.03142514758, -0.09593163222, -0.2663809884", \
-                 "0.006378960712, 0.005170524212, 0.001892256008, -0.0071315797, -0.03144513162, -0.09595141018, -0.2664006663", \
-                 "0.006276741575, 0.005070013995, 0.001784725431, -0.007237356897, -0.03154855388, -0.0960557269, -0.266505436", \
-                 "0.006144537061, 0.004931970821, 0.001642386197, -0.00737851281, -0.03168714947, -0.09619217962, -0.266641331", \
-                 "0.006004466316, 0.004792708276, 0.001492887052, -0.007527309235, -0.03182972834, -0.09633121623, -0.2667792087", \
-                 "0.005875459347, 0.004653839287, 0.001343942563, -0.007680475985, -0.03196792845, -0.09645878422, -0.2669025122", \
-                 "0.005751391678, 0.004512385238, 0.001179049275, -0.007844281173, -0.0321085707, -0.09657574889, -0.2670078354");
+          values("0.00642978666, 0.005223013414, 0.001950826473, -0.007068274514, -0.03138342196, -0.09589111117, -0.266341127", \
+                 "0.006379594852, 0.005180110652, 0.001901066108, -0.00712212412, -0.03143173117, -0.09593620125, -0.2663853028", \
+                 "0.006276885575, 0.005067906736, 0.001775801391, -0.007254784856, -0.0315688442, -0.09607473957, -0.2665244342", \
+                 "0.006158740502, 0.004947029442, 0.001652266398, -0.00737644425, -0.03168591377, -0.0961903069, -0.2666396963", \
+                 "0.006012729036, 0.004790349556, 0.001496755972, -0.007524814436, -0.03182902472, -0.09633100185, -0.2667794331", \
+                 "0.005890537047, 0.004657663027, 0.001340718403, -0.007680915185, -0.03196769859, -0.0964582138, -0.2669021635", \
+                 "0.005763368338, 0.004516023578, 0.001178944874, -0.007843888774, -0.03210612954, -0.09657418343, -0.267006782");
         }
       }
     }

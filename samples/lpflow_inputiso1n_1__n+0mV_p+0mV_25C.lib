@@ -104,20 +104,20 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 0.001076785556;
-      rise_capacitance : 0.001076942222;
-      fall_capacitance : 0.001076628889;
+      capacitance : 0.001077525833;
+      rise_capacitance : 0.001078822222;
+      fall_capacitance : 0.001076229444;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
         when : "!SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.00134600679, -0.001362450929, -0.001369267335, -0.001372940006, -0.001375504014, -0.001377445859, -0.001379014196");
+          values("-0.001366703482, -0.00137536303, -0.001373224031, -0.001374502704, -0.001376184928, -0.001377741777, -0.001379115534");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.00134216937, 0.001355220571, 0.001366073145, 0.001371458074, 0.001374896706, 0.001377185041, 0.001378878844");
+          values("0.001336887518, 0.00134776319, 0.001362755809, 0.001370031096, 0.001374251432, 0.001376919723, 0.001378761846");
         }
       }
       internal_power() {
@@ -125,11 +125,11 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         when : "SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.00134600679, -0.001362450929, -0.001369267335, -0.001372940006, -0.001375504014, -0.001377445859, -0.001379014196");
+          values("-0.001366703482, -0.00137536303, -0.001373224031, -0.001374502704, -0.001376184928, -0.001377741777, -0.001379115534");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.00134216937, 0.001355220571, 0.001366073145, 0.001371458074, 0.001374896706, 0.001377185041, 0.001378878844");
+          values("0.001336887518, 0.00134776319, 0.001362755809, 0.001370031096, 0.001374251432, 0.001376919723, 0.001378761846");
         }
       }
     }
@@ -138,20 +138,20 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : true;
-      capacitance : 0.001090079167;
-      rise_capacitance : 0.001090087222;
-      fall_capacitance : 0.001090071111;
+      capacitance : 0.001089734444;
+      rise_capacitance : 0.001089239444;
+      fall_capacitance : 0.001090229444;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
         when : "A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.0008438018316, 0.0007799364779, 0.0006929579086, 0.0006019064347, 0.0006083197444, 0.0008381793572, 0.001605687382");
+          values("0.0007485754114, 0.0007071981076, 0.0007355589223, 0.0006085831949, 0.0006109634355, 0.0008386198911, 0.001605786307");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.004779950752, 0.004653466818, 0.004574833409, 0.004548376375, 0.004602150564, 0.004831236537, 0.005514287464");
+          values("0.004772484231, 0.004619137028, 0.004560431302, 0.004543700895, 0.004602456416, 0.004831312571, 0.005514353953");
         }
       }
       internal_power() {
@@ -159,11 +159,11 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.0008438018316, 0.0007799364779, 0.0006929579086, 0.0006019064347, 0.0006083197444, 0.0008381793572, 0.001605687382");
+          values("0.0007485754114, 0.0007071981076, 0.0007355589223, 0.0006085831949, 0.0006109634355, 0.0008386198911, 0.001605786307");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.004779950752, 0.004653466818, 0.004574833409, 0.004548376375, 0.004602150564, 0.004831236537, 0.005514287464");
+          values("0.004772484231, 0.004619137028, 0.004560431302, 0.004543700895, 0.004602456416, 0.004831312571, 0.005514353953");
         }
       }
     }
@@ -182,46 +182,46 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.1742015, 0.183012, 0.2004999, 0.2331574, 0.2958266, 0.4317099, 0.7710872", \
-                 "0.1781863, 0.1869703, 0.2044451, 0.2370955, 0.2997708, 0.43566, 0.7750428", \
-                 "0.1892625, 0.1980296, 0.2154765, 0.2481057, 0.3107931, 0.446721, 0.7861543", \
-                 "0.2150076, 0.2237743, 0.2412113, 0.2738256, 0.3365318, 0.4725095, 0.8120086", \
-                 "0.2735899, 0.2823538, 0.2997596, 0.3323687, 0.3951254, 0.5311636, 0.8707142", \
-                 "0.3874727, 0.3973471, 0.4166845, 0.4519467, 0.5175426, 0.6552073, 0.9948269", \
-                 "0.5872708, 0.5992836, 0.6225855, 0.6638359, 0.736525, 0.879952, 1.2217");
+          values("0.1736538, 0.1824632, 0.199964, 0.2326297, 0.2953099, 0.4311789, 0.7705409", \
+                 "0.1779221, 0.1867293, 0.2041855, 0.236872, 0.2995575, 0.4354455, 0.7748255", \
+                 "0.1891212, 0.1978988, 0.2153454, 0.247997, 0.3106978, 0.4466187, 0.7860452", \
+                 "0.2149908, 0.2237463, 0.2411795, 0.2738176, 0.3365344, 0.4725065, 0.8119989", \
+                 "0.2736102, 0.2823667, 0.2997604, 0.3323932, 0.3951573, 0.5311886, 0.8707311", \
+                 "0.3874538, 0.3973217, 0.4166649, 0.4519487, 0.5175672, 0.6552312, 0.9948421", \
+                 "0.5872716, 0.5992579, 0.6225746, 0.6638207, 0.7365333, 0.8799702, 1.221711");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.05117675, 0.05821213, 0.07541025, 0.1186677, 0.2305302, 0.5242217, 1.298782", \
-                 "0.05610229, 0.06312056, 0.08027911, 0.1235314, 0.2354248, 0.5291334, 1.303699", \
-                 "0.06752278, 0.07445402, 0.09149195, 0.1347212, 0.2467447, 0.5405644, 1.315179", \
-                 "0.08882695, 0.09586584, 0.1129526, 0.1561025, 0.2682423, 0.5622515, 1.336974", \
-                 "0.1169483, 0.1244422, 0.1418134, 0.1850178, 0.2973059, 0.5914457, 1.366313", \
-                 "0.145805, 0.1547826, 0.1735264, 0.2168495, 0.3288903, 0.6233624, 1.398327", \
-                 "0.152428, 0.164607, 0.1880504, 0.2337219, 0.3452439, 0.639331, 1.414702");
+          values("0.05096814, 0.05801974, 0.07510501, 0.1182875, 0.2301156, 0.5238013, 1.29836", \
+                 "0.0560706, 0.06308511, 0.08013781, 0.1233126, 0.235193, 0.5289102, 1.303479", \
+                 "0.06780251, 0.07468774, 0.09158982, 0.1347525, 0.2467266, 0.5405306, 1.315139", \
+                 "0.08900383, 0.09607498, 0.113095, 0.1561885, 0.2682986, 0.5622965, 1.337014", \
+                 "0.1169985, 0.1245685, 0.1419568, 0.1851084, 0.2973638, 0.5914937, 1.366356", \
+                 "0.1457836, 0.1547895, 0.1736223, 0.2169351, 0.3289432, 0.6234036, 1.398362", \
+                 "0.1524231, 0.1645777, 0.1880587, 0.2337916, 0.3452886, 0.6393632, 1.414729");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.03055723, 0.03591652, 0.04743821, 0.07257083, 0.1320128, 0.2897675, 0.7272028", \
-                 "0.03055114, 0.03593522, 0.04742811, 0.07258143, 0.1320172, 0.2897682, 0.7272025", \
-                 "0.03055094, 0.03593553, 0.04743066, 0.07258608, 0.1320194, 0.2897686, 0.7272025", \
-                 "0.03055259, 0.03593875, 0.04744373, 0.07260624, 0.1320291, 0.2897702, 0.7272027", \
-                 "0.03082575, 0.03618301, 0.04768033, 0.07277715, 0.1321031, 0.289787, 0.7272035", \
-                 "0.03682608, 0.04247333, 0.05423343, 0.0791707, 0.137264, 0.2920274, 0.7274268", \
-                 "0.04915547, 0.05559443, 0.06853994, 0.09430485, 0.1513457, 0.3015799, 0.7310427");
+          values("0.03088294, 0.03623751, 0.04771385, 0.07280283, 0.1321292, 0.2898084, 0.7272146", \
+                 "0.03078286, 0.03620547, 0.04767875, 0.07278201, 0.1321487, 0.2897919, 0.7272112", \
+                 "0.03086096, 0.03624239, 0.04769351, 0.07279397, 0.1321441, 0.2898045, 0.7272142", \
+                 "0.03080339, 0.03618076, 0.04770546, 0.07281936, 0.1321536, 0.2898047, 0.7272086", \
+                 "0.03102149, 0.03642351, 0.0479148, 0.07297974, 0.1322343, 0.289816, 0.727212", \
+                 "0.03706281, 0.04273343, 0.0544804, 0.07939069, 0.1373904, 0.292074, 0.7274389", \
+                 "0.04934727, 0.05575144, 0.06870147, 0.09446915, 0.1514703, 0.3016339, 0.731057");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.01902477, 0.02714195, 0.04926509, 0.1089247, 0.2671853, 0.6851814, 1.788843", \
-                 "0.01901639, 0.02713793, 0.04926333, 0.1089233, 0.2671847, 0.6851813, 1.788843", \
-                 "0.01901365, 0.02714721, 0.04925352, 0.1089161, 0.2671824, 0.6851803, 1.788843", \
-                 "0.02012528, 0.02800717, 0.04967519, 0.1089592, 0.2671798, 0.6851795, 1.788843", \
-                 "0.02311788, 0.03041766, 0.05108016, 0.1096905, 0.2674866, 0.6851917, 1.788846", \
-                 "0.03018776, 0.03677377, 0.05517171, 0.1109197, 0.2680513, 0.685693, 1.788868", \
-                 "0.04310291, 0.0505185, 0.06717514, 0.1163498, 0.2689692, 0.6863359, 1.789499");
+          values("0.0196748, 0.02757008, 0.04941081, 0.1089521, 0.2671961, 0.6851894, 1.788845", \
+                 "0.01946419, 0.02757681, 0.04938399, 0.1089616, 0.2672047, 0.6851908, 1.788846", \
+                 "0.01965497, 0.02749736, 0.04938507, 0.1089317, 0.2672028, 0.6851861, 1.788846", \
+                 "0.02083864, 0.02854592, 0.04986782, 0.1090207, 0.2671993, 0.6851888, 1.788844", \
+                 "0.02404838, 0.03112497, 0.05142601, 0.1097367, 0.2675035, 0.6851979, 1.78885", \
+                 "0.03060784, 0.0373713, 0.05561655, 0.1110475, 0.2680622, 0.6857002, 1.788871", \
+                 "0.04339209, 0.05080458, 0.06751642, 0.1165441, 0.2689925, 0.6863469, 1.789502");
         }
       }
       timing() {
@@ -231,46 +231,46 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.1766615, 0.1854803, 0.2029589, 0.2355478, 0.2980634, 0.4337076, 0.7727983", \
-                 "0.1805386, 0.1893362, 0.2068056, 0.239392, 0.3019106, 0.4375572, 0.7766492", \
-                 "0.1883155, 0.1970983, 0.2145394, 0.247112, 0.309627, 0.4452741, 0.7843671", \
-                 "0.199712, 0.2084786, 0.2258998, 0.2584513, 0.3209601, 0.4566064, 0.7956991", \
-                 "0.2127374, 0.2215128, 0.2389363, 0.2715075, 0.3340309, 0.4696831, 0.8087751", \
-                 "0.2198917, 0.2286656, 0.2460797, 0.2786283, 0.3411674, 0.4768492, 0.8159636", \
-                 "0.199199, 0.207973, 0.2253938, 0.2579429, 0.3205344, 0.4562801, 0.7953985");
+          values("0.1759802, 0.1847689, 0.2022531, 0.23486, 0.2973885, 0.4330267, 0.772109", \
+                 "0.1805497, 0.1893355, 0.2068304, 0.2394158, 0.3019502, 0.4375877, 0.7766702", \
+                 "0.1882347, 0.1970283, 0.214455, 0.2470549, 0.309577, 0.4452174, 0.7843015", \
+                 "0.1997882, 0.2085305, 0.2259563, 0.2585253, 0.3210461, 0.4566856, 0.7957695", \
+                 "0.2127966, 0.2215571, 0.2389837, 0.2715576, 0.3340975, 0.4697439, 0.8088271", \
+                 "0.2199547, 0.2286957, 0.2461282, 0.2786862, 0.3412409, 0.4769158, 0.8160214", \
+                 "0.1992293, 0.2080188, 0.2254267, 0.2580026, 0.3206022, 0.4563413, 0.7954516");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.1030922, 0.110083, 0.1271894, 0.1704339, 0.2823211, 0.5759625, 1.350442", \
-                 "0.1080968, 0.1150887, 0.1321936, 0.1754388, 0.2873271, 0.5809683, 1.355447", \
-                 "0.1216222, 0.12861, 0.1457174, 0.1889585, 0.3008526, 0.5944956, 1.368972", \
-                 "0.1538715, 0.160851, 0.177951, 0.2211816, 0.3331022, 0.6267645, 1.40124", \
-                 "0.2150589, 0.2220553, 0.239129, 0.2823504, 0.3943491, 0.68811, 1.462628", \
-                 "0.31604, 0.3231189, 0.3402146, 0.3834161, 0.4954885, 0.7893885, 1.563987", \
-                 "0.4855914, 0.4929534, 0.5102389, 0.5534501, 0.6655841, 0.9595859, 1.734288");
+          values("0.1029584, 0.1099234, 0.1269629, 0.1701302, 0.28199, 0.575623, 1.350102", \
+                 "0.1080731, 0.1150499, 0.1320668, 0.1752492, 0.2871046, 0.5807391, 1.355217", \
+                 "0.1217977, 0.128818, 0.1458312, 0.1890063, 0.3008647, 0.5945003, 1.368975", \
+                 "0.1541126, 0.1611332, 0.1781315, 0.2212939, 0.3331829, 0.6268364, 1.401309", \
+                 "0.2153364, 0.2223283, 0.2393319, 0.2824989, 0.3944762, 0.6882252, 1.46274", \
+                 "0.3162285, 0.323344, 0.3403815, 0.3835312, 0.495571, 0.7894611, 1.564056", \
+                 "0.4856596, 0.4931003, 0.5104021, 0.5535453, 0.6656529, 0.9596421, 1.734339");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.03056097, 0.03593267, 0.04743003, 0.0725791, 0.1320147, 0.2897688, 0.7272029", \
-                 "0.03055162, 0.03592798, 0.04743757, 0.07258592, 0.1320223, 0.2897691, 0.727202", \
-                 "0.03055978, 0.03592289, 0.04743882, 0.07257859, 0.1320208, 0.28977, 0.7272028", \
-                 "0.03055182, 0.03591894, 0.04744304, 0.0725891, 0.1320245, 0.28977, 0.7272022", \
-                 "0.03063988, 0.03599522, 0.04752726, 0.07266919, 0.1320675, 0.2897828, 0.7272033", \
-                 "0.03065457, 0.0360247, 0.04754007, 0.07268788, 0.1321156, 0.2898345, 0.7272276", \
-                 "0.03074187, 0.03612706, 0.04764462, 0.07281248, 0.1322365, 0.2898996, 0.7272311");
+          values("0.03082333, 0.03617168, 0.04769024, 0.07279682, 0.1321469, 0.2898104, 0.727213", \
+                 "0.03088268, 0.03620143, 0.04770913, 0.07281044, 0.1321377, 0.2898123, 0.7272147", \
+                 "0.0307896, 0.03621963, 0.04767441, 0.07278554, 0.1321543, 0.2897974, 0.7272087", \
+                 "0.0308177, 0.0361735, 0.04769319, 0.07280169, 0.1321497, 0.2898113, 0.7272132", \
+                 "0.03087474, 0.03615555, 0.04777631, 0.07287221, 0.1321975, 0.2898261, 0.7272149", \
+                 "0.03093941, 0.03624614, 0.04778112, 0.07290109, 0.1322456, 0.2898759, 0.7272386", \
+                 "0.03098422, 0.03641848, 0.0478722, 0.07300164, 0.1323672, 0.2899228, 0.7272397");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.01924339, 0.02727485, 0.04925498, 0.1087892, 0.2670221, 0.6850365, 1.788716", \
-                 "0.01925153, 0.02727145, 0.04925245, 0.10879, 0.2670215, 0.6850366, 1.788716", \
-                 "0.01926146, 0.02729481, 0.04925246, 0.10879, 0.2670215, 0.6850366, 1.788716", \
-                 "0.01926516, 0.02731217, 0.04926732, 0.1087889, 0.2670232, 0.685036, 1.788716", \
-                 "0.01956032, 0.0275529, 0.04941987, 0.1088473, 0.2670299, 0.6850357, 1.788716", \
-                 "0.02037473, 0.02818964, 0.04977881, 0.1089841, 0.2670724, 0.6850446, 1.788716", \
-                 "0.02225805, 0.02970099, 0.05065194, 0.10934, 0.2671928, 0.6850482, 1.78872");
+          values("0.02010812, 0.02770445, 0.04939058, 0.1088198, 0.2670529, 0.6850455, 1.78872", \
+                 "0.02010837, 0.02775269, 0.04942549, 0.1087986, 0.2670472, 0.6850428, 1.788719", \
+                 "0.01993877, 0.02777699, 0.04943089, 0.1088323, 0.2670378, 0.6850465, 1.788718", \
+                 "0.01984744, 0.02780615, 0.04942409, 0.1088394, 0.2670431, 0.6850474, 1.788719", \
+                 "0.02038253, 0.02795905, 0.04953421, 0.1088943, 0.2670605, 0.6850471, 1.78872", \
+                 "0.02132294, 0.02873582, 0.0500263, 0.1090048, 0.2670987, 0.6850544, 1.78872", \
+                 "0.02299454, 0.03040328, 0.05090529, 0.1094122, 0.2672173, 0.6850597, 1.788723");
         }
       }
       internal_power() {
@@ -279,24 +279,24 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.008258681926, 0.009708829109, 0.01342471172, 0.02291491089, 0.04752424185, 0.1121741221, 0.2826943426", \
-                 "0.00824887465, 0.009694609431, 0.01340030403, 0.02288927397, 0.04750612111, 0.1121600449, 0.2826814448", \
-                 "0.008170494463, 0.009598369529, 0.01327832646, 0.02276612507, 0.04741651274, 0.1120975617, 0.2826307293", \
-                 "0.008045221721, 0.009446975235, 0.01309949233, 0.02257460009, 0.04725870371, 0.1119869748, 0.2825461438", \
-                 "0.007958013388, 0.009340514779, 0.01295888182, 0.02240305011, 0.04709169511, 0.1118655028, 0.2824647852", \
-                 "0.008056017421, 0.009414202793, 0.01299345467, 0.02239412048, 0.04705800675, 0.111855273, 0.282501731", \
-                 "0.00865081581, 0.009981729853, 0.01351495636, 0.02285759208, 0.04747113839, 0.1122572853, 0.2829397205");
+          values("0.008204450266, 0.009655333956, 0.01336833278, 0.02285432755, 0.04746233529, 0.1121128775, 0.2826337565", \
+                 "0.008238399958, 0.009678194129, 0.01338255165, 0.02286941977, 0.04748947459, 0.1121478976, 0.2826718651", \
+                 "0.008180215925, 0.009611897148, 0.01329963715, 0.02278746188, 0.04743501183, 0.112114622, 0.2826474418", \
+                 "0.008065326573, 0.00943571233, 0.01309806671, 0.02257229101, 0.04725500327, 0.111982715, 0.2825419168", \
+                 "0.007966800837, 0.009343618255, 0.01296367976, 0.02240522711, 0.04709308341, 0.1118665382, 0.2824658632", \
+                 "0.008060192377, 0.009419702693, 0.01299605317, 0.02239549232, 0.04705943199, 0.1118559763, 0.2825023097", \
+                 "0.008652611502, 0.00998391936, 0.01351718178, 0.02285893647, 0.04747206241, 0.1122579436, 0.282940253");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.008255808046, 0.006983367569, 0.003620604383, -0.005384967389, -0.02960223771, -0.09403608882, -0.264446424", \
-                 "0.00813063535, 0.006856667151, 0.003493395448, -0.005512481966, -0.02972963753, -0.09416320205, -0.2645735306", \
-                 "0.008017974703, 0.006740759549, 0.003376396323, -0.005633774528, -0.02985230722, -0.09428477317, -0.2646948963", \
-                 "0.007935408041, 0.006659279595, 0.003289732447, -0.005730248885, -0.02994804199, -0.09437464117, -0.2647813355", \
-                 "0.007872822988, 0.006585911059, 0.003194123199, -0.005847401789, -0.03005606711, -0.09445905785, -0.2648504197", \
-                 "0.007891575001, 0.006576319373, 0.003138796312, -0.005951541337, -0.03016411761, -0.09453312629, -0.2648968907", \
-                 "0.00827500983, 0.006908564293, 0.003397600058, -0.005773165623, -0.03002964145, -0.09437973552, -0.2647117876");
+          values("0.008275731706, 0.007002628956, 0.003637568599, -0.00536664611, -0.02958269157, -0.09401658835, -0.264426544", \
+                 "0.008114776858, 0.006839657309, 0.003484101272, -0.005522840095, -0.02974077713, -0.09417381166, -0.2645838926", \
+                 "0.008013142805, 0.006734594988, 0.003374247435, -0.00563958046, -0.02985933843, -0.09429175902, -0.2647023245", \
+                 "0.007935956253, 0.00665830855, 0.00329181953, -0.005729184054, -0.02994883525, -0.09437608648, -0.2647828761", \
+                 "0.007875718857, 0.006588136855, 0.003198848059, -0.005845263306, -0.03005570265, -0.09445926387, -0.2648509505", \
+                 "0.007894550977, 0.006579708233, 0.003140569155, -0.0059496124, -0.03016328871, -0.09453278075, -0.2648967712", \
+                 "0.008276366142, 0.0069108393, 0.003399149215, -0.005771351071, -0.03002931053, -0.09437917353, -0.2647117911");
         }
       }
       internal_power() {
@@ -305,24 +305,24 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.00794213774, 0.009375698696, 0.01307303632, 0.02257738388, 0.04721008101, 0.1118549928, 0.2823553949", \
-                 "0.007938127237, 0.009371692154, 0.0130690548, 0.02257344322, 0.04720641539, 0.1118512606, 0.2823516707", \
-                 "0.007911757389, 0.009345301605, 0.01304239029, 0.02254660069, 0.0471808757, 0.1118260054, 0.2823260546", \
-                 "0.007847232209, 0.009279519125, 0.01297372475, 0.02247502365, 0.04711626034, 0.1117659571, 0.2822658369", \
-                 "0.007739618738, 0.009160479795, 0.0128372634, 0.0223319275, 0.04699398047, 0.1116688704, 0.2821792467", \
-                 "0.007618125872, 0.009024307388, 0.01267902605, 0.02215976121, 0.04684083388, 0.1115512215, 0.2820822859", \
-                 "0.007506289773, 0.008896452729, 0.01252800827, 0.02198890959, 0.04667799695, 0.111422343, 0.2819809569");
+          values("0.00794153018, 0.009376103996, 0.0130755343, 0.02257828886, 0.04720969899, 0.1118552865, 0.2823566623", \
+                 "0.007942551827, 0.009378984864, 0.01307353195, 0.02257552295, 0.04720656156, 0.1118516372, 0.2823527335", \
+                 "0.007915634355, 0.009354844791, 0.01305221931, 0.02255514884, 0.04718801679, 0.111833482, 0.2823340935", \
+                 "0.007849936509, 0.009275240685, 0.01297114389, 0.02247081883, 0.0471103952, 0.1117607011, 0.2822610644", \
+                 "0.007758044587, 0.009170990683, 0.01284065709, 0.02233638949, 0.0469974233, 0.1116721874, 0.2821829196", \
+                 "0.007621076357, 0.009028922513, 0.01268378428, 0.02216433494, 0.04684343769, 0.1115535394, 0.2820846867", \
+                 "0.007513584203, 0.008901853199, 0.01253124046, 0.02199134096, 0.04667969338, 0.1114236252, 0.2819823288");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.00777464072, 0.006501189776, 0.003140471619, -0.005869662219, -0.03009546687, -0.09453552123, -0.2649535359", \
-                 "0.007729283317, 0.006456485054, 0.003095394296, -0.005916121222, -0.03014159125, -0.09458140264, -0.2649989699", \
-                 "0.007643140689, 0.006367155705, 0.003004231288, -0.00600796949, -0.03023457856, -0.09467389232, -0.2650912731", \
-                 "0.007557076169, 0.006279701405, 0.002914938108, -0.00609895107, -0.03032466446, -0.09476359488, -0.2651804807", \
-                 "0.007478258378, 0.006201965595, 0.002833613097, -0.006183075801, -0.03040778497, -0.09484548222, -0.2652615492", \
-                 "0.007411355732, 0.006133543928, 0.00276411719, -0.006257757868, -0.03048330638, -0.09491745236, -0.2653317973", \
-                 "0.007357144455, 0.006078304851, 0.002700373294, -0.006333092865, -0.03055602543, -0.09498155966, -0.2653899203");
+          values("0.00776834912, 0.006497737676, 0.003135579519, -0.005873061039, -0.03009943557, -0.09454047058, -0.2649587124", \
+                 "0.007730455307, 0.006459683304, 0.003104341206, -0.005904452532, -0.0301282914, -0.09456742274, -0.2649852529", \
+                 "0.007640346135, 0.006359837931, 0.002997933574, -0.006018454725, -0.03024648399, -0.09468676417, -0.2651043413", \
+                 "0.007556934309, 0.006279819825, 0.002918262147, -0.006097605411, -0.03032517388, -0.09476456024, -0.2651816667", \
+                 "0.007477855147, 0.006197050303, 0.002836708706, -0.006184308653, -0.0304091953, -0.09484649025, -0.2652628472", \
+                 "0.007412669297, 0.006133799093, 0.002765686716, -0.006256412983, -0.03048289677, -0.09491785635, -0.265332359", \
+                 "0.007360755329, 0.006081588305, 0.002701143767, -0.006330387031, -0.03055482296, -0.09498095749, -0.265389699");
         }
       }
     }

@@ -122,9 +122,9 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 0.001280535278;
-      rise_capacitance : 0.001287292778;
-      fall_capacitance : 0.001273777778;
+      capacitance : 0.001280273889;
+      rise_capacitance : 0.001287150556;
+      fall_capacitance : 0.001273397222;
       max_transition : 1.5;
       timing() {
         related_pin : "SLEEP_B";
@@ -133,14 +133,14 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
           index_1("0.01, 0.5, 1.5");
           index_2("0.01, 0.5, 1.5");
           values("0.1977539062, 0.36328125, 0.6123046875", \
-                 "0.0966796875, 0.251953125, 0.4921875", \
+                 "0.0966796875, 0.251953125, 0.4936523437", \
                  "0.046875, 0.1596679688, 0.3662109375");
         }
         rise_constraint("vio_3_3_1") {
           index_1("0.01, 0.5, 1.5");
           index_2("0.01, 0.5, 1.5");
-          values("0.0087890625, 0.1186523438, 0.1918945312", \
-                 "-0.158203125, -0.06298828125, 0.0087890625", \
+          values("0.0087890625, 0.1201171875, 0.193359375", \
+                 "-0.158203125, -0.0615234375, 0.0087890625", \
                  "-0.3427734375, -0.2607421875, -0.1948242188");
         }
       }
@@ -150,16 +150,16 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         fall_constraint("vio_3_3_1") {
           index_1("0.01, 0.5, 1.5");
           index_2("0.01, 0.5, 1.5");
-          values("-0.1552734375, -0.31640625, -0.55078125", \
+          values("-0.1552734375, -0.3178710938, -0.5522460938", \
                  "-0.05419921875, -0.2124023438, -0.4365234375", \
                  "0.0439453125, -0.0966796875, -0.310546875");
         }
         rise_constraint("vio_3_3_1") {
           index_1("0.01, 0.5, 1.5");
           index_2("0.01, 0.5, 1.5");
-          values("0.005859375, -0.0966796875, -0.1567382812", \
-                 "0.1728515625, 0.08203125, 0.0234375", \
-                 "0.3588867188, 0.2797851562, 0.2255859375");
+          values("0.00439453125, -0.09814453125, -0.158203125", \
+                 "0.1728515625, 0.08056640625, 0.0234375", \
+                 "0.3588867188, 0.2783203125, 0.2255859375");
         }
       }
       internal_power() {
@@ -167,11 +167,11 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         when : "!SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001907127973, -0.001913660306, -0.001927963842, -0.001935527817, -0.001937822471, -0.001935625524, -0.001929615153");
+          values("-0.001912942915, -0.001921133287, -0.001931326235, -0.001936311247, -0.001938360836, -0.001935835771, -0.001929670833");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.002052077147, 0.002048356594, 0.002069247018, 0.002081328603, 0.002088654049, 0.002093661876, 0.002097387867");
+          values("0.002029646045, 0.002044041713, 0.002066763565, 0.002080081493, 0.002088238444, 0.002093532449, 0.002097281787");
         }
       }
       internal_power() {
@@ -179,11 +179,11 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         when : "SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001907127973, -0.001913660306, -0.001927963842, -0.001935527817, -0.001937822471, -0.001935625524, -0.001929615153");
+          values("-0.001912942915, -0.001921133287, -0.001931326235, -0.001936311247, -0.001938360836, -0.001935835771, -0.001929670833");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.002052077147, 0.002048356594, 0.002069247018, 0.002081328603, 0.002088654049, 0.002093661876, 0.002097387867");
+          values("0.002029646045, 0.002044041713, 0.002066763565, 0.002080081493, 0.002088238444, 0.002093532449, 0.002097281787");
         }
       }
     }
@@ -202,46 +202,46 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.2403572, 0.2525188, 0.276577, 0.3180491, 0.3878844, 0.5258708, 0.8516935", \
-                 "0.2457489, 0.2579122, 0.2819738, 0.3234501, 0.3932913, 0.531287, 0.8571157", \
-                 "0.2572177, 0.2693787, 0.2934411, 0.3349285, 0.4047969, 0.542836, 0.8687225", \
-                 "0.280957, 0.2931187, 0.3171792, 0.3586636, 0.4285511, 0.5666368, 0.8925867", \
-                 "0.3339396, 0.3460923, 0.3701232, 0.4115707, 0.4814579, 0.6195726, 0.9455574", \
-                 "0.4467748, 0.4596983, 0.4850257, 0.5280114, 0.5990483, 0.7376835, 1.06376", \
-                 "0.6509674, 0.6661056, 0.6956149, 0.7446512, 0.8222392, 0.9664982, 1.294929");
+          values("0.2397082, 0.2518652, 0.2759151, 0.3173781, 0.3872413, 0.5252277, 0.8510385", \
+                 "0.2454318, 0.257595, 0.2816433, 0.3231209, 0.3929976, 0.5310019, 0.8568319", \
+                 "0.2571496, 0.2692862, 0.2933351, 0.3348299, 0.4047334, 0.5427788, 0.8686571", \
+                 "0.2809518, 0.2931054, 0.3171461, 0.3586464, 0.4285638, 0.5666546, 0.8925982", \
+                 "0.3339436, 0.3460835, 0.3700955, 0.4115567, 0.4814745, 0.6195934, 0.9455699", \
+                 "0.4467707, 0.4597024, 0.4850156, 0.5279925, 0.5990647, 0.7377066, 1.063775", \
+                 "0.6509635, 0.6660944, 0.6955866, 0.7446199, 0.8222493, 0.9665189, 1.294945");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.10473, 0.1139628, 0.1344361, 0.1803899, 0.2897922, 0.5720767, 1.310102", \
-                 "0.1087249, 0.1179575, 0.1384299, 0.1843855, 0.2937939, 0.5760786, 1.314101", \
-                 "0.117043, 0.1262751, 0.1467443, 0.1926844, 0.3020924, 0.5843906, 1.322419", \
-                 "0.1364694, 0.1456863, 0.1661144, 0.2119836, 0.3213773, 0.6037473, 1.341833", \
-                 "0.1747981, 0.1845167, 0.2055998, 0.2519443, 0.3613777, 0.643853, 1.382074", \
-                 "0.2299965, 0.2411448, 0.2642319, 0.3124019, 0.4224781, 0.7051999, 1.443558", \
-                 "0.2856024, 0.3002308, 0.3286937, 0.3818752, 0.4935644, 0.7761417, 1.514888");
+          values("0.1043053, 0.1135556, 0.1340257, 0.1799526, 0.289324, 0.5715928, 1.309612", \
+                 "0.1086085, 0.1178553, 0.1383221, 0.184252, 0.2936249, 0.5758954, 1.313913", \
+                 "0.1171396, 0.1263779, 0.146835, 0.1927524, 0.3021237, 0.5844129, 1.322437", \
+                 "0.1366166, 0.1458362, 0.1662451, 0.2120791, 0.3214356, 0.6037893, 1.341869", \
+                 "0.1748474, 0.1845918, 0.2056899, 0.2520108, 0.3614218, 0.6438851, 1.3821", \
+                 "0.2299971, 0.2411612, 0.2642804, 0.3124649, 0.4225188, 0.7052258, 1.443579", \
+                 "0.2855764, 0.3002041, 0.3286896, 0.3819101, 0.4935972, 0.7761609, 1.514903");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.0422005, 0.04986975, 0.06448418, 0.08906629, 0.1431914, 0.2891217, 0.6982606", \
-                 "0.04221207, 0.04987291, 0.06448148, 0.08906821, 0.143191, 0.2891231, 0.6982602", \
-                 "0.04221494, 0.04987893, 0.06448479, 0.08906983, 0.1431895, 0.2891228, 0.6982595", \
-                 "0.04221522, 0.04987888, 0.0644868, 0.08908109, 0.1431968, 0.2891243, 0.6982598", \
-                 "0.04222399, 0.04989309, 0.064525, 0.08915388, 0.1432404, 0.2891339, 0.6982603", \
-                 "0.04625555, 0.05411189, 0.06877155, 0.09273005, 0.1453549, 0.2899435, 0.6984183", \
-                 "0.05718009, 0.06616809, 0.08236388, 0.1067178, 0.1579507, 0.2987969, 0.7018231");
+          values("0.04239577, 0.05005241, 0.06461861, 0.0892335, 0.1433274, 0.2891804, 0.6982703", \
+                 "0.04239173, 0.05005769, 0.06462456, 0.08922783, 0.1433272, 0.2891797, 0.6982699", \
+                 "0.04240639, 0.04998803, 0.06459618, 0.08925604, 0.1433394, 0.2891744, 0.6982726", \
+                 "0.04242422, 0.05005659, 0.0646481, 0.08924902, 0.1433555, 0.2891652, 0.6982709", \
+                 "0.04242847, 0.0500625, 0.0646798, 0.08932915, 0.1433973, 0.2891753, 0.6982719", \
+                 "0.04643816, 0.05424366, 0.06888166, 0.09286827, 0.1455196, 0.2899919, 0.6984261", \
+                 "0.05732819, 0.06630204, 0.08246399, 0.1068572, 0.1581044, 0.2988545, 0.7018378");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.02741057, 0.03601737, 0.05781446, 0.112855, 0.261592, 0.6617142, 1.712871", \
-                 "0.02740694, 0.03599385, 0.05782824, 0.1128541, 0.2615918, 0.6617143, 1.712871", \
-                 "0.02739917, 0.03600889, 0.05781552, 0.1128593, 0.2615913, 0.6617136, 1.712871", \
-                 "0.02745956, 0.03606605, 0.05786402, 0.1128932, 0.2615999, 0.6617141, 1.712871", \
-                 "0.02971913, 0.03824844, 0.05974209, 0.113924, 0.2617951, 0.6617284, 1.712874", \
-                 "0.03597049, 0.04441424, 0.06524643, 0.117579, 0.2632342, 0.6621113, 1.712909", \
-                 "0.04945679, 0.0588688, 0.07925657, 0.1271063, 0.2662895, 0.6628348, 1.713463");
+          values("0.02802833, 0.03642706, 0.05804917, 0.1129165, 0.2616025, 0.6617232, 1.712874", \
+                 "0.02802119, 0.03638071, 0.05807664, 0.1129222, 0.261609, 0.661725, 1.712874", \
+                 "0.02794229, 0.03650251, 0.05805954, 0.1129408, 0.2616142, 0.6617199, 1.712872", \
+                 "0.02802136, 0.03636811, 0.05810282, 0.1129577, 0.2616176, 0.6617251, 1.712874", \
+                 "0.0304269, 0.03879642, 0.0599338, 0.114013, 0.2618178, 0.6617371, 1.712876", \
+                 "0.0365112, 0.04492801, 0.06558316, 0.1177007, 0.2632538, 0.6621217, 1.712912", \
+                 "0.04975308, 0.05909736, 0.07950746, 0.1272816, 0.2663474, 0.6628454, 1.713467");
         }
       }
       timing() {
@@ -251,46 +251,46 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.235457, 0.2476508, 0.2717067, 0.3131395, 0.3828576, 0.5206209, 0.8461721", \
-                 "0.2400916, 0.2522825, 0.2763409, 0.3177699, 0.3874899, 0.5252521, 0.8508169", \
-                 "0.2499976, 0.2621831, 0.2862303, 0.3276588, 0.3973817, 0.5351559, 0.8607198", \
-                 "0.2674647, 0.2796435, 0.3036833, 0.3451016, 0.414818, 0.5525821, 0.8781473", \
-                 "0.2909871, 0.3031623, 0.3271917, 0.3685976, 0.438312, 0.5760792, 0.9016452", \
-                 "0.3160984, 0.3282923, 0.3523476, 0.3937742, 0.4635248, 0.6013317, 0.9269143", \
-                 "0.3284133, 0.3406105, 0.3646592, 0.4060685, 0.475839, 0.6136871, 0.9392878");
+          values("0.2350436, 0.2472259, 0.2712751, 0.3127031, 0.3824555, 0.5202246, 0.8457693", \
+                 "0.2397209, 0.2519249, 0.2759577, 0.3173965, 0.3871451, 0.5249091, 0.8504654", \
+                 "0.2497639, 0.2619636, 0.2859834, 0.3274195, 0.3971695, 0.5349445, 0.8605009", \
+                 "0.2674298, 0.279626, 0.303635, 0.3450627, 0.4148078, 0.5525735, 0.8781302", \
+                 "0.2909553, 0.3031402, 0.3271459, 0.3685551, 0.4382989, 0.576068, 0.9016254", \
+                 "0.3160708, 0.3282457, 0.3522834, 0.3937225, 0.4635048, 0.6013162, 0.9268916", \
+                 "0.3283684, 0.3405468, 0.3645777, 0.4059996, 0.4758023, 0.6136556, 0.9392486");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.1609179, 0.1701477, 0.1905697, 0.2365019, 0.3458671, 0.6281695, 1.36624", \
-                 "0.1656359, 0.1748658, 0.1952878, 0.2412199, 0.3505848, 0.6328874, 1.370958", \
-                 "0.1762722, 0.1855019, 0.2059236, 0.2518558, 0.3612209, 0.6435231, 1.381593", \
-                 "0.1943418, 0.2035716, 0.2239932, 0.2699265, 0.3792949, 0.6615949, 1.399663", \
-                 "0.2174293, 0.226658, 0.2470753, 0.2930111, 0.4023887, 0.6846882, 1.422753", \
-                 "0.2407349, 0.249963, 0.270378, 0.3163151, 0.4256987, 0.707998, 1.446057", \
-                 "0.24475, 0.2539847, 0.2744013, 0.3203441, 0.429736, 0.7120459, 1.450099");
+          values("0.160716, 0.1699532, 0.19037, 0.2362732, 0.3456031, 0.6278965, 1.365961", \
+                 "0.1656274, 0.1748728, 0.1952943, 0.2411925, 0.3505251, 0.6328152, 1.370881", \
+                 "0.176372, 0.1856131, 0.2060311, 0.2519304, 0.3612639, 0.6435554, 1.38162", \
+                 "0.1945284, 0.2037644, 0.2241799, 0.2700858, 0.3794197, 0.6617105, 1.399773", \
+                 "0.2176972, 0.2269316, 0.2473144, 0.2932421, 0.402587, 0.6848778, 1.422938", \
+                 "0.2409461, 0.2501818, 0.2705907, 0.316501, 0.4258478, 0.7081369, 1.446191", \
+                 "0.2448962, 0.2541475, 0.2745645, 0.3204744, 0.4298324, 0.7121283, 1.450178");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.04232487, 0.04995427, 0.06443726, 0.08899194, 0.1431756, 0.2891144, 0.6982564", \
-                 "0.0423249, 0.0499526, 0.06443438, 0.08899312, 0.1431759, 0.2891142, 0.6982566", \
-                 "0.042317, 0.04995053, 0.06443672, 0.08899165, 0.1431737, 0.2891138, 0.6982556", \
-                 "0.04232203, 0.04995308, 0.06443679, 0.08899159, 0.1431749, 0.2891138, 0.698256", \
-                 "0.04232737, 0.04995976, 0.06444664, 0.08900476, 0.1431797, 0.2891148, 0.6982557", \
-                 "0.04240863, 0.05004127, 0.06454239, 0.08910855, 0.1432659, 0.2891715, 0.698271", \
-                 "0.04245341, 0.05009288, 0.06460902, 0.08919542, 0.1433364, 0.2892046, 0.6982849");
+          values("0.04250717, 0.05011055, 0.06455326, 0.08916912, 0.1433112, 0.2891713, 0.6982655", \
+                 "0.04248674, 0.05014533, 0.06459705, 0.08912384, 0.1433117, 0.2891618, 0.6982649", \
+                 "0.04248845, 0.05014552, 0.06459697, 0.08912267, 0.1433117, 0.2891607, 0.6982652", \
+                 "0.04249558, 0.05014635, 0.06459948, 0.08912559, 0.1433159, 0.2891589, 0.6982655", \
+                 "0.04247628, 0.05014348, 0.06459753, 0.08913252, 0.1433165, 0.2891636, 0.6982645", \
+                 "0.04260716, 0.05019493, 0.06468541, 0.08929175, 0.1434194, 0.2892187, 0.6982842", \
+                 "0.04265248, 0.05024555, 0.064751, 0.08937958, 0.1434902, 0.289256, 0.698297");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.02742231, 0.03600082, 0.05779925, 0.112895, 0.2616074, 0.6617125, 1.71287", \
-                 "0.02743062, 0.0360032, 0.05780248, 0.1128942, 0.2616079, 0.6617126, 1.71287", \
-                 "0.02744192, 0.03599939, 0.05781325, 0.11289, 0.2616083, 0.6617128, 1.71287", \
-                 "0.02743728, 0.03600376, 0.0578072, 0.112893, 0.261608, 0.6617127, 1.71287", \
-                 "0.0274201, 0.03599112, 0.05780413, 0.1128935, 0.2616114, 0.661714, 1.712871", \
-                 "0.02741669, 0.03598442, 0.05780748, 0.1128932, 0.2616012, 0.6617111, 1.712871", \
-                 "0.02745911, 0.03602311, 0.05782155, 0.1129057, 0.2615975, 0.6617062, 1.712869");
+          values("0.02799917, 0.03649836, 0.05801602, 0.1129757, 0.2616276, 0.6617168, 1.712871", \
+                 "0.02802131, 0.03645569, 0.05802612, 0.1129648, 0.2616221, 0.6617207, 1.712873", \
+                 "0.02801439, 0.03649291, 0.05799338, 0.1129742, 0.2616263, 0.6617182, 1.712872", \
+                 "0.02799441, 0.03649903, 0.05802139, 0.1129761, 0.2616278, 0.6617164, 1.712871", \
+                 "0.02794968, 0.03639618, 0.05799812, 0.1129897, 0.2616319, 0.6617181, 1.712872", \
+                 "0.02792473, 0.03648186, 0.05805838, 0.1129694, 0.2616234, 0.6617198, 1.712874", \
+                 "0.02812301, 0.03639805, 0.05807311, 0.1129628, 0.261613, 0.6617187, 1.712873");
         }
       }
       internal_power() {
@@ -299,24 +299,24 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01704527067, 0.0184198327, 0.02199309976, 0.03123818996, 0.05513078705, 0.1172629803, 0.2797342461", \
-                 "0.0170043169, 0.01837856359, 0.02195113727, 0.03119669437, 0.05509046947, 0.1172227472, 0.2796932284", \
-                 "0.0169576449, 0.01833192798, 0.02190401391, 0.03114519014, 0.05503860785, 0.1171737911, 0.2796456166", \
-                 "0.01688899991, 0.01825950713, 0.02181943485, 0.03104185921, 0.0549303621, 0.1170829136, 0.2795684347", \
-                 "0.01680013338, 0.01815608015, 0.02169058283, 0.03087839328, 0.05475219164, 0.1169324532, 0.2794502641", \
-                 "0.01683467892, 0.0181681543, 0.02166585975, 0.03080766435, 0.05464719759, 0.1168396452, 0.2793988911", \
-                 "0.01735906, 0.01866480533, 0.02211558437, 0.03119570001, 0.05497672508, 0.1171457019, 0.2797339525");
+          values("0.01701259351, 0.01838594728, 0.02195740466, 0.03120401653, 0.05509629461, 0.1172274532, 0.2796984068", \
+                 "0.01698036373, 0.01835420132, 0.02192828033, 0.03117388842, 0.05506715128, 0.1171992445, 0.2796697759", \
+                 "0.01696204796, 0.01833656885, 0.0219096506, 0.03114956218, 0.05504158514, 0.1171766825, 0.2796488435", \
+                 "0.01691092365, 0.01828001646, 0.02184023837, 0.031061833, 0.05494970262, 0.1171013212, 0.2795864243", \
+                 "0.01681557702, 0.01816759145, 0.02169866544, 0.03088403809, 0.05475843296, 0.1169383529, 0.2794561334", \
+                 "0.01684234896, 0.01817487182, 0.02167048573, 0.03081155385, 0.05465055548, 0.1168423763, 0.2794014453", \
+                 "0.01736301908, 0.01866947449, 0.02211997019, 0.03119934578, 0.05497978776, 0.1171485023, 0.2797363598");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01554415833, 0.01422844684, 0.01084526236, 0.002009541562, -0.02137134523, -0.08312560928, -0.2453768709", \
-                 "0.01549413814, 0.01417890385, 0.01079597099, 0.001960839675, -0.02141970179, -0.08317087098, -0.2454255346", \
-                 "0.01540773096, 0.01409283978, 0.01070901255, 0.001872019644, -0.02150851993, -0.0832629519, -0.2455157499", \
-                 "0.01531875083, 0.01400304911, 0.01061810847, 0.001778055005, -0.02160545214, -0.0833589941, -0.2456101605", \
-                 "0.01524897204, 0.01393186787, 0.01053954827, 0.001682151364, -0.02170809568, -0.08345195635, -0.2456938306", \
-                 "0.0153293643, 0.01399061818, 0.01056260403, 0.001658164465, -0.02175758421, -0.08348673116, -0.245708075", \
-                 "0.01592865994, 0.01454174891, 0.01103898737, 0.002047878449, -0.02143642222, -0.0831729681, -0.2453717115");
+          values("0.01557839185, 0.01426330216, 0.01087988822, 0.002047611308, -0.02133313567, -0.08308605888, -0.2453360695", \
+                 "0.01546848793, 0.01415711162, 0.01077656681, 0.001938093844, -0.02144163002, -0.08319505984, -0.245447381", \
+                 "0.01540280084, 0.01409040953, 0.01070801624, 0.001869774157, -0.0215114128, -0.08326655543, -0.2455243261", \
+                 "0.01532270121, 0.01400775228, 0.01062360209, 0.00177872272, -0.02160514032, -0.08335958639, -0.245611626", \
+                 "0.01525572546, 0.01393599827, 0.01054010706, 0.001685751554, -0.0217052083, -0.08344858427, -0.2456911801", \
+                 "0.0153327849, 0.01399719152, 0.01057072975, 0.001662879094, -0.021753385, -0.08348444015, -0.2457058157", \
+                 "0.01593221546, 0.01454466901, 0.01104292589, 0.002052597197, -0.021432252, -0.08316981362, -0.2453688735");
         }
       }
       internal_power() {
@@ -325,24 +325,24 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.0219108785, 0.02328483468, 0.02685356973, 0.03608783301, 0.05996877638, 0.1221064201, 0.284588976", \
-                 "0.02183282011, 0.02320587553, 0.02677508611, 0.03600842722, 0.05988971691, 0.1220271575, 0.2845095126", \
-                 "0.02165140278, 0.02302434614, 0.02659335266, 0.03582671081, 0.05970781624, 0.1218449499, 0.2843271457", \
-                 "0.02148099595, 0.02285436617, 0.02642293347, 0.03565610209, 0.05953719235, 0.1216732134, 0.2841547708", \
-                 "0.02143827047, 0.02281015705, 0.02637928619, 0.03561261228, 0.05949399814, 0.1216285454, 0.2841084151", \
-                 "0.02167779938, 0.02305077304, 0.02661744827, 0.0358493038, 0.05973092093, 0.1218636118, 0.2843400566", \
-                 "0.0226012902, 0.02397277778, 0.02753833399, 0.03676672064, 0.06064818836, 0.122779666, 0.2852513386");
+          values("0.0218565238, 0.02322803777, 0.02679680075, 0.03603055863, 0.05991083312, 0.1220481807, 0.2845308501", \
+                 "0.02179150414, 0.02316355991, 0.02673328137, 0.03596651926, 0.0598465397, 0.1219838767, 0.2844665106", \
+                 "0.02161965589, 0.02299392307, 0.02656303468, 0.03579503647, 0.05967431165, 0.1218111051, 0.2842936157", \
+                 "0.02148570002, 0.02285689361, 0.02642501305, 0.03565839686, 0.05953889189, 0.121674705, 0.28415634", \
+                 "0.02143991583, 0.02278885052, 0.02636887889, 0.03560242667, 0.05948341858, 0.1216179001, 0.2840980778", \
+                 "0.02168671716, 0.02305688084, 0.0266231226, 0.03585460505, 0.05973568271, 0.1218679948, 0.2843444225", \
+                 "0.02260600184, 0.0239785112, 0.02754220455, 0.03677012019, 0.06064983325, 0.1227809143, 0.2852528661");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01963331703, 0.01832063318, 0.01494252783, 0.006117476182, -0.01726593464, -0.07903695784, -0.2413058597", \
-                 "0.01955819431, 0.01824499699, 0.01486638617, 0.006041129396, -0.01734214817, -0.07911344988, -0.2413824083", \
-                 "0.01932383936, 0.01801009407, 0.01463099607, 0.005805520126, -0.0175775304, -0.07934887949, -0.2416179559", \
-                 "0.01906335853, 0.01774840583, 0.01436836247, 0.005542227888, -0.01784151727, -0.07961310385, -0.2418822326", \
-                 "0.0189123144, 0.01759670974, 0.0142156898, 0.00538548167, -0.01799904491, -0.07976956589, -0.2420382806", \
-                 "0.01906890487, 0.01775375931, 0.0143699674, 0.00553358327, -0.01785478739, -0.07962350552, -0.241890529", \
-                 "0.01995085808, 0.01863406996, 0.01524426595, 0.006394263717, -0.01700064737, -0.07876328865, -0.2410243994");
+          values("0.01956322912, 0.01825210247, 0.01487565998, 0.006048552737, -0.01733488166, -0.07910699715, -0.2413760744", \
+                 "0.01952598708, 0.0182129917, 0.01483407018, 0.00601006023, -0.01737299772, -0.07914440829, -0.241413728", \
+                 "0.01927277467, 0.01795868353, 0.01457910205, 0.005755766931, -0.01762019843, -0.07939790939, -0.2416672644", \
+                 "0.01907090277, 0.01775746974, 0.0143800824, 0.005550117372, -0.01783383068, -0.07960642355, -0.2418763217", \
+                 "0.01891399631, 0.01759911332, 0.01421758477, 0.005390555254, -0.01799479187, -0.07976529651, -0.2420345395", \
+                 "0.01907131786, 0.01775723631, 0.01437414629, 0.005536712897, -0.01785202419, -0.07962371912, -0.2418889746", \
+                 "0.01995129689, 0.01863522949, 0.01524633448, 0.006394508517, -0.01700024431, -0.07876378728, -0.2410251627");
         }
       }
     }
@@ -352,9 +352,9 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
       related_ground_pin : "VGND";
       clock : true;
       isolation_cell_enable_pin : true;
-      capacitance : 0.0012353675;
-      rise_capacitance : 0.001235427222;
-      fall_capacitance : 0.001235307778;
+      capacitance : 0.001235209722;
+      rise_capacitance : 0.001235232778;
+      fall_capacitance : 0.001235186667;
       max_transition : 1.5;
     }
   }

@@ -108,20 +108,20 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 0.002056363889;
-      rise_capacitance : 0.002056570556;
-      fall_capacitance : 0.002056157222;
+      capacitance : 0.002056764167;
+      rise_capacitance : 0.002056459444;
+      fall_capacitance : 0.002057068889;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "KAPWR";
         when : "SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-3.751973011e-06, -1.735591429e-06, -1.253990702e-06, -4.567733825e-07, -5.738209638e-07, -3.446737852e-07, -2.336950953e-07");
+          values("-1.195288804e-05, -3.422874613e-06, -5.707069904e-06, 2.229340023e-07, -7.218803095e-07, -2.922910218e-07, -2.484838692e-07");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("1.997567189e-06, 5.383377711e-07, 1.536996577e-07, 1.588256815e-07, 7.046401619e-08, 3.945280282e-08, 2.19564387e-08");
+          values("8.795765955e-06, 3.019224587e-06, 1.027069358e-07, 4.536877023e-07, 1.060052105e-07, 5.236703821e-08, 3.11887728e-08");
         }
       }
       internal_power() {
@@ -129,11 +129,11 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         when : "SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.009049988947, 0.008976736056, 0.008830333058, 0.008631864385, 0.008513713091, 0.008757884707, 0.009938025734");
+          values("0.008927288117, 0.00893731166, 0.008833987596, 0.008634001909, 0.008515438524, 0.008758555863, 0.009938329341");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.01763387161, 0.01744300096, 0.01723056514, 0.01709445638, 0.01712296729, 0.01751029831, 0.01881082873");
+          values("0.01759960226, 0.0173756708, 0.01720192498, 0.01707996731, 0.01712311772, 0.01751076246, 0.01881104486");
         }
       }
       internal_power() {
@@ -141,11 +141,11 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         when : "!SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-3.751973011e-06, -1.735591429e-06, -1.253990702e-06, -4.567733825e-07, -5.738209638e-07, -3.446737852e-07, -2.336950953e-07");
+          values("-1.195288804e-05, -3.422874613e-06, -5.707069904e-06, 2.229340023e-07, -7.218803095e-07, -2.922910218e-07, -2.484838692e-07");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("1.997567189e-06, 5.383377711e-07, 1.536996577e-07, 1.588256815e-07, 7.046401619e-08, 3.945280282e-08, 2.19564387e-08");
+          values("8.795765955e-06, 3.019224587e-06, 1.027069358e-07, 4.536877023e-07, 1.060052105e-07, 5.236703821e-08, 3.11887728e-08");
         }
       }
       internal_power() {
@@ -153,11 +153,11 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         when : "!SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.009049988947, 0.008976736056, 0.008830333058, 0.008631864385, 0.008513713091, 0.008757884707, 0.009938025734");
+          values("0.008927288117, 0.00893731166, 0.008833987596, 0.008634001909, 0.008515438524, 0.008758555863, 0.009938329341");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.01763387161, 0.01744300096, 0.01723056514, 0.01709445638, 0.01712296729, 0.01751029831, 0.01881082873");
+          values("0.01759960226, 0.0173756708, 0.01720192498, 0.01707996731, 0.01712311772, 0.01751076246, 0.01881104486");
         }
       }
     }
@@ -166,20 +166,20 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : true;
-      capacitance : 0.008100247222;
-      rise_capacitance : 0.008101966667;
-      fall_capacitance : 0.008098527778;
+      capacitance : 0.008098830556;
+      rise_capacitance : 0.008097066667;
+      fall_capacitance : 0.008100594444;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "KAPWR";
         when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-8.57805929e-06, -1.989446143e-06, -7.322335129e-07, -3.072879218e-07, -1.302494553e-07, -5.606153551e-08, -2.41013619e-08");
+          values("-5.94821452e-05, -1.323934027e-05, -4.122036715e-06, -1.753881239e-06, -7.525233258e-07, -3.24167116e-07, -1.400535468e-07");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("6.557434299e-07, -1.779417823e-06, -8.289304129e-07, -3.709064018e-07, -1.635663033e-07, -7.118534251e-08, -3.08613519e-08");
+          values("2.11900208e-05, -1.280154787e-05, -4.693806715e-06, -1.951975019e-06, -8.504903058e-07, -3.70365736e-07, -1.608496848e-07");
         }
       }
       internal_power() {
@@ -187,11 +187,11 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.01256745124, -0.0127701739, -0.0128356074, -0.01286897064, -0.01289254015, -0.01291061727, -0.01292513001");
+          values("-0.01263800309, -0.01285836874, -0.01286065026, -0.01287865791, -0.01289685631, -0.01291251264, -0.01292595621");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.01257679916, 0.0127089773, 0.0128076138, 0.01285705776, 0.01288717865, 0.01290826413, 0.01292410659");
+          values("0.01247483371, 0.01267265126, 0.01278570114, 0.01284845589, 0.01288378769, 0.01290680256, 0.01292336139");
         }
       }
       internal_power() {
@@ -199,11 +199,11 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         when : "A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-8.57805929e-06, -1.989446143e-06, -7.322335129e-07, -3.072879218e-07, -1.302494553e-07, -5.606153551e-08, -2.41013619e-08");
+          values("-5.94821452e-05, -1.323934027e-05, -4.122036715e-06, -1.753881239e-06, -7.525233258e-07, -3.24167116e-07, -1.400535468e-07");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("6.557434299e-07, -1.779417823e-06, -8.289304129e-07, -3.709064018e-07, -1.635663033e-07, -7.118534251e-08, -3.08613519e-08");
+          values("2.11900208e-05, -1.280154787e-05, -4.693806715e-06, -1.951975019e-06, -8.504903058e-07, -3.70365736e-07, -1.608496848e-07");
         }
       }
       internal_power() {
@@ -211,11 +211,11 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         when : "A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.01256745124, -0.0127701739, -0.0128356074, -0.01286897064, -0.01289254015, -0.01291061727, -0.01292513001");
+          values("-0.01263800309, -0.01285836874, -0.01286065026, -0.01287865791, -0.01289685631, -0.01291251264, -0.01292595621");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.01257679916, 0.0127089773, 0.0128076138, 0.01285705776, 0.01288717865, 0.01290826413, 0.01292410659");
+          values("0.01247483371, 0.01267265126, 0.01278570114, 0.01284845589, 0.01288378769, 0.01290680256, 0.01292336139");
         }
       }
     }
@@ -234,46 +234,46 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.2206663, 0.2218822, 0.2261208, 0.2389359, 0.2739194, 0.3828343, 0.7926713", \
-                 "0.2261653, 0.2273706, 0.231614, 0.2444294, 0.2794105, 0.3883254, 0.7981625", \
-                 "0.2394253, 0.2406328, 0.2448764, 0.2576901, 0.2926721, 0.4015872, 0.8114241", \
-                 "0.2712514, 0.2724598, 0.2767034, 0.2895167, 0.3244987, 0.4334137, 0.8432506", \
-                 "0.3448163, 0.346032, 0.3502756, 0.3630829, 0.3980647, 0.50698, 0.916817", \
-                 "0.4803688, 0.4815786, 0.4858226, 0.4986382, 0.53362, 0.6425486, 1.05239", \
-                 "0.7004015, 0.7016187, 0.705863, 0.718682, 0.7536776, 0.8626396, 1.272492");
+          values("0.2201857, 0.2214067, 0.2256561, 0.2384688, 0.27349, 0.3823761, 0.792202", \
+                 "0.2259359, 0.2271643, 0.2314055, 0.2442229, 0.2792454, 0.3881298, 0.7979558", \
+                 "0.2393733, 0.2405983, 0.2448343, 0.2576916, 0.2927042, 0.4015893, 0.8114165", \
+                 "0.2713225, 0.2725279, 0.2767773, 0.2896464, 0.3246482, 0.4335332, 0.8433592", \
+                 "0.3449588, 0.346173, 0.3504169, 0.3632798, 0.3982859, 0.5071717, 0.9169983", \
+                 "0.4804789, 0.4816608, 0.4859203, 0.498747, 0.5337681, 0.6426674, 1.052498", \
+                 "0.7004578, 0.7016929, 0.7059442, 0.7187788, 0.7538095, 0.862743, 1.272586");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.2121856, 0.2134724, 0.2179783, 0.2320114, 0.2747284, 0.4272086, 1.014854", \
-                 "0.217065, 0.2183517, 0.2228576, 0.2368906, 0.2796078, 0.432088, 1.019733", \
-                 "0.2282036, 0.2294902, 0.2339962, 0.2480294, 0.2907465, 0.4432266, 1.030872", \
-                 "0.2523965, 0.2536819, 0.258189, 0.2722226, 0.3149385, 0.4674198, 1.055065", \
-                 "0.2901225, 0.2914052, 0.2959155, 0.3099504, 0.3526685, 0.5051494, 1.092796", \
-                 "0.3369865, 0.3382713, 0.3427867, 0.3568293, 0.3995549, 0.5520367, 1.139685", \
-                 "0.3793739, 0.3806636, 0.3851906, 0.3992566, 0.4419974, 0.5944852, 1.182143");
+          values("0.2118511, 0.2131294, 0.2176683, 0.2317613, 0.2744574, 0.426887, 1.014522", \
+                 "0.2168949, 0.2181777, 0.2227146, 0.236796, 0.2794993, 0.4319243, 1.019561", \
+                 "0.2282158, 0.2294949, 0.234035, 0.2481318, 0.2908251, 0.4432576, 1.030891", \
+                 "0.2524454, 0.253742, 0.2582768, 0.2723738, 0.3150669, 0.4675024, 1.055136", \
+                 "0.2902324, 0.2915223, 0.2960621, 0.3101638, 0.3528527, 0.5052934, 1.092929", \
+                 "0.3371145, 0.3383988, 0.3429446, 0.3570557, 0.3997536, 0.5521916, 1.139828", \
+                 "0.3794765, 0.3807658, 0.3853232, 0.3994585, 0.4421723, 0.5946178, 1.182263");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.01892147, 0.01969055, 0.02250249, 0.03182829, 0.06485293, 0.1981279, 0.736673", \
-                 "0.01893795, 0.01970996, 0.02248211, 0.03182579, 0.06485032, 0.1981279, 0.7366724", \
-                 "0.01893048, 0.01972229, 0.02247056, 0.0318194, 0.06484693, 0.1981272, 0.736672", \
-                 "0.01893013, 0.01972426, 0.0224714, 0.03181771, 0.06484609, 0.1981271, 0.736672", \
-                 "0.01893623, 0.01973105, 0.02248368, 0.03180226, 0.0648509, 0.1981249, 0.7366726", \
-                 "0.01897122, 0.01971663, 0.02252845, 0.031866, 0.06488003, 0.1981331, 0.7366731", \
-                 "0.0190157, 0.01977297, 0.0225928, 0.03193195, 0.06493543, 0.1981514, 0.7366735");
+          values("0.01943734, 0.01996435, 0.02292859, 0.03226256, 0.0650292, 0.1981735, 0.7366818", \
+                 "0.01945926, 0.01998982, 0.0229019, 0.03226025, 0.06501915, 0.198173, 0.7366812", \
+                 "0.0195726, 0.02027293, 0.0229333, 0.03225403, 0.0650996, 0.1981526, 0.7366864", \
+                 "0.01944058, 0.02033998, 0.02294819, 0.03219812, 0.06511777, 0.198163, 0.7366875", \
+                 "0.01953166, 0.02031682, 0.02294764, 0.03223892, 0.06511246, 0.1981575, 0.7366871", \
+                 "0.01927398, 0.02020385, 0.02307854, 0.03228561, 0.06510771, 0.1981811, 0.7366869", \
+                 "0.01966374, 0.02030288, 0.02314377, 0.03236359, 0.06516847, 0.1981839, 0.7366859");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.02038313, 0.02128799, 0.0247242, 0.03758075, 0.08919071, 0.3024622, 1.139393", \
-                 "0.02038324, 0.02128807, 0.0247243, 0.03758094, 0.08919072, 0.3024622, 1.139393", \
-                 "0.02038472, 0.02128891, 0.02472562, 0.03758415, 0.08919072, 0.3024624, 1.139393", \
-                 "0.02037672, 0.02127657, 0.02472078, 0.03759555, 0.08918926, 0.3024628, 1.139393", \
-                 "0.02033874, 0.02127456, 0.02470052, 0.03760031, 0.0891902, 0.3024626, 1.139393", \
-                 "0.0203849, 0.02129597, 0.02475422, 0.03761248, 0.08920545, 0.302465, 1.139393", \
-                 "0.02049417, 0.02140761, 0.02485132, 0.03768524, 0.08924635, 0.3024688, 1.139393");
+          values("0.02115257, 0.02211423, 0.02530914, 0.03806133, 0.08931598, 0.3024815, 1.139398", \
+                 "0.02098658, 0.02209945, 0.02546011, 0.03800456, 0.08932204, 0.3024756, 1.139397", \
+                 "0.02122457, 0.02208973, 0.02520324, 0.03809293, 0.08930628, 0.3024834, 1.139399", \
+                 "0.02124692, 0.0218598, 0.02546006, 0.03809033, 0.08926029, 0.3024807, 1.1394", \
+                 "0.02128981, 0.02195508, 0.02540443, 0.03811998, 0.0892756, 0.302483, 1.1394", \
+                 "0.02131185, 0.02207869, 0.02530176, 0.03814834, 0.08930866, 0.3024863, 1.1394", \
+                 "0.02140684, 0.02215465, 0.02541999, 0.03823116, 0.08934355, 0.3024922, 1.1394");
         }
       }
       timing() {
@@ -283,46 +283,46 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.1198719, 0.121088, 0.1253352, 0.1381519, 0.1731366, 0.2820429, 0.6918769", \
-                 "0.124681, 0.1258954, 0.1301417, 0.1429583, 0.1779431, 0.2868504, 0.6966847", \
-                 "0.1358224, 0.137038, 0.1412824, 0.1540938, 0.1890774, 0.2979862, 0.7078205", \
-                 "0.155484, 0.1566962, 0.1609386, 0.1737437, 0.2087208, 0.3176367, 0.7274741", \
-                 "0.1805216, 0.1817445, 0.1859885, 0.1988064, 0.2338067, 0.3427561, 0.7525982", \
-                 "0.2056667, 0.2068894, 0.2111325, 0.2239431, 0.258944, 0.367936, 0.7778038", \
-                 "0.2113888, 0.2126126, 0.2168809, 0.2297154, 0.2647626, 0.3738586, 0.7837695");
+          values("0.1194591, 0.1207106, 0.1249281, 0.1377734, 0.1727921, 0.281668, 0.6914924", \
+                 "0.1245203, 0.1257496, 0.1299835, 0.1428454, 0.1778603, 0.286736, 0.6965615", \
+                 "0.1356204, 0.1368697, 0.1410875, 0.1539222, 0.1889437, 0.2978209, 0.7076438", \
+                 "0.1555654, 0.1567548, 0.1610076, 0.1738532, 0.2088584, 0.3177472, 0.7275751", \
+                 "0.1805908, 0.1818358, 0.186062, 0.198913, 0.2339477, 0.3428659, 0.7526994", \
+                 "0.2057608, 0.2069475, 0.211212, 0.2240436, 0.259079, 0.3680438, 0.7779014", \
+                 "0.2114393, 0.2126937, 0.2169432, 0.2297921, 0.2648828, 0.3739539, 0.7838538");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.1873479, 0.1886314, 0.1931496, 0.2072146, 0.2500427, 0.4027727, 0.9907667", \
-                 "0.1920038, 0.1932888, 0.1978069, 0.2118717, 0.2546971, 0.4074292, 0.9954264", \
-                 "0.2036548, 0.204941, 0.2094597, 0.2235281, 0.2663662, 0.4191287, 1.007182", \
-                 "0.2297258, 0.231015, 0.2355319, 0.2496028, 0.2924433, 0.4452237, 1.03332", \
-                 "0.2863683, 0.2876582, 0.2921939, 0.3062874, 0.349136, 0.5019407, 1.090108", \
-                 "0.3891881, 0.3905218, 0.3951736, 0.4094887, 0.4524936, 0.6053276, 1.193577", \
-                 "0.5659731, 0.5674018, 0.5723331, 0.5871657, 0.6305185, 0.7832092, 1.371198");
+          values("0.186916, 0.1881964, 0.1927447, 0.2068724, 0.2496771, 0.4023605, 0.9903462", \
+                 "0.1917779, 0.1930645, 0.1976099, 0.2117239, 0.2545386, 0.407221, 0.9952202", \
+                 "0.2036326, 0.2049172, 0.2094674, 0.2236033, 0.266414, 0.4191361, 1.007179", \
+                 "0.2298075, 0.2310929, 0.2356405, 0.2497615, 0.2925869, 0.4453159, 1.033405", \
+                 "0.2864133, 0.2877356, 0.2922866, 0.3064388, 0.3492741, 0.5020286, 1.090188", \
+                 "0.3892138, 0.3905734, 0.3952509, 0.409621, 0.4526295, 0.6054098, 1.193649", \
+                 "0.5659446, 0.5674024, 0.5723348, 0.5872478, 0.6306244, 0.7832657, 1.371244");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.01891913, 0.01971352, 0.02246544, 0.03178555, 0.06484194, 0.1981259, 0.7366733", \
-                 "0.01891928, 0.01971397, 0.02246505, 0.03178672, 0.06484116, 0.1981265, 0.7366732", \
-                 "0.01892019, 0.01971453, 0.02246653, 0.03178653, 0.06484226, 0.198126, 0.7366733", \
-                 "0.01892468, 0.01971989, 0.02247129, 0.03180048, 0.06484647, 0.1981278, 0.7366731", \
-                 "0.01899509, 0.01979003, 0.02256142, 0.03188087, 0.06491256, 0.1981485, 0.7366732", \
-                 "0.01904217, 0.01983594, 0.02262384, 0.03195683, 0.06498027, 0.1981683, 0.7366795", \
-                 "0.01933718, 0.02014442, 0.02291687, 0.03222303, 0.0651704, 0.1982197, 0.7366794");
+          values("0.01952512, 0.0200879, 0.02285124, 0.03221848, 0.06503381, 0.1981691, 0.7366845", \
+                 "0.0195633, 0.02022583, 0.02290566, 0.03223801, 0.06508069, 0.1981575, 0.7366871", \
+                 "0.0195017, 0.02004928, 0.02283723, 0.03223077, 0.06501845, 0.1981713, 0.7366836", \
+                 "0.01920884, 0.02029921, 0.02302608, 0.03220111, 0.06511102, 0.1981711, 0.7366887", \
+                 "0.01962737, 0.02021796, 0.02295139, 0.03232251, 0.06513901, 0.1981863, 0.7366872", \
+                 "0.01933125, 0.02035431, 0.02318002, 0.03237376, 0.06522795, 0.1982129, 0.736695", \
+                 "0.01990968, 0.02046985, 0.02329349, 0.03265943, 0.06534402, 0.1982693, 0.7366888");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.02031712, 0.02125001, 0.02469643, 0.0375822, 0.08918417, 0.3024604, 1.139393", \
-                 "0.02033224, 0.02126317, 0.02468758, 0.0375902, 0.0891847, 0.3024613, 1.139393", \
-                 "0.02034993, 0.02125956, 0.02470935, 0.03757367, 0.08918936, 0.3024621, 1.139393", \
-                 "0.02037993, 0.02128666, 0.02472273, 0.03757701, 0.08919224, 0.3024628, 1.139393", \
-                 "0.02049928, 0.02139576, 0.02485695, 0.03769021, 0.08923333, 0.3024646, 1.139393", \
-                 "0.0214956, 0.02238625, 0.0257664, 0.0384102, 0.08956209, 0.3025104, 1.139393", \
-                 "0.02358436, 0.02444696, 0.02778239, 0.04003496, 0.09030546, 0.30261, 1.1394");
+          values("0.02116371, 0.02211005, 0.02528954, 0.03806947, 0.08931082, 0.3024835, 1.139399", \
+                 "0.02096918, 0.0220882, 0.02547223, 0.03800939, 0.08932163, 0.302478, 1.139398", \
+                 "0.02126569, 0.02204305, 0.025246, 0.03811049, 0.08928497, 0.3024833, 1.1394", \
+                 "0.02099884, 0.0221084, 0.02545414, 0.03799806, 0.08932363, 0.3024799, 1.139398", \
+                 "0.02128855, 0.02218529, 0.02568108, 0.03817692, 0.08934705, 0.3024724, 1.139399", \
+                 "0.0220881, 0.02320859, 0.02653591, 0.0388499, 0.08970678, 0.3025269, 1.139399", \
+                 "0.02404855, 0.02527551, 0.02845435, 0.04043444, 0.09048284, 0.3026271, 1.139406");
         }
       }
       internal_power() {
@@ -331,24 +331,24 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.08391660009, 0.08637297692, 0.0959220079, 0.1327308828, 0.2731513094, 0.8089752262, 2.878818843", \
-                 "0.08391724613, 0.08637362296, 0.09592265394, 0.1327315648, 0.2731518114, 0.8089759082, 2.878820425", \
-                 "0.08390167689, 0.08636300372, 0.0959160127, 0.1327145196, 0.2731387262, 0.808961023, 2.87880554", \
-                 "0.08388704729, 0.08634401812, 0.0958946691, 0.132703994, 0.2731226206, 0.8089452774, 2.878792134", \
-                 "0.08377538301, 0.08623728584, 0.09578858482, 0.1325944717, 0.2730053583, 0.8088283751, 2.878680632", \
-                 "0.08359734131, 0.08606334814, 0.09561327913, 0.132403218, 0.2728070846, 0.8086315414, 2.878498558", \
-                 "0.08329910164, 0.08575817848, 0.09529738146, 0.1320737483, 0.2724286909, 0.8082731277, 2.878181544");
+          values("0.083968073, 0.08643809384, 0.09594892882, 0.1327488037, 0.2731539303, 0.8089605671, 2.878805444", \
+                 "0.08397944941, 0.08644340424, 0.09601392723, 0.1327796921, 0.2731885987, 0.8089910955, 2.878834712", \
+                 "0.08396756397, 0.0864308888, 0.09600162778, 0.1327666727, 0.2731762993, 0.8089784361, 2.878822593", \
+                 "0.08395807958, 0.08641703041, 0.0959834314, 0.1327718943, 0.2731534409, 0.8089609777, 2.878805854", \
+                 "0.08390140507, 0.0863613459, 0.09586426088, 0.1326556398, 0.2730474464, 0.8088605631, 2.87871678", \
+                 "0.08366601293, 0.08613137176, 0.09569390274, 0.1324501276, 0.2728604922, 0.808650029, 2.878516506", \
+                 "0.08334357643, 0.08580760326, 0.09536118825, 0.1320968931, 0.2724476057, 0.8082706225, 2.878179759");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.07602830855, 0.07390868938, 0.06564416436, 0.03292317925, -0.09899322617, -0.6277239414, -2.694873875", \
-                 "0.0760541562, 0.07393302503, 0.06566299201, 0.0329402069, -0.09900717652, -0.6277203417, -2.694872309", \
-                 "0.0760605492, 0.07393871603, 0.06566648701, 0.0329438819, -0.09899262951, -0.6277207707, -2.694873368", \
-                 "0.07600954169, 0.07385487652, 0.0655975515, 0.03295915039, -0.09897455303, -0.6277378842, -2.694884488", \
-                 "0.07590177272, 0.07377954356, 0.06551833054, 0.03284765543, -0.09908406799, -0.6278326212, -2.694977389", \
-                 "0.07566738118, 0.07354338802, 0.065264283, 0.03249199789, -0.09948506753, -0.6281454927, -2.695261982", \
-                 "0.07540449599, 0.07323730282, 0.06486772981, 0.03215948869, -0.09997743472, -0.6285461319, -2.695578129");
+          values("0.07605653835, 0.07392489518, 0.06562851016, 0.03302477705, -0.09894373837, -0.6277398656, -2.694876299", \
+                 "0.07620953531, 0.07405319615, 0.06566760313, 0.03296053201, -0.0989644054, -0.6276935546, -2.694859328", \
+                 "0.07602962219, 0.07389113903, 0.06561329401, 0.03299004889, -0.09889998652, -0.6277165077, -2.694857315", \
+                 "0.07606272483, 0.07392746366, 0.06565395664, 0.03309594353, -0.09901734589, -0.6277553331, -2.694891874", \
+                 "0.07600206918, 0.07386819402, 0.065605631, 0.03304887788, -0.09909378753, -0.6278136487, -2.69494956", \
+                 "0.07568198427, 0.0735442931, 0.06523995209, 0.03259847297, -0.09945388644, -0.6281629476, -2.695261995", \
+                 "0.07534058676, 0.07320941159, 0.06491819257, 0.03212711546, -0.09990580396, -0.6285463392, -2.695581468");
         }
       }
       internal_power() {
@@ -357,24 +357,24 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.02931318139, 0.02932053529, 0.02932163518, 0.02931903314, 0.02931790013, 0.02931889841, 0.02932100898", \
-                 "0.02930259718, 0.02930997987, 0.02931112656, 0.02930857672, 0.02930741492, 0.02930836999, 0.02931047157", \
-                 "0.02922014997, 0.02921661927, 0.02921661396, 0.02921745172, 0.02921858311, 0.02921772379, 0.02922062457", \
-                 "0.0288405747, 0.02884817159, 0.02884634108, 0.02884342044, 0.02884152424, 0.02884219671, 0.02884443149", \
-                 "0.02854727376, 0.02855167925, 0.02854670774, 0.0285446619, 0.0285432535, 0.02854447497, 0.02854713995", \
-                 "0.02835644109, 0.02834984318, 0.02834764187, 0.02834691363, 0.02835019063, 0.0283481487, 0.02835139508", \
-                 "0.02835974031, 0.02836124601, 0.0283641459, 0.02836268506, 0.02836378405, 0.02836355473, 0.0283648085");
+          values("0.02937081582, 0.02934644112, 0.02930346801, 0.02935522057, 0.02934307696, 0.02934277204, 0.02934334721", \
+                 "0.02928667337, 0.02930783687, 0.02929439456, 0.02925878052, 0.02928057951, 0.02927811999, 0.02927792657", \
+                 "0.02919847204, 0.02922340293, 0.02915809182, 0.02915488498, 0.02917829137, 0.02917729525, 0.02917781103", \
+                 "0.02881459797, 0.02882289507, 0.02888566476, 0.02882116431, 0.02883044251, 0.02882978839, 0.02882901716", \
+                 "0.02851325453, 0.02848646242, 0.02850777631, 0.02854643207, 0.02852299886, 0.02852213954, 0.02852239072", \
+                 "0.02835846993, 0.02838076203, 0.02830086552, 0.02831100387, 0.02832703747, 0.02832753355, 0.02832794672", \
+                 "0.02840051991, 0.0284221478, 0.02833995989, 0.02835387825, 0.02837152285, 0.02836995972, 0.0283703639");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.02388275653, 0.02386145623, 0.02380719172, 0.02389325228, 0.02383342307, 0.02382781715, 0.02383234692", \
-                 "0.02388970108, 0.02386512477, 0.02381555826, 0.02390830582, 0.02389282322, 0.02385805189, 0.02386582347", \
-                 "0.02384773209, 0.02382376419, 0.02377443528, 0.02386548184, 0.02383613023, 0.02382397411, 0.02383277889", \
-                 "0.0236517399, 0.02368048499, 0.02362584968, 0.02358823044, 0.02355349864, 0.02360113131, 0.02360036189", \
-                 "0.02309537076, 0.02308138025, 0.02303031974, 0.0230318109, 0.0229849345, 0.02301960537, 0.02302035335", \
-                 "0.02270162229, 0.02267719898, 0.02262759647, 0.02272109103, 0.02267354143, 0.0226578501, 0.02266475588", \
-                 "0.02275579851, 0.02279304321, 0.0228362541, 0.02271072466, 0.02277375085, 0.02278557253, 0.0227810141");
+          values("0.02398316688, 0.02402650638, 0.02397220227, 0.02387062723, 0.02379453142, 0.0238917091, 0.02387426447", \
+                 "0.02369413943, 0.02371936373, 0.02394844082, 0.02400728898, 0.02390610837, 0.02385272325, 0.02388409643", \
+                 "0.02395599706, 0.02403580275, 0.02403379764, 0.0239665522, 0.02376211999, 0.02388050707, 0.02387589465", \
+                 "0.02377956237, 0.02378450967, 0.02362700256, 0.02346138171, 0.02365267231, 0.02365065559, 0.02363026256", \
+                 "0.02315679293, 0.02315301202, 0.02297770471, 0.02281567487, 0.02306355026, 0.02304294674, 0.02302415032", \
+                 "0.02282092473, 0.02285193963, 0.02276051412, 0.02268711627, 0.02263194727, 0.02269600135, 0.02267494592", \
+                 "0.02287664139, 0.02293191128, 0.02285489837, 0.02285461293, 0.02265814033, 0.0227803308, 0.02278331078");
         }
       }
       internal_power() {
@@ -383,24 +383,24 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.08398208816, 0.08644460496, 0.0959937697, 0.1327991244, 0.2732241192, 0.8090547939, 2.878899011", \
-                 "0.08394685089, 0.08640983565, 0.09595963022, 0.1327641204, 0.2731874941, 0.8090160078, 2.878860045", \
-                 "0.08390999331, 0.08637654198, 0.09592966621, 0.1327287913, 0.2731557627, 0.8089822944, 2.878830291", \
-                 "0.0837599623, 0.08622148878, 0.09577452173, 0.1325791165, 0.272993483, 0.8088162295, 2.878669624", \
-                 "0.08337012134, 0.08583103545, 0.09536819149, 0.1321153617, 0.2724527309, 0.8083255066, 2.878269798", \
-                 "0.08288932861, 0.08533424022, 0.09481042829, 0.131421962, 0.2715511809, 0.8075214974, 2.877681062", \
-                 "0.08260508261, 0.08501773779, 0.09440108002, 0.1307573858, 0.2705311962, 0.8065884278, 2.877110321");
+          values("0.08401454888, 0.08645267565, 0.09600230827, 0.132794072, 0.2731954859, 0.80901068, 2.878855077", \
+                 "0.08394828098, 0.08642737571, 0.09594027021, 0.1327405849, 0.2731522575, 0.8089535901, 2.878797267", \
+                 "0.08401046474, 0.08647667141, 0.09598258162, 0.1327807174, 0.2731853682, 0.8089973192, 2.878873756", \
+                 "0.08380989249, 0.08628814095, 0.09579919709, 0.1325976184, 0.2729948843, 0.8088046707, 2.878662206", \
+                 "0.08343245863, 0.08590478474, 0.09542151076, 0.1321561885, 0.2724757378, 0.8083389735, 2.878283085", \
+                 "0.08294353806, 0.08538537167, 0.09487982916, 0.1314524652, 0.2716018801, 0.8075230566, 2.877679561", \
+                 "0.08265408265, 0.08507069783, 0.09446133016, 0.1307887458, 0.2705489661, 0.8065946779, 2.877108651");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.07646271397, 0.07434172876, 0.0660751055, 0.03339686021, -0.09854950101, -0.6273071183, -2.694472615", \
-                 "0.07644302292, 0.07432160567, 0.06605426225, 0.03337335245, -0.09857135388, -0.6273269201, -2.694491499", \
-                 "0.07606056461, 0.07394497928, 0.06569752551, 0.03306199265, -0.09883686999, -0.6276222283, -2.694783316", \
-                 "0.07589638268, 0.07374260116, 0.06535404411, 0.03275157493, -0.09923695064, -0.6279685121, -2.695116281", \
-                 "0.07540336003, 0.07327989014, 0.06500230218, 0.03225822234, -0.09974241038, -0.6284037287, -2.695498581", \
-                 "0.07511216148, 0.0729764511, 0.06464585117, 0.03172162085, -0.1004592622, -0.6289106118, -2.695879363", \
-                 "0.07474845385, 0.07258633703, 0.06413677326, 0.030992829, -0.1014572066, -0.6295894409, -2.696252186");
+          values("0.07665108704, 0.07452794182, 0.06628851644, 0.03368174818, -0.0984066879, -0.6271760779, -2.694328039", \
+                 "0.07655422877, 0.07443628551, 0.066163794, 0.03357934669, -0.0983225387, -0.6271894901, -2.694350973", \
+                 "0.07572359297, 0.07359771164, 0.06532379785, 0.03279774167, -0.09905534754, -0.6278625405, -2.695011064", \
+                 "0.07599299639, 0.07387827486, 0.06563096299, 0.03278781636, -0.09923274982, -0.6279536554, -2.695098995", \
+                 "0.07568840066, 0.07352302677, 0.06513421679, 0.03226219256, -0.09973842214, -0.6283685824, -2.695472903", \
+                 "0.07519800186, 0.07306925747, 0.06477255096, 0.03179968498, -0.1004580221, -0.6289179936, -2.695875819", \
+                 "0.07467559786, 0.07251459703, 0.06409201536, 0.031000253, -0.1013685127, -0.6295989909, -2.696253366");
         }
       }
       internal_power() {
@@ -409,24 +409,24 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.03524946077, 0.03525023263, 0.03525738129, 0.03526840718, 0.03530393925, 0.03538271733, 0.03549050413", \
-                 "0.03443494426, 0.03443426132, 0.03444242929, 0.03446291286, 0.03448520301, 0.03456227128, 0.03466745719", \
-                 "0.03376003357, 0.03375422789, 0.03375547394, 0.03376482551, 0.03379717671, 0.03386592235, 0.03396655359", \
-                 "0.03330023069, 0.03330174387, 0.0332971191, 0.03330407939, 0.03333438352, 0.03340600189, 0.03351241829", \
-                 "0.03299400618, 0.03298780709, 0.03298686987, 0.03299401997, 0.03301980453, 0.03307797189, 0.0331731142", \
-                 "0.03304666699, 0.03304719413, 0.0330514777, 0.03305123002, 0.03306502423, 0.03309977355, 0.03316105308", \
-                 "0.035496938, 0.03549775519, 0.03549551964, 0.03549458326, 0.03549413561, 0.03548168115, 0.03545907105");
+          values("0.0354476871, 0.03545608679, 0.03554884485, 0.03552201407, 0.03554433417, 0.03562748278, 0.03573823988", \
+                 "0.03442660908, 0.03440884157, 0.03434123733, 0.03440468864, 0.03443862606, 0.03452256229, 0.03463292128", \
+                 "0.03367964691, 0.03365207867, 0.03364934503, 0.03370689201, 0.03371878357, 0.03378791006, 0.03388601629", \
+                 "0.03334742512, 0.03332321493, 0.03325728883, 0.03331848413, 0.03334402976, 0.03341659593, 0.03351529776", \
+                 "0.03302032317, 0.03302134142, 0.03292766547, 0.03297901741, 0.03301081547, 0.03307509604, 0.03317452863", \
+                 "0.03304819797, 0.03306929859, 0.03308393587, 0.03304606346, 0.03307236386, 0.03310968564, 0.03316696851", \
+                 "0.03549062921, 0.03551052626, 0.03546107525, 0.03548501418, 0.03549899246, 0.03549128321, 0.0354648553");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.02942262857, 0.02940135403, 0.02936565369, 0.02947139558, 0.02953659165, 0.02965662213, 0.02989159153", \
-                 "0.02928992686, 0.02926861772, 0.02923123309, 0.02933501706, 0.02939390481, 0.02950981888, 0.02974301719", \
-                 "0.02888636077, 0.02887033109, 0.02881570334, 0.02884265711, 0.02884369191, 0.02901751795, 0.02923919559", \
-                 "0.02805794489, 0.02808473007, 0.0281929455, 0.02812237439, 0.02821421332, 0.02836427389, 0.02858840129", \
-                 "0.02789698578, 0.02788086869, 0.02783505747, 0.02787167177, 0.02786969853, 0.02803224969, 0.0282424912", \
-                 "0.02884268059, 0.02882536973, 0.0287896033, 0.02889665362, 0.02894470183, 0.02902054875, 0.02922718368", \
-                 "0.0333788024, 0.03337862959, 0.03338697804, 0.03343062766, 0.03347501801, 0.03353600715, 0.03371599785");
+          values("0.0288823833, 0.02883414059, 0.02865458385, 0.02864931167, 0.02890985817, 0.02900727358, 0.02921707928", \
+                 "0.02891920488, 0.02897815517, 0.02898648033, 0.02895836204, 0.02887220706, 0.02915407309, 0.02938627048", \
+                 "0.02893740111, 0.02898651107, 0.02894415943, 0.02885014281, 0.02877517177, 0.02901552686, 0.02922706549", \
+                 "0.02811425812, 0.02800829193, 0.02793055423, 0.02818236593, 0.02830029656, 0.02839350693, 0.02861645376", \
+                 "0.02765965677, 0.02759367902, 0.02764115727, 0.02804568721, 0.02792885567, 0.02800575604, 0.02824051983", \
+                 "0.02886829557, 0.02876969619, 0.02867402947, 0.02881678706, 0.02897578346, 0.02903785704, 0.02922969711", \
+                 "0.03356061341, 0.03360140846, 0.03354398165, 0.03350324838, 0.03334149086, 0.03355611941, 0.0337249069");
         }
       }
     }

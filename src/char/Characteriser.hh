@@ -19,12 +19,14 @@ namespace yaps::chr {
 struct CharOptions {
   Condition condition;
   double vdd = 1.8;
-  // Transient controls; the step bounds the solver's largest step. 2 ps:
-  // against tstep 1e-12 with reltol 1e-4 the largest run-to-run difference
-  // of lpflow_clkbufkapwr_2 and lpflow_isobufsrc_4 fell from 1.05 ps to
-  // 0.15 ps (timing) and from 0.97 fJ to 0.16 fJ (power) going from 5 ps,
-  // for 1.64x the CPU of all seven cells (docs/sensitivity.md).
-  std::string tstep = "2e-12";
+  // Transient controls; the step bounds the solver's largest step (ngspice
+  // takes min(tstep, span/50) as its largest step: these decks run step-
+  // capped, so CPU goes as 1/tstep). 5 ps: against tstep 1e-12 with reltol
+  // 1e-4 the largest run-to-run difference of lpflow_clkbufkapwr_2 and
+  // lpflow_isobufsrc_4 is 1.05 ps (timing) and 0.97 fJ (power); 2 ps cuts
+  // that to 0.15 ps / 0.16 fJ for 1.6x the CPU, and 2.7x on one core (use
+  // --tstep 2e-12 for studies that need it; docs/sensitivity.md).
+  std::string tstep = "5e-12";
   std::string options = "method=gear";
   double windowBase = 2e-9;  // s, plus two input ramps
   double windowAtMaxLoad = 12e-9; // s added at the grid's largest load

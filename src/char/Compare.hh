@@ -15,9 +15,9 @@ namespace yaps::chr {
 // Energies below this magnitude (pJ) are compared on an absolute scale: the
 // error is divided by the floor instead of the reference value. It is our
 // measured integration noise: the largest |default − tight| energy difference
-// (tstep 2e-12 against 1e-12 with reltol 1e-4, lpflow_clkbufkapwr_2 and
+// (default tstep 5e-12 against 1e-12 with reltol 1e-4, lpflow_clkbufkapwr_2 and
 // lpflow_isobufsrc_4; `yaps validate --noise-study`, docs/sensitivity.md).
-constexpr double kEnergyFloorPj = 1.62e-4;
+constexpr double kEnergyFloorPj = 9.7e-4;
 
 struct KindStats {
   std::string cell, kind; // kind: cell_rise, ..., output_power, hidden_power, ...

@@ -40,13 +40,15 @@ struct SurrogateOptions {
   double relTolerance = 0.01;
   // Measured (docs/sensitivity.md, `yaps validate --noise-study`): largest
   // |default − tight| difference over lpflow_clkbufkapwr_2 and
-  // lpflow_isobufsrc_4 at the nominal point, tstep 2e-12 vs 1e-12 with
-  // reltol 1e-4. Leakage is a DC operating point: no integration noise, only
-  // a guard against division by zero.
-  double floorTimingNs = 1.48e-4;
-  double floorPowerPj = 1.62e-4;
+  // lpflow_isobufsrc_4 at the nominal point, tstep 5e-12 vs 1e-12 with
+  // reltol 1e-4 (with --tstep 2e-12: 1.48e-4 ns, 1.62e-4 pJ, 5.4e-7 pF; capacitance
+  // here 1.98e-6 pF).
+  // Leakage is a DC operating point: no integration noise, only a guard
+  // against division by zero.
+  double floorTimingNs = 1.05e-3;
+  double floorPowerPj = 9.7e-4;
   double floorLeakageNw = 1e-6;
-  double floorCapacitancePf = 5.4e-7;
+  double floorCapacitancePf = 2.0e-6;
   double maxBasisFitRms = 0.02;
   // "auto" (per entry, the rule of docs/sensitivity.md), or one model for
   // every entry ("linear", "quadratic", "basis") for studies.

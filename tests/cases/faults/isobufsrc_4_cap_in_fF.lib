@@ -105,20 +105,20 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 2.056360556;
-      rise_capacitance : 0.002056605;
-      fall_capacitance : 0.002056116111;
+      capacitance : 2.056378889;
+      rise_capacitance : 0.002056692778;
+      fall_capacitance : 0.002056065;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
         when : "SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.009051587327, 0.008977464894, 0.008830629796, 0.008632009316, 0.008513788254, 0.008757911268, 0.009938056082");
+          values("0.008930791869, 0.008938216637, 0.008836742851, 0.008633615947, 0.008515420007, 0.008758550062, 0.009938358366");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.01763290427, 0.01744267679, 0.017230526, 0.01709446632, 0.01712298305, 0.01751031407, 0.01881084036");
+          values("0.01759638355, 0.017375123, 0.01720195827, 0.01708002235, 0.01712307761, 0.01751076026, 0.01881105823");
         }
       }
       internal_power() {
@@ -126,11 +126,11 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         when : "!SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.009051587327, 0.008977464894, 0.008830629796, 0.008632009316, 0.008513788254, 0.008757911268, 0.009938056082");
+          values("0.008930791869, 0.008938216637, 0.008836742851, 0.008633615947, 0.008515420007, 0.008758550062, 0.009938358366");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.01763290427, 0.01744267679, 0.017230526, 0.01709446632, 0.01712298305, 0.01751031407, 0.01881084036");
+          values("0.01759638355, 0.017375123, 0.01720195827, 0.01708002235, 0.01712307761, 0.01751076026, 0.01881105823");
         }
       }
     }
@@ -139,20 +139,20 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : true;
-      capacitance : 0.008100088889;
-      rise_capacitance : 0.008100805556;
-      fall_capacitance : 0.008099372222;
+      capacitance : 0.008098658333;
+      rise_capacitance : 0.008099383333;
+      fall_capacitance : 0.008097933333;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
         when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.0125594446, -0.0127671312, -0.01283416743, -0.01286834937, -0.01289227683, -0.01291050183, -0.01292527112");
+          values("-0.01260873395, -0.01284954799, -0.01285669569, -0.01287691883, -0.01289610519, -0.0129121884, -0.01292581472");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.012583994, 0.0127123242, 0.01280906997, 0.01285777083, 0.01288744017, 0.01290836877, 0.01292415628");
+          values("0.01248081985, 0.01268320181, 0.01278990591, 0.01285021297, 0.01288455861, 0.0129071448, 0.01292350648");
         }
       }
       internal_power() {
@@ -160,11 +160,11 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         when : "A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.0125594446, -0.0127671312, -0.01283416743, -0.01286834937, -0.01289227683, -0.01291050183, -0.01292527112");
+          values("-0.01260873395, -0.01284954799, -0.01285669569, -0.01287691883, -0.01289610519, -0.0129121884, -0.01292581472");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.012583994, 0.0127123242, 0.01280906997, 0.01285777083, 0.01288744017, 0.01290836877, 0.01292415628");
+          values("0.01248081985, 0.01268320181, 0.01278990591, 0.01285021297, 0.01288455861, 0.0129071448, 0.01292350648");
         }
       }
     }
@@ -183,46 +183,46 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.1063329, 0.1083907, 0.1135507, 0.1251447, 0.1492506, 0.2019146, 0.3356402", \
-                 "0.1118194, 0.1138783, 0.1190383, 0.1306436, 0.1547643, 0.2074379, 0.3411673", \
-                 "0.1250973, 0.1271514, 0.1323003, 0.1438954, 0.1680195, 0.2207029, 0.3544378", \
-                 "0.1569447, 0.1589909, 0.1641209, 0.1756935, 0.1998307, 0.2525531, 0.3863132", \
-                 "0.2296391, 0.2317822, 0.2371193, 0.2489859, 0.2734432, 0.3264196, 0.4602672", \
-                 "0.3570368, 0.3598006, 0.366694, 0.3817937, 0.4108107, 0.4675049, 0.6024818", \
-                 "0.5635972, 0.5672308, 0.5763178, 0.5963911, 0.6344598, 0.7011975, 0.8402685");
+          values("0.1057283, 0.10776, 0.1129157, 0.1245247, 0.148656, 0.2013247, 0.3350296", \
+                 "0.1114699, 0.1135083, 0.1186686, 0.1302867, 0.1544344, 0.2071119, 0.3408206", \
+                 "0.1249195, 0.1269996, 0.1321459, 0.1437363, 0.1678891, 0.2205755, 0.3542908", \
+                 "0.1568823, 0.1589424, 0.1640786, 0.1756565, 0.1998192, 0.2525403, 0.3862797", \
+                 "0.2295852, 0.2317503, 0.2370905, 0.2489451, 0.2734514, 0.3264361, 0.4602642", \
+                 "0.3570134, 0.3597914, 0.3666574, 0.3817549, 0.410803, 0.4675375, 0.602509", \
+                 "0.5635988, 0.5672359, 0.5763073, 0.5963712, 0.6344329, 0.7012029, 0.8402918");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.08249037, 0.08630802, 0.09690507, 0.1261157, 0.2063293, 0.4282894, 1.050996", \
-                 "0.08738803, 0.09120433, 0.1017946, 0.1309772, 0.2111727, 0.4331765, 1.055904", \
-                 "0.09866234, 0.1024607, 0.1129938, 0.1420259, 0.2220605, 0.4441874, 1.067109", \
-                 "0.1231725, 0.126915, 0.1373127, 0.166088, 0.2458846, 0.4681813, 1.091555", \
-                 "0.1607902, 0.1645862, 0.1749998, 0.2035643, 0.2829658, 0.5050337, 1.128742", \
-                 "0.2063475, 0.2104853, 0.221411, 0.250033, 0.3287313, 0.5503786, 1.173904", \
-                 "0.2417755, 0.2470897, 0.2604635, 0.2916448, 0.3698261, 0.5899673, 1.213043");
+          values("0.08214542, 0.08592833, 0.09651731, 0.1257159, 0.2059174, 0.4278548, 1.050553", \
+                 "0.08720614, 0.09100751, 0.1015656, 0.1307341, 0.210905, 0.4328923, 1.055624", \
+                 "0.09867885, 0.1024497, 0.1129654, 0.1419771, 0.2220228, 0.4441626, 1.067096", \
+                 "0.1232378, 0.12698, 0.1373488, 0.1660864, 0.2458611, 0.4681435, 1.091509", \
+                 "0.1608931, 0.1646987, 0.1751062, 0.2036356, 0.2830089, 0.5050668, 1.128767", \
+                 "0.206367, 0.2105213, 0.2214742, 0.2500973, 0.328776, 0.5504085, 1.173925", \
+                 "0.2417678, 0.2470836, 0.2604556, 0.2916809, 0.3698671, 0.589994, 1.213059");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.02411293, 0.02528522, 0.02833305, 0.03612577, 0.05643927, 0.1130124, 0.2815111", \
-                 "0.02413004, 0.02527388, 0.02831253, 0.03612009, 0.05642389, 0.1130116, 0.2815133", \
-                 "0.02413554, 0.02528097, 0.02832827, 0.03612823, 0.05643295, 0.1130127, 0.2815136", \
-                 "0.02418152, 0.02533454, 0.02840364, 0.03621316, 0.0564858, 0.1130244, 0.2815143", \
-                 "0.02676141, 0.02785587, 0.03071764, 0.03798302, 0.05746285, 0.1133655, 0.2815615", \
-                 "0.03877262, 0.04010967, 0.04344841, 0.05109983, 0.06894144, 0.1204438, 0.2835665", \
-                 "0.05834347, 0.06004464, 0.06436198, 0.07405841, 0.09352529, 0.1396705, 0.2915482");
+          values("0.02456063, 0.02562247, 0.02866775, 0.0364401, 0.05668297, 0.1131276, 0.2815394", \
+                 "0.02455071, 0.02563612, 0.02864779, 0.03643588, 0.05667628, 0.1131269, 0.2815399", \
+                 "0.02434021, 0.02573044, 0.028636, 0.03647489, 0.05673213, 0.1131422, 0.2815433", \
+                 "0.02447079, 0.02573673, 0.02879224, 0.03659711, 0.05678699, 0.1131444, 0.2815402", \
+                 "0.02702456, 0.02820977, 0.031081, 0.03832612, 0.05775797, 0.1135073, 0.2815929", \
+                 "0.03892836, 0.04035221, 0.04370466, 0.05133289, 0.06923993, 0.120631, 0.2836115", \
+                 "0.05845827, 0.06018656, 0.06450978, 0.0742184, 0.09368735, 0.1398295, 0.2916084");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.04169858, 0.04646145, 0.05995793, 0.09811914, 0.2055345, 0.5079739, 1.361757", \
-                 "0.0416979, 0.04646215, 0.05995849, 0.09811927, 0.2055344, 0.5079739, 1.361757", \
-                 "0.04169804, 0.04647147, 0.05996523, 0.0981204, 0.2055338, 0.507974, 1.361757", \
-                 "0.04199229, 0.04670226, 0.06008512, 0.09813765, 0.2055338, 0.5079736, 1.361757", \
-                 "0.04453786, 0.04901909, 0.06183168, 0.09905811, 0.2057855, 0.5079743, 1.361757", \
-                 "0.05169337, 0.05571506, 0.06721952, 0.1018593, 0.2067949, 0.5085112, 1.361758", \
-                 "0.06768973, 0.07170927, 0.08241432, 0.1124603, 0.210123, 0.5096443, 1.362476");
+          values("0.04185232, 0.0466253, 0.05999645, 0.09815755, 0.2055685, 0.5079846, 1.361762", \
+                 "0.0417938, 0.04659601, 0.05998353, 0.09813114, 0.2055576, 0.5079898, 1.361764", \
+                 "0.04187689, 0.04663623, 0.06002828, 0.09816492, 0.2055702, 0.5079861, 1.361761", \
+                 "0.04222677, 0.04685274, 0.06024298, 0.09820136, 0.2055765, 0.5079919, 1.361764", \
+                 "0.04494696, 0.04926911, 0.06207192, 0.09915036, 0.205818, 0.5079855, 1.361763", \
+                 "0.05211565, 0.05605148, 0.06750823, 0.1020256, 0.2068216, 0.5085298, 1.361764", \
+                 "0.06799353, 0.0720131, 0.08267119, 0.1126411, 0.2101942, 0.5096588, 1.362479");
         }
       }
       timing() {
@@ -232,46 +232,46 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.01504015, 0.01598394, 0.0185357, 0.02524248, 0.04280344, 0.09033818, 0.2228375", \
-                 "0.02030496, 0.02116323, 0.02356599, 0.03014656, 0.04768725, 0.09523303, 0.2277399", \
-                 "0.02985765, 0.0311017, 0.03428404, 0.04176401, 0.05911794, 0.1066364, 0.2391452", \
-                 "0.04206148, 0.04393908, 0.04882962, 0.0603361, 0.08438384, 0.1331735, 0.265583", \
-                 "0.05439643, 0.05730045, 0.06486666, 0.08288602, 0.1205956, 0.1908914, 0.3269154", \
-                 "0.05761214, 0.06214941, 0.07402216, 0.1024422, 0.162204, 0.273093, 0.4641967", \
-                 "0.02524273, 0.03235402, 0.05103817, 0.09596162, 0.1909868, 0.3675063, 0.6686414");
+          values("0.01462959, 0.01554707, 0.01806925, 0.02474354, 0.04231865, 0.08985642, 0.2223529", \
+                 "0.020093, 0.02094448, 0.0233271, 0.02983622, 0.04736503, 0.09491027, 0.2274119", \
+                 "0.02960204, 0.03079955, 0.03408876, 0.04157241, 0.05898591, 0.1064982, 0.239002", \
+                 "0.04186365, 0.04373454, 0.04863439, 0.06025329, 0.08430052, 0.1331215, 0.2655245", \
+                 "0.0542384, 0.05724085, 0.0647376, 0.08282288, 0.1205377, 0.1908584, 0.326894", \
+                 "0.05750694, 0.06205556, 0.07395286, 0.1023832, 0.1621689, 0.2730707, 0.4641851", \
+                 "0.02517772, 0.03233633, 0.05099377, 0.09593474, 0.1909683, 0.3675006, 0.6686341");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.0577851, 0.06161916, 0.07220171, 0.1010729, 0.1802925, 0.4012788, 1.023606", \
-                 "0.06258751, 0.06636331, 0.07686172, 0.1057982, 0.1854821, 0.4070362, 1.029705", \
-                 "0.07460819, 0.07832532, 0.08866298, 0.1173217, 0.1969864, 0.4191009, 1.04237", \
-                 "0.09993058, 0.1040522, 0.1147889, 0.1434121, 0.2227099, 0.4448418, 1.068737", \
-                 "0.14395, 0.1495665, 0.1641938, 0.1998576, 0.2830613, 0.5050477, 1.129172", \
-                 "0.2171557, 0.2260078, 0.248593, 0.3006049, 0.410002, 0.6452405, 1.269759", \
-                 "0.3444659, 0.357906, 0.392423, 0.4724571, 0.635319, 0.9443151, 1.594909");
+          values("0.05739926, 0.06119347, 0.0717382, 0.1005481, 0.1797285, 0.4006935, 1.023015", \
+                 "0.06227981, 0.06605256, 0.07654807, 0.105521, 0.1852066, 0.4067301, 1.029382", \
+                 "0.0745897, 0.07829283, 0.08860815, 0.1172464, 0.1969201, 0.419038, 1.042298", \
+                 "0.09996062, 0.1040685, 0.1148102, 0.1434221, 0.2227049, 0.444833, 1.068728", \
+                 "0.1439311, 0.1495494, 0.1641855, 0.1998589, 0.2830624, 0.5050425, 1.129163", \
+                 "0.2171365, 0.2259922, 0.2485723, 0.300595, 0.4100023, 0.6452418, 1.269755", \
+                 "0.3444478, 0.3578919, 0.392411, 0.4724479, 0.6353101, 0.9443151, 1.59491");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.01165437, 0.01276322, 0.01566971, 0.02349873, 0.04511123, 0.1061827, 0.2796273", \
-                 "0.01225721, 0.01323332, 0.0157839, 0.02327547, 0.04504066, 0.1061726, 0.279627", \
-                 "0.01806552, 0.01888726, 0.02110251, 0.02674415, 0.04567179, 0.1061429, 0.2796259", \
-                 "0.0287396, 0.03003359, 0.03330388, 0.04100187, 0.05751114, 0.1086118, 0.2796231", \
-                 "0.04756342, 0.0495738, 0.05472118, 0.06659754, 0.09106184, 0.1380462, 0.2839257", \
-                 "0.08066566, 0.08399173, 0.09242503, 0.1115682, 0.1496248, 0.2189754, 0.3471164", \
-                 "0.1396019, 0.1452241, 0.1594111, 0.1911402, 0.2523932, 0.3595551, 0.5431368");
+          values("0.0118003, 0.01314604, 0.01590696, 0.02381814, 0.04526516, 0.1062648, 0.2796599", \
+                 "0.01261042, 0.01367271, 0.0162189, 0.02350003, 0.04522742, 0.1062726, 0.2796654", \
+                 "0.01861361, 0.01953503, 0.02156205, 0.02721367, 0.04593766, 0.1062099, 0.2796519", \
+                 "0.02925722, 0.03022596, 0.03375395, 0.04137778, 0.05768967, 0.1087338, 0.2796614", \
+                 "0.04777413, 0.04981882, 0.05494658, 0.06678117, 0.09121753, 0.1381672, 0.2839847", \
+                 "0.08079064, 0.08414615, 0.0925306, 0.1116645, 0.149716, 0.2190468, 0.3471727", \
+                 "0.1396782, 0.1452896, 0.1594879, 0.1911875, 0.2524378, 0.3595855, 0.5431703");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.04145924, 0.0462808, 0.05987197, 0.09810961, 0.2055348, 0.5079748, 1.361757", \
-                 "0.04151019, 0.04632567, 0.05990005, 0.09811536, 0.2055353, 0.5079742, 1.361757", \
-                 "0.04167724, 0.04646631, 0.05998146, 0.09813213, 0.205535, 0.5079748, 1.361757", \
-                 "0.04653562, 0.05086102, 0.06323584, 0.09915611, 0.2055463, 0.5079747, 1.361757", \
-                 "0.06490339, 0.06948594, 0.08197715, 0.1146159, 0.2111057, 0.5079747, 1.361757", \
-                 "0.1054836, 0.1108212, 0.125119, 0.1615729, 0.2532478, 0.52048, 1.361757", \
-                 "0.180221, 0.1873135, 0.2064342, 0.2540743, 0.3623476, 0.6169669, 1.381579");
+          values("0.04147948, 0.0463409, 0.05988238, 0.09814873, 0.2055626, 0.5079939, 1.361765", \
+                 "0.04146087, 0.04635824, 0.05987465, 0.09811993, 0.2055677, 0.5079938, 1.361765", \
+                 "0.04186554, 0.04660707, 0.06006974, 0.09818086, 0.2055689, 0.5079853, 1.361762", \
+                 "0.04668898, 0.05105724, 0.06332485, 0.09918789, 0.205573, 0.5079933, 1.361763", \
+                 "0.06512467, 0.06964197, 0.08213758, 0.11477, 0.2111612, 0.5079847, 1.361763", \
+                 "0.1056011, 0.1109561, 0.1252149, 0.161679, 0.2533328, 0.520511, 1.361762", \
+                 "0.1802687, 0.1873837, 0.2064991, 0.2541389, 0.3624036, 0.6169967, 1.381589");
         }
       }
       internal_power() {
@@ -280,24 +280,24 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.019345017, 0.0209332727, 0.025391293, 0.03781181176, 0.07211092447, 0.1671785143, 0.4339897309", \
-                 "0.01934288471, 0.02093049421, 0.02538506571, 0.03779157328, 0.07208172018, 0.1671692216, 0.43398971", \
-                 "0.01930629317, 0.02088484686, 0.02531203317, 0.03764741733, 0.07186639044, 0.1670138283, 0.433923856", \
-                 "0.01906489303, 0.02061930332, 0.02498956643, 0.03722306699, 0.0713490107, 0.166581864, 0.4336978046", \
-                 "0.01888677471, 0.020415913, 0.02472721531, 0.03684980527, 0.07083817678, 0.1660433838, 0.4333385202", \
-                 "0.01884520979, 0.02034655069, 0.02459151399, 0.03658599436, 0.07039272606, 0.1654616137, 0.4328308546", \
-                 "0.0190355098, 0.02050609229, 0.0246765446, 0.03651823556, 0.07009103567, 0.1649223053, 0.4322181783");
+          values("0.01934196886, 0.02093574875, 0.02539570766, 0.03782522642, 0.07212521033, 0.1671861348, 0.4339964639", \
+                 "0.01932942537, 0.02091325846, 0.02537149117, 0.03778166713, 0.07206833824, 0.1671530857, 0.4339777393", \
+                 "0.01928554971, 0.0208631656, 0.02529523711, 0.03764130607, 0.07187245618, 0.1670298606, 0.4339480189", \
+                 "0.01905502259, 0.02060208889, 0.02496951519, 0.03719781556, 0.07131821167, 0.1665468673, 0.4336603582", \
+                 "0.01889860515, 0.02042292125, 0.02473602355, 0.03685146932, 0.07084006582, 0.1660427601, 0.4333367391", \
+                 "0.0188476814, 0.02035314249, 0.0245966064, 0.03659091756, 0.07039748007, 0.1654626147, 0.4328302842", \
+                 "0.01903980112, 0.02051212601, 0.02468198072, 0.03652248728, 0.07009439099, 0.1649245879, 0.4322170066");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.01029724446, 0.008983847955, 0.005218109262, -0.005735853375, -0.03802894847, -0.1315669156, -0.3976161071", \
-                 "0.01032892841, 0.009015904506, 0.005253479613, -0.005686363824, -0.03797849412, -0.1315138729, -0.3975656419", \
-                 "0.01031488277, 0.008995191659, 0.005222989165, -0.005722142672, -0.03800307876, -0.1315193307, -0.3975611672", \
-                 "0.01012977223, 0.008799720319, 0.005001430426, -0.006014166011, -0.0382613791, -0.131673051, -0.3976424482", \
-                 "0.009738559107, 0.008361410199, 0.004456034706, -0.006688162731, -0.03890567942, -0.1320753432, -0.3978390306", \
-                 "0.009661980593, 0.008212595886, 0.004146883592, -0.007247468844, -0.03964638774, -0.1326663851, -0.3981730034", \
-                 "0.01016470372, 0.008615314615, 0.004334162121, -0.007444546116, -0.04026020641, -0.1333862957, -0.3986858258");
+          values("0.01032493438, 0.009007514872, 0.005260233379, -0.005729018258, -0.03805431355, -0.1315875791, -0.3976374528", \
+                 "0.01031788161, 0.009004398703, 0.00526138501, -0.005657643227, -0.03797098652, -0.1315278303, -0.3975828591", \
+                 "0.01034099709, 0.009022285184, 0.005277408491, -0.005693445346, -0.03800216624, -0.1315264102, -0.3975686499", \
+                 "0.01017908399, 0.008850090488, 0.005038073794, -0.006004319242, -0.03826464353, -0.1316707643, -0.3976419128", \
+                 "0.009727707753, 0.008365599646, 0.004460146753, -0.006695293484, -0.03891561278, -0.1320772971, -0.3978425739", \
+                 "0.009659676799, 0.008211300092, 0.004158517198, -0.007236679439, -0.03964611573, -0.1326663075, -0.3981722778", \
+                 "0.01017125206, 0.008621616351, 0.004336376057, -0.00743831998, -0.04025710687, -0.1333829442, -0.3986851077");
         }
       }
       internal_power() {
@@ -306,24 +306,24 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.02533216555, 0.02693613367, 0.03139702348, 0.04367630086, 0.07753879505, 0.1721684902, 0.4387878978", \
-                 "0.02458012642, 0.0261700887, 0.0305758067, 0.04288470101, 0.07696089195, 0.1718497606, 0.4386242422", \
-                 "0.02405557859, 0.02559750497, 0.02993534103, 0.04210611978, 0.07615736322, 0.1712794196, 0.4383007654", \
-                 "0.02371583633, 0.02524067833, 0.02953241449, 0.04158873145, 0.07544986034, 0.1705570173, 0.4378454371", \
-                 "0.02345979206, 0.024973974, 0.02923921137, 0.04123288025, 0.07494578009, 0.169835586, 0.4371660733", \
-                 "0.02368946811, 0.02516601896, 0.02934985869, 0.04120709543, 0.07473665671, 0.1693777979, 0.4364515281", \
-                 "0.02686831279, 0.02820139526, 0.03205728958, 0.04332380793, 0.07607314509, 0.1699255625, 0.4363142918");
+          values("0.02558078464, 0.02718872652, 0.03165857464, 0.04394236882, 0.07780384585, 0.1724328779, 0.4390531729", \
+                 "0.02447534253, 0.02606869675, 0.03051651872, 0.04286814648, 0.0769702316, 0.1718616914, 0.4386364039", \
+                 "0.02396093623, 0.02550848271, 0.02984643651, 0.04202165292, 0.07608066505, 0.1712020226, 0.4382167616", \
+                 "0.02369330892, 0.0252266982, 0.02952209845, 0.04158160154, 0.07544164257, 0.170554696, 0.437843488", \
+                 "0.02346414875, 0.0249758922, 0.02924127209, 0.04123042286, 0.07494503224, 0.1698348562, 0.437165372", \
+                 "0.02369207432, 0.0251687195, 0.02935321623, 0.04121003715, 0.07473835656, 0.1693783107, 0.4364516858", \
+                 "0.02686938347, 0.02820239301, 0.03205845591, 0.04332504665, 0.07607454703, 0.1699264964, 0.4363145614");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.01655198515, 0.01511920207, 0.01102322308, -0.0006414847391, -0.03383506375, -0.1279280912, -0.3941427774", \
-                 "0.01636324522, 0.0149307609, 0.0108425021, -0.0007893505915, -0.03394957665, -0.1280187752, -0.3942213362", \
-                 "0.01580362079, 0.01437903737, 0.01032716163, -0.001229429219, -0.03426263058, -0.1282228954, -0.3943722254", \
-                 "0.01511221433, 0.01368793993, 0.009653126291, -0.001836965147, -0.03470393506, -0.1284779907, -0.3945098303", \
-                 "0.01492692986, 0.013470336, 0.00935713497, -0.002253539354, -0.03516025231, -0.1287978798, -0.3946701569", \
-                 "0.01621031331, 0.01469599676, 0.01043604549, -0.001503140768, -0.03490640849, -0.1288742803, -0.3947655075", \
-                 "0.02115048319, 0.01955244386, 0.01506906238, 0.00258906273, -0.03187678071, -0.1272288073, -0.3940747546");
+          values("0.01574076244, 0.01441290072, 0.01050129904, -0.0009629313772, -0.03401821475, -0.1280557057, -0.3942511589", \
+                 "0.01585539993, 0.01446488875, 0.01052655392, -0.0009354025225, -0.0339303694, -0.1279156942, -0.3940828703", \
+                 "0.01606326163, 0.01457666511, 0.01037382051, -0.001274672281, -0.03428955875, -0.1282151866, -0.3943517716", \
+                 "0.01510732332, 0.0136685706, 0.009682574049, -0.001816688256, -0.03469797243, -0.1284746456, -0.3945042986", \
+                 "0.01492892855, 0.0134816196, 0.009358643089, -0.002243634345, -0.03515325656, -0.1287935786, -0.3946670962", \
+                 "0.01621681292, 0.0146981303, 0.01043901963, -0.001498858051, -0.03490288344, -0.1288710549, -0.3947634706", \
+                 "0.02115260507, 0.01955416521, 0.01507076871, 0.002590873852, -0.03187497197, -0.1272274252, -0.3940736228");
         }
       }
     }

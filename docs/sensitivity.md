@@ -16,24 +16,32 @@ predicted cell is the anchor's base cell with new values: same groups, same name
 ## Anchors
 
 An anchor is seven direct characterisations (`chr::characterise`): base, ±hn on ΔVthn, ±hp on ΔVthp, ±hT on
-T. They run through the ordinary flow (deck cache included) with at most `--jobs` ngspice processes (the
-(cell, condition) pairs are spread over worker threads, each running its own flow with one process). The seven
+T. They run through the ordinary flow (deck cache included): every deck of every (cell, condition) pair goes
+into one pool of at most `--jobs` ngspice processes, longest decks first. The seven
 flattened vectors and the base cell (as a Liberty file, for the structure) are stored under
 `<cache>/anchors/<cell>__<condition>__h<hn>_<hp>_<hT>__<digest>.{anchor,lib}`; the digest covers the
 transient controls, netlist source and overrides, so a different characterisation set-up never reuses an
-anchor. `<cache>/anchors/<digest>.index` lists the anchor conditions; `yaps predict` loads them and needs no
+anchor; it also covers the deck templates, so a change of measurement (the nwell energy, a window) never
+lets an old anchor serve. The basis fits of an anchor are stored beside it (`.fit`, keyed by a digest of the
+seven vectors, the basis constants and the fit options; refitted when missing, stale or damaged), so a
+prediction reads numbers and does no fitting. `<cache>/anchors/<digest>.index` lists the anchor conditions; `yaps predict` loads them and needs no
 ngspice when an anchor serves.
 
 **Steps: hn = hp = 20 mV, hT = 40 °C.** They come from two measurements on lpflow_clkbufkapwr_2:
 
 - *Noise* (`yaps validate --noise-study`): the same point run with the default transient controls
-  (`tstep 5e-12`, `.option method=gear`, ngspice's default reltol 1e-3) and with tightened ones (`tstep 1e-12`,
-  `method=gear reltol=1e-4`). Largest |difference| per entry kind at 0 mV, 0 mV, 25 °C: timing 1.34e-3 ns
-  (`X/A combinational.rise_transition[0,0]`, 0.01292 vs 0.01158 ns: the smallest transition, where a 5 ps
-  step is coarse), power 9.15e-5 pJ (`X/A/KAPWR rise_power[2,2]`, 0.01370 vs 0.01361), capacitance
-  1.7e-6 pF, leakage 0 (a DC operating point); medians 0.064% (timing) and 0.046% (power). At 0 °C:
-  1.23e-3 ns, 8.7e-5 pJ. These are the absolute floors (`SurrogateOptions::floor*`): an entry's relative
-  error is |p − d| / max(|d|, floor).
+  (`tstep 5e-12`, `method=gear`) and with tightened ones (`tstep 1e-12`, `method=gear reltol=1e-4`). Largest
+  |difference| per entry kind over lpflow_clkbufkapwr_2 and lpflow_isobufsrc_4 at 0 mV, 0 mV, 25 °C: timing
+  1.05e-3 ns (`X/A combinational.rise_transition[0,0]` of lpflow_clkbufkapwr_2, 0.017383 vs 0.016338 ns: the
+  smallest transitions, where a 5 ps step is coarse), power 9.7e-4 pJ (`X/SLEEP/VPWR fall_power[0,0]` of
+  lpflow_isobufsrc_4, 0.015741 vs 0.016714), capacitance 2.0e-6 pF, leakage 1e-9 nW (a DC operating point).
+  These are the absolute floors (`SurrogateOptions::floor*`, and the energy floor of `yaps compare`): an
+  entry's relative error is |p − d| / max(|d|, floor). The decks run step-capped (ngspice's largest step is
+  min(tstep, span/50)), so CPU goes as 1/tstep: `--tstep 2e-12` cuts the noise to 1.48e-4 ns, 1.62e-4 pJ and
+  5.4e-7 pF for 1.6× the CPU of all seven cells on 8 cores (2.7× on one), which would have pushed `yaps char`
+  under 10× the naive way (issue 7, measured 5.5×); it stays an option for studies. The tightened run of
+  lpflow_inputisolatch_1 failed a measure (`SLEEP_B->Q`, point 45: the output edge left the window under
+  reltol 1e-4), so the latch is not in the noise figure.
 - *Truncation against noise* (`yaps validate --step-study --temp 0`, h = 5, 10, 20 on each axis): per entry
   D(h) is fitted as f′ + f‴h²/6 and `chooseStepSize` minimises |f‴|h²/6 + ε/h with the noise above
   (`reports/validate_steps.md`). For every timing and power entry on every axis the optimum is the largest
@@ -55,6 +63,17 @@ alpha-power current law for power, subthreshold law for leakage; capacitance is 
 1. linear, while the diagonal curvature estimate ½Σc·Δ² stays within 1% of the value plus the kind's noise floor;
 2. otherwise the basis model, if it fitted that entry's seven runs within 2% rms;
 3. otherwise the diagonal quadratic (linear plus the curvature term).
+
+**With two or more anchors stored, timing and power come from the joint polynomial instead**
+(`sens/JointQuadratic`, `--model joint`; `auto` switches to it by itself): per entry one least-squares fit of
+1, n, p, t, n², p², t² and, where the anchors identify them, n·t and p·t (anchors at two temperatures) and
+n·p (anchors at two thresholds), to the runs of every stored anchor, evaluated at the target. Two anchors
+at 0 and 85 °C give 14 runs for 9 coefficients: the temperature axis is interpolated between anchors
+instead of extrapolated from one, and the threshold slopes change with temperature. On the 8 held-out
+points of the old runs (tstep 5 ps, nwell energy not yet booked, all seven cells) it took the timing/power
+entries over 5% from 599 to 325 and the median error from 0.18% to 0.057%; weighting the runs by distance
+to the target (`--joint-radius 3`, `6`) or adding T³ changed little (323–396 over 5%), so the fit is
+unweighted. Leakage stays on the rule above (the subthreshold basis), capacitance on linear.
 
 The predicted Liberty files carry `yaps_origin : "predicted"`, the anchor, its distance and the count of
 entries per model in a header comment.
