@@ -87,7 +87,24 @@ are shared between targets and never sit on a target (a held-out point is never 
 defaults two anchors, (0, 0, 0 °C) and (0, 0, 85 °C), cover the box ±50 mV, −40…125 °C. `--max-anchors` caps
 the count; at the cap the nearest anchor serves and a warning says how far it is.
 
-## Measured accuracy (lpflow_clkbufkapwr_2, 8 held-out points, seed 1)
+## Measured accuracy, all seven cells (8 held-out points, seed 1, 2026-12-16)
+
+`yaps validate --cells all --points 8 --seed 1` (reports/validate.md, one PNG per cell): anchors
+(0, 0, 0 °C) and (0, 0, 85 °C), 14 runs per cell; timing and power by the joint polynomial, leakage by the
+subthreshold basis, capacitance linear. 32 544 timing/power comparisons: **median 0.062%, 198 over 5%
+(68 of them within the measured noise of their kind); worst 291%** (lpflow_inputisolatch_1 `hold_falling`
+at the smallest slews, 5.7 ps predicted against 1.5 ps direct: a constraint near zero found by bisection
+with 1.5 ps resolution). Worst per cell, timing / power / leakage: clkbufkapwr_2 10.1 / 5.5 / 4.0%,
+clkinvkapwr_8 15.2 / 165 / 8.2%, inputiso0p_1 13.6 / 4.9 / 3.9%, inputiso1n_1 9.6 / 7.0 / 5.7%,
+inputisolatch_1 291 / 34 / 59%, isobufsrc_4 9.4 / 41 / 5.2%, isobufsrckapwr_16 16.1 / 9.9 / 4.5%. The large
+ratios sit on entries near zero (fall_power through its zero crossing at large slews, hold constraints near 0,
+hidden energies of a few fJ); the largest timing errors on the smallest transitions (12–20 ps, where the 5 ps
+step's noise is 1 ps) at the points farthest from both anchors in threshold (ΔVthn ≈ +50 mV with
+|ΔVthp| ≈ 30–45 mV), where the missing n·p term and third-order terms act. **The 5% bound is not met.**
+What would close it, measured here: the noise floor drops 7× with `--tstep 2e-12` (at 1.6–2.7× CPU), and
+anchors at ΔVth = ±50 mV would identify n·p and bring every point within 25 mV of a run.
+
+### Earlier: lpflow_clkbufkapwr_2 alone, single-anchor rule (before the joint model and the nwell energy)
 
 Worst / median |relative error| against direct runs, per model rule (`--model`), floors as above:
 
