@@ -31,4 +31,4 @@ limit 0.91 (met), naive 11.0x (met); efficiency 91% (met); predict 3877x (met).
 Note (2026-12-16): run as `taskset -c 0-5 bash bench/bench.sh`, since cores 6 and 7 of this 8-core host were
 busy with a ring-oscillator study; "all cores" is the 6 the benchmark could use. An earlier 8-core run of the
 same build, with that study competing on 2 cores, gave 73%; before decks were ordered by a CPU estimate
-(devices × simulated time, latch bisection trials counted) an undisturbed 8-core run gave 78%.
+(devices × simulated time, latch bisection trials counted) an 8-core run gave 78% (another developer compiling at the time).
