@@ -7,9 +7,9 @@ bash scripts/main.sh     # installs missing packages, builds, characterises the 
 bash scripts/test.sh     # installs, builds and runs every test (ctest; unit + ngspice/OpenSTA/Yosys tests)
 ```
 
-CI (`.ci/run` runs the test command): 118 ctest tests, 2 disabled with their measured reasons (ring-oscillator
+CI (`.ci/run` runs the test command): 121 ctest tests, 2 disabled with their measured reasons (ring-oscillator
 recovery and the surrogate's 5% held-out bound, both not yet met). Measured on a clean clone with
-`taskset -c 0,1 bash .ci/run`: 3 min 30 s wall including the build (6 CPU-minutes), ctest 96 s, 2026-12-16.
+`taskset -c 0,1 bash .ci/run`: 2 min 49 s wall including the build, 119 passed, 0 failed, 2026-12-16.
 
 Yaps characterises the sky130_fd_sc_hd lpflow cells with our own ngspice runs and writes Liberty power and timing
 models at a shifted nMOS threshold, pMOS threshold and temperature. The user's requirement is in
