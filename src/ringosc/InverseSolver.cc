@@ -31,20 +31,32 @@ InverseResult solveIterative(const InverseProblem& problem,
   InverseResult out;
   out.rows = rows;
   Eigen::Vector3d x = start;
+  Eigen::Matrix3d j;
+  const Eigen::Vector3d tol(options.toleranceVthMv, options.toleranceVthMv, options.toleranceTempC);
+  double lastStep = 0.0; // the previous step in tolerance units (inf-norm)
   for (int it = 0; it < options.maxIterations; ++it) {
     const Eigen::VectorXd m = problem.measures(x);
-    const Eigen::MatrixXd jFull = problem.jacobian(x);
-    if (m.size() != n || jFull.rows() != n || jFull.cols() != 3)
-      throw UserError("RO", 14, "measure or Jacobian callback returned the wrong shape");
+    if (m.size() != n)
+      throw UserError("RO", 14, "measure callback returned the wrong shape");
+    InverseIteration rec;
+    rec.relinearised = it == 0 || options.relinearise == Relinearise::Always;
+    if (options.relinearise == Relinearise::WhenSlow && it >= 2) {
+      const double prev = out.history[static_cast<size_t>(it) - 2].step.cwiseQuotient(tol).cwiseAbs().maxCoeff();
+      rec.relinearised = lastStep > options.slowRatio * prev;
+    }
+    if (rec.relinearised) {
+      const Eigen::MatrixXd jFull = problem.jacobian(x);
+      if (jFull.rows() != n || jFull.cols() != 3)
+        throw UserError("RO", 15, "Jacobian callback returned the wrong shape");
+      for (int k = 0; k < 3; ++k)
+        j.row(k) = jFull.row(rows[static_cast<size_t>(k)]) / nom(k);
+    }
     Eigen::Vector3d y;
-    Eigen::Matrix3d j;
     for (int k = 0; k < 3; ++k) {
       const int r = rows[static_cast<size_t>(k)];
       y(k) = (m(r) - nom(k)) / nom(k);
-      j.row(k) = jFull.row(r) / nom(k);
     }
     const Eigen::Vector3d resid = yTarget - y;
-    InverseIteration rec;
     rec.residualNorm = resid.norm();
     rec.cond = conditionNumber(j);
     const Eigen::FullPivLU<Eigen::Matrix3d> lu(j);
@@ -59,6 +71,7 @@ InverseResult solveIterative(const InverseProblem& problem,
     rec.step = step;
     rec.estimate = x;
     out.history.push_back(rec);
+    lastStep = step.cwiseQuotient(tol).cwiseAbs().maxCoeff();
     if (!rec.limited && std::abs(step(0)) < options.toleranceVthMv &&
         std::abs(step(1)) < options.toleranceVthMv &&
         std::abs(step(2)) < options.toleranceTempC) {

@@ -19,6 +19,14 @@ struct InverseProblem {
   Eigen::VectorXd nominal;
 };
 
+// When the solver asks problem.jacobian for a new linearisation. Always:
+// Newton (a Jacobian at every estimate). Never: chord iteration on the
+// Jacobian at the start (same fixed point, slower, fails to contract where the
+// measures curve strongly). WhenSlow: chord steps while each step is at most
+// slowRatio times the one before, a new Jacobian at the estimate
+// otherwise. For simulated measures a Jacobian costs six runs, a step one.
+enum class Relinearise { Always, Never, WhenSlow };
+
 struct InverseOptions {
   double toleranceVthMv = 0.1;
   double toleranceTempC = 0.1;
@@ -28,6 +36,8 @@ struct InverseOptions {
   // unlimited first step overshoots.
   double maxStepVthMv = 30.0;
   double maxStepTempC = 30.0;
+  Relinearise relinearise = Relinearise::Always;
+  double slowRatio = 0.5;
 };
 
 struct InverseIteration {
@@ -36,6 +46,7 @@ struct InverseIteration {
   double residualNorm = 0.0; // ‖y* − y(x)‖ before the step, relative units
   double cond = 0.0;         // cond of the row-scaled 3×3 Jacobian used
   bool limited = false;
+  bool relinearised = false; // the Jacobian was evaluated at this estimate
 };
 
 struct InverseResult {
@@ -46,9 +57,9 @@ struct InverseResult {
 };
 
 // Newton on the relative-change model y_i(x) = (m_i(x) − m_i(0))/m_i(0) over
-// the three measures of a triple: re-linearises at each estimate through
-// problem.jacobian and stops when every component of the step is within
-// tolerance. Throws UserError (RO-0010, -0012..-0014) on size mismatches or a zero nominal.
+// the three measures of a triple: re-linearises through problem.jacobian as
+// options.relinearise says and stops when every component of an unlimited
+// step is within tolerance. Throws UserError (RO-0010, -0012..-0015) on size mismatches or a zero nominal.
 InverseResult solveIterative(const InverseProblem& problem,
                              const Eigen::VectorXd& targetMeasures,
                              const std::array<int, 3>& rows,

@@ -28,36 +28,37 @@ std::string SupplyPoint::label() const {
 }
 
 double SupplyPoint::tstop(double periodScale) const {
-  return 1.25 * (skipCycles + cycles + 1) * periodS * std::max(periodScale, 1.0);
+  return 1.25 * (skipCycles + cycles + 1) * periodS * periodScale;
 }
 
 std::vector<RingConfig> standardConfigs() {
-  // Nominal periods measured at (0, 0, 25 C) with these decks (docs/ringosc.md);
-  // 200 steps per period, 20 cycles after 2 settling cycles (noise in
-  // reports/ro.md).
+  // Nominal periods measured at (0, 0, 25 C) with these decks (docs/ringosc.md),
+  // re-measured after the junction-area estimate (e7ae259) slowed every ring
+  // by up to 35 %; 400 steps per period, 20 cycles after 2 settling cycles
+  // (noise in reports/ro.md).
   std::vector<RingConfig> c;
   c.push_back({"bal", "drive",
                "strong-inversion nfet_01v8 and pfet_01v8_hvt on equal rails",
-               {{1.8, 1.8, 0.75e-9}, {1.3, 1.3, 2.0e-9}}});
+               {{1.8, 1.8, 0.891e-9}, {1.3, 1.3, 2.151e-9}}});
   c.push_back({"kapwr_low", "drive",
                "inverter pull-up pfet_01v8_hvt with |Vgs| = KAPWR < VPWR; isolation "
                "cells' input nfet driven only to KAPWR",
-               {{1.8, 1.3, 0.9e-9}, {1.4, 1.0, 5.0e-9}}});
+               {{1.8, 1.3, 1.145e-9}, {1.4, 1.0, 3.521e-9}}});
   c.push_back({"vpwr_low", "drive",
                "inverter pull-down nfet_01v8 with Vgs = VPWR < KAPWR and the "
                "VPWR-powered isolation cells",
-               {{1.3, 1.8, 1.75e-9}, {1.0, 1.4, 11e-9}}});
+               {{1.3, 1.8, 2.356e-9}, {1.0, 1.4, 14.19e-9}}});
   c.push_back({"near_vt", "sub-threshold",
                "pfet_01v8_hvt pull-ups in weak inversion (|Vgs| = VDD below or at "
                "|Vthp|): sub-threshold current carries every rising edge",
-               {{0.6, 0.6, 1.59e-6}, {0.7, 0.7, 0.45e-6}}});
+               {{0.6, 0.6, 2.041e-6}, {0.7, 0.7, 0.3958e-6}}});
   // The leakage ring: node n1 has no pull-up but the off pfets of an
   // lpflow_clkinvkapwr_4 whose input is held at KAPWR (the enable); each
   // rising edge of n1 is their sub-threshold current charging n1.
   RingConfig leak{"leak_en", "leakage",
                   "sub-threshold current of the 4 um of off pfet_01v8_hvt "
                   "(Vgs = 0, held off by A = KAPWR) charging n1",
-                  {{1.8, 1.8, 445.5e-6, 2200, 2, 10}},
+                  {{1.8, 1.8, 601.6e-6, 2200, 2, 10}},
                   RingTopology::LeakPullUp};
   c.push_back(leak);
   return c;
@@ -127,7 +128,8 @@ std::string RingNetlist::stageLines(RingTopology t) const {
 
 spice::DeckJob buildRingDeck(const RingNetlist &ring, const RingConfig &config,
                              const SupplyPoint &point, const Condition &condition,
-                             const DeviceOffsets &mismatch, double periodScale) {
+                             const DeviceOffsets &mismatch, double periodScale,
+                             double stepScale) {
   static const spice::DeckTemplate tmpl = spice::DeckTemplate::load("ring.sp");
   std::string delvto;
   for (const auto &s : ring.stages(config.topology))
@@ -160,7 +162,7 @@ spice::DeckJob buildRingDeck(const RingNetlist &ring, const RingConfig &config,
       {"stages", ring.stageLines(config.topology)},
       {"probe", "n0"},
       {"delvto", delvto},
-      {"tstep", fmt(point.tstep())},
+      {"tstep", fmt(point.tstep() * stepScale)},
       {"tstop", fmt(point.tstop(periodScale))},
       {"vmid", fmt(point.vpwr / 2)},
       {"rise_a", std::to_string(point.skipCycles + 1)},

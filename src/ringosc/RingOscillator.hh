@@ -18,7 +18,10 @@ struct SupplyPoint {
   double vpwr = 1.8;
   double kapwr = 1.8;
   double periodS = 1e-9;    // nominal period from our own run
-  int stepsPerPeriod = 200; // tran step = periodS / stepsPerPeriod (also the largest step)
+  // tran step = periodS / stepsPerPeriod (also the largest step). 400: at 200
+  // the energies' sensitivities moved by up to 3x against 400 and 800, which
+  // agree within 0.005 % per 10 mV (kapwr_low, vpwr_low; docs/ringosc.md).
+  int stepsPerPeriod = 400;
   int skipCycles = 2;
   int cycles = 20;
   std::string label() const; // "1.80/1.80"
@@ -83,9 +86,12 @@ private:
 };
 
 // Fills decks/ring.sp for one configuration, supply point and condition.
+// periodScale sizes the stop time; stepScale multiplies the step, so that a
+// condition whose ring runs faster or slower keeps point.stepsPerPeriod per
+// period of its own (the energies' step error grew to 0.6 % at 260 steps).
 spice::DeckJob buildRingDeck(const RingNetlist &ring, const RingConfig &config,
                              const SupplyPoint &point, const Condition &condition,
                              const DeviceOffsets &mismatch = {},
-                             double periodScale = 1.0);
+                             double periodScale = 1.0, double stepScale = 1.0);
 
 } // namespace yaps::ro

@@ -60,18 +60,14 @@ RingStudy::RingStudy(StudyOptions options)
                              ":" + ringMeasureNames()[m]});
 }
 
-double RingStudy::periodScale(int config, int point, const Eigen::Vector3d &x) const {
+double RingStudy::periodRatio(int config, int point, const Eigen::Vector3d &x) const {
   // Predicted period / nominal from the anchor's frequency sensitivity
-  // (exponential, as for sub-threshold currents), rounded up to a power of
-  // sqrt(2) so that the decks of nearby conditions share their stop time.
+  // (exponential, as for sub-threshold currents); 1 before the anchor.
   if (jac0_.size() == 0)
     return 1.0;
   for (int r = 0; r < static_cast<int>(rows_.size()); ++r)
-    if (rows_[r].config == config && rows_[r].point == point && rows_[r].measure == 0) {
-      double s = jac0_.row(r).dot(x) / nominal_(r);
-      double scale = std::exp(-s) * 1.1;
-      return scale <= 1.0 ? 1.0 : std::pow(std::sqrt(2.0), std::ceil(std::log(scale) / std::log(std::sqrt(2.0))));
-    }
+    if (rows_[r].config == config && rows_[r].point == point && rows_[r].measure == 0)
+      return std::exp(-jac0_.row(r).dot(x) / nominal_(r));
   return 1.0;
 }
 
@@ -90,8 +86,13 @@ Eigen::VectorXd RingStudy::measures(const Eigen::Vector3d &x,
       SupplyPoint sp = configs_[c].points[p];
       sp.cycles *= cyclesFactor;
       sp.stepsPerPeriod *= stepFactor;
+      // The stop time is rounded up to a power of sqrt(2) with 10 % margin, so
+      // that the decks of nearby conditions share their length; the step
+      // follows the predicted period itself (a smooth function of x).
+      double ratio = periodRatio(c, p, x);
+      double stop = std::pow(std::sqrt(2.0), std::ceil(std::log(1.1 * ratio) / std::log(std::sqrt(2.0))));
       jobs.push_back(buildRingDeck(ring_, configs_[c], sp, toCondition(x), mismatch,
-                                   extra * periodScale(c, p, x)));
+                                   extra * stop, ratio));
     }
     return jobs;
   };
@@ -192,7 +193,10 @@ InjectedResult RingStudy::recover(const Eigen::Vector3d &injected) const {
   Eigen::VectorXd target = measures(injected, needed);
   InverseProblem prob;
   prob.nominal = nominal_;
+  int iteration = 0;
   prob.measures = [&](const Eigen::Vector3d &x) {
+    info("RO", 122, "  iteration " + std::to_string(++iteration) + " at x = (" + f3(x(0)) +
+                        ", " + f3(x(1)) + ", " + f3(x(2)) + ")");
     if (x.isZero())
       return Eigen::VectorXd(nominal_);
     Eigen::VectorXd y = measures(x, needed);
@@ -201,15 +205,13 @@ InjectedResult RingStudy::recover(const Eigen::Vector3d &injected) const {
         y(r) = nominal_(r); // rows outside the triple are not used
     return y;
   };
-  int iteration = 0;
   info("RO", 120, "injected " + f3(injected(0), "%.1f") + ", " + f3(injected(1), "%.1f") +
                       ", " + f3(injected(2), "%.1f") + ": triple cond(A) = " +
                       f3(ranked_.front().cond, "%.2f"));
   prob.jacobian = [&](const Eigen::Vector3d &x) {
-    info("RO", 121, "  iteration " + std::to_string(++iteration) + " at x = (" +
-                        f3(x(0)) + ", " + f3(x(1)) + ", " + f3(x(2)) + ")");
-    if (x.isZero() || !options_.relinearise)
+    if (x.isZero())
       return jac0_;
+    info("RO", 121, "  new Jacobian at x = (" + f3(x(0)) + ", " + f3(x(1)) + ", " + f3(x(2)) + ")");
     Eigen::MatrixXd j = jacobian(x, needed);
     for (Eigen::Index r = 0; r < j.rows(); ++r)
       if (!std::isfinite(j(r, 0)))
@@ -343,8 +345,16 @@ void writeRingReport(const std::string &path, const RingStudy &study,
        << study.rows()[t.rows[1]].name << ", " << study.rows()[t.rows[2]].name
        << " | " << f3(t.cond, "%.1f") << " |\n";
   }
-  md << "\n## Injected sets (best triple, Newton from the nominal anchor)\n\n"
-     << "Stops when every step component is below " << o.solver.toleranceVthMv
+  std::string policy =
+      o.solver.relinearise == Relinearise::Always
+          ? "a new Jacobian (six runs) at every estimate (Newton)"
+      : o.solver.relinearise == Relinearise::Never
+          ? "the nominal-anchor Jacobian throughout (chord iteration)"
+          : "chord steps on the last Jacobian, a new one (six runs) at the estimate when a "
+            "step is more than " + f3(o.solver.slowRatio, "%.2g") +
+                " times the one before";
+  md << "\n## Injected sets (best triple, iterated from the nominal anchor)\n\n"
+     << "Linearisation: " << policy << ". Stops when every step component is below " << o.solver.toleranceVthMv
      << " mV / " << o.solver.toleranceTempC << " °C; step limits "
      << o.solver.maxStepVthMv << " mV / " << o.solver.maxStepTempC << " °C.\n\n"
      << "| injected (mV, mV, °C) | recovered | error | iterations | converged | s |\n|---|---|---|---|---|---|\n";
@@ -362,7 +372,8 @@ void writeRingReport(const std::string &path, const RingStudy &study,
     for (const auto &it : r.solve.history)
       md << "  it " << ++k << ": x = " << v3(it.estimate, "%.3f") << " step = "
          << v3(it.step, "%+.3f") << " |res| = " << f3(it.residualNorm, "%.3e")
-         << " cond = " << f3(it.cond, "%.1f") << (it.limited ? " (limited)" : "") << "\n";
+         << " cond = " << f3(it.cond, "%.1f") << (it.limited ? " (limited)" : "")
+         << (it.relinearised ? " (new Jacobian)" : "") << "\n";
   }
   md << "```\n";
   if (!rep.chips.empty()) {

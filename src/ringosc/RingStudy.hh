@@ -32,10 +32,6 @@ struct StudyOptions {
   // When > 0, replace every point's settling cycles, measured cycles and
   // steps per period (the reduced CI study trades noise for run time).
   int skipCycles = 0, cycles = 0, stepsPerPeriod = 0;
-  // Re-simulate the Jacobian at every estimate (Newton); false keeps the
-  // nominal-anchor Jacobian (chord iteration: same fixed point, slower
-  // convergence, a seventh of the runs), for the reduced CI study.
-  bool relinearise = true;
   // Rows whose measured noise exceeds this are left out of the ranking.
   double noiseLimit = 1e-3;
 };
@@ -99,7 +95,8 @@ public:
   bool rowUsable(int row) const;
 
   // Injected set: "measured" values from a direct run, Newton from the
-  // nominal anchor with the best triple, re-linearised by new runs.
+  // nominal anchor with the best triple, re-linearised by new runs as
+  // options.solver.relinearise says.
   InjectedResult recover(const Eigen::Vector3d &injected) const;
 
   // Model chips: estimates with the nominal-anchor linearisation of the top
@@ -116,7 +113,7 @@ private:
   Eigen::MatrixXd jac0_, scaled_;
   std::vector<RankedTriple> ranked_;
   std::vector<RowNoise> noise_;
-  double periodScale(int config, int point, const Eigen::Vector3d &x) const;
+  double periodRatio(int config, int point, const Eigen::Vector3d &x) const;
 };
 
 // Writes the study report (markdown) and the averaging plot (PNG, gnuplot).

@@ -1,15 +1,23 @@
 // SPDX-License-Identifier: Apache-2.0
 // The reduced ring-oscillator study (label spice): the four injected sets of
 // issue 6 recovered through ngspice runs of decks/ring.sp, and two model chips.
-// Reduced to fit CI: the first supply point of the three drive configurations
-// of the pfet- and nfet-limited configurations (kapwr_low, vpwr_low: two
-// short decks of 5 cycles after 1 settling cycle, 100 steps per period) and chord iterations on the
-// nominal-anchor Jacobian (same fixed point as Newton, a seventh of the runs).
+// Reduced to fit CI: the first supply point of the pfet- and nfet-limited
+// configurations (kapwr_low, vpwr_low), two decks with the study's own window
+// (20 cycles after 2 settling cycles, 400 steps per period: with the earlier 1
+// + 5 cycles and 100 steps the measures jittered by up to 0.27 % rms between
+// conditions 0.5 mV apart, the energies' sensitivities were off by up to 8x and
+// the chord iteration diverged on all four sets), the step following each
+// condition's predicted period, and chord steps re-linearised only when they
+// stop contracting (Relinearise::WhenSlow: 2-3 Jacobians a set instead of 5-6).
+// Measured 2026-12-17: 5 min 35 s with an empty cache on two pinned cores of
+// the shared machine, 36 s of it the noise check and the anchor.
 #include "ringosc/RingStudy.hh"
 
 #include <gtest/gtest.h>
 
+#include <chrono>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 
 namespace {
@@ -24,33 +32,50 @@ yaps::ro::StudyOptions reducedOptions() {
   o.topM = {1, 3};
   o.configNames = {"kapwr_low", "vpwr_low"};
   o.maxPoints = 1;
-  o.skipCycles = 1;
-  o.cycles = 5;
-  o.stepsPerPeriod = 100;
-  o.relinearise = false;
-  o.solver.maxIterations = 6;
+  o.solver.relinearise = yaps::Relinearise::WhenSlow;
+  o.solver.maxIterations = 20;
   return o;
 }
 
-// Stated bounds for the noise-free sets: the issue's target is 1 mV / 1 °C;
-// see reports/ro.md for the measured errors.
+// The issue's target for the noise-free sets, met: the measured errors were
+// at most 0.133 mV and 0.077 °C (set (-30, 30, 40)); the "measured" values
+// come from the same decks, so what remains is the measures' jitter between
+// nearby conditions (at most 0.014 % rms) and the 0.1 mV / 0.1 °C stopping step.
 constexpr double kVthBoundMv = 1.0;
 constexpr double kTempBoundC = 1.0;
+// The issue's noise limit for a measure: relative change with 2x the cycles
+// and with half the step (measured at most 0.030 %, vpwr_low e_kapwr step/2).
+constexpr double kNoiseLimit = 1e-3;
+// cond(A) of the best triple: measured 13.44 (kapwr_low freq, vpwr_low freq,
+// vpwr_low e_kapwr); the bound only catches a lost sensitivity direction.
+constexpr double kCondBound = 100.0;
 
-// DISABLED: this reduced study has not yet completed once (on the shared
-// machine at load ~40 a 17-CPU-second deck took ~90 s wall on two pinned
-// cores, so the run exceeded the session); its bounds below are the issue's
-// target, not yet measured. Re-enable once a run has passed in <= 10 min on
-// two cores and the bounds are set from its measured errors.
-TEST(RingStudy, DISABLED_RecoversTheFourInjectedSets) {
+TEST(RingStudy, RecoversTheFourInjectedSets) {
+  auto t0 = std::chrono::steady_clock::now();
+  auto elapsed = [&] {
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  };
   yaps::ro::RingStudy study(reducedOptions());
+  study.measureNoise();
+  for (size_t r = 0; r < study.rows().size(); ++r)
+    EXPECT_LT(study.noise()[r].worst(), kNoiseLimit) << study.rows()[r].name;
   study.anchor();
   ASSERT_FALSE(study.ranked().empty());
-  EXPECT_LT(study.ranked().front().cond, 100.0);
+  const auto &best = study.ranked().front();
+  std::fprintf(stderr, "[RingStudy] %.0f s: cond(A) = %.3f: %s, %s, %s\n", elapsed(), best.cond,
+               study.rows()[best.rows[0]].name.c_str(), study.rows()[best.rows[1]].name.c_str(),
+               study.rows()[best.rows[2]].name.c_str());
+  EXPECT_LT(study.ranked().front().cond, kCondBound);
   for (const auto &set : yaps::ro::injectedSets()) {
     yaps::ro::InjectedResult r = study.recover(set);
     SCOPED_TRACE(::testing::Message() << "set " << set.transpose() << " recovered "
                                       << r.recovered.transpose());
+    std::fprintf(stderr,
+                 "[RingStudy] %.0f s: set (%g, %g, %g) recovered (%.4f, %.4f, %.4f) error "
+                 "(%+.4f, %+.4f, %+.4f) iterations %zu converged %d\n",
+                 elapsed(), set(0), set(1), set(2), r.recovered(0), r.recovered(1),
+                 r.recovered(2), r.error(0), r.error(1), r.error(2), r.solve.history.size(),
+                 r.solve.converged ? 1 : 0);
     EXPECT_TRUE(r.solve.converged);
     EXPECT_LE(std::abs(r.error(0)), kVthBoundMv);
     EXPECT_LE(std::abs(r.error(1)), kVthBoundMv);

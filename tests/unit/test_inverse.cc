@@ -161,6 +161,54 @@ TEST(InverseSolve, RecoversTheInjectedSetsWithStepLimits) {
   EXPECT_THROW(solveIterative(prob, model.m0, {0, 1, 7}, Eigen::Vector3d::Zero()), UserError);
 }
 
+TEST(InverseSolve, RelinearisePolicies) {
+  // Counts the Jacobians each policy asks for on the exponential model, far
+  // from the anchor (the fourth set).
+  const ExpModel model = fiveMeasureModel();
+  int jacobians = 0;
+  InverseProblem prob = model.problem();
+  prob.jacobian = [&](const Eigen::Vector3d& x) {
+    ++jacobians;
+    return model.jacobian(x);
+  };
+  const Eigen::Vector3d truth(-30.0, -30.0, 50.0);
+  auto solve = [&](Relinearise p) {
+    jacobians = 0;
+    InverseOptions opt;
+    opt.relinearise = p;
+    opt.maxIterations = 60;
+    return solveIterative(prob, model.measures(truth), {0, 1, 2}, Eigen::Vector3d::Zero(), opt);
+  };
+  const InverseResult newton = solve(Relinearise::Always);
+  const int newtonJ = jacobians;
+  const InverseResult chord = solve(Relinearise::Never);
+  EXPECT_EQ(jacobians, 1);
+  const InverseResult slow = solve(Relinearise::WhenSlow);
+  const int slowJ = jacobians;
+  for (const auto* r : {&newton, &slow}) {
+    EXPECT_TRUE(r->converged);
+    EXPECT_LT((r->estimate - truth).cwiseAbs().maxCoeff(), 0.1);
+  }
+  EXPECT_EQ(newtonJ, static_cast<int>(newton.history.size()));
+  EXPECT_LT(slowJ, newtonJ);
+  // The nominal Jacobian overshoots in ΔT and the 30 °C step limit turns that
+  // into a cycle between ΔT = 30 and 60: chord iteration alone never settles.
+  EXPECT_FALSE(chord.converged);
+  EXPECT_NEAR(chord.history.back().estimate(2), 60.0, 1e-6);
+  // Chord converges where the curvature is mild.
+  InverseOptions chordOpt;
+  chordOpt.relinearise = Relinearise::Never;
+  const Eigen::Vector3d near(5.0, -5.0, 10.0);
+  const InverseResult mild =
+      solveIterative(model.problem(), model.measures(near), {0, 1, 2}, Eigen::Vector3d::Zero(), chordOpt);
+  EXPECT_TRUE(mild.converged);
+  EXPECT_LT((mild.estimate - near).cwiseAbs().maxCoeff(), 0.1);
+  int flagged = 0;
+  for (const auto& h : slow.history) flagged += h.relinearised ? 1 : 0;
+  EXPECT_EQ(flagged, slowJ);
+  EXPECT_TRUE(slow.history.front().relinearised);
+}
+
 TEST(InverseAverage, TopMNarrowsSpreadOverChips) {
   // Ten measures with random sensitivities and 0.2 % measurement noise.
   Draw draw(20240611u);

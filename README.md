@@ -7,9 +7,10 @@ bash scripts/main.sh     # installs missing packages, builds, characterises the 
 bash scripts/test.sh     # installs, builds and runs every test (ctest; unit + ngspice/OpenSTA/Yosys tests)
 ```
 
-CI (`.ci/run` runs the test command): 121 ctest tests, 2 disabled with their measured reasons (ring-oscillator
-recovery and the surrogate's 5% held-out bound, both not yet met). Measured on a clean clone with
-`taskset -c 0,1 bash .ci/run`: 2 min 49 s wall including the build, 119 passed, 0 failed, 2026-12-16.
+CI (`.ci/run` runs the test command): 122 ctest tests, 1 disabled with its measured reason (the surrogate's 5%
+held-out bound, not yet met). Measured on a clean clone with `taskset -c 0,1 bash .ci/run`: 2 min 49 s wall
+including the build, 119 passed, 0 failed, 2026-12-16, before `RingStudy.RecoversTheFourInjectedSets` was
+enabled; that test alone took 5 min 35 s with an empty cache on two pinned cores (2026-12-17), so expect ~8.5 min.
 
 Yaps characterises the sky130_fd_sc_hd lpflow cells with our own ngspice runs and writes Liberty power and timing
 models at a shifted nMOS threshold, pMOS threshold and temperature. The user's requirement is in
@@ -24,7 +25,7 @@ build/yaps predict --cells all --dvthn 20 --dvthp -10 --temp 85 --out p  # sensi
 build/yaps validate --cells lpflow_clkbufkapwr_2 --points 8 --seed 1     # surrogate against direct runs at held-out points
 build/yaps check --model samples/lpflow_clkbufkapwr_2__n+0mV_p+0mV_25C.lib   # play a model back against direct runs
 build/yaps vth-check --out reports/vth_check.md                          # prove the threshold shift with V_GS sweeps
-build/yaps ro-report --out reports/ro.md                                 # phase 2: ring oscillators, inverse problem
+build/yaps ro-report --out reports/ro.md                                 # phase 2: ring oscillators, inverse problem (25 min on 2 cores)
 build/yaps plan --cells all --conditions conds.txt --out plan            # job list for GNU parallel / Slurm (then collect)
 ```
 

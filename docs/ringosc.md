@@ -13,14 +13,29 @@ Measures per deck: frequency over 20 cycles after 2 settling cycles (crossings
 of VPWR/2 on node n0), and the energy per cycle drawn from VPWR and from KAPWR,
 integrated over exactly those 20 cycles.
 
-Cost: each point carries its nominal period (measured at (0, 0, 25 °C)); the
-step is period/200 (also ngspice's largest step) and the stop time is 1.25 ×
-(settling + measured + 1) periods, scaled by the period predicted from the
-anchor's frequency sensitivity (exp(−s·x), rounded up to a power of √2 so
-nearby conditions share a deck length). A window still too short fails its
-measure and the decks are re-run once with 3× the stop time. Loading the kit's
-models costs ~5 s CPU per deck (19 s wall on the loaded machine), so a deck is
-never cheaper than that.
+Cost and step: each point carries its nominal period (measured at (0, 0,
+25 °C); re-measured on 2026-12-17, the junction areas estimated since e7ae259
+had slowed the rings by up to 35 %, so that the old stop times were too short
+for vpwr_low and every such deck ran twice). The step is 400 steps per period
+(also ngspice's largest step) of the period predicted at the condition from
+the anchor's frequency sensitivity (exp(−s·x)), so a condition whose ring runs
+faster keeps its resolution; the stop time is 1.25 × (settling + measured + 1)
+of those periods, rounded up to a power of √2 (×1.1 margin) so nearby
+conditions share a deck length. A window still too short fails its measure and
+the decks are re-run once with 3× the stop time. Loading the kit's models
+costs 0.16 s a deck; all nine nominal decks take 19 s on two cores.
+
+Why 400 steps and a step that follows the period (measured, kapwr_low and
+vpwr_low, measures at 11 conditions 0.5 mV apart, rms of the residual from a
+quadratic fit = the measure's jitter): at 5 cycles and 100 steps the jitter
+was up to 0.27 % (vpwr_low e_kapwr); at 20 cycles and 200 steps up to 0.05 %,
+at 400 steps 0.004 %. The sensitivities of the energies at 200 steps (and
+100) were wrong, not just noisy: kapwr_low e_kapwr per 10 mV ΔVthn −0.354 % at
+100 steps, −0.042 % at 400, −0.046 % at 800 (400 and 800 agree within 0.005 %
+on every entry). With the step fixed at the nominal period, vpwr_low 1.00/1.40
+at (−28, 28, 38) runs 1.5× faster, got 264 steps a period, and its e_kapwr
+jittered by 0.25–0.46 % and moved 0.6 % when the step was halved; with the
+step following the period, 0.011 %.
 
 Noise (`RingStudy::measureNoise`, run by `ro-report`): every nominal measure
 again with 2× the cycles and with half the step; the relative changes are
@@ -43,13 +58,16 @@ the only pull-up is an `lpflow_clkinvkapwr_4` whose input A is held at KAPWR
 n1 (its nfets have drain, source and body on n1, so they carry nothing). Each
 rising edge of n1 is that sub-threshold current charging n1 up to the next
 stage's threshold (~0.8 V); the falling edge and the other five stages are
-fast. Measured (ngspice, tt, 25 °C, tmax 50 ns): it oscillates at 2.24 kHz
+fast. Measured before the junction-area estimate (ngspice, tt, 25 °C, tmax 50 ns):
+it oscillated at 2.24 kHz
 (period 445.4 µs), n1 ramps from ~−0.1 V to 0.8 V each cycle; the single-cycle
 periods over 7 cycles were 445.4, 448.9, 445.7, 444.4, 446.4, 444.7, 449.2 µs
-(±0.5 % cycle to cycle) and with tmax 200 ns one half-period glitch appeared, so
+(±0.5 % cycle to cycle) and with tmax 200 ns one half-period glitch appeared.
+With the junction areas it runs at 1.66 kHz (period 601.6 µs), and its noise
+(reports/ro.md) is 0.19 % (freq, step/2) and 4.2 % (e_kapwr, 2x cycles), so
 this ring is not as clean as the drive rings: it is measured over 10 cycles at
-2200 steps per period and enters the ranking only if its measured noise is
-below 0.1 %.
+2200 steps per period and a row enters the ranking only if its measured noise
+is below 0.1 % (today only e_vpwr, 0.016 %).
 
 Dropped earlier: **nleak_footer**, a stage whose VGND is a virtual ground held only by
 an off nfet footer (lpflow_clkinvkapwr_8 / _16 with A = 0 and KAPWR, VPB, Y
@@ -67,6 +85,24 @@ sub-threshold but set by the supply level, not by an enable.
 Relative sensitivities by central differences (±5 mV, ±5 mV, ±5 °C) around
 (0, 0, 25 °C), columns scaled per 10 mV, 10 mV, 10 °C; `rankTriples` and
 `solveIterative` (src/ringosc/InverseSolver) do the ranking and the Newton
-iterations; the Jacobian is re-simulated at every estimate for the decks of the
-chosen triple only. Chips use the nominal-anchor linearisation of each of the
-top m triples (`averageTopM`), the second paper's one-shot estimate.
+iterations, with the Jacobian (six runs of the chosen triple's decks)
+re-simulated as `InverseOptions::relinearise` says: `ro-report` and
+`ro-estimate` re-linearise at every estimate (Newton, the issue's method); the
+CI test (tests/spice/test_ringosc_study.cc) uses `WhenSlow`, chord steps on the
+last Jacobian and a new one only when a step is more than half the one before
+(2–3 Jacobians a set instead of 5–6, same fixed point). Pure chord iteration on
+the nominal Jacobian (`Never`, what the CI test did before) does not converge
+on set (−30, −30, 50): the iteration contracts by only 0.95 a step (measured,
+kapwr_low + vpwr_low triple, 30 iterations, still 0.9 mV away). Chips use the
+nominal-anchor linearisation of each of the top m triples (`averageTopM`), the
+second paper's one-shot estimate.
+
+## Results (reports/ro.md, 2026-12-17, 25 min on two cores)
+Best triple bal 1.80/1.80 freq, vpwr_low 1.00/1.40 e_vpwr and e_kapwr, cond(A)
+5.4 at the anchor. The four sets are recovered within 0.54 mV and 0.13 °C
+(target 1 mV / 1 °C). The remaining error lies along (+ΔVthn, −ΔVthp): the
+triple's Jacobian near the injected sets has cond 8–92 (5.4 at the anchor), and
+near the solution Newton's steps wander by up to 1.2 mV in that direction,
+which is what an energy jitter of ~0.01 % (measured above) gives through it.
+The reduced CI test (kapwr_low, vpwr_low, first points) recovers them within
+0.13 mV and 0.08 °C (cond 13.4).

@@ -39,7 +39,10 @@ per-entry fit rms serves it (if that rms ≤ `maxBasisFitRms`, else it is flagge
 change y_i(x) = (m_i(x) − m_i(0))/m_i(0). Triples of measures are ranked by
 cond(A) = ‖A‖₂‖A⁻¹‖₂ = σmax/σmin of their 3×3 sensitivity rows, columns scaled
 per 10 mV / 10 °C (a 1-norm variant exists). Newton: x ← x + J(x)⁻¹(y* − y(x)),
-J_i = (∂m_i/∂x)/m_i(0) re-taken at each estimate by the caller; each step is
+J_i = (∂m_i/∂x)/m_i(0) re-taken through the caller as `InverseOptions::relinearise`
+says (Always: at every estimate; Never: the start's J throughout, a chord
+iteration; WhenSlow: the last J until a step is more than half the one before,
+then a new one at the estimate); each step is
 scaled down so no axis moves more than 30 mV / 30 °C; stop when every component of
 the step is below 0.1 mV / 0.1 °C. The final estimate averages the converged
 solutions of the top m triples (with their sample standard deviation).
