@@ -8,9 +8,8 @@ bash scripts/test.sh     # installs, builds and runs every test (ctest; unit + n
 ```
 
 CI (`.ci/run` runs the test command): 122 ctest tests, 1 disabled with its measured reason (the surrogate's 5%
-held-out bound, not yet met). Measured on a clean clone with `taskset -c 0,1 bash .ci/run`: 2 min 49 s wall
-including the build, 119 passed, 0 failed, 2026-12-16, before `RingStudy.RecoversTheFourInjectedSets` was
-enabled; that test alone took 5 min 35 s with an empty cache on two pinned cores (2026-12-17), so expect ~8.5 min.
+held-out bound, not yet met). Measured on a clean clone with `taskset -c 0,1 bash .ci/run`: 13 min 10 s wall
+including the build, ctest 521 s (the ring-oscillator study 400 s of it), 121 passed, 0 failed, 2026-12-16.
 
 Yaps characterises the sky130_fd_sc_hd lpflow cells with our own ngspice runs and writes Liberty power and timing
 models at a shifted nMOS threshold, pMOS threshold and temperature. The user's requirement is in
