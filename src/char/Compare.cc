@@ -78,6 +78,14 @@ void compareTable(KindStats &k, const Table &ours, const Table &ref,
 
 // Our groups of one arc summed over supplies (the shipped file has one group
 // without related_pg_pin).
+// Adds t into sum (sum takes t's grid when empty).
+void accumulate(Table &sum, const Table &t) {
+  if (sum.empty())
+    sum = t;
+  else
+    sum.values += t.values;
+}
+
 Table sumPower(const liberty::Pin &pin, const std::string &relatedPin,
                bool rise, bool input) {
   Table sum;
@@ -87,10 +95,7 @@ Table sumPower(const liberty::Pin &pin, const std::string &relatedPin,
     const Table &t = rise ? ip.risePower : ip.fallPower;
     if (t.empty())
       continue;
-    if (sum.empty())
-      sum = t;
-    else
-      sum.values += t.values;
+    accumulate(sum, t);
     if (input)
       break; // one `when` state: the first state's supplies only
   }
@@ -103,10 +108,7 @@ Table sumPowerWhen(const liberty::Pin &pin, const std::string &when, bool rise) 
     if (!ip.relatedPin.empty() || ip.when != when)
       continue;
     const Table &t = rise ? ip.risePower : ip.fallPower;
-    if (sum.empty())
-      sum = t;
-    else
-      sum.values += t.values;
+    accumulate(sum, t);
   }
   return sum;
 }
@@ -128,10 +130,7 @@ Table hiddenForCompare(const Cell &reference, const liberty::Pin &ours,
     Table t = sumPowerWhen(ours, whenMinterm(reference, s), rise);
     if (t.empty())
       continue;
-    if (mean.empty())
-      mean = t;
-    else
-      mean.values += t.values;
+    accumulate(mean, t);
     ++n;
   }
   if (n > 1)

@@ -16,7 +16,6 @@
 #include <exception>
 #include <filesystem>
 #include <fstream>
-#include <iterator>
 #include <mutex>
 #include <sstream>
 #include <thread>
@@ -42,11 +41,8 @@ const std::string& decksDigest() {
       if (e.path().extension() == ".sp") files.push_back(e.path());
     std::sort(files.begin(), files.end());
     std::string all;
-    for (const auto& f : files) {
-      std::ifstream in(f, std::ios::binary);
-      all += f.filename().string() + "\n";
-      all.append(std::istreambuf_iterator<char>(in), {});
-    }
+    for (const auto& f : files)
+      all += f.filename().string() + "\n" + spice::readTextFile(f.string());
     return spice::sha256Hex(all);
   }();
   return digest;

@@ -17,7 +17,6 @@ public:
   explicit TokenReader(const std::string& path);
 
   std::string_view word();          // empty and !ok() at the end
-  std::string word(std::string& out) { out = std::string(word()); return out; }
   TokenReader& operator>>(double& x);
   TokenReader& operator>>(long& x);
   TokenReader& operator>>(int& x);
