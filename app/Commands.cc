@@ -250,14 +250,30 @@ SurrogateOptions surrogateOptions(CLI::App &cmd) {
     if (h.size() != 3 || h[0] <= 0 || h[1] <= 0 || h[2] <= 0)
       throw UserError("CLI", 30, "--steps: expected three positive numbers hn,hp,hT "
                                  "(mV, mV, C), for example 20,20,40");
-    so.steps = AnchorSteps{h[0], h[1], h[2]};
+    so.steps.vthnMv = h[0];
+    so.steps.vthpMv = h[1];
+    so.steps.tempC = h[2];
   }
+  if (cmd.count("--no-mixed"))
+    so.steps.mixed = false;
   if (cmd.count("--model"))
     so.modelChoice = cmd.get_option("--model")->as<std::string>();
   if (cmd.count("--joint-radius"))
     so.jointWeightRadius = cmd.get_option("--joint-radius")->as<double>();
-  if (cmd.count("--joint-cubic"))
-    so.jointCubicTemperature = true;
+  if (cmd.count("--no-joint-cubic"))
+    so.jointCubicTemperature = false;
+  if (cmd.count("--joint-log-timing"))
+    so.jointLogTiming = true;
+  if (cmd.count("--joint-leakage"))
+    so.jointLeakage = true;
+  if (cmd.count("--lattice-temp")) {
+    auto t = cmd.get_option("--lattice-temp")->as<std::vector<double>>();
+    if (t.size() != 2 || !(t[0] > 0))
+      throw UserError("CLI", 31, "--lattice-temp: expected the spacing and the origin in C, "
+                                 "for example 85,0");
+    so.latticeTempC = t[0];
+    so.latticeTempOriginC = t[1];
+  }
   if (cmd.count("--max-distance"))
     so.policy.maxDistance = so.policy.maxStep =
         cmd.get_option("--max-distance")->as<double>();
@@ -267,6 +283,7 @@ SurrogateOptions surrogateOptions(CLI::App &cmd) {
 int runPredict(CLI::App &cmd, const CommonArgs &a) {
   auto cells = chr::resolveCells(a.cells);
   chr::FlowOptions fo = flowOptions(a);
+  useSurrogatePrecision(fo, !a.tstep.empty());
   SurrogateOptions so = surrogateOptions(cmd);
   PredictRunResult r = predictToLiberty(cells, fo, so, fo.charOptions.condition, a.out);
   for (const auto &f : r.files)
@@ -283,6 +300,7 @@ int runPredict(CLI::App &cmd, const CommonArgs &a) {
 int runValidate(CLI::App &cmd, const CommonArgs &a) {
   auto cells = chr::resolveCells(a.cells);
   chr::FlowOptions fo = flowOptions(a);
+  useSurrogatePrecision(fo, !a.tstep.empty());
   SurrogateOptions so = surrogateOptions(cmd);
   ValidateOptions vo;
   vo.outDir = a.out;
@@ -387,13 +405,17 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   pre->add_option("--out", a.out, "output folder");
   pre->add_option("--max-anchors", "most anchors kept (8)");
   pre->add_option("--max-distance", "scaled distance beyond which a new anchor is built");
+  pre->add_flag("--no-mixed", "anchors of seven runs, without the four mixed (+-hn, +-hp) runs");
   pre->add_option("--steps", "anchor steps hn,hp,hT in mV, mV, C")
       ->delimiter(',')
       ->expected(3);
   pre->add_option("--model", "auto (per entry), or linear, quadratic, basis for every entry, or joint (timing and power from a polynomial over every anchor's runs)")
       ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis", "joint"}));
   pre->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)");
-  pre->add_flag("--joint-cubic", "joint model: a T^3 term when four or more temperatures are run");
+  pre->add_flag("--no-joint-cubic", "joint model: no T^3 term (by default one when four or more temperatures are run)");
+  pre->add_flag("--joint-log-timing", "joint model: timing entries fitted as log(value)");
+  pre->add_flag("--joint-leakage", "joint model for leakage too, fitted as log(value)");
+  pre->add_option("--lattice-temp", "anchor lattice in T: spacing,origin in C (85,0)")->delimiter(',')->expected(2);
   pre->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   pre->add_flag("--no-build", "use stored anchors only, never run ngspice");
   addRunner(pre, a);
@@ -407,13 +429,17 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   val->add_option("--name", "report name (validate)");
   val->add_option("--max-anchors", "most anchors kept (8)");
   val->add_option("--max-distance", "scaled distance beyond which a new anchor is built");
+  val->add_flag("--no-mixed", "anchors of seven runs, without the four mixed (+-hn, +-hp) runs");
   val->add_option("--steps", "anchor steps hn,hp,hT in mV, mV, C")
       ->delimiter(',')
       ->expected(3);
   val->add_option("--model", "auto (per entry), or linear, quadratic, basis for every entry, or joint (timing and power from a polynomial over every anchor's runs)")
       ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis", "joint"}));
   val->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)");
-  val->add_flag("--joint-cubic", "joint model: a T^3 term when four or more temperatures are run");
+  val->add_flag("--no-joint-cubic", "joint model: no T^3 term (by default one when four or more temperatures are run)");
+  val->add_flag("--joint-log-timing", "joint model: timing entries fitted as log(value)");
+  val->add_flag("--joint-leakage", "joint model for leakage too, fitted as log(value)");
+  val->add_option("--lattice-temp", "anchor lattice in T: spacing,origin in C (85,0)")->delimiter(',')->expected(2);
   val->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   val->add_flag("--no-build", "use stored anchors only, never build one");
   addCondition(val, a); // the base of --noise-study / --step-study

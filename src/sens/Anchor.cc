@@ -48,6 +48,14 @@ const std::string& decksDigest() {
   return digest;
 }
 
+// The run vectors of an anchor in file and characterisation order.
+std::vector<Eigen::VectorXd*> runVectors(AnchorSamples& s) {
+  std::vector<Eigen::VectorXd*> v = {&s.atBase,    &s.vthnPlus, &s.vthnMinus, &s.vthpPlus,
+                                     &s.vthpMinus, &s.tempPlus, &s.tempMinus};
+  for (Eigen::VectorXd& m : s.mixed) v.push_back(&m);
+  return v;
+}
+
 } // namespace
 
 std::string anchorStem(const std::string& cell, const Condition& base,
@@ -60,7 +68,8 @@ std::string anchorStem(const std::string& cell, const Condition& base,
       << flow.referenceLiberty;
   for (const auto& [c, f] : flow.netlists) key << "|" << c << "=" << f;
   char buf[160];
-  std::snprintf(buf, sizeof buf, "__h%g_%g_%g__", steps.vthnMv, steps.vthpMv, steps.tempC);
+  std::snprintf(buf, sizeof buf, "__h%g_%g_%g%s__", steps.vthnMv, steps.vthpMv, steps.tempC,
+                steps.mixed ? "x" : "");
   std::string stem = chr::libertyFileName(cell, base);
   stem = stem.substr(0, stem.size() - 4) + buf + spice::sha256Hex(key.str()).substr(0, 12);
   std::replace(stem.begin(), stem.end(), '.', 'p');
@@ -75,17 +84,18 @@ std::optional<CellAnchor> AnchorStore::load(const std::string& stem) const {
   CellAnchor a;
   std::string word;
   long n = 0;
+  long runs = 7;
   in >> word >> a.cell >> a.samples.base.dVthnMv >> a.samples.base.dVthpMv >>
       a.samples.base.tempC >> a.samples.stepVthnMv >> a.samples.stepVthpMv >>
       a.samples.stepTempC >> a.transientsPerRun >> n;
-  if (!in || word != "yaps-anchor-v1" || n < 0) {
+  if (in && word == "yaps-anchor-v2") in >> runs;
+  if (!in || (word != "yaps-anchor-v1" && word != "yaps-anchor-v2") || n < 0 ||
+      (runs != 7 && runs != 11)) {
     warn("SNS", 41, "anchor file '" + data + "' is unreadable; it will be rebuilt");
     return std::nullopt;
   }
-  Eigen::VectorXd* vecs[7] = {&a.samples.atBase,   &a.samples.vthnPlus,
-                              &a.samples.vthnMinus, &a.samples.vthpPlus,
-                              &a.samples.vthpMinus, &a.samples.tempPlus,
-                              &a.samples.tempMinus};
+  if (runs == 11) a.samples.mixed.assign(4, Eigen::VectorXd());
+  std::vector<Eigen::VectorXd*> vecs = runVectors(a.samples);
   for (auto* v : vecs) v->resize(n);
   for (long i = 0; i < n; ++i)
     for (auto* v : vecs) in >> (*v)(i);
@@ -116,13 +126,15 @@ void AnchorStore::save(const std::string& stem, const CellAnchor& a) const {
   std::ostringstream os;
   os.precision(17);
   const AnchorSamples& s = a.samples;
-  os << "yaps-anchor-v1 " << a.cell << " " << s.base.dVthnMv << " " << s.base.dVthpMv
+  const std::vector<const Eigen::VectorXd*> runs = s.allRuns();
+  os << "yaps-anchor-v2 " << a.cell << " " << s.base.dVthnMv << " " << s.base.dVthpMv
      << " " << s.base.tempC << " " << s.stepVthnMv << " " << s.stepVthpMv << " "
-     << s.stepTempC << " " << a.transientsPerRun << " " << s.entryCount() << "\n";
-  for (Eigen::Index i = 0; i < s.entryCount(); ++i)
-    os << s.atBase(i) << " " << s.vthnPlus(i) << " " << s.vthnMinus(i) << " "
-       << s.vthpPlus(i) << " " << s.vthpMinus(i) << " " << s.tempPlus(i) << " "
-       << s.tempMinus(i) << "\n";
+     << s.stepTempC << " " << a.transientsPerRun << " " << s.entryCount() << " "
+     << runs.size() << "\n";
+  for (Eigen::Index i = 0; i < s.entryCount(); ++i) {
+    for (size_t r = 0; r < runs.size(); ++r) os << (r ? " " : "") << (*runs[r])(i);
+    os << "\n";
+  }
   spice::writeTextFileAtomic(dir_ + "/" + stem + ".anchor", os.str());
 }
 
@@ -205,55 +217,60 @@ std::vector<chr::CellResult> characterisePairs(
   return out;
 }
 
-std::vector<CellAnchor> buildAnchors(const std::vector<std::string>& cells,
-                                     const Condition& base, const AnchorSteps& steps,
-                                     const chr::FlowOptions& flow,
-                                     AnchorBuildStats* stats) {
+std::vector<std::vector<CellAnchor>> buildAnchors(const std::vector<std::string>& cells,
+                                                  const std::vector<Condition>& bases,
+                                                  const AnchorSteps& steps,
+                                                  const chr::FlowOptions& flow,
+                                                  AnchorBuildStats* stats) {
   if (!(steps.vthnMv > 0 && steps.vthpMv > 0 && steps.tempC > 0))
     throw UserError("SNS", 44, "anchor steps must be positive");
   AnchorStore store(anchorDir(flow));
-  std::vector<CellAnchor> out(cells.size());
-  std::vector<size_t> missing;
-  for (size_t i = 0; i < cells.size(); ++i) {
-    auto a = store.load(anchorStem(cells[i], base, steps, flow));
-    if (a) out[i] = std::move(*a);
-    else missing.push_back(i);
-  }
+  std::vector<std::vector<CellAnchor>> out(bases.size(), std::vector<CellAnchor>(cells.size()));
+  std::vector<std::pair<size_t, size_t>> missing; // (base, cell)
+  for (size_t b = 0; b < bases.size(); ++b)
+    for (size_t i = 0; i < cells.size(); ++i) {
+      auto a = store.load(anchorStem(cells[i], bases[b], steps, flow));
+      if (a) out[b][i] = std::move(*a);
+      else missing.push_back({b, i});
+    }
   if (missing.empty()) return out;
 
-  AnchorSamples proto;
-  proto.base = base;
-  proto.stepVthnMv = steps.vthnMv;
-  proto.stepVthpMv = steps.vthpMv;
-  proto.stepTempC = steps.tempC;
-  const auto conds = proto.conditions();
+  auto proto = [&](const Condition& base) {
+    AnchorSamples p;
+    p.base = base;
+    p.stepVthnMv = steps.vthnMv;
+    p.stepVthpMv = steps.vthpMv;
+    p.stepTempC = steps.tempC;
+    if (steps.mixed) p.mixed.assign(4, Eigen::VectorXd());
+    return p;
+  };
+  const size_t nr = proto(Condition{}).allConditions().size();
+  // Every run of every missing (anchor, cell) in one worker pool.
   std::vector<std::pair<std::string, Condition>> pairs;
-  for (size_t m : missing)
-    for (const Condition& c : conds) pairs.push_back({cells[m], c});
+  for (const auto& [b, i] : missing)
+    for (const Condition& c : proto(bases[b]).allConditions()) pairs.push_back({cells[i], c});
   std::vector<double> transients;
   liberty::LibraryHeader header;
   std::vector<chr::CellResult> res = characterisePairs(pairs, flow, &transients, stats, &header);
   for (size_t k = 0; k < missing.size(); ++k) {
-    CellAnchor& a = out[missing[k]];
-    a.cell = cells[missing[k]];
-    a.samples = proto;
+    const auto [b, i] = missing[k];
+    CellAnchor& a = out[b][i];
+    a.cell = cells[i];
+    a.samples = proto(bases[b]);
     a.header = header;
-    a.baseCell = res[k * 7].cell;
-    a.transientsPerRun = transients[k * 7];
+    a.baseCell = res[k * nr].cell;
+    a.transientsPerRun = transients[k * nr];
     EntryVector ev0 = flattenCell(a.baseCell, a.cell);
     a.info = ev0.info;
-    Eigen::VectorXd* vecs[7] = {&a.samples.atBase,   &a.samples.vthnPlus,
-                                &a.samples.vthnMinus, &a.samples.vthpPlus,
-                                &a.samples.vthpMinus, &a.samples.tempPlus,
-                                &a.samples.tempMinus};
-    for (int j = 0; j < 7; ++j) {
-      EntryVector ev = flattenCell(res[k * 7 + j].cell, a.cell);
+    const std::vector<Eigen::VectorXd*> vecs = runVectors(a.samples);
+    for (size_t j = 0; j < nr; ++j) {
+      EntryVector ev = flattenCell(res[k * nr + j].cell, a.cell);
       if (ev.size() != ev0.size())
         throw InternalError("SNS", 45, "cell " + a.cell + ": the runs of one anchor "
                                        "differ in entry count");
       *vecs[j] = ev.values;
     }
-    store.save(anchorStem(a.cell, base, steps, flow), a);
+    store.save(anchorStem(a.cell, bases[b], steps, flow), a);
   }
   return out;
 }

@@ -18,12 +18,14 @@ namespace yaps {
 // Central-difference steps (docs/sensitivity.md gives the measurement behind
 // the defaults).
 struct AnchorSteps {
-  double vthnMv = 20.0;
-  double vthpMv = 20.0;
+  double vthnMv = 50.0;
+  double vthpMv = 50.0;
   double tempC = 40.0;
+  // The four mixed runs (±hn, ±hp) as well: eleven runs an anchor, not seven.
+  bool mixed = true;
 };
 
-// One cell's seven runs at one anchor.
+// One cell's runs (seven, or eleven with the mixed ones) at one anchor.
 struct CellAnchor {
   std::string cell;            // short name
   AnchorSamples samples;
@@ -39,8 +41,8 @@ struct CellAnchor {
 std::string anchorStem(const std::string& cell, const Condition& base,
                        const AnchorSteps& steps, const chr::FlowOptions& flow);
 
-// Anchor files live under <cacheDir>/anchors: <stem>.anchor (text, the seven
-// vectors) and <stem>.lib (the base cell as Liberty, for its structure).
+// Anchor files live under <cacheDir>/anchors: <stem>.anchor (text, one vector
+// a run) and <stem>.lib (the base cell as Liberty, for its structure).
 class AnchorStore {
 public:
   explicit AnchorStore(std::string dir) : dir_(std::move(dir)) {}
@@ -59,12 +61,14 @@ struct AnchorBuildStats {
   double seconds = 0;
 };
 
-// Builds (or loads) one anchor for each cell. Missing cells are characterised
-// at the seven conditions, at most flow.runner.jobs ngspice processes at once.
-std::vector<CellAnchor> buildAnchors(const std::vector<std::string>& cells,
-                                     const Condition& base, const AnchorSteps& steps,
-                                     const chr::FlowOptions& flow,
-                                     AnchorBuildStats* stats = nullptr);
+// Builds (or loads) the anchors at `bases` for each cell, indexed
+// [base][cell]. The runs of every missing one go into one worker pool of at
+// most flow.runner.jobs ngspice processes.
+std::vector<std::vector<CellAnchor>> buildAnchors(const std::vector<std::string>& cells,
+                                                  const std::vector<Condition>& bases,
+                                                  const AnchorSteps& steps,
+                                                  const chr::FlowOptions& flow,
+                                                  AnchorBuildStats* stats = nullptr);
 
 // Direct characterisation of several (cell, condition) pairs, spread over at
 // most flow.runner.jobs processes; results in the order of `pairs`.

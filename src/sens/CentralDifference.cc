@@ -20,6 +20,8 @@ Sensitivities centralDifference(const AnchorSamples& s) {
   out.curvN = (s.vthnPlus - 2.0 * s.atBase + s.vthnMinus) / (hn * hn);
   out.curvP = (s.vthpPlus - 2.0 * s.atBase + s.vthpMinus) / (hp * hp);
   out.curvT = (s.tempPlus - 2.0 * s.atBase + s.tempMinus) / (ht * ht);
+  if (s.hasMixed())
+    out.curvNP = (s.mixed[0] - s.mixed[1] - s.mixed[2] + s.mixed[3]) / (4.0 * hn * hp);
   return out;
 }
 

@@ -9,7 +9,8 @@
 namespace yaps {
 
 // Central differences over the seven anchor runs:
-// k = (f(+h) − f(−h)) / 2h, curvature = (f(+h) − 2f(0) + f(−h)) / h².
+// k = (f(+h) − f(−h)) / 2h, curvature = (f(+h) − 2f(0) + f(−h)) / h², and
+// with the mixed runs (f(+,+) − f(+,−) − f(−,+) + f(−,−)) / 4·hn·hp.
 Sensitivities centralDifference(const AnchorSamples& samples);
 
 // One derivative estimate D(h) taken with step h.

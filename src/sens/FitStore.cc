@@ -40,9 +40,7 @@ std::string fitKey(const CellAnchor& a, const BasisConstants& c, const BasisFitO
                    o.fitMobility ? 1.0 : 0.0, o.fitKvt ? 1.0 : 0.0})
     appendNumber(s, x);
   appendBytes(s, o.entryWeights);
-  for (const Eigen::VectorXd* v : {&m.atBase, &m.vthnPlus, &m.vthnMinus, &m.vthpPlus,
-                                   &m.vthpMinus, &m.tempPlus, &m.tempMinus})
-    appendBytes(s, *v);
+  for (const Eigen::VectorXd* v : m.allRuns()) appendBytes(s, *v);
   return spice::sha256Hex(s);
 }
 

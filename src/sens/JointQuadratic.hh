@@ -6,7 +6,9 @@
 // One anchor's seven runs give the diagonal quadratic; two anchors at
 // different temperatures add the ΔVthn·T and ΔVthp·T cross terms and turn the
 // temperature extrapolation of either anchor into an interpolation between
-// them; anchors at different thresholds add ΔVthn·ΔVthp.
+// them; the mixed runs (or anchors at different thresholds) add ΔVthn·ΔVthp,
+// and with every anchor's 3 × 3 threshold grid the polynomial is the full
+// biquadratic in the thresholds, times (1, T) with two base temperatures.
 
 #include "sens/AnchorSamples.hh"
 
@@ -21,7 +23,10 @@ struct JointOptions {
   // Weight of a run: 1 / (1 + (d / weightRadius)²), d its scaled distance to
   // the target; 0 weighs every run equally.
   double weightRadius = 0.0;
-  bool cubicTemperature = false; // T³ when four or more temperatures are run
+  bool cubicTemperature = true; // T³ when four or more temperatures are run
+  // Per entry: fit log(value) instead of the value (subthreshold leakage is
+  // exponential in the thresholds); only where every run is positive.
+  std::vector<bool> logEntry;
 };
 
 struct JointFit {

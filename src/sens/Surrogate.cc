@@ -21,6 +21,11 @@ namespace yaps {
 
 namespace fs = std::filesystem;
 
+void useSurrogatePrecision(chr::FlowOptions& flow, bool keepTstep) {
+  if (!keepTstep) flow.charOptions.tstep = "2e-12";
+  flow.charOptions.bisections = 15;
+}
+
 void readSurrogateFaults(const std::string& path, SurrogateOptions& options) {
   std::ifstream in(path);
   if (!in) throw UserError("SNS", 51, "fault file '" + path + "' not found");
@@ -58,10 +63,13 @@ Sensitivities sliceSens(const Sensitivities& s, const std::vector<Eigen::Index>&
   o.curvN = slice(s.curvN, idx);
   o.curvP = slice(s.curvP, idx);
   o.curvT = slice(s.curvT, idx);
+  if (s.curvNP.size() > 0) o.curvNP = slice(s.curvNP, idx);
   return o;
 }
 
 constexpr int kKinds = 4;
+// Half-width in ΔVth of the box that the base set spans and validate samples.
+constexpr double kBoxVthMv = 50.0;
 
 } // namespace
 
@@ -120,7 +128,8 @@ Surrogate::Fitted Surrogate::fit(CellAnchor a) const {
 
   // The basis fits of this anchor: read back if stored for these values and
   // options, else fitted now and stored beside the anchor.
-  const AnchorSteps steps{a.samples.stepVthnMv, a.samples.stepVthpMv, a.samples.stepTempC};
+  const AnchorSteps steps{a.samples.stepVthnMv, a.samples.stepVthpMv, a.samples.stepTempC,
+                          a.samples.hasMixed()};
   const std::string fitPath =
       anchorDir(flow_) + "/" + anchorStem(a.cell, a.samples.base, steps, flow_) + ".fit";
   const std::string key = fitKey(a, constants, fitOptions);
@@ -130,15 +139,17 @@ Surrogate::Fitted Surrogate::fit(CellAnchor a) const {
   if (stored) {
     fits = std::move(*stored);
   } else {
-    const Eigen::MatrixXd values = a.samples.valuesByCondition();
-    const auto condArr = a.samples.conditions();
-    const std::vector<Condition> conds(condArr.begin(), condArr.end());
+    a.samples.validate();
+    const std::vector<Condition> conds = a.samples.allConditions();
+    const std::vector<const Eigen::VectorXd*> runs = a.samples.allRuns();
     for (int k = 0; k < kKinds; ++k) {
       const EntryKind kind = static_cast<EntryKind>(k);
       if (f.groups[k].empty() || kind == EntryKind::Capacitance) continue;
-      Eigen::MatrixXd v(7, static_cast<Eigen::Index>(f.groups[k].size()));
-      for (size_t j = 0; j < f.groups[k].size(); ++j)
-        v.col(static_cast<Eigen::Index>(j)) = values.col(f.groups[k][j]);
+      Eigen::MatrixXd v(static_cast<Eigen::Index>(runs.size()),
+                        static_cast<Eigen::Index>(f.groups[k].size()));
+      for (size_t r = 0; r < runs.size(); ++r)
+        for (size_t j = 0; j < f.groups[k].size(); ++j)
+          v(static_cast<Eigen::Index>(r), static_cast<Eigen::Index>(j)) = (*runs[r])(f.groups[k][j]);
       StoredFit& sf = fits[static_cast<size_t>(k)];
       sf.kind = kind == EntryKind::Timing  ? BasisKind::AlphaDelay
                 : kind == EntryKind::Power ? BasisKind::AlphaCurrent
@@ -195,29 +206,44 @@ Condition Surrogate::snap(const Condition& c) const {
 }
 
 void Surrogate::addAnchor(const Condition& base, PredictStats* stats) {
-  for (const Condition& b : bases_)
-    if (b.scaledDistance(base) < 1e-9) return;
+  addAnchors({base}, stats);
+}
+
+void Surrogate::addAnchors(const std::vector<Condition>& wanted, PredictStats* stats) {
+  std::vector<Condition> fresh;
+  for (const Condition& c : wanted) {
+    const auto same = [&](const Condition& b) { return b.scaledDistance(c) < 1e-9; };
+    if (std::none_of(bases_.begin(), bases_.end(), same) &&
+        std::none_of(fresh.begin(), fresh.end(), same))
+      fresh.push_back(c);
+  }
+  if (fresh.empty()) return;
   AnchorBuildStats bs;
-  std::vector<CellAnchor> an;
+  std::vector<std::vector<CellAnchor>> an;
   if (options_.allowBuild) {
-    an = buildAnchors(cells_, base, options_.steps, flow_, &bs);
+    an = buildAnchors(cells_, fresh, options_.steps, flow_, &bs);
   } else {
     AnchorStore store(anchorDir(flow_));
-    for (const auto& cell : cells_) {
-      auto a = store.load(anchorStem(cell, base, options_.steps, flow_));
-      if (!a)
-        throw UserError("SNS", 54, "no stored anchor for " + cell + " at " +
-                                       chr::conditionTag(base) +
-                                       " and building anchors is not allowed");
-      an.push_back(std::move(*a));
+    for (const Condition& base : fresh) {
+      an.emplace_back();
+      for (const auto& cell : cells_) {
+        auto a = store.load(anchorStem(cell, base, options_.steps, flow_));
+        if (!a)
+          throw UserError("SNS", 54, "no stored anchor for " + cell + " at " +
+                                         chr::conditionTag(base) +
+                                         " and building anchors is not allowed");
+        an.back().push_back(std::move(*a));
+      }
     }
   }
-  std::vector<Fitted> f;
-  for (auto& a : an) f.push_back(fit(std::move(a)));
-  bases_.push_back(base);
-  fitted_.push_back(std::move(f));
+  for (size_t i = 0; i < fresh.size(); ++i) {
+    std::vector<Fitted> f;
+    for (auto& a : an[i]) f.push_back(fit(std::move(a)));
+    bases_.push_back(fresh[i]);
+    fitted_.push_back(std::move(f));
+  }
   if (stats) {
-    stats->anchorsBuilt += bs.characterisations > 0;
+    stats->anchorsBuilt += bs.characterisations > 0 ? fresh.size() : 0;
     stats->build.characterisations += bs.characterisations;
     stats->build.decks += bs.decks;
     stats->build.decksCached += bs.decksCached;
@@ -226,7 +252,36 @@ void Surrogate::addAnchor(const Condition& base, PredictStats* stats) {
   if (options_.allowBuild) saveIndex();
 }
 
+std::vector<size_t> Surrogate::column(size_t nearest) const {
+  std::vector<size_t> out;
+  const Condition& b = bases_.at(nearest);
+  for (size_t i = 0; i < bases_.size(); ++i)
+    if (std::abs(bases_[i].dVthnMv - b.dVthnMv) < 1e-9 &&
+        std::abs(bases_[i].dVthpMv - b.dVthpMv) < 1e-9)
+      out.push_back(i);
+  return out;
+}
+
 std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictStats* stats) {
+  // The base set first, for a target inside the validated box: its grids
+  // span the box, so the joint polynomial interpolates there.
+  const bool inBox = std::abs(target.dVthnMv) <= kBoxVthMv &&
+                     std::abs(target.dVthpMv) <= kBoxVthMv &&
+                     target.tempC >= Condition::kMinCharTempC &&
+                     target.tempC <= Condition::kMaxCharTempC;
+  if (options_.baseSet && options_.allowBuild && inBox) {
+    std::vector<Condition> base;
+    for (int k = -8; k <= 8; ++k) {
+      const double t = options_.latticeTempOriginC + k * options_.latticeTempC;
+      if (t >= Condition::kMinCharTempC && t <= Condition::kMaxCharTempC)
+        base.push_back(Condition{0.0, 0.0, t});
+    }
+    if (base.size() > options_.policy.maxAnchors)
+      throw UserError("SNS", 58, "--max-anchors " + std::to_string(options_.policy.maxAnchors) +
+                                     " is below the " + std::to_string(base.size()) +
+                                     " anchors of the base set");
+    addAnchors(base, stats);
+  }
   // Re-anchor while the policy asks for it; new anchors sit on the lattice.
   for (int guard = 0; guard < 16; ++guard) {
     AnchorSet set(options_.scale);
@@ -273,9 +328,10 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
   // when two or more anchors are stored ("auto"): on the 8 held-out points of
   // docs/sensitivity.md it halved the entries over 5% and cut the median
   // error threefold against the single-anchor per-entry rule.
+  const std::vector<size_t> col = column(best);
   const bool joint = options_.modelChoice == "joint" ||
-                     (options_.modelChoice == "auto" && bases_.size() >= 2);
-  for (size_t ai = 0; ai < bases_.size(); ++ai) {
+                     (options_.modelChoice == "auto" && col.size() >= 2);
+  for (size_t ai : col) {
     if (!fitted_.at(ai).empty() || (ai != best && !joint)) continue;
     AnchorStore store(anchorDir(flow_));
     for (const auto& cell : cells_) {
@@ -292,10 +348,13 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
     JointFit jf;
     if (joint) {
       std::vector<const AnchorSamples*> all;
-      for (size_t ai = 0; ai < bases_.size(); ++ai) all.push_back(&fitted_[ai][ci].anchor.samples);
+      for (size_t ai : col) all.push_back(&fitted_[ai][ci].anchor.samples);
       JointOptions jo;
       jo.weightRadius = options_.jointWeightRadius;
       jo.cubicTemperature = options_.jointCubicTemperature;
+      for (const EntryInfo& e : f.anchor.info)
+        jo.logEntry.push_back((options_.jointLogTiming && e.kind == EntryKind::Timing) ||
+                              e.kind == EntryKind::Leakage);
       jf = jointPolynomial(all, target, jo);
     }
     CellPrediction cp;
@@ -330,7 +389,9 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
           m = f.predictors[k].bases()[0].kind() == BasisKind::Subthreshold
                   ? "basis-subthreshold" : "basis-alpha";
         } else if (joint && (static_cast<EntryKind>(k) == EntryKind::Timing ||
-                             static_cast<EntryKind>(k) == EntryKind::Power)) {
+                             static_cast<EntryKind>(k) == EntryKind::Power ||
+                             (options_.jointLeakage &&
+                              static_cast<EntryKind>(k) == EntryKind::Leakage))) {
           v = jf.values(i);
           m = "joint";
         } else if (p.beyondTolerance[j]) {

@@ -20,20 +20,24 @@
 namespace yaps {
 
 struct SurrogateOptions {
-  AnchorSteps steps;
+  // Anchor steps ±50 mV, ±50 mV, ±25 C with the mixed runs (docs/sensitivity.md).
+  AnchorSteps steps{50.0, 50.0, 25.0, true};
   // Distance units per axis for nearest-anchor selection and re-anchoring:
   // threshold shifts move entries far less per unit than temperature does
   // over the validated box (docs/sensitivity.md).
   ConditionScale scale{100.0, 100.0, 42.5};
   ReanchorPolicy policy{1.25, 1.25, 8};
-  // The lattice new anchors snap to: ΔVth multiples of latticeVthMv, T at
-  // latticeTempOriginC + multiples of latticeTempC. The defaults put anchors
-  // at ΔVth = 0 and T = 0 and 85 C, so every point of ±50 mV,
-  // −40..125 C lies within 1.25 scaled units of one.
+  // The lattice anchors snap to: ΔVth multiples of latticeVthMv, T at
+  // latticeTempOriginC + multiples of latticeTempC. The defaults give the
+  // base set (0, 0, −15 / 40 / 95 C): with ±50 mV steps and the mixed runs
+  // their grids span ±50 mV, and every T of −40..125 C lies within 27.5 C of
+  // a grid (docs/sensitivity.md has the measurement behind the choice).
   double latticeVthMv = 100.0;
-  double latticeTempC = 85.0;
-  double latticeTempOriginC = 0.0;
-  Condition firstAnchor;       // (0, 0, 25 C)
+  double latticeTempC = 55.0;
+  double latticeTempOriginC = -15.0;
+  // Build the base set (the lattice anchors at ΔVth = 0 with T in
+  // −40..125 C) before predicting a target inside the validated box.
+  bool baseSet = true;
   bool allowBuild = true;      // false: only stored anchors (predict without ngspice)
   // Per entry kind: tolerance of the linear model and absolute floor
   // (the measured integration noise, in the entry's unit).
@@ -45,10 +49,10 @@ struct SurrogateOptions {
   // here 1.98e-6 pF).
   // Leakage is a DC operating point: no integration noise, only a guard
   // against division by zero.
-  double floorTimingNs = 1.05e-3;
-  double floorPowerPj = 9.7e-4;
+  double floorTimingNs = 1.48e-4;
+  double floorPowerPj = 1.62e-4;
   double floorLeakageNw = 1e-6;
-  double floorCapacitancePf = 2.0e-6;
+  double floorCapacitancePf = 5.4e-7;
   double maxBasisFitRms = 0.02;
   // "auto" (per entry, the rule of docs/sensitivity.md), or one model for
   // every entry ("linear", "quadratic", "basis") for studies.
@@ -56,10 +60,23 @@ struct SurrogateOptions {
   // "joint": timing and power entries from one weighted polynomial over the
   // runs of every stored anchor (sens/JointQuadratic.hh); the rest as "auto".
   double jointWeightRadius = 0.0;
-  bool jointCubicTemperature = false;
+  bool jointCubicTemperature = true;
+  // Joint model: timing entries fitted as log(value) where every run is
+  // positive (delay laws are products of threshold and temperature factors).
+  bool jointLogTiming = false;
+  // Joint model for leakage too, fitted as log(value).
+  bool jointLeakage = false;
   // Planted fault: −1 flips the sign of kvt in every basis model after its fit.
   double kvtSign = 1.0;
 };
+
+// The transient controls of the surrogate's own runs (anchors, and the direct
+// runs it is validated against): tstep 2e-12 and 15 bisections. A prediction
+// interpolates its anchors' runs, so their noise passes into every entry;
+// at the char default (5 ps, 12 bisections) that noise is 1.05 ps on the
+// smallest transitions and 1.5 ps on a constraint, 7% of a 15 ps edge
+// (docs/sensitivity.md). Leaves a tstep the user gave alone.
+void useSurrogatePrecision(chr::FlowOptions& flow, bool keepTstep = false);
 
 // Reads "kvt_sign = -1" style key = value lines (tests/cases/faults/kvt_flipped.cfg);
 // an unknown key is a UserError (SNS-0050).
@@ -95,6 +112,8 @@ public:
   std::vector<CellPrediction> predict(const Condition& target, PredictStats* stats = nullptr);
   // Adds (building if not stored) an anchor at `base`.
   void addAnchor(const Condition& base, PredictStats* stats = nullptr);
+  // Adds several at once: the missing ones are built in one worker pool.
+  void addAnchors(const std::vector<Condition>& bases, PredictStats* stats = nullptr);
   const std::vector<Condition>& anchors() const { return bases_; }
   const SurrogateOptions& options() const { return options_; }
 
@@ -108,6 +127,10 @@ private:
   };
   Fitted fit(CellAnchor a) const;
   Condition snap(const Condition& c) const;
+  // The anchors whose joint polynomial serves a target: those at the same
+  // threshold base as the nearest one (a column in T, whose grids the
+  // polynomial's terms are made for).
+  std::vector<size_t> column(size_t nearest) const;
   std::string indexPath() const;
   void saveIndex() const;
 

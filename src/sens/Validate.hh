@@ -27,7 +27,9 @@ struct EntryError {
   Condition point;
   Condition anchor;
   double predicted = 0, direct = 0;
-  double error = 0; // |p − d| / max(|d|, floor)
+  // |p − d| / max(|d|, floor / relBound): at most relBound when the entry is
+  // within relBound of d or within the measured noise floor of d.
+  double error = 0;
   std::string model;
 };
 

@@ -61,6 +61,37 @@ TEST(SensCentralDifference, QuadraticIsExact) {
   EXPECT_NEAR(lin + s.curvatureError(target)(0), truth, 1e-8);
 }
 
+TEST(SensCentralDifference, MixedRunsGiveTheCrossDerivative) {
+  // f = 0.7·n·p + n² : the mixed central difference is exact, and with it
+  // the quadratic model is exact off the axes.
+  const Field f = [](const Condition& c) {
+    Eigen::VectorXd v(1);
+    v(0) = 0.7 * c.dVthnMv * c.dVthpMv + c.dVthnMv * c.dVthnMv;
+    return v;
+  };
+  const Condition base{10.0, -20.0, 25.0};
+  AnchorSamples s = sampleField(f, base, 50, 50, 25);
+  Sensitivities plain = centralDifference(s);
+  EXPECT_EQ(plain.curvNP.size(), 0);
+  const std::vector<Condition> all = [&] {
+    AnchorSamples m = s;
+    m.mixed.assign(4, Eigen::VectorXd());
+    return m.allConditions();
+  }();
+  ASSERT_EQ(all.size(), 11u);
+  for (size_t j = 7; j < 11; ++j) s.mixed.push_back(f(all[j]));
+  EXPECT_EQ(all[8].dVthnMv, 60.0);  // (+hn, −hp)
+  EXPECT_EQ(all[8].dVthpMv, -70.0);
+  const Sensitivities m = centralDifference(s);
+  EXPECT_NEAR(m.curvNP(0), 0.7, 1e-12);
+  const Condition target{40.0, 15.0, 25.0};
+  EXPECT_NEAR(m.predictLinear(target)(0) + m.curvatureError(target)(0), f(target)(0), 1e-9);
+  EXPECT_GT(std::abs(plain.predictLinear(target)(0) + plain.curvatureError(target)(0) -
+                     f(target)(0)), 100.0);
+  s.mixed.pop_back();
+  EXPECT_THROW(centralDifference(s), InternalError);
+}
+
 TEST(SensCentralDifference, ExponentialWithinTruncationBound) {
   const Condition base{0.0, 0.0, 25.0};
   const double h = 10.0;

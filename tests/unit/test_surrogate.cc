@@ -112,11 +112,14 @@ void storeAnchor(const chr::FlowOptions& flow, const Condition& base, const Anch
   a.samples.stepTempC = steps.tempC;
   a.baseCell = cellAt(base);
   a.transientsPerRun = 51;
-  auto cs = a.samples.conditions();
-  Eigen::VectorXd* v[7] = {&a.samples.atBase,   &a.samples.vthnPlus, &a.samples.vthnMinus,
-                           &a.samples.vthpPlus, &a.samples.vthpMinus, &a.samples.tempPlus,
-                           &a.samples.tempMinus};
-  for (int j = 0; j < 7; ++j) *v[j] = flattenCell(cellAt(cs[j]), kCell).values;
+  if (steps.mixed) a.samples.mixed.assign(4, Eigen::VectorXd());
+  const std::vector<Condition> cs = a.samples.allConditions();
+  std::vector<Eigen::VectorXd*> v = {&a.samples.atBase,    &a.samples.vthnPlus,
+                                     &a.samples.vthnMinus, &a.samples.vthpPlus,
+                                     &a.samples.vthpMinus, &a.samples.tempPlus,
+                                     &a.samples.tempMinus};
+  for (Eigen::VectorXd& m : a.samples.mixed) v.push_back(&m);
+  for (size_t j = 0; j < cs.size(); ++j) *v[j] = flattenCell(cellAt(cs[j]), kCell).values;
   AnchorStore(anchorDir(flow)).save(anchorStem(kCell, base, steps, flow), a);
 }
 
@@ -224,11 +227,11 @@ TEST_F(SurrogateFixture, NearestAnchorServesAndNoBuildWithoutPermission) {
   // Beyond maxDistance a lattice anchor is needed; none is stored and
   // building is off: a user error, not a crash.
   EXPECT_THROW(s.predict(Condition{50, 50, -40}), UserError);
-  // The lattice point nearest the target is (0, 0, 0) (100 mV, 85 C apart
-  // from 0 C); once stored, it serves.
-  storeAnchor(flow, Condition{0, 0, 0}, so.steps);
+  // The lattice point nearest the target is (0, 0, −15 C) (100 mV, 55 C
+  // apart from −15 C); once stored, it serves.
+  storeAnchor(flow, Condition{0, 0, -15}, so.steps);
   p = s.predict(Condition{50, 50, -40});
-  EXPECT_EQ(p[0].anchor.tempC, 0);
+  EXPECT_EQ(p[0].anchor.tempC, -15);
   EXPECT_EQ(p[0].anchor.dVthnMv, 0);
 }
 
@@ -265,4 +268,35 @@ TEST(SurrogateValidate, HeldOutPointsInRangeAndOffAnchors) {
     EXPECT_GT(c.scaledDistance(avoid[0]), 1e-6);
   }
   EXPECT_EQ(drawHeldOutPoints(3, 7, avoid)[2].tempC, pts[2].tempC); // seeded
+}
+
+TEST_F(SurrogateFixture, BaseSetServesTheBoxByTheJointPolynomialOfItsColumn) {
+  // The default base set: (0, 0, −15 / 40 / 95 C), stored, so that building
+  // is allowed but needs no ngspice.
+  for (double t : {-15.0, 40.0, 95.0}) storeAnchor(flow, Condition{0, 0, t}, so.steps);
+  so.allowBuild = true;
+  Surrogate s({kCell}, flow, so);
+  const Condition target{43.9, -27.8, 118.0};
+  PredictStats st;
+  auto p = s.predict(target, &st);
+  ASSERT_EQ(s.anchors().size(), 3u);
+  EXPECT_EQ(st.build.characterisations, 0u); // loaded, not run
+  EXPECT_EQ(p[0].anchor.tempC, 95);
+  EXPECT_EQ(p[0].model[1], "joint");
+  EXPECT_EQ(p[0].model[5], "joint");
+  EXPECT_LT(worstRel(p[0], target, EntryKind::Timing), 0.005);
+  EXPECT_LT(worstRel(p[0], target, EntryKind::Power), 0.005);
+  // Outside the box no base set is asked for: a far target wants a lattice
+  // anchor of its own, and with --max-anchors 3 reached it is served from
+  // the nearest with a warning.
+  so.policy.maxAnchors = 3;
+  Surrogate far({kCell}, flow, so);
+  far.loadStoredAnchors();
+  PredictStats fs;
+  far.predict(Condition{150, 0, 40}, &fs);
+  EXPECT_TRUE(fs.capacityReached);
+  // A cap below the base set is the user's mistake, said before any run.
+  so.policy.maxAnchors = 2;
+  Surrogate capped({kCell}, flow, so);
+  EXPECT_THROW(capped.predict(target), UserError);
 }
