@@ -265,7 +265,7 @@ SurrogateOptions surrogateOptions(CLI::App &cmd) {
   if (cmd.count("--joint-log-timing"))
     so.jointLogTiming = true;
   if (cmd.count("--joint-leakage"))
-    so.jointLeakage = true;
+    so.jointLeakage = cmd.get_option("--joint-leakage")->as<std::string>();
   if (cmd.count("--lattice-temp")) {
     auto t = cmd.get_option("--lattice-temp")->as<std::vector<double>>();
     if (t.size() != 2 || !(t[0] > 0))
@@ -414,7 +414,8 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   pre->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)");
   pre->add_flag("--no-joint-cubic", "joint model: no T^3 term (by default one when four or more temperatures are run)");
   pre->add_flag("--joint-log-timing", "joint model: timing entries fitted as log(value)");
-  pre->add_flag("--joint-leakage", "joint model for leakage too, fitted as log(value)");
+  pre->add_option("--joint-leakage", "leakage by the joint polynomial too: joint (values) or joint-log")
+      ->check(CLI::IsMember({"joint", "joint-log"}));
   pre->add_option("--lattice-temp", "anchor lattice in T: spacing,origin in C (85,0)")->delimiter(',')->expected(2);
   pre->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   pre->add_flag("--no-build", "use stored anchors only, never run ngspice");
@@ -438,7 +439,8 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   val->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)");
   val->add_flag("--no-joint-cubic", "joint model: no T^3 term (by default one when four or more temperatures are run)");
   val->add_flag("--joint-log-timing", "joint model: timing entries fitted as log(value)");
-  val->add_flag("--joint-leakage", "joint model for leakage too, fitted as log(value)");
+  val->add_option("--joint-leakage", "leakage by the joint polynomial too: joint (values) or joint-log")
+      ->check(CLI::IsMember({"joint", "joint-log"}));
   val->add_option("--lattice-temp", "anchor lattice in T: spacing,origin in C (85,0)")->delimiter(',')->expected(2);
   val->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   val->add_flag("--no-build", "use stored anchors only, never build one");

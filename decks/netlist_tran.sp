@@ -1,8 +1,9 @@
 * Yaps gate-level deck: {{title}}
 * A netlist of lpflow cells (a design Yosys mapped, or a chain) built from the
 * kit's transistor netlists, driven by PWL inputs, with the same supplies as
-* the characterisation decks (VPWR and KAPWR measured apart). The measures are
-* printed once as point 0 of the @yaps-point protocol.
+* the characterisation decks (VPWR and KAPWR measured apart), at the
+* condition's temperature and with its delvto shift on every instance. The
+* measures are printed once as point 0 of the @yaps-point protocol.
 {{models}}
 {{subckts}}
 .temp {{temp}}
@@ -19,6 +20,7 @@ vvnb vnb 0 0
 
 .control
 set numdgt=12
+{{delvto}}
 tran {{tstep}} {{tstop}}
 {{measures}}
 echo "@yaps-point 0"

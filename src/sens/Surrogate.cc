@@ -354,7 +354,8 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
       jo.cubicTemperature = options_.jointCubicTemperature;
       for (const EntryInfo& e : f.anchor.info)
         jo.logEntry.push_back((options_.jointLogTiming && e.kind == EntryKind::Timing) ||
-                              e.kind == EntryKind::Leakage);
+                              (options_.jointLeakage == "joint-log" &&
+                               e.kind == EntryKind::Leakage));
       jf = jointPolynomial(all, target, jo);
     }
     CellPrediction cp;
@@ -390,7 +391,7 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
                   ? "basis-subthreshold" : "basis-alpha";
         } else if (joint && (static_cast<EntryKind>(k) == EntryKind::Timing ||
                              static_cast<EntryKind>(k) == EntryKind::Power ||
-                             (options_.jointLeakage &&
+                             (!options_.jointLeakage.empty() &&
                               static_cast<EntryKind>(k) == EntryKind::Leakage))) {
           v = jf.values(i);
           m = "joint";

@@ -64,8 +64,9 @@ struct SurrogateOptions {
   // Joint model: timing entries fitted as log(value) where every run is
   // positive (delay laws are products of threshold and temperature factors).
   bool jointLogTiming = false;
-  // Joint model for leakage too, fitted as log(value).
-  bool jointLeakage = false;
+  // Leakage with the column's joint polynomial: "" (no: the per-entry rule,
+  // subthreshold basis), "joint" (values) or "joint-log" (log of values).
+  std::string jointLeakage;
   // Planted fault: −1 flips the sign of kvt in every basis model after its fit.
   double kvtSign = 1.0;
 };

@@ -5,8 +5,10 @@
 //   activities of the ngspice stimulus (tests/cases/designs/iso_domain_power.sdc);
 // - the delay of a three-cell chain (sum of cell delays, report_checks)
 //   against the chain's transient, <= 10%.
-#include "char/CellNetlist.hh"
 #include "char/CharFlow.hh"
+#include "char/GateDeck.hh"
+#include "char/ModelCheck.hh"
+#include "sens/Surrogate.hh"
 #include "spice/DeckTemplate.hh"
 #include "spice/MeasureParser.hh"
 #include "spice/NgspiceRunner.hh"
@@ -47,50 +49,7 @@ constexpr double kRampNs = kSlewNs / 0.6;     // a linear 0-100% ramp
 // the logic. Measured: internal +3.6%, total +2.5% (reports/ci_summary.md).
 constexpr double kPowerBound = 0.10;
 
-struct Instance {
-  std::string cell, name;
-  std::map<std::string, std::string> pins; // cell pin -> net
-};
-
-struct GateNetlist {
-  std::vector<std::string> inputs, outputs;
-  std::vector<Instance> instances;
-};
-
-// Reads the structural Verilog that Yosys writes (write_verilog -noattr) or
-// that we write by hand: ports, wires and named-port instances.
-GateNetlist parseVerilog(const std::string &text) {
-  GateNetlist g;
-  std::string t = std::regex_replace(text, std::regex(R"(/\*[\s\S]*?\*/|//[^\n]*)"), "");
-  const std::regex port(R"(\b(input|output)\s+(?:reg\s+)?([A-Za-z_]\w*))");
-  for (auto it = std::sregex_iterator(t.begin(), t.end(), port);
-       it != std::sregex_iterator(); ++it) {
-    auto &v = (*it)[1] == "input" ? g.inputs : g.outputs;
-    if (std::find(v.begin(), v.end(), (*it)[2].str()) == v.end())
-      v.push_back((*it)[2]);
-  }
-  std::regex inst(R"((sky130_fd_sc_hd__\w+)\s+([\w\\]+)\s*\(([^;]*)\)\s*;)");
-  for (auto it = std::sregex_iterator(t.begin(), t.end(), inst);
-       it != std::sregex_iterator(); ++it) {
-    Instance i{(*it)[1], (*it)[2], {}};
-    std::string conns = (*it)[3];
-    std::regex conn(R"(\.(\w+)\s*\(\s*([\w\\]+)\s*\))");
-    for (auto c = std::sregex_iterator(conns.begin(), conns.end(), conn);
-         c != std::sregex_iterator(); ++c)
-      i.pins[(*c)[1]] = (*c)[2];
-    g.instances.push_back(i);
-  }
-  if (t.find("assign") != std::string::npos)
-    throw std::runtime_error("netlist has an assign: not supported by the deck builder");
-  return g;
-}
-
-std::string node(const std::string &net) {
-  std::string s = "n_";
-  for (char c : net)
-    s += std::isalnum(static_cast<unsigned char>(c)) ? static_cast<char>(std::tolower(c)) : '_';
-  return s;
-}
+using chr::Stimulus;
 
 std::string num(double v) {
   char buf[40];
@@ -98,71 +57,16 @@ std::string num(double v) {
   return buf;
 }
 
-// A PULSE input: low, high every `periodNs` starting at `delayNs`; or a
-// constant.
-struct Stimulus {
-  double level = 0;       // constant when periodNs == 0
-  double periodNs = 0, delayNs = 0;
-};
-
-// Fills decks/netlist_tran.sp for a netlist: subckts from the kit, one source
-// per input port, `loadPf` on every output port, the given measures.
-std::string buildDeck(const GateNetlist &g, const std::map<std::string, Stimulus> &stim,
+// The gate-level deck at the nominal condition with the .sdc files' slew.
+std::string buildDeck(const chr::GateNetlist &g, const std::map<std::string, Stimulus> &stim,
                       double loadPf, double tstopNs, const std::string &measures,
                       const std::string &prints, const std::string &title) {
-  std::set<std::string> cells;
-  for (const auto &i : g.instances)
-    cells.insert(i.cell);
-  std::string subckts, instances, sources, loads;
-  std::map<std::string, chr::CellNetlist> nets;
-  for (const auto &c : cells) {
-    nets.emplace(c, chr::CellNetlist::load(spice::cellSpicePath(), c));
-    subckts += nets.at(c).subcktText() + "\n";
-  }
-  for (const auto &i : g.instances) {
-    std::string line = "x" + i.name;
-    for (auto &ch : line)
-      if (!std::isalnum(static_cast<unsigned char>(ch)))
-        ch = '_';
-    for (const auto &port : nets.at(i.cell).ports()) {
-      auto it = i.pins.find(port);
-      if (it != i.pins.end())
-        line += " " + node(it->second);
-      else if (port == "VPWR" || port == "KAPWR" || port == "VGND" || port == "VPB" ||
-               port == "VNB")
-        line += " " + std::string(port == "VPWR" ? "vpwr" : port == "KAPWR" ? "kapwr"
-                                  : port == "VGND" ? "vgnd" : port == "VPB" ? "vpb" : "vnb");
-      else
-        throw std::runtime_error(i.name + ": pin " + port + " unconnected");
-    }
-    instances += line + " " + i.cell + "\n";
-  }
-  for (const auto &in : g.inputs) {
-    const Stimulus &s = stim.at(in);
-    if (s.periodNs == 0)
-      sources += "v" + node(in) + " " + node(in) + " 0 " + num(s.level * kVdd) + "\n";
-    else
-      sources += "v" + node(in) + " " + node(in) + " 0 PULSE(0 " + num(kVdd) + " " +
-                 num(s.delayNs) + "n " + num(kRampNs) + "n " + num(kRampNs) + "n " +
-                 num(s.periodNs / 2 - kRampNs) + "n " + num(s.periodNs) + "n)\n";
-  }
-  for (const auto &out : g.outputs)
-    loads += "c" + node(out) + " " + node(out) + " 0 " + num(loadPf) + "p\n";
-  chr::CharOptions co;
-  return spice::DeckTemplate::load("netlist_tran.sp")
-      .fill({{"title", title},
-             {"models", spice::modelSection()},
-             {"subckts", subckts},
-             {"temp", "25"},
-             {"options", co.options},
-             {"vdd", num(kVdd)},
-             {"sources", sources},
-             {"instances", instances},
-             {"loads", loads},
-             {"tstep", "2p"},
-             {"tstop", num(tstopNs) + "n"},
-             {"measures", measures},
-             {"prints", prints}});
+  chr::GateDeckOptions o;
+  o.vdd = kVdd;
+  o.rampNs = kRampNs;
+  o.loadPf = loadPf;
+  o.tstopNs = tstopNs;
+  return chr::gateDeck(g, stim, o, measures, prints, title);
 }
 
 spice::PointMeasures runDeck(const std::string &deck, const std::string &name,
@@ -215,7 +119,7 @@ TEST_F(StaProof, ReportPowerAgreesWithNgspiceOnMappedDesign) {
       ++rows;
     }
   }
-  GateNetlist g = parseVerilog(proof::readFile(mapped));
+  chr::GateNetlist g = chr::parseGateVerilog(proof::readFile(mapped));
   ASSERT_EQ(rows, static_cast<int>(g.instances.size())) << sta.output;
 
   // The stimulus of iso_domain_power.sdc; measured over 40 ns (a whole
@@ -248,41 +152,87 @@ TEST_F(StaProof, ReportPowerAgreesWithNgspiceOnMappedDesign) {
   EXPECT_LE(std::fabs(errTotal), kPowerBound);
 }
 
-TEST_F(StaProof, ChainDelayAgreesWithNgspice) {
-  std::string lib = proof::mergedLibrary();
-  std::string chain = proof::kSrc + "/tests/cases/designs/chain.v";
-  ProcessResult sta = runSta("path_delay.tcl",
-                             {{"YAPS_LIBERTY_FILE", lib},
-                              {"YAPS_NETLIST", chain},
-                              {"YAPS_SDC", proof::kSrc + "/tests/cases/designs/chain.sdc"},
-                              {"YAPS_FROM", "in"},
-                              {"YAPS_TO", "out"}});
+// STA's data arrival at `out` for a rising and a falling launch at `in`
+// (path_delay.tcl) against the chain's transient with the same boundary, at
+// the condition of the library; returns the relative errors (rise, fall).
+std::pair<double, double> chainDelayError(const std::string &lib, const std::string &design,
+                                          const std::string &sdc, const Condition &condition,
+                                          bool inverting, const std::string &name) {
+  ProcessResult sta = runSta("path_delay.tcl", {{"YAPS_LIBERTY_FILE", lib},
+                                                {"YAPS_NETLIST", design},
+                                                {"YAPS_SDC", sdc},
+                                                {"YAPS_FROM", "in"},
+                                                {"YAPS_TO", "out"}});
   std::regex arrival(R"(([0-9.]+)\s+data arrival time)");
   std::vector<double> staDelay;
   for (auto it = std::sregex_iterator(sta.output.begin(), sta.output.end(), arrival);
        it != std::sregex_iterator(); ++it)
     staDelay.push_back(std::stod((*it)[1]));
-  ASSERT_GE(staDelay.size(), 2u) << sta.output;
+  EXPECT_GE(staDelay.size(), 2u) << sta.output;
+  if (staDelay.size() < 2) return {1.0, 1.0};
   // The first arrival line of each report is the data arrival (printed twice).
-  double staRise = staDelay.front(), staFall = staDelay[staDelay.size() / 2];
+  const double staRise = staDelay.front(), staFall = staDelay[staDelay.size() / 2];
 
-  GateNetlist g = parseVerilog(proof::readFile(chain));
+  chr::GateNetlist g = chr::parseGateVerilog(proof::readFile(design));
   // One rising edge of `in` at 2 ns and a falling one at 7 ns.
   std::map<std::string, Stimulus> stim = {
       {"in", {0, 10, 2 - kRampNs / 2}}, {"sleep_b", {1}}, {"sleep", {0}}};
+  chr::GateDeckOptions o;
+  o.condition = condition;
+  o.vdd = kVdd;
+  o.rampNs = kRampNs;
+  o.loadPf = 0.01;
+  o.tstopNs = 12;
   const std::string half = num(kVdd / 2);
-  std::string deck = buildDeck(
-      g, stim, 0.01, 12,
+  const std::string outRise = inverting ? " fall=1" : " rise=1";
+  const std::string outFall = inverting ? " rise=1" : " fall=1";
+  std::string deck = chr::gateDeck(
+      g, stim, o,
       "meas tran d_rise trig v(n_in) val=" + half + " rise=1 targ v(n_out) val=" + half +
-          " rise=1\nmeas tran d_fall trig v(n_in) val=" + half +
-          " fall=1 targ v(n_out) val=" + half + " fall=1",
-      "d_rise d_fall", "three-cell chain");
-  auto m = runDeck(deck, "chain_delay", {"d_rise", "d_fall"});
+          outRise + "\nmeas tran d_fall trig v(n_in) val=" + half +
+          " fall=1 targ v(n_out) val=" + half + outFall,
+      "d_rise d_fall", name);
+  auto m = runDeck(deck, name, {"d_rise", "d_fall"});
   const double ngRise = m.at("d_rise") * 1e9, ngFall = m.at("d_fall") * 1e9;
   const double eRise = (staRise - ngRise) / ngRise, eFall = (staFall - ngFall) / ngFall;
-  std::printf("chain delay rise: STA %.5f ns, ngspice %.5f ns, error %+.2f%%\n"
-              "chain delay fall: STA %.5f ns, ngspice %.5f ns, error %+.2f%%\n",
-              staRise, ngRise, 100 * eRise, staFall, ngFall, 100 * eFall);
+  std::printf("%s at %s: rise launch STA %.5f ns, ngspice %.5f ns, error %+.2f%%; "
+              "fall launch STA %.5f ns, ngspice %.5f ns, error %+.2f%%\n",
+              name.c_str(), chr::conditionTag(condition).c_str(), staRise, ngRise,
+              100 * eRise, staFall, ngFall, 100 * eFall);
+  return {eRise, eFall};
+}
+
+TEST_F(StaProof, ChainDelayAgreesWithNgspice) {
+  auto [eRise, eFall] = chainDelayError(
+      proof::mergedLibrary(), proof::kSrc + "/tests/cases/designs/chain.v",
+      proof::kSrc + "/tests/cases/designs/chain.sdc", Condition{}, false, "chain_delay");
+  EXPECT_LE(std::fabs(eRise), 0.10);
+  EXPECT_LE(std::fabs(eFall), 0.10);
+}
+
+// The sensitivity model played back on a whole timed path (issue 5, item 5):
+// Liberty predicted by the surrogate at a held-out point, read by OpenSTA,
+// against a direct ngspice run of the chain's transistor netlist at that
+// point (the same delvto on every instance, the same temperature). Anchors
+// are the ones SurrogateSpice builds (same cache, same cells).
+TEST_F(StaProof, PredictedChainDelayAgreesWithNgspiceAtHeldOutPoint) {
+  const std::vector<std::string> cells{"lpflow_clkbufkapwr_2", "lpflow_clkinvkapwr_8"};
+  chr::FlowOptions fo;
+  const char *cache = std::getenv("YAPS_CACHE");
+  fo.runner.cacheDir = cache ? cache : (fs::temp_directory_path() / "yaps-ci-cache").string();
+  fo.runner.jobs = 2;
+  fo.runner.progress = false;
+  useSurrogatePrecision(fo);
+  // A point of the held-out kind: off the anchor lattice, inside the box.
+  const Condition target{37.5, -41.5, 108.0};
+  const std::string out = (proof::workDir() / "predicted").string();
+  PredictRunResult r = predictToLiberty(cells, fo, SurrogateOptions(), target, out);
+  ASSERT_EQ(r.files.size(), 2u);
+  const std::string lib = (proof::workDir() / "yaps_predicted_merged.lib").string();
+  chr::writeMergedLibrary(r.files, lib, "yaps_predicted_merged");
+  auto [eRise, eFall] = chainDelayError(
+      lib, proof::kSrc + "/tests/cases/designs/chain_kapwr.v",
+      proof::kSrc + "/tests/cases/designs/chain_kapwr.sdc", target, true, "predicted_chain");
   EXPECT_LE(std::fabs(eRise), 0.10);
   EXPECT_LE(std::fabs(eFall), 0.10);
 }

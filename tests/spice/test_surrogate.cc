@@ -1,8 +1,9 @@
 // SPDX-License-Identifier: Apache-2.0
-// The sensitivity surrogate against ngspice on one small cell: anchors built
-// through the direct flow, two held-out points within the 5% bound, and the
-// planted kvt fault (tests/cases/faults/kvt_flipped.cfg) caught by the same
-// check for the right reason.
+// The sensitivity surrogate against ngspice on the two KAPWR clock cells (the
+// CI sample; the three-cell chain of StaProof uses the same anchors): the base
+// set built through the direct flow, held-out points within the 5% bound,
+// and the planted kvt fault (tests/cases/faults/kvt_flipped.cfg) caught by the
+// same check for the right reason.
 #include "sens/Validate.hh"
 
 #include <gtest/gtest.h>
@@ -16,7 +17,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::vector<std::string> kCells{"lpflow_clkbufkapwr_2"};
+const std::vector<std::string> kCells{"lpflow_clkbufkapwr_2", "lpflow_clkinvkapwr_8"};
 
 chr::FlowOptions flow() {
   chr::FlowOptions fo;
@@ -24,12 +25,13 @@ chr::FlowOptions flow() {
   fo.runner.cacheDir = cache ? cache : (fs::temp_directory_path() / "yaps-ci-cache").string();
   fo.runner.jobs = 2;
   fo.runner.progress = false;
+  useSurrogatePrecision(fo);
   return fo;
 }
 
 ValidateOptions validateOptions(const std::string& name) {
   ValidateOptions vo;
-  vo.points = 2;
+  vo.points = 3;
   vo.seed = 11;
   vo.outDir = (fs::temp_directory_path() / "yaps-ci-surrogate").string();
   vo.reportName = name;
@@ -50,7 +52,7 @@ TEST(SurrogateSpice, KvtFaultCaughtBySameCheck) {
   ValidateResult r = validateSurrogate(kCells, fo, sound, validateOptions("sound"));
   writeValidateReport(r, so, validateOptions("sound"));
   std::cout << r.verdict << "\n";
-  EXPECT_GT(r.timingAndPower.count, 100u);
+  EXPECT_EQ(r.timingAndPower.count, 1764u); // 3 points x 588 timing and power entries
   EXPECT_GT(r.directTransients, 0);
 
   // The same anchors (now stored) with the sign of kvt flipped in every basis.
@@ -58,10 +60,10 @@ TEST(SurrogateSpice, KvtFaultCaughtBySameCheck) {
   readSurrogateFaults(std::string(YAPS_SOURCE_DIR) + "/tests/cases/faults/kvt_flipped.cfg",
                       faulty);
   faulty.allowBuild = false;
-  // With junction areas in the netlists, `auto` serves every timing and power
-  // entry of this sample by the linear or quadratic model (measured: no basis
-  // entry), where kvt does not act; so the faulty surrogate serves every
-  // entry by the basis model, where it does.
+  // With the base set stored, `auto` serves every timing and power entry by
+  // the joint polynomial, where kvt does not act (it serves leakage by the
+  // subthreshold basis, where it does); so the faulty surrogate serves every
+  // entry by the basis model.
   faulty.modelChoice = "basis";
   Surrogate bad(kCells, fo, faulty);
   bad.loadStoredAnchors();
@@ -74,19 +76,18 @@ TEST(SurrogateSpice, KvtFaultCaughtBySameCheck) {
   EXPECT_GT(f.timingAndPower.worst, 10 * r.timingAndPower.worst) << f.verdict;
 }
 
-// The bound: worst error <= 5% at held-out points. DISABLED: measured
-// 7.1% worst (timing) and 14.2% (power) on lpflow_clkbufkapwr_2 over 8
-// points with 20 mV / 20 mV / 40 C anchors (reports/validate.md): the worst
-// entries are the smallest transitions (0.012-0.018 ns, 8.4e-4 ns off) and
-// fall_power at its zero crossing; the error grows with the distance to the
-// anchor (17.8% beyond 6.9 scaled units), so a denser anchor grid is needed.
-// Enable it when the surrogate meets the bound; the bound is not widened.
-TEST(SurrogateSpice, DISABLED_HeldOutPointsWithinFivePercent) {
+// The bound: worst error <= 5% (or within the measured integration
+// noise of one direct run) at held-out points the fit never saw.
+TEST(SurrogateSpice, HeldOutPointsWithinFivePercent) {
   if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
   const chr::FlowOptions fo = flow();
   SurrogateOptions so;
   Surrogate sound(kCells, fo, so);
   ValidateResult r = validateSurrogate(kCells, fo, sound, validateOptions("sound"));
+  std::cout << r.verdict << "\nmedian " << r.timingAndPower.median << " over "
+            << r.timingAndPower.count << " entries\n";
+  EXPECT_EQ(r.anchors.size(), 3u); // the base set
+  EXPECT_EQ(r.timingAndPower.count, 1764u); // 3 points x 588 timing and power entries
   EXPECT_TRUE(r.pass) << r.verdict;
   EXPECT_LE(r.timingAndPower.worst, 0.05) << r.verdict;
 }
