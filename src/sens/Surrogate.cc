@@ -363,6 +363,8 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
     cp.header = f.anchor.header;
     cp.info = f.anchor.info;
     cp.anchor = bases_[best];
+    if (joint)
+      for (size_t ai : col) cp.jointAnchors.push_back(bases_[ai]);
     cp.anchorDistance = bestD;
     cp.transientsSaved = f.anchor.transientsPerRun;
     const Eigen::Index n = f.sens.entryCount();
@@ -430,8 +432,14 @@ PredictRunResult predictToLiberty(const std::vector<std::string>& cells,
     std::ostringstream note;
     note << "Predicted by the Yaps sensitivity surrogate from anchor "
          << chr::conditionTag(p.anchor) << " (steps " << so.steps.vthnMv << " mV, "
-         << so.steps.vthpMv << " mV, " << so.steps.tempC << " C; scaled distance "
-         << p.anchorDistance << "); models:";
+         << so.steps.vthpMv << " mV, " << so.steps.tempC << " C" << (so.steps.mixed ? ", mixed runs" : "")
+         << "; scaled distance "
+         << p.anchorDistance << ")";
+    if (!p.jointAnchors.empty()) {
+      note << "; joint polynomial over the runs of anchors";
+      for (const Condition& c : p.jointAnchors) note << " " << chr::conditionTag(c);
+    }
+    note << "; models:";
     for (const auto& [m, n] : use) {
       note << " " << m << " " << n;
       r.modelUse[p.cell + " " + m] += n;

@@ -91,7 +91,8 @@ struct CellPrediction {
   Eigen::VectorXd values;
   std::vector<std::string> model;  // per entry: linear, quadratic, basis-alpha, basis-subthreshold
   std::vector<bool> flagged;       // no model met the tolerance estimate
-  Condition anchor;                // the anchor that served
+  Condition anchor;                // the anchor that served (nearest)
+  std::vector<Condition> jointAnchors; // the column the joint polynomial used (or empty)
   double anchorDistance = 0;       // scaled
   double transientsSaved = 0;      // of a direct run at the target
 };
