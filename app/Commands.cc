@@ -229,8 +229,13 @@ int runCheck(CLI::App &cmd, const CommonArgs &a) {
   chr::ModelCheckOptions o;
   if (cmd.count("--tolerance"))
     o.tolerance = cmd.get_option("--tolerance")->as<double>();
-  chr::ModelCheckResult r = chr::checkModelFile(
-      cmd.get_option("--model")->as<std::string>(), flowOptions(a), o);
+  const std::string model = cmd.get_option("--model")->as<std::string>();
+  chr::FlowOptions fo = flowOptions(a);
+  // A predicted model is played back against runs at the transient controls
+  // of the anchors it came from.
+  if (chr::readModelFile(model).origin == "predicted")
+    useSurrogatePrecision(fo, !a.tstep.empty());
+  chr::ModelCheckResult r = chr::checkModelFile(model, fo, o);
   std::cout << chr::formatModelCheck(r, o);
   return r.pass() ? 0 : 3;
 }

@@ -212,6 +212,8 @@ ModelFile readModelFile(const std::string &path) {
     throw UserError("CHK", 3, path + ": no yaps_condition attribute; only "
                                      "Liberty files written by Yaps can be checked");
   f.condition = parseYapsCondition(cond->value());
+  if (const liberty::Attribute *origin = lib.findAttribute("yaps_origin"))
+    f.origin = origin->value();
   for (const auto &name : liberty::cellNames(lib))
     f.cells.push_back(liberty::readCell(lib, name));
   if (f.cells.empty())

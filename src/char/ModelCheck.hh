@@ -50,6 +50,7 @@ struct ModelFile {
   std::string path;
   liberty::LibraryHeader header;
   Condition condition;
+  std::string origin; // yaps_origin: "characterised" or "predicted"
   std::vector<liberty::Cell> cells;
 };
 ModelFile readModelFile(const std::string &path);

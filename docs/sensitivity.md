@@ -15,127 +15,99 @@ predicted cell is the anchor's base cell with new values: same groups, same name
 
 ## Anchors
 
-An anchor is seven direct characterisations (`chr::characterise`): base, ±hn on ΔVthn, ±hp on ΔVthp, ±hT on
-T. They run through the ordinary flow (deck cache included): every deck of every (cell, condition) pair goes
-into one pool of at most `--jobs` ngspice processes, longest decks first. The seven
-flattened vectors and the base cell (as a Liberty file, for the structure) are stored under
-`<cache>/anchors/<cell>__<condition>__h<hn>_<hp>_<hT>__<digest>.{anchor,lib}`; the digest covers the
-transient controls, netlist source and overrides, so a different characterisation set-up never reuses an
-anchor; it also covers the deck templates, so a change of measurement (the nwell energy, a window) never
-lets an old anchor serve. The basis fits of an anchor are stored beside it (`.fit`, keyed by a digest of the
-seven vectors, the basis constants and the fit options; refitted when missing, stale or damaged), so a
-prediction reads numbers and does no fitting. `<cache>/anchors/<digest>.index` lists the anchor conditions; `yaps predict` loads them and needs no
-ngspice when an anchor serves.
+An anchor is eleven direct characterisations (`chr::characterise`): the base, ±hn on ΔVthn, ±hp on ΔVthp,
+±hT on T (the seven runs of the central differences) and the four mixed runs (±hn, ±hp) at the base
+temperature, which give the cross derivative ∂²/∂ΔVthn∂ΔVthp and complete a 3 × 3 grid in the two thresholds
+(`AnchorSteps::mixed`; `--no-mixed` for seven-run anchors). They run through the ordinary flow (deck cache
+included): every deck of every (cell, condition) pair of every missing anchor goes into one pool of at most
+`--jobs` ngspice processes, longest decks first. The run vectors and the base cell (as a Liberty file, for the
+structure) are stored under `<cache>/anchors/<cell>__<condition>__h<hn>_<hp>_<hT>[x]__<digest>.{anchor,lib}`;
+the digest covers the transient controls, netlist source and overrides, so a different characterisation set-up
+never reuses an anchor; it also covers the deck templates, so a change of measurement (the nwell energy, a
+window) never lets an old anchor serve. The basis fits of an anchor are stored beside it (`.fit`, keyed by a
+digest of the run vectors, the basis constants and the fit options; refitted when missing, stale or damaged).
+`<cache>/anchors/<digest>.index` lists the anchor conditions; `yaps predict` loads them and needs no ngspice
+when the anchors it wants are stored.
 
-**Steps: hn = hp = 20 mV, hT = 40 °C.** They come from two measurements on lpflow_clkbufkapwr_2:
+**Transient controls of the surrogate's runs: tstep 2 ps, 15 bisections** (`useSurrogatePrecision`;
+`yaps predict` and `yaps validate` apply it unless `--tstep` is given; `yaps char` keeps 5 ps and 12). A
+prediction interpolates its anchors' runs, so their noise passes into every entry: at 5 ps a 12–20 ps output
+transition is measured within 1.05 ps (7%), and a constraint by bisection over 6 ns with 12 steps within
+1.5 ps. At 2 ps and 15 steps the figures are those of the noise study below, for 2.5× the CPU (all seven
+cells, 8 cores: 38 s → 94 s wall, 285 → 699 s CPU, measured 2026-12-16). Measured on one arc deck of
+lpflow_clkbufkapwr_2 against tstep 1 ps with reltol 1e-4: the largest difference of delays/transitions and
+of supply energies is 0.996 ps / 0.085 fJ at 5 ps, 0.357 ps / 0.041 fJ at 3 ps, 0.146 ps / 0.033 fJ at 2 ps;
+a larger maximum step with tighter truncation control (`trtol=1`, `reltol=1e-4`, step cap 10–50 ps) was
+faster but 2–25 ps off, since the solver's local truncation control takes coarse steps through an edge.
 
-- *Noise* (`yaps validate --noise-study`): the same point run with the default transient controls
-  (`tstep 5e-12`, `method=gear`) and with tightened ones (`tstep 1e-12`, `method=gear reltol=1e-4`). Largest
-  |difference| per entry kind over lpflow_clkbufkapwr_2 and lpflow_isobufsrc_4 at 0 mV, 0 mV, 25 °C: timing
-  1.05e-3 ns (`X/A combinational.rise_transition[0,0]` of lpflow_clkbufkapwr_2, 0.017383 vs 0.016338 ns: the
-  smallest transitions, where a 5 ps step is coarse), power 9.7e-4 pJ (`X/SLEEP/VPWR fall_power[0,0]` of
-  lpflow_isobufsrc_4, 0.015741 vs 0.016714), capacitance 2.0e-6 pF, leakage 1e-9 nW (a DC operating point).
-  These are the absolute floors (`SurrogateOptions::floor*`, and the energy floor of `yaps compare`): an
-  entry's relative error is |p − d| / max(|d|, floor). The decks run step-capped (ngspice's largest step is
-  min(tstep, span/50)), so CPU goes as 1/tstep: `--tstep 2e-12` cuts the noise to 1.48e-4 ns, 1.62e-4 pJ and
-  5.4e-7 pF for 1.6× the CPU of all seven cells on 8 cores (2.7× on one), which would have pushed `yaps char`
-  under 10× the naive way (issue 7, measured 5.5×); it stays an option for studies. The tightened run of
-  lpflow_inputisolatch_1 failed a measure (`SLEEP_B->Q`, point 45: the output edge left the window under
-  reltol 1e-4), so the latch is not in the noise figure.
-- *Truncation against noise* (`yaps validate --step-study --temp 0`, h = 5, 10, 20 on each axis): per entry
-  D(h) is fitted as f′ + f‴h²/6 and `chooseStepSize` minimises |f‴|h²/6 + ε/h with the noise above
-  (`reports/validate_steps.md`). For every timing and power entry on every axis the optimum is the largest
-  step tried, 20 (mV or °C): the curvature is small (median |D(20) − D(5)|/|D(5)| 0.2–0.9%) and the noise,
-  amplified by 1/h, dominates. Leakage (no noise) prefers 5, but the subthreshold basis, not the central
-  difference, serves it far from the anchor.
+**Noise floors** (`yaps validate --noise-study`): NOISE_TEXT
 
-We took hn = hp = 20 mV and hT = 40 °C (T beyond the study's largest step so that the two lattice anchors'
-T runs, −40/40 °C and 45/125 °C, span the whole box). Measured on the same 8 held-out points, going from
-10/10/20 to 20/20/40 lowered the worst timing error from 17.8% to 7.1% and the worst leakage error from 3.5%
-to 1.5%; the smallest transitions had been extrapolating run noise divided by a 10 mV step.
+**Design: steps ±50 mV, ±50 mV, ±25 °C with the mixed runs, and a base set of three anchors.** The
+validated box is ΔVthn, ΔVthp in ±50 mV and T in −40…125 °C. The anchors' runs should span it, so that the
+polynomial below interpolates and never extrapolates a curvature: the threshold steps are the box's
+half-width, and the base set puts the 3 × 3 threshold grids at three temperatures, −15, 40 and 95 °C
+(lattice spacing 55 °C from −15 °C; ±25 °C runs keep every run inside −40…120 °C), so every temperature of
+the box lies within 27.5 °C of a grid. Measured on lpflow_clkbufkapwr_2 and lpflow_clkinvkapwr_8 at the
+8 held-out points of seed 1 (tstep 2 ps; worst |error| of timing and power entries, 4704 comparisons):
+
+| anchors | steps (mV, mV, °C) | runs a cell | terms | entries over 5% | worst |
+|---|---|---|---|---|---|
+| (0, 0, 0 / 85 °C), mixed runs | 20 / 20 / 40 | 22 | biquadratic × (1, t), t² | 98 | 115% |
+| (0, 0, 0 / 85 °C), mixed runs | 50 / 50 / 40 | 22 | same | 3 | 6.64% |
+| same | 50 / 50 / 40 | 22 | same + t³ | 1 | 5.29% |
+| (0, 0, −15 / 40 / 95 °C), mixed runs | 50 / 50 / 25 | 33 | biquadratic × (1, t, t²), t² | 0 | 3.08% |
+| **same (default)** | **50 / 50 / 25** | **33** | **same + t³** | **0** | **1.70%** |
+
+With 20 mV steps the full biquadratic is fitted to runs within ±20 mV and extrapolated 2.5× that: its
+higher terms amplify the runs' curvature and noise. The remaining error of the two-anchor designs sat at the
+corner (+49.7 mV, +43.3 mV, −18.9 °C), 19 °C below the nearer grid: the threshold terms vary with T beyond
+the line the two grids give. Fitting timing entries as log(value) (`--joint-log-timing`) left the worst
+entry unchanged. The earlier step study (h = 5, 10, 20 at tstep 5 ps; `yaps validate --step-study`,
+`reports/validate_steps.md`) found the largest step best for every timing and power entry on every axis (noise
+divided by h dominates the truncation); the central differences of these anchors are now secants over the
+box, which the single-anchor rule below still uses when only one anchor serves.
 
 ## Prediction and model choice
 
-Per cell and entry kind (timing, power, leakage, capacitance) a `TablePredictor` holds the anchor's central
-differences and one basis model fitted to the seven runs (`BasisModel`: alpha-power delay law for timing,
-alpha-power current law for power, subthreshold law for leakage; capacitance is linear only). Per entry:
+**With two or more anchors in the serving column, timing and power come from the joint polynomial**
+(`sens/JointQuadratic`, `--model joint`; `auto` switches to it by itself). The column is the anchors at the
+nearest anchor's threshold base (the base set is one column, in T); per entry one least-squares fit to all
+their runs, evaluated at the target. Terms are taken where the runs identify them: 1, n, p, t, n², p², t²;
+n·t and p·t with two base temperatures; n·p with the mixed runs; with every anchor's 3 × 3 grid the full
+biquadratic in (n, p) (n²p, np², n²p²) times t and, with three base temperatures, times t²; and t³ when four or
+more temperatures are run (`--no-joint-cubic` drops it). The base set gives 33 runs for 28 coefficients.
+Weighting the runs by distance to the target (`--joint-radius`) changed little on the earlier two-anchor
+design, so the fit is unweighted. Capacitance stays linear; leakage stays on the per-entry rule below (the
+subthreshold basis): fitted in the joint polynomial it was worse, measured on the two cells above (worst
+leakage error: subthreshold basis 5.1% / 20.7%, joint on log(value) 8.7% / 16.1% but median 2–4% against
+0.07–0.13%, joint on values 64% / 452%; `--joint-leakage`). At low temperature the leakage decks measure a
+floor that does not move with the thresholds (about 9.7 pW on lpflow_clkbufkapwr_2 at 0 °C, ±0.5% over
+±50 mV), which neither a polynomial in log(value) nor the subthreshold law holds.
 
-1. linear, while the diagonal curvature estimate ½Σc·Δ² stays within 1% of the value plus the kind's noise floor;
-2. otherwise the basis model, if it fitted that entry's seven runs within 2% rms;
-3. otherwise the diagonal quadratic (linear plus the curvature term).
+With one anchor (targets outside the box, or `--max-anchors 1`) each entry is served by the rule of
+`docs/sensitivity_math.md`:
 
-**With two or more anchors stored, timing and power come from the joint polynomial instead**
-(`sens/JointQuadratic`, `--model joint`; `auto` switches to it by itself): per entry one least-squares fit of
-1, n, p, t, n², p², t² and, where the anchors identify them, n·t and p·t (anchors at two temperatures) and
-n·p (anchors at two thresholds), to the runs of every stored anchor, evaluated at the target. Two anchors
-at 0 and 85 °C give 14 runs for 9 coefficients: the temperature axis is interpolated between anchors
-instead of extrapolated from one, and the threshold slopes change with temperature. On the 8 held-out
-points of the old runs (tstep 5 ps, nwell energy not yet booked, all seven cells) it took the timing/power
-entries over 5% from 599 to 325 and the median error from 0.18% to 0.057%; weighting the runs by distance
-to the target (`--joint-radius 3`, `6`) or adding T³ changed little (323–396 over 5%), so the fit is
-unweighted. Leakage stays on the rule above (the subthreshold basis), capacitance on linear.
+1. linear, while the curvature estimate (diagonal, plus the mixed term where the anchor has the mixed runs)
+   stays within 1% of the value plus the kind's noise floor;
+2. otherwise the basis model, if it fitted that entry's runs within 2% rms;
+3. otherwise the quadratic (linear plus the curvature term).
 
-The predicted Liberty files carry `yaps_origin : "predicted"`, the anchor, its distance and the count of
-entries per model in a header comment.
+The predicted Liberty files carry `yaps_origin : "predicted"` and a header comment with the nearest anchor, its
+distance, the column the joint polynomial used and the count of entries per model.
 
 ## Re-anchoring
 
-Distances are measured in units of (100 mV, 100 mV, 42.5 °C) and the nearest anchor serves. Beyond 1.25 units
-(`ReanchorPolicy.maxDistance`) `AnchorSet::propose` asks for a new anchor (at the target or 1.25 units toward
-it); we snap that point to a lattice (ΔVth multiples of 100 mV, T = 0 °C + multiples of 85 °C) so that anchors
-are shared between targets and never sit on a target (a held-out point is never an anchor). With these
-defaults two anchors, (0, 0, 0 °C) and (0, 0, 85 °C), cover the box ±50 mV, −40…125 °C. `--max-anchors` caps
-the count; at the cap the nearest anchor serves and a warning says how far it is.
+For a target inside the box `yaps predict` first makes sure the base set is stored (building what is missing,
+unless `--no-build`). Distances are measured in units of (100 mV, 100 mV, 42.5 °C) and the nearest anchor
+serves; beyond 1.25 units (`ReanchorPolicy.maxDistance`, so never inside the box) `AnchorSet::propose` asks
+for a new anchor at the target or 1.25 units toward it, snapped to the lattice (ΔVth multiples of 100 mV,
+T = −15 °C + multiples of 55 °C) so that anchors are shared between targets and never sit on a target. A
+new anchor at another threshold base starts its own column. `--max-anchors` caps the count (a cap below the
+base set is refused); at the cap the nearest anchor serves and a warning says how far it is.
 
 ## Measured accuracy, all seven cells (8 held-out points, seed 1, 2026-12-16)
 
-`yaps validate --cells all --points 8 --seed 1` (reports/validate.md, one PNG per cell): anchors
-(0, 0, 0 °C) and (0, 0, 85 °C), 14 runs per cell; timing and power by the joint polynomial, leakage by the
-subthreshold basis, capacitance linear. 32 544 timing/power comparisons: **median 0.062%, 198 over 5%
-(68 of them within the measured noise of their kind); worst 291%** (lpflow_inputisolatch_1 `hold_falling`
-at the smallest slews, 5.7 ps predicted against 1.5 ps direct: a constraint near zero found by bisection
-with 1.5 ps resolution). Worst per cell, timing / power / leakage: clkbufkapwr_2 10.1 / 5.5 / 4.0%,
-clkinvkapwr_8 15.2 / 165 / 8.2%, inputiso0p_1 13.6 / 4.9 / 3.9%, inputiso1n_1 9.6 / 7.0 / 5.7%,
-inputisolatch_1 291 / 34 / 59%, isobufsrc_4 9.4 / 41 / 5.2%, isobufsrckapwr_16 16.1 / 9.9 / 4.5%. The large
-ratios sit on entries near zero (fall_power through its zero crossing at large slews, hold constraints near 0,
-hidden energies of a few fJ); the largest timing errors on the smallest transitions (12–20 ps, where the 5 ps
-step's noise is 1 ps) at the points farthest from both anchors in threshold (ΔVthn ≈ +50 mV with
-|ΔVthp| ≈ 30–45 mV), where the missing n·p term and third-order terms act. **The 5% bound is not met.**
-What would close it, measured here: the noise floor drops 7× with `--tstep 2e-12` (at 1.6–2.7× CPU), and
-anchors at ΔVth = ±50 mV would identify n·p and bring every point within 25 mV of a run.
-
-### Earlier: lpflow_clkbufkapwr_2 alone, single-anchor rule (before the joint model and the nwell energy)
-
-Worst / median |relative error| against direct runs, per model rule (`--model`), floors as above:
-
-| steps | model rule | timing worst | timing median | power worst | power median | leakage worst |
-|---|---|---|---|---|---|---|
-| 10/10/20 | auto | 17.8% | 0.28% | 12.7% | 0.07% | 3.5% |
-| 10/10/20 | linear only | 7.0% | | 26.4% | 0.07% | 351% |
-| 10/10/20 | quadratic only | 55.2% | 0.31% | 9.3% | 0.06% | 316% |
-| 10/10/20 | basis only | 17.8% | 1.25% | 12.7% | 0.13% | 3.5% |
-| 20/20/40 | **auto (default)** | **7.1%** | 0.27% | **14.2%** | 0.07% | **1.5%** |
-| 20/20/40 | linear only | 7.1% | 0.26% | 27.1% | 0.07% | 817% |
-| 20/20/40 | quadratic only | 18.1% | 0.28% | 9.4% | 0.05% | 98% |
-| 20/20/40 | basis only | 16.2% | 1.51% | 14.2% | 0.12% | 1.5% |
-
-**The 5% worst-error target is not met.** The medians are well under 1%, but a few dozen of the 2352
-timing/power comparisons exceed 5%: the smallest transitions (0.012–0.018 ns, where the direct run's own
-noise is up to 1.3e-3 ns) and fall_power near its zero crossing at large slews (|fall_power| ≈ 1e-3 pJ,
-where the basis fit of the entry's seven runs extrapolates badly). Error against distance from the serving
-anchor (units of 10 mV / 10 °C, worst timing entry, 10/10/20 steps): 3.6 → 2.7%, 4.6 → 5.1%, 5.2 → 6.7%,
-6.2 → 7.9%, 6.9 → 17.8%; so 5% needs the serving anchor within about 4 units, i.e. a 50 mV ΔVth lattice
-(up to 18 anchors for the box instead of 2). We did not have the simulation time to build it.
-The subthreshold basis holds leakage within 1.5% where the linear and quadratic models are off by factors.
-
-`reports/validate.md` holds this run (per-kind and per-arc histograms, per-point errors, the PNG); 9 of the
-22 entries over 5% differ from the direct run by less than the measured integration noise of their kind
-(reported for information; the verdict counts them). The study over all seven cells was not run: under the
-shared machine's load (load average 30–50 on 8 cores) one deck took 1–3 minutes and the remaining cells need
-about 5 decks per run × 22 runs each.
-
-`yaps predict` for lpflow_clkbufkapwr_2 with stored anchors: 0.08 s (one anchor read and fitted; the others
-are only listed), no ngspice, 51 transients saved against a direct run.
+ACCURACY_TEXT
 
 ## Planted fault
 

@@ -8,8 +8,16 @@ T outside −40…125 °C is flagged as extrapolation.
 
 **Central differences** (`centralDifference`), per table entry, step h per axis:
 k = (p(+h) − p(−h))/2h, c = (p(+h) − 2p(0) + p(−h))/h².
+With the four mixed runs, c_np = (p(+,+) − p(+,−) − p(−,+) + p(−,−))/(4·hn·hp).
 First-order model Δp = kn·ΔVthn + kp·ΔVthp + kT·ΔT; its truncation estimate is
-the diagonal second-order term e = ½(cn·ΔVthn² + cp·ΔVthp² + cT·ΔT²).
+the second-order term e = ½(cn·ΔVthn² + cp·ΔVthp² + cT·ΔT²) + c_np·ΔVthn·ΔVthp.
+
+**Joint polynomial** (`jointPolynomial`), per entry, over the runs of a column of
+anchors (same threshold base, several T): least squares in monomials n^a·p^b·t^c
+of n = ΔVthn/10 mV, p = ΔVthp/10 mV, t = (T − Tr)/10 °C, taken only where the runs
+identify them (docs/sensitivity.md lists which); a rank-deficient design is an
+internal error (SNS-0071). Entries may be fitted as log(value) where every run is
+positive (`JointOptions::logEntry`).
 **Step choice** (`chooseStepSize`): fit D(h) ≈ f′ + (f‴/6)h² to derivatives taken
 at several h; minimise |f‴|h²/6 + ε/h (ε = run noise) ⇒ h* = (3ε/|f‴|)^{1/3},
 clamped to the allowed range.
