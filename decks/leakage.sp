@@ -1,7 +1,9 @@
 * Yaps leakage deck: {{title}}
 * One point per input state. Each input follows a two-phase PWL: a set-up
 * value (which sets a latch's stored state) and the state's value; the static
-* supply currents are averaged once everything has settled.
+* supply currents are averaged once everything has settled. Nothing but the
+* cell loads the supplies: the KAPWR source has no parallel resistor here (a
+* 1 TOhm one drew 1.8 pA, 3.2 pW, into every state's leakage).
 {{models}}
 {{cell_subckt}}
 .temp {{temp}}
@@ -9,7 +11,6 @@
 
 vvpwr vpwr 0 {{vdd}}
 vkapwr kapwr 0 {{vdd}}
-rkapwr kapwr 0 1e12
 vvgnd vgnd 0 0
 vvpb vpb 0 {{vdd}}
 vvnb vnb 0 0

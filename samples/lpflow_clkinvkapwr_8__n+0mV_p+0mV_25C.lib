@@ -56,14 +56,14 @@ library("yaps_lpflow_clkinvkapwr_8__nP0mV_pP0mV_25C") {
     area : 16.2656;
     cell_footprint : "sky130_fd_sc_hd__clkinvkapwr";
     leakage_power() {
-      value : 0.0033387012;
+      value : 9.8717922e-05;
       when : "A";
     }
     leakage_power() {
-      value : 0.029602242;
+      value : 0.02636226;
       when : "!A";
     }
-    cell_leakage_power : 0.0164704716;
+    cell_leakage_power : 0.01323048896;
     pg_pin("KAPWR") {
       pg_type : "backup_power";
       voltage_name : "KAPWR";

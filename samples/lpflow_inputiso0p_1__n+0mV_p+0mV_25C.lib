@@ -63,22 +63,22 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
     cell_footprint : "sky130_fd_sc_hd__inputiso0p";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0099887382;
+      value : 0.0067487382;
       when : "!SLEEP&A";
     }
     leakage_power() {
-      value : 0.0147522564;
+      value : 0.0115122564;
       when : "!SLEEP&!A";
     }
     leakage_power() {
-      value : 0.0065477592;
+      value : 0.0033077592;
       when : "SLEEP&A";
     }
     leakage_power() {
-      value : 0.0065312244;
+      value : 0.0032912244;
       when : "SLEEP&!A";
     }
-    cell_leakage_power : 0.00945499455;
+    cell_leakage_power : 0.00621499455;
     pg_pin("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";

@@ -69,30 +69,30 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
     cell_footprint : "sky130_fd_sc_hd__inputisolatch";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0134423298;
+      value : 0.0102023298;
       when : "D&SLEEP_B&Q";
     }
     leakage_power() {
-      value : 0.66900006;
+      value : 0.66576006;
       when : "!D&!SLEEP_B&!Q";
     }
     leakage_power() {
-      value : 0.0181406736;
+      value : 0.0149006736;
       when : "!D&SLEEP_B&!Q";
     }
     leakage_power() {
-      value : 0.111954906;
+      value : 0.108714906;
       when : "D&!SLEEP_B&Q";
     }
     leakage_power() {
-      value : 0.37825992;
+      value : 0.37501992;
       when : "D&!SLEEP_B&!Q";
     }
     leakage_power() {
-      value : 0.1122633;
+      value : 0.1090233;
       when : "!D&!SLEEP_B&Q";
     }
-    cell_leakage_power : 0.2171768649;
+    cell_leakage_power : 0.2139368649;
     pg_pin("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";

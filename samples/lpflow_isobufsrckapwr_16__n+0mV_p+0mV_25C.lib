@@ -63,22 +63,22 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
     cell_footprint : "sky130_fd_sc_hd__isobufsrckapwr";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0199981008;
+      value : 0.0167580918;
       when : "!A&SLEEP";
     }
     leakage_power() {
-      value : 0.0200307438;
+      value : 0.0167907366;
       when : "!A&!SLEEP";
     }
     leakage_power() {
-      value : 0.01658239452;
+      value : 0.01334238552;
       when : "A&SLEEP";
     }
     leakage_power() {
-      value : 0.083565576;
+      value : 0.080325576;
       when : "A&!SLEEP";
     }
-    cell_leakage_power : 0.03504420378;
+    cell_leakage_power : 0.03180419748;
     pg_pin("KAPWR") {
       pg_type : "backup_power";
       voltage_name : "KAPWR";

@@ -57,14 +57,14 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__clkbufkapwr";
     leakage_power() {
-      value : 0.0098387928;
+      value : 0.0065987982;
       when : "A";
     }
     leakage_power() {
-      value : 0.006551739;
+      value : 0.0033117426;
       when : "!A";
     }
-    cell_leakage_power : 0.0081952659;
+    cell_leakage_power : 0.0049552704;
     pg_pin("KAPWR") {
       pg_type : "backup_power";
       voltage_name : "KAPWR";

@@ -64,22 +64,22 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
     cell_footprint : "sky130_fd_sc_hd__inputiso1n";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0098430534;
+      value : 0.0066030534;
       when : "!A&SLEEP_B";
     }
     leakage_power() {
-      value : 0.0099844938;
+      value : 0.0067444938;
       when : "!A&!SLEEP_B";
     }
     leakage_power() {
-      value : 0.0066922506;
+      value : 0.0034522506;
       when : "A&SLEEP_B";
     }
     leakage_power() {
-      value : 0.0099802872;
+      value : 0.0067402872;
       when : "A&!SLEEP_B";
     }
-    cell_leakage_power : 0.00912502125;
+    cell_leakage_power : 0.00588502125;
     pg_pin("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";

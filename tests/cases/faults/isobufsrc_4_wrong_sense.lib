@@ -64,22 +64,22 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
     cell_footprint : "sky130_fd_sc_hd__isobufsrc";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0066852252;
+      value : 0.0034452252;
       when : "!A&SLEEP";
     }
     leakage_power() {
-      value : 0.0067178772;
+      value : 0.0034778772;
       when : "!A&!SLEEP";
     }
     leakage_power() {
-      value : 0.003269511774;
+      value : 2.9511774e-05;
       when : "A&SLEEP";
     }
     leakage_power() {
-      value : 0.030807936;
+      value : 0.027567936;
       when : "A&!SLEEP";
     }
-    cell_leakage_power : 0.01187013754;
+    cell_leakage_power : 0.008630137543;
     pg_pin("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";

@@ -19,7 +19,7 @@ Our ngspice characterisation at the nominal condition (tt, 25 C, 1.8 V, no thres
 | lpflow_inputiso0p_1 | cell_rise | 98 | 10.4% | 16.6% | 20.5% (X SLEEP cell_rise[0,0] ours 0.11855 ref 0.1492) |
 | lpflow_inputiso0p_1 | fall_transition | 98 | 9.7% | 15.4% | 17.2% (X SLEEP fall_transition[0,0] ours 0.018995 ref 0.022936) |
 | lpflow_inputiso0p_1 | hidden_power | 28 | 46.9% | 49.1% | 49.6% (A  fall_power[0,1] ours 0.001376 ref 0.0027277) |
-| lpflow_inputiso0p_1 | leakage | 4 | 67.8% | 565.2% | 751.9% (!SLEEP&A) |
+| lpflow_inputiso0p_1 | leakage | 4 | 65.8% | 356.7% | 475.6% (!SLEEP&A) |
 | lpflow_inputiso0p_1 | output_power | 196 | 6.7% | 32.5% | 64.9% (X SLEEP fall_power[6,2] ours 0.0011789 ref 0.0033607) |
 | lpflow_inputiso0p_1 | rise_transition | 98 | 14.9% | 19.2% | 19.9% (X A rise_transition[6,6] ours 1.7902 ref 1.4932) |
 | lpflow_inputiso1n_1 | capacitance | 2 | 30.4% | 36.3% | 37.7% (A) |
@@ -27,7 +27,7 @@ Our ngspice characterisation at the nominal condition (tt, 25 C, 1.8 V, no thres
 | lpflow_inputiso1n_1 | cell_rise | 98 | 7.8% | 16.1% | 18.5% (X A cell_rise[0,6] ours 1.2984 ref 1.0957) |
 | lpflow_inputiso1n_1 | fall_transition | 98 | 5.1% | 5.9% | 6.2% (X SLEEP_B fall_transition[5,2] ours 0.047781 ref 0.050928) |
 | lpflow_inputiso1n_1 | hidden_power | 28 | 47.0% | 55.0% | 56.9% (A  fall_power[0,0] ours 0.0013369 ref 0.0030986) |
-| lpflow_inputiso1n_1 | leakage | 4 | 336.1% | 1026.5% | 1235.0% (A&!SLEEP_B) |
+| lpflow_inputiso1n_1 | leakage | 4 | 179.9% | 660.8% | 801.6% (A&!SLEEP_B) |
 | lpflow_inputiso1n_1 | output_power | 196 | 4.4% | 14.7% | 37.7% (X SLEEP_B fall_power[6,2] ours 0.0027011 ref 0.004333) |
 | lpflow_inputiso1n_1 | rise_transition | 98 | 16.5% | 19.2% | 19.6% (X A rise_transition[4,6] ours 1.7889 ref 1.4962) |
 | lpflow_isobufsrc_4 | capacitance | 2 | 10.1% | 12.7% | 13.4% (A) |
@@ -35,7 +35,7 @@ Our ngspice characterisation at the nominal condition (tt, 25 C, 1.8 V, no thres
 | lpflow_isobufsrc_4 | cell_rise | 98 | 9.6% | 13.6% | 22.6% (X A cell_rise[6,0] ours 0.24177 ref 0.3122) |
 | lpflow_isobufsrc_4 | fall_transition | 98 | 4.3% | 9.2% | 12.9% (X A fall_transition[0,0] ours 0.024561 ref 0.021763) |
 | lpflow_isobufsrc_4 | hidden_power | 28 | 19.7% | 24.1% | 28.6% (A  rise_power[0,2] ours 0.0088367 ref 0.0068704) |
-| lpflow_isobufsrc_4 | leakage | 4 | 105.4% | 944.2% | 1289.3% (!A&SLEEP) |
+| lpflow_isobufsrc_4 | leakage | 4 | 106.9% | 465.4% | 616.0% (!A&SLEEP) |
 | lpflow_isobufsrc_4 | output_power | 196 | 2.8% | 48.2% | 437.6% (X A fall_power[4,2] ours 0.0044601 ref 0.0002152) |
 | lpflow_isobufsrc_4 | rise_transition | 98 | 5.1% | 8.2% | 12.0% (X SLEEP rise_transition[5,0] ours 0.1056 ref 0.094263) |
 | lpflow_isobufsrckapwr_16 | capacitance | 2 | 10.2% | 12.7% | 13.3% (A) |
@@ -43,21 +43,21 @@ Our ngspice characterisation at the nominal condition (tt, 25 C, 1.8 V, no thres
 | lpflow_isobufsrckapwr_16 | cell_rise | 98 | 21.4% | 24.1% | 25.1% (X SLEEP cell_rise[0,4] ours 0.24968 ref 0.33328) |
 | lpflow_isobufsrckapwr_16 | fall_transition | 98 | 25.6% | 33.2% | 33.4% (X SLEEP fall_transition[1,6] ours 0.73669 ref 1.1056) |
 | lpflow_isobufsrckapwr_16 | hidden_power | 28 | 20.7% | 28.7% | 34.3% (A  rise_power[0,2] ours 0.0088283 ref 0.0065748) |
-| lpflow_isobufsrckapwr_16 | leakage | 4 | 59.9% | 171.1% | 209.0% (A&!SLEEP) |
+| lpflow_isobufsrckapwr_16 | leakage | 4 | 46.2% | 153.8% | 197.0% (A&!SLEEP) |
 | lpflow_isobufsrckapwr_16 | output_power | 196 | 3.1% | 9.2% | 14.4% (X SLEEP fall_power[6,4] ours -0.068027 ref -0.059458) |
 | lpflow_isobufsrckapwr_16 | rise_transition | 98 | 24.4% | 27.2% | 27.5% (X SLEEP rise_transition[3,3] ours 0.037998 ref 0.052396) |
 | lpflow_clkbufkapwr_2 | capacitance | 1 | 21.3% | 21.3% | 21.3% (A) |
 | lpflow_clkbufkapwr_2 | cell_fall | 49 | 4.7% | 8.8% | 10.0% (X A cell_fall[0,1] ours 0.068778 ref 0.07639) |
 | lpflow_clkbufkapwr_2 | cell_rise | 49 | 12.6% | 19.2% | 27.3% (X A cell_rise[6,0] ours 0.17503 ref 0.24062) |
 | lpflow_clkbufkapwr_2 | fall_transition | 49 | 5.9% | 7.1% | 8.5% (X A fall_transition[6,3] ours 0.07859 ref 0.085882) |
-| lpflow_clkbufkapwr_2 | leakage | 2 | 104.9% | 156.1% | 168.9% (A) |
+| lpflow_clkbufkapwr_2 | leakage | 2 | 54.6% | 75.2% | 80.4% (A) |
 | lpflow_clkbufkapwr_2 | output_power | 98 | 6.4% | 22.4% | 219.1% (X A fall_power[6,3] ours -0.0042227 ref -0.0013232) |
 | lpflow_clkbufkapwr_2 | rise_transition | 49 | 1.2% | 4.9% | 7.6% (X A rise_transition[6,3] ours 0.093251 ref 0.10094) |
 | lpflow_clkinvkapwr_8 | capacitance | 1 | 11.6% | 11.6% | 11.6% (A) |
 | lpflow_clkinvkapwr_8 | cell_fall | 49 | 11.9% | 17.8% | 24.2% (Y A cell_fall[6,0] ours 0.014388 ref 0.018986) |
 | lpflow_clkinvkapwr_8 | cell_rise | 49 | 7.3% | 13.1% | 19.2% (Y A cell_rise[0,1] ours 0.01491 ref 0.018451) |
 | lpflow_clkinvkapwr_8 | fall_transition | 49 | 7.7% | 16.9% | 17.1% (Y A fall_transition[4,6] ours 1.2124 ref 1.4633) |
-| lpflow_clkinvkapwr_8 | leakage | 2 | 324.2% | 531.8% | 583.7% (!A) |
+| lpflow_clkinvkapwr_8 | leakage | 2 | 303.9% | 467.8% | 508.8% (!A) |
 | lpflow_clkinvkapwr_8 | output_power | 98 | 9.5% | 41.4% | 169.6% (Y A fall_power[6,0] ours 0.003395 ref -0.0048772) |
 | lpflow_clkinvkapwr_8 | rise_transition | 49 | 5.5% | 11.9% | 12.3% (Y A rise_transition[0,6] ours 1.2537 ref 1.4299) |
 | lpflow_inputisolatch_1 | capacitance | 2 | 23.1% | 24.8% | 25.2% (SLEEP_B) |
@@ -66,7 +66,7 @@ Our ngspice characterisation at the nominal condition (tt, 25 C, 1.8 V, no thres
 | lpflow_inputisolatch_1 | fall_constraint | 18 | 25.3% | 59.7% | 477.6% (D SLEEP_B fall_constraint (hold_falling)[2,0] ours 0.043945 ref -0.011639) |
 | lpflow_inputisolatch_1 | fall_transition | 98 | 10.6% | 11.9% | 12.2% (Q D fall_transition[2,2] ours 0.064596 ref 0.073549) |
 | lpflow_inputisolatch_1 | hidden_power | 14 | 30.1% | 31.9% | 35.5% (D  rise_power[0,6] ours -0.0019297 ref -0.0029935) |
-| lpflow_inputisolatch_1 | leakage | 6 | 3244.2% | 4986.5% | 6478.6% (!D&!SLEEP_B&!Q) |
+| lpflow_inputisolatch_1 | leakage | 6 | 3147.5% | 4955.2% | 6446.7% (!D&!SLEEP_B&!Q) |
 | lpflow_inputisolatch_1 | output_power | 196 | 7.2% | 38.4% | 132.4% (Q SLEEP_B fall_power[5,3] ours 0.0055367 ref 0.0023828) |
 | lpflow_inputisolatch_1 | rise_constraint | 18 | 7.4% | 110.6% | 1027.8% (D SLEEP_B rise_constraint (setup_falling)[0,0] ours 0.0087891 ref 0.0007793) |
 | lpflow_inputisolatch_1 | rise_transition | 98 | 12.1% | 14.2% | 14.7% (Q SLEEP_B rise_transition (rising_edge)[6,6] ours 1.7129 ref 1.4937) |
