@@ -38,7 +38,25 @@ Exit code 3 on failure.
 
 The timing-sense fault is caught on a categorical entry: the direct deck measures the output edge the function
 gives for each input edge, and the sense must be that one. The kvt fault and the surrogate playback belong to
-`yaps validate`.
+`yaps validate` (below). A predicted model (`yaps_origin : "predicted"`) is played back by `yaps check` too,
+against direct runs at the surrogate's transient controls (tstep 2 ps, 15 bisections), since its anchors ran
+at those.
+
+## The sensitivity model played back (issue 5, item 5)
+
+Neither OpenSTA nor Yosys reads the surrogate itself; CI plays it back against ngspice
+(`tests/spice/test_surrogate.cc`, `test_sta.cc`), on the two KAPWR clock cells lpflow_clkbufkapwr_2 and
+lpflow_clkinvkapwr_8 (the base set: three anchors of eleven runs each, 33 runs a cell at tstep 2 ps):
+
+- `SurrogateSpice.HeldOutPointsWithinFivePercent`: 3 held-out points (seed 11), every timing and power entry
+  predicted against a direct run, worst error ≤ 5% (or within the measured noise of one run);
+- `SurrogateSpice.KvtFaultCaughtBySameCheck`: the same check fails the surrogate with kvt's sign flipped, through
+  a basis-served entry;
+- `StaProof.PredictedChainDelayAgreesWithNgspiceAtHeldOutPoint`: Liberty predicted at (+37.5 mV, −41.5 mV,
+  108 °C) for in → clkbufkapwr_2 → clkinvkapwr_8 → clkbufkapwr_2 → out (`tests/cases/designs/chain_kapwr.v`),
+  OpenSTA's data arrival (sum of cell delays) against the chain's transient built from the kit's transistor
+  netlists at that point (`char/GateDeck`: the same delvto on every instance, the same temperature), ≤ 10%
+  on both edges.
 
 ## Yosys (synth/map.tcl)
 
@@ -64,5 +82,7 @@ clkinvkapwr_8. The script fails if a generic Yosys cell remains.
   a design sums many interpolated look-ups, each held to 5%).
 - The chain in → inputiso1n_1 → clkbufkapwr_2 → isobufsrc_4 → out (10 fF): `report_checks` data arrival
   (sum of cell delays) against the 50%-to-50% delay of the chain's transient, ≤ 10% for both edges.
+  The gate-level decks come from `src/char/GateDeck` (structural Verilog to the kit's subckts, at a condition).
 
-Tests: `tests/spice/test_faults.cc` (ModelCheck.*), `test_synth.cc` (Synth.*), `test_sta.cc` (StaProof.*).
+Tests: `tests/spice/test_faults.cc` (ModelCheck.*), `test_synth.cc` (Synth.*), `test_sta.cc` (StaProof.*),
+`test_surrogate.cc` (SurrogateSpice.*).
