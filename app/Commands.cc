@@ -316,7 +316,12 @@ int runValidate(CLI::App &cmd, const CommonArgs &a) {
   if (cmd.count("--name"))
     vo.reportName = cmd.get_option("--name")->as<std::string>();
   if (cmd.count("--noise-study") || cmd.count("--step-study")) {
-    NoiseResult nr = measureNoise(cells, fo, "1e-12", "method=gear reltol=1e-4");
+    const std::string tightTstep =
+        cmd.count("--tight-tstep") ? cmd.get_option("--tight-tstep")->as<std::string>() : "1e-12";
+    const std::string tightOptions = cmd.count("--tight-options")
+                                         ? cmd.get_option("--tight-options")->as<std::string>()
+                                         : "method=gear reltol=1e-4";
+    NoiseResult nr = measureNoise(cells, fo, tightTstep, tightOptions);
     for (const auto &[k, v] : nr.worstAbs)
       std::cout << "noise " << k << ": largest |default - tight| " << v
                 << ", median relative " << nr.medianRel[k] << " ("
@@ -451,6 +456,8 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   val->add_flag("--no-build", "use stored anchors only, never build one");
   addCondition(val, a); // the base of --noise-study / --step-study
   val->add_flag("--noise-study", "measure integration noise (default vs tight runs)");
+  val->add_option("--tight-tstep", "noise study: the tight run's tstep (1e-12)");
+  val->add_option("--tight-options", "noise study: the tight run's .option line (method=gear reltol=1e-4)");
   val->add_flag("--step-study", "measure derivatives at several steps");
   addRunner(val, a);
 }

@@ -30,6 +30,8 @@ struct EntryInfo {
   std::string name() const;
   // "pin/related/pg/when": the histogram group of one arc.
   std::string arc() const;
+  // A setup or hold constraint (found by bisection): its noise is its own.
+  bool isConstraint() const { return table.find("_constraint") != std::string::npos; }
 };
 
 // The entries of one cell, in the traversal order of visitEntries.

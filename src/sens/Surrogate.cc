@@ -23,7 +23,7 @@ namespace fs = std::filesystem;
 
 void useSurrogatePrecision(chr::FlowOptions& flow, bool keepTstep) {
   if (!keepTstep) flow.charOptions.tstep = "2e-12";
-  flow.charOptions.bisections = 15;
+  flow.charOptions.bisections = 18;
 }
 
 void readSurrogateFaults(const std::string& path, SurrogateOptions& options) {

@@ -42,17 +42,18 @@ struct SurrogateOptions {
   // Per entry kind: tolerance of the linear model and absolute floor
   // (the measured integration noise, in the entry's unit).
   double relTolerance = 0.01;
-  // Measured (docs/sensitivity.md, `yaps validate --noise-study`): largest
-  // |default − tight| difference over lpflow_clkbufkapwr_2 and
-  // lpflow_isobufsrc_4 at the nominal point, tstep 5e-12 vs 1e-12 with
-  // reltol 1e-4 (with --tstep 2e-12: 1.48e-4 ns, 1.62e-4 pJ, 5.4e-7 pF; capacitance
-  // here 1.98e-6 pF).
-  // Leakage is a DC operating point: no integration noise, only a guard
-  // against division by zero.
-  double floorTimingNs = 1.48e-4;
-  double floorPowerPj = 1.62e-4;
+  // Measured at the surrogate's transient controls (`yaps validate
+  // --noise-study`, docs/sensitivity.md): largest |default − tight|
+  // difference of one run at the nominal point, default tstep 2e-12 against
+  // 1e-12 with reltol 1e-4 over the six combinational cells, and for
+  // lpflow_inputisolatch_1 against 1.25e-12 (at 1e-12 its SLEEP_B->Q deck
+  // stops with "timestep too small"). Leakage is a DC operating point: no
+  // integration noise, only a guard against division by zero.
+  double floorTimingNs = 1.50e-4;
+  double floorConstraintNs = 1.60e-4;
+  double floorPowerPj = 4.76e-4;
   double floorLeakageNw = 1e-6;
-  double floorCapacitancePf = 5.4e-7;
+  double floorCapacitancePf = 1.96e-6;
   double maxBasisFitRms = 0.02;
   // "auto" (per entry, the rule of docs/sensitivity.md), or one model for
   // every entry ("linear", "quadratic", "basis") for studies.
@@ -72,11 +73,12 @@ struct SurrogateOptions {
 };
 
 // The transient controls of the surrogate's own runs (anchors, and the direct
-// runs it is validated against): tstep 2e-12 and 15 bisections. A prediction
+// runs it is validated against): tstep 2e-12 and 18 bisections. A prediction
 // interpolates its anchors' runs, so their noise passes into every entry;
 // at the char default (5 ps, 12 bisections) that noise is 1.05 ps on the
-// smallest transitions and 1.5 ps on a constraint, 7% of a 15 ps edge
-// (docs/sensitivity.md). Leaves a tstep the user gave alone.
+// smallest transitions and 1.5 ps on a constraint, 7% of a 15 ps edge; with
+// 15 bisections a constraint still moved by its whole 0.18 ps resolution
+// between runs (docs/sensitivity.md). Leaves a tstep the user gave alone.
 void useSurrogatePrecision(chr::FlowOptions& flow, bool keepTstep = false);
 
 // Reads "kvt_sign = -1" style key = value lines (tests/cases/faults/kvt_flipped.cfg);

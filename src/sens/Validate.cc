@@ -42,8 +42,9 @@ std::vector<Condition> drawHeldOutPoints(int n, unsigned seed,
 
 namespace {
 
-double floorFor(EntryKind k, const SurrogateOptions& so) {
-  switch (k) {
+double floorFor(const EntryInfo& e, const SurrogateOptions& so) {
+  if (e.isConstraint()) return so.floorConstraintNs;
+  switch (e.kind) {
   case EntryKind::Timing: return so.floorTimingNs;
   case EntryKind::Power: return so.floorPowerPj;
   case EntryKind::Leakage: return so.floorLeakageNw;
@@ -134,7 +135,7 @@ ValidateResult validateSurrogate(const std::vector<std::string>& cells,
         e.predicted = cp.values(i);
         e.direct = d.values(i);
         e.model = cp.model[static_cast<size_t>(i)];
-        const double fl = floorFor(e.info.kind, so);
+        const double fl = floorFor(e.info, so);
         e.error = std::abs(e.predicted - e.direct) /
                   std::max(std::abs(e.direct), fl / options.relBound);
         const std::string kind = entryKindName(e.info.kind);
@@ -184,7 +185,8 @@ std::string writeValidateReport(const ValidateResult& r, const SurrogateOptions&
      << "), so an entry passes when it is within " << pct(o.relBound)
      << " of the direct value or within the floor, the measured integration noise of one "
         "direct run (as SPICE's reltol with abstol); floors (docs/sensitivity.md): timing "
-     << so.floorTimingNs << " ns, power " << so.floorPowerPj << " pJ, leakage "
+     << so.floorTimingNs << " ns (setup/hold constraints " << so.floorConstraintNs
+     << " ns), power " << so.floorPowerPj << " pJ, leakage "
      << so.floorLeakageNw << " nW, capacitance " << so.floorCapacitancePf << " pF.\n\n"
      << "Anchor steps: dVthn " << so.steps.vthnMv << " mV, dVthp " << so.steps.vthpMv
      << " mV, T " << so.steps.tempC << " C; anchor lattice " << so.latticeVthMv
@@ -304,7 +306,8 @@ NoiseResult measureNoise(const std::vector<std::string>& cells, const chr::FlowO
   for (size_t i = 0; i < cells.size(); ++i) {
     EntryVector x = flattenCell(a[i].cell, cells[i]), y = flattenCell(b[i].cell, cells[i]);
     for (Eigen::Index k = 0; k < x.size(); ++k) {
-      const std::string kind = entryKindName(x.info[static_cast<size_t>(k)].kind);
+      const EntryInfo& info = x.info[static_cast<size_t>(k)];
+      const std::string kind = info.isConstraint() ? "constraint" : entryKindName(info.kind);
       const double d = std::abs(x.values(k) - y.values(k));
       if (d > nr.worstAbs[kind] || !nr.worstEntry.count(kind)) {
         nr.worstAbs[kind] = d;

@@ -29,18 +29,31 @@ digest of the run vectors, the basis constants and the fit options; refitted whe
 `<cache>/anchors/<digest>.index` lists the anchor conditions; `yaps predict` loads them and needs no ngspice
 when the anchors it wants are stored.
 
-**Transient controls of the surrogate's runs: tstep 2 ps, 15 bisections** (`useSurrogatePrecision`;
+**Transient controls of the surrogate's runs: tstep 2 ps, 18 bisections** (`useSurrogatePrecision`;
 `yaps predict` and `yaps validate` apply it unless `--tstep` is given; `yaps char` keeps 5 ps and 12). A
 prediction interpolates its anchors' runs, so their noise passes into every entry: at 5 ps a 12–20 ps output
 transition is measured within 1.05 ps (7%), and a constraint by bisection over 6 ns with 12 steps within
-1.5 ps. At 2 ps and 15 steps the figures are those of the noise study below, for 2.5× the CPU (all seven
+1.5 ps (with 15 steps, 0.18 ps, a constraint still moved by that whole quantum between runs, and one hold
+constraint of −2.2 ps missed 5% by 0.2 ps). At 2 ps and 18 steps (0.023 ps) the figures are those of the
+noise study below, for 2.5× the CPU (all seven
 cells, 8 cores: 38 s → 94 s wall, 285 → 699 s CPU, measured 2026-12-16). Measured on one arc deck of
 lpflow_clkbufkapwr_2 against tstep 1 ps with reltol 1e-4: the largest difference of delays/transitions and
 of supply energies is 0.996 ps / 0.085 fJ at 5 ps, 0.357 ps / 0.041 fJ at 3 ps, 0.146 ps / 0.033 fJ at 2 ps;
 a larger maximum step with tighter truncation control (`trtol=1`, `reltol=1e-4`, step cap 10–50 ps) was
 faster but 2–25 ps off, since the solver's local truncation control takes coarse steps through an edge.
 
-**Noise floors** (`yaps validate --noise-study`): NOISE_TEXT
+**Noise floors** (`yaps validate --noise-study`): the same point (0, 0, 25 °C) characterised with the
+surrogate's controls and with tightened ones (tstep 1 ps, `method=gear reltol=1e-4`); the largest |difference|
+per entry kind is the absolute floor of that kind (`SurrogateOptions::floor*`). Over the six combinational cells
+(2026-12-16): timing 1.50e-4 ns (`Y/A combinational.rise_transition[2,1]` of lpflow_clkinvkapwr_8, 17.509 vs
+17.359 ps), power 4.76e-4 pJ (`Y/A/KAPWR fall_power[0,0]` of lpflow_clkinvkapwr_8, −11.16 vs −10.69 fJ),
+capacitance 1.96e-6 pF, leakage 1e-9 nW (a DC operating point; the floor is a guard, 1e-6 nW). The latch's
+tightened run stops in its SLEEP_B->Q deck with "timestep too small" at tstep 1 ps (with or without the
+tighter reltol), so lpflow_inputisolatch_1 is compared against tstep 1.25 ps: timing 1.03e-4 ns, power 2.0e-5 pJ (under the floors above), and its setup and hold constraints 1.60e-4 ns
+(`hold_falling.fall_constraint[0,1]`, −317.78 vs −317.62 ps), the constraint floor; with 15 bisections it was
+1.83e-4 ns, exactly one bisection quantum. An entry passes
+validation when |predicted − direct| ≤ max(5%·|direct|, floor), the form of SPICE's own reltol with abstol:
+a difference below the noise of one direct run is not a prediction error.
 
 **Design: steps ±50 mV, ±50 mV, ±25 °C with the mixed runs, and a base set of three anchors.** The
 validated box is ΔVthn, ΔVthp in ±50 mV and T in −40…125 °C. The anchors' runs should span it, so that the
