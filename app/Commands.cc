@@ -424,8 +424,8 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   pre->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)");
   pre->add_flag("--no-joint-cubic", "joint model: no T^3 term (by default one when four or more temperatures are run)");
   pre->add_flag("--joint-log-timing", "joint model: timing entries fitted as log(value)");
-  pre->add_option("--joint-leakage", "leakage by the joint polynomial too: joint (values) or joint-log")
-      ->check(CLI::IsMember({"joint", "joint-log"}));
+  pre->add_option("--joint-leakage", "leakage: fallback (subthreshold basis, else the joint polynomial in log), joint (values) or joint-log")
+      ->check(CLI::IsMember({"fallback", "joint", "joint-log"}));
   pre->add_option("--lattice-temp", "anchor lattice in T: spacing,origin in C (85,0)")->delimiter(',')->expected(2);
   pre->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   pre->add_flag("--no-build", "use stored anchors only, never run ngspice");
@@ -449,8 +449,8 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   val->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)");
   val->add_flag("--no-joint-cubic", "joint model: no T^3 term (by default one when four or more temperatures are run)");
   val->add_flag("--joint-log-timing", "joint model: timing entries fitted as log(value)");
-  val->add_option("--joint-leakage", "leakage by the joint polynomial too: joint (values) or joint-log")
-      ->check(CLI::IsMember({"joint", "joint-log"}));
+  val->add_option("--joint-leakage", "leakage: fallback (subthreshold basis, else the joint polynomial in log), joint (values) or joint-log")
+      ->check(CLI::IsMember({"fallback", "joint", "joint-log"}));
   val->add_option("--lattice-temp", "anchor lattice in T: spacing,origin in C (85,0)")->delimiter(',')->expected(2);
   val->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   val->add_flag("--no-build", "use stored anchors only, never build one");

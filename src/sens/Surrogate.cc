@@ -354,7 +354,7 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
       jo.cubicTemperature = options_.jointCubicTemperature;
       for (const EntryInfo& e : f.anchor.info)
         jo.logEntry.push_back((options_.jointLogTiming && e.kind == EntryKind::Timing) ||
-                              (options_.jointLeakage == "joint-log" &&
+                              (options_.jointLeakage != "joint" &&
                                e.kind == EntryKind::Leakage));
       jf = jointPolynomial(all, target, jo);
     }
@@ -393,8 +393,15 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
                   ? "basis-subthreshold" : "basis-alpha";
         } else if (joint && (static_cast<EntryKind>(k) == EntryKind::Timing ||
                              static_cast<EntryKind>(k) == EntryKind::Power ||
-                             (!options_.jointLeakage.empty() &&
+                             (options_.jointLeakage != "fallback" &&
                               static_cast<EntryKind>(k) == EntryKind::Leakage))) {
+          v = jf.values(i);
+          m = "joint";
+        } else if (p.beyondTolerance[j] && joint &&
+                   static_cast<EntryKind>(k) == EntryKind::Leakage) {
+          // No basis fitted well enough: the column's polynomial in
+          // log(leakage), which stays positive where the anchor's quadratic
+          // in values went negative (docs/sensitivity.md).
           v = jf.values(i);
           m = "joint";
         } else if (p.beyondTolerance[j]) {

@@ -65,9 +65,11 @@ struct SurrogateOptions {
   // Joint model: timing entries fitted as log(value) where every run is
   // positive (delay laws are products of threshold and temperature factors).
   bool jointLogTiming = false;
-  // Leakage with the column's joint polynomial: "" (no: the per-entry rule,
-  // subthreshold basis), "joint" (values) or "joint-log" (log of values).
-  std::string jointLeakage;
+  // Leakage with the column's joint polynomial: "fallback" (the per-entry
+  // rule, subthreshold basis first, with the polynomial in log(value) where
+  // no basis fits instead of the anchor's quadratic), or for every leakage
+  // entry "joint" (values) or "joint-log" (log of values).
+  std::string jointLeakage = "fallback";
   // Planted fault: −1 flips the sign of kvt in every basis model after its fit.
   double kvtSign = 1.0;
 };

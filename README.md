@@ -20,7 +20,7 @@ models at a shifted nMOS threshold, pMOS threshold and temperature. The user's r
 ```sh
 build/yaps char --cells all --dvthn 20 --dvthp -10 --temp 85 --out out   # direct ngspice characterisation, one Liberty per cell
 build/yaps compare --cells all --report reports/vs_shipped.md            # nominal run against the kit's shipped tables
-build/yaps predict --cells all --dvthn 20 --dvthp -10 --temp 85 --out p  # sensitivity surrogate from stored anchors
+build/yaps predict --cells all --dvthn 20 --dvthp -10 --temp 85 --out p  # sensitivity surrogate (builds its 3 anchors once)
 build/yaps validate --cells lpflow_clkbufkapwr_2 --points 8 --seed 1     # surrogate against direct runs at held-out points
 build/yaps check --model samples/lpflow_clkbufkapwr_2__n+0mV_p+0mV_25C.lib   # play a model back against direct runs
 build/yaps vth-check --out reports/vth_check.md                          # prove the threshold shift with V_GS sweeps
@@ -42,6 +42,17 @@ build/yaps plan --cells all --conditions conds.txt --out plan            # job l
   the kit's layout for junction areas and wiring capacitance, see reports/vs_shipped_extracted.md).
 
 Output file names carry the cell and the condition: `lpflow_clkbufkapwr_2__n+20mV_p-10mV_85C.lib`.
+
+### Surrogate (`yaps predict`, `yaps validate`)
+
+A target inside ΔVth ±50 mV, −40..125 °C is predicted from the base set: three anchors at (0, 0, −15/40/95 °C),
+each eleven direct runs (±50 mV on each threshold, the four mixed ±50/±50 mV runs, ±25 °C), at tstep 2 ps and
+18 bisections. The first `yaps predict` builds them (33 runs a cell; all seven cells took 70 min on 8 cores),
+later ones read them from the cache and need no ngspice (`--no-build` forbids building). Per entry one
+polynomial over the 33 runs (docs/sensitivity.md) serves timing and power; leakage the subthreshold law.
+`yaps validate` draws held-out points and compares every entry with a direct run there; an entry passes within
+5% or within the measured noise of one run. Study options: `--steps`, `--no-mixed`, `--lattice-temp`,
+`--model`, `--no-joint-cubic`, `--joint-leakage`, `--noise-study`, `--step-study`.
 
 ### Scale-out
 
