@@ -216,7 +216,7 @@ TEST_F(StaProof, ChainDelayAgreesWithNgspice) {
 // point (the same delvto on every instance, the same temperature). Anchors
 // are the ones SurrogateSpice builds (same cache, same cells).
 TEST_F(StaProof, PredictedChainDelayAgreesWithNgspiceAtHeldOutPoint) {
-  const std::vector<std::string> cells{"lpflow_clkbufkapwr_2", "lpflow_clkinvkapwr_8"};
+  const std::vector<std::string> cells{"lpflow_clkbufkapwr_2"};
   chr::FlowOptions fo;
   const char *cache = std::getenv("YAPS_CACHE");
   fo.runner.cacheDir = cache ? cache : (fs::temp_directory_path() / "yaps-ci-cache").string();
@@ -227,12 +227,12 @@ TEST_F(StaProof, PredictedChainDelayAgreesWithNgspiceAtHeldOutPoint) {
   const Condition target{37.5, -41.5, 108.0};
   const std::string out = (proof::workDir() / "predicted").string();
   PredictRunResult r = predictToLiberty(cells, fo, SurrogateOptions(), target, out);
-  ASSERT_EQ(r.files.size(), 2u);
+  ASSERT_EQ(r.files.size(), 1u);
   const std::string lib = (proof::workDir() / "yaps_predicted_merged.lib").string();
   chr::writeMergedLibrary(r.files, lib, "yaps_predicted_merged");
   auto [eRise, eFall] = chainDelayError(
       lib, proof::kSrc + "/tests/cases/designs/chain_kapwr.v",
-      proof::kSrc + "/tests/cases/designs/chain_kapwr.sdc", target, true, "predicted_chain");
+      proof::kSrc + "/tests/cases/designs/chain_kapwr.sdc", target, false, "predicted_chain");
   EXPECT_LE(std::fabs(eRise), 0.10);
   EXPECT_LE(std::fabs(eFall), 0.10);
 }

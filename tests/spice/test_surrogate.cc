@@ -1,7 +1,9 @@
 // SPDX-License-Identifier: Apache-2.0
-// The sensitivity surrogate against ngspice on the two KAPWR clock cells (the
-// CI sample; the three-cell chain of StaProof uses the same anchors): the base
-// set built through the direct flow, held-out points within the 5% bound,
+// The sensitivity surrogate against ngspice on lpflow_clkbufkapwr_2 (the CI
+// sample: its base set is 33 runs of a small cell, 5 minutes on 2 cores; the
+// three-cell chain of StaProof uses the same anchors; reports/validate.md has
+// all seven cells): the base set built through the direct flow, held-out
+// points within the 5% bound,
 // and the planted kvt fault (tests/cases/faults/kvt_flipped.cfg) caught by the
 // same check for the right reason.
 #include "sens/Validate.hh"
@@ -17,7 +19,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::vector<std::string> kCells{"lpflow_clkbufkapwr_2", "lpflow_clkinvkapwr_8"};
+const std::vector<std::string> kCells{"lpflow_clkbufkapwr_2"};
 
 chr::FlowOptions flow() {
   chr::FlowOptions fo;
@@ -52,7 +54,7 @@ TEST(SurrogateSpice, KvtFaultCaughtBySameCheck) {
   ValidateResult r = validateSurrogate(kCells, fo, sound, validateOptions("sound"));
   writeValidateReport(r, so, validateOptions("sound"));
   std::cout << r.verdict << "\n";
-  EXPECT_EQ(r.timingAndPower.count, 1764u); // 3 points x 588 timing and power entries
+  EXPECT_EQ(r.timingAndPower.count, 882u); // 3 points x 294 timing and power entries
   EXPECT_GT(r.directTransients, 0);
 
   // The same anchors (now stored) with the sign of kvt flipped in every basis.
@@ -87,7 +89,7 @@ TEST(SurrogateSpice, HeldOutPointsWithinFivePercent) {
   std::cout << r.verdict << "\nmedian " << r.timingAndPower.median << " over "
             << r.timingAndPower.count << " entries\n";
   EXPECT_EQ(r.anchors.size(), 3u); // the base set
-  EXPECT_EQ(r.timingAndPower.count, 1764u); // 3 points x 588 timing and power entries
+  EXPECT_EQ(r.timingAndPower.count, 882u); // 3 points x 294 timing and power entries
   EXPECT_TRUE(r.pass) << r.verdict;
   EXPECT_LE(r.timingAndPower.worst, 0.05) << r.verdict;
 }

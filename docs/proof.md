@@ -45,15 +45,15 @@ at those.
 ## The sensitivity model played back (issue 5, item 5)
 
 Neither OpenSTA nor Yosys reads the surrogate itself; CI plays it back against ngspice
-(`tests/spice/test_surrogate.cc`, `test_sta.cc`), on the two KAPWR clock cells lpflow_clkbufkapwr_2 and
-lpflow_clkinvkapwr_8 (the base set: three anchors of eleven runs each, 33 runs a cell at tstep 2 ps):
+(`tests/spice/test_surrogate.cc`, `test_sta.cc`) on lpflow_clkbufkapwr_2 (its base set: three anchors of eleven
+runs each, 33 runs at tstep 2 ps, 5 minutes on 2 cores; reports/validate.md has all seven cells):
 
 - `SurrogateSpice.HeldOutPointsWithinFivePercent`: 3 held-out points (seed 11), every timing and power entry
   predicted against a direct run, worst error ≤ 5% (or within the measured noise of one run);
 - `SurrogateSpice.KvtFaultCaughtBySameCheck`: the same check fails the surrogate with kvt's sign flipped, through
   a basis-served entry;
 - `StaProof.PredictedChainDelayAgreesWithNgspiceAtHeldOutPoint`: Liberty predicted at (+37.5 mV, −41.5 mV,
-  108 °C) for in → clkbufkapwr_2 → clkinvkapwr_8 → clkbufkapwr_2 → out (`tests/cases/designs/chain_kapwr.v`),
+  108 °C) for in → clkbufkapwr_2 → clkbufkapwr_2 → clkbufkapwr_2 → out (`tests/cases/designs/chain_kapwr.v`),
   OpenSTA's data arrival (sum of cell delays) against the chain's transient built from the kit's transistor
   netlists at that point (`char/GateDeck`: the same delvto on every instance, the same temperature), ≤ 10%
   on both edges.

@@ -32,3 +32,8 @@ Note (2026-12-16): run as `taskset -c 0-5 bash bench/bench.sh`, since cores 6 an
 busy with a ring-oscillator study; "all cores" is the 6 the benchmark could use. An earlier 8-core run of the
 same build, with that study competing on 2 cores, gave 73%; before decks were ordered by a CPU estimate
 (devices × simulated time, latch bisection trials counted) an 8-core run gave 78% (another developer compiling at the time).
+
+Note (2026-12-16, later): since the surrogate's base set of three anchors with 33 runs a cell
+(docs/sensitivity.md), `yaps predict` for all seven cells at (+17 mV, −23 mV, 61 C) takes 0.09 s wall
+(measured alone, `/usr/bin/time`): 430x `yaps char` at its 5 ps default (38 s), about 1000x a char at the
+anchors' 2 ps (94 s). The predict verdict above predates that change; this script has not been re-run since.

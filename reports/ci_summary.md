@@ -24,6 +24,16 @@ clean sample cells, so a test's time is its own ngspice work). Not yet measured:
 | chain delay, rising input | 0.2716 ns | 0.2768 ns | −1.9% | 10% |
 | chain delay, falling input | 0.4109 ns | 0.4097 ns | +0.3% | 10% |
 
+## The sensitivity model played back (surrogate; lpflow_clkbufkapwr_2, base set of 3 anchors × 11 runs at tstep 2 ps)
+
+| check | figure | bound |
+|---|---|---|
+| held-out points (3, seed 11), worst timing/power entry vs direct ngspice | 0.48% (median 0.007%, 882 entries) | 5% or the measured noise |
+| kvt sign flipped, same check, entries served by the basis models | FAIL, worst entry basis-served | must fail |
+| chain of three clkbufkapwr_2, Liberty predicted at (+37.5 mV, −41.5 mV, 108 °C), STA vs ngspice | −2.35% rising launch, −0.09% falling | 10% |
+
+All seven cells, 8 held-out points (reports/validate.md, not in CI for time): worst 4.30% over 32 544 entries.
+
 Against the shipped tables (reports/vs_shipped.md): timing medians 5.3–22.1%, power medians 3.7–9.5%, all asserted
 (lpflow_isobufsrc_4 was 41.9% before the nwell's charge was measured, docs/energy.md).
 
