@@ -154,6 +154,10 @@ ValidateResult validateSurrogate(const std::vector<std::string>& cells,
   for (auto& [k, g] : r.byCellKind) g.median = median(cellKindAll[k]);
   for (auto& [k, g] : r.byArc) g.median = median(arcAll[k]);
   r.timingAndPower.median = median(tpAll);
+  for (const auto& e : r.errors)
+    r.withinFloorOnly += (e.info.kind == EntryKind::Timing || e.info.kind == EntryKind::Power) &&
+                         e.error <= options.relBound &&
+                         std::abs(e.predicted - e.direct) > options.relBound * std::abs(e.direct);
   r.anchors = surrogate.anchors();
   r.pass = r.timingAndPower.count > 0 && r.timingAndPower.worst <= options.relBound;
   if (r.pass)
@@ -196,7 +200,9 @@ std::string writeValidateReport(const ValidateResult& r, const SurrogateOptions&
      << " C); kvt sign " << so.kvtSign << ".\n\n"
      << "**" << r.verdict << "**\n\n"
      << "Median |relative error| of timing and power entries: " << pct(r.timingAndPower.median)
-     << " over " << r.timingAndPower.count << " comparisons.\n\n";
+     << " over " << r.timingAndPower.count << " comparisons; " << r.withinFloorOnly
+     << " of them are more than " << pct(o.relBound)
+     << " off the direct value and pass through the noise floor.\n\n";
   md << "## Points and anchors\n\n| point | anchor that served | distance (10 mV, 10 C units) | worst "
         "timing | worst power | worst leakage |\n|---|---|---|---|---|---|\n";
   for (const auto& p : r.points) {

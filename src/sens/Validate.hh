@@ -48,6 +48,9 @@ struct ValidateResult {
   std::map<std::string, GroupStats> byArc;      // "cell arc table-kind"
   std::map<std::string, size_t> modelUse;       // "kind model" -> entries
   GroupStats timingAndPower;
+  // Timing and power entries more than relBound off |direct| that pass only
+  // through the noise floor.
+  size_t withinFloorOnly = 0;
   bool pass = false;
   std::string verdict; // why it failed, naming the worst entry
   double directTransients = 0, predictSeconds = 0;

@@ -123,7 +123,9 @@ base set is refused); at the cap the nearest anchor serves and a warning says ho
 `yaps validate --cells all --points 8 --seed 1` (reports/validate.md, one PNG per cell): the base set
 (0, 0, −15 / 40 / 95 °C), 33 runs a cell at tstep 2 ps; timing and power by the joint polynomial, leakage by the
 subthreshold basis (its polynomial in log where no basis fits), capacitance linear. **PASS: worst 4.30% over
-32 544 timing/power comparisons, median 0.0059%.** The worst entry is a hold constraint near zero:
+32 544 timing/power comparisons, median 0.0059%.** 93 of them (0.3%) are more than 5% off the direct
+value and pass through the noise floor; by construction each has |direct| under 20× its floor (3 ps, 3.2 ps for
+a constraint, 9.5 fJ): transitions, constraints and energies near zero. The worst entry is a hold constraint near zero:
 lpflow_inputisolatch_1 `hold_falling.fall_constraint[2,0]` at (+49.9 mV, −26.4 mV, 25.4 °C), −2.128 ps
 predicted against −2.266 ps direct (0.14 ps, under the constraint floor of 0.16 ps). Worst per cell, timing /
 power / leakage: clkbufkapwr_2 0.28 / 0.08 / 6.9%, clkinvkapwr_8 0.73 / 0.65 / 26.9%, inputiso0p_1

@@ -8,7 +8,7 @@ Anchor steps: dVthn 50 mV, dVthp 50 mV, T 25 C; anchor lattice 100 mV / 55 C fro
 
 **PASS: worst |relative error| of timing and power entries 4.297% <= 5.000%**
 
-Median |relative error| of timing and power entries: 0.006% over 32544 comparisons.
+Median |relative error| of timing and power entries: 0.006% over 32544 comparisons; 93 of them are more than 5.000% off the direct value and pass through the noise floor.
 
 ## Points and anchors
 
@@ -25,7 +25,7 @@ Median |relative error| of timing and power entries: 0.006% over 32544 compariso
 
 Anchors built or loaded: n+0mV_p+0mV_-15C n+0mV_p+0mV_40C n+0mV_p+0mV_95C 
 
-Transients of the direct runs at the held-out points: 5704; prediction time for all points and cells: 0.0541959 s.
+Transients of the direct runs at the held-out points: 5704; prediction time for all points and cells: 0.101025 s.
 
 ## Per cell and entry kind
 
