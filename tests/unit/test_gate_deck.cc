@@ -34,8 +34,10 @@ TEST(GateDeck, ReadsPortsAndInstances) {
   EXPECT_EQ(g.inputs, std::vector<std::string>{"in"});
   EXPECT_EQ(g.outputs, std::vector<std::string>{"out"});
   ASSERT_EQ(g.instances.size(), 3u);
-  EXPECT_EQ(g.instances[1].cell, "sky130_fd_sc_hd__lpflow_clkinvkapwr_8");
-  EXPECT_EQ(g.instances[1].pins.at("Y"), "n2");
+  EXPECT_EQ(g.instances[1].name, "u2");
+  EXPECT_EQ(g.instances[1].cell, "sky130_fd_sc_hd__lpflow_clkbufkapwr_2");
+  EXPECT_EQ(g.instances[1].pins.at("A"), "n1");
+  EXPECT_EQ(g.instances[1].pins.at("X"), "n2");
   EXPECT_EQ(chr::gateNode("Data[3]"), "n_data_3_");
   EXPECT_THROW(chr::parseGateVerilog("module top(input a, output y); assign y = a; endmodule"),
                UserError);
