@@ -1,8 +1,7 @@
 # CI proof summary
 
-Figures of the proof harness run on the development machine (shared 8-core host, deck cache warm for the
-clean sample cells, so a test's time is its own ngspice work). Not yet measured: the whole
-`bash scripts/test.sh` under `taskset -c 0,1` with a fresh cache.
+Figures of the proof harness on the development machine (8-core host); the time at the end is a clean clone's
+whole `bash .ci/run` on 2 cores with a fresh cache.
 
 ## Model checker (`yaps check`, 5% worst error per arc table, 2 fJ energy floor)
 
@@ -41,7 +40,8 @@ Yosys maps each cell's function onto each of the 7 one-cell libraries and the is
 merged library (ABC uses inputiso0p_1, inputiso1n_1, clkinvkapwr_8 for the plain logic); OpenSTA reads the
 merged library with no warning.
 
-## Time (earlier run, 8-core host, warm cache for the sample cells)
+## Time (clean clone, `taskset -c 0,1 bash .ci/run`, 2026-12-16)
 
-ModelCheck.* 70 s (the pull-up fault re-characterises inputiso1n_1 with 3 processes), StaProof.* 89 s
-(the 80 ns netlist transient dominates), Synth.* 2 s.
+27 min 0 s wall including the build; ctest 1305 s: RingStudy 932 s, StaProof.PredictedChain (builds the
+clkbufkapwr_2 base set, 33 runs at 2 ps) 186 s, StaProof.ReportPower 51 s, SampleChar 42 s, the pull-down
+fault 22 s, SurrogateSpice 20 s; 129 passed, 0 failed.
