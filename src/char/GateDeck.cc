@@ -9,21 +9,10 @@
 
 #include <algorithm>
 #include <cctype>
-#include <cstdio>
 #include <regex>
 #include <set>
 
 namespace yaps::chr {
-
-namespace {
-
-std::string num(double v) {
-  char buf[40];
-  std::snprintf(buf, sizeof buf, "%.6g", v);
-  return buf;
-}
-
-} // namespace
 
 GateNetlist parseGateVerilog(const std::string& text) {
   GateNetlist g;
@@ -90,27 +79,27 @@ std::string gateDeck(const GateNetlist& g, const std::map<std::string, Stimulus>
       throw UserError("CHR", 61, "input port '" + in + "' has no stimulus");
     const Stimulus& s = it->second;
     if (s.periodNs == 0)
-      sources += "v" + gateNode(in) + " " + gateNode(in) + " 0 " + num(s.level * o.vdd) + "\n";
+      sources += "v" + gateNode(in) + " " + gateNode(in) + " 0 " + formatNumber(s.level * o.vdd) + "\n";
     else
-      sources += "v" + gateNode(in) + " " + gateNode(in) + " 0 PULSE(0 " + num(o.vdd) + " " +
-                 num(s.delayNs) + "n " + num(o.rampNs) + "n " + num(o.rampNs) + "n " +
-                 num(s.periodNs / 2 - o.rampNs) + "n " + num(s.periodNs) + "n)\n";
+      sources += "v" + gateNode(in) + " " + gateNode(in) + " 0 PULSE(0 " + formatNumber(o.vdd) + " " +
+                 formatNumber(s.delayNs) + "n " + formatNumber(o.rampNs) + "n " + formatNumber(o.rampNs) + "n " +
+                 formatNumber(s.periodNs / 2 - o.rampNs) + "n " + formatNumber(s.periodNs) + "n)\n";
   }
   for (const auto& out : g.outputs)
-    loads += "c" + gateNode(out) + " " + gateNode(out) + " 0 " + num(o.loadPf) + "p\n";
+    loads += "c" + gateNode(out) + " " + gateNode(out) + " 0 " + formatNumber(o.loadPf) + "p\n";
   return spice::DeckTemplate::load("netlist_tran.sp")
       .fill({{"title", title},
              {"models", spice::modelSection()},
              {"subckts", subckts},
-             {"temp", num(o.condition.tempC)},
+             {"temp", formatNumber(o.condition.tempC)},
              {"options", o.options},
-             {"vdd", num(o.vdd)},
+             {"vdd", formatNumber(o.vdd)},
              {"sources", sources},
              {"instances", instances},
              {"loads", loads},
              {"delvto", delvto},
              {"tstep", o.tstep},
-             {"tstop", num(o.tstopNs) + "n"},
+             {"tstop", formatNumber(o.tstopNs) + "n"},
              {"measures", measures},
              {"prints", prints}});
 }

@@ -13,6 +13,7 @@
 #include "spice/MeasureParser.hh"
 #include "spice/NgspiceRunner.hh"
 #include "util/Process.hh"
+#include "util/Text.hh"
 
 #include <gtest/gtest.h>
 
@@ -50,12 +51,6 @@ constexpr double kRampNs = kSlewNs / 0.6;     // a linear 0-100% ramp
 constexpr double kPowerBound = 0.10;
 
 using chr::Stimulus;
-
-std::string num(double v) {
-  char buf[40];
-  std::snprintf(buf, sizeof buf, "%.6g", v);
-  return buf;
-}
 
 // The gate-level deck at the nominal condition with the .sdc files' slew.
 std::string buildDeck(const chr::GateNetlist &g, const std::map<std::string, Stimulus> &stim,
@@ -183,7 +178,7 @@ std::pair<double, double> chainDelayError(const std::string &lib, const std::str
   o.rampNs = kRampNs;
   o.loadPf = 0.01;
   o.tstopNs = 12;
-  const std::string half = num(kVdd / 2);
+  const std::string half = formatNumber(kVdd / 2);
   const std::string outRise = inverting ? " fall=1" : " rise=1";
   const std::string outFall = inverting ? " rise=1" : " fall=1";
   std::string deck = chr::gateDeck(
