@@ -267,8 +267,6 @@ SurrogateOptions surrogateOptions(CLI::App &cmd) {
     so.jointWeightRadius = cmd.get_option("--joint-radius")->as<double>();
   if (cmd.count("--no-joint-cubic"))
     so.jointCubicTemperature = false;
-  if (cmd.count("--joint-log-timing"))
-    so.jointLogTiming = true;
   if (cmd.count("--joint-leakage"))
     so.jointLeakage = cmd.get_option("--joint-leakage")->as<std::string>();
   if (cmd.count("--lattice-temp")) {
@@ -423,7 +421,6 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
       ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis", "joint"}));
   pre->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)");
   pre->add_flag("--no-joint-cubic", "joint model: no T^3 term (by default one when four or more temperatures are run)");
-  pre->add_flag("--joint-log-timing", "joint model: timing entries fitted as log(value)");
   pre->add_option("--joint-leakage", "leakage: fallback (subthreshold basis, else the joint polynomial in log), joint (values) or joint-log")
       ->check(CLI::IsMember({"fallback", "joint", "joint-log"}));
   pre->add_option("--lattice-temp", "anchor lattice in T: spacing,origin in C (85,0)")->delimiter(',')->expected(2);
@@ -448,7 +445,6 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
       ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis", "joint"}));
   val->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)");
   val->add_flag("--no-joint-cubic", "joint model: no T^3 term (by default one when four or more temperatures are run)");
-  val->add_flag("--joint-log-timing", "joint model: timing entries fitted as log(value)");
   val->add_option("--joint-leakage", "leakage: fallback (subthreshold basis, else the joint polynomial in log), joint (values) or joint-log")
       ->check(CLI::IsMember({"fallback", "joint", "joint-log"}));
   val->add_option("--lattice-temp", "anchor lattice in T: spacing,origin in C (85,0)")->delimiter(',')->expected(2);

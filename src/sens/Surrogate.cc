@@ -353,9 +353,8 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
       jo.weightRadius = options_.jointWeightRadius;
       jo.cubicTemperature = options_.jointCubicTemperature;
       for (const EntryInfo& e : f.anchor.info)
-        jo.logEntry.push_back((options_.jointLogTiming && e.kind == EntryKind::Timing) ||
-                              (options_.jointLeakage != "joint" &&
-                               e.kind == EntryKind::Leakage));
+        jo.logEntry.push_back(options_.jointLeakage != "joint" &&
+                              e.kind == EntryKind::Leakage);
       jf = jointPolynomial(all, target, jo);
     }
     CellPrediction cp;

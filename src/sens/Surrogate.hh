@@ -62,9 +62,6 @@ struct SurrogateOptions {
   // runs of every stored anchor (sens/JointQuadratic.hh); the rest as "auto".
   double jointWeightRadius = 0.0;
   bool jointCubicTemperature = true;
-  // Joint model: timing entries fitted as log(value) where every run is
-  // positive (delay laws are products of threshold and temperature factors).
-  bool jointLogTiming = false;
   // Leakage with the column's joint polynomial: "fallback" (the per-entry
   // rule, subthreshold basis first, with the polynomial in log(value) where
   // no basis fits instead of the anchor's quadratic), or for every leakage

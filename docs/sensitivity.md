@@ -74,7 +74,7 @@ the box lies within 27.5 °C of a grid. Measured on lpflow_clkbufkapwr_2 and lpf
 With 20 mV steps the full biquadratic is fitted to runs within ±20 mV and extrapolated 2.5× that: its
 higher terms amplify the runs' curvature and noise. The remaining error of the two-anchor designs sat at the
 corner (+49.7 mV, +43.3 mV, −18.9 °C), 19 °C below the nearer grid: the threshold terms vary with T beyond
-the line the two grids give. Fitting timing entries as log(value) (`--joint-log-timing`) left the worst
+the line the two grids give. Fitting timing entries as log(value) (a study option, since removed) left the worst
 entry unchanged. The earlier step study (h = 5, 10, 20 at tstep 5 ps; `yaps validate --step-study`,
 `reports/validate_steps.md`) found the largest step best for every timing and power entry on every axis (noise
 divided by h dominates the truncation); the central differences of these anchors are now secants over the
