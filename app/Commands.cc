@@ -29,7 +29,15 @@ void addCondition(CLI::App *cmd, CommonArgs &a) {
       ->check(CLI::Range(-273.0, 400.0));
 }
 
+void addVthDefinition(CLI::App *cmd, CommonArgs &a) {
+  cmd->add_option("--vth-definition", a.vthDefinition,
+                  "what a threshold shift moves: cc (default; the constant-"
+                  "current threshold, 100 nA*W/L at |Vds| 50 mV, through "
+                  "calibrated delvto) or model (BSIM4's vth0: delvto = shift)");
+}
+
 void addRunner(CLI::App *cmd, CommonArgs &a) {
+  addVthDefinition(cmd, a);
   cmd->add_option("--jobs,-j", a.jobs, "parallel ngspice processes (0: all cores)")
       ->check(CLI::NonNegativeNumber);
   cmd->add_option("--cache", a.cache, "deck result cache folder");
@@ -52,6 +60,7 @@ void addRunner(CLI::App *cmd, CommonArgs &a) {
 chr::FlowOptions flowOptions(const CommonArgs &a) {
   chr::FlowOptions fo;
   fo.charOptions.condition = Condition{a.dvthn, a.dvthp, a.temp};
+  fo.charOptions.delvto = chr::DelvtoMap(chr::parseVthDefinition(a.vthDefinition));
   fo.runner.jobs = a.jobs;
   fo.runner.keepFiles = a.keep;
   if (!a.noCache) {
@@ -103,7 +112,8 @@ int runChar(const CommonArgs &a) {
     std::string path = a.out + "/" +
                        chr::libertyFileName(c.shortName, fo.charOptions.condition);
     chr::writeCellLibrary(path, r.header, c.cell, c.shortName,
-                          fo.charOptions.condition, "characterised");
+                          fo.charOptions.condition,
+                          fo.charOptions.delvto.definition(), "characterised");
     std::cout << "wrote " << path << "\n";
   }
   double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0)
@@ -133,6 +143,7 @@ std::string listOption(CLI::App &cmd, const char *name) {
 
 int runVthCheck(CLI::App &cmd, const CommonArgs &a) {
   chr::VthCheckOptions o;
+  o.definition = chr::parseVthDefinition(a.vthDefinition);
   if (auto s = listOption(cmd, "--shifts"); !s.empty())
     o.shiftsMv = chr::parseShiftList(s);
   if (auto s = listOption(cmd, "--temps"); !s.empty())
@@ -150,14 +161,15 @@ int runVthCheck(CLI::App &cmd, const CommonArgs &a) {
   chr::writeVthReport(report, r, o);
   for (const auto &kind : o.kinds) {
     double cc = r.worstCcLowMv(kind), model = r.worstModelMv(kind);
-    std::cout << kind << ": BSIM4 vth worst " << model << " mV "
+    std::cout << kind << ": BSIM4 vth vs applied delvto worst " << model << " mV "
               << (model <= o.boundMv ? "PASS" : "FAIL (delvto path, see report)")
               << "; worst |cc dVth - requested| at low Vds " << cc << " mV "
               << (cc <= o.boundMv ? "PASS" : "FAIL (constant current, see report)")
               << "\n";
   }
   int status = chr::vthCheckExitCode(r, o);
-  std::cout << "vth-check: threshold proof "
+  std::cout << "vth-check (threshold definition "
+            << chr::vthDefinitionName(o.definition) << "): delvto path "
             << (r.thresholdProofHolds(o) ? "PASS" : "FAIL")
             << ", constant-current bound " << (r.pass(o) ? "PASS" : "FAIL")
             << " (exit " << status << "), " << r.seconds << " s; wrote " << report
@@ -167,6 +179,7 @@ int runVthCheck(CLI::App &cmd, const CommonArgs &a) {
 
 ro::StudyOptions roOptions(CLI::App &cmd, const CommonArgs &a) {
   ro::StudyOptions o;
+  o.vthDefinition = chr::parseVthDefinition(a.vthDefinition);
   o.runner.jobs = a.jobs > 0 ? a.jobs : 3;
   if (!a.noCache)
     o.runner.cacheDir = a.cache.empty() ? ".cache/ngspice" : a.cache;
@@ -368,6 +381,7 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   vth->add_option("--cache", a.cache, "deck result cache folder");
   vth->add_flag("--no-cache", a.noCache, "run every deck afresh");
   vth->add_flag("--keep", a.keep, "keep decks and ngspice logs");
+  addVthDefinition(vth, a);
 
   auto *chk = app.add_subcommand(
       "check", "play a Liberty model Yaps wrote back against a direct ngspice "
@@ -391,6 +405,7 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   roe->add_option("--cache", a.cache, "deck result cache folder");
   roe->add_flag("--no-cache", a.noCache, "run every deck afresh");
   roe->add_flag("--keep", a.keep, "keep decks and ngspice logs");
+  addVthDefinition(roe, a);
 
   auto *ror = app.add_subcommand(
       "ro-report", "the ring-oscillator study: sensitivities, triples, the four "
@@ -404,6 +419,7 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   ror->add_option("--cache", a.cache, "deck result cache folder");
   ror->add_flag("--no-cache", a.noCache, "run every deck afresh");
   ror->add_flag("--keep", a.keep, "keep decks and ngspice logs");
+  addVthDefinition(ror, a);
 
   auto *pre = app.add_subcommand(
       "predict", "predict Liberty at a condition from stored anchors (sensitivity "

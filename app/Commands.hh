@@ -23,6 +23,7 @@ struct CommonArgs {
   std::string netlistSource = "plain";
   std::string tstep; // empty: the characteriser's default
   std::string spiceOptions; // empty: the characteriser's default
+  std::string vthDefinition = "cc"; // what --dvthn/--dvthp shift: cc or model
 };
 
 void registerCommands(CLI::App &app, CommonArgs &args);

@@ -94,6 +94,7 @@ int runCollect(const ScaleOutArgs &a) {
     for (const auto &cr : r.cells) {
       std::string path = a.out + "/" + chr::libertyFileName(cr.shortName, c);
       chr::writeCellLibrary(path, r.header, cr.cell, cr.shortName, c,
+                            fo.charOptions.delvto.definition(),
                             "characterised");
       std::cout << "wrote " << path << "\n";
     }

@@ -1,6 +1,8 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "char/CellNetlist.hh"
 
+#include "char/DelvtoMap.hh"
+
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
 #include "util/Text.hh"
@@ -166,14 +168,23 @@ std::string flattenedDeviceName(const std::string &xinst, const Device &d) {
 }
 
 std::string CellNetlist::delvtoLines(const std::string &xinst,
-                                     const Condition &c) const {
+                                     const Condition &c, const DelvtoMap &map,
+                                     const std::map<std::string, double> *extraMv) const {
   std::string out;
   char buf[512];
   for (const auto &d : devices_) {
-    double shiftV = d.isNfet() ? c.dVthnMv * 1e-3 : -c.dVthpMv * 1e-3;
-    if (shiftV == 0)
-      continue;
     std::string dev = flattenedDeviceName(xinst, d);
+    double requestedMv = d.isNfet() ? c.dVthnMv : c.dVthpMv;
+    if (extraMv) {
+      auto it = extraMv->find(dev);
+      if (it != extraMv->end())
+        requestedMv += it->second;
+    }
+    if (requestedMv == 0)
+      continue;
+    double appliedMv = map.appliedMv(DeviceSize{d.model, d.wUm, d.lUm}, c.tempC,
+                                     requestedMv);
+    double shiftV = (d.isNfet() ? appliedMv : -appliedMv) * 1e-3;
     std::snprintf(buf, sizeof buf,
                   "let yaps_dv = @%s[delvto] + (%.9g)\nalter @%s[delvto] = yaps_dv\n",
                   dev.c_str(), shiftV, dev.c_str());

@@ -3,10 +3,13 @@
 
 #include "sens/Condition.hh"
 
+#include <map>
 #include <string>
 #include <vector>
 
 namespace yaps::chr {
+
+class DelvtoMap;
 
 // sky130 contacted diffusion beyond a gate: licon-to-poly spacing 0.055 µm
 // (licon.11), licon 0.17 µm (licon.1), diff enclosure of licon 0.06 µm
@@ -56,11 +59,15 @@ public:
   bool feedsDevice(const std::string &net) const;
 
   // ngspice control lines that add the condition's threshold shifts to the
-  // delvto the kit already sets, on every device of instance `xinst`.
-  // ΔVthn adds to nfet delvto; ΔVthp raises |Vthp|, so it is subtracted from
-  // the pfet delvto (a pMOS threshold is negative in BSIM4).
-  std::string delvtoLines(const std::string &xinst,
-                          const Condition &condition) const;
+  // delvto the kit already sets, on every device of instance `xinst`. The
+  // request (ΔVthn on nfets, ΔVthp on pfets, plus a device's own entry in
+  // `extraMv`, keyed by flattened name: a mismatch offset) becomes a delvto
+  // magnitude through `map` (DelvtoMap.hh). It adds to an nfet's delvto;
+  // ΔVthp raises |Vthp|, so it is subtracted from a pfet's (a pMOS threshold
+  // is negative in BSIM4).
+  std::string delvtoLines(const std::string &xinst, const Condition &condition,
+                          const DelvtoMap &map,
+                          const std::map<std::string, double> *extraMv = nullptr) const;
 
 private:
   std::string name_;

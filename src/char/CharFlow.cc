@@ -62,28 +62,39 @@ FlowPlan planFlow(const std::vector<std::string> &cells,
                                   : options.referenceLiberty;
   liberty::Group lib = liberty::parseLibertyFile(refPath);
   FlowPlan fp{liberty::readHeader(lib), cells, {}, {}};
-  Characteriser ch(fp.header, options.charOptions);
-  for (const auto &shortName : cells) {
-    liberty::Cell ref = liberty::readCell(lib, fullCellName(shortName));
-    auto it = options.netlists.find(shortName);
-    std::string spiceFile;
-    if (it != options.netlists.end())
-      spiceFile = it->second;
-    else if (options.netlistSource == "extracted")
-      spiceFile = extractCellLayout(
-          fullCellName(shortName),
-          options.workDir.empty()
-              ? (std::filesystem::temp_directory_path() / "yaps-extract").string()
-              : options.workDir);
-    else if (options.netlistSource == "plain")
-      spiceFile = spice::cellSpicePath();
-    else
-      throw UserError("CLI", 14, "--netlist-source '" + options.netlistSource +
-                                     "': expected plain or extracted");
-    CellNetlist net = CellNetlist::load(spiceFile, fullCellName(shortName));
-    fp.plans.push_back(ch.plan(ref, net, fp.jobs));
+  std::vector<CellNetlist> nets;
+  for (const auto &shortName : cells)
+    nets.push_back(loadFlowNetlist(shortName, options));
+  CharOptions co = options.charOptions;
+  const Condition &c = co.condition;
+  if (c.dVthnMv != 0 || c.dVthpMv != 0)
+    calibrateDelvto(co.delvto, deviceSizes(nets), {c.tempC}, options.runner);
+  Characteriser ch(fp.header, co);
+  for (size_t i = 0; i < cells.size(); ++i) {
+    liberty::Cell ref = liberty::readCell(lib, fullCellName(cells[i]));
+    fp.plans.push_back(ch.plan(ref, nets[i], fp.jobs));
   }
   return fp;
+}
+
+CellNetlist loadFlowNetlist(const std::string &shortName,
+                            const FlowOptions &options) {
+  auto it = options.netlists.find(shortName);
+  std::string spiceFile;
+  if (it != options.netlists.end())
+    spiceFile = it->second;
+  else if (options.netlistSource == "extracted")
+    spiceFile = extractCellLayout(
+        fullCellName(shortName),
+        options.workDir.empty()
+            ? (std::filesystem::temp_directory_path() / "yaps-extract").string()
+            : options.workDir);
+  else if (options.netlistSource == "plain")
+    spiceFile = spice::cellSpicePath();
+  else
+    throw UserError("CLI", 14, "--netlist-source '" + options.netlistSource +
+                                   "': expected plain or extracted");
+  return CellNetlist::load(spiceFile, fullCellName(shortName));
 }
 
 FlowResult assembleFlow(const FlowPlan &fp, const FlowOptions &options,
@@ -160,7 +171,8 @@ std::string libertyFileName(const std::string &shortCell, const Condition &c) {
 void writeCellLibrary(const std::string &path,
                       const liberty::LibraryHeader &header,
                       const liberty::Cell &cell, const std::string &shortCell,
-                      const Condition &c, const std::string &origin,
+                      const Condition &c, VthDefinition vth,
+                      const std::string &origin,
                       const std::vector<std::string> &notes) {
   liberty::WriteOptions wo;
   std::string tag = conditionTag(c);
@@ -203,9 +215,13 @@ void writeCellLibrary(const std::string &path,
                wo.operatingConditionsName.end(), '+', 'P');
   std::replace(wo.operatingConditionsName.begin(),
                wo.operatingConditionsName.end(), '-', 'M');
-  std::snprintf(buf, sizeof buf, "dvthn=%gmV dvthp=%gmV temp=%gC", c.dVthnMv,
-                c.dVthpMv, c.tempC);
+  std::snprintf(buf, sizeof buf, "dvthn=%gmV dvthp=%gmV temp=%gC vth=%s", c.dVthnMv,
+                c.dVthpMv, c.tempC, vthDefinitionName(vth).c_str());
   wo.extraStringAttributes.push_back({"yaps_condition", buf});
+  wo.comments.push_back(vth == VthDefinition::ConstantCurrent
+                            ? "Threshold shifts move each device's constant-current threshold "
+                              "(100 nA*W/L at |Vds| = 50 mV) by the request, through calibrated delvto."
+                            : "Threshold shifts are applied to BSIM4's vth0 as delvto itself.");
   wo.extraStringAttributes.push_back({"yaps_origin", origin});
   if (c.isExtrapolatedTemperature()) {
     wo.comments.push_back("WARNING: temperature outside -40..125 C: model "

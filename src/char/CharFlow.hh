@@ -55,8 +55,14 @@ struct FlowPlan {
   std::vector<CellPlan> plans;
   std::vector<spice::DeckJob> jobs;
 };
+// Calibrates the condition's delvto (DelvtoMap.hh) where options.charOptions
+// lacks it, running those small decks first.
 FlowPlan planFlow(const std::vector<std::string> &cells,
                   const FlowOptions &options);
+// The transistor netlist a flow characterises for a cell: an override, the
+// kit's plain netlist, or Magic's extraction of its layout.
+CellNetlist loadFlowNetlist(const std::string &shortName,
+                            const FlowOptions &options);
 FlowResult assembleFlow(const FlowPlan &plan, const FlowOptions &options,
                         const std::vector<spice::DeckResult> &results);
 
@@ -70,10 +76,12 @@ std::string conditionTag(const Condition &c);
 std::string libertyFileName(const std::string &shortCell, const Condition &c);
 
 // Writes one cell's library. `origin` is "characterised" or "predicted";
-// notes are extra comment lines (anchors used, ...).
+// notes are extra comment lines (anchors used, ...). `yaps_condition` names
+// the threshold definition the shifts were applied in (vth=cc or vth=model).
 void writeCellLibrary(const std::string &path, const liberty::LibraryHeader &header,
                       const liberty::Cell &cell, const std::string &shortCell,
-                      const Condition &c, const std::string &origin,
+                      const Condition &c, VthDefinition vth,
+                      const std::string &origin,
                       const std::vector<std::string> &notes = {});
 
 } // namespace yaps::chr

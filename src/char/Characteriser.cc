@@ -180,7 +180,7 @@ Characteriser::commonValues(const CellPlan &plan, const std::string &title) cons
       {"vdd", num(options_.vdd)},
       {"dut_pins", pins},
       {"cell", plan.netlist.name()},
-      {"delvto", plan.netlist.delvtoLines("xdut", options_.condition)},
+      {"delvto", plan.netlist.delvtoLines("xdut", options_.condition, options_.delvto)},
   };
 }
 

@@ -6,6 +6,7 @@
 // states), our ngspice runs give every value.
 
 #include "char/CellNetlist.hh"
+#include "char/DelvtoMap.hh"
 #include "liberty/LibertyModel.hh"
 #include "sens/Condition.hh"
 #include "spice/NgspiceRunner.hh"
@@ -18,6 +19,9 @@ namespace yaps::chr {
 
 struct CharOptions {
   Condition condition;
+  // Requested shift -> applied delvto (DelvtoMap.hh); planFlow calibrates it
+  // for the condition's temperature and the cells' devices.
+  DelvtoMap delvto;
   double vdd = 1.8;
   // Transient controls; the step bounds the solver's largest step (ngspice
   // takes min(tstep, span/50) as its largest step: these decks run step-

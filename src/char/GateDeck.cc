@@ -44,6 +44,14 @@ std::string gateNode(const std::string& net) {
   return s;
 }
 
+std::vector<DeviceSize> gateDeviceSizes(const GateNetlist& g) {
+  std::set<std::string> cells;
+  for (const auto& i : g.instances) cells.insert(i.cell);
+  std::vector<CellNetlist> nets;
+  for (const auto& c : cells) nets.push_back(CellNetlist::load(spice::cellSpicePath(), c));
+  return deviceSizes(nets);
+}
+
 std::string gateDeck(const GateNetlist& g, const std::map<std::string, Stimulus>& stim,
                      const GateDeckOptions& o, const std::string& measures,
                      const std::string& prints, const std::string& title) {
@@ -71,7 +79,7 @@ std::string gateDeck(const GateNetlist& g, const std::map<std::string, Stimulus>
         throw UserError("CHR", 62, "instance " + i.name + ": pin " + port + " unconnected");
     }
     instances += line + " " + i.cell + "\n";
-    delvto += nets.at(i.cell).delvtoLines(x, o.condition);
+    delvto += nets.at(i.cell).delvtoLines(x, o.condition, o.delvto);
   }
   for (const auto& in : g.inputs) {
     auto it = stim.find(in);

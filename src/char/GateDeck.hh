@@ -7,6 +7,7 @@
 // applies), so that OpenSTA's figures on a Yaps library can be held against
 // a direct ngspice run of the same netlist (decks/netlist_tran.sp).
 
+#include "char/DelvtoMap.hh"
 #include "sens/Condition.hh"
 
 #include <map>
@@ -42,6 +43,9 @@ struct Stimulus {
 
 struct GateDeckOptions {
   Condition condition;     // temperature and threshold shifts
+  // Requested shift -> applied delvto: calibrate it for the condition's
+  // temperature and gateDeviceSizes() before gateDeck (calibrateDelvto).
+  DelvtoMap delvto;
   double vdd = 1.8;
   double rampNs = 0.05 / 0.6; // 0-100% input ramp (a 20-80% slew of 50 ps)
   double loadPf = 0.005;   // on every output port
@@ -49,6 +53,9 @@ struct GateDeckOptions {
   std::string tstep = "2p";
   std::string options = "method=gear";
 };
+
+// The device sizes of every cell the netlist instantiates (kit netlists).
+std::vector<DeviceSize> gateDeviceSizes(const GateNetlist& g);
 
 // Fills decks/netlist_tran.sp: subckts from the kit, one source per input
 // port, the load on every output port, the delvto lines of every instance,

@@ -194,12 +194,22 @@ const CheckedTable *ModelCheckResult::find(const std::string &cell,
 
 Condition parseYapsCondition(const std::string &text) {
   static const std::regex re(
-      R"(\s*dvthn=([-+0-9.eE]+)mV\s+dvthp=([-+0-9.eE]+)mV\s+temp=([-+0-9.eE]+)C\s*)");
+      R"(\s*dvthn=([-+0-9.eE]+)mV\s+dvthp=([-+0-9.eE]+)mV\s+temp=([-+0-9.eE]+)C(\s+vth=\w+)?\s*)");
   std::smatch m;
   if (!std::regex_match(text, m, re))
     throw UserError("CHK", 2, "yaps_condition '" + text +
-                                  "': expected \"dvthn=..mV dvthp=..mV temp=..C\"");
+                                  "': expected \"dvthn=..mV dvthp=..mV temp=..C "
+                                  "[vth=cc|model]\"");
   return Condition{std::stod(m[1]), std::stod(m[2]), std::stod(m[3])};
+}
+
+VthDefinition parseYapsVthDefinition(const std::string &text) {
+  size_t at = text.find("vth=");
+  if (at == std::string::npos)
+    return VthDefinition::Model;
+  std::string name = text.substr(at + 4);
+  name = name.substr(0, name.find_first_of(" \t"));
+  return parseVthDefinition(name);
 }
 
 ModelFile readModelFile(const std::string &path) {
@@ -212,6 +222,7 @@ ModelFile readModelFile(const std::string &path) {
     throw UserError("CHK", 3, path + ": no yaps_condition attribute; only "
                                      "Liberty files written by Yaps can be checked");
   f.condition = parseYapsCondition(cond->value());
+  f.vth = parseYapsVthDefinition(cond->value());
   if (const liberty::Attribute *origin = lib.findAttribute("yaps_origin"))
     f.origin = origin->value();
   for (const auto &name : liberty::cellNames(lib))
@@ -367,6 +378,7 @@ ModelCheckResult checkModelFile(const std::string &path, FlowOptions flow,
                                 const ModelCheckOptions &options) {
   ModelFile model = readModelFile(path);
   flow.charOptions.condition = model.condition;
+  flow.charOptions.delvto = DelvtoMap(model.vth);
   std::vector<std::string> shortNames;
   for (const auto &c : model.cells)
     shortNames.push_back(shortCellName(c.name));
@@ -394,7 +406,7 @@ void writeMergedLibrary(const std::vector<std::string> &modelPaths,
   std::vector<Cell> cells = first.cells;
   for (size_t i = 1; i < modelPaths.size(); ++i) {
     ModelFile f = readModelFile(modelPaths[i]);
-    if (f.condition.toVector() != first.condition.toVector())
+    if (f.condition.toVector() != first.condition.toVector() || f.vth != first.vth)
       throw UserError("CHK", 7, "merge: " + f.path + " has another condition than " +
                                     first.path);
     if (f.header.timeUnit != header.timeUnit ||
@@ -415,8 +427,8 @@ void writeMergedLibrary(const std::vector<std::string> &modelPaths,
                         " characterised model files, values unchanged.");
   wo.temperature = c.tempC;
   char buf[120];
-  std::snprintf(buf, sizeof buf, "dvthn=%gmV dvthp=%gmV temp=%gC", c.dVthnMv,
-                c.dVthpMv, c.tempC);
+  std::snprintf(buf, sizeof buf, "dvthn=%gmV dvthp=%gmV temp=%gC vth=%s", c.dVthnMv,
+                c.dVthpMv, c.tempC, vthDefinitionName(first.vth).c_str());
   wo.operatingConditionsName = libraryName;
   wo.extraStringAttributes.push_back({"yaps_condition", buf});
   wo.extraStringAttributes.push_back({"yaps_origin", "characterised"});

@@ -44,12 +44,17 @@ struct ModelCheckResult {
 // Parses the `yaps_condition` attribute: "dvthn=20mV dvthp=-10mV temp=85C".
 // A malformed text throws UserError.
 Condition parseYapsCondition(const std::string &text);
+// Its vth= field (cc or model); without one, model (written before calibration).
+VthDefinition parseYapsVthDefinition(const std::string &text);
 
 // A Liberty file that Yaps wrote: its header, its condition and its cells.
 struct ModelFile {
   std::string path;
   liberty::LibraryHeader header;
   Condition condition;
+  // The definition its shifts were applied in; files without a vth= field
+  // predate calibration and applied delvto = request (model).
+  VthDefinition vth = VthDefinition::Model;
   std::string origin; // yaps_origin: "characterised" or "predicted"
   std::vector<liberty::Cell> cells;
 };

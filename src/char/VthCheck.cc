@@ -260,7 +260,12 @@ std::string wrapperSubckt(const VthDevice &d) {
          " l=" + d.lText + "\n.ends yaps_dev\n";
 }
 
-spice::DeckJob vthDeck(const VthDevice &d, const VthCheckOptions &o) {
+DeviceSize deviceSize(const VthDevice &d) {
+  return DeviceSize{d.model, d.wUm, d.lUm};
+}
+
+spice::DeckJob vthDeck(const VthDevice &d, double tempC,
+                       const VthCheckOptions &o, const DelvtoMap &map) {
   std::string wrapper = wrapperSubckt(d);
   // The shifts go through the characterisation's own delvto lines.
   CellNetlist net = CellNetlist::parse(wrapper, "yaps_dev", "vth-check wrapper");
@@ -268,30 +273,34 @@ spice::DeckJob vthDeck(const VthDevice &d, const VthCheckOptions &o) {
   std::string apply, remove;
   for (size_t i = 0; i < o.shiftsMv.size(); ++i) {
     double s = o.shiftsMv[i];
-    std::string on = net.delvtoLines("xdut", Condition{s, s, 25});
-    std::string off = net.delvtoLines("xdut", Condition{-s, -s, 25});
+    std::string on = net.delvtoLines("xdut", Condition{s, s, tempC}, map);
     if (on.empty())
       continue;
+    // Undo by the same applied magnitude, negated (the model definition: the
+    // request itself).
+    double applied = map.appliedMv(deviceSize(d), tempC, s);
+    std::string off = net.delvtoLines("xdut", Condition{-applied, -applied, tempC},
+                                      DelvtoMap(VthDefinition::Model));
     apply += "    if is eq " + std::to_string(i) + "\n" + on + "    end\n";
     remove += "    if is eq " + std::to_string(i) + "\n" + off + "    end\n";
   }
-  std::string temps, vds;
-  for (double t : o.tempsC)
-    temps += (temps.empty() ? "" : " ") + num(t);
+  std::string vds;
   for (double v : o.vdsV)
     vds += (vds.empty() ? "" : " ") + num(v);
   double pol = d.isPfet() ? -1 : 1;
-  std::string title = d.model + " w=" + d.wText + " l=" + d.lText;
+  std::string title = d.model + " w=" + d.wText + " l=" + d.lText + " at " +
+                      num(tempC) + " C, threshold definition " +
+                      vthDefinitionName(map.definition());
   auto tpl = spice::DeckTemplate::load("vth_sweep.sp");
   spice::DeckJob job;
   job.name = "vth-check/" + d.model.substr(std::string(kPrefix).size()) + "/w" +
-             num(d.wUm) + "_l" + num(d.lUm);
+             num(d.wUm) + "_l" + num(d.lUm) + "/" + num(tempC) + "C";
   job.text = tpl.fill({{"title", title},
                        {"models", spice::modelSection()},
                        {"wrapper_subckt", wrapper},
                        {"options", o.spiceOptions},
                        {"device", device},
-                       {"temps", temps},
+                       {"temps", num(tempC)},
                        {"vds_list", vds},
                        {"shift_count", std::to_string(o.shiftsMv.size())},
                        {"apply_shift", apply},
@@ -299,36 +308,34 @@ spice::DeckJob vthDeck(const VthDevice &d, const VthCheckOptions &o) {
                        {"polarity", num(pol)},
                        {"vg_stop", num(pol * o.vgStop)},
                        {"vg_step", num(pol * o.vgStep)}});
-  job.points = static_cast<int>(o.tempsC.size() * o.shiftsMv.size() *
-                                o.vdsV.size()) *
-               gridPoints(o);
+  job.points = static_cast<int>(o.shiftsMv.size() * o.vdsV.size()) * gridPoints(o);
   job.expected = {"vgs", "id", "vth", "veff"};
   return job;
 }
 
 VthCheckResult analyseVth(const std::vector<VthDevice> &devices,
-                          const VthCheckOptions &o,
+                          const VthCheckOptions &o, const DelvtoMap &map,
                           const std::vector<spice::DeckResult> &results) {
   VthCheckResult r;
   r.devices = devices;
   const int np = gridPoints(o);
   const size_t ns = o.shiftsMv.size(), nv = o.vdsV.size();
   size_t zero = indexOf(o.shiftsMv, 0.0);
+  const size_t nt = o.tempsC.size();
   for (size_t di = 0; di < devices.size(); ++di) {
-    const auto &pts = results.at(di).points;
-    auto curve = [&](size_t it, size_t is, size_t iv, const char *key) {
-      std::vector<double> v(np);
-      size_t base = ((it * ns + is) * nv + iv) * np;
-      for (int k = 0; k < np; ++k)
-        v[k] = pts.at(base + k).at(key);
-      return v;
-    };
     const double current = o.currentPerSquare * devices[di].wOverL;
-    for (size_t it = 0; it < o.tempsC.size(); ++it) {
+    for (size_t it = 0; it < nt; ++it) {
+      const spice::DeckResult &res = results.at(di * nt + it);
+      auto curve = [&](size_t, size_t is, size_t iv, const char *key) {
+        std::vector<double> v(np);
+        size_t base = (is * nv + iv) * np;
+        for (int k = 0; k < np; ++k)
+          v[k] = res.points.at(base + k).at(key);
+        return v;
+      };
       for (size_t iv = 0; iv < nv; ++iv) {
         bool sat = o.vdsV[iv] > 0.5;
-        std::string where = results[di].name + " T=" + num(o.tempsC[it]) +
-                            " |Vds|=" + num(o.vdsV[iv]);
+        std::string where = res.name + " |Vds|=" + num(o.vdsV[iv]);
         IvCurve ref{curve(it, zero, iv, "vgs"), curve(it, zero, iv, "id")};
         double cc0 = constantCurrentVth(ref, current, where + " shift 0");
         double gm0 = maxGmVth(ref, o.vdsV[iv], sat, where + " shift 0");
@@ -355,6 +362,8 @@ VthCheckResult analyseVth(const std::vector<VthDevice> &devices,
           row.tempC = o.tempsC[it];
           row.vdsV = o.vdsV[iv];
           row.requestedMv = o.shiftsMv[is];
+          row.appliedMv =
+              map.appliedMv(deviceSize(devices[di]), o.tempsC[it], row.requestedMv);
           row.vthCcV = constantCurrentVth(c, current, w);
           row.ccMv = (row.vthCcV - cc0) * 1e3;
           row.gmMv = (maxGmVth(c, o.vdsV[iv], sat, w) - gm0) * 1e3;
@@ -389,7 +398,7 @@ double VthCheckResult::worstModelMv(const std::string &model) const {
   double worst = 0;
   for (const auto &row : rows)
     if (devices[row.device].model == model)
-      worst = std::max(worst, std::fabs(row.modelMv - row.requestedMv));
+      worst = std::max(worst, std::fabs(row.modelMv - row.appliedMv));
   return worst;
 }
 
@@ -420,12 +429,21 @@ VthCheckResult runVthCheck(const VthCheckOptions &o,
                                "measured against the unshifted device");
   auto t0 = std::chrono::steady_clock::now();
   std::vector<VthDevice> devices = missionDevices(o.kinds);
+  // The calibration decks first (the check's decks need their delvto).
+  DelvtoMap map(o.definition);
+  std::vector<DeviceSize> sizes;
+  for (const auto &d : devices)
+    sizes.push_back(deviceSize(d));
+  calibrateDelvto(map, sizes, o.tempsC, runnerConfig);
   std::vector<spice::DeckJob> jobs;
   for (const auto &d : devices)
-    jobs.push_back(vthDeck(d, o));
+    for (double t : o.tempsC)
+      jobs.push_back(vthDeck(d, t, o, map));
   spice::NgspiceRunner runner(runnerConfig);
   auto results = runner.run(jobs);
-  VthCheckResult r = analyseVth(devices, o, results);
+  VthCheckResult r = analyseVth(devices, o, map, results);
+  r.definition = o.definition;
+  r.calibrationDecks = map.curves().size();
   r.decks = results.size();
   for (const auto &res : results)
     r.decksCached += res.fromCache ? 1 : 0;
@@ -448,40 +466,47 @@ std::string signedFixed(double v, int digits) {
 }
 
 struct Worst {
-  double cc = 0, gm = 0, model = 0, veff = 0;
+  double cc = 0, gm = 0, model = 0, veff = 0, excess = 0;
   void add(const VthRow &r) {
     cc = std::max(cc, std::fabs(r.ccMv - r.requestedMv));
     gm = std::max(gm, std::fabs(r.gmMv - r.requestedMv));
-    model = std::max(model, std::fabs(r.modelMv - r.requestedMv));
-    veff = std::max(veff, std::fabs(r.equalVeffMv - r.requestedMv));
+    model = std::max(model, std::fabs(r.modelMv - r.appliedMv));
+    veff = std::max(veff, std::fabs(r.equalVeffMv - r.appliedMv));
+    excess = std::max(excess, std::fabs(r.appliedMv - r.requestedMv));
   }
 };
 
-// The mobility reading of one (device, T, |V_DS|): how the cc error scales
-// with the shift and how much the current moves at equal vgsteff.
+// The mobility reading of one (device, T, |V_DS|): how the gap between
+// delvto and the constant-current shift scales with the shift, and how much
+// the current moves at equal vgsteff. The gap is cc − requested when delvto
+// is the request (model definition), delvto − requested when delvto is
+// calibrated so that cc = requested (cc definition).
 struct MobilityTerm {
   ProportionalFit fit;
   double currentChangeAtMax = 0; // at the largest positive shift
   double largestShift = 0;
-  bool signsAgree = true; // cc error opposes the current change, every shift
+  bool signsAgree = true; // the gap has the sign the current change predicts
 };
 
 MobilityTerm mobilityTerm(const VthCheckResult &r, size_t device, double tempC,
                           double vdsV) {
   MobilityTerm m;
+  const bool cc = r.definition == VthDefinition::ConstantCurrent;
   std::vector<double> req, err;
   for (const auto &row : r.rows) {
     if (row.device != device || row.tempC != tempC || row.vdsV != vdsV)
       continue;
+    double e = cc ? row.appliedMv - row.requestedMv : row.ccMv - row.requestedMv;
     req.push_back(row.requestedMv);
-    err.push_back(row.ccMv - row.requestedMv);
+    err.push_back(e);
     if (row.requestedMv > m.largestShift) {
       m.largestShift = row.requestedMv;
       m.currentChangeAtMax = row.currentChangeEqualVeff;
     }
-    // More current at equal vgsteff needs less gate: the cc shift falls short.
-    double e = row.ccMv - row.requestedMv, di = row.currentChangeEqualVeff;
-    if (row.requestedMv != 0 && std::fabs(e) > 0.01 && e * di > 0)
+    // More current at equal vgsteff needs less gate: with delvto = request
+    // the cc shift falls short, so the calibrated delvto exceeds the request.
+    double di = row.currentChangeEqualVeff;
+    if (row.requestedMv != 0 && std::fabs(e) > 0.01 && (cc ? e * di < 0 : e * di > 0))
       m.signsAgree = false;
   }
   m.fit = fitProportional(req, err);
@@ -505,11 +530,21 @@ std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
   std::ostringstream out;
   const double lowVds = *std::min_element(o.vdsV.begin(), o.vdsV.end());
   const std::string bound = num(o.boundMv);
+  const bool cc = r.definition == VthDefinition::ConstantCurrent;
   out << "# Threshold-shift check (`yaps vth-check`)\n\n"
       << "Every number below comes from our own ngspice runs (" << r.ngspiceVersion
       << ", models `combined/sky130.lib.spice` section `tt`): " << r.decks
-      << " decks (" << r.decksCached << " from cache), " << fixed(r.seconds, 1)
-      << " s wall time. Shifts";
+      << " sweep decks (" << r.decksCached << " from cache)";
+  if (cc)
+    out << " after " << r.calibrationDecks << " delvto calibration decks";
+  out << ", " << fixed(r.seconds, 1) << " s wall time. Threshold definition `"
+      << vthDefinitionName(r.definition) << "`"
+      << (cc ? " (the default): a request is applied as the delvto that moves "
+               "the constant-current threshold by it, calibrated per device "
+               "kind, size and temperature"
+             : ": a request is applied as delvto itself (BSIM4's vth0 moves by "
+               "it)")
+      << ". Shifts";
   for (double s : o.shiftsMv)
     out << " " << signedFixed(s, 0);
   out << " mV; temperatures";
@@ -526,7 +561,7 @@ std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
       << num(o.currentPerSquare * 1e9) << " nA · W/L) at |V_DS| = " << num(lowVds)
       << " V. The bound is not widened.\n\n"
       << "| kind | sizes | cc, low V_DS (mV) | cc verdict | cc, high V_DS | max g_m "
-         "| BSIM4 vth | vth verdict | equal vgsteff |\n"
+         "| delvto − request | BSIM4 vth − delvto | path verdict |\n"
       << "|---|---|---|---|---|---|---|---|---|\n";
   for (const auto &kind : o.kinds) {
     Worst low, high;
@@ -541,45 +576,57 @@ std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
     out << "| " << shortKind(kind) << " | " << sizes << " | " << fixed(low.cc, 2)
         << " | " << (low.cc <= o.boundMv ? "PASS" : "**FAIL**") << " | "
         << fixed(high.cc, 2) << " | " << fixed(std::max(low.gm, high.gm), 2)
-        << " | " << fixed(r.worstModelMv(kind), 3) << " | "
-        << (r.worstModelMv(kind) <= o.boundMv ? "PASS" : "**FAIL**") << " | "
-        << fixed(std::max(low.veff, high.veff), 3) << " |\n";
+        << " | " << fixed(std::max(low.excess, high.excess), 2) << " | "
+        << fixed(r.worstModelMv(kind), 3) << " | "
+        << (r.worstModelMv(kind) <= o.boundMv ? "PASS" : "**FAIL**") << " |\n";
   }
-  out << "\nFigures are the worst |ΔVth − requested| in mV over every size, "
-         "temperature and shift of the kind.\n\n"
+  out << "\nFigures are the worst |difference| in mV over every size, "
+         "temperature and shift of the kind. \"delvto − request\" is what the "
+         "calibration adds (0 under the model definition); \"BSIM4 vth − "
+         "delvto\" proves the delvto lines reach the device.\n\n"
       << "- Constant-current criterion: " << (r.pass(o) ? "PASS" : "**FAIL**")
       << (r.pass(o) ? "." : " (the mobility term below; measured, not waived).")
-      << "\n- Threshold proof, BSIM4's own `vth` within " << bound << " mV: "
-      << (r.thresholdProofHolds(o) ? "PASS" : "**FAIL**")
+      << "\n- Path proof, BSIM4's own `vth` moves by the applied delvto within "
+      << bound << " mV: " << (r.thresholdProofHolds(o) ? "PASS" : "**FAIL**")
       << (r.thresholdProofHolds(o)
-              ? ": the `delvto` path characterisation uses moves every threshold "
-                "by the requested amount with the documented sign."
-              : ": the `delvto` path does not apply the requested shift.")
+              ? ": the delvto lines characterisation uses reach every device "
+                "with the documented sign."
+              : ": the delvto lines do not reach the device as written.")
       << "\n- `yaps vth-check` exit status: " << vthCheckExitCode(r, o)
-      << " (0 all pass, 3 constant current fails with the proof holding, 4 the "
-         "proof fails).\n\n";
+      << " (0 all pass, 3 constant current fails with the path holding, 4 the "
+         "path fails).\n"
+      << "- Not bound: |V_DS| = 1.8 V and max g_m. Their thresholds include "
+         "DIBL and the strong-inversion mobility, so they move by the request "
+         "only to the figures above.\n\n";
 
   // The mobility term, measured.
   Worst all;
   for (const auto &row : r.rows)
     all.add(row);
-  out << "## Why constant current misses: the mobility term, measured\n\n"
+  out << "## Why delvto and the constant-current threshold differ: the "
+         "mobility term, measured\n\n"
       << "`delvto` adds to BSIM4's `vth0`; with `mobMod = 0` (all three kinds) "
          "the vertical field of the mobility model is (vgsteff + 2·Vth)/toxe, so "
          "the shift also changes the mobility and with it the current at equal "
-         "gate overdrive. Three measurements per (device, T, |V_DS|) test that "
-         "reading:\n\n"
+         "gate overdrive. Three measurements per (device, T) at low |V_DS| test "
+         "that reading:\n\n"
       << "1. Compared at equal BSIM4 `vgsteff` instead of equal current, the "
-         "shift is the requested one to within "
+         "shift is the applied delvto to within "
       << fixed(all.veff, 3) << " mV (worst of all rows): the threshold term is "
          "exact.\n"
       << "2. At that equal `vgsteff` the current is not the same: the change "
          "below (\"ΔI at equal vgsteff\") is the mobility factor.\n"
-      << "3. The cc error is proportional to the shift: a least-squares line "
-         "through the origin leaves the residual below, and its sign opposes "
-         "the current change (more current at equal overdrive needs less gate, "
-         "so the cc shift falls short).\n\n"
-      << "| kind | cc error / shift, low V_DS | fit residual (mV) | ΔI at equal "
+      << (cc ? "3. The delvto that meets the request differs from it in "
+               "proportion to the shift (a least-squares line through the "
+               "origin leaves the residual below), with the sign of the "
+               "current change: more current at equal overdrive needs more "
+               "delvto.\n\n"
+             : "3. The cc error is proportional to the shift: a least-squares "
+               "line through the origin leaves the residual below, and its sign "
+               "opposes the current change (more current at equal overdrive "
+               "needs less gate, so the cc shift falls short).\n\n")
+      << "| kind | " << (cc ? "(delvto − request) / request" : "cc error / shift")
+      << " | fit residual (mV) | ΔI at equal "
          "vgsteff, largest + shift | sign agrees |\n|---|---|---|---|---|\n";
   for (const auto &kind : o.kinds) {
     Range slope, dI;
@@ -588,16 +635,14 @@ std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
     for (size_t di = 0; di < r.devices.size(); ++di) {
       if (r.devices[di].model != kind)
         continue;
-      for (double t : o.tempsC)
-        for (double v : o.vdsV) {
-          MobilityTerm m = mobilityTerm(r, di, t, v);
-          any = true;
-          if (v == lowVds)
-            slope.add(m.fit.slope);
-          resid = std::max(resid, m.fit.maxResidual);
-          dI.add(m.currentChangeAtMax);
-          agree = agree && m.signsAgree;
-        }
+      for (double t : o.tempsC) {
+        MobilityTerm m = mobilityTerm(r, di, t, lowVds);
+        any = true;
+        slope.add(m.fit.slope);
+        resid = std::max(resid, m.fit.maxResidual);
+        dI.add(m.currentChangeAtMax);
+        agree = agree && m.signsAgree;
+      }
     }
     if (!any)
       continue;
@@ -605,18 +650,27 @@ std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
         << fixed(resid, 3) << " | " << dI.text(2, 100) << " % | "
         << (agree ? "yes" : "**no**") << " |\n";
   }
-  out << "\nScaling the applied `delvto` to make the constant-current figure "
-         "match would move BSIM4's threshold by more than requested, so the "
-         "characterisation path is left as it is. The body term plays no part "
-         "(V_BS = 0).\n\n";
+  out << "\n"
+      << (cc ? "A ΔVth from an ageing or mismatch study is a measured shift, so "
+               "the default applies the calibrated delvto: BSIM4's vth0 then "
+               "moves by the request plus the fraction above. "
+               "`--vth-definition model` applies the request to vth0 instead; "
+               "the constant-current figure then misses by a fraction of the "
+               "same size (`yaps vth-check --vth-definition model`, "
+               "reports/vth_check_model.md). "
+             : "Scaling the applied `delvto` to make the constant-current figure "
+               "match is what the default `--vth-definition cc` does. ")
+      << "The body term plays no part (V_BS = 0).\n\n";
 
   out << "## Per device, size and temperature\n\n"
-      << "ΔVth errors in mV (worst over the shifts); \"cc/shift\" is the "
-         "proportional fit's slope at low V_DS; ΔI at equal vgsteff at the "
+      << "Differences in mV (worst over the shifts); \"gap/shift\" is the "
+         "proportional fit's slope of "
+      << (cc ? "delvto − request" : "cc − request")
+      << "; ΔI at equal vgsteff at the "
          "largest positive shift, low V_DS.\n\n"
       << "| kind | W/L (µm) | T (C) | cc Vth at 0, low V_DS (V) | cc low | cc "
-         "high | cc/shift | ΔI equal vgsteff | max g_m | BSIM4 vth | equal "
-         "vgsteff |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
+         "high | gap/shift | ΔI equal vgsteff | max g_m | BSIM4 vth − delvto | "
+         "equal vgsteff − delvto |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (size_t di = 0; di < r.devices.size(); ++di) {
     const auto &d = r.devices[di];
     for (double t : o.tempsC) {

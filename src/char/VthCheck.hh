@@ -6,6 +6,7 @@
 // delvto lines that characterisation uses, and Vth extracted from the I-V
 // curves, so the report proves the path the Liberty tables take.
 
+#include "char/DelvtoMap.hh"
 #include "spice/NgspiceRunner.hh"
 
 #include <map>
@@ -73,6 +74,9 @@ struct VthCheckOptions {
   double vgStop = 1.8, vgStep = 0.005;
   double boundMv = 1.0;             // acceptance at low |V_DS|, constant current
   std::string spiceOptions = "method=gear";
+  // What a request means (DelvtoMap.hh): by default the delvto that moves
+  // the constant-current threshold by it; "model" applies it to vth0.
+  VthDefinition definition = VthDefinition::ConstantCurrent;
 };
 
 // Command-line lists. Errors are UserErrors that name the offending item:
@@ -87,18 +91,24 @@ std::vector<VthDevice> missionDevices(const std::vector<std::string> &kinds);
 
 // The wrapper subckt yaps_dev holding one device as X0.
 std::string wrapperSubckt(const VthDevice &device);
-// One deck per device: all temperatures, shifts and |V_DS| inside.
-spice::DeckJob vthDeck(const VthDevice &device, const VthCheckOptions &options);
+// The size key of a checked device.
+DeviceSize deviceSize(const VthDevice &device);
+// One deck per device and temperature (the applied delvto depends on T):
+// every shift and |V_DS| inside, applied through CellNetlist::delvtoLines
+// with `map`, which must hold the device at that temperature.
+spice::DeckJob vthDeck(const VthDevice &device, double tempC,
+                       const VthCheckOptions &options, const DelvtoMap &map);
 
 // Extracted shifts of one (device, T, |V_DS|, requested shift), in mV, each
 // relative to the unshifted device at the same T and |V_DS|.
 struct VthRow {
   size_t device = 0;
   double tempC = 0, vdsV = 0, requestedMv = 0;
+  double appliedMv = 0;   // the delvto magnitude the request was applied as
   double vthCcV = 0;      // absolute constant-current Vth
   double ccMv = 0;        // constant current
   double gmMv = 0;        // max-gm extrapolation
-  double modelMv = 0;     // BSIM4's own vth output
+  double modelMv = 0;     // BSIM4's own vth output (moves by appliedMv)
   double equalVeffMv = 0; // V_GS step that restores BSIM4's vgsteff at the
                           // unshifted device's constant-current point
   // Relative change of |I_D| between shifted and unshifted device at that
@@ -110,27 +120,31 @@ struct VthCheckResult {
   std::vector<VthDevice> devices;
   std::vector<VthRow> rows;
   size_t decks = 0, decksCached = 0;
+  size_t calibrationDecks = 0; // delvto calibration runs (cc definition)
+  VthDefinition definition = VthDefinition::ConstantCurrent;
   double seconds = 0;
   std::string ngspiceVersion;
   // Worst |extracted − requested| by constant current at the lowest |V_DS|.
   double worstCcLowMv(const std::string &model) const;
-  // Worst |BSIM4 vth shift − requested| over every |V_DS|.
+  // Worst |BSIM4 vth shift − applied delvto| over every |V_DS|.
   double worstModelMv(const std::string &model) const;
   // The acceptance criterion of issue 3: constant current, low |V_DS|.
   bool pass(const VthCheckOptions &options) const;
-  // The proof that delvto applies the requested shift: BSIM4's own vth moves
-  // by the request to within the bound for every kind.
+  // The proof that the delvto lines reach the device: BSIM4's own vth moves
+  // by the applied delvto to within the bound for every kind.
   bool thresholdProofHolds(const VthCheckOptions &options) const;
 };
 
 // Exit status of `yaps vth-check`: 0 when the constant-current bound holds,
-// 3 when it fails while the model-vth proof holds (the known mobility term),
-// 4 when BSIM4's own vth misses the request (the delvto path is wrong).
+// 3 when it fails while the delvto path holds (with --vth-definition model:
+// the mobility term), 4 when BSIM4's own vth misses the applied delvto (the
+// path is wrong).
 int vthCheckExitCode(const VthCheckResult &result, const VthCheckOptions &options);
 
-// Reads the deck results back into rows.
+// Reads the deck results (indexed device-major, then temperature, as
+// runVthCheck builds them) back into rows.
 VthCheckResult analyseVth(const std::vector<VthDevice> &devices,
-                          const VthCheckOptions &options,
+                          const VthCheckOptions &options, const DelvtoMap &map,
                           const std::vector<spice::DeckResult> &results);
 VthCheckResult runVthCheck(const VthCheckOptions &options,
                            const spice::RunnerConfig &runner);

@@ -112,6 +112,13 @@ std::vector<RingNetlist::RingDevice> RingNetlist::devices(RingTopology t) const 
   return out;
 }
 
+std::vector<chr::DeviceSize> RingNetlist::deviceSizes() const {
+  std::vector<chr::CellNetlist> nets;
+  for (const auto &[name, c] : cells_)
+    nets.push_back(c);
+  return chr::deviceSizes(nets);
+}
+
 std::string RingNetlist::subckts() const {
   std::string out;
   for (const auto &[name, c] : cells_)
@@ -128,24 +135,16 @@ std::string RingNetlist::stageLines(RingTopology t) const {
 
 spice::DeckJob buildRingDeck(const RingNetlist &ring, const RingConfig &config,
                              const SupplyPoint &point, const Condition &condition,
+                             const chr::DelvtoMap &map,
                              const DeviceOffsets &mismatch, double periodScale,
                              double stepScale) {
   static const spice::DeckTemplate tmpl = spice::DeckTemplate::load("ring.sp");
   std::string delvto;
+  // Mismatch offsets are threshold magnitudes added to the global request
+  // (CellNetlist::delvtoLines); entries of another topology's devices match
+  // no device here.
   for (const auto &s : ring.stages(config.topology))
-    delvto += ring.cell(s.cell).delvtoLines(s.inst, condition);
-  const auto devs = ring.devices(config.topology);
-  for (const auto &[dev, mv] : mismatch) {
-    if (mv == 0 || std::none_of(devs.begin(), devs.end(),
-                                [&](const auto &d) { return d.name == dev; }))
-      continue;
-    // Offsets are threshold magnitudes: a pfet's |Vthp| rises when its
-    // (negative) delvto falls, as in CellNetlist::delvtoLines.
-    bool nfet = dev.find("nfet") != std::string::npos;
-    double shiftV = (nfet ? mv : -mv) * 1e-3;
-    delvto += "let yaps_dv = @" + dev + "[delvto] + (" + fmt(shiftV) +
-              ")\nalter @" + dev + "[delvto] = yaps_dv\n";
-  }
+    delvto += ring.cell(s.cell).delvtoLines(s.inst, condition, map, &mismatch);
   std::ostringstream enables;
   // SLEEP low and SLEEP_B high: every isolation cell passes its input.
   enables << "vsleep sleep 0 0\nvsleep_b sleep_b 0 " << fmt(point.vpwr) << "\n";

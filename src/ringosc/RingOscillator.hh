@@ -2,6 +2,7 @@
 #pragma once
 
 #include "char/CellNetlist.hh"
+#include "char/DelvtoMap.hh"
 #include "sens/Condition.hh"
 #include "spice/NgspiceRunner.hh"
 
@@ -77,6 +78,8 @@ public:
     double wUm = 0, lUm = 0;
   };
   std::vector<RingDevice> devices(RingTopology t = RingTopology::Standard) const;
+  // The distinct device sizes of every ring cell.
+  std::vector<chr::DeviceSize> deviceSizes() const;
   std::string subckts() const;
   std::string stageLines(RingTopology t) const;
 
@@ -89,8 +92,12 @@ private:
 // periodScale sizes the stop time; stepScale multiplies the step, so that a
 // condition whose ring runs faster or slower keeps point.stepsPerPeriod per
 // period of its own (the energies' step error grew to 0.6 % at 260 steps).
+// Threshold shifts and mismatch offsets are requests that `delvto` turns into
+// applied delvto (chr::DelvtoMap; calibrated for the condition's temperature
+// and deviceSizes()).
 spice::DeckJob buildRingDeck(const RingNetlist &ring, const RingConfig &config,
                              const SupplyPoint &point, const Condition &condition,
+                             const chr::DelvtoMap &delvto,
                              const DeviceOffsets &mismatch = {},
                              double periodScale = 1.0, double stepScale = 1.0);
 

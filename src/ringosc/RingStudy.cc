@@ -33,7 +33,7 @@ std::string f3(double v, const char *f = "%.3f") {
 
 RingStudy::RingStudy(StudyOptions options)
     : options_(std::move(options)), ring_(RingNetlist::loadFromKit()),
-      runner_(options_.runner) {
+      runner_(options_.runner), delvto_(options_.vthDefinition) {
   for (const auto &c : standardConfigs())
     if (options_.configNames.empty() ||
         std::count(options_.configNames.begin(), options_.configNames.end(), c.name))
@@ -80,6 +80,9 @@ Eigen::VectorXd RingStudy::measures(const Eigen::Vector3d &x,
     if (needed.empty() || std::count(needed.begin(), needed.end(), r))
       decks.insert({rows_[r].config, rows_[r].point});
   std::vector<std::pair<int, int>> order(decks.begin(), decks.end());
+  if (x(0) != 0 || x(1) != 0 || !mismatch.empty())
+    chr::calibrateDelvto(delvto_, ring_.deviceSizes(), {toCondition(x).tempC},
+                         options_.runner);
   auto build = [&](double extra) {
     std::vector<spice::DeckJob> jobs;
     for (auto [c, p] : order) {
@@ -91,7 +94,7 @@ Eigen::VectorXd RingStudy::measures(const Eigen::Vector3d &x,
       // follows the predicted period itself (a smooth function of x).
       double ratio = periodRatio(c, p, x);
       double stop = std::pow(std::sqrt(2.0), std::ceil(std::log(1.1 * ratio) / std::log(std::sqrt(2.0))));
-      jobs.push_back(buildRingDeck(ring_, configs_[c], sp, toCondition(x), mismatch,
+      jobs.push_back(buildRingDeck(ring_, configs_[c], sp, toCondition(x), delvto_, mismatch,
                                    extra * stop, ratio));
     }
     return jobs;

@@ -12,6 +12,8 @@ namespace yaps::ro {
 
 struct StudyOptions {
   spice::RunnerConfig runner;
+  // What a requested shift means (chr::DelvtoMap): cc or model.
+  chr::VthDefinition vthDefinition = chr::VthDefinition::ConstantCurrent;
   // Central-difference half steps around an anchor (mV, mV, °C).
   Eigen::Vector3d diffStep{5.0, 5.0, 5.0};
   // Column units of the reported sensitivity matrix (10 mV, 10 mV, 10 °C).
@@ -109,6 +111,8 @@ private:
   std::vector<RingConfig> configs_;
   std::vector<MeasureRow> rows_;
   spice::NgspiceRunner runner_;
+  // Calibrated per temperature as the study reaches it (measures()).
+  mutable chr::DelvtoMap delvto_;
   Eigen::VectorXd nominal_;
   Eigen::MatrixXd jac0_, scaled_;
   std::vector<RankedTriple> ranked_;

@@ -63,7 +63,7 @@ std::string anchorStem(const std::string& cell, const Condition& base,
   std::ostringstream key;
   key.precision(17);
   const chr::CharOptions& o = flow.charOptions;
-  key << "v2|" << decksDigest() << "|" << o.vdd << "|" << o.tstep << "|" << o.options << "|" << o.windowBase
+  key << "v3|" << chr::vthDefinitionName(flow.charOptions.delvto.definition()) << "|" << decksDigest() << "|" << o.vdd << "|" << o.tstep << "|" << o.options << "|" << o.windowBase
       << "|" << o.windowAtMaxLoad << "|" << flow.netlistSource << "|"
       << flow.referenceLiberty;
   for (const auto& [c, f] : flow.netlists) key << "|" << c << "=" << f;
@@ -119,10 +119,11 @@ bool AnchorStore::exists(const std::string& stem) const {
   return fs::exists(dir_ + "/" + stem + ".anchor") && fs::exists(dir_ + "/" + stem + ".lib");
 }
 
-void AnchorStore::save(const std::string& stem, const CellAnchor& a) const {
+void AnchorStore::save(const std::string& stem, const CellAnchor& a,
+                       chr::VthDefinition vth) const {
   fs::create_directories(dir_);
   chr::writeCellLibrary(dir_ + "/" + stem + ".lib", a.header, a.baseCell, a.cell,
-                        a.samples.base, "characterised", {"Yaps anchor base run"});
+                        a.samples.base, vth, "characterised", {"Yaps anchor base run"});
   std::ostringstream os;
   os.precision(17);
   const AnchorSamples& s = a.samples;
@@ -166,6 +167,22 @@ std::vector<chr::CellResult> characterisePairs(
     g->pairIndex.push_back(i);
   }
   const auto t0 = std::chrono::steady_clock::now();
+  // Every condition's delvto calibration in one pool before any plan.
+  {
+    std::vector<std::string> cells;
+    std::vector<double> temps;
+    for (const Group& g : groups) {
+      if (g.condition.dVthnMv == 0 && g.condition.dVthpMv == 0) continue;
+      temps.push_back(g.condition.tempC);
+      for (const auto& c : g.cells)
+        if (std::find(cells.begin(), cells.end(), c) == cells.end()) cells.push_back(c);
+    }
+    std::vector<chr::CellNetlist> nets;
+    for (const auto& c : cells) nets.push_back(chr::loadFlowNetlist(c, flow));
+    chr::DelvtoMap map = flow.charOptions.delvto;
+    chr::calibrateDelvto(map, chr::deviceSizes(nets), temps, flow.runner);
+    for (Group& g : groups) g.options.charOptions.delvto = map;
+  }
   std::vector<spice::DeckJob> jobs;
   for (Group& g : groups) {
     g.plan = chr::planFlow(g.cells, g.options);
@@ -270,7 +287,7 @@ std::vector<std::vector<CellAnchor>> buildAnchors(const std::vector<std::string>
                                        "differ in entry count");
       *vecs[j] = ev.values;
     }
-    store.save(anchorStem(a.cell, bases[b], steps, flow), a);
+    store.save(anchorStem(a.cell, bases[b], steps, flow), a, flow.charOptions.delvto.definition());
   }
   return out;
 }

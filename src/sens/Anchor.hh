@@ -47,7 +47,7 @@ class AnchorStore {
 public:
   explicit AnchorStore(std::string dir) : dir_(std::move(dir)) {}
   std::optional<CellAnchor> load(const std::string& stem) const;
-  void save(const std::string& stem, const CellAnchor& anchor) const;
+  void save(const std::string& stem, const CellAnchor& anchor, chr::VthDefinition vth) const;
   bool exists(const std::string& stem) const;
   const std::string& dir() const { return dir_; }
 

@@ -452,7 +452,8 @@ PredictRunResult predictToLiberty(const std::vector<std::string>& cells,
     }
     if (so.kvtSign != 1.0) note << "; PLANTED FAULT kvt sign " << so.kvtSign;
     const std::string path = outDir + "/" + chr::libertyFileName(p.cell, target);
-    chr::writeCellLibrary(path, p.header, p.libertyCell, p.cell, target, "predicted",
+    chr::writeCellLibrary(path, p.header, p.libertyCell, p.cell, target,
+                          flow.charOptions.delvto.definition(), "predicted",
                           {note.str()});
     r.files.push_back(path);
     r.transientsSaved += p.transientsSaved;

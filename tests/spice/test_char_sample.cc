@@ -38,7 +38,8 @@ protected:
                                       c.shortName, fo.charOptions.condition))
                              .string();
       chr::writeCellLibrary(path, result_->header, c.cell, c.shortName,
-                            fo.charOptions.condition, "characterised");
+                            fo.charOptions.condition,
+                            fo.charOptions.delvto.definition(), "characterised");
       files_->push_back(path);
     }
   }

@@ -174,6 +174,12 @@ std::pair<double, double> chainDelayError(const std::string &lib, const std::str
       {"in", {0, 10, 2 - kRampNs / 2}}, {"sleep_b", {1}}, {"sleep", {0}}};
   chr::GateDeckOptions o;
   o.condition = condition;
+  if (condition.dVthnMv != 0 || condition.dVthpMv != 0) {
+    // The same calibrated delvto the characterisation applied (DelvtoMap.hh).
+    spice::RunnerConfig rc;
+    if (const char *cache = std::getenv("YAPS_CACHE")) rc.cacheDir = cache;
+    chr::calibrateDelvto(o.delvto, chr::gateDeviceSizes(g), {condition.tempC}, rc);
+  }
   o.vdd = kVdd;
   o.rampNs = kRampNs;
   o.loadPf = 0.01;

@@ -46,7 +46,8 @@ std::vector<std::pair<std::string, std::string>> writtenLibraries() {
   const Condition nominal;
   for (const auto &c : r.cells) {
     std::string path = (workDir() / chr::libertyFileName(c.shortName, nominal)).string();
-    chr::writeCellLibrary(path, r.header, c.cell, c.shortName, nominal, "characterised");
+    chr::writeCellLibrary(path, r.header, c.cell, c.shortName, nominal,
+                          chr::VthDefinition::ConstantCurrent, "characterised");
     libs.push_back({c.shortName, path});
   }
   for (const auto &cell : chr::missionCells())

@@ -1,10 +1,10 @@
 // SPDX-License-Identifier: Apache-2.0
 // A reduced `yaps vth-check`: one size per device kind, shifts -30/0/+30 mV at
-// -40, 125 and 25 C, through the same deck and delvto lines as the full run.
-// It asserts the proof (BSIM4's own vth moves by the request) and that the
-// constant-current figures are finite and move with the request; it does not
-// assert the 1 mV constant-current bound, which the full run reports as FAIL
-// (reports/vth_check.md).
+// -40, 125 and 25 C, through the same calibration, deck and delvto lines as
+// the full run. It asserts issue 3's bound (constant-current shift within
+// 1 mV of the request at low V_DS), the path (BSIM4's own vth moves by the
+// applied delvto), and that the calibration moves delvto the way the
+// mobility term says (pfet more than the request, nfet less).
 #include "char/VthCheck.hh"
 
 #include <gtest/gtest.h>
@@ -20,7 +20,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-TEST(VthCheckReduced, ModelVthMovesByTheRequestAndCcFollowsIt) {
+TEST(VthCheckReduced, ConstantCurrentShiftMeetsTheRequestWithinOneMillivolt) {
   if (!std::getenv("PDK_ROOT"))
     GTEST_SKIP() << "PDK_ROOT is not set";
   VthCheckOptions o;
@@ -34,27 +34,50 @@ TEST(VthCheckReduced, ModelVthMovesByTheRequestAndCcFollowsIt) {
     if (seen.insert(d.model).second)
       devices.push_back(d);
   ASSERT_EQ(devices.size(), 3u);
-  std::vector<spice::DeckJob> jobs;
-  for (const auto &d : devices)
-    jobs.push_back(vthDeck(d, o));
   spice::RunnerConfig rc;
   rc.jobs = 2;
   if (const char *cache = std::getenv("YAPS_CACHE"))
     rc.cacheDir = cache;
+  DelvtoMap map;
+  std::vector<DeviceSize> sizes;
+  for (const auto &d : devices)
+    sizes.push_back(deviceSize(d));
+  calibrateDelvto(map, sizes, o.tempsC, rc);
+  ASSERT_EQ(map.curves().size(), 9u);
+  std::vector<spice::DeckJob> jobs;
+  for (const auto &d : devices)
+    for (double t : o.tempsC)
+      jobs.push_back(vthDeck(d, t, o, map));
   spice::NgspiceRunner runner(rc);
-  VthCheckResult r = analyseVth(devices, o, runner.run(jobs));
+  VthCheckResult r = analyseVth(devices, o, map, runner.run(jobs));
   ASSERT_EQ(r.rows.size(), 3u * 3 * 3 * 2);
 
-  for (const auto &d : devices)
+  for (const auto &d : devices) {
     EXPECT_LE(r.worstModelMv(d.model), o.boundMv) << d.model;
+    EXPECT_LE(r.worstCcLowMv(d.model), o.boundMv) << d.model;
+  }
   EXPECT_TRUE(r.thresholdProofHolds(o));
+  EXPECT_TRUE(r.pass(o));
+  EXPECT_EQ(vthCheckExitCode(r, o), 0);
 
   for (const auto &row : r.rows) {
     const std::string what = devices[row.device].model + " T=" +
                              std::to_string(row.tempC) + " Vds=" +
                              std::to_string(row.vdsV) + " shift " +
                              std::to_string(row.requestedMv);
-    EXPECT_NEAR(row.modelMv, row.requestedMv, o.boundMv) << what;
+    EXPECT_NEAR(row.modelMv, row.appliedMv, o.boundMv) << what;
+    if (row.vdsV < 0.1) {
+      EXPECT_NEAR(row.ccMv, row.requestedMv, o.boundMv) << what;
+    }
+    // The mobility term (reports/vth_check.md): delvto raises the hvt pfet's
+    // current at equal overdrive, so it needs more delvto than the request
+    // (5-14 %); the nfets less (1-3 %).
+    const bool pfet = devices[row.device].isPfet();
+    if (row.requestedMv != 0) {
+      double ratio = row.appliedMv / row.requestedMv;
+      EXPECT_TRUE(pfet ? ratio > 1.03 && ratio < 1.25 : ratio > 0.95 && ratio < 0.999)
+          << what << " delvto/request " << ratio;
+    }
     ASSERT_TRUE(std::isfinite(row.ccMv)) << what;
     ASSERT_TRUE(std::isfinite(row.gmMv)) << what;
     ASSERT_TRUE(std::isfinite(row.vthCcV)) << what;
@@ -85,7 +108,8 @@ TEST(VthCheckReduced, ModelVthMovesByTheRequestAndCcFollowsIt) {
   EXPECT_NE(text.find(r.pass(o) ? "Constant-current criterion: PASS"
                                 : "Constant-current criterion: **FAIL**"),
             std::string::npos);
-  EXPECT_NE(text.find("Threshold proof, BSIM4's own `vth` within 1 mV: PASS"),
+  EXPECT_NE(text.find("Path proof, BSIM4's own `vth` moves by the applied delvto "
+                      "within 1 mV: PASS"),
             std::string::npos);
 }
 

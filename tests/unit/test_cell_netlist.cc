@@ -1,5 +1,6 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "char/CellNetlist.hh"
+#include "char/DelvtoMap.hh"
 #include "util/Message.hh"
 
 #include <gtest/gtest.h>
@@ -35,14 +36,44 @@ TEST(CellNetlist, ParsesPortsDevicesAndSizes) {
 
 TEST(CellNetlist, DelvtoLinesRaiseBothThresholdMagnitudes) {
   CellNetlist n = CellNetlist::parse(kNetlist, "sky130_fd_sc_hd__test_inv", "case");
-  std::string lines = n.delvtoLines("xdut", Condition{20, 30, 25});
+  const DelvtoMap model(VthDefinition::Model);
+  std::string lines = n.delvtoLines("xdut", Condition{20, 30, 25}, model);
   // nfet: +20 mV added; pfet: |Vthp| up 30 mV, so 30 mV subtracted (BSIM4
   // pMOS thresholds are negative).
   EXPECT_NE(lines.find("@m.xdut.x0.msky130_fd_pr__nfet_01v8[delvto] + (0.02)"),
             std::string::npos) << lines;
   EXPECT_NE(lines.find("@m.xdut.x1.msky130_fd_pr__pfet_01v8_hvt[delvto] + (-0.03)"),
             std::string::npos) << lines;
-  EXPECT_EQ(n.delvtoLines("xdut", Condition{0, 0, 85}), "");
+  EXPECT_EQ(n.delvtoLines("xdut", Condition{0, 0, 85}, model), "");
+  // A mismatch offset adds to the device's request.
+  std::map<std::string, double> extra{{"m.xdut.x1.msky130_fd_pr__pfet_01v8_hvt", 5}};
+  EXPECT_NE(n.delvtoLines("xdut", Condition{20, 30, 25}, model, &extra)
+                .find("[delvto] + (-0.035)"),
+            std::string::npos);
+}
+
+// The cc definition applies the calibrated delvto: a device whose measured
+// threshold moves by 0.8 of delvto (nfet) or 1.25 of it (pfet) gets 25 mV
+// and 16 mV for a 20 mV request; without a calibration at that temperature
+// the lines are an internal error, not a silent uncalibrated shift.
+TEST(CellNetlist, DelvtoLinesApplyTheCalibratedDelvto) {
+  CellNetlist n = CellNetlist::parse(kNetlist, "sky130_fd_sc_hd__test_inv", "case");
+  auto curve = [](double slope) {
+    DelvtoCurve c;
+    for (int k = -8; k <= 8; ++k) {
+      c.appliedMv.push_back(25.0 * k);
+      c.measuredMv.push_back(slope * 25.0 * k);
+    }
+    return c;
+  };
+  DelvtoMap map;
+  map.add(DeviceSize{"sky130_fd_pr__nfet_01v8", 0.42, 0.15}, 60, curve(0.8));
+  map.add(DeviceSize{"sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15}, 60, curve(1.25));
+  std::string lines = n.delvtoLines("xdut", Condition{20, 20, 60}, map);
+  EXPECT_NE(lines.find("nfet_01v8[delvto] + (0.025)"), std::string::npos) << lines;
+  EXPECT_NE(lines.find("pfet_01v8_hvt[delvto] + (-0.016)"), std::string::npos) << lines;
+  EXPECT_THROW(n.delvtoLines("xdut", Condition{20, 20, 61}, map), InternalError);
+  EXPECT_EQ(n.delvtoLines("xdut", Condition{0, 0, 61}, map), "");
 }
 
 // Junction estimate: contacted diffusion (0.29 µm) on ports and gate-driven

@@ -48,6 +48,9 @@ TEST(GateDeck, CarriesTheConditionOnEveryInstance) {
   chr::GateNetlist g = chr::parseGateVerilog(chainText());
   chr::GateDeckOptions o;
   o.condition = Condition{20, -10, 108};
+  // Uncalibrated (the cc definition without its calibration): an error.
+  EXPECT_THROW(chr::gateDeck(g, {{"in", {0, 10, 2}}}, o, "", "x", "t"), InternalError);
+  o.delvto = chr::DelvtoMap(chr::VthDefinition::Model);
   const std::string deck = chr::gateDeck(g, {{"in", {0, 10, 2}}}, o, "", "x", "t");
   EXPECT_NE(deck.find(".temp 108"), std::string::npos);
   for (const char* x : {"@m.xu1.", "@m.xu2.", "@m.xu3."})

@@ -120,7 +120,8 @@ void storeAnchor(const chr::FlowOptions& flow, const Condition& base, const Anch
                                      &a.samples.tempMinus};
   for (Eigen::VectorXd& m : a.samples.mixed) v.push_back(&m);
   for (size_t j = 0; j < cs.size(); ++j) *v[j] = flattenCell(cellAt(cs[j]), kCell).values;
-  AnchorStore(anchorDir(flow)).save(anchorStem(kCell, base, steps, flow), a);
+  AnchorStore(anchorDir(flow)).save(anchorStem(kCell, base, steps, flow), a,
+                                    flow.charOptions.delvto.definition());
 }
 
 struct SurrogateFixture : ::testing::Test {

@@ -178,12 +178,15 @@ TEST(VthExtract, ExitCodeSeparatesCcFailureFromABrokenShift) {
   VthRow row;
   row.vdsV = 0.05;
   row.requestedMv = 30;
-  row.modelMv = 30;
+  row.appliedMv = 33; // the calibrated delvto of a pfet_01v8_hvt
+  row.modelMv = 33;
   row.ccMv = 30.5;
   r.rows = {row};
   EXPECT_EQ(vthCheckExitCode(r, o), 0);
   r.rows[0].ccMv = 27;
   EXPECT_EQ(vthCheckExitCode(r, o), 3);
-  r.rows[0].modelMv = 28;
+  // BSIM4's vth moving by the request instead of the applied delvto means
+  // the delvto lines did not reach the device as written.
+  r.rows[0].modelMv = 30;
   EXPECT_EQ(vthCheckExitCode(r, o), 4);
 }
