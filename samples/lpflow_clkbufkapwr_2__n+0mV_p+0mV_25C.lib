@@ -2,6 +2,7 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
   /*
     Yaps characterised model of lpflow_clkbufkapwr_2 at dVthn = +0 mV, dVthp = +0 mV, T = 25 C
     Every value comes from ngspice runs of the kit's transistor netlist (sky130 tt models).
+    Threshold shifts move each device's constant-current threshold (100 nA*W/L at |Vds| = 50 mV) by the request, through calibrated delvto.
   */
   define(yaps_condition, library, string);
   define(yaps_origin, library, string);
@@ -26,7 +27,7 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 1.5;
-  yaps_condition : "dvthn=0mV dvthp=0mV temp=25C";
+  yaps_condition : "dvthn=0mV dvthp=0mV temp=25C vth=cc";
   yaps_origin : "characterised";
   voltage_map("VPWR", 1.8);
   voltage_map("KAPWR", 1.8);

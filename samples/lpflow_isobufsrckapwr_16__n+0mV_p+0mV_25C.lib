@@ -4,6 +4,7 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
     Every value comes from ngspice runs of the kit's transistor netlist (sky130 tt models).
     Input-pin internal_power: one group per state that holds the output (its `when`, the energy measured there), and one whose `when` is the states in which the pin switches the output:
     that group holds exactly the hidden energy the output arcs' internal_power is net of, so a toggle that switches the output costs hidden + arc = the whole supply energy, once (docs/energy.md).
+    Threshold shifts move each device's constant-current threshold (100 nA*W/L at |Vds| = 50 mV) by the request, through calibrated delvto.
   */
   define(yaps_condition, library, string);
   define(yaps_origin, library, string);
@@ -28,7 +29,7 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 1.5;
-  yaps_condition : "dvthn=0mV dvthp=0mV temp=25C";
+  yaps_condition : "dvthn=0mV dvthp=0mV temp=25C vth=cc";
   yaps_origin : "characterised";
   voltage_map("VPWR", 1.8);
   voltage_map("KAPWR", 1.8);

@@ -406,7 +406,9 @@ void writeMergedLibrary(const std::vector<std::string> &modelPaths,
   std::vector<Cell> cells = first.cells;
   for (size_t i = 1; i < modelPaths.size(); ++i) {
     ModelFile f = readModelFile(modelPaths[i]);
-    if (f.condition.toVector() != first.condition.toVector() || f.vth != first.vth)
+    // The definition matters only where a threshold is shifted.
+    const bool shifted = first.condition.dVthnMv != 0 || first.condition.dVthpMv != 0;
+    if (f.condition.toVector() != first.condition.toVector() || (shifted && f.vth != first.vth))
       throw UserError("CHK", 7, "merge: " + f.path + " has another condition than " +
                                     first.path);
     if (f.header.timeUnit != header.timeUnit ||

@@ -30,10 +30,17 @@ build/yaps plan --cells all --conditions conds.txt --out plan            # job l
 
 - `--cells`: `all` or a comma list of `lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_4,
   lpflow_isobufsrckapwr_16, lpflow_clkbufkapwr_2, lpflow_clkinvkapwr_8, lpflow_inputisolatch_1`.
-- `--dvthn`, `--dvthp` in mV (|x| ≤ 300). A positive shift raises |Vth| of that polarity: it is added to the
-  `delvto` the kit already sets on every nfet_01v8/special_nfet_01v8 and subtracted from the one on every
-  pfet_01v8_hvt (a pMOS threshold is negative in BSIM4). `--temp` in °C; outside −40..125 °C a warning is printed
-  and every Liberty written carries a comment and `yaps_model_extrapolation : "true"`.
+- `--dvthn`, `--dvthp` in mV (|x| ≤ 300). A positive shift raises |Vth| of that polarity. By default
+  (`--vth-definition cc`) a shift is what a measurement sees: each device's constant-current threshold
+  (|V_GS| at 100 nA·W/L, |V_DS| = 50 mV) moves by the request. BSIM4's `delvto` does not do that by itself
+  (with `mobMod = 0` it also moves the mobility; the cc threshold moves 1–3% less on the nfets and 6–14% less on
+  pfet_01v8_hvt), so Yaps calibrates: per device kind, size and temperature one small ngspice deck
+  (`decks/vth_calibrate.sp`, cached) measures that threshold over a delvto grid, and the delvto that meets the
+  request is added to the one the kit sets on every nfet_01v8/special_nfet_01v8 and subtracted from the one on
+  every pfet_01v8_hvt (a pMOS threshold is negative in BSIM4). `--vth-definition model` applies the request as
+  delvto itself (BSIM4's vth0). Liberty files name it in `yaps_condition` (`vth=cc`). `--temp` in °C; outside
+  −40..125 °C a warning is printed and every Liberty written carries a comment and
+  `yaps_model_extrapolation : "true"`.
 - `--jobs N` ngspice processes (default: the cores this process may use); `--cache DIR` (default `.cache/ngspice`
   or `$YAPS_CACHE`; keyed by SHA-256 of deck text + ngspice version), `--no-cache`, `--keep` (keep decks and
   ngspice logs); `--netlist CELL=FILE` takes a cell's subckt from another SPICE file (planted faults);
@@ -67,15 +74,14 @@ Liberty byte-identical to the in-process pool's. `cmake --build build --target b
 ### Threshold check (`yaps vth-check`)
 
 `yaps vth-check [--out reports/vth_check.md] [--shifts -60,-30,-10,0,10,30,60] [--temps -40,25,125]
-[--kinds nfet_01v8,special_nfet_01v8,pfet_01v8_hvt] [--jobs N] [--cache DIR | --no-cache]` sweeps V_GS of every
-device kind and size the seven cells use, with each shift applied through `CellNetlist::delvtoLines` (the
-characterisation's own `delvto` path), and extracts ΔVth by constant current (100 nA·W/L), max g_m, BSIM4's own
-`vth` and equal `vgsteff` (docs/vth_check.md). Exit status: **0** when the issue-3 bound (constant current,
-|V_DS| = 50 mV, ≤ 1 mV) holds; **3** when it fails while BSIM4's own `vth` moves by the request within 1 mV (the
-proof that the shift is applied); **4** when that proof fails, i.e. the `delvto` path is wrong. Today it exits 3:
-the constant-current figures miss by up to 1.7 mV (nfet) and 8.5 mV (pfet_01v8_hvt) through the `mobMod = 0`
-mobility term, measured and explained in reports/vth_check.md; the bound is not widened. A full run took 51.7 s on 2 cores
-(`taskset -c 0,1 ... --jobs 2 --no-cache`, shared machine at load average 12.4).
+[--kinds nfet_01v8,special_nfet_01v8,pfet_01v8_hvt] [--vth-definition cc|model] [--jobs N] [--cache DIR | --no-cache]`
+sweeps V_GS of every device kind and size the seven cells use, with each shift applied through
+`CellNetlist::delvtoLines` and the delvto calibration (the characterisation's own path), and extracts ΔVth by
+constant current (100 nA·W/L), max g_m, BSIM4's own `vth` and equal `vgsteff` (docs/vth_check.md). Exit status:
+**0** when the issue-3 bound (constant current, |V_DS| = 50 mV, ≤ 1 mV) holds; **3** when it fails while BSIM4's
+own `vth` moves by the applied delvto within 1 mV; **4** when that fails, i.e. the `delvto` lines do not reach the
+device. It exits 0: worst 0.003 mV (reports/vth_check.md). With `--vth-definition model` it exits 3 (1.66 mV nfet,
+1.81 mV special_nfet, 8.45 mV pfet_01v8_hvt: the mobility term, reports/vth_check_model.md).
 
 ## Layout
 

@@ -6,8 +6,10 @@
 and `lpflow_inputiso0p_1` between them (three inversions, odd). SLEEP = 0 and
 SLEEP_B = VPWR make every isolation cell pass. The inverters' pull-ups hang on
 KAPWR, everything else on VPWR; the n-well (VPB) sits at the higher of the two.
-Threshold shifts go through `CellNetlist::delvtoLines` on every stage instance,
-mismatch through extra per-device delvto lines.
+Threshold shifts go through `CellNetlist::delvtoLines` on every stage instance;
+a chip's mismatch offset adds to its device's request, and both become delvto
+through the same calibration (docs/vth_check.md: by default a request moves the
+constant-current threshold), calibrated for each temperature the study reaches.
 
 Measures per deck: frequency over 20 cycles after 2 settling cycles (crossings
 of VPWR/2 on node n0), and the energy per cycle drawn from VPWR and from KAPWR,

@@ -1,7 +1,8 @@
 <!-- SPDX-License-Identifier: Apache-2.0 -->
 # Sensitivity and inverse-problem maths (`src/sens/`, `src/ringosc/`)
 
-**Units.** ΔVthn, ΔVthp in mV (the deck layer's delvto shift; ΔVthp counts as a
+**Units.** ΔVthn, ΔVthp in mV (the requested shift of each device's constant-current
+threshold, applied as calibrated delvto, docs/vth_check.md; ΔVthp counts as a
 shift of |Vthp| unless `BasisConstants::pmosShiftSign = −1`), T in °C, Tr = 25 °C.
 Distances are scaled: d = ‖(ΔVthn/10 mV, ΔVthp/10 mV, ΔT/10 °C)‖₂ (`ConditionScale`).
 T outside −40…125 °C is flagged as extrapolation.
