@@ -3,6 +3,7 @@
 
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
+#include "util/Text.hh"
 
 #include <algorithm>
 #include <cmath>
@@ -15,11 +16,7 @@ namespace {
 
 const char *kPrefix = "sky130_fd_pr__";
 
-std::string num(double v) {
-  char buf[64];
-  std::snprintf(buf, sizeof buf, "%.9g", v);
-  return buf;
-}
+std::string num(double v) { return formatNumber(v, 9); }
 
 std::string shortModel(const std::string &model) {
   return model.rfind(kPrefix, 0) == 0 ? model.substr(std::string(kPrefix).size())

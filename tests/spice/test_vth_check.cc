@@ -1,10 +1,11 @@
 // SPDX-License-Identifier: Apache-2.0
-// A reduced `yaps vth-check`: one size per device kind, shifts -30/0/+30 mV at
-// -40, 125 and 25 C, through the same calibration, deck and delvto lines as
-// the full run. It asserts issue 3's bound (constant-current shift within
-// 1 mV of the request at low V_DS), the path (BSIM4's own vth moves by the
-// applied delvto), and that the calibration moves delvto the way the
-// mobility term says (pfet more than the request, nfet less).
+// The full `yaps vth-check` (every device kind and size of the seven cells,
+// shifts -60..+60 mV, -40/125/25 C; about 20 s on 2 cores) through the same
+// calibration, deck and delvto lines as characterisation. It asserts issue
+// 3's bound (constant-current shift within 1 mV of the request at low V_DS),
+// the path (BSIM4's own vth moves by the applied delvto), and that the
+// calibration moves delvto the way the mobility term says (pfet more than the
+// request, nfet less).
 #include "char/VthCheck.hh"
 
 #include <gtest/gtest.h>
@@ -20,37 +21,22 @@ namespace fs = std::filesystem;
 
 namespace {
 
-TEST(VthCheckReduced, ConstantCurrentShiftMeetsTheRequestWithinOneMillivolt) {
+TEST(VthCheck, ConstantCurrentShiftMeetsTheRequestWithinOneMillivolt) {
   if (!std::getenv("PDK_ROOT"))
     GTEST_SKIP() << "PDK_ROOT is not set";
   VthCheckOptions o;
-  o.shiftsMv = {-30, 0, 30};
-  // Not in ascending order, and 25 C last: a deck that ignored the
-  // temperature list would show here as Vth not falling with T.
+  // Not in ascending order, and 25 C last: a deck that ignored its
+  // temperature would show here as Vth not falling with T.
   o.tempsC = {-40, 125, 25};
-  std::vector<VthDevice> devices;
-  std::set<std::string> seen;
-  for (const auto &d : missionDevices(o.kinds))
-    if (seen.insert(d.model).second)
-      devices.push_back(d);
-  ASSERT_EQ(devices.size(), 3u);
   spice::RunnerConfig rc;
   rc.jobs = 2;
   if (const char *cache = std::getenv("YAPS_CACHE"))
     rc.cacheDir = cache;
-  DelvtoMap map;
-  std::vector<DeviceSize> sizes;
-  for (const auto &d : devices)
-    sizes.push_back(deviceSize(d));
-  calibrateDelvto(map, sizes, o.tempsC, rc);
-  ASSERT_EQ(map.curves().size(), 9u);
-  std::vector<spice::DeckJob> jobs;
-  for (const auto &d : devices)
-    for (double t : o.tempsC)
-      jobs.push_back(vthDeck(d, t, o, map));
-  spice::NgspiceRunner runner(rc);
-  VthCheckResult r = analyseVth(devices, o, map, runner.run(jobs));
-  ASSERT_EQ(r.rows.size(), 3u * 3 * 3 * 2);
+  VthCheckResult r = runVthCheck(o, rc);
+  const std::vector<VthDevice> &devices = r.devices;
+  ASSERT_EQ(devices.size(), 7u);
+  EXPECT_EQ(r.calibrationDecks, 7u * 3);
+  ASSERT_EQ(r.rows.size(), 7u * 3 * 7 * 2);
 
   for (const auto &d : devices) {
     EXPECT_LE(r.worstModelMv(d.model), o.boundMv) << d.model;
@@ -111,6 +97,33 @@ TEST(VthCheckReduced, ConstantCurrentShiftMeetsTheRequestWithinOneMillivolt) {
   EXPECT_NE(text.find("Path proof, BSIM4's own `vth` moves by the applied delvto "
                       "within 1 mV: PASS"),
             std::string::npos);
+}
+
+} // namespace
+
+namespace {
+
+// The same sweep with delvto = request (--vth-definition model) misses the
+// bound on pfet_01v8_hvt by the mobility term: the calibration is what meets
+// it, and the check can tell.
+TEST(VthCheck, ModelDefinitionMissesTheConstantCurrentBound) {
+  if (!std::getenv("PDK_ROOT"))
+    GTEST_SKIP() << "PDK_ROOT is not set";
+  VthCheckOptions o;
+  o.definition = VthDefinition::Model;
+  o.kinds = {"sky130_fd_pr__pfet_01v8_hvt"};
+  o.shiftsMv = {0, 60};
+  o.tempsC = {125};
+  spice::RunnerConfig rc;
+  rc.jobs = 2;
+  if (const char *cache = std::getenv("YAPS_CACHE"))
+    rc.cacheDir = cache;
+  VthCheckResult r = runVthCheck(o, rc);
+  EXPECT_EQ(r.calibrationDecks, 0u);
+  // Measured 7.8-8.5 mV short at +60 mV, 125 C (reports/vth_check_model.md).
+  EXPECT_GT(r.worstCcLowMv(o.kinds[0]), 5.0);
+  EXPECT_TRUE(r.thresholdProofHolds(o));
+  EXPECT_EQ(vthCheckExitCode(r, o), 3);
 }
 
 } // namespace

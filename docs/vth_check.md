@@ -66,9 +66,10 @@ gives a gap proportional to the shift with the sign of ΔI.
 - `tests/unit/test_vth_extract.cc`: extraction on synthetic curves, list parsing errors, proportional fit, exit codes.
 - `tests/unit/test_delvto_map.cc`: the calibration's inversion (cubic curve, off-grid requests), out-of-range and
   uncalibrated requests, reading a calibration result, the `vth=` field.
-- `tests/spice/test_vth_check.cc`: reduced run (one size per kind, −30/0/+30 mV, −40/125/25 °C): the cc bound
+- `tests/spice/test_vth_check.cc`: the full check (every kind and size, −60..+60 mV, −40/125/25 °C): the cc bound
   (≤ 1 mV) on every row, BSIM4 `vth` moving by the applied delvto, the applied/requested ratio of each polarity
-  (pfet > 1.03, nfet < 0.999), cc Vth falling with T (the temperature reaches the model).
+  (pfet > 1.03, nfet < 0.999), cc Vth falling with T (the temperature reaches the model); and the model
+  definition on pfet_01v8_hvt at +60 mV, 125 °C missing the bound by more than 5 mV (exit 3).
 - `tests/spice/test_vth_sign.cc`: lpflow_clkbufkapwr_2 characterised at (0,0,25), (+30,0,25), (0,+30,25): +ΔVthn
   lengthens cell_fall and +ΔVthp cell_rise at the fastest input slew, every load; both cut cell_leakage_power.
 - `tests/spice/test_vth_extrapolation.cc`: `yaps char --temp 150` warns `[WARNING CLI-0013]` and its Liberty carries
