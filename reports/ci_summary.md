@@ -27,9 +27,9 @@ whole `bash .ci/run` on 2 cores with a fresh cache.
 
 | check | figure | bound |
 |---|---|---|
-| held-out points (3, seed 11), worst timing/power entry vs direct ngspice | 0.48% (median 0.007%, 882 entries) | 5% or the measured noise |
+| held-out points (3, seed 11), worst timing/power entry vs direct ngspice | 0.45% (882 entries) | 5% or the measured noise |
 | kvt sign flipped, same check, entries served by the basis models | FAIL, worst entry basis-served | must fail |
-| chain of three clkbufkapwr_2, Liberty predicted at (+37.5 mV, −41.5 mV, 108 °C), STA vs ngspice | −2.35% rising launch, −0.09% falling | 10% |
+| chain of three clkbufkapwr_2, Liberty predicted at (+37.5 mV, −41.5 mV, 108 °C), STA vs ngspice | −2.35% rising launch, −0.08% falling | 10% |
 
 All seven cells, 8 held-out points (reports/validate.md, not in CI for time): worst 4.30% over 32 544 entries.
 
@@ -40,8 +40,20 @@ Yosys maps each cell's function onto each of the 7 one-cell libraries and the is
 merged library (ABC uses inputiso0p_1, inputiso1n_1, clkinvkapwr_8 for the plain logic); OpenSTA reads the
 merged library with no warning.
 
+## Threshold shifts (`VthCheck.*`, the full `yaps vth-check`)
+
+Every device kind and size of the seven cells, shifts −60..+60 mV at −40/25/125 °C, applied through the
+calibrated delvto (docs/vth_check.md): worst |constant-current ΔVth − request| at |V_DS| = 50 mV 0.003 mV (bound
+1 mV); BSIM4's vth moves by the applied delvto (0.000 mV). With delvto = request (`--vth-definition model`) the same
+check misses by 8.45 mV on pfet_01v8_hvt (asserted > 5 mV at +60 mV, 125 °C).
+
+## Ring oscillators (`RingStudy.RecoversTheFourInjectedSets`, reduced)
+
+The four injected sets recovered within 0.0035 mV / 0.0025 °C (kapwr_low + vpwr_low, shifts as measured
+constant-current shifts).
+
 ## Time (clean clone, `taskset -c 0,1 bash .ci/run`, 2026-12-16)
 
-27 min 0 s wall including the build; ctest 1305 s: RingStudy 932 s, StaProof.PredictedChain (builds the
-clkbufkapwr_2 base set, 33 runs at 2 ps) 186 s, StaProof.ReportPower 51 s, SampleChar 42 s, the pull-down
-fault 22 s, SurrogateSpice 20 s; 129 passed, 0 failed.
+27 min 5 s wall including the build; ctest 1377 s: RingStudy 895 s, StaProof.PredictedChain (builds the
+clkbufkapwr_2 base set, 33 runs at 2 ps, and its delvto calibrations) 267 s, StaProof.ReportPower 41 s,
+SurrogateSpice 35 s, SampleChar 33 s, VthCheck 30 s, the pull-down fault 20 s; 137 passed, 0 failed.
