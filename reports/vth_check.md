@@ -1,6 +1,6 @@
 # Threshold-shift check (`yaps vth-check`)
 
-Every number below comes from our own ngspice runs (** ngspice-45 : Circuit level simulation program, models `combined/sky130.lib.spice` section `tt`): 21 sweep decks (21 from cache) after 21 delvto calibration decks, 0.4 s wall time. Threshold definition `cc` (the default): a request is applied as the delvto that moves the constant-current threshold by it, calibrated per device kind, size and temperature. Shifts -60 -30 -10 0 +10 +30 +60 mV; temperatures -40 25 125 C; |V_DS| 0.05 1.8 V. Method: `docs/vth_check.md`.
+Every number below comes from our own ngspice runs (** ngspice-45 : Circuit level simulation program, models `combined/sky130.lib.spice` section `tt`): 21 sweep decks (0 from cache) after 21 delvto calibration decks, 28.1 s wall time. Threshold definition `cc` (the default): a request is applied as the delvto that moves the constant-current threshold by it, calibrated per device kind, size and temperature. Shifts -60 -30 -10 0 +10 +30 +60 mV; temperatures -40 25 125 C; |V_DS| 0.05 1.8 V. Method: `docs/vth_check.md`.
 
 ## Acceptance
 
