@@ -22,6 +22,7 @@ struct ScaleOutArgs {
   std::string out = "out";
   std::string deck;
   std::string netlistSource = "plain";
+  std::string vthDefinition = "cc";
 };
 
 ScaleOutArgs &args() {
@@ -44,6 +45,9 @@ chr::FlowOptions options(const ScaleOutArgs &a, const Condition &c) {
   fo.charOptions.condition = c;
   fo.runner.cacheDir = a.cache;
   fo.netlistSource = a.netlistSource;
+  // plan runs the condition's delvto calibration decks into the cache at
+  // once (they are small); collect reads them back like every deck.
+  fo.charOptions.delvto = chr::DelvtoMap(chr::parseVthDefinition(a.vthDefinition));
   return fo;
 }
 
@@ -117,6 +121,8 @@ void registerScaleOutCommands(CLI::App &app) {
   plan->add_option("--cache", a.cache, "shared cache folder the jobs fill");
   plan->add_option("--netlist-source", a.netlistSource, "plain or extracted")
       ->check(CLI::IsMember({"plain", "extracted"}));
+  plan->add_option("--vth-definition", a.vthDefinition,
+                  "cc (default: shifts move the constant-current threshold) or model");
 
   auto *rd = app.add_subcommand("run-deck", "run one deck of a job list into the cache");
   rd->add_option("deck", a.deck, "deck file written by yaps plan")
@@ -134,6 +140,8 @@ void registerScaleOutCommands(CLI::App &app) {
   col->add_option("--out", a.out, "output folder");
   col->add_option("--netlist-source", a.netlistSource, "plain or extracted")
       ->check(CLI::IsMember({"plain", "extracted"}));
+  col->add_option("--vth-definition", a.vthDefinition,
+                  "cc (default: shifts move the constant-current threshold) or model");
 }
 
 int dispatchScaleOutCommands(CLI::App &app) {
