@@ -383,7 +383,7 @@ void writeRingReport(const std::string &path, const RingStudy &study,
     md << "\n## Averaging over the top m triples (" << rep.chips.size() << " chips)\n\n"
        << "Chip = global (ΔVthn, ΔVthp, ΔT) ~ N(0, " << o.globalSigmaMv << " mV, "
        << o.globalSigmaMv << " mV, " << o.globalSigmaC << " °C) + per-device "
-       << "mismatch through delvto, Pelgrom σ = " << o.pelgromMvUm
+       << "mismatch (a constant-current threshold offset, applied through the calibrated delvto), Pelgrom σ = " << o.pelgromMvUm
        << " mV·µm / sqrt(W·L) on every transistor (e.g. 20 mV for 0.42/0.15) + a "
        << "frequency counter of " << o.counterGateS * 1e3
        << " ms gate (whole counts, random phase). Estimates: the nominal-anchor "

@@ -99,12 +99,16 @@ kapwr_low + vpwr_low triple, 30 iterations, still 0.9 mV away). Chips use the
 nominal-anchor linearisation of each of the top m triples (`averageTopM`), the
 second paper's one-shot estimate.
 
-## Results (reports/ro.md, 2026-12-17, 25 min on two cores)
+## Results (reports/ro.md, 2026-12-16, shifts as constant-current shifts)
 Best triple bal 1.80/1.80 freq, vpwr_low 1.00/1.40 e_vpwr and e_kapwr, cond(A)
-5.4 at the anchor. The four sets are recovered within 0.54 mV and 0.13 °C
+5.4 at the anchor. The four sets are recovered within 0.77 mV and 0.22 °C
 (target 1 mV / 1 °C). The remaining error lies along (+ΔVthn, −ΔVthp): the
-triple's Jacobian near the injected sets has cond 8–92 (5.4 at the anchor), and
-near the solution Newton's steps wander by up to 1.2 mV in that direction,
-which is what an energy jitter of ~0.01 % (measured above) gives through it.
-The reduced CI test (kapwr_low, vpwr_low, first points) recovers them within
-0.13 mV and 0.08 °C (cond 13.4).
+triple's Jacobian near the injected sets has cond 7–80, and near the solution
+Newton's steps wander by up to 2.3 mV in that direction with the residual at
+1e-4, the level an energy jitter of ~0.01 % (measured above) gives. Set
+(−30, 30, 40) never met the 0.1 mV step criterion in 30 iterations (reported
+as not converged, stopped 0.65 mV away); the other three converged in 6–7.
+Before the shifts were calibrated (delvto = request) the same study gave
+0.54 mV / 0.13 °C with all four converged: the difference is that wander, not
+a bias. The reduced CI test (kapwr_low, vpwr_low, first points) recovers them
+within 0.0035 mV and 0.0025 °C (cond 13.4).
