@@ -25,7 +25,7 @@ build/yaps predict --cells all --dvthn 20 --dvthp -10 --temp 85 --out p  # sensi
 build/yaps validate --cells lpflow_clkbufkapwr_2 --points 8 --seed 1     # surrogate against direct runs at held-out points
 build/yaps check --model samples/lpflow_clkbufkapwr_2__n+0mV_p+0mV_25C.lib   # play a model back against direct runs
 build/yaps vth-check --out reports/vth_check.md                          # prove the threshold shift with V_GS sweeps
-build/yaps ro-report --out reports/ro.md                                 # phase 2: ring oscillators, inverse problem (25 min on 2 cores)
+build/yaps ro-report --out reports/ro.md                                 # phase 2: ring oscillators, inverse problem (84 min, 3 workers, busy 8-core host)
 build/yaps plan --cells all --conditions conds.txt --out plan            # job list for GNU parallel / Slurm (then collect)
 ```
 
