@@ -95,11 +95,14 @@ JointFit jointPolynomial(const std::vector<const AnchorSamples*>& anchors,
   std::vector<bool> logged(static_cast<size_t>(entries), false);
   for (Eigen::Index e = 0; e < entries; ++e) {
     if (static_cast<size_t>(e) >= o.logEntry.size() || !o.logEntry[static_cast<size_t>(e)]) continue;
+    // Positive, or (with a floor) no run below -logFloor: a run that small is
+    // noise around zero; a truly negative entry stays fitted in values.
     bool positive = true;
-    for (const Eigen::VectorXd* r : rows) positive = positive && (*r)(e) > 0;
+    for (const Eigen::VectorXd* r : rows) positive = positive && (*r)(e) > -o.logFloor;
     if (!positive) continue;
     logged[static_cast<size_t>(e)] = true;
-    for (Eigen::Index i = 0; i < m; ++i) y(i, e) = a(i, 0) * std::log((*rows[static_cast<size_t>(i)])(e));
+    for (Eigen::Index i = 0; i < m; ++i)
+      y(i, e) = a(i, 0) * std::log(std::max((*rows[static_cast<size_t>(i)])(e), o.logFloor));
   }
   Eigen::RowVectorXd at(k);
   for (Eigen::Index j = 0; j < k; ++j) at(j) = terms[static_cast<size_t>(j)].second(xt);

@@ -25,8 +25,12 @@ struct JointOptions {
   double weightRadius = 0.0;
   bool cubicTemperature = true; // T³ when four or more temperatures are run
   // Per entry: fit log(value) instead of the value (subthreshold leakage is
-  // exponential in the thresholds); only where every run is positive.
+  // exponential in the thresholds); only where every run is positive, or,
+  // with logFloor > 0, no run is below -logFloor, every run taken as at least
+  // logFloor (runs that small are noise around zero: a leakage below the DC
+  // solution's resolution, even slightly negative).
   std::vector<bool> logEntry;
+  double logFloor = 0.0;
 };
 
 struct JointFit {

@@ -352,6 +352,7 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
       JointOptions jo;
       jo.weightRadius = options_.jointWeightRadius;
       jo.cubicTemperature = options_.jointCubicTemperature;
+      jo.logFloor = options_.floorLeakageNw;
       for (const EntryInfo& e : f.anchor.info)
         jo.logEntry.push_back(options_.jointLeakage != "joint" &&
                               e.kind == EntryKind::Leakage);

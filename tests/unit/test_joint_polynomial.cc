@@ -119,3 +119,29 @@ TEST(JointPolynomial, LogEntriesFitExponentialsExactly) {
   EXPECT_NEAR(j.values(0) / f(target, 0), 1.0, 1e-9);
   EXPECT_GT(std::abs(j.values(1) / f(target, 1) - 1.0), 1e-3);
 }
+
+// A leakage entry that sinks into the DC solution's noise at the cold anchor
+// (one run slightly negative, as lpflow_isobufsrc_4 A&SLEEP at -40 C: -1.0e-8
+// nW) is still fitted in log space with those runs taken at the floor; an
+// entry that is truly negative stays fitted in values.
+TEST(JointPolynomial, LogFloorKeepsNoiseRunsButNotNegativeEntries) {
+  const Field f = [](const Condition& c, int e) {
+    const double n = c.dVthnMv, p = c.dVthpMv, t = c.tempC - 25;
+    const double v = 1e-3 * std::exp(-n / 30 - p / 40 + t / 8);
+    return e == 0 ? v : -0.3 + 1e-3 * t;
+  };
+  std::vector<AnchorSamples> a;
+  for (double t : {-15.0, 40.0, 95.0}) a.push_back(sample({0, 0, t}, f, 2, true, 50, 25));
+  a[0].tempMinus(0) = -1e-8; // noise at -40 C
+  JointOptions o;
+  o.logEntry = {true, true};
+  const Condition target{20, -25, 60};
+  JointFit without = jointPolynomial({&a[0], &a[1], &a[2]}, target, o);
+  o.logFloor = 1e-6;
+  JointFit with = jointPolynomial({&a[0], &a[1], &a[2]}, target, o);
+  // In value space the exponential over 1e-8..1 is far off; in log space with
+  // the floor it is close (the floor bends the cold end only).
+  EXPECT_GT(std::abs(without.values(0) / f(target, 0) - 1.0), 0.5);
+  EXPECT_LT(std::abs(with.values(0) / f(target, 0) - 1.0), 0.05);
+  EXPECT_NEAR(with.values(1), f(target, 1), 1e-9);
+}
