@@ -7,9 +7,9 @@ bash scripts/main.sh     # installs missing packages, builds, characterises the 
 bash scripts/test.sh     # installs, builds and runs every test (ctest; unit + ngspice/OpenSTA/Yosys tests)
 ```
 
-CI (`.ci/run` runs the test command): 137 ctest tests, none disabled. Measured on a clean clone with
-`taskset -c 0,1 bash .ci/run`: 27 min 5 s wall including the build, ctest 1377 s (the ring-oscillator study
-895 s, the surrogate's anchors and predicted chain 267 s, the full threshold check 30 s), 137 passed, 0 failed,
+CI (`.ci/run` runs the test command): 138 ctest tests, none disabled. Measured on a clean clone with
+`taskset -c 0,1 bash .ci/run`: 25 min 5 s wall including the build, ctest 1297 s (the ring-oscillator study
+812 s, the surrogate's anchors and predicted chain 280 s, the full threshold check 27 s), 138 passed, 0 failed,
 2026-12-16.
 
 Yaps characterises the sky130_fd_sc_hd lpflow cells with our own ngspice runs and writes Liberty power and timing

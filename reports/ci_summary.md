@@ -54,6 +54,6 @@ constant-current shifts).
 
 ## Time (clean clone, `taskset -c 0,1 bash .ci/run`, 2026-12-16)
 
-27 min 5 s wall including the build; ctest 1377 s: RingStudy 895 s, StaProof.PredictedChain (builds the
-clkbufkapwr_2 base set, 33 runs at 2 ps, and its delvto calibrations) 267 s, StaProof.ReportPower 41 s,
-SurrogateSpice 35 s, SampleChar 33 s, VthCheck 30 s, the pull-down fault 20 s; 137 passed, 0 failed.
+25 min 5 s wall including the build; ctest 1297 s: RingStudy 812 s, StaProof.PredictedChain (builds the
+clkbufkapwr_2 base set, 33 runs at 2 ps, and its delvto calibrations) 280 s, StaProof.ReportPower 43 s,
+SurrogateSpice 33 s, SampleChar 31 s, VthCheck 27 s, the pull-down fault 17 s; 138 passed, 0 failed.
