@@ -79,6 +79,12 @@ FlowPlan planFlow(const std::vector<std::string> &cells,
 
 CellNetlist loadFlowNetlist(const std::string &shortName,
                             const FlowOptions &options) {
+  return CellNetlist::load(flowNetlistPath(shortName, options),
+                           fullCellName(shortName));
+}
+
+std::string flowNetlistPath(const std::string &shortName,
+                            const FlowOptions &options) {
   auto it = options.netlists.find(shortName);
   std::string spiceFile;
   if (it != options.netlists.end())
@@ -94,7 +100,7 @@ CellNetlist loadFlowNetlist(const std::string &shortName,
   else
     throw UserError("CLI", 14, "--netlist-source '" + options.netlistSource +
                                    "': expected plain or extracted");
-  return CellNetlist::load(spiceFile, fullCellName(shortName));
+  return spiceFile;
 }
 
 FlowResult assembleFlow(const FlowPlan &fp, const FlowOptions &options,

@@ -63,6 +63,9 @@ FlowPlan planFlow(const std::vector<std::string> &cells,
 // kit's plain netlist, or Magic's extraction of its layout.
 CellNetlist loadFlowNetlist(const std::string &shortName,
                             const FlowOptions &options);
+// Its SPICE file (extracting the layout first for "extracted").
+std::string flowNetlistPath(const std::string &shortName,
+                            const FlowOptions &options);
 FlowResult assembleFlow(const FlowPlan &plan, const FlowOptions &options,
                         const std::vector<spice::DeckResult> &results);
 

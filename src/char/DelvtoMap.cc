@@ -18,11 +18,6 @@ const char *kPrefix = "sky130_fd_pr__";
 
 std::string num(double v) { return formatNumber(v, 9); }
 
-std::string shortModel(const std::string &model) {
-  return model.rfind(kPrefix, 0) == 0 ? model.substr(std::string(kPrefix).size())
-                                      : model;
-}
-
 // Sizes as keys: read from different texts (0.55 or 550000u) they differ in
 // the last bits, so they are compared at 1e-6 µm.
 DeviceSize key(const DeviceSize &s) {
@@ -32,12 +27,22 @@ DeviceSize key(const DeviceSize &s) {
 
 } // namespace
 
+std::string shortModelName(const std::string &model) {
+  return model.rfind(kPrefix, 0) == 0 ? model.substr(std::string(kPrefix).size())
+                                      : model;
+}
+
+std::string deviceWrapperSubckt(const DeviceSize &size) {
+  return ".subckt yaps_dev d g s b\nX0 d g s b " + size.model + " w=" + num(size.wUm) +
+         " l=" + num(size.lUm) + "\n.ends yaps_dev\n";
+}
+
 bool DeviceSize::isPfet() const {
   return model.find("pfet") != std::string::npos;
 }
 
 std::string DeviceSize::label() const {
-  return shortModel(model) + " w=" + num(wUm) + " l=" + num(lUm);
+  return shortModelName(model) + " w=" + num(wUm) + " l=" + num(lUm);
 }
 
 std::vector<DeviceSize> deviceSizes(const std::vector<CellNetlist> &netlists) {
@@ -115,9 +120,7 @@ double DelvtoMap::appliedMv(const DeviceSize &size, double tempC,
 
 spice::DeckJob delvtoCalibrationDeck(const DeviceSize &size, double tempC,
                                      const DelvtoCalibrationOptions &o) {
-  const std::string wrapper = ".subckt yaps_dev d g s b\nX0 d g s b " +
-                              size.model + " w=" + num(size.wUm) +
-                              " l=" + num(size.lUm) + "\n.ends yaps_dev\n";
+  const std::string wrapper = deviceWrapperSubckt(size);
   // The flattened name characterisation alters, taken from the same code.
   CellNetlist net = CellNetlist::parse(wrapper, "yaps_dev", "calibration wrapper");
   const std::string device = flattenedDeviceName("xdut", net.devices().at(0));
@@ -127,7 +130,7 @@ spice::DeckJob delvtoCalibrationDeck(const DeviceSize &size, double tempC,
   static const spice::DeckTemplate tpl =
       spice::DeckTemplate::load("vth_calibrate.sp");
   spice::DeckJob job;
-  job.name = "delvto-calibration/" + shortModel(size.model) + "/w" +
+  job.name = "delvto-calibration/" + shortModelName(size.model) + "/w" +
              num(size.wUm) + "_l" + num(size.lUm) + "/" + num(tempC) + "C";
   job.text = tpl.fill({{"title", size.label() + " at " + num(tempC) + " C"},
                        {"models", spice::modelSection()},

@@ -38,6 +38,13 @@ struct DeviceSize {
   std::string label() const; // "pfet_01v8_hvt w=1 l=0.15"
 };
 
+// "pfet_01v8_hvt" for "sky130_fd_pr__pfet_01v8_hvt".
+std::string shortModelName(const std::string &model);
+// The subckt yaps_dev (ports d g s b) holding one device of this size as X0,
+// as the kit's netlists write it: placed as xdut, its flattened name is the
+// one characterisation alters. Calibration and check decks both use it.
+std::string deviceWrapperSubckt(const DeviceSize &size);
+
 // The distinct device sizes of netlists (all their devices).
 std::vector<DeviceSize> deviceSizes(const std::vector<CellNetlist> &netlists);
 

@@ -256,8 +256,7 @@ std::vector<VthDevice> missionDevices(const std::vector<std::string> &kinds) {
 }
 
 std::string wrapperSubckt(const VthDevice &d) {
-  return ".subckt yaps_dev d g s b\nX0 d g s b " + d.model + " w=" + d.wText +
-         " l=" + d.lText + "\n.ends yaps_dev\n";
+  return deviceWrapperSubckt(deviceSize(d));
 }
 
 DeviceSize deviceSize(const VthDevice &d) {
@@ -442,7 +441,6 @@ VthCheckResult runVthCheck(const VthCheckOptions &o,
   spice::NgspiceRunner runner(runnerConfig);
   auto results = runner.run(jobs);
   VthCheckResult r = analyseVth(devices, o, map, results);
-  r.definition = o.definition;
   r.calibrationDecks = map.curves().size();
   r.decks = results.size();
   for (const auto &res : results)
@@ -454,11 +452,6 @@ VthCheckResult runVthCheck(const VthCheckOptions &o,
 }
 
 namespace {
-
-std::string shortKind(const std::string &model) {
-  return model.rfind(kPrefix, 0) == 0 ? model.substr(std::string(kPrefix).size())
-                                      : model;
-}
 
 std::string signedFixed(double v, int digits) {
   std::string t = fixed(v, digits);
@@ -488,10 +481,9 @@ struct MobilityTerm {
   bool signsAgree = true; // the gap has the sign the current change predicts
 };
 
-MobilityTerm mobilityTerm(const VthCheckResult &r, size_t device, double tempC,
-                          double vdsV) {
+MobilityTerm mobilityTerm(const VthCheckResult &r, bool cc, size_t device,
+                          double tempC, double vdsV) {
   MobilityTerm m;
-  const bool cc = r.definition == VthDefinition::ConstantCurrent;
   std::vector<double> req, err;
   for (const auto &row : r.rows) {
     if (row.device != device || row.tempC != tempC || row.vdsV != vdsV)
@@ -530,7 +522,7 @@ std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
   std::ostringstream out;
   const double lowVds = *std::min_element(o.vdsV.begin(), o.vdsV.end());
   const std::string bound = num(o.boundMv);
-  const bool cc = r.definition == VthDefinition::ConstantCurrent;
+  const bool cc = o.definition == VthDefinition::ConstantCurrent;
   out << "# Threshold-shift check (`yaps vth-check`)\n\n"
       << "Every number below comes from our own ngspice runs (" << r.ngspiceVersion
       << ", models `combined/sky130.lib.spice` section `tt`): " << r.decks
@@ -538,7 +530,7 @@ std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
   if (cc)
     out << " after " << r.calibrationDecks << " delvto calibration decks";
   out << ", " << fixed(r.seconds, 1) << " s wall time. Threshold definition `"
-      << vthDefinitionName(r.definition) << "`"
+      << vthDefinitionName(o.definition) << "`"
       << (cc ? " (the default): a request is applied as the delvto that moves "
                "the constant-current threshold by it, calibrated per device "
                "kind, size and temperature"
@@ -573,7 +565,7 @@ std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
     for (const auto &row : r.rows)
       if (r.devices[row.device].model == kind)
         (row.vdsV == lowVds ? low : high).add(row);
-    out << "| " << shortKind(kind) << " | " << sizes << " | " << fixed(low.cc, 2)
+    out << "| " << shortModelName(kind) << " | " << sizes << " | " << fixed(low.cc, 2)
         << " | " << (low.cc <= o.boundMv ? "PASS" : "**FAIL**") << " | "
         << fixed(high.cc, 2) << " | " << fixed(std::max(low.gm, high.gm), 2)
         << " | " << fixed(std::max(low.excess, high.excess), 2) << " | "
@@ -636,7 +628,7 @@ std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
       if (r.devices[di].model != kind)
         continue;
       for (double t : o.tempsC) {
-        MobilityTerm m = mobilityTerm(r, di, t, lowVds);
+        MobilityTerm m = mobilityTerm(r, cc, di, t, lowVds);
         any = true;
         slope.add(m.fit.slope);
         resid = std::max(resid, m.fit.maxResidual);
@@ -646,7 +638,7 @@ std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
     }
     if (!any)
       continue;
-    out << "| " << shortKind(kind) << " | " << slope.text(2, 100) << " % | "
+    out << "| " << shortModelName(kind) << " | " << slope.text(2, 100) << " % | "
         << fixed(resid, 3) << " | " << dI.text(2, 100) << " % | "
         << (agree ? "yes" : "**no**") << " |\n";
   }
@@ -682,8 +674,8 @@ std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
           if (row.vdsV == lowVds && row.requestedMv == 0)
             vth0 = row.vthCcV;
         }
-      MobilityTerm m = mobilityTerm(r, di, t, lowVds);
-      out << "| " << shortKind(d.model) << " | " << num(d.wUm) << "/" << num(d.lUm)
+      MobilityTerm m = mobilityTerm(r, cc, di, t, lowVds);
+      out << "| " << shortModelName(d.model) << " | " << num(d.wUm) << "/" << num(d.lUm)
           << " | " << num(t) << " | " << fixed(vth0, 4) << " | " << fixed(low.cc, 2)
           << " | " << fixed(high.cc, 2) << " | " << signedFixed(m.fit.slope * 100, 2)
           << " % | " << signedFixed(m.currentChangeAtMax * 100, 2) << " % | "
@@ -696,7 +688,7 @@ std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
   out << "\n## Devices\n\n| kind | W/L (µm) | I_D criterion | cells |\n"
       << "|---|---|---|---|\n";
   for (const auto &d : r.devices) {
-    out << "| " << shortKind(d.model) << " | " << num(d.wUm) << "/" << num(d.lUm)
+    out << "| " << shortModelName(d.model) << " | " << num(d.wUm) << "/" << num(d.lUm)
         << " | " << fixed(o.currentPerSquare * d.wOverL * 1e9, 1) << " nA | ";
     for (size_t i = 0; i < d.cells.size(); ++i)
       out << (i ? ", " : "") << d.cells[i];

@@ -121,7 +121,6 @@ struct VthCheckResult {
   std::vector<VthRow> rows;
   size_t decks = 0, decksCached = 0;
   size_t calibrationDecks = 0; // delvto calibration runs (cc definition)
-  VthDefinition definition = VthDefinition::ConstantCurrent;
   double seconds = 0;
   std::string ngspiceVersion;
   // Worst |extracted − requested| by constant current at the lowest |V_DS|.

@@ -141,8 +141,13 @@ void AnchorStore::save(const std::string& stem, const CellAnchor& a,
 
 std::vector<chr::CellResult> characterisePairs(
     const std::vector<std::pair<std::string, Condition>>& pairs,
-    const chr::FlowOptions& flow, std::vector<double>* transients,
+    const chr::FlowOptions& given, std::vector<double>* transients,
     AnchorBuildStats* stats, liberty::LibraryHeader* header) {
+  // Each cell's netlist file resolved once (a Magic extraction for
+  // "extracted"), not again for the calibration and for every condition.
+  chr::FlowOptions flow = given;
+  for (const auto& [cell, c] : pairs)
+    if (!flow.netlists.count(cell)) flow.netlists[cell] = chr::flowNetlistPath(cell, given);
   // One plan per distinct condition (all its cells), every deck of every plan
   // in one worker pool: no core waits for another condition's longest cell.
   struct Group {
