@@ -50,7 +50,11 @@ void addRunner(CLI::App *cmd, CommonArgs &a) {
                   "kit's layout)")
       ->check(CLI::IsMember({"plain", "extracted"}));
   cmd->add_option("--tstep", a.tstep,
-                  "transient step and largest internal step, s (default 5e-12)");
+                  "the largest transient step, s (default 5e-12); each point's "
+                  "step is also at most its fastest edge / --steps-per-edge");
+  cmd->add_option("--steps-per-edge", a.stepsPerEdge,
+                  "steps per full ramp of the fastest edge of a point (default 20)")
+      ->check(CLI::Range(1.0, 1000.0));
   cmd->add_option("--spice-options", a.spiceOptions,
                   "the decks' .option line (default method=gear)");
   cmd->add_option("--netlist", a.netlists,
@@ -81,6 +85,8 @@ chr::FlowOptions flowOptions(const CommonArgs &a) {
                                      "for example 2e-12");
     fo.charOptions.tstep = a.tstep;
   }
+  if (a.stepsPerEdge > 0)
+    fo.charOptions.stepsPerEdge = a.stepsPerEdge;
   if (!a.spiceOptions.empty())
     fo.charOptions.options = a.spiceOptions;
   fo.netlistSource = a.netlistSource;

@@ -22,6 +22,7 @@ struct CommonArgs {
   std::vector<std::string> netlists; // cell=file
   std::string netlistSource = "plain";
   std::string tstep; // empty: the characteriser's default
+  double stepsPerEdge = 0; // 0: the characteriser's default
   std::string spiceOptions; // empty: the characteriser's default
   std::string vthDefinition = "cc"; // what --dvthn/--dvthp shift: cc or model
 };

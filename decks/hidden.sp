@@ -3,6 +3,10 @@
 * charge of every supply is integrated over the rising and the falling window.
 * One deck per held state; each is written as its own `when` group, and their
 * mean as the group of the switching states (docs/energy.md).
+* Step: the input's full ramp / {{steps_per_edge}} within [{{step_min}},
+* {{step_max}}] s (the output is held, so the input's edge is the fastest);
+* a transient that stops short is re-run at 0.7x its step, at most {{retries}}
+* times in all.
 {{models}}
 {{cell_subckt}}
 .temp {{temp}}
@@ -10,7 +14,6 @@
 
 vvpwr vpwr 0 {{vdd}}
 vkapwr kapwr 0 {{vdd}}
-rkapwr kapwr 0 1e12
 vvgnd vgnd 0 0
 vvpb vpb 0 {{vdd}}
 vvnb vnb 0 0
@@ -18,9 +21,11 @@ vvnb vnb 0 0
 vin {{in_node}} 0 pulse(0 {{vdd}} 1n 10p 10p 1n 4n)
 xdut {{dut_pins}} {{cell}}
 cload {{out_node}} 0 {{load}}
+{{nodesets}}
 
 .control
 set numdgt=12
+set num_threads=1
 {{delvto}}
 compose slews values {{slews}}
 let vdd = {{vdd}}
@@ -38,8 +43,35 @@ while i < ns
   let pw = w - ramp
   let per = 2 * w
   alter @vin[pulse] = [ 0 {{vdd}} $&t1 $&ramp $&ramp $&pw $&per ]
-  let tstep = {{tstep}}
-  tran $&tstep $&tstop
+  let step = ramp / {{steps_per_edge}}
+  if step > {{step_max}}
+    let step = {{step_max}}
+  end
+  if step < {{step_min}}
+    let step = {{step_min}}
+  end
+  let tries = 0
+  let again = 1
+  while again
+    let tlast = 0
+    tran $&step $&tstop 0 $&step
+    let tlast = time[length(time) - 1]
+    set againnext = "0"
+    if tlast < tstop * 0.9999
+      if tries < {{retries}}
+        set againnext = "1"
+      end
+    end
+    let again = $againnext
+    if again
+      set triesnext = "$&tries"
+      set stepnext = "$&step"
+      destroy all
+      let tries = $triesnext + 1
+      let step = $stepnext * 0.7
+      let again = 1
+    end
+  end
   let wa = t1 - 0.02e-9
   let wb = t2 - 0.02e-9
   let wc = tstop - 0.02e-9
@@ -62,7 +94,7 @@ while i < ns
   meas tran vout_min min v({{out_node}}) from=$&wa to=$&wc
   meas tran vout_max max v({{out_node}}) from=$&wa to=$&wc
   echo "@yaps-point $&pt"
-  print w q_in_1 q_in_2 q_vpwr_1 q_vpwr_2 q_kapwr_1 q_kapwr_2 q_vpb_1 q_vpb_2 i_vpwr_1 i_vpwr_2 i_kapwr_1 i_kapwr_2 i_vpb_1 i_vpb_2 vout_min vout_max
+  print w step tries q_in_1 q_in_2 q_vpwr_1 q_vpwr_2 q_kapwr_1 q_kapwr_2 q_vpb_1 q_vpb_2 i_vpwr_1 i_vpwr_2 i_kapwr_1 i_kapwr_2 i_vpb_1 i_vpb_2 vout_min vout_max
   destroy all
   let pt = pt + 1
   let i = i + 1

@@ -2,6 +2,9 @@
 * hold_falling of D against the closing (falling) enable. Per (enable slew,
 * D slew) point, bisection on the offset h = t50(D) - t50(enable): a trial
 * passes when Q keeps the old value, with no glitch beyond 10% of VDD.
+* Step: the faster of the two ramps / {{steps_per_edge}} within [{{step_min}},
+* {{step_max}}] s; a trial whose transient stops short is re-run at 0.7x its
+* step, at most {{retries}} times in all.
 {{models}}
 {{cell_subckt}}
 .temp {{temp}}
@@ -9,7 +12,6 @@
 
 vvpwr vpwr 0 {{vdd}}
 vkapwr kapwr 0 {{vdd}}
-rkapwr kapwr 0 1e12
 vvgnd vgnd 0 0
 vvpb vpb 0 {{vdd}}
 vvnb vnb 0 0
@@ -20,6 +22,7 @@ cload {{out_node}} 0 {{load}}
 
 .control
 set numdgt=12
+set num_threads=1
 {{delvto}}
 compose cslews values {{clk_slews}}
 compose dslews values {{d_slews}}
@@ -33,8 +36,20 @@ let i = 0
 while i < nc
   let j = 0
   while j < nd
+    * Transients that stopped short even after their re-runs: an error.
+    let short = 0
     let rc = cslews[i] / rampfrac
     let rd = dslews[j] / rampfrac
+    let step = rc / {{steps_per_edge}}
+    if rd < rc
+      let step = rd / {{steps_per_edge}}
+    end
+    if step > {{step_max}}
+      let step = {{step_max}}
+    end
+    if step < {{step_min}}
+      let step = {{step_min}}
+    end
     let tc = 4e-9 + rc / 2
     let tend = tc + 4e-9 + rc + rd
     let tc0 = tc - rc / 2
@@ -49,13 +64,36 @@ while i < nc
       let td0 = td - rd / 2
       let td1 = td + rd / 2
       alter @vd[pwl] = [ 0 {{d_old}} $&td0 {{d_old}} $&td1 {{d_new}} ]
-      tran {{tstep}} $&tend
+      let tries = 0
+      let again = 1
+      while again
+        let tlast = 0
+        tran $&step $&tend 0 $&step
+        let tlast = time[length(time) - 1]
+        set againnext = "0"
+        if tlast < tend * 0.9999
+          if tries < {{retries}}
+            set againnext = "1"
+          end
+        end
+        let again = $againnext
+        if again
+          set triesnext = "$&tries"
+          set stepnext = "$&step"
+          destroy all
+          let tries = $triesnext + 1
+          let step = $stepnext * 0.7
+          let again = 1
+        end
+      end
+      set fulltext = "$&tlast"
       meas tran qmax max v({{out_node}}) from=$&tc to=$&tend
       meas tran qmin min v({{out_node}}) from=$&tc to=$&tend
       * Results cross `destroy all` as text: plot vectors die with their plot.
       set qmaxtext = "$&qmax"
       set qmintext = "$&qmin"
       destroy all
+      let short = short + ($fulltext lt tend * 0.9999)
       let okhi = abs($qmaxtext - qold) lt vdd / 10
       let oklo = abs($qmintext - qold) lt vdd / 10
       if okhi * oklo
@@ -68,7 +106,7 @@ while i < nc
     let hold = hhi
     let resolution = hhi - hlo
     echo "@yaps-point $&pt"
-    print hold resolution
+    print hold resolution step short
     let pt = pt + 1
     let j = j + 1
   end

@@ -3,6 +3,9 @@
 * D slew) point, bisection on the offset s = t50(enable) - t50(D): a trial
 * passes when Q reaches the new D value no later than 1.1x the D->Q delay of
 * an early D change (violation_delay_degrade_pct 10) and holds it.
+* Step: the faster of the two ramps / {{steps_per_edge}} within [{{step_min}},
+* {{step_max}}] s; a trial whose transient stops short is re-run at 0.7x its
+* step, at most {{retries}} times in all.
 {{models}}
 {{cell_subckt}}
 .temp {{temp}}
@@ -10,7 +13,6 @@
 
 vvpwr vpwr 0 {{vdd}}
 vkapwr kapwr 0 {{vdd}}
-rkapwr kapwr 0 1e12
 vvgnd vgnd 0 0
 vvpb vpb 0 {{vdd}}
 vvnb vnb 0 0
@@ -21,6 +23,7 @@ cload {{out_node}} 0 {{load}}
 
 .control
 set numdgt=12
+set num_threads=1
 {{delvto}}
 compose cslews values {{clk_slews}}
 compose dslews values {{d_slews}}
@@ -36,8 +39,20 @@ let i = 0
 while i < nc
   let j = 0
   while j < nd
+    * Transients that stopped short even after their re-runs: an error.
+    let short = 0
     let rc = cslews[i] / rampfrac
     let rd = dslews[j] / rampfrac
+    let step = rc / {{steps_per_edge}}
+    if rd < rc
+      let step = rd / {{steps_per_edge}}
+    end
+    if step > {{step_max}}
+      let step = {{step_max}}
+    end
+    if step < {{step_min}}
+      let step = {{step_min}}
+    end
     let tc = 4e-9 + rc / 2
     let tend = tc + 4e-9 + rc
     let tq = tend - 20e-12
@@ -49,11 +64,34 @@ while i < nc
     let td0 = td - rd / 2
     let td1 = td + rd / 2
     alter @vd[pwl] = [ 0 {{d_old}} $&td0 {{d_old}} $&td1 {{d_new}} ]
-    tran {{tstep}} $&tend
+    let tries = 0
+    let again = 1
+    while again
+      let tlast = 0
+      tran $&step $&tend 0 $&step
+      let tlast = time[length(time) - 1]
+      set againnext = "0"
+      if tlast < tend * 0.9999
+        if tries < {{retries}}
+          set againnext = "1"
+        end
+      end
+      let again = $againnext
+      if again
+        set triesnext = "$&tries"
+        set stepnext = "$&step"
+        destroy all
+        let tries = $triesnext + 1
+        let step = $stepnext * 0.7
+        let again = 1
+      end
+    end
+    set fulltext = "$&tlast"
     meas tran d0 trig v({{data_node}}) val=$&vmid {{d_edge}}=1 targ v({{out_node}}) val=$&vomid {{d_edge}}=1
     * Results cross `destroy all` as text: plot vectors die with their plot.
     set d0text = "$&d0"
     destroy all
+    let short = short + ($fulltext lt tend * 0.9999)
     let d0 = $d0text
     let dmax = 1.1 * d0
     let slo = -3e-9
@@ -66,12 +104,35 @@ while i < nc
       let td1 = td + rd / 2
       let tchk = td + dmax
       alter @vd[pwl] = [ 0 {{d_old}} $&td0 {{d_old}} $&td1 {{d_new}} ]
-      tran {{tstep}} $&tend
+      let tries = 0
+      let again = 1
+      while again
+        let tlast = 0
+        tran $&step $&tend 0 $&step
+        let tlast = time[length(time) - 1]
+        set againnext = "0"
+        if tlast < tend * 0.9999
+          if tries < {{retries}}
+            set againnext = "1"
+          end
+        end
+        let again = $againnext
+        if again
+          set triesnext = "$&tries"
+          set stepnext = "$&step"
+          destroy all
+          let tries = $triesnext + 1
+          let step = $stepnext * 0.7
+          let again = 1
+        end
+      end
+      set fulltext = "$&tlast"
       meas tran qchk find v({{out_node}}) at=$&tchk
       meas tran qend find v({{out_node}}) at=$&tq
       set qchktext = "$&qchk"
       set qendtext = "$&qend"
       destroy all
+      let short = short + ($fulltext lt tend * 0.9999)
       let okchk = abs($qchktext - qnew) lt vdd / 2
       let okend = abs($qendtext - qnew) lt vdd / 10
       if okchk * okend
@@ -84,7 +145,7 @@ while i < nc
     let setup = shi
     let resolution = shi - slo
     echo "@yaps-point $&pt"
-    print setup resolution d0
+    print setup resolution d0 step short
     let pt = pt + 1
     let j = j + 1
   end

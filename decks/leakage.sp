@@ -1,13 +1,16 @@
 * Yaps leakage deck: {{title}}
-* One point per input state. Each input follows a two-phase PWL: a set-up
-* value (which sets a latch's stored state) and the state's value; the static
-* supply currents are averaged once everything has settled. Nothing but the
-* cell loads the supplies: the KAPWR source has no parallel resistor here (a
-* 1 TOhm one drew 1.8 pA, 3.2 pW, into every state's leakage).
+* One DC operating point per input state: the state a cell settles into
+* however long it is held, so no transient has to wait for the pA currents
+* that charge its inner nodes (a latch's hold state takes about 100 us). Every
+* pin's current is read: VPWR, KAPWR, the nwell (VPB) and pwell (VNB) bias
+* sources, VGND and the inputs. gmin = {{gmin}} S: ngspice's default 1e-12
+* puts 1.8 pA across every junction at 1.8 V, more than many states leak.
+* A latch's stored value is set by .nodeset on its output and on the node
+* that drives it; the states of one deck share those nodesets.
 {{models}}
 {{cell_subckt}}
 .temp {{temp}}
-.option {{options}}
+.option {{options}} gmin={{gmin}}
 
 vvpwr vpwr 0 {{vdd}}
 vkapwr kapwr 0 {{vdd}}
@@ -16,21 +19,26 @@ vvpb vpb 0 {{vdd}}
 vvnb vnb 0 0
 {{input_sources}}
 xdut {{dut_pins}} {{cell}}
-cload {{out_node}} 0 {{load}}
+{{nodesets}}
 
 .control
 set numdgt=12
+set num_threads=1
 {{delvto}}
 let pt = 0
 let npt = {{points}}
 while pt < npt
 {{state_alters}}
-  tran 20p 40n
-  meas tran i_vpwr avg i(vvpwr) from=30n to=40n
-  meas tran i_kapwr avg i(vkapwr) from=30n to=40n
-  meas tran vout avg v({{out_node}}) from=30n to=40n
+  op
+  let i_vpwr = i(vvpwr)
+  let i_kapwr = i(vkapwr)
+  let i_vpb = i(vvpb)
+  let i_vnb = i(vvnb)
+  let i_vgnd = i(vvgnd)
+  let i_in = {{input_currents}}
+  let vout = v({{out_node}})
   echo "@yaps-point $&pt"
-  print i_vpwr i_kapwr vout
+  print i_vpwr i_kapwr i_vpb i_vnb i_vgnd i_in vout
   destroy all
   let pt = pt + 1
 end

@@ -54,17 +54,20 @@ library("yaps_lpflow_clkinvkapwr_8__nP0mV_pP0mV_25C") {
     index_2("1, 2, 3, 4, 5, 6, 7");
   }
   cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_8") {
+    /*
+      pin Y: max_capacitance 1.42457 pF is the largest characterised load: its worst transition there, 1.28234 ns, stays under the largest characterised slew (1.5 ns)
+    */
     area : 16.2656;
     cell_footprint : "sky130_fd_sc_hd__clkinvkapwr";
     leakage_power() {
-      value : 9.8717922e-05;
+      value : 0.03249350632;
       when : "A";
     }
     leakage_power() {
-      value : 0.02636226;
+      value : 0.0004428129738;
       when : "!A";
     }
-    cell_leakage_power : 0.01323048896;
+    cell_leakage_power : 0.01646815965;
     pg_pin("KAPWR") {
       pg_type : "backup_power";
       voltage_name : "KAPWR";
@@ -93,9 +96,9 @@ library("yaps_lpflow_clkinvkapwr_8__nP0mV_pP0mV_25C") {
       direction : "input";
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.01797856389;
-      rise_capacitance : 0.01797979444;
-      fall_capacitance : 0.01797733333;
+      capacitance : 0.01798107778;
+      rise_capacitance : 0.01798284444;
+      fall_capacitance : 0.01797931111;
       max_transition : 1.5;
     }
     pin("Y") {
@@ -104,7 +107,7 @@ library("yaps_lpflow_clkinvkapwr_8__nP0mV_pP0mV_25C") {
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!KAPWR+VGND)";
-      max_transition : 1.5;
+      max_transition : 1.28234;
       max_capacitance : 1.42457;
       timing() {
         related_pin : "A";
@@ -113,46 +116,46 @@ library("yaps_lpflow_clkinvkapwr_8__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.01550552, 0.01662107, 0.02031698, 0.03358716, 0.08139527, 0.2597815, 0.9308112", \
-                 "0.01974926, 0.02077001, 0.02457651, 0.03809687, 0.08629415, 0.2648746, 0.9359644", \
-                 "0.02676402, 0.02846364, 0.03385222, 0.04886129, 0.0973812, 0.2763108, 0.9475376", \
-                 "0.03531357, 0.03779625, 0.04619226, 0.06927506, 0.123186, 0.3023795, 0.9738217", \
-                 "0.04256332, 0.04653323, 0.05962947, 0.09567893, 0.17681, 0.3628188, 1.034334", \
-                 "0.04134439, 0.04747294, 0.06774647, 0.1238583, 0.2503697, 0.5027385, 1.174301", \
-                 "0.01438767, 0.02357746, 0.05407649, 0.1395014, 0.3356857, 0.7280621, 1.499631");
+          values("0.0158304, 0.0168872, 0.0207115, 0.0340828, 0.0819679, 0.2603757, 0.9314126", \
+                 "0.0199373, 0.0209695, 0.024772, 0.0383236, 0.086592, 0.2652006, 0.9363011", \
+                 "0.0269738, 0.028599, 0.0339841, 0.0489324, 0.0974141, 0.2763462, 0.9475756", \
+                 "0.0353807, 0.0379121, 0.046269, 0.0693323, 0.123186, 0.3023795, 0.9738215", \
+                 "0.0425906, 0.0465646, 0.0596712, 0.0957044, 0.17681, 0.362819, 1.034334", \
+                 "0.041351, 0.047484, 0.067753, 0.123858, 0.25037, 0.502739, 1.174301", \
+                 "0.014388, 0.023577, 0.054076, 0.139501, 0.335686, 0.728062, 1.499631");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.01406915, 0.01490998, 0.01851024, 0.03090234, 0.07655658, 0.247181, 0.888792", \
-                 "0.02008933, 0.02099725, 0.02447545, 0.03696498, 0.08273697, 0.253356, 0.8949858", \
-                 "0.03062273, 0.03220897, 0.03732277, 0.05096693, 0.0967729, 0.2675818, 0.9092946", \
-                 "0.04719257, 0.0497859, 0.05802586, 0.07962117, 0.1290685, 0.2999526, 0.9417918", \
-                 "0.0732024, 0.07739774, 0.09086193, 0.1261517, 0.2004283, 0.3746503, 1.016521", \
-                 "0.1156634, 0.1221192, 0.1432695, 0.2001956, 0.3212289, 0.5477872, 1.188973", \
-                 "0.1902979, 0.1998485, 0.2314968, 0.3193313, 0.5146381, 0.8804677, 1.587752");
+          values("0.014417, 0.015407, 0.018993, 0.031593, 0.077229, 0.247762, 0.88936", \
+                 "0.020327, 0.02126, 0.024724, 0.037295, 0.083116, 0.253765, 0.8954", \
+                 "0.030811, 0.032389, 0.037466, 0.051057, 0.096824, 0.267627, 0.90934", \
+                 "0.047309, 0.049882, 0.05813, 0.079673, 0.129069, 0.299953, 0.9418", \
+                 "0.073245, 0.077426, 0.090902, 0.126173, 0.200428, 0.37465, 1.01652", \
+                 "0.115668, 0.122132, 0.143277, 0.200196, 0.321229, 0.547787, 1.18897", \
+                 "0.190298, 0.199848, 0.231497, 0.319331, 0.51464, 0.88047, 1.58775");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.00877467, 0.01004659, 0.01438478, 0.03060172, 0.09281715, 0.3277332, 1.212448", \
-                 "0.009720375, 0.01057446, 0.01437797, 0.0306702, 0.09283472, 0.3277383, 1.212449", \
-                 "0.01508725, 0.01648598, 0.0198026, 0.03259282, 0.09281878, 0.3277278, 1.212447", \
-                 "0.02472318, 0.02639218, 0.03187646, 0.0471787, 0.09644654, 0.3277397, 1.212449", \
-                 "0.04168983, 0.04437429, 0.05315778, 0.07630632, 0.1289829, 0.3293906, 1.212445", \
-                 "0.07158402, 0.07583708, 0.08965586, 0.1261053, 0.2053184, 0.3825238, 1.212449", \
-                 "0.1267344, 0.133094, 0.1539358, 0.2106663, 0.3346734, 0.5793091, 1.265143");
+          values("0.0082586, 0.0094162, 0.0137926, 0.0303352, 0.0927273, 0.3276997, 1.2124378", \
+                 "0.0089448, 0.0099425, 0.0139254, 0.0303712, 0.0927444, 0.3277043, 1.2124386", \
+                 "0.0143983, 0.0155351, 0.0193153, 0.0322912, 0.0928244, 0.3277306, 1.2124445", \
+                 "0.0242585, 0.0259916, 0.0315835, 0.0469463, 0.0964465, 0.3277394, 1.212449", \
+                 "0.0414835, 0.0442172, 0.0529968, 0.0762322, 0.1289829, 0.3293907, 1.212446", \
+                 "0.071524, 0.075786, 0.089618, 0.126105, 0.205318, 0.382524, 1.212449", \
+                 "0.126734, 0.133094, 0.153936, 0.210666, 0.334673, 0.579309, 1.265144");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.009528695, 0.01042925, 0.01516608, 0.03205003, 0.09647235, 0.3392597, 1.253668", \
-                 "0.01080662, 0.01165182, 0.01547906, 0.03209139, 0.0964504, 0.339271, 1.253666", \
-                 "0.01738819, 0.0184025, 0.02096206, 0.03402497, 0.09643155, 0.3392711, 1.253668", \
-                 "0.02761562, 0.02925906, 0.03399668, 0.04759526, 0.09885196, 0.3392702, 1.253668", \
-                 "0.04672608, 0.04920383, 0.056935, 0.07735445, 0.1252091, 0.3396153, 1.253665", \
-                 "0.07921616, 0.08320262, 0.09623321, 0.1302019, 0.2008604, 0.3778774, 1.253666", \
-                 "0.1373571, 0.1433529, 0.1634772, 0.219159, 0.3358501, 0.554336, 1.282342");
+          values("0.008978, 0.010183, 0.014725, 0.031862, 0.096376, 0.339244, 1.25366", \
+                 "0.010011, 0.010961, 0.014912, 0.031896, 0.096387, 0.339247, 1.25367", \
+                 "0.016283, 0.017347, 0.020412, 0.033653, 0.096446, 0.339261, 1.25366", \
+                 "0.027082, 0.028544, 0.033444, 0.047335, 0.098852, 0.33927, 1.25366", \
+                 "0.046462, 0.048891, 0.056708, 0.077229, 0.125209, 0.339615, 1.25366", \
+                 "0.079117, 0.083141, 0.096232, 0.130202, 0.20086, 0.377878, 1.25367", \
+                 "0.137357, 0.143353, 0.163477, 0.219159, 0.335846, 0.55434, 1.28234");
         }
       }
       internal_power() {
@@ -161,24 +164,24 @@ library("yaps_lpflow_clkinvkapwr_8__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("0.05224627443, 0.05454830282, 0.06391567334, 0.09691356893, 0.2174055041, 0.6679312972, 2.362913483", \
-                 "0.05120189056, 0.05343287475, 0.06239432547, 0.09581992807, 0.2168436823, 0.6676307129, 2.362698375", \
-                 "0.05111850394, 0.05348232993, 0.06210448784, 0.09510197124, 0.2166589304, 0.6680821585, 2.363413868", \
-                 "0.05145729329, 0.05373207869, 0.0623732536, 0.0946733018, 0.2157448838, 0.667778535, 2.363574704", \
-                 "0.05303779513, 0.05521217832, 0.06346638384, 0.09507667383, 0.2150783106, 0.6669448571, 2.363301235", \
-                 "0.05823457414, 0.06022313073, 0.06793858004, 0.09831847284, 0.2164630784, 0.6665209039, 2.362767399", \
-                 "0.07274085343, 0.07439955642, 0.08109047093, 0.1091508531, 0.2236657947, 0.6694713488, 2.362998397");
+          values("0.05298494883, 0.05559931326, 0.06503656712, 0.09823789205, 0.2186990025, 0.6691887851, 2.364128254", \
+                 "0.0519028929, 0.05440065693, 0.06362054999, 0.09692854472, 0.2180404361, 0.668873846, 2.363958608", \
+                 "0.0513115196, 0.05368929023, 0.06260182069, 0.09556568242, 0.2168018566, 0.6682812073, 2.363563136", \
+                 "0.05145972391, 0.05373912814, 0.06234282, 0.09473580633, 0.2157448943, 0.6677785532, 2.363574751", \
+                 "0.05304254047, 0.0552118495, 0.06347086476, 0.09507319029, 0.2150783229, 0.6669448769, 2.363301283", \
+                 "0.05823444365, 0.06022217769, 0.06793798534, 0.09831846908, 0.2164630947, 0.6665209277, 2.362767451", \
+                 "0.07274084012, 0.07439956115, 0.08109047581, 0.1091508585, 0.2236658202, 0.6694713818, 2.362998458");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00188259, 0.00708829, 0.0266887, 0.100488, 0.378354, 1.42457");
-          values("-0.01220662977, -0.01369727338, -0.02054093326, -0.04999941247, -0.1678793983, -0.6174224084, -2.312121918", \
-                 "-0.01456978544, -0.01622439465, -0.02278660473, -0.05154248273, -0.1685247455, -0.6176214205, -2.312185328", \
-                 "-0.01465487846, -0.01677045507, -0.02489171356, -0.05411477976, -0.1701410086, -0.6182690693, -2.312463588", \
-                 "-0.01598716051, -0.01812855631, -0.0261791108, -0.056382052, -0.1724817316, -0.619341534, -2.312816642", \
-                 "-0.01513713467, -0.01742282748, -0.02584836336, -0.05718891177, -0.1747430472, -0.6211116547, -2.313488766", \
-                 "-0.01062568046, -0.01307656827, -0.02211377116, -0.05489243676, -0.1748772868, -0.6229646441, -2.314608363", \
-                 "0.003395027227, 0.0005945686199, -0.009540931265, -0.04494979107, -0.1691220531, -0.6219181402, -2.315522957");
+          values("-0.01064342037, -0.01245880194, -0.01968920428, -0.04951190215, -0.1678000719, -0.6175052563, -2.31225057", \
+                 "-0.0132047559, -0.01506527247, -0.02228815441, -0.05149122388, -0.1686468841, -0.6177913126, -2.312362097", \
+                 "-0.0152251438, -0.01721204197, -0.02476636871, -0.05407118858, -0.1701340868, -0.6182728121, -2.31246938", \
+                 "-0.01603040489, -0.01815665546, -0.0261591948, -0.05640140787, -0.1724817391, -0.6193415338, -2.312816642", \
+                 "-0.01515103733, -0.0174051743, -0.02583620904, -0.05718879171, -0.1747430349, -0.6211116529, -2.313488766", \
+                 "-0.01062400555, -0.01307962911, -0.02211220226, -0.05489242252, -0.1748772885, -0.6229646383, -2.314608365", \
+                 "0.00339502652, 0.0005945679512, -0.009540929992, -0.04494979106, -0.1691220636, -0.6219181252, -2.315522968");
         }
       }
     }

@@ -60,26 +60,29 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
     index_2("1, 2, 3, 4, 5, 6, 7");
   }
   cell("sky130_fd_sc_hd__lpflow_inputiso0p_1") {
+    /*
+      pin X: max_capacitance 0.141699981 pF is the load at which its worst transition reaches 1.5 ns, the largest characterised slew
+    */
     area : 7.5072;
     cell_footprint : "sky130_fd_sc_hd__inputiso0p";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0067487382;
+      value : 0.008365308446;
       when : "!SLEEP&A";
     }
     leakage_power() {
-      value : 0.0115122564;
+      value : 0.002805872722;
       when : "!SLEEP&!A";
     }
     leakage_power() {
-      value : 0.0033077592;
+      value : 0.006815663658;
       when : "SLEEP&A";
     }
     leakage_power() {
-      value : 0.0032912244;
+      value : 0.006765861309;
       when : "SLEEP&!A";
     }
-    cell_leakage_power : 0.00621499455;
+    cell_leakage_power : 0.006188176534;
     pg_pin("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -105,20 +108,20 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 0.001058550278;
-      rise_capacitance : 0.001064995556;
-      fall_capacitance : 0.001052105;
+      capacitance : 0.001058747222;
+      rise_capacitance : 0.00106526;
+      fall_capacitance : 0.001052234444;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
         when : "SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001410253379, -0.001386528577, -0.001388043989, -0.001387443894, -0.001387069766, -0.001386891281, -0.00138681675");
+          values("-0.001393082317, -0.001388284625, -0.001387494949, -0.001387443894, -0.001387069766, -0.001386891281, -0.00138681675");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.001384988347, 0.001375999283, 0.001382763331, 0.001384787046, 0.001385501374, 0.001385849059, 0.00138604347");
+          values("0.001388755223, 0.001384035235, 0.001384376711, 0.001384787046, 0.001385501374, 0.001385849059, 0.00138604347");
         }
       }
       internal_power() {
@@ -126,11 +129,11 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         when : "!SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001410253379, -0.001386528577, -0.001388043989, -0.001387443894, -0.001387069766, -0.001386891281, -0.00138681675");
+          values("-0.001393082317, -0.001388284625, -0.001387494949, -0.001387443894, -0.001387069766, -0.001386891281, -0.00138681675");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.001384988347, 0.001375999283, 0.001382763331, 0.001384787046, 0.001385501374, 0.001385849059, 0.00138604347");
+          values("0.001388755223, 0.001384035235, 0.001384376711, 0.001384787046, 0.001385501374, 0.001385849059, 0.00138604347");
         }
       }
     }
@@ -139,20 +142,20 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : true;
-      capacitance : 0.001089609722;
-      rise_capacitance : 0.001089351667;
-      fall_capacitance : 0.001089867778;
+      capacitance : 0.001090171944;
+      rise_capacitance : 0.001090187778;
+      fall_capacitance : 0.001090156111;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
         when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.001390785719, 0.001346523522, 0.00138594848, 0.001274582338, 0.001298203877, 0.001547390698, 0.002338087337");
+          values("0.001545078839, 0.001452408162, 0.0013498187, 0.001274582338, 0.001298203877, 0.001547390698, 0.002338087337");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.003635137499, 0.003484545342, 0.00341118896, 0.003381886618, 0.003430034957, 0.003643306378, 0.004294741517");
+          values("0.003655932179, 0.003521033682, 0.003424379, 0.003381886618, 0.003430034957, 0.003643306378, 0.004294741517");
         }
       }
       internal_power() {
@@ -160,11 +163,11 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         when : "A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.001390785719, 0.001346523522, 0.00138594848, 0.001274582338, 0.001298203877, 0.001547390698, 0.002338087337");
+          values("0.001545078839, 0.001452408162, 0.0013498187, 0.001274582338, 0.001298203877, 0.001547390698, 0.002338087337");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.003635137499, 0.003484545342, 0.00341118896, 0.003381886618, 0.003430034957, 0.003643306378, 0.004294741517");
+          values("0.003655932179, 0.003521033682, 0.003424379, 0.003381886618, 0.003430034957, 0.003643306378, 0.004294741517");
         }
       }
     }
@@ -175,7 +178,7 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
       max_transition : 1.5;
-      max_capacitance : 0.169383;
+      max_capacitance : 0.1416999805;
       timing() {
         related_pin : "A";
         timing_sense : "positive_unate";
@@ -183,46 +186,46 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.1025877, 0.1088878, 0.1216178, 0.1464904, 0.1993238, 0.3284971, 0.6667408", \
-                 "0.1083551, 0.1146534, 0.1273895, 0.1522695, 0.2051077, 0.3342819, 0.6725254", \
-                 "0.1220174, 0.1282783, 0.1409822, 0.1658629, 0.2187126, 0.3478918, 0.6861381", \
-                 "0.1544121, 0.1606546, 0.1733012, 0.1981765, 0.2510616, 0.3802726, 0.7185362", \
-                 "0.2279884, 0.2345411, 0.2474782, 0.2726266, 0.3257198, 0.4550281, 0.7933324", \
-                 "0.3569326, 0.3654875, 0.3815962, 0.4103214, 0.4662063, 0.5965472, 0.934742", \
-                 "0.5671091, 0.578697, 0.600378, 0.6368313, 0.6993544, 0.8320912, 1.170847");
+          values("0.103461, 0.109743, 0.122405, 0.147245, 0.200093, 0.329295, 0.66755", \
+                 "0.10883, 0.115092, 0.127766, 0.152614, 0.205463, 0.334662, 0.67291", \
+                 "0.12222, 0.128486, 0.141113, 0.165898, 0.218745, 0.347931, 0.68618", \
+                 "0.154489, 0.160733, 0.173341, 0.19818, 0.251062, 0.380272, 0.71854", \
+                 "0.228064, 0.234593, 0.247512, 0.27262, 0.32572, 0.455028, 0.79333", \
+                 "0.357011, 0.36553, 0.381641, 0.410315, 0.466206, 0.596545, 0.93474", \
+                 "0.567121, 0.578728, 0.600415, 0.63683, 0.69935, 0.83209, 1.17085");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.07256735, 0.08047695, 0.09879269, 0.1426846, 0.2546954, 0.5483916, 1.322903", \
-                 "0.0770571, 0.08498077, 0.1032701, 0.1471523, 0.2591951, 0.5528974, 1.327406", \
-                 "0.08528202, 0.0931968, 0.1114291, 0.1553061, 0.2674002, 0.5611616, 1.335691", \
-                 "0.1022694, 0.1102446, 0.1285679, 0.1724175, 0.2845732, 0.5784598, 1.353055", \
-                 "0.1298359, 0.1383949, 0.1573904, 0.2017085, 0.3141168, 0.6081419, 1.382869", \
-                 "0.1617744, 0.1717143, 0.1924238, 0.2377149, 0.3501918, 0.6446595, 1.419481", \
-                 "0.1750299, 0.1882991, 0.2139317, 0.2628864, 0.3757293, 0.6699056, 1.445233");
+          values("0.0730292, 0.080944, 0.0992672, 0.1432295, 0.2552892, 0.5490036, 1.3235216", \
+                 "0.0771227, 0.0850421, 0.1033552, 0.1473097, 0.2593813, 0.5530951, 1.3276061", \
+                 "0.0850835, 0.0929923, 0.1112928, 0.1552753, 0.2673727, 0.5611336, 1.3356616", \
+                 "0.102139, 0.1101554, 0.1284849, 0.1724094, 0.2845732, 0.5784595, 1.3530555", \
+                 "0.1297823, 0.1383025, 0.1573064, 0.2017042, 0.314117, 0.608142, 1.382869", \
+                 "0.161813, 0.171714, 0.192375, 0.237707, 0.350192, 0.644659, 1.419481", \
+                 "0.175068, 0.188321, 0.213936, 0.262886, 0.375729, 0.669906, 1.445233");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.02046878, 0.02424902, 0.03365505, 0.05601748, 0.1152081, 0.2797705, 0.7235369", \
-                 "0.02044561, 0.02425823, 0.03365274, 0.05601776, 0.1152084, 0.27977, 0.7235368", \
-                 "0.02028647, 0.02448317, 0.03351997, 0.05599726, 0.1152035, 0.2797555, 0.7235326", \
-                 "0.02036516, 0.02453542, 0.03359542, 0.05600894, 0.1152043, 0.2797613, 0.7235311", \
-                 "0.02223479, 0.02617766, 0.03496468, 0.05680116, 0.1155079, 0.2798206, 0.7235428", \
-                 "0.03176484, 0.0359035, 0.04463578, 0.06483459, 0.120591, 0.281499, 0.7236917", \
-                 "0.0471884, 0.05260304, 0.0627685, 0.08254646, 0.1329328, 0.2865001, 0.7256453");
+          values("0.019815, 0.023796, 0.033085, 0.055653, 0.115079, 0.279742, 0.72352", \
+                 "0.019874, 0.023872, 0.033146, 0.055694, 0.115096, 0.279745, 0.72352", \
+                 "0.01985, 0.023897, 0.03325, 0.055924, 0.115179, 0.279764, 0.72354", \
+                 "0.019882, 0.023915, 0.033285, 0.055918, 0.115204, 0.279761, 0.72353", \
+                 "0.02187, 0.025675, 0.034613, 0.056764, 0.115508, 0.27982, 0.72354", \
+                 "0.031454, 0.035638, 0.044358, 0.064873, 0.120591, 0.2815, 0.72369", \
+                 "0.047036, 0.052468, 0.062693, 0.08255, 0.13294, 0.2865, 0.72565");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.02318029, 0.03110026, 0.05228135, 0.1104071, 0.2679296, 0.6858848, 1.789562", \
-                 "0.02326121, 0.03103089, 0.05223103, 0.1104206, 0.267944, 0.6858873, 1.789564", \
-                 "0.02316892, 0.03119051, 0.05229766, 0.1103935, 0.2679449, 0.6858855, 1.789564", \
-                 "0.02361028, 0.03174045, 0.05269512, 0.1105031, 0.2679476, 0.6858832, 1.789564", \
-                 "0.02651541, 0.03428708, 0.05472039, 0.1117294, 0.2682931, 0.6858882, 1.789564", \
-                 "0.03308335, 0.04043089, 0.05961704, 0.1140059, 0.2691441, 0.6863983, 1.789565", \
-                 "0.04635339, 0.05452201, 0.07249482, 0.1214286, 0.270889, 0.6870561, 1.790209");
+          values("0.0224612, 0.0306111, 0.0520539, 0.1103614, 0.2679188, 0.6858741, 1.78956", \
+                 "0.0225153, 0.0306737, 0.0520755, 0.1103679, 0.2679214, 0.6858758, 1.78956", \
+                 "0.0225264, 0.0306737, 0.0521153, 0.1104109, 0.2679271, 0.6858841, 1.789563", \
+                 "0.0232583, 0.0313203, 0.0525061, 0.1105047, 0.2679474, 0.685883, 1.789564", \
+                 "0.0258423, 0.0337814, 0.0545348, 0.111727, 0.2682936, 0.685888, 1.789565", \
+                 "0.032476, 0.039956, 0.059292, 0.114032, 0.269144, 0.686398, 1.789565", \
+                 "0.046054, 0.054261, 0.072323, 0.121429, 0.270889, 0.687056, 1.790209");
         }
       }
       timing() {
@@ -232,46 +235,46 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.1057141, 0.1117976, 0.1241968, 0.1486618, 0.201065, 0.329913, 0.6679166", \
-                 "0.1104242, 0.1165502, 0.1289323, 0.1533999, 0.2058043, 0.334652, 0.6726542", \
-                 "0.119539, 0.1256364, 0.1380337, 0.1624977, 0.214904, 0.3437525, 0.681755", \
-                 "0.132761, 0.1388499, 0.1512182, 0.1756794, 0.2280911, 0.3569438, 0.694948", \
-                 "0.1474766, 0.1535273, 0.1659062, 0.1903942, 0.2428421, 0.3717167, 0.7097196", \
-                 "0.1575105, 0.1635857, 0.1759711, 0.2004775, 0.2529696, 0.3818528, 0.7198675", \
-                 "0.1412151, 0.147363, 0.1597731, 0.1844007, 0.2370241, 0.365965, 0.7039887");
+          values("0.1060852, 0.1121765, 0.1245538, 0.1489886, 0.2014033, 0.3302743, 0.6682826", \
+                 "0.1105404, 0.1166224, 0.1290002, 0.1534402, 0.2058559, 0.3347251, 0.6727341", \
+                 "0.1196314, 0.1257089, 0.1380807, 0.1625079, 0.2149154, 0.3437704, 0.6817756", \
+                 "0.132641, 0.1387134, 0.1510872, 0.1756482, 0.2280911, 0.3569438, 0.6949475", \
+                 "0.1473698, 0.1534396, 0.165817, 0.190371, 0.2428421, 0.371717, 0.70972", \
+                 "0.157456, 0.163519, 0.175888, 0.200452, 0.25297, 0.381853, 0.719868", \
+                 "0.141187, 0.147294, 0.159715, 0.18438, 0.237024, 0.365965, 0.703989");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.1185498, 0.1264624, 0.1447129, 0.1885864, 0.3006811, 0.594456, 1.368999", \
-                 "0.123636, 0.1315349, 0.1497987, 0.1936666, 0.3057641, 0.5995375, 1.374081", \
-                 "0.1372901, 0.145202, 0.1634557, 0.2073135, 0.3194199, 0.6131937, 1.387737", \
-                 "0.1693585, 0.1772903, 0.1955223, 0.2393705, 0.3514896, 0.6452784, 1.419826", \
-                 "0.2301134, 0.2380027, 0.2562905, 0.3001881, 0.4123357, 0.7062014, 1.48079", \
-                 "0.3305838, 0.3385884, 0.3569304, 0.4008595, 0.5130965, 0.8070815, 1.581741", \
-                 "0.5007231, 0.5089397, 0.5274897, 0.5716342, 0.6840586, 0.9781266, 1.752892");
+          values("0.118851, 0.126758, 0.145045, 0.188989, 0.301128, 0.594911, 1.36946", \
+                 "0.123777, 0.131676, 0.149954, 0.193888, 0.306022, 0.599804, 1.37435", \
+                 "0.137191, 0.145102, 0.163391, 0.207315, 0.319425, 0.613201, 1.38775", \
+                 "0.169185, 0.177105, 0.195405, 0.239374, 0.35149, 0.645278, 1.41983", \
+                 "0.22987, 0.237806, 0.256144, 0.300164, 0.412336, 0.706201, 1.48079", \
+                 "0.330399, 0.338392, 0.356777, 0.400838, 0.513096, 0.807085, 1.58174", \
+                 "0.500632, 0.508802, 0.52738, 0.571617, 0.68406, 0.97813, 1.75289");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.01899498, 0.02320633, 0.03247776, 0.05499409, 0.114495, 0.2793076, 0.7231819", \
-                 "0.01920725, 0.02311734, 0.03248026, 0.05507881, 0.1145265, 0.2793062, 0.7231814", \
-                 "0.01924552, 0.02302895, 0.03250107, 0.05511775, 0.1145392, 0.2792992, 0.7231789", \
-                 "0.01922493, 0.02298773, 0.03247253, 0.0550956, 0.1145296, 0.2793018, 0.7231802", \
-                 "0.01903461, 0.02330991, 0.03257831, 0.05512349, 0.1145656, 0.2793318, 0.7231822", \
-                 "0.01938046, 0.02324313, 0.03271745, 0.05529461, 0.1146393, 0.2793218, 0.7231878", \
-                 "0.01983864, 0.02379626, 0.03306757, 0.05553191, 0.1147724, 0.2793702, 0.7231882");
+          values("0.0184771, 0.0225422, 0.0319819, 0.0547581, 0.1144067, 0.2792732, 0.7231641", \
+                 "0.018535, 0.0225874, 0.0320482, 0.0548012, 0.1144211, 0.2792761, 0.7231667", \
+                 "0.0185153, 0.0226274, 0.0321363, 0.055014, 0.1145096, 0.2792973, 0.7231776", \
+                 "0.0185328, 0.0226487, 0.0321572, 0.0550577, 0.1145296, 0.2793018, 0.7231798", \
+                 "0.018618, 0.0227037, 0.0322181, 0.0551221, 0.1145654, 0.2793314, 0.723182", \
+                 "0.018692, 0.022806, 0.032337, 0.055175, 0.114639, 0.279322, 0.723188", \
+                 "0.019152, 0.023256, 0.032732, 0.055523, 0.114773, 0.27937, 0.723188");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.02321138, 0.03131777, 0.05239379, 0.1104248, 0.2679431, 0.6858817, 1.789564", \
-                 "0.02330391, 0.03126108, 0.05239576, 0.1104464, 0.2679344, 0.685884, 1.789563", \
-                 "0.02340316, 0.03115398, 0.05235094, 0.1104614, 0.2679464, 0.6858871, 1.789564", \
-                 "0.02345386, 0.0312575, 0.05235937, 0.1104614, 0.2679513, 0.6858874, 1.789564", \
-                 "0.02334377, 0.03149343, 0.05260287, 0.1105785, 0.2679567, 0.6858816, 1.789564", \
-                 "0.02426282, 0.03197465, 0.05301503, 0.1108516, 0.2680618, 0.6859103, 1.789563", \
-                 "0.0255223, 0.03323604, 0.0539295, 0.1114785, 0.2683288, 0.6859177, 1.789576");
+          values("0.022597, 0.03074, 0.052154, 0.110401, 0.267923, 0.685874, 1.78956", \
+                 "0.022643, 0.03079, 0.052185, 0.110407, 0.267927, 0.685875, 1.78956", \
+                 "0.022655, 0.030798, 0.052208, 0.110443, 0.26794, 0.685884, 1.78956", \
+                 "0.022657, 0.030794, 0.052208, 0.110426, 0.267952, 0.685888, 1.78957", \
+                 "0.022884, 0.031045, 0.052404, 0.110568, 0.267957, 0.685882, 1.78956", \
+                 "0.023413, 0.031513, 0.052816, 0.110834, 0.268062, 0.68591, 1.78956", \
+                 "0.024755, 0.032673, 0.053703, 0.11148, 0.26833, 0.68591, 1.78958");
         }
       }
       internal_power() {
@@ -280,24 +283,24 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.009514663723, 0.01093947432, 0.01464341475, 0.02416017957, 0.04880132273, 0.1134556164, 0.2839631239", \
-                 "0.009461570316, 0.01089131796, 0.01458524126, 0.02409956974, 0.04874654594, 0.1134031649, 0.2839101678", \
-                 "0.009435563442, 0.01086008155, 0.01454445854, 0.02405359642, 0.04871524316, 0.1133857021, 0.2838975632", \
-                 "0.009296268439, 0.01071240371, 0.01437373758, 0.02386284687, 0.04854146144, 0.1132420527, 0.2837698581", \
-                 "0.009215101775, 0.01059711549, 0.01422508779, 0.02367721345, 0.04837034697, 0.1131178119, 0.283681956", \
-                 "0.009227101701, 0.01058951863, 0.01417480216, 0.02358526332, 0.04826030825, 0.1130455774, 0.2836578927", \
-                 "0.009636794815, 0.01096823683, 0.01450394347, 0.02385461914, 0.0484791782, 0.1132679663, 0.2839286636");
+          values("0.009540345943, 0.01096674732, 0.0146635179, 0.02417890729, 0.04882379089, 0.1134802977, 0.2839880298", \
+                 "0.009498303371, 0.01092091269, 0.01461660726, 0.02413217046, 0.04878079274, 0.1134373854, 0.2839440087", \
+                 "0.009430092326, 0.01085234494, 0.0145367386, 0.02404789656, 0.04870879294, 0.1133783256, 0.2838897765", \
+                 "0.009313097475, 0.01072139059, 0.01438107409, 0.0238616804, 0.04854146144, 0.1132420527, 0.2837698581", \
+                 "0.009206390836, 0.0105928831, 0.01422023297, 0.02367618679, 0.04837034697, 0.1131178119, 0.283681956", \
+                 "0.009225774786, 0.01058659225, 0.01417235924, 0.02358547467, 0.04826030825, 0.1130455774, 0.2836578927", \
+                 "0.009633778142, 0.01096560647, 0.01450286178, 0.02385461914, 0.0484791782, 0.1132679663, 0.2839286636");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.006975260137, 0.005736792355, 0.002423155224, -0.006593304935, -0.03086246863, -0.09533020729, -0.2657516393", \
-                 "0.006881930736, 0.005656065302, 0.002347202182, -0.006665628676, -0.03093963928, -0.09540849082, -0.2658302371", \
-                 "0.006804529182, 0.005566321687, 0.002250232817, -0.006767846785, -0.0310345681, -0.09549984256, -0.2659206678", \
-                 "0.006716746579, 0.005468376408, 0.002124471358, -0.006894960567, -0.03114409972, -0.09559361395, -0.2660058949", \
-                 "0.006623854175, 0.005376459566, 0.00200295495, -0.007033548471, -0.03125307387, -0.09565643206, -0.2660416939", \
-                 "0.006815150841, 0.005505657847, 0.002071850745, -0.00701934936, -0.03123585421, -0.09559453199, -0.2659421846", \
-                 "0.007473346915, 0.006110205668, 0.002602019465, -0.006572463504, -0.03083022094, -0.09517059463, -0.2654801679");
+          values("0.006984817543, 0.005752236784, 0.002444846637, -0.006565670153, -0.03083675243, -0.09530468737, -0.2657260635", \
+                 "0.006901542191, 0.005671541013, 0.002361492661, -0.00664671534, -0.03091746436, -0.09538586894, -0.2658075973", \
+                 "0.006802541966, 0.005569770643, 0.002252823824, -0.006761122144, -0.03103070306, -0.09549751415, -0.2659184919", \
+                 "0.006709940535, 0.005465860032, 0.002129792589, -0.006891156698, -0.03114409972, -0.09559361395, -0.2660058949", \
+                 "0.006650043796, 0.005380364622, 0.002006202114, -0.00703438811, -0.03125307387, -0.09565643206, -0.2660416939", \
+                 "0.006809790666, 0.005501600526, 0.002070185063, -0.007020055472, -0.03123585421, -0.09559453199, -0.2659421846", \
+                 "0.007470633542, 0.006109259567, 0.002601031375, -0.006572463504, -0.03083022094, -0.09517059463, -0.2654801679");
         }
       }
       internal_power() {
@@ -306,24 +309,24 @@ library("yaps_lpflow_inputiso0p_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.009634157298, 0.01104710886, 0.01472768349, 0.02423269859, 0.04889486318, 0.1135673409, 0.2840819633", \
-                 "0.009624262972, 0.01104555735, 0.01472182171, 0.02422539518, 0.04888732199, 0.113559918, 0.2840745532", \
-                 "0.009601899035, 0.01101728546, 0.01469660945, 0.02420044086, 0.04886261158, 0.1135357624, 0.2840503964", \
-                 "0.009529618862, 0.01094132302, 0.01461867314, 0.02412044607, 0.04878588811, 0.113463213, 0.2839788263", \
-                 "0.009436728276, 0.0108551333, 0.01451746925, 0.02400565146, 0.04867959706, 0.1133750992, 0.2839008946", \
-                 "0.009380803287, 0.01077693619, 0.01442168758, 0.0238938057, 0.04857523173, 0.1132977178, 0.2838423318", \
-                 "0.009326255578, 0.01071209536, 0.01433189983, 0.02378176725, 0.04846729458, 0.1132190292, 0.2837888856");
+          values("0.009624457818, 0.01104044328, 0.01471945065, 0.02422566131, 0.04888988042, 0.1135623914, 0.2840761579", \
+                 "0.009616950652, 0.01103264379, 0.01471092523, 0.0242164589, 0.0488804604, 0.1135531993, 0.2840672702", \
+                 "0.009596804315, 0.0110140397, 0.01468979933, 0.02419135536, 0.04885420612, 0.1135276012, 0.2840423241", \
+                 "0.009535819682, 0.01095248896, 0.0146271938, 0.02412189219, 0.04878588811, 0.113463213, 0.2839788263", \
+                 "0.009447965856, 0.01085890826, 0.01452216653, 0.02400820188, 0.04867959706, 0.1133750992, 0.2839008946", \
+                 "0.009374528488, 0.01077375109, 0.01441823518, 0.02389281984, 0.04857523173, 0.1132977178, 0.2838423318", \
+                 "0.009323349838, 0.01070740744, 0.01433015725, 0.02378214201, 0.04846729458, 0.1132190292, 0.2837888856");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.00642978666, 0.005223013414, 0.001950826473, -0.007068274514, -0.03138342196, -0.09589111117, -0.266341127", \
-                 "0.006379594852, 0.005180110652, 0.001901066108, -0.00712212412, -0.03143173117, -0.09593620125, -0.2663853028", \
-                 "0.006276885575, 0.005067906736, 0.001775801391, -0.007254784856, -0.0315688442, -0.09607473957, -0.2665244342", \
-                 "0.006158740502, 0.004947029442, 0.001652266398, -0.00737644425, -0.03168591377, -0.0961903069, -0.2666396963", \
-                 "0.006012729036, 0.004790349556, 0.001496755972, -0.007524814436, -0.03182902472, -0.09633100185, -0.2667794331", \
-                 "0.005890537047, 0.004657663027, 0.001340718403, -0.007680915185, -0.03196769859, -0.0964582138, -0.2669021635", \
-                 "0.005763368338, 0.004516023578, 0.001178944874, -0.007843888774, -0.03210612954, -0.09657418343, -0.267006782");
+          values("0.006393915558, 0.005189359678, 0.001907030494, -0.007115442613, -0.0314293171, -0.09593580462, -0.2663857285", \
+                 "0.006368050552, 0.005159165132, 0.001873788368, -0.007146411339, -0.03146035296, -0.09596712454, -0.266416464", \
+                 "0.006274931675, 0.005066842035, 0.001785081471, -0.007218222717, -0.03153256286, -0.09604038496, -0.2664906189", \
+                 "0.006138038882, 0.004927130442, 0.001642198278, -0.00737773503, -0.03168591377, -0.0961903069, -0.2666396963", \
+                 "0.006003313056, 0.004787137457, 0.001495679212, -0.007523276515, -0.03182902472, -0.09633100185, -0.2667794331", \
+                 "0.005876234608, 0.004653106327, 0.001345234964, -0.007676954823, -0.03196769859, -0.0964582138, -0.2669021635", \
+                 "0.005750290618, 0.004512414218, 0.001181633355, -0.007843821094, -0.03210612954, -0.09657418343, -0.267006782");
         }
       }
     }

@@ -60,26 +60,29 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
     index_2("1, 2, 3, 4, 5, 6, 7");
   }
   cell("sky130_fd_sc_hd__lpflow_inputiso1n_1") {
+    /*
+      pin X: max_capacitance 0.141767471 pF is the load at which its worst transition reaches 1.5 ns, the largest characterised slew
+    */
     area : 7.5072;
     cell_footprint : "sky130_fd_sc_hd__inputiso1n";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0066030534;
+      value : 0.006870789875;
       when : "!A&SLEEP_B";
     }
     leakage_power() {
-      value : 0.0067444938;
+      value : 0.004312993712;
       when : "!A&!SLEEP_B";
     }
     leakage_power() {
-      value : 0.0034522506;
+      value : 0.004406537635;
       when : "A&SLEEP_B";
     }
     leakage_power() {
-      value : 0.0067402872;
+      value : 0.00431003358;
       when : "A&!SLEEP_B";
     }
-    cell_leakage_power : 0.00588502125;
+    cell_leakage_power : 0.0049750887;
     pg_pin("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -105,20 +108,20 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 0.001077525833;
-      rise_capacitance : 0.001078822222;
-      fall_capacitance : 0.001076229444;
+      capacitance : 0.001076761944;
+      rise_capacitance : 0.001076861667;
+      fall_capacitance : 0.001076662222;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
         when : "!SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001366703482, -0.00137536303, -0.001373224031, -0.001374502704, -0.001376184928, -0.001377741777, -0.001379115534");
+          values("-0.001336069246, -0.001359414304, -0.001369523301, -0.001374502704, -0.001376184928, -0.001377741777, -0.001379115534");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.001336887518, 0.00134776319, 0.001362755809, 0.001370031096, 0.001374251432, 0.001376919723, 0.001378761846");
+          values("0.001345744094, 0.001357385276, 0.001365614499, 0.001370031096, 0.001374251432, 0.001376919723, 0.001378761846");
         }
       }
       internal_power() {
@@ -126,11 +129,11 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         when : "SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001366703482, -0.00137536303, -0.001373224031, -0.001374502704, -0.001376184928, -0.001377741777, -0.001379115534");
+          values("-0.001336069246, -0.001359414304, -0.001369523301, -0.001374502704, -0.001376184928, -0.001377741777, -0.001379115534");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.001336887518, 0.00134776319, 0.001362755809, 0.001370031096, 0.001374251432, 0.001376919723, 0.001378761846");
+          values("0.001345744094, 0.001357385276, 0.001365614499, 0.001370031096, 0.001374251432, 0.001376919723, 0.001378761846");
         }
       }
     }
@@ -139,20 +142,20 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : true;
-      capacitance : 0.001089734444;
-      rise_capacitance : 0.001089239444;
-      fall_capacitance : 0.001090229444;
+      capacitance : 0.001090153333;
+      rise_capacitance : 0.001090171667;
+      fall_capacitance : 0.001090135;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
         when : "A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.0007485754114, 0.0007071981076, 0.0007355589223, 0.0006085831949, 0.0006109634355, 0.0008386198911, 0.001605786307");
+          values("0.000867971579, 0.0007905327869, 0.0006912239871, 0.0006085831949, 0.0006109634355, 0.0008386198911, 0.001605786307");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.004772484231, 0.004619137028, 0.004560431302, 0.004543700895, 0.004602456416, 0.004831312571, 0.005514353953");
+          values("0.004791296939, 0.004660013487, 0.004574292887, 0.004543700895, 0.004602456416, 0.004831312571, 0.005514353953");
         }
       }
       internal_power() {
@@ -160,11 +163,11 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.0007485754114, 0.0007071981076, 0.0007355589223, 0.0006085831949, 0.0006109634355, 0.0008386198911, 0.001605786307");
+          values("0.000867971579, 0.0007905327869, 0.0006912239871, 0.0006085831949, 0.0006109634355, 0.0008386198911, 0.001605786307");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.004772484231, 0.004619137028, 0.004560431302, 0.004543700895, 0.004602456416, 0.004831312571, 0.005514353953");
+          values("0.004791296939, 0.004660013487, 0.004574292887, 0.004543700895, 0.004602456416, 0.004831312571, 0.005514353953");
         }
       }
     }
@@ -175,7 +178,7 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
       max_transition : 1.5;
-      max_capacitance : 0.169383;
+      max_capacitance : 0.1417674713;
       timing() {
         related_pin : "A";
         timing_sense : "positive_unate";
@@ -183,46 +186,46 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.1736538, 0.1824632, 0.199964, 0.2326297, 0.2953099, 0.4311789, 0.7705409", \
-                 "0.1779221, 0.1867293, 0.2041855, 0.236872, 0.2995575, 0.4354455, 0.7748255", \
-                 "0.1891212, 0.1978988, 0.2153454, 0.247997, 0.3106978, 0.4466187, 0.7860452", \
-                 "0.2149908, 0.2237463, 0.2411795, 0.2738176, 0.3365344, 0.4725065, 0.8119989", \
-                 "0.2736102, 0.2823667, 0.2997604, 0.3323932, 0.3951573, 0.5311886, 0.8707311", \
-                 "0.3874538, 0.3973217, 0.4166649, 0.4519487, 0.5175672, 0.6552312, 0.9948421", \
-                 "0.5872716, 0.5992579, 0.6225746, 0.6638207, 0.7365333, 0.8799702, 1.221711");
+          values("0.174275, 0.183084, 0.200573, 0.233227, 0.295896, 0.431783, 0.77116", \
+                 "0.1782, 0.186974, 0.204448, 0.237099, 0.299773, 0.435663, 0.77504", \
+                 "0.189266, 0.198023, 0.215413, 0.248024, 0.310723, 0.446647, 0.78608", \
+                 "0.215007, 0.223775, 0.241193, 0.273817, 0.336535, 0.472506, 0.812", \
+                 "0.273589, 0.28235, 0.299763, 0.332393, 0.395157, 0.531189, 0.87073", \
+                 "0.387473, 0.397346, 0.416681, 0.451949, 0.517567, 0.655235, 0.99484", \
+                 "0.587269, 0.599275, 0.622564, 0.66382, 0.73653, 0.87997, 1.22171");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.05096814, 0.05801974, 0.07510501, 0.1182875, 0.2301156, 0.5238013, 1.29836", \
-                 "0.0560706, 0.06308511, 0.08013781, 0.1233126, 0.235193, 0.5289102, 1.303479", \
-                 "0.06780251, 0.07468774, 0.09158982, 0.1347525, 0.2467266, 0.5405306, 1.315139", \
-                 "0.08900383, 0.09607498, 0.113095, 0.1561885, 0.2682986, 0.5622965, 1.337014", \
-                 "0.1169985, 0.1245685, 0.1419568, 0.1851084, 0.2973638, 0.5914937, 1.366356", \
-                 "0.1457836, 0.1547895, 0.1736223, 0.2169351, 0.3289432, 0.6234036, 1.398362", \
-                 "0.1524231, 0.1645777, 0.1880587, 0.2337916, 0.3452886, 0.6393632, 1.414729");
+          values("0.0512346, 0.0582764, 0.0754948, 0.118762, 0.2306301, 0.5243226, 1.2988836", \
+                 "0.0561008, 0.0631207, 0.0802844, 0.1235345, 0.2354283, 0.5291371, 1.3037031", \
+                 "0.0674979, 0.0744667, 0.0915611, 0.1347539, 0.2467491, 0.5405546, 1.3151636", \
+                 "0.08881, 0.0958759, 0.1130399, 0.1561885, 0.2682986, 0.5622965, 1.3370135", \
+                 "0.1169427, 0.1244536, 0.1419039, 0.1851084, 0.297364, 0.591494, 1.366356", \
+                 "0.145806, 0.154784, 0.173582, 0.216935, 0.328943, 0.623404, 1.398362", \
+                 "0.152426, 0.164608, 0.188056, 0.233792, 0.345289, 0.639363, 1.414729");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.03088294, 0.03623751, 0.04771385, 0.07280283, 0.1321292, 0.2898084, 0.7272146", \
-                 "0.03078286, 0.03620547, 0.04767875, 0.07278201, 0.1321487, 0.2897919, 0.7272112", \
-                 "0.03086096, 0.03624239, 0.04769351, 0.07279397, 0.1321441, 0.2898045, 0.7272142", \
-                 "0.03080339, 0.03618076, 0.04770546, 0.07281936, 0.1321536, 0.2898047, 0.7272086", \
-                 "0.03102149, 0.03642351, 0.0479148, 0.07297974, 0.1322343, 0.289816, 0.727212", \
-                 "0.03706281, 0.04273343, 0.0544804, 0.07939069, 0.1373904, 0.292074, 0.7274389", \
-                 "0.04934727, 0.05575144, 0.06870147, 0.09446915, 0.1514703, 0.3016339, 0.731057");
+          values("0.030513, 0.035885, 0.047391, 0.07254, 0.131994, 0.289762, 0.7272", \
+                 "0.030535, 0.03593, 0.047435, 0.072574, 0.132015, 0.289765, 0.7272", \
+                 "0.030534, 0.035943, 0.0476, 0.072747, 0.132124, 0.289798, 0.72721", \
+                 "0.030539, 0.035956, 0.047565, 0.07282, 0.132153, 0.289804, 0.72721", \
+                 "0.030809, 0.036201, 0.047834, 0.07298, 0.132235, 0.289816, 0.72721", \
+                 "0.036818, 0.042507, 0.054383, 0.079391, 0.13739, 0.29207, 0.72743", \
+                 "0.049161, 0.055642, 0.068679, 0.09447, 0.15147, 0.30163, 0.73106");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.0196748, 0.02757008, 0.04941081, 0.1089521, 0.2671961, 0.6851894, 1.788845", \
-                 "0.01946419, 0.02757681, 0.04938399, 0.1089616, 0.2672047, 0.6851908, 1.788846", \
-                 "0.01965497, 0.02749736, 0.04938507, 0.1089317, 0.2672028, 0.6851861, 1.788846", \
-                 "0.02083864, 0.02854592, 0.04986782, 0.1090207, 0.2671993, 0.6851888, 1.788844", \
-                 "0.02404838, 0.03112497, 0.05142601, 0.1097367, 0.2675035, 0.6851979, 1.78885", \
-                 "0.03060784, 0.0373713, 0.05561655, 0.1110475, 0.2680622, 0.6857002, 1.788871", \
-                 "0.04339209, 0.05080458, 0.06751642, 0.1165441, 0.2689925, 0.6863469, 1.789502");
+          values("0.018942, 0.0271175, 0.0492612, 0.1089158, 0.2671831, 0.6851793, 1.788843", \
+                 "0.0189874, 0.0271497, 0.0492692, 0.1089191, 0.2671866, 0.6851802, 1.788843", \
+                 "0.0189669, 0.0271799, 0.0493227, 0.108933, 0.2672032, 0.6851876, 1.788844", \
+                 "0.0200456, 0.028059, 0.0497827, 0.1090207, 0.2671997, 0.6851886, 1.788844", \
+                 "0.0230625, 0.0304529, 0.0512487, 0.1097367, 0.2675035, 0.685198, 1.788849", \
+                 "0.030149, 0.036862, 0.055426, 0.111047, 0.268063, 0.6857, 1.788872", \
+                 "0.043163, 0.050618, 0.067381, 0.116544, 0.268993, 0.686347, 1.789502");
         }
       }
       timing() {
@@ -232,46 +235,46 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.1759802, 0.1847689, 0.2022531, 0.23486, 0.2973885, 0.4330267, 0.772109", \
-                 "0.1805497, 0.1893355, 0.2068304, 0.2394158, 0.3019502, 0.4375877, 0.7766702", \
-                 "0.1882347, 0.1970283, 0.214455, 0.2470549, 0.309577, 0.4452174, 0.7843015", \
-                 "0.1997882, 0.2085305, 0.2259563, 0.2585253, 0.3210461, 0.4566856, 0.7957695", \
-                 "0.2127966, 0.2215571, 0.2389837, 0.2715576, 0.3340975, 0.4697439, 0.8088271", \
-                 "0.2199547, 0.2286957, 0.2461282, 0.2786862, 0.3412409, 0.4769158, 0.8160214", \
-                 "0.1992293, 0.2080188, 0.2254267, 0.2580026, 0.3206022, 0.4563413, 0.7954516");
+          values("0.1767855, 0.1856033, 0.2030846, 0.2356722, 0.2981873, 0.4338329, 0.7729226", \
+                 "0.1805402, 0.1893476, 0.2068144, 0.2394005, 0.3019185, 0.4375653, 0.7766571", \
+                 "0.1883135, 0.1970961, 0.2145275, 0.2470874, 0.3096126, 0.4452539, 0.7843406", \
+                 "0.1997072, 0.2084822, 0.2259281, 0.2585253, 0.3210461, 0.4566855, 0.7957695", \
+                 "0.2127359, 0.221513, 0.2389613, 0.271558, 0.334097, 0.469744, 0.808827", \
+                 "0.219889, 0.228669, 0.246113, 0.278686, 0.341241, 0.476916, 0.816021", \
+                 "0.199195, 0.207976, 0.225414, 0.258003, 0.320602, 0.456341, 0.795452");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.1029584, 0.1099234, 0.1269629, 0.1701302, 0.28199, 0.575623, 1.350102", \
-                 "0.1080731, 0.1150499, 0.1320668, 0.1752492, 0.2871046, 0.5807391, 1.355217", \
-                 "0.1217977, 0.128818, 0.1458312, 0.1890063, 0.3008647, 0.5945003, 1.368975", \
-                 "0.1541126, 0.1611332, 0.1781315, 0.2212939, 0.3331829, 0.6268364, 1.401309", \
-                 "0.2153364, 0.2223283, 0.2393319, 0.2824989, 0.3944762, 0.6882252, 1.46274", \
-                 "0.3162285, 0.323344, 0.3403815, 0.3835312, 0.495571, 0.7894611, 1.564056", \
-                 "0.4856596, 0.4931003, 0.5104021, 0.5535453, 0.6656529, 0.9596421, 1.734339");
+          values("0.103129, 0.110126, 0.127251, 0.170504, 0.282396, 0.576039, 1.35052", \
+                 "0.108099, 0.115089, 0.132199, 0.175441, 0.28733, 0.580971, 1.35545", \
+                 "0.121603, 0.128623, 0.145778, 0.188986, 0.300858, 0.594494, 1.36897", \
+                 "0.153843, 0.160873, 0.178066, 0.221293, 0.333183, 0.626836, 1.40131", \
+                 "0.215034, 0.222077, 0.23925, 0.282499, 0.394476, 0.688225, 1.46274", \
+                 "0.316022, 0.323134, 0.340317, 0.383531, 0.495571, 0.789465, 1.56405", \
+                 "0.485584, 0.492969, 0.51033, 0.553545, 0.66565, 0.95964, 1.73434");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.03082333, 0.03617168, 0.04769024, 0.07279682, 0.1321469, 0.2898104, 0.727213", \
-                 "0.03088268, 0.03620143, 0.04770913, 0.07281044, 0.1321377, 0.2898123, 0.7272147", \
-                 "0.0307896, 0.03621963, 0.04767441, 0.07278554, 0.1321543, 0.2897974, 0.7272087", \
-                 "0.0308177, 0.0361735, 0.04769319, 0.07280169, 0.1321497, 0.2898113, 0.7272132", \
-                 "0.03087474, 0.03615555, 0.04777631, 0.07287221, 0.1321975, 0.2898261, 0.7272149", \
-                 "0.03093941, 0.03624614, 0.04778112, 0.07290109, 0.1322456, 0.2898759, 0.7272386", \
-                 "0.03098422, 0.03641848, 0.0478722, 0.07300164, 0.1323672, 0.2899228, 0.7272397");
+          values("0.0305129, 0.0358845, 0.0473925, 0.0725453, 0.1319987, 0.289763, 0.7272002", \
+                 "0.0305397, 0.0359231, 0.0474339, 0.0725746, 0.1320185, 0.2897669, 0.7272026", \
+                 "0.0305376, 0.0359323, 0.04755, 0.0727291, 0.1321131, 0.289796, 0.7272095", \
+                 "0.030536, 0.0359534, 0.0475402, 0.0728017, 0.1321497, 0.2898108, 0.727213", \
+                 "0.0306186, 0.0360163, 0.0476427, 0.0728726, 0.132198, 0.289826, 0.727215", \
+                 "0.030638, 0.03605, 0.047708, 0.072901, 0.132245, 0.289876, 0.727239", \
+                 "0.030732, 0.036138, 0.047773, 0.073002, 0.132367, 0.289922, 0.72724");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.02010812, 0.02770445, 0.04939058, 0.1088198, 0.2670529, 0.6850455, 1.78872", \
-                 "0.02010837, 0.02775269, 0.04942549, 0.1087986, 0.2670472, 0.6850428, 1.788719", \
-                 "0.01993877, 0.02777699, 0.04943089, 0.1088323, 0.2670378, 0.6850465, 1.788718", \
-                 "0.01984744, 0.02780615, 0.04942409, 0.1088394, 0.2670431, 0.6850474, 1.788719", \
-                 "0.02038253, 0.02795905, 0.04953421, 0.1088943, 0.2670605, 0.6850471, 1.78872", \
-                 "0.02132294, 0.02873582, 0.0500263, 0.1090048, 0.2670987, 0.6850544, 1.78872", \
-                 "0.02299454, 0.03040328, 0.05090529, 0.1094122, 0.2672173, 0.6850597, 1.788723");
+          values("0.019143, 0.027234, 0.049242, 0.108781, 0.267019, 0.685035, 1.78871", \
+                 "0.019198, 0.027287, 0.049255, 0.108786, 0.267022, 0.685036, 1.78871", \
+                 "0.019214, 0.027315, 0.049329, 0.108803, 0.267045, 0.685041, 1.78872", \
+                 "0.019229, 0.027289, 0.049349, 0.10884, 0.267043, 0.685047, 1.78872", \
+                 "0.019529, 0.02757, 0.049517, 0.108894, 0.26706, 0.685047, 1.78872", \
+                 "0.020348, 0.028226, 0.049879, 0.109005, 0.267099, 0.68505, 1.78872", \
+                 "0.022245, 0.029771, 0.050824, 0.109412, 0.26721, 0.68506, 1.78873");
         }
       }
       internal_power() {
@@ -280,24 +283,24 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.008204450266, 0.009655333956, 0.01336833278, 0.02285432755, 0.04746233529, 0.1121128775, 0.2826337565", \
-                 "0.008238399958, 0.009678194129, 0.01338255165, 0.02286941977, 0.04748947459, 0.1121478976, 0.2826718651", \
-                 "0.008180215925, 0.009611897148, 0.01329963715, 0.02278746188, 0.04743501183, 0.112114622, 0.2826474418", \
-                 "0.008065326573, 0.00943571233, 0.01309806671, 0.02257229101, 0.04725500327, 0.111982715, 0.2825419168", \
-                 "0.007966800837, 0.009343618255, 0.01296367976, 0.02240522711, 0.04709308341, 0.1118665382, 0.2824658632", \
-                 "0.008060192377, 0.009419702693, 0.01299605317, 0.02239549232, 0.04705943199, 0.1118559763, 0.2825023097", \
-                 "0.008652611502, 0.00998391936, 0.01351718178, 0.02285893647, 0.04747206241, 0.1122579436, 0.282940253");
+          values("0.008271117362, 0.009720748843, 0.01343623629, 0.02292673825, 0.04753617177, 0.1121858387, 0.2827057713", \
+                 "0.008248006013, 0.00968966893, 0.0133955436, 0.02288456302, 0.04750143972, 0.1121554173, 0.2826766377", \
+                 "0.008170376616, 0.009599933737, 0.01328313648, 0.02277341448, 0.04742133181, 0.1121009916, 0.2826338722", \
+                 "0.008045022002, 0.009447706928, 0.01309936298, 0.02257229101, 0.04725500327, 0.111982715, 0.2825419168", \
+                 "0.007958238834, 0.009341486028, 0.01296142386, 0.02240522711, 0.04709308341, 0.1118665382, 0.2824658632", \
+                 "0.008056389923, 0.009415005014, 0.01299487615, 0.02239549232, 0.04705943199, 0.1118559763, 0.2825023097", \
+                 "0.008651228122, 0.00998255837, 0.01351644093, 0.02285893647, 0.04747206241, 0.1122579436, 0.282940253");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.008275731706, 0.007002628956, 0.003637568599, -0.00536664611, -0.02958269157, -0.09401658835, -0.264426544", \
-                 "0.008114776858, 0.006839657309, 0.003484101272, -0.005522840095, -0.02974077713, -0.09417381166, -0.2645838926", \
-                 "0.008013142805, 0.006734594988, 0.003374247435, -0.00563958046, -0.02985933843, -0.09429175902, -0.2647023245", \
-                 "0.007935956253, 0.00665830855, 0.00329181953, -0.005729184054, -0.02994883525, -0.09437608648, -0.2647828761", \
-                 "0.007875718857, 0.006588136855, 0.003198848059, -0.005845263306, -0.03005570265, -0.09445926387, -0.2648509505", \
-                 "0.007894550977, 0.006579708233, 0.003140569155, -0.0059496124, -0.03016328871, -0.09453278075, -0.2648967712", \
-                 "0.008276366142, 0.0069108393, 0.003399149215, -0.005771351071, -0.03002931053, -0.09437917353, -0.2647117911");
+          values("0.008254499942, 0.006978625603, 0.003617352391, -0.005387912448, -0.02960550447, -0.09403920967, -0.2644499985", \
+                 "0.008130204473, 0.00685396225, 0.00349183002, -0.005514165138, -0.02973151578, -0.09416507296, -0.2645755359", \
+                 "0.008017741836, 0.006740931097, 0.003373985821, -0.005639425677, -0.02985914621, -0.09429130447, -0.2647019202", \
+                 "0.007937648402, 0.006659565068, 0.003290905402, -0.005729184054, -0.02994883525, -0.09437608648, -0.2647828761", \
+                 "0.007873579074, 0.006586653348, 0.003196823281, -0.005845263306, -0.03005570265, -0.09445926387, -0.2648509505", \
+                 "0.007891824023, 0.006577104494, 0.003139212128, -0.0059496124, -0.03016328871, -0.09453278075, -0.2648967712", \
+                 "0.008275584322, 0.00690893021, 0.003398304874, -0.005771351071, -0.03002931053, -0.09437917353, -0.2647117911");
         }
       }
       internal_power() {
@@ -306,24 +309,24 @@ library("yaps_lpflow_inputiso1n_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.00794153018, 0.009376103996, 0.0130755343, 0.02257828886, 0.04720969899, 0.1118552865, 0.2823566623", \
-                 "0.007942551827, 0.009378984864, 0.01307353195, 0.02257552295, 0.04720656156, 0.1118516372, 0.2823527335", \
-                 "0.007915634355, 0.009354844791, 0.01305221931, 0.02255514884, 0.04718801679, 0.111833482, 0.2823340935", \
-                 "0.007849936509, 0.009275240685, 0.01297114389, 0.02247081883, 0.0471103952, 0.1117607011, 0.2822610644", \
-                 "0.007758044587, 0.009170990683, 0.01284065709, 0.02233638949, 0.0469974233, 0.1116721874, 0.2821829196", \
-                 "0.007621076357, 0.009028922513, 0.01268378428, 0.02216433494, 0.04684343769, 0.1115535394, 0.2820846867", \
-                 "0.007513584203, 0.008901853199, 0.01253124046, 0.02199134096, 0.04667969338, 0.1114236252, 0.2819823288");
+          values("0.007941673813, 0.009374206609, 0.01307173683, 0.02257653853, 0.04720956723, 0.1118546122, 0.282354649", \
+                 "0.007934400088, 0.009365839744, 0.01306333469, 0.02256779133, 0.04720084486, 0.1118456706, 0.2823460558", \
+                 "0.00791369561, 0.009346537467, 0.01304131117, 0.02253541529, 0.04716786456, 0.1118132815, 0.2823137782", \
+                 "0.007851446349, 0.009284605005, 0.01297685619, 0.02247081883, 0.0471103952, 0.1117607011, 0.2822610644", \
+                 "0.007738433767, 0.009161550763, 0.01283499465, 0.02233638949, 0.0469974233, 0.1116721874, 0.2821829196", \
+                 "0.007617441437, 0.009024547613, 0.01268097268, 0.02216433494, 0.04684343769, 0.1115535394, 0.2820846867", \
+                 "0.007505853744, 0.008896568399, 0.01252956772, 0.02199134096, 0.04667969338, 0.1114236252, 0.2819823288");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-          values("0.00776834912, 0.006497737676, 0.003135579519, -0.005873061039, -0.03009943557, -0.09454047058, -0.2649587124", \
-                 "0.007730455307, 0.006459683304, 0.003104341206, -0.005904452532, -0.0301282914, -0.09456742274, -0.2649852529", \
-                 "0.007640346135, 0.006359837931, 0.002997933574, -0.006018454725, -0.03024648399, -0.09468676417, -0.2651043413", \
-                 "0.007556934309, 0.006279819825, 0.002918262147, -0.006097605411, -0.03032517388, -0.09476456024, -0.2651816667", \
-                 "0.007477855147, 0.006197050303, 0.002836708706, -0.006184308653, -0.0304091953, -0.09484649025, -0.2652628472", \
-                 "0.007412669297, 0.006133799093, 0.002765686716, -0.006256412983, -0.03048289677, -0.09491785635, -0.265332359", \
-                 "0.007360755329, 0.006081588305, 0.002701143767, -0.006330387031, -0.03055482296, -0.09498095749, -0.265389699");
+          values("0.007774650013, 0.006500965429, 0.003139707272, -0.005870529527, -0.03009585483, -0.09453602153, -0.2649541863", \
+                 "0.007727298028, 0.006448020484, 0.003085718867, -0.005925390391, -0.03015074306, -0.09459061943, -0.2650081633", \
+                 "0.00764231735, 0.006369058647, 0.003011498769, -0.005985871989, -0.03021328962, -0.09465305265, -0.2650706266", \
+                 "0.007548441549, 0.006274403445, 0.002910302368, -0.006097605411, -0.03032517388, -0.09476456024, -0.2651816667", \
+                 "0.007475336407, 0.006197978023, 0.002831276846, -0.006184308653, -0.0304091953, -0.09484649025, -0.2652628472", \
+                 "0.007409769497, 0.006133219493, 0.002763723636, -0.006256412983, -0.03048289677, -0.09491785635, -0.265332359", \
+                 "0.00735753333, 0.006078455585, 0.002702325648, -0.006330387031, -0.03055482296, -0.09498095749, -0.265389699");
         }
       }
     }

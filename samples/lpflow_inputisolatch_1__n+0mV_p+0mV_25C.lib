@@ -53,6 +53,10 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
     index_1("1, 2, 3, 4, 5, 6, 7");
     index_2("1, 2, 3, 4, 5, 6, 7");
   }
+  lu_table_template("constraint_3_0_1") {
+    variable_1 : related_pin_transition;
+    index_1("1, 2, 3");
+  }
   lu_table_template("del_1_7_7") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -66,34 +70,38 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
     index_2("1, 2, 3");
   }
   cell("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
+    /*
+      pin SLEEP_B: min_pulse_width at slew 0.5, 1.5 ns is the pulse's own ramp (slew / slew threshold span): a pulse that wide already sets the latch, and none is narrower than its edges
+      pin Q: max_capacitance 0.14169415 pF is the load at which its worst transition reaches 1.5 ns, the largest characterised slew
+    */
     area : 13.7632;
     cell_footprint : "sky130_fd_sc_hd__inputisolatch";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0102023298;
+      value : 0.007178687332;
       when : "D&SLEEP_B&Q";
     }
     leakage_power() {
-      value : 0.66576006;
+      value : 0.008088536091;
       when : "!D&!SLEEP_B&!Q";
     }
     leakage_power() {
-      value : 0.0149006736;
+      value : 0.008075740077;
       when : "!D&SLEEP_B&!Q";
     }
     leakage_power() {
-      value : 0.108714906;
+      value : 0.007218758404;
       when : "D&!SLEEP_B&Q";
     }
     leakage_power() {
-      value : 0.37501992;
+      value : 0.00815680648;
       when : "D&!SLEEP_B&!Q";
     }
     leakage_power() {
-      value : 0.1090233;
+      value : 0.007221418775;
       when : "!D&!SLEEP_B&Q";
     }
-    cell_leakage_power : 0.2139368649;
+    cell_leakage_power : 0.00765665786;
     pg_pin("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -123,9 +131,9 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 0.001280273889;
-      rise_capacitance : 0.001287150556;
-      fall_capacitance : 0.001273397222;
+      capacitance : 0.0012804975;
+      rise_capacitance : 0.00128723;
+      fall_capacitance : 0.001273765;
       max_transition : 1.5;
       timing() {
         related_pin : "SLEEP_B";
@@ -140,7 +148,7 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         rise_constraint("vio_3_3_1") {
           index_1("0.01, 0.5, 1.5");
           index_2("0.01, 0.5, 1.5");
-          values("0.0087890625, 0.1201171875, 0.193359375", \
+          values("0.0087890625, 0.1186523438, 0.1918945312", \
                  "-0.158203125, -0.0615234375, 0.0087890625", \
                  "-0.3427734375, -0.2607421875, -0.1948242188");
         }
@@ -151,14 +159,14 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         fall_constraint("vio_3_3_1") {
           index_1("0.01, 0.5, 1.5");
           index_2("0.01, 0.5, 1.5");
-          values("-0.1552734375, -0.3178710938, -0.5522460938", \
+          values("-0.1552734375, -0.3178710938, -0.55078125", \
                  "-0.05419921875, -0.2124023438, -0.4365234375", \
                  "0.0439453125, -0.0966796875, -0.310546875");
         }
         rise_constraint("vio_3_3_1") {
           index_1("0.01, 0.5, 1.5");
           index_2("0.01, 0.5, 1.5");
-          values("0.00439453125, -0.09814453125, -0.158203125", \
+          values("0.005859375, -0.0966796875, -0.158203125", \
                  "0.1728515625, 0.08056640625, 0.0234375", \
                  "0.3588867188, 0.2783203125, 0.2255859375");
         }
@@ -168,11 +176,11 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         when : "!SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001912942915, -0.001921133287, -0.001931326235, -0.001936311247, -0.001938360836, -0.001935835771, -0.001929670833");
+          values("-0.001898622412, -0.001910882776, -0.001928145342, -0.001936311247, -0.001938360836, -0.001935835771, -0.001929670833");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.002029646045, 0.002044041713, 0.002066763565, 0.002080081493, 0.002088238444, 0.002093532449, 0.002097281787");
+          values("0.002057151908, 0.002053129784, 0.002069113758, 0.002080081493, 0.002088238444, 0.002093532449, 0.002097281787");
         }
       }
       internal_power() {
@@ -180,11 +188,11 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         when : "SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001912942915, -0.001921133287, -0.001931326235, -0.001936311247, -0.001938360836, -0.001935835771, -0.001929670833");
+          values("-0.001898622412, -0.001910882776, -0.001928145342, -0.001936311247, -0.001938360836, -0.001935835771, -0.001929670833");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.002029646045, 0.002044041713, 0.002066763565, 0.002080081493, 0.002088238444, 0.002093532449, 0.002097281787");
+          values("0.002057151908, 0.002053129784, 0.002069113758, 0.002080081493, 0.002088238444, 0.002093532449, 0.002097281787");
         }
       }
     }
@@ -195,7 +203,7 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
       max_transition : 1.5;
-      max_capacitance : 0.162058;
+      max_capacitance : 0.1416941501;
       timing() {
         related_pin : "D";
         timing_sense : "positive_unate";
@@ -203,46 +211,46 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.2397082, 0.2518652, 0.2759151, 0.3173781, 0.3872413, 0.5252277, 0.8510385", \
-                 "0.2454318, 0.257595, 0.2816433, 0.3231209, 0.3929976, 0.5310019, 0.8568319", \
-                 "0.2571496, 0.2692862, 0.2933351, 0.3348299, 0.4047334, 0.5427788, 0.8686571", \
-                 "0.2809518, 0.2931054, 0.3171461, 0.3586464, 0.4285638, 0.5666546, 0.8925982", \
-                 "0.3339436, 0.3460835, 0.3700955, 0.4115567, 0.4814745, 0.6195934, 0.9455699", \
-                 "0.4467707, 0.4597024, 0.4850156, 0.5279925, 0.5990647, 0.7377066, 1.063775", \
-                 "0.6509635, 0.6660944, 0.6955866, 0.7446199, 0.8222493, 0.9665189, 1.294945");
+          values("0.240493, 0.252655, 0.276718, 0.318189, 0.388019, 0.526006, 0.85183", \
+                 "0.24575, 0.257914, 0.281975, 0.323454, 0.393294, 0.531288, 0.85712", \
+                 "0.257213, 0.269363, 0.293367, 0.334865, 0.404755, 0.542796, 0.86868", \
+                 "0.280955, 0.293121, 0.317166, 0.358647, 0.428564, 0.566654, 0.8926", \
+                 "0.333938, 0.34609, 0.370098, 0.411557, 0.481474, 0.619593, 0.94557", \
+                 "0.446775, 0.459696, 0.485009, 0.527992, 0.599065, 0.737705, 1.06377", \
+                 "0.650966, 0.666106, 0.695587, 0.74462, 0.82225, 0.96652, 1.29494");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.1043053, 0.1135556, 0.1340257, 0.1799526, 0.289324, 0.5715928, 1.309612", \
-                 "0.1086085, 0.1178553, 0.1383221, 0.184252, 0.2936249, 0.5758954, 1.313913", \
-                 "0.1171396, 0.1263779, 0.146835, 0.1927524, 0.3021237, 0.5844129, 1.322437", \
-                 "0.1366166, 0.1458362, 0.1662451, 0.2120791, 0.3214356, 0.6037893, 1.341869", \
-                 "0.1748474, 0.1845918, 0.2056899, 0.2520108, 0.3614218, 0.6438851, 1.3821", \
-                 "0.2299971, 0.2411612, 0.2642804, 0.3124649, 0.4225188, 0.7052258, 1.443579", \
-                 "0.2855764, 0.3002041, 0.3286896, 0.3819101, 0.4935972, 0.7761609, 1.514903");
+          values("0.1048049, 0.1140376, 0.1345144, 0.1804718, 0.28988, 0.5721666, 1.3101936", \
+                 "0.1087263, 0.117958, 0.1384321, 0.1843879, 0.2937963, 0.5760811, 1.3141031", \
+                 "0.11705, 0.1263056, 0.1468202, 0.1927345, 0.3021202, 0.5844096, 1.3224346", \
+                 "0.1364785, 0.1457234, 0.166232, 0.2120791, 0.3214356, 0.6037895, 1.3418695", \
+                 "0.1748029, 0.1845381, 0.2056833, 0.2520108, 0.361422, 0.643885, 1.3821", \
+                 "0.229997, 0.24115, 0.264281, 0.312465, 0.422519, 0.705226, 1.443579", \
+                 "0.285599, 0.300219, 0.32869, 0.38191, 0.493597, 0.776161, 1.514903");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.04239577, 0.05005241, 0.06461861, 0.0892335, 0.1433274, 0.2891804, 0.6982703", \
-                 "0.04239173, 0.05005769, 0.06462456, 0.08922783, 0.1433272, 0.2891797, 0.6982699", \
-                 "0.04240639, 0.04998803, 0.06459618, 0.08925604, 0.1433394, 0.2891744, 0.6982726", \
-                 "0.04242422, 0.05005659, 0.0646481, 0.08924902, 0.1433555, 0.2891652, 0.6982709", \
-                 "0.04242847, 0.0500625, 0.0646798, 0.08932915, 0.1433973, 0.2891753, 0.6982719", \
-                 "0.04643816, 0.05424366, 0.06888166, 0.09286827, 0.1455196, 0.2899919, 0.6984261", \
-                 "0.05732819, 0.06630204, 0.08246399, 0.1068572, 0.1581044, 0.2988545, 0.7018378");
+          values("0.04218, 0.049848, 0.064462, 0.089041, 0.143167, 0.289115, 0.69826", \
+                 "0.042211, 0.049877, 0.064485, 0.089065, 0.143186, 0.289122, 0.69826", \
+                 "0.042224, 0.049913, 0.064606, 0.089166, 0.143296, 0.289161, 0.69827", \
+                 "0.042223, 0.04991, 0.064615, 0.089249, 0.143356, 0.289165, 0.69827", \
+                 "0.042234, 0.049932, 0.064651, 0.089329, 0.143398, 0.289175, 0.69827", \
+                 "0.046268, 0.054159, 0.06892, 0.092868, 0.14552, 0.28999, 0.69843", \
+                 "0.057196, 0.066214, 0.082464, 0.10686, 0.1581, 0.29885, 0.70184");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.02802833, 0.03642706, 0.05804917, 0.1129165, 0.2616025, 0.6617232, 1.712874", \
-                 "0.02802119, 0.03638071, 0.05807664, 0.1129222, 0.261609, 0.661725, 1.712874", \
-                 "0.02794229, 0.03650251, 0.05805954, 0.1129408, 0.2616142, 0.6617199, 1.712872", \
-                 "0.02802136, 0.03636811, 0.05810282, 0.1129577, 0.2616176, 0.6617251, 1.712874", \
-                 "0.0304269, 0.03879642, 0.0599338, 0.114013, 0.2618178, 0.6617371, 1.712876", \
-                 "0.0365112, 0.04492801, 0.06558316, 0.1177007, 0.2632538, 0.6621217, 1.712912", \
-                 "0.04975308, 0.05909736, 0.07950746, 0.1272816, 0.2663474, 0.6628454, 1.713467");
+          values("0.0273084, 0.0359391, 0.0577876, 0.1128441, 0.2615893, 0.6617125, 1.712869", \
+                 "0.0273957, 0.0360068, 0.0578244, 0.1128554, 0.2615899, 0.6617147, 1.712871", \
+                 "0.0274637, 0.036084, 0.0580255, 0.1129004, 0.261599, 0.6617218, 1.712872", \
+                 "0.0275097, 0.036144, 0.0580391, 0.1129576, 0.2616172, 0.661725, 1.712875", \
+                 "0.0297733, 0.038399, 0.0599476, 0.1140129, 0.261818, 0.661737, 1.712877", \
+                 "0.03604, 0.044509, 0.065589, 0.117701, 0.263254, 0.662122, 1.712913", \
+                 "0.049537, 0.059013, 0.079508, 0.127281, 0.266347, 0.662845, 1.713467");
         }
       }
       timing() {
@@ -252,46 +260,46 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.2350436, 0.2472259, 0.2712751, 0.3127031, 0.3824555, 0.5202246, 0.8457693", \
-                 "0.2397209, 0.2519249, 0.2759577, 0.3173965, 0.3871451, 0.5249091, 0.8504654", \
-                 "0.2497639, 0.2619636, 0.2859834, 0.3274195, 0.3971695, 0.5349445, 0.8605009", \
-                 "0.2674298, 0.279626, 0.303635, 0.3450627, 0.4148078, 0.5525735, 0.8781302", \
-                 "0.2909553, 0.3031402, 0.3271459, 0.3685551, 0.4382989, 0.576068, 0.9016254", \
-                 "0.3160708, 0.3282457, 0.3522834, 0.3937225, 0.4635048, 0.6013162, 0.9268916", \
-                 "0.3283684, 0.3405468, 0.3645777, 0.4059996, 0.4758023, 0.6136556, 0.9392486");
+          values("0.235558, 0.247755, 0.271815, 0.313245, 0.38296, 0.52072, 0.84627", \
+                 "0.240093, 0.252285, 0.276344, 0.317776, 0.387494, 0.52526, 0.85082", \
+                 "0.249984, 0.262131, 0.286046, 0.327471, 0.39722, 0.535, 0.86056", \
+                 "0.267462, 0.279632, 0.30363, 0.345063, 0.414808, 0.55257, 0.87813", \
+                 "0.290987, 0.303157, 0.327145, 0.368555, 0.438299, 0.57607, 0.90163", \
+                 "0.3161, 0.32828, 0.35229, 0.39372, 0.4635, 0.60132, 0.92689", \
+                 "0.32841, 0.3406, 0.36458, 0.406, 0.4758, 0.61366, 0.93925");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.160716, 0.1699532, 0.19037, 0.2362732, 0.3456031, 0.6278965, 1.365961", \
-                 "0.1656274, 0.1748728, 0.1952943, 0.2411925, 0.3505251, 0.6328152, 1.370881", \
-                 "0.176372, 0.1856131, 0.2060311, 0.2519304, 0.3612639, 0.6435554, 1.38162", \
-                 "0.1945284, 0.2037644, 0.2241799, 0.2700858, 0.3794197, 0.6617105, 1.399773", \
-                 "0.2176972, 0.2269316, 0.2473144, 0.2932421, 0.402587, 0.6848778, 1.422938", \
-                 "0.2409461, 0.2501818, 0.2705907, 0.316501, 0.4258478, 0.7081369, 1.446191", \
-                 "0.2448962, 0.2541475, 0.2745645, 0.3204744, 0.4298324, 0.7121283, 1.450178");
+          values("0.160971, 0.170201, 0.190626, 0.236563, 0.345934, 0.628238, 1.366309", \
+                 "0.165636, 0.174865, 0.195287, 0.24122, 0.350585, 0.632888, 1.370959", \
+                 "0.176279, 0.185537, 0.205988, 0.251904, 0.36124, 0.643534, 1.381601", \
+                 "0.194356, 0.203627, 0.22417, 0.270086, 0.37942, 0.661711, 1.399773", \
+                 "0.217447, 0.226729, 0.247295, 0.293242, 0.402587, 0.684878, 1.422938", \
+                 "0.240748, 0.25002, 0.270582, 0.316501, 0.425848, 0.708137, 1.446191", \
+                 "0.244761, 0.254028, 0.274546, 0.320474, 0.429832, 0.712128, 1.450178");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.04250717, 0.05011055, 0.06455326, 0.08916912, 0.1433112, 0.2891713, 0.6982655", \
-                 "0.04248674, 0.05014533, 0.06459705, 0.08912384, 0.1433117, 0.2891618, 0.6982649", \
-                 "0.04248845, 0.05014552, 0.06459697, 0.08912267, 0.1433117, 0.2891607, 0.6982652", \
-                 "0.04249558, 0.05014635, 0.06459948, 0.08912559, 0.1433159, 0.2891589, 0.6982655", \
-                 "0.04247628, 0.05014348, 0.06459753, 0.08913252, 0.1433165, 0.2891636, 0.6982645", \
-                 "0.04260716, 0.05019493, 0.06468541, 0.08929175, 0.1434194, 0.2892187, 0.6982842", \
-                 "0.04265248, 0.05024555, 0.064751, 0.08937958, 0.1434902, 0.289256, 0.698297");
+          values("0.042291, 0.049923, 0.064411, 0.088965, 0.143153, 0.28911, 0.69826", \
+                 "0.042322, 0.049951, 0.064434, 0.088988, 0.143174, 0.28911, 0.69826", \
+                 "0.042332, 0.049975, 0.064524, 0.089121, 0.14329, 0.28915, 0.69826", \
+                 "0.042334, 0.049988, 0.064565, 0.089125, 0.143316, 0.28916, 0.69827", \
+                 "0.042344, 0.049991, 0.064567, 0.089132, 0.143316, 0.28917, 0.69826", \
+                 "0.04242, 0.05008, 0.06467, 0.08929, 0.14342, 0.28922, 0.69828", \
+                 "0.04247, 0.05013, 0.06475, 0.08938, 0.14349, 0.28926, 0.69829");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.02799917, 0.03649836, 0.05801602, 0.1129757, 0.2616276, 0.6617168, 1.712871", \
-                 "0.02802131, 0.03645569, 0.05802612, 0.1129648, 0.2616221, 0.6617207, 1.712873", \
-                 "0.02801439, 0.03649291, 0.05799338, 0.1129742, 0.2616263, 0.6617182, 1.712872", \
-                 "0.02799441, 0.03649903, 0.05802139, 0.1129761, 0.2616278, 0.6617164, 1.712871", \
-                 "0.02794968, 0.03639618, 0.05799812, 0.1129897, 0.2616319, 0.6617181, 1.712872", \
-                 "0.02792473, 0.03648186, 0.05805838, 0.1129694, 0.2616234, 0.6617198, 1.712874", \
-                 "0.02812301, 0.03639805, 0.05807311, 0.1129628, 0.261613, 0.6617187, 1.712873");
+          values("0.027333, 0.035922, 0.057773, 0.112883, 0.261604, 0.661711, 1.712868", \
+                 "0.027406, 0.035982, 0.057801, 0.112891, 0.261608, 0.661712, 1.71287", \
+                 "0.02748, 0.036098, 0.057937, 0.11295, 0.261622, 0.661716, 1.712872", \
+                 "0.027449, 0.036124, 0.058006, 0.112976, 0.261628, 0.661716, 1.712871", \
+                 "0.027485, 0.036059, 0.058035, 0.11299, 0.261632, 0.661718, 1.712872", \
+                 "0.027492, 0.036115, 0.057969, 0.11297, 0.261624, 0.66172, 1.712874", \
+                 "0.027455, 0.036151, 0.058087, 0.112963, 0.261613, 0.661718, 1.712873");
         }
       }
       internal_power() {
@@ -300,24 +308,24 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01701259351, 0.01838594728, 0.02195740466, 0.03120401653, 0.05509629461, 0.1172274532, 0.2796984068", \
-                 "0.01698036373, 0.01835420132, 0.02192828033, 0.03117388842, 0.05506715128, 0.1171992445, 0.2796697759", \
-                 "0.01696204796, 0.01833656885, 0.0219096506, 0.03114956218, 0.05504158514, 0.1171766825, 0.2796488435", \
-                 "0.01691092365, 0.01828001646, 0.02184023837, 0.031061833, 0.05494970262, 0.1171013212, 0.2795864243", \
-                 "0.01681557702, 0.01816759145, 0.02169866544, 0.03088403809, 0.05475843296, 0.1169383529, 0.2794561334", \
-                 "0.01684234896, 0.01817487182, 0.02167048573, 0.03081155385, 0.05465055548, 0.1168423763, 0.2794014453", \
-                 "0.01736301908, 0.01866947449, 0.02211997019, 0.03119934578, 0.05497978776, 0.1171485023, 0.2797363598");
+          values("0.01705775607, 0.01843248451, 0.02200540718, 0.031250759, 0.05514317238, 0.1172758043, 0.2797469888", \
+                 "0.01699790779, 0.01837257271, 0.02194535276, 0.0311909962, 0.05508449549, 0.1172167821, 0.279687307", \
+                 "0.0169576823, 0.01833393346, 0.0218985127, 0.0311396186, 0.05503237519, 0.1171673812, 0.2796393175", \
+                 "0.01689084825, 0.01826484647, 0.02184051275, 0.031061833, 0.05494970262, 0.1171013212, 0.2795864243", \
+                 "0.0168012267, 0.01815938157, 0.02169905921, 0.03088403809, 0.05475843296, 0.1169383529, 0.2794561334", \
+                 "0.01683552439, 0.01816982208, 0.02167158435, 0.03081155385, 0.05465055548, 0.1168423763, 0.2794014453", \
+                 "0.01736013426, 0.01866675, 0.02211997019, 0.03119934578, 0.05497978776, 0.1171485023, 0.2797363598");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01557839185, 0.01426330216, 0.01087988822, 0.002047611308, -0.02133313567, -0.08308605888, -0.2453360695", \
-                 "0.01546848793, 0.01415711162, 0.01077656681, 0.001938093844, -0.02144163002, -0.08319505984, -0.245447381", \
-                 "0.01540280084, 0.01409040953, 0.01070801624, 0.001869774157, -0.0215114128, -0.08326655543, -0.2455243261", \
-                 "0.01532270121, 0.01400775228, 0.01062360209, 0.00177872272, -0.02160514032, -0.08335958639, -0.245611626", \
-                 "0.01525572546, 0.01393599827, 0.01054010706, 0.001685751554, -0.0217052083, -0.08344858427, -0.2456911801", \
-                 "0.0153327849, 0.01399719152, 0.01057072975, 0.001662879094, -0.021753385, -0.08348444015, -0.2457058157", \
-                 "0.01593221546, 0.01454466901, 0.01104292589, 0.002052597197, -0.021432252, -0.08316981362, -0.2453688735");
+          values("0.01554053607, 0.01422589387, 0.01084240082, 0.002006628262, -0.02137422696, -0.08312838189, -0.2453794991", \
+                 "0.01548920305, 0.01417511005, 0.01079192456, 0.001955603022, -0.02142491797, -0.08317879866, -0.24543024", \
+                 "0.01540807598, 0.01408964506, 0.01070696932, 0.001871910559, -0.02150979197, -0.08326471457, -0.2455177688", \
+                 "0.01532014323, 0.01400608265, 0.01062180179, 0.00177872272, -0.02160514032, -0.08335958639, -0.245611626", \
+                 "0.01525005978, 0.01393364649, 0.01054221947, 0.001685751554, -0.0217052083, -0.08344858427, -0.2456911801", \
+                 "0.01533031435, 0.01399182048, 0.01057086321, 0.001662879094, -0.021753385, -0.08348444015, -0.2457058157", \
+                 "0.01592991312, 0.01454305602, 0.01104292589, 0.002052597197, -0.021432252, -0.08316981362, -0.2453688735");
         }
       }
       internal_power() {
@@ -326,24 +334,24 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.0218565238, 0.02322803777, 0.02679680075, 0.03603055863, 0.05991083312, 0.1220481807, 0.2845308501", \
-                 "0.02179150414, 0.02316355991, 0.02673328137, 0.03596651926, 0.0598465397, 0.1219838767, 0.2844665106", \
-                 "0.02161965589, 0.02299392307, 0.02656303468, 0.03579503647, 0.05967431165, 0.1218111051, 0.2842936157", \
-                 "0.02148570002, 0.02285689361, 0.02642501305, 0.03565839686, 0.05953889189, 0.121674705, 0.28415634", \
-                 "0.02143991583, 0.02278885052, 0.02636887889, 0.03560242667, 0.05948341858, 0.1216179001, 0.2840980778", \
-                 "0.02168671716, 0.02305688084, 0.0266231226, 0.03585460505, 0.05973568271, 0.1218679948, 0.2843444225", \
-                 "0.02260600184, 0.0239785112, 0.02754220455, 0.03677012019, 0.06064983325, 0.1227809143, 0.2852528661");
+          values("0.01607255332, 0.01744639561, 0.02101547755, 0.03024931767, 0.0541306394, 0.1162684137, 0.2787507271", \
+                 "0.01606730433, 0.01744093833, 0.02101051278, 0.0302437971, 0.05412492778, 0.1162623387, 0.2787448745", \
+                 "0.01606750187, 0.01744113138, 0.02100096066, 0.03023399531, 0.05411366386, 0.1162506299, 0.2787330115", \
+                 "0.016057821, 0.01743089576, 0.02098763582, 0.03023373815, 0.05411423318, 0.1162500462, 0.2787316812", \
+                 "0.01607135971, 0.01743770594, 0.02100301923, 0.03023382431, 0.05411481622, 0.1162492977, 0.2787294754", \
+                 "0.01606705533, 0.01743949067, 0.02101327162, 0.03024320182, 0.05412427948, 0.1162565916, 0.2787330193", \
+                 "0.01604506742, 0.01741708075, 0.02098642182, 0.03021299515, 0.05409270821, 0.1162237892, 0.278695741");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01956322912, 0.01825210247, 0.01487565998, 0.006048552737, -0.01733488166, -0.07910699715, -0.2413760744", \
-                 "0.01952598708, 0.0182129917, 0.01483407018, 0.00601006023, -0.01737299772, -0.07914440829, -0.241413728", \
-                 "0.01927277467, 0.01795868353, 0.01457910205, 0.005755766931, -0.01762019843, -0.07939790939, -0.2416672644", \
-                 "0.01907090277, 0.01775746974, 0.0143800824, 0.005550117372, -0.01783383068, -0.07960642355, -0.2418763217", \
-                 "0.01891399631, 0.01759911332, 0.01421758477, 0.005390555254, -0.01799479187, -0.07976529651, -0.2420345395", \
-                 "0.01907131786, 0.01775723631, 0.01437414629, 0.005536712897, -0.01785202419, -0.07962371912, -0.2418889746", \
-                 "0.01995129689, 0.01863522949, 0.01524633448, 0.006394508517, -0.01700024431, -0.07876378728, -0.2410251627");
+          values("0.01379719441, 0.01248395756, 0.009105889544, 0.000280569514, -0.02310262885, -0.08487364449, -0.2471422826", \
+                 "0.01379338721, 0.0124805436, 0.009101650356, 0.0002760655822, -0.02310741373, -0.0848781989, -0.2471470552", \
+                 "0.01373580477, 0.01240880138, 0.009008093567, 0.0001818823478, -0.02320031666, -0.08497197034, -0.2472412013", \
+                 "0.01363815941, 0.01232568187, 0.008952426374, 0.00012545866, -0.02325848939, -0.08503108227, -0.2473009804", \
+                 "0.01354305714, 0.01222810312, 0.00885176267, 2.195288963e-05, -0.02336339423, -0.08513389888, -0.2474031419", \
+                 "0.01345763378, 0.01214367749, 0.008760307555, -7.469033667e-05, -0.02346342742, -0.08523512235, -0.2475003778", \
+                 "0.01339371293, 0.01207696964, 0.008689218311, -0.0001626165296, -0.02355736936, -0.08532091233, -0.2475822877");
         }
       }
     }
@@ -353,10 +361,55 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
       related_ground_pin : "VGND";
       clock : true;
       isolation_cell_enable_pin : true;
-      capacitance : 0.001235209722;
-      rise_capacitance : 0.001235232778;
-      fall_capacitance : 0.001235186667;
+      capacitance : 0.001235359444;
+      rise_capacitance : 0.001235404444;
+      fall_capacitance : 0.001235314444;
       max_transition : 1.5;
+      timing() {
+        related_pin : "SLEEP_B";
+        related_output_pin : "Q";
+        timing_type : "min_pulse_width";
+        rise_constraint("constraint_3_0_1") {
+          index_1("0.01, 0.5, 1.5");
+          values("0.1924479167, 0.8333333333, 2.5");
+        }
+      }
+      internal_power() {
+        related_pg_pin : "VPWR";
+        when : "!D&!Q";
+        rise_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.005895744579, 0.005792640796, 0.005599602129, 0.00543334647, 0.005377580895, 0.005623528849, 0.006577323338");
+        }
+        fall_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.009270965047, 0.009127761549, 0.008988124072, 0.008876551452, 0.00885563564, 0.009102079593, 0.00994757312");
+        }
+      }
+      internal_power() {
+        related_pg_pin : "VPWR";
+        when : "D&Q";
+        rise_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.005826620143, 0.005739642164, 0.005567589142, 0.005415970954, 0.005359623834, 0.005599277619, 0.006536926755");
+        }
+        fall_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.009214987284, 0.009067309893, 0.008925833057, 0.00879475468, 0.008786726333, 0.009032708463, 0.009897650769");
+        }
+      }
+      internal_power() {
+        related_pg_pin : "VPWR";
+        when : "!D&Q|D&!Q";
+        rise_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.005861182361, 0.00576614148, 0.005583595635, 0.005424658712, 0.005368602364, 0.005611403234, 0.006557125046");
+        }
+        fall_power("power_inputs_1") {
+          index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          values("0.009242976166, 0.009097535721, 0.008956978565, 0.008835653066, 0.008821180987, 0.009067394028, 0.009922611944");
+        }
+      }
     }
   }
 }

@@ -60,26 +60,29 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
     index_2("1, 2, 3, 4, 5, 6, 7");
   }
   cell("sky130_fd_sc_hd__lpflow_isobufsrckapwr_16") {
+    /*
+      pin X: max_capacitance 1.71937 pF is the largest characterised load: its worst transition there, 1.1394 ns, stays under the largest characterised slew (1.5 ns)
+    */
     area : 38.7872;
     cell_footprint : "sky130_fd_sc_hd__isobufsrckapwr";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0167580918;
+      value : 0.05456450916;
       when : "!A&SLEEP";
     }
     leakage_power() {
-      value : 0.0167907366;
+      value : 0.05458979206;
       when : "!A&!SLEEP";
     }
     leakage_power() {
-      value : 0.01334238552;
+      value : 0.04676875606;
       when : "A&SLEEP";
     }
     leakage_power() {
-      value : 0.080325576;
+      value : 0.01607358777;
       when : "A&!SLEEP";
     }
-    cell_leakage_power : 0.03180419748;
+    cell_leakage_power : 0.04299916126;
     pg_pin("KAPWR") {
       pg_type : "backup_power";
       voltage_name : "KAPWR";
@@ -109,20 +112,20 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 0.002056764167;
-      rise_capacitance : 0.002056459444;
-      fall_capacitance : 0.002057068889;
+      capacitance : 0.002056447778;
+      rise_capacitance : 0.002056653333;
+      fall_capacitance : 0.002056242222;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "KAPWR";
         when : "SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-1.195288804e-05, -3.422874613e-06, -5.707069904e-06, 2.229340023e-07, -7.218803095e-07, -2.922910218e-07, -2.484838692e-07");
+          values("-9.876092294e-07, -1.170366167e-06, -1.411492722e-06, 2.229339123e-07, -7.218803336e-07, -2.922909909e-07, -2.48483835e-07");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("8.795765955e-06, 3.019224587e-06, 1.027069358e-07, 4.536877023e-07, 1.060052105e-07, 5.236703821e-08, 3.11887728e-08");
+          values("1.783209706e-07, 1.776518531e-07, 2.091171176e-07, 4.536877923e-07, 1.060053664e-07, 5.236701514e-08, 3.1188861e-08");
         }
       }
       internal_power() {
@@ -130,11 +133,11 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         when : "SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.008927288117, 0.00893731166, 0.008833987596, 0.008634001909, 0.008515438524, 0.008758555863, 0.009938329341");
+          values("0.009074582302, 0.008985808962, 0.008830071063, 0.008634001909, 0.008515438524, 0.008758555863, 0.009938329341");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.01759960226, 0.0173756708, 0.01720192498, 0.01707996731, 0.01712311772, 0.01751076246, 0.01881104486");
+          values("0.0176604545, 0.01745364382, 0.01722938928, 0.01707996731, 0.01712311772, 0.01751076246, 0.01881104486");
         }
       }
       internal_power() {
@@ -142,11 +145,11 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         when : "!SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-1.195288804e-05, -3.422874613e-06, -5.707069904e-06, 2.229340023e-07, -7.218803095e-07, -2.922910218e-07, -2.484838692e-07");
+          values("-9.876092294e-07, -1.170366167e-06, -1.411492722e-06, 2.229339123e-07, -7.218803336e-07, -2.922909909e-07, -2.48483835e-07");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("8.795765955e-06, 3.019224587e-06, 1.027069358e-07, 4.536877023e-07, 1.060052105e-07, 5.236703821e-08, 3.11887728e-08");
+          values("1.783209706e-07, 1.776518531e-07, 2.091171176e-07, 4.536877923e-07, 1.060053664e-07, 5.236701514e-08, 3.1188861e-08");
         }
       }
       internal_power() {
@@ -154,11 +157,11 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         when : "!SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.008927288117, 0.00893731166, 0.008833987596, 0.008634001909, 0.008515438524, 0.008758555863, 0.009938329341");
+          values("0.009074582302, 0.008985808962, 0.008830071063, 0.008634001909, 0.008515438524, 0.008758555863, 0.009938329341");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.01759960226, 0.0173756708, 0.01720192498, 0.01707996731, 0.01712311772, 0.01751076246, 0.01881104486");
+          values("0.0176604545, 0.01745364382, 0.01722938928, 0.01707996731, 0.01712311772, 0.01751076246, 0.01881104486");
         }
       }
     }
@@ -167,20 +170,20 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : true;
-      capacitance : 0.008098830556;
-      rise_capacitance : 0.008097066667;
-      fall_capacitance : 0.008100594444;
+      capacitance : 0.008100622222;
+      rise_capacitance : 0.008101566667;
+      fall_capacitance : 0.008099677778;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "KAPWR";
         when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-5.94821452e-05, -1.323934027e-05, -4.122036715e-06, -1.753881239e-06, -7.525233258e-07, -3.24167116e-07, -1.400535468e-07");
+          values("1.62531467e-06, 5.015840355e-07, -9.928046937e-07, -1.753881321e-06, -7.525233659e-07, -3.241671578e-07, -1.400535504e-07");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("2.11900208e-05, -1.280154787e-05, -4.693806715e-06, -1.951975019e-06, -8.504903058e-07, -3.70365736e-07, -1.608496848e-07");
+          values("2.06393147e-06, 7.135876755e-07, -1.105747314e-06, -1.951973481e-06, -8.504903459e-07, -3.703657778e-07, -1.608497064e-07");
         }
       }
       internal_power() {
@@ -188,11 +191,11 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.01263800309, -0.01285836874, -0.01286065026, -0.01287865791, -0.01289685631, -0.01291251264, -0.01292595621");
+          values("-0.01248789564, -0.0127482443, -0.01283737484, -0.01287865791, -0.01289685631, -0.01291251264, -0.01292595621");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.01247483371, 0.01267265126, 0.01278570114, 0.01284845589, 0.01288378769, 0.01290680256, 0.01292336139");
+          values("0.01260696816, 0.0127248067, 0.01280393836, 0.01284845589, 0.01288378769, 0.01290680256, 0.01292336139");
         }
       }
       internal_power() {
@@ -200,11 +203,11 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         when : "A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-5.94821452e-05, -1.323934027e-05, -4.122036715e-06, -1.753881239e-06, -7.525233258e-07, -3.24167116e-07, -1.400535468e-07");
+          values("1.62531467e-06, 5.015840355e-07, -9.928046937e-07, -1.753881321e-06, -7.525233659e-07, -3.241671578e-07, -1.400535504e-07");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("2.11900208e-05, -1.280154787e-05, -4.693806715e-06, -1.951975019e-06, -8.504903058e-07, -3.70365736e-07, -1.608496848e-07");
+          values("2.06393147e-06, 7.135876755e-07, -1.105747314e-06, -1.951973481e-06, -8.504903459e-07, -3.703657778e-07, -1.608497064e-07");
         }
       }
       internal_power() {
@@ -212,11 +215,11 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         when : "A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.01263800309, -0.01285836874, -0.01286065026, -0.01287865791, -0.01289685631, -0.01291251264, -0.01292595621");
+          values("-0.01248789564, -0.0127482443, -0.01283737484, -0.01287865791, -0.01289685631, -0.01291251264, -0.01292595621");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.01247483371, 0.01267265126, 0.01278570114, 0.01284845589, 0.01288378769, 0.01290680256, 0.01292336139");
+          values("0.01260696816, 0.0127248067, 0.01280393836, 0.01284845589, 0.01288378769, 0.01290680256, 0.01292336139");
         }
       }
     }
@@ -226,7 +229,7 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!KAPWR+VGND)";
-      max_transition : 1.5;
+      max_transition : 1.1394;
       max_capacitance : 1.71937;
       timing() {
         related_pin : "A";
@@ -235,46 +238,46 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.2201857, 0.2214067, 0.2256561, 0.2384688, 0.27349, 0.3823761, 0.792202", \
-                 "0.2259359, 0.2271643, 0.2314055, 0.2442229, 0.2792454, 0.3881298, 0.7979558", \
-                 "0.2393733, 0.2405983, 0.2448343, 0.2576916, 0.2927042, 0.4015893, 0.8114165", \
-                 "0.2713225, 0.2725279, 0.2767773, 0.2896464, 0.3246482, 0.4335332, 0.8433592", \
-                 "0.3449588, 0.346173, 0.3504169, 0.3632798, 0.3982859, 0.5071717, 0.9169983", \
-                 "0.4804789, 0.4816608, 0.4859203, 0.498747, 0.5337681, 0.6426674, 1.052498", \
-                 "0.7004578, 0.7016929, 0.7059442, 0.7187788, 0.7538095, 0.862743, 1.272586");
+          values("0.220764, 0.221978, 0.22622, 0.239029, 0.274009, 0.38293, 0.79277", \
+                 "0.226174, 0.227385, 0.231619, 0.24443, 0.279412, 0.388328, 0.79816", \
+                 "0.23942, 0.240634, 0.244879, 0.257691, 0.292698, 0.401592, 0.81142", \
+                 "0.271243, 0.272452, 0.276699, 0.289537, 0.324649, 0.433534, 0.84336", \
+                 "0.344806, 0.346024, 0.350267, 0.363114, 0.398286, 0.507172, 0.917", \
+                 "0.480356, 0.481573, 0.485819, 0.498655, 0.533768, 0.642667, 1.05249", \
+                 "0.700396, 0.701611, 0.705867, 0.7187, 0.75381, 0.86274, 1.27259");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.2118511, 0.2131294, 0.2176683, 0.2317613, 0.2744574, 0.426887, 1.014522", \
-                 "0.2168949, 0.2181777, 0.2227146, 0.236796, 0.2794993, 0.4319243, 1.019561", \
-                 "0.2282158, 0.2294949, 0.234035, 0.2481318, 0.2908251, 0.4432576, 1.030891", \
-                 "0.2524454, 0.253742, 0.2582768, 0.2723738, 0.3150669, 0.4675024, 1.055136", \
-                 "0.2902324, 0.2915223, 0.2960621, 0.3101638, 0.3528527, 0.5052934, 1.092929", \
-                 "0.3371145, 0.3383988, 0.3429446, 0.3570557, 0.3997536, 0.5521916, 1.139828", \
-                 "0.3794765, 0.3807658, 0.3853232, 0.3994585, 0.4421723, 0.5946178, 1.182263");
+          values("0.2122696, 0.213553, 0.2180574, 0.2320841, 0.274808, 0.4272961, 1.0149426", \
+                 "0.2170741, 0.2183577, 0.2228596, 0.2368911, 0.2796084, 0.4320909, 1.0197351", \
+                 "0.2281996, 0.2294843, 0.2339951, 0.2480462, 0.2908038, 0.4432493, 1.0308856", \
+                 "0.252388, 0.2536728, 0.2581855, 0.272251, 0.3150669, 0.4675025, 1.0551355", \
+                 "0.29011, 0.291396, 0.295912, 0.309988, 0.352853, 0.505293, 1.092929", \
+                 "0.336972, 0.338261, 0.342782, 0.356864, 0.399754, 0.552192, 1.139828", \
+                 "0.379362, 0.380653, 0.385186, 0.399288, 0.442172, 0.594618, 1.182263");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.01943734, 0.01996435, 0.02292859, 0.03226256, 0.0650292, 0.1981735, 0.7366818", \
-                 "0.01945926, 0.01998982, 0.0229019, 0.03226025, 0.06501915, 0.198173, 0.7366812", \
-                 "0.0195726, 0.02027293, 0.0229333, 0.03225403, 0.0650996, 0.1981526, 0.7366864", \
-                 "0.01944058, 0.02033998, 0.02294819, 0.03219812, 0.06511777, 0.198163, 0.7366875", \
-                 "0.01953166, 0.02031682, 0.02294764, 0.03223892, 0.06511246, 0.1981575, 0.7366871", \
-                 "0.01927398, 0.02020385, 0.02307854, 0.03228561, 0.06510771, 0.1981811, 0.7366869", \
-                 "0.01966374, 0.02030288, 0.02314377, 0.03236359, 0.06516847, 0.1981839, 0.7366859");
+          values("0.018853, 0.019634, 0.022415, 0.031748, 0.064814, 0.198121, 0.73667", \
+                 "0.018894, 0.019687, 0.022478, 0.031811, 0.064843, 0.198127, 0.73667", \
+                 "0.018889, 0.019673, 0.022495, 0.031851, 0.064995, 0.198146, 0.73668", \
+                 "0.018907, 0.019682, 0.022481, 0.031876, 0.065118, 0.198163, 0.73669", \
+                 "0.018906, 0.019696, 0.022477, 0.031889, 0.065113, 0.198158, 0.73669", \
+                 "0.018924, 0.019706, 0.022492, 0.031899, 0.065107, 0.198181, 0.73669", \
+                 "0.018978, 0.019749, 0.022585, 0.031984, 0.06517, 0.19818, 0.73669");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.02115257, 0.02211423, 0.02530914, 0.03806133, 0.08931598, 0.3024815, 1.139398", \
-                 "0.02098658, 0.02209945, 0.02546011, 0.03800456, 0.08932204, 0.3024756, 1.139397", \
-                 "0.02122457, 0.02208973, 0.02520324, 0.03809293, 0.08930628, 0.3024834, 1.139399", \
-                 "0.02124692, 0.0218598, 0.02546006, 0.03809033, 0.08926029, 0.3024807, 1.1394", \
-                 "0.02128981, 0.02195508, 0.02540443, 0.03811998, 0.0892756, 0.302483, 1.1394", \
-                 "0.02131185, 0.02207869, 0.02530176, 0.03814834, 0.08930866, 0.3024863, 1.1394", \
-                 "0.02140684, 0.02215465, 0.02541999, 0.03823116, 0.08934355, 0.3024922, 1.1394");
+          values("0.0202214, 0.0211386, 0.0245901, 0.0375137, 0.0891738, 0.3024588, 1.139392", \
+                 "0.020286, 0.021231, 0.0246791, 0.0375662, 0.0891876, 0.3024619, 1.139393", \
+                 "0.0203001, 0.0212047, 0.0246936, 0.0376185, 0.0892761, 0.302472, 1.139399", \
+                 "0.0203139, 0.0212327, 0.0247063, 0.0376252, 0.0892603, 0.3024803, 1.1394", \
+                 "0.020325, 0.021233, 0.024721, 0.037687, 0.089276, 0.302483, 1.1394", \
+                 "0.020317, 0.021283, 0.024754, 0.037683, 0.089308, 0.302486, 1.1394", \
+                 "0.020428, 0.021341, 0.024846, 0.037773, 0.089344, 0.302492, 1.1394");
         }
       }
       timing() {
@@ -284,46 +287,46 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.1194591, 0.1207106, 0.1249281, 0.1377734, 0.1727921, 0.281668, 0.6914924", \
-                 "0.1245203, 0.1257496, 0.1299835, 0.1428454, 0.1778603, 0.286736, 0.6965615", \
-                 "0.1356204, 0.1368697, 0.1410875, 0.1539222, 0.1889437, 0.2978209, 0.7076438", \
-                 "0.1555654, 0.1567548, 0.1610076, 0.1738532, 0.2088584, 0.3177472, 0.7275751", \
-                 "0.1805908, 0.1818358, 0.186062, 0.198913, 0.2339477, 0.3428659, 0.7526994", \
-                 "0.2057608, 0.2069475, 0.211212, 0.2240436, 0.259079, 0.3680438, 0.7779014", \
-                 "0.2114393, 0.2126937, 0.2169432, 0.2297921, 0.2648828, 0.3739539, 0.7838538");
+          values("0.1199617, 0.1211767, 0.1254215, 0.1382397, 0.1732211, 0.2821326, 0.6919686", \
+                 "0.1246936, 0.125907, 0.1301452, 0.1429638, 0.1779458, 0.2868533, 0.6966881", \
+                 "0.1358301, 0.1370471, 0.1412861, 0.1540686, 0.1889802, 0.2978644, 0.7076906", \
+                 "0.1554731, 0.1566889, 0.1609347, 0.1737609, 0.2088584, 0.3177472, 0.7275755", \
+                 "0.1805159, 0.181737, 0.1859838, 0.1988256, 0.2339477, 0.342866, 0.752699", \
+                 "0.205663, 0.206877, 0.211129, 0.223965, 0.259079, 0.368044, 0.777901", \
+                 "0.211382, 0.212607, 0.216874, 0.229736, 0.264883, 0.373954, 0.783854");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.186916, 0.1881964, 0.1927447, 0.2068724, 0.2496771, 0.4023605, 0.9903462", \
-                 "0.1917779, 0.1930645, 0.1976099, 0.2117239, 0.2545386, 0.407221, 0.9952202", \
-                 "0.2036326, 0.2049172, 0.2094674, 0.2236033, 0.266414, 0.4191361, 1.007179", \
-                 "0.2298075, 0.2310929, 0.2356405, 0.2497615, 0.2925869, 0.4453159, 1.033405", \
-                 "0.2864133, 0.2877356, 0.2922866, 0.3064388, 0.3492741, 0.5020286, 1.090188", \
-                 "0.3892138, 0.3905734, 0.3952509, 0.409621, 0.4526295, 0.6054098, 1.193649", \
-                 "0.5659446, 0.5674024, 0.5723348, 0.5872478, 0.6306244, 0.7832657, 1.371244");
+          values("0.187406, 0.188693, 0.193206, 0.207266, 0.250098, 0.402836, 0.99083", \
+                 "0.192016, 0.193302, 0.197811, 0.211873, 0.254698, 0.40743, 0.99543", \
+                 "0.203649, 0.204937, 0.209458, 0.223546, 0.26641, 0.419136, 1.00718", \
+                 "0.229717, 0.231006, 0.235528, 0.249629, 0.292587, 0.445316, 1.03341", \
+                 "0.286359, 0.287652, 0.292191, 0.306315, 0.349274, 0.502029, 1.09018", \
+                 "0.389184, 0.390517, 0.395172, 0.409511, 0.452629, 0.60541, 1.19364", \
+                 "0.565975, 0.567401, 0.572335, 0.58718, 0.63062, 0.78327, 1.37124");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.01952512, 0.0200879, 0.02285124, 0.03221848, 0.06503381, 0.1981691, 0.7366845", \
-                 "0.0195633, 0.02022583, 0.02290566, 0.03223801, 0.06508069, 0.1981575, 0.7366871", \
-                 "0.0195017, 0.02004928, 0.02283723, 0.03223077, 0.06501845, 0.1981713, 0.7366836", \
-                 "0.01920884, 0.02029921, 0.02302608, 0.03220111, 0.06511102, 0.1981711, 0.7366887", \
-                 "0.01962737, 0.02021796, 0.02295139, 0.03232251, 0.06513901, 0.1981863, 0.7366872", \
-                 "0.01933125, 0.02035431, 0.02318002, 0.03237376, 0.06522795, 0.1982129, 0.736695", \
-                 "0.01990968, 0.02046985, 0.02329349, 0.03265943, 0.06534402, 0.1982693, 0.7366888");
+          values("0.0188376, 0.0196176, 0.0223995, 0.0317331, 0.0648068, 0.1981219, 0.7366708", \
+                 "0.0188845, 0.0196725, 0.0224769, 0.0317968, 0.0648354, 0.1981287, 0.7366728", \
+                 "0.0188727, 0.0196791, 0.0224813, 0.0318581, 0.0650279, 0.1981638, 0.7366843", \
+                 "0.0188637, 0.0196808, 0.0224849, 0.0318733, 0.065111, 0.1981716, 0.736689", \
+                 "0.0189609, 0.0197609, 0.0225585, 0.031975, 0.0651393, 0.1981863, 0.736687", \
+                 "0.019025, 0.019779, 0.0226, 0.03203, 0.065228, 0.198213, 0.736695", \
+                 "0.019309, 0.020107, 0.022886, 0.03231, 0.065345, 0.19827, 0.736689");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.02116371, 0.02211005, 0.02528954, 0.03806947, 0.08931082, 0.3024835, 1.139399", \
-                 "0.02096918, 0.0220882, 0.02547223, 0.03800939, 0.08932163, 0.302478, 1.139398", \
-                 "0.02126569, 0.02204305, 0.025246, 0.03811049, 0.08928497, 0.3024833, 1.1394", \
-                 "0.02099884, 0.0221084, 0.02545414, 0.03799806, 0.08932363, 0.3024799, 1.139398", \
-                 "0.02128855, 0.02218529, 0.02568108, 0.03817692, 0.08934705, 0.3024724, 1.139399", \
-                 "0.0220881, 0.02320859, 0.02653591, 0.0388499, 0.08970678, 0.3025269, 1.139399", \
-                 "0.02404855, 0.02527551, 0.02845435, 0.04043444, 0.09048284, 0.3026271, 1.139406");
+          values("0.020224, 0.021139, 0.024591, 0.037512, 0.089172, 0.302459, 1.13939", \
+                 "0.020266, 0.021234, 0.024695, 0.037567, 0.089186, 0.302463, 1.13939", \
+                 "0.020286, 0.021209, 0.024706, 0.037667, 0.089267, 0.302476, 1.1394", \
+                 "0.02028, 0.021241, 0.024707, 0.037674, 0.089323, 0.30248, 1.1394", \
+                 "0.020456, 0.021373, 0.02485, 0.037763, 0.089347, 0.302473, 1.1394", \
+                 "0.021419, 0.022326, 0.025717, 0.03848, 0.089707, 0.302527, 1.1394", \
+                 "0.023517, 0.024434, 0.027757, 0.040131, 0.09049, 0.30263, 1.13941");
         }
       }
       internal_power() {
@@ -332,24 +335,24 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.083968073, 0.08643809384, 0.09594892882, 0.1327488037, 0.2731539303, 0.8089605671, 2.878805444", \
-                 "0.08397944941, 0.08644340424, 0.09601392723, 0.1327796921, 0.2731885987, 0.8089910955, 2.878834712", \
-                 "0.08396756397, 0.0864308888, 0.09600162778, 0.1327666727, 0.2731762993, 0.8089784361, 2.878822593", \
-                 "0.08395807958, 0.08641703041, 0.0959834314, 0.1327718943, 0.2731534409, 0.8089609777, 2.878805854", \
-                 "0.08390140507, 0.0863613459, 0.09586426088, 0.1326556398, 0.2730474464, 0.8088605631, 2.87871678", \
-                 "0.08366601293, 0.08613137176, 0.09569390274, 0.1324501276, 0.2728604922, 0.808650029, 2.878516506", \
-                 "0.08334357643, 0.08580760326, 0.09536118825, 0.1320968931, 0.2724476057, 0.8082706225, 2.878179759");
+          values("0.08389766032, 0.08636087719, 0.0959109703, 0.1327160657, 0.2731411742, 0.8089665384, 2.878812524", \
+                 "0.08390498764, 0.08637198451, 0.09592634362, 0.132725247, 0.2731458555, 0.8089681597, 2.878812705", \
+                 "0.08389793546, 0.08636147632, 0.09591158743, 0.1327204448, 0.2731615733, 0.8089736175, 2.878816543", \
+                 "0.08387350539, 0.08634221226, 0.09588947937, 0.1326936027, 0.2731532712, 0.8089609955, 2.878805901", \
+                 "0.08377802461, 0.08624070147, 0.09579576258, 0.13260543, 0.2730474585, 0.8088605827, 2.878716828", \
+                 "0.08359100245, 0.08605371531, 0.09561358242, 0.1324219718, 0.2728605083, 0.8086500525, 2.878516558", \
+                 "0.08328706112, 0.08575252799, 0.0952917491, 0.1320812745, 0.272447631, 0.8082704752, 2.878179821");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.07605653835, 0.07392489518, 0.06562851016, 0.03302477705, -0.09894373837, -0.6277398656, -2.694876299", \
-                 "0.07620953531, 0.07405319615, 0.06566760313, 0.03296053201, -0.0989644054, -0.6276935546, -2.694859328", \
-                 "0.07602962219, 0.07389113903, 0.06561329401, 0.03299004889, -0.09889998652, -0.6277165077, -2.694857315", \
-                 "0.07606272483, 0.07392746366, 0.06565395664, 0.03309594353, -0.09901734589, -0.6277553331, -2.694891874", \
-                 "0.07600206918, 0.07386819402, 0.065605631, 0.03304887788, -0.09909378753, -0.6278136487, -2.69494956", \
-                 "0.07568198427, 0.0735442931, 0.06523995209, 0.03259847297, -0.09945388644, -0.6281629476, -2.695261995", \
-                 "0.07534058676, 0.07320941159, 0.06491819257, 0.03212711546, -0.09990580396, -0.6285463392, -2.695581468");
+          values("0.07606734039, 0.07393737126, 0.06560673237, 0.03296705375, -0.09898574576, -0.6277231316, -2.694874998", \
+                 "0.07610087362, 0.07390945249, 0.0656620816, 0.03297862698, -0.09899107453, -0.6277231863, -2.694876457", \
+                 "0.07604763085, 0.07390045371, 0.06557971482, 0.0330369302, -0.0989287933, -0.6277071831, -2.6948604", \
+                 "0.07608296464, 0.07394309551, 0.06559269261, 0.03300805799, -0.09901733551, -0.6277553333, -2.694891882", \
+                 "0.07597146072, 0.07386375759, 0.0654771927, 0.03283517408, -0.09909379343, -0.6278136472, -2.694949566", \
+                 "0.07565692379, 0.07358889266, 0.06524804776, 0.03258954114, -0.09945388836, -0.6281629421, -2.695261997", \
+                 "0.07535268745, 0.07320320632, 0.06495288342, 0.0321155648, -0.0999057967, -0.6285463425, -2.695581461");
         }
       }
       internal_power() {
@@ -358,24 +361,24 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.02937081582, 0.02934644112, 0.02930346801, 0.02935522057, 0.02934307696, 0.02934277204, 0.02934334721", \
-                 "0.02928667337, 0.02930783687, 0.02929439456, 0.02925878052, 0.02928057951, 0.02927811999, 0.02927792657", \
-                 "0.02919847204, 0.02922340293, 0.02915809182, 0.02915488498, 0.02917829137, 0.02917729525, 0.02917781103", \
-                 "0.02881459797, 0.02882289507, 0.02888566476, 0.02882116431, 0.02883044251, 0.02882978839, 0.02882901716", \
-                 "0.02851325453, 0.02848646242, 0.02850777631, 0.02854643207, 0.02852299886, 0.02852213954, 0.02852239072", \
-                 "0.02835846993, 0.02838076203, 0.02830086552, 0.02831100387, 0.02832703747, 0.02832753355, 0.02832794672", \
-                 "0.02840051991, 0.0284221478, 0.02833995989, 0.02835387825, 0.02837152285, 0.02836995972, 0.0283703639");
+          values("0.02932341444, 0.02932251893, 0.02932275662, 0.02932287438, 0.02932425418, 0.02932721805, 0.02932437323", \
+                 "0.02930726907, 0.02930439177, 0.02929999266, 0.02930407941, 0.02930211661, 0.02930159029, 0.02930436326", \
+                 "0.02921760577, 0.02921746627, 0.02921870655, 0.02921589031, 0.02919074351, 0.02919125759, 0.02919113256", \
+                 "0.02884633197, 0.02884301367, 0.02884882236, 0.02885538051, 0.02883044251, 0.02882978839, 0.02882901716", \
+                 "0.02854280333, 0.02854131742, 0.02853616051, 0.02853310307, 0.02852299886, 0.02852213954, 0.02852239072", \
+                 "0.02835246873, 0.02835449823, 0.02834249412, 0.02833937367, 0.02832703747, 0.02832753355, 0.02832794672", \
+                 "0.02837094231, 0.0283664738, 0.02837141489, 0.02836061025, 0.02837152285, 0.02836995972, 0.0283703639");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.02398316688, 0.02402650638, 0.02397220227, 0.02387062723, 0.02379453142, 0.0238917091, 0.02387426447", \
-                 "0.02369413943, 0.02371936373, 0.02394844082, 0.02400728898, 0.02390610837, 0.02385272325, 0.02388409643", \
-                 "0.02395599706, 0.02403580275, 0.02403379764, 0.0239665522, 0.02376211999, 0.02388050707, 0.02387589465", \
-                 "0.02377956237, 0.02378450967, 0.02362700256, 0.02346138171, 0.02365267231, 0.02365065559, 0.02363026256", \
-                 "0.02315679293, 0.02315301202, 0.02297770471, 0.02281567487, 0.02306355026, 0.02304294674, 0.02302415032", \
-                 "0.02282092473, 0.02285193963, 0.02276051412, 0.02268711627, 0.02263194727, 0.02269600135, 0.02267494592", \
-                 "0.02287664139, 0.02293191128, 0.02285489837, 0.02285461293, 0.02265814033, 0.0227803308, 0.02278331078");
+          values("0.02381341824, 0.02380383233, 0.02383841942, 0.02380928538, 0.02381575738, 0.02382789585, 0.02382863483", \
+                 "0.02381354181, 0.02388632391, 0.0238055598, 0.02384473395, 0.02386666255, 0.02386202863, 0.0238719116", \
+                 "0.02385365455, 0.02386918585, 0.02390303673, 0.02373442609, 0.02375445029, 0.02380700057, 0.02381528334", \
+                 "0.02357129697, 0.02357726487, 0.02363187696, 0.02354622111, 0.02365267231, 0.02365065559, 0.02363026256", \
+                 "0.02300812013, 0.02297086462, 0.02308291291, 0.02306706107, 0.02306355026, 0.02304294674, 0.02302415032", \
+                 "0.02269320033, 0.02261513523, 0.02264569752, 0.02257952667, 0.02263194727, 0.02269600135, 0.02267494592", \
+                 "0.02281062459, 0.02282306168, 0.02271564137, 0.02278559013, 0.02265814033, 0.0227803308, 0.02278331078");
         }
       }
       internal_power() {
@@ -384,24 +387,24 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.08401454888, 0.08645267565, 0.09600230827, 0.132794072, 0.2731954859, 0.80901068, 2.878855077", \
-                 "0.08394828098, 0.08642737571, 0.09594027021, 0.1327405849, 0.2731522575, 0.8089535901, 2.878797267", \
-                 "0.08401046474, 0.08647667141, 0.09598258162, 0.1327807174, 0.2731853682, 0.8089973192, 2.878873756", \
-                 "0.08380989249, 0.08628814095, 0.09579919709, 0.1325976184, 0.2729948843, 0.8088046707, 2.878662206", \
-                 "0.08343245863, 0.08590478474, 0.09542151076, 0.1321561885, 0.2724757378, 0.8083389735, 2.878283085", \
-                 "0.08294353806, 0.08538537167, 0.09487982916, 0.1314524652, 0.2716018801, 0.8075230566, 2.877679561", \
-                 "0.08265408265, 0.08507069783, 0.09446133016, 0.1307887458, 0.2705489661, 0.8065946779, 2.877108651");
+          values("0.08396331618, 0.08642662502, 0.09597658163, 0.1327827831, 0.2732126399, 0.8090426023, 2.878886848", \
+                 "0.08394116047, 0.08640968916, 0.09595892596, 0.1327636144, 0.2731853703, 0.8090095716, 2.878848597", \
+                 "0.08391416527, 0.08637783388, 0.09593473782, 0.1327357361, 0.2731969096, 0.8090081483, 2.878868413", \
+                 "0.08375201099, 0.08620626551, 0.09576295302, 0.1325695464, 0.2729948946, 0.8088046885, 2.878660452", \
+                 "0.08336820776, 0.08582746596, 0.09537029201, 0.1321327446, 0.2724757499, 0.8083389931, 2.878283134", \
+                 "0.08289068535, 0.08533242894, 0.09481277508, 0.1314271352, 0.2716018962, 0.8075230801, 2.877679614", \
+                 "0.08260100528, 0.08501553245, 0.09440076488, 0.1307655131, 0.2705488114, 0.8065945306, 2.877108712");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.07665108704, 0.07452794182, 0.06628851644, 0.03368174818, -0.0984066879, -0.6271760779, -2.694328039", \
-                 "0.07655422877, 0.07443628551, 0.066163794, 0.03357934669, -0.0983225387, -0.6271894901, -2.694350973", \
-                 "0.07572359297, 0.07359771164, 0.06532379785, 0.03279774167, -0.09905534754, -0.6278625405, -2.695011064", \
-                 "0.07599299639, 0.07387827486, 0.06563096299, 0.03278781636, -0.09923274982, -0.6279536554, -2.695098995", \
-                 "0.07568840066, 0.07352302677, 0.06513421679, 0.03226219256, -0.09973842214, -0.6283685824, -2.695472903", \
-                 "0.07519800186, 0.07306925747, 0.06477255096, 0.03179968498, -0.1004580221, -0.6289179936, -2.695875819", \
-                 "0.07467559786, 0.07251459703, 0.06409201536, 0.031000253, -0.1013685127, -0.6295989909, -2.696253366");
+          values("0.0764478908, 0.07432460164, 0.06602077225, 0.03340547369, -0.09853352344, -0.6273076931, -2.694470785", \
+                 "0.07641771447, 0.07433335916, 0.06605258797, 0.03338991243, -0.09853736773, -0.6273390244, -2.694496663", \
+                 "0.07614167033, 0.07402018094, 0.06566179287, 0.0330755812, -0.09901742739, -0.6277674986, -2.694944505", \
+                 "0.0757933649, 0.07368532142, 0.06539673693, 0.03268454034, -0.09923275744, -0.6279536556, -2.695099002", \
+                 "0.07549935579, 0.07333315399, 0.06500628204, 0.03230306264, -0.09973841003, -0.6283685809, -2.695472908", \
+                 "0.07509287715, 0.07295770674, 0.06460883688, 0.03173869701, -0.100458024, -0.6289179881, -2.695875821", \
+                 "0.07471849648, 0.07250776166, 0.06411059609, 0.03095479033, -0.1013685234, -0.6295989762, -2.696253358");
         }
       }
       internal_power() {
@@ -410,24 +413,24 @@ library("yaps_lpflow_isobufsrckapwr_16__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.0354476871, 0.03545608679, 0.03554884485, 0.03552201407, 0.03554433417, 0.03562748278, 0.03573823988", \
-                 "0.03442660908, 0.03440884157, 0.03434123733, 0.03440468864, 0.03443862606, 0.03452256229, 0.03463292128", \
-                 "0.03367964691, 0.03365207867, 0.03364934503, 0.03370689201, 0.03371878357, 0.03378791006, 0.03388601629", \
-                 "0.03334742512, 0.03332321493, 0.03325728883, 0.03331848413, 0.03334402976, 0.03341659593, 0.03351529776", \
-                 "0.03302032317, 0.03302134142, 0.03292766547, 0.03297901741, 0.03301081547, 0.03307509604, 0.03317452863", \
-                 "0.03304819797, 0.03306929859, 0.03308393587, 0.03304606346, 0.03307236386, 0.03310968564, 0.03316696851", \
-                 "0.03549062921, 0.03551052626, 0.03546107525, 0.03548501418, 0.03549899246, 0.03549128321, 0.0354648553");
+          values("0.03525280223, 0.03525274672, 0.03525614109, 0.03526662387, 0.03530310265, 0.0353832906, 0.0354875303", \
+                 "0.03442886783, 0.03442443506, 0.03442661604, 0.03443457565, 0.03447078687, 0.03455181603, 0.03466270318", \
+                 "0.03375930181, 0.03375806299, 0.03374863154, 0.03375613761, 0.03370412611, 0.03377839822, 0.0338787589", \
+                 "0.03331205628, 0.03332275132, 0.03331824937, 0.03332625565, 0.03334402976, 0.03341659593, 0.03351529776", \
+                 "0.03299426506, 0.03299332446, 0.03298520304, 0.03299226013, 0.03301081547, 0.03307509604, 0.03317452863", \
+                 "0.03304429613, 0.03304760576, 0.03305018879, 0.0330572283, 0.03307236386, 0.03310968564, 0.03316696851", \
+                 "0.03549978018, 0.03549872146, 0.03549522042, 0.03549390171, 0.03549899246, 0.03549128321, 0.0354648553");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00194254, 0.00754692, 0.0293204, 0.113912, 0.442557, 1.71937");
-          values("0.0288823833, 0.02883414059, 0.02865458385, 0.02864931167, 0.02890985817, 0.02900727358, 0.02921707928", \
-                 "0.02891920488, 0.02897815517, 0.02898648033, 0.02895836204, 0.02887220706, 0.02915407309, 0.02938627048", \
-                 "0.02893740111, 0.02898651107, 0.02894415943, 0.02885014281, 0.02877517177, 0.02901552686, 0.02922706549", \
-                 "0.02811425812, 0.02800829193, 0.02793055423, 0.02818236593, 0.02830029656, 0.02839350693, 0.02861645376", \
-                 "0.02765965677, 0.02759367902, 0.02764115727, 0.02804568721, 0.02792885567, 0.02800575604, 0.02824051983", \
-                 "0.02886829557, 0.02876969619, 0.02867402947, 0.02881678706, 0.02897578346, 0.02903785704, 0.02922969711", \
-                 "0.03356061341, 0.03360140846, 0.03354398165, 0.03350324838, 0.03334149086, 0.03355611941, 0.0337249069");
+          values("0.02955542423, 0.02954668192, 0.02956037949, 0.02956985427, 0.02963482525, 0.0297860538, 0.0300167741", \
+                 "0.02930344523, 0.02924848826, 0.02921718024, 0.02926089145, 0.02929653927, 0.02948832423, 0.02971017958", \
+                 "0.02881919821, 0.02879893699, 0.02888505134, 0.02873381541, 0.02881359991, 0.02891970682, 0.0291725581", \
+                 "0.02818938588, 0.02815982212, 0.02814758197, 0.02826144805, 0.02830029656, 0.02839350693, 0.02861645376", \
+                 "0.02778185926, 0.02781660546, 0.02782990764, 0.02781958213, 0.02792885567, 0.02800575604, 0.02824051983", \
+                 "0.02885711813, 0.02884921376, 0.02884520339, 0.0288767481, 0.02897578346, 0.02903785704, 0.02922969711", \
+                 "0.03340857798, 0.03346206466, 0.03342571902, 0.03350521491, 0.03334149086, 0.03355611941, 0.0337249069");
         }
       }
     }

@@ -156,6 +156,24 @@ bool CellNetlist::hasPort(const std::string &port) const {
   return std::find(ports_.begin(), ports_.end(), port) != ports_.end();
 }
 
+std::string CellNetlist::inverterInput(const std::string &net) const {
+  std::string gate;
+  bool n = false, p = false;
+  for (const auto &d : devices_) {
+    if (d.drain != net && d.source != net)
+      continue;
+    const std::string &other = d.drain == net ? d.source : d.drain;
+    if (!hasPort(other) || (!d.isNfet() && !d.isPfet()))
+      return "";
+    if (!gate.empty() && d.gate != gate)
+      return "";
+    gate = d.gate;
+    n = n || d.isNfet();
+    p = p || d.isPfet();
+  }
+  return n && p ? gate : "";
+}
+
 bool CellNetlist::feedsDevice(const std::string &net) const {
   for (const auto &d : devices_)
     if (d.drain == net || d.source == net)

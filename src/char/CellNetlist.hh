@@ -57,6 +57,12 @@ public:
   bool hasPort(const std::string &port) const;
   // True when some device's drain or source sits on `net`.
   bool feedsDevice(const std::string &net) const;
+  // The input of the static inverter that drives `net`: the one gate of the
+  // devices whose drain or source is `net`, when each of them is an nFET or
+  // a pFET whose other side is a port (a rail) and both kinds are there.
+  // Empty when `net` is driven any other way. A latch's output is set
+  // through it: Q at its value, this net at the complement (.nodeset).
+  std::string inverterInput(const std::string &net) const;
 
   // ngspice control lines that add the condition's threshold shifts to the
   // delvto the kit already sets, on every device of instance `xinst`. The

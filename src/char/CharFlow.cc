@@ -113,9 +113,11 @@ FlowResult assembleFlow(const FlowPlan &fp, const FlowOptions &options,
     result.decksCached += r.fromCache;
     result.transientPoints += r.points.size();
   }
-  for (size_t i = 0; i < fp.plans.size(); ++i)
-    result.cells.push_back(
-        {fp.cells[i], ch.assemble(fp.plans[i], results), fp.plans[i].reference});
+  for (size_t i = 0; i < fp.plans.size(); ++i) {
+    CellResult r{fp.cells[i], {}, fp.plans[i].reference, {}};
+    r.cell = ch.assemble(fp.plans[i], results, &r.findings);
+    result.cells.push_back(std::move(r));
+  }
   return result;
 }
 

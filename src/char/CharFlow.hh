@@ -35,6 +35,7 @@ struct CellResult {
   std::string shortName;
   liberty::Cell cell;
   liberty::Cell reference;
+  CellFindings findings; // leakage per supply, edge-limited pulse widths
 };
 
 struct FlowResult {

@@ -1,15 +1,17 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "char/Characteriser.hh"
 
+#include "char/CellLayout.hh"
+#include "char/DeckValues.hh"
+#include "char/LatchState.hh"
+#include "char/PinLimits.hh"
 #include "liberty/BoolExpr.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
 #include "util/Text.hh"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
-#include <cstdio>
 #include <numeric>
 #include <optional>
 #include <set>
@@ -23,35 +25,8 @@ using liberty::Table;
 
 namespace {
 
-const std::string kPrefix = "sky130_fd_sc_hd__";
 // Device-points beyond which an arc deck is cut (see plan()).
 constexpr size_t kDeckBudget = 1200;
-
-std::string num(double v) {
-  char buf[40];
-  std::snprintf(buf, sizeof buf, "%.9g", v);
-  return buf;
-}
-
-std::vector<std::string> inputPins(const Cell &cell) {
-  std::vector<std::string> out;
-  for (const auto &p : cell.pins)
-    if (p.direction == "input")
-      out.push_back(p.name);
-  return out;
-}
-
-// Every assignment of `vars`, in binary counting order.
-std::vector<PinState> allStates(const std::vector<std::string> &vars) {
-  std::vector<PinState> out;
-  for (unsigned m = 0; m < (1u << vars.size()); ++m) {
-    PinState s;
-    for (size_t i = 0; i < vars.size(); ++i)
-      s[vars[i]] = (m >> i) & 1u;
-    out.push_back(s);
-  }
-  return out;
-}
 
 const Table *firstTable(const liberty::TimingArc &arc) {
   for (const char *k : {"cell_rise", "cell_fall", "rise_transition",
@@ -73,19 +48,26 @@ std::string powerTemplateOf(const Pin &pin, bool output) {
   return output ? "power_outputs_1" : "power_inputs_1";
 }
 
-// DC sources that hold the side inputs of an arc or a hidden-power state.
-std::string staticSources(const PinState &side, double vdd) {
+// DC sources that hold the side inputs of an arc or a hidden-power state; a
+// state's output pin (a latch's stored Q) is set by .nodeset, not driven.
+std::string staticSources(const Cell &cell, const PinState &side, double vdd) {
   std::string out;
-  for (const auto &[pin, value] : side)
-    out += "v" + lower(pin) + " " + lower(pin) + " 0 " + num(value ? vdd : 0) + "\n";
+  for (const auto &[pin, value] : side) {
+    const Pin *p = cell.findPin(pin);
+    if (p && p->direction != "input")
+      continue;
+    out += "v" + lower(pin) + " " + lower(pin) + " 0 " +
+           spiceNumber(value ? vdd : 0) + "\n";
+  }
   return out;
 }
 
 // PWL values of a source that holds `before` and steps to `after` at t
 // (0.1 ns edge): how a latch is opened to store a value and then closed.
 std::string stepPwl(double before, double t, double after) {
-  return "0 " + num(before) + " " + num(t) + " " + num(before) + " " +
-         num(t + 0.1e-9) + " " + num(after);
+  return "0 " + spiceNumber(before) + " " + spiceNumber(t) + " " +
+         spiceNumber(before) + " " + spiceNumber(t + 0.1e-9) + " " +
+         spiceNumber(after);
 }
 
 double median(std::vector<double> v) {
@@ -93,35 +75,29 @@ double median(std::vector<double> v) {
   return v.empty() ? 0 : v[v.size() / 2];
 }
 
+// The largest step a point of slew `slewNs` runs at, for cost estimates.
+double stepEstimate(const CharOptions &o, double slewNs, double rampFrac,
+                    double stepsPerEdge) {
+  double step = slewNs * 1e-9 / rampFrac / stepsPerEdge;
+  return std::clamp(step, o.stepMin, std::stod(o.tstep));
+}
+
 } // namespace
-
-std::string whenMinterm(const Cell &cell, const PinState &s) {
-  std::string out;
-  for (const auto &p : cell.pins) {
-    auto it = s.find(p.name);
-    if (it == s.end())
-      continue;
-    if (!out.empty())
-      out += "&";
-    out += (it->second ? "" : "!") + p.name;
-  }
-  return out;
-}
-
-std::string whenOfStates(const Cell &cell, const std::vector<PinState> &states) {
-  std::string out;
-  for (const auto &s : states)
-    out += (out.empty() ? "" : "|") + whenMinterm(cell, s);
-  return out;
-}
 
 PinStates hiddenPinStates(const Cell &reference, const std::string &pin) {
   PinStates out;
   const auto &latch = reference.latch;
   if (latch) {
+    const std::string q = latchOutputPin(reference);
     if (pin == latch->dataIn) {
       out.held.push_back({{latch->enable, false}});
       out.switching.push_back({{latch->enable, true}});
+    } else if (pin == latch->enable && !q.empty()) {
+      // The enable moves Q only when it opens on a D that Q does not hold.
+      for (bool d : {false, true})
+        for (bool stored : {false, true})
+          (d == stored ? out.held : out.switching)
+              .push_back({{latch->dataIn, d}, {q, stored}});
     }
     return out;
   }
@@ -147,46 +123,16 @@ PinStates hiddenPinStates(const Cell &reference, const std::string &pin) {
   return out;
 }
 
-std::string shortCellName(const std::string &cellName) {
-  return cellName.rfind(kPrefix, 0) == 0 ? cellName.substr(kPrefix.size())
-                                          : cellName;
-}
-
-std::string fullCellName(const std::string &shortName) {
-  return shortName.rfind(kPrefix, 0) == 0 ? shortName : kPrefix + shortName;
-}
-
 Characteriser::Characteriser(liberty::LibraryHeader header, CharOptions options)
     : header_(std::move(header)), options_(std::move(options)) {}
 
-std::string Characteriser::slewList(const std::vector<double> &v) const {
-  std::string out;
-  for (double x : v)
-    out += (out.empty() ? "" : " ") + num(x * 1e-9);
-  return out;
-}
-
-std::map<std::string, std::string>
-Characteriser::commonValues(const CellPlan &plan, const std::string &title) const {
-  std::string pins;
-  for (const auto &port : plan.netlist.ports())
-    pins += (pins.empty() ? "" : " ") + lower(port);
-  return {
-      {"title", title},
-      {"models", spice::modelSection()},
-      {"cell_subckt", plan.netlist.subcktText()},
-      {"temp", num(options_.condition.tempC)},
-      {"options", options_.options},
-      {"vdd", num(options_.vdd)},
-      {"dut_pins", pins},
-      {"cell", plan.netlist.name()},
-      {"delvto", plan.netlist.delvtoLines("xdut", options_.condition, options_.delvto)},
-  };
-}
-
 CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
                              std::vector<spice::DeckJob> &jobs) const {
-  CellPlan plan{reference, netlist, {}, {}, {}, {}, {}, {}};
+  checkThresholds(header_);
+  CellPlan plan;
+  plan.reference = reference;
+  plan.netlist = netlist;
+  plan.firstJob = jobs.size();
   const std::string shortName = shortCellName(reference.name);
   for (const auto &pg : reference.pgPins)
     if ((pg.pgType == "primary_power" || pg.pgType == "backup_power") &&
@@ -216,16 +162,9 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
                                    "several supplies");
   const std::vector<std::string> inputs = inputPins(reference);
   const auto &latch = reference.latch;
-
   const double vdd = options_.vdd;
-  auto thresholds = [&](std::map<std::string, std::string> &v) {
-    v["in_pct"] = num(header_.inputThresholdPctRise);
-    v["out_pct"] = num(header_.outputThresholdPctRise);
-    v["slew_lo_pct"] = num(header_.slewLowerThresholdPctRise);
-    v["slew_hi_pct"] = num(header_.slewUpperThresholdPctRise);
-    v["tstep"] = options_.tstep;
-    v["window_base"] = num(options_.windowBase);
-  };
+  const double rampFrac =
+      (header_.slewUpperThresholdPctRise - header_.slewLowerThresholdPctRise) / 100;
 
   for (const auto &out : reference.pins) {
     if (out.direction != "output")
@@ -246,19 +185,18 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
       ArcPlan a;
       a.outPin = out.name;
       a.relatedPin = arc.relatedPin;
-      a.timingSense = arc.timingSense;
       a.timingType = arc.timingType;
       a.slews = grid->index1;
       a.loads = grid->index2;
-      auto v = commonValues(plan, shortName + " " + a.relatedPin + "->" +
-                                      a.outPin + " " + a.timingType);
-      thresholds(v);
-      v["slews"] = slewList(a.slews);
-      std::string loads;
-      for (double c : a.loads)
-        loads += (loads.empty() ? "" : " ") + num(c * 1e-12);
-      v["loads"] = loads;
-      v["window_per_load"] = num(options_.windowAtMaxLoad / (maxLoad * 1e-12));
+      DeckValues v = commonDeckValues(options_, netlist,
+                                      shortName + " " + a.relatedPin + "->" +
+                                          a.outPin + " " + a.timingType);
+      addThresholdValues(v, header_);
+      addTransientValues(v, options_, options_.stepsPerEdge);
+      v["window_base"] = spiceNumber(options_.windowBase);
+      v["loads"] = faradsList(a.loads);
+      v["window_per_load"] =
+          spiceNumber(options_.windowAtMaxLoad / (maxLoad * 1e-12));
       v["in_node"] = lower(a.relatedPin);
       v["out_node"] = lower(a.outPin);
       if (arc.timingType == "combinational") {
@@ -268,7 +206,7 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
                                                ": combinational latch arc "
                                                "not from its data pin");
           a.side[latch->enable] = true; // transparent
-          a.outRisesFirst = arc.timingSense != "negative_unate";
+          a.outRisesFirst = out.function == latch->iq;
         } else {
           std::vector<std::string> others;
           for (const auto &p : inputs)
@@ -294,17 +232,7 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
                                                " does not depend on " +
                                                a.relatedPin);
         }
-        v["static_inputs"] = staticSources(a.side, vdd);
-        v["v_in_1"] = "0";
-        v["v_in_2"] = num(vdd);
-        v["in_edge1"] = "rise";
-        v["in_edge2"] = "fall";
-        v["out_edge1"] = a.outRisesFirst ? "rise" : "fall";
-        v["out_edge2"] = a.outRisesFirst ? "fall" : "rise";
-        v["trans1_from"] = a.outRisesFirst ? "$&vlo" : "$&vhi";
-        v["trans1_to"] = a.outRisesFirst ? "$&vhi" : "$&vlo";
-        v["trans2_from"] = a.outRisesFirst ? "$&vhi" : "$&vlo";
-        v["trans2_to"] = a.outRisesFirst ? "$&vlo" : "$&vhi";
+        v["static_inputs"] = staticSources(reference, a.side, vdd);
         a.deck = "arc.sp";
       } else if (latch && arc.timingType == "rising_edge" &&
                  a.relatedPin == latch->enable) {
@@ -332,7 +260,7 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
         size_t r0 = a.firstRow[k];
         size_t r1 = k + 1 < nDecks ? a.firstRow[k + 1] : nRows;
         std::vector<double> rows(a.slews.begin() + r0, a.slews.begin() + r1);
-        v["slews"] = slewList(rows);
+        v["slews"] = secondsList(rows);
         spice::DeckJob job;
         job.name = shortName + "/" + a.relatedPin + "->" + a.outPin;
         if (nDecks > 1)
@@ -340,20 +268,25 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
         job.text = spice::DeckTemplate::load(a.deck).fill(v);
         job.points = static_cast<int>(rows.size() * a.loads.size());
         {
-          double ns = 0; // simulated time: two edges per point
+          double steps = 0; // simulated time over the step: two edges a point
           for (double slew : rows)
             for (double load : a.loads)
-              ns += 2 * (options_.windowBase * 1e9 + 2 * slew +
-                         options_.windowAtMaxLoad * 1e9 * load / maxLoad);
-          job.cost = ns * static_cast<double>(netlist.devices().size());
+              steps += 2 *
+                       (options_.windowBase + 2 * slew * 1e-9 +
+                        options_.windowAtMaxLoad * load / maxLoad) /
+                       stepEstimate(options_, slew, rampFrac, options_.stepsPerEdge);
+          job.cost = steps * static_cast<double>(netlist.devices().size());
         }
-        job.expected = {"w", "q_in_1", "q_in_2", "delay1", "delay2", "trans1",
-                        "trans2", "q_vpwr_1", "q_vpwr_2", "q_kapwr_1",
+        job.expected = {"w",      "step",   "tries",    "tin1",     "tin2",
+                        "tout1",  "tout2",  "tlo1",     "thi1",     "tlo2",
+                        "thi2",   "vout_a", "vout_b",   "vout_c",   "q_in_1",
+                        "q_in_2", "q_vpwr_1", "q_vpwr_2", "q_kapwr_1",
                         "q_kapwr_2", "q_vpb_1", "q_vpb_2", "i_vpwr_1",
                         "i_vpwr_2", "i_kapwr_1", "i_kapwr_2", "i_vpb_1",
                         "i_vpb_2"};
         if (a.deck == "latch_enable.sp")
-          job.expected.push_back("q_in_3");
+          for (const char *k : {"q_in_3", "vout_d", "vhold_min", "vhold_max"})
+            job.expected.push_back(k);
         a.jobs.push_back(jobs.size());
         jobs.push_back(std::move(job));
       }
@@ -385,39 +318,53 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
         if (!ip.risePower.empty())
           h.slews = ip.risePower.index1;
       h.load = firstArc.loads.front();
-      auto v = commonValues(plan, shortName + " hidden " + pin + " when " +
-                                      h.when);
-      thresholds(v);
+      DeckValues v = commonDeckValues(options_, netlist,
+                                      shortName + " hidden " + pin + " when " +
+                                          h.when);
+      addThresholdValues(v, header_);
       v.erase("in_pct");
       v.erase("out_pct");
-      v["static_inputs"] = staticSources(s, vdd);
-      if (latch && pin == latch->dataIn) {
+      addTransientValues(v, options_, options_.hiddenStepsPerEdge);
+      v["window_base"] = spiceNumber(options_.windowBase);
+      v["static_inputs"] = staticSources(reference, s, vdd);
+      v["nodesets"] = "";
+      auto stored = s.find(outPin->name);
+      if (stored != s.end()) {
+        // The enable's states name the stored Q: the deck starts closed with
+        // Q there (.nodeset), and the enable's first edge opens the latch on
+        // a D equal to it.
+        v["nodesets"] = latchNodesets(reference, netlist, stored->second, vdd);
+      } else if (latch && pin == latch->dataIn) {
         // A closed latch holds whatever the operating point gave it, and on
         // a bistable loop that is not always a settled state (seen at
         // +17 mV, -23 mV, 61 C: Q moved by 1 V). Open it at t = 0 so that it
         // takes D = 0, and close it by 0.25 ns, before the first window.
         PinState rest = s;
         rest.erase(latch->enable);
-        v["static_inputs"] = staticSources(rest, vdd) + "v" +
+        v["static_inputs"] = staticSources(reference, rest, vdd) + "v" +
                              lower(latch->enable) + " " +
                              lower(latch->enable) + " 0 pwl(" +
                              stepPwl(vdd, 0.15e-9, 0) + ")\n";
       }
       v["in_node"] = lower(pin);
       v["out_node"] = lower(outPin->name);
-      v["slews"] = slewList(h.slews);
-      v["load"] = num(h.load * 1e-12);
+      v["slews"] = secondsList(h.slews);
+      v["load"] = spiceNumber(h.load * 1e-12);
       spice::DeckJob job;
       job.name = shortName + "/hidden " + pin + " when " + h.when;
       job.text = spice::DeckTemplate::load("hidden.sp").fill(v);
       job.points = static_cast<int>(h.slews.size());
-      job.cost = static_cast<double>(netlist.devices().size()) * 2 *
-                 (static_cast<double>(h.slews.size()) * options_.windowBase * 1e9 +
-                  2 * std::accumulate(h.slews.begin(), h.slews.end(), 0.0));
-      job.expected = {"w", "q_in_1", "q_in_2", "q_vpwr_1", "q_vpwr_2",
-                      "q_kapwr_1", "q_kapwr_2", "q_vpb_1", "q_vpb_2",
-                      "i_vpwr_1", "i_vpwr_2", "i_kapwr_1", "i_kapwr_2",
-                      "i_vpb_1", "i_vpb_2", "vout_min", "vout_max"};
+      {
+        double steps = 0;
+        for (double slew : h.slews)
+          steps += 2 * (options_.windowBase + 2 * slew * 1e-9) /
+                   stepEstimate(options_, slew, rampFrac, options_.hiddenStepsPerEdge);
+        job.cost = steps * static_cast<double>(netlist.devices().size());
+      }
+      job.expected = {"w", "step", "tries", "q_in_1", "q_in_2", "q_vpwr_1",
+                      "q_vpwr_2", "q_kapwr_1", "q_kapwr_2", "q_vpb_1",
+                      "q_vpb_2", "i_vpwr_1", "i_vpwr_2", "i_kapwr_1",
+                      "i_kapwr_2", "i_vpb_1", "i_vpb_2", "vout_min", "vout_max"};
       h.job = jobs.size();
       jobs.push_back(std::move(job));
       plan.hidden.push_back(std::move(h));
@@ -452,10 +399,11 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
       c.relatedSlews = grid->index1;
       c.constrainedSlews = grid->index2.empty() ? grid->index1 : grid->index2;
       for (bool rise : {true, false}) {
-        auto v = commonValues(plan, shortName + " " + arc.timingType + " " +
-                                        pin.name + (rise ? " rise" : " fall"));
-        thresholds(v);
-        v.erase("window_base");
+        DeckValues v = commonDeckValues(options_, netlist,
+                                        shortName + " " + arc.timingType + " " +
+                                            pin.name + (rise ? " rise" : " fall"));
+        addThresholdValues(v, header_);
+        addTransientValues(v, options_, options_.constraintStepsPerEdge);
         if (hold) {
           v.erase("in_pct");
           v.erase("out_pct");
@@ -465,11 +413,11 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
         v["clk_node"] = lower(arc.relatedPin);
         v["data_node"] = lower(pin.name);
         v["out_node"] = lower(outPin->name);
-        v["d_old"] = rise ? "0" : num(vdd);
-        v["d_new"] = rise ? num(vdd) : "0";
-        v["load"] = num(firstArc.loads.front() * 1e-12);
-        v["clk_slews"] = slewList(c.relatedSlews);
-        v["d_slews"] = slewList(c.constrainedSlews);
+        v["d_old"] = rise ? "0" : spiceNumber(vdd);
+        v["d_new"] = rise ? spiceNumber(vdd) : "0";
+        v["load"] = spiceNumber(firstArc.loads.front() * 1e-12);
+        v["clk_slews"] = secondsList(c.relatedSlews);
+        v["d_slews"] = secondsList(c.constrainedSlews);
         v["iterations"] = std::to_string(options_.bisections);
         spice::DeckJob job;
         job.name = shortName + "/" + arc.timingType + " " + pin.name +
@@ -480,9 +428,14 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
         job.points =
             static_cast<int>(c.relatedSlews.size() * c.constrainedSlews.size());
         // Every point is a bisection: one transient per trial, a few ns each.
-        job.cost = static_cast<double>(netlist.devices().size()) * job.points *
-                   (options_.bisections + 1) * 4 * options_.windowBase * 1e9;
-        job.expected = {setup ? "setup" : "hold", "resolution"};
+        double steps = 0;
+        for (double cs : c.relatedSlews)
+          for (double ds : c.constrainedSlews)
+            steps += (options_.bisections + 1) * 4 * options_.windowBase /
+                     stepEstimate(options_, std::min(cs, ds), rampFrac,
+                                  options_.constraintStepsPerEdge);
+        job.cost = steps * static_cast<double>(netlist.devices().size());
+        job.expected = {setup ? "setup" : "hold", "resolution", "step", "short"};
         (rise ? c.jobRise : c.jobFall) = jobs.size();
         jobs.push_back(std::move(job));
       }
@@ -490,81 +443,24 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
     }
   }
 
-  // Leakage: one point per `when` state of the reference.
-  {
-    LeakagePlan &lp = plan.leakage;
-    for (const auto &lk : reference.leakagePowers) {
-      BoolExpr w = BoolExpr::parse(lk.when);
-      std::set<std::string> varSet = w.variables();
-      std::vector<std::string> vars(varSet.begin(), varSet.end());
-      bool found = false;
-      for (const auto &s : allStates(vars))
-        if (w.evaluate(s)) {
-          lp.whens.push_back(lk.when);
-          lp.states.push_back(s);
-          found = true;
-          break;
-        }
-      if (!found)
-        throw UserError("CHR", 15, "cell " + shortName + ": leakage when '" +
-                                       lk.when + "' is never true");
-    }
-    if (lp.states.empty()) {
-      for (const auto &s : allStates(inputs)) {
-        lp.whens.push_back(whenMinterm(reference, s));
-        lp.states.push_back(s);
-      }
-    }
-    auto v = commonValues(plan, shortName + " leakage");
-    std::string sources, alters;
-    for (const auto &pin : inputs)
-      sources += "v" + lower(pin) + " " + lower(pin) + " 0 pwl(0 0 10n 0 10.1n 0)\n";
-    for (size_t k = 0; k < lp.states.size(); ++k) {
-      const PinState &s = lp.states[k];
-      alters += "  if pt = " + std::to_string(k) + "\n";
-      for (const auto &pin : inputs) {
-        bool final = s.count(pin) ? s.at(pin) : false;
-        bool setup = final;
-        double tChange = 10e-9;
-        if (latch) {
-          bool q = s.count(outPin->name) ? s.at(outPin->name) : false;
-          if (pin == latch->enable) {
-            setup = true; // open, to store q
-          } else if (pin == latch->dataIn) {
-            setup = q;
-            tChange = 15e-9; // after the latch has closed
-          }
-        }
-        alters += "    alter @v" + lower(pin) + "[pwl] = [ " +
-                  stepPwl(setup ? vdd : 0, tChange, final ? vdd : 0) + " ]\n";
-      }
-      alters += "  end\n";
-    }
-    v["input_sources"] = sources;
-    v["state_alters"] = alters;
-    v["points"] = std::to_string(lp.states.size());
-    v["out_node"] = lower(outPin->name);
-    v["load"] = num(firstArc.loads.front() * 1e-12);
-    spice::DeckJob job;
-    job.name = shortName + "/leakage";
-    job.text = spice::DeckTemplate::load("leakage.sp").fill(v);
-    job.points = static_cast<int>(lp.states.size());
-    job.expected = {"i_vpwr", "i_kapwr", "vout"};
-    lp.job = jobs.size();
-    jobs.push_back(std::move(job));
-  }
+  plan.pulseWidths = planPulseWidths(options_, header_, reference, netlist,
+                                     firstArc.loads.front(), jobs);
+  plan.leakage = planLeakage(options_, reference, netlist, jobs);
+  plan.endJob = jobs.size();
   return plan;
 }
 
 Cell Characteriser::assemble(const CellPlan &plan,
-                             const std::vector<spice::DeckResult> &results) const {
+                             const std::vector<spice::DeckResult> &results,
+                             CellFindings *findings) const {
   const Cell &ref = plan.reference;
   const std::string shortName = shortCellName(ref.name);
   const double vdd = options_.vdd;
   Cell cell;
   cell.name = ref.name;
   cell.footprint = ref.footprint;
-  cell.area = ref.area;
+  // The placement boundary of the cell's layout (the kit's LEF).
+  cell.area = lefCellArea(kitLefPath(), ref.name);
   cell.isIsolationCell = ref.isIsolationCell;
   cell.pgPins = ref.pgPins;
   cell.latch = ref.latch;
@@ -596,7 +492,7 @@ Cell Characteriser::assemble(const CellPlan &plan,
         throw InternalError("CHR", 20,
                             "deck " + deck + ", point " + std::to_string(point) +
                                 ": supply current " + k + " = " +
-                                num(m.at(k)) +
+                                spiceNumber(m.at(k)) +
                                 " A at the end of its window: not settled, the "
                                 "window is too short");
   };
@@ -616,7 +512,6 @@ Cell Characteriser::assemble(const CellPlan &plan,
     p.clock = rp.clock;
     p.isolationCellEnablePin = rp.isolationCellEnablePin;
     p.isolationCellDataPin = rp.isolationCellDataPin;
-    p.maxTransition = header_.defaultMaxTransition;
     pins[p.name] = p;
   }
 
@@ -659,7 +554,7 @@ Cell Characteriser::assemble(const CellPlan &plan,
         throw InternalError("CHR", 21,
                             "deck " + res.name + ", point " + std::to_string(i) +
                                 ": the output moved by " +
-                                num(m.at("vout_max") - m.at("vout_min")) +
+                                spiceNumber(m.at("vout_max") - m.at("vout_min")) +
                                 " V while it should be held");
       for (const auto &s : plan.supplies) {
         state[s].first.values(0, i) = energy(m, s, 1, 0, false);
@@ -715,10 +610,7 @@ Cell Characteriser::assemble(const CellPlan &plan,
   for (const auto &a : plan.arcs) {
     const size_t nl = a.loads.size();
     const Pin &refOut = *ref.findPin(a.outPin);
-    liberty::TimingArc t;
-    t.relatedPin = a.relatedPin;
-    t.timingSense = a.timingSense;
-    t.timingType = a.timingType;
+    const bool enableArc = a.deck == "latch_enable.sp";
     std::string delTemplate = "del_1_7_7";
     for (const auto &rt : refOut.timings)
       if (rt.relatedPin == a.relatedPin)
@@ -737,31 +629,106 @@ Cell Characteriser::assemble(const CellPlan &plan,
     std::map<std::string, std::pair<Table, Table>> power; // supply -> rise, fall
     for (const auto &s : plan.supplies)
       power[s] = {makeTable(pTemplate), makeTable(pTemplate)};
+    // The output's direction in each window, measured: the same at every
+    // point of the arc, full swing, and what the function says.
+    std::optional<bool> risesIn1, risesIn2;
     for (size_t i = 0; i < a.slews.size(); ++i)
       for (size_t j = 0; j < nl; ++j) {
         const auto &res = results.at(a.jobOfRow(i));
         size_t pt = a.pointOf(i, j);
         const auto &m = res.points.at(pt);
+        const std::string where = "deck " + res.name + ", point " + std::to_string(pt);
         checkSettled(m, res.name, pt);
-        // Window 1 holds the output edge given by outRisesFirst.
-        int kr = a.outRisesFirst ? 1 : 2, kf = a.outRisesFirst ? 2 : 1;
-        cr.values(i, j) = m.at("delay" + std::to_string(kr)) * 1e9;
-        cf.values(i, j) = m.at("delay" + std::to_string(kf)) * 1e9;
-        rt.values(i, j) = m.at("trans" + std::to_string(kr)) * 1e9;
-        ft.values(i, j) = m.at("trans" + std::to_string(kf)) * 1e9;
-        // Input edge 1 rises (the data edge of arc.sp and the enable's
-        // rise of latch_enable.sp); the output edge of window k comes from
-        // input edge k.
+        // Window k's output levels before and after its edge.
+        const double v1a = m.at("vout_a"), v1b = m.at("vout_b");
+        const double v2a = enableArc ? m.at("vout_c") : m.at("vout_b");
+        const double v2b = enableArc ? m.at("vout_d") : m.at("vout_c");
+        bool up[3];
+        for (int k : {1, 2}) {
+          const double from = k == 1 ? v1a : v2a, to = k == 1 ? v1b : v2b;
+          const std::string ks = std::to_string(k);
+          if (std::fabs(to - from) < 0.8 * vdd)
+            throw InternalError("CHR", 82, where + ": the output moved from " +
+                                               spiceNumber(from) + " to " +
+                                               spiceNumber(to) + " V in window " +
+                                               ks + ": the edge does not switch it");
+          up[k] = to > from;
+          if ((m.at("thi" + ks) > m.at("tlo" + ks)) != up[k])
+            throw InternalError("CHR", 83, where + ": window " + ks +
+                                               " crosses its slew thresholds "
+                                               "against its levels' direction");
+        }
+        if (up[1] == up[2] && !enableArc)
+          throw InternalError("CHR", 84, where + ": the output moves the same "
+                                                 "way on the input's rising and "
+                                                 "falling edge");
+        if (enableArc && std::fabs(m.at("vhold_max") - m.at("vhold_min")) > 0.1 * vdd)
+          throw InternalError("CHR", 85,
+                              where + ": Q moved by " +
+                                  spiceNumber(m.at("vhold_max") - m.at("vhold_min")) +
+                                  " V while the enable closed: the arc is not "
+                                  "edge-triggered on the rising enable");
+        if (risesIn1 && (*risesIn1 != up[1] || *risesIn2 != up[2]))
+          throw InternalError("CHR", 86, where + ": the output's direction "
+                                                 "differs from the arc's other "
+                                                 "points");
+        risesIn1 = up[1];
+        risesIn2 = up[2];
+        const int kr = up[1] ? 1 : 2, kf = up[1] ? 2 : 1;
+        auto delay = [&](int k) {
+          return (m.at("tout" + std::to_string(k)) - m.at("tin" + std::to_string(k))) * 1e9;
+        };
+        auto trans = [&](int k) {
+          return std::fabs(m.at("thi" + std::to_string(k)) -
+                           m.at("tlo" + std::to_string(k))) * 1e9;
+        };
+        cr.values(i, j) = delay(kr);
+        cf.values(i, j) = delay(kf);
+        rt.values(i, j) = trans(kr);
+        ft.values(i, j) = trans(kf);
+        // The input rises in window 1 of both decks; in arc.sp it falls in
+        // window 2, in latch_enable.sp it rises again (the enable opens).
+        auto inputRises = [&](int k) { return k == 1 || enableArc; };
         for (const auto &s : plan.supplies) {
           bool own = s == refOut.relatedPowerPin;
           power[s].first.values(i, j) =
               energy(m, s, kr, a.loads[j], own) -
-              hiddenAt(a.relatedPin, s, kr == 1, a.slews[i]);
+              hiddenAt(a.relatedPin, s, inputRises(kr), a.slews[i]);
           power[s].second.values(i, j) =
               energy(m, s, kf, a.loads[j], own) -
-              hiddenAt(a.relatedPin, s, kf == 1, a.slews[i]);
+              hiddenAt(a.relatedPin, s, inputRises(kf), a.slews[i]);
         }
       }
+    // timing_sense and timing_type from the measured directions. On arc.sp
+    // the input rises then falls: the output following it is positive_unate,
+    // against it negative_unate, and both input edges moved it:
+    // combinational. On latch_enable.sp both edges are the enable rising,
+    // with Q rising on one and falling on the other (non_unate), and Q held
+    // while it fell (rising_edge).
+    liberty::TimingArc t;
+    t.relatedPin = a.relatedPin;
+    if (enableArc) {
+      t.timingSense = *risesIn1 != *risesIn2 ? "non_unate"
+                      : *risesIn1          ? "positive_unate"
+                                           : "negative_unate";
+      t.timingType = "rising_edge";
+    } else {
+      t.timingSense = *risesIn1 ? "positive_unate" : "negative_unate";
+      t.timingType = "combinational";
+      if (*risesIn1 != a.outRisesFirst)
+        throw InternalError("CHR", 87,
+                            "cell " + shortName + " " + a.relatedPin + "->" +
+                                a.outPin + ": the netlist's output " +
+                                (*risesIn1 ? "rises" : "falls") + " on a rising " +
+                                a.relatedPin + ", its function '" +
+                                refOut.function + "' says it " +
+                                (a.outRisesFirst ? "rises" : "falls"));
+    }
+    if (t.timingType != a.timingType)
+      throw InternalError("CHR", 88, "cell " + shortName + " " + a.relatedPin +
+                                         "->" + a.outPin + ": measured " +
+                                         t.timingType + ", the reference has " +
+                                         a.timingType);
     t.tables["cell_rise"] = cr;
     t.tables["cell_fall"] = cf;
     t.tables["rise_transition"] = rt;
@@ -776,14 +743,13 @@ Cell Characteriser::assemble(const CellPlan &plan,
       ip.fallPower = power[s].second;
       op.internalPowers.push_back(ip);
     }
-    op.maxCapacitance = a.loads.back();
     // Input capacitance: charge the input source gives on each edge, at the
     // middle slew and the smallest load.
     size_t mid = a.slews.size() / 2;
     const auto &m = results.at(a.jobOfRow(mid)).points.at(a.pointOf(mid, 0));
     CapSample &cs = caps[a.relatedPin];
     cs.rise.push_back(-m.at("q_in_1") / vdd * 1e12);
-    if (a.deck == "latch_enable.sp")
+    if (enableArc)
       cs.fall.push_back(m.at("q_in_3") / vdd * 1e12);
     else
       cs.fall.push_back(m.at("q_in_2") / vdd * 1e12);
@@ -808,21 +774,43 @@ Cell Characteriser::assemble(const CellPlan &plan,
       tb.values = Eigen::MatrixXd::Zero(c.relatedSlews.size(), c.constrainedSlews.size());
       for (size_t i = 0; i < c.relatedSlews.size(); ++i)
         for (size_t j = 0; j < c.constrainedSlews.size(); ++j) {
-          const auto &m = res.points.at(i * c.constrainedSlews.size() + j);
+          const size_t pt = i * c.constrainedSlews.size() + j;
+          const auto &m = res.points.at(pt);
+          if (m.at("short") > 0)
+            throw InternalError("CHR", 89, "deck " + res.name + ", point " +
+                                               std::to_string(pt) + ": " +
+                                               spiceNumber(m.at("short")) +
+                                               " transients stopped short after "
+                                               "their re-runs");
           double value = m.at(key);
           // The search starts at +-3 ns; a result on the bound means no
           // crossing was found, which is a failure, not a value.
           if (std::fabs(std::fabs(value) - 3e-9) < 2 * m.at("resolution"))
             throw InternalError("CHR", 24,
                                 "deck " + res.name + ", point " +
-                                    std::to_string(i * c.constrainedSlews.size() + j) +
-                                    ": " + key + " search ended on its bound (" +
-                                    num(value) + " s): no pass/fail boundary");
+                                    std::to_string(pt) + ": " + key +
+                                    " search ended on its bound (" +
+                                    spiceNumber(value) + " s): no pass/fail boundary");
           tb.values(i, j) = value * 1e9;
         }
       t.tables[rise ? "rise_constraint" : "fall_constraint"] = tb;
     }
     pins[c.pin].timings.push_back(t);
+  }
+
+  std::vector<PulseWidthResult> widths = assemblePulseWidths(plan.pulseWidths, results);
+  for (const auto &w : widths) {
+    pins[w.pin].timings.push_back(w.arc);
+    std::string limited;
+    for (size_t i = 0; i < w.edgeLimited.size(); ++i)
+      if (w.edgeLimited[i])
+        limited += (limited.empty() ? "" : ", ") +
+                   spiceNumber(w.arc.tables.at("rise_constraint").index1[i]);
+    if (!limited.empty())
+      cell.comments.push_back(
+          "pin " + w.pin + ": min_pulse_width at slew " + limited +
+          " ns is the pulse's own ramp (slew / slew threshold span): a pulse "
+          "that wide already sets the latch, and none is narrower than its edges");
   }
 
   for (auto &[name, p] : pins) {
@@ -839,35 +827,16 @@ Cell Characteriser::assemble(const CellPlan &plan,
     p.capacitance = 0.5 * (r + f);
   }
 
-  {
-    const auto &lp = plan.leakage;
-    const auto &res = results.at(lp.job);
-    double sum = 0;
-    const Pin *outPin = nullptr;
-    for (const auto &p : ref.pins)
-      if (p.direction == "output")
-        outPin = &p;
-    for (size_t k = 0; k < lp.states.size(); ++k) {
-      const auto &m = res.points.at(k);
-      double pw = -vdd * (m.at("i_vpwr") + m.at("i_kapwr")) * 1e9; // nW
-      // The output must sit at the state's value where the state names it.
-      auto q = lp.states[k].find(outPin->name);
-      if (q != lp.states[k].end()) {
-        bool high = m.at("vout") > 0.5 * vdd;
-        if (high != q->second)
-          throw InternalError("CHR", 23,
-                              "deck " + res.name + ", state " + lp.whens[k] +
-                                  ": output at " + num(m.at("vout")) +
-                                  " V, not the state's value");
-      }
-      cell.leakagePowers.push_back({lp.whens[k], pw});
-      sum += pw;
-    }
-    cell.cellLeakagePower = sum / lp.states.size();
-  }
+  std::vector<LeakageBreakdown> leakage =
+      assembleLeakage(plan.leakage, ref, vdd, results, cell);
 
   for (const auto &rp : ref.pins)
     cell.pins.push_back(pins[rp.name]);
+  applyPinLimits(cell);
+  if (findings) {
+    findings->leakage = std::move(leakage);
+    findings->pulseWidths = std::move(widths);
+  }
   return cell;
 }
 

@@ -174,7 +174,11 @@ CompareSummary compareWithShipped(const FlowResult &result) {
           bool delayOrSlew = name == "cell_rise" || name == "cell_fall" ||
                              name == "rise_transition" ||
                              name == "fall_transition";
-          compareTable(kind(name, delayOrSlew), it->second, table, 0,
+          // Constraints are their own kind per timing type: a setup and a
+          // min_pulse_width table are not one population.
+          const std::string kindName =
+              delayOrSlew ? name : rt.timingType + " " + name;
+          compareTable(kind(kindName, delayOrSlew), it->second, table, 0,
                        rp.name + " " + rt.relatedPin + " " + name +
                            (rt.timingType == "combinational"
                                 ? ""
@@ -242,6 +246,8 @@ CompareSummary compareWithShipped(const FlowResult &result) {
     }
     v.timingMedian = quantile(timing, 0.5);
     v.powerMedian = quantile(power, 0.5);
+    if (kinds.count("leakage"))
+      v.leakageMedian = kinds.at("leakage").median;
     v.pass = !timing.empty() && !power.empty() &&
              v.timingMedian <= s.timingBound && v.powerMedian <= s.powerBound;
     s.cells.push_back(v);
@@ -266,10 +272,10 @@ std::string formatCompareSummary(const CompareSummary &s) {
   for (const auto &c : s.cells) {
     std::snprintf(buf, sizeof buf,
                   "%-26s timing median %5.1f%% (<= %.0f%%)  power median %5.1f%% "
-                  "(<= %.0f%%)  %s\n",
+                  "(<= %.0f%%)  %s  leakage median %.1f%%\n",
                   c.cell.c_str(), 100 * c.timingMedian, 100 * s.timingBound,
                   100 * c.powerMedian, 100 * s.powerBound,
-                  c.pass ? "ok" : "FAIL");
+                  c.pass ? "ok" : "FAIL", 100 * c.leakageMedian);
     os << buf;
   }
   return os.str();
@@ -296,13 +302,19 @@ void writeCompareReport(const std::string &path, const CompareSummary &s,
         "the mean of the held states), and the kit's is compared with that "
         "complement group (with the mean of the held states where a pin "
         "never switches the output). Bounds: median timing <= 25%, median power <= 35% per "
-        "cell.\n\n"
-     << "| cell | timing median | power median | verdict |\n|---|---|---|---|\n";
+        "cell. Leakage is each `when` state's DC operating point, every "
+        "supply's current counted (the nwell's booked to the supply that "
+        "biases it), gmin 1e-18 (docs/leakage.md); its median per cell has no "
+        "bound yet, and where it is above 35% it stands in UNMET.md. "
+        "Constraints (setup, hold, min_pulse_width) are kinds of their own, "
+        "outside the timing median.\n\n"
+     << "| cell | timing median | power median | verdict | leakage median |\n"
+        "|---|---|---|---|---|\n";
   char buf[300];
   for (const auto &c : s.cells) {
-    std::snprintf(buf, sizeof buf, "| %s | %.1f%% | %.1f%% | %s |\n",
+    std::snprintf(buf, sizeof buf, "| %s | %.1f%% | %.1f%% | %s | %.1f%% |\n",
                   c.cell.c_str(), 100 * c.timingMedian, 100 * c.powerMedian,
-                  c.pass ? "pass" : "FAIL");
+                  c.pass ? "pass" : "FAIL", 100 * c.leakageMedian);
     os << buf;
   }
   os << "\n| cell | kind | entries | median | p90 | worst (where) |\n"

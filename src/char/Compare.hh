@@ -38,6 +38,8 @@ struct TableStats {
 struct CellVerdict {
   std::string cell;
   double timingMedian = 0, powerMedian = 0;
+  // Leakage per `when` state; reported, no bound yet (UNMET.md).
+  double leakageMedian = 0;
   bool pass = false;
 };
 

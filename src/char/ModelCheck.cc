@@ -244,6 +244,7 @@ void checkCell(const std::string &shortCell, const Cell &model,
                                                                   : dh.leakagePowerUnit;
     c.text("library", unit, m, d);
   }
+  c.scalar("cell", "area", model.area, direct.area, 0);
   std::set<std::string> pinNames;
   for (const auto &p : model.pins)
     pinNames.insert(p.name);
@@ -269,6 +270,10 @@ void checkCell(const std::string &shortCell, const Cell &model,
     cap("rise_capacitance", mp->riseCapacitance, dp->riseCapacitance);
     cap("fall_capacitance", mp->fallCapacitance, dp->fallCapacitance);
     cap("max_capacitance", mp->maxCapacitance, dp->maxCapacitance);
+    if (mp->maxTransition.has_value() != dp->maxTransition.has_value())
+      c.missing(pinArc, "max_transition", mp->maxTransition.has_value());
+    else if (mp->maxTransition)
+      c.scalar(pinArc, "max_transition", *mp->maxTransition, *dp->maxTransition, 0);
 
     // Timing arcs pair by (related_pin, timing_type, when).
     auto timingKey = [](const liberty::TimingArc &t) {
@@ -284,8 +289,8 @@ void checkCell(const std::string &shortCell, const Cell &model,
         c.missing(arc, "timing", false);
         continue;
       }
-      // The direct run measures the output edge that the function gives for
-      // each input edge; the sense must be that one.
+      // The direct run measures the sense from the output's own edges
+      // (Characteriser::assemble); the model's must be that one.
       c.text(arc, "timing_sense", mt->timingSense, dt.timingSense);
       std::set<std::string> tables;
       for (const auto &[n, t] : mt->tables)

@@ -55,6 +55,7 @@ struct LibraryHeader {
 
 struct TimingArc {
   std::string relatedPin;
+  std::string relatedOutputPin; // min_pulse_width: the output it is judged on
   std::string timingSense; // positive_unate, negative_unate, non_unate
   std::string timingType;  // combinational, rising_edge, setup_falling, ...
   std::string when;
@@ -106,6 +107,9 @@ struct Latch {
 
 struct Cell {
   std::string name;
+  // Printed as a block comment at the top of the cell group: how values
+  // that are not tables were found (max_capacitance, ...).
+  std::vector<std::string> comments;
   std::string footprint;
   double area = 0;
   bool isIsolationCell = false;

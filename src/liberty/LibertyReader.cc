@@ -93,6 +93,7 @@ Table readTable(const Group &g) {
 TimingArc readTiming(const Group &g) {
   TimingArc arc;
   arc.relatedPin = g.attributeValue("related_pin");
+  arc.relatedOutputPin = g.attributeValue("related_output_pin");
   arc.timingSense = g.attributeValue("timing_sense");
   arc.timingType = g.attributeValue("timing_type");
   arc.when = g.attributeValue("when");

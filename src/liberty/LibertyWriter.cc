@@ -239,6 +239,7 @@ private:
         checkNames(supplies, pin.relatedGroundPin, ctx + " related_ground_pin");
         for (const TimingArc &arc : pin.timings) {
           checkNames(signals, arc.relatedPin, ctx + " timing related_pin");
+          checkNames(signals, arc.relatedOutputPin, ctx + " timing related_output_pin");
           checkExpr(signals, arc.when, ctx + " timing when");
           for (const auto &[kind, table] : arc.tables)
             checkTable(table, ctx + " " + kind);
@@ -267,8 +268,10 @@ private:
     e_.complex("capacitive_load_unit", {formatNumber(header_.capacitiveLoadUnit),
                                         quote(header_.capacitiveLoadUnitName)});
     e_.number("nom_process", header_.nomProcess);
-    e_.number("nom_temperature", header_.nomTemperature);
-    e_.number("nom_voltage", header_.nomVoltage);
+    // The characterised condition, which is also the operating condition
+    // written below (Liberty: nom_* name the characterisation point).
+    e_.number("nom_temperature", options_.temperature);
+    e_.number("nom_voltage", options_.voltage);
     e_.number("input_threshold_pct_rise", header_.inputThresholdPctRise);
     e_.number("input_threshold_pct_fall", header_.inputThresholdPctFall);
     e_.number("output_threshold_pct_rise", header_.outputThresholdPctRise);
@@ -339,6 +342,7 @@ private:
 
   void writeCell(const Cell &cell) {
     auto g = e_.group("cell", {cell.name});
+    e_.comment(cell.comments);
     if (cell.area > 0)
       e_.number("area", cell.area);
     stringIfSet("cell_footprint", cell.footprint);
@@ -387,6 +391,7 @@ private:
     for (const TimingArc &arc : pin.timings) {
       auto t = e_.group("timing", {});
       stringIfSet("related_pin", arc.relatedPin);
+      stringIfSet("related_output_pin", arc.relatedOutputPin);
       stringIfSet("timing_sense", arc.timingSense);
       stringIfSet("timing_type", arc.timingType);
       stringIfSet("when", arc.when);

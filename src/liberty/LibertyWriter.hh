@@ -17,6 +17,8 @@ struct WriteOptions {
   std::string libraryName; // empty: the header's name
   // Printed as one block comment after the library line.
   std::vector<std::string> comments;
+  // The characterisation condition: nom_temperature and nom_voltage, and the
+  // one operating_conditions group.
   double temperature = 25;
   double voltage = 1.8;
   std::string operatingConditionsName; // empty: "nominal"

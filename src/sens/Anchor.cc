@@ -213,20 +213,12 @@ std::vector<chr::CellResult> characterisePairs(
       stats->decks += r.decks;
       stats->decksCached += r.decksCached;
     }
-    // A plan appends its cell's decks in order: cell k owns the jobs after
-    // cell k-1's last one up to its own last one.
-    size_t begin = 0;
+    // Cell k owns jobs [firstJob, endJob) of its group's plan.
     for (size_t k = 0; k < g.cells.size(); ++k) {
       const chr::CellPlan& cp = g.plan.plans.at(k);
-      size_t last = cp.leakage.job;
-      for (const auto& a : cp.arcs)
-        for (size_t j : a.jobs) last = std::max(last, j);
-      for (const auto& h : cp.hidden) last = std::max(last, h.job);
-      for (const auto& c : cp.constraints) last = std::max({last, c.jobRise, c.jobFall});
       double n = 0;
-      for (size_t j = begin; j <= last && j < mine.size(); ++j)
+      for (size_t j = cp.firstJob; j < cp.endJob && j < mine.size(); ++j)
         n += static_cast<double>(mine[j].points.size());
-      begin = last + 1;
       const size_t i = g.pairIndex[k];
       out[i] = std::move(r.cells.at(k));
       points[i] = n;

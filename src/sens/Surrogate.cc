@@ -1,6 +1,7 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "sens/Surrogate.hh"
 
+#include "char/PinLimits.hh"
 #include "sens/CentralDifference.hh"
 #include "sens/FitStore.hh"
 #include "sens/JointQuadratic.hh"
@@ -415,6 +416,8 @@ std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictS
     }
     cp.libertyCell = f.anchor.baseCell;
     applyEntries(cp.libertyCell, cp.cell, cp.values);
+    // max_capacitance and max_transition follow the predicted transitions.
+    chr::applyPinLimits(cp.libertyCell);
     out.push_back(std::move(cp));
   }
   return out;

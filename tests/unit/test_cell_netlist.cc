@@ -99,3 +99,20 @@ X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u ad=0.5 as=0.5 pd=
   EXPECT_NE(t.find("ad=0.5 as=0.5 pd=3 ps=3\n"), std::string::npos) << t;
   EXPECT_EQ(t.find("ps=3 ad="), std::string::npos) << t;
 }
+
+// The area comes from the layout: the MACRO's SIZE in the LEF.
+#include "char/CellLayout.hh"
+#include "util/Message.hh"
+
+TEST(CellLayout, AreaIsTheMacroSize) {
+  const std::string lef = "MACRO a\n  SIZE 1.000 BY 2.720 ;\nEND a\n"
+                          "MACRO sky130_fd_sc_hd__x\n  CLASS CORE ;\n"
+                          "  SIZE 5.060 BY 2.720 ;\nEND sky130_fd_sc_hd__x\n";
+  EXPECT_DOUBLE_EQ(yaps::chr::lefCellAreaFromText(lef, "sky130_fd_sc_hd__x", "t.lef"),
+                   5.06 * 2.72);
+  EXPECT_THROW(yaps::chr::lefCellAreaFromText(lef, "nokit_cell", "t.lef"),
+               yaps::UserError);
+  EXPECT_THROW(yaps::chr::lefCellAreaFromText("MACRO b\n  SIZE 1 2 ;\nEND b\n", "b",
+                                              "t.lef"),
+               yaps::UserError);
+}

@@ -80,7 +80,11 @@ TEST(HiddenWhen, LatchDataPin) {
   chr::PinStates d = chr::hiddenPinStates(c, "D");
   EXPECT_EQ(chr::whenOfStates(c, d.held), "!SLEEP_B");
   EXPECT_EQ(chr::whenOfStates(c, d.switching), "SLEEP_B");
-  EXPECT_TRUE(chr::hiddenPinStates(c, "SLEEP_B").held.empty());
+  // The enable holds Q when it toggles on a D that Q holds; it switches Q
+  // when it opens on the other D. Those states name the stored output.
+  chr::PinStates e = chr::hiddenPinStates(c, "SLEEP_B");
+  EXPECT_EQ(chr::whenOfStates(c, e.held), "!D&!Q|D&Q");
+  EXPECT_EQ(chr::whenOfStates(c, e.switching), "!D&Q|D&!Q");
 }
 
 TEST(HiddenWhen, EntryNamesCarryTheWhen) {

@@ -382,3 +382,17 @@ TEST(LibertyWriter, RefusesWhatOpenStaWarnsAbout) {
     expectRefused(cells, "NaN");
   }
 }
+
+// nom_temperature and nom_voltage name the characterised condition, not the
+// reference header's 25 C (Liberty: the characterisation point).
+TEST(LibertyWriter, NominalConditionIsTheCharacterisedOne) {
+  WriteOptions o = makeOptions();
+  o.temperature = 70;
+  o.voltage = 1.6;
+  std::ostringstream out;
+  writeLiberty(out, makeHeader(), makeCells(), o);
+  LibraryHeader h = readHeader(parseLibertyText(out.str(), "written"));
+  EXPECT_DOUBLE_EQ(h.nomTemperature, 70);
+  EXPECT_DOUBLE_EQ(h.nomVoltage, 1.6);
+  EXPECT_NE(makeHeader().nomTemperature, 70);
+}

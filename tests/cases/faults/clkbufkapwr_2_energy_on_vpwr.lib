@@ -3,6 +3,7 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
     PLANTED FAULT (tests/cases/faults/make_faults.py): A->X internal power booked to VPWR instead of KAPWR
     Yaps characterised model of lpflow_clkbufkapwr_2 at dVthn = +0 mV, dVthp = +0 mV, T = 25 C
     Every value comes from ngspice runs of the kit's transistor netlist (sky130 tt models).
+    Threshold shifts move each device's constant-current threshold (100 nA*W/L at |Vds| = 50 mV) by the request, through calibrated delvto.
   */
   define(yaps_condition, library, string);
   define(yaps_origin, library, string);
@@ -27,7 +28,7 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 1.5;
-  yaps_condition : "dvthn=0mV dvthp=0mV temp=25C";
+  yaps_condition : "dvthn=0mV dvthp=0mV temp=25C vth=cc";
   yaps_origin : "characterised";
   voltage_map("VPWR", 1.8);
   voltage_map("KAPWR", 1.8);
@@ -54,17 +55,20 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
     index_2("1, 2, 3, 4, 5, 6, 7");
   }
   cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_2") {
+    /*
+      pin X: max_capacitance 0.281992 pF is the largest characterised load: its worst transition there, 1.490618 ns, stays under the largest characterised slew (1.5 ns)
+    */
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__clkbufkapwr";
     leakage_power() {
-      value : 0.0065987982;
+      value : 0.002818356486;
       when : "A";
     }
     leakage_power() {
-      value : 0.0033117426;
+      value : 0.005470978358;
       when : "!A";
     }
-    cell_leakage_power : 0.0049552704;
+    cell_leakage_power : 0.004144667422;
     pg_pin("KAPWR") {
       pg_type : "backup_power";
       voltage_name : "KAPWR";
@@ -93,9 +97,9 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
       direction : "input";
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0017087425;
-      rise_capacitance : 0.001709086667;
-      fall_capacitance : 0.001708398333;
+      capacitance : 0.001708661667;
+      rise_capacitance : 0.001708794444;
+      fall_capacitance : 0.001708528889;
       max_transition : 1.5;
     }
     pin("X") {
@@ -104,7 +108,7 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!KAPWR+VGND)";
-      max_transition : 1.5;
+      max_transition : 1.490618;
       max_capacitance : 0.281992;
       timing() {
         related_pin : "A";
@@ -113,46 +117,46 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.0645441, 0.06877797, 0.07882369, 0.1018663, 0.1602848, 0.3246751, 0.7964986", \
-                 "0.07045567, 0.07467953, 0.08471724, 0.1077728, 0.1662062, 0.3306009, 0.8024249", \
-                 "0.08420439, 0.08841917, 0.09840068, 0.1214534, 0.1799417, 0.3443672, 0.816204", \
-                 "0.1160987, 0.1203032, 0.1302555, 0.153343, 0.211959, 0.3764903, 0.8483772", \
-                 "0.1755779, 0.180502, 0.1916515, 0.2161035, 0.2755386, 0.4400998, 0.912019", \
-                 "0.2707069, 0.277189, 0.2913005, 0.3191244, 0.3805466, 0.546018, 1.01777", \
-                 "0.422686, 0.4314466, 0.4504086, 0.4860338, 0.5532065, 0.718817, 1.19133");
+          values("0.065281, 0.069483, 0.079472, 0.102512, 0.16099, 0.325398, 0.79723", \
+                 "0.070864, 0.075049, 0.085013, 0.108058, 0.16654, 0.330948, 0.80277", \
+                 "0.08438, 0.088545, 0.098481, 0.121481, 0.179967, 0.344398, 0.81624", \
+                 "0.116156, 0.120308, 0.130224, 0.153336, 0.21196, 0.37649, 0.84838", \
+                 "0.175692, 0.18059, 0.191651, 0.216085, 0.275539, 0.4401, 0.91202", \
+                 "0.270743, 0.27726, 0.291342, 0.319124, 0.380547, 0.546018, 1.01776", \
+                 "0.42268, 0.431473, 0.450438, 0.486034, 0.55321, 0.71882, 1.19133");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.0535855, 0.05822696, 0.06978543, 0.09948622, 0.1819347, 0.4175383, 1.094193", \
-                 "0.05837404, 0.06299152, 0.07452554, 0.1042221, 0.1866993, 0.4223206, 1.098977", \
-                 "0.06961701, 0.07420271, 0.08565567, 0.1153357, 0.1979176, 0.4336089, 1.11029", \
-                 "0.09186108, 0.09665281, 0.1083259, 0.138097, 0.2207575, 0.4565971, 1.133355", \
-                 "0.1224306, 0.1279625, 0.140755, 0.1712253, 0.2541473, 0.490009, 1.166836", \
-                 "0.1558496, 0.1630921, 0.1787034, 0.2113265, 0.294196, 0.5303857, 1.207181", \
-                 "0.1750342, 0.1850281, 0.2061762, 0.2456935, 0.330275, 0.5657969, 1.242923");
+          values("0.0539148, 0.0585168, 0.0700982, 0.0999178, 0.1824285, 0.4180482, 1.0947076", \
+                 "0.0584459, 0.0630419, 0.0745961, 0.1043987, 0.1869304, 0.4225551, 1.0992121", \
+                 "0.0693599, 0.0739231, 0.0854257, 0.1152855, 0.1978938, 0.4335899, 1.1102726", \
+                 "0.091772, 0.0965096, 0.1082262, 0.1380663, 0.2207575, 0.4565975, 1.1333555", \
+                 "0.1224633, 0.1279559, 0.1406693, 0.1711967, 0.2541473, 0.490009, 1.166836", \
+                 "0.155888, 0.163151, 0.178714, 0.21131, 0.294196, 0.530386, 1.207181", \
+                 "0.175059, 0.185058, 0.206202, 0.245694, 0.330275, 0.565797, 1.242923");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.01515717, 0.01845592, 0.02695274, 0.05125344, 0.1240283, 0.3397009, 0.9616964", \
-                 "0.01517166, 0.01846459, 0.02696281, 0.05125684, 0.1240296, 0.3397013, 0.9616962", \
-                 "0.01494067, 0.01833623, 0.02691823, 0.0512292, 0.1240359, 0.3397038, 0.9616997", \
-                 "0.01551578, 0.01858005, 0.02725971, 0.05132379, 0.1240689, 0.3397077, 0.9617005", \
-                 "0.02023412, 0.02312854, 0.03126375, 0.05425398, 0.1251117, 0.3397287, 0.9617", \
-                 "0.02873917, 0.03243869, 0.04061317, 0.06170727, 0.1288949, 0.3411636, 0.9617203", \
-                 "0.04246149, 0.04729682, 0.05756, 0.07858971, 0.1383503, 0.3434161, 0.9634922");
+          values("0.014338, 0.017598, 0.026383, 0.050942, 0.123971, 0.339675, 0.96168", \
+                 "0.014385, 0.017667, 0.02647, 0.050982, 0.123982, 0.339678, 0.96169", \
+                 "0.014399, 0.017695, 0.026497, 0.05115, 0.12401, 0.3397, 0.96169", \
+                 "0.014741, 0.018019, 0.026789, 0.051311, 0.124069, 0.339708, 0.9617", \
+                 "0.019441, 0.022547, 0.030763, 0.054215, 0.125112, 0.339728, 0.9617", \
+                 "0.028419, 0.032053, 0.040307, 0.061597, 0.128895, 0.34116, 0.96172", \
+                 "0.042285, 0.047137, 0.057429, 0.07859, 0.13835, 0.34342, 0.96349");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.01738266, 0.02169472, 0.03453696, 0.0736317, 0.1899804, 0.5254708, 1.4898", \
-                 "0.01733346, 0.02176155, 0.03454602, 0.07365844, 0.189983, 0.5254708, 1.489799", \
-                 "0.01730388, 0.02166016, 0.03454548, 0.07362852, 0.1899801, 0.5254706, 1.4898", \
-                 "0.01888029, 0.02293771, 0.03556613, 0.07393214, 0.1899874, 0.5254702, 1.4898", \
-                 "0.02369712, 0.02750226, 0.0389634, 0.07573266, 0.1905015, 0.5254728, 1.4898", \
-                 "0.03244693, 0.03651491, 0.0471853, 0.08019309, 0.1915943, 0.5261711, 1.489805", \
-                 "0.0468939, 0.05228355, 0.06420821, 0.09325118, 0.1954006, 0.5269689, 1.490618");
+          values("0.0163267, 0.0208829, 0.0341004, 0.0735949, 0.1899444, 0.525454, 1.4897937", \
+                 "0.0163565, 0.0209192, 0.0341427, 0.0736066, 0.1899493, 0.5254559, 1.4897949", \
+                 "0.0163923, 0.0209741, 0.0342022, 0.0736192, 0.1899745, 0.5254663, 1.489797", \
+                 "0.017973, 0.0223619, 0.0351085, 0.0739451, 0.1899874, 0.5254705, 1.489799", \
+                 "0.0227252, 0.0267254, 0.0384746, 0.0757071, 0.1905011, 0.5254732, 1.489799", \
+                 "0.031935, 0.036103, 0.04679, 0.080105, 0.191595, 0.526171, 1.489805", \
+                 "0.04664, 0.052027, 0.063996, 0.093251, 0.195401, 0.526969, 1.490618");
         }
       }
       internal_power() {
@@ -161,24 +165,24 @@ library("yaps_lpflow_clkbufkapwr_2__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.009606794356, 0.01128034889, 0.01595642455, 0.02887016576, 0.065149214, 0.168874375, 0.4668004475", \
-                 "0.009564813112, 0.01121141625, 0.01586128247, 0.02876839751, 0.06506080607, 0.1687912986, 0.4667173867", \
-                 "0.009371000537, 0.01101523523, 0.01565941759, 0.02857743884, 0.06492728288, 0.1686962283, 0.4666353899", \
-                 "0.009079522584, 0.01062570966, 0.01520671436, 0.028077455, 0.06447754964, 0.1683225782, 0.4662998047", \
-                 "0.00895116501, 0.01053314311, 0.01503830373, 0.02784977235, 0.06425777223, 0.1681804074, 0.466215677", \
-                 "0.009241662024, 0.0107753202, 0.01521867152, 0.02795127638, 0.06432688004, 0.1682974771, 0.46640239", \
-                 "0.0104224514, 0.01192293216, 0.01628534072, 0.02891497478, 0.06520218818, 0.1691721461, 0.4673413054");
+          values("0.009733374493, 0.01140139506, 0.01606976565, 0.02898622664, 0.06526735839, 0.1689916276, 0.466916663", \
+                 "0.00958054525, 0.01124383128, 0.01589377725, 0.02880940664, 0.06510380151, 0.1688312861, 0.4667555234", \
+                 "0.0093305703, 0.01097416829, 0.01559361362, 0.02854692097, 0.06489554804, 0.1686644632, 0.4666034403", \
+                 "0.009046691615, 0.0106529486, 0.01521728621, 0.02807786818, 0.06447756215, 0.1683225995, 0.4662996713", \
+                 "0.008947679188, 0.01052352986, 0.01502921969, 0.0278483482, 0.06425776847, 0.1681804305, 0.4662155455", \
+                 "0.009232625561, 0.01077371625, 0.0152147553, 0.02795064677, 0.06432688026, 0.1682975042, 0.4664022623", \
+                 "0.01041845511, 0.0119187911, 0.01628472281, 0.0289149631, 0.06520219757, 0.1691721823, 0.4673413669");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00143719, 0.00413104, 0.0118742, 0.0341309, 0.0981054, 0.281992");
-          values("0.0131771228, 0.01182611429, 0.007846400533, -0.004258958263, -0.04004781772, -0.1435739053, -0.4414290994", \
-                 "0.01304106923, 0.01169440593, 0.007697612869, -0.004405457047, -0.04018658569, -0.1437139507, -0.4415707772", \
-                 "0.01290461384, 0.01152380849, 0.007508197694, -0.004589098182, -0.04033623922, -0.1438404051, -0.4416879408", \
-                 "0.01260528158, 0.01123843758, 0.007170458481, -0.004917875736, -0.04056730126, -0.1439920164, -0.4418047074", \
-                 "0.01255756509, 0.01111521487, 0.006976795287, -0.005164510049, -0.04073058225, -0.1440502433, -0.4418032407", \
-                 "0.01282845524, 0.01135065798, 0.007123234881, -0.005099392835, -0.04067124358, -0.1438928552, -0.4415637822", \
-                 "0.01400277938, 0.01246578156, 0.00813551474, -0.004222669716, -0.03987344434, -0.1430453648, -0.4406257868");
+          values("0.01319496043, 0.01186655106, 0.007889552431, -0.004202842778, -0.03998418273, -0.1435105232, -0.4413668731", \
+                 "0.01305574243, 0.01172834772, 0.007742457628, -0.004348019501, -0.04012262997, -0.1436490529, -0.4415053756", \
+                 "0.01288303482, 0.01153498565, 0.007517655678, -0.004584374211, -0.04032866314, -0.1438313365, -0.4416791701", \
+                 "0.01263231915, 0.01124546378, 0.007180661693, -0.004914963436, -0.04056730135, -0.1439920167, -0.4418047075", \
+                 "0.01253171733, 0.01110605324, 0.006967300126, -0.005154985702, -0.04073058241, -0.1440502436, -0.4418032409", \
+                 "0.01281714988, 0.01134432219, 0.007118413259, -0.00509906989, -0.04067124516, -0.1438928551, -0.441563782", \
+                 "0.01399805589, 0.01246342106, 0.008131267309, -0.004222668799, -0.03987344395, -0.1430453646, -0.4406257864");
         }
       }
     }

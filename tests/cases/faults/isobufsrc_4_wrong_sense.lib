@@ -5,6 +5,7 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
     Every value comes from ngspice runs of the kit's transistor netlist (sky130 tt models).
     Input-pin internal_power: one group per state that holds the output (its `when`, the energy measured there), and one whose `when` is the states in which the pin switches the output:
     that group holds exactly the hidden energy the output arcs' internal_power is net of, so a toggle that switches the output costs hidden + arc = the whole supply energy, once (docs/energy.md).
+    Threshold shifts move each device's constant-current threshold (100 nA*W/L at |Vds| = 50 mV) by the request, through calibrated delvto.
   */
   define(yaps_condition, library, string);
   define(yaps_origin, library, string);
@@ -29,7 +30,7 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 1.5;
-  yaps_condition : "dvthn=0mV dvthp=0mV temp=25C";
+  yaps_condition : "dvthn=0mV dvthp=0mV temp=25C vth=cc";
   yaps_origin : "characterised";
   voltage_map("VPWR", 1.8);
   voltage_map("KAPWR", 1.8);
@@ -60,26 +61,29 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
     index_2("1, 2, 3, 4, 5, 6, 7");
   }
   cell("sky130_fd_sc_hd__lpflow_isobufsrc_4") {
+    /*
+      pin X: max_capacitance 0.254527 pF is the largest characterised load: its worst transition there, 1.362479 ns, stays under the largest characterised slew (1.5 ns)
+    */
     area : 13.7632;
     cell_footprint : "sky130_fd_sc_hd__isobufsrc";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.0034452252;
+      value : 0.01101114512;
       when : "!A&SLEEP";
     }
     leakage_power() {
-      value : 0.0034778772;
+      value : 0.01103631093;
       when : "!A&!SLEEP";
     }
     leakage_power() {
-      value : 2.9511774e-05;
+      value : 0.003214876802;
       when : "A&SLEEP";
     }
     leakage_power() {
-      value : 0.027567936;
+      value : 0.004347319379;
       when : "A&!SLEEP";
     }
-    cell_leakage_power : 0.008630137543;
+    cell_leakage_power : 0.007402413058;
     pg_pin("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -105,20 +109,20 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
-      capacitance : 0.002056378889;
-      rise_capacitance : 0.002056692778;
-      fall_capacitance : 0.002056065;
+      capacitance : 0.002056498611;
+      rise_capacitance : 0.002056632778;
+      fall_capacitance : 0.002056364444;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
         when : "SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.008930791869, 0.008938216637, 0.008836742851, 0.008633615947, 0.008515420007, 0.008758550062, 0.009938358366");
+          values("0.009074234082, 0.008985721631, 0.008829532742, 0.008633615947, 0.008515420007, 0.008758550062, 0.009938358366");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.01759638355, 0.017375123, 0.01720195827, 0.01708002235, 0.01712307761, 0.01751076026, 0.01881105823");
+          values("0.017659882, 0.01745345839, 0.0172294059, 0.01708002235, 0.01712307761, 0.01751076026, 0.01881105823");
         }
       }
       internal_power() {
@@ -126,11 +130,11 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         when : "!SLEEP";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.008930791869, 0.008938216637, 0.008836742851, 0.008633615947, 0.008515420007, 0.008758550062, 0.009938358366");
+          values("0.009074234082, 0.008985721631, 0.008829532742, 0.008633615947, 0.008515420007, 0.008758550062, 0.009938358366");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.01759638355, 0.017375123, 0.01720195827, 0.01708002235, 0.01712307761, 0.01751076026, 0.01881105823");
+          values("0.017659882, 0.01745345839, 0.0172294059, 0.01708002235, 0.01712307761, 0.01751076026, 0.01881105823");
         }
       }
     }
@@ -139,20 +143,20 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : true;
-      capacitance : 0.008098658333;
-      rise_capacitance : 0.008099383333;
-      fall_capacitance : 0.008097933333;
+      capacitance : 0.008100683333;
+      rise_capacitance : 0.008101172222;
+      fall_capacitance : 0.008100194444;
       max_transition : 1.5;
       internal_power() {
         related_pg_pin : "VPWR";
         when : "!A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.01260873395, -0.01284954799, -0.01285669569, -0.01287691883, -0.01289610519, -0.0129121884, -0.01292581472");
+          values("-0.01248729799, -0.01274721227, -0.01283573687, -0.01287691883, -0.01289610519, -0.0129121884, -0.01292581472");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.01248081985, 0.01268320181, 0.01278990591, 0.01285021297, 0.01288455861, 0.0129071448, 0.01292350648");
+          values("0.01260781961, 0.01272630313, 0.01280544673, 0.01285021297, 0.01288455861, 0.0129071448, 0.01292350648");
         }
       }
       internal_power() {
@@ -160,11 +164,11 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         when : "A";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.01260873395, -0.01284954799, -0.01285669569, -0.01287691883, -0.01289610519, -0.0129121884, -0.01292581472");
+          values("-0.01248729799, -0.01274721227, -0.01283573687, -0.01287691883, -0.01289610519, -0.0129121884, -0.01292581472");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.01248081985, 0.01268320181, 0.01278990591, 0.01285021297, 0.01288455861, 0.0129071448, 0.01292350648");
+          values("0.01260781961, 0.01272630313, 0.01280544673, 0.01285021297, 0.01288455861, 0.0129071448, 0.01292350648");
         }
       }
     }
@@ -174,7 +178,7 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
-      max_transition : 1.5;
+      max_transition : 1.362479;
       max_capacitance : 0.254527;
       timing() {
         related_pin : "A";
@@ -183,46 +187,46 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.1057283, 0.10776, 0.1129157, 0.1245247, 0.148656, 0.2013247, 0.3350296", \
-                 "0.1114699, 0.1135083, 0.1186686, 0.1302867, 0.1544344, 0.2071119, 0.3408206", \
-                 "0.1249195, 0.1269996, 0.1321459, 0.1437363, 0.1678891, 0.2205755, 0.3542908", \
-                 "0.1568823, 0.1589424, 0.1640786, 0.1756565, 0.1998192, 0.2525403, 0.3862797", \
-                 "0.2295852, 0.2317503, 0.2370905, 0.2489451, 0.2734514, 0.3264361, 0.4602642", \
-                 "0.3570134, 0.3597914, 0.3666574, 0.3817549, 0.410803, 0.4675375, 0.602509", \
-                 "0.5635988, 0.5672359, 0.5763073, 0.5963712, 0.6344329, 0.7012029, 0.8402918");
+          values("0.106455, 0.108513, 0.113672, 0.125265, 0.149369, 0.202035, 0.33576", \
+                 "0.111823, 0.113882, 0.119043, 0.130647, 0.154769, 0.207442, 0.34117", \
+                 "0.125095, 0.127148, 0.132288, 0.143859, 0.167922, 0.220609, 0.35433", \
+                 "0.156942, 0.158985, 0.164119, 0.175687, 0.199818, 0.252541, 0.38628", \
+                 "0.229634, 0.231776, 0.23712, 0.248985, 0.273448, 0.326436, 0.46026", \
+                 "0.357036, 0.359805, 0.366686, 0.381784, 0.410795, 0.467538, 0.6025", \
+                 "0.563596, 0.567234, 0.576313, 0.596374, 0.63443, 0.7012, 0.84029");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.08214542, 0.08592833, 0.09651731, 0.1257159, 0.2059174, 0.4278548, 1.050553", \
-                 "0.08720614, 0.09100751, 0.1015656, 0.1307341, 0.210905, 0.4328923, 1.055624", \
-                 "0.09867885, 0.1024497, 0.1129654, 0.1419771, 0.2220228, 0.4441626, 1.067096", \
-                 "0.1232378, 0.12698, 0.1373488, 0.1660864, 0.2458611, 0.4681435, 1.091509", \
-                 "0.1608931, 0.1646987, 0.1751062, 0.2036356, 0.2830089, 0.5050668, 1.128767", \
-                 "0.206367, 0.2105213, 0.2214742, 0.2500973, 0.328776, 0.5504085, 1.173925", \
-                 "0.2417678, 0.2470836, 0.2604556, 0.2916809, 0.3698671, 0.589994, 1.213059");
+          values("0.0825827, 0.0864023, 0.097004, 0.1262149, 0.2064319, 0.4283977, 1.0511056", \
+                 "0.0873869, 0.0912037, 0.101799, 0.1309807, 0.2111767, 0.4331805, 1.0559081", \
+                 "0.0986629, 0.1024586, 0.1129922, 0.1420116, 0.2220298, 0.4441627, 1.0670946", \
+                 "0.1231724, 0.1269196, 0.1373203, 0.1660943, 0.2458643, 0.4681435, 1.0915095", \
+                 "0.1607886, 0.1645876, 0.1750088, 0.2035842, 0.283007, 0.505067, 1.128767", \
+                 "0.206349, 0.210488, 0.221419, 0.250054, 0.328773, 0.550409, 1.173925", \
+                 "0.241777, 0.247085, 0.26046, 0.29167, 0.369867, 0.589994, 1.213059");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.02456063, 0.02562247, 0.02866775, 0.0364401, 0.05668297, 0.1131276, 0.2815394", \
-                 "0.02455071, 0.02563612, 0.02864779, 0.03643588, 0.05667628, 0.1131269, 0.2815399", \
-                 "0.02434021, 0.02573044, 0.028636, 0.03647489, 0.05673213, 0.1131422, 0.2815433", \
-                 "0.02447079, 0.02573673, 0.02879224, 0.03659711, 0.05678699, 0.1131444, 0.2815402", \
-                 "0.02702456, 0.02820977, 0.031081, 0.03832612, 0.05775797, 0.1135073, 0.2815929", \
-                 "0.03892836, 0.04035221, 0.04370466, 0.05133289, 0.06923993, 0.120631, 0.2836115", \
-                 "0.05845827, 0.06018656, 0.06450978, 0.0742184, 0.09368735, 0.1398295, 0.2916084");
+          values("0.02406, 0.025221, 0.028269, 0.036057, 0.056389, 0.112993, 0.28151", \
+                 "0.02411, 0.025262, 0.028332, 0.036119, 0.056427, 0.113009, 0.28151", \
+                 "0.024137, 0.025308, 0.028338, 0.036223, 0.056653, 0.113106, 0.28153", \
+                 "0.024185, 0.025341, 0.028455, 0.036323, 0.05667, 0.113144, 0.28154", \
+                 "0.026758, 0.027863, 0.03074, 0.038076, 0.057747, 0.113507, 0.28159", \
+                 "0.038785, 0.040121, 0.043464, 0.051164, 0.069169, 0.120631, 0.28361", \
+                 "0.058375, 0.060083, 0.064411, 0.074153, 0.09368, 0.13983, 0.29161");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.04185232, 0.0466253, 0.05999645, 0.09815755, 0.2055685, 0.5079846, 1.361762", \
-                 "0.0417938, 0.04659601, 0.05998353, 0.09813114, 0.2055576, 0.5079898, 1.361764", \
-                 "0.04187689, 0.04663623, 0.06002828, 0.09816492, 0.2055702, 0.5079861, 1.361761", \
-                 "0.04222677, 0.04685274, 0.06024298, 0.09820136, 0.2055765, 0.5079919, 1.361764", \
-                 "0.04494696, 0.04926911, 0.06207192, 0.09915036, 0.205818, 0.5079855, 1.361763", \
-                 "0.05211565, 0.05605148, 0.06750823, 0.1020256, 0.2068216, 0.5085298, 1.361764", \
-                 "0.06799353, 0.0720131, 0.08267119, 0.1126411, 0.2101942, 0.5096588, 1.362479");
+          values("0.0416841, 0.0464557, 0.0599508, 0.0981095, 0.2055276, 0.5079716, 1.3617572", \
+                 "0.0417004, 0.0464626, 0.0599621, 0.0981136, 0.205534, 0.5079744, 1.3617574", \
+                 "0.0417069, 0.0464643, 0.0599569, 0.0981336, 0.2055612, 0.5079879, 1.361761", \
+                 "0.0419865, 0.0466954, 0.0600858, 0.09815, 0.2055729, 0.5079924, 1.361764", \
+                 "0.0445584, 0.0490193, 0.0618515, 0.0990808, 0.2058096, 0.507986, 1.361763", \
+                 "0.051704, 0.055729, 0.06726, 0.101897, 0.206834, 0.50853, 1.361763", \
+                 "0.067741, 0.071815, 0.082531, 0.112591, 0.210194, 0.509658, 1.362479");
         }
       }
       timing() {
@@ -232,46 +236,46 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         cell_fall("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.01462959, 0.01554707, 0.01806925, 0.02474354, 0.04231865, 0.08985642, 0.2223529", \
-                 "0.020093, 0.02094448, 0.0233271, 0.02983622, 0.04736503, 0.09491027, 0.2274119", \
-                 "0.02960204, 0.03079955, 0.03408876, 0.04157241, 0.05898591, 0.1064982, 0.239002", \
-                 "0.04186365, 0.04373454, 0.04863439, 0.06025329, 0.08430052, 0.1331215, 0.2655245", \
-                 "0.0542384, 0.05724085, 0.0647376, 0.08282288, 0.1205377, 0.1908584, 0.326894", \
-                 "0.05750694, 0.06205556, 0.07395286, 0.1023832, 0.1621689, 0.2730707, 0.4641851", \
-                 "0.02517772, 0.03233633, 0.05099377, 0.09593474, 0.1909683, 0.3675006, 0.6686341");
+          values("0.0151563, 0.0161017, 0.0186559, 0.0253556, 0.0429153, 0.0904494, 0.2229497", \
+                 "0.0203342, 0.0211914, 0.0235953, 0.0301505, 0.0476921, 0.0952378, 0.2277447", \
+                 "0.0299022, 0.0311308, 0.034306, 0.0417721, 0.059054, 0.1065342, 0.2390389", \
+                 "0.0420922, 0.0439579, 0.048825, 0.0603294, 0.0843381, 0.1331215, 0.2655245", \
+                 "0.0543804, 0.0572796, 0.0648503, 0.0828511, 0.1205407, 0.1908584, 0.326894", \
+                 "0.057564, 0.062096, 0.073957, 0.102383, 0.162169, 0.273071, 0.464185", \
+                 "0.025178, 0.032336, 0.050994, 0.095935, 0.190968, 0.367501, 0.668634");
         }
         cell_rise("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.05739926, 0.06119347, 0.0717382, 0.1005481, 0.1797285, 0.4006935, 1.023015", \
-                 "0.06227981, 0.06605256, 0.07654807, 0.105521, 0.1852066, 0.4067301, 1.029382", \
-                 "0.0745897, 0.07829283, 0.08860815, 0.1172464, 0.1969201, 0.419038, 1.042298", \
-                 "0.09996062, 0.1040685, 0.1148102, 0.1434221, 0.2227049, 0.444833, 1.068728", \
-                 "0.1439311, 0.1495494, 0.1641855, 0.1998589, 0.2830624, 0.5050425, 1.129163", \
-                 "0.2171365, 0.2259922, 0.2485723, 0.300595, 0.4100023, 0.6452418, 1.269755", \
-                 "0.3444478, 0.3578919, 0.392411, 0.4724479, 0.6353101, 0.9443151, 1.59491");
+          values("0.057871, 0.061702, 0.072278, 0.101154, 0.180394, 0.401403, 1.02374", \
+                 "0.062634, 0.066408, 0.076894, 0.105802, 0.185485, 0.407038, 1.02971", \
+                 "0.074606, 0.078324, 0.088665, 0.117323, 0.196966, 0.419057, 1.04232", \
+                 "0.099926, 0.10405, 0.114788, 0.143412, 0.222707, 0.444834, 1.06873", \
+                 "0.143949, 0.149565, 0.164192, 0.199858, 0.283066, 0.505043, 1.12916", \
+                 "0.21715, 0.225996, 0.248578, 0.300595, 0.410002, 0.645245, 1.26975", \
+                 "0.344448, 0.357892, 0.392411, 0.472448, 0.63531, 0.94432, 1.59491");
         }
         fall_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.0118003, 0.01314604, 0.01590696, 0.02381814, 0.04526516, 0.1062648, 0.2796599", \
-                 "0.01261042, 0.01367271, 0.0162189, 0.02350003, 0.04522742, 0.1062726, 0.2796654", \
-                 "0.01861361, 0.01953503, 0.02156205, 0.02721367, 0.04593766, 0.1062099, 0.2796519", \
-                 "0.02925722, 0.03022596, 0.03375395, 0.04137778, 0.05768967, 0.1087338, 0.2796614", \
-                 "0.04777413, 0.04981882, 0.05494658, 0.06678117, 0.09121753, 0.1381672, 0.2839847", \
-                 "0.08079064, 0.08414615, 0.0925306, 0.1116645, 0.149716, 0.2190468, 0.3471727", \
-                 "0.1396782, 0.1452896, 0.1594879, 0.1911875, 0.2524378, 0.3595855, 0.5431703");
+          values("0.0116238, 0.0126864, 0.0155959, 0.0234535, 0.0450705, 0.1061673, 0.2796209", \
+                 "0.0122011, 0.0131159, 0.0157125, 0.0232992, 0.0450394, 0.106169, 0.2796241", \
+                 "0.017935, 0.0187994, 0.0210247, 0.0267559, 0.0457987, 0.1061991, 0.2796502", \
+                 "0.0287169, 0.0299804, 0.0332626, 0.0410281, 0.0576578, 0.1087338, 0.2796618", \
+                 "0.0475909, 0.0495932, 0.0547656, 0.066672, 0.0912425, 0.1381671, 0.2839845", \
+                 "0.080753, 0.084077, 0.092519, 0.111664, 0.149716, 0.219047, 0.347173", \
+                 "0.139679, 0.14529, 0.159488, 0.191188, 0.252437, 0.359586, 0.54317");
         }
         rise_transition("del_1_7_7") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.04147948, 0.0463409, 0.05988238, 0.09814873, 0.2055626, 0.5079939, 1.361765", \
-                 "0.04146087, 0.04635824, 0.05987465, 0.09811993, 0.2055677, 0.5079938, 1.361765", \
-                 "0.04186554, 0.04660707, 0.06006974, 0.09818086, 0.2055689, 0.5079853, 1.361762", \
-                 "0.04668898, 0.05105724, 0.06332485, 0.09918789, 0.205573, 0.5079933, 1.361763", \
-                 "0.06512467, 0.06964197, 0.08213758, 0.11477, 0.2111612, 0.5079847, 1.361763", \
-                 "0.1056011, 0.1109561, 0.1252149, 0.161679, 0.2533328, 0.520511, 1.361762", \
-                 "0.1802687, 0.1873837, 0.2064991, 0.2541389, 0.3624036, 0.6169967, 1.381589");
+          values("0.041447, 0.046272, 0.059867, 0.098105, 0.205529, 0.507972, 1.36176", \
+                 "0.041501, 0.046317, 0.059897, 0.098116, 0.205534, 0.507975, 1.36176", \
+                 "0.041678, 0.046466, 0.059979, 0.098131, 0.205543, 0.507983, 1.36176", \
+                 "0.046523, 0.050853, 0.063221, 0.09916, 0.205563, 0.507993, 1.36176", \
+                 "0.064929, 0.069502, 0.082011, 0.114671, 0.211172, 0.507984, 1.36176", \
+                 "0.105544, 0.110882, 0.125214, 0.161679, 0.253333, 0.520515, 1.36176", \
+                 "0.180269, 0.187383, 0.206499, 0.254139, 0.3624, 0.617, 1.38159");
         }
       }
       internal_power() {
@@ -280,24 +284,24 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.01934196886, 0.02093574875, 0.02539570766, 0.03782522642, 0.07212521033, 0.1671861348, 0.4339964639", \
-                 "0.01932942537, 0.02091325846, 0.02537149117, 0.03778166713, 0.07206833824, 0.1671530857, 0.4339777393", \
-                 "0.01928554971, 0.0208631656, 0.02529523711, 0.03764130607, 0.07187245618, 0.1670298606, 0.4339480189", \
-                 "0.01905502259, 0.02060208889, 0.02496951519, 0.03719781556, 0.07131821167, 0.1665468673, 0.4336603582", \
-                 "0.01889860515, 0.02042292125, 0.02473602355, 0.03685146932, 0.07084006582, 0.1660427601, 0.4333367391", \
-                 "0.0188476814, 0.02035314249, 0.0245966064, 0.03659091756, 0.07039748007, 0.1654626147, 0.4328302842", \
-                 "0.01903980112, 0.02051212601, 0.02468198072, 0.03652248728, 0.07009439099, 0.1649245879, 0.4322170066");
+          values("0.01934432665, 0.02093262014, 0.02539031285, 0.03780886421, 0.07210747652, 0.1671762904, 0.4339874979", \
+                 "0.01933095058, 0.02091876347, 0.02537347538, 0.03778001354, 0.07206977345, 0.1671573739, 0.4339778263", \
+                 "0.01930714002, 0.02088488011, 0.02531286922, 0.03764544898, 0.07186614649, 0.1670199996, 0.4339360554", \
+                 "0.0190633584, 0.02061717649, 0.02498715339, 0.03721880716, 0.07131852847, 0.1665468673, 0.4336603582", \
+                 "0.01888475415, 0.02041428665, 0.02472612355, 0.03684978812, 0.07083949163, 0.1660427601, 0.4333367391", \
+                 "0.0188449814, 0.02034638169, 0.0245916996, 0.03658694676, 0.07039642347, 0.1654626147, 0.4328302842", \
+                 "0.01903701292, 0.02050765661, 0.02467839332, 0.03652122368, 0.07009439099, 0.1649245879, 0.4322170066");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.01032493438, 0.009007514872, 0.005260233379, -0.005729018258, -0.03805431355, -0.1315875791, -0.3976374528", \
-                 "0.01031788161, 0.009004398703, 0.00526138501, -0.005657643227, -0.03797098652, -0.1315278303, -0.3975828591", \
-                 "0.01034099709, 0.009022285184, 0.005277408491, -0.005693445346, -0.03800216624, -0.1315264102, -0.3975686499", \
-                 "0.01017908399, 0.008850090488, 0.005038073794, -0.006004319242, -0.03826464353, -0.1316707643, -0.3976419128", \
-                 "0.009727707753, 0.008365599646, 0.004460146753, -0.006695293484, -0.03891561278, -0.1320772971, -0.3978425739", \
-                 "0.009659676799, 0.008211300092, 0.004158517198, -0.007236679439, -0.03964611573, -0.1326663075, -0.3981722778", \
-                 "0.01017125206, 0.008621616351, 0.004336376057, -0.00743831998, -0.04025710687, -0.1333829442, -0.3986851077");
+          values("0.01028511493, 0.008969142619, 0.005217001126, -0.005731025111, -0.038030791, -0.1315643715, -0.3976113958", \
+                 "0.01030692742, 0.008989092109, 0.005248834216, -0.005699778821, -0.03799395031, -0.1315237653, -0.3975762957", \
+                 "0.01031703426, 0.008988103754, 0.00523490926, -0.005734326376, -0.03802410407, -0.1315434574, -0.3975872667", \
+                 "0.0101434062, 0.008808298088, 0.005009363795, -0.005997275842, -0.03826344833, -0.1316707643, -0.3976419128", \
+                 "0.009735516154, 0.008358099047, 0.004455815953, -0.006685137883, -0.03890727697, -0.1320772971, -0.3978425739", \
+                 "0.0096600458, 0.008207606492, 0.004145895599, -0.007248068038, -0.03964341573, -0.1326663075, -0.3981722778", \
+                 "0.01016719486, 0.008618995555, 0.004336158258, -0.007442017178, -0.04025710687, -0.1333829442, -0.3986851077");
         }
       }
       internal_power() {
@@ -306,23 +310,23 @@ library("yaps_lpflow_isobufsrc_4__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.02558078464, 0.02718872652, 0.03165857464, 0.04394236882, 0.07780384585, 0.1724328779, 0.4390531729", \
-                 "0.02447534253, 0.02606869675, 0.03051651872, 0.04286814648, 0.0769702316, 0.1718616914, 0.4386364039", \
-                 "0.02396093623, 0.02550848271, 0.02984643651, 0.04202165292, 0.07608066505, 0.1712020226, 0.4382167616", \
-                 "0.02369330892, 0.0252266982, 0.02952209845, 0.04158160154, 0.07544164257, 0.170554696, 0.437843488", \
-                 "0.02346414875, 0.0249758922, 0.02924127209, 0.04123042286, 0.07494503224, 0.1698348562, 0.437165372", \
-                 "0.02369207432, 0.0251687195, 0.02935321623, 0.04121003715, 0.07473835656, 0.1693783107, 0.4364516858", \
+          values("0.02533761558, 0.02693732849, 0.03139187413, 0.04366973003, 0.07754108571, 0.1721813264, 0.4388075738", \
+                 "0.02458460491, 0.02615673269, 0.03056856747, 0.04287061093, 0.07694623144, 0.1718343869, 0.4386093426", \
+                 "0.02407158607, 0.02561209216, 0.02994736758, 0.04211117124, 0.07612566381, 0.1712301758, 0.4382470743", \
+                 "0.02372675938, 0.02525025324, 0.02953729779, 0.04159579598, 0.0754483629, 0.170554696, 0.437843488", \
+                 "0.02346239497, 0.02497801524, 0.02924167367, 0.04123422711, 0.07494534717, 0.1698348562, 0.437165372", \
+                 "0.02369132055, 0.02516786277, 0.02935282579, 0.04121003715, 0.07473835656, 0.1693783107, 0.4364516858", \
                  "0.02686938347, 0.02820239301, 0.03205845591, 0.04332504665, 0.07607454703, 0.1699264964, 0.4363145614");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527");
-          values("0.01574076244, 0.01441290072, 0.01050129904, -0.0009629313772, -0.03401821475, -0.1280557057, -0.3942511589", \
-                 "0.01585539993, 0.01446488875, 0.01052655392, -0.0009354025225, -0.0339303694, -0.1279156942, -0.3940828703", \
-                 "0.01606326163, 0.01457666511, 0.01037382051, -0.001274672281, -0.03428955875, -0.1282151866, -0.3943517716", \
-                 "0.01510732332, 0.0136685706, 0.009682574049, -0.001816688256, -0.03469797243, -0.1284746456, -0.3945042986", \
-                 "0.01492892855, 0.0134816196, 0.009358643089, -0.002243634345, -0.03515325656, -0.1287935786, -0.3946670962", \
-                 "0.01621681292, 0.0146981303, 0.01043901963, -0.001498858051, -0.03490288344, -0.1288710549, -0.3947634706", \
+          values("0.01670445558, 0.01524669389, 0.01111452493, -0.0006117621651, -0.03385720809, -0.1279778032, -0.3942033526", \
+                 "0.01640745871, 0.01496208809, 0.01086198747, -0.0008252152733, -0.03398687756, -0.1280563195, -0.3942590814", \
+                 "0.01579322407, 0.01436949196, 0.01032595818, -0.001229113562, -0.03428306739, -0.128232172, -0.3943720335", \
+                 "0.01511897038, 0.01369575624, 0.009665236592, -0.001827936824, -0.0346971399, -0.1284746456, -0.3945042986", \
+                 "0.01493222377, 0.01347471024, 0.00936144227, -0.00224830449, -0.03515316303, -0.1287935786, -0.3946670962", \
+                 "0.01621321515, 0.01469912037, 0.01043993239, -0.001498858051, -0.03490288344, -0.1288710549, -0.3947634706", \
                  "0.02115260507, 0.01955416521, 0.01507076871, 0.002590873852, -0.03187497197, -0.1272274252, -0.3940736228");
         }
       }

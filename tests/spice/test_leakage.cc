@@ -1,0 +1,179 @@
+// SPDX-License-Identifier: Apache-2.0
+// Leakage per state (issue 14, finding 1), on ngspice runs: Yaps's leakage
+// decks (one DC operating point per state) against decks written here, apart
+// from the planner: an operating point with every pin's current printed, and
+// for a latch's hold states a 1 ms transient into the state.
+#include "char/CharFlow.hh"
+#include "char/LeakagePlanner.hh"
+#include "liberty/LibertyParser.hh"
+#include "liberty/LibertyReader.hh"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <iostream>
+#include <map>
+#include <regex>
+
+using namespace yaps;
+
+namespace {
+
+struct Leakage {
+  liberty::Cell reference;
+  chr::CellNetlist netlist;
+  std::vector<chr::LeakageBreakdown> states;
+};
+
+spice::RunnerConfig runnerConfig() {
+  spice::RunnerConfig rc;
+  rc.jobs = 2;
+  if (const char *cache = std::getenv("YAPS_CACHE"))
+    rc.cacheDir = cache;
+  rc.progress = false;
+  return rc;
+}
+
+Leakage leakageOf(const std::string &shortCell, const chr::CharOptions &options) {
+  liberty::Group lib = liberty::parseLibertyFile(chr::shippedLibertyPath());
+  Leakage out{liberty::readCell(lib, chr::fullCellName(shortCell)),
+              chr::CellNetlist::load(spice::cellSpicePath(),
+                                     chr::fullCellName(shortCell)),
+              {}};
+  std::vector<spice::DeckJob> jobs;
+  chr::LeakagePlan plan = chr::planLeakage(options, out.reference, out.netlist, jobs);
+  auto results = spice::NgspiceRunner(runnerConfig()).run(jobs);
+  liberty::Cell cell;
+  out.states = chr::assembleLeakage(plan, out.reference, options.vdd, results, cell);
+  return out;
+}
+
+const chr::LeakageBreakdown &state(const Leakage &l, const std::string &when) {
+  for (const auto &s : l.states)
+    if (s.when == when)
+      return s;
+  throw std::runtime_error("no leakage state " + when);
+}
+
+// "name = value" lines of an ngspice output.
+std::map<std::string, double> printed(const std::string &output) {
+  std::map<std::string, double> v;
+  static const std::regex line(R"(^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$)");
+  std::smatch m;
+  std::string::size_type at = 0;
+  while (at < output.size()) {
+    auto nl = output.find('\n', at);
+    std::string l = output.substr(at, nl == std::string::npos ? nl : nl - at);
+    if (std::regex_match(l, m, line))
+      v[m[1]] = std::stod(m[2]);
+    at = nl == std::string::npos ? output.size() : nl + 1;
+  }
+  return v;
+}
+
+// A deck of our own around the kit's cell: every rail its own source, the
+// inputs at DC levels (or the given sources), `analysis` and `prints` in the
+// control block.
+std::string ownDeck(const Leakage &l, const std::map<std::string, std::string> &inputs,
+                    const std::string &options, const std::string &analysis,
+                    const std::string &prints) {
+  std::string d = "* leakage reference deck\n" + spice::modelSection() + "\n" +
+                  l.netlist.subcktText() + "\n.temp 25\n.option " + options + "\n";
+  std::string pins;
+  for (const auto &port : l.netlist.ports()) {
+    std::string node = "n_" + port;
+    pins += " " + node;
+    if (port == "VPWR" || port == "KAPWR" || port == "VPB")
+      d += "vr_" + port + " " + node + " 0 1.8\n";
+    else if (port == "VGND" || port == "VNB")
+      d += "vr_" + port + " " + node + " 0 0\n";
+    else if (inputs.count(port))
+      d += "vi_" + port + " " + node + " 0 " + inputs.at(port) + "\n";
+  }
+  d += "xc" + pins + " " + l.netlist.name() + "\n.control\nset numdgt=12\n" +
+       analysis + "\n" + prints + "\n.endc\n.end\n";
+  return d;
+}
+
+void requireKit() {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr)
+      << "PDK_ROOT must point at the folder holding sky130A: leakage tests run "
+         "the kit's netlists";
+}
+
+// lpflow_clkinvkapwr_8 with A high holds Y low: its 8 large pFET drains sit
+// reverse-biased against the nwell, whose current is most of the state's
+// leakage (0.0325 nW against KAPWR's 1e-4 nW). gmin ten times lower moves no
+// state: it is far below what the states leak.
+TEST(Leakage, ClkinvkapwrCountsTheNwellAndIgnoresGmin) {
+  requireKit();
+  chr::CharOptions o;
+  Leakage l = leakageOf("lpflow_clkinvkapwr_8", o);
+  const auto &a = state(l, "A");
+  EXPECT_GT(a.vpb, 0.9 * a.total);
+  EXPECT_GT(a.total, 100 * a.kapwr);
+  // Our own deck: the same state, every source's current, gmin 1e-20.
+  spice::NgspiceRunner runner(runnerConfig());
+  auto v = printed(runner.simulate(
+      "clkinvkapwr_8 leakage reference",
+      ownDeck(l, {{"A", "1.8"}}, "gmin=1e-20", "op",
+              "let p_nw = -1.8 * i(vr_vpb) * 1e9\n"
+              "let p_all = -1.8 * (i(vr_vpwr) + i(vr_kapwr) + i(vr_vpb)) * 1e9\n"
+              "print p_nw p_all")));
+  ASSERT_TRUE(v.count("p_all")) << "reference deck printed no power";
+  std::cout << "clkinvkapwr_8 A: Yaps " << a.total << " nW (nwell " << a.vpb
+            << ", KAPWR " << a.kapwr << "), reference deck " << v["p_all"]
+            << " nW (nwell " << v["p_nw"] << ")\n";
+  EXPECT_NEAR(a.total, v["p_all"], 0.005 * v["p_all"]);
+  EXPECT_NEAR(a.vpb, v["p_nw"], 0.005 * v["p_nw"]);
+
+  chr::CharOptions tenfold = o;
+  tenfold.gmin = o.gmin / 10;
+  Leakage lower = leakageOf("lpflow_clkinvkapwr_8", tenfold);
+  ASSERT_EQ(lower.states.size(), l.states.size());
+  for (size_t k = 0; k < l.states.size(); ++k) {
+    std::cout << l.states[k].when << ": gmin " << o.gmin << " " << l.states[k].total
+              << " nW, gmin " << tenfold.gmin << " " << lower.states[k].total << " nW\n";
+    EXPECT_NEAR(lower.states[k].total, l.states[k].total, 1e-3 * l.states[k].total)
+        << l.states[k].when;
+  }
+}
+
+// The latch's hold states (SLEEP_B low) read at their operating point equal
+// what a transient into the state reaches after 1 ms: the inner nodes that
+// pA currents charge have settled by then.
+TEST(Leakage, LatchHoldStatesEqualTheirSettledTransient) {
+  requireKit();
+  chr::CharOptions o;
+  Leakage l = leakageOf("lpflow_inputisolatch_1", o);
+  spice::NgspiceRunner runner(runnerConfig());
+  int hold = 0;
+  for (const auto &s : l.states) {
+    // "D&!SLEEP_B&!Q": D, then the stored Q.
+    if (s.when.find("!SLEEP_B") == std::string::npos)
+      continue;
+    ++hold;
+    const bool d = s.when.rfind("!D", 0) != 0;
+    const bool q = s.when.find("!Q") == std::string::npos;
+    // Open on D = q, close at 1 ns, move D to the state's value at 2 ns.
+    const std::string qv = q ? "1.8" : "0", dv = d ? "1.8" : "0";
+    auto v = printed(runner.simulate(
+        "latch hold state " + s.when,
+        ownDeck(l,
+                {{"SLEEP_B", "pwl(0 1.8 1n 1.8 1.1n 0)"},
+                 {"D", "pwl(0 " + qv + " 2n " + qv + " 2.1n " + dv + ")"}},
+                "method=gear gmin=1e-20", "tran 10p 1m 0 1u",
+                "let p_end = -1.8 * (i(vr_vpwr)[length(time) - 1] + "
+                "i(vr_vpb)[length(time) - 1]) * 1e9\n"
+                "let q_end = v(n_q)[length(time) - 1]\nprint p_end q_end")));
+    ASSERT_TRUE(v.count("p_end")) << s.when;
+    std::cout << s.when << ": operating point " << s.total << " nW, 1 ms transient "
+              << v["p_end"] << " nW, Q " << v["q_end"] << " V\n";
+    EXPECT_NEAR(v["q_end"], q ? 1.8 : 0.0, 0.1) << s.when;
+    EXPECT_NEAR(s.total, v["p_end"], 0.01 * v["p_end"]) << s.when;
+  }
+  EXPECT_EQ(hold, 4);
+}
+
+} // namespace

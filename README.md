@@ -48,14 +48,34 @@ build/yaps plan --cells all --conditions conds.txt --out plan            # job l
   `--netlist-source plain|extracted` (default `plain`, the kit's SPICE netlist with junction areas estimated from W
   by the sky130 diffusion rules, since the netlist gives none (src/char/CellNetlist.hh); `extracted` runs Magic on
   the kit's layout for junction areas and wiring capacitance, see reports/vs_shipped_extracted.md).
+- Transient controls (docs/transient.md): each table point's largest step is the fastest edge's full ramp / 20
+  (`--steps-per-edge`; the input's ramp and, on arcs, the output's as measured: a point whose own output edge
+  asks for a finer step is re-run at it), between 0.1 ps and `--tstep` (default 5 ps). Hidden-power decks take
+  ramp / 40, the setup, hold and min_pulse_width bisections ramp / 4 (measured: within one bisection quantum of a
+  1 ps run). A transient that stops short ("timestep too small") is re-run at 0.7× its step, at most three times.
+  `--spice-options` sets the decks' `.option` line (default `method=gear`).
+
+What each Liberty value is, and where it comes from:
+
+| value | how |
+|---|---|
+| delays, transitions | 50%–50% and the header's 20%–80% crossings of the output, found whichever way it moves |
+| `timing_sense`, `timing_type` | from the measured directions: the output following a combinational input is positive_unate, against it negative_unate; the latch's Q rising and falling on SLEEP_B's opening edge and still on its closing one is non_unate `rising_edge`. Each is checked against the cell's function |
+| `internal_power`, per `related_pg_pin` | each supply's charge over the edge's window, less leakage and ½CV² (docs/energy.md); hidden power per `when` state, SLEEP_B's with `when` on the stored Q |
+| setup, hold, `min_pulse_width` | bisections (decks/latch_*.sp); a pulse is never narrower than its own ramp (slew / 0.6), and where that ramp-wide pulse already sets the latch the width written is the ramp (the cell's comment says at which slews) |
+| `leakage_power` per `when` | one DC operating point per state, gmin 1e-18, every supply's current counted, the nwell's booked to its supply (docs/leakage.md) |
+| capacitance | the input source's charge over each edge at the middle slew |
+| `max_transition`, `max_capacitance` | from the cell's own tables: inputs, the largest slew they are indexed at; outputs, the load at which the worst transition reaches that slew (or the largest load, said in the cell's comment) |
+| `area` | the MACRO's SIZE in the kit's LEF |
+| `nom_temperature`, `nom_voltage` | the characterised condition |
 
 Output file names carry the cell and the condition: `lpflow_clkbufkapwr_2__n+20mV_p-10mV_85C.lib`.
 
 ### Surrogate (`yaps predict`, `yaps validate`)
 
 A target inside ΔVth ±50 mV, −40..125 °C is predicted from the base set: three anchors at (0, 0, −15/40/95 °C),
-each eleven direct runs (±50 mV on each threshold, the four mixed ±50/±50 mV runs, ±25 °C), at tstep 2 ps and
-18 bisections. The first `yaps predict` builds them (33 runs a cell; all seven cells took about an hour on 8 cores),
+each eleven direct runs (±50 mV on each threshold, the four mixed ±50/±50 mV runs, ±25 °C), at a largest step of
+2 ps (besides the per-edge rule) and 18 bisections. The first `yaps predict` builds them (33 runs a cell; all seven cells took about an hour on 8 cores),
 later ones read them from the cache and need no ngspice (`--no-build` forbids building); all seven cells predict in 0.09 s. Per entry one
 polynomial over the 33 runs (docs/sensitivity.md) serves timing and power; leakage the subthreshold law.
 `yaps validate` draws held-out points and compares every entry with a direct run there; an entry passes within
@@ -101,12 +121,14 @@ device. It exits 0: worst 0.003 mV (reports/vth_check.md). With `--vth-definitio
 
 ## How values are measured
 
-See `docs/energy.md` for the energy convention. Every table point is a transient of the kit's transistor netlist
+See `docs/energy.md` for the energy convention, `docs/leakage.md` for leakage and `docs/transient.md` for the
+transient controls. Every table point is a transient of the kit's transistor netlist
 (`libs.ref/sky130_fd_sc_hd/spice`, models `libs.tech/combined/sky130.lib.spice` section `tt`, whose lines each deck
 carries with their includes made absolute: ngspice's `.lib FILE tt` parses every section, 4 s a process, the section
 alone 0.16 s, same models); one ngspice process sweeps all points of an arc (`alter` on the input source and the
-load); a big cell's arc is cut into decks of whole slew rows so that the cores finish together. A failed measure stops the run with an
-error naming the deck and the point; it never becomes a default.
+load); a big cell's arc is cut into decks of whole slew rows so that the cores finish together; leakage states
+are DC operating points. A failed measure stops the run with an error naming the deck and the point; it never
+becomes a default. The figures not yet met are listed in `UNMET.md`, which `.ci/run` prints.
 
 ## Packages
 

@@ -37,6 +37,23 @@ lpflow_isobufsrc_4 the shipped X/A `fall_power` is about 0.015–0.022 pJ below 
 load, which is A's shipped hidden `fall_power` (0.021–0.025 pJ). `yaps compare` sets the kit's unconditional
 group against our complement group (the mean of the held states where there is none).
 
+### The latch's enable (lpflow_inputisolatch_1, SLEEP_B)
+
+SLEEP_B moves Q only when it opens on a D that Q does not hold; its closing edge never does. So its held
+states name the stored output: `!D&!Q` and `D&Q` (a `when` may name an output pin), and its switching states
+`!D&Q|D&!Q`. Each held state's deck starts closed with Q at its value (`.nodeset` on Q and on the node that
+drives it, as the leakage decks do) and toggles SLEEP_B: window 1 is the opening edge (rise_power, Q does not
+move), window 2 the closing edge (fall_power). The switching group holds their mean, and the Q/SLEEP_B
+`rising_edge` arc is net of its rise_power on both of its windows (both are SLEEP_B opening). The closing
+edge is thereby booked in every state, through the fall_power of SLEEP_B's groups.
+
+Measured (plain netlist, slew 0.053 ns, `D&Q`, pJ): opening 0.00553, closing 0.00893; a deck written in the
+test itself gives 0.00556 and 0.00894 (`LatchEnable.SleepBEnergyPerStateAgainstOwnDeck`). The kit's
+unconditional group: 0.0090 and 0.0160. The deck starts from the settled state; started 0.7 ns after a
+closing edge instead, the opening costs 0.00497 pJ, 10% less, because the stack nodes of the clocked
+inverters have not drifted back to their DC values: Yaps's figure is the first toggle after a hold, which is
+how an isolation enable is used.
+
 ## Measured (plain netlists, 25 °C, slew index 2 = 0.053 ns, loads from the smallest to the largest)
 
 | cell | table | ours | shipped |

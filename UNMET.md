@@ -1,0 +1,17 @@
+# Figures not yet met
+
+One row per figure that misses its bound or has no bound yet where the field expects one. `.ci/run` prints
+this file at the end of every run; no release is cut while it holds a row. A row leaves only with a
+measurement that meets its bound, written where the row says.
+
+| what | bound | measured | where measured |
+|---|---|---|---|
+| leakage median against the shipped tables, lpflow_inputiso1n_1 | 35% (no bound yet; the power bound) | 114.7% | reports/vs_shipped.md, 2026-12-16 |
+| leakage median against the shipped tables, lpflow_isobufsrc_4 | 35% (no bound yet; the power bound) | 120.5% | reports/vs_shipped.md, 2026-12-16 |
+| leakage median against the shipped tables, lpflow_isobufsrckapwr_16 | 35% (no bound yet; the power bound) | 193.3% | reports/vs_shipped.md, 2026-12-16 |
+| leakage median against the shipped tables, lpflow_clkinvkapwr_8 | 35% (no bound yet; the power bound) | 166.7% | reports/vs_shipped.md, 2026-12-16 |
+| leakage median against the shipped tables, lpflow_inputisolatch_1 | 35% (no bound yet; the power bound) | 49.3% | reports/vs_shipped.md, 2026-12-16 |
+
+Why (docs/leakage.md): the leakage now counts the nwell (VPB) current, which is mostly the reverse current of
+the pFET drain junctions; the plain netlists give no junction areas, so Yaps estimates them from W. Extracted
+areas (issue 17) are the next measurement for these rows.
