@@ -17,8 +17,8 @@ at that condition (the deck cache makes an unchanged run free) and compares entr
   (grid indices in the direct library's units, then values);
 - every `internal_power` group, paired by (related_pin, related_pg_pin, when): a group present on one side only
   is named as a failure, and its energies are compared with zero on the other side;
-- pin capacitances (converted through `capacitive_load_unit`), `max_capacitance`, leakage per `when` and
-  `cell_leakage_power`; the library's time, voltage and leakage units.
+- pin capacitances (converted through `capacitive_load_unit`), `max_capacitance`, `max_transition`, the cell's
+  `area`, leakage per `when` and `cell_leakage_power`; the library's time, voltage and leakage units.
 
 Error = |model − direct| / max(|direct|, floor), floor 0 for timing and capacitance, 2 fJ for energies
 (`kEnergyFloorPj`, Compare.hh). Worst error per table ≤ tolerance (5%). Each failure prints
@@ -36,8 +36,10 @@ Exit code 3 on failure.
 | `inputiso1n_1_pullup_2L.spice` | X7 (output pull-up) l 0.15 → 0.30 µm | A->X cell_rise 49% at [0,6] (model 1.290, direct 2.537 ns), and 11 more tables |
 | `isobufsrc_4_pulldown_2L.spice` (earlier) | output pull-down l doubled | X A cell_fall (tests/spice/test_fault_pulldown.cc) |
 
-The timing-sense fault is caught on a categorical entry: the direct deck measures the output edge the function
-gives for each input edge, and the sense must be that one. The kvt fault and the surrogate playback belong to
+The timing-sense fault is caught on a categorical entry: the direct run measures the output's direction on each
+input edge (decks/arc.sp finds the crossings whichever way the output moves) and writes the sense it saw,
+checked against the function; the model's sense must be that one. Until issue 14 the direct run copied the
+shipped sense, so this case compared two strings from the kit. The kvt fault and the surrogate playback belong to
 `yaps validate` (below). A predicted model (`yaps_origin : "predicted"`) is played back by `yaps check` too,
 against direct runs at the surrogate's transient controls (tstep 2 ps, 15 bisections), since its anchors ran
 at those.
