@@ -102,7 +102,7 @@ while i < ns
       set againnext = "0"
       set stepnext = "$&step"
       set rampnext = "$&r"
-      if tlast < tstop * 0.9999
+      if tlast < tstop - 10e-12
         if tries < {{retries}}
           set againnext = "1"
           let finer = step * 0.7
@@ -168,5 +168,9 @@ while i < ns
   let i = i + 1
 end
 echo "@yaps-end"
+* quit: a transient that stopped past its last measured time has all its
+* data, but would make ngspice exit 1 as the last analysis; the measures
+* decide (every one must be there, spice/MeasureParser).
+quit
 .endc
 .end

@@ -36,7 +36,8 @@ let i = 0
 while i < nc
   let j = 0
   while j < nd
-    * Transients that stopped short even after their re-runs: an error.
+    * Trials that stopped short even after their re-runs, or lost a measure:
+    * an error.
     let short = 0
     let rc = cslews[i] / rampfrac
     let rd = dslews[j] / rampfrac
@@ -52,6 +53,7 @@ while i < nc
     end
     let tc = 4e-9 + rc / 2
     let tend = tc + 4e-9 + rc + rd
+    let tq = tend - 20e-12
     let tc0 = tc - rc / 2
     let tc1 = tc + rc / 2
     alter @vclk[pwl] = [ 0 $&vdd $&tc0 $&vdd $&tc1 0 ]
@@ -64,6 +66,8 @@ while i < nc
       let td0 = td - rd / 2
       let td1 = td + rd / 2
       alter @vd[pwl] = [ 0 {{d_old}} $&td0 {{d_old}} $&td1 {{d_new}} ]
+      let qmax = 1e3
+      let qmin = 1e3
       let tries = 0
       let again = 1
       while again
@@ -71,7 +75,7 @@ while i < nc
         tran $&step $&tend 0 $&step
         let tlast = time[length(time) - 1]
         set againnext = "0"
-        if tlast < tend * 0.9999
+        if tlast < tend - 10e-12
           if tries < {{retries}}
             set againnext = "1"
           end
@@ -87,13 +91,15 @@ while i < nc
         end
       end
       set fulltext = "$&tlast"
-      meas tran qmax max v({{out_node}}) from=$&tc to=$&tend
-      meas tran qmin min v({{out_node}}) from=$&tc to=$&tend
+      meas tran qmax max v({{out_node}}) from=$&tc to=$&tq
+      meas tran qmin min v({{out_node}}) from=$&tc to=$&tq
       * Results cross `destroy all` as text: plot vectors die with their plot.
       set qmaxtext = "$&qmax"
       set qmintext = "$&qmin"
       destroy all
-      let short = short + ($fulltext lt tend * 0.9999)
+      let short = short + ($fulltext lt tend - 10e-12)
+      * A measure that failed left its 1e3 sentinel: count it as short too.
+      let short = short + ($qmaxtext gt 100) + ($qmintext gt 100)
       let okhi = abs($qmaxtext - qold) lt vdd / 10
       let oklo = abs($qmintext - qold) lt vdd / 10
       if okhi * oklo
@@ -113,5 +119,9 @@ while i < nc
   let i = i + 1
 end
 echo "@yaps-end"
+* quit: a transient that stopped past its last measured time has all its
+* data, but would make ngspice exit 1 as the last analysis; the measures
+* decide (every one must be there, spice/MeasureParser).
+quit
 .endc
 .end

@@ -74,11 +74,14 @@ while i < nc
     let tp3 = tp2 + r
     let tend = tp3 + {{settle}}
     let tq = tend - 1e-9
+    let tz = tend - 20e-12
     if f = 0
       alter @vclk[pwl] = [ 0 $&vdd $&tc0 $&vdd $&tc1 0 $&tp0 0 $&tp1 $&vdd $&tp3 0 ]
     else
       alter @vclk[pwl] = [ 0 $&vdd $&tc0 $&vdd $&tc1 0 $&tp0 0 $&tp1 $&vdd $&tp2 $&vdd $&tp3 0 ]
     end
+    let qmax = 1e3
+    let qmin = 1e3
     let tries = 0
     let again = 1
     while again
@@ -86,7 +89,7 @@ while i < nc
       tran $&step $&tend 0 $&step
       let tlast = time[length(time) - 1]
       set againnext = "0"
-      if tlast < tend * 0.9999
+      if tlast < tend - 10e-12
         if tries < {{retries}}
           set againnext = "1"
         end
@@ -102,13 +105,15 @@ while i < nc
       end
     end
     set fulltext = "$&tlast"
-    meas tran qmax max v({{out_node}}) from=$&tq to=$&tend
-    meas tran qmin min v({{out_node}}) from=$&tq to=$&tend
+    meas tran qmax max v({{out_node}}) from=$&tq to=$&tz
+    meas tran qmin min v({{out_node}}) from=$&tq to=$&tz
     * Results cross `destroy all` as text: plot vectors die with their plot.
     set qmaxtext = "$&qmax"
     set qmintext = "$&qmin"
     destroy all
-    let short = short + ($fulltext lt tend * 0.9999)
+    let short = short + ($fulltext lt tend - 10e-12)
+    * A measure that failed left its 1e3 sentinel: count it as short too.
+    let short = short + ($qmaxtext gt 100) + ($qmintext gt 100)
     let okhi = abs($qmaxtext - qnew) lt vdd / 10
     let oklo = abs($qmintext - qnew) lt vdd / 10
     let pass = okhi * oklo
@@ -145,5 +150,9 @@ while i < nc
   let i = i + 1
 end
 echo "@yaps-end"
+* quit: a transient that stopped past its last measured time has all its
+* data, but would make ngspice exit 1 as the last analysis; the measures
+* decide (every one must be there, spice/MeasureParser).
+quit
 .endc
 .end

@@ -39,7 +39,8 @@ let i = 0
 while i < nc
   let j = 0
   while j < nd
-    * Transients that stopped short even after their re-runs: an error.
+    * Trials that stopped short even after their re-runs, or lost a measure:
+    * an error.
     let short = 0
     let rc = cslews[i] / rampfrac
     let rd = dslews[j] / rampfrac
@@ -64,6 +65,7 @@ while i < nc
     let td0 = td - rd / 2
     let td1 = td + rd / 2
     alter @vd[pwl] = [ 0 {{d_old}} $&td0 {{d_old}} $&td1 {{d_new}} ]
+    let d0 = 1e3
     let tries = 0
     let again = 1
     while again
@@ -71,7 +73,7 @@ while i < nc
       tran $&step $&tend 0 $&step
       let tlast = time[length(time) - 1]
       set againnext = "0"
-      if tlast < tend * 0.9999
+      if tlast < tend - 10e-12
         if tries < {{retries}}
           set againnext = "1"
         end
@@ -91,7 +93,9 @@ while i < nc
     * Results cross `destroy all` as text: plot vectors die with their plot.
     set d0text = "$&d0"
     destroy all
-    let short = short + ($fulltext lt tend * 0.9999)
+    let short = short + ($fulltext lt tend - 10e-12)
+    * A measure that failed left its 1e3 sentinel: count it as short too.
+    let short = short + ($d0text gt 100)
     let d0 = $d0text
     let dmax = 1.1 * d0
     let slo = -3e-9
@@ -104,6 +108,8 @@ while i < nc
       let td1 = td + rd / 2
       let tchk = td + dmax
       alter @vd[pwl] = [ 0 {{d_old}} $&td0 {{d_old}} $&td1 {{d_new}} ]
+      let qchk = 1e3
+      let qend = 1e3
       let tries = 0
       let again = 1
       while again
@@ -111,7 +117,7 @@ while i < nc
         tran $&step $&tend 0 $&step
         let tlast = time[length(time) - 1]
         set againnext = "0"
-        if tlast < tend * 0.9999
+        if tlast < tend - 10e-12
           if tries < {{retries}}
             set againnext = "1"
           end
@@ -132,7 +138,8 @@ while i < nc
       set qchktext = "$&qchk"
       set qendtext = "$&qend"
       destroy all
-      let short = short + ($fulltext lt tend * 0.9999)
+      let short = short + ($fulltext lt tend - 10e-12)
+      let short = short + ($qchktext gt 100) + ($qendtext gt 100)
       let okchk = abs($qchktext - qnew) lt vdd / 2
       let okend = abs($qendtext - qnew) lt vdd / 10
       if okchk * okend
@@ -152,5 +159,9 @@ while i < nc
   let i = i + 1
 end
 echo "@yaps-end"
+* quit: a transient that stopped past its last measured time has all its
+* data, but would make ngspice exit 1 as the last analysis; the measures
+* decide (every one must be there, spice/MeasureParser).
+quit
 .endc
 .end

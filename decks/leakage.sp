@@ -43,5 +43,9 @@ while pt < npt
   let pt = pt + 1
 end
 echo "@yaps-end"
+* quit: a transient that stopped past its last measured time has all its
+* data, but would make ngspice exit 1 as the last analysis; the measures
+* decide (every one must be there, spice/MeasureParser).
+quit
 .endc
 .end

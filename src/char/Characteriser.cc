@@ -780,8 +780,8 @@ Cell Characteriser::assemble(const CellPlan &plan,
             throw InternalError("CHR", 89, "deck " + res.name + ", point " +
                                                std::to_string(pt) + ": " +
                                                spiceNumber(m.at("short")) +
-                                               " transients stopped short after "
-                                               "their re-runs");
+                                               " bisection trials stopped short after "
+                                               "their re-runs or lost a measure");
           double value = m.at(key);
           // The search starts at +-3 ns; a result on the bound means no
           // crossing was found, which is a failure, not a value.

@@ -37,7 +37,7 @@ LeakagePlan planLeakage(const CharOptions &options,
   const std::vector<std::string> inputs = inputPins(reference);
   const liberty::Pin *out = outputPin(reference);
   if (!out)
-    throw UserError("CHR", 14, "cell " + name + " has no output pin");
+    throw UserError("CHR", 79, "cell " + name + " has no output pin");
   LeakagePlan plan;
   // One state per `when` of the reference: its first satisfying assignment.
   for (const auto &lk : reference.leakagePowers) {

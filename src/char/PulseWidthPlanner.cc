@@ -105,8 +105,8 @@ assemblePulseWidths(const std::vector<PulseWidthPlan> &plans,
         const std::string where = "deck " + res.name + ", point " + std::to_string(i);
         if (m.at("short") > 0)
           throw InternalError("CHR", 77, where + ": " + spiceNumber(m.at("short")) +
-                                             " transients stopped short after "
-                                             "their re-runs");
+                                             " bisection trials stopped short after "
+                                             "their re-runs or lost a measure");
         if (m.at("nohi") > 0)
           throw InternalError("CHR", 78, where + ": a pulse of flat top " +
                                              "beyond the search's bound still "
