@@ -151,7 +151,7 @@ TEST_F(LatchEnable, MinPulseWidthAgainstOwnPulses) {
     // then 8 ns: does Q end at the new D?
     auto ends = [&](double w, bool dRises) {
       const double r = ramp * 1e-9, tp = 3e-9;
-      char d[120], e[240], c[200];
+      char d[200], e[400], c[400];
       std::snprintf(d, sizeof d, "pwl(0 %s 1.5n %s 1.55n %s)", dRises ? "0" : "1.8",
                     dRises ? "0" : "1.8", dRises ? "1.8" : "0");
       std::snprintf(e, sizeof e, "pwl(0 1.8 0.5n 1.8 %.9g 0 %.9g 0 %.9g 1.8 %.9g 1.8 %.9g 0)",
@@ -168,9 +168,10 @@ TEST_F(LatchEnable, MinPulseWidthAgainstOwnPulses) {
     std::cout << "min_pulse_width at slew " << slew << " ns: " << width << " ns"
               << (limited ? " (the ramp itself)" : "") << "\n";
     EXPECT_TRUE(ends(width * 1.05, true) && ends(width * 1.05, false)) << "slew " << slew;
-    if (!limited)
+    if (!limited) {
       EXPECT_FALSE(ends(width * 0.95, true) && ends(width * 0.95, false))
           << "slew " << slew << ": a pulse 5% narrower still sets the latch";
+    }
   }
 }
 

@@ -65,7 +65,7 @@ Row quarterPicosecondRow(double slewNs, const std::vector<double> &loadsPf) {
                   net.name() + "\ncy y 0 1f\n.control\nset numdgt=12\n";
   for (size_t j = 0; j < loadsPf.size(); ++j) {
     const double half = 1e-9 + 8e-9 * loadsPf[j] / cmax;
-    char buf[600];
+    char buf[1200];
     std::snprintf(buf, sizeof buf,
                   "alter cy = %.9g\n"
                   "alter @va[pwl] = [ 0 0 0.2e-9 0 %.9g 1.8 %.9g 1.8 %.9g 0 ]\n"

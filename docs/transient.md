@@ -41,6 +41,10 @@ Worst |difference| over every entry of the table (energies relative to max(|valu
 | lpflow_inputiso1n_1 X/A rise_transition | 4.79% | 0.80% | 0.19% | 0.59% |
 | lpflow_inputiso1n_1 X/SLEEP_B rise_transition | 5.32% | 0.69% | 0.20% | 0.57% |
 | lpflow_inputiso1n_1 SLEEP_B hidden rise_power | 11.96% | 2.44% | 0.33% | 1.19% |
+| lpflow_clkbufkapwr_2 rise / fall_transition | 6.64% / 5.94% | | | 0.38% / 0.52% |
+| lpflow_clkbufkapwr_2 rise / fall_power | 1.34% / 1.58% | | | 0.21% / 0.40% |
+| lpflow_isobufsrc_4 X/SLEEP cell_fall, fall_transition | 3.63%, 4.70% | | | 0.31%, 0.44% |
+| lpflow_isobufsrc_4 X/SLEEP fall_power | 35.99% | | | 3.88% (0.039 fJ on a −0.79 fJ entry where it crosses zero) |
 
 The error goes roughly as (step / edge)²: a fixed step's error lives where the output edge is fast (the smallest
 loads of the fast rows), and at the largest loads every step agrees to 0.01%. The test
@@ -48,7 +52,13 @@ loads of the fast rows), and at the largest loads every step agrees to 0.01%. Th
 lpflow_clkinvkapwr_8 in a deck of its own at a fixed 0.25 ps and holds Yaps to 2%: worst 0.37% (fall_transition),
 and the fixed 5 ps step (`--steps-per-edge 1`) to more than 2%: 7.0%.
 
+Arcs that follow only the output's edge, not the input's, cost no less (measured on four cells: 81.9 s against 74.0 s of
+arc decks), since the first row's input edge is about as fast as its output edges.
+
 ## Cost
 
-See reports/bench.md for the whole run. lpflow_clkinvkapwr_8's arc deck (49 points): 12.3 s at a fixed 5 ps,
+All seven cells at the nominal condition on one core, no cache, CPU seconds (the same host, both runs at once):
+182.9 s before (a fixed 5 ps step; the leakage a 40 ns transient) and 344.4 s now: arcs 111.7 → 248.5 s, hidden
+power 9.0 → 28.7 s, setup and hold 56.9 → 60.2 s, leakage 5.3 → 1.7 s, min_pulse_width (new) 5.3 s. See
+reports/bench.md for the whole run against ngspice's own limit. lpflow_clkinvkapwr_8's arc deck (49 points): 12.3 s at a fixed 5 ps,
 17.6 s with the rule, 224 s at a fixed 0.25 ps; lpflow_inputiso1n_1's A->X: 5.6 s, 9.0 s and 107 s.

@@ -8,11 +8,23 @@ whole `bash .ci/run` on 2 cores with a fresh cache.
 | model | verdict | caught by |
 |---|---|---|
 | samples/ clkbufkapwr_2, clkinvkapwr_8, inputiso0p_1, inputiso1n_1, isobufsrc_4 | pass, worst 0.00% | — |
-| inputiso1n_1 rise/fall swapped | fail | A->X cell_rise [6,0] 354% (model 0.5387, direct 0.1186 ns) |
+| inputiso1n_1 rise/fall swapped | fail | A->X cell_rise [6,0] 285% (model 0.5873, direct 0.1524 ns) |
 | isobufsrc_4 capacitance in fF | fail | pin A capacitance 99900% (2.0566 vs 0.0020566 pF) |
-| isobufsrc_4 wrong sense | fail | SLEEP->X timing_sense: positive_unate vs measured negative_unate |
+| isobufsrc_4 wrong sense | fail | SLEEP->X timing_sense: positive_unate vs negative_unate, the direct run's own measured direction (until issue 14 it copied the kit's) |
 | clkbufkapwr_2 energy on VPWR | fail | KAPWR group missing, rise_power [0,0] 100%; VPWR group [6,6] 0.4673 pJ vs 0 |
-| inputiso1n_1 pull-up length 2x (netlist) | fail | A->X cell_rise [0,6] 49% (1.290 vs 2.537 ns) |
+| inputiso1n_1 pull-up length 2x (netlist) | fail | A->X cell_rise 49%, rise_transition 46%, X max_capacitance 85% (now measured from the transitions) |
+
+## Issue 14: independent decks in the tests (each written in the test, apart from the planner)
+
+| check | figure | bound |
+|---|---|---|
+| lpflow_clkinvkapwr_8 `A` leakage: Yaps against the test's operating point | 0.0324935 / 0.0324938 nW (nwell 0.0324 nW of it) | 0.5% |
+| the same, gmin 1e-18 against 1e-19, every state | worst 0.066% (`!A`) | 0.1% |
+| lpflow_inputisolatch_1 hold states: operating point against a 1 ms transient | worst 0.04% | 1% |
+| lpflow_clkinvkapwr_8 smallest-slew row against a fixed 0.25 ps deck | worst 0.37% (fall_transition); the fixed 5 ps step 7.0% | 2% (and the 5 ps step must exceed it) |
+| SLEEP_B `D&Q` energy at 0.053 ns: Yaps against the test's deck | opening 0.00553 / 0.00556 pJ, closing 0.00893 / 0.00894 pJ | 5% + 0.2 fJ |
+| SLEEP_B min_pulse_width at 0.01 ns (0.1924 ns): 1.05× sets the latch, 0.95× does not; at 0.5 and 1.5 ns the ramp itself sets it | holds | — |
+| a reference Liberty with every value wrong (area, senses, limits, tables, leakage) | every entry of lpflow_clkbufkapwr_2 unchanged; area = the LEF's 5.0048 µm² | equal |
 
 ## OpenSTA against ngspice (plain netlists with estimated junctions, unconditional hidden power, nwell charge booked to its supply)
 
@@ -33,8 +45,9 @@ whole `bash .ci/run` on 2 cores with a fresh cache.
 
 All seven cells, 8 held-out points (reports/validate.md, not in CI for time): worst 4.29% over 32 544 entries.
 
-Against the shipped tables (reports/vs_shipped.md): timing medians 5.3–22.1%, power medians 3.7–9.5%, all asserted
-(lpflow_isobufsrc_4 was 41.9% before the nwell's charge was measured, docs/energy.md).
+Against the shipped tables (reports/vs_shipped.md): timing medians 5.6–22.6%, power medians 4.7–12.4%, all asserted
+(lpflow_isobufsrc_4 was 41.9% before the nwell's charge was measured, docs/energy.md); leakage medians 20.3–193.3%,
+printed, no bound yet (UNMET.md).
 
 Yosys maps each cell's function onto each of the 7 one-cell libraries and the iso_domain design onto the
 merged library (ABC uses inputiso0p_1, inputiso1n_1, clkinvkapwr_8 for the plain logic); OpenSTA reads the
