@@ -6,6 +6,8 @@
 #include <algorithm>
 #include <limits>
 #include <optional>
+#include <utility>
+#include <vector>
 
 namespace yaps::chr {
 
@@ -49,27 +51,26 @@ void applyPinLimits(liberty::Cell &cell) {
     std::optional<double> maxCap;
     double worstAtCap = 0;
     bool reached = false;
+    // The arcs with both transition tables over a load axis.
+    std::vector<std::pair<const liberty::Table *, const liberty::Table *>> arcs;
     for (const auto &arc : pin.timings) {
       auto rt = arc.tables.find("rise_transition");
       auto ft = arc.tables.find("fall_transition");
       if (rt == arc.tables.end() || ft == arc.tables.end() || rt->second.empty() ||
           rt->second.index2.empty())
         continue;
+      arcs.push_back({&rt->second, &ft->second});
       limit = std::max(limit, lastIndex(rt->second));
     }
     if (limit <= 0)
       continue;
-    for (const auto &arc : pin.timings) {
-      auto rt = arc.tables.find("rise_transition");
-      auto ft = arc.tables.find("fall_transition");
-      if (rt == arc.tables.end() || ft == arc.tables.end() || rt->second.empty() ||
-          rt->second.index2.empty())
-        continue;
-      const auto &loads = rt->second.index2;
+    for (const auto &[rt, ft] : arcs) {
+      const auto &loads = rt->index2;
       std::vector<double> worst(loads.size(), 0.0);
-      for (Eigen::Index j = 0; j < static_cast<Eigen::Index>(loads.size()); ++j)
-        worst[j] = std::max(rt->second.values.col(j).maxCoeff(),
-                            ft->second.values.col(j).maxCoeff());
+      for (size_t j = 0; j < loads.size(); ++j) {
+        const auto col = static_cast<Eigen::Index>(j);
+        worst[j] = std::max(rt->values.col(col).maxCoeff(), ft->values.col(col).maxCoeff());
+      }
       double cap = loads.back(), atCap = worst.back();
       bool hit = false;
       for (size_t j = 0; j < loads.size(); ++j)

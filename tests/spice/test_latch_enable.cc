@@ -6,34 +6,20 @@
 // D = Q, and pulses just narrower and just wider than the written width.
 #include "char/CharFlow.hh"
 
+#include "OwnDeck.hh"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <cstdlib>
 #include <iostream>
 #include <map>
-#include <regex>
 
 using namespace yaps;
 
 namespace {
 
 const char *kCell = "lpflow_inputisolatch_1";
-
-std::map<std::string, double> printed(const std::string &output) {
-  std::map<std::string, double> v;
-  static const std::regex line(R"(^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$)");
-  std::smatch m;
-  std::string::size_type at = 0;
-  while (at < output.size()) {
-    auto nl = output.find('\n', at);
-    std::string l = output.substr(at, nl == std::string::npos ? nl : nl - at);
-    if (std::regex_match(l, m, line))
-      v[m[1]] = std::stod(m[2]);
-    at = nl == std::string::npos ? output.size() : nl + 1;
-  }
-  return v;
-}
 
 class LatchEnable : public ::testing::Test {
 protected:
@@ -74,7 +60,7 @@ protected:
   static std::map<std::string, double> simulate(const std::string &name,
                                                 const std::string &text) {
     spice::RunnerConfig rc;
-    return printed(spice::NgspiceRunner(rc).simulate(name, text));
+    return test::printedValues(spice::NgspiceRunner(rc).simulate(name, text));
   }
 
   static inline chr::FlowResult *result_ = nullptr;

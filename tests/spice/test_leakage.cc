@@ -8,13 +8,14 @@
 #include "liberty/LibertyParser.hh"
 #include "liberty/LibertyReader.hh"
 
+#include "OwnDeck.hh"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <cstdlib>
 #include <iostream>
 #include <map>
-#include <regex>
 
 using namespace yaps;
 
@@ -54,22 +55,6 @@ const chr::LeakageBreakdown &state(const Leakage &l, const std::string &when) {
     if (s.when == when)
       return s;
   throw std::runtime_error("no leakage state " + when);
-}
-
-// "name = value" lines of an ngspice output.
-std::map<std::string, double> printed(const std::string &output) {
-  std::map<std::string, double> v;
-  static const std::regex line(R"(^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$)");
-  std::smatch m;
-  std::string::size_type at = 0;
-  while (at < output.size()) {
-    auto nl = output.find('\n', at);
-    std::string l = output.substr(at, nl == std::string::npos ? nl : nl - at);
-    if (std::regex_match(l, m, line))
-      v[m[1]] = std::stod(m[2]);
-    at = nl == std::string::npos ? output.size() : nl + 1;
-  }
-  return v;
 }
 
 // A deck of our own around the kit's cell: every rail its own source, the
@@ -115,7 +100,7 @@ TEST(Leakage, ClkinvkapwrCountsTheNwellAndIgnoresGmin) {
   EXPECT_GT(a.total, 100 * a.kapwr);
   // Our own deck: the same state, every source's current, gmin 1e-20.
   spice::NgspiceRunner runner(runnerConfig());
-  auto v = printed(runner.simulate(
+  auto v = test::printedValues(runner.simulate(
       "clkinvkapwr_8 leakage reference",
       ownDeck(l, {{"A", "1.8"}}, "gmin=1e-20", "op",
               "let p_nw = -1.8 * i(vr_vpb) * 1e9\n"
@@ -158,7 +143,7 @@ TEST(Leakage, LatchHoldStatesEqualTheirSettledTransient) {
     const bool q = s.when.find("!Q") == std::string::npos;
     // Open on D = q, close at 1 ns, move D to the state's value at 2 ns.
     const std::string qv = q ? "1.8" : "0", dv = d ? "1.8" : "0";
-    auto v = printed(runner.simulate(
+    auto v = test::printedValues(runner.simulate(
         "latch hold state " + s.when,
         ownDeck(l,
                 {{"SLEEP_B", "pwl(0 1.8 1n 1.8 1.1n 0)"},

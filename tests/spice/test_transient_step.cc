@@ -7,13 +7,14 @@
 // reachable as --steps-per-edge 1, does not.
 #include "char/CharFlow.hh"
 
+#include "OwnDeck.hh"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <cstdlib>
 #include <iostream>
 #include <map>
-#include <regex>
 
 using namespace yaps;
 
@@ -28,21 +29,6 @@ chr::FlowOptions flow() {
   if (const char *cache = std::getenv("YAPS_CACHE"))
     fo.runner.cacheDir = cache;
   return fo;
-}
-
-std::map<std::string, double> printed(const std::string &output) {
-  std::map<std::string, double> v;
-  static const std::regex line(R"(^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$)");
-  std::smatch m;
-  std::string::size_type at = 0;
-  while (at < output.size()) {
-    auto nl = output.find('\n', at);
-    std::string l = output.substr(at, nl == std::string::npos ? nl : nl - at);
-    if (std::regex_match(l, m, line))
-      v[m[1]] = std::stod(m[2]);
-    at = nl == std::string::npos ? output.size() : nl + 1;
-  }
-  return v;
 }
 
 struct Row {
@@ -82,7 +68,7 @@ Row quarterPicosecondRow(double slewNs, const std::vector<double> &loadsPf) {
   d += ".endc\n.end\n";
   spice::RunnerConfig rc;
   spice::NgspiceRunner runner(rc);
-  auto v = printed(runner.simulate("clkinvkapwr_8 0.25 ps row", d));
+  auto v = test::printedValues(runner.simulate("clkinvkapwr_8 0.25 ps row", d));
   Row r;
   for (size_t j = 0; j < loadsPf.size(); ++j) {
     const std::string k = std::to_string(j);
