@@ -13,6 +13,9 @@
 # 5. peak memory; 6. yaps predict against yaps char at a new point.
 # Run it on a quiet machine: ratios, not absolute times, are what we hold to.
 # Usage: bash bench/bench.sh [CELL] (default lpflow_clkbufkapwr_2)
+# YAPS_BENCH_ANCHORS=DIR: a cache holding the surrogate's base set already
+# (yaps validate or predict built it there); by default it is built afresh in
+# the scratch folder before 6., which takes an hour or more on 8 cores.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 CELL=${1:-lpflow_clkbufkapwr_2}
@@ -91,8 +94,9 @@ for j in 1 2 4 $cores; do
 done
 
 # 6. predict vs char at a new point (anchors built first, not timed).
-$YAPS predict --cells all --dvthn 17 --dvthp -23 --temp 61 --out "$W/pr" --cache "$W/anchors" >/dev/null 2>&1
-read pw pc pr < <(cpu_of $YAPS predict --cells all --dvthn 17 --dvthp -23 --temp 61 --out "$W/pr" --cache "$W/anchors" --no-build)
+ANCHORS=${YAPS_BENCH_ANCHORS:-$W/anchors}
+$YAPS predict --cells all --dvthn 17 --dvthp -23 --temp 61 --out "$W/pr" --cache "$ANCHORS" >/dev/null 2>&1
+read pw pc pr < <(cpu_of $YAPS predict --cells all --dvthn 17 --dvthp -23 --temp 61 --out "$W/pr" --cache "$ANCHORS" --no-build)
 read cw cc cr < <(cpu_of $YAPS char --cells all --dvthn 17 --dvthp -23 --temp 61 --out "$W/c2" --no-cache)
 
 report=reports/bench.md

@@ -150,6 +150,15 @@ std::vector<Cell> makeCells() {
   Pin en = inputPin("SLEEP_B", 0.0017, "VPWR");
   en.clock = true;
   en.isolationCellEnablePin = true;
+  {
+    TimingArc mpw;
+    mpw.relatedPin = "SLEEP_B";
+    mpw.relatedOutputPin = "Q";
+    mpw.timingType = "min_pulse_width";
+    mpw.tables["rise_constraint"] = makeTable("pwr_in_3", {0.01, 0.1, 1.5}, {}, 0.2);
+    en.timings.push_back(mpw);
+  }
+  latch.comments = {"pin Q: max_capacitance 0.2 pF is the largest characterised load"};
   Pin q;
   q.name = "Q";
   q.direction = "output";
@@ -303,6 +312,7 @@ TEST(LibertyWriter, RoundTrip) {
       for (size_t k = 0; k < p.timings.size(); ++k) {
         const TimingArc &pa = p.timings[k], &oa = o.timings[k];
         EXPECT_EQ(pa.relatedPin, oa.relatedPin) << where;
+        EXPECT_EQ(pa.relatedOutputPin, oa.relatedOutputPin) << where;
         EXPECT_EQ(pa.timingSense, oa.timingSense) << where;
         EXPECT_EQ(pa.timingType, oa.timingType) << where;
         EXPECT_EQ(pa.when, oa.when) << where;

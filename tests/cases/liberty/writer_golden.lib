@@ -240,6 +240,9 @@ library("yaps_test_tt_025C_1v80") {
     }
   }
   cell("yaps_test__inputisolatch_1") {
+    /*
+      pin Q: max_capacitance 0.2 pF is the largest characterised load
+    */
     area : 13.75;
     cell_footprint : "yaps_test__inputisolatch";
     is_isolation_cell : true;
@@ -338,6 +341,15 @@ library("yaps_test_tt_025C_1v80") {
       rise_capacitance : 0.001785;
       fall_capacitance : 0.001615;
       max_transition : 1.5;
+      timing() {
+        related_pin : "SLEEP_B";
+        related_output_pin : "Q";
+        timing_type : "min_pulse_width";
+        rise_constraint("pwr_in_3") {
+          index_1("0.01, 0.1, 1.5");
+          values("0.2001234567, 0.2101234567, 0.2201234567");
+        }
+      }
       internal_power() {
         related_pg_pin : "VPWR";
         rise_power("pwr_in_3") {
