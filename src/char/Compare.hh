@@ -15,9 +15,12 @@ namespace yaps::chr {
 // Energies below this magnitude (pJ) are compared on an absolute scale: the
 // error is divided by the floor instead of the reference value. It is our
 // measured integration noise: the largest |default − tight| energy difference
-// (default tstep 5e-12 against 1e-12 with reltol 1e-4, lpflow_clkbufkapwr_2 and
-// lpflow_isobufsrc_4; `yaps validate --noise-study`, docs/sensitivity.md).
-constexpr double kEnergyFloorPj = 9.7e-4;
+// over all seven cells at the nominal point, the char defaults (largest step
+// 5 ps and the per-edge rule) against a largest step of 1 ps with reltol 1e-4
+// (`yaps validate --noise-study --tstep 5e-12`, 2026-12-16, after issue 14's
+// rule: lpflow_clkinvkapwr_8 Y/A rise_power[2,6], 2.36356 vs 2.36406 pJ;
+// 0.97 fJ at a fixed 5 ps before; docs/transient.md).
+constexpr double kEnergyFloorPj = 4.94e-4;
 
 struct KindStats {
   std::string cell, kind; // kind: cell_rise, ..., output_power, hidden_power, ...

@@ -43,17 +43,18 @@ struct SurrogateOptions {
   // (the measured integration noise, in the entry's unit).
   double relTolerance = 0.01;
   // Measured at the surrogate's transient controls (`yaps validate
-  // --noise-study`, docs/sensitivity.md): largest |default − tight|
-  // difference of one run at the nominal point, default tstep 2e-12 against
-  // 1e-12 with reltol 1e-4 over the six combinational cells, and for
-  // lpflow_inputisolatch_1 against 1.25e-12 (at 1e-12 its SLEEP_B->Q deck
-  // stops with "timestep too small"). Leakage is a DC operating point: no
-  // integration noise, only a guard against division by zero.
-  double floorTimingNs = 1.50e-4;
-  double floorConstraintNs = 1.60e-4;
-  double floorPowerPj = 4.76e-4;
-  double floorLeakageNw = 1e-6;
-  double floorCapacitancePf = 1.96e-6;
+  // --noise-study`, docs/sensitivity.md): largest |default - tight|
+  // difference of one run of all seven cells at the nominal point, the
+  // default (largest step 2 ps, the per-edge rule, 18 bisections) against a
+  // largest step of 1 ps with reltol 1e-4 (2026-12-16, after issue 14's
+  // transient rule; the latch's tight run completes now that a run stopped
+  // short is re-run). Leakage is a DC operating point: its floor is the
+  // op's own spread between the two runs' tolerances.
+  double floorTimingNs = 1.42e-4;
+  double floorConstraintNs = 2.06e-4;
+  double floorPowerPj = 1.84e-4;
+  double floorLeakageNw = 1.06e-7;
+  double floorCapacitancePf = 8.94e-7;
   double maxBasisFitRms = 0.02;
   // "auto" (per entry, the rule of docs/sensitivity.md), or one model for
   // every entry ("linear", "quadratic", "basis") for studies.

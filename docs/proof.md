@@ -20,7 +20,7 @@ at that condition (the deck cache makes an unchanged run free) and compares entr
 - pin capacitances (converted through `capacitive_load_unit`), `max_capacitance`, `max_transition`, the cell's
   `area`, leakage per `when` and `cell_leakage_power`; the library's time, voltage and leakage units.
 
-Error = |model − direct| / max(|direct|, floor), floor 0 for timing and capacitance, 2 fJ for energies
+Error = |model − direct| / max(|direct|, floor), floor 0 for timing and capacitance, 0.494 fJ for energies
 (`kEnergyFloorPj`, Compare.hh). Worst error per table ≤ tolerance (5%). Each failure prints
 `[ERROR CHK-0010] <cell> arc <arc> table <table>: worst error ..% > 5.0% at entry [i,j] (index_1 .., index_2 ..) model .. direct ..`.
 Exit code 3 on failure.

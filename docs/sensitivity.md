@@ -43,15 +43,17 @@ a larger maximum step with tighter truncation control (`trtol=1`, `reltol=1e-4`,
 faster but 2–25 ps off, since the solver's local truncation control takes coarse steps through an edge.
 
 **Noise floors** (`yaps validate --noise-study`): the same point (0, 0, 25 °C) characterised with the
-surrogate's controls and with tightened ones (tstep 1 ps, `method=gear reltol=1e-4`); the largest |difference|
-per entry kind is the absolute floor of that kind (`SurrogateOptions::floor*`). Over the six combinational cells
-(2026-12-16): timing 1.50e-4 ns (`Y/A combinational.rise_transition[2,1]` of lpflow_clkinvkapwr_8, 17.509 vs
-17.359 ps), power 4.76e-4 pJ (`Y/A/KAPWR fall_power[0,0]` of lpflow_clkinvkapwr_8, −11.16 vs −10.69 fJ),
-capacitance 1.96e-6 pF, leakage 1e-9 nW (a DC operating point; the floor is a guard, 1e-6 nW). The latch's
-tightened run stops in its SLEEP_B->Q deck with "timestep too small" at tstep 1 ps (with or without the
-tighter reltol), so lpflow_inputisolatch_1 is compared against tstep 1.25 ps: timing 1.03e-4 ns, power 2.0e-5 pJ (under the floors above), and its setup and hold constraints 1.60e-4 ns
-(`hold_falling.fall_constraint[0,1]`, −317.78 vs −317.62 ps), the constraint floor; with 15 bisections it was
-1.83e-4 ns, exactly one bisection quantum. An entry passes
+surrogate's controls and with tightened ones (largest step 1 ps, `method=gear reltol=1e-4`); the largest
+|difference| per entry kind is the absolute floor of that kind (`SurrogateOptions::floor*`). Over all seven
+cells (2026-12-16, re-measured after issue 14's transient rule, docs/transient.md): timing 1.42e-4 ns
+(`X/A combinational.rise_transition[2,1]` of lpflow_isobufsrckapwr_16, 21.289 vs 21.147 ps), constraints
+2.06e-4 ns (`hold_falling.fall_constraint[0,1]` of lpflow_inputisolatch_1, −317.78 vs −317.57 ps), power
+1.84e-4 pJ (`Y/A/KAPWR rise_power[1,5]` of lpflow_clkinvkapwr_8, 0.668874 vs 0.669058 pJ), capacitance 8.94e-7
+pF, leakage 1.06e-7 nW (a DC operating point; the spread of the op between the two runs' tolerances). The
+latch's tight run completes now (before, its SLEEP_B->Q deck stopped with "timestep too small" at 1 ps; a run
+that stops short is re-run at 0.7× its step). The floors before issue 14 (fixed 2 ps against fixed 1 ps) were
+timing 1.50e-4 ns, constraints 1.60e-4 ns (the latch against 1.25 ps), power 4.76e-4 pJ, capacitance 1.96e-6 pF.
+An entry passes
 validation when |predicted − direct| ≤ max(5%·|direct|, floor), the form of SPICE's own reltol with abstol:
 a difference below the noise of one direct run is not a prediction error.
 

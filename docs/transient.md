@@ -62,3 +62,11 @@ All seven cells at the nominal condition on one core, no cache, CPU seconds (the
 power 9.0 → 28.7 s, setup and hold 56.9 → 60.2 s, leakage 5.3 → 1.7 s, min_pulse_width (new) 5.3 s. See
 reports/bench.md for the whole run against ngspice's own limit. lpflow_clkinvkapwr_8's arc deck (49 points): 12.3 s at a fixed 5 ps,
 17.6 s with the rule, 224 s at a fixed 0.25 ps; lpflow_inputiso1n_1's A->X: 5.6 s, 9.0 s and 107 s.
+
+## The noise this leaves
+
+`yaps validate --noise-study` at the nominal point, all seven cells, against a largest step of 1 ps with reltol
+1e-4 (2026-12-16): at the char defaults (5 ps cap) timing 0.39 ps, energies 0.494 fJ (`kEnergyFloorPj`, the
+floor of `yaps compare` and `yaps check`; it was 0.97 fJ at a fixed 5 ps), constraints 1.10 ps (one bisection
+quantum at 12 bisections is 1.46 ps); at the surrogate's controls (2 ps cap, 18 bisections) timing 0.142 ps,
+energies 0.184 fJ, constraints 0.206 ps (docs/sensitivity.md, `SurrogateOptions::floor*`).

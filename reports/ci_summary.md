@@ -3,7 +3,7 @@
 Figures of the proof harness on the development machine (8-core host); the time at the end is a clean clone's
 whole `bash .ci/run` on 2 cores with a fresh cache.
 
-## Model checker (`yaps check`, 5% worst error per arc table, 2 fJ energy floor)
+## Model checker (`yaps check`, 5% worst error per arc table, 0.494 fJ energy floor)
 
 | model | verdict | caught by |
 |---|---|---|

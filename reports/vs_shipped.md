@@ -1,11 +1,11 @@
 # Yaps against the shipped sky130_fd_sc_hd__tt_025C_1v80 tables
 
-Our ngspice characterisation at the nominal condition (tt, 25 C, 1.8 V, no threshold shift) of the kit's plain transistor netlists, compared entry by entry with the shipped tables. Error = |ours - shipped| / max(|shipped|, floor); the floor is 0 for timing and 0.97 fJ for energies, our measured integration noise (the largest energy difference between default and tightened transient controls, `yaps validate --noise-study`, docs/sensitivity.md), where near-zero entries (fall_power crossing zero with the load) would otherwise give meaningless ratios. Power kinds sum our per-supply groups, since the shipped file has one group per arc. Hidden power: the kit's input-pin groups carry no `when`; ours has one per held state and one for the states in which the pin switches the output (the energy our output arcs are net of, the mean of the held states), and the kit's is compared with that complement group (with the mean of the held states where a pin never switches the output). Bounds: median timing <= 25%, median power <= 35% per cell. Leakage is each `when` state's DC operating point, every supply's current counted (the nwell's booked to the supply that biases it), gmin 1e-18 (docs/leakage.md); its median per cell has no bound yet, and where it is above 35% it stands in UNMET.md. Constraints (setup, hold, min_pulse_width) are kinds of their own, outside the timing median.
+Our ngspice characterisation at the nominal condition (tt, 25 C, 1.8 V, no threshold shift) of the kit's plain transistor netlists, compared entry by entry with the shipped tables. Error = |ours - shipped| / max(|shipped|, floor); the floor is 0 for timing and 0.494 fJ for energies, our measured integration noise (the largest energy difference between default and tightened transient controls, `yaps validate --noise-study`, docs/sensitivity.md), where near-zero entries (fall_power crossing zero with the load) would otherwise give meaningless ratios. Power kinds sum our per-supply groups, since the shipped file has one group per arc. Hidden power: the kit's input-pin groups carry no `when`; ours has one per held state and one for the states in which the pin switches the output (the energy our output arcs are net of, the mean of the held states), and the kit's is compared with that complement group (with the mean of the held states where a pin never switches the output). Bounds: median timing <= 25%, median power <= 35% per cell. Leakage is each `when` state's DC operating point, every supply's current counted (the nwell's booked to the supply that biases it), gmin 1e-18 (docs/leakage.md); its median per cell has no bound yet, and where it is above 35% it stands in UNMET.md. Constraints (setup, hold, min_pulse_width) are kinds of their own, outside the timing median.
 
 | cell | timing median | power median | verdict | leakage median |
 |---|---|---|---|---|
 | lpflow_inputiso0p_1 | 10.9% | 8.7% | pass | 29.2% |
-| lpflow_inputiso1n_1 | 5.6% | 5.4% | pass | 114.7% |
+| lpflow_inputiso1n_1 | 5.6% | 5.7% | pass | 114.7% |
 | lpflow_isobufsrc_4 | 6.4% | 4.7% | pass | 120.5% |
 | lpflow_isobufsrckapwr_16 | 22.6% | 5.0% | pass | 193.3% |
 | lpflow_clkbufkapwr_2 | 5.9% | 6.5% | pass | 20.3% |
@@ -26,7 +26,7 @@ Our ngspice characterisation at the nominal condition (tt, 25 C, 1.8 V, no thres
 | lpflow_inputiso1n_1 | cell_fall | 98 | 3.7% | 11.7% | 27.5% (X SLEEP_B cell_fall[6,0] ours 0.19919 ref 0.27492) |
 | lpflow_inputiso1n_1 | cell_rise | 98 | 7.9% | 16.2% | 18.5% (X A cell_rise[0,6] ours 1.2989 ref 1.0957) |
 | lpflow_inputiso1n_1 | fall_transition | 98 | 5.3% | 6.3% | 6.9% (X SLEEP_B fall_transition[6,0] ours 0.030732 ref 0.032999) |
-| lpflow_inputiso1n_1 | hidden_power | 28 | 45.1% | 54.9% | 56.6% (A  fall_power[0,0] ours 0.0013457 ref 0.0030986) |
+| lpflow_inputiso1n_1 | hidden_power | 28 | 53.9% | 56.0% | 72.2% (SLEEP_B  rise_power[0,2] ours 0.00069122 ref 0.0003346) |
 | lpflow_inputiso1n_1 | leakage | 4 | 114.7% | 386.5% | 476.5% (A&!SLEEP_B) |
 | lpflow_inputiso1n_1 | output_power | 196 | 4.4% | 14.7% | 37.6% (X SLEEP_B fall_power[6,2] ours 0.0027023 ref 0.004333) |
 | lpflow_inputiso1n_1 | rise_transition | 98 | 16.5% | 19.2% | 19.6% (X A rise_transition[4,6] ours 1.7888 ref 1.4962) |
@@ -36,7 +36,7 @@ Our ngspice characterisation at the nominal condition (tt, 25 C, 1.8 V, no thres
 | lpflow_isobufsrc_4 | fall_transition | 98 | 4.9% | 9.1% | 11.0% (X A fall_transition[3,0] ours 0.024185 ref 0.021792) |
 | lpflow_isobufsrc_4 | hidden_power | 28 | 19.7% | 25.1% | 28.5% (A  rise_power[0,2] ours 0.0088295 ref 0.0068704) |
 | lpflow_isobufsrc_4 | leakage | 4 | 120.5% | 1582.4% | 2188.3% (!A&SLEEP) |
-| lpflow_isobufsrc_4 | output_power | 196 | 2.9% | 53.0% | 437.2% (X A fall_power[4,2] ours 0.0044558 ref 0.0002152) |
+| lpflow_isobufsrc_4 | output_power | 196 | 2.9% | 53.0% | 858.4% (X A fall_power[4,2] ours 0.0044558 ref 0.0002152) |
 | lpflow_isobufsrc_4 | rise_transition | 98 | 5.1% | 8.2% | 12.0% (X SLEEP rise_transition[5,0] ours 0.10554 ref 0.094263) |
 | lpflow_isobufsrckapwr_16 | capacitance | 2 | 10.2% | 12.7% | 13.3% (A) |
 | lpflow_isobufsrckapwr_16 | cell_fall | 98 | 14.2% | 22.6% | 26.1% (X SLEEP cell_fall[1,6] ours 0.69669 ref 0.94313) |
@@ -96,7 +96,7 @@ Our ngspice characterisation at the nominal condition (tt, 25 C, 1.8 V, no thres
 | lpflow_inputiso0p_1 | X SLEEP fall_power | 14.7% | 64.8% [6,2] ours 0.0011816 reference 0.0033607 |
 | lpflow_inputiso1n_1 | A  rise_power | 54.0% | 54.2% [0,6] ours -0.0013791 reference -0.0030087 |
 | lpflow_inputiso1n_1 | A  fall_power | 54.9% | 56.6% [0,0] ours 0.0013457 reference 0.0030986 |
-| lpflow_inputiso1n_1 | SLEEP_B  rise_power | 21.2% | 36.8% [0,2] ours 0.00069122 reference 0.0003346 |
+| lpflow_inputiso1n_1 | SLEEP_B  rise_power | 41.6% | 72.2% [0,2] ours 0.00069122 reference 0.0003346 |
 | lpflow_inputiso1n_1 | SLEEP_B  fall_power | 35.0% | 36.3% [0,5] ours 0.0048313 reference 0.0075849 |
 | lpflow_inputiso1n_1 | X A cell_fall | 2.9% | 4.6% [0,0] ours 0.17428 reference 0.18272 |
 | lpflow_inputiso1n_1 | X A cell_rise | 8.7% | 18.5% [0,6] ours 1.2989 reference 1.0957 |
@@ -123,7 +123,7 @@ Our ngspice characterisation at the nominal condition (tt, 25 C, 1.8 V, no thres
 | lpflow_isobufsrc_4 | X SLEEP fall_transition | 4.4% | 8.0% [0,6] ours 0.27962 reference 0.3039 |
 | lpflow_isobufsrc_4 | X SLEEP rise_transition | 5.9% | 12.0% [5,0] ours 0.10554 reference 0.094263 |
 | lpflow_isobufsrc_4 | X A rise_power | 6.1% | 12.0% [6,0] ours 0.019037 reference 0.021633 |
-| lpflow_isobufsrc_4 | X A fall_power | 29.7% | 437.2% [4,2] ours 0.0044558 reference 0.0002152 |
+| lpflow_isobufsrc_4 | X A fall_power | 29.7% | 858.4% [4,2] ours 0.0044558 reference 0.0002152 |
 | lpflow_isobufsrc_4 | X SLEEP rise_power | 1.5% | 8.3% [6,0] ours 0.026869 reference 0.024821 |
 | lpflow_isobufsrc_4 | X SLEEP fall_power | 3.4% | 64.5% [0,3] ours -0.00061176 reference -0.0017234 |
 | lpflow_isobufsrckapwr_16 | A  rise_power | 28.7% | 34.3% [0,2] ours 0.0088287 reference 0.0065748 |
