@@ -5,12 +5,16 @@
 * pin's current is read: VPWR, KAPWR, the nwell (VPB) and pwell (VNB) bias
 * sources, VGND and the inputs. gmin = {{gmin}} S: ngspice's default 1e-12
 * puts 1.8 pA across every junction at 1.8 V, more than many states leak.
-* A latch's stored value is set by .nodeset on its output and on the node
-* that drives it; the states of one deck share those nodesets.
+* A latch's stored value is set by .nodeset on its output, the node that
+* drives it and the rest of its storage loop; the states of one deck share
+* those nodesets. itl1 = 1000: with floating stack nodes at -40 C and +50 mV
+* the plain Newton needed more than the default 100 iterations, and the gmin
+* stepping that ngspice falls back to ignores the nodesets (it stored the
+* other value).
 {{models}}
 {{cell_subckt}}
 .temp {{temp}}
-.option {{options}} gmin={{gmin}}
+.option {{options}} gmin={{gmin}} itl1=1000
 
 vvpwr vpwr 0 {{vdd}}
 vkapwr kapwr 0 {{vdd}}

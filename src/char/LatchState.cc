@@ -5,6 +5,9 @@
 #include "util/Message.hh"
 #include "util/Text.hh"
 
+#include <map>
+#include <set>
+
 namespace yaps::chr {
 
 std::string latchOutputPin(const liberty::Cell &reference) {
@@ -27,8 +30,35 @@ std::string latchNodesets(const liberty::Cell &reference,
                             ": the latch output '" + out +
                             "' is not driven by a static inverter, so Yaps "
                             "cannot set its stored value with .nodeset");
-  return ".nodeset v(" + lower(out) + ")=" + spiceNumber(q ? vdd : 0) +
-         " v(xdut." + lower(driver) + ")=" + spiceNumber(q ? 0 : vdd);
+  // Q and the node that drives it, then every net that a static inverter
+  // drives from a net already set: the rest of the storage loop. Q and its
+  // driver alone were not enough at -40 C (lpflow_inputisolatch_1, D high,
+  // Q stored low: Newton left the nodesets for the other branch); with the
+  // loop's other node (a_629_21#) set too it stays.
+  std::map<std::string, bool> value{{out, q}, {driver, !q}};
+  std::set<std::string> nets;
+  for (const auto &d : netlist.devices())
+    for (const std::string *n : {&d.drain, &d.gate, &d.source})
+      if (!netlist.hasPort(*n))
+        nets.insert(*n);
+  for (bool grew = true; grew;) {
+    grew = false;
+    for (const auto &n : nets) {
+      if (value.count(n))
+        continue;
+      const std::string in = netlist.inverterInput(n);
+      auto known = value.find(in);
+      if (!in.empty() && known != value.end()) {
+        value[n] = !known->second;
+        grew = true;
+      }
+    }
+  }
+  std::string line = ".nodeset";
+  for (const auto &[net, high] : value)
+    line += " v(" + std::string(net == out ? "" : "xdut.") + lower(net) + ")=" +
+            spiceNumber(high ? vdd : 0);
+  return line;
 }
 
 } // namespace yaps::chr

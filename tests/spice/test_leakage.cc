@@ -42,8 +42,13 @@ Leakage leakageOf(const std::string &shortCell, const chr::CharOptions &options)
               chr::CellNetlist::load(spice::cellSpicePath(),
                                      chr::fullCellName(shortCell)),
               {}};
+  chr::CharOptions o = options;
+  const Condition &c = o.condition;
+  if (c.dVthnMv != 0 || c.dVthpMv != 0)
+    chr::calibrateDelvto(o.delvto, chr::deviceSizes({out.netlist}), {c.tempC},
+                         runnerConfig());
   std::vector<spice::DeckJob> jobs;
-  chr::LeakagePlan plan = chr::planLeakage(options, out.reference, out.netlist, jobs);
+  chr::LeakagePlan plan = chr::planLeakage(o, out.reference, out.netlist, jobs);
   auto results = spice::NgspiceRunner(runnerConfig()).run(jobs);
   liberty::Cell cell;
   out.states = chr::assembleLeakage(plan, out.reference, options.vdd, results, cell);
@@ -159,6 +164,23 @@ TEST(Leakage, LatchHoldStatesEqualTheirSettledTransient) {
     EXPECT_NEAR(s.total, v["p_end"], 0.01 * v["p_end"]) << s.when;
   }
   EXPECT_EQ(hold, 4);
+}
+
+// A closed latch is bistable: every state must come out storing its own Q
+// (assembleLeakage checks Q against the state, CHR-0023) also where the
+// floating stack nodes make Newton slow. At (+50 mV, +50 mV, -40 C) the plain
+// Newton needs more than ngspice's default 100 iterations, and the gmin
+// stepping it falls back to ignores the nodesets and stored the other value.
+TEST(Leakage, LatchStoresEveryStateAtTheColdHighThresholdCorner) {
+  requireKit();
+  chr::CharOptions o;
+  o.condition = Condition{50, 50, -40};
+  Leakage l = leakageOf("lpflow_inputisolatch_1", o);
+  ASSERT_EQ(l.states.size(), 6u);
+  for (const auto &s : l.states) {
+    std::cout << s.when << ": " << s.total << " nW\n";
+    EXPECT_GT(s.total, 0.0) << s.when;
+  }
 }
 
 } // namespace
