@@ -75,7 +75,7 @@ Output file names carry the cell and the condition: `lpflow_clkbufkapwr_2__n+20m
 
 A target inside ΔVth ±50 mV, −40..125 °C is predicted from the base set: three anchors at (0, 0, −15/40/95 °C),
 each eleven direct runs (±50 mV on each threshold, the four mixed ±50/±50 mV runs, ±25 °C), at a largest step of
-2 ps (besides the per-edge rule) and 18 bisections. The first `yaps predict` builds them (33 runs a cell; all seven cells took about an hour on 8 cores),
+2 ps (besides the per-edge rule) and 18 bisections. The first `yaps predict` builds them (33 runs a cell; all seven cells took 65 minutes on 6 workers),
 later ones read them from the cache and need no ngspice (`--no-build` forbids building); all seven cells predict in 0.09 s. Per entry one
 polynomial over the 33 runs (docs/sensitivity.md) serves timing and power; leakage the subthreshold law.
 `yaps validate` draws held-out points and compares every entry with a direct run there; an entry passes within

@@ -124,21 +124,24 @@ base set is refused); at the cap the nearest anchor serves and a warning says ho
 
 `yaps validate --cells all --points 8 --seed 1` (reports/validate.md, one PNG per cell), with threshold shifts as
 constant-current shifts (calibrated delvto, docs/vth_check.md): the base set (0, 0, −15 / 40 / 95 °C), 33 runs a
-cell at tstep 2 ps; timing and power by the joint polynomial, leakage by the subthreshold basis (its polynomial in
-log where no basis fits), capacitance linear. **PASS: worst 4.29% over 32 544 timing/power comparisons, median
-0.0060%.** 107 of them (0.3%) are more than 5% off the direct value and pass through the noise floor; by
-construction each has |direct| under 20× its floor (3 ps, 3.2 ps for a constraint, 9.5 fJ): transitions,
-constraints and energies near zero. The worst entry is a hold constraint near zero: lpflow_inputisolatch_1
-`hold_falling.fall_constraint[2,0]` at (+49.9 mV, −26.4 mV, 25.4 °C), −2.861 ps predicted against −2.998 ps direct
-(0.137 ps, under the constraint floor of 0.16 ps). Worst per cell, timing / power / leakage: clkbufkapwr_2
-0.35 / 0.08 / 17.1%, clkinvkapwr_8 0.67 / 0.63 / 19.0%, inputiso0p_1 0.25 / 0.05 / 13.0%, inputiso1n_1
-0.21 / 0.11 / 8.4%, inputisolatch_1 4.29 / 0.13 / 32.9%, isobufsrc_4 0.33 / 0.45 / 27.6%, isobufsrckapwr_16
-0.29 / 0.59 / 13.0%; capacitance ≤ 0.06%. Leakage medians are 0.14–0.81%. The log polynomial takes runs below
-the leakage floor (1e-6 nW) as the floor, where no run lies below −floor: lpflow_isobufsrc_4 `A&SLEEP` is 94 aW
-at −15 °C and −10 aW at −40 °C (noise around zero), and fitted in values instead it was predicted 2.9 pW against
-72 fW direct (3983%); entries that are truly negative (the latch's `D&!SLEEP_B&!Q`, −0.28 nW at one point) stay
-fitted in values. All runs took 96 min on 6 workers of a shared 8-core host (anchors 33 runs, direct 8 runs, all
-seven cells; the latch's bisection decks are a third of it); the prediction of all 8 points × 7 cells 0.054 s.
+cell at a largest step of 2 ps with the per-edge rule (docs/transient.md); timing and power by the joint
+polynomial, leakage by the subthreshold basis (its polynomial in log where no basis fits), capacitance linear.
+Regenerated after issue 14 (leakage as DC operating points with the nwell counted, the step rule, SLEEP_B's
+hidden power and min_pulse_width, the noise floors re-measured). **PASS: worst 3.33% over 32 904 timing/power
+comparisons, median 0.0060%.** 116 of them (0.35%) are more than 5% off the direct value and pass through the
+noise floor: transitions, constraints and energies near zero. The worst entry is the same hold constraint near
+zero as before: lpflow_inputisolatch_1 `hold_falling.fall_constraint[2,0]` at (+49.9 mV, −26.4 mV, 25.4 °C),
+−2.861 ps predicted against −2.998 ps direct (0.137 ps, under the constraint floor of 0.206 ps). Worst per cell,
+timing / power / leakage: clkbufkapwr_2 0.22 / 0.13 / 20.3%, clkinvkapwr_8 0.54 / 1.36 / 53.6%, inputiso0p_1
+0.21 / 0.09 / 18.4%, inputiso1n_1 0.24 / 0.23 / 31.0%, inputisolatch_1 3.33 / 0.33 / 26.1%, isobufsrc_4
+0.33 / 0.67 / 39.5%, isobufsrckapwr_16 0.29 / 0.49 / 28.2%; capacitance ≤ 0.06%. Leakage medians are
+0.19–0.82%, but the worst leakage entries (all at (+43.9 mV, +27.8 mV, 78.1 °C), served by the 95 °C anchor) grew
+from 32.9%: the leakage now counts the nwell's junction current (docs/leakage.md), whose temperature law is not
+the subthreshold basis's. The column's polynomial in log(leakage) for every entry (`--joint-leakage joint-log`)
+brings the worst to 14.5% but the medians to 2.8–4.8%. Held-out leakage within 5% is on UNMET.md (issue 18). The
+log polynomial takes runs below the leakage floor as the floor where no run lies below −floor. The anchors took
+65 min on 6 workers of an 8-core host (33 runs × 7 cells; the latch's bisection decks are a third of it), the
+direct runs at the 8 points 20 min; the prediction of all 8 points × 7 cells 0.06 s.
 Before the shifts were calibrated (delvto = request) the same validation gave 4.30% worst, median 0.0059%.
 
 The earlier design (anchors (0, 0, 0 / 85 °C) of seven runs, ±20 mV / ±40 °C, tstep 5 ps, error relative to
@@ -154,9 +157,9 @@ Reading the 21 anchor files' text and checking the stored fits' digests is two t
 `tests/cases/faults/kvt_flipped.cfg` (`kvt_sign = -1`, read with `--fault`) flips the sign of kvt in every
 basis model after its fit. Only entries a basis model serves are affected: with the base set, `auto` serves
 timing and power by the joint polynomial and leakage by the subthreshold basis, so the fault moves leakage
-(8 held-out points: worst leakage error 32.9% → 147%, medians 0.1–0.8% → 1.5–10%) and no timing or power entry.
-Served by the basis models throughout (`--model basis`, reports/validate_kvt_flipped.md), 16 282 of the
-32 544 timing/power entries fail, worst 15 022% (a setup constraint at 114 °C, basis-alpha).
+(8 held-out points, after issue 14: worst leakage error 53.6% → 1854%, medians 0.2–0.8% → 5.5–11.4%) and no
+timing or power entry. Served by the basis models throughout (`--model basis`, reports/validate_kvt_flipped.md),
+16 559 of the 32 904 timing/power entries fail, worst 14 744% (a setup constraint at 114 °C, basis-alpha).
 `SurrogateFixture.FlippedKvtPushesBasisEntriesOut` (synthetic cell with known laws) and
 `SurrogateSpice.KvtFaultCaughtBySameCheck` (ngspice, the two KAPWR clock cells) assert that the same check
 that passes the sound surrogate fails the faulty one, and that the worst entry is a basis-served one.

@@ -43,7 +43,8 @@ whole `bash .ci/run` on 2 cores with a fresh cache.
 | kvt sign flipped, same check, entries served by the basis models | FAIL, worst entry basis-served | must fail |
 | chain of three clkbufkapwr_2, Liberty predicted at (+37.5 mV, −41.5 mV, 108 °C), STA vs ngspice | −2.35% rising launch, −0.08% falling | 10% |
 
-All seven cells, 8 held-out points (reports/validate.md, not in CI for time): worst 4.29% over 32 544 entries.
+All seven cells, 8 held-out points (reports/validate.md, not in CI for time): worst 3.33% over 32 904 timing and
+power entries; held-out leakage worst 53.6% (UNMET.md).
 
 Against the shipped tables (reports/vs_shipped.md): timing medians 5.6–22.6%, power medians 4.7–12.4%, all asserted
 (lpflow_isobufsrc_4 was 41.9% before the nwell's charge was measured, docs/energy.md); leakage medians 20.3–193.3%,
