@@ -41,7 +41,10 @@ read w load_lib r < <(cd "$W" && cpu_of ngspice -b lib.sp)
 rows=""
 rates() { # label cells -> appends a row for each of 1..3
   local label=$1 cells=$2 tag=$3
-  read wall cpu rss < <(cpu_of $YAPS char --cells "$cells" --out "$W/o$tag" --no-cache)
+  # One ngspice at a time, as the limit runs them: CPU seconds of parallel
+  # processes also carry what they take from each other (on this 8-core host
+  # all seven cells took 430 s CPU at 8 jobs and 361 s at 1).
+  read wall cpu rss < <(cpu_of $YAPS char --cells "$cells" --out "$W/o$tag" --no-cache --jobs 1)
   $YAPS plan --cells "$cells" --conditions <(echo "0 0 25") --out "$W/plan$tag" --cache "$W/c$tag" >/dev/null
   local points=0 nd=0 lim=0
   if [ -z "${load_sec:-}" ]; then # the models block of a Yaps deck, alone
@@ -105,7 +108,7 @@ report=reports/bench.md
   echo
   echo "$(date -u +%Y-%m-%d), $(nproc) cores ($(grep -m1 'model name' /proc/cpuinfo | cut -d: -f2 | sed 's/^ //')), load average at the end $(cut -d' ' -f1-3 /proc/loadavg). \`bash bench/bench.sh\` (or \`cmake --build build --target bench\`)."
   echo
-  echo "Transients per core-second (user+sys CPU of every process). Limit: the same decks run by ngspice alone, one after"
+  echo "Transients per core-second (user+sys CPU of every process; yaps char with --jobs 1, one ngspice at a time). Limit: the same decks run by ngspice alone, one after"
   echo "another, less the model load of every deck but one. Naive: one ngspice process per table point loading the models"
   echo "with \`.lib FILE tt\` (3 sampled arc points, scaled). Model load alone: \`.lib FILE tt\` ${load_lib} s CPU; the"
   echo "expanded section that Yaps decks use ${load_sec} s."
@@ -126,7 +129,7 @@ report=reports/bench.md
   echo "Targets (issue 7): yaps char >= 0.8 of the limit and >= 10x the naive way, on all seven; parallel efficiency"
   echo ">= 80% at all cores; yaps predict >= 1000x faster than yaps char at a new point. Verdicts:"
   echo "$rows" | awk -F'|' '/all seven/ {gsub(/ |x/,"",$8); gsub(/ /,"",$9); sub(/x$/,"",$9);
-    printf "limit %s (%s), naive %sx (%s); ", $8, ($8>=0.8?"met":"NOT met"), $9, ($9>=10?"met":"NOT met")}'
+    printf "limit %s (%s), naive %sx (%s); ", $8, ($8+0>=0.8?"met":"NOT met"), $9, ($9+0>=10?"met":"NOT met")}'
   awk -v a=$t1 -v b="$(echo "$eff" | grep -v '^$' | tail -1 | cut -d'|' -f3 | tr -d ' ')" -v j=$cores \
     'BEGIN{e=a/(b*j); printf "efficiency %.0f%% (%s); ", 100*e, (e>=0.8?"met":"NOT met")}'
   awk -v a=$cw -v b=$pw 'BEGIN{r=a/(b>0?b:0.01); printf "predict %.0fx (%s).\n", r, (r>=1000?"met":"NOT met")}'

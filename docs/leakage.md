@@ -15,7 +15,9 @@ How Yaps measures `leakage_power` (one group per `when` state of the kit's cell)
   current, seen the same at reltol 1e-9, vntol 1e-12 and abstol 1e-18): a source left out of the sum would
   miss by its whole current, and is an error (CHR-0073).
 - **gmin = 1e-18 S** in these decks (CharOptions::gmin). ngspice's default 1e-12 S puts 1.8 pA across every
-  junction at 1.8 V, more than many states leak.
+  junction at 1.8 V, more than many states leak. At 1e-18 S it is 1.8 aA a junction: the smallest leakage
+  reported, lpflow_clkinvkapwr_8 `!A` (0.000443 nW, 0.246 pA), moves by 0.066% when gmin drops tenfold, every
+  other state by less (table below).
 - **A latch's stored value** is set with `.nodeset` on its output and on the input of the inverter that
   drives it (CellNetlist::inverterInput; a_476_47# in lpflow_inputisolatch_1): a closed latch is bistable, and
   Newton alone picks either branch. States that store the same value share one deck.
