@@ -50,6 +50,7 @@ LibraryHeader makeHeader() {
       {"power_lut_template", "pwr_out_2_2", {"input_transition_time", "total_output_net_capacitance"},
        {{0.01, 1.5}, {0.0005, 0.5}}},
       {"power_lut_template", "pwr_in_3", {"input_transition_time"}, {{0.01, 0.1, 1.5}}},
+      {"lu_table_template", "constraint_3", {"related_pin_transition"}, {{0.01, 0.1, 1.5}}},
       {"lu_table_template", "unused_template", {"input_net_transition"}, {{1, 2}}},
   };
   return h;
@@ -155,7 +156,7 @@ std::vector<Cell> makeCells() {
     mpw.relatedPin = "SLEEP_B";
     mpw.relatedOutputPin = "Q";
     mpw.timingType = "min_pulse_width";
-    mpw.tables["rise_constraint"] = makeTable("pwr_in_3", {0.01, 0.1, 1.5}, {}, 0.2);
+    mpw.tables["rise_constraint"] = makeTable("constraint_3", {0.01, 0.1, 1.5}, {}, 0.2);
     en.timings.push_back(mpw);
   }
   latch.comments = {"pin Q: max_capacitance 0.2 pF is the largest characterised load"};
@@ -250,7 +251,7 @@ TEST(LibertyWriter, RoundTrip) {
   EXPECT_DOUBLE_EQ(h.slewUpperThresholdPctFall, header.slewUpperThresholdPctFall);
   EXPECT_DOUBLE_EQ(h.defaultMaxTransition, header.defaultMaxTransition);
   EXPECT_EQ(h.voltageMap, options.voltageMap);
-  ASSERT_EQ(h.templates.size(), 4u);
+  ASSERT_EQ(h.templates.size(), 5u); // every one but unused_template
   for (const TableTemplate &t : h.templates) {
     const TableTemplate *orig = header.findTemplate(t.name);
     ASSERT_NE(orig, nullptr);

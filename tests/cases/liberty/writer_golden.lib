@@ -60,6 +60,10 @@ library("yaps_test_tt_025C_1v80") {
     variable_1 : input_transition_time;
     index_1("0.01, 0.1, 1.5");
   }
+  lu_table_template("constraint_3") {
+    variable_1 : related_pin_transition;
+    index_1("0.01, 0.1, 1.5");
+  }
   cell("yaps_test__isobuf_1") {
     area : 12.5;
     cell_footprint : "yaps_test__isobuf";
@@ -345,7 +349,7 @@ library("yaps_test_tt_025C_1v80") {
         related_pin : "SLEEP_B";
         related_output_pin : "Q";
         timing_type : "min_pulse_width";
-        rise_constraint("pwr_in_3") {
+        rise_constraint("constraint_3") {
           index_1("0.01, 0.1, 1.5");
           values("0.2001234567, 0.2101234567, 0.2201234567");
         }
