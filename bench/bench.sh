@@ -99,7 +99,10 @@ done
 # 6. predict vs char at a new point (anchors built first, not timed).
 ANCHORS=${YAPS_BENCH_ANCHORS:-$W/anchors}
 $YAPS predict --cells all --dvthn 17 --dvthp -23 --temp 61 --out "$W/pr" --cache "$ANCHORS" >/dev/null 2>&1
-read pw pc pr < <(cpu_of $YAPS predict --cells all --dvthn 17 --dvthp -23 --temp 61 --out "$W/pr" --cache "$ANCHORS" --no-build)
+# Twenty predictions under one timer: /usr/bin/time resolves 0.01 s, about
+# a prediction's own time, so one alone measured 0.03 to 0.05 s run to run.
+read pw20 pc pr < <(cpu_of bash -c "for i in \$(seq 20); do $YAPS predict --cells all --dvthn 17 --dvthp -23 --temp 61 --out '$W/pr' --cache '$ANCHORS' --no-build >/dev/null || exit 1; done")
+pw=$(awk -v t=$pw20 'BEGIN{printf "%.4f", t/20}')
 read cw cc cr < <(cpu_of $YAPS char --cells all --dvthn 17 --dvthp -23 --temp 61 --out "$W/c2" --no-cache)
 
 report=reports/bench.md
@@ -123,8 +126,8 @@ report=reports/bench.md
   echo
   echo "Peak memory (largest process: yaps or one ngspice) of yaps char, all cells, $cores jobs: ${allrss} kB."
   echo
-  echo "yaps predict, all 7 cells at (+17 mV, -23 mV, 61 C), anchors stored: ${pw} s wall; yaps char there: ${cw} s wall"
-  echo "($(awk -v a=$cw -v b=$pw 'BEGIN{printf "%.0fx", a/(b>0?b:0.01)}'); /usr/bin/time resolves 0.01 s)."
+  echo "yaps predict, all 7 cells at (+17 mV, -23 mV, 61 C), anchors stored: ${pw} s wall (the mean of 20 runs);"
+  echo "yaps char there: ${cw} s wall ($(awk -v a=$cw -v b=$pw 'BEGIN{printf "%.0fx", a/(b>0?b:0.01)}'))."
   echo
   echo "Targets (issue 7): yaps char >= 0.8 of the limit and >= 10x the naive way, on all seven; parallel efficiency"
   echo ">= 80% at all cores; yaps predict >= 1000x faster than yaps char at a new point. Verdicts:"

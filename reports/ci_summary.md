@@ -68,6 +68,8 @@ constant-current shifts).
 
 ## Time (clean clone, `taskset -c 0,1 bash .ci/run`, 2026-12-16)
 
-25 min 5 s wall including the build; ctest 1297 s: RingStudy 812 s, StaProof.PredictedChain (builds the
-clkbufkapwr_2 base set, 33 runs at 2 ps, and its delvto calibrations) 280 s, StaProof.ReportPower 43 s,
-SurrogateSpice 33 s, SampleChar 31 s, VthCheck 27 s, the pull-down fault 17 s; 138 passed, 0 failed.
+24 min 19 s wall including the build; ctest 1263 s: RingStudy 652 s, StaProof.PredictedChain (builds the
+clkbufkapwr_2 base set, 33 runs at a 2 ps cap with the per-edge rule, and its delvto calibrations) 246 s,
+LatchEnable (the latch characterised, SLEEP_B's energy and min_pulse_width against the test's own decks) 76 s,
+TransientStep (a 0.25 ps reference row) 56 s, SampleChar 38 s, StaProof.ReportPower 34 s, SurrogateSpice 32 s,
+the pull-down fault 24 s, VthCheck 20 s; 151 passed, 0 failed.
