@@ -58,7 +58,7 @@ how an isolation enable is used.
 
 | cell | table | ours | shipped |
 |---|---|---|---|
-| lpflow_clkbufkapwr_2 (KAPWR) | rise_power | 0.0094 … 0.4666 | 0.0104 … 0.4625 |
+| lpflow_clkbufkapwr_2 (KAPWR) | rise_power | 0.0093 … 0.4666 | 0.0104 … 0.4625 |
 | | fall_power | 0.0129 … −0.4417 | 0.0146 … −0.4395 |
 | lpflow_inputiso1n_1 (VPWR) | rise_power | 0.0082 … 0.2826 | 0.0095 … 0.2800 |
 | | fall_power | 0.0080 … −0.2647 | 0.0075 … −0.2639 |
