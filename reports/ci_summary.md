@@ -72,4 +72,5 @@ constant-current shifts).
 clkbufkapwr_2 base set, 33 runs at a 2 ps cap with the per-edge rule, and its delvto calibrations) 246 s,
 LatchEnable (the latch characterised, SLEEP_B's energy and min_pulse_width against the test's own decks) 76 s,
 TransientStep (a 0.25 ps reference row) 56 s, SampleChar 38 s, StaProof.ReportPower 34 s, SurrogateSpice 32 s,
-the pull-down fault 24 s, VthCheck 20 s; 151 passed, 0 failed.
+the pull-down fault 24 s, VthCheck 20 s; 151 passed, 0 failed. A second clean run of the final commit: 15 min 33 s
+(ctest 804 s), 151 passed, 0 failed.
