@@ -4,10 +4,12 @@
 #include "char/CharFlow.hh"
 #include "char/Compare.hh"
 #include "char/ModelCheck.hh"
+#include "spice/DeckTemplate.hh"
 #include "char/VthCheck.hh"
 #include "ringosc/RingStudy.hh"
 #include "sens/Validate.hh"
 #include "util/Message.hh"
+#include "verify/Reference.hh"
 
 #include <chrono>
 #include <cstdlib>
@@ -244,21 +246,44 @@ int runRoReport(CLI::App &cmd, const CommonArgs &a) {
   return 0;
 }
 
-int runCheck(CLI::App &cmd, const CommonArgs &a) {
-  chr::ModelCheckOptions o;
-  if (cmd.count("--tolerance"))
-    o.tolerance = cmd.get_option("--tolerance")->as<double>();
-  const std::string model = cmd.get_option("--model")->as<std::string>();
-  chr::FlowOptions fo = flowOptions(a);
-  // A predicted model is played back against runs at the transient controls
-  // of the anchors it came from.
-  if (chr::readModelFile(model).origin == "predicted")
-    useSurrogatePrecision(fo, !a.tstep.empty());
-  chr::ModelCheckResult r = chr::checkModelFile(model, fo, o);
-  std::cout << chr::formatModelCheck(r, o);
-  return r.pass() ? 0 : 3;
+int runVerify(CLI::App &cmd, const CommonArgs &a) {
+  verify::VerifyOptions o;
+  const chr::FlowOptions fo = flowOptions(a);
+  o.runner = fo.runner;
+  o.netlists = fo.netlists;
+  o.netlistSource = fo.netlistSource;
+  if (cmd.count("--entries"))
+    o.entries = cmd.get_option("--entries")->as<int>();
+  if (cmd.count("--seed"))
+    o.seed = cmd.get_option("--seed")->as<unsigned>();
+  o.noise = cmd.count("--noise") > 0;
+  std::vector<verify::VerifyResult> results;
+  for (const auto &lib : cmd.get_option("--lib")->as<std::vector<std::string>>())
+    results.push_back(verify::verifyFile(lib, o));
+  const std::string table = verify::formatVerify(results, o.noise);
+  std::cout << table;
+  bool pass = true;
+  size_t entries = 0, decks = 0, cached = 0;
+  for (const auto &r : results) {
+    pass = pass && r.pass();
+    entries += r.entries.size();
+    decks += r.decks;
+    cached += r.decksCached;
+  }
+  if (!a.report.empty()) {
+    std::string text = "# yaps verify\n\n";
+    for (const auto &r : results)
+      text += "- `" + r.path + "`\n";
+    text += "\n" + std::to_string(entries) + " entries, " + std::to_string(decks) +
+            " reference decks (" + std::to_string(cached) + " cached), --entries " +
+            std::to_string(o.entries) + " --seed " + std::to_string(o.seed) + ": " +
+            (pass ? "PASS" : "FAIL") + "\n\n" + table;
+    spice::writeTextFileAtomic(a.report, text);
+    std::cout << "wrote " << a.report << "\n";
+  }
+  std::cout << "verify: " << entries << " entries, " << (pass ? "PASS" : "FAIL") << "\n";
+  return pass ? 0 : 3;
 }
-
 
 // Surrogate options from the predict/validate command line.
 SurrogateOptions surrogateOptions(CLI::App &cmd) {
@@ -389,13 +414,17 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   vth->add_flag("--keep", a.keep, "keep decks and ngspice logs");
   addVthDefinition(vth, a);
 
-  auto *chk = app.add_subcommand(
-      "check", "play a Liberty model Yaps wrote back against a direct ngspice "
-               "characterisation at its condition, entry by entry");
-  chk->add_option("--model", "Liberty file written by Yaps")->required();
-  chk->add_option("--tolerance", "worst relative error per arc table (0.05)")
-      ->check(CLI::Range(0.0, 1.0));
-  addRunner(chk, a);
+  auto *ver = app.add_subcommand(
+      "verify", "play every entry type of Liberty files back against an independent "
+                "ngspice reference (decks/ref/) and check each within its bound");
+  ver->add_option("--lib", "Liberty file(s) to verify")->required()->expected(1, 1000);
+  ver->add_option("--entries", "random entries per table, besides corners and centre (2)")
+      ->check(CLI::Range(0, 1000));
+  ver->add_option("--seed", "random seed of the sampled entries (1)");
+  ver->add_option("--report", a.report, "write the table to this Markdown file");
+  ver->add_flag("--noise", "re-run every reference deck at finer tolerances and report "
+                           "the difference");
+  addRunner(ver, a);
 
   auto *roe = app.add_subcommand(
       "ro-estimate", "inject (dVthn, dVthp, dT) into the lpflow rings, recover "
@@ -485,8 +514,8 @@ int dispatch(CLI::App &app, const CommonArgs &a) {
     return runRoEstimate(*app.get_subcommand("ro-estimate"), a);
   if (app.got_subcommand("ro-report"))
     return runRoReport(*app.get_subcommand("ro-report"), a);
-  if (app.got_subcommand("check"))
-    return runCheck(*app.get_subcommand("check"), a);
+  if (app.got_subcommand("verify"))
+    return runVerify(*app.get_subcommand("verify"), a);
   if (app.got_subcommand("predict"))
     return runPredict(*app.get_subcommand("predict"), a);
   if (app.got_subcommand("validate")) {
