@@ -3,7 +3,7 @@
 
 #include "char/CharFlow.hh"
 #include "char/Compare.hh"
-#include "char/ModelCheck.hh"
+#include "char/ModelFile.hh"
 #include "spice/DeckTemplate.hh"
 #include "char/VthCheck.hh"
 #include "ringosc/RingStudy.hh"

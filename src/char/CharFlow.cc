@@ -1,12 +1,14 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "char/CharFlow.hh"
 
+#include "char/CellLayout.hh"
 #include "char/LayoutExtractor.hh"
 #include "liberty/LibertyParser.hh"
 #include "liberty/LibertyReader.hh"
 #include "liberty/LibertyWriter.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
+#include "util/TempDir.hh"
 #include "util/Text.hh"
 
 #include <algorithm>
@@ -70,9 +72,12 @@ FlowPlan planFlow(const std::vector<std::string> &cells,
   if (c.dVthnMv != 0 || c.dVthpMv != 0)
     calibrateDelvto(co.delvto, deviceSizes(nets), {c.tempC}, options.runner);
   Characteriser ch(fp.header, co);
+  // The kit's LEF (1.4 MB) once for the flow: each cell's area.
+  const std::string lef = spice::readTextFile(kitLefPath());
   for (size_t i = 0; i < cells.size(); ++i) {
     liberty::Cell ref = liberty::readCell(lib, fullCellName(cells[i]));
     fp.plans.push_back(ch.plan(ref, nets[i], fp.jobs));
+    fp.plans.back().area = lefCellAreaFromText(lef, ref.name, kitLefPath());
   }
   return fp;
 }
@@ -90,11 +95,8 @@ std::string flowNetlistPath(const std::string &shortName,
   if (it != options.netlists.end())
     spiceFile = it->second;
   else if (options.netlistSource == "extracted")
-    spiceFile = extractCellLayout(
-        fullCellName(shortName),
-        options.workDir.empty()
-            ? (std::filesystem::temp_directory_path() / "yaps-extract").string()
-            : options.workDir);
+    spiceFile = extractCellLayout(fullCellName(shortName),
+                                  makeTempDir("yaps-extract", options.workDir));
   else if (options.netlistSource == "plain")
     spiceFile = spice::cellSpicePath();
   else
@@ -113,11 +115,9 @@ FlowResult assembleFlow(const FlowPlan &fp, const FlowOptions &options,
     result.decksCached += r.fromCache;
     result.transientPoints += r.points.size();
   }
-  for (size_t i = 0; i < fp.plans.size(); ++i) {
-    CellResult r{fp.cells[i], {}, fp.plans[i].reference, {}};
-    r.cell = ch.assemble(fp.plans[i], results, &r.findings);
-    result.cells.push_back(std::move(r));
-  }
+  for (size_t i = 0; i < fp.plans.size(); ++i)
+    result.cells.push_back(
+        {fp.cells[i], ch.assemble(fp.plans[i], results), fp.plans[i].reference});
   return result;
 }
 

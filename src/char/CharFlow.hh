@@ -35,7 +35,6 @@ struct CellResult {
   std::string shortName;
   liberty::Cell cell;
   liberty::Cell reference;
-  CellFindings findings; // leakage per supply, edge-limited pulse widths
 };
 
 struct FlowResult {

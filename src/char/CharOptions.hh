@@ -24,7 +24,8 @@ struct CharOptions {
   // lpflow_clkinvkapwr_8 miss a 0.25 ps run by +6.6% (fall_transition) and
   // -15.6% (fall_power), while the 1.5 ns rows agree to 0.01%. The error goes
   // as (step / edge)^2: one twentieth of the edge keeps every entry of that
-  // cell within 0.5% of the 0.25 ps run (docs/transient.md).
+  // cell within 0.76% of the 0.25 ps run (fall_power; transitions 0.37%,
+  // docs/transient.md).
   std::string tstep = "5e-12"; // s, the largest step (--tstep)
   double stepMin = 1e-13;      // s
   double stepsPerEdge = 20;

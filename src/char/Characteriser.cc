@@ -1,7 +1,6 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "char/Characteriser.hh"
 
-#include "char/CellLayout.hh"
 #include "char/DeckValues.hh"
 #include "char/LatchState.hh"
 #include "char/PinLimits.hh"
@@ -75,12 +74,6 @@ double median(std::vector<double> v) {
   return v.empty() ? 0 : v[v.size() / 2];
 }
 
-// The largest step a point of slew `slewNs` runs at, for cost estimates.
-double stepEstimate(const CharOptions &o, double slewNs, double rampFrac,
-                    double stepsPerEdge) {
-  double step = slewNs * 1e-9 / rampFrac / stepsPerEdge;
-  return std::clamp(step, o.stepMin, std::stod(o.tstep));
-}
 
 } // namespace
 
@@ -274,7 +267,7 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
               steps += 2 *
                        (options_.windowBase + 2 * slew * 1e-9 +
                         options_.windowAtMaxLoad * load / maxLoad) /
-                       stepEstimate(options_, slew, rampFrac, options_.stepsPerEdge);
+                       largestStep(options_, slew * 1e-9 / rampFrac, options_.stepsPerEdge);
           job.cost = steps * static_cast<double>(netlist.devices().size());
         }
         job.expected = {"w",      "step",   "tries",    "tin1",     "tin2",
@@ -358,7 +351,7 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
         double steps = 0;
         for (double slew : h.slews)
           steps += 2 * (options_.windowBase + 2 * slew * 1e-9) /
-                   stepEstimate(options_, slew, rampFrac, options_.hiddenStepsPerEdge);
+                   largestStep(options_, slew * 1e-9 / rampFrac, options_.hiddenStepsPerEdge);
         job.cost = steps * static_cast<double>(netlist.devices().size());
       }
       job.expected = {"w", "step", "tries", "q_in_1", "q_in_2", "q_vpwr_1",
@@ -432,8 +425,8 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
         for (double cs : c.relatedSlews)
           for (double ds : c.constrainedSlews)
             steps += (options_.bisections + 1) * 4 * options_.windowBase /
-                     stepEstimate(options_, std::min(cs, ds), rampFrac,
-                                  options_.constraintStepsPerEdge);
+                     largestStep(options_, std::min(cs, ds) * 1e-9 / rampFrac,
+                                 options_.constraintStepsPerEdge);
         job.cost = steps * static_cast<double>(netlist.devices().size());
         job.expected = {setup ? "setup" : "hold", "resolution", "step", "short"};
         (rise ? c.jobRise : c.jobFall) = jobs.size();
@@ -451,16 +444,17 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
 }
 
 Cell Characteriser::assemble(const CellPlan &plan,
-                             const std::vector<spice::DeckResult> &results,
-                             CellFindings *findings) const {
+                             const std::vector<spice::DeckResult> &results) const {
   const Cell &ref = plan.reference;
   const std::string shortName = shortCellName(ref.name);
   const double vdd = options_.vdd;
   Cell cell;
   cell.name = ref.name;
   cell.footprint = ref.footprint;
-  // The placement boundary of the cell's layout (the kit's LEF).
-  cell.area = lefCellArea(kitLefPath(), ref.name);
+  if (!(plan.area > 0))
+    throw InternalError("CHR", 90, "cell " + shortName + ": planned without "
+                                   "its layout's area (CellPlan::area)");
+  cell.area = plan.area;
   cell.isIsolationCell = ref.isIsolationCell;
   cell.pgPins = ref.pgPins;
   cell.latch = ref.latch;
@@ -827,16 +821,11 @@ Cell Characteriser::assemble(const CellPlan &plan,
     p.capacitance = 0.5 * (r + f);
   }
 
-  std::vector<LeakageBreakdown> leakage =
-      assembleLeakage(plan.leakage, ref, vdd, results, cell);
+  assembleLeakage(plan.leakage, ref, vdd, results, cell);
 
   for (const auto &rp : ref.pins)
     cell.pins.push_back(pins[rp.name]);
   applyPinLimits(cell);
-  if (findings) {
-    findings->leakage = std::move(leakage);
-    findings->pulseWidths = std::move(widths);
-  }
   return cell;
 }
 

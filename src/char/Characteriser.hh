@@ -82,12 +82,9 @@ struct CellPlan {
   std::string nwellSupply;
   // The cell's decks are jobs [firstJob, endJob) of the list plan() filled.
   size_t firstJob = 0, endJob = 0;
-};
-
-// What assemble() found beside the Liberty cell, for reports and tests.
-struct CellFindings {
-  std::vector<LeakageBreakdown> leakage;
-  std::vector<PulseWidthResult> pulseWidths;
+  // µm², the placement boundary of the cell's layout (its LEF MACRO's SIZE),
+  // which planFlow reads once for every cell of a flow.
+  double area = 0;
 };
 
 class Characteriser {
@@ -99,8 +96,7 @@ public:
                 std::vector<spice::DeckJob> &jobs) const;
   // Builds the Liberty cell from the deck results (indexed like `jobs`).
   liberty::Cell assemble(const CellPlan &plan,
-                         const std::vector<spice::DeckResult> &results,
-                         CellFindings *findings = nullptr) const;
+                         const std::vector<spice::DeckResult> &results) const;
 
   const CharOptions &options() const { return options_; }
   const liberty::LibraryHeader &header() const { return header_; }

@@ -5,15 +5,11 @@
 #include "util/Message.hh"
 #include "util/Text.hh"
 
-#include <cstdio>
+#include <algorithm>
 
 namespace yaps::chr {
 
-std::string spiceNumber(double v) {
-  char buf[40];
-  std::snprintf(buf, sizeof buf, "%.9g", v);
-  return buf;
-}
+std::string spiceNumber(double v) { return formatNumber(v, 9); }
 
 std::string secondsList(const std::vector<double> &ns) {
   std::string out;
@@ -61,6 +57,10 @@ void addTransientValues(DeckValues &v, const CharOptions &options,
   v["step_min"] = spiceNumber(options.stepMin);
   v["steps_per_edge"] = spiceNumber(stepsPerEdge);
   v["retries"] = std::to_string(options.retries);
+}
+
+double largestStep(const CharOptions &options, double rampS, double stepsPerEdge) {
+  return std::clamp(rampS / stepsPerEdge, options.stepMin, std::stod(options.tstep));
 }
 
 void checkThresholds(const liberty::LibraryHeader &h) {

@@ -36,6 +36,10 @@ void addThresholdValues(DeckValues &v, const liberty::LibraryHeader &header);
 // stepsPerEdge, hiddenStepsPerEdge or constraintStepsPerEdge), retries.
 void addTransientValues(DeckValues &v, const CharOptions &options,
                         double stepsPerEdge);
+// The largest step a deck takes on an edge of full ramp `rampS` (s): the
+// rule the decks apply (ramp / stepsPerEdge within [stepMin, tstep]), for
+// the planners' cost estimates.
+double largestStep(const CharOptions &options, double rampS, double stepsPerEdge);
 // The decks measure an edge at one set of levels whichever way it moves, so
 // the header's rise and fall thresholds must agree; a UserError otherwise.
 void checkThresholds(const liberty::LibraryHeader &header);

@@ -68,8 +68,7 @@ planPulseWidths(const CharOptions &options, const liberty::LibraryHeader &header
         double steps = 0;
         for (double slew : p.slews) {
           double ramp = slew * 1e-9 / rampFrac;
-          double step = std::clamp(ramp / options.constraintStepsPerEdge,
-                                   options.stepMin, std::stod(options.tstep));
+          double step = largestStep(options, ramp, options.constraintStepsPerEdge);
           steps += (options.bisections + 2) * (12e-9 + 3 * ramp) / step;
         }
         job.cost = steps * static_cast<double>(netlist.devices().size());

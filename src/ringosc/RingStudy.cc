@@ -4,6 +4,7 @@
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
 #include "util/Process.hh"
+#include "util/TempDir.hh"
 
 #include <algorithm>
 #include <chrono>
@@ -411,8 +412,8 @@ void writeRingReport(const std::string &path, const RingStudy &study,
       dat << "\n";
     }
     std::filesystem::path png = std::filesystem::path(path).parent_path() / "ro_topm.png";
-    auto tmp = std::filesystem::temp_directory_path() / "yaps_ro_plot";
-    std::filesystem::create_directories(tmp);
+    ScopedTempDir plotDir("yaps-ro-plot");
+    const std::filesystem::path tmp = plotDir.path();
     spice::writeTextFileAtomic((tmp / "topm.dat").string(), dat.str());
     std::string gp =
         "set terminal png size 800,500\nset output '" +

@@ -26,7 +26,9 @@ namespace fs = std::filesystem;
 
 std::string anchorDir(const chr::FlowOptions& flow) {
   if (!flow.runner.cacheDir.empty()) return flow.runner.cacheDir + "/anchors";
-  return (fs::temp_directory_path() / "yaps-anchors").string();
+  if (!flow.workDir.empty()) return flow.workDir + "/anchors";
+  throw InternalError("SNS", 72, "no cache and no work folder for the anchors: "
+                                 "a Surrogate gives itself one (Surrogate::Surrogate)");
 }
 
 namespace {

@@ -7,6 +7,7 @@
 #include "sens/JointQuadratic.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
+#include "util/TempDir.hh"
 
 #include <algorithm>
 #include <chrono>
@@ -76,7 +77,11 @@ constexpr double kBoxVthMv = 50.0;
 
 Surrogate::Surrogate(std::vector<std::string> cells, chr::FlowOptions flow,
                      SurrogateOptions options)
-    : cells_(std::move(cells)), flow_(std::move(flow)), options_(options) {}
+    : cells_(std::move(cells)), flow_(std::move(flow)), options_(options) {
+  // Without a cache the anchors live for this run only, in a folder of its own.
+  if (flow_.runner.cacheDir.empty() && flow_.workDir.empty())
+    flow_.workDir = makeTempDir("yaps-anchors");
+}
 
 std::string Surrogate::indexPath() const {
   std::string stem = anchorStem("index", Condition{}, options_.steps, flow_);

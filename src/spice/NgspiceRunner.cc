@@ -5,6 +5,7 @@
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
 #include "util/Process.hh"
+#include "util/TempDir.hh"
 #include "util/Text.hh"
 
 #include <algorithm>
@@ -135,13 +136,8 @@ NgspiceRunner::NgspiceRunner(RunnerConfig config) : config_(std::move(config)) {
 
 std::string NgspiceRunner::simulate(const std::string &name,
                                     const std::string &text) const {
-  fs::path base = config_.workDir.empty()
-                      ? fs::temp_directory_path() / "yaps-ngspice"
-                      : fs::path(config_.workDir);
-  static std::atomic<unsigned long> counter{0};
-  fs::path dir = base / (std::to_string(::getpid()) + "-" +
-                         std::to_string(counter++));
-  fs::create_directories(dir);
+  // A fresh folder per deck (mkdtemp), under workDir when one is given.
+  const fs::path dir = makeTempDir("yaps-ngspice", config_.workDir);
   // One solver thread per ngspice: the pool runs one process per core, and
   // ngspice's default of two threads per process only contends for them.
   writeTextFileAtomic((dir / ".spiceinit").string(),

@@ -4,6 +4,7 @@
 #include "char/CellName.hh"
 #include "char/CellNetlist.hh"
 #include "char/LayoutExtractor.hh"
+#include "char/ModelFile.hh"
 #include "liberty/LibertyParser.hh"
 #include "liberty/LibertyReader.hh"
 #include "spice/DeckTemplate.hh"
@@ -287,16 +288,8 @@ VerifyModel readVerifyModel(const std::string &path) {
   m.header = liberty::readHeader(lib);
   m.condition = Condition{0, 0, m.header.nomTemperature};
   if (const liberty::Attribute *cond = lib.findAttribute("yaps_condition")) {
-    static const std::regex re(
-        R"(\s*dvthn=([-+0-9.eE]+)mV\s+dvthp=([-+0-9.eE]+)mV\s+temp=([-+0-9.eE]+)C(\s+vth=(\w+))?\s*)");
-    std::smatch mm;
-    const std::string text = cond->value();
-    if (!std::regex_match(text, mm, re))
-      throw UserError("VER", 43, path + ": yaps_condition '" + text +
-                                     "': expected \"dvthn=..mV dvthp=..mV temp=..C [vth=cc|model]\"");
-    m.condition = Condition{std::stod(mm[1]), std::stod(mm[2]), std::stod(mm[3])};
-    // Files without a vth= field predate calibration: delvto = request.
-    m.vth = mm[5].matched ? chr::parseVthDefinition(mm[5]) : chr::VthDefinition::Model;
+    m.condition = chr::parseYapsCondition(cond->value());
+    m.vth = chr::parseYapsVthDefinition(cond->value());
   }
   for (const auto &name : liberty::cellNames(lib))
     m.cells.push_back(liberty::readCell(lib, name));

@@ -6,6 +6,8 @@
 #include "char/Compare.hh"
 #include "util/Process.hh"
 
+#include "TestEnv.hh"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -25,13 +27,9 @@ protected:
   static void SetUpTestSuite() {
     if (!std::getenv("PDK_ROOT"))
       return;
-    dir_ = new fs::path(fs::temp_directory_path() / "yaps-ci-sample");
-    fs::remove_all(*dir_);
-    fs::create_directories(*dir_);
+    dir_ = new fs::path(makeTempDir("yaps-ci-sample"));
     chr::FlowOptions fo;
-    const char *cache = std::getenv("YAPS_CACHE");
-    fo.runner.cacheDir =
-        cache ? cache : (fs::temp_directory_path() / "yaps-ci-cache").string();
+    fo.runner.cacheDir = test::cacheDir();
     result_ = new chr::FlowResult(chr::characterise(kSample, fo));
     for (const auto &c : result_->cells) {
       std::string path = (*dir_ / chr::libertyFileName(
@@ -48,8 +46,8 @@ protected:
     result_ = nullptr;
   }
   void SetUp() override {
-    if (!result_)
-      GTEST_SKIP() << "PDK_ROOT is not set";
+    ASSERT_TRUE(result_) << "PDK_ROOT must point at the folder holding sky130A: "
+                            "the sample cells are characterised from the kit";
   }
   static const chr::CellResult &cell(const std::string &name) {
     for (const auto &c : result_->cells)

@@ -8,6 +8,8 @@
 
 #include "OwnDeck.hh"
 
+#include "TestEnv.hh"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -29,8 +31,7 @@ protected:
     chr::FlowOptions fo;
     fo.runner.jobs = 2;
     fo.runner.progress = false;
-    if (const char *cache = std::getenv("YAPS_CACHE"))
-      fo.runner.cacheDir = cache;
+    fo.runner.cacheDir = test::cacheDir();
     result_ = new chr::FlowResult(chr::characterise({kCell}, fo));
   }
   static void TearDownTestSuite() {

@@ -9,6 +9,7 @@
 #include "liberty/LibertyReader.hh"
 
 #include "OwnDeck.hh"
+#include "TestEnv.hh"
 
 #include <gtest/gtest.h>
 
@@ -30,8 +31,7 @@ struct Leakage {
 spice::RunnerConfig runnerConfig() {
   spice::RunnerConfig rc;
   rc.jobs = 2;
-  if (const char *cache = std::getenv("YAPS_CACHE"))
-    rc.cacheDir = cache;
+  rc.cacheDir = test::cacheDir();
   rc.progress = false;
   return rc;
 }
@@ -86,18 +86,13 @@ std::string ownDeck(const Leakage &l, const std::map<std::string, std::string> &
   return d;
 }
 
-void requireKit() {
-  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr)
-      << "PDK_ROOT must point at the folder holding sky130A: leakage tests run "
-         "the kit's netlists";
-}
 
 // lpflow_clkinvkapwr_8 with A high holds Y low: its 8 large pFET drains sit
 // reverse-biased against the nwell, whose current is most of the state's
 // leakage (0.0325 nW against KAPWR's 1e-4 nW). gmin ten times lower moves no
 // state: it is far below what the states leak.
 TEST(Leakage, ClkinvkapwrCountsTheNwellAndIgnoresGmin) {
-  requireKit();
+  YAPS_REQUIRE_KIT();
   chr::CharOptions o;
   Leakage l = leakageOf("lpflow_clkinvkapwr_8", o);
   const auto &a = state(l, "A");
@@ -134,7 +129,7 @@ TEST(Leakage, ClkinvkapwrCountsTheNwellAndIgnoresGmin) {
 // what a transient into the state reaches after 1 ms: the inner nodes that
 // pA currents charge have settled by then.
 TEST(Leakage, LatchHoldStatesEqualTheirSettledTransient) {
-  requireKit();
+  YAPS_REQUIRE_KIT();
   chr::CharOptions o;
   Leakage l = leakageOf("lpflow_inputisolatch_1", o);
   spice::NgspiceRunner runner(runnerConfig());
@@ -172,7 +167,7 @@ TEST(Leakage, LatchHoldStatesEqualTheirSettledTransient) {
 // Newton needs more than ngspice's default 100 iterations, and the gmin
 // stepping it falls back to ignores the nodesets and stored the other value.
 TEST(Leakage, LatchStoresEveryStateAtTheColdHighThresholdCorner) {
-  requireKit();
+  YAPS_REQUIRE_KIT();
   chr::CharOptions o;
   o.condition = Condition{50, 50, -40};
   Leakage l = leakageOf("lpflow_inputisolatch_1", o);

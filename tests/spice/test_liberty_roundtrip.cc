@@ -5,6 +5,7 @@
 #include "liberty/LibertyReader.hh"
 #include "liberty/LibertyWriter.hh"
 #include "util/Process.hh"
+#include "util/TempDir.hh"
 
 #include <gtest/gtest.h>
 
@@ -19,25 +20,14 @@ namespace {
 
 const std::string sourceDir = YAPS_SOURCE_DIR;
 
-// A fresh directory under the system temp dir, removed at the end unless
-// YAPS_KEEP_FILES is set.
+// A fresh folder of its own, removed at the end unless YAPS_KEEP_FILES is set.
 class TempDir {
 public:
-  TempDir() {
-    std::string pattern = (fs::temp_directory_path() / "yaps_lib_XXXXXX").string();
-    if (!::mkdtemp(pattern.data()))
-      throw std::runtime_error("mkdtemp failed");
-    path_ = pattern;
-  }
-  ~TempDir() {
-    std::error_code ec;
-    if (!std::getenv("YAPS_KEEP_FILES"))
-      fs::remove_all(path_, ec);
-  }
   const fs::path &path() const { return path_; }
 
 private:
-  fs::path path_;
+  yaps::ScopedTempDir dir_{"yaps_lib", std::getenv("YAPS_KEEP_FILES") != nullptr};
+  fs::path path_{dir_.path()};
 };
 
 // Writes lib.lib (OpenSTA) and yaps.lib (Yosys) with our writer and returns
@@ -76,8 +66,7 @@ bool onPath(const std::string &program) {
 } // namespace
 
 TEST(LibertyRoundTrip, OpenStaReadsWithoutWarnings) {
-  if (!onPath("sta"))
-    GTEST_SKIP() << "sta is not on PATH";
+  ASSERT_TRUE(onPath("sta")) << "OpenSTA's sta must be on PATH";
   TempDir dir;
   size_t cells = writeLibrary(dir.path());
   // OpenSTA takes the file from the environment, as sta/read_liberty.tcl says.
@@ -92,8 +81,7 @@ TEST(LibertyRoundTrip, OpenStaReadsWithoutWarnings) {
 }
 
 TEST(LibertyRoundTrip, YosysReadsWithoutWarnings) {
-  if (!onPath("yosys"))
-    GTEST_SKIP() << "yosys is not on PATH";
+  ASSERT_TRUE(onPath("yosys")) << "yosys must be on PATH";
   TempDir dir;
   size_t cells = writeLibrary(dir.path());
   yaps::ProcessResult r = yaps::runProcess(
@@ -107,8 +95,7 @@ TEST(LibertyRoundTrip, YosysReadsWithoutWarnings) {
 
 // A malformed file must fail in OpenSTA, so the first test is not vacuous.
 TEST(LibertyRoundTrip, OpenStaReportsBrokenLibrary) {
-  if (!onPath("sta"))
-    GTEST_SKIP() << "sta is not on PATH";
+  ASSERT_TRUE(onPath("sta")) << "OpenSTA's sta must be on PATH";
   TempDir dir;
   std::ofstream(dir.path() / "broken.lib")
       << "library(broken) {\n  cell(X) {\n    area : 1\n    pin(A) { direction : input; }\n";

@@ -4,6 +4,8 @@
 #include "spice/NgspiceRunner.hh"
 #include "util/Message.hh"
 
+#include "TestEnv.hh"
+
 #include <gtest/gtest.h>
 
 #include <filesystem>
@@ -12,7 +14,7 @@
 using namespace yaps;
 
 TEST(ModelSection, SectionTtWithAbsoluteIncludesThatExist) {
-  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  YAPS_REQUIRE_KIT();
   const std::string text = spice::modelSection("tt");
   std::istringstream in(text);
   std::string line;
@@ -33,7 +35,7 @@ TEST(ModelSection, SectionTtWithAbsoluteIncludesThatExist) {
 }
 
 TEST(ModelSection, UnknownSectionIsAnErrorNamingIt) {
-  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  YAPS_REQUIRE_KIT();
   try {
     spice::modelSection("no_such_corner");
     FAIL() << "no error";

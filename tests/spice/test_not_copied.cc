@@ -12,6 +12,8 @@
 #include "liberty/LibertyWriter.hh"
 #include "sens/EntryVector.hh"
 
+#include "TestEnv.hh"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -30,8 +32,7 @@ chr::FlowOptions flow(const std::string &reference) {
   fo.referenceLiberty = reference;
   fo.runner.jobs = 2;
   fo.runner.progress = false;
-  if (const char *cache = std::getenv("YAPS_CACHE"))
-    fo.runner.cacheDir = cache;
+  fo.runner.cacheDir = test::cacheDir();
   return fo;
 }
 
@@ -63,14 +64,13 @@ liberty::Cell tamper(liberty::Cell c) {
 }
 
 TEST(NotCopied, TamperedReferenceMovesNoValue) {
-  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must point at the kit";
+  YAPS_REQUIRE_KIT();
   liberty::Group lib = liberty::parseLibertyFile(chr::shippedLibertyPath());
   liberty::LibraryHeader header = liberty::readHeader(lib);
   liberty::Cell ref = liberty::readCell(lib, chr::fullCellName(kCell));
   liberty::Cell bad = tamper(ref);
-  char tmpl[] = "/tmp/yaps-not-copied-XXXXXX";
-  ASSERT_NE(::mkdtemp(tmpl), nullptr);
-  const std::string path = std::string(tmpl) + "/tampered.lib";
+  ScopedTempDir scratch("yaps-not-copied");
+  const std::string path = scratch.path() + "/tampered.lib";
   {
     std::ofstream out(path);
     liberty::WriteOptions wo;
@@ -98,7 +98,6 @@ TEST(NotCopied, TamperedReferenceMovesNoValue) {
   ASSERT_EQ(xt->timings.size(), 1u);
   EXPECT_EQ(xt->timings[0].timingSense, "positive_unate"); // a buffer, measured
   EXPECT_EQ(xt->timings[0].timingType, "combinational");
-  fs::remove_all(tmpl);
 }
 
 } // namespace

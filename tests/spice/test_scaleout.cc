@@ -5,6 +5,8 @@
 #include "spice/DeckTemplate.hh"
 #include "util/Process.hh"
 
+#include "TestEnv.hh"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -14,11 +16,9 @@ using namespace yaps;
 namespace fs = std::filesystem;
 
 TEST(ScaleOut, GnuParallelJobListMatchesInProcessPool) {
-  if (!std::getenv("PDK_ROOT"))
-    GTEST_SKIP() << "PDK_ROOT is not set";
-  fs::path dir = fs::temp_directory_path() / "yaps-scaleout-test";
-  fs::remove_all(dir);
-  fs::create_directories(dir);
+  YAPS_REQUIRE_KIT();
+  ScopedTempDir scratch("yaps-scaleout-test");
+  fs::path dir = scratch.path();
   spice::writeTextFileAtomic((dir / "cond.txt").string(), "# sweep\n10 -20 60\n");
   const std::string yaps = YAPS_BIN;
   ProcessResult plan = runProcess({yaps, "plan", "--cells", "lpflow_clkbufkapwr_2",

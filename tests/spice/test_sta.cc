@@ -7,13 +7,15 @@
 //   against the chain's transient, <= 10%.
 #include "char/CharFlow.hh"
 #include "char/GateDeck.hh"
-#include "char/ModelCheck.hh"
+#include "char/ModelFile.hh"
 #include "sens/Surrogate.hh"
 #include "spice/DeckTemplate.hh"
 #include "spice/MeasureParser.hh"
 #include "spice/NgspiceRunner.hh"
 #include "util/Process.hh"
 #include "util/Text.hh"
+
+#include "TestEnv.hh"
 
 #include <gtest/gtest.h>
 
@@ -86,8 +88,7 @@ ProcessResult runSta(const std::string &script, const std::map<std::string, std:
 class StaProof : public ::testing::Test {
 protected:
   void SetUp() override {
-    if (!std::getenv("PDK_ROOT"))
-      GTEST_SKIP() << "PDK_ROOT is not set";
+    YAPS_REQUIRE_KIT();
   }
 };
 
@@ -219,8 +220,7 @@ TEST_F(StaProof, ChainDelayAgreesWithNgspice) {
 TEST_F(StaProof, PredictedChainDelayAgreesWithNgspiceAtHeldOutPoint) {
   const std::vector<std::string> cells{"lpflow_clkbufkapwr_2"};
   chr::FlowOptions fo;
-  const char *cache = std::getenv("YAPS_CACHE");
-  fo.runner.cacheDir = cache ? cache : (fs::temp_directory_path() / "yaps-ci-cache").string();
+  fo.runner.cacheDir = test::cacheDir();
   fo.runner.jobs = 2;
   fo.runner.progress = false;
   useSurrogatePrecision(fo);

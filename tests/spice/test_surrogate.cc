@@ -8,6 +8,8 @@
 // same check for the right reason.
 #include "sens/Validate.hh"
 
+#include "TestEnv.hh"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -23,8 +25,7 @@ const std::vector<std::string> kCells{"lpflow_clkbufkapwr_2"};
 
 chr::FlowOptions flow() {
   chr::FlowOptions fo;
-  const char* cache = std::getenv("YAPS_CACHE");
-  fo.runner.cacheDir = cache ? cache : (fs::temp_directory_path() / "yaps-ci-cache").string();
+  fo.runner.cacheDir = test::cacheDir();
   fo.runner.jobs = 2;
   fo.runner.progress = false;
   useSurrogatePrecision(fo);
@@ -35,7 +36,7 @@ ValidateOptions validateOptions(const std::string& name) {
   ValidateOptions vo;
   vo.points = 3;
   vo.seed = 11;
-  vo.outDir = (fs::temp_directory_path() / "yaps-ci-surrogate").string();
+  vo.outDir = makeTempDir("yaps-ci-surrogate");
   vo.reportName = name;
   vo.plots = false;
   return vo;
@@ -47,7 +48,7 @@ ValidateOptions validateOptions(const std::string& name) {
 // flipped one, through an entry that a basis model (where kvt acts) served,
 // with errors far beyond the sound surrogate's.
 TEST(SurrogateSpice, KvtFaultCaughtBySameCheck) {
-  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  YAPS_REQUIRE_KIT();
   const chr::FlowOptions fo = flow();
   SurrogateOptions so;
   Surrogate sound(kCells, fo, so);
@@ -81,7 +82,7 @@ TEST(SurrogateSpice, KvtFaultCaughtBySameCheck) {
 // The bound: worst error <= 5% (or within the measured integration
 // noise of one direct run) at held-out points the fit never saw.
 TEST(SurrogateSpice, HeldOutPointsWithinFivePercent) {
-  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  YAPS_REQUIRE_KIT();
   const chr::FlowOptions fo = flow();
   SurrogateOptions so;
   Surrogate sound(kCells, fo, so);

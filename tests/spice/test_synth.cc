@@ -5,8 +5,10 @@
 // The libraries of the CI sample cells are written afresh (deck cache shared
 // with SampleChar); the other four cells' are the committed samples/ files.
 #include "char/CharFlow.hh"
-#include "char/ModelCheck.hh"
+#include "char/ModelFile.hh"
 #include "util/Process.hh"
+
+#include "TestEnv.hh"
 
 #include <gtest/gtest.h>
 
@@ -26,8 +28,8 @@ extern const std::string kSrc;
 const std::string kSrc = YAPS_SOURCE_DIR;
 
 fs::path workDir() {
-  fs::path d = fs::temp_directory_path() / "yaps-ci-proof";
-  fs::create_directories(d);
+  // One folder for the whole test process (the suite's tests share it).
+  static const fs::path d = makeTempDir("yaps-ci-proof");
   return d;
 }
 
@@ -36,9 +38,7 @@ std::vector<std::pair<std::string, std::string>> writtenLibraries() {
   static const std::vector<std::string> fresh = {
       "lpflow_clkbufkapwr_2", "lpflow_isobufsrc_4", "lpflow_inputiso1n_1"};
   chr::FlowOptions fo;
-  const char *cache = std::getenv("YAPS_CACHE");
-  fo.runner.cacheDir =
-      cache ? cache : (fs::temp_directory_path() / "yaps-ci-cache").string();
+  fo.runner.cacheDir = test::cacheDir();
   fo.runner.jobs = static_cast<int>(
       std::min(3u, std::max(1u, std::thread::hardware_concurrency())));
   chr::FlowResult r = chr::characterise(fresh, fo);
@@ -88,8 +88,7 @@ namespace {
 class Synth : public ::testing::Test {
 protected:
   void SetUp() override {
-    if (!std::getenv("PDK_ROOT"))
-      GTEST_SKIP() << "PDK_ROOT is not set";
+    YAPS_REQUIRE_KIT();
   }
 };
 

@@ -9,6 +9,8 @@
 
 #include "OwnDeck.hh"
 
+#include "TestEnv.hh"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -26,8 +28,7 @@ chr::FlowOptions flow() {
   chr::FlowOptions fo;
   fo.runner.jobs = 2;
   fo.runner.progress = false;
-  if (const char *cache = std::getenv("YAPS_CACHE"))
-    fo.runner.cacheDir = cache;
+  fo.runner.cacheDir = test::cacheDir();
   return fo;
 }
 
@@ -95,7 +96,7 @@ double worstRowError(const liberty::TimingArc &arc, const std::string &table,
 }
 
 TEST(TransientStep, SmallestSlewRowWithinTwoPercentOfQuarterPicosecond) {
-  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must point at the kit";
+  YAPS_REQUIRE_KIT();
   chr::FlowResult r = chr::characterise({kCell}, flow());
   const liberty::TimingArc &arc = r.cells.at(0).cell.findPin("Y")->timings.at(0);
   const auto &slews = arc.tables.at("rise_transition").index1;

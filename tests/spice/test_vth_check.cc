@@ -8,6 +8,8 @@
 // request, nfet less).
 #include "char/VthCheck.hh"
 
+#include "TestEnv.hh"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -22,8 +24,7 @@ namespace fs = std::filesystem;
 namespace {
 
 TEST(VthCheck, ConstantCurrentShiftMeetsTheRequestWithinOneMillivolt) {
-  if (!std::getenv("PDK_ROOT"))
-    GTEST_SKIP() << "PDK_ROOT is not set";
+  YAPS_REQUIRE_KIT();
   VthCheckOptions o;
   // Not in ascending order, and 25 C last: a deck that ignored its
   // temperature would show here as Vth not falling with T.
@@ -107,8 +108,7 @@ namespace {
 // bound on pfet_01v8_hvt by the mobility term: the calibration is what meets
 // it, and the check can tell.
 TEST(VthCheck, ModelDefinitionMissesTheConstantCurrentBound) {
-  if (!std::getenv("PDK_ROOT"))
-    GTEST_SKIP() << "PDK_ROOT is not set";
+  YAPS_REQUIRE_KIT();
   VthCheckOptions o;
   o.definition = VthDefinition::Model;
   o.kinds = {"sky130_fd_pr__pfet_01v8_hvt"};

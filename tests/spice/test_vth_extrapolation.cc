@@ -4,6 +4,8 @@
 // attribute. Runs the built `yaps` as a user would.
 #include "util/Process.hh"
 
+#include "TestEnv.hh"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -17,10 +19,9 @@ namespace fs = std::filesystem;
 namespace {
 
 TEST(VthExtrapolation, TemperatureOutsideTheModelRangeIsFlagged) {
-  if (!std::getenv("PDK_ROOT"))
-    GTEST_SKIP() << "PDK_ROOT is not set";
-  fs::path out = fs::temp_directory_path() / "yaps-vth-extrapolation";
-  fs::remove_all(out);
+  YAPS_REQUIRE_KIT();
+  ScopedTempDir scratch("yaps-vth-extrapolation");
+  fs::path out = scratch.path();
   // The binary reads $YAPS_CACHE itself when it is set.
   ProcessResult r = runProcess({YAPS_BIN, "char", "--cells", "lpflow_clkbufkapwr_2",
                                 "--temp", "150", "--jobs", "2", "--out",

@@ -5,6 +5,8 @@
 // leakage; a higher |Vthp| does the same for the pMOS that pulls X up.
 #include "char/CharFlow.hh"
 
+#include "TestEnv.hh"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -58,8 +60,7 @@ void expectFastSlewRowLonger(const liberty::Cell &base, const liberty::Cell &shi
 }
 
 TEST(VthSign, PositiveShiftsSlowTheirEdgeAndCutLeakage) {
-  if (!std::getenv("PDK_ROOT"))
-    GTEST_SKIP() << "PDK_ROOT is not set";
+  YAPS_REQUIRE_KIT();
   liberty::Cell base = characteriseAt(Condition{0, 0, 25});
   liberty::Cell n30 = characteriseAt(Condition{30, 0, 25});
   liberty::Cell p30 = characteriseAt(Condition{0, 30, 25});

@@ -2,7 +2,7 @@
 // The delvto calibration's inversion and its errors, on synthetic curves and
 // on a captured calibration deck result (no simulator).
 #include "char/DelvtoMap.hh"
-#include "char/ModelCheck.hh"
+#include "char/ModelFile.hh"
 #include "util/Message.hh"
 
 #include <gtest/gtest.h>

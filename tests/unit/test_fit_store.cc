@@ -2,6 +2,8 @@
 #include "sens/Anchor.hh"
 #include "sens/FitStore.hh"
 
+#include "util/TempDir.hh"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -39,9 +41,7 @@ CellAnchor syntheticAnchor() {
 }
 
 std::string tempFile(const std::string& name) {
-  fs::path d = fs::temp_directory_path() / ("yaps-fitstore-" + std::to_string(::getpid()));
-  fs::create_directories(d);
-  return (d / name).string();
+  return (fs::path(makeTempDir("yaps-fitstore")) / name).string();
 }
 
 } // namespace

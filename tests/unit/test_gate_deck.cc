@@ -4,6 +4,8 @@
 #include "char/GateDeck.hh"
 #include "util/Message.hh"
 
+#include "TestEnv.hh"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -44,7 +46,7 @@ TEST(GateDeck, ReadsPortsAndInstances) {
 }
 
 TEST(GateDeck, CarriesTheConditionOnEveryInstance) {
-  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  YAPS_REQUIRE_KIT();
   chr::GateNetlist g = chr::parseGateVerilog(chainText());
   chr::GateDeckOptions o;
   o.condition = Condition{20, -10, 108};

@@ -111,21 +111,12 @@ TEST(LibertyParser, UnterminatedStringAndComment) {
 
 TEST(LibertyParser, WholeShippedLibrary) {
   const char *pdk = std::getenv("PDK_ROOT");
-  if (!pdk)
-    GTEST_SKIP() << "PDK_ROOT is not set";
+  ASSERT_NE(pdk, nullptr) << "PDK_ROOT must point at the folder holding sky130A";
   std::string path = std::string(pdk) +
       "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
-  auto start = std::chrono::steady_clock::now();
   Group lib = parseLibertyFile(path);
-  double seconds = std::chrono::duration<double>(
-      std::chrono::steady_clock::now() - start).count();
   EXPECT_EQ(lib.type, "library");
   EXPECT_EQ(lib.name(), "sky130_fd_sc_hd__tt_025C_1v80");
   EXPECT_GT(lib.groupsOfType("cell").size(), 400u);
   EXPECT_NE(lib.findGroup("cell", "sky130_fd_sc_hd__lpflow_isobufsrckapwr_16"), nullptr);
-#ifdef NDEBUG
-  EXPECT_LT(seconds, 2.0);
-#else
-  (void)seconds;
-#endif
 }

@@ -24,8 +24,8 @@ protected:
   }
   static void TearDownTestSuite() { lib_.reset(); }
   void SetUp() override {
-    if (!lib_)
-      GTEST_SKIP() << "PDK_ROOT is not set";
+    ASSERT_TRUE(lib_) << "PDK_ROOT must point at the folder holding sky130A: "
+                         "these tests read the kit's shipped Liberty";
   }
   static std::unique_ptr<Group> lib_;
 };

@@ -212,10 +212,8 @@ void expectTablesEqual(const Table &a, const Table &b, const std::string &what) 
 // Set YAPS_UPDATE_GOLDEN=1 to rewrite the golden file after a deliberate change.
 TEST(LibertyWriter, Golden) {
   std::string text = writeToString();
-  if (std::getenv("YAPS_UPDATE_GOLDEN")) {
-    std::ofstream(goldenPath) << text;
-    GTEST_SKIP() << "golden file rewritten";
-  }
+  if (std::getenv("YAPS_UPDATE_GOLDEN"))
+    std::ofstream(goldenPath) << text; // then compared like any run
   std::ifstream in(goldenPath);
   ASSERT_TRUE(in) << goldenPath;
   std::stringstream golden;

@@ -5,6 +5,8 @@
 #include "spice/Sha256.hh"
 #include "util/Message.hh"
 
+#include "util/TempDir.hh"
+
 #include <gtest/gtest.h>
 
 #include <filesystem>
@@ -87,9 +89,8 @@ TEST(MeasureParser, MissingEndIsAnError) {
 }
 
 TEST(DeckCache, RoundTripAndCorruptionDetected) {
-  auto dir = std::filesystem::temp_directory_path() / "yaps-cache-test";
-  std::filesystem::remove_all(dir);
-  DeckCache cache(dir.string());
+  ScopedTempDir dir("yaps-cache-test");
+  DeckCache cache(dir.path());
   std::string key = DeckCache::key("deck text", "ngspice-45");
   EXPECT_NE(key, DeckCache::key("deck text", "ngspice-44"));
   EXPECT_NE(key, DeckCache::key("deck text ", "ngspice-45"));
@@ -108,5 +109,4 @@ TEST(DeckCache, RoundTripAndCorruptionDetected) {
   text[14] = '7';
   std::ofstream(path, std::ios::trunc) << text;
   EXPECT_FALSE(cache.load(key));
-  std::filesystem::remove_all(dir);
 }

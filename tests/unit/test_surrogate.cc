@@ -7,6 +7,8 @@
 #include "sens/Validate.hh"
 #include "util/Message.hh"
 
+#include "util/TempDir.hh"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -126,9 +128,7 @@ void storeAnchor(const chr::FlowOptions& flow, const Condition& base, const Anch
 
 struct SurrogateFixture : ::testing::Test {
   void SetUp() override {
-    dir = fs::temp_directory_path() /
-          ("yaps-sur-" + std::string(::testing::UnitTest::GetInstance()->current_test_info()->name()));
-    fs::remove_all(dir);
+    dir = makeTempDir("yaps-sur");
     flow.runner.cacheDir = dir.string();
     so.allowBuild = false;
   }
@@ -248,13 +248,13 @@ TEST_F(SurrogateFixture, CapacityReachedPredictsFromNearest) {
 }
 
 TEST(SurrogateFaults, UnknownKeyIsUserError) {
-  fs::path f = fs::temp_directory_path() / "yaps-sur-bad.cfg";
+  fs::path f = fs::path(makeTempDir("yaps-sur-bad")) / "bad.cfg";
   {
     std::ofstream(f) << "kvt_sgn = -1\n";
   }
   SurrogateOptions so;
   EXPECT_THROW(readSurrogateFaults(f.string(), so), UserError);
-  fs::remove(f);
+  fs::remove_all(f.parent_path());
 }
 
 TEST(SurrogateValidate, HeldOutPointsInRangeAndOffAnchors) {
