@@ -277,7 +277,7 @@ int runVerify(CLI::App &cmd, const CommonArgs &a) {
     text += "\n" + std::to_string(entries) + " entries, " + std::to_string(decks) +
             " reference decks (" + std::to_string(cached) + " cached), --entries " +
             std::to_string(o.entries) + " --seed " + std::to_string(o.seed) + ": " +
-            (pass ? "PASS" : "FAIL") + "\n\n" + table;
+            (pass ? "PASS" : "FAIL") + "\n\n" + verify::formatVerifyMatrix(results, o.noise);
     spice::writeTextFileAtomic(a.report, text);
     std::cout << "wrote " << a.report << "\n";
   }

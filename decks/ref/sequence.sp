@@ -2,9 +2,11 @@
 * Part of `yaps verify`'s independent path (src/verify/): it shares no deck,
 * planning or measuring code with the characteriser. Every input starts at a
 * level; then each event (an edge of one input, or a wait) opens a window of
-* its own. No step limit: ngspice's own truncation-error control at
-* reltol 1e-6 and trtol 0.3 sets every step (src/verify/Reference.hh states
-* the noise this leaves, measured against a run at reltol 1e-7, trtol 0.1).
+* its own. ngspice's own truncation-error control at reltol 1e-6 and trtol 1
+* sets every step, within a limit of 1 us that only keeps its smallest step
+* (1e-11 of the limit) fine after a long hold (src/verify/Reference.hh
+* states the noise this leaves, measured against a run at reltol 1e-7,
+* trtol 0.1).
 {{models}}
 {{cell_subckt}}
 .temp {{temp}}

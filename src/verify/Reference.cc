@@ -304,8 +304,8 @@ class CellVerifier {
 public:
   CellVerifier(const VerifyModel &model, const Cell &cell, const VerifyOptions &o,
                const chr::CellNetlist &netlist, const std::string &delvto,
-               const std::string &spiceOptions)
-      : model_(model), h_(model.header), cell_(cell), o_(o), units_(model.header),
+               const std::string &spiceOptions, bool noisePass)
+      : noisePass_(noisePass), model_(model), h_(model.header), cell_(cell), o_(o), units_(model.header),
         logic_(cell), net_(netlist), short_(chr::shortCellName(cell.name)) {
     frame_.cell = netlist.name();
     frame_.subckt = netlist.subcktText();
@@ -381,6 +381,7 @@ public:
   }
 
 private:
+  bool noisePass_;
   const VerifyModel &model_;
   const LibraryHeader &h_;
   const Cell &cell_;
@@ -957,7 +958,8 @@ private:
         SeqPlan sp;
         sp.kind = SeqPlan::Leakage;
         sp.tb = seq.bench();
-        sp.tb.options = frame_.options + " " + o_.leakageOptions;
+        sp.tb.options = noisePass_ ? o_.options + " " + o_.noiseLeakageOptions
+                                   : frame_.options + " " + o_.leakageOptions;
         sp.edges = seq.edges();
         sp.group = g;
         seqs_.push_back(std::move(sp));
@@ -1426,6 +1428,12 @@ public:
 VerifyResult verifyModel(const VerifyModel &model, const VerifyOptions &options) {
   VerifyResult result;
   result.path = model.path;
+  {
+    char buf[120];
+    std::snprintf(buf, sizeof buf, "dVthn %+g mV, dVthp %+g mV, %g C", model.condition.dVthnMv,
+                  model.condition.dVthpMv, model.condition.tempC);
+    result.condition = buf;
+  }
   spice::NgspiceRunner runner(options.runner);
 
   // The circuit under test: the cell's netlist as the flow loads it, and the
@@ -1459,7 +1467,8 @@ VerifyResult verifyModel(const VerifyModel &model, const VerifyOptions &options)
     for (size_t i = 0; i < model.cells.size(); ++i) {
       vs.push_back(std::make_unique<CellVerifier>(
           model, model.cells[i], options, nets[i],
-          nets[i].delvtoLines("xdut", c, delvto), spiceOptions));
+          nets[i].delvtoLines("xdut", c, delvto), spiceOptions,
+          spiceOptions != options.options));
       vs.back()->plan(jobs, byText);
     }
     info("VER", 65, model.path + ": " + std::to_string(jobs.size()) + " reference decks");
@@ -1538,6 +1547,94 @@ std::string formatVerify(const std::vector<VerifyResult> &results, bool withNois
     for (const auto *e : failures)
       s += "- " + e->cell + " " + e->type + " " + e->where + ": model " + num(e->model) +
            " reference " + num(e->reference) + " (error " + num(e->error, 3) + ")\n";
+  }
+  return s;
+}
+
+} // namespace yaps::verify
+
+namespace yaps::verify {
+
+std::string formatVerifyMatrix(const std::vector<VerifyResult> &results, bool withNoise) {
+  std::vector<std::string> conditions, cells, types;
+  auto addUnique = [](std::vector<std::string> &v, const std::string &x) {
+    if (std::find(v.begin(), v.end(), x) == v.end())
+      v.push_back(x);
+  };
+  struct Cellv {
+    size_t n = 0, failed = 0;
+    double worst = 0;
+  };
+  std::map<std::tuple<std::string, std::string, std::string>, Cellv> m;
+  std::map<std::string, EntryKind> kindOf;
+  std::map<std::string, double> noiseOf;
+  std::vector<const VerifiedEntry *> failures;
+  for (const auto &r : results) {
+    addUnique(conditions, r.condition);
+    for (const auto &e : r.entries) {
+      addUnique(cells, e.cell);
+      addUnique(types, e.type);
+      kindOf[e.type] = e.kind;
+      Cellv &c = m[{r.condition, e.type, e.cell}];
+      ++c.n;
+      c.worst = std::max(c.worst, e.error);
+      noiseOf[e.type] = std::max(noiseOf[e.type], e.noise);
+      if (!e.pass) {
+        ++c.failed;
+        failures.push_back(&e);
+      }
+    }
+  }
+  std::sort(cells.begin(), cells.end());
+  std::sort(types.begin(), types.end());
+  auto shown = [](const EntryBound &b, double e) {
+    return b.relative > 0 ? num(100 * e, 2) + "%" : num(e * b.floor, 2) + " " + b.unit;
+  };
+  std::string s;
+  for (const auto &cond : conditions) {
+    s += "### " + cond + "\n\n| entry type | bound |";
+    for (const auto &c : cells)
+      s += " " + c.substr(c.find('_') + 1) + " |";
+    s += "\n|---|---|";
+    for (size_t i = 0; i < cells.size(); ++i)
+      s += "---|";
+    s += "\n";
+    for (const auto &t : types) {
+      const EntryBound &b = boundOf(kindOf[t]);
+      std::string bound = b.relative > 0 ? num(100 * b.relative, 3) + "%" : "";
+      if (b.floor > 0)
+        bound += (bound.empty() ? "" : " or ") + num(b.floor, 3) + " " + b.unit;
+      s += "| " + t + " | " + bound + " |";
+      for (const auto &c : cells) {
+        auto it = m.find({cond, t, c});
+        if (it == m.end()) {
+          s += " |";
+          continue;
+        }
+        s += " " + shown(b, it->second.worst) + " (" + std::to_string(it->second.n) + ")" +
+             (it->second.failed ? " **FAIL**" : "") + " |";
+      }
+      s += "\n";
+    }
+    s += "\n";
+  }
+  if (withNoise) {
+    s += "Reference noise: the largest |reference - reference at reltol 1e-7, trtol 0.1| per "
+         "entry type, in the entry's unit.\n\n| entry type | noise |\n|---|---|\n";
+    for (const auto &t : types)
+      s += "| " + t + " | " + num(noiseOf[t], 3) + " " + boundOf(kindOf[t]).unit + " |\n";
+    s += "\n";
+  }
+  s += "Bounds (src/verify/VerifyBounds.cc): an entry passes when |model - reference| <= "
+       "max(relative x |reference|, floor); its error is |model - reference| / max(|reference|, "
+       "floor / relative).\n\n";
+  for (const auto &b : allBounds())
+    s += "- " + std::string(b.name) + ": " + b.reason + "\n";
+  if (!failures.empty()) {
+    s += "\nFailures:\n\n";
+    for (const auto *e : failures)
+      s += "- " + e->cell + " " + e->type + " " + e->where + ": model " + num(e->model) +
+           " reference " + num(e->reference) + "\n";
   }
   return s;
 }

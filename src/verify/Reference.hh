@@ -49,8 +49,13 @@ struct VerifyOptions {
   // 1.8 pA across every junction at 1.8 V and its abstol (1 pA) is the size
   // of the smallest states' current.
   std::string leakageOptions = "gmin=1e-18 abstol=1e-15";
-  // The finer controls of the noise study (--noise).
+  // The finer controls of the noise study (--noise). Its leakage benches
+  // keep the transient's tolerances (their value is a settled state's) and
+  // take a tenfold smaller gmin instead: at reltol 1e-7 with abstol 1e-15
+  // the write's edges stop short (timestep too small), and abstol 1e-16
+  // fails the initial point.
   std::string noiseOptions = "method=gear reltol=1e-7 trtol=0.1";
+  std::string noiseLeakageOptions = "gmin=1e-19 abstol=1e-15";
   bool noise = false;
   int bisections = 16;
   // A latch's written state is held this long before it is measured: the
@@ -73,6 +78,7 @@ struct VerifiedEntry {
 
 struct VerifyResult {
   std::string path;
+  std::string condition; // dVthn +25 mV, dVthp -15 mV, 70 C
   std::vector<VerifiedEntry> entries;
   size_t decks = 0, decksCached = 0;
   bool pass() const;
@@ -100,6 +106,10 @@ VerifyResult verifyFile(const std::string &path, const VerifyOptions &options);
 // The summary table (entry type x cell: entries, worst, median, bound,
 // verdict) and the failures, Markdown.
 std::string formatVerify(const std::vector<VerifyResult> &results, bool withNoise);
+// The report's form: per condition one matrix, entry types down and cells
+// across, each cell "worst error (entries)" and FAIL where one fails; then
+// the bounds with their reasons and the failures.
+std::string formatVerifyMatrix(const std::vector<VerifyResult> &results, bool withNoise);
 
 // The sampled entries of an n x m table: its four corners, its centre and
 // `random` more (distinct where the table has room), drawn with `seed` and

@@ -214,7 +214,10 @@ spice::DeckJob sequenceDeck(const BenchFrame &f, const Testbench &tb) {
   v["load"] = "cload " + nodeOf(tb.out) + " 0 " + num(std::max(tb.loadF, 1e-21));
   v["tstep"] = "1e-12";
   v["tstop"] = num(tstop);
-  v["tmax"] = num(tstop);
+  // ngspice's smallest step is 1e-11 of the step limit: with no limit on a
+  // 1 ms hold it is 10 fs, too coarse for the edges that follow (timestep
+  // too small); 1 us puts it at 0.01 fs and costs a thousand steps a ms.
+  v["tmax"] = num(std::min(tstop, 1e-6));
   v["measures"] = meas;
   v["prints"] = prints;
   spice::DeckJob job;

@@ -11,13 +11,15 @@ namespace yaps::verify {
 const std::vector<EntryBound> &allBounds() {
   static const std::vector<EntryBound> bounds{
       {EntryKind::Timing, "timing", 0.05, 0.0005, "ns",
-       "issue 15: 5%. Floor 0.5 ps: the characteriser's own step error on the fastest edges (0.76% of "
-       "a 20 ps transition against a 0.25 ps run, docs/transient.md) plus the reference's noise "
-       "(reports/verify.md, re-run at reltol 1e-7, trtol 0.1)"},
+       "issue 15: 5%. Floor 0.5 ps (it acts below 10 ps): the characteriser's step error on the "
+       "fastest edges (0.76% of a 20 ps transition against a 0.25 ps run, 0.15 ps, docs/transient.md) "
+       "plus the reference's, at most 0.2 ps on delays against reltol 1e-7, trtol 0.1 "
+       "(reports/verify.md; 0.93 ps on a ns-long transition)"},
       {EntryKind::Power, "power", 0.10, 0.0006, "pJ",
-       "issue 15: 10%. Floor 0.6 fJ: the characteriser's measured run noise on energies (0.494 fJ, "
-       "kEnergyFloorPj) plus the reference's (reports/verify.md); near the zero crossing of fall_power "
-       "a relative bound is meaningless"},
+       "issue 15: 10%. Floor 0.6 fJ (it acts below 6 fJ, where fall_power crosses zero): the "
+       "characteriser's measured run noise on energies (0.494 fJ, kEnergyFloorPj) plus the "
+       "reference's on hidden power, at most 0.07 fJ against reltol 1e-7, trtol 0.1 "
+       "(reports/verify.md; 1.2 fJ on a 0.4 pJ arc entry)"},
       {EntryKind::Capacitance, "capacitance", 0.10, 0, "pF", "issue 15: 10%"},
       {EntryKind::Leakage, "leakage", 0.15, 0, "nW",
        "issue 15: 15%. The reference reads a 1 ms transient into the state (a different analysis "

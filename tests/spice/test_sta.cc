@@ -8,6 +8,7 @@
 #include "char/CharFlow.hh"
 #include "char/GateDeck.hh"
 #include "char/ModelFile.hh"
+#include "verify/Reference.hh"
 #include "sens/Surrogate.hh"
 #include "spice/DeckTemplate.hh"
 #include "spice/MeasureParser.hh"
@@ -236,6 +237,15 @@ TEST_F(StaProof, PredictedChainDelayAgreesWithNgspiceAtHeldOutPoint) {
       proof::kSrc + "/tests/cases/designs/chain_kapwr.sdc", target, false, "predicted_chain");
   EXPECT_LE(std::fabs(eRise), 0.10);
   EXPECT_LE(std::fabs(eFall), 0.10);
+  // The predicted Liberty against the independent reference at that point,
+  // every entry type (docs/verify.md).
+  verify::VerifyOptions vo;
+  vo.runner.cacheDir = test::cacheDir();
+  vo.runner.progress = false;
+  verify::VerifyResult v = verify::verifyFile(r.files[0], vo);
+  std::cout << verify::formatVerify({v}, false);
+  EXPECT_TRUE(v.pass());
+  EXPECT_GT(v.entries.size(), 50u);
 }
 
 } // namespace

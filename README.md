@@ -25,7 +25,7 @@ build/yaps char --cells all --dvthn 20 --dvthp -10 --temp 85 --out out   # direc
 build/yaps compare --cells all --report reports/vs_shipped.md            # nominal run against the kit's shipped tables
 build/yaps predict --cells all --dvthn 20 --dvthp -10 --temp 85 --out p  # sensitivity surrogate (builds its 3 anchors once)
 build/yaps validate --cells lpflow_clkbufkapwr_2 --points 8 --seed 1     # surrogate against direct runs at held-out points
-build/yaps check --model samples/lpflow_clkbufkapwr_2__n+0mV_p+0mV_25C.lib   # play a model back against direct runs
+build/yaps verify --lib samples/lpflow_clkbufkapwr_2__n+0mV_p+0mV_25C.lib --report v.md  # independent SPICE reference, every entry type
 build/yaps vth-check --out reports/vth_check.md                          # prove the threshold shift with V_GS sweeps
 build/yaps ro-report --out reports/ro.md                                 # phase 2: ring oscillators, inverse problem (84 min, 3 workers, busy 8-core host)
 build/yaps plan --cells all --conditions conds.txt --out plan            # job list for GNU parallel / Slurm (then collect)
@@ -83,6 +83,22 @@ polynomial over the 33 runs (docs/sensitivity.md) serves timing and power; leaka
 `yaps validate` draws held-out points and compares every entry with a direct run there; an entry passes within
 5% or within the measured noise of one run. Study options: `--steps`, `--no-mixed`, `--lattice-temp`,
 `--model`, `--no-joint-cubic`, `--joint-leakage`, `--noise-study`, `--step-study`.
+
+### Independent reference (`yaps verify`)
+
+`yaps verify --lib FILE [--lib FILE ...] [--entries N --seed S] [--report FILE] [--noise]` reads a Liberty file
+alone (cells, pins, functions, the latch, `when`, `related_pg_pin`, indices, the header's thresholds, derate and
+`voltage_map`, the condition in `yaps_condition`), samples every table (its corners, centre and N random
+entries, fixed seed), builds its own testbench per entry from `decks/ref/` and runs the kit's netlist in ngspice
+through the same runner and cache. It shares no planning or measuring code with the characteriser: only the
+circuit under test (the netlist as loaded, the condition's delvto). Entry types: delays, transitions, rise and
+fall power per `related_pg_pin`, hidden power per `when` (held and switching states), leakage per `when` and
+`cell_leakage_power`, the three capacitances, setup and hold, `min_pulse_width`, `timing_sense` and
+`timing_type`, `max_capacitance` and `max_transition`, the `function` (DC truth table) and the `latch` group.
+Bounds: timing 5%, power 10%, capacitance 10%, leakage 15%, constraints 10% or 2 ps (src/verify/VerifyBounds.cc,
+each with its reason). Exit 0 only when every entry is inside its bound. Method and controls: docs/verify.md;
+figures: reports/verify.md (all seven samples and all seven cells at +25 mV, −15 mV, 70 °C: every entry inside).
+It replaces `yaps check`, which compared a model with a second run of the same characteriser.
 
 ### Scale-out
 

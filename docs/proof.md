@@ -3,27 +3,16 @@
 How CI proves a landing (issue 5). Every figure comes from our own ngspice runs;
 `reports/ci_summary.md` holds the last full run's numbers.
 
-## Model checker: `yaps check`
+## Model checker: `yaps verify`
 
 ```sh
-build/yaps check --model samples/lpflow_isobufsrc_4__n+0mV_p+0mV_25C.lib [--netlist CELL=FILE] [--tolerance 0.05]
+build/yaps verify --lib samples/lpflow_isobufsrc_4__n+0mV_p+0mV_25C.lib [--netlist CELL=FILE] [--entries N --seed S]
 ```
 
-Reads a Liberty file Yaps wrote (its cells and its `yaps_condition`), characterises those cells directly
-at that condition (the deck cache makes an unchanged run free) and compares entry by entry
-(`src/char/ModelCheck.*`):
-
-- every timing arc, paired by (related_pin, timing_type, when): `timing_sense` and every table
-  (grid indices in the direct library's units, then values);
-- every `internal_power` group, paired by (related_pin, related_pg_pin, when): a group present on one side only
-  is named as a failure, and its energies are compared with zero on the other side;
-- pin capacitances (converted through `capacitive_load_unit`), `max_capacitance`, `max_transition`, the cell's
-  `area`, leakage per `when` and `cell_leakage_power`; the library's time, voltage and leakage units.
-
-Error = |model − direct| / max(|direct|, floor), floor 0 for timing and capacitance, 0.494 fJ for energies
-(`kEnergyFloorPj`, Compare.hh). Worst error per table ≤ tolerance (5%). Each failure prints
-`[ERROR CHK-0010] <cell> arc <arc> table <table>: worst error ..% > 5.0% at entry [i,j] (index_1 .., index_2 ..) model .. direct ..`.
-Exit code 3 on failure.
+An independent SPICE reference for every entry type of a Liberty file (docs/verify.md): its own testbenches
+(`decks/ref/`), its own measures and energy accounting (`src/verify/`), compared entry by entry within the
+bounds of `src/verify/VerifyBounds.cc`. It replaced `yaps check`, which characterised the cells again with the
+same planner and decks and so agreed with any model those shared parts got wrong. Exit code 3 on failure.
 
 ## Planted faults (tests/cases/faults/, written by make_faults.py)
 
@@ -34,7 +23,7 @@ Exit code 3 on failure.
 | `isobufsrc_4_wrong_sense.lib` | SLEEP->X positive_unate | SLEEP->X timing_sense, entry [0]: model positive_unate, direct negative_unate |
 | `clkbufkapwr_2_energy_on_vpwr.lib` | A->X group related_pg_pin KAPWR → VPWR | both groups named; KAPWR rise_power 100% at [0,0] (model 0, direct 0.00961 pJ); VPWR rise_power at [6,6] model 0.4673 pJ, direct 0 |
 | `inputiso1n_1_pullup_2L.spice` | X7 (output pull-up) l 0.15 → 0.30 µm | A->X cell_rise 49% at [0,6] (model 1.290, direct 2.537 ns), and 11 more tables |
-| `isobufsrc_4_pulldown_2L.spice` (earlier) | output pull-down l doubled | X A cell_fall (tests/spice/test_fault_pulldown.cc) |
+| `isobufsrc_4_pulldown_2L.spice` | output pull-down l doubled | a model characterised from it fails `yaps verify` against the kit's netlist on A->X cell_fall (Verify.DoubledPullDownLengthOfIsobufsrc4IsCaught) |
 
 The timing-sense fault is caught on a categorical entry: the direct run measures the output's direction on each
 input edge (decks/arc.sp finds the crossings whichever way the output moves) and writes the sense it saw,
@@ -86,5 +75,5 @@ clkinvkapwr_8. The script fails if a generic Yosys cell remains.
   (sum of cell delays) against the 50%-to-50% delay of the chain's transient, ≤ 10% for both edges.
   The gate-level decks come from `src/char/GateDeck` (structural Verilog to the kit's subckts, at a condition).
 
-Tests: `tests/spice/test_faults.cc` (ModelCheck.*), `test_synth.cc` (Synth.*), `test_sta.cc` (StaProof.*),
+Tests: `tests/spice/test_verify.cc` (Verify.*: the faults above and the mutations of docs/verify.md), `test_synth.cc` (Synth.*), `test_sta.cc` (StaProof.*),
 `test_surrogate.cc` (SurrogateSpice.*).

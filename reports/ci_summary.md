@@ -3,16 +3,24 @@
 Figures of the proof harness on the development machine (8-core host); the time at the end is a clean clone's
 whole `bash .ci/run` on 2 cores with a fresh cache.
 
-## Model checker (`yaps check`, 5% worst error per arc table, 0.494 fJ energy floor)
+## Independent reference (`yaps verify`, issue 15; docs/verify.md, reports/verify.md)
 
-| model | verdict | caught by |
+| check | figure | bound |
 |---|---|---|
-| samples/ clkbufkapwr_2, clkinvkapwr_8, inputiso0p_1, inputiso1n_1, isobufsrc_4 | pass, worst 0.00% | — |
-| inputiso1n_1 rise/fall swapped | fail | A->X cell_rise [6,0] 285% (model 0.5873, direct 0.1524 ns) |
-| isobufsrc_4 capacitance in fF | fail | pin A capacitance 99900% (2.0566 vs 0.0020566 pF) |
-| isobufsrc_4 wrong sense | fail | SLEEP->X timing_sense: positive_unate vs negative_unate, the direct run's own measured direction (until issue 14 it copied the kit's) |
-| clkbufkapwr_2 energy on VPWR | fail | KAPWR group missing, rise_power [0,0] 100%; VPWR group [6,6] 0.4673 pJ vs 0 |
-| inputiso1n_1 pull-up length 2x (netlist) | fail | A->X cell_rise 49%, rise_transition 46%, X max_capacitance 85% (now measured from the transitions) |
+| samples of lpflow_isobufsrckapwr_16, lpflow_isobufsrc_4, lpflow_inputisolatch_1 (nominal), every entry type | pass; worst: timing 0.65%, power 2.8% (the latch's hidden rise_power), constraints 4.7%, leakage 0.06% | docs/verify.md |
+| the same three cells characterised in the test at +25 mV, −15 mV, 70 °C | pass (all seven in reports/verify.md: worst fall_constraint 7.6%) | same |
+| a table ×2 (isobufsrc_4 A->X cell_fall) | fails only there, every sampled entry at 100% | 5% |
+| cell_rise ↔ cell_fall (A->X) | fails only there, up to 213% | 5% |
+| rise_power ↔ fall_power (X/A) | fails only there, up to 390% | 10% |
+| timing_sense flipped (SLEEP->X) | code +1 against the measured −1 | exact |
+| VPWR ↔ KAPWR groups (isobufsrckapwr_16) | fails only on power entries, up to 118% | 10% |
+| capacitance ×1000 (pin A) | 99 900% | 10% |
+| max_capacitance at the smallest load | fails only max_capacitance and max_transition | 5% |
+| setup ↔ hold (latch D) | fails only rise/fall_constraint | 10% or 2 ps |
+| a leakage value moved to another state | fails only leakage_power | 15% |
+| fixtures: rise/fall swapped, pF as fF, wrong sense, KAPWR energy on VPWR | each fails only on the entry it edits | as above |
+| a model written from isobufsrc_4 with its pull-down twice as long, against the kit's netlist | A->X cell_fall fails | 5% |
+| the surrogate's Liberty predicted for clkbufkapwr_2 at (+37.5 mV, −41.5 mV, 108 °C) | pass (StaProof.PredictedChain) | docs/verify.md |
 
 ## Issue 14: independent decks in the tests (each written in the test, apart from the planner)
 
