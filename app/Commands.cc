@@ -278,8 +278,13 @@ int runVerify(CLI::App &cmd, const CommonArgs &a) {
             " reference decks (" + std::to_string(cached) + " cached), --entries " +
             std::to_string(o.entries) + " --seed " + std::to_string(o.seed) + ": " +
             (pass ? "PASS" : "FAIL") + "\n\n" + verify::formatVerifyMatrix(results, o.noise);
+    // The plot beside the report: verify.md -> verify.png.
+    std::filesystem::path png = a.report;
+    png.replace_extension(".png");
+    verify::writeVerifyPlot(results, png.string());
+    text += "\n![error against bound per entry kind](" + png.filename().string() + ")\n";
     spice::writeTextFileAtomic(a.report, text);
-    std::cout << "wrote " << a.report << "\n";
+    std::cout << "wrote " << a.report << " and " << png.string() << "\n";
   }
   std::cout << "verify: " << entries << " entries, " << (pass ? "PASS" : "FAIL") << "\n";
   return pass ? 0 : 3;

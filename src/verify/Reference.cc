@@ -9,12 +9,14 @@
 #include "liberty/LibertyReader.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
+#include "util/Process.hh"
 #include "util/TempDir.hh"
 #include "util/Text.hh"
 #include "verify/CellLogic.hh"
 #include "verify/Testbench.hh"
 
 #include <algorithm>
+#include <filesystem>
 #include <cmath>
 #include <functional>
 #include <random>
@@ -588,35 +590,39 @@ private:
     return sp;
   }
 
-  void planArcs() {
+  // Calls f(output pin, timing index, timing) for every delay arc.
+  template <class F> void forEachArc(F f) const {
     for (const auto &out : cell_.pins) {
       if (out.direction != "output")
         continue;
-      for (size_t ti = 0; ti < out.timings.size(); ++ti) {
-        const auto &t = out.timings[ti];
-        if (!isArcType(t.timingType))
-          continue;
-        const Table &g = gridOf(t);
-        const size_t rows = g.index1.size(), cols = std::max<size_t>(1, g.index2.size());
-        auto pts = sampleEntries(rows, cols, o_.entries, o_.seed,
-                                 short_ + "/" + t.relatedPin + "->" + out.name);
-        // The capacitance point: the middle slew, the smallest load.
-        Axes ax = axesOf(h_, g);
-        std::pair<size_t, size_t> cap = ax.slewFirst ? std::make_pair(rows / 2, size_t{0})
-                                                     : std::make_pair(size_t{0}, cols / 2);
-        if (std::find(pts.begin(), pts.end(), cap) == pts.end())
-          pts.push_back(cap);
-        for (const auto &[i, j] : pts) {
-          auto [slew, load] = slewLoad(g, i, j);
-          SeqPlan sp = arcBench(out, ti, slew, load,
-                                "[" + std::to_string(i) + "," + std::to_string(j) + "]");
-          sp.i = i;
-          sp.j = j;
-          sp.capPoint = std::make_pair(i, j) == cap;
-          seqs_.push_back(std::move(sp));
-        }
-      }
+      for (size_t ti = 0; ti < out.timings.size(); ++ti)
+        if (isArcType(out.timings[ti].timingType))
+          f(out, ti, out.timings[ti]);
     }
+  }
+
+  void planArcs() {
+    forEachArc([&](const Pin &out, size_t ti, const liberty::TimingArc &t) {
+      const Table &g = gridOf(t);
+      const size_t rows = g.index1.size(), cols = std::max<size_t>(1, g.index2.size());
+      auto pts = sampleEntries(rows, cols, o_.entries, o_.seed,
+                               short_ + "/" + t.relatedPin + "->" + out.name);
+      // The capacitance point: the middle slew, the smallest load.
+      Axes ax = axesOf(h_, g);
+      std::pair<size_t, size_t> cap = ax.slewFirst ? std::make_pair(rows / 2, size_t{0})
+                                                   : std::make_pair(size_t{0}, cols / 2);
+      if (std::find(pts.begin(), pts.end(), cap) == pts.end())
+        pts.push_back(cap);
+      for (const auto &[i, j] : pts) {
+        auto [slew, load] = slewLoad(g, i, j);
+        SeqPlan sp = arcBench(out, ti, slew, load,
+                              "[" + std::to_string(i) + "," + std::to_string(j) + "]");
+        sp.i = i;
+        sp.j = j;
+        sp.capPoint = std::make_pair(i, j) == cap;
+        seqs_.push_back(std::move(sp));
+      }
+    });
   }
 
   // Energy each supply delivers over a window, less the static current of
@@ -1002,23 +1008,18 @@ private:
   // --- limits ----------------------------------------------------------------
 
   void planMaxCap() {
-    for (const auto &out : cell_.pins) {
-      if (out.direction != "output" || !out.maxCapacitance)
-        continue;
-      for (size_t ti = 0; ti < out.timings.size(); ++ti) {
-        const auto &t = out.timings[ti];
-        if (!isArcType(t.timingType))
-          continue;
-        const Table &g = gridOf(t);
-        Axes ax = axesOf(h_, g);
-        const std::vector<double> &slews = ax.slewFirst ? g.index1 : g.index2;
-        for (double slew : {slews.front(), slews.back()}) {
-          SeqPlan sp = arcBench(out, ti, slew, *out.maxCapacitance, "max_capacitance");
-          sp.kind = SeqPlan::MaxCap;
-          seqs_.push_back(std::move(sp));
-        }
+    forEachArc([&](const Pin &out, size_t ti, const liberty::TimingArc &t) {
+      if (!out.maxCapacitance)
+        return;
+      const Table &g = gridOf(t);
+      Axes ax = axesOf(h_, g);
+      const std::vector<double> &slews = ax.slewFirst ? g.index1 : g.index2;
+      for (double slew : {slews.front(), slews.back()}) {
+        SeqPlan sp = arcBench(out, ti, slew, *out.maxCapacitance, "max_capacitance");
+        sp.kind = SeqPlan::MaxCap;
+        seqs_.push_back(std::move(sp));
       }
-    }
+    });
   }
 
   void evaluateMaxCap(const std::vector<BenchResult> &seq) {
@@ -1066,13 +1067,13 @@ private:
       if (in.direction != "input" || !in.maxTransition)
         continue;
       double largest = 0;
-      for (const auto &out : cell_.pins)
-        for (const auto &t : out.timings)
-          if (t.relatedPin == in.name && isArcType(t.timingType)) {
-            const Table &g = gridOf(t);
-            Axes ax = axesOf(h_, g);
-            largest = std::max(largest, (ax.slewFirst ? g.index1 : g.index2).back());
-          }
+      forEachArc([&](const Pin &, size_t, const liberty::TimingArc &t) {
+        if (t.relatedPin != in.name)
+          return;
+        const Table &g = gridOf(t);
+        Axes ax = axesOf(h_, g);
+        largest = std::max(largest, (ax.slewFirst ? g.index1 : g.index2).back());
+      });
       if (largest > 0)
         entry("max_transition", in.name + ": the largest slew its arcs are played back at",
               EntryKind::Timing, *in.maxTransition, largest);
@@ -1637,6 +1638,58 @@ std::string formatVerifyMatrix(const std::vector<VerifyResult> &results, bool wi
            " reference " + num(e->reference) + "\n";
   }
   return s;
+}
+
+} // namespace yaps::verify
+
+namespace yaps::verify {
+
+void writeVerifyPlot(const std::vector<VerifyResult> &results, const std::string &pngPath) {
+  namespace fs = std::filesystem;
+  const double lo = -6, hi = 1, w = 0.25;
+  const int nb = static_cast<int>((hi - lo) / w);
+  std::vector<std::string> kinds;
+  std::map<std::string, std::vector<int>> hist;
+  for (const auto &r : results)
+    for (const auto &e : r.entries) {
+      const EntryBound &b = boundOf(e.kind);
+      if (e.kind == EntryKind::Sense || e.kind == EntryKind::Level)
+        continue; // codes and levels: exact or near zero, nothing to show
+      const std::string k = b.name;
+      if (!hist.count(k)) {
+        kinds.push_back(k);
+        hist[k] = std::vector<int>(nb, 0);
+      }
+      const double x = std::log10(std::max(e.error / boundLimit(b), 1e-6));
+      hist[k][std::clamp(static_cast<int>((x - lo) / w), 0, nb - 1)]++;
+    }
+  size_t entries = 0;
+  for (const auto &r : results)
+    entries += r.entries.size();
+  const fs::path dir = makeTempDir("yaps-verify-plot");
+  std::string dat;
+  for (int b = 0; b < nb; ++b) {
+    dat += num(lo + (b + 0.5) * w);
+    for (const auto &k : kinds)
+      dat += " " + std::to_string(hist[k][b]);
+    dat += "\n";
+  }
+  spice::writeTextFileAtomic((dir / "plot.dat").string(), dat);
+  std::string gp = "set terminal pngcairo size 900,480 noenhanced\nset output '" +
+                   fs::absolute(pngPath).string() + "'\nset title 'yaps verify: " +
+                   std::to_string(entries) + " entries, " + std::to_string(results.size()) +
+                   " Liberty files' noenhanced\nset xlabel 'log10(error / bound)  (< 0 passes)'\n"
+                   "set ylabel 'entries'\nset logscale y\nset yrange [0.8:*]\n"
+                   "set arrow from 0,graph 0 to 0,graph 1 nohead dt 2\nset key top left\nplot ";
+  for (size_t i = 0; i < kinds.size(); ++i)
+    gp += std::string(i ? ", " : "") + "'plot.dat' using 1:($" + std::to_string(i + 2) +
+          ">0?$" + std::to_string(i + 2) + ":1/0) with linespoints title '" + kinds[i] + "'";
+  gp += "\n";
+  spice::writeTextFileAtomic((dir / "plot.gp").string(), gp);
+  ProcessResult pr = runProcess({"gnuplot", "plot.gp"}, dir.string());
+  fs::remove_all(dir);
+  if (pr.exitCode != 0)
+    throw UserError("VER", 66, "gnuplot failed on the verify plot: " + pr.output);
 }
 
 } // namespace yaps::verify

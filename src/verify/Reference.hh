@@ -119,3 +119,12 @@ std::vector<std::pair<size_t, size_t>> sampleEntries(size_t rows, size_t cols,
                                                      const std::string &key);
 
 } // namespace yaps::verify
+
+namespace yaps::verify {
+
+// A PNG beside a report: per entry kind, the histogram of log10(error /
+// its bound) over every verified entry (left of 0 passes). Needs gnuplot;
+// a failure is a UserError naming gnuplot's complaint.
+void writeVerifyPlot(const std::vector<VerifyResult> &results, const std::string &pngPath);
+
+} // namespace yaps::verify

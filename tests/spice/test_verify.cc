@@ -272,4 +272,18 @@ TEST_F(Verify, DoubledPullDownLengthOfIsobufsrc4IsCaught) {
   EXPECT_TRUE(fallCaught);
 }
 
+// The other way round: the clean model against a reference that runs a
+// netlist with the output pull-up twice as long (--netlist CELL=FILE).
+TEST_F(Verify, DoubledPullUpLengthInTheReferenceNetlistIsCaught) {
+  verify::VerifyOptions o = options();
+  o.netlists["lpflow_inputiso1n_1"] = kSrc + "/tests/cases/faults/inputiso1n_1_pullup_2L.spice";
+  verify::VerifyResult r = verify::verifyFile(sample("lpflow_inputiso1n_1"), o);
+  std::cout << verify::formatVerify({r}, false);
+  EXPECT_FALSE(r.pass());
+  bool riseCaught = false;
+  for (const auto *e : r.find("cell_rise", "A->X"))
+    riseCaught = riseCaught || !e->pass;
+  EXPECT_TRUE(riseCaught);
+}
+
 } // namespace

@@ -29,9 +29,8 @@ The timing-sense fault is caught on a categorical entry: the direct run measures
 input edge (decks/arc.sp finds the crossings whichever way the output moves) and writes the sense it saw,
 checked against the function; the model's sense must be that one. Until issue 14 the direct run copied the
 shipped sense, so this case compared two strings from the kit. The kvt fault and the surrogate playback belong to
-`yaps validate` (below). A predicted model (`yaps_origin : "predicted"`) is played back by `yaps check` too,
-against direct runs at the surrogate's transient controls (tstep 2 ps, 15 bisections), since its anchors ran
-at those.
+`yaps validate` (below). A predicted model (`yaps_origin : "predicted"`) is played back by `yaps verify` too
+(StaProof.PredictedChainDelayAgreesWithNgspiceAtHeldOutPoint verifies the Liberty it predicts).
 
 ## The sensitivity model played back (issue 5, item 5)
 

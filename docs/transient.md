@@ -67,6 +67,6 @@ reports/bench.md for the whole run against ngspice's own limit. lpflow_clkinvkap
 
 `yaps validate --noise-study` at the nominal point, all seven cells, against a largest step of 1 ps with reltol
 1e-4 (2026-12-16): at the char defaults (5 ps cap) timing 0.39 ps, energies 0.494 fJ (`kEnergyFloorPj`, the
-floor of `yaps compare` and `yaps check`; it was 0.97 fJ at a fixed 5 ps), constraints 1.10 ps (one bisection
+floor of `yaps compare` (and of `yaps check`, which `yaps verify` replaced); it was 0.97 fJ at a fixed 5 ps), constraints 1.10 ps (one bisection
 quantum at 12 bisections is 1.46 ps); at the surrogate's controls (2 ps cap, 18 bisections) timing 0.142 ps,
 energies 0.184 fJ, constraints 0.206 ps (docs/sensitivity.md, `SurrogateOptions::floor*`).

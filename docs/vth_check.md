@@ -23,7 +23,7 @@ structure's constant-current threshold), so that is what a request means by defa
 - `model`: d = r. BSIM4's vth0 moves by the request; the constant-current threshold does not.
 
 A mismatch offset (the ring study's chips) adds to its device's request before calibration. Liberty files carry
-the definition in `yaps_condition` (`... vth=cc`) and a comment; `yaps check` plays a file back in its own
+the definition in `yaps_condition` (`... vth=cc`) and a comment; `yaps verify` plays a file back in its own
 definition (files without the field predate calibration: `model`). Anchors are keyed by it.
 
 ## Check deck (`decks/vth_sweep.sp`)

@@ -127,3 +127,5 @@ Bounds (src/verify/VerifyBounds.cc): an entry passes when |model - reference| <=
 - max_capacitance: the worst output transition at max_capacitance against the slew it is the limit for: the timing bound (5%), since the transition is what the limit is defined by
 - timing_sense/type: exact: the measured direction code (+1 positive_unate, -1 negative_unate, 0 non_unate; +1 rising_edge, -1 falling_edge, 0 combinational) must equal the written one
 - function/latch: the output within 10% of VDD of the level the function (or the latch) gives
+
+![error against bound per entry kind](verify.png)
