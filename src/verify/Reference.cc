@@ -380,6 +380,7 @@ public:
     evaluateMaxCap(seq);
     evaluateBisects(results);
     evaluateTruth(results);
+    evaluateLatch(seq);
   }
 
 private:
@@ -1399,18 +1400,20 @@ private:
     }
   }
 
-public:
-  // The latch check reads the enable arc's capacitance-point sequence.
-  void evaluateLatch(const std::vector<spice::DeckResult> &results) {
+  // The latch: after every edge of the enable arc's capacitance-point
+  // sequence, Q at the level the latch group gives (held when closed, the
+  // data when open).
+  void evaluateLatch(const std::vector<BenchResult> &seq) {
     if (!logic_.hasLatch())
       return;
-    for (const auto &sp : seqs_) {
+    for (size_t k = 0; k < seqs_.size(); ++k) {
+      const SeqPlan &sp = seqs_[k];
       if (sp.kind != SeqPlan::Arc || !sp.capPoint)
         continue;
       const Pin &out = *cell_.findPin(sp.outPin);
       if (!isEdgeType(out.timings[sp.timing].timingType))
         continue;
-      BenchResult r = readSequence(frame_, sp.tb, results.at(sp.job));
+      const BenchResult &r = seq[k];
       for (const auto &m : sp.edges) {
         const WindowResult &w = r.windows[m.window];
         CellState after = m.before;
@@ -1480,7 +1483,6 @@ VerifyResult verifyModel(const VerifyModel &model, const VerifyOptions &options)
     }
     for (auto &v : vs) {
       v->evaluate(results, entries);
-      v->evaluateLatch(results);
     }
   };
   runAll(options.options, result.entries);
