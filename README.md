@@ -8,11 +8,10 @@ bash scripts/test.sh     # installs, builds and runs every test (ctest; unit + n
 ```
 
 CI (`.ci/run` runs the test command, then prints `UNMET.md`, the figures not yet met, and repeats ctest's summary
-as its last line): 151 ctest tests, none disabled. Measured on a clean clone with `taskset -c 0,1 bash .ci/run`:
-24 min 19 s wall including the build, ctest 1263 s (the ring-oscillator study 652 s, the surrogate's anchors and
-predicted chain 246 s, the latch's characterisation and its SLEEP_B checks 76 s, the 0.25 ps transient reference
-56 s), 151 passed, 0 failed, 2026-12-16; a second clean run of the final commit took 15 min 33 s (ctest 804 s):
-this host's speed drifts by about 30% within an hour.
+as its last line): 165 ctest tests, none disabled. Measured on a clean clone with an empty HOME and `taskset -c 0,1
+bash .ci/run`: 24 min 26 s wall including the build, ctest 1267 s (the ring-oscillator study 507 s, `yaps verify`
+on three cells characterised afresh at +25 mV, −15 mV, 70 °C 228 s, the surrogate's anchors and predicted chain
+190 s), 164 passed, 0 failed, 2026-12-17 (the commit before the last test was added).
 
 Yaps characterises the sky130_fd_sc_hd lpflow cells with our own ngspice runs and writes Liberty power and timing
 models at a shifted nMOS threshold, pMOS threshold and temperature. The user's requirement is in
