@@ -8,9 +8,11 @@
 #include "char/VthCheck.hh"
 #include "ringosc/RingStudy.hh"
 #include "sens/Validate.hh"
+#include "util/Gates.hh"
 #include "util/Message.hh"
 #include "verify/Reference.hh"
 
+#include <algorithm>
 #include <chrono>
 #include <cstdlib>
 #include <filesystem>
@@ -137,7 +139,7 @@ int runCompare(const CommonArgs &a) {
   chr::FlowOptions fo = flowOptions(a);
   chr::FlowResult r = chr::characterise(cells, fo);
   std::string report = a.report.empty() ? "reports/vs_shipped.md" : a.report;
-  chr::CompareSummary s = chr::compareWithShipped(r);
+  chr::CompareSummary s = chr::compareWithShipped(r, fo.netlistSource == "extracted");
   chr::writeCompareReport(report, s, r);
   std::cout << chr::formatCompareSummary(s) << "wrote " << report << "\n";
   return s.pass ? 0 : 3;
@@ -243,6 +245,42 @@ int runRoReport(CLI::App &cmd, const CommonArgs &a) {
   std::string out = a.report.empty() ? "reports/ro.md" : a.report;
   ro::writeRingReport(out, study, rep);
   std::cout << "ro-report: " << rep.seconds << " s; wrote " << out << "\n";
+  return 0;
+}
+
+// `yaps gates`: the registry as a Markdown table, or one judgement
+// (--check NAME VALUE [REFERENCE]: exit 0 inside the bound, 3 past it).
+int runGates(CLI::App &cmd) {
+  if (cmd.count("--check")) {
+    auto args = cmd.get_option("--check")->as<std::vector<std::string>>();
+    const auto &all = allGates();
+    if (std::none_of(all.begin(), all.end(), [&](const Gate &x) { return args[0] == x.name; }))
+      throw UserError("CLI", 22, "gates --check: no gate named '" + args[0] +
+                                     "' (yaps gates lists them)");
+    const Gate &g = gate(args.at(0));
+    auto number = [&](const std::string &t) {
+      char *end = nullptr;
+      const double v = std::strtod(t.c_str(), &end);
+      if (end == t.c_str() || *end != '\0')
+        throw UserError("CLI", 20, "gates --check " + args[0] + ": '" + t +
+                                       "' is not a number");
+      return v;
+    };
+    const double value = number(args.at(1));
+    const double ref = args.size() > 2 ? number(args[2]) : 0.0;
+    if (g.form == GateForm::Relative && args.size() < 3)
+      throw UserError("CLI", 21, "gates --check " + args[0] +
+                                     ": a relative gate needs a reference value too");
+    const bool pass = gatePasses(g, value, ref);
+    std::cout << g.name << " " << gateBoundText(g) << ": " << args[1]
+              << (args.size() > 2 ? " against " + args[2] : std::string()) << " "
+              << (pass ? "passes" : "FAILS") << "\n";
+    return pass ? 0 : 3;
+  }
+  std::cout << "| gate | bound | reason | applied in |\n|---|---|---|---|\n";
+  for (const auto &g : allGates())
+    std::cout << "| " << g.name << " | " << gateBoundText(g) << " | " << g.reason << " | "
+              << g.where << " |\n";
   return 0;
 }
 
@@ -419,6 +457,12 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   vth->add_flag("--keep", a.keep, "keep decks and ngspice logs");
   addVthDefinition(vth, a);
 
+  auto *gat = app.add_subcommand(
+      "gates", "print the registry of pass/fail bounds (name, bound, reason, where), or "
+               "judge one value with --check");
+  gat->add_option("--check", "NAME VALUE [REFERENCE]: exit 0 inside the gate, 3 past it")
+      ->expected(2, 3);
+
   auto *ver = app.add_subcommand(
       "verify", "play every entry type of Liberty files back against an independent "
                 "ngspice reference (decks/ref/) and check each within its bound");
@@ -519,6 +563,8 @@ int dispatch(CLI::App &app, const CommonArgs &a) {
     return runRoEstimate(*app.get_subcommand("ro-estimate"), a);
   if (app.got_subcommand("ro-report"))
     return runRoReport(*app.get_subcommand("ro-report"), a);
+  if (app.got_subcommand("gates"))
+    return runGates(*app.get_subcommand("gates"));
   if (app.got_subcommand("verify"))
     return runVerify(*app.get_subcommand("verify"), a);
   if (app.got_subcommand("predict"))

@@ -129,12 +129,16 @@ report=reports/bench.md
   echo "yaps predict, all 7 cells at (+17 mV, -23 mV, 61 C), anchors stored: ${pw} s wall (the mean of 20 runs);"
   echo "yaps char there: ${cw} s wall ($(awk -v a=$cw -v b=$pw 'BEGIN{printf "%.0fx", a/(b>0?b:0.01)}'))."
   echo
-  echo "Targets (issue 7): yaps char >= 0.8 of the limit and >= 10x the naive way, on all seven; parallel efficiency"
-  echo ">= 80% at all cores; yaps predict >= 1000x faster than yaps char at a new point. Verdicts:"
-  echo "$rows" | awk -F'|' '/all seven/ {gsub(/ |x/,"",$8); gsub(/ /,"",$9); sub(/x$/,"",$9);
-    printf "limit %s (%s), naive %sx (%s); ", $8, ($8+0>=0.8?"met":"NOT met"), $9, ($9+0>=10?"met":"NOT met")}'
-  awk -v a=$t1 -v b="$(echo "$eff" | grep -v '^$' | tail -1 | cut -d'|' -f3 | tr -d ' ')" -v j=$cores \
-    'BEGIN{e=a/(b*j); printf "efficiency %.0f%% (%s); ", 100*e, (e>=0.8?"met":"NOT met")}'
-  awk -v a=$cw -v b=$pw 'BEGIN{r=a/(b>0?b:0.01); printf "predict %.0fx (%s).\n", r, (r>=1000?"met":"NOT met")}'
+  # The verdicts come from the gate registry (`yaps gates`), where the bounds live.
+  verdict() { "$YAPS" gates --check "$1" "$2" >/dev/null && echo met || echo "NOT met"; }
+  lim= naiv= e= r=
+  lim=$(echo "$rows" | awk -F'|' '/all seven/ {gsub(/ |x/,"",$8); print $8+0}')
+  naiv=$(echo "$rows" | awk -F'|' '/all seven/ {gsub(/ |x/,"",$9); print $9+0}')
+  e=$(awk -v a=$t1 -v b="$(echo "$eff" | grep -v '^$' | tail -1 | cut -d'|' -f3 | tr -d ' ')" -v j=$cores \
+    'BEGIN{printf "%.4f", a/(b*j)}')
+  r=$(awk -v a=$cw -v b=$pw 'BEGIN{printf "%.1f", a/(b>0?b:0.01)}')
+  echo "Targets (issue 7, gates bench.*): yaps char >= 0.8 of the limit and >= 10x the naive way, on all seven;"
+  echo "parallel efficiency >= 80% at all cores; yaps predict >= 1000x faster than yaps char at a new point. Verdicts:"
+  echo "limit $lim ($(verdict bench.limit_share "$lim")), naive ${naiv}x ($(verdict bench.naive_ratio "$naiv")); efficiency $(awk -v e=$e 'BEGIN{printf "%.0f%%", 100*e}') ($(verdict bench.efficiency "$e")); predict ${r}x ($(verdict bench.predict_ratio "$r"))."
 } > "$report"
 cat "$report"

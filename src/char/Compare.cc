@@ -1,6 +1,8 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "char/Compare.hh"
 
+#include "util/Gates.hh"
+
 #include "char/Characteriser.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
@@ -140,8 +142,12 @@ Table hiddenForCompare(const Cell &reference, const liberty::Pin &ours,
 
 } // namespace
 
-CompareSummary compareWithShipped(const FlowResult &result) {
+CompareSummary compareWithShipped(const FlowResult &result, bool extracted) {
   CompareSummary s;
+  if (extracted)
+    s.timingGate = "extracted.timing_median";
+  s.timingBound = gate(s.timingGate).limit;
+  s.powerBound = gate(s.powerGate).limit;
   for (const auto &cr : result.cells) {
     const Cell &ours = cr.cell, &ref = cr.reference;
     std::map<std::string, KindStats> kinds;
@@ -249,7 +255,8 @@ CompareSummary compareWithShipped(const FlowResult &result) {
     if (kinds.count("leakage"))
       v.leakageMedian = kinds.at("leakage").median;
     v.pass = !timing.empty() && !power.empty() &&
-             v.timingMedian <= s.timingBound && v.powerMedian <= s.powerBound;
+             gatePasses(gate(s.timingGate), v.timingMedian) &&
+             gatePasses(gate(s.powerGate), v.powerMedian);
     s.cells.push_back(v);
   }
   s.pass = !s.cells.empty();
@@ -286,7 +293,10 @@ void writeCompareReport(const std::string &path, const CompareSummary &s,
   std::ostringstream os;
   os << "# Yaps against the shipped sky130_fd_sc_hd__tt_025C_1v80 tables\n\n"
      << "Our ngspice characterisation at the nominal condition (tt, 25 C, "
-        "1.8 V, no threshold shift) of the kit's plain transistor netlists, "
+        "1.8 V, no threshold shift) of the kit's "
+     << (s.timingGate == "extracted.timing_median" ? "transistor netlists extracted from its layout (Magic)"
+                                                   : "plain transistor netlists")
+     << ", "
         "compared entry by entry with the shipped tables. Error = |ours - "
         "shipped| / max(|shipped|, floor); the floor is 0 for timing and "
      << kEnergyFloorPj * 1000
@@ -301,7 +311,9 @@ void writeCompareReport(const std::string &path, const CompareSummary &s,
         "pin switches the output (the energy our output arcs are net of, "
         "the mean of the held states), and the kit's is compared with that "
         "complement group (with the mean of the held states where a pin "
-        "never switches the output). Bounds: median timing <= 25%, median power <= 35% per "
+        "never switches the output). Bounds (the gate registry, `yaps gates`): median timing "
+     << gateBoundText(gate(s.timingGate)) << " (" << s.timingGate << "), median power "
+     << gateBoundText(gate(s.powerGate)) << " (" << s.powerGate << ") per "
         "cell. Leakage is each `when` state's DC operating point, every "
         "supply's current counted (the nwell's booked to the supply that "
         "biases it), gmin 1e-18 (docs/leakage.md); its median per cell has no "

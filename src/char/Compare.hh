@@ -50,11 +50,15 @@ struct CompareSummary {
   std::vector<KindStats> kinds;
   std::vector<TableStats> tables;
   std::vector<CellVerdict> cells;
-  double timingBound = 0.25, powerBound = 0.35;
+  // The gates of the medians (util/Gates.hh): shipped.timing_median, or
+  // extracted.timing_median for extracted netlists, and shipped.power_median.
+  std::string timingGate = "shipped.timing_median", powerGate = "shipped.power_median";
+  double timingBound = 0.25, powerBound = 0.35; // their limits, for reports
   bool pass = false;
 };
 
-CompareSummary compareWithShipped(const FlowResult &result);
+// `extracted`: the cells ran from Magic's extraction, judged by the 10% gate.
+CompareSummary compareWithShipped(const FlowResult &result, bool extracted = false);
 std::string formatCompareSummary(const CompareSummary &s);
 // The stats of one arc table, or nullptr.
 const TableStats *findTable(const CompareSummary &s, const std::string &cell,

@@ -8,6 +8,7 @@
 
 #include "char/DelvtoMap.hh"
 #include "spice/NgspiceRunner.hh"
+#include "util/Gates.hh"
 
 #include <map>
 #include <string>
@@ -72,7 +73,8 @@ struct VthCheckOptions {
   std::vector<double> vdsV = {0.05, 1.8};
   double currentPerSquare = 100e-9; // A: the criterion is this times W/L
   double vgStop = 1.8, vgStep = 0.005;
-  double boundMv = 1.0;             // acceptance at low |V_DS|, constant current
+  // Acceptance at low |V_DS|, constant current: the gate vth.cc_shift.
+  double boundMv = gate("vth.cc_shift").limit;
   std::string spiceOptions = "method=gear";
   // What a request means (DelvtoMap.hh): by default the delvto that moves
   // the constant-current threshold by it; "model" applies it to vth0.

@@ -3,6 +3,7 @@
 
 #include "ringosc/InverseSolver.hh"
 #include "ringosc/RingOscillator.hh"
+#include "util/Gates.hh"
 
 #include <Eigen/Dense>
 #include <string>
@@ -34,8 +35,9 @@ struct StudyOptions {
   // When > 0, replace every point's settling cycles, measured cycles and
   // steps per period (the reduced CI study trades noise for run time).
   int skipCycles = 0, cycles = 0, stepsPerPeriod = 0;
-  // Rows whose measured noise exceeds this are left out of the ranking.
-  double noiseLimit = 1e-3;
+  // Rows whose measured noise exceeds this are left out of the ranking (the
+  // gate ring.noise).
+  double noiseLimit = gate("ring.noise").limit;
 };
 
 // A measure's own noise at the nominal anchor: relative change of the

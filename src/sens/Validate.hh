@@ -17,7 +17,8 @@ struct ValidateOptions {
   unsigned seed = 1;
   std::string outDir = "reports";
   std::string reportName = "validate"; // <outDir>/<name>.md and <name>_*.png
-  double relBound = 0.05;              // worst |relative error| allowed
+  // Worst |relative error| allowed: the held-out gates' limit (heldout.*).
+  double relBound = gate("heldout.timing").limit;
   bool plots = true;
 };
 

@@ -465,7 +465,7 @@ private:
     e.reference = reference;
     const EntryBound &b = boundOf(kind);
     e.error = boundError(b, model, reference);
-    e.pass = e.error <= boundLimit(b);
+    e.pass = withinBound(b, model, reference);
     out_->push_back(e);
   }
 
@@ -1531,15 +1531,13 @@ std::string formatVerify(const std::vector<VerifyResult> &results, bool withNois
                   std::string(withNoise ? " reference noise |" : "") + "\n";
   s += "|---|---|---|---|---|---|---|" + std::string(withNoise ? "---|" : "") + "\n";
   auto pct = [](const EntryBound &b, double e) {
-    if (b.relative > 0)
+    if (b.form == GateForm::Relative)
       return num(100 * e, 3) + "%";
-    return num(e * b.floor, 3) + " " + b.unit;
+    return num(e, 3) + " " + b.unit;
   };
   for (const auto &[key, row] : rows) {
     const EntryBound &b = boundOf(row.kind);
-    std::string bound = b.relative > 0 ? num(100 * b.relative, 3) + "%" : "";
-    if (b.floor > 0)
-      bound += (bound.empty() ? "" : " or ") + num(b.floor, 3) + " " + b.unit;
+    const std::string bound = gateBoundText(b);
     s += "| " + key.first + " | " + key.second + " | " + std::to_string(row.n) + " | " +
          pct(b, row.worst) + " | " + pct(b, median(row.errors)) + " | " + bound + " | " +
          (row.failed ? "FAIL (" + std::to_string(row.failed) + ")" : "pass") + " |" +
@@ -1591,7 +1589,7 @@ std::string formatVerifyMatrix(const std::vector<VerifyResult> &results, bool wi
   std::sort(cells.begin(), cells.end());
   std::sort(types.begin(), types.end());
   auto shown = [](const EntryBound &b, double e) {
-    return b.relative > 0 ? num(100 * e, 2) + "%" : num(e * b.floor, 2) + " " + b.unit;
+    return b.form == GateForm::Relative ? num(100 * e, 2) + "%" : num(e, 2) + " " + b.unit;
   };
   std::string s;
   for (const auto &cond : conditions) {
@@ -1604,9 +1602,7 @@ std::string formatVerifyMatrix(const std::vector<VerifyResult> &results, bool wi
     s += "\n";
     for (const auto &t : types) {
       const EntryBound &b = boundOf(kindOf[t]);
-      std::string bound = b.relative > 0 ? num(100 * b.relative, 3) + "%" : "";
-      if (b.floor > 0)
-        bound += (bound.empty() ? "" : " or ") + num(b.floor, 3) + " " + b.unit;
+      const std::string bound = gateBoundText(b);
       s += "| " + t + " | " + bound + " |";
       for (const auto &c : cells) {
         auto it = m.find({cond, t, c});
@@ -1628,11 +1624,11 @@ std::string formatVerifyMatrix(const std::vector<VerifyResult> &results, bool wi
       s += "| " + t + " | " + num(noiseOf[t], 3) + " " + boundOf(kindOf[t]).unit + " |\n";
     s += "\n";
   }
-  s += "Bounds (src/verify/VerifyBounds.cc): an entry passes when |model - reference| <= "
-       "max(relative x |reference|, floor); its error is |model - reference| / max(|reference|, "
-       "floor / relative).\n\n";
-  for (const auto &b : allBounds())
-    s += "- " + std::string(b.name) + ": " + b.reason + "\n";
+  s += "Bounds (the gate registry, src/util/Gates.cc, `yaps gates`): an entry passes when "
+       "|model - reference| <= max(limit x |reference|, floor); its error is |model - reference| "
+       "/ max(|reference|, floor / limit). Senses and levels bound |model - reference|.\n\n";
+  for (const Gate *b : allBounds())
+    s += "- " + std::string(b->name) + " (" + gateBoundText(*b) + "): " + b->reason + "\n";
   if (!failures.empty()) {
     s += "\nFailures:\n\n";
     for (const auto *e : failures)

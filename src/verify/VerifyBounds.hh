@@ -1,12 +1,14 @@
 // SPDX-License-Identifier: Apache-2.0
 #pragma once
 
-// The bound of every entry type `yaps verify` checks, each with its reason,
-// in one place. An entry passes when |model - reference| <= max(relative *
-// |reference|, floor); its error is printed as |model - reference| /
-// max(|reference|, floor / relative), so an error at or below `relative`
-// passes. Kinds without a relative part (senses, levels) compare exactly
-// or against the floor alone.
+// The gate of every entry type `yaps verify` checks. The bounds and their
+// reasons live in the gate registry (util/Gates.hh, "verify.*"). A Relative
+// gate passes when |model - reference| <= max(limit * |reference|, floor);
+// its error is printed as |model - reference| / max(|reference|, floor /
+// limit), so an error at or below the limit passes. A Band gate (senses,
+// levels) bounds |model - reference| itself.
+
+#include "util/Gates.hh"
 
 #include <string>
 #include <vector>
@@ -25,23 +27,17 @@ enum class EntryKind {
   Level,       // function (DC truth table) and latch: output level / VDD
 };
 
-struct EntryBound {
-  EntryKind kind;
-  const char *name;
-  double relative; // 0: the floor alone
-  double floor;    // in the Liberty unit of the entry (ns, pJ, pF, nW, or a code)
-  const char *unit;
-  const char *reason;
-};
+using EntryBound = Gate;
 
-const EntryBound &boundOf(EntryKind kind);
-const std::vector<EntryBound> &allBounds();
+const Gate &boundOf(EntryKind kind);
+// The verify gates, in EntryKind order.
+std::vector<const Gate *> allBounds();
 
-// |model - reference| / max(|reference|, floor / relative) (or / floor when
-// there is no relative part).
-double boundError(const EntryBound &b, double model, double reference);
-// The error's limit: relative, or 1 for floor-only kinds.
-double boundLimit(const EntryBound &b);
-bool withinBound(const EntryBound &b, double model, double reference);
+// Relative: |model - reference| / max(|reference|, floor / limit); Band:
+// |model - reference|.
+double boundError(const Gate &b, double model, double reference);
+// The error's limit: the gate's limit.
+double boundLimit(const Gate &b);
+bool withinBound(const Gate &b, double model, double reference);
 
 } // namespace yaps::verify

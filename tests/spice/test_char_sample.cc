@@ -2,6 +2,7 @@
 // CI sample: characterise three lpflow cells afresh with ngspice, write their
 // Liberty files, have OpenSTA and Yosys read them, and hold the values to the
 // kit's shipped tables.
+#include "util/Gates.hh"
 #include "char/CharFlow.hh"
 #include "char/Compare.hh"
 #include "util/Process.hh"
@@ -106,8 +107,8 @@ TEST_F(SampleChar, KapwrEnergyConventionOnClkbufkapwr2) {
     EXPECT_LT(fall(i, last), 0.0);
     EXPECT_LT(refFall(i, last), 0.0);
     // At the largest load both edges agree with the shipped values to 10%.
-    EXPECT_NEAR(rise(i, last), refRise(i, last), 0.10 * std::fabs(refRise(i, last)));
-    EXPECT_NEAR(fall(i, last), refFall(i, last), 0.10 * std::fabs(refFall(i, last)));
+    EXPECT_TRUE(gatePasses(gate("sample.kapwr_largest_load"), rise(i, last), refRise(i, last)));
+    EXPECT_TRUE(gatePasses(gate("sample.kapwr_largest_load"), fall(i, last), refFall(i, last)));
   }
 }
 
@@ -115,8 +116,8 @@ TEST_F(SampleChar, MediansAgainstShippedTables) {
   chr::CompareSummary s = chr::compareWithShipped(*result_);
   std::cout << chr::formatCompareSummary(s);
   for (const auto &v : s.cells) {
-    EXPECT_LE(v.timingMedian, s.timingBound) << v.cell;
-    EXPECT_LE(v.powerMedian, s.powerBound) << v.cell;
+    EXPECT_TRUE(gatePasses(gate(s.timingGate), v.timingMedian)) << v.cell;
+    EXPECT_TRUE(gatePasses(gate(s.powerGate), v.powerMedian)) << v.cell;
   }
 }
 

@@ -4,6 +4,7 @@
 // min_pulse_width are written, and each agrees with a deck written here,
 // apart from the planner: the closing and opening edges' supply energy with
 // D = Q, and pulses just narrower and just wider than the written width.
+#include "util/Gates.hh"
 #include "char/CharFlow.hh"
 
 #include "OwnDeck.hh"
@@ -115,8 +116,8 @@ TEST_F(LatchEnable, SleepBEnergyPerStateAgainstOwnDeck) {
   std::cout << "SLEEP_B D&Q at slew " << slew << " ns: rise_power " << rise
             << " pJ (own deck " << v["e_open"] << "), fall_power " << fall
             << " pJ (own deck " << v["e_close"] << ")\n";
-  EXPECT_NEAR(rise, v["e_open"], 0.05 * std::fabs(v["e_open"]) + 2e-4);
-  EXPECT_NEAR(fall, v["e_close"], 0.05 * std::fabs(v["e_close"]) + 2e-4);
+  EXPECT_TRUE(gatePasses(gate("latch.sleepb_energy"), rise, v["e_open"]));
+  EXPECT_TRUE(gatePasses(gate("latch.sleepb_energy"), fall, v["e_close"]));
 }
 
 TEST_F(LatchEnable, MinPulseWidthAgainstOwnPulses) {

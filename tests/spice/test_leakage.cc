@@ -3,6 +3,7 @@
 // decks (one DC operating point per state) against decks written here, apart
 // from the planner: an operating point with every pin's current printed, and
 // for a latch's hold states a 1 ms transient into the state.
+#include "util/Gates.hh"
 #include "char/CharFlow.hh"
 #include "char/LeakagePlanner.hh"
 #include "liberty/LibertyParser.hh"
@@ -110,8 +111,8 @@ TEST(Leakage, ClkinvkapwrCountsTheNwellAndIgnoresGmin) {
   std::cout << "clkinvkapwr_8 A: Yaps " << a.total << " nW (nwell " << a.vpb
             << ", KAPWR " << a.kapwr << "), reference deck " << v["p_all"]
             << " nW (nwell " << v["p_nw"] << ")\n";
-  EXPECT_NEAR(a.total, v["p_all"], 0.005 * v["p_all"]);
-  EXPECT_NEAR(a.vpb, v["p_nw"], 0.005 * v["p_nw"]);
+  EXPECT_TRUE(gatePasses(gate("leakage.own_deck"), a.total, v["p_all"]));
+  EXPECT_TRUE(gatePasses(gate("leakage.own_deck"), a.vpb, v["p_nw"]));
 
   chr::CharOptions tenfold = o;
   tenfold.gmin = o.gmin / 10;
@@ -120,7 +121,7 @@ TEST(Leakage, ClkinvkapwrCountsTheNwellAndIgnoresGmin) {
   for (size_t k = 0; k < l.states.size(); ++k) {
     std::cout << l.states[k].when << ": gmin " << o.gmin << " " << l.states[k].total
               << " nW, gmin " << tenfold.gmin << " " << lower.states[k].total << " nW\n";
-    EXPECT_NEAR(lower.states[k].total, l.states[k].total, 1e-3 * l.states[k].total)
+    EXPECT_TRUE(gatePasses(gate("leakage.gmin"), lower.states[k].total, l.states[k].total))
         << l.states[k].when;
   }
 }
@@ -156,7 +157,7 @@ TEST(Leakage, LatchHoldStatesEqualTheirSettledTransient) {
     std::cout << s.when << ": operating point " << s.total << " nW, 1 ms transient "
               << v["p_end"] << " nW, Q " << v["q_end"] << " V\n";
     EXPECT_NEAR(v["q_end"], q ? 1.8 : 0.0, 0.1) << s.when;
-    EXPECT_NEAR(s.total, v["p_end"], 0.01 * v["p_end"]) << s.when;
+    EXPECT_TRUE(gatePasses(gate("leakage.latch_transient"), s.total, v["p_end"])) << s.when;
   }
   EXPECT_EQ(hold, 4);
 }

@@ -11,6 +11,7 @@
 // stop contracting (Relinearise::WhenSlow: 2-3 Jacobians a set instead of 5-6).
 // Measured 2026-12-17: 5 min 35 s with an empty cache on two pinned cores of
 // the shared machine, 36 s of it the noise check and the anchor.
+#include "util/Gates.hh"
 #include "ringosc/RingStudy.hh"
 
 #include <gtest/gtest.h>
@@ -19,6 +20,9 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+
+using yaps::gate;
+using yaps::gatePasses;
 
 namespace {
 
@@ -41,14 +45,14 @@ yaps::ro::StudyOptions reducedOptions() {
 // at most 0.133 mV and 0.077 °C (set (-30, 30, 40)); the "measured" values
 // come from the same decks, so what remains is the measures' jitter between
 // nearby conditions (at most 0.014 % rms) and the 0.1 mV / 0.1 °C stopping step.
-constexpr double kVthBoundMv = 1.0;
-constexpr double kTempBoundC = 1.0;
+const double kVthBoundMv = gate("ring.vth").limit;
+const double kTempBoundC = gate("ring.temp").limit;
 // The noise limit for a measure: relative change with 2x the cycles
 // and with half the step (measured at most 0.030 %, vpwr_low e_kapwr step/2).
-constexpr double kNoiseLimit = 1e-3;
+const double kNoiseLimit = gate("ring.noise").limit;
 // cond(A) of the best triple: measured 13.44 (kapwr_low freq, vpwr_low freq,
 // vpwr_low e_kapwr); the bound only catches a lost sensitivity direction.
-constexpr double kCondBound = 100.0;
+const double kCondBound = gate("ring.cond").limit;
 
 TEST(RingStudy, RecoversTheFourInjectedSets) {
   auto t0 = std::chrono::steady_clock::now();
@@ -65,7 +69,7 @@ TEST(RingStudy, RecoversTheFourInjectedSets) {
   std::fprintf(stderr, "[RingStudy] %.0f s: cond(A) = %.3f: %s, %s, %s\n", elapsed(), best.cond,
                study.rows()[best.rows[0]].name.c_str(), study.rows()[best.rows[1]].name.c_str(),
                study.rows()[best.rows[2]].name.c_str());
-  EXPECT_LT(study.ranked().front().cond, kCondBound);
+  EXPECT_TRUE(gatePasses(gate("ring.cond"), study.ranked().front().cond)) << kCondBound;
   for (const auto &set : yaps::ro::injectedSets()) {
     yaps::ro::InjectedResult r = study.recover(set);
     SCOPED_TRACE(::testing::Message() << "set " << set.transpose() << " recovered "
@@ -77,9 +81,9 @@ TEST(RingStudy, RecoversTheFourInjectedSets) {
                  r.recovered(2), r.error(0), r.error(1), r.error(2), r.solve.history.size(),
                  r.solve.converged ? 1 : 0);
     EXPECT_TRUE(r.solve.converged);
-    EXPECT_LE(std::abs(r.error(0)), kVthBoundMv);
-    EXPECT_LE(std::abs(r.error(1)), kVthBoundMv);
-    EXPECT_LE(std::abs(r.error(2)), kTempBoundC);
+    EXPECT_TRUE(gatePasses(gate("ring.vth"), r.error(0))) << kVthBoundMv;
+    EXPECT_TRUE(gatePasses(gate("ring.vth"), r.error(1))) << kVthBoundMv;
+    EXPECT_TRUE(gatePasses(gate("ring.temp"), r.error(2))) << kTempBoundC;
   }
   auto chips = study.chipStudy();
   ASSERT_EQ(chips.size(), 2u);

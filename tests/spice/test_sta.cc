@@ -5,6 +5,7 @@
 //   activities of the ngspice stimulus (tests/cases/designs/iso_domain_power.sdc);
 // - the delay of a three-cell chain (sum of cell delays, report_checks)
 //   against the chain's transient, <= 10%.
+#include "util/Gates.hh"
 #include "char/CharFlow.hh"
 #include "char/GateDeck.hh"
 #include "char/ModelFile.hh"
@@ -51,7 +52,7 @@ constexpr double kRampNs = kSlewNs / 0.6;     // a linear 0-100% ramp
 // for whole timed paths: it sums many table look-ups at interpolated slews and
 // loads (each held to 5% entry-wise), and STA propagates activities through
 // the logic. Measured: internal +3.6%, total +2.5% (reports/ci_summary.md).
-constexpr double kPowerBound = 0.10;
+
 
 using chr::Stimulus;
 
@@ -145,8 +146,8 @@ TEST_F(StaProof, ReportPowerAgreesWithNgspiceOnMappedDesign) {
               internal, switching, leakage, staTotal, -kVdd * m.at("i_vpwr"),
               -kVdd * m.at("i_kapwr"), supplies, internal, directInternal,
               100 * errInternal, 100 * errTotal);
-  EXPECT_LE(std::fabs(errInternal), kPowerBound);
-  EXPECT_LE(std::fabs(errTotal), kPowerBound);
+  EXPECT_TRUE(gatePasses(gate("path.report_power"), errInternal));
+  EXPECT_TRUE(gatePasses(gate("path.report_power"), errTotal));
 }
 
 // STA's data arrival at `out` for a rising and a falling launch at `in`
@@ -209,8 +210,8 @@ TEST_F(StaProof, ChainDelayAgreesWithNgspice) {
   auto [eRise, eFall] = chainDelayError(
       proof::mergedLibrary(), proof::kSrc + "/tests/cases/designs/chain.v",
       proof::kSrc + "/tests/cases/designs/chain.sdc", Condition{}, false, "chain_delay");
-  EXPECT_LE(std::fabs(eRise), 0.10);
-  EXPECT_LE(std::fabs(eFall), 0.10);
+  EXPECT_TRUE(gatePasses(gate("path.delay"), eRise));
+  EXPECT_TRUE(gatePasses(gate("path.delay"), eFall));
 }
 
 // The sensitivity model played back on a whole timed path (issue 5, item 5):
@@ -235,8 +236,8 @@ TEST_F(StaProof, PredictedChainDelayAgreesWithNgspiceAtHeldOutPoint) {
   auto [eRise, eFall] = chainDelayError(
       lib, proof::kSrc + "/tests/cases/designs/chain_kapwr.v",
       proof::kSrc + "/tests/cases/designs/chain_kapwr.sdc", target, false, "predicted_chain");
-  EXPECT_LE(std::fabs(eRise), 0.10);
-  EXPECT_LE(std::fabs(eFall), 0.10);
+  EXPECT_TRUE(gatePasses(gate("path.delay"), eRise));
+  EXPECT_TRUE(gatePasses(gate("path.delay"), eFall));
   // The predicted Liberty against the independent reference at that point,
   // every entry type (docs/verify.md).
   verify::VerifyOptions vo;

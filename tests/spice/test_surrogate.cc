@@ -6,6 +6,7 @@
 // points within the 5% bound,
 // and the planted kvt fault (tests/cases/faults/kvt_flipped.cfg) caught by the
 // same check for the right reason.
+#include "util/Gates.hh"
 #include "sens/Validate.hh"
 
 #include "TestEnv.hh"
@@ -75,7 +76,7 @@ TEST(SurrogateSpice, KvtFaultCaughtBySameCheck) {
   EXPECT_FALSE(f.pass);
   EXPECT_NE(f.verdict.find("FAIL"), std::string::npos);
   EXPECT_EQ(f.timingAndPower.worstEntry.model.rfind("basis", 0), 0u) << f.verdict;
-  EXPECT_GT(f.timingAndPower.worst, 0.05);
+  EXPECT_GT(f.timingAndPower.worst, gate("heldout.timing").limit);
   EXPECT_GT(f.timingAndPower.worst, 10 * r.timingAndPower.worst) << f.verdict;
 }
 
@@ -92,5 +93,5 @@ TEST(SurrogateSpice, HeldOutPointsWithinFivePercent) {
   EXPECT_EQ(r.anchors.size(), 3u); // the base set
   EXPECT_EQ(r.timingAndPower.count, 882u); // 3 points x 294 timing and power entries
   EXPECT_TRUE(r.pass) << r.verdict;
-  EXPECT_LE(r.timingAndPower.worst, 0.05) << r.verdict;
+  EXPECT_LE(r.timingAndPower.worst, gate("heldout.timing").limit) << r.verdict;
 }

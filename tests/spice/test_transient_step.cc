@@ -5,6 +5,7 @@
 // runs every point at a fixed 0.25 ps step. Yaps's default controls (the step
 // follows the fastest edge) stay within 2%; the old fixed 5 ps step, still
 // reachable as --steps-per-edge 1, does not.
+#include "util/Gates.hh"
 #include "char/CharFlow.hh"
 
 #include "OwnDeck.hh"
@@ -109,7 +110,7 @@ TEST(TransientStep, SmallestSlewRowWithinTwoPercentOfQuarterPicosecond) {
       {"cell_fall", worstRowError(arc, "cell_fall", ref.cellFall)}};
   for (const auto &[table, e] : worst) {
     std::cout << table << " row 0: worst " << 100 * e << "% against 0.25 ps\n";
-    EXPECT_LE(e, 0.02) << table;
+    EXPECT_TRUE(gatePasses(gate("transient.quarter_ps"), e)) << table;
   }
 
   // A fixed 5 ps step (one step per edge, capped at 5 ps) misses by more.
@@ -120,7 +121,7 @@ TEST(TransientStep, SmallestSlewRowWithinTwoPercentOfQuarterPicosecond) {
   double coarseWorst = std::max(worstRowError(carc, "rise_transition", ref.riseTransition),
                                 worstRowError(carc, "fall_transition", ref.fallTransition));
   std::cout << "fixed 5 ps: transitions row 0 worst " << 100 * coarseWorst << "%\n";
-  EXPECT_GT(coarseWorst, 0.02);
+  EXPECT_FALSE(gatePasses(gate("transient.quarter_ps"), coarseWorst));
 }
 
 } // namespace

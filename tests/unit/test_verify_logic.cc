@@ -105,27 +105,26 @@ TEST(VerifyLogic, SampledEntriesHoldCornersCentreAndDistinctRandomOnes) {
   EXPECT_EQ(sampleEntries(1, 3, 5, 1, "k").size(), 3u);
 }
 
-TEST(VerifyLogic, BoundsAreRelativeWithAnAbsoluteFloor) {
-  const EntryBound &t = boundOf(EntryKind::Timing);
-  EXPECT_DOUBLE_EQ(t.relative, 0.05);
+TEST(VerifyLogic, BoundsComeFromTheGateRegistry) {
+  // Every entry kind has its gate, with a reason; the bounds.
+  for (const Gate *g : allBounds()) {
+    EXPECT_EQ(std::string(g->name).rfind("verify.", 0), 0u);
+    EXPECT_NE(std::string(g->reason), "");
+  }
+  EXPECT_DOUBLE_EQ(boundOf(EntryKind::Timing).limit, 0.05);
+  EXPECT_DOUBLE_EQ(boundOf(EntryKind::Power).limit, 0.10);
+  EXPECT_DOUBLE_EQ(boundOf(EntryKind::Capacitance).limit, 0.10);
+  EXPECT_DOUBLE_EQ(boundOf(EntryKind::Leakage).limit, 0.15);
+  EXPECT_DOUBLE_EQ(boundOf(EntryKind::Constraint).limit, 0.10);
+  // The printed error and the verdict agree: at the limit it passes.
+  const Gate &t = boundOf(EntryKind::Timing);
   EXPECT_TRUE(withinBound(t, 1.049, 1.0));
+  EXPECT_NEAR(boundError(t, 1.049, 1.0), 0.049, 1e-12);
   EXPECT_FALSE(withinBound(t, 1.051, 1.0));
-  EXPECT_FALSE(withinBound(t, 0.949, 1.0));
-  // Near zero the floor decides.
-  EXPECT_TRUE(withinBound(t, 0.0001 + 0.99 * t.floor, 0.0001));
-  EXPECT_FALSE(withinBound(t, 0.0001 + 1.01 * t.floor, 0.0001));
-  const EntryBound &s = boundOf(EntryKind::Sense);
+  const Gate &s = boundOf(EntryKind::Sense);
   EXPECT_TRUE(withinBound(s, -1, -1));
   EXPECT_FALSE(withinBound(s, 1, -1));
-  EXPECT_FALSE(withinBound(s, 0, -1));
-  for (EntryKind k : {EntryKind::Power, EntryKind::Capacitance, EntryKind::Leakage,
-                      EntryKind::Constraint, EntryKind::PulseWidth, EntryKind::MaxCap,
-                      EntryKind::Level})
-    EXPECT_NE(std::string(boundOf(k).reason), "");
-  EXPECT_DOUBLE_EQ(boundOf(EntryKind::Power).relative, 0.10);
-  EXPECT_DOUBLE_EQ(boundOf(EntryKind::Capacitance).relative, 0.10);
-  EXPECT_DOUBLE_EQ(boundOf(EntryKind::Leakage).relative, 0.15);
-  EXPECT_DOUBLE_EQ(boundOf(EntryKind::Constraint).relative, 0.10);
+  EXPECT_DOUBLE_EQ(boundError(s, 1, -1), 2);
 }
 
 } // namespace

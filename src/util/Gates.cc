@@ -1,0 +1,190 @@
+// SPDX-License-Identifier: Apache-2.0
+#include "util/Gates.hh"
+
+#include "util/Message.hh"
+#include "util/Text.hh"
+
+#include <algorithm>
+#include <cmath>
+
+namespace yaps {
+
+const std::vector<Gate> &allGates() {
+  using F = GateForm;
+  static const std::vector<Gate> gates{
+      // Against the kit's shipped tables.
+      {"shipped.timing_median", F::Upper, 0.25, 0, "fraction",
+       "mission: median error against the shipped timing tables at most 25% with plain netlists, "
+       "which lack wiring parasitics",
+       "src/char/Compare.cc (yaps compare), SampleChar.MediansAgainstShippedTables"},
+      {"shipped.power_median", F::Upper, 0.35, 0, "fraction",
+       "mission: power is looser still (35%)",
+       "src/char/Compare.cc (yaps compare), SampleChar.MediansAgainstShippedTables"},
+      {"extracted.timing_median", F::Upper, 0.10, 0, "fraction",
+       "mission: median error against the shipped timing tables at most 10% with extracted netlists",
+       "src/char/Compare.cc (yaps compare --netlist-source extracted)"},
+      // The surrogate at held-out points against direct runs: the mission's 5%,
+      // with the measured integration noise as floor (yaps validate
+      // --noise-study, docs/sensitivity.md: the largest |default - tight|).
+      {"heldout.timing", F::Relative, 0.05, 1.42e-4, "ns",
+       "mission: 5% worst; floor the measured noise of one run on delays and transitions, 0.142 ps",
+       "src/sens/Validate.cc (yaps validate), SurrogateSpice.*"},
+      {"heldout.constraint", F::Relative, 0.05, 2.06e-4, "ns",
+       "mission: 5%; floor the measured noise of the latch's bisections, 0.206 ps",
+       "src/sens/Validate.cc"},
+      {"heldout.power", F::Relative, 0.05, 1.84e-4, "pJ",
+       "mission: 5%; floor the measured integration noise of energies, 0.184 fJ", "src/sens/Validate.cc"},
+      {"heldout.capacitance", F::Relative, 0.05, 8.94e-7, "pF",
+       "mission: 5%; floor the measured noise of pin capacitances, 8.9e-7 pF", "src/sens/Validate.cc"},
+      {"heldout.leakage", F::Relative, 0.05, 1.06e-7, "nW",
+       "mission: every predicted entry within 5%; floor the measured operating-point noise, 1.1e-7 nW "
+       "(not met: UNMET.md)",
+       "src/sens/Validate.cc"},
+      // Whole paths and designs against ngspice.
+      {"path.delay", F::Band, 0.10, 0, "fraction",
+       "mission: 10% over whole timed paths (OpenSTA arrival against the chain's transient)",
+       "StaProof.ChainDelayAgreesWithNgspice, StaProof.PredictedChainDelayAgreesWithNgspiceAtHeldOutPoint"},
+      {"path.report_power", F::Band, 0.10, 0, "fraction",
+       "the whole-path bound for OpenSTA's report_power against the design's transient: a design sums "
+       "many interpolated look-ups, each held to 5%",
+       "StaProof.ReportPowerAgreesWithNgspiceOnMappedDesign"},
+      // Threshold shifts.
+      {"vth.cc_shift", F::Band, 1.0, 0, "mV",
+       "issue 3: the constant-current threshold (|V_DS| = 50 mV) moves by the request within 1 mV",
+       "src/char/VthCheck.cc (yaps vth-check), VthCheck.*"},
+      // Phase 2.
+      {"ring.vth", F::Band, 1.0, 0, "mV",
+       "mission: recovered threshold shifts within 1 mV of the injected ones (measured at most 0.133 mV)",
+       "RingStudy.RecoversTheFourInjectedSets, src/ringosc/RingStudy.cc (yaps ro-report)"},
+      {"ring.temp", F::Band, 1.0, 0, "C",
+       "mission: the recovered temperature within 1 C (measured at most 0.077 C)",
+       "RingStudy.RecoversTheFourInjectedSets, src/ringosc/RingStudy.cc"},
+      {"ring.cond", F::Upper, 100.0, 0, "",
+       "cond(A) of the best triple: measured 13.44; the bound only catches a lost sensitivity direction",
+       "RingStudy.RecoversTheFourInjectedSets"},
+      {"ring.noise", F::Upper, 1e-3, 0, "fraction",
+       "a ring measure enters the ranking when it moves by less than 0.1% with twice the cycles and "
+       "with half the step (measured at most 0.030%)",
+       "src/ringosc/RingStudy.cc (StudyOptions::noiseLimit)"},
+      // yaps verify, per entry type (docs/verify.md).
+      {"verify.timing", F::Relative, 0.05, 0.0005, "ns",
+       "issue 15: 5%. Floor 0.5 ps (it acts below 10 ps): the characteriser's step error on the "
+       "fastest edges (0.76% of a 20 ps transition against a 0.25 ps run, 0.15 ps, docs/transient.md) "
+       "plus the reference's, at most 0.2 ps on delays against reltol 1e-7, trtol 0.1 "
+       "(reports/verify.md; 0.93 ps on a ns-long transition)",
+       "src/verify/Reference.cc (yaps verify): cell_rise, cell_fall, transitions, max_transition"},
+      {"verify.power", F::Relative, 0.10, 0.0006, "pJ",
+       "issue 15: 10%. Floor 0.6 fJ (it acts below 6 fJ, where fall_power crosses zero): the "
+       "characteriser's measured run noise on energies (0.494 fJ, kEnergyFloorPj) plus the "
+       "reference's on hidden power, at most 0.07 fJ against reltol 1e-7, trtol 0.1 "
+       "(reports/verify.md; 1.2 fJ on a 0.4 pJ arc entry)",
+       "src/verify/Reference.cc: rise_power, fall_power, hidden power"},
+      {"verify.capacitance", F::Relative, 0.10, 0, "pF", "issue 15: 10%",
+       "src/verify/Reference.cc: capacitance, rise_capacitance, fall_capacitance"},
+      {"verify.leakage", F::Relative, 0.15, 0, "nW",
+       "issue 15: 15%. The reference reads a 1 ms transient into the state (a different analysis "
+       "from the characteriser's operating point); no floor",
+       "src/verify/Reference.cc: leakage_power, cell_leakage_power"},
+      {"verify.constraint", F::Relative, 0.10, 0.002, "ns",
+       "issue 15: 10% or the bisection resolution: the characteriser halves 6 ns twelve times "
+       "(1.46 ps), the reference 16 times; 2 ps covers both quanta",
+       "src/verify/Reference.cc: setup and hold rise/fall_constraint"},
+      {"verify.min_pulse_width", F::Relative, 0.10, 0.002, "ns",
+       "as the constraints: 10% or the two searches' quanta (2 ps)",
+       "src/verify/Reference.cc: min_pulse_width"},
+      {"verify.max_capacitance", F::Relative, 0.05, 0, "ns",
+       "the worst output transition at max_capacitance against the slew it is the limit for: the "
+       "timing bound (5%), since the transition is what the limit is defined by",
+       "src/verify/Reference.cc: max_capacitance"},
+      {"verify.sense", F::Band, 0.5, 0, "code",
+       "exact: the measured direction code (+1 positive_unate, -1 negative_unate, 0 non_unate; +1 "
+       "rising_edge, -1 falling_edge, 0 combinational) must equal the written one",
+       "src/verify/Reference.cc: timing_sense, timing_type"},
+      {"verify.level", F::Band, 0.1, 0, "VDD",
+       "the output within 10% of VDD of the level the function (or the latch) gives",
+       "src/verify/Reference.cc: function, latch"},
+      // Checks of the tests' own decks (issue 14).
+      {"leakage.own_deck", F::Relative, 0.005, 0, "fraction",
+       "Yaps's leakage against an operating point written in the test: measured 0.001%",
+       "Leakage.ClkinvkapwrCountsTheNwellAndIgnoresGmin"},
+      {"leakage.gmin", F::Relative, 1e-3, 0, "fraction",
+       "every state at gmin 1e-18 against 1e-19: measured at most 0.066% (docs/leakage.md)",
+       "Leakage.ClkinvkapwrCountsTheNwellAndIgnoresGmin"},
+      {"leakage.latch_transient", F::Relative, 0.01, 0, "fraction",
+       "the latch's hold states' operating point against a 1 ms transient: measured at most 0.04%",
+       "Leakage.LatchHoldStatesEqualTheirSettledTransient"},
+      {"transient.quarter_ps", F::Upper, 0.02, 0, "fraction",
+       "the smallest-slew row against a fixed 0.25 ps deck: measured at most 0.37% (a fixed 5 ps step "
+       "misses by 7.0%, which this must catch)",
+       "TransientStep.SmallestSlewRowWithinTwoPercentOfQuarterPicosecond"},
+      {"latch.sleepb_energy", F::Relative, 0.05, 2e-4, "pJ",
+       "SLEEP_B's energy per state against the test's own deck: measured 0.5%; floor 0.2 fJ",
+       "LatchEnable.SleepBEnergyPerStateAgainstOwnDeck"},
+      {"sample.kapwr_largest_load", F::Relative, 0.10, 0, "fraction",
+       "at the largest load both edges' energy is 1/2 C V^2-sized: ours against the kit's within 10% "
+       "(measured under 1%, docs/energy.md)",
+       "SampleChar.KapwrEnergyConventionOnClkbufkapwr2"},
+      // Throughput (issue 7, bench/bench.sh reads these through `yaps gates --check`).
+      {"bench.limit_share", F::Lower, 0.8, 0, "fraction",
+       "issue 7: yaps char at least 0.8 of the one-job limit", "bench/bench.sh (reports/bench.md)"},
+      {"bench.naive_ratio", F::Lower, 10.0, 0, "x",
+       "issue 7: yaps char at least 10x the naive way (not met: UNMET.md)", "bench/bench.sh"},
+      {"bench.efficiency", F::Lower, 0.8, 0, "fraction",
+       "issue 7: parallel efficiency at least 80% at all cores", "bench/bench.sh"},
+      {"bench.predict_ratio", F::Lower, 1000.0, 0, "x",
+       "issue 7: yaps predict at least 1000x faster than yaps char at a new point", "bench/bench.sh"},
+  };
+  return gates;
+}
+
+const Gate &gate(const std::string &name) {
+  for (const auto &g : allGates())
+    if (name == g.name)
+      return g;
+  throw InternalError("GAT", 1, "no gate named '" + name + "'");
+}
+
+double gateRatio(const Gate &g, double value, double reference) {
+  switch (g.form) {
+  case GateForm::Upper:
+    return value / g.limit;
+  case GateForm::Lower:
+    return value > 0 ? g.limit / value : INFINITY;
+  case GateForm::Band:
+    return std::fabs(value) / g.limit;
+  case GateForm::Relative: {
+    const double allowed = std::max(g.limit * std::fabs(reference), g.floor);
+    const double d = std::fabs(value - reference);
+    return allowed > 0 ? d / allowed : (d > 0 ? INFINITY : 0);
+  }
+  }
+  return INFINITY;
+}
+
+bool gatePasses(const Gate &g, double value, double reference) {
+  if (std::isnan(value) || std::isnan(reference))
+    return false;
+  return gateRatio(g, value, reference) <= 1.0;
+}
+
+std::string gateBoundText(const Gate &g) {
+  const std::string unit = std::string(g.unit) == "fraction" ? "" : std::string(" ") + g.unit;
+  auto v = [&](double x) {
+    return std::string(g.unit) == "fraction" ? formatNumber(100 * x, 4) + "%"
+                                              : formatNumber(x, 4) + unit;
+  };
+  switch (g.form) {
+  case GateForm::Upper:
+    return "<= " + v(g.limit);
+  case GateForm::Lower:
+    return ">= " + v(g.limit);
+  case GateForm::Band:
+    return "|x| <= " + v(g.limit);
+  case GateForm::Relative:
+    return formatNumber(100 * g.limit, 4) + "%" +
+           (g.floor > 0 ? " or " + formatNumber(g.floor, 4) + unit : "");
+  }
+  return "";
+}
+
+} // namespace yaps
