@@ -84,7 +84,7 @@ chr::FlowOptions flowOptions(const CommonArgs &a) {
     char *end = nullptr;
     const double t = std::strtod(a.tstep.c_str(), &end);
     if (end == a.tstep.c_str() || *end != '\0' || !(t > 0 && t < 1e-9))
-      throw UserError("CLI", 14, "--tstep '" + a.tstep +
+      throw UserError("CLI", 32, "--tstep '" + a.tstep +
                                      "': expected a step in seconds between 0 and 1e-9, "
                                      "for example 2e-12");
     fo.charOptions.tstep = a.tstep;
@@ -162,7 +162,7 @@ int runVthCheck(CLI::App &cmd, const CommonArgs &a) {
     o.kinds = chr::parseDeviceKinds(s);
   for (double t : o.tempsC)
     if (Condition{0, 0, t}.isExtrapolatedTemperature())
-      warn("CLI", 14, "temperature " + std::to_string(t) +
+      warn("CLI", 33, "temperature " + std::to_string(t) +
                           " C lies outside -40..125 C: the sky130 models are "
                           "extrapolated there");
   chr::FlowOptions fo = flowOptions(a);
@@ -262,14 +262,14 @@ int runGates(CLI::App &cmd) {
       char *end = nullptr;
       const double v = std::strtod(t.c_str(), &end);
       if (end == t.c_str() || *end != '\0')
-        throw UserError("CLI", 20, "gates --check " + args[0] + ": '" + t +
+        throw UserError("CLI", 34, "gates --check " + args[0] + ": '" + t +
                                        "' is not a number");
       return v;
     };
     const double value = number(args.at(1));
     const double ref = args.size() > 2 ? number(args[2]) : 0.0;
     if (g.form == GateForm::Relative && args.size() < 3)
-      throw UserError("CLI", 21, "gates --check " + args[0] +
+      throw UserError("CLI", 35, "gates --check " + args[0] +
                                      ": a relative gate needs a reference value too");
     const bool pass = gatePasses(g, value, ref);
     std::cout << g.name << " " << gateBoundText(g) << ": " << args[1]

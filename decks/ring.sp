@@ -20,6 +20,7 @@ vvnb vnb 0 0
 
 .control
 set numdgt=12
+set num_threads=1
 {{delvto}}
 tran {{tstep}} {{tstop}}
 let vmid = {{vmid}}

@@ -55,7 +55,7 @@ void AnchorSamples::validate() const {
   if (!mixed.empty() && mixed.size() != 4)
     throw InternalError("SNS", 5, "an anchor has four mixed runs or none");
   for (const Eigen::VectorXd& m : mixed)
-    if (m.size() != n) throw InternalError("SNS", 1, "anchor samples differ in entry count");
+    if (m.size() != n) throw InternalError("SNS", 73, "anchor samples differ in entry count");
   if (!(stepVthnMv > 0.0) || !(stepVthpMv > 0.0) || !(stepTempC > 0.0))
     throw InternalError("SNS", 3, "anchor step sizes must be positive");
 }

@@ -20,7 +20,7 @@ JointFit jointPolynomial(const std::vector<const AnchorSamples*>& anchors,
   bool allMixed = true, anyMixed = false;
   for (const AnchorSamples* a : anchors) {
     if (a->entryCount() != entries)
-      throw UserError("SNS", 70, "joint polynomial: anchors differ in entry count");
+      throw UserError("SNS", 76, "joint polynomial: anchors differ in entry count");
     for (const Condition& c : a->allConditions()) {
       conds.push_back(c);
       temps.insert(c.tempC);

@@ -125,7 +125,7 @@ ValidateResult validateSurrogate(const std::vector<std::string>& cells,
       const CellPrediction& cp = pred.at(ci);
       EntryVector d = flattenCell(direct[pi * cells.size() + ci].cell, cells[ci]);
       if (d.size() != cp.values.size())
-        throw InternalError("SNS", 60, "cell " + cells[ci] + ": direct and predicted entry counts differ");
+        throw InternalError("SNS", 74, "cell " + cells[ci] + ": direct and predicted entry counts differ");
       for (Eigen::Index i = 0; i < d.size(); ++i) {
         EntryError e;
         e.cell = cells[ci];
@@ -284,7 +284,7 @@ std::string writeValidateReport(const ValidateResult& r, const SurrogateOptions&
       spice::writeTextFileAtomic(gpf, gp.str());
       ProcessResult pr = runProcess({"gnuplot", base + ".gp"}, o.outDir);
       if (pr.exitCode != 0)
-        warn("SNS", 61, "gnuplot failed on " + gpf + ": " + pr.output);
+        warn("SNS", 75, "gnuplot failed on " + gpf + ": " + pr.output);
       else
         md << "![" << cell << "](" << base << ".png)\n";
       fs::remove(dat);

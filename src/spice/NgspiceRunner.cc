@@ -56,7 +56,7 @@ std::string modelSection(const std::string &section) {
   const fs::path lib = modelLibPath();
   std::ifstream in(lib);
   if (!in)
-    throw UserError("SPC", 43, "cannot read the model library " + lib.string());
+    throw UserError("SPC", 52, "cannot read the model library " + lib.string());
   std::ostringstream out;
   out << "* models: section " << section << " of " << lib.string()
       << ", its lines with includes made absolute\n";
@@ -81,7 +81,7 @@ std::string modelSection(const std::string &section) {
       fs::path f = fs::path(file).is_absolute() ? fs::path(file)
                                                 : lib.parent_path() / file;
       if (!fs::exists(f))
-        throw UserError("SPC", 44,
+        throw UserError("SPC", 53,
                         "section " + section + " of " + lib.string() +
                             " includes " + f.string() + ", which is missing");
       out << w[0] << " \"" << f.string() << "\"";
@@ -93,7 +93,7 @@ std::string modelSection(const std::string &section) {
     out << line << '\n';
   }
   if (!closed)
-    throw UserError("SPC", 45,
+    throw UserError("SPC", 54,
                     "no section '" + section + "' (.lib " + section +
                         " ... .endl) in " + lib.string());
   return done[section] = out.str();

@@ -68,13 +68,16 @@ std::string buildDeck(const chr::GateNetlist &g, const std::map<std::string, Sti
   return chr::gateDeck(g, stim, o, measures, prints, title);
 }
 
+// Through the runner: its own folder, the kit's spinit and one solver
+// thread (the house rule for every ngspice run); the deck is kept beside.
 spice::PointMeasures runDeck(const std::string &deck, const std::string &name,
                              const std::vector<std::string> &expected) {
   fs::path path = proof::workDir() / (name + ".sp");
   spice::writeTextFileAtomic(path.string(), deck);
-  ProcessResult r = runProcess({"ngspice", "-b", path.string()}, proof::workDir().string());
-  EXPECT_EQ(r.exitCode, 0) << r.output;
-  return spice::parseMeasures(r.output, name, 1, expected).at(0);
+  spice::RunnerConfig rc;
+  rc.progress = false;
+  spice::NgspiceRunner runner(rc);
+  return spice::parseMeasures(runner.simulate(name, deck), name, 1, expected).at(0);
 }
 
 ProcessResult runSta(const std::string &script, const std::map<std::string, std::string> &env) {
