@@ -9,6 +9,7 @@
 #include "char/CharFlow.hh"
 #include "char/GateDeck.hh"
 #include "char/ModelFile.hh"
+#include "liberty/Sdc.hh"
 #include "verify/Reference.hh"
 #include "sens/Surrogate.hh"
 #include "spice/DeckTemplate.hh"
@@ -46,8 +47,17 @@ std::string readFile(const std::string &path);
 namespace {
 
 constexpr double kVdd = 1.8;
-constexpr double kSlewNs = 0.05;              // 20-80%, as in the .sdc files
-constexpr double kRampNs = kSlewNs / 0.6;     // a linear 0-100% ramp
+// The ngspice side's boundary is read from the same .sdc file STA reads
+// (liberty/Sdc.hh), so the two cannot differ; Spec.* holds the files to the
+// spec. A linear 0-100% ramp of the 20-80% input transition (derate 1).
+liberty::SdcBoundary sdcOf(const std::string &file) {
+  return liberty::readSdcFile(proof::kSrc + "/tests/cases/designs/" + file);
+}
+double rampNsOf(const liberty::SdcBoundary &b) {
+  if (!b.inputTransition)
+    throw std::runtime_error(b.name + ": no set_input_transition");
+  return *b.inputTransition / 0.6;
+}
 // Bound on report_power against ngspice for a whole design, the mission's bound
 // for whole timed paths: it sums many table look-ups at interpolated slews and
 // loads (each held to 5% entry-wise), and STA propagates activities through
@@ -58,11 +68,12 @@ using chr::Stimulus;
 
 // The gate-level deck at the nominal condition with the .sdc files' slew.
 std::string buildDeck(const chr::GateNetlist &g, const std::map<std::string, Stimulus> &stim,
-                      double loadPf, double tstopNs, const std::string &measures,
-                      const std::string &prints, const std::string &title) {
+                      double rampNs, double loadPf, double tstopNs,
+                      const std::string &measures, const std::string &prints,
+                      const std::string &title) {
   chr::GateDeckOptions o;
   o.vdd = kVdd;
-  o.rampNs = kRampNs;
+  o.rampNs = rampNs;
   o.loadPf = loadPf;
   o.tstopNs = tstopNs;
   return chr::gateDeck(g, stim, o, measures, prints, title);
@@ -123,13 +134,25 @@ TEST_F(StaProof, ReportPowerAgreesWithNgspiceOnMappedDesign) {
   chr::GateNetlist g = chr::parseGateVerilog(proof::readFile(mapped));
   ASSERT_EQ(rows, static_cast<int>(g.instances.size())) << sta.output;
 
-  // The stimulus of iso_domain_power.sdc; measured over 40 ns (a whole
-  // number of periods of every input) after 40 ns of settling.
-  std::map<std::string, Stimulus> stim = {
-      {"clk", {0, 10, 1}}, {"a", {0, 20, 3}}, {"d", {0, 40, 6}},
-      {"sleep", {0}},      {"b", {0}},        {"c", {1}}};
+  // The stimulus of iso_domain_power.sdc: the clock a square wave of its
+  // period; an input of activity a (transitions per clock period) a square
+  // wave of period 2 T / a; a held one (activity 0) at its duty. Offsets
+  // keep edges apart. Measured over 40 ns (a whole number of periods of
+  // every input) after 40 ns of settling.
+  const liberty::SdcBoundary sdc = sdcOf("iso_domain_power.sdc");
+  ASSERT_TRUE(sdc.clockPeriod.has_value());
+  const double T = *sdc.clockPeriod;
+  const std::map<std::string, double> offsetNs{{"a", 3}, {"d", 6}};
+  std::map<std::string, Stimulus> stim = {{sdc.clockPort, {0, T, 1}}};
+  for (const auto &[port, act] : sdc.activities) {
+    if (act.activity > 0)
+      stim[port] = {0, 2 * T / act.activity, offsetNs.count(port) ? offsetNs.at(port) : 2.0};
+    else
+      stim[port] = {act.duty};
+  }
+  ASSERT_EQ(stim.size(), 6u);
   std::string deck = buildDeck(
-      g, stim, 0.005, 80,
+      g, stim, rampNsOf(sdc), sdc.loadOf("*"), 80,
       "meas tran i_vpwr avg i(vvpwr) from=40n to=80n\n"
       "meas tran i_kapwr avg i(vkapwr) from=40n to=80n",
       "i_vpwr i_kapwr", "iso_domain mapped, report_power stimulus");
@@ -175,9 +198,13 @@ std::pair<double, double> chainDelayError(const std::string &lib, const std::str
   const double staRise = staDelay.front(), staFall = staDelay[staDelay.size() / 2];
 
   chr::GateNetlist g = chr::parseGateVerilog(proof::readFile(design));
-  // One rising edge of `in` at 2 ns and a falling one at 7 ns.
-  std::map<std::string, Stimulus> stim = {
-      {"in", {0, 10, 2 - kRampNs / 2}}, {"sleep_b", {1}}, {"sleep", {0}}};
+  // One rising edge of `in` at 2 ns and a falling one half a clock period
+  // later; the enables at their case-analysis levels.
+  const liberty::SdcBoundary b = liberty::readSdcFile(sdc);
+  const double rampNs = rampNsOf(b);
+  std::map<std::string, Stimulus> stim = {{"in", {0, b.clockPeriod.value_or(10), 2 - rampNs / 2}}};
+  for (const auto &[port, level] : b.caseAnalysis)
+    stim[port] = {level ? 1.0 : 0.0};
   chr::GateDeckOptions o;
   o.condition = condition;
   if (condition.dVthnMv != 0 || condition.dVthpMv != 0) {
@@ -187,8 +214,8 @@ std::pair<double, double> chainDelayError(const std::string &lib, const std::str
     chr::calibrateDelvto(o.delvto, chr::gateDeviceSizes(g), {condition.tempC}, rc);
   }
   o.vdd = kVdd;
-  o.rampNs = kRampNs;
-  o.loadPf = 0.01;
+  o.rampNs = rampNs;
+  o.loadPf = b.loadOf("out");
   o.tstopNs = 12;
   const std::string half = formatNumber(kVdd / 2);
   const std::string outRise = inverting ? " fall=1" : " rise=1";

@@ -1,6 +1,7 @@
 # Figures not yet met
 
-One row per figure that misses its bound or has no bound yet where the field expects one. `.ci/run` prints
+One row per figure that misses its bound or has no bound yet where the field expects one; the bounds are the
+gate registry's (`yaps gates`, src/util/Gates.cc). `.ci/run` prints
 this file at the end of every run; no release is cut while it holds a row. A row leaves only with a
 measurement that meets its bound, written where the row says.
 
@@ -11,6 +12,8 @@ measurement that meets its bound, written where the row says.
 | leakage median against the shipped tables, lpflow_isobufsrckapwr_16 | 35% (no bound yet; the power bound) | 193.3% | reports/vs_shipped.md, 2026-12-16 |
 | leakage median against the shipped tables, lpflow_clkinvkapwr_8 | 35% (no bound yet; the power bound) | 166.7% | reports/vs_shipped.md, 2026-12-16 |
 | leakage median against the shipped tables, lpflow_inputisolatch_1 | 35% (no bound yet; the power bound) | 49.3% | reports/vs_shipped.md, 2026-12-16 |
+| timing median against the shipped tables with extracted netlists, lpflow_isobufsrckapwr_16 | 10% (gate extracted.timing_median) | 16.4% | reports/vs_shipped_extracted.md, 2026-12-17 |
+| timing median against the shipped tables with extracted netlists, lpflow_inputiso1n_1 | 10% (gate extracted.timing_median) | 12.4% | reports/vs_shipped_extracted.md, 2026-12-17 |
 | yaps char against the naive way (one ngspice per point, `.lib FILE tt`), all seven cells | 10x (issue 7) | 7.8x (11.0x before the edge-following step made each point dearer) | reports/bench.md, 2026-12-16 |
 | surrogate, held-out leakage entries against direct runs (all seven cells, 8 points) | 5% (the mission's worst error of predicted entries) | worst 53.6% (lpflow_clkinvkapwr_8 `!A` at +43.9 mV, +27.8 mV, 78.1 °C), medians 0.19–0.82% | reports/validate.md, 2026-12-16 |
 
