@@ -6,6 +6,7 @@
 #include "char/PinLimits.hh"
 #include "liberty/BoolExpr.hh"
 #include "spice/DeckTemplate.hh"
+#include "util/Gates.hh"
 #include "util/Message.hh"
 #include "util/Text.hh"
 
@@ -482,7 +483,7 @@ Cell Characteriser::assemble(const CellPlan &plan,
                           size_t point) {
     for (const char *k : {"i_vpwr_1", "i_vpwr_2", "i_kapwr_1", "i_kapwr_2",
                           "i_vpb_1", "i_vpb_2"})
-      if (std::fabs(m.at(k)) > 1e-6)
+      if (!gatePasses(gate("run.settled_current"), std::fabs(m.at(k))))
         throw InternalError("CHR", 20,
                             "deck " + deck + ", point " + std::to_string(point) +
                                 ": supply current " + k + " = " +
@@ -544,7 +545,7 @@ Cell Characteriser::assemble(const CellPlan &plan,
     for (size_t i = 0; i < h.slews.size(); ++i) {
       const auto &m = res.points.at(i);
       checkSettled(m, res.name, i);
-      if (m.at("vout_max") - m.at("vout_min") > 0.1 * vdd)
+      if (!gatePasses(gate("run.held_output"), (m.at("vout_max") - m.at("vout_min")) / vdd))
         throw InternalError("CHR", 21,
                             "deck " + res.name + ", point " + std::to_string(i) +
                                 ": the output moved by " +
@@ -656,7 +657,8 @@ Cell Characteriser::assemble(const CellPlan &plan,
           throw InternalError("CHR", 84, where + ": the output moves the same "
                                                  "way on the input's rising and "
                                                  "falling edge");
-        if (enableArc && std::fabs(m.at("vhold_max") - m.at("vhold_min")) > 0.1 * vdd)
+        if (enableArc && !gatePasses(gate("run.held_output"),
+                                     std::fabs(m.at("vhold_max") - m.at("vhold_min")) / vdd))
           throw InternalError("CHR", 85,
                               where + ": Q moved by " +
                                   spiceNumber(m.at("vhold_max") - m.at("vhold_min")) +

@@ -7,6 +7,7 @@
 #include "char/LatchState.hh"
 #include "liberty/BoolExpr.hh"
 #include "spice/DeckTemplate.hh"
+#include "util/Gates.hh"
 #include "util/Message.hh"
 #include "util/Text.hh"
 
@@ -143,7 +144,7 @@ assembleLeakage(const LeakagePlan &plan, const liberty::Cell &reference,
       expectHigh = f->evaluate(full);
     }
     const double vout = m.at("vout");
-    if (std::fabs(vout - (expectHigh ? vdd : 0)) > 0.1 * vdd)
+    if (!gatePasses(gate("run.held_output"), std::fabs(vout - (expectHigh ? vdd : 0)) / vdd))
       throw InternalError("CHR", 23, where + ": output at " + spiceNumber(vout) +
                                          " V, not the state's value");
     // Every current leaves through some pin: they sum to zero, to ngspice's
@@ -157,7 +158,7 @@ assembleLeakage(const LeakagePlan &plan, const liberty::Cell &reference,
       total += i;
       largest = std::max(largest, std::fabs(i));
     }
-    if (std::fabs(total) > 1e-3 * largest + 1e-15)
+    if (!gatePasses(gate("run.current_balance"), largest + total, largest))
       throw InternalError("CHR", 73, where + ": the pin currents sum to " +
                                          spiceNumber(total) + " A, not zero");
     LeakageBreakdown b;

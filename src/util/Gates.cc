@@ -124,6 +124,22 @@ const std::vector<Gate> &allGates() {
        "at the largest load both edges' energy is 1/2 C V^2-sized: ours against the kit's within 10% "
        "(measured under 1%, docs/energy.md)",
        "SampleChar.KapwrEnergyConventionOnClkbufkapwr2"},
+      // Sanity of a run: a failed one stops with an error naming its deck.
+      {"run.settled_current", F::Upper, 1e-6, 0, "A",
+       "a supply carrying more than 1 uA at a window's end has not settled into its state (static "
+       "currents are pA to nA): the window is too short",
+       "src/char/Characteriser.cc (CHR-0020), src/verify/Reference.cc (VER-0049)"},
+      {"run.held_output", F::Upper, 0.10, 0, "VDD",
+       "an output that should be held (hidden power, a closed latch, a leakage state) moves by or "
+       "sits off its level by more than 10% of VDD: the state is not the one named",
+       "src/char/Characteriser.cc (CHR-0021, CHR-0085), src/char/LeakagePlanner.cc (CHR-0023)"},
+      {"run.settled_level", F::Upper, 0.05, 0, "VDD",
+       "a reference window ends with its output more than 5% of VDD off a rail: not settled",
+       "src/verify/Reference.cc (VER-0048)"},
+      {"run.current_balance", F::Relative, 1e-3, 1e-15, "A",
+       "a leakage state's pin currents sum to zero within 1e-3 of the largest (ngspice's own "
+       "precision, seen 1.4e-4); a pin left out would miss by its whole current",
+       "src/char/LeakagePlanner.cc (CHR-0073)"},
       // Throughput (issue 7, bench/bench.sh reads these through `yaps gates --check`).
       {"bench.limit_share", F::Lower, 0.8, 0, "fraction",
        "issue 7: yaps char at least 0.8 of the one-job limit", "bench/bench.sh (reports/bench.md)"},

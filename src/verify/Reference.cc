@@ -41,10 +41,9 @@ constexpr double kWindowBaseS = 2e-9;
 constexpr double kWindowPerRamp = 3;
 constexpr double kWindowPerFarad = 40e-9 / 1e-12;
 constexpr double kAverageS = 0.3e-9;
-// A window has settled when the output is within this fraction of VDD of a
-// rail and no supply carries more than kSettledCurrentA at its end.
-constexpr double kSettledLevel = 0.05;
-constexpr double kSettledCurrentA = 1e-6;
+// A window has settled when the output is near a rail and no supply
+// carries more than a static current at its end (gates run.settled_level,
+// run.settled_current).
 
 std::string num(double v, int digits = 6) { return formatNumber(v, digits); }
 
@@ -442,12 +441,12 @@ private:
     for (size_t k = 0; k < r.windows.size(); ++k) {
       const WindowResult &w = r.windows[k];
       const double lvl = std::min(std::fabs(w.vb), std::fabs(w.vb - frame_.vdd));
-      if (lvl > kSettledLevel * frame_.vdd)
+      if (!gatePasses(gate("run.settled_level"), lvl / frame_.vdd))
         throw InternalError("VER", 48, "deck " + tb.name + ", window " + std::to_string(k) +
                                            ": the output ends at " + num(w.vb) +
                                            " V, not settled at a rail");
       for (const auto &[pin, i] : w.iEnd)
-        if (std::fabs(i) > kSettledCurrentA)
+        if (!gatePasses(gate("run.settled_current"), std::fabs(i)))
           throw InternalError("VER", 49, "deck " + tb.name + ", window " +
                                              std::to_string(k) + ": " + pin + " carries " +
                                              num(i) + " A at the window's end");

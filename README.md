@@ -28,6 +28,7 @@ build/yaps verify --lib samples/lpflow_clkbufkapwr_2__n+0mV_p+0mV_25C.lib --repo
 build/yaps vth-check --out reports/vth_check.md                          # prove the threshold shift with V_GS sweeps
 build/yaps ro-report --out reports/ro.md                                 # phase 2: ring oscillators, inverse problem (84 min, 3 workers, busy 8-core host)
 build/yaps plan --cells all --conditions conds.txt --out plan            # job list for GNU parallel / Slurm (then collect)
+build/yaps gates                                                         # every pass/fail bound, its reason and where it applies
 ```
 
 - `--cells`: `all` or a comma list of `lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_4,
@@ -98,6 +99,24 @@ Bounds: timing 5%, power 10%, capacitance 10%, leakage 15%, constraints 10% or 2
 each with its reason). Exit 0 only when every entry is inside its bound. Method and controls: docs/verify.md;
 figures: reports/verify.md (all seven samples and all seven cells at +25 mV, −15 mV, 70 °C: every entry inside).
 It replaces `yaps check`, which compared a model with a second run of the same characteriser.
+
+### Gates, the spec and the house rules
+
+Every pass/fail bound lives once, in the gate registry (`src/util/Gates.cc`; `yaps gates` prints it, `yaps gates
+--check NAME VALUE [REFERENCE]` judges one value, as `bench/bench.sh` does): name, form (upper, lower, band,
+relative with an absolute floor), limit, floor, the measured reason and where it applies. The checks read their
+bounds there: the medians against the shipped tables (25% timing, 35% power; 10% timing with extracted netlists),
+the surrogate's held-out entries (5% with the measured noise floors), whole timed paths and report_power (10%),
+the threshold check (1 mV), the ring-oscillator recovery (1 mV, 1 °C) and cond(A), `yaps verify`'s per-type
+bounds, the tests' own decks, the runs' sanity checks and the benchmark's targets. The suite `Gates` feeds each
+gate a value just inside and just past every side and kind of its bound, and fails when a gate lacks its cases.
+`Spec.*` compares every SDC under tests/cases with the boundary stated once in
+`tests/cases/designs/boundary.spec` (StaProof's ngspice decks read the SDC files themselves) and every Liberty file
+we commit with the shipped header (units, thresholds, derate, default_max_transition, nom voltage and process,
+voltage_map) and its own condition; each is shown to fail when one value moves by one step. `HouseRules.*` checks
+that message ids are unique, that nothing is skipped or disabled that UNMET.md does not name, that no fixed
+temporary path, direct ngspice run or time limit is used, that .spef/.def/.log fixtures are committed, and that a
+kit path without sky130A (`nokit`) is a clear error.
 
 ### Scale-out
 

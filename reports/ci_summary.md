@@ -38,10 +38,10 @@ whole `bash .ci/run` on 2 cores with a fresh cache.
 
 | check | STA | ngspice | agreement | bound |
 |---|---|---|---|---|
-| report_power internal, mapped iso_domain | 34.44 µW | 33.26 µW (supplies − switching − leakage) | +3.5% | 10% |
-| report_power total | | | +2.6% | 10% |
-| chain delay, rising input | 0.2716 ns | 0.2768 ns | −1.9% | 10% |
-| chain delay, falling input | 0.4109 ns | 0.4097 ns | +0.3% | 10% |
+| report_power internal, mapped iso_domain | 34.69 µW | 33.26 µW (supplies − switching − leakage) | +4.3% (2026-12-17; +3.5% before the nwell's charge) | 10% |
+| report_power total | | | +3.2% | 10% |
+| chain delay, rising input | 0.2712 ns | 0.2768 ns | −2.0% | 10% |
+| chain delay, falling input | 0.4113 ns | 0.4097 ns | +0.4% | 10% |
 
 ## The sensitivity model played back (surrogate; lpflow_clkbufkapwr_2, base set of 3 anchors × 11 runs at tstep 2 ps)
 
