@@ -195,7 +195,7 @@ std::string gateBoundText(const Gate &g) {
   case GateForm::Lower:
     return ">= " + v(g.limit);
   case GateForm::Band:
-    return "|x| <= " + v(g.limit);
+    return "within ±" + v(g.limit);
   case GateForm::Relative:
     return formatNumber(100 * g.limit, 4) + "%" +
            (g.floor > 0 ? " or " + formatNumber(g.floor, 4) + unit : "");

@@ -42,7 +42,8 @@ bool gatePasses(const Gate &g, double value, double reference = 0);
 // Relative: |m - r| / max(limit * |r|, floor); Upper, Band: |value| / limit;
 // Lower: limit / value.
 double gateRatio(const Gate &g, double value, double reference = 0);
-// "<= 25%", ">= 1000", "|x| <= 1 mV", "5% or 0.0005 ns".
+// "<= 25%", ">= 1000", "within ±1 mV", "5% or 0.0005 ns" (no '|': it sits in
+// Markdown tables).
 std::string gateBoundText(const Gate &g);
 
 } // namespace yaps

@@ -3,6 +3,13 @@
 How CI proves a landing (issue 5). Every figure comes from our own ngspice runs;
 `reports/ci_summary.md` holds the last full run's numbers.
 
+## Gates
+
+Every bound below is a gate of the registry (`src/util/Gates.cc`, `yaps gates`): its form, limit, floor, the
+measured reason and where it applies, once. `tests/unit/test_gates.cc` feeds each a value just inside and just past
+every side and kind of its bound; `tests/spice/test_spec.cc` holds the SDC boundary and our Liberty headers to the
+spec; `tests/unit/test_house_rules.cc` checks the house rules a reading of the tree can check.
+
 ## Model checker: `yaps verify`
 
 ```sh
