@@ -5,7 +5,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 need=()
-for pkg in cmake g++ make libeigen3-dev libgtest-dev libcli11-dev gnuplot-nox parallel; do
+for pkg in cmake g++ make git libeigen3-dev libgtest-dev libcli11-dev gnuplot-nox parallel; do
   dpkg -s "$pkg" >/dev/null 2>&1 || need+=("$pkg")
 done
 if [ ${#need[@]} -gt 0 ]; then

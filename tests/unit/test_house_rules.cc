@@ -121,6 +121,16 @@ TEST(HouseRules, NothingSkippedOrDisabledThatUnmetDoesNotName) {
   }
 }
 
+// CI runs every test: no exclusion in the test command or CI's script.
+TEST(HouseRules, CiExcludesNoTest) {
+  const std::regex exclude(R"re(ctest[^\n]*(\s-E\s|--exclude-regex|-LE\s|--label-exclude))re");
+  for (const char *f : {"scripts/test.sh", ".ci/run"}) {
+    const std::string text = readAll(kSrc / f);
+    ASSERT_FALSE(text.empty()) << f;
+    EXPECT_FALSE(std::regex_search(text, exclude)) << f << " excludes tests from ctest";
+  }
+}
+
 TEST(HouseRules, NoFixedTemporaryPath) {
   const std::string slashTmp = std::string("\"/") + "tmp";
   for (const auto &p : sources({"src", "app", "tests"})) {

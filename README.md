@@ -168,4 +168,4 @@ becomes a default. The figures not yet met are listed in `UNMET.md`, which `.ci/
 
 ## Packages
 
-Debian: cmake, g++, libeigen3-dev, libgtest-dev (GoogleTest), libcli11-dev, gnuplot-nox, parallel.
+Debian: cmake, g++, git (the house-rules test reads `git ls-files`), libeigen3-dev, libgtest-dev (GoogleTest), libcli11-dev, gnuplot-nox, parallel.
