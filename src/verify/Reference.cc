@@ -41,6 +41,9 @@ constexpr double kWindowBaseS = 2e-9;
 constexpr double kWindowPerRamp = 3;
 constexpr double kWindowPerFarad = 40e-9 / 1e-12;
 constexpr double kAverageS = 0.3e-9;
+// How often a cell's windows are made three times as long when one did not
+// settle, before the settle check stops the run.
+constexpr int kWindowExtensions = 2;
 // A window has settled when the output is near a rail and no supply
 // carries more than a static current at its end (gates run.settled_level,
 // run.settled_current).
@@ -305,8 +308,8 @@ class CellVerifier {
 public:
   CellVerifier(const VerifyModel &model, const Cell &cell, const VerifyOptions &o,
                const chr::CellNetlist &netlist, const std::string &delvto,
-               const std::string &spiceOptions, bool noisePass)
-      : noisePass_(noisePass), model_(model), h_(model.header), cell_(cell), o_(o), units_(model.header),
+               const std::string &spiceOptions, bool noisePass, double windowScale = 1)
+      : noisePass_(noisePass), windowScale_(windowScale), model_(model), h_(model.header), cell_(cell), o_(o), units_(model.header),
         logic_(cell), net_(netlist), short_(chr::shortCellName(cell.name)) {
     frame_.cell = netlist.name();
     frame_.subckt = netlist.subcktText();
@@ -384,6 +387,7 @@ public:
 
 private:
   bool noisePass_;
+  double windowScale_; // every edge window times this (after one did not settle)
   const VerifyModel &model_;
   const LibraryHeader &h_;
   const Cell &cell_;
@@ -432,11 +436,25 @@ private:
   double loadF(double lib) const { return lib * units_.cap; }
   double slewS(double lib) const { return lib * units_.time; }
   double window(double ramp, double load) const {
-    return kWindowBaseS + kWindowPerRamp * ramp + kWindowPerFarad * load;
+    return windowScale_ * (kWindowBaseS + kWindowPerRamp * ramp + kWindowPerFarad * load);
   }
 
   std::string benchName(const std::string &what) const { return short_ + "/ref " + what; }
 
+public:
+  // The first window of this cell's benches that has not settled ("deck,
+  // window k: why"), or empty.
+  std::string firstUnsettled(const std::vector<spice::DeckResult> &results) const {
+    for (const auto &sp : seqs_)
+      try {
+        checkSettled(sp.tb, readSequence(frame_, sp.tb, results.at(sp.job)));
+      } catch (const InternalError &e) {
+        return e.what();
+      }
+    return "";
+  }
+
+private:
   void checkSettled(const Testbench &tb, const BenchResult &r) const {
     for (size_t k = 0; k < r.windows.size(); ++k) {
       const WindowResult &w = r.windows[k];
@@ -1463,25 +1481,42 @@ VerifyResult verifyModel(const VerifyModel &model, const VerifyOptions &options)
   if (c.dVthnMv != 0 || c.dVthpMv != 0)
     chr::calibrateDelvto(delvto, chr::deviceSizes(nets), {c.tempC}, options.runner);
 
+  // A cell whose window did not settle (a weak or faulty netlist drives its
+  // load slower than the windows allow) is planned again with every window
+  // three times as long, at most twice; then the settle check stops the run.
   auto runAll = [&](const std::string &spiceOptions, std::vector<VerifiedEntry> &entries) {
-    std::vector<std::unique_ptr<CellVerifier>> vs;
-    std::vector<spice::DeckJob> jobs;
-    std::map<std::string, size_t> byText;
-    for (size_t i = 0; i < model.cells.size(); ++i) {
-      vs.push_back(std::make_unique<CellVerifier>(
-          model, model.cells[i], options, nets[i],
-          nets[i].delvtoLines("xdut", c, delvto), spiceOptions,
-          spiceOptions != options.options));
-      vs.back()->plan(jobs, byText);
-    }
-    info("VER", 65, model.path + ": " + std::to_string(jobs.size()) + " reference decks");
-    std::vector<spice::DeckResult> results = runner.run(jobs);
-    for (const auto &r : results) {
-      ++result.decks;
-      result.decksCached += r.fromCache;
-    }
-    for (auto &v : vs) {
-      v->evaluate(results, entries);
+    std::vector<double> scale(model.cells.size(), 1.0);
+    for (int attempt = 0;; ++attempt) {
+      std::vector<std::unique_ptr<CellVerifier>> vs;
+      std::vector<spice::DeckJob> jobs;
+      std::map<std::string, size_t> byText;
+      for (size_t i = 0; i < model.cells.size(); ++i) {
+        vs.push_back(std::make_unique<CellVerifier>(
+            model, model.cells[i], options, nets[i], nets[i].delvtoLines("xdut", c, delvto),
+            spiceOptions, spiceOptions != options.options, scale[i]));
+        vs.back()->plan(jobs, byText);
+      }
+      info("VER", 65, model.path + ": " + std::to_string(jobs.size()) + " reference decks");
+      std::vector<spice::DeckResult> results = runner.run(jobs);
+      for (const auto &r : results) {
+        ++result.decks;
+        result.decksCached += r.fromCache;
+      }
+      bool again = false;
+      for (size_t i = 0; i < vs.size() && attempt < kWindowExtensions; ++i) {
+        const std::string why = vs[i]->firstUnsettled(results);
+        if (why.empty())
+          continue;
+        scale[i] *= 3;
+        again = true;
+        info("VER", 67, model.cells[i].name + ": " + why + "; every window x" +
+                            num(scale[i]) + " and again");
+      }
+      if (again)
+        continue;
+      for (auto &v : vs)
+        v->evaluate(results, entries);
+      break;
     }
   };
   runAll(options.options, result.entries);
