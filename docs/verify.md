@@ -33,7 +33,9 @@ every input starts at a level, then a list of events follows, each an edge of on
 derate / threshold span) or a wait, each opening a window of its own (2 ns + 3 ramps + 40 ns/pF of load). In
 every window: the input's and output's threshold crossings (delay and the 20–80% time as one trig/targ each),
 the output's levels at both ends, each supply's and the input's charge, and each supply's mean current over the
-window's last 0.3 ns. A window that ends off a rail or with more than 1 µA on a supply is an error.
+window's last 0.3 ns. A window that ends off a rail or with more than 1 µA on a supply has not settled: the
+cell's testbenches are planned again with every window three times as long, at most twice (a planted fault's
+slow pull-up needed it once), and then it is an error naming the deck and the window.
 
 | entry | reference |
 |---|---|
