@@ -74,11 +74,8 @@ check misses by 8.45 mV on pfet_01v8_hvt (asserted > 5 mV at +60 mV, 125 °C).
 The four injected sets recovered within 0.0035 mV / 0.0025 °C (kapwr_low + vpwr_low, shifts as measured
 constant-current shifts).
 
-## Time (clean clone, `taskset -c 0,1 bash .ci/run`, 2026-12-16)
+## Time (clean clone, empty HOME, `taskset -c 0,1 bash .ci/run`, 2026-12-17)
 
-24 min 19 s wall including the build; ctest 1263 s: RingStudy 652 s, StaProof.PredictedChain (builds the
-clkbufkapwr_2 base set, 33 runs at a 2 ps cap with the per-edge rule, and its delvto calibrations) 246 s,
-LatchEnable (the latch characterised, SLEEP_B's energy and min_pulse_width against the test's own decks) 76 s,
-TransientStep (a 0.25 ps reference row) 56 s, SampleChar 38 s, StaProof.ReportPower 34 s, SurrogateSpice 32 s,
-the pull-down fault 24 s, VthCheck 20 s; 151 passed, 0 failed. A second clean run of the final commit: 15 min 33 s
-(ctest 804 s), 151 passed, 0 failed.
+23 min 0 s wall including the build; ctest 1199 s: RingStudy 502 s, Verify.ShiftedConditionPasses (three cells
+characterised at +25 mV, −15 mV, 70 °C and verified) 188 s, StaProof.PredictedChain (the clkbufkapwr_2 base set,
+its chain and the predicted Liberty verified) 174 s; 183 passed, 0 failed.
