@@ -17,11 +17,14 @@
 // proven by `yaps vth-check`). No planner, deck template, window rule,
 // energy accountant or measure reader of the characteriser is used.
 //
-// Transient controls: no step limit; ngspice's truncation-error control at
-// reltol 1e-6, trtol 0.3 (gear). On lpflow_isobufsrckapwr_16 that is 0.7 s
-// a point and within 0.2% of a 0.1 ps fixed-step run on delay, transition and
-// charge; `--noise` re-runs every testbench at reltol 1e-7, trtol 0.1 and
-// reports the difference per entry type.
+// Transient controls: ngspice's truncation-error control at reltol 1e-6,
+// trtol 1 (gear), with a step limit of 1 us only (it keeps the smallest
+// step fine after a 1 ms hold). On lpflow_isobufsrckapwr_16 at 1.72 pF that
+// is 0.7 s a point and within 0.1% of a fixed 0.25 ps run on delay and
+// charge (0.4% on the fastest transition); at reltol 1e-6, trtol 0.3 the
+// latch's enable deck stopped short (timestep too small). `--noise` re-runs
+// every testbench at reltol 1e-7, trtol 0.1 and reports the difference per
+// entry type (reports/verify.md).
 
 #include "char/DelvtoMap.hh"
 #include "liberty/LibertyModel.hh"
