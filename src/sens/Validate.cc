@@ -116,7 +116,7 @@ ValidateResult validateSurrogate(const std::vector<std::string>& cells,
   for (const Condition& c : r.points) surrogate.predict(c, &r.predictStats);
 
   std::map<std::string, std::vector<double>> cellKindAll, arcAll;
-  std::vector<double> tpAll;
+  std::vector<double> tpAll, leakAll;
   for (size_t pi = 0; pi < r.points.size(); ++pi) {
     auto t0 = std::chrono::steady_clock::now();
     std::vector<CellPrediction> pred = surrogate.predict(r.points[pi]);
@@ -146,6 +146,8 @@ ValidateResult validateSurrogate(const std::vector<std::string>& cells,
           addTo(r.byArc[arcKey], e, arcAll[arcKey]);
           addTo(r.timingAndPower, e, tpAll);
         }
+        if (e.info.kind == EntryKind::Leakage)
+          addTo(r.leakage, e, leakAll);
         r.modelUse[kind + " " + e.model]++;
         r.errors.push_back(std::move(e));
       }
@@ -154,16 +156,28 @@ ValidateResult validateSurrogate(const std::vector<std::string>& cells,
   for (auto& [k, g] : r.byCellKind) g.median = median(cellKindAll[k]);
   for (auto& [k, g] : r.byArc) g.median = median(arcAll[k]);
   r.timingAndPower.median = median(tpAll);
+  r.leakage.median = median(leakAll);
   for (const auto& e : r.errors)
     r.withinFloorOnly += (e.info.kind == EntryKind::Timing || e.info.kind == EntryKind::Power) &&
                          e.error <= options.relBound &&
                          std::abs(e.predicted - e.direct) > options.relBound * std::abs(e.direct);
   r.anchors = surrogate.anchors();
-  r.pass = r.timingAndPower.count > 0 && r.timingAndPower.worst <= options.relBound;
+  // Every predicted entry is held to the gate: timing and power, and
+  // leakage (gate heldout.leakage, the same limit with its own floor).
+  const bool leakageOk = r.leakage.count == 0 || r.leakage.worst <= options.relBound;
+  r.pass = r.timingAndPower.count > 0 && r.timingAndPower.worst <= options.relBound && leakageOk;
   if (r.pass)
     r.verdict = "PASS: worst |relative error| of timing and power entries " +
-                pct(r.timingAndPower.worst) + " <= " + pct(options.relBound);
-  else {
+                pct(r.timingAndPower.worst) + ", of leakage entries " + pct(r.leakage.worst) +
+                " <= " + pct(options.relBound);
+  else if (r.timingAndPower.count > 0 && r.timingAndPower.worst <= options.relBound) {
+    size_t over = 0;
+    for (const auto& e : r.errors)
+      over += e.info.kind == EntryKind::Leakage && e.error > options.relBound;
+    r.verdict = "FAIL: " + std::to_string(over) + " leakage entries exceed " +
+                pct(options.relBound) + " (timing and power pass, worst " +
+                pct(r.timingAndPower.worst) + "); worst " + describe(r.leakage.worstEntry);
+  } else {
     size_t over = 0;
     for (const auto& e : r.errors)
       over += (e.info.kind == EntryKind::Timing || e.info.kind == EntryKind::Power) &&

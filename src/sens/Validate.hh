@@ -49,6 +49,9 @@ struct ValidateResult {
   std::map<std::string, GroupStats> byArc;      // "cell arc table-kind"
   std::map<std::string, size_t> modelUse;       // "kind model" -> entries
   GroupStats timingAndPower;
+  // Leakage entries: held to the same gate (heldout.leakage, 5% with its
+  // measured floor) since issue 16; not met yet (UNMET.md).
+  GroupStats leakage;
   // Timing and power entries more than relBound off |direct| that pass only
   // through the noise floor.
   size_t withinFloorOnly = 0;

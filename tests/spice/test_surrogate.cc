@@ -94,4 +94,7 @@ TEST(SurrogateSpice, HeldOutPointsWithinFivePercent) {
   EXPECT_EQ(r.timingAndPower.count, 882u); // 3 points x 294 timing and power entries
   EXPECT_TRUE(r.pass) << r.verdict;
   EXPECT_LE(r.timingAndPower.worst, gate("heldout.timing").limit) << r.verdict;
+  // Leakage is held to the gate too (issue 16); on this cell it meets it.
+  EXPECT_GT(r.leakage.count, 0u);
+  EXPECT_LE(r.leakage.worst, gate("heldout.leakage").limit) << r.verdict;
 }

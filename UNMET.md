@@ -15,7 +15,7 @@ measurement that meets its bound, written where the row says.
 | timing median against the shipped tables with extracted netlists, lpflow_isobufsrckapwr_16 | 10% (gate extracted.timing_median) | 16.4% | reports/vs_shipped_extracted.md, 2026-12-17 |
 | timing median against the shipped tables with extracted netlists, lpflow_inputiso1n_1 | 10% (gate extracted.timing_median) | 12.4% | reports/vs_shipped_extracted.md, 2026-12-17 |
 | yaps char against the naive way (one ngspice per point, `.lib FILE tt`), all seven cells | 10x (issue 7) | 7.8x (11.0x before the edge-following step made each point dearer) | reports/bench.md, 2026-12-16 |
-| surrogate, held-out leakage entries against direct runs (all seven cells, 8 points) | 5% (the mission's worst error of predicted entries) | worst 53.6% (lpflow_clkinvkapwr_8 `!A` at +43.9 mV, +27.8 mV, 78.1 °C), medians 0.19–0.82% | reports/validate.md, 2026-12-16 |
+| surrogate, held-out leakage entries against direct runs (all seven cells, 8 points) | 5% (gate heldout.leakage; since issue 16 part of `yaps validate`'s verdict, which fails on it) | worst 53.6% (lpflow_clkinvkapwr_8 `!A` at +43.9 mV, +27.8 mV, 78.1 °C), medians 0.19–0.82% | reports/validate.md, 2026-12-16 |
 
 Why (docs/leakage.md, docs/sensitivity.md): the leakage now counts the nwell (VPB) current, which is mostly the reverse current of
 the pFET drain junctions; the plain netlists give no junction areas, so Yaps estimates them from W. Extracted
