@@ -8,6 +8,10 @@ Anchor steps: dVthn 50 mV, dVthp 50 mV, T 25 C; anchor lattice 100 mV / 55 C fro
 
 **PASS: worst |relative error| of timing and power entries 3.332% <= 5.000%**
 
+(2026-12-17, issue 16: the verdict now holds leakage entries to the same gate, heldout.leakage. By that rule this
+run, made before, fails on leakage: worst 53.6%, lpflow_clkinvkapwr_8 `!A`; UNMET.md. Not re-run: 65 minutes on
+6 workers.)
+
 Median |relative error| of timing and power entries: 0.006% over 32904 comparisons; 116 of them are more than 5.000% off the direct value and pass through the noise floor.
 
 ## Points and anchors
