@@ -51,17 +51,18 @@ VthDefinition parseYapsVthDefinition(const std::string &text) {
   return parseVthDefinition(name);
 }
 
-ModelFile readModelFile(const std::string &path) {
+ModelFile readModelFile(const std::string &path, bool requireCondition) {
   liberty::Group lib = liberty::parseLibertyFile(path);
   ModelFile f;
   f.path = path;
   f.header = liberty::readHeader(lib);
   const liberty::Attribute *cond = lib.findAttribute("yaps_condition");
-  if (!cond)
+  if (!cond && requireCondition)
     throw UserError("CHK", 3, path + ": no yaps_condition attribute; only "
-                                     "Liberty files written by Yaps can be checked");
-  f.condition = parseYapsCondition(cond->value());
-  f.vth = parseYapsVthDefinition(cond->value());
+                                     "Liberty files written by Yaps can be read here");
+  f.condition = cond ? parseYapsCondition(cond->value())
+                     : Condition{0, 0, f.header.nomTemperature};
+  f.vth = cond ? parseYapsVthDefinition(cond->value()) : VthDefinition::Model;
   if (const liberty::Attribute *origin = lib.findAttribute("yaps_origin"))
     f.origin = origin->value();
   for (const auto &name : liberty::cellNames(lib))

@@ -33,7 +33,9 @@ struct ModelFile {
   std::string origin; // yaps_origin: "characterised" or "predicted"
   std::vector<liberty::Cell> cells;
 };
-ModelFile readModelFile(const std::string &path);
+// Without yaps_condition a file is a UserError, or, when `requireCondition`
+// is false, taken at no shift and its nom_temperature (any Liberty file).
+ModelFile readModelFile(const std::string &path, bool requireCondition = true);
 
 // Writes one library holding the cells of several model files of one
 // condition (for mapping a design onto all written cells). Files of other

@@ -67,17 +67,16 @@ const std::vector<Gate> &allGates() {
        "with half the step (measured at most 0.030%)",
        "src/ringosc/RingStudy.cc (StudyOptions::noiseLimit)"},
       // yaps verify, per entry type (docs/verify.md).
-      {"verify.timing", F::Relative, 0.05, 0.0005, "ns",
-       "issue 15: 5%. Floor 0.5 ps (it acts below 10 ps): the characteriser's step error on the "
-       "fastest edges (0.76% of a 20 ps transition against a 0.25 ps run, 0.15 ps, docs/transient.md) "
-       "plus the reference's, at most 0.2 ps on delays against reltol 1e-7, trtol 0.1 "
-       "(reports/verify.md; 0.93 ps on a ns-long transition)",
+      {"verify.timing", F::Relative, 0.05, 0, "ns",
+       "issue 15: 5%, no floor: over the 2174 entries of reports/verify.md no timing entry is "
+       "nearer zero than its difference allows (the reference's own noise: at most 0.2 ps on delays, "
+       "0.93 ps on ns-long transitions, against reltol 1e-7, trtol 0.1)",
        "src/verify/Reference.cc (yaps verify): cell_rise, cell_fall, transitions, max_transition"},
-      {"verify.power", F::Relative, 0.10, 0.0006, "pJ",
-       "issue 15: 10%. Floor 0.6 fJ (it acts below 6 fJ, where fall_power crosses zero): the "
-       "characteriser's measured run noise on energies (0.494 fJ, kEnergyFloorPj) plus the "
-       "reference's on hidden power, at most 0.07 fJ against reltol 1e-7, trtol 0.1 "
-       "(reports/verify.md; 1.2 fJ on a 0.4 pJ arc entry)",
+      {"verify.power", F::Relative, 0.10, 7.0e-5, "pJ",
+       "issue 15: 10% with the reference's measured noise as floor: 0.070 fJ, its largest change "
+       "at reltol 1e-7, trtol 0.1 over the entries below 0.7 fJ (reports/verify.md). It acts on "
+       "near-zero energies (a KAPWR hidden entry of isobufsrckapwr_16 at -3.8 aJ): 114 entries pass "
+       "through it, the largest difference 5.4 aJ",
        "src/verify/Reference.cc: rise_power, fall_power, hidden power"},
       {"verify.capacitance", F::Relative, 0.10, 0, "pF", "issue 15: 10%",
        "src/verify/Reference.cc: capacitance, rise_capacitance, fall_capacitance"},
@@ -85,12 +84,14 @@ const std::vector<Gate> &allGates() {
        "issue 15: 15%. The reference reads a 1 ms transient into the state (a different analysis "
        "from the characteriser's operating point); no floor",
        "src/verify/Reference.cc: leakage_power, cell_leakage_power"},
-      {"verify.constraint", F::Relative, 0.10, 0.002, "ns",
-       "issue 15: 10% or the bisection resolution: the characteriser halves 6 ns twelve times "
-       "(1.46 ps), the reference 16 times; 2 ps covers both quanta",
+      {"verify.constraint", F::Relative, 0.10, 0.00183, "ns",
+       "issue 15: 10% or the bisection resolution, the two searches' quanta: the characteriser "
+       "halves 6 ns twelve times (1.465 ps), the reference 24 ns (its widest bracket, both slews "
+       "1.5 ns) sixteen times (0.366 ps). 3 entries pass through it, the largest difference 1.51 ps",
        "src/verify/Reference.cc: setup and hold rise/fall_constraint"},
-      {"verify.min_pulse_width", F::Relative, 0.10, 0.002, "ns",
-       "as the constraints: 10% or the two searches' quanta (2 ps)",
+      {"verify.min_pulse_width", F::Relative, 0.10, 0.00104, "ns",
+       "10% or the two searches' quanta: the characteriser halves a 4 ns flat top twelve times "
+       "(0.977 ps), the reference 4 ns sixteen times (0.061 ps); no entry passes through it",
        "src/verify/Reference.cc: min_pulse_width"},
       {"verify.max_capacitance", F::Relative, 0.05, 0, "ns",
        "the worst output transition at max_capacitance against the slew it is the limit for: the "

@@ -18,7 +18,6 @@
 #include <algorithm>
 #include <filesystem>
 #include <cmath>
-#include <functional>
 #include <random>
 #include <regex>
 #include <set>
@@ -230,13 +229,14 @@ struct BisectPlan {
   size_t i = 0, j = 0;
   double relSlew = 0, conSlew = 0; // Liberty units
   bool lowMayPass = false;          // min_pulse_width: the ramp itself may pass
-  std::string name;
-  std::vector<size_t> jobs; // one, or two (both data values) for a pulse width
+  std::vector<spice::DeckJob> decks; // one, or two (both data values) for a pulse width
+  std::vector<size_t> jobs;          // their indices in the run's job list
 };
 
 struct TruthPlan {
   std::vector<CellState> states;
   std::string out;
+  spice::DeckJob deck;
   size_t job = 0;
 };
 
@@ -286,20 +286,7 @@ std::vector<std::pair<size_t, size_t>> sampleEntries(size_t rows, size_t cols,
 }
 
 VerifyModel readVerifyModel(const std::string &path) {
-  liberty::Group lib = liberty::parseLibertyFile(path);
-  VerifyModel m;
-  m.path = path;
-  m.header = liberty::readHeader(lib);
-  m.condition = Condition{0, 0, m.header.nomTemperature};
-  if (const liberty::Attribute *cond = lib.findAttribute("yaps_condition")) {
-    m.condition = chr::parseYapsCondition(cond->value());
-    m.vth = chr::parseYapsVthDefinition(cond->value());
-  }
-  for (const auto &name : liberty::cellNames(lib))
-    m.cells.push_back(liberty::readCell(lib, name));
-  if (m.cells.empty())
-    throw UserError("VER", 44, path + ": no cell to verify");
-  return m;
+  return chr::readModelFile(path, false);
 }
 
 namespace {
@@ -361,21 +348,27 @@ public:
     for (auto &s : seqs_)
       s.job = add(sequenceDeck(frame_, s.tb));
     for (auto &b : bisects_)
-      for (size_t k = 0; k < bisectJobs_[&b - &bisects_[0]].size(); ++k)
-        b.jobs.push_back(add(bisectJobs_[&b - &bisects_[0]][k]));
+      for (auto &d : b.decks)
+        b.jobs.push_back(add(std::move(d)));
     planTruth();
     for (auto &t : truths_)
-      t.job = add(truthJob_[&t - &truths_[0]]);
+      t.job = add(std::move(t.deck));
   }
 
+  // Reads the sequence benches' measures from the run's results, once.
+  void read(const std::vector<spice::DeckResult> &results) {
+    seq_.clear();
+    for (const auto &s : seqs_)
+      seq_.push_back(readSequence(frame_, s.tb, results.at(s.job)));
+  }
+
+  // After read(): every entry against the model.
   void evaluate(const std::vector<spice::DeckResult> &results,
                 std::vector<VerifiedEntry> &out) {
     out_ = &out;
-    std::vector<BenchResult> seq;
-    for (const auto &s : seqs_) {
-      seq.push_back(readSequence(frame_, s.tb, results.at(s.job)));
-      checkSettled(s.tb, seq.back());
-    }
+    const std::vector<BenchResult> &seq = seq_;
+    for (size_t k = 0; k < seqs_.size(); ++k)
+      checkSettled(seqs_[k].tb, seq[k]);
     evaluateArcs(seq);
     evaluatePower(seq);
     evaluateLeakage(seq);
@@ -401,10 +394,9 @@ private:
   std::vector<std::string> supplies_;
   std::map<std::string, std::string> nwellTo_; // nwell pg_pin -> supply
   std::vector<SeqPlan> seqs_;
+  std::vector<BenchResult> seq_; // their measures (read())
   std::vector<BisectPlan> bisects_;
-  std::vector<std::vector<spice::DeckJob>> bisectJobs_;
   std::vector<TruthPlan> truths_;
-  std::vector<spice::DeckJob> truthJob_;
   std::vector<VerifiedEntry> *out_ = nullptr;
 
   // --- frame ---------------------------------------------------------------
@@ -444,10 +436,10 @@ private:
 public:
   // The first window of this cell's benches that has not settled ("deck,
   // window k: why"), or empty.
-  std::string firstUnsettled(const std::vector<spice::DeckResult> &results) const {
-    for (const auto &sp : seqs_)
+  std::string firstUnsettled() const {
+    for (size_t k = 0; k < seqs_.size(); ++k)
       try {
-        checkSettled(sp.tb, readSequence(frame_, sp.tb, results.at(sp.job)));
+        checkSettled(seqs_[k].tb, seq_[k]);
       } catch (const InternalError &e) {
         return e.what();
       }
@@ -554,8 +546,7 @@ private:
   }
 
   // One arc testbench at an input slew and a load (Liberty units).
-  SeqPlan arcBench(const Pin &out, size_t ti, double slewLib, double loadLib,
-                   const std::string &tag) {
+  SeqPlan arcBench(const Pin &out, size_t ti, double slewLib, double loadLib) {
     const liberty::TimingArc &t = out.timings[ti];
     const std::string &p = t.relatedPin;
     const double ramp = rampOfSlew(frame_, slewS(slewLib));
@@ -569,7 +560,6 @@ private:
     sp.loadLib = loadLib;
     // Named by the point alone, so that the same point asked twice (a
     // corner and the max_capacitance check) is one deck.
-    (void)tag;
     const std::string name = benchName(p + "->" + out.name + " slew " + num(slewLib) +
                                        " load " + num(loadLib));
     if (isEdgeType(t.timingType)) {
@@ -633,8 +623,7 @@ private:
         pts.push_back(cap);
       for (const auto &[i, j] : pts) {
         auto [slew, load] = slewLoad(g, i, j);
-        SeqPlan sp = arcBench(out, ti, slew, load,
-                              "[" + std::to_string(i) + "," + std::to_string(j) + "]");
+        SeqPlan sp = arcBench(out, ti, slew, load);
         sp.i = i;
         sp.j = j;
         sp.capPoint = std::make_pair(i, j) == cap;
@@ -783,7 +772,7 @@ private:
                                              " does not switch on " + t.relatedPin +
                                              "'s edge in " + m.before.label());
         const bool outRise = w.vb > w.va;
-        if (w.tout < 0 || w.delay >= 1e3 || transitionOf(frame_, w) < 0)
+        if (w.delay >= 1e3 || transitionOf(frame_, w) < 0)
           throw InternalError("VER", 54, "deck " + seqs_[k].tb.name + ", window " +
                                              std::to_string(m.window) +
                                              ": an output crossing is missing");
@@ -1033,7 +1022,7 @@ private:
       Axes ax = axesOf(h_, g);
       const std::vector<double> &slews = ax.slewFirst ? g.index1 : g.index2;
       for (double slew : {slews.front(), slews.back()}) {
-        SeqPlan sp = arcBench(out, ti, slew, *out.maxCapacitance, "max_capacitance");
+        SeqPlan sp = arcBench(out, ti, slew, *out.maxCapacitance);
         sp.kind = SeqPlan::MaxCap;
         seqs_.push_back(std::move(sp));
       }
@@ -1240,15 +1229,12 @@ private:
             b.relSlew = relFirst ? a : c;
             b.conSlew = relFirst ? c : a;
             b.lowMayPass = mpw;
-            std::vector<spice::DeckJob> jobs;
             if (mpw)
               for (bool d : {true, false})
-                jobs.push_back(pulseDeck(b, t, d));
+                b.decks.push_back(pulseDeck(b, t, d));
             else
-              jobs.push_back(constraintDeck(b, t, setup));
-            b.name = jobs.front().name;
-            bisects_.push_back(b);
-            bisectJobs_.push_back(jobs);
+              b.decks.push_back(constraintDeck(b, t, setup));
+            bisects_.push_back(std::move(b));
           }
         }
       }
@@ -1401,8 +1387,8 @@ private:
       job.text = spice::DeckTemplate::load("ref/truth.sp").fill(v);
       job.points = static_cast<int>(tp.states.size());
       job.expected = {"vo"};
-      truths_.push_back(tp);
-      truthJob_.push_back(job);
+      tp.deck = std::move(job);
+      truths_.push_back(std::move(tp));
     }
   }
 
@@ -1502,9 +1488,11 @@ VerifyResult verifyModel(const VerifyModel &model, const VerifyOptions &options)
         ++result.decks;
         result.decksCached += r.fromCache;
       }
+      for (auto &v : vs)
+        v->read(results);
       bool again = false;
       for (size_t i = 0; i < vs.size() && attempt < kWindowExtensions; ++i) {
-        const std::string why = vs[i]->firstUnsettled(results);
+        const std::string why = vs[i]->firstUnsettled();
         if (why.empty())
           continue;
         scale[i] *= 3;

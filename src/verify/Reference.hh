@@ -27,6 +27,7 @@
 // entry type (reports/verify.md).
 
 #include "char/DelvtoMap.hh"
+#include "char/ModelFile.hh"
 #include "liberty/LibertyModel.hh"
 #include "sens/Condition.hh"
 #include "spice/NgspiceRunner.hh"
@@ -90,16 +91,10 @@ struct VerifyResult {
                                           const std::string &where = "") const;
 };
 
-// A Liberty file read for verification: its header, cells, and the
-// condition it was written at (yaps_condition; without one, no shift at the
-// file's nom_temperature).
-struct VerifyModel {
-  std::string path;
-  liberty::LibraryHeader header;
-  Condition condition;
-  chr::VthDefinition vth = chr::VthDefinition::ConstantCurrent;
-  std::vector<liberty::Cell> cells;
-};
+// A Liberty file read for verification: chr::ModelFile (its header, cells,
+// and the condition in yaps_condition; without one, no shift at the file's
+// nom_temperature).
+using VerifyModel = chr::ModelFile;
 VerifyModel readVerifyModel(const std::string &path);
 
 // Verifies every cell of the model.

@@ -54,7 +54,7 @@ double rampOfSlew(const BenchFrame &f, double slewS) {
 }
 
 double transitionOf(const BenchFrame &f, const WindowResult &w) {
-  if (w.tlo < 0 || w.thi < 0 || w.slewTime >= 1e3)
+  if (w.slewTime >= 1e3)
     return -1;
   return w.slewTime / f.derate;
 }
@@ -178,9 +178,6 @@ spice::DeckJob sequenceDeck(const BenchFrame &f, const Testbench &tb) {
       m("q_in" + s, "integ i(" + sourceOf(e.pin) + ") from=" + num(w.a) + " to=" +
                         num(w.b));
     }
-    crossing("tout" + s, out, vomid, w);
-    crossing("tlo" + s, out, vlo, w);
-    crossing("thi" + s, out, vhi, w);
     auto span = [&](const std::string &name, const std::string &trig, double v0,
                     const std::string &targ, double v1) {
       meas += "let " + name + " = 1e3\n";
@@ -251,9 +248,6 @@ BenchResult readSequence(const BenchFrame &f, const Testbench &tb,
     if (!tb.events[k].pin.empty())
       w.delay = p.at("dly" + s);
     w.slewTime = std::fabs(p.at("slw" + s));
-    w.tout = p.at("tout" + s);
-    w.tlo = p.at("tlo" + s);
-    w.thi = p.at("thi" + s);
     w.va = p.at("va" + s);
     w.vb = p.at("vb" + s);
     for (const auto &pin : powered) {

@@ -59,13 +59,13 @@ struct Testbench {
   std::string options;
 };
 
-// The measures of one window, in SI units; crossing times are -1 where the
-// signal does not cross.
+// The measures of one window, in SI units.
 struct WindowResult {
-  double tin = -1, tout = -1, tlo = -1, thi = -1;
+  double tin = -1; // the input's threshold crossing (its existence is checked)
   // Output 50% less input 50%, and |output 80% - 20%|, each measured as one
   // trig/targ difference: ngspice keeps 7 digits of a measured time, which
-  // after a 1 ms hold leaves crossing times good to a ns only. 1e3: none.
+  // after a 1 ms hold leaves crossing times good to a ns only. 1e3: the
+  // output does not cross.
   double delay = 1e3, slewTime = 1e3;
   double va = 0, vb = 0; // output at the window's start and end
   double a = 0, b = 0;   // the window

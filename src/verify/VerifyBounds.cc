@@ -40,7 +40,8 @@ double boundError(const Gate &b, double model, double reference) {
   const double d = std::fabs(model - reference);
   if (b.form != GateForm::Relative)
     return d;
-  return d / std::max(std::fabs(reference), b.floor / b.limit);
+  const double scale = std::max(std::fabs(reference), b.floor / b.limit);
+  return scale > 0 ? d / scale : (d > 0 ? INFINITY : 0);
 }
 
 double boundLimit(const Gate &b) { return b.limit; }

@@ -188,6 +188,22 @@ protected:
 
 TEST_F(Spec, SdcFilesSayTheBoundary) {
   const auto spec = readSpec();
+  // Inside the slews and loads the shipped library characterises its
+  // lpflow cells at (their smallest ranges), so that STA interpolates and
+  // never extrapolates.
+  double slewLo = 0, slewHi = 1e9, loadLo = 0, loadHi = 1e9;
+  for (const auto &cell : chr::missionCells()) {
+    const liberty::Cell c = liberty::readCell(shippedLibrary(), chr::fullCellName(cell));
+    for (const auto &pin : c.pins)
+      for (const auto &t : pin.timings)
+        if (t.tables.count("cell_rise")) {
+          const liberty::Table &tb = t.tables.at("cell_rise");
+          slewLo = std::max(slewLo, tb.index1.front());
+          slewHi = std::min(slewHi, tb.index1.back());
+          loadLo = std::max(loadLo, tb.index2.front());
+          loadHi = std::min(loadHi, tb.index2.back());
+        }
+  }
   size_t n = 0;
   for (const auto &e : fs::recursive_directory_iterator(kSrc / "tests/cases")) {
     if (e.path().extension() != ".sdc")
@@ -198,22 +214,7 @@ TEST_F(Spec, SdcFilesSayTheBoundary) {
     const liberty::SdcBoundary b = liberty::readSdcFile(e.path().string());
     for (const auto &m : sdcMismatches(b, spec.at(file)))
       ADD_FAILURE() << file << ": " << m << " differs from boundary.spec";
-    // Inside the slews and loads the shipped library characterises its
-    // lpflow cells at (their smallest ranges), so that STA interpolates and
-    // never extrapolates.
-    double slewLo = 0, slewHi = 1e9, loadLo = 0, loadHi = 1e9;
-    for (const auto &cell : chr::missionCells()) {
-      const liberty::Cell c = liberty::readCell(shippedLibrary(), chr::fullCellName(cell));
-      for (const auto &pin : c.pins)
-        for (const auto &t : pin.timings)
-          if (t.tables.count("cell_rise")) {
-            const liberty::Table &tb = t.tables.at("cell_rise");
-            slewLo = std::max(slewLo, tb.index1.front());
-            slewHi = std::min(slewHi, tb.index1.back());
-            loadLo = std::max(loadLo, tb.index2.front());
-            loadHi = std::min(loadHi, tb.index2.back());
-          }
-    }
+    ASSERT_TRUE(b.inputTransition.has_value()) << file;
     EXPECT_GE(*b.inputTransition, slewLo) << file;
     EXPECT_LE(*b.inputTransition, slewHi) << file;
     for (const auto &[port, load] : b.loads) {

@@ -63,8 +63,6 @@ const std::vector<Case> kCases{
     {"ring.noise", "upper"},
     {"verify.timing", "relative above"},
     {"verify.timing", "relative below"},
-    {"verify.timing", "floor above"},
-    {"verify.timing", "floor below"},
     {"verify.power", "relative above"},
     {"verify.power", "relative below"},
     {"verify.power", "floor above"},

@@ -16,33 +16,26 @@ using namespace yaps::verify;
 
 namespace {
 
+liberty::Pin pin(const std::string &name, const std::string &direction,
+                 const std::string &function = "") {
+  liberty::Pin p;
+  p.name = name;
+  p.direction = direction;
+  p.function = function;
+  return p;
+}
+
 liberty::Cell isoCell() {
   liberty::Cell c;
   c.name = "iso";
-  liberty::Pin a, s, x;
-  a.name = "A";
-  a.direction = "input";
-  s.name = "SLEEP";
-  s.direction = "input";
-  x.name = "X";
-  x.direction = "output";
-  x.function = "(A&!SLEEP)";
-  c.pins = {a, s, x};
+  c.pins = {pin("A", "input"), pin("SLEEP", "input"), pin("X", "output", "(A&!SLEEP)")};
   return c;
 }
 
 liberty::Cell latchCell() {
   liberty::Cell c;
   c.name = "latch";
-  liberty::Pin d, e, q;
-  d.name = "D";
-  d.direction = "input";
-  e.name = "SLEEP_B";
-  e.direction = "input";
-  q.name = "Q";
-  q.direction = "output";
-  q.function = "IQ";
-  c.pins = {d, q, e};
+  c.pins = {pin("D", "input"), pin("Q", "output", "IQ"), pin("SLEEP_B", "input")};
   c.latch = liberty::Latch{"IQ", "IQ_N", "D", "SLEEP_B"};
   return c;
 }

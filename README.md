@@ -95,8 +95,8 @@ circuit under test (the netlist as loaded, the condition's delvto). Entry types:
 fall power per `related_pg_pin`, hidden power per `when` (held and switching states), leakage per `when` and
 `cell_leakage_power`, the three capacitances, setup and hold, `min_pulse_width`, `timing_sense` and
 `timing_type`, `max_capacitance` and `max_transition`, the `function` (DC truth table) and the `latch` group.
-Bounds: timing 5%, power 10%, capacitance 10%, leakage 15%, constraints 10% or 2 ps (src/verify/VerifyBounds.cc,
-each with its reason). Exit 0 only when every entry is inside its bound. Method and controls: docs/verify.md;
+Bounds: timing 5%, power 10% (floor: the reference's noise, 0.07 fJ), capacitance 10%, leakage 15%, constraints
+10% or 1.83 ps (the gates `verify.*` of src/util/Gates.cc, each with its reason). Exit 0 only when every entry is inside its bound. Method and controls: docs/verify.md;
 figures: reports/verify.md (all seven samples and all seven cells at +25 mV, −15 mV, 70 °C: every entry inside).
 It replaces `yaps check`, which compared a model with a second run of the same characteriser.
 

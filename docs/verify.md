@@ -61,10 +61,11 @@ re-runs every deck at reltol 1e-7, trtol 0.1 and reports the largest difference 
 
 ## Bounds
 
-`src/verify/VerifyBounds.cc` holds each bound and its reason once: timing 5% (floor 0.5 ps), power 10% (floor 0.6
-fJ), capacitance 10%, leakage 15%, constraints and min_pulse_width 10% or 2 ps (the two searches' quanta),
-max_capacitance 5% on the transition it is defined by, senses and types exact, function and latch levels within
-10% of VDD. reports/verify.md has the measured agreement.
+The gate registry (`src/util/Gates.cc`, gates `verify.*`; `src/verify/VerifyBounds.cc` maps entry kinds to them)
+holds each bound and its reason once: timing 5% (no floor), power 10% with the reference's measured noise, 0.070
+fJ, as floor, capacitance 10%, leakage 15%, constraints 10% or 1.83 ps and min_pulse_width 10% or 1.04 ps (the two
+searches' quanta), max_capacitance 5% on the transition it is defined by, senses and types exact, function and
+latch levels within 10% of VDD. reports/verify.md has the measured agreement.
 
 ## Mutations (tests/spice/test_verify.cc)
 

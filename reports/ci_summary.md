@@ -7,8 +7,8 @@ whole `bash .ci/run` on 2 cores with a fresh cache.
 
 | check | figure | bound |
 |---|---|---|
-| samples of lpflow_isobufsrckapwr_16, lpflow_isobufsrc_4, lpflow_inputisolatch_1 (nominal), every entry type | pass; worst: timing 0.65%, power 2.8% (the latch's hidden rise_power), constraints 4.7%, leakage 0.06% | docs/verify.md |
-| the same three cells characterised in the test at +25 mV, −15 mV, 70 °C | pass (all seven in reports/verify.md: worst fall_constraint 7.6%) | same |
+| samples of lpflow_isobufsrckapwr_16, lpflow_isobufsrc_4, lpflow_inputisolatch_1 (nominal), every entry type | pass; worst: timing 0.65%, power 8.1% (the latch's hidden rise_power, a 1 fJ entry, since the floor is the reference's 0.07 fJ noise), constraints 5.1%, leakage 0.06% | docs/verify.md |
+| the same three cells characterised in the test at +25 mV, −15 mV, 70 °C | pass (all seven in reports/verify.md: worst fall_constraint 8.3%, hidden rise_power 8.1%) | same |
 | a table ×2 (isobufsrc_4 A->X cell_fall) | fails only there, every sampled entry at 100% | 5% |
 | cell_rise ↔ cell_fall (A->X) | fails only there, up to 213% | 5% |
 | rise_power ↔ fall_power (X/A) | fails only there, up to 390% | 10% |
@@ -16,7 +16,7 @@ whole `bash .ci/run` on 2 cores with a fresh cache.
 | VPWR ↔ KAPWR groups (isobufsrckapwr_16) | fails only on power entries, up to 118% | 10% |
 | capacitance ×1000 (pin A) | 99 900% | 10% |
 | max_capacitance at the smallest load | fails only max_capacitance and max_transition | 5% |
-| setup ↔ hold (latch D) | fails only rise/fall_constraint | 10% or 2 ps |
+| setup ↔ hold (latch D) | fails only rise/fall_constraint | 10% or 1.83 ps |
 | a leakage value moved to another state | fails only leakage_power | 15% |
 | fixtures: rise/fall swapped, pF as fF, wrong sense, KAPWR energy on VPWR | each fails only on the entry it edits | as above |
 | a model written from isobufsrc_4 with its pull-down twice as long, against the kit's netlist | A->X cell_fall fails | 5% |
