@@ -7,7 +7,8 @@
 * within 10% of VDD of the old level; min_pulse_width: it ends within 10% of
 * VDD of the new level). The search keeps the smallest passing x: the upper end
 * must pass and the lower end must fail (both are printed, and read), then
-* {{bisections}} halvings. ngspice's truncation-error control at the
+* {{bisections}} halvings. A trial whose transient stops short is counted
+* (`short`) and read as an error. ngspice's truncation-error control at the
 * reference's tolerances, within a 50 ps step limit (the max/min measures
 * over a span need points in it).
 {{models}}
@@ -28,6 +29,7 @@ let lo = {{lo}}
 let hi = {{hi}}
 let vdd = {{vdd}}
 let d0 = 0
+let short = 0
 {{prepare}}
 let x = hi
 {{trial}}
@@ -47,7 +49,7 @@ while k < {{bisections}}
   let k = k + 1
 end
 echo "@yaps-point 0"
-print okhi oklo lo hi d0
+print okhi oklo lo hi d0 short
 echo "@yaps-end"
 quit
 .endc

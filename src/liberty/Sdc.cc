@@ -85,6 +85,15 @@ SdcBoundary readSdc(const std::string &text, const std::string &name) {
         throw UserError("SDC", 2, at + ": '" + t + "' is not a number");
       return v;
     };
+    // The ports a word names; a form outside the subset is an error, never
+    // an empty list that would drop the command.
+    auto portsOf = [&](const std::string &word) {
+      std::vector<std::string> p = ports(word);
+      if (p.empty())
+        throw UserError("SDC", 6, at + ": '" + word + "' names no ports the reader knows "
+                                               "([get_ports ...], [all_inputs], [all_outputs])");
+      return p;
+    };
     auto option = [&](const std::string &opt) -> std::string {
       for (size_t i = 1; i + 1 < w.size(); ++i)
         if (w[i] == opt)
@@ -99,14 +108,14 @@ SdcBoundary readSdc(const std::string &text, const std::string &name) {
     } else if (cmd == "set_input_transition" && w.size() >= 3) {
       b.inputTransition = number(w[1]);
     } else if (cmd == "set_load" && w.size() >= 3) {
-      for (const auto &p : ports(w[2]))
+      for (const auto &p : portsOf(w[2]))
         b.loads[p] = number(w[1]);
     } else if (cmd == "set_case_analysis" && w.size() >= 3) {
-      for (const auto &p : ports(w[2]))
+      for (const auto &p : portsOf(w[2]))
         b.caseAnalysis[p] = number(w[1]) != 0;
     } else if (cmd == "set_power_activity") {
       SdcActivity a{number(option("-activity")), number(option("-duty"))};
-      for (const auto &p : ports(option("-input_ports")))
+      for (const auto &p : portsOf(option("-input_ports")))
         b.activities[p] = a;
     } else if (cmd == "set_input_delay" || cmd == "set_output_delay") {
       continue; // no boundary value of ours: the paths start and end at 0

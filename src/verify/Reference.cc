@@ -1130,7 +1130,12 @@ private:
     const std::string level = num(expect ? frame_.vdd : 0, 10);
     // A step limit of 50 ps: the max/min measures over the last ns need
     // points there, which truncation-error control alone may step across.
-    const std::string tran = "  tran 1e-12 " + num(tstop, 10) + " 0 50e-12\n";
+    // A trial whose transient stops short counts in `short` (read as an
+    // error, never as a pass or a fail); its verdict starts at 0, so a
+    // measure it lost cannot leave the last trial's verdict behind.
+    const std::string tran = "  tran 1e-12 " + num(tstop, 10) + " 0 50e-12\n"
+                             "  let cut = time[length(time) - 1] lt " + num(tstop * 0.999, 10) +
+                             "\n  set cutv = \"$&cut\"\n  let okt = 0\n";
     // The output's 50% crossing after the data's (1 s when there is none).
     const std::string dq = "  let dq = 1\n  meas tran dq trig v(" + nodeOf(dataPin) +
                            ") val=" + num(frame_.vdd * frame_.inPct / 100) +
@@ -1140,7 +1145,7 @@ private:
     std::string prepare;
     if (crit == Criterion::PushOut) {
       prepare = "let x = hi\n" + alters + tran + dq +
-                "  set d0v = \"$&dq\"\n  destroy all\nlet d0 = $d0v\n";
+                "  set d0v = \"$&dq\"\n  destroy all\nlet d0 = $d0v\nlet short = short + $cutv\n";
       trial += dq;
       trial += "  meas tran qend find " + q + " at=" + num(check, 10) + "\n";
       trial += "  let okt = (dq le 1.1 * d0) * (abs(qend - " + level + ") lt vdd / 10)\n";
@@ -1150,7 +1155,7 @@ private:
       trial += "  let okt = (abs(qmax - " + level + ") lt vdd / 10) * (abs(qmin - " + level +
                ") lt vdd / 10)\n";
     }
-    trial += "  set okv = \"$&okt\"\n  destroy all\n  let ok = $okv\n";
+    trial += "  set okv = \"$&okt\"\n  destroy all\n  let ok = $okv\n  let short = short + $cutv\n";
     v["inputs"] = inputs;
     v["load"] = "cload " + nodeOf(out) + " 0 " + num(std::max(loadF, 1e-21), 10);
     v["lo"] = num(lo, 12);
@@ -1163,7 +1168,7 @@ private:
     job.name = name;
     job.text = spice::DeckTemplate::load("ref/bisect.sp").fill(v);
     job.points = 1;
-    job.expected = {"okhi", "oklo", "lo", "hi", "d0"};
+    job.expected = {"okhi", "oklo", "lo", "hi", "d0", "short"};
     job.cost = (o_.bisections + 3) * tstop * 1e9 * frame_.subckt.size() * 1e-3;
     return job;
   }
@@ -1329,6 +1334,10 @@ private:
       double value = 0;
       for (size_t job : b.jobs) {
         const spice::PointMeasures &m = results.at(job).points.at(0);
+        if (m.at("short") > 0)
+          throw InternalError("VER", 68, "deck " + results.at(job).name + ": " +
+                                             num(m.at("short")) +
+                                             " bisection trials stopped short of their end");
         if (m.at("okhi") < 0.5)
           throw InternalError("VER", 62, "deck " + results.at(job).name +
                                              ": the search's upper end does not pass");
