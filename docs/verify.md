@@ -46,7 +46,7 @@ slow pull-up needed it once), and then it is an error naming the deck and the wi
 | hidden power, switching `when` | the mean of the pin's held groups (docs/energy.md), at each sampled slew |
 | leakage_power per `when`, cell_leakage_power | a 1 ms transient into the state (gmin 1e-18, abstol 1e-15), every supply's V·I averaged over its last 100 µs; cell_leakage_power the mean of the states (a different analysis from the characteriser's operating point) |
 | capacitance, rise_/fall_capacitance | the input source's charge / VDD over the pin's rising and falling edges at the middle slew and the smallest load of each arc from the pin (median over the arcs); capacitance their mean |
-| setup, hold (rise/fall_constraint) | `decks/ref/bisect.sp`: the data's 50% point x before (setup) or after (hold) the closing edge's; setup passes when Q reaches the new level within 1.1× the delay of an early change (violation_delay_degrade_pct 10) and ends there, hold when Q stays within 10% of VDD of the old level; the bracket ±(2 ns + 2 ramps each) must fail at its lower and pass at its upper end, then 16 halvings |
+| setup, hold (rise/fall_constraint) | `decks/ref/bisect.sp`: the data's 50% point x before (setup) or after (hold) the closing edge's; setup passes when Q reaches the new level within 1.1× the delay of an early change (violation_delay_degrade_pct 10) and ends there, hold when Q stays within 10% of VDD of the old level; the bracket ±(2 ns + 2 ramps each) must fail at its lower and pass at its upper end, then 16 halvings; a trial whose transient stops short is an error |
 | min_pulse_width | an enable pulse x wide (50%–50%) on data the latch does not hold, Q must end within 10% of VDD of the data; both data values, the larger width; searched from the pulse's own ramp, which may pass (the width is then the ramp) |
 | max_capacitance, max_transition | the worst output transition at max_capacitance over the smallest and largest characterised slews: below the grid's largest load it must reach the largest slew (the limit's definition), at the largest load stay under it; the output's max_transition is that transition; an input's max_transition is the largest slew its arcs are played back at |
 | function | a DC operating point per input assignment (with the latch transparent) against the function, within 10% of VDD |
