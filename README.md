@@ -9,9 +9,9 @@ bash scripts/test.sh     # installs, builds and runs every test (ctest; unit + n
 
 CI (`.ci/run` runs the test command, then prints `UNMET.md`, the figures not yet met, and repeats ctest's summary
 as its last line): 183 ctest tests, none disabled. Measured on a clean clone with an empty HOME and `taskset -c 0,1
-bash .ci/run`: 22 min 57 s wall including the build, ctest 1211 s (the ring-oscillator study 502 s, `yaps verify`
-on three cells characterised afresh at +25 mV, −15 mV, 70 °C 188 s, the surrogate's anchors and predicted chain
-174 s), 183 passed, 0 failed, 2026-12-17.
+bash .ci/run`: 23 min 32 s wall including the build, ctest 1215 s (the ring-oscillator study 479 s, `yaps verify`
+on three cells characterised afresh at +25 mV, −15 mV, 70 °C 205 s, the surrogate's anchors and predicted chain
+188 s), 183 passed, 0 failed, 2026-12-17.
 
 Yaps characterises the sky130_fd_sc_hd lpflow cells with our own ngspice runs and writes Liberty power and timing
 models at a shifted nMOS threshold, pMOS threshold and temperature. The user's requirement is in
