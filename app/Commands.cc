@@ -59,10 +59,27 @@ void addRunner(CLI::App *cmd, CommonArgs &a) {
   cmd->add_option("--steps-per-edge", a.stepsPerEdge,
                   "steps per full ramp of the fastest edge of a point (default 20)")
       ->check(CLI::Range(1.0, 1000.0));
+  cmd->add_option("--constraint-tstep", a.constraintTstep,
+                  "the constraint searches' largest step, s (default: --tstep)");
+  cmd->add_option("--bisections", a.bisections,
+                  "constraint searches' steps over their 6 ns bracket (default 12: "
+                  "1.46 ps)")
+      ->check(CLI::Range(4, 30));
   cmd->add_option("--spice-options", a.spiceOptions,
                   "the decks' .option line (default method=gear)");
   cmd->add_option("--netlist", a.netlists,
                   "cell=SPICE file: take that cell's subckt from the file");
+}
+
+// A transient step in seconds, as the decks print it.
+std::string parseStep(const std::string &text, const std::string &option) {
+  char *end = nullptr;
+  const double t = std::strtod(text.c_str(), &end);
+  if (end == text.c_str() || *end != '\0' || !(t > 0 && t < 1e-9))
+    throw UserError("CLI", 32, option + " '" + text +
+                                   "': expected a step in seconds between 0 and 1e-9, "
+                                   "for example 2e-12");
+  return text;
 }
 
 chr::FlowOptions flowOptions(const CommonArgs &a) {
@@ -80,17 +97,14 @@ chr::FlowOptions flowOptions(const CommonArgs &a) {
       fo.runner.cacheDir = ".cache/ngspice";
   }
   fo.referenceLiberty = a.reference;
-  if (!a.tstep.empty()) {
-    char *end = nullptr;
-    const double t = std::strtod(a.tstep.c_str(), &end);
-    if (end == a.tstep.c_str() || *end != '\0' || !(t > 0 && t < 1e-9))
-      throw UserError("CLI", 32, "--tstep '" + a.tstep +
-                                     "': expected a step in seconds between 0 and 1e-9, "
-                                     "for example 2e-12");
-    fo.charOptions.tstep = a.tstep;
-  }
+  if (!a.tstep.empty())
+    fo.charOptions.tstep = parseStep(a.tstep, "--tstep");
   if (a.stepsPerEdge > 0)
     fo.charOptions.stepsPerEdge = a.stepsPerEdge;
+  if (!a.constraintTstep.empty())
+    fo.charOptions.constraintTstep = parseStep(a.constraintTstep, "--constraint-tstep");
+  if (a.bisections > 0)
+    fo.charOptions.bisections = a.bisections;
   if (!a.spiceOptions.empty())
     fo.charOptions.options = a.spiceOptions;
   fo.netlistSource = a.netlistSource;
@@ -380,10 +394,15 @@ int runPredict(CLI::App &cmd, const CommonArgs &a) {
     std::cout << "wrote " << f << "\n";
   for (const auto &[k, n] : r.modelUse)
     std::cout << "model " << k << ": " << n << " entries\n";
-  std::cout << "predicted " << r.files.size() << " cells in " << r.seconds
-            << " s; anchors built " << r.stats.anchorsBuilt << " ("
-            << r.stats.build.characterisations << " characterisations), saved "
-            << r.transientsSaved << " ngspice transients against a direct run\n";
+  std::cout << "predicted " << r.files.size() << " cells in " << r.seconds << " s; ";
+  if (r.stats.build.characterisations > 0)
+    std::cout << "built first: " << r.stats.build.characterisations
+              << " (cell, condition) runs of the base set or anchors, " << r.stats.build.transients
+              << " table points, " << r.stats.build.seconds << " s wall, "
+              << r.stats.build.deckSeconds << " ngspice seconds; ";
+  else
+    std::cout << "base set or anchors loaded, no ngspice; ";
+  std::cout << "saved " << r.transientsSaved << " ngspice transients against a direct run\n";
   return 0;
 }
 
@@ -517,7 +536,7 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   pre->add_option("--steps", "anchor steps hn,hp,hT in mV, mV, C")
       ->delimiter(',')
       ->expected(3);
-  pre->add_option("--model", "auto (per entry), or linear, quadratic, basis for every entry, or joint (timing and power from a polynomial over every anchor's runs)")
+  pre->add_option("--model", "auto (the base set's design fit inside the box, the per-entry rule of anchors outside), basis (the basis models over the same runs), or, for anchors, linear, quadratic, joint")
       ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis", "joint"}));
   pre->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)");
   pre->add_flag("--no-joint-cubic", "joint model: no T^3 term (by default one when four or more temperatures are run)");
@@ -541,7 +560,7 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   val->add_option("--steps", "anchor steps hn,hp,hT in mV, mV, C")
       ->delimiter(',')
       ->expected(3);
-  val->add_option("--model", "auto (per entry), or linear, quadratic, basis for every entry, or joint (timing and power from a polynomial over every anchor's runs)")
+  val->add_option("--model", "auto (the base set's design fit inside the box, the per-entry rule of anchors outside), basis (the basis models over the same runs), or, for anchors, linear, quadratic, joint")
       ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis", "joint"}));
   val->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)");
   val->add_flag("--no-joint-cubic", "joint model: no T^3 term (by default one when four or more temperatures are run)");

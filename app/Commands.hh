@@ -23,6 +23,8 @@ struct CommonArgs {
   std::string netlistSource = "plain";
   std::string tstep; // empty: the characteriser's default
   double stepsPerEdge = 0; // 0: the characteriser's default
+  int bisections = 0;      // 0: the characteriser's default
+  std::string constraintTstep; // empty: --tstep
   std::string spiceOptions; // empty: the characteriser's default
   std::string vthDefinition = "cc"; // what --dvthn/--dvthp shift: cc or model
 };

@@ -10,7 +10,8 @@
 #     with `.lib FILE tt` as the kit documents (measured on sampled points of
 #     the arc decks, scaled to all points);
 # then, on all seven cells: 4. parallel efficiency at 1, 2, 4 and all cores;
-# 5. peak memory; 6. yaps predict against yaps char at a new point.
+# 5. peak memory; 6. yaps predict against yaps char at a new point (the base
+# set's cost and break-even: bench/surrogate.sh).
 # Run it on a quiet machine: ratios, not absolute times, are what we hold to.
 # Usage: bash bench/bench.sh [CELL] (default lpflow_clkbufkapwr_2)
 # YAPS_BENCH_ANCHORS=DIR: a cache holding the surrogate's base set already
@@ -96,7 +97,8 @@ for j in 1 2 4 $cores; do
   echo "bench: $j jobs: $wall s" >&2
 done
 
-# 6. predict vs char at a new point (anchors built first, not timed).
+# 6. yaps predict against yaps char at a new point (anchors built first, not
+# timed here: bench/surrogate.sh measures the base set's cost and break-even).
 ANCHORS=${YAPS_BENCH_ANCHORS:-$W/anchors}
 $YAPS predict --cells all --dvthn 17 --dvthp -23 --temp 61 --out "$W/pr" --cache "$ANCHORS" >/dev/null 2>&1
 # Twenty predictions under one timer: /usr/bin/time resolves 0.01 s, about
@@ -126,8 +128,9 @@ report=reports/bench.md
   echo
   echo "Peak memory (largest process: yaps or one ngspice) of yaps char, all cells, $cores jobs: ${allrss} kB."
   echo
-  echo "yaps predict, all 7 cells at (+17 mV, -23 mV, 61 C), anchors stored: ${pw} s wall (the mean of 20 runs);"
-  echo "yaps char there: ${cw} s wall ($(awk -v a=$cw -v b=$pw 'BEGIN{printf "%.0fx", a/(b>0?b:0.01)}'))."
+  echo "yaps predict, all 7 cells at (+17 mV, -23 mV, 61 C), base set stored: ${pw} s wall (the mean of 20 runs);"
+  echo "yaps char there: ${cw} s wall ($(awk -v a=$cw -v b=$pw 'BEGIN{printf "%.0fx", a/(b>0?b:0.01)}')). The base set's own cost and the"
+  echo "break-even: bash bench/surrogate.sh (reports/bench_surrogate.md)."
   echo
   # The verdicts come from the gate registry (`yaps gates`), where the bounds live.
   verdict() { "$YAPS" gates --check "$1" "$2" >/dev/null && echo met || echo "NOT met"; }
@@ -137,7 +140,7 @@ report=reports/bench.md
   e=$(awk -v a=$t1 -v b="$(echo "$eff" | grep -v '^$' | tail -1 | cut -d'|' -f3 | tr -d ' ')" -v j=$cores \
     'BEGIN{printf "%.4f", a/(b*j)}')
   r=$(awk -v a=$cw -v b=$pw 'BEGIN{printf "%.1f", a/(b>0?b:0.01)}')
-  echo "Targets (issue 7, gates bench.*): yaps char >= 0.8 of the limit and >= 10x the naive way, on all seven;"
+  echo "Targets (gates bench.*): yaps char >= 0.8 of the limit and >= 10x the naive way, on all seven;"
   echo "parallel efficiency >= 80% at all cores; yaps predict >= 1000x faster than yaps char at a new point. Verdicts:"
   echo "limit $lim ($(verdict bench.limit_share "$lim")), naive ${naiv}x ($(verdict bench.naive_ratio "$naiv")); efficiency $(awk -v e=$e 'BEGIN{printf "%.0f%%", 100*e}') ($(verdict bench.efficiency "$e")); predict ${r}x ($(verdict bench.predict_ratio "$r"))."
 } > "$report"

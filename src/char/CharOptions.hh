@@ -35,6 +35,14 @@ struct CharOptions {
   // within one bisection quantum (1.46 ps), so these decks take ramp / 4,
   // a quarter of the CPU of ramp / 20 (docs/transient.md).
   double constraintStepsPerEdge = 4;
+  // The constraint searches' own largest step (setup, hold, min_pulse_width);
+  // empty: tstep. The surrogate's runs take the arcs at tstep 5 ps but the
+  // searches at 2 ps, where a constraint near zero needs 0.2 ps
+  // (docs/sensitivity.md).
+  std::string constraintTstep;
+  const std::string &bisectionTstep() const {
+    return constraintTstep.empty() ? tstep : constraintTstep;
+  }
   // Hidden-power decks know only the input's ramp, and the cell's inner
   // nodes switch faster than a slow input: at ramp / 20 a 0.7 fJ hidden entry
   // of lpflow_inputiso1n_1 (SLEEP_B, slew 0.053 ns) misses a 0.25 ps run by

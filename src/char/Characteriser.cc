@@ -397,7 +397,7 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
                                         shortName + " " + arc.timingType + " " +
                                             pin.name + (rise ? " rise" : " fall"));
         addThresholdValues(v, header_);
-        addTransientValues(v, options_, options_.constraintStepsPerEdge);
+        addTransientValues(v, options_, options_.constraintStepsPerEdge, true);
         if (hold) {
           v.erase("in_pct");
           v.erase("out_pct");
@@ -427,7 +427,7 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
           for (double ds : c.constrainedSlews)
             steps += (options_.bisections + 1) * 4 * options_.windowBase /
                      largestStep(options_, std::min(cs, ds) * 1e-9 / rampFrac,
-                                 options_.constraintStepsPerEdge);
+                                 options_.constraintStepsPerEdge, true);
         job.cost = steps * static_cast<double>(netlist.devices().size());
         job.expected = {setup ? "setup" : "hold", "resolution", "step", "short"};
         (rise ? c.jobRise : c.jobFall) = jobs.size();

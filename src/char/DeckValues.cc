@@ -52,15 +52,17 @@ void addThresholdValues(DeckValues &v, const liberty::LibraryHeader &header) {
 }
 
 void addTransientValues(DeckValues &v, const CharOptions &options,
-                        double stepsPerEdge) {
-  v["step_max"] = options.tstep;
+                        double stepsPerEdge, bool bisection) {
+  v["step_max"] = bisection ? options.bisectionTstep() : options.tstep;
   v["step_min"] = spiceNumber(options.stepMin);
   v["steps_per_edge"] = spiceNumber(stepsPerEdge);
   v["retries"] = std::to_string(options.retries);
 }
 
-double largestStep(const CharOptions &options, double rampS, double stepsPerEdge) {
-  return std::clamp(rampS / stepsPerEdge, options.stepMin, std::stod(options.tstep));
+double largestStep(const CharOptions &options, double rampS, double stepsPerEdge,
+                   bool bisection) {
+  return std::clamp(rampS / stepsPerEdge, options.stepMin,
+                    std::stod(bisection ? options.bisectionTstep() : options.tstep));
 }
 
 void checkThresholds(const liberty::LibraryHeader &h) {

@@ -34,12 +34,15 @@ DeckValues commonDeckValues(const CharOptions &options,
 void addThresholdValues(DeckValues &v, const liberty::LibraryHeader &header);
 // step_max, step_min, steps_per_edge (the deck kind's: CharOptions::
 // stepsPerEdge, hiddenStepsPerEdge or constraintStepsPerEdge), retries.
+// `bisection`: a constraint search's deck, whose largest step is
+// CharOptions::bisectionTstep() .
 void addTransientValues(DeckValues &v, const CharOptions &options,
-                        double stepsPerEdge);
+                        double stepsPerEdge, bool bisection = false);
 // The largest step a deck takes on an edge of full ramp `rampS` (s): the
 // rule the decks apply (ramp / stepsPerEdge within [stepMin, tstep]), for
 // the planners' cost estimates.
-double largestStep(const CharOptions &options, double rampS, double stepsPerEdge);
+double largestStep(const CharOptions &options, double rampS, double stepsPerEdge,
+                   bool bisection = false);
 // The decks measure an edge at one set of levels whichever way it moves, so
 // the header's rise and fall thresholds must agree; a UserError otherwise.
 void checkThresholds(const liberty::LibraryHeader &header);

@@ -46,7 +46,7 @@ planPulseWidths(const CharOptions &options, const liberty::LibraryHeader &header
         addThresholdValues(v, header);
         v.erase("in_pct");
         v.erase("out_pct");
-        addTransientValues(v, options, options.constraintStepsPerEdge);
+        addTransientValues(v, options, options.constraintStepsPerEdge, true);
         v["clk_node"] = lower(pin.name);
         v["data_node"] = lower(latch->dataIn);
         v["out_node"] = lower(p.relatedOutputPin);
@@ -68,7 +68,7 @@ planPulseWidths(const CharOptions &options, const liberty::LibraryHeader &header
         double steps = 0;
         for (double slew : p.slews) {
           double ramp = slew * 1e-9 / rampFrac;
-          double step = largestStep(options, ramp, options.constraintStepsPerEdge);
+          double step = largestStep(options, ramp, options.constraintStepsPerEdge, true);
           steps += (options.bisections + 2) * (12e-9 + 3 * ramp) / step;
         }
         job.cost = steps * static_cast<double>(netlist.devices().size());

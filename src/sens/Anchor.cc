@@ -105,16 +105,34 @@ std::optional<CellAnchor> AnchorStore::load(const std::string& stem) const {
     warn("SNS", 42, "anchor file '" + data + "' is truncated; it will be rebuilt");
     return std::nullopt;
   }
-  liberty::Group g = liberty::parseLibertyFile(lib);
-  a.header = liberty::readHeader(g);
-  a.baseCell = liberty::readCell(g, chr::fullCellName(a.cell));
-  EntryVector ev = flattenCell(a.baseCell, a.cell);
-  if (ev.size() != n) {
+  if (!readStoredCell(lib, a.cell, n, a.header, a.baseCell, a.info)) {
     warn("SNS", 43, "anchor '" + stem + "' does not match its Liberty; it will be rebuilt");
     return std::nullopt;
   }
-  a.info = std::move(ev.info);
   return a;
+}
+
+AnchorBuildStats& AnchorBuildStats::operator+=(const AnchorBuildStats& o) {
+  characterisations += o.characterisations;
+  decks += o.decks;
+  decksCached += o.decksCached;
+  seconds += o.seconds;
+  deckSeconds += o.deckSeconds;
+  transients += o.transients;
+  return *this;
+}
+
+bool readStoredCell(const std::string& libPath, const std::string& shortCell, long entries,
+                    liberty::LibraryHeader& header, liberty::Cell& cell,
+                    std::vector<EntryInfo>& info) {
+  liberty::Group g = liberty::parseLibertyFile(libPath);
+  liberty::Cell c = liberty::readCell(g, chr::fullCellName(shortCell));
+  EntryVector ev = flattenCell(c, shortCell);
+  if (ev.size() != entries) return false;
+  header = liberty::readHeader(g);
+  cell = std::move(c);
+  info = std::move(ev.info);
+  return true;
 }
 
 bool AnchorStore::exists(const std::string& stem) const {
@@ -144,7 +162,9 @@ void AnchorStore::save(const std::string& stem, const CellAnchor& a,
 std::vector<chr::CellResult> characterisePairs(
     const std::vector<std::pair<std::string, Condition>>& pairs,
     const chr::FlowOptions& given, std::vector<double>* transients,
-    AnchorBuildStats* stats, liberty::LibraryHeader* header) {
+    AnchorBuildStats* stats, liberty::LibraryHeader* header,
+    const std::vector<bool>& leakageOnly) {
+  auto onlyLeakage = [&](size_t i) { return i < leakageOnly.size() && leakageOnly[i]; };
   // Each cell's netlist file resolved once (a Magic extraction for
   // "extracted"), not again for the calibration and for every condition.
   chr::FlowOptions flow = given;
@@ -154,19 +174,20 @@ std::vector<chr::CellResult> characterisePairs(
   // in one worker pool: no core waits for another condition's longest cell.
   struct Group {
     Condition condition;
+    bool leakageOnly = false;
     std::vector<std::string> cells;
     std::vector<size_t> pairIndex;
     chr::FlowOptions options;
     chr::FlowPlan plan;
-    size_t firstJob = 0;
   };
   std::vector<Group> groups;
   for (size_t i = 0; i < pairs.size(); ++i) {
     auto g = std::find_if(groups.begin(), groups.end(), [&](const Group& x) {
-      return x.condition.scaledDistance(pairs[i].second) < 1e-12;
+      return x.condition.scaledDistance(pairs[i].second) < 1e-12 &&
+             x.leakageOnly == onlyLeakage(i);
     });
     if (g == groups.end()) {
-      groups.push_back(Group{pairs[i].second, {}, {}, flow, {}, 0});
+      groups.push_back(Group{pairs[i].second, onlyLeakage(i), {}, {}, flow, {}});
       g = groups.end() - 1;
       g->options.charOptions.condition = pairs[i].second;
     }
@@ -190,24 +211,52 @@ std::vector<chr::CellResult> characterisePairs(
     chr::calibrateDelvto(map, chr::deviceSizes(nets), temps, flow.runner);
     for (Group& g : groups) g.options.charOptions.delvto = map;
   }
+  // A leakage-only group runs its leakage decks alone; `slot` maps each
+  // planned job to its place in the pool (or none).
   std::vector<spice::DeckJob> jobs;
-  for (Group& g : groups) {
+  std::vector<std::vector<long>> slot(groups.size());
+  for (size_t gi = 0; gi < groups.size(); ++gi) {
+    Group& g = groups[gi];
     g.plan = chr::planFlow(g.cells, g.options);
-    g.firstJob = jobs.size();
-    for (auto& j : g.plan.jobs) {
-      j.name = chr::conditionTag(g.condition) + " " + j.name;
-      jobs.push_back(j);
+    std::vector<bool> keep(g.plan.jobs.size(), !g.leakageOnly);
+    if (g.leakageOnly)
+      for (const chr::CellPlan& cp : g.plan.plans)
+        for (const chr::LeakageState& st : cp.leakage.states) keep.at(st.job) = true;
+    for (size_t j = 0; j < g.plan.jobs.size(); ++j) {
+      slot[gi].push_back(keep[j] ? static_cast<long>(jobs.size()) : -1);
+      if (!keep[j]) continue;
+      jobs.push_back(g.plan.jobs[j]);
+      jobs.back().name = chr::conditionTag(g.condition) + " " + jobs.back().name;
     }
   }
   spice::NgspiceRunner runner(flow.runner);
   const std::vector<spice::DeckResult> results = runner.run(jobs);
+  if (stats)
+    for (const auto& r : results) {
+      stats->deckSeconds += r.seconds;
+      stats->transients += static_cast<double>(r.points.size());
+    }
 
   std::vector<chr::CellResult> out(pairs.size());
   std::vector<double> points(pairs.size(), 0.0);
-  for (const Group& g : groups) {
-    const auto first = results.begin() + static_cast<std::ptrdiff_t>(g.firstJob);
-    const std::vector<spice::DeckResult> mine(
-        first, first + static_cast<std::ptrdiff_t>(g.plan.jobs.size()));
+  for (size_t gi = 0; gi < groups.size(); ++gi) {
+    const Group& g = groups[gi];
+    std::vector<spice::DeckResult> mine(g.plan.jobs.size());
+    for (size_t j = 0; j < mine.size(); ++j)
+      if (slot[gi][j] >= 0) mine[j] = results.at(static_cast<size_t>(slot[gi][j]));
+    if (g.leakageOnly) {
+      for (size_t k = 0; k < g.cells.size(); ++k) {
+        const chr::CellPlan& cp = g.plan.plans.at(k);
+        chr::CellResult cr{g.cells[k], {}, cp.reference};
+        cr.cell.name = cp.reference.name;
+        chr::assembleLeakage(cp.leakage, cp.reference, g.options.charOptions.vdd, mine,
+                             cr.cell);
+        out[g.pairIndex[k]] = std::move(cr);
+        points[g.pairIndex[k]] = static_cast<double>(cp.leakage.states.size());
+      }
+      if (stats) stats->characterisations += g.cells.size();
+      continue;
+    }
     chr::FlowResult r = chr::assembleFlow(g.plan, g.options, mine);
     if (header) *header = r.header;
     if (stats) {

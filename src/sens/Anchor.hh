@@ -58,8 +58,18 @@ private:
 struct AnchorBuildStats {
   size_t characterisations = 0; // (cell, condition) runs asked of the flow
   size_t decks = 0, decksCached = 0;
-  double seconds = 0;
+  double seconds = 0;      // wall
+  double deckSeconds = 0;  // ngspice seconds of the decks run (one core each)
+  double transients = 0;   // table points (transients and operating points)
+  AnchorBuildStats& operator+=(const AnchorBuildStats& o);
 };
+
+// A stored base cell (<stem>.lib beside an anchor or a run set): its header,
+// the cell and the names of its entries; false (nothing read) when its entry
+// count is not `entries`, i.e. the file does not belong to the stored values.
+bool readStoredCell(const std::string& libPath, const std::string& shortCell, long entries,
+                    liberty::LibraryHeader& header, liberty::Cell& cell,
+                    std::vector<EntryInfo>& info);
 
 // Builds (or loads) the anchors at `bases` for each cell, indexed
 // [base][cell]. The runs of every missing one go into one worker pool of at
@@ -71,11 +81,14 @@ std::vector<std::vector<CellAnchor>> buildAnchors(const std::vector<std::string>
                                                   AnchorBuildStats* stats = nullptr);
 
 // Direct characterisation of several (cell, condition) pairs, spread over at
-// most flow.runner.jobs processes; results in the order of `pairs`.
+// most flow.runner.jobs processes; results in the order of `pairs`. A pair
+// marked in `leakageOnly` runs its leakage operating points alone: its cell
+// holds leakage_power and cell_leakage_power and nothing else measured.
 std::vector<chr::CellResult> characterisePairs(
     const std::vector<std::pair<std::string, Condition>>& pairs,
     const chr::FlowOptions& flow, std::vector<double>* transients = nullptr,
-    AnchorBuildStats* stats = nullptr, liberty::LibraryHeader* header = nullptr);
+    AnchorBuildStats* stats = nullptr, liberty::LibraryHeader* header = nullptr,
+    const std::vector<bool>& leakageOnly = {});
 
 // The anchor store of a flow: <cacheDir>/anchors, or a temp folder without a cache.
 std::string anchorDir(const chr::FlowOptions& flow);

@@ -250,10 +250,7 @@ void Surrogate::addAnchors(const std::vector<Condition>& wanted, PredictStats* s
   }
   if (stats) {
     stats->anchorsBuilt += bs.characterisations > 0 ? fresh.size() : 0;
-    stats->build.characterisations += bs.characterisations;
-    stats->build.decks += bs.decks;
-    stats->build.decksCached += bs.decksCached;
-    stats->build.seconds += bs.seconds;
+    stats->build += bs;
   }
   if (options_.allowBuild) saveIndex();
 }
@@ -268,25 +265,128 @@ std::vector<size_t> Surrogate::column(size_t nearest) const {
   return out;
 }
 
+void Surrogate::addBaseSet(PredictStats* stats) {
+  if (!runSets_.empty()) return;
+  chr::FlowOptions flow = flow_;
+  useDesignControls(flow);
+  AnchorBuildStats bs;
+  if (options_.allowBuild) {
+    runSets_ = buildRunSets(cells_, options_.design.name, options_.design.runs, flow, &bs);
+  } else {
+    RunSetStore store(anchorDir(flow));
+    for (const auto& cell : cells_) {
+      auto s = store.load(runSetStem(cell, options_.design.name, options_.design.runs, flow));
+      if (!s)
+        throw UserError("SNS", 87, "no stored base set for " + cell + " (design " +
+                                       options_.design.name +
+                                       ") and building it is not allowed (--no-build)");
+      runSets_.push_back(std::move(*s));
+    }
+  }
+  for (const RunSet& rs : runSets_) designFits_.emplace_back(rs, options_.design.terms);
+  if (stats) stats->build += bs;
+}
+
+std::vector<CellPrediction> Surrogate::predictFromBaseSet(const Condition& target) {
+  const bool basis = options_.modelChoice == "basis";
+  if (options_.modelChoice != "auto" && options_.modelChoice != "joint" && !basis)
+    throw UserError("SNS", 88, "--model " + options_.modelChoice +
+                                   " serves single anchors (targets outside the box); the base "
+                                   "set is served by its design fit (auto) or by --model basis");
+  if (basis && designBases_.empty()) {
+    // The basis models over the runs that measured each kind (the planted
+    // kvt fault acts on them after their fit).
+    const BasisConstants constants;
+    const BasisFitOptions fitOptions;
+    for (const RunSet& rs : runSets_) {
+      std::vector<std::optional<BasisModel>> per(kKinds);
+      for (int k = 0; k < kKinds; ++k) {
+        const EntryKind kind = static_cast<EntryKind>(k);
+        if (kind == EntryKind::Capacitance) continue;
+        std::vector<Eigen::Index> cols;
+        for (size_t i = 0; i < rs.info.size(); ++i)
+          if (rs.info[i].kind == kind) cols.push_back(static_cast<Eigen::Index>(i));
+        if (cols.empty()) continue;
+        std::vector<Condition> conds;
+        std::vector<Eigen::Index> rows;
+        for (Eigen::Index r = 0; r < rs.values.rows(); ++r)
+          if (std::isfinite(rs.values(r, cols.front()))) {
+            rows.push_back(r);
+            conds.push_back(rs.runs[static_cast<size_t>(r)].at);
+          }
+        Eigen::MatrixXd v(static_cast<Eigen::Index>(rows.size()),
+                          static_cast<Eigen::Index>(cols.size()));
+        for (size_t r = 0; r < rows.size(); ++r)
+          for (size_t j = 0; j < cols.size(); ++j)
+            v(static_cast<Eigen::Index>(r), static_cast<Eigen::Index>(j)) =
+                rs.values(rows[r], cols[j]);
+        BasisModel bm(kind == EntryKind::Timing  ? BasisKind::AlphaDelay
+                      : kind == EntryKind::Power ? BasisKind::AlphaCurrent
+                                                 : BasisKind::Subthreshold,
+                      constants);
+        try {
+          bm.fit(conds, v, fitOptions);
+          bm.setKvtSign(options_.kvtSign);
+          per[static_cast<size_t>(k)] = std::move(bm);
+        } catch (const std::exception& e) {
+          warn("SNS", 89, "cell " + rs.cell + ": " + entryKindName(kind) +
+                              " basis fit over the base set failed, the design fit serves: " +
+                              e.what());
+        }
+      }
+      designBases_.push_back(std::move(per));
+    }
+  }
+  std::vector<CellPrediction> out;
+  for (size_t ci = 0; ci < runSets_.size(); ++ci) {
+    const RunSet& rs = runSets_[ci];
+    CellPrediction cp;
+    cp.cell = rs.cell;
+    cp.header = rs.header;
+    cp.info = rs.info;
+    cp.design = options_.design.name;
+    cp.values = designFits_[ci].predict(target);
+    cp.model = designFits_[ci].model();
+    cp.flagged.assign(rs.info.size(), false);
+    // The nearest whole run, for the report.
+    double best = 1e300;
+    for (const DesignRun& r : rs.runs) {
+      const double d = r.at.scaledDistance(target, options_.scale);
+      if (!r.leakageOnly && d < best) { best = d; cp.anchor = r.at; }
+    }
+    cp.anchorDistance = best;
+    cp.transientsSaved = rs.transientsPerRun;
+    if (basis) {
+      for (int k = 0; k < kKinds; ++k) {
+        const auto& bm = designBases_.at(ci)[static_cast<size_t>(k)];
+        if (!bm) continue;
+        const Eigen::VectorXd v = bm->predict(target);
+        Eigen::Index j = 0;
+        for (size_t i = 0; i < rs.info.size(); ++i)
+          if (static_cast<int>(rs.info[i].kind) == k) {
+            cp.values(static_cast<Eigen::Index>(i)) = v(j++);
+            cp.model[i] = bm->kind() == BasisKind::Subthreshold ? "basis-subthreshold"
+                                                                : "basis-alpha";
+          }
+      }
+    }
+    cp.libertyCell = rs.baseCell;
+    applyEntries(cp.libertyCell, cp.cell, cp.values);
+    chr::applyPinLimits(cp.libertyCell);
+    out.push_back(std::move(cp));
+  }
+  return out;
+}
+
 std::vector<CellPrediction> Surrogate::predict(const Condition& target, PredictStats* stats) {
-  // The base set first, for a target inside the validated box: its grids
-  // span the box, so the joint polynomial interpolates there.
+  // A target inside the validated box: the base set's design serves it.
   const bool inBox = std::abs(target.dVthnMv) <= kBoxVthMv &&
                      std::abs(target.dVthpMv) <= kBoxVthMv &&
                      target.tempC >= Condition::kMinCharTempC &&
                      target.tempC <= Condition::kMaxCharTempC;
-  if (options_.baseSet && options_.allowBuild && inBox) {
-    std::vector<Condition> base;
-    for (int k = -8; k <= 8; ++k) {
-      const double t = options_.latticeTempOriginC + k * options_.latticeTempC;
-      if (t >= Condition::kMinCharTempC && t <= Condition::kMaxCharTempC)
-        base.push_back(Condition{0.0, 0.0, t});
-    }
-    if (base.size() > options_.policy.maxAnchors)
-      throw UserError("SNS", 58, "--max-anchors " + std::to_string(options_.policy.maxAnchors) +
-                                     " is below the " + std::to_string(base.size()) +
-                                     " anchors of the base set");
-    addAnchors(base, stats);
+  if (options_.baseSet && inBox) {
+    addBaseSet(stats);
+    return predictFromBaseSet(target);
   }
   // Re-anchor while the policy asks for it; new anchors sit on the lattice.
   for (int guard = 0; guard < 16; ++guard) {
@@ -445,11 +545,17 @@ PredictRunResult predictToLiberty(const std::vector<std::string>& cells,
     std::map<std::string, size_t> use;
     for (const auto& m : p.model) use[m]++;
     std::ostringstream note;
-    note << "Predicted by the Yaps sensitivity surrogate from anchor "
-         << chr::conditionTag(p.anchor) << " (steps " << so.steps.vthnMv << " mV, "
-         << so.steps.vthpMv << " mV, " << so.steps.tempC << " C" << (so.steps.mixed ? ", mixed runs" : "")
-         << "; scaled distance "
-         << p.anchorDistance << ")";
+    if (!p.design.empty())
+      note << "Predicted by the Yaps sensitivity surrogate from the base set (design " << p.design
+           << ": " << so.design.wholeRuns() << " characterisations and " << so.design.leakageRuns()
+           << " leakage operating points over dVth +-50 mV, -40..125 C; nearest run "
+           << chr::conditionTag(p.anchor) << ")";
+    else
+      note << "Predicted by the Yaps sensitivity surrogate from anchor "
+           << chr::conditionTag(p.anchor) << " (steps " << so.steps.vthnMv << " mV, "
+           << so.steps.vthpMv << " mV, " << so.steps.tempC << " C"
+           << (so.steps.mixed ? ", mixed runs" : "") << "; scaled distance " << p.anchorDistance
+           << ")";
     if (!p.jointAnchors.empty()) {
       note << "; joint polynomial over the runs of anchors";
       for (const Condition& c : p.jointAnchors) note << " " << chr::conditionTag(c);

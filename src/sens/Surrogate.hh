@@ -1,20 +1,23 @@
 // SPDX-License-Identifier: Apache-2.0
 #pragma once
 
-// Prediction of every entry of a cell at a target (ΔVthn, ΔVthp, T) from
-// stored anchors: per entry the linear model, or where its curvature error
-// exceeds the tolerance the diagonal quadratic or a fitted basis model
-// (alpha-power for timing and power, subthreshold for leakage). New anchors
-// are built on a fixed lattice when the target lies beyond maxDistance from
-// every anchor, so anchors are shared between targets and never sit on an
-// arbitrary target.
+// Prediction of every entry of a cell at a target (ΔVthn, ΔVthp, T). Inside
+// the validated box from the base set: the design's runs fitted per entry
+// (sens/BaseDesign.hh). Outside it from stored anchors: per entry the linear
+// model, or where its curvature error exceeds the tolerance the diagonal
+// quadratic or a fitted basis model (alpha-power for timing and power,
+// subthreshold for leakage); new anchors are built on a fixed lattice when
+// the target lies beyond maxDistance from every anchor, so anchors are shared
+// between targets and never sit on an arbitrary target.
 
 #include "sens/Anchor.hh"
 #include "sens/AnchorSet.hh"
+#include "sens/BaseDesign.hh"
 #include "sens/TablePredictor.hh"
 #include "util/Gates.hh"
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -36,9 +39,11 @@ struct SurrogateOptions {
   double latticeVthMv = 100.0;
   double latticeTempC = 55.0;
   double latticeTempOriginC = -15.0;
-  // Build the base set (the lattice anchors at ΔVth = 0 with T in
-  // −40..125 C) before predicting a target inside the validated box.
+  // A target inside the validated box is served by the base set, the
+  // design's runs fitted per entry (sens/BaseDesign.hh); false: by anchors
+  // on the lattice as a target outside it is.
   bool baseSet = true;
+  BaseDesign design = defaultBaseDesign();
   bool allowBuild = true;      // false: only stored anchors (predict without ngspice)
   // Per entry kind: tolerance of the linear model and absolute floor
   // (the measured integration noise, in the entry's unit).
@@ -97,6 +102,7 @@ struct CellPrediction {
   std::vector<bool> flagged;       // no model met the tolerance estimate
   Condition anchor;                // the anchor that served (nearest)
   std::vector<Condition> jointAnchors; // the column the joint polynomial used (or empty)
+  std::string design;              // the base set's design that served (or empty)
   double anchorDistance = 0;       // scaled
   double transientsSaved = 0;      // of a direct run at the target
 };
@@ -122,6 +128,11 @@ public:
   void addAnchors(const std::vector<Condition>& bases, PredictStats* stats = nullptr);
   const std::vector<Condition>& anchors() const { return bases_; }
   const SurrogateOptions& options() const { return options_; }
+  // The base set's runs (after a prediction inside the box built or loaded
+  // them), and what they cost when built.
+  const std::vector<RunSet>& baseSet() const { return runSets_; }
+  // Builds (or loads) the base set of every cell.
+  void addBaseSet(PredictStats* stats = nullptr);
 
 private:
   struct Fitted {
@@ -132,6 +143,7 @@ private:
     std::vector<TablePredictor> predictors;
   };
   Fitted fit(CellAnchor a) const;
+  std::vector<CellPrediction> predictFromBaseSet(const Condition& target);
   Condition snap(const Condition& c) const;
   // The anchors whose joint polynomial serves a target: those at the same
   // threshold base as the nearest one (a column in T, whose grids the
@@ -145,6 +157,11 @@ private:
   SurrogateOptions options_;
   std::vector<Condition> bases_;
   std::vector<std::vector<Fitted>> fitted_; // [anchor][cell]
+  std::vector<RunSet> runSets_;             // [cell]
+  std::vector<DesignFit> designFits_;       // [cell]
+  // --model basis on the base set: per cell, per entry kind (timing, power,
+  // leakage) a basis model fitted over the runs that measured it.
+  std::vector<std::vector<std::optional<BasisModel>>> designBases_;
 };
 
 } // namespace yaps

@@ -5,12 +5,14 @@
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
 #include "util/Process.hh"
+#include "util/Text.hh"
 
 #include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <limits>
 #include <random>
 #include <sstream>
 
@@ -115,8 +117,6 @@ ValidateResult validateSurrogate(const std::vector<std::string>& cells,
   // anchor set, whatever order the points come in (the joint model uses all).
   for (const Condition& c : r.points) surrogate.predict(c, &r.predictStats);
 
-  std::map<std::string, std::vector<double>> cellKindAll, arcAll;
-  std::vector<double> tpAll, leakAll;
   for (size_t pi = 0; pi < r.points.size(); ++pi) {
     auto t0 = std::chrono::steady_clock::now();
     std::vector<CellPrediction> pred = surrogate.predict(r.points[pi]);
@@ -127,66 +127,96 @@ ValidateResult validateSurrogate(const std::vector<std::string>& cells,
       if (d.size() != cp.values.size())
         throw InternalError("SNS", 74, "cell " + cells[ci] + ": direct and predicted entry counts differ");
       for (Eigen::Index i = 0; i < d.size(); ++i) {
-        EntryError e;
+        EntryError e = scoreEntry(cp.info[static_cast<size_t>(i)], cp.values(i), d.values(i), so,
+                                  options.relBound);
         e.cell = cells[ci];
-        e.info = cp.info[static_cast<size_t>(i)];
         e.point = r.points[pi];
         e.anchor = cp.anchor;
-        e.predicted = cp.values(i);
-        e.direct = d.values(i);
         e.model = cp.model[static_cast<size_t>(i)];
-        const double fl = floorFor(e.info, so);
-        e.error = std::abs(e.predicted - e.direct) /
-                  std::max(std::abs(e.direct), fl / options.relBound);
-        const std::string kind = entryKindName(e.info.kind);
-        addTo(r.byCellKind[e.cell + " " + kind], e, cellKindAll[e.cell + " " + kind]);
-        if (e.info.kind == EntryKind::Timing || e.info.kind == EntryKind::Power) {
-          std::string tk = e.info.table.find("power") != std::string::npos ? "power" : "timing";
-          std::string arcKey = e.cell + " " + e.info.arc() + " " + tk;
-          addTo(r.byArc[arcKey], e, arcAll[arcKey]);
-          addTo(r.timingAndPower, e, tpAll);
-        }
-        if (e.info.kind == EntryKind::Leakage)
-          addTo(r.leakage, e, leakAll);
-        r.modelUse[kind + " " + e.model]++;
         r.errors.push_back(std::move(e));
       }
     }
   }
+  r.anchors = surrogate.anchors();
+  if (!surrogate.baseSet().empty()) {
+    r.design = so.design.name;
+    r.designWholeRuns = so.design.wholeRuns();
+    r.designLeakageRuns = so.design.leakageRuns();
+    for (const RunSet& rs : surrogate.baseSet()) {
+      r.baseSetTransients += rs.transients;
+      r.directRunTransients += rs.transientsPerRun;
+    }
+  }
+  judgeHeldOut(r, options.relBound);
+  return r;
+}
+
+EntryError scoreEntry(const EntryInfo& info, double predicted, double direct,
+                      const SurrogateOptions& so, double relBound) {
+  EntryError e;
+  e.cell = info.cell;
+  e.info = info;
+  e.predicted = predicted;
+  e.direct = direct;
+  const double fl = floorFor(info, so);
+  // A prediction that is not a number fails, whatever the bound.
+  e.error = std::isfinite(predicted)
+                ? std::abs(predicted - direct) / std::max(std::abs(direct), fl / relBound)
+                : std::numeric_limits<double>::infinity();
+  return e;
+}
+
+void judgeHeldOut(ValidateResult& r, double relBound) {
+  r.byCellKind.clear();
+  r.byArc.clear();
+  r.modelUse.clear();
+  r.timingAndPower = GroupStats();
+  r.capacitance = GroupStats();
+  r.leakage = GroupStats();
+  r.withinFloorOnly = 0;
+  std::map<std::string, std::vector<double>> cellKindAll, arcAll;
+  std::vector<double> tpAll, capAll, leakAll;
+  for (const EntryError& e : r.errors) {
+    const std::string kind = entryKindName(e.info.kind);
+    addTo(r.byCellKind[e.cell + " " + kind], e, cellKindAll[e.cell + " " + kind]);
+    if (e.info.kind == EntryKind::Timing || e.info.kind == EntryKind::Power) {
+      std::string tk = e.info.table.find("power") != std::string::npos ? "power" : "timing";
+      std::string arcKey = e.cell + " " + e.info.arc() + " " + tk;
+      addTo(r.byArc[arcKey], e, arcAll[arcKey]);
+      addTo(r.timingAndPower, e, tpAll);
+      r.withinFloorOnly += e.error <= relBound &&
+                           std::abs(e.predicted - e.direct) > relBound * std::abs(e.direct);
+    }
+    if (e.info.kind == EntryKind::Capacitance) addTo(r.capacitance, e, capAll);
+    if (e.info.kind == EntryKind::Leakage) addTo(r.leakage, e, leakAll);
+    r.modelUse[kind + " " + e.model]++;
+  }
   for (auto& [k, g] : r.byCellKind) g.median = median(cellKindAll[k]);
   for (auto& [k, g] : r.byArc) g.median = median(arcAll[k]);
   r.timingAndPower.median = median(tpAll);
+  r.capacitance.median = median(capAll);
   r.leakage.median = median(leakAll);
-  for (const auto& e : r.errors)
-    r.withinFloorOnly += (e.info.kind == EntryKind::Timing || e.info.kind == EntryKind::Power) &&
-                         e.error <= options.relBound &&
-                         std::abs(e.predicted - e.direct) > options.relBound * std::abs(e.direct);
-  r.anchors = surrogate.anchors();
-  // Every predicted entry is held to the gate: timing and power, and
-  // leakage (gate heldout.leakage, the same limit with its own floor).
-  const bool leakageOk = r.leakage.count == 0 || r.leakage.worst <= options.relBound;
-  r.pass = r.timingAndPower.count > 0 && r.timingAndPower.worst <= options.relBound && leakageOk;
+  // Every predicted entry is held to its gate (heldout.*): timing, power,
+  // capacitance and leakage, each within the bound or its kind's measured
+  // floor; a kind with no entries passes only if it has none to judge.
+  size_t over = 0;
+  const EntryError* worst = nullptr;
+  for (const EntryError& e : r.errors)
+    if (!(e.error <= relBound)) {
+      ++over;
+      if (!worst || e.error > worst->error) worst = &e;
+    }
+  r.pass = r.timingAndPower.count > 0 && over == 0;
   if (r.pass)
     r.verdict = "PASS: worst |relative error| of timing and power entries " +
-                pct(r.timingAndPower.worst) + ", of leakage entries " + pct(r.leakage.worst) +
-                " <= " + pct(options.relBound);
-  else if (r.timingAndPower.count > 0 && r.timingAndPower.worst <= options.relBound) {
-    size_t over = 0;
-    for (const auto& e : r.errors)
-      over += e.info.kind == EntryKind::Leakage && e.error > options.relBound;
-    r.verdict = "FAIL: " + std::to_string(over) + " leakage entries exceed " +
-                pct(options.relBound) + " (timing and power pass, worst " +
-                pct(r.timingAndPower.worst) + "); worst " + describe(r.leakage.worstEntry);
-  } else {
-    size_t over = 0;
-    for (const auto& e : r.errors)
-      over += (e.info.kind == EntryKind::Timing || e.info.kind == EntryKind::Power) &&
-              e.error > options.relBound;
-    r.verdict = "FAIL: " + std::to_string(over) + " timing/power entries exceed " +
-                pct(options.relBound) + " and the measured noise of their kind; worst " +
-                describe(r.timingAndPower.worstEntry);
-  }
-  return r;
+                pct(r.timingAndPower.worst) + ", of capacitances " + pct(r.capacitance.worst) +
+                ", of leakage entries " + pct(r.leakage.worst) + " <= " + pct(relBound);
+  else if (!worst)
+    r.verdict = "FAIL: no timing or power entry was compared";
+  else
+    r.verdict = "FAIL: " + std::to_string(over) + " of " + std::to_string(r.errors.size()) +
+                " entries exceed " + pct(relBound) +
+                " and the measured noise of their kind; worst " + describe(*worst);
 }
 
 std::string writeValidateReport(const ValidateResult& r, const SurrogateOptions& so,
@@ -206,19 +236,39 @@ std::string writeValidateReport(const ValidateResult& r, const SurrogateOptions&
      << so.floorTimingNs << " ns (setup/hold constraints " << so.floorConstraintNs
      << " ns), power " << so.floorPowerPj << " pJ, leakage "
      << so.floorLeakageNw << " nW, capacitance " << so.floorCapacitancePf << " pF.\n\n"
-     << "Anchor steps: dVthn " << so.steps.vthnMv << " mV, dVthp " << so.steps.vthpMv
-     << " mV, T " << so.steps.tempC << " C; anchor lattice " << so.latticeVthMv
-     << " mV / " << so.latticeTempC << " C from " << so.latticeTempOriginC
-     << " C; max distance " << so.policy.maxDistance << " in units of ("
-     << so.scale.vthnMv << " mV, " << so.scale.vthpMv << " mV, " << so.scale.tempC
-     << " C); kvt sign " << so.kvtSign << ".\n\n"
-     << "**" << r.verdict << "**\n\n"
+     << "**" << r.verdict << "**\n\n";
+  if (!r.design.empty())
+    md << "Base set: design " << r.design << ", " << r.designWholeRuns
+       << " characterisations and " << r.designLeakageRuns
+       << " leakage operating points per cell (docs/sensitivity.md); kvt sign " << so.kvtSign
+       << ". Its table points (transients and operating points) over these cells: "
+       << r.baseSetTransients << ", against " << r.directRunTransients
+       << " for one direct run of the same cells ("
+       << (r.directRunTransients > 0 ? r.baseSetTransients / r.directRunTransients : 0)
+       << " runs' worth in points; reports/bench.md has it in seconds). "
+       << (r.predictStats.build.characterisations > 0
+               ? "Built here: " + std::to_string(r.predictStats.build.characterisations) +
+                     " (cell, condition) runs, " + formatNumber(r.predictStats.build.seconds, 4) +
+                     " s wall, " + formatNumber(r.predictStats.build.deckSeconds, 4) +
+                     " ngspice seconds, " + std::to_string(r.predictStats.build.decksCached) +
+                     " of " + std::to_string(r.predictStats.build.decks) +
+                     " whole-run decks from the deck cache."
+               : std::string("Loaded from the store (built before).")) << "\n\n";
+  else
+    md << "Anchor steps: dVthn " << so.steps.vthnMv << " mV, dVthp " << so.steps.vthpMv
+       << " mV, T " << so.steps.tempC << " C; anchor lattice " << so.latticeVthMv
+       << " mV / " << so.latticeTempC << " C from " << so.latticeTempOriginC
+       << " C; max distance " << so.policy.maxDistance << " in units of ("
+       << so.scale.vthnMv << " mV, " << so.scale.vthpMv << " mV, " << so.scale.tempC
+       << " C); kvt sign " << so.kvtSign << ".\n\n";
+  md
      << "Median |relative error| of timing and power entries: " << pct(r.timingAndPower.median)
      << " over " << r.timingAndPower.count << " comparisons; " << r.withinFloorOnly
      << " of them are more than " << pct(o.relBound)
      << " off the direct value and pass through the noise floor.\n\n";
-  md << "## Points and anchors\n\n| point | anchor that served | distance (10 mV, 10 C units) | worst "
-        "timing | worst power | worst leakage |\n|---|---|---|---|---|---|\n";
+  md << "## Points\n\n| point | nearest run (base set) or anchor that served | distance (10 mV, 10 C "
+        "units) | worst timing | worst power | worst capacitance | worst leakage |\n"
+        "|---|---|---|---|---|---|---|\n";
   for (const auto& p : r.points) {
     std::string a = "-";
     double dist = 0;
@@ -231,11 +281,14 @@ std::string writeValidateReport(const ValidateResult& r, const SurrogateOptions&
       }
     md << "| " << chr::conditionTag(p) << " | " << a << " | " << dist << " | "
        << pct(w[EntryKind::Timing]) << " | " << pct(w[EntryKind::Power]) << " | "
-       << pct(w[EntryKind::Leakage]) << " |\n";
+       << pct(w[EntryKind::Capacitance]) << " | " << pct(w[EntryKind::Leakage]) << " |\n";
   }
-  md << "\nAnchors built or loaded: ";
-  for (const auto& a : r.anchors) md << chr::conditionTag(a) << " ";
-  md << "\n\nTransients of the direct runs at the held-out points: " << r.directTransients
+  if (!r.anchors.empty()) {
+    md << "\nAnchors built or loaded: ";
+    for (const auto& a : r.anchors) md << chr::conditionTag(a) << " ";
+    md << "\n";
+  }
+  md << "\nTransients of the direct runs at the held-out points: " << r.directTransients
      << "; prediction time for all points and cells: " << r.predictSeconds << " s.\n\n";
   md << "## Per cell and entry kind\n\n| cell | kind | entries | worst | median | histogram |"
         " worst entry |\n|---|---|---|---|---|---|---|\n";

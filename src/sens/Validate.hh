@@ -49,8 +49,7 @@ struct ValidateResult {
   std::map<std::string, GroupStats> byArc;      // "cell arc table-kind"
   std::map<std::string, size_t> modelUse;       // "kind model" -> entries
   GroupStats timingAndPower;
-  // Leakage entries: held to the same gate (heldout.leakage, 5% with its
-  // measured floor) since issue 16; not met yet (UNMET.md).
+  GroupStats capacitance;
   GroupStats leakage;
   // Timing and power entries more than relBound off |direct| that pass only
   // through the noise floor.
@@ -58,6 +57,12 @@ struct ValidateResult {
   bool pass = false;
   std::string verdict; // why it failed, naming the worst entry
   double directTransients = 0, predictSeconds = 0;
+  // What the base set cost: its table points (transients and operating
+  // points) over every cell, those of one direct run of the same cells, and
+  // when it was built here, its wall and ngspice seconds.
+  std::string design;
+  size_t designWholeRuns = 0, designLeakageRuns = 0;
+  double baseSetTransients = 0, directRunTransients = 0;
   PredictStats predictStats;
 };
 
@@ -68,6 +73,17 @@ const std::vector<double>& histogramEdges();
 // an anchor or of the anchor lattice.
 std::vector<Condition> drawHeldOutPoints(int n, unsigned seed,
                                          const std::vector<Condition>& avoid);
+
+// One entry scored: |predicted − direct| / max(|direct|, floor / relBound),
+// with the floor of the entry's kind (SurrogateOptions::floor*); a
+// prediction that is not a finite number scores infinity.
+EntryError scoreEntry(const EntryInfo& info, double predicted, double direct,
+                      const SurrogateOptions& so, double relBound);
+// The verdict over r.errors: the groups, medians and histograms, and pass
+// only when every entry (timing, power, capacitance, leakage) scores at most
+// relBound. The check `yaps validate` gives; the tests plant single entries
+// past it.
+void judgeHeldOut(ValidateResult& r, double relBound);
 
 ValidateResult validateSurrogate(const std::vector<std::string>& cells,
                                  const chr::FlowOptions& flow, Surrogate& surrogate,

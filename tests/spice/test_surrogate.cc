@@ -1,11 +1,10 @@
 // SPDX-License-Identifier: Apache-2.0
 // The sensitivity surrogate against ngspice on lpflow_clkbufkapwr_2 (the CI
-// sample: its base set is 33 runs of a small cell, 5 minutes on 2 cores; the
-// three-cell chain of StaProof uses the same anchors; reports/validate.md has
-// all seven cells): the base set built through the direct flow, held-out
-// points within the 5% bound,
-// and the planted kvt fault (tests/cases/faults/kvt_flipped.cfg) caught by the
-// same check for the right reason.
+// sample: its base set is the design's runs of a small cell; the three-cell
+// chain of StaProof uses the same base set; reports/validate.md has all seven
+// cells): the base set built through the direct flow, held-out points within
+// the 5% bound, and the planted kvt fault (tests/cases/faults/kvt_flipped.cfg)
+// caught by the same check for the right reason.
 #include "util/Gates.hh"
 #include "sens/Validate.hh"
 
@@ -59,20 +58,18 @@ TEST(SurrogateSpice, KvtFaultCaughtBySameCheck) {
   EXPECT_EQ(r.timingAndPower.count, 882u); // 3 points x 294 timing and power entries
   EXPECT_GT(r.directTransients, 0);
 
-  // The same anchors (now stored) with the sign of kvt flipped in every basis.
+  // The same base set (now stored) with the sign of kvt flipped in every
+  // basis. `auto` serves every entry by the design fit, where kvt does not
+  // act; the faulty surrogate serves timing, power and leakage by the basis
+  // models fitted over the same runs, where it does.
   SurrogateOptions faulty = so;
   readSurrogateFaults(std::string(YAPS_SOURCE_DIR) + "/tests/cases/faults/kvt_flipped.cfg",
                       faulty);
   faulty.allowBuild = false;
-  // With the base set stored, `auto` serves every timing and power entry by
-  // the joint polynomial, where kvt does not act (it serves leakage by the
-  // subthreshold basis, where it does); so the faulty surrogate serves every
-  // entry by the basis model.
   faulty.modelChoice = "basis";
   Surrogate bad(kCells, fo, faulty);
-  bad.loadStoredAnchors();
-  ASSERT_FALSE(bad.anchors().empty());
   ValidateResult f = validateSurrogate(kCells, fo, bad, validateOptions("kvt_flipped"));
+  ASSERT_EQ(bad.baseSet().size(), 1u); // loaded, not built
   EXPECT_FALSE(f.pass);
   EXPECT_NE(f.verdict.find("FAIL"), std::string::npos);
   EXPECT_EQ(f.timingAndPower.worstEntry.model.rfind("basis", 0), 0u) << f.verdict;
@@ -80,8 +77,9 @@ TEST(SurrogateSpice, KvtFaultCaughtBySameCheck) {
   EXPECT_GT(f.timingAndPower.worst, 10 * r.timingAndPower.worst) << f.verdict;
 }
 
-// The issue's bound: worst error <= 5% (or within the measured integration
-// noise of one direct run) at held-out points the fit never saw.
+// The specification's bound: worst error <= 5% (or within the measured
+// integration noise of one direct run) at held-out points the fit never saw,
+// on every timing, power, capacitance and leakage entry.
 TEST(SurrogateSpice, HeldOutPointsWithinFivePercent) {
   YAPS_REQUIRE_KIT();
   const chr::FlowOptions fo = flow();
@@ -90,11 +88,15 @@ TEST(SurrogateSpice, HeldOutPointsWithinFivePercent) {
   ValidateResult r = validateSurrogate(kCells, fo, sound, validateOptions("sound"));
   std::cout << r.verdict << "\nmedian " << r.timingAndPower.median << " over "
             << r.timingAndPower.count << " entries\n";
-  EXPECT_EQ(r.anchors.size(), 3u); // the base set
+  EXPECT_EQ(r.design, so.design.name); // the base set, no anchor
+  EXPECT_TRUE(r.anchors.empty());
   EXPECT_EQ(r.timingAndPower.count, 882u); // 3 points x 294 timing and power entries
   EXPECT_TRUE(r.pass) << r.verdict;
   EXPECT_LE(r.timingAndPower.worst, gate("heldout.timing").limit) << r.verdict;
-  // Leakage is held to the gate too (issue 16); on this cell it meets it.
+  EXPECT_GT(r.capacitance.count, 0u);
+  EXPECT_LE(r.capacitance.worst, gate("heldout.capacitance").limit) << r.verdict;
   EXPECT_GT(r.leakage.count, 0u);
   EXPECT_LE(r.leakage.worst, gate("heldout.leakage").limit) << r.verdict;
+  // What the base set cost is said: its points against one direct run's.
+  EXPECT_GT(r.baseSetTransients, 10 * r.directRunTransients);
 }

@@ -109,6 +109,8 @@ const std::vector<Case> kCases{
     {"bench.naive_ratio", "lower"},
     {"bench.efficiency", "lower"},
     {"bench.predict_ratio", "lower"},
+    {"bench.base_set_cost", "upper"},
+    {"bench.break_even", "upper"},
 };
 
 // The kinds a gate's form asks for.

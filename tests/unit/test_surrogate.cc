@@ -131,6 +131,9 @@ struct SurrogateFixture : ::testing::Test {
     dir = makeTempDir("yaps-sur");
     flow.runner.cacheDir = dir.string();
     so.allowBuild = false;
+    // Anchors serve every target here, as they do outside the box; the
+    // base set's design has a test of its own below.
+    so.baseSet = false;
   }
   void TearDown() override { fs::remove_all(dir); }
   fs::path dir;
@@ -271,33 +274,70 @@ TEST(SurrogateValidate, HeldOutPointsInRangeAndOffAnchors) {
   EXPECT_EQ(drawHeldOutPoints(3, 7, avoid)[2].tempC, pts[2].tempC); // seeded
 }
 
-TEST_F(SurrogateFixture, BaseSetServesTheBoxByTheJointPolynomialOfItsColumn) {
-  // The default base set: (0, 0, −15 / 40 / 95 C), stored, so that building
-  // is allowed but needs no ngspice.
-  for (double t : {-15.0, 40.0, 95.0}) storeAnchor(flow, Condition{0, 0, t}, so.steps);
-  so.allowBuild = true;
+TEST_F(SurrogateFixture, BaseSetServesTheBoxByItsDesignFit) {
+  // The default design's runs of the synthetic cell, stored where the
+  // surrogate looks for them (its runs' controls are part of the name).
+  const BaseDesign& d = so.design;
+  chr::FlowOptions runs = flow;
+  useDesignControls(runs);
+  RunSet set;
+  set.cell = kCell;
+  set.runs = d.runs;
+  set.header = header();
+  set.baseCell = cellAt(Condition{});
+  set.info = flattenCell(set.baseCell, kCell).info;
+  set.transientsPerRun = 51;
+  set.values.resize(static_cast<Eigen::Index>(d.runs.size()),
+                    static_cast<Eigen::Index>(set.info.size()));
+  for (size_t r = 0; r < d.runs.size(); ++r) {
+    Eigen::VectorXd v = flattenCell(cellAt(d.runs[r].at), kCell).values;
+    if (d.runs[r].leakageOnly)
+      for (size_t i = 0; i < set.info.size(); ++i)
+        if (set.info[i].kind != EntryKind::Leakage) v(static_cast<Eigen::Index>(i)) = NAN;
+    set.values.row(static_cast<Eigen::Index>(r)) = v.transpose();
+  }
+  so.baseSet = true;
+  // Not stored yet, and building is off: a user error naming the cell.
+  {
+    Surrogate none({kCell}, flow, so);
+    EXPECT_THROW(none.predict(Condition{10, 10, 50}), UserError);
+  }
+  RunSetStore(anchorDir(runs)).save(runSetStem(kCell, d.name, d.runs, runs), set,
+                                    runs.charOptions.delvto.definition());
+  so.allowBuild = true; // stored: loaded, not run
   Surrogate s({kCell}, flow, so);
   const Condition target{43.9, -27.8, 118.0};
   PredictStats st;
   auto p = s.predict(target, &st);
-  ASSERT_EQ(s.anchors().size(), 3u);
-  EXPECT_EQ(st.build.characterisations, 0u); // loaded, not run
-  EXPECT_EQ(p[0].anchor.tempC, 95);
-  EXPECT_EQ(p[0].model[1], "joint");
-  EXPECT_EQ(p[0].model[5], "joint");
+  EXPECT_EQ(st.build.characterisations, 0u);
+  EXPECT_EQ(p[0].design, d.name);
+  EXPECT_TRUE(s.anchors().empty());
+  EXPECT_EQ(s.baseSet().size(), 1u);
+  EXPECT_EQ(p[0].model[1].rfind("design", 0), 0u);
+  EXPECT_EQ(p[0].model[13].rfind("design", 0), 0u);
   EXPECT_LT(worstRel(p[0], target, EntryKind::Timing), 0.005);
   EXPECT_LT(worstRel(p[0], target, EntryKind::Power), 0.005);
+  EXPECT_LT(worstRel(p[0], target, EntryKind::Leakage), 0.05);
+  // --model linear serves single anchors only: said, not ignored.
+  so.modelChoice = "linear";
+  Surrogate lin({kCell}, flow, so);
+  EXPECT_THROW(lin.predict(target), UserError);
+  // The planted kvt fault acts on the basis models over the same runs.
+  so.modelChoice = "basis";
+  Surrogate sound({kCell}, flow, so);
+  readSurrogateFaults(std::string(YAPS_SOURCE_DIR) + "/tests/cases/faults/kvt_flipped.cfg", so);
+  Surrogate bad({kCell}, flow, so);
+  const Condition hot{10, -10, 100};
+  auto good = sound.predict(hot);
+  auto flipped = bad.predict(hot);
+  EXPECT_EQ(flipped[0].model[13], "basis-subthreshold");
+  EXPECT_GT(worstRel(flipped[0], hot, EntryKind::Leakage),
+            10 * worstRel(good[0], hot, EntryKind::Leakage));
   // Outside the box no base set is asked for: a far target wants a lattice
-  // anchor of its own, and with --max-anchors 3 reached it is served from
-  // the nearest with a warning.
-  so.policy.maxAnchors = 3;
+  // anchor of its own, and with --max-anchors 0 none may be built.
+  so.modelChoice = "auto";
+  so.kvtSign = 1;
+  so.policy.maxAnchors = 0;
   Surrogate far({kCell}, flow, so);
-  far.loadStoredAnchors();
-  PredictStats fs;
-  far.predict(Condition{150, 0, 40}, &fs);
-  EXPECT_TRUE(fs.capacityReached);
-  // A cap below the base set is the user's mistake, said before any run.
-  so.policy.maxAnchors = 2;
-  Surrogate capped({kCell}, flow, so);
-  EXPECT_THROW(capped.predict(target), UserError);
+  EXPECT_THROW(far.predict(Condition{150, 0, 40}), UserError);
 }
