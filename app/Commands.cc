@@ -430,6 +430,9 @@ int runValidate(CLI::App &cmd, const CommonArgs &a) {
       std::cout << "noise " << k << ": largest |default - tight| " << v
                 << ", median relative " << nr.medianRel[k] << " ("
                 << nr.worstEntry[k] << ")\n";
+    const LeakageScatter ls = measureLeakageScatter(cells, fo);
+    std::cout << "noise leakage scatter about its trend in T: " << ls.worstAbs << " nW ("
+              << ls.where << ")\n";
     if (cmd.count("--step-study"))
       std::cout << "wrote "
                 << stepStudy(cells, fo, {5, 10, 20}, nr, vo) << "\n";

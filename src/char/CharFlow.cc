@@ -57,27 +57,44 @@ std::string shippedLibertyPath() {
          "/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 }
 
-FlowPlan planFlow(const std::vector<std::string> &cells,
-                  const FlowOptions &options) {
+FlowInputs readFlowInputs(const std::vector<std::string> &cells,
+                          const FlowOptions &options) {
   const std::string refPath = options.referenceLiberty.empty()
                                   ? shippedLibertyPath()
                                   : options.referenceLiberty;
-  liberty::Group lib = liberty::parseLibertyFile(refPath);
-  FlowPlan fp{liberty::readHeader(lib), cells, {}, {}};
-  std::vector<CellNetlist> nets;
+  FlowInputs in;
+  in.library = liberty::parseLibertyFile(refPath);
+  // The kit's LEF (1.4 MB): each cell's area.
+  in.lef = spice::readTextFile(kitLefPath());
   for (const auto &shortName : cells)
-    nets.push_back(loadFlowNetlist(shortName, options));
+    in.netlists.emplace(shortName, loadFlowNetlist(shortName, options));
+  return in;
+}
+
+FlowPlan planFlow(const std::vector<std::string> &cells,
+                  const FlowOptions &options) {
+  return planFlow(cells, options, readFlowInputs(cells, options));
+}
+
+FlowPlan planFlow(const std::vector<std::string> &cells,
+                  const FlowOptions &options, const FlowInputs &inputs) {
+  FlowPlan fp{liberty::readHeader(inputs.library), cells, {}, {}};
+  std::vector<CellNetlist> nets;
+  for (const auto &shortName : cells) {
+    auto it = inputs.netlists.find(shortName);
+    if (it == inputs.netlists.end())
+      throw InternalError("CHR", 91, "planFlow: no netlist read for " + shortName);
+    nets.push_back(it->second);
+  }
   CharOptions co = options.charOptions;
   const Condition &c = co.condition;
   if (c.dVthnMv != 0 || c.dVthpMv != 0)
     calibrateDelvto(co.delvto, deviceSizes(nets), {c.tempC}, options.runner);
   Characteriser ch(fp.header, co);
-  // The kit's LEF (1.4 MB) once for the flow: each cell's area.
-  const std::string lef = spice::readTextFile(kitLefPath());
   for (size_t i = 0; i < cells.size(); ++i) {
-    liberty::Cell ref = liberty::readCell(lib, fullCellName(cells[i]));
+    liberty::Cell ref = liberty::readCell(inputs.library, fullCellName(cells[i]));
     fp.plans.push_back(ch.plan(ref, nets[i], fp.jobs));
-    fp.plans.back().area = lefCellAreaFromText(lef, ref.name, kitLefPath());
+    fp.plans.back().area = lefCellAreaFromText(inputs.lef, ref.name, kitLefPath());
   }
   return fp;
 }

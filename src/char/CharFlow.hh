@@ -6,6 +6,7 @@
 // worker pool, assemble and write one Liberty file per cell.
 
 #include "char/Characteriser.hh"
+#include "liberty/LibertyParser.hh"
 
 #include <string>
 #include <vector>
@@ -55,10 +56,23 @@ struct FlowPlan {
   std::vector<CellPlan> plans;
   std::vector<spice::DeckJob> jobs;
 };
+// What a plan reads from the reference Liberty, the kit's LEF and the cells'
+// netlists: read once and shared by the plans of many conditions (the
+// surrogate's base set plans 141 of them; reading is 0.6 s a plan).
+struct FlowInputs {
+  liberty::Group library;
+  std::string lef;
+  std::map<std::string, CellNetlist> netlists; // short name -> netlist
+};
+FlowInputs readFlowInputs(const std::vector<std::string> &cells,
+                          const FlowOptions &options);
 // Calibrates the condition's delvto (DelvtoMap.hh) where options.charOptions
 // lacks it, running those small decks first.
 FlowPlan planFlow(const std::vector<std::string> &cells,
                   const FlowOptions &options);
+// The same from inputs read before (they must hold every cell).
+FlowPlan planFlow(const std::vector<std::string> &cells,
+                  const FlowOptions &options, const FlowInputs &inputs);
 // The transistor netlist a flow characterises for a cell: an override, the
 // kit's plain netlist, or Magic's extraction of its layout.
 CellNetlist loadFlowNetlist(const std::string &shortName,

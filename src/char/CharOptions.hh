@@ -65,6 +65,9 @@ struct CharOptions {
   // min_pulse_width: the flat top searched over, and the time after the pulse
   // closes by which Q must sit at the new D (its last ns is checked).
   double pulseFlatMax = 4e-9;
+  // Plan the leakage operating points alone (CellPlan::leakage); a plan so
+  // made is read with assembleLeakage, not Characteriser::assemble.
+  bool leakageOnly = false;
   double pulseSettle = 8e-9;
 };
 

@@ -154,6 +154,13 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
                                    ": no supply of the Liberty is the nwell's "
                                    "bias (related_bias_pin) and the cell has "
                                    "several supplies");
+  if (options_.leakageOnly) {
+    // The operating points alone (the surrogate's leakage grid): no
+    // transient deck is written.
+    plan.leakage = planLeakage(options_, reference, netlist, jobs);
+    plan.endJob = jobs.size();
+    return plan;
+  }
   const std::vector<std::string> inputs = inputPins(reference);
   const auto &latch = reference.latch;
   const double vdd = options_.vdd;

@@ -190,6 +190,7 @@ std::vector<chr::CellResult> characterisePairs(
       groups.push_back(Group{pairs[i].second, onlyLeakage(i), {}, {}, flow, {}});
       g = groups.end() - 1;
       g->options.charOptions.condition = pairs[i].second;
+      g->options.charOptions.leakageOnly = onlyLeakage(i);
     }
     g->cells.push_back(pairs[i].first);
     g->pairIndex.push_back(i);
@@ -211,20 +212,19 @@ std::vector<chr::CellResult> characterisePairs(
     chr::calibrateDelvto(map, chr::deviceSizes(nets), temps, flow.runner);
     for (Group& g : groups) g.options.charOptions.delvto = map;
   }
-  // A leakage-only group runs its leakage decks alone; `slot` maps each
-  // planned job to its place in the pool (or none).
+  // A leakage-only group plans its leakage decks alone; `slot` maps each
+  // planned job to its place in the pool.
   std::vector<spice::DeckJob> jobs;
   std::vector<std::vector<long>> slot(groups.size());
+  std::vector<std::string> allCells;
+  for (const auto& [cell, c] : pairs)
+    if (std::find(allCells.begin(), allCells.end(), cell) == allCells.end()) allCells.push_back(cell);
+  const chr::FlowInputs inputs = chr::readFlowInputs(allCells, flow);
   for (size_t gi = 0; gi < groups.size(); ++gi) {
     Group& g = groups[gi];
-    g.plan = chr::planFlow(g.cells, g.options);
-    std::vector<bool> keep(g.plan.jobs.size(), !g.leakageOnly);
-    if (g.leakageOnly)
-      for (const chr::CellPlan& cp : g.plan.plans)
-        for (const chr::LeakageState& st : cp.leakage.states) keep.at(st.job) = true;
+    g.plan = chr::planFlow(g.cells, g.options, inputs);
     for (size_t j = 0; j < g.plan.jobs.size(); ++j) {
-      slot[gi].push_back(keep[j] ? static_cast<long>(jobs.size()) : -1);
-      if (!keep[j]) continue;
+      slot[gi].push_back(static_cast<long>(jobs.size()));
       jobs.push_back(g.plan.jobs[j]);
       jobs.back().name = chr::conditionTag(g.condition) + " " + jobs.back().name;
     }

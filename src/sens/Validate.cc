@@ -397,6 +397,49 @@ NoiseResult measureNoise(const std::vector<std::string>& cells, const chr::FlowO
   return nr;
 }
 
+LeakageScatter measureLeakageScatter(const std::vector<std::string>& cells,
+                                     const chr::FlowOptions& flow) {
+  std::vector<double> temps;
+  for (int t = static_cast<int>(Condition::kMinCharTempC); t <= Condition::kMaxCharTempC; ++t)
+    temps.push_back(t);
+  std::vector<std::pair<std::string, Condition>> pairs;
+  for (double t : temps)
+    for (const auto& c : cells) pairs.push_back({c, Condition{0, 0, t}});
+  const std::vector<chr::CellResult> res =
+      characterisePairs(pairs, flow, nullptr, nullptr, nullptr,
+                        std::vector<bool>(pairs.size(), true));
+  LeakageScatter out;
+  const int half = 4;
+  for (size_t ci = 0; ci < cells.size(); ++ci) {
+    const size_t states = res[ci].cell.leakagePowers.size();
+    for (size_t st = 0; st < states; ++st) {
+      std::vector<double> v;
+      for (size_t ti = 0; ti < temps.size(); ++ti)
+        v.push_back(res[ti * cells.size() + ci].cell.leakagePowers.at(st).value);
+      for (size_t i = half; i + half < temps.size(); ++i) {
+        Eigen::MatrixXd a(2 * half + 1, 3);
+        Eigen::VectorXd y(2 * half + 1);
+        for (int k = -half; k <= half; ++k) {
+          const double x = temps[i + k] - temps[i];
+          a.row(k + half) << 1, x, x * x;
+          y(k + half) = std::log(v[i + k]);
+        }
+        const Eigen::Vector3d c = a.colPivHouseholderQr().solve(y);
+        const double r = std::abs(v[i] - std::exp(c(0)));
+        if (r > 0.01 * v[i] && r > out.worstAbs) {
+          out.worstAbs = r;
+          std::ostringstream os;
+          os.precision(3);
+          os << cells[ci] << " " << res[ci].cell.leakagePowers[st].when << " at " << temps[i]
+             << " C: " << v[i] << " nW, " << 100 * r / v[i] << "% off its trend";
+          out.where = os.str();
+        }
+      }
+    }
+  }
+  return out;
+}
+
 std::string stepStudy(const std::vector<std::string>& cells, const chr::FlowOptions& flow,
                       const std::vector<double>& steps, const NoiseResult& noise,
                       const ValidateOptions& o) {

@@ -104,6 +104,18 @@ struct NoiseResult {
 NoiseResult measureNoise(const std::vector<std::string>& cells, const chr::FlowOptions& flow,
                          const std::string& tightTstep, const std::string& tightOptions);
 
+// The scatter of one run's leakage about its own trend: every leakage state
+// at (0, 0, T), T every 1 C over -40..125 C, each value against a quadratic
+// in log(value) through its eight neighbours; the largest |residual| (nW)
+// among residuals over 1% of their value (noise, where curvature stays far
+// below), with the state and temperature. The floor of gate heldout.leakage.
+struct LeakageScatter {
+  double worstAbs = 0;
+  std::string where;
+};
+LeakageScatter measureLeakageScatter(const std::vector<std::string>& cells,
+                                     const chr::FlowOptions& flow);
+
 // Step study: derivative estimates at several steps per axis, chooseStepSize
 // per entry with the measured noise; written to <outDir>/<name>_steps.md.
 std::string stepStudy(const std::vector<std::string>& cells, const chr::FlowOptions& flow,
