@@ -245,7 +245,7 @@ std::string writeValidateReport(const ValidateResult& r, const SurrogateOptions&
        << r.baseSetTransients << ", against " << r.directRunTransients
        << " for one direct run of the same cells ("
        << (r.directRunTransients > 0 ? r.baseSetTransients / r.directRunTransients : 0)
-       << " runs' worth in points; reports/bench.md has it in seconds). "
+       << " runs' worth in points; reports/bench_surrogate.md has it in seconds). "
        << (r.predictStats.build.characterisations > 0
                ? "Built here: " + std::to_string(r.predictStats.build.characterisations) +
                      " (cell, condition) runs, " + formatNumber(r.predictStats.build.seconds, 4) +

@@ -2,63 +2,61 @@
 
 Held-out points: 8 (seed 1), uniform in dVthn, dVthp in +-50 mV and T in -40..125 C, none on an anchor or on the anchor lattice. Every entry predicted by `Surrogate` is compared with a direct `yaps char` run at the same point.
 
-|rel error| = |predicted - direct| / max(|direct|, floor / 5.000%), so an entry passes when it is within 5.000% of the direct value or within the floor, the measured integration noise of one direct run (as SPICE's reltol with abstol); floors (docs/sensitivity.md): timing 0.000142 ns (setup/hold constraints 0.000206 ns), power 0.000184 pJ, leakage 1.06e-07 nW, capacitance 8.94e-07 pF.
+|rel error| = |predicted - direct| / max(|direct|, floor / 5.000%), so an entry passes when it is within 5.000% of the direct value or within the floor, the measured integration noise of one direct run (as SPICE's reltol with abstol); floors (docs/sensitivity.md): timing 0.000142 ns (setup/hold constraints 0.000206 ns), power 0.000184 pJ, leakage 8.4e-07 nW, capacitance 8.94e-07 pF.
 
-Anchor steps: dVthn 50 mV, dVthp 50 mV, T 25 C; anchor lattice 100 mV / 55 C from -15 C; max distance 1.25 in units of (100 mV, 100 mV, 42.5 C); kvt sign -1.
+**FAIL: 17419 of 33456 entries exceed 5.000% and the measured noise of their kind; worst lpflow_inputisolatch_1/D/SLEEP_B///setup_falling.rise_constraint[1,2] (timing, index_1 0.5, index_2 1.5) at n-11p2mV_p+17mV_114p4C: predicted 1.7706, direct 0.00636292, |rel error| 27726.908% by basis-alpha from anchor n+0mV_p+0mV_120C**
 
-**FAIL: 16559 timing/power entries exceed 5.000% and the measured noise of their kind; worst lpflow_inputisolatch_1/D/SLEEP_B///setup_falling.rise_constraint[1,2] (timing, index_1 0.5, index_2 1.5) at n-11p2mV_p+17mV_114p4C: predicted 0.944532, direct 0.00636292, |rel error| 14744.332% by basis-alpha from anchor n+0mV_p+0mV_95C**
+Base set: design v4, 33 characterisations and 108 leakage operating points per cell (docs/sensitivity.md); kvt sign -1. Its table points (transients and operating points) over these cells: 26997, against 733 for one direct run of the same cells (36.8308 runs' worth in points; reports/bench_surrogate.md has it in seconds). Loaded from the store (built before).
 
-Median |relative error| of timing and power entries: 5.087% over 32904 comparisons; 727 of them are more than 5.000% off the direct value and pass through the noise floor.
+Median |relative error| of timing and power entries: 5.652% over 32904 comparisons; 779 of them are more than 5.000% off the direct value and pass through the noise floor.
 
-## Points and anchors
+## Points
 
-| point | anchor that served | distance (10 mV, 10 C units) | worst timing | worst power | worst leakage |
-|---|---|---|---|---|---|
-| n+49p7mV_p+43p3mV_-18p9C | n+0mV_p+0mV_-15C | 6.60317 | 447.839% | 332.586% | 1853.992% |
-| n+49p9mV_p-26p4mV_25p4C | n+0mV_p+0mV_40C | 5.83106 | 153.580% | 45.316% | 8.043% |
-| n-11p2mV_p+17mV_114p4C | n+0mV_p+0mV_95C | 2.81212 | 14744.332% | 5720.964% | 95.530% |
-| n+34p6mV_p-18p7mV_46p6C | n+0mV_p+0mV_40C | 3.98799 | 291.596% | 1393.654% | 73.919% |
-| n-5p7mV_p-27mV_48p2C | n+0mV_p+0mV_40C | 2.87877 | 625.989% | 729.361% | 74.915% |
-| n+41p4mV_p-4p3mV_31p1C | n+0mV_p+0mV_40C | 4.25636 | 85.039% | 478.891% | 34.533% |
-| n+43p9mV_p+27p8mV_78p1C | n+0mV_p+0mV_95C | 5.46412 | 2489.571% | 4055.884% | 35.299% |
-| n+30p3mV_p-40p7mV_45p5C | n+0mV_p+0mV_40C | 5.10375 | 236.291% | 1344.079% | 71.929% |
+| point | nearest run (base set) or anchor that served | distance (10 mV, 10 C units) | worst timing | worst power | worst capacitance | worst leakage |
+|---|---|---|---|---|---|---|
+| n+49p7mV_p+43p3mV_-18p9C | n+50mV_p+50mV_-15C | 0.775822 | 1155.653% | 429.578% | 0.026% | 18587.876% |
+| n+49p9mV_p-26p4mV_25p4C | n+50mV_p-50mV_40C | 2.77512 | 27.178% | 9.848% | 0.022% | 2343.726% |
+| n-11p2mV_p+17mV_114p4C | n+0mV_p+0mV_120C | 2.1114 | 27726.908% | 3144.795% | 0.025% | 98.021% |
+| n+34p6mV_p-18p7mV_46p6C | n+50mV_p+0mV_40C | 2.5108 | 3714.589% | 800.052% | 0.010% | 221.527% |
+| n-5p7mV_p-27mV_48p2C | n+0mV_p-50mV_40C | 2.50745 | 1780.541% | 426.961% | 0.023% | 45.655% |
+| n+41p4mV_p-4p3mV_31p1C | n+50mV_p+0mV_40C | 1.31019 | 460.031% | 252.304% | 0.014% | 1142.970% |
+| n+43p9mV_p+27p8mV_78p1C | n+50mV_p+50mV_95C | 2.85598 | 5133.604% | 1938.502% | 0.019% | 58.695% |
+| n+30p3mV_p-40p7mV_45p5C | n+50mV_p-50mV_40C | 2.24684 | 1418.265% | 764.145% | 0.031% | 217.150% |
 
-Anchors built or loaded: n+0mV_p+0mV_-15C n+0mV_p+0mV_40C n+0mV_p+0mV_95C 
-
-Transients of the direct runs at the held-out points: 5864; prediction time for all points and cells: 0.00982374 s.
+Transients of the direct runs at the held-out points: 5864; prediction time for all points and cells: 0.00918085 s.
 
 ## Per cell and entry kind
 
 | cell | kind | entries | worst | median | histogram | worst entry |
 |---|---|---|---|---|---|---|
-| lpflow_clkbufkapwr_2 | capacitance | 24 | 0.023% | 0.006% | 24 0 0 0 0 0 0 0 0 | lpflow_clkbufkapwr_2/A////rise_capacitance (capacitance, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.00164671, direct 0.00164708, |rel error| 0.023% by linear from anchor n+0mV_p+0mV_-15C |
-| lpflow_clkbufkapwr_2 | leakage | 24 | 93.452% | 10.976% | 2 1 5 1 0 0 2 10 3 | lpflow_clkbufkapwr_2////A/leakage_power (leakage, index_1 0, index_2 0) at n-11p2mV_p+17mV_114p4C: predicted 0.00466123, direct 0.0711864, |rel error| 93.452% by basis-subthreshold from anchor n+0mV_p+0mV_95C |
-| lpflow_clkbufkapwr_2 | power | 784 | 595.411% | 1.846% | 87 87 137 89 39 74 86 109 76 | lpflow_clkbufkapwr_2/X/A/KAPWR//fall_power[6,3] (power, index_1 1.5, index_2 0.0118742) at n-11p2mV_p+17mV_114p4C: predicted -0.0203134, direct 0.00159767, |rel error| 595.411% by basis-alpha from anchor n+0mV_p+0mV_95C |
-| lpflow_clkbufkapwr_2 | timing | 1568 | 214.234% | 13.166% | 10 20 118 216 93 94 199 369 449 | lpflow_clkbufkapwr_2/X/A///combinational.cell_fall[6,0] (timing, index_1 1.5, index_2 0.0005) at n-11p2mV_p+17mV_114p4C: predicted 1.00624, direct 0.320219, |rel error| 214.234% by basis-alpha from anchor n+0mV_p+0mV_95C |
-| lpflow_clkinvkapwr_8 | capacitance | 24 | 0.048% | 0.010% | 24 0 0 0 0 0 0 0 0 | lpflow_clkinvkapwr_8/A////rise_capacitance (capacitance, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.0172773, direct 0.0172857, |rel error| 0.048% by linear from anchor n+0mV_p+0mV_-15C |
-| lpflow_clkinvkapwr_8 | leakage | 24 | 1853.992% | 10.553% | 3 1 2 0 0 1 5 4 8 | lpflow_clkinvkapwr_8////!A/leakage_power (leakage, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 4.3228e-05, direct 2.21229e-06, |rel error| 1853.992% by basis-subthreshold from anchor n+0mV_p+0mV_-15C |
-| lpflow_clkinvkapwr_8 | power | 784 | 5720.964% | 1.470% | 146 78 110 93 32 52 60 89 124 | lpflow_clkinvkapwr_8/Y/A/KAPWR//fall_power[6,3] (power, index_1 1.5, index_2 0.0266887) at n-11p2mV_p+17mV_114p4C: predicted -0.208441, direct 0.00209033, |rel error| 5720.964% by basis-alpha from anchor n+0mV_p+0mV_95C |
-| lpflow_clkinvkapwr_8 | timing | 1568 | 2603.966% | 4.454% | 20 40 238 328 91 105 80 274 392 | lpflow_clkinvkapwr_8/Y/A///combinational.cell_fall[6,0] (timing, index_1 1.5, index_2 0.0005) at n-11p2mV_p+17mV_114p4C: predicted 1.18934, direct 0.043985, |rel error| 2603.966% by basis-alpha from anchor n+0mV_p+0mV_95C |
-| lpflow_inputiso0p_1 | capacitance | 48 | 0.059% | 0.008% | 48 0 0 0 0 0 0 0 0 | lpflow_inputiso0p_1/A////rise_capacitance (capacitance, index_1 0, index_2 0) at n+43p9mV_p+27p8mV_78p1C: predicted 0.00107486, direct 0.00107422, |rel error| 0.059% by linear from anchor n+0mV_p+0mV_95C |
-| lpflow_inputiso0p_1 | leakage | 40 | 129.422% | 6.480% | 2 3 4 2 0 3 10 7 9 | lpflow_inputiso0p_1////!SLEEP&!A/leakage_power (leakage, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.00619167, direct 0.00269881, |rel error| 129.422% by basis-subthreshold from anchor n+0mV_p+0mV_-15C |
-| lpflow_inputiso0p_1 | power | 2016 | 315.843% | 2.102% | 278 174 336 201 234 224 269 200 100 | lpflow_inputiso0p_1/X/A/VPWR//fall_power[6,3] (power, index_1 1.5, index_2 0.00920279) at n-11p2mV_p+17mV_114p4C: predicted -0.0159718, direct -0.00384081, |rel error| 315.843% by basis-alpha from anchor n+0mV_p+0mV_95C |
-| lpflow_inputiso0p_1 | timing | 3136 | 50.425% | 5.997% | 70 65 185 349 307 431 595 939 195 | lpflow_inputiso0p_1/X/SLEEP///combinational.cell_rise[6,0] (timing, index_1 1.5, index_2 0.0005) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.305392, direct 0.616023, |rel error| 50.425% by basis-alpha from anchor n+0mV_p+0mV_-15C |
-| lpflow_inputiso1n_1 | capacitance | 48 | 0.026% | 0.008% | 48 0 0 0 0 0 0 0 0 | lpflow_inputiso1n_1/A////rise_capacitance (capacitance, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.00104437, direct 0.00104464, |rel error| 0.026% by linear from anchor n+0mV_p+0mV_-15C |
-| lpflow_inputiso1n_1 | leakage | 40 | 90.579% | 8.176% | 3 2 4 6 1 0 9 10 5 | lpflow_inputiso1n_1////A&SLEEP_B/leakage_power (leakage, index_1 0, index_2 0) at n-11p2mV_p+17mV_114p4C: predicted 0.00735414, direct 0.0780607, |rel error| 90.579% by basis-subthreshold from anchor n+0mV_p+0mV_95C |
-| lpflow_inputiso1n_1 | power | 2016 | 344.427% | 2.170% | 230 219 322 187 237 146 290 235 150 | lpflow_inputiso1n_1/X/A/VPWR//fall_power[6,3] (power, index_1 1.5, index_2 0.00920279) at n-11p2mV_p+17mV_114p4C: predicted -0.016039, direct -0.00336412, |rel error| 344.427% by basis-alpha from anchor n+0mV_p+0mV_95C |
-| lpflow_inputiso1n_1 | timing | 3136 | 121.612% | 8.206% | 55 100 188 263 217 356 556 927 474 | lpflow_inputiso1n_1/X/SLEEP_B///combinational.cell_rise[6,0] (timing, index_1 1.5, index_2 0.0005) at n-11p2mV_p+17mV_114p4C: predicted 0.94075, direct 0.424503, |rel error| 121.612% by basis-alpha from anchor n+0mV_p+0mV_95C |
-| lpflow_inputisolatch_1 | capacitance | 48 | 0.048% | 0.009% | 48 0 0 0 0 0 0 0 0 | lpflow_inputisolatch_1/D////rise_capacitance (capacitance, index_1 0, index_2 0) at n+43p9mV_p+27p8mV_78p1C: predicted 0.00130675, direct 0.00130612, |rel error| 0.048% by linear from anchor n+0mV_p+0mV_95C |
-| lpflow_inputisolatch_1 | leakage | 56 | 92.280% | 11.427% | 1 6 6 8 0 0 3 25 7 | lpflow_inputisolatch_1////D&SLEEP_B&Q/leakage_power (leakage, index_1 0, index_2 0) at n-11p2mV_p+17mV_114p4C: predicted 0.0135104, direct 0.175002, |rel error| 92.280% by basis-subthreshold from anchor n+0mV_p+0mV_95C |
-| lpflow_inputisolatch_1 | power | 2128 | 394.972% | 4.009% | 140 99 288 251 131 383 275 312 249 | lpflow_inputisolatch_1/Q/D/VPWR//fall_power[6,3] (power, index_1 1.5, index_2 0.00900162) at n+43p9mV_p+27p8mV_78p1C: predicted -0.0115703, direct 0.00296467, |rel error| 394.972% by basis-alpha from anchor n+0mV_p+0mV_95C |
-| lpflow_inputisolatch_1 | timing | 3448 | 14744.332% | 23.147% | 20 12 57 192 167 70 422 1265 1243 | lpflow_inputisolatch_1/D/SLEEP_B///setup_falling.rise_constraint[1,2] (timing, index_1 0.5, index_2 1.5) at n-11p2mV_p+17mV_114p4C: predicted 0.944532, direct 0.00636292, |rel error| 14744.332% by basis-alpha from anchor n+0mV_p+0mV_95C |
-| lpflow_isobufsrc_4 | capacitance | 48 | 0.031% | 0.007% | 48 0 0 0 0 0 0 0 0 | lpflow_isobufsrc_4/SLEEP////rise_capacitance (capacitance, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.00780861, direct 0.00781104, |rel error| 0.031% by linear from anchor n+0mV_p+0mV_-15C |
-| lpflow_isobufsrc_4 | leakage | 40 | 94.134% | 8.228% | 1 3 3 3 3 3 6 7 11 | lpflow_isobufsrc_4////A&!SLEEP/leakage_power (leakage, index_1 0, index_2 0) at n-11p2mV_p+17mV_114p4C: predicted 0.0223906, direct 0.381722, |rel error| 94.134% by basis-subthreshold from anchor n+0mV_p+0mV_95C |
-| lpflow_isobufsrc_4 | power | 2016 | 518.134% | 3.751% | 133 148 289 195 171 173 317 385 205 | lpflow_isobufsrc_4/X/SLEEP/VPWR//fall_power[6,3] (power, index_1 1.5, index_2 0.0112811) at n+43p9mV_p+27p8mV_78p1C: predicted -0.0289298, direct 0.00691878, |rel error| 518.134% by basis-alpha from anchor n+0mV_p+0mV_95C |
-| lpflow_isobufsrc_4 | timing | 3136 | 1676.291% | 3.474% | 40 84 496 584 312 275 440 240 665 | lpflow_isobufsrc_4/X/SLEEP///combinational.cell_fall[6,0] (timing, index_1 1.5, index_2 0.0005) at n-11p2mV_p+17mV_114p4C: predicted 0.360658, direct 0.020304, |rel error| 1676.291% by basis-alpha from anchor n+0mV_p+0mV_95C |
-| lpflow_isobufsrckapwr_16 | capacitance | 48 | 0.037% | 0.008% | 48 0 0 0 0 0 0 0 0 | lpflow_isobufsrckapwr_16/SLEEP////rise_capacitance (capacitance, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.00780801, direct 0.00781087, |rel error| 0.037% by linear from anchor n+0mV_p+0mV_-15C |
-| lpflow_isobufsrckapwr_16 | leakage | 40 | 95.056% | 10.009% | 6 1 6 1 0 1 5 14 6 | lpflow_isobufsrckapwr_16////A&!SLEEP/leakage_power (leakage, index_1 0, index_2 0) at n-11p2mV_p+17mV_114p4C: predicted 0.0406749, direct 0.822713, |rel error| 95.056% by basis-subthreshold from anchor n+0mV_p+0mV_95C |
-| lpflow_isobufsrckapwr_16 | power | 4032 | 181.349% | 2.264% | 711 277 486 482 145 532 489 598 312 | lpflow_isobufsrckapwr_16/X/SLEEP/VPWR//fall_power[6,0] (power, index_1 1.5, index_2 0.0005) at n-11p2mV_p+17mV_114p4C: predicted -0.045502, direct 0.0559346, |rel error| 181.349% by basis-alpha from anchor n+0mV_p+0mV_95C |
-| lpflow_isobufsrckapwr_16 | timing | 3136 | 211.451% | 7.693% | 18 111 202 309 184 407 516 807 582 | lpflow_isobufsrckapwr_16/X/SLEEP///combinational.cell_rise[6,0] (timing, index_1 1.5, index_2 0.0005) at n-11p2mV_p+17mV_114p4C: predicted 1.45072, direct 0.465793, |rel error| 211.451% by basis-alpha from anchor n+0mV_p+0mV_95C |
+| lpflow_clkbufkapwr_2 | capacitance | 24 | 0.011% | 0.003% | 24 0 0 0 0 0 0 0 0 | lpflow_clkbufkapwr_2/A////rise_capacitance (capacitance, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.00164727, direct 0.00164708, |rel error| 0.011% by design from anchor n+50mV_p+50mV_-15C |
+| lpflow_clkbufkapwr_2 | leakage | 24 | 94.734% | 20.630% | 0 0 1 2 0 2 1 9 9 | lpflow_clkbufkapwr_2////A/leakage_power (leakage, index_1 0, index_2 0) at n-11p2mV_p+17mV_114p4C: predicted 0.00374869, direct 0.0711864, |rel error| 94.734% by basis-subthreshold from anchor n+0mV_p+0mV_120C |
+| lpflow_clkbufkapwr_2 | power | 784 | 302.217% | 1.341% | 98 99 149 92 74 72 88 74 38 | lpflow_clkbufkapwr_2/X/A/KAPWR//fall_power[6,3] (power, index_1 1.5, index_2 0.0118742) at n-11p2mV_p+17mV_114p4C: predicted -0.00952391, direct 0.00159767, |rel error| 302.217% by basis-alpha from anchor n+0mV_p+0mV_120C |
+| lpflow_clkbufkapwr_2 | timing | 1568 | 1276.181% | 14.400% | 5 18 57 79 62 127 291 466 463 | lpflow_clkbufkapwr_2/X/A///combinational.cell_rise[6,0] (timing, index_1 1.5, index_2 0.0005) at n-11p2mV_p+17mV_114p4C: predicted 2.23638, direct 0.162506, |rel error| 1276.181% by basis-alpha from anchor n+0mV_p+0mV_120C |
+| lpflow_clkinvkapwr_8 | capacitance | 24 | 0.016% | 0.002% | 24 0 0 0 0 0 0 0 0 | lpflow_clkinvkapwr_8/A////rise_capacitance (capacitance, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.0172829, direct 0.0172857, |rel error| 0.016% by design from anchor n+50mV_p+50mV_-15C |
+| lpflow_clkinvkapwr_8 | leakage | 24 | 18587.876% | 16.615% | 0 0 1 2 0 2 4 5 10 | lpflow_clkinvkapwr_8////!A/leakage_power (leakage, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.00312498, direct 2.21229e-06, |rel error| 18587.876% by basis-subthreshold from anchor n+50mV_p+50mV_-15C |
+| lpflow_clkinvkapwr_8 | power | 784 | 3144.795% | 2.753% | 85 82 94 83 56 80 96 116 92 | lpflow_clkinvkapwr_8/Y/A/KAPWR//fall_power[6,3] (power, index_1 1.5, index_2 0.0266887) at n-11p2mV_p+17mV_114p4C: predicted -0.113638, direct 0.00209033, |rel error| 3144.795% by basis-alpha from anchor n+0mV_p+0mV_120C |
+| lpflow_clkinvkapwr_8 | timing | 1568 | 3877.152% | 15.305% | 27 72 118 53 30 71 270 403 524 | lpflow_clkinvkapwr_8/Y/A///combinational.cell_fall[6,0] (timing, index_1 1.5, index_2 0.0005) at n-11p2mV_p+17mV_114p4C: predicted 1.74935, direct 0.043985, |rel error| 3877.152% by basis-alpha from anchor n+0mV_p+0mV_120C |
+| lpflow_inputiso0p_1 | capacitance | 48 | 0.026% | 0.003% | 48 0 0 0 0 0 0 0 0 | lpflow_inputiso0p_1/SLEEP////rise_capacitance (capacitance, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.00105989, direct 0.00106017, |rel error| 0.026% by design from anchor n+50mV_p+50mV_-15C |
+| lpflow_inputiso0p_1 | leakage | 40 | 94.882% | 18.122% | 0 0 0 0 1 4 7 19 9 | lpflow_inputiso0p_1////!SLEEP&!A/leakage_power (leakage, index_1 0, index_2 0) at n-11p2mV_p+17mV_114p4C: predicted 0.00379936, direct 0.0742394, |rel error| 94.882% by basis-subthreshold from anchor n+0mV_p+0mV_120C |
+| lpflow_inputiso0p_1 | power | 2016 | 164.896% | 1.705% | 168 250 391 301 299 217 211 126 53 | lpflow_inputiso0p_1/X/A/VPWR//fall_power[6,3] (power, index_1 1.5, index_2 0.00920279) at n-11p2mV_p+17mV_114p4C: predicted -0.0101742, direct -0.00384081, |rel error| 164.896% by basis-alpha from anchor n+0mV_p+0mV_120C |
+| lpflow_inputiso0p_1 | timing | 3136 | 1421.289% | 11.749% | 13 21 114 147 190 268 610 1061 712 | lpflow_inputiso0p_1/X/SLEEP///combinational.cell_fall[6,0] (timing, index_1 1.5, index_2 0.0005) at n-11p2mV_p+17mV_114p4C: predicted 1.64652, direct 0.108232, |rel error| 1421.289% by basis-alpha from anchor n+0mV_p+0mV_120C |
+| lpflow_inputiso1n_1 | capacitance | 48 | 0.025% | 0.004% | 48 0 0 0 0 0 0 0 0 | lpflow_inputiso1n_1/SLEEP_B////fall_capacitance (capacitance, index_1 0, index_2 0) at n-11p2mV_p+17mV_114p4C: predicted 0.00111895, direct 0.00111922, |rel error| 0.025% by design from anchor n+0mV_p+0mV_120C |
+| lpflow_inputiso1n_1 | leakage | 40 | 92.775% | 26.660% | 0 0 0 1 2 1 3 18 15 | lpflow_inputiso1n_1////!A&!SLEEP_B/leakage_power (leakage, index_1 0, index_2 0) at n-11p2mV_p+17mV_114p4C: predicted 0.00568271, direct 0.0786568, |rel error| 92.775% by basis-subthreshold from anchor n+0mV_p+0mV_120C |
+| lpflow_inputiso1n_1 | power | 2016 | 150.959% | 1.785% | 132 258 373 320 189 252 260 179 53 | lpflow_inputiso1n_1/SLEEP_B//VPWR/A/rise_power[0,6] (power, index_1 1.5, index_2 0) at n-11p2mV_p+17mV_114p4C: predicted -0.00217446, direct 0.00426709, |rel error| 150.959% by basis-alpha from anchor n+0mV_p+0mV_120C |
+| lpflow_inputiso1n_1 | timing | 3136 | 1891.684% | 16.939% | 6 13 38 50 158 343 417 1198 913 | lpflow_inputiso1n_1/X/A///combinational.cell_rise[6,0] (timing, index_1 1.5, index_2 0.0005) at n-11p2mV_p+17mV_114p4C: predicted 2.1303, direct 0.10696, |rel error| 1891.684% by basis-alpha from anchor n+0mV_p+0mV_120C |
+| lpflow_inputisolatch_1 | capacitance | 48 | 0.020% | 0.005% | 48 0 0 0 0 0 0 0 0 | lpflow_inputisolatch_1/SLEEP_B////rise_capacitance (capacitance, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.00119729, direct 0.00119704, |rel error| 0.020% by design from anchor n+50mV_p+50mV_-15C |
+| lpflow_inputisolatch_1 | leakage | 56 | 94.182% | 26.992% | 0 1 1 1 1 6 3 17 26 | lpflow_inputisolatch_1////D&SLEEP_B&Q/leakage_power (leakage, index_1 0, index_2 0) at n-11p2mV_p+17mV_114p4C: predicted 0.0101819, direct 0.175002, |rel error| 94.182% by basis-subthreshold from anchor n+0mV_p+0mV_120C |
+| lpflow_inputisolatch_1 | power | 2128 | 142.751% | 2.525% | 73 154 456 233 290 252 323 251 96 | lpflow_inputisolatch_1/Q/D/VPWR//fall_power[6,3] (power, index_1 1.5, index_2 0.00900162) at n-11p2mV_p+17mV_114p4C: predicted -0.00292436, direct 0.00684044, |rel error| 142.751% by basis-alpha from anchor n+0mV_p+0mV_120C |
+| lpflow_inputisolatch_1 | timing | 3448 | 27726.908% | 9.774% | 42 50 414 196 178 300 557 899 812 | lpflow_inputisolatch_1/D/SLEEP_B///setup_falling.rise_constraint[1,2] (timing, index_1 0.5, index_2 1.5) at n-11p2mV_p+17mV_114p4C: predicted 1.7706, direct 0.00636292, |rel error| 27726.908% by basis-alpha from anchor n+0mV_p+0mV_120C |
+| lpflow_isobufsrc_4 | capacitance | 48 | 0.031% | 0.004% | 48 0 0 0 0 0 0 0 0 | lpflow_isobufsrc_4/A////fall_capacitance (capacitance, index_1 0, index_2 0) at n+30p3mV_p-40p7mV_45p5C: predicted 0.00208614, direct 0.0020855, |rel error| 0.031% by design from anchor n+50mV_p-50mV_40C |
+| lpflow_isobufsrc_4 | leakage | 40 | 317.504% | 42.614% | 0 0 0 0 1 1 2 13 23 | lpflow_isobufsrc_4////A&!SLEEP/leakage_power (leakage, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.0113023, direct 0.00270712, |rel error| 317.504% by basis-subthreshold from anchor n+50mV_p+50mV_-15C |
+| lpflow_isobufsrc_4 | power | 2016 | 429.578% | 2.643% | 124 191 295 287 154 262 273 282 148 | lpflow_isobufsrc_4/X/SLEEP/VPWR//fall_power[6,3] (power, index_1 1.5, index_2 0.0112811) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.0133094, direct -0.00403831, |rel error| 429.578% by basis-alpha from anchor n+50mV_p+50mV_-15C |
+| lpflow_isobufsrc_4 | timing | 3136 | 706.285% | 4.259% | 40 100 354 323 313 617 703 560 126 | lpflow_isobufsrc_4/X/SLEEP///combinational.cell_fall[6,0] (timing, index_1 1.5, index_2 0.0005) at n-11p2mV_p+17mV_114p4C: predicted 0.163708, direct 0.020304, |rel error| 706.285% by basis-alpha from anchor n+0mV_p+0mV_120C |
+| lpflow_isobufsrckapwr_16 | capacitance | 48 | 0.016% | 0.003% | 48 0 0 0 0 0 0 0 0 | lpflow_isobufsrckapwr_16/SLEEP////rise_capacitance (capacitance, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.00780962, direct 0.00781087, |rel error| 0.016% by design from anchor n+50mV_p+50mV_-15C |
+| lpflow_isobufsrckapwr_16 | leakage | 40 | 107.238% | 14.310% | 0 2 2 2 2 2 3 14 13 | lpflow_isobufsrckapwr_16////A&!SLEEP/leakage_power (leakage, index_1 0, index_2 0) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.0280098, direct 0.0135158, |rel error| 107.238% by basis-subthreshold from anchor n+50mV_p+50mV_-15C |
+| lpflow_isobufsrckapwr_16 | power | 4032 | 86.030% | 0.768% | 870 517 828 433 301 406 321 288 68 | lpflow_isobufsrckapwr_16/X/SLEEP/VPWR//fall_power[6,0] (power, index_1 1.5, index_2 0.0005) at n+49p7mV_p+43p3mV_-18p9C: predicted 0.0457067, direct 0.0245696, |rel error| 86.030% by basis-alpha from anchor n+50mV_p+50mV_-15C |
+| lpflow_isobufsrckapwr_16 | timing | 3136 | 1375.746% | 36.258% | 4 18 27 94 59 159 249 575 1951 | lpflow_isobufsrckapwr_16/X/SLEEP///combinational.cell_fall[6,0] (timing, index_1 1.5, index_2 0.0005) at n-11p2mV_p+17mV_114p4C: predicted 2.91576, direct 0.197579, |rel error| 1375.746% by basis-alpha from anchor n+0mV_p+0mV_120C |
 
 Histogram bins of |relative error|: [0, 0.1%), [0.1, 0.3%), [0.3, 1%), [1, 2%), [2, 3%), [3, 5%), [5, 10%), [10, 30%), >= 30%.
 
@@ -66,65 +64,65 @@ Histogram bins of |relative error|: [0, 0.1%), [0.1, 0.3%), [0.3, 1%), [1, 2%), 
 
 | cell | arc (pin/related/pg/when) | tables | entries | worst | median | histogram |
 |---|---|---|---|---|---|---|
-| lpflow_clkbufkapwr_2 | X/A// | timing | 1568 | 214.234% | 13.166% | 10 20 118 216 93 94 199 369 449 |
-| lpflow_clkbufkapwr_2 | X/A/KAPWR/ | power | 784 | 595.411% | 1.846% | 87 87 137 89 39 74 86 109 76 |
-| lpflow_clkinvkapwr_8 | Y/A// | timing | 1568 | 2603.966% | 4.454% | 20 40 238 328 91 105 80 274 392 |
-| lpflow_clkinvkapwr_8 | Y/A/KAPWR/ | power | 784 | 5720.964% | 1.470% | 146 78 110 93 32 52 60 89 124 |
-| lpflow_inputiso0p_1 | A//VPWR/!SLEEP | power | 112 | 9.929% | 2.388% | 14 0 14 0 42 13 29 0 0 |
-| lpflow_inputiso0p_1 | A//VPWR/SLEEP | power | 112 | 9.929% | 2.388% | 14 0 14 0 42 13 29 0 0 |
-| lpflow_inputiso0p_1 | SLEEP//VPWR/!A | power | 112 | 240.081% | 3.520% | 5 9 10 17 9 15 9 15 23 |
-| lpflow_inputiso0p_1 | SLEEP//VPWR/A | power | 112 | 240.081% | 3.520% | 5 9 10 17 9 15 9 15 23 |
-| lpflow_inputiso0p_1 | X/A// | timing | 1568 | 45.459% | 5.831% | 35 30 96 180 158 215 300 464 90 |
-| lpflow_inputiso0p_1 | X/A/VPWR/ | power | 784 | 315.843% | 2.094% | 99 67 141 79 65 68 104 107 54 |
-| lpflow_inputiso0p_1 | X/SLEEP// | timing | 1568 | 50.425% | 6.034% | 35 35 89 169 149 216 295 475 105 |
-| lpflow_inputiso0p_1 | X/SLEEP/VPWR/ | power | 784 | 27.466% | 1.163% | 141 89 147 88 67 100 89 63 0 |
-| lpflow_inputiso1n_1 | A//VPWR/!SLEEP_B | power | 112 | 9.226% | 2.258% | 13 1 17 7 35 13 26 0 0 |
-| lpflow_inputiso1n_1 | A//VPWR/SLEEP_B | power | 112 | 9.226% | 2.258% | 13 1 17 7 35 13 26 0 0 |
-| lpflow_inputiso1n_1 | SLEEP_B//VPWR/!A | power | 112 | 320.970% | 4.431% | 15 8 11 8 13 5 16 14 22 |
-| lpflow_inputiso1n_1 | SLEEP_B//VPWR/A | power | 112 | 320.970% | 4.431% | 15 8 11 8 13 5 16 14 22 |
-| lpflow_inputiso1n_1 | X/A// | timing | 1568 | 117.622% | 7.360% | 27 57 99 137 122 180 281 443 222 |
-| lpflow_inputiso1n_1 | X/A/VPWR/ | power | 784 | 344.427% | 2.316% | 79 81 127 82 58 60 99 120 78 |
-| lpflow_inputiso1n_1 | X/SLEEP_B// | timing | 1568 | 121.612% | 8.783% | 28 43 89 126 95 176 275 484 252 |
-| lpflow_inputiso1n_1 | X/SLEEP_B/VPWR/ | power | 784 | 60.879% | 1.323% | 95 120 139 75 83 50 107 87 28 |
-| lpflow_inputisolatch_1 | D//VPWR/!SLEEP_B | power | 112 | 12.625% | 4.398% | 0 8 6 14 0 58 25 1 0 |
-| lpflow_inputisolatch_1 | D//VPWR/SLEEP_B | power | 112 | 12.625% | 4.398% | 0 8 6 14 0 58 25 1 0 |
-| lpflow_inputisolatch_1 | D/SLEEP_B// | timing | 288 | 14744.332% | 35.562% | 1 3 8 10 6 11 30 49 170 |
-| lpflow_inputisolatch_1 | Q/D// | timing | 1568 | 556.978% | 22.158% | 3 6 28 84 83 41 213 581 529 |
-| lpflow_inputisolatch_1 | Q/D/VPWR/ | power | 784 | 394.972% | 4.442% | 51 30 125 90 46 80 110 142 110 |
-| lpflow_inputisolatch_1 | Q/SLEEP_B// | timing | 1568 | 578.439% | 22.814% | 0 3 21 98 77 18 178 632 541 |
-| lpflow_inputisolatch_1 | Q/SLEEP_B/VPWR/ | power | 784 | 181.651% | 2.772% | 70 42 133 118 42 113 69 113 84 |
-| lpflow_inputisolatch_1 | SLEEP_B//VPWR/!D&!Q | power | 112 | 161.852% | 4.408% | 5 5 5 6 13 27 15 18 18 |
-| lpflow_inputisolatch_1 | SLEEP_B//VPWR/!D&Q|D&!Q | power | 112 | 162.032% | 4.568% | 7 3 5 6 14 26 14 19 18 |
-| lpflow_inputisolatch_1 | SLEEP_B//VPWR/D&Q | power | 112 | 162.213% | 4.694% | 7 3 8 3 16 21 17 18 19 |
-| lpflow_inputisolatch_1 | SLEEP_B/SLEEP_B// | timing | 24 | 195.637% | 0.000% | 16 0 0 0 1 0 1 3 3 |
-| lpflow_isobufsrc_4 | A//VPWR/!SLEEP | power | 112 | 100.605% | 3.619% | 8 3 10 15 17 17 14 17 11 |
-| lpflow_isobufsrc_4 | A//VPWR/SLEEP | power | 112 | 100.605% | 3.619% | 8 3 10 15 17 17 14 17 11 |
-| lpflow_isobufsrc_4 | SLEEP//VPWR/!A | power | 112 | 17.603% | 7.893% | 0 0 15 2 16 1 41 37 0 |
-| lpflow_isobufsrc_4 | SLEEP//VPWR/A | power | 112 | 17.603% | 7.893% | 0 0 15 2 16 1 41 37 0 |
-| lpflow_isobufsrc_4 | X/A// | timing | 1568 | 230.414% | 3.795% | 18 23 208 276 183 175 233 85 367 |
-| lpflow_isobufsrc_4 | X/A/VPWR/ | power | 784 | 179.201% | 2.208% | 80 91 129 81 56 76 70 140 61 |
-| lpflow_isobufsrc_4 | X/SLEEP// | timing | 1568 | 1676.291% | 2.638% | 22 61 288 308 129 100 207 155 298 |
-| lpflow_isobufsrc_4 | X/SLEEP/VPWR/ | power | 784 | 518.134% | 5.094% | 37 51 110 80 49 61 137 137 122 |
-| lpflow_isobufsrckapwr_16 | A//KAPWR/!SLEEP | power | 112 | 0.030% | 0.001% | 112 0 0 0 0 0 0 0 0 |
-| lpflow_isobufsrckapwr_16 | A//KAPWR/SLEEP | power | 112 | 0.030% | 0.001% | 112 0 0 0 0 0 0 0 0 |
-| lpflow_isobufsrckapwr_16 | A//VPWR/!SLEEP | power | 112 | 164.138% | 4.538% | 9 3 12 15 9 13 17 21 13 |
-| lpflow_isobufsrckapwr_16 | A//VPWR/SLEEP | power | 112 | 164.138% | 4.538% | 9 3 12 15 9 13 17 21 13 |
-| lpflow_isobufsrckapwr_16 | SLEEP//KAPWR/!A | power | 112 | 0.025% | 0.001% | 112 0 0 0 0 0 0 0 0 |
-| lpflow_isobufsrckapwr_16 | SLEEP//KAPWR/A | power | 112 | 0.025% | 0.001% | 112 0 0 0 0 0 0 0 0 |
-| lpflow_isobufsrckapwr_16 | SLEEP//VPWR/!A | power | 112 | 20.498% | 4.390% | 0 0 16 17 0 39 2 38 0 |
-| lpflow_isobufsrckapwr_16 | SLEEP//VPWR/A | power | 112 | 20.498% | 4.390% | 0 0 16 17 0 39 2 38 0 |
-| lpflow_isobufsrckapwr_16 | X/A// | timing | 1568 | 190.065% | 8.429% | 10 60 90 136 75 224 253 425 295 |
-| lpflow_isobufsrckapwr_16 | X/A/KAPWR/ | power | 784 | 34.031% | 1.977% | 91 73 125 108 30 168 63 119 7 |
-| lpflow_isobufsrckapwr_16 | X/A/VPWR/ | power | 784 | 75.345% | 4.420% | 54 91 105 72 42 42 161 111 106 |
-| lpflow_isobufsrckapwr_16 | X/SLEEP// | timing | 1568 | 211.451% | 7.059% | 8 51 112 173 109 183 263 382 287 |
-| lpflow_isobufsrckapwr_16 | X/SLEEP/KAPWR/ | power | 784 | 45.722% | 1.981% | 100 63 125 107 32 156 72 117 12 |
-| lpflow_isobufsrckapwr_16 | X/SLEEP/VPWR/ | power | 784 | 181.349% | 6.396% | 0 44 75 131 23 62 155 133 161 |
+| lpflow_clkbufkapwr_2 | X/A// | timing | 1568 | 1276.181% | 14.400% | 5 18 57 79 62 127 291 466 463 |
+| lpflow_clkbufkapwr_2 | X/A/KAPWR/ | power | 784 | 302.217% | 1.341% | 98 99 149 92 74 72 88 74 38 |
+| lpflow_clkinvkapwr_8 | Y/A// | timing | 1568 | 3877.152% | 15.305% | 27 72 118 53 30 71 270 403 524 |
+| lpflow_clkinvkapwr_8 | Y/A/KAPWR/ | power | 784 | 3144.795% | 2.753% | 85 82 94 83 56 80 96 116 92 |
+| lpflow_inputiso0p_1 | A//VPWR/!SLEEP | power | 112 | 7.646% | 2.110% | 0 0 14 26 42 16 14 0 0 |
+| lpflow_inputiso0p_1 | A//VPWR/SLEEP | power | 112 | 7.646% | 2.110% | 0 0 14 26 42 16 14 0 0 |
+| lpflow_inputiso0p_1 | SLEEP//VPWR/!A | power | 112 | 130.138% | 3.368% | 2 3 14 22 14 13 14 16 14 |
+| lpflow_inputiso0p_1 | SLEEP//VPWR/A | power | 112 | 130.138% | 3.368% | 2 3 14 22 14 13 14 16 14 |
+| lpflow_inputiso0p_1 | X/A// | timing | 1568 | 1244.421% | 11.081% | 7 15 57 80 88 159 313 522 327 |
+| lpflow_inputiso0p_1 | X/A/VPWR/ | power | 784 | 164.896% | 1.360% | 72 108 159 99 82 76 87 76 25 |
+| lpflow_inputiso0p_1 | X/SLEEP// | timing | 1568 | 1421.289% | 12.183% | 6 6 57 67 102 109 297 539 385 |
+| lpflow_inputiso0p_1 | X/SLEEP/VPWR/ | power | 784 | 14.890% | 0.888% | 92 136 176 106 105 83 68 18 0 |
+| lpflow_inputiso1n_1 | A//VPWR/!SLEEP_B | power | 112 | 5.930% | 2.064% | 0 0 24 28 35 13 12 0 0 |
+| lpflow_inputiso1n_1 | A//VPWR/SLEEP_B | power | 112 | 5.930% | 2.064% | 0 0 24 28 35 13 12 0 0 |
+| lpflow_inputiso1n_1 | SLEEP_B//VPWR/!A | power | 112 | 150.959% | 2.939% | 6 9 23 14 5 13 12 18 12 |
+| lpflow_inputiso1n_1 | SLEEP_B//VPWR/A | power | 112 | 150.959% | 2.939% | 6 9 23 14 5 13 12 18 12 |
+| lpflow_inputiso1n_1 | X/A// | timing | 1568 | 1891.684% | 17.840% | 3 7 14 23 76 170 231 601 443 |
+| lpflow_inputiso1n_1 | X/A/VPWR/ | power | 784 | 150.564% | 1.917% | 35 99 148 114 57 88 119 95 29 |
+| lpflow_inputiso1n_1 | X/SLEEP_B// | timing | 1568 | 1290.609% | 16.348% | 3 6 24 27 82 173 186 597 470 |
+| lpflow_inputiso1n_1 | X/SLEEP_B/VPWR/ | power | 784 | 29.234% | 1.180% | 85 141 131 122 52 112 93 48 0 |
+| lpflow_inputisolatch_1 | D//VPWR/!SLEEP_B | power | 112 | 10.255% | 2.653% | 0 0 23 5 40 28 15 1 0 |
+| lpflow_inputisolatch_1 | D//VPWR/SLEEP_B | power | 112 | 10.255% | 2.653% | 0 0 23 5 40 28 15 1 0 |
+| lpflow_inputisolatch_1 | D/SLEEP_B// | timing | 288 | 27726.908% | 53.418% | 1 2 15 16 4 14 26 47 163 |
+| lpflow_inputisolatch_1 | Q/D// | timing | 1568 | 595.064% | 7.597% | 14 24 209 97 109 146 272 402 295 |
+| lpflow_inputisolatch_1 | Q/D/VPWR/ | power | 784 | 142.751% | 2.783% | 31 44 189 87 67 77 128 117 44 |
+| lpflow_inputisolatch_1 | Q/SLEEP_B// | timing | 1568 | 666.633% | 10.577% | 11 24 188 82 64 140 256 449 354 |
+| lpflow_inputisolatch_1 | Q/SLEEP_B/VPWR/ | power | 784 | 86.096% | 1.931% | 41 99 174 85 102 67 104 84 28 |
+| lpflow_inputisolatch_1 | SLEEP_B//VPWR/!D&!Q | power | 112 | 78.406% | 3.830% | 0 1 18 13 19 16 21 16 8 |
+| lpflow_inputisolatch_1 | SLEEP_B//VPWR/!D&Q|D&!Q | power | 112 | 78.316% | 3.584% | 0 2 18 17 12 19 20 16 8 |
+| lpflow_inputisolatch_1 | SLEEP_B//VPWR/D&Q | power | 112 | 78.226% | 3.400% | 1 8 11 21 10 17 20 16 8 |
+| lpflow_inputisolatch_1 | SLEEP_B/SLEEP_B// | timing | 24 | 11.807% | 0.000% | 16 0 2 1 1 0 3 1 0 |
+| lpflow_isobufsrc_4 | A//VPWR/!SLEEP | power | 112 | 79.521% | 3.713% | 4 3 11 19 12 18 21 17 7 |
+| lpflow_isobufsrc_4 | A//VPWR/SLEEP | power | 112 | 79.521% | 3.713% | 4 3 11 19 12 18 21 17 7 |
+| lpflow_isobufsrc_4 | SLEEP//VPWR/!A | power | 112 | 13.189% | 4.629% | 0 0 1 30 1 41 27 12 0 |
+| lpflow_isobufsrc_4 | SLEEP//VPWR/A | power | 112 | 13.189% | 4.629% | 0 0 1 30 1 41 27 12 0 |
+| lpflow_isobufsrc_4 | X/A// | timing | 1568 | 51.954% | 4.081% | 19 55 175 165 157 356 394 228 19 |
+| lpflow_isobufsrc_4 | X/A/VPWR/ | power | 784 | 149.953% | 1.400% | 85 125 141 105 66 47 67 106 42 |
+| lpflow_isobufsrc_4 | X/SLEEP// | timing | 1568 | 706.285% | 4.495% | 21 45 179 158 156 261 309 332 107 |
+| lpflow_isobufsrc_4 | X/SLEEP/VPWR/ | power | 784 | 429.578% | 3.508% | 31 60 130 84 62 97 110 118 92 |
+| lpflow_isobufsrckapwr_16 | A//KAPWR/!SLEEP | power | 112 | 0.599% | 0.001% | 104 6 2 0 0 0 0 0 0 |
+| lpflow_isobufsrckapwr_16 | A//KAPWR/SLEEP | power | 112 | 0.599% | 0.001% | 104 6 2 0 0 0 0 0 0 |
+| lpflow_isobufsrckapwr_16 | A//VPWR/!SLEEP | power | 112 | 67.321% | 2.207% | 0 10 26 18 11 11 16 14 6 |
+| lpflow_isobufsrckapwr_16 | A//VPWR/SLEEP | power | 112 | 67.321% | 2.207% | 0 10 26 18 11 11 16 14 6 |
+| lpflow_isobufsrckapwr_16 | SLEEP//KAPWR/!A | power | 112 | 0.050% | 0.007% | 112 0 0 0 0 0 0 0 0 |
+| lpflow_isobufsrckapwr_16 | SLEEP//KAPWR/A | power | 112 | 0.050% | 0.007% | 112 0 0 0 0 0 0 0 0 |
+| lpflow_isobufsrckapwr_16 | SLEEP//VPWR/!A | power | 112 | 3.692% | 1.223% | 4 10 33 29 23 13 0 0 0 |
+| lpflow_isobufsrckapwr_16 | SLEEP//VPWR/A | power | 112 | 3.692% | 1.223% | 4 10 33 29 23 13 0 0 0 |
+| lpflow_isobufsrckapwr_16 | X/A// | timing | 1568 | 838.224% | 36.248% | 3 11 12 48 30 79 120 285 980 |
+| lpflow_isobufsrckapwr_16 | X/A/KAPWR/ | power | 784 | 18.674% | 0.541% | 151 142 189 71 67 76 47 41 0 |
+| lpflow_isobufsrckapwr_16 | X/A/VPWR/ | power | 784 | 28.778% | 1.089% | 79 133 169 46 44 124 117 72 0 |
+| lpflow_isobufsrckapwr_16 | X/SLEEP// | timing | 1568 | 1375.746% | 36.340% | 1 7 15 46 29 80 129 290 971 |
+| lpflow_isobufsrckapwr_16 | X/SLEEP/KAPWR/ | power | 784 | 23.570% | 0.561% | 147 137 182 74 53 91 58 42 0 |
+| lpflow_isobufsrckapwr_16 | X/SLEEP/VPWR/ | power | 784 | 86.030% | 1.764% | 53 53 166 148 69 67 67 105 56 |
 
 ## Models that served
 
 | kind model | entries x points |
 |---|---|
-| capacitance linear | 288 |
+| capacitance design | 288 |
 | leakage basis-subthreshold | 264 |
 | power basis-alpha | 13776 |
 | timing basis-alpha | 19128 |
