@@ -22,7 +22,7 @@ cpu_of() { # command... -> prints "wall user+sys"
 point=(--dvthn 17 --dvthp -23 --temp 61)
 echo "surrogate bench: building the base set of $CELLS from nothing on $JOBS jobs" >&2
 read bw bc < <(cpu_of $YAPS predict --cells "$CELLS" "${point[@]}" --out "$W/p" --cache "$W/cache" --jobs "$JOBS")
-built=$(grep -o 'built first: [^;]*; [^;]*; [^;]*; [^;]*' "$W/out" || true)
+built=$(grep -o 'built first: [^;]*' "$W/out" || true)
 echo "surrogate bench: base set $bw s wall, $bc s CPU" >&2
 # Twenty predictions under one timer (a prediction is about 0.01-0.05 s,
 # /usr/bin/time's own resolution).

@@ -8,21 +8,22 @@ bash scripts/test.sh     # installs, builds and runs every test (ctest; unit + n
 ```
 
 CI (`.ci/run` runs the test command, then prints `UNMET.md`, the figures not yet met, and repeats ctest's summary
-as its last line): 183 ctest tests, none disabled. Measured on a clean clone with an empty HOME and `taskset -c 0,1
-bash .ci/run`: 23 min 32 s wall including the build, ctest 1215 s (the ring-oscillator study 479 s, `yaps verify`
-on three cells characterised afresh at +25 mV, −15 mV, 70 °C 205 s, the surrogate's anchors and predicted chain
-188 s), 183 passed, 0 failed, 2026-12-17.
+as its last line): 188 ctest tests, none disabled. Measured on a clean clone with an empty HOME and `taskset -c 0,1
+bash .ci/run` on 2026-12-17: 188 passed, 0 failed, ctest 3086 s, but beside a base-set build and a benchmark on the
+other six cores (the ring-oscillator study took 1437 s there against 479 s on a quiet host the day before; the
+surrogate's base set and predicted chain 397 s); on a quiet host the suite took 1215 s before the base set's
+leakage grid was added.
 
 Yaps characterises the sky130_fd_sc_hd lpflow cells with our own ngspice runs and writes Liberty power and timing
 models at a shifted nMOS threshold, pMOS threshold and temperature. The user's requirement is in
-`../shared/MISSION.md`.
+`../shared/SPECIFICATION.md` (cited as the specification).
 
 ## Commands
 
 ```sh
 build/yaps char --cells all --dvthn 20 --dvthp -10 --temp 85 --out out   # direct ngspice characterisation, one Liberty per cell
 build/yaps compare --cells all --report reports/vs_shipped.md            # nominal run against the kit's shipped tables
-build/yaps predict --cells all --dvthn 20 --dvthp -10 --temp 85 --out p  # sensitivity surrogate (builds its 3 anchors once)
+build/yaps predict --cells all --dvthn 20 --dvthp -10 --temp 85 --out p  # sensitivity surrogate (builds its base set once)
 build/yaps validate --cells lpflow_clkbufkapwr_2 --points 8 --seed 1     # surrogate against direct runs at held-out points
 build/yaps verify --lib samples/lpflow_clkbufkapwr_2__n+0mV_p+0mV_25C.lib --report v.md  # independent SPICE reference, every entry type
 build/yaps vth-check --out reports/vth_check.md                          # prove the threshold shift with V_GS sweeps
@@ -75,14 +76,21 @@ Output file names carry the cell and the condition: `lpflow_clkbufkapwr_2__n+20m
 
 ### Surrogate (`yaps predict`, `yaps validate`)
 
-A target inside ΔVth ±50 mV, −40..125 °C is predicted from the base set: three anchors at (0, 0, −15/40/95 °C),
-each eleven direct runs (±50 mV on each threshold, the four mixed ±50/±50 mV runs, ±25 °C), at a largest step of
-2 ps (besides the per-edge rule) and 18 bisections. The first `yaps predict` builds them (33 runs a cell; all seven cells took 65 minutes on 6 workers),
-later ones read them from the cache and need no ngspice (`--no-build` forbids building); all seven cells predict in 0.09 s. Per entry one
-polynomial over the 33 runs (docs/sensitivity.md) serves timing and power; leakage the subthreshold law.
-`yaps validate` draws held-out points and compares every entry with a direct run there; an entry passes within
-5% or within the measured noise of one run. Study options: `--steps`, `--no-mixed`, `--lattice-temp`,
-`--model`, `--no-joint-cubic`, `--joint-leakage`, `--noise-study`, `--step-study`.
+A target inside ΔVth ±50 mV, −40..125 °C is predicted from the base set (docs/sensitivity.md): per cell 33 direct
+runs (the thresholds on a 3 × 3 grid of 0 and ±50 mV at −15, 40 and 95 °C, and at rest 25 °C either side of each
+grid) at the char's 5 ps with the constraint searches at 2 ps and 18 bisections, and the leakage operating points
+alone on a grid (the thresholds at −50, 0, +50 mV, the temperature every 15 °C). Per entry one polynomial over
+the 33 runs serves timing, power and capacitance; leakage is interpolated in log over its grid. The first
+`yaps predict` builds the base set, later ones read it and need no ngspice (`--no-build` forbids building). The
+base set costs 27 characterisations of the same cells at default controls (wall; 29 in CPU; measured on three
+cells by `bash bench/surrogate.sh`, reports/bench_surrogate.md), so the surrogate pays off from the 28th point,
+not the fourth we aimed at (UNMET.md; the designs measured on the way are in docs/sensitivity.md); a
+prediction is 2 881x faster than `yaps char` at one point. Targets outside the box are served by anchors on a lattice.
+`yaps validate` draws held-out points and compares every entry (timing, power, capacitance, leakage) with a direct
+run there; an entry passes within 5% or within the measured noise of one run, and the report says what the base
+set cost in table points. Study options (anchors): `--steps`, `--no-mixed`, `--lattice-temp`, `--model`,
+`--no-joint-cubic`, `--joint-leakage`; `--noise-study`, `--step-study`. `yaps char --bisections N
+--constraint-tstep S` set the constraint searches' count and largest step.
 
 ### Independent reference (`yaps verify`)
 
@@ -135,7 +143,7 @@ Liberty byte-identical to the in-process pool's. `cmake --build build --target b
 sweeps V_GS of every device kind and size the seven cells use, with each shift applied through
 `CellNetlist::delvtoLines` and the delvto calibration (the characterisation's own path), and extracts ΔVth by
 constant current (100 nA·W/L), max g_m, BSIM4's own `vth` and equal `vgsteff` (docs/vth_check.md). Exit status:
-**0** when the issue-3 bound (constant current, |V_DS| = 50 mV, ≤ 1 mV) holds; **3** when it fails while BSIM4's
+**0** when the bound of gate vth.cc_shift (constant current, |V_DS| = 50 mV, ≤ 1 mV) holds; **3** when it fails while BSIM4's
 own `vth` moves by the applied delvto within 1 mV; **4** when that fails, i.e. the `delvto` lines do not reach the
 device. It exits 0: worst 0.003 mV (reports/vth_check.md). With `--vth-definition model` it exits 3 (1.66 mV nfet,
 1.81 mV special_nfet, 8.45 mV pfet_01v8_hvt: the mobility term, reports/vth_check_model.md).

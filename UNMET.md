@@ -14,11 +14,15 @@ measurement that meets its bound, written where the row says.
 | leakage median against the shipped tables, lpflow_inputisolatch_1 | 35% (no bound yet; the power bound) | 49.3% | reports/vs_shipped.md, 2026-12-16 |
 | timing median against the shipped tables with extracted netlists, lpflow_isobufsrckapwr_16 | 10% (gate extracted.timing_median) | 16.4% | reports/vs_shipped_extracted.md, 2026-12-17 |
 | timing median against the shipped tables with extracted netlists, lpflow_inputiso1n_1 | 10% (gate extracted.timing_median) | 12.4% | reports/vs_shipped_extracted.md, 2026-12-17 |
-| yaps char against the naive way (one ngspice per point, `.lib FILE tt`), all seven cells | 10x (issue 7) | 7.8x (11.0x before the edge-following step made each point dearer) | reports/bench.md, 2026-12-16 |
-| surrogate, held-out leakage entries against direct runs (all seven cells, 8 points) | 5% (gate heldout.leakage; since issue 16 part of `yaps validate`'s verdict, which fails on it) | worst 53.6% (lpflow_clkinvkapwr_8 `!A` at +43.9 mV, +27.8 mV, 78.1 °C), medians 0.19–0.82% | reports/validate.md, 2026-12-16 |
+| yaps char against the naive way (one ngspice per point, `.lib FILE tt`), all seven cells | 10x (gate bench.naive_ratio) | 7.8x (11.0x before the edge-following step made each point dearer) | reports/bench.md, 2026-12-16 |
+| the surrogate's base set, in characterisations of the same cells at default controls | 4 (gate bench.base_set_cost) | 27.4 wall / 29.1 CPU (lpflow_clkbufkapwr_2, lpflow_isobufsrckapwr_16, lpflow_inputiso1n_1 from nothing, 6 jobs); all seven cells: 36.8 runs' worth in table points | reports/bench_surrogate.md, reports/validate.md, 2026-12-17 |
+| break-even: the point from which `yaps predict` is the cheaper way | 4 (gate bench.break_even) | 28 (wall), 30 (CPU), the same three cells | reports/bench_surrogate.md, 2026-12-17 |
 
 Why (docs/leakage.md, docs/sensitivity.md): the leakage now counts the nwell (VPB) current, which is mostly the reverse current of
 the pFET drain junctions; the plain netlists give no junction areas, so Yaps estimates them from W. Extracted
-areas (issue 17) are the next measurement for the shipped-table rows; the surrogate's leakage model (issue 18)
-for the held-out row. The naive ratio falls as a point's own simulation grows against the fixed model load it
-saves; cheaper points (shorter settling windows at small loads) would raise it.
+areas are the next measurement for the shipped-table rows. The naive ratio falls as a point's own simulation
+grows against the fixed model load it saves; cheaper points (shorter settling windows at small loads) would
+raise it. The base set's cost: sub-grids of the tables, coarse steps for the differences and designs of 23 and
+31 whole runs were each measured and each missed 5% on the entries near zero (lpflow_clkinvkapwr_8's slow-input
+fall_power, the latch's hold constraints); the latch's constraint searches are 42% of a run. A search that
+converges in fewer trials than bisection is the next measurement (docs/sensitivity.md).

@@ -82,23 +82,28 @@ every way of cheapening the runs that we measured either misses 5% or saves litt
   the latch's constraint searches are 42% of a run (340 of 803 ngspice-seconds), 18 bisections of transients at
   2 ps, and their step cannot grow (above).
 
-So the base set is 33 whole runs and 108 leakage points, 27 000 ngspice-seconds for the seven cells: about 47
-characterisations at default controls in CPU (it was 33 runs at 2 ps, 30 700, about 54), and the surrogate
-pays off after about 47 points. Its cost is in reports/bench_surrogate.md (`bash bench/surrogate.sh`) and
-UNMET.md. What would cut it further: a constraint search that converges in fewer trials than bisection (a
-secant on the output's push-out), and fewer, better-placed whole runs for the entries near zero.
+So the base set is 33 whole runs and 108 leakage points a cell. Measured from nothing by `bash bench/surrogate.sh`
+on the three cells of the first measurement (lpflow_clkbufkapwr_2, lpflow_isobufsrckapwr_16,
+lpflow_inputiso1n_1; 6 jobs, 2026-12-17, reports/bench_surrogate.md): 2 721 s wall and 15 112 s CPU against
+99.4 s and 519 s for one `yaps char` of the same cells at default controls, 27.4 (wall) and 29.1 (CPU)
+characterisations; predict is the cheaper way from the 28th point on (30th in CPU) and 2 881x faster than
+`yaps char` at one point (0.035 s). Over all seven cells the base set holds 36.8 direct runs' worth of table
+points (reports/validate.md). The earlier base set (33 anchor runs at 2 ps) cost 24x in wall on these cells
+and four cores; the leakage grid, 108 operating points and the delvto calibrations at its twelve temperatures,
+costs about what the 5 ps saves. UNMET.md holds both figures. What would cut it further: a constraint search
+that converges in fewer trials than bisection (a secant on the output's push-out), and fewer, better-placed whole runs for the entries near zero.
 
 **Noise floors** (`yaps validate --noise-study`): the same point (0, 0, 25 °C) characterised with the
 surrogate's controls and with tightened ones (largest step 1 ps, `method=gear reltol=1e-4`); the largest
 |difference| per entry kind is the absolute floor of that kind (`SurrogateOptions::floor*`). Over all seven
-cells (2026-12-16, re-measured after issue 14's transient rule, docs/transient.md): timing 1.42e-4 ns
+cells (2026-12-16, re-measured after the per-edge transient rule, docs/transient.md): timing 1.42e-4 ns
 (`X/A combinational.rise_transition[2,1]` of lpflow_isobufsrckapwr_16, 21.289 vs 21.147 ps), constraints
 2.06e-4 ns (`hold_falling.fall_constraint[0,1]` of lpflow_inputisolatch_1, −317.78 vs −317.57 ps), power
 1.84e-4 pJ (`Y/A/KAPWR rise_power[1,5]` of lpflow_clkinvkapwr_8, 0.668874 vs 0.669058 pJ), capacitance 8.94e-7
 pF, leakage 1.06e-7 nW (a DC operating point; the spread of the op between the two runs' tolerances; the
 leakage floor is now the larger scatter below). The
 latch's tight run completes now (before, its SLEEP_B->Q deck stopped with "timestep too small" at 1 ps; a run
-that stops short is re-run at 0.7× its step). The floors before issue 14 (fixed 2 ps against fixed 1 ps) were
+that stops short is re-run at 0.7× its step). The floors before that rule (fixed 2 ps against fixed 1 ps) were
 timing 1.50e-4 ns, constraints 1.60e-4 ns (the latch against 1.25 ps), power 4.76e-4 pJ, capacitance 1.96e-6 pF.
 An entry passes
 validation when |predicted − direct| ≤ max(5%·|direct|, floor), the form of SPICE's own reltol with abstol:
