@@ -61,8 +61,8 @@ const BaseDesign& defaultBaseDesign() {
   return d;
 }
 
-void useDesignControls(chr::FlowOptions& flow, bool keepTstep) {
-  if (!keepTstep) flow.charOptions.tstep = "5e-12";
+void useDesignControls(chr::FlowOptions& flow) {
+  flow.charOptions.tstep = "5e-12";
   flow.charOptions.constraintTstep = "2e-12";
   flow.charOptions.bisections = 18;
 }

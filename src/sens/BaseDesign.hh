@@ -27,7 +27,7 @@ const BaseDesign& defaultBaseDesign();
 
 // The controls of the design's runs: the char's largest step (5 ps) for
 // arcs, hidden power and leakage, 2 ps and 18 bisections for the
-// constraint searches (docs/sensitivity.md). A tstep the user gave stays.
-void useDesignControls(chr::FlowOptions& flow, bool keepTstep = false);
+// constraint searches (docs/sensitivity.md).
+void useDesignControls(chr::FlowOptions& flow);
 
 } // namespace yaps

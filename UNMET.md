@@ -15,6 +15,7 @@ measurement that meets its bound, written where the row says.
 | timing median against the shipped tables with extracted netlists, lpflow_isobufsrckapwr_16 | 10% (gate extracted.timing_median) | 16.4% | reports/vs_shipped_extracted.md, 2026-12-17 |
 | timing median against the shipped tables with extracted netlists, lpflow_inputiso1n_1 | 10% (gate extracted.timing_median) | 12.4% | reports/vs_shipped_extracted.md, 2026-12-17 |
 | yaps char against the naive way (one ngspice per point, `.lib FILE tt`), all seven cells | 10x (gate bench.naive_ratio) | 7.8x (11.0x before the edge-following step made each point dearer) | reports/bench.md, 2026-12-16 |
+| SPEF and SDF files written, and read by OpenSTA with no error or warning (the specification's CI) | every file written read clean | not built: Yaps writes no SPEF or SDF yet (its timed paths are a chain without wires) | - |
 | the surrogate's base set, in characterisations of the same cells at default controls | 4 (gate bench.base_set_cost) | 27.4 wall / 29.1 CPU (lpflow_clkbufkapwr_2, lpflow_isobufsrckapwr_16, lpflow_inputiso1n_1 from nothing, 6 jobs); all seven cells: 36.8 runs' worth in table points | reports/bench_surrogate.md, reports/validate.md, 2026-12-17 |
 | break-even: the point from which `yaps predict` is the cheaper way | 4 (gate bench.break_even) | 28 (wall), 30 (CPU), the same three cells | reports/bench_surrogate.md, 2026-12-17 |
 
