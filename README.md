@@ -8,11 +8,10 @@ bash scripts/test.sh     # installs, builds and runs every test (ctest; unit + n
 ```
 
 CI (`.ci/run` runs the test command, then prints `UNMET.md`, the figures not yet met, and repeats ctest's summary
-as its last line): 188 ctest tests, none disabled. Measured on a clean clone with an empty HOME and `taskset -c 0,1
-bash .ci/run` on 2026-12-17: 188 passed, 0 failed, ctest 3086 s, but beside a base-set build and a benchmark on the
-other six cores (the ring-oscillator study took 1437 s there against 479 s on a quiet host the day before; the
-surrogate's base set and predicted chain 397 s); on a quiet host the suite took 1215 s before the base set's
-leakage grid was added.
+as its last line): 188 ctest tests, none disabled. Measured on a clean clone of a845ecb with an empty HOME and
+`taskset -c 0,1 bash .ci/run` on a quiet host, 2026-12-17: 188 passed, 0 failed, ctest 2116 s (ring-oscillator
+study 913 s, the surrogate's base set with the predicted chain 221 s, `yaps verify` at the shifted condition the
+next longest).
 
 Yaps characterises the sky130_fd_sc_hd lpflow cells with our own ngspice runs and writes Liberty power and timing
 models at a shifted nMOS threshold, pMOS threshold and temperature. The user's requirement is in
