@@ -1,15 +1,19 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "app/Commands.hh"
 
+#include "app/Options.hh"
+
 #include "char/CharFlow.hh"
 #include "char/Compare.hh"
 #include "char/ModelFile.hh"
 #include "spice/DeckTemplate.hh"
+#include "spice/SpiceOptions.hh"
 #include "char/VthCheck.hh"
 #include "ringosc/RingStudy.hh"
 #include "sens/Validate.hh"
 #include "util/Gates.hh"
 #include "util/Message.hh"
+#include "util/NumberText.hh"
 #include "verify/Reference.hh"
 
 #include <algorithm>
@@ -24,13 +28,13 @@ namespace {
 
 void addCondition(CLI::App *cmd, CommonArgs &a) {
   cmd->add_option("--dvthn", a.dvthn, "nMOS threshold shift, mV (|x| <= 300)")
-      ->check(CLI::Range(-300.0, 300.0));
+      ->check(finiteIn(-300.0, 300.0));
   cmd->add_option("--dvthp", a.dvthp,
                   "pMOS threshold shift, mV; positive raises |Vthp| (|x| <= 300)")
-      ->check(CLI::Range(-300.0, 300.0));
+      ->check(finiteIn(-300.0, 300.0));
   cmd->add_option("--temp", a.temp, "temperature, C (outside -40..125 is "
                                     "flagged as model extrapolation)")
-      ->check(CLI::Range(-273.0, 400.0));
+      ->check(finiteIn(-273.0, 400.0));
 }
 
 void addVthDefinition(CLI::App *cmd, CommonArgs &a) {
@@ -43,7 +47,7 @@ void addVthDefinition(CLI::App *cmd, CommonArgs &a) {
 void addRunner(CLI::App *cmd, CommonArgs &a) {
   addVthDefinition(cmd, a);
   cmd->add_option("--jobs,-j", a.jobs, "parallel ngspice processes (0: all cores)")
-      ->check(CLI::NonNegativeNumber);
+      ->check(wholeIn(0, 4096));
   cmd->add_option("--cache", a.cache, "deck result cache folder");
   cmd->add_flag("--no-cache", a.noCache, "run every deck afresh");
   cmd->add_flag("--keep", a.keep, "keep decks and ngspice logs");
@@ -58,13 +62,13 @@ void addRunner(CLI::App *cmd, CommonArgs &a) {
                   "step is also at most its fastest edge / --steps-per-edge");
   cmd->add_option("--steps-per-edge", a.stepsPerEdge,
                   "steps per full ramp of the fastest edge of a point (default 20)")
-      ->check(CLI::Range(1.0, 1000.0));
+      ->check(finiteIn(1.0, 1000.0));
   cmd->add_option("--constraint-tstep", a.constraintTstep,
                   "the constraint searches' largest step, s (default: --tstep)");
   cmd->add_option("--bisections", a.bisections,
                   "constraint searches' steps over their 6 ns bracket (default 12: "
                   "1.46 ps)")
-      ->check(CLI::Range(4, 30));
+      ->check(wholeIn(4, 30));
   cmd->add_option("--spice-options", a.spiceOptions,
                   "the decks' .option line (default method=gear)");
   cmd->add_option("--netlist", a.netlists,
@@ -88,14 +92,6 @@ chr::FlowOptions flowOptions(const CommonArgs &a) {
   fo.charOptions.delvto = chr::DelvtoMap(chr::parseVthDefinition(a.vthDefinition));
   fo.runner.jobs = a.jobs;
   fo.runner.keepFiles = a.keep;
-  if (!a.noCache) {
-    if (!a.cache.empty())
-      fo.runner.cacheDir = a.cache;
-    else if (const char *env = std::getenv("YAPS_CACHE"))
-      fo.runner.cacheDir = env;
-    else
-      fo.runner.cacheDir = ".cache/ngspice";
-  }
   fo.referenceLiberty = a.reference;
   if (!a.tstep.empty())
     fo.charOptions.tstep = parseStep(a.tstep, "--tstep");
@@ -105,8 +101,10 @@ chr::FlowOptions flowOptions(const CommonArgs &a) {
     fo.charOptions.constraintTstep = parseStep(a.constraintTstep, "--constraint-tstep");
   if (a.bisections > 0)
     fo.charOptions.bisections = a.bisections;
-  if (!a.spiceOptions.empty())
+  if (!a.spiceOptions.empty()) {
+    spice::checkOptionLine(a.spiceOptions);
     fo.charOptions.options = a.spiceOptions;
+  }
   fo.netlistSource = a.netlistSource;
   for (const auto &n : a.netlists) {
     size_t eq = n.find('=');
@@ -119,6 +117,14 @@ chr::FlowOptions flowOptions(const CommonArgs &a) {
       throw UserError("CLI", 12, "--netlist '" + n + "': file not found");
     fo.netlists[cell] = n.substr(eq + 1);
   }
+  if (!a.noCache) {
+    if (!a.cache.empty())
+      fo.runner.cacheDir = a.cache;
+    else if (const char *env = std::getenv("YAPS_CACHE"))
+      fo.runner.cacheDir = env;
+    else
+      fo.runner.cacheDir = ".cache/ngspice";
+  }
   if (fo.charOptions.condition.isExtrapolatedTemperature())
     warn("CLI", 13, "temperature " + std::to_string(a.temp) +
                         " C lies outside -40..125 C: the sky130 models are "
@@ -126,18 +132,26 @@ chr::FlowOptions flowOptions(const CommonArgs &a) {
   return fo;
 }
 
+// Once every option and output place has been checked: the cache folder is
+// made (or dropped with a warning), so that a refused run creates nothing.
+void prepareCache(spice::RunnerConfig &runner) {
+  runner.cacheDir = usableCacheDir(runner.cacheDir);
+}
+
 int runChar(const CommonArgs &a) {
   auto cells = chr::resolveCells(a.cells);
   chr::FlowOptions fo = flowOptions(a);
+  prepareOutDir(a.out, "--out");
+  prepareCache(fo.runner);
   auto t0 = std::chrono::steady_clock::now();
   chr::FlowResult r = chr::characterise(cells, fo);
-  std::filesystem::create_directories(a.out);
   for (const auto &c : r.cells) {
     std::string path = a.out + "/" +
                        chr::libertyFileName(c.shortName, fo.charOptions.condition);
     chr::writeCellLibrary(path, r.header, c.cell, c.shortName,
                           fo.charOptions.condition,
-                          fo.charOptions.delvto.definition(), "characterised");
+                          fo.charOptions.delvto.definition(), "characterised",
+                          {chr::controlsNote(fo.charOptions)});
     std::cout << "wrote " << path << "\n";
   }
   double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0)
@@ -148,11 +162,13 @@ int runChar(const CommonArgs &a) {
   return 0;
 }
 
-int runCompare(const CommonArgs &a) {
+int runCompare(CLI::App &cmd, const CommonArgs &a) {
   auto cells = chr::resolveCells(a.cells);
+  std::string report = cmd.count("--report") ? a.report : "reports/vs_shipped.md";
   chr::FlowOptions fo = flowOptions(a);
+  prepareReportPath(report, "--report");
+  prepareCache(fo.runner);
   chr::FlowResult r = chr::characterise(cells, fo);
-  std::string report = a.report.empty() ? "reports/vs_shipped.md" : a.report;
   chr::CompareSummary s = chr::compareWithShipped(r, fo.netlistSource == "extracted");
   chr::writeCompareReport(report, s, r);
   std::cout << chr::formatCompareSummary(s) << "wrote " << report << "\n";
@@ -179,9 +195,11 @@ int runVthCheck(CLI::App &cmd, const CommonArgs &a) {
       warn("CLI", 33, "temperature " + std::to_string(t) +
                           " C lies outside -40..125 C: the sky130 models are "
                           "extrapolated there");
+  std::string report = cmd.count("--out") ? a.report : "reports/vth_check.md";
   chr::FlowOptions fo = flowOptions(a);
+  prepareReportPath(report, "--out");
+  prepareCache(fo.runner);
   chr::VthCheckResult r = chr::runVthCheck(o, fo.runner);
-  std::string report = a.report.empty() ? "reports/vth_check.md" : a.report;
   chr::writeVthReport(report, r, o);
   for (const auto &kind : o.kinds) {
     double cc = r.worstCcLowMv(kind), model = r.worstModelMv(kind);
@@ -219,6 +237,7 @@ ro::StudyOptions roOptions(CLI::App &cmd, const CommonArgs &a) {
 
 int runRoEstimate(CLI::App &cmd, const CommonArgs &a) {
   ro::StudyOptions o = roOptions(cmd, a);
+  prepareCache(o.runner);
   if (!cmd.count("--chips"))
     o.chips = 0;
   ro::RingStudy study(o);
@@ -254,9 +273,11 @@ int runRoReport(CLI::App &cmd, const CommonArgs &a) {
   bool reduced = cmd.count("--reduced") > 0;
   if (reduced && !cmd.count("--chips"))
     o.chips = 4;
+  std::string out = cmd.count("--out") ? a.report : "reports/ro.md";
+  prepareReportPath(out, "--out");
+  prepareCache(o.runner);
   ro::RingStudy study(o);
   ro::StudyReport rep = ro::runRingStudy(study, reduced);
-  std::string out = a.report.empty() ? "reports/ro.md" : a.report;
   ro::writeRingReport(out, study, rep);
   std::cout << "ro-report: " << rep.seconds << " s; wrote " << out << "\n";
   return 0;
@@ -273,12 +294,11 @@ int runGates(CLI::App &cmd) {
                                      "' (yaps gates lists them)");
     const Gate &g = gate(args.at(0));
     auto number = [&](const std::string &t) {
-      char *end = nullptr;
-      const double v = std::strtod(t.c_str(), &end);
-      if (end == t.c_str() || *end != '\0')
-        throw UserError("CLI", 34, "gates --check " + args[0] + ": '" + t +
-                                       "' is not a number");
-      return v;
+      std::string why;
+      const std::optional<double> v = readFiniteNumber(t, &why);
+      if (!v)
+        throw UserError("CLI", 34, "gates --check " + args[0] + ": '" + t + "' " + why);
+      return *v;
     };
     const double value = number(args.at(1));
     const double ref = args.size() > 2 ? number(args[2]) : 0.0;
@@ -300,7 +320,10 @@ int runGates(CLI::App &cmd) {
 
 int runVerify(CLI::App &cmd, const CommonArgs &a) {
   verify::VerifyOptions o;
-  const chr::FlowOptions fo = flowOptions(a);
+  if (cmd.count("--report"))
+    prepareReportPath(a.report, "--report");
+  chr::FlowOptions fo = flowOptions(a);
+  prepareCache(fo.runner);
   o.runner = fo.runner;
   o.netlists = fo.netlists;
   o.netlistSource = fo.netlistSource;
@@ -387,6 +410,8 @@ SurrogateOptions surrogateOptions(CLI::App &cmd) {
 int runPredict(CLI::App &cmd, const CommonArgs &a) {
   auto cells = chr::resolveCells(a.cells);
   chr::FlowOptions fo = flowOptions(a);
+  prepareOutDir(a.out, "--out");
+  prepareCache(fo.runner);
   useSurrogatePrecision(fo, !a.tstep.empty());
   SurrogateOptions so = surrogateOptions(cmd);
   PredictRunResult r = predictToLiberty(cells, fo, so, fo.charOptions.condition, a.out);
@@ -409,6 +434,8 @@ int runPredict(CLI::App &cmd, const CommonArgs &a) {
 int runValidate(CLI::App &cmd, const CommonArgs &a) {
   auto cells = chr::resolveCells(a.cells);
   chr::FlowOptions fo = flowOptions(a);
+  prepareOutDir(a.out, "--out");
+  prepareCache(fo.runner);
   useSurrogatePrecision(fo, !a.tstep.empty());
   SurrogateOptions so = surrogateOptions(cmd);
   ValidateOptions vo;
@@ -473,7 +500,7 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   vth->add_option("--kinds", "device kinds (nfet_01v8,special_nfet_01v8,"
                              "pfet_01v8_hvt)");
   vth->add_option("--jobs,-j", a.jobs, "parallel ngspice processes (0: all cores)")
-      ->check(CLI::NonNegativeNumber);
+      ->check(wholeIn(0, 4096));
   vth->add_option("--cache", a.cache, "deck result cache folder");
   vth->add_flag("--no-cache", a.noCache, "run every deck afresh");
   vth->add_flag("--keep", a.keep, "keep decks and ngspice logs");
@@ -490,8 +517,8 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
                 "ngspice reference (decks/ref/) and check each within its bound");
   ver->add_option("--lib", "Liberty file(s) to verify")->required()->expected(1, 1000);
   ver->add_option("--entries", "random entries per table, besides corners and centre (2)")
-      ->check(CLI::Range(0, 1000));
-  ver->add_option("--seed", "random seed of the sampled entries (1)");
+      ->check(wholeIn(0, 1000));
+  ver->add_option("--seed", "random seed of the sampled entries (1)")->check(wholeIn(0, 4294967295L));
   ver->add_option("--report", a.report, "write the table to this Markdown file");
   ver->add_flag("--noise", "re-run every reference deck at finer tolerances and report "
                            "the difference");
@@ -500,14 +527,20 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   auto *roe = app.add_subcommand(
       "ro-estimate", "inject (dVthn, dVthp, dT) into the lpflow rings, recover "
                      "it from their frequencies and energies");
-  roe->add_option("--dvthn", "injected nMOS threshold shift, mV")->required();
+  roe->add_option("--dvthn", "injected nMOS threshold shift, mV")
+      ->required()
+      ->check(finiteIn(-300.0, 300.0));
   roe->add_option("--dvthp", "injected pMOS threshold shift, mV (+ raises |Vthp|)")
-      ->required();
-  roe->add_option("--dtemp", "injected temperature change from 25 C")->required();
-  roe->add_option("--chips", "model chips with mismatch (default 0)");
-  roe->add_option("--seed", "chip random seed (1)");
-  roe->add_option("--top-m", "average the top m triples (chips only)");
-  roe->add_option("--jobs,-j", a.jobs, "parallel ngspice processes (default 3)");
+      ->required()
+      ->check(finiteIn(-300.0, 300.0));
+  roe->add_option("--dtemp", "injected temperature change from 25 C")
+      ->required()
+      ->check(finiteIn(-298.0, 375.0));
+  roe->add_option("--chips", "model chips with mismatch (default 0)")->check(wholeIn(0, 100000));
+  roe->add_option("--seed", "chip random seed (1)")->check(wholeIn(0, 4294967295L));
+  roe->add_option("--top-m", "average the top m triples (chips only)")->check(wholeIn(1, 1000));
+  roe->add_option("--jobs,-j", a.jobs, "parallel ngspice processes (default 3)")
+      ->check(wholeIn(0, 4096));
   roe->add_option("--cache", a.cache, "deck result cache folder");
   roe->add_flag("--no-cache", a.noCache, "run every deck afresh");
   roe->add_flag("--keep", a.keep, "keep decks and ngspice logs");
@@ -518,10 +551,11 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
                    "injected sets and the top-m averaging over model chips");
   ror->add_option("--out", a.report, "report file (reports/ro.md)");
   ror->add_flag("--reduced", "CI form: the four sets and 4 chips");
-  ror->add_option("--chips", "model chips (30)");
-  ror->add_option("--seed", "chip random seed (1)");
-  ror->add_option("--top-m", "largest m besides 1");
-  ror->add_option("--jobs,-j", a.jobs, "parallel ngspice processes (default 3)");
+  ror->add_option("--chips", "model chips (30)")->check(wholeIn(0, 100000));
+  ror->add_option("--seed", "chip random seed (1)")->check(wholeIn(0, 4294967295L));
+  ror->add_option("--top-m", "largest m besides 1")->check(wholeIn(1, 1000));
+  ror->add_option("--jobs,-j", a.jobs, "parallel ngspice processes (default 3)")
+      ->check(wholeIn(0, 4096));
   ror->add_option("--cache", a.cache, "deck result cache folder");
   ror->add_flag("--no-cache", a.noCache, "run every deck afresh");
   ror->add_flag("--keep", a.keep, "keep decks and ngspice logs");
@@ -533,19 +567,25 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   pre->add_option("--cells", a.cells, "'all' or a comma list of lpflow cells");
   addCondition(pre, a);
   pre->add_option("--out", a.out, "output folder");
-  pre->add_option("--max-anchors", "most anchors kept (8)");
-  pre->add_option("--max-distance", "scaled distance beyond which a new anchor is built");
+  pre->add_option("--max-anchors", "most anchors kept (8)")->check(wholeIn(1, 1000));
+  pre->add_option("--max-distance", "scaled distance beyond which a new anchor is built")
+      ->check(finiteIn(0.0, 1e6));
   pre->add_flag("--no-mixed", "anchors of seven runs, without the four mixed (+-hn, +-hp) runs");
   pre->add_option("--steps", "anchor steps hn,hp,hT in mV, mV, C")
       ->delimiter(',')
-      ->expected(3);
+      ->expected(3)
+      ->check(finiteIn(1e-3, 300.0));
   pre->add_option("--model", "auto (the base set's design fit inside the box, the per-entry rule of anchors outside), basis (the basis models over the same runs), or, for anchors, linear, quadratic, joint")
       ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis", "joint"}));
-  pre->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)");
+  pre->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)")
+      ->check(finiteIn(0.0, 1e6));
   pre->add_flag("--no-joint-cubic", "joint model: no T^3 term (by default one when four or more temperatures are run)");
   pre->add_option("--joint-leakage", "leakage: fallback (subthreshold basis, else the joint polynomial in log), joint (values) or joint-log")
       ->check(CLI::IsMember({"fallback", "joint", "joint-log"}));
-  pre->add_option("--lattice-temp", "anchor lattice in T: spacing,origin in C (85,0)")->delimiter(',')->expected(2);
+  pre->add_option("--lattice-temp", "anchor lattice in T: spacing,origin in C (85,0)")
+      ->delimiter(',')
+      ->expected(2)
+      ->check(finiteIn(-273.0, 400.0));
   pre->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   pre->add_flag("--no-build", "use stored anchors only, never run ngspice");
   addRunner(pre, a);
@@ -553,23 +593,29 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   auto *val = app.add_subcommand(
       "validate", "compare surrogate predictions with direct runs at held-out points");
   val->add_option("--cells", a.cells, "'all' or a comma list of lpflow cells");
-  val->add_option("--points", "held-out points (8)");
-  val->add_option("--seed", "random seed (1)");
+  val->add_option("--points", "held-out points (8)")->check(wholeIn(1, 10000));
+  val->add_option("--seed", "random seed (1)")->check(wholeIn(0, 4294967295L));
   val->add_option("--out", a.out, "report folder (reports)");
   val->add_option("--name", "report name (validate)");
-  val->add_option("--max-anchors", "most anchors kept (8)");
-  val->add_option("--max-distance", "scaled distance beyond which a new anchor is built");
+  val->add_option("--max-anchors", "most anchors kept (8)")->check(wholeIn(1, 1000));
+  val->add_option("--max-distance", "scaled distance beyond which a new anchor is built")
+      ->check(finiteIn(0.0, 1e6));
   val->add_flag("--no-mixed", "anchors of seven runs, without the four mixed (+-hn, +-hp) runs");
   val->add_option("--steps", "anchor steps hn,hp,hT in mV, mV, C")
       ->delimiter(',')
-      ->expected(3);
+      ->expected(3)
+      ->check(finiteIn(1e-3, 300.0));
   val->add_option("--model", "auto (the base set's design fit inside the box, the per-entry rule of anchors outside), basis (the basis models over the same runs), or, for anchors, linear, quadratic, joint")
       ->check(CLI::IsMember({"auto", "linear", "quadratic", "basis", "joint"}));
-  val->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)");
+  val->add_option("--joint-radius", "joint model: run weight 1/(1+(d/r)^2), d in 10 mV / 10 C units (0: equal)")
+      ->check(finiteIn(0.0, 1e6));
   val->add_flag("--no-joint-cubic", "joint model: no T^3 term (by default one when four or more temperatures are run)");
   val->add_option("--joint-leakage", "leakage: fallback (subthreshold basis, else the joint polynomial in log), joint (values) or joint-log")
       ->check(CLI::IsMember({"fallback", "joint", "joint-log"}));
-  val->add_option("--lattice-temp", "anchor lattice in T: spacing,origin in C (85,0)")->delimiter(',')->expected(2);
+  val->add_option("--lattice-temp", "anchor lattice in T: spacing,origin in C (85,0)")
+      ->delimiter(',')
+      ->expected(2)
+      ->check(finiteIn(-273.0, 400.0));
   val->add_option("--fault", "planted-fault file (tests/cases/faults/kvt_flipped.cfg)");
   val->add_flag("--no-build", "use stored anchors only, never build one");
   addCondition(val, a); // the base of --noise-study / --step-study
@@ -600,7 +646,7 @@ int dispatch(CLI::App &app, const CommonArgs &a) {
   if (app.got_subcommand("char"))
     return runChar(a);
   if (app.got_subcommand("compare"))
-    return runCompare(a);
+    return runCompare(*app.get_subcommand("compare"), a);
   if (app.got_subcommand("vth-check"))
     return runVthCheck(*app.get_subcommand("vth-check"), a);
   return 2;

@@ -2,6 +2,8 @@
 // yaps plan / run-deck / collect: the scale-out path (parsing and dispatch).
 #include "app/Commands.hh"
 
+#include "app/Options.hh"
+
 #include "char/CharFlow.hh"
 #include "spice/JobList.hh"
 #include "util/Message.hh"
@@ -54,6 +56,9 @@ chr::FlowOptions options(const ScaleOutArgs &a, const Condition &c) {
 int runPlan(const ScaleOutArgs &a) {
   auto cells = chr::resolveCells(a.cells);
   auto conditions = chr::readConditionsFile(a.conditions);
+  prepareOutDir(a.dir, "--out");
+  // The jobs fill this cache and collect reads it: it must take writes.
+  prepareOutDir(a.cache, "--cache");
   std::vector<spice::DeckJob> all;
   for (const auto &c : conditions) {
     chr::FlowPlan fp = chr::planFlow(cells, options(a, c));
@@ -89,7 +94,7 @@ int runRunDeck(const ScaleOutArgs &a) {
 int runCollect(const ScaleOutArgs &a) {
   auto cells = chr::resolveCells(a.cells);
   auto conditions = chr::readConditionsFile(a.conditions);
-  std::filesystem::create_directories(a.out);
+  prepareOutDir(a.out, "--out");
   for (const auto &c : conditions) {
     chr::FlowOptions fo = options(a, c);
     fo.runner.cachedOnly = true;
@@ -99,7 +104,7 @@ int runCollect(const ScaleOutArgs &a) {
       std::string path = a.out + "/" + chr::libertyFileName(cr.shortName, c);
       chr::writeCellLibrary(path, r.header, cr.cell, cr.shortName, c,
                             fo.charOptions.delvto.definition(),
-                            "characterised");
+                            "characterised", {chr::controlsNote(fo.charOptions)});
       std::cout << "wrote " << path << "\n";
     }
   }

@@ -22,10 +22,13 @@
 namespace yaps::test {
 
 // $YAPS_CACHE (scripts/test.sh makes one per run, so that the first test
-// fills what the others read); without it, no cache.
+// fills what the others read); without it, one folder in the build tree, so
+// that a test run alone or by name (ctest -R) finds what an earlier part of
+// the same test stored (a base set its second surrogate loads) and what an
+// earlier run of it left.
 inline std::string cacheDir() {
   const char *c = std::getenv("YAPS_CACHE");
-  return c ? c : "";
+  return c && *c ? c : YAPS_TEST_CACHE;
 }
 
 } // namespace yaps::test

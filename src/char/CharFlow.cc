@@ -3,11 +3,13 @@
 
 #include "char/CellLayout.hh"
 #include "char/LayoutExtractor.hh"
+#include "liberty/LibertyCheck.hh"
 #include "liberty/LibertyParser.hh"
 #include "liberty/LibertyReader.hh"
 #include "liberty/LibertyWriter.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
+#include "util/NumberText.hh"
 #include "util/TempDir.hh"
 #include "util/Text.hh"
 
@@ -31,12 +33,25 @@ const std::vector<std::string> &missionCells() {
 }
 
 std::vector<std::string> resolveCells(const std::string &list) {
-  if (list == "all" || list.empty())
+  auto trimmed = [](const std::string &s) {
+    const size_t a = s.find_first_not_of(" \t");
+    return a == std::string::npos ? std::string()
+                                  : s.substr(a, s.find_last_not_of(" \t") - a + 1);
+  };
+  if (trimmed(list) == "all")
     return missionCells();
+  if (trimmed(list).empty())
+    throw UserError("CLI", 15, "--cells is empty: expected 'all' or a comma list of "
+                               "lpflow cells, for example lpflow_clkbufkapwr_2,lpflow_inputiso1n_1");
   std::vector<std::string> out;
   std::stringstream ss(list);
   std::string item;
   while (std::getline(ss, item, ',')) {
+    // "a, b" as lists are written in prose: blanks around a name are not part of it.
+    item = trimmed(item);
+    if (item.empty())
+      throw UserError("CLI", 16, "--cells '" + list + "' has an empty item: expected a comma "
+                                                      "list of cell names");
     item = shortCellName(item);
     if (std::find(missionCells().begin(), missionCells().end(), item) ==
         missionCells().end()) {
@@ -46,6 +61,10 @@ std::vector<std::string> resolveCells(const std::string &list) {
       throw UserError("CLI", 10, "unknown cell '" + item +
                                      "' in --cells; expected 'all' or a comma "
                                      "list of:" + known);
+    }
+    if (std::find(out.begin(), out.end(), item) != out.end()) {
+      warn("CLI", 17, "--cells names " + item + " twice: characterised once");
+      continue;
     }
     out.push_back(item);
   }
@@ -166,18 +185,28 @@ std::vector<Condition> readConditionsFile(const std::string &path) {
       throw bad(std::to_string(tok.size()) + " fields");
     double v[3];
     for (int i = 0; i < 3; ++i) {
-      char *end = nullptr;
-      v[i] = std::strtod(tok[i].c_str(), &end);
-      if (end == tok[i].c_str() || *end)
-        throw bad("'" + tok[i] + "' is not a number");
+      std::string why;
+      std::optional<double> x = readFiniteNumber(tok[i], &why);
+      if (!x)
+        throw bad("'" + tok[i] + "' " + why);
+      v[i] = *x;
     }
     if (std::fabs(v[0]) > 300 || std::fabs(v[1]) > 300)
       throw bad("threshold shift beyond +-300 mV");
+    if (v[2] < -273 || v[2] > 400)
+      throw bad("temperature " + tok[2] + " C outside -273..400 C");
     out.push_back(Condition{v[0], v[1], v[2]});
   }
   if (out.empty())
     throw UserError("CLI", 21, path + ": no conditions");
   return out;
+}
+
+std::string controlsNote(const CharOptions &o) {
+  return "ngspice controls: .option " + o.options + "; largest transient step " + o.tstep +
+         " s, at most 1/" + formatNumber(o.stepsPerEdge) +
+         " of the fastest edge; constraint searches: largest step " + o.bisectionTstep() +
+         " s, " + std::to_string(o.bisections) + " bisections.";
 }
 
 std::string conditionTag(const Condition &c) {
@@ -199,6 +228,17 @@ void writeCellLibrary(const std::string &path,
                       const Condition &c, VthDefinition vth,
                       const std::string &origin,
                       const std::vector<std::string> &notes) {
+  // What we measured or predicted must pass the structural check before it
+  // is written: a failure is a fault of ours or a forged deck cache, and no
+  // file (not even a temporary one) is left for a reader to take.
+  const std::vector<liberty::LibertyProblem> problems = liberty::checkLibrary(header, {cell});
+  if (!problems.empty())
+    throw InternalError("CHR", 100,
+                        path + ": not written, the " + origin + " model of " + shortCell +
+                            " fails the Liberty sanity check at " + problems.front().where() +
+                            " (" + std::to_string(problems.size()) + " problem" +
+                            (problems.size() == 1 ? "" : "s") + "):\n" +
+                            liberty::formatProblems(problems));
   liberty::WriteOptions wo;
   std::string tag = conditionTag(c);
   std::string libName = "yaps_" + shortCell + "__" + tag;

@@ -92,6 +92,11 @@ std::vector<Condition> readConditionsFile(const std::string &path);
 std::string conditionTag(const Condition &c);
 std::string libertyFileName(const std::string &shortCell, const Condition &c);
 
+// The transient controls a characterisation ran with, as one comment line
+// of the Liberty it writes (the .option line, the steps, the bisections), so
+// that a file says how its numbers were made.
+std::string controlsNote(const CharOptions &options);
+
 // Writes one cell's library. `origin` is "characterised" or "predicted";
 // notes are extra comment lines (anchors used, ...). `yaps_condition` names
 // the threshold definition the shifts were applied in (vth=cc or vth=model).

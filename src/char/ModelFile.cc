@@ -1,11 +1,13 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "char/ModelFile.hh"
 
+#include "liberty/LibertyCheck.hh"
 #include "liberty/LibertyParser.hh"
 #include "liberty/LibertyReader.hh"
 #include "liberty/LibertyWriter.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
+#include "util/NumberText.hh"
 #include "util/Text.hh"
 
 #include <cstdio>
@@ -39,7 +41,15 @@ Condition parseYapsCondition(const std::string &text) {
     throw UserError("CHK", 2, "yaps_condition '" + text +
                                   "': expected \"dvthn=..mV dvthp=..mV temp=..C "
                                   "[vth=cc|model]\"");
-  return Condition{std::stod(m[1]), std::stod(m[2]), std::stod(m[3])};
+  double v[3];
+  for (int i = 0; i < 3; ++i) {
+    std::optional<double> x = readFiniteNumber(m[i + 1]);
+    if (!x)
+      throw UserError("CHK", 5, "yaps_condition '" + text + "': '" + std::string(m[i + 1]) +
+                                    "' is not a finite number");
+    v[i] = *x;
+  }
+  return Condition{v[0], v[1], v[2]};
 }
 
 VthDefinition parseYapsVthDefinition(const std::string &text) {
@@ -79,6 +89,7 @@ void writeMergedLibrary(const std::vector<std::string> &modelPaths,
   ModelFile first = readModelFile(modelPaths.front());
   LibraryHeader header = first.header;
   std::vector<Cell> cells = first.cells;
+  std::vector<std::string> sources(cells.size(), first.path); // the file of each cell
   for (size_t i = 1; i < modelPaths.size(); ++i) {
     ModelFile f = readModelFile(modelPaths[i]);
     // The definition matters only where a threshold is shifted.
@@ -95,6 +106,25 @@ void writeMergedLibrary(const std::vector<std::string> &modelPaths,
       if (!header.findTemplate(t.name))
         header.templates.push_back(t);
     cells.insert(cells.end(), f.cells.begin(), f.cells.end());
+    sources.resize(cells.size(), f.path);
+  }
+  // The merge copies values unchanged, so a header or cell that fails the
+  // structural check came so from its file (hand-edited, or written before
+  // the check): the user's to replace, and nothing is written.
+  const std::vector<liberty::LibertyProblem> headerProblems = liberty::checkHeader(header);
+  if (!headerProblems.empty())
+    throw UserError("CHR", 102, "merge: " + outPath + " not written: the header of " +
+                                    first.path + " fails the Liberty sanity check:\n" +
+                                    liberty::formatProblems(headerProblems));
+  for (size_t i = 0; i < cells.size(); ++i) {
+    const std::vector<liberty::LibertyProblem> problems = liberty::checkCell(header, cells[i]);
+    if (!problems.empty())
+      throw UserError("CHR", 101,
+                      "merge: " + outPath + " not written: " + sources[i] +
+                          " fails the Liberty sanity check at " + problems.front().where() +
+                          " (" + std::to_string(problems.size()) + " problem" +
+                          (problems.size() == 1 ? "" : "s") + "):\n" +
+                          liberty::formatProblems(problems));
   }
   const Condition &c = first.condition;
   liberty::WriteOptions wo;

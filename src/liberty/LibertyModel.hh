@@ -3,7 +3,10 @@
 
 // The in-memory model of a Liberty library that the reader fills from the
 // shipped file (structure and reference values) and the writer prints from
-// our own measurements. Units are the library's: ns, pF, V, mW/pJ, nW.
+// our own measurements. Values are in Yaps's units whatever units a file
+// states: ns, pF, V, pJ (internal power), nW (leakage), mA, kohm. The reader
+// converts into them and sets the header's unit fields to them, so that the
+// writer states the units its values are in.
 
 #include <Eigen/Dense>
 
@@ -97,7 +100,7 @@ struct PgPin {
 
 struct LeakagePower {
   std::string when;
-  double value = 0; // leakage_power_unit
+  double value = 0; // nW
 };
 
 struct Latch {

@@ -213,7 +213,7 @@ private:
 class Parser {
 public:
   Parser(const std::string &text, const std::string &source)
-      : lex_(text, source) {}
+      : lex_(text, source), source_(source) {}
 
   Group parseTop() {
     if (lex_.peek().kind != TokenKind::Word)
@@ -224,10 +224,11 @@ public:
     Group top;
     top.type = name.text;
     top.line = name.line;
+    top.source = source_;
     top.args = parseArgs();
     if (!lex_.isPunct('{'))
       lex_.fail("'{' to open group '" + name.text + "'");
-    parseBody(top);
+    parseBody(top, 1);
     if (lex_.isPunct(';'))
       lex_.take();
     if (lex_.peek().kind != TokenKind::End)
@@ -255,19 +256,26 @@ private:
     return args;
   }
 
-  // "{" statements "}"; the caller has seen the "{".
-  void parseBody(Group &group) {
+  // "{" statements "}"; the caller has seen the "{". depth is the group's
+  // nesting level, 1 for the top group.
+  void parseBody(Group &group, int depth) {
+    if (depth > kMaxGroupDepth)
+      throw UserError("LIB", 115, source_ + ":" + std::to_string(group.line) +
+                                      ": groups nested deeper than " +
+                                      std::to_string(kMaxGroupDepth) + " at group '" +
+                                      group.type +
+                                      "'; a Liberty library nests about 5 deep");
     lex_.expect('{');
     while (!lex_.isPunct('}')) {
       if (lex_.peek().kind == TokenKind::End)
         lex_.fail("'}' to close group '" + group.type + "' opened at line " +
                   std::to_string(group.line));
-      parseStatement(group);
+      parseStatement(group, depth);
     }
     lex_.take();
   }
 
-  void parseStatement(Group &parent) {
+  void parseStatement(Group &parent, int parentDepth) {
     if (lex_.peek().kind != TokenKind::Word)
       lex_.fail("an attribute or group name");
     Token name = lex_.take();
@@ -296,7 +304,7 @@ private:
         group.type = std::move(name.text);
         group.args = std::move(args);
         group.line = name.line;
-        parseBody(group);
+        parseBody(group, parentDepth + 1);
         if (lex_.isPunct(';'))
           lex_.take();
         parent.groups.push_back(std::move(group));
@@ -318,6 +326,7 @@ private:
   }
 
   Lexer lex_;
+  const std::string &source_;
 };
 
 } // namespace

@@ -28,6 +28,8 @@ struct Group {
   std::vector<Attribute> attributes;
   std::vector<Group> groups;
   int line = 0;
+  // The file or text name the group was parsed from; set on the top group.
+  std::string source;
 
   // The first argument, or "" when there is none.
   const std::string &name() const;
@@ -43,8 +45,14 @@ struct Group {
   std::vector<const Group *> groupsOfType(const std::string &type) const;
 };
 
+// The deepest group nesting a file may have. Real Liberty nests about five
+// deep (library/cell/pin/timing/table); the limit keeps a hostile file from
+// exhausting the stack of the recursive parser.
+constexpr int kMaxGroupDepth = 64;
+
 // Parses a whole file; the top-level group (normally "library") is returned.
-// Syntax errors throw UserError "file:line: expected ... got ...".
+// Syntax errors throw UserError "file:line: expected ... got ...", and so do
+// groups nested deeper than kMaxGroupDepth.
 Group parseLibertyFile(const std::string &path);
 // Parses text; sourceName is used in error messages.
 Group parseLibertyText(const std::string &text, const std::string &sourceName);

@@ -6,6 +6,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <optional>
 #include <set>
 
 namespace yaps::liberty {
@@ -20,10 +21,11 @@ std::string formatNumber(double v) {
 
 std::string quote(const std::string &s) { return "\"" + s + "\""; }
 
-std::string joinNumbers(const std::vector<double> &values) {
+// values / scale, joined; a scale of 1 leaves every value as it is.
+std::string joinNumbers(const std::vector<double> &values, double scale = 1) {
   std::string s;
   for (size_t i = 0; i < values.size(); ++i)
-    s += (i ? ", " : "") + formatNumber(values[i]);
+    s += (i ? ", " : "") + formatNumber(values[i] / scale);
   return s;
 }
 
@@ -123,14 +125,44 @@ constexpr PowerTableSlot powerTableSlots[] = {
     {"fall_power", &InternalPower::fallPower},
 };
 
+// The template kinds tables name, as the reader looks them up.
+constexpr const char *timingTemplateKind = "lu_table_template";
+constexpr const char *powerTemplateKind = "power_lut_template";
+
+// The unit attributes exactly as the header's unit fields give them.
+UnitTexts headerTexts(const LibraryHeader &h) {
+  UnitTexts t;
+  t.time = h.timeUnit;
+  t.voltage = h.voltageUnit;
+  t.leakagePower = h.leakagePowerUnit;
+  t.current = h.currentUnit;
+  t.pullingResistance = h.pullingResistanceUnit;
+  t.capacitiveLoad = h.capacitiveLoadUnit;
+  t.capacitiveLoadName = h.capacitiveLoadUnitName;
+  return t;
+}
+
+std::string describe(const UnitTexts &t) {
+  return "time_unit \"" + t.time + "\", voltage_unit \"" + t.voltage +
+         "\", leakage_power_unit \"" + t.leakagePower + "\", current_unit \"" + t.current +
+         "\", pulling_resistance_unit \"" + t.pullingResistance +
+         "\", capacitive_load_unit(" + formatNumber(t.capacitiveLoad) + ", \"" +
+         t.capacitiveLoadName + "\")";
+}
+
 class LibertyWriter {
 public:
   LibertyWriter(std::ostream &out, const LibraryHeader &header,
                 const std::vector<Cell> &cells, const WriteOptions &options)
-      : e_(out), header_(header), cells_(cells), options_(options) {}
+      : e_(out), header_(header), cells_(cells), options_(options),
+        units_(options.units.value_or(LibertyUnits{})) {}
 
   void write() {
+    checkHeaderUnits();
+    // Without a choice the header's own texts are printed, as they always were.
+    texts_ = options_.units ? unitTexts(*options_.units) : headerTexts(header_);
     checkCells();
+    checkTemplateUnits();
     std::string name = options_.libraryName.empty() ? header_.name : options_.libraryName;
     if (name.empty())
       throw UserError("LIB", 301, "writeLiberty: the library has no name");
@@ -142,6 +174,82 @@ public:
   }
 
 private:
+  // The values in memory are in Yaps's units, which readHeader names in the
+  // header; a header naming others leaves the values' units unknown.
+  void checkHeaderUnits() const {
+    bool yaps = false;
+    try {
+      yaps = headerUnits(header_).canonical();
+    } catch (const UserError &) {
+      // A unit no Liberty reader allows is not Yaps's either.
+    }
+    if (!yaps)
+      throw UserError("LIB", 121,
+                      "writeLiberty: the header states " + describe(headerTexts(header_)) +
+                          ", but values in memory are in Yaps's units (" +
+                          describe(UnitTexts{}) +
+                          "), as readHeader leaves them; keep the header's unit fields at "
+                          "those and choose the printed units with WriteOptions::units");
+  }
+
+  bool converting() const { return !units_.canonical(); }
+
+  // v, in Yaps's unit of q, in the printed unit.
+  double out(double v, Quantity q) const { return v / units_.scale(q); }
+
+  // The template a table on name reads back with: of kind first, else any.
+  const TableTemplate *templateFor(const std::string &name, const char *kind) const {
+    for (const TableTemplate &t : header_.templates)
+      if (t.name == name && (t.kind.empty() ? timingTemplateKind : t.kind) == kind)
+        return &t;
+    return header_.findTemplate(name);
+  }
+
+  // The scale of index_(n+1) on variables, from the unit of its variable;
+  // 1 while printing in Yaps's units, which keep every axis as it is.
+  double axisScale(const std::vector<std::string> &variables, size_t n,
+                   const std::string &context) const {
+    if (!converting())
+      return 1;
+    if (n >= variables.size())
+      throw UserError("LIB", 126, context + ": index_" + std::to_string(n + 1) +
+                                      " has no variable_" + std::to_string(n + 1) +
+                                      " in its template, so its unit is unknown and it "
+                                      "cannot be printed in units other than Yaps's");
+    std::optional<Quantity> q = variableQuantity(variables[n]);
+    if (!q)
+      throw UserError("LIB", 125, context + ": index_" + std::to_string(n + 1) +
+                                      " is on variable '" + variables[n] +
+                                      "', of no unit Yaps knows, so it cannot be printed "
+                                      "in units other than Yaps's");
+    return units_.scale(*q);
+  }
+
+  const std::vector<std::string> &tableVariables(const Table &t, const char *kind) const {
+    static const std::vector<std::string> none;
+    const TableTemplate *tmpl = templateFor(t.templateName, kind);
+    return tmpl ? tmpl->variables : none;
+  }
+
+  // A table's own axes must have a unit before anything is printed.
+  void checkTableUnits(const Table &t, const char *kind, const std::string &context) const {
+    if (t.empty() || !converting())
+      return;
+    const std::vector<std::string> &vars = tableVariables(t, kind);
+    if (!t.index1.empty())
+      axisScale(vars, 0, context);
+    if (!t.index2.empty())
+      axisScale(vars, 1, context);
+  }
+
+  void checkTemplateUnits() const {
+    for (const TableTemplate &t : header_.templates)
+      if (usedTemplates_.count(t.name))
+        for (size_t i = 0; i < t.indices.size(); ++i)
+          if (!t.indices[i].empty())
+            axisScale(t.variables, i, "table template '" + t.name + "'");
+  }
+
   // The checks below turn what OpenSTA would warn about (unknown template,
   // table shape not matching its axes, non-increasing axis, unknown port in
   // related_pin/related_pg_pin/function/when) into errors before writing.
@@ -241,15 +349,24 @@ private:
           checkNames(signals, arc.relatedPin, ctx + " timing related_pin");
           checkNames(signals, arc.relatedOutputPin, ctx + " timing related_output_pin");
           checkExpr(signals, arc.when, ctx + " timing when");
-          for (const auto &[kind, table] : arc.tables)
+          for (const auto &[kind, table] : arc.tables) {
             checkTable(table, ctx + " " + kind);
+            if (converting() && !table.empty() && !tableValueQuantity(kind))
+              throw UserError("LIB", 124, ctx + " " + kind + ": table '" + kind +
+                                              "' holds values of no unit Yaps knows, so "
+                                              "they cannot be printed in units other than "
+                                              "Yaps's");
+            checkTableUnits(table, timingTemplateKind, ctx + " " + kind);
+          }
         }
         for (const InternalPower &ip : pin.internalPowers) {
           checkNames(signals, ip.relatedPin, ctx + " internal_power related_pin");
           checkNames(supplies, ip.relatedPgPin, ctx + " internal_power related_pg_pin");
           checkExpr(signals, ip.when, ctx + " internal_power when");
-          for (const PowerTableSlot &slot : powerTableSlots)
+          for (const PowerTableSlot &slot : powerTableSlots) {
             checkTable(ip.*slot.table, ctx + " " + slot.name);
+            checkTableUnits(ip.*slot.table, powerTemplateKind, ctx + " " + slot.name);
+          }
         }
       }
     }
@@ -260,18 +377,18 @@ private:
       e_.complex("define", {attr, "library", "string"});
     e_.complex("technology", {"cmos"});
     e_.string("delay_model", header_.delayModel);
-    e_.string("time_unit", header_.timeUnit);
-    e_.string("voltage_unit", header_.voltageUnit);
-    e_.string("leakage_power_unit", header_.leakagePowerUnit);
-    e_.string("current_unit", header_.currentUnit);
-    e_.string("pulling_resistance_unit", header_.pullingResistanceUnit);
-    e_.complex("capacitive_load_unit", {formatNumber(header_.capacitiveLoadUnit),
-                                        quote(header_.capacitiveLoadUnitName)});
+    e_.string("time_unit", texts_.time);
+    e_.string("voltage_unit", texts_.voltage);
+    e_.string("leakage_power_unit", texts_.leakagePower);
+    e_.string("current_unit", texts_.current);
+    e_.string("pulling_resistance_unit", texts_.pullingResistance);
+    e_.complex("capacitive_load_unit", {formatNumber(texts_.capacitiveLoad),
+                                        quote(texts_.capacitiveLoadName)});
     e_.number("nom_process", header_.nomProcess);
     // The characterised condition, which is also the operating condition
     // written below (Liberty: nom_* name the characterisation point).
     e_.number("nom_temperature", options_.temperature);
-    e_.number("nom_voltage", options_.voltage);
+    e_.number("nom_voltage", out(options_.voltage, Quantity::Voltage));
     e_.number("input_threshold_pct_rise", header_.inputThresholdPctRise);
     e_.number("input_threshold_pct_fall", header_.inputThresholdPctFall);
     e_.number("output_threshold_pct_rise", header_.outputThresholdPctRise);
@@ -281,13 +398,13 @@ private:
     e_.number("slew_upper_threshold_pct_rise", header_.slewUpperThresholdPctRise);
     e_.number("slew_upper_threshold_pct_fall", header_.slewUpperThresholdPctFall);
     e_.number("slew_derate_from_library", header_.slewDerateFromLibrary);
-    e_.number("default_max_transition", header_.defaultMaxTransition);
+    e_.number("default_max_transition", out(header_.defaultMaxTransition, Quantity::Time));
     for (const auto &[attr, value] : options_.extraStringAttributes)
       e_.string(attr, value);
 
     const auto &vmap = options_.voltageMap.empty() ? header_.voltageMap : options_.voltageMap;
     for (const auto &[supply, volts] : vmap)
-      e_.complex("voltage_map", {quote(supply), formatNumber(volts)});
+      e_.complex("voltage_map", {quote(supply), formatNumber(out(volts, Quantity::Voltage))});
 
     const std::string opName = options_.operatingConditionsName.empty()
                                    ? std::string("nominal")
@@ -296,7 +413,7 @@ private:
       auto oc = e_.group("operating_conditions", {opName});
       e_.number("process", header_.nomProcess);
       e_.number("temperature", options_.temperature);
-      e_.number("voltage", options_.voltage);
+      e_.number("voltage", out(options_.voltage, Quantity::Voltage));
       e_.string("tree_type", "balanced_tree");
     }
     e_.string("default_operating_conditions", opName);
@@ -309,24 +426,30 @@ private:
         e_.simple("variable_" + std::to_string(i + 1), t.variables[i]);
       for (size_t i = 0; i < t.indices.size(); ++i)
         if (!t.indices[i].empty())
-          e_.complex("index_" + std::to_string(i + 1), {quote(joinNumbers(t.indices[i]))});
+          e_.complex("index_" + std::to_string(i + 1),
+                     {quote(joinNumbers(t.indices[i], axisScale(t.variables, i, t.name)))});
     }
   }
 
-  void writeTable(const std::string &kind, const Table &t) {
+  // values hold quantity q; the axes take the units of the variables of
+  // the template of templateKind that the table names.
+  void writeTable(const std::string &kind, const Table &t, Quantity q,
+                  const char *templateKind) {
     if (t.empty())
       return;
     auto g = e_.group(kind, {t.templateName.empty() ? std::string("scalar") : t.templateName});
+    const std::vector<std::string> &vars = tableVariables(t, templateKind);
     if (!t.index1.empty())
-      e_.complex("index_1", {quote(joinNumbers(t.index1))});
+      e_.complex("index_1", {quote(joinNumbers(t.index1, axisScale(vars, 0, kind)))});
     if (!t.index2.empty())
-      e_.complex("index_2", {quote(joinNumbers(t.index2))});
+      e_.complex("index_2", {quote(joinNumbers(t.index2, axisScale(vars, 1, kind)))});
+    const double scale = units_.scale(q);
     std::vector<std::string> rowTexts;
     for (Eigen::Index r = 0; r < t.values.rows(); ++r) {
       std::vector<double> row(static_cast<size_t>(t.values.cols()));
       for (Eigen::Index c = 0; c < t.values.cols(); ++c)
         row[static_cast<size_t>(c)] = t.values(r, c);
-      rowTexts.push_back(joinNumbers(row));
+      rowTexts.push_back(joinNumbers(row, scale));
     }
     e_.rows("values", rowTexts);
   }
@@ -335,9 +458,9 @@ private:
     if (!value.empty())
       e_.string(name, value);
   }
-  void numberIfSet(const std::string &name, const std::optional<double> &value) {
+  void numberIfSet(const std::string &name, const std::optional<double> &value, Quantity q) {
     if (value)
-      e_.number(name, *value);
+      e_.number(name, out(*value, q));
   }
 
   void writeCell(const Cell &cell) {
@@ -350,10 +473,10 @@ private:
       e_.flag("is_isolation_cell", true);
     for (const LeakagePower &lp : cell.leakagePowers) {
       auto l = e_.group("leakage_power", {});
-      e_.number("value", lp.value);
+      e_.number("value", out(lp.value, Quantity::LeakagePower));
       stringIfSet("when", lp.when);
     }
-    numberIfSet("cell_leakage_power", cell.cellLeakagePower);
+    numberIfSet("cell_leakage_power", cell.cellLeakagePower, Quantity::LeakagePower);
     for (const PgPin &pg : cell.pgPins) {
       auto p = e_.group("pg_pin", {pg.name});
       stringIfSet("pg_type", pg.pgType);
@@ -383,11 +506,11 @@ private:
       e_.flag("isolation_cell_enable_pin", true);
     if (pin.isolationCellDataPin)
       e_.flag("isolation_cell_data_pin", true);
-    numberIfSet("capacitance", pin.capacitance);
-    numberIfSet("rise_capacitance", pin.riseCapacitance);
-    numberIfSet("fall_capacitance", pin.fallCapacitance);
-    numberIfSet("max_transition", pin.maxTransition);
-    numberIfSet("max_capacitance", pin.maxCapacitance);
+    numberIfSet("capacitance", pin.capacitance, Quantity::Capacitance);
+    numberIfSet("rise_capacitance", pin.riseCapacitance, Quantity::Capacitance);
+    numberIfSet("fall_capacitance", pin.fallCapacitance, Quantity::Capacitance);
+    numberIfSet("max_transition", pin.maxTransition, Quantity::Time);
+    numberIfSet("max_capacitance", pin.maxCapacitance, Quantity::Capacitance);
     for (const TimingArc &arc : pin.timings) {
       auto t = e_.group("timing", {});
       stringIfSet("related_pin", arc.relatedPin);
@@ -396,7 +519,8 @@ private:
       stringIfSet("timing_type", arc.timingType);
       stringIfSet("when", arc.when);
       for (const auto &[kind, table] : arc.tables)
-        writeTable(kind, table);
+        writeTable(kind, table, tableValueQuantity(kind).value_or(Quantity::Dimensionless),
+                   timingTemplateKind);
     }
     for (const InternalPower &ip : pin.internalPowers) {
       if (ip.risePower.empty() && ip.fallPower.empty())
@@ -406,7 +530,7 @@ private:
       stringIfSet("related_pg_pin", ip.relatedPgPin);
       stringIfSet("when", ip.when);
       for (const PowerTableSlot &slot : powerTableSlots)
-        writeTable(slot.name, ip.*slot.table);
+        writeTable(slot.name, ip.*slot.table, Quantity::Capacitance, powerTemplateKind);
     }
   }
 
@@ -414,6 +538,9 @@ private:
   const LibraryHeader &header_;
   const std::vector<Cell> &cells_;
   const WriteOptions &options_;
+  // Scales from Yaps's units to the printed ones, and their attributes.
+  const LibertyUnits units_;
+  UnitTexts texts_;
   std::set<std::string> usedTemplates_;
 };
 

@@ -2,6 +2,7 @@
 #include "liberty/Sdc.hh"
 
 #include "util/Message.hh"
+#include "util/NumberText.hh"
 
 #include <cstdlib>
 #include <filesystem>
@@ -79,11 +80,11 @@ SdcBoundary readSdc(const std::string &text, const std::string &name) {
     if (w.empty())
       continue;
     auto number = [&](const std::string &t) {
-      char *end = nullptr;
-      const double v = std::strtod(t.c_str(), &end);
-      if (end == t.c_str() || *end != '\0')
-        throw UserError("SDC", 2, at + ": '" + t + "' is not a number");
-      return v;
+      std::string why;
+      const std::optional<double> v = readFiniteNumber(t, &why);
+      if (!v)
+        throw UserError("SDC", 2, at + ": '" + t + "' " + why);
+      return *v;
     };
     // The ports a word names; a form outside the subset is an error, never
     // an empty list that would drop the command.

@@ -7,6 +7,7 @@
 #include "sens/JointQuadratic.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
+#include "util/NumberText.hh"
 #include "util/TempDir.hh"
 
 #include <algorithm>
@@ -41,7 +42,12 @@ void readSurrogateFaults(const std::string& path, SurrogateOptions& options) {
     if (key.empty()) continue;
     if (eq == std::string::npos)
       throw UserError("SNS", 52, path + ": expected key = value, got '" + line + "'");
-    double v = std::stod(line.substr(eq + 1));
+    std::string why;
+    const std::optional<double> x = readFiniteNumber(line.substr(eq + 1), &why);
+    if (!x)
+      throw UserError("SNS", 93, path + ": '" + line.substr(eq + 1) + "' " + why +
+                                     " (expected key = number)");
+    const double v = *x;
     if (key == "kvt_sign") options.kvtSign = v;
     else throw UserError("SNS", 50, path + ": unknown fault key '" + key + "'");
   }

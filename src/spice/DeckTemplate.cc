@@ -1,6 +1,7 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "spice/DeckTemplate.hh"
 
+#include "util/Cleanup.hh"
 #include "util/Message.hh"
 
 #include <cstdlib>
@@ -34,20 +35,35 @@ std::string readTextFile(const std::string &path) {
 
 void writeTextFileAtomic(const std::string &path, const std::string &text) {
   fs::path p(path);
-  if (p.has_parent_path())
-    fs::create_directories(p.parent_path());
+  std::error_code ec;
+  if (p.has_parent_path()) {
+    fs::create_directories(p.parent_path(), ec);
+    if (ec)
+      throw UserError("SPC", 8, "cannot write file '" + path + "': cannot create its folder (" +
+                                    ec.message() + ")");
+  }
   std::string tmp = path + ".tmp." + std::to_string(::getpid()) + "." +
                     std::to_string(reinterpret_cast<uintptr_t>(&text));
+  trackScratch(tmp);
+  // The half-written file never stays behind, whatever stops the write.
+  auto fail = [&](int id, const std::string &why) {
+    fs::remove(tmp, ec);
+    untrackScratch(tmp);
+    return UserError("SPC", id, "cannot write file '" + path + "': " + why);
+  };
   {
     std::ofstream out(tmp, std::ios::binary);
     if (!out)
-      throw UserError("SPC", 2, "cannot write file '" + tmp + "'");
+      throw fail(2, "cannot create '" + tmp + "'");
     out << text;
     out.flush();
     if (!out)
-      throw UserError("SPC", 3, "write failed on '" + tmp + "'");
+      throw fail(3, "the write to '" + tmp + "' failed (disk full?)");
   }
-  fs::rename(tmp, path);
+  fs::rename(tmp, path, ec);
+  if (ec)
+    throw fail(9, "cannot move '" + tmp + "' into place (" + ec.message() + ")");
+  untrackScratch(tmp);
 }
 
 DeckTemplate DeckTemplate::load(const std::string &name) {

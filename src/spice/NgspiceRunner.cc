@@ -3,6 +3,8 @@
 
 #include "spice/DeckCache.hh"
 #include "spice/DeckTemplate.hh"
+#include "spice/SpiceOptions.hh"
+#include "util/Cleanup.hh"
 #include "util/Message.hh"
 #include "util/Process.hh"
 #include "util/TempDir.hh"
@@ -115,10 +117,22 @@ NgspiceRunner::NgspiceRunner(RunnerConfig config) : config_(std::move(config)) {
       config_.jobs = std::max(1u, std::thread::hardware_concurrency());
   }
   ProcessResult r = runProcess({config_.ngspice, "--version"});
-  if (r.exitCode != 0)
-    throw UserError("SPC", 42,
-                    "cannot run '" + config_.ngspice + " --version': " +
-                        r.output);
+  const fs::path versionFile =
+      config_.cacheDir.empty() ? fs::path() : fs::path(config_.cacheDir) / "ngspice.version";
+  if (r.exitCode != 0) {
+    missing_ = "cannot run '" + config_.ngspice + " --version': " + r.output;
+    // A cache made by an ngspice that is gone still answers the decks it
+    // holds: their keys name the version that made them.
+    std::error_code ec;
+    if (!versionFile.empty() && fs::exists(versionFile, ec)) {
+      version_ = readTextFile(versionFile.string());
+      info("SPC", 47, "ngspice is not available (" + config_.ngspice +
+                          "); decks are answered from the cache " + config_.cacheDir +
+                          ", made by " + version_);
+      return;
+    }
+    throw UserError("SPC", 42, missing_);
+  }
   for (size_t at = 0; at < r.output.size();) {
     size_t nl = r.output.find('\n', at);
     std::string line = r.output.substr(at, nl - at);
@@ -132,12 +146,28 @@ NgspiceRunner::NgspiceRunner(RunnerConfig config) : config_(std::move(config)) {
   }
   if (version_.empty())
     version_ = r.output;
+  if (!versionFile.empty()) {
+    std::error_code ec;
+    if (!fs::exists(versionFile, ec) || readTextFile(versionFile.string()) != version_) {
+      try {
+        writeTextFileAtomic(versionFile.string(), version_);
+      } catch (const std::exception &) {
+        // A cache that cannot be written is read only; the runner says so
+        // when it first fails to store a result.
+      }
+    }
+  }
 }
 
 std::string NgspiceRunner::simulate(const std::string &name,
                                     const std::string &text) const {
+  if (!missing_.empty())
+    throw UserError("SPC", 49, "deck " + name + " is not in the cache and must run, but " +
+                                   missing_);
   // A fresh folder per deck (mkdtemp), under workDir when one is given.
   const fs::path dir = makeTempDir("yaps-ngspice", config_.workDir);
+  if (config_.keepFiles)
+    untrackScratch(dir.string());
   // One solver thread per ngspice: the pool runs one process per core, and
   // ngspice's default of two threads per process only contends for them.
   writeTextFileAtomic((dir / ".spiceinit").string(),
@@ -146,8 +176,15 @@ std::string NgspiceRunner::simulate(const std::string &name,
   ProcessResult r = runProcess({config_.ngspice, "-b", "deck.sp"}, dir.string());
   if (config_.keepFiles)
     writeTextFileAtomic((dir / "ngspice.out").string(), r.output);
-  else
-    fs::remove_all(dir);
+  else {
+    std::error_code ec;
+    fs::remove_all(dir, ec);
+    untrackScratch(dir.string());
+  }
+  if (std::string rejected = rejectedOptions(r.output); !rejected.empty())
+    throw UserError("SPC", 65, "deck " + name + ": ngspice rejected an option of the deck's "
+                                   ".option line, so its values would not be what was asked: " +
+                                   rejected);
   if (r.exitCode != 0)
     throw InternalError("SPC", 43,
                         "deck " + name + ": ngspice exited with code " +
@@ -187,8 +224,16 @@ DeckResult NgspiceRunner::runOne(const DeckJob &job) const {
                     std::chrono::steady_clock::now() - t0)
                     .count();
   res.points = parseMeasures(out, job.name, job.points, job.expected);
-  if (!config_.cacheDir.empty())
-    cache.store(res.key, measureLines(out));
+  if (!config_.cacheDir.empty()) {
+    try {
+      cache.store(res.key, measureLines(out));
+    } catch (const std::exception &e) {
+      // The result is in hand; only its keeping for the next run is lost.
+      if (!storeWarned_->exchange(true))
+        warn("SPC", 48, std::string("cannot store deck results in the cache (") + e.what() +
+                            "); the run goes on, results are not kept");
+    }
+  }
   return res;
 }
 

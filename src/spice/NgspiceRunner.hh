@@ -3,6 +3,8 @@
 
 #include "spice/MeasureParser.hh"
 
+#include <atomic>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -55,6 +57,10 @@ public:
 private:
   RunnerConfig config_;
   std::string version_;
+  // Why ngspice cannot run, when it cannot: the cache may still answer
+  // every deck (a fully cached run needs no simulator).
+  std::string missing_;
+  std::shared_ptr<std::atomic<bool>> storeWarned_ = std::make_shared<std::atomic<bool>>(false);
 };
 
 // The kit's root ($PDK_ROOT/sky130A); a UserError when PDK_ROOT is unset.

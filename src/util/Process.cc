@@ -1,6 +1,7 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "util/Process.hh"
 
+#include "util/Cleanup.hh"
 #include "util/Message.hh"
 
 #include <cerrno>
@@ -27,6 +28,7 @@ ProcessResult runProcess(const std::vector<std::string> &argv,
   if (pid < 0)
     throw InternalError("PRC", 3, std::string("fork: ") + std::strerror(errno));
   if (pid == 0) {
+    unblockSignalsInChild();
     int fd;
     if (stdoutFile.empty()) {
       ::close(pipeFd[0]);
@@ -46,6 +48,7 @@ ProcessResult runProcess(const std::vector<std::string> &argv,
     ::execvp(args[0], args.data());
     ::_exit(127);
   }
+  trackChild(pid);
   ProcessResult result;
   if (stdoutFile.empty()) {
     ::close(pipeFd[1]);
@@ -67,6 +70,7 @@ ProcessResult runProcess(const std::vector<std::string> &argv,
       throw InternalError("PRC", 4,
                           std::string("waitpid: ") + std::strerror(errno));
   }
+  untrackChild(pid);
   if (WIFEXITED(status))
     result.exitCode = WEXITSTATUS(status);
   else if (WIFSIGNALED(status))

@@ -1,6 +1,7 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "util/TempDir.hh"
 
+#include "util/Cleanup.hh"
 #include "util/Message.hh"
 
 #include <cerrno>
@@ -19,17 +20,22 @@ std::string makeTempDir(const std::string &stem, const std::string &parent) {
   if (!::mkdtemp(pattern.data()))
     throw InternalError("PRC", 5, "cannot create a scratch folder " + pattern +
                                       ": " + std::strerror(errno));
+  trackScratch(pattern);
   return pattern;
 }
 
 ScopedTempDir::ScopedTempDir(const std::string &stem, bool keep)
-    : path_(makeTempDir(stem)), keep_(keep) {}
+    : path_(makeTempDir(stem)), keep_(keep) {
+  if (keep_)
+    untrackScratch(path_);
+}
 
 ScopedTempDir::~ScopedTempDir() {
   if (keep_)
     return;
   std::error_code ec;
   std::filesystem::remove_all(path_, ec);
+  untrackScratch(path_);
 }
 
 } // namespace yaps

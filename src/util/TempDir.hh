@@ -9,7 +9,9 @@
 namespace yaps {
 
 // Creates <parent>/<stem>-XXXXXX (parent: the system's temp dir when empty)
-// and returns its path; an InternalError when the system cannot.
+// and returns its path; an InternalError when the system cannot. The folder
+// is removed if the run is interrupted (util/Cleanup.hh) until
+// untrackScratch is called on it.
 std::string makeTempDir(const std::string &stem, const std::string &parent = "");
 
 // A fresh folder removed with its contents when the object goes, unless

@@ -49,36 +49,16 @@ constexpr int kWindowExtensions = 2;
 
 std::string num(double v, int digits = 6) { return formatNumber(v, digits); }
 
-double unitScale(const std::string &text, const std::string &what) {
-  static const std::regex re(R"(\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*)");
-  std::smatch m;
-  if (!std::regex_match(text, m, re))
-    throw UserError("VER", 40, what + " '" + text + "': expected a number and a unit");
-  const double v = std::stod(m[1]);
-  const std::string u = lower(m[2]);
-  static const std::map<std::string, double> units{
-      {"s", 1},      {"ms", 1e-3},  {"us", 1e-6},  {"ns", 1e-9}, {"ps", 1e-12},
-      {"w", 1},      {"mw", 1e-3},  {"uw", 1e-6},  {"nw", 1e-9}, {"pw", 1e-12},
-      {"v", 1},      {"mv", 1e-3}};
-  auto it = units.find(u);
-  if (it == units.end())
-    throw UserError("VER", 41, what + " '" + text + "': unknown unit");
-  return v * it->second;
-}
-
-// Units of a header, SI per Liberty unit.
+// Units of a header, SI per Liberty unit; liberty/LibertyUnits.hh reads the
+// unit fields and refuses any the Liberty reference does not allow.
 struct Units {
   double time = 1e-9, cap = 1e-12, leak = 1e-9, volt = 1;
   explicit Units(const LibraryHeader &h) {
-    time = unitScale(h.timeUnit, "time_unit");
-    leak = unitScale(h.leakagePowerUnit, "leakage_power_unit");
-    volt = unitScale(h.voltageUnit, "voltage_unit");
-    const std::string u = lower(h.capacitiveLoadUnitName);
-    double scale = u == "pf" ? 1e-12 : u == "ff" ? 1e-15 : 0;
-    if (scale == 0)
-      throw UserError("VER", 42, "capacitive_load_unit '" + h.capacitiveLoadUnitName +
-                                     "': expected pf or ff");
-    cap = scale * h.capacitiveLoadUnit;
+    const liberty::LibertyUnits u = liberty::headerUnits(h);
+    time = u.time * 1e-9;
+    cap = u.capacitance * 1e-12;
+    leak = u.leakagePower * 1e-9;
+    volt = u.voltage;
   }
   // Internal power tables hold energy in capacitance unit x voltage unit^2.
   double energy() const { return cap * volt * volt; }
@@ -1441,7 +1421,56 @@ private:
 
 } // namespace
 
+std::vector<liberty::LibertyProblem> checkVerifyModel(const VerifyModel &model) {
+  return liberty::checkLibrary(model.header, model.cells);
+}
+
+namespace {
+
+// Whether error a ranks at or above error b in a worst column: a non-finite
+// error (a NaN model or reference value) ranks above every finite one, and
+// NaN above inf, since NaN comparisons alone would skip it.
+bool ranksAtOrAbove(double a, double b) {
+  auto rank = [](double e) { return std::isnan(e) ? 2 : std::isinf(e) ? 1 : 0; };
+  if (rank(a) != rank(b))
+    return rank(a) > rank(b);
+  return rank(a) > 0 || a >= b;
+}
+
+// The error a table shows: NaN where the model or reference is NaN (the
+// bound's error of a NaN reference reads 0), inf where one is infinite.
+double shownError(const VerifiedEntry &e) {
+  if (std::isnan(e.model) || std::isnan(e.reference))
+    return NAN;
+  if (std::isinf(e.model) || std::isinf(e.reference))
+    return INFINITY;
+  return e.error;
+}
+
+// An entry fails on its verdict, and always where its error is not finite.
+bool entryFails(const VerifiedEntry &e) { return !e.pass || !std::isfinite(shownError(e)); }
+
+// A non-finite number by name (NaN, inf); else its given finite form.
+std::string nonFiniteOr(double v, const std::string &finite) {
+  if (std::isnan(v))
+    return "NaN";
+  if (std::isinf(v))
+    return v > 0 ? "inf" : "-inf";
+  return finite;
+}
+
+} // namespace
+
 VerifyResult verifyModel(const VerifyModel &model, const VerifyOptions &options) {
+  // Verify plays back sampled entries only; a broken value anywhere else
+  // would pass unseen, so the whole file is checked before any deck runs.
+  const std::vector<liberty::LibertyProblem> problems = checkVerifyModel(model);
+  if (!problems.empty())
+    throw UserError("VER", 70,
+                    model.path + ": " + std::to_string(problems.size()) + " entr" +
+                        (problems.size() == 1 ? "y fails" : "ies fail") +
+                        " the Liberty sanity check, nothing simulated; the first is " +
+                        problems.front().where() + ":\n" + liberty::formatProblems(problems));
   VerifyResult result;
   result.path = model.path;
   {
@@ -1547,13 +1576,15 @@ std::string formatVerify(const std::vector<VerifyResult> &results, bool withNois
       Row &row = rows[{e.type, e.cell}];
       row.kind = e.kind;
       ++row.n;
-      row.errors.push_back(e.error);
+      const double error = shownError(e);
+      // A NaN sorts nowhere: it counts as the largest error in the median.
+      row.errors.push_back(std::isnan(error) ? INFINITY : error);
       row.noise = std::max(row.noise, e.noise);
-      if (e.error >= row.worst) {
-        row.worst = e.error;
+      if (ranksAtOrAbove(error, row.worst)) {
+        row.worst = error;
         row.worstWhere = e.where + ": model " + num(e.model) + " reference " + num(e.reference);
       }
-      if (!e.pass) {
+      if (entryFails(e)) {
         ++row.failed;
         failures.push_back(&e);
       }
@@ -1563,8 +1594,8 @@ std::string formatVerify(const std::vector<VerifyResult> &results, bool withNois
   s += "|---|---|---|---|---|---|---|" + std::string(withNoise ? "---|" : "") + "\n";
   auto pct = [](const EntryBound &b, double e) {
     if (b.form == GateForm::Relative)
-      return num(100 * e, 3) + "%";
-    return num(e, 3) + " " + b.unit;
+      return nonFiniteOr(e, num(100 * e, 3) + "%");
+    return nonFiniteOr(e, num(e, 3) + " " + b.unit);
   };
   for (const auto &[key, row] : rows) {
     const EntryBound &b = boundOf(row.kind);
@@ -1577,8 +1608,10 @@ std::string formatVerify(const std::vector<VerifyResult> &results, bool withNois
   if (!failures.empty()) {
     s += "\nFailures:\n\n";
     for (const auto *e : failures)
-      s += "- " + e->cell + " " + e->type + " " + e->where + ": model " + num(e->model) +
-           " reference " + num(e->reference) + " (error " + num(e->error, 3) + ")\n";
+      s += "- " + e->cell + " " + e->type + " " + e->where + ": model " +
+           nonFiniteOr(e->model, num(e->model)) + " reference " +
+           nonFiniteOr(e->reference, num(e->reference)) + " (error " +
+           nonFiniteOr(shownError(*e), num(e->error, 3)) + ")\n";
   }
   return s;
 }
@@ -1609,9 +1642,10 @@ std::string formatVerifyMatrix(const std::vector<VerifyResult> &results, bool wi
       kindOf[e.type] = e.kind;
       Cellv &c = m[{r.condition, e.type, e.cell}];
       ++c.n;
-      c.worst = std::max(c.worst, e.error);
+      if (ranksAtOrAbove(shownError(e), c.worst))
+        c.worst = shownError(e);
       noiseOf[e.type] = std::max(noiseOf[e.type], e.noise);
-      if (!e.pass) {
+      if (entryFails(e)) {
         ++c.failed;
         failures.push_back(&e);
       }
@@ -1620,7 +1654,8 @@ std::string formatVerifyMatrix(const std::vector<VerifyResult> &results, bool wi
   std::sort(cells.begin(), cells.end());
   std::sort(types.begin(), types.end());
   auto shown = [](const EntryBound &b, double e) {
-    return b.form == GateForm::Relative ? num(100 * e, 2) + "%" : num(e, 2) + " " + b.unit;
+    return nonFiniteOr(e, b.form == GateForm::Relative ? num(100 * e, 2) + "%"
+                                                     : num(e, 2) + " " + b.unit);
   };
   std::string s;
   for (const auto &cond : conditions) {
@@ -1663,8 +1698,9 @@ std::string formatVerifyMatrix(const std::vector<VerifyResult> &results, bool wi
   if (!failures.empty()) {
     s += "\nFailures:\n\n";
     for (const auto *e : failures)
-      s += "- " + e->cell + " " + e->type + " " + e->where + ": model " + num(e->model) +
-           " reference " + num(e->reference) + "\n";
+      s += "- " + e->cell + " " + e->type + " " + e->where + ": model " +
+           nonFiniteOr(e->model, num(e->model)) + " reference " +
+           nonFiniteOr(e->reference, num(e->reference)) + "\n";
   }
   return s;
 }
@@ -1689,7 +1725,10 @@ void writeVerifyPlot(const std::vector<VerifyResult> &results, const std::string
         kinds.push_back(k);
         hist[k] = std::vector<int>(nb, 0);
       }
-      const double x = std::log10(std::max(e.error / boundLimit(b), 1e-6));
+      // A non-finite error (a NaN entry) falls in the last bin, past the bound.
+      double x = std::log10(std::max(e.error / boundLimit(b), 1e-6));
+      if (!(x < hi))
+        x = hi - w / 2;
       hist[k][std::clamp(static_cast<int>((x - lo) / w), 0, nb - 1)]++;
     }
   size_t entries = 0;

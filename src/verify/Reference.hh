@@ -28,6 +28,7 @@
 
 #include "char/DelvtoMap.hh"
 #include "char/ModelFile.hh"
+#include "liberty/LibertyCheck.hh"
 #include "liberty/LibertyModel.hh"
 #include "sens/Condition.hh"
 #include "spice/NgspiceRunner.hh"
@@ -97,12 +98,19 @@ struct VerifyResult {
 using VerifyModel = chr::ModelFile;
 VerifyModel readVerifyModel(const std::string &path);
 
-// Verifies every cell of the model.
+// The structural problems of the model's header and every cell
+// (liberty/LibertyCheck.hh): values verify does not sample are checked too.
+std::vector<liberty::LibertyProblem> checkVerifyModel(const VerifyModel &model);
+
+// Verifies every cell of the model. A model with structural problems is a
+// UserError naming the file and the entries, before any deck runs.
 VerifyResult verifyModel(const VerifyModel &model, const VerifyOptions &options);
 VerifyResult verifyFile(const std::string &path, const VerifyOptions &options);
 
 // The summary table (entry type x cell: entries, worst, median, bound,
-// verdict) and the failures, Markdown.
+// verdict) and the failures, Markdown. An entry whose error is not finite (a
+// NaN model or reference value) fails and is the worst of its row, printed
+// as NaN or inf.
 std::string formatVerify(const std::vector<VerifyResult> &results, bool withNoise);
 // The report's form: per condition one matrix, entry types down and cells
 // across, each cell "worst error (entries)" and FAIL where one fails; then

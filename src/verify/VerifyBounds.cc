@@ -37,6 +37,10 @@ std::vector<const Gate *> allBounds() {
 }
 
 double boundError(const Gate &b, double model, double reference) {
+  // A value that is not a number is as far from any other as can be: it
+  // must rank as the worst error, never as 0 (NaN fails every comparison).
+  if (!std::isfinite(model) || !std::isfinite(reference))
+    return INFINITY;
   const double d = std::fabs(model - reference);
   if (b.form != GateForm::Relative)
     return d;

@@ -120,3 +120,52 @@ TEST(LibertyParser, WholeShippedLibrary) {
   EXPECT_GT(lib.groupsOfType("cell").size(), 400u);
   EXPECT_NE(lib.findGroup("cell", "sky130_fd_sc_hd__lpflow_isobufsrckapwr_16"), nullptr);
 }
+
+namespace {
+
+// A library whose groups nest depth deep, the library counted: one group
+// opens on each line.
+std::string nested(int depth) {
+  std::string text = "library(deep) {\n";
+  for (int i = 1; i < depth; ++i)
+    text += "g() {\n";
+  for (int i = 0; i < depth; ++i)
+    text += "}\n";
+  return text;
+}
+
+} // namespace
+
+TEST(LibertyParser, NestingUpToTheLimitParses) {
+  Group g = parseLibertyText(nested(kMaxGroupDepth), "deep.lib");
+  int depth = 1;
+  for (const Group *at = &g; !at->groups.empty(); at = &at->groups.front())
+    ++depth;
+  EXPECT_EQ(depth, kMaxGroupDepth);
+}
+
+TEST(LibertyParser, NestingPastTheLimitIsRefused) {
+  for (int depth : {kMaxGroupDepth + 1, 50000}) {
+    const std::string text = nested(depth);
+    if (depth == 50000) {
+      EXPECT_GT(text.size(), 300000u); // the size of the file that crashed the parser
+    }
+    std::string msg;
+    try {
+      parseLibertyText(text, "deep.lib");
+    } catch (const yaps::UserError &e) {
+      msg = e.what();
+    }
+    EXPECT_NE(msg.find("[ERROR LIB-0115]"), std::string::npos) << msg;
+    // The first group too deep opens on line kMaxGroupDepth + 1.
+    EXPECT_NE(msg.find("deep.lib:" + std::to_string(kMaxGroupDepth + 1) + ":"),
+              std::string::npos) << msg;
+    EXPECT_NE(msg.find("nested deeper than " + std::to_string(kMaxGroupDepth)),
+              std::string::npos) << msg;
+  }
+}
+
+TEST(LibertyParser, TopGroupKnowsItsSource) {
+  EXPECT_EQ(parseLibertyText("library(x) { }", "named.lib").source, "named.lib");
+  EXPECT_EQ(parseLibertyFile(caseFile("small.lib")).source, caseFile("small.lib"));
+}

@@ -199,3 +199,67 @@ TEST(LibertyReader, NumberList) {
   EXPECT_EQ(parseNumberList("0.01, 0.5,1.5 ", "x"), (std::vector<double>{0.01, 0.5, 1.5}));
   EXPECT_THROW(parseNumberList("0.1, x", "x"), yaps::UserError);
 }
+
+// nan, inf and overflows read by strtod are refused wherever a number is.
+TEST(LibertyReader, NonFiniteNumbersAreRefused) {
+  for (const char *bad : {"nan", "inf", "-inf", "1e999", "NaN", "infinity"}) {
+    const std::string b = bad;
+    struct Place {
+      std::string text;
+      std::string where; // what the message names
+      bool cell;
+    };
+    const Place places[] = {
+        {"library(l) {\n nom_voltage : " + b + ";\n}", "line 2: nom_voltage", false},
+        {"library(l) {\n voltage_map(VPWR, " + b + ");\n}", "line 2: voltage_map", false},
+        {"library(l) {\n cell(C) {\n  pin(A) {\n   capacitance : " + b + ";\n  }\n }\n}",
+         "line 4: capacitance", true},
+        {"library(l) {\n cell(C) {\n  pin(Y) {\n   timing() {\n    cell_rise(scalar) {\n"
+         "     values(\"" + b + "\");\n    }\n   }\n  }\n }\n}",
+         "line 6: cell_rise values", true},
+    };
+    for (const Place &p : places) {
+      const Group lib = parseLibertyText(p.text, "n.lib");
+      std::string msg;
+      try {
+        if (p.cell)
+          readCell(lib, "C");
+        else
+          readHeader(lib);
+      } catch (const yaps::UserError &e) {
+        msg = e.what();
+      }
+      EXPECT_NE(msg.find("[ERROR LIB-0116]"), std::string::npos) << bad << ": " << msg;
+      EXPECT_NE(msg.find("n.lib " + p.where), std::string::npos) << msg;
+      EXPECT_NE(msg.find("expected a finite number got '" + b + "'"), std::string::npos)
+          << msg;
+    }
+  }
+  // A number too small for a double is finite: it reads as (nearly) zero.
+  const Group tiny = parseLibertyText("library(l) {\n nom_voltage : 1e-400;\n}", "t");
+  EXPECT_EQ(readHeader(tiny).nomVoltage, 0.0);
+  EXPECT_THROW(parseNumberList("0.1, inf", "x"), yaps::UserError);
+}
+
+TEST(LibertyReader, CellDefinedTwiceIsNamed) {
+  const Group lib = parseLibertyText("library(l) {\n cell(A) { area : 1; }\n"
+                                     " cell(B) { area : 2; }\n"
+                                     " cell(A) { area : 3; }\n}",
+                                     "twice.lib");
+  for (int i = 0; i < 2; ++i) {
+    std::string msg;
+    try {
+      if (i == 0)
+        cellNames(lib);
+      else
+        readCell(lib, "A");
+    } catch (const yaps::UserError &e) {
+      msg = e.what();
+    }
+    EXPECT_NE(msg.find("[ERROR LIB-0120]"), std::string::npos) << msg;
+    EXPECT_NE(msg.find("cell 'A'"), std::string::npos) << msg;
+    EXPECT_NE(msg.find("twice.lib line 2 and line 4"), std::string::npos) << msg;
+  }
+  // The other cell is one of a kind and reads.
+  EXPECT_EQ(readCell(lib, "B").area, 2.0);
+}
