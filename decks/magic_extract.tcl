@@ -1,10 +1,24 @@
+# SPDX-License-Identifier: Apache-2.0
 # Yaps: extract one standard cell's layout into an ngspice subckt with device
-# junction areas/perimeters and parasitic capacitances (Magic, sky130A tech).
-# Run from a scratch folder holding a copy of the cell's .mag file.
+# junction areas/perimeters (ad/as/pd/ps), every node's capacitance and the
+# wiring resistance of every net (Magic, sky130A tech). Run from a scratch
+# folder holding a copy of the cell's .mag file.
+#
+# Resistance: `extract do resistance` then `extresist all` splits each net
+# into a network of its wire and contact resistances; the tolerance (the
+# ratio of a net's resistance to its driver's below which Magic keeps the net
+# whole) is set to 0, so no net of these cells is left lumped. Capacitance:
+# cthresh 0 keeps every coupling and ground capacitance however small.
 load {{mag_file}}
 select top cell
+extract do resistance
 extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 0
+extresist all
 ext2spice lvs
 ext2spice cthresh 0
+ext2spice extresist on
 ext2spice -o {{spice_out}}
 quit -noprompt

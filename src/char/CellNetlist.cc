@@ -16,6 +16,21 @@ namespace yaps::chr {
 
 namespace {
 
+// Magic's resistance extraction (extresist) splits a net into nodes named
+// <net>.t<k> (a device terminal) and <net>.n<k> (a wire node) joined by
+// resistors; the cell's logic (which port feeds which device) is read on
+// the net they belong to. The subckt text keeps the nodes.
+std::string logicalNet(const std::string &node) {
+  const size_t dot = node.rfind('.');
+  if (dot == std::string::npos || dot + 2 > node.size() ||
+      (node[dot + 1] != 't' && node[dot + 1] != 'n'))
+    return node;
+  for (size_t i = dot + 2; i < node.size(); ++i)
+    if (!std::isdigit(static_cast<unsigned char>(node[i])))
+      return node;
+  return dot + 2 < node.size() ? node.substr(0, dot) : node;
+}
+
 // The kit writes w=420000u: a number with an SI suffix, here in metres.
 double spiceNumber(const std::string &text) {
   char *end = nullptr;
@@ -127,10 +142,10 @@ CellNetlist CellNetlist::parse(const std::string &text,
       Device d;
       d.instance = tok[0];
       d.model = tok[5];
-      d.drain = tok[1];
-      d.gate = tok[2];
-      d.source = tok[3];
-      d.bulk = tok[4];
+      d.drain = logicalNet(tok[1]);
+      d.gate = logicalNet(tok[2]);
+      d.source = logicalNet(tok[3]);
+      d.bulk = logicalNet(tok[4]);
       for (size_t i = 6; i < tok.size(); ++i) {
         std::string k = lower(tok[i]);
         // Under the kit's `.option scale=1e-6` a size's SPICE value is in

@@ -6,7 +6,15 @@
 #include "util/Message.hh"
 #include "util/Process.hh"
 
+#include "util/Text.hh"
+
+#include <cctype>
+#include <cstdlib>
 #include <filesystem>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <vector>
 
 namespace yaps::chr {
 
@@ -34,7 +42,76 @@ std::string extractCellLayout(const std::string &cell, const std::string &workDi
                                        " failed (exit " +
                                        std::to_string(r.exitCode) + "):\n" +
                                        r.output.substr(0, 2000));
-  return (dir / out).string();
+  const std::string merged = cell + ".rc.spice";
+  spice::writeTextFileAtomic((dir / merged).string(),
+                             shortSmallResistors(spice::readTextFile((dir / out).string()),
+                                                 kShortedResistorOhms));
+  return (dir / merged).string();
+}
+
+std::string shortSmallResistors(const std::string &text, double ohms) {
+  // Joined lines first ("+" continues a line), then one pass to find the
+  // groups of nodes joined by small resistors, one pass to rename.
+  std::vector<std::string> lines;
+  {
+    std::istringstream in(text);
+    std::string l;
+    while (std::getline(in, l)) {
+      if (!l.empty() && l[0] == '+' && !lines.empty())
+        lines.back() += " " + l.substr(1);
+      else
+        lines.push_back(l);
+    }
+  }
+  std::map<std::string, std::string> parent;
+  std::function<std::string(const std::string &)> root = [&](const std::string &n) {
+    auto it = parent.find(n);
+    if (it == parent.end() || it->second == n)
+      return n;
+    return it->second = root(it->second);
+  };
+  // A node Magic made (net.t3, net.n12) gives way to a named one.
+  auto made = [](const std::string &n) { return n.find('.') != std::string::npos; };
+  std::vector<bool> drop(lines.size(), false);
+  for (size_t i = 0; i < lines.size(); ++i) {
+    std::vector<std::string> t = splitWords(lines[i]);
+    if (t.size() < 4 || (t[0][0] != 'R' && t[0][0] != 'r'))
+      continue;
+    char *end = nullptr;
+    const double r = std::strtod(t[3].c_str(), &end);
+    if (end == t[3].c_str() || !(r < ohms))
+      continue;
+    std::string a = root(t[1]), b = root(t[2]);
+    // Two named nets (two ports tied in the cell) stay apart: each keeps
+    // the current its own supply carries.
+    if (a != b && !made(a) && !made(b))
+      continue;
+    if (a != b) {
+      if (made(a))
+        parent[a] = b;
+      else
+        parent[b] = a;
+    }
+    drop[i] = true;
+  }
+  std::string out;
+  for (size_t i = 0; i < lines.size(); ++i) {
+    if (drop[i])
+      continue;
+    std::vector<std::string> t = splitWords(lines[i]);
+    const char kind = t.empty() ? ' ' : static_cast<char>(std::toupper(t[0][0]));
+    // Terminals: X (a device: d g s b), R and C (two nodes).
+    const size_t nodes = kind == 'X' ? 5 : (kind == 'R' || kind == 'C') ? 3 : 0;
+    if (nodes == 0 || t.size() < nodes) {
+      out += lines[i] + "\n";
+      continue;
+    }
+    std::string l = t[0];
+    for (size_t k = 1; k < t.size(); ++k)
+      l += " " + (k < nodes ? root(t[k]) : t[k]);
+    out += l + "\n";
+  }
+  return out;
 }
 
 } // namespace yaps::chr

@@ -13,4 +13,15 @@ namespace yaps::chr {
 std::string extractCellLayout(const std::string &fullCellName,
                               const std::string &workDir);
 
+// Shorts the resistors below `ohms` of an extracted subckt, joining their
+// nodes (a port's or a net's own name is kept). Magic's resistance
+// extraction writes contact and via resistors down to 0.02 ohm; at a DC
+// operating point a 100 S conductance turns the last bit of a 1.8 V node
+// voltage into 1e-14 A, so a cell's leakage currents (1e-12 A) no longer sum
+// to zero: measured 1.8e-3 of the largest pin current on
+// lpflow_inputiso1n_1, 5e-6 with the resistors below 1 ohm shorted. Below
+// 1 ohm a resistor's time constant with a node's few fF is below 0.01 ps.
+std::string shortSmallResistors(const std::string &spiceText, double ohms);
+constexpr double kShortedResistorOhms = 1.0;
+
 } // namespace yaps::chr

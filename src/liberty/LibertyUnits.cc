@@ -199,7 +199,7 @@ UnitTexts unitTexts(const LibertyUnits &u) {
   return t;
 }
 
-LibertyUnits headerUnits(const LibraryHeader &h) {
+UnitTexts headerUnitTexts(const LibraryHeader &h) {
   UnitTexts t;
   t.time = h.timeUnit;
   t.voltage = h.voltageUnit;
@@ -208,7 +208,11 @@ LibertyUnits headerUnits(const LibraryHeader &h) {
   t.pullingResistance = h.pullingResistanceUnit;
   t.capacitiveLoad = h.capacitiveLoadUnit;
   t.capacitiveLoadName = h.capacitiveLoadUnitName;
-  return unitsFromTexts(t);
+  return t;
+}
+
+LibertyUnits headerUnits(const LibraryHeader &h) {
+  return unitsFromTexts(headerUnitTexts(h));
 }
 
 std::optional<Quantity> tableValueQuantity(const std::string &kind) {

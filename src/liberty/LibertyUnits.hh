@@ -3,7 +3,8 @@
 
 // The units a Liberty header states, read into scales to the units Yaps
 // works in, so that a value read in any unit the Liberty reference allows
-// comes out in ns, pF, V, pJ, nW, mA or kohm.
+// comes out in ns, pF, V, pJ, nW, mA or kohm; and the texts of such units,
+// so that the writer can print in any of them.
 
 #include <optional>
 #include <string>
@@ -86,6 +87,9 @@ std::optional<Quantity> tableValueQuantity(const std::string &kind);
 // The units a library group states; an absent attribute means Yaps's unit.
 // Messages name source (the file, may be empty) and the attribute's line.
 LibertyUnits readUnits(const Group &library, const std::string &source);
+
+// The texts of a header's unit fields, as they are.
+UnitTexts headerUnitTexts(const LibraryHeader &header);
 
 // The units a header's unit fields state (after readHeader, Yaps's own).
 LibertyUnits headerUnits(const LibraryHeader &header);

@@ -129,19 +129,7 @@ constexpr PowerTableSlot powerTableSlots[] = {
 constexpr const char *timingTemplateKind = "lu_table_template";
 constexpr const char *powerTemplateKind = "power_lut_template";
 
-// The unit attributes exactly as the header's unit fields give them.
-UnitTexts headerTexts(const LibraryHeader &h) {
-  UnitTexts t;
-  t.time = h.timeUnit;
-  t.voltage = h.voltageUnit;
-  t.leakagePower = h.leakagePowerUnit;
-  t.current = h.currentUnit;
-  t.pullingResistance = h.pullingResistanceUnit;
-  t.capacitiveLoad = h.capacitiveLoadUnit;
-  t.capacitiveLoadName = h.capacitiveLoadUnitName;
-  return t;
-}
-
+// The unit attributes as a message names them.
 std::string describe(const UnitTexts &t) {
   return "time_unit \"" + t.time + "\", voltage_unit \"" + t.voltage +
          "\", leakage_power_unit \"" + t.leakagePower + "\", current_unit \"" + t.current +
@@ -159,8 +147,8 @@ public:
 
   void write() {
     checkHeaderUnits();
-    // Without a choice the header's own texts are printed, as they always were.
-    texts_ = options_.units ? unitTexts(*options_.units) : headerTexts(header_);
+    // Without a choice Yaps's units print in the header's own spelling.
+    texts_ = options_.units ? unitTexts(*options_.units) : headerUnitTexts(header_);
     checkCells();
     checkTemplateUnits();
     std::string name = options_.libraryName.empty() ? header_.name : options_.libraryName;
@@ -185,7 +173,7 @@ private:
     }
     if (!yaps)
       throw UserError("LIB", 121,
-                      "writeLiberty: the header states " + describe(headerTexts(header_)) +
+                      "writeLiberty: the header states " + describe(headerUnitTexts(header_)) +
                           ", but values in memory are in Yaps's units (" +
                           describe(UnitTexts{}) +
                           "), as readHeader leaves them; keep the header's unit fields at "
@@ -530,7 +518,7 @@ private:
       stringIfSet("related_pg_pin", ip.relatedPgPin);
       stringIfSet("when", ip.when);
       for (const PowerTableSlot &slot : powerTableSlots)
-        writeTable(slot.name, ip.*slot.table, Quantity::Capacitance, powerTemplateKind);
+        writeTable(slot.name, ip.*slot.table, Quantity::Energy, powerTemplateKind);
     }
   }
 

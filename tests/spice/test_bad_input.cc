@@ -3,6 +3,11 @@
 // binary, one cell): a cache that is a file, a cache whose entry was forged
 // with a valid checksum, no ngspice on PATH, and SIGTERM halfway.
 #include "TestEnv.hh"
+#include "char/CharFlow.hh"
+#include "liberty/LibertyParser.hh"
+#include "liberty/LibertyReader.hh"
+#include "liberty/LibertyUnits.hh"
+#include "liberty/LibertyWriter.hh"
 #include "spice/DeckCache.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Process.hh"
@@ -33,6 +38,8 @@ ProcessResult yapsChar(const std::string &cache, const std::string &out,
   return runProcess(argv);
 }
 
+std::string cacheCopyPath(const fs::path &dir);
+
 // A copy of the shared cache: the run reads what earlier tests stored and
 // what it changes stays its own.
 std::string cacheCopy(const fs::path &dir) {
@@ -41,6 +48,11 @@ std::string cacheCopy(const fs::path &dir) {
   if (fs::exists(test::cacheDir()))
     fs::copy(test::cacheDir(), c, fs::copy_options::recursive | fs::copy_options::skip_existing);
   return c.string();
+}
+
+// The copy made once per folder.
+std::string cacheCopyPath(const fs::path &dir) {
+  return fs::exists(dir / "cache") ? (dir / "cache").string() : cacheCopy(dir);
 }
 
 } // namespace
@@ -140,5 +152,48 @@ TEST(BadInputSpice, SigtermLeavesNoScratchAndNoNgspice) {
   ProcessResult ps = runProcess({"pgrep", "-f", (dir / "tmp").string()});
   EXPECT_NE(ps.exitCode, 0) << "processes still running: " << ps.output;
   EXPECT_FALSE(fs::exists(dir / "out" / "lpflow_inputisolatch_1__n+0mV_p+0mV_25C.lib"));
+  fs::remove_all(dir);
+}
+
+// A reference Liberty in other units (ps, fF, mV, pW) is read in its units:
+// the characterisation it guides is the same, byte for byte, as the one
+// guided by the same reference in ns and pF, and the header says ns and pF.
+TEST(BadInputSpice, ReferenceInOtherUnitsGivesTheSameLiberty) {
+  YAPS_REQUIRE_KIT();
+  const fs::path dir = makeTempDir("yaps-units");
+  const liberty::Group kit = liberty::parseLibertyFile(chr::shippedLibertyPath());
+  const liberty::LibraryHeader header = liberty::readHeader(kit);
+  const liberty::Cell cell = liberty::readCell(kit, chr::fullCellName(kCell));
+  auto writeReference = [&](const std::string &name, const liberty::UnitTexts *units) {
+    liberty::WriteOptions wo;
+    wo.temperature = header.nomTemperature;
+    wo.voltage = header.nomVoltage;
+    if (units)
+      wo.units = liberty::unitsFromTexts(*units);
+    std::ofstream out(dir / name);
+    liberty::writeLiberty(out, header, {cell}, wo);
+    return (dir / name).string();
+  };
+  liberty::UnitTexts other;
+  other.time = "1ps";
+  other.capacitiveLoad = 1;
+  other.capacitiveLoadName = "ff";
+  other.voltage = "1mV";
+  other.leakagePower = "1pW";
+  const std::string nsPf = writeReference("ref_ns_pf.lib", nullptr);
+  const std::string psFf = writeReference("ref_ps_ff.lib", &other);
+  EXPECT_NE(spice::readTextFile(psFf).find("time_unit : \"1ps\""), std::string::npos);
+  auto run = [&](const std::string &ref, const std::string &out) {
+    return runProcess({YAPS_BIN, "char", "--cells", kCell, "--jobs", "2", "--cache",
+                       cacheCopyPath(dir), "--reference", ref, "--out", (dir / out).string()});
+  };
+  ProcessResult a = run(nsPf, "a"), b = run(psFf, "b");
+  ASSERT_EQ(a.exitCode, 0) << a.output;
+  ASSERT_EQ(b.exitCode, 0) << b.output;
+  const std::string la = spice::readTextFile((dir / "a" / kLib).string());
+  const std::string lb = spice::readTextFile((dir / "b" / kLib).string());
+  EXPECT_EQ(la, lb);
+  EXPECT_NE(lb.find("time_unit : \"1ns\""), std::string::npos);
+  EXPECT_NE(lb.find("capacitive_load_unit(1, \"pf\")"), std::string::npos);
   fs::remove_all(dir);
 }

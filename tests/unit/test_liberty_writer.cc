@@ -586,15 +586,19 @@ OutputUnits voltageUnit(const std::string &unit, std::vector<std::string> printe
   return {"voltage_" + unit, t, printed};
 }
 
-OutputUnits leakageUnit(const std::string &unit, std::vector<std::string> printed) {
+// cellLeakage and whenA as printed: cell_leakage_power and the first
+// leakage_power value.
+OutputUnits leakageUnit(const std::string &unit, const std::string &cellLeakage,
+                        const std::string &whenA) {
   UnitTexts t;
   t.leakagePower = unit;
-  printed.insert(printed.begin(), "  leakage_power_unit : \"" + unit + "\";\n");
-  return {"leakage_" + unit, t, printed};
+  return {"leakage_" + unit, t,
+          {"  leakage_power_unit : \"" + unit + "\";\n",
+           "    cell_leakage_power : " + cellLeakage + ";\n", "      value : " + whenA + ";\n"}};
 }
 
 // The sample's cell_rise[0][0] (0.0539148 ns) as Yaps prints it.
-const std::string cellRiseNs = "        values(\"0.0539148, 0.0585168, ";
+const std::string cellRiseNs = "values(\"0.0539148, 0.0585168, ";
 
 OutputUnits currentUnit(const std::string &unit) {
   UnitTexts t;
@@ -648,18 +652,18 @@ TEST_P(LibertyWriterUnits, RoundTrip) {
 INSTANTIATE_TEST_SUITE_P(
     LibertyWriterTimeUnit, LibertyWriterUnits,
     ::testing::Values(
-        timeUnit("1ps", {"        values(\"53.9148, 58.5168, ", "default_max_transition : 1500;\n",
-                         "      max_transition : 1490.618;\n",
-                         "    index_1(\"1000, 2000, 3000, 4000, 5000, 6000, 7000\");\n",
-                         "          index_1(\"10, 23.0506, 53.1329, 122.474, 282.311, 650.743, 1500\");\n"}),
-        timeUnit("10ps", {"        values(\"5.39148, 5.85168, ", "default_max_transition : 150;\n",
-                          "      max_transition : 149.0618;\n",
-                          "          index_1(\"1, 2.30506, 5.31329, 12.2474, 28.2311, 65.0743, 150\");\n"}),
-        timeUnit("100ps", {"        values(\"0.539148, 0.585168, ", "default_max_transition : 15;\n",
-                           "      max_transition : 14.90618;\n",
-                           "          index_1(\"0.1, 0.230506, 0.531329, 1.22474, 2.82311, 6.50743, 15\");\n"}),
+        timeUnit("1ps", {"values(\"53.9148, 58.5168, ", "default_max_transition : 1500;\n",
+                         " max_transition : 1490.618;\n",
+                         "index_1(\"1000, 2000, 3000, 4000, 5000, 6000, 7000\");\n",
+                         "index_1(\"10, 23.0506, 53.1329, 122.474, 282.311, 650.743, 1500\");\n"}),
+        timeUnit("10ps", {"values(\"5.39148, 5.85168, ", "default_max_transition : 150;\n",
+                          " max_transition : 149.0618;\n",
+                          "index_1(\"1, 2.30506, 5.31329, 12.2474, 28.2311, 65.0743, 150\");\n"}),
+        timeUnit("100ps", {"values(\"0.539148, 0.585168, ", "default_max_transition : 15;\n",
+                           " max_transition : 14.90618;\n",
+                           "index_1(\"0.1, 0.230506, 0.531329, 1.22474, 2.82311, 6.50743, 15\""}),
         timeUnit("1ns", {cellRiseNs, "default_max_transition : 1.5;\n",
-                         "      max_transition : 1.490618;\n"})),
+                         " max_transition : 1.490618;\n"})),
     outputName);
 
 // Pin A's capacitance (0.001708661667 pF), pin X's max_capacitance
@@ -669,28 +673,28 @@ INSTANTIATE_TEST_SUITE_P(
     LibertyWriterCapacitiveLoadUnit, LibertyWriterUnits,
     ::testing::Values(
         capacitanceUnit("1ff", 1, "ff", "1, \"ff\"",
-                        {"      capacitance : 1.708661667;\n", "      max_capacitance : 281.992;\n",
-                         "          index_2(\"0.5, 1.43719, 4.13104, 11.8742, 34.1309, 98.1054, 281.992\");\n",
-                         "    index_2(\"1000, 2000, 3000, 4000, 5000, 6000, 7000\");\n",
-                         "          values(\"9.733374493, 11.40139506, "}),
+                        {" capacitance : 1.708661667;\n", " max_capacitance : 281.992;\n",
+                         "index_2(\"0.5, 1.43719, 4.13104, 11.8742, 34.1309, 98.1054, 281.992\"",
+                         "index_2(\"1000, 2000, 3000, 4000, 5000, 6000, 7000\");\n",
+                         "values(\"9.733374493, 11.40139506, "}),
         capacitanceUnit("10ff", 10, "ff", "10, \"ff\"",
-                        {"      capacitance : 0.1708661667;\n", "      max_capacitance : 28.1992;\n",
-                         "          index_2(\"0.05, 0.143719, 0.413104, 1.18742, 3.41309, 9.81054, 28.1992\");\n",
-                         "          values(\"0.9733374493, 1.140139506, "}),
+                        {" capacitance : 0.1708661667;\n", " max_capacitance : 28.1992;\n",
+                         "index_2(\"0.05, 0.143719, 0.413104, 1.18742, 3.41309, 9.81054, 28.1992\"",
+                         "values(\"0.9733374493, 1.140139506, "}),
         capacitanceUnit("100ff", 100, "ff", "100, \"ff\"",
-                        {"      capacitance : 0.01708661667;\n", "      max_capacitance : 2.81992;\n",
-                         "          values(\"0.09733374493, 0.1140139506, "}),
+                        {" capacitance : 0.01708661667;\n", " max_capacitance : 2.81992;\n",
+                         "values(\"0.09733374493, 0.1140139506, "}),
         capacitanceUnit("0_5ff", 0.5, "ff", "0.5, \"ff\"",
-                        {"      capacitance : 3.417323334;\n", "      max_capacitance : 563.984;\n",
-                         "          values(\"19.46674899, 22.80279012, "}),
+                        {" capacitance : 3.417323334;\n", " max_capacitance : 563.984;\n",
+                         "values(\"19.46674899, 22.80279012, "}),
         capacitanceUnit("1pf", 1, "pf", "1, \"pf\"",
-                        {"      capacitance : 0.001708661667;\n", "      max_capacitance : 0.281992;\n",
-                         "          values(\"0.009733374493, 0.01140139506, "}),
+                        {" capacitance : 0.001708661667;\n", " max_capacitance : 0.281992;\n",
+                         "values(\"0.009733374493, 0.01140139506, "}),
         // Below 1 pF the unit is printed in fF, from it in pF.
         capacitanceUnit("0_1pf", 0.1, "pf", "100, \"ff\"",
-                        {"      capacitance : 0.01708661667;\n", "      max_capacitance : 2.81992;\n"}),
+                        {" capacitance : 0.01708661667;\n", " max_capacitance : 2.81992;\n"}),
         capacitanceUnit("1000ff", 1000, "ff", "1, \"pf\"",
-                        {"      capacitance : 0.001708661667;\n", "      max_capacitance : 0.281992;\n"})),
+                        {" capacitance : 0.001708661667;\n", " max_capacitance : 0.281992;\n"})),
     outputName);
 
 // nom_voltage, voltage_map and the operating voltage (1.8 V), and
@@ -699,14 +703,14 @@ INSTANTIATE_TEST_SUITE_P(
     LibertyWriterVoltageUnit, LibertyWriterUnits,
     ::testing::Values(
         voltageUnit("1mV", {"  nom_voltage : 1800;\n", "  voltage_map(\"VPWR\", 1800);\n",
-                            "  voltage_map(\"VGND\", 0);\n", "    voltage : 1800;\n",
-                            "          values(\"9733.374493, 11401.39506, "}),
+                            "  voltage_map(\"VGND\", 0);\n", " voltage : 1800;\n",
+                            "values(\"9733.374493, 11401.39506, "}),
         voltageUnit("10mV", {"  nom_voltage : 180;\n", "  voltage_map(\"KAPWR\", 180);\n",
-                             "    voltage : 180;\n", "          values(\"97.33374493, 114.0139506, "}),
+                             " voltage : 180;\n", "values(\"97.33374493, 114.0139506, "}),
         voltageUnit("100mV", {"  nom_voltage : 18;\n", "  voltage_map(\"VPB\", 18);\n",
-                              "    voltage : 18;\n", "          values(\"0.9733374493, 1.140139506, "}),
+                              " voltage : 18;\n", "values(\"0.9733374493, 1.140139506, "}),
         voltageUnit("1V", {"  nom_voltage : 1.8;\n", "  voltage_map(\"VPWR\", 1.8);\n",
-                           "    voltage : 1.8;\n", "          values(\"0.009733374493, 0.01140139506, "})),
+                           " voltage : 1.8;\n", "values(\"0.009733374493, 0.01140139506, "})),
     outputName);
 
 // cell_leakage_power (0.004144667422 nW) and the leakage_power when "A"
@@ -714,19 +718,19 @@ INSTANTIATE_TEST_SUITE_P(
 INSTANTIATE_TEST_SUITE_P(
     LibertyWriterLeakagePowerUnit, LibertyWriterUnits,
     ::testing::Values(
-        leakageUnit("1pW", {"    cell_leakage_power : 4.144667422;\n", "      value : 2.818356486;\n"}),
-        leakageUnit("10pW", {"    cell_leakage_power : 0.4144667422;\n", "      value : 0.2818356486;\n"}),
-        leakageUnit("100pW", {"    cell_leakage_power : 0.04144667422;\n", "      value : 0.02818356486;\n"}),
-        leakageUnit("1nW", {"    cell_leakage_power : 0.004144667422;\n", "      value : 0.002818356486;\n"}),
-        leakageUnit("10nW", {"    cell_leakage_power : 0.0004144667422;\n", "      value : 0.0002818356486;\n"}),
-        leakageUnit("100nW", {"    cell_leakage_power : 4.144667422e-05;\n", "      value : 2.818356486e-05;\n"}),
-        leakageUnit("1uW", {"    cell_leakage_power : 4.144667422e-06;\n", "      value : 2.818356486e-06;\n"}),
-        leakageUnit("10uW", {"    cell_leakage_power : 4.144667422e-07;\n", "      value : 2.818356486e-07;\n"}),
-        leakageUnit("100uW", {"    cell_leakage_power : 4.144667422e-08;\n", "      value : 2.818356486e-08;\n"}),
-        leakageUnit("1mW", {"    cell_leakage_power : 4.144667422e-09;\n", "      value : 2.818356486e-09;\n"}),
-        leakageUnit("10mW", {"    cell_leakage_power : 4.144667422e-10;\n", "      value : 2.818356486e-10;\n"}),
-        leakageUnit("100mW", {"    cell_leakage_power : 4.144667422e-11;\n", "      value : 2.818356486e-11;\n"}),
-        leakageUnit("1W", {"    cell_leakage_power : 4.144667422e-12;\n", "      value : 2.818356486e-12;\n"})),
+        leakageUnit("1pW", "4.144667422", "2.818356486"),
+        leakageUnit("10pW", "0.4144667422", "0.2818356486"),
+        leakageUnit("100pW", "0.04144667422", "0.02818356486"),
+        leakageUnit("1nW", "0.004144667422", "0.002818356486"),
+        leakageUnit("10nW", "0.0004144667422", "0.0002818356486"),
+        leakageUnit("100nW", "4.144667422e-05", "2.818356486e-05"),
+        leakageUnit("1uW", "4.144667422e-06", "2.818356486e-06"),
+        leakageUnit("10uW", "4.144667422e-07", "2.818356486e-07"),
+        leakageUnit("100uW", "4.144667422e-08", "2.818356486e-08"),
+        leakageUnit("1mW", "4.144667422e-09", "2.818356486e-09"),
+        leakageUnit("10mW", "4.144667422e-10", "2.818356486e-10"),
+        leakageUnit("100mW", "4.144667422e-11", "2.818356486e-11"),
+        leakageUnit("1W", "4.144667422e-12", "2.818356486e-12")),
     outputName);
 
 // No value Yaps writes is a current or a resistance: the unit is stated and
@@ -752,9 +756,9 @@ INSTANTIATE_TEST_SUITE_P(
         {"  time_unit : \"1ps\";\n", "  voltage_unit : \"1mV\";\n",
          "  leakage_power_unit : \"1pW\";\n", "  current_unit : \"1uA\";\n",
          "  pulling_resistance_unit : \"1ohm\";\n", "  capacitive_load_unit(1, \"ff\");\n",
-         "        values(\"53.9148, 58.5168, ", "      capacitance : 1.708661667;\n",
-         "  nom_voltage : 1800;\n", "    cell_leakage_power : 4.144667422;\n",
-         "          values(\"9733374.493, 11401395.06, "}}),
+         "values(\"53.9148, 58.5168, ", " capacitance : 1.708661667;\n",
+         "  nom_voltage : 1800;\n", "cell_leakage_power : 4.144667422;\n",
+         "values(\"9733374.493, 11401395.06, "}}),
     outputName);
 
 // Without a choice of units the writer prints Yaps's units, as it always
@@ -906,7 +910,8 @@ TEST(LibertyWriterOutputUnits, TableKindsReadBackInTheirUnits) {
   writeLiberty(out, s.header, {c}, o);
   const Group lib = parseLibertyText(out.str(), "kinds");
   const Cell back = readCell(lib, sampleCell);
-  const Group &timing = *lib.findGroup("cell", sampleCell)->findGroup("pin", "X")->findGroup("timing");
+  const Group *pinX = lib.findGroup("cell", sampleCell)->findGroup("pin", "X");
+  const Group &timing = *pinX->findGroup("timing");
   for (const auto &[kind, scale] : kinds) {
     expectClose(back.pins.at(1).timings.at(0).tables.at(kind), rise, kind);
     // values[0][0] (0.0539148 ns) as printed, in that kind's unit.

@@ -1,0 +1,110 @@
+<!-- SPDX-License-Identifier: Apache-2.0 -->
+# Checks of the cells' layouts
+
+## DRC
+`layout::runCellDrc` (`src/layout/CellDrc.hh`) runs Magic's full rule deck (`drc style drc(full)`, the kit's
+`sky130A.magicrc`) on one cell's layout from `libs.ref/sky130_fd_sc_hd/mag`, or on a given `.mag`, and returns
+Magic's count, each rule that fired with its box count, first box and extent in microns, and the seconds
+Magic took. Magic runs `decks/magic_drc.tcl` in `<workDir>/drc_<cell>/`, which holds copies of the cell and
+the tap, the wrapper, the script and `drc.log`; its search path is that folder only, so the kit is never
+written and a missing copy is never silently replaced by the kit's. A result that is not clean is returned;
+the caller decides. Messages are `LAY-0001`..`LAY-0011`: a missing layout or an unusable run folder is the
+user's (1, 2, 3, 7, 10); a layout with no `FIXED_BBOX`, a tap that does not fit the row, a Magic run that
+fails, stops early or cannot read a cell is ours or Magic's (4, 5, 6, 8, 9, 11).
+
+**Well taps.** The hd cells carry no taps: the kit places `sky130_fd_sc_hd__tapvpwrvgnd_1` in every row. Checked
+alone, every cell breaks the tap rules; `lpflow_clkbufkapwr_2` gives Magic's count 5: nwell.4 (all nwells
+must contain metal-connected N+ taps) on its nwell, LU.3 on its four PMOS and LU.2 on its four NMOS
+diffusions (no tap within 15 um). These are rules of the row, not of the cell, so the cell is checked as the
+kit places it: a wrapper cell puts the cell at its origin and the tap abutting its right edge, bottoms
+aligned, from both files' abutment boxes (`FIXED_BBOX`, the LEF size; a tap of another height or grid is an
+error). The tap's nwell then merges with the cell's, its N+ tap reaches VPWR through li1 and metal1, and its
+P+ tap reaches VGND. The wrapper is flattened before the check so that every rule sees cell and tap as one
+layout; its children carry timestamp 0 so Magic recomputes their bounding boxes (with a matching timestamp it
+trusts the wrapper's box lines and flatten clips the rails and the nwell overhang to them). Every rule that
+still fires is then a fault of the cell.
+
+The KAPWR cells need nothing more. Each of the seven cells has one nwell, spanning the cell, which is the
+VPB pin: the row's tap ties it to VPWR. KAPWR is a metal1 strap that only feeds the PMOS sources, so it needs
+no tap of its own. One tap suffices even for the widest cell, `lpflow_isobufsrckapwr_16` (14.26 um): its
+farthest diffusion lies 14.1 um from the tap's, inside LU.2 and LU.3's 15 um; a wider cell would need a tap
+on each side.
+
+Measured on this machine (Magic 8.3.629, one process at a time), every cell beside its tap:
+
+| cell | count | rules | seconds |
+|---|---|---|---|
+| lpflow_inputiso0p_1 | 0 | none | 1.87 |
+| lpflow_inputiso1n_1 | 0 | none | 2.11 |
+| lpflow_isobufsrc_4 | 0 | none | 2.06 |
+| lpflow_isobufsrckapwr_16 | 0 | none | 2.53 |
+| lpflow_clkbufkapwr_2 | 0 | none | 2.00 |
+| lpflow_clkinvkapwr_8 | 0 | none | 2.06 |
+| lpflow_inputisolatch_1 | 0 | none | 2.11 |
+
+Seven cells take 14.8 s of Magic (16.4 s in a second run beside other builds). The check finds what it should:
+in a copy of `lpflow_clkbufkapwr_2` whose X output li1 bar is 0.16 um wide (li.1 asks 0.17 um), li.1 fires
+alone, on the 0.01 um strip where the width falls short (x 1.725..1.735 um, y 0.825..1.92 um, 4 boxes, Magic's
+count 1); the same bar at 0.17 um is clean (`tests/cases/layout/README.md`). The tests are
+`tests/spice/test_layout_drc.cc` (label spice).
+
+## LVS
+
+`layout/CellLvs` (`runCellLvs`) checks that a cell's layout is the circuit its schematic says, and
+`tests/spice/test_layout_lvs.cc` runs it on the seven lpflow cells.
+
+**What is compared.** Magic extracts the kit's `libs.ref/sky130_fd_sc_hd/mag/<cell>.mag` (a copy, in
+`<work>/lvs_<cell>/`) with `decks/magic_extract_lvs.tcl`: `extract all`, `ext2spice lvs`, `ext2spice`:
+devices and connectivity, no parasitic capacitance or resistance. Netgen
+(`netgen -batch lvs "<cell>.spice <cell>" "<cell>.schematic.spice <cell>" sky130A_setup.tcl netgen_lvs.out`,
+an argument vector) compares it with the cell's `.subckt` under the kit's setup
+(`libs.tech/netgen/sky130A_setup.tcl`): devices by class, connectivity, pins by name, and W and L of
+matched devices (1 % tolerance) after merging parallel fingers; the setup ignores ad/as/pd/ps, sa/sb/sd,
+area, perim, topography and mult. Yaps reads the report back (`parseNetgenReport`): the verdict, the
+device and net counts of both sides, and the first differences as Netgen prints them (counts, net and
+device fragments, property errors with both values, pin table rows). Netgen pairs pins by name, so Yaps
+also compares the order of the two `.subckt` lines (an instance line connects by position).
+`LvsResult::match()` holds when Netgen says "Circuits match" without property errors and the orders
+agree; a mismatch is a result, not an error. A cell without a layout (`LAY-0020`), a kit without the
+Magic or Netgen setup (`LAY-0021`) and a netlist without the cell's `.subckt` (`LAY-0022`) are the
+user's; a failed Magic run (`LAY-0023`, `LAY-0024`: no `.subckt` in its output) or Netgen run
+(`LAY-0025`; Netgen exits 0 when its Tcl fails, so a missing report is the failure; `LAY-0026`: a
+report without a final result) is an internal error naming the cell and the step.
+
+**Which netlist.** The kit's CDL, `libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl`. It is the
+designers' schematic: named devices (`MMIP0`), named nets (`Ab`), fingers as `m=2`. The kit's
+`spice/sky130_fd_sc_hd.spice` is itself an extraction of the layout (devices `X0`..., nets `a_27_47#`),
+so comparing the layout with it would compare the layout with a copy of itself. The CDL writes MOSFET
+cards with short model names (`MMIP0 Ab A KAPWR VPB pfet_01v8_hvt`), which Netgen reads as its own
+four-pin transistor and cannot pair with Magic's calls of the kit's device subcircuits; Yaps writes the
+cell's `.subckt` for Netgen with each such card as a call of the kit's device (`XMMIP0 ...
+sky130_fd_pr__pfet_01v8_hvt`), every value kept. Netgen drops a call's leading X, so the layout's `X0`
+is `0` in its report and the CDL's `MMIP0` stays `MMIP0`. `LvsOptions::schematicNetlist` takes another
+file in either form.
+
+**Planted cases** (`tests/cases/layout/`, the `.subckt` of lpflow_clkbufkapwr_2 from the CDL):
+
+| Fixture | Change | Netgen | Yaps |
+|---|---|---|---|
+| `lvs_clkbufkapwr_2_kit.spice` | none | Circuits match uniquely | match |
+| `lvs_clkbufkapwr_2_long_l.spice` | `MMIP0` l=0.15 -> 0.30 | Circuits match uniquely; property error `sky130_fd_pr__pfet_01v8_hvt:0 vs. sky130_fd_pr__pfet_01v8_hvt:MMIP0: l circuit1: 0.15 circuit2: 0.3 (delta=66.7%, cutoff=1%)` | mismatch: property l of MMIP0, 0.15 vs 0.3 |
+| `lvs_clkbufkapwr_2_pins_swapped.spice` | A and X trade places in the `.SUBCKT` line | Circuits match uniquely (pins by name) | mismatch: pin 1 is A in the layout, X in the schematic; pin 7 X against A |
+| `lvs_clkbufkapwr_2_pins_rewired.spice` | the devices' A and X connections exchanged | Top level cell failed pin matching; pin table `A \| X **Mismatch**`, `X \| A **Mismatch**` | mismatch: pins A against X and X against A |
+
+The unmodified copy matches and holds the kit's `.subckt` card for card, and each planted file differs
+from it in the cards named (1, 1, 4), so each failure is its change.
+
+**Result** (Magic 8.3.629, Netgen 1.5.321, 2 cores; seconds of one run, wall time):
+
+| Cell | Transistors (layout = CDL with m = kit SPICE) | Devices / nets compared | Netgen | Magic s | Netgen s |
+|---|---|---|---|---|---|
+| lpflow_inputiso0p_1 | 8 | 8 / 10 | Circuits match uniquely | 0.85 | 0.10 |
+| lpflow_inputiso1n_1 | 8 | 8 / 10 | Circuits match uniquely | 0.77 | 0.09 |
+| lpflow_isobufsrc_4 | 18 | 6 / 9 | Circuits match uniquely | 0.80 | 0.08 |
+| lpflow_isobufsrckapwr_16 | 58 | 10 / 12 | Circuits match uniquely | 0.82 | 0.11 |
+| lpflow_clkbufkapwr_2 | 6 | 4 / 7 | Circuits match uniquely | 0.79 | 0.05 |
+| lpflow_clkinvkapwr_8 | 20 | 2 / 6 | Circuits match uniquely | 0.78 | 0.07 |
+| lpflow_inputisolatch_1 | 16 | 16 / 15 | Circuits match uniquely | 0.99 | 0.12 |
+
+All seven match, with the pins in the CDL's order. The six LVS tests take about 10 s; Magic's start
+(Tcl and the sky130A tech file) is most of each cell's second.
