@@ -73,6 +73,12 @@ void addRunner(CLI::App *cmd, CommonArgs &a) {
                   "the decks' .option line (default method=gear)");
   cmd->add_option("--netlist", a.netlists,
                   "cell=SPICE file: take that cell's subckt from the file");
+  cmd->add_option("--layout", a.layouts,
+                  "cell=.mag file: with --netlist-source extracted, check, extract and "
+                  "characterise this layout instead of the kit's");
+  cmd->add_option("--lvs-netlist", a.schematics,
+                  "cell=netlist file: with --netlist-source extracted, hold the layout to "
+                  "this .subckt in LVS instead of the kit's CDL");
 }
 
 // A transient step in seconds, as the decks print it.
@@ -106,17 +112,26 @@ chr::FlowOptions flowOptions(const CommonArgs &a) {
     fo.charOptions.options = a.spiceOptions;
   }
   fo.netlistSource = a.netlistSource;
-  for (const auto &n : a.netlists) {
-    size_t eq = n.find('=');
-    if (eq == std::string::npos || eq == 0 || eq + 1 == n.size())
-      throw UserError("CLI", 11, "--netlist '" + n +
-                                     "': expected CELL=FILE, for example "
-                                     "lpflow_isobufsrc_4=tests/cases/x.spice");
-    std::string cell = chr::shortCellName(n.substr(0, eq));
-    if (!std::filesystem::exists(n.substr(eq + 1)))
-      throw UserError("CLI", 12, "--netlist '" + n + "': file not found");
-    fo.netlists[cell] = n.substr(eq + 1);
-  }
+  auto cellFiles = [](const std::vector<std::string> &items, const std::string &option,
+                      std::map<std::string, std::string> &into) {
+    for (const auto &n : items) {
+      size_t eq = n.find('=');
+      if (eq == std::string::npos || eq == 0 || eq + 1 == n.size())
+        throw UserError("CLI", 11, option + " '" + n +
+                                       "': expected CELL=FILE, for example "
+                                       "lpflow_isobufsrc_4=tests/cases/x.spice");
+      std::string cell = chr::shortCellName(n.substr(0, eq));
+      if (!std::filesystem::is_regular_file(n.substr(eq + 1)))
+        throw UserError("CLI", 12, option + " '" + n + "': file not found");
+      into[cell] = n.substr(eq + 1);
+    }
+  };
+  cellFiles(a.netlists, "--netlist", fo.netlists);
+  cellFiles(a.layouts, "--layout", fo.layouts);
+  cellFiles(a.schematics, "--lvs-netlist", fo.schematics);
+  if ((!fo.layouts.empty() || !fo.schematics.empty()) && a.netlistSource != "extracted")
+    throw UserError("CLI", 18, "--layout and --lvs-netlist belong to --netlist-source "
+                               "extracted (the layout path)");
   if (!a.noCache) {
     if (!a.cache.empty())
       fo.runner.cacheDir = a.cache;

@@ -20,6 +20,8 @@ struct CommonArgs {
   std::string reference;
   std::string report;
   std::vector<std::string> netlists; // cell=file
+  std::vector<std::string> layouts;  // cell=file.mag (extracted path)
+  std::vector<std::string> schematics; // cell=file (extracted path's LVS)
   std::string netlistSource = "plain";
   std::string tstep; // empty: the characteriser's default
   double stepsPerEdge = 0; // 0: the characteriser's default

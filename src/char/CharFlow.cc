@@ -3,11 +3,14 @@
 
 #include "char/CellLayout.hh"
 #include "char/LayoutExtractor.hh"
+#include "layout/CellDrc.hh"
+#include "layout/CellLvs.hh"
 #include "liberty/LibertyCheck.hh"
 #include "liberty/LibertyParser.hh"
 #include "liberty/LibertyReader.hh"
 #include "liberty/LibertyWriter.hh"
 #include "spice/DeckTemplate.hh"
+#include "util/Cleanup.hh"
 #include "util/Message.hh"
 #include "util/NumberText.hh"
 #include "util/TempDir.hh"
@@ -120,8 +123,63 @@ FlowPlan planFlow(const std::vector<std::string> &cells,
 
 CellNetlist loadFlowNetlist(const std::string &shortName,
                             const FlowOptions &options) {
-  return CellNetlist::load(flowNetlistPath(shortName, options),
-                           fullCellName(shortName));
+  const std::string path = flowNetlistPath(shortName, options);
+  CellNetlist net = CellNetlist::load(path, fullCellName(shortName));
+  // The layout path's run folder (DRC, LVS, extraction) goes once its
+  // netlist is read, unless the decks and logs are kept.
+  if (options.netlistSource == "extracted" && !options.netlists.count(shortName) &&
+      !options.runner.keepFiles) {
+    const std::filesystem::path run = std::filesystem::path(path).parent_path().parent_path();
+    std::error_code ec;
+    std::filesystem::remove_all(run, ec);
+    untrackScratch(run.string());
+  } else if (options.netlistSource == "extracted" && !options.netlists.count(shortName)) {
+    info("LAY", 43, "cell " + shortName + ": the layout path's files are kept in " +
+                        std::filesystem::path(path).parent_path().parent_path().string());
+  }
+  return net;
+}
+
+std::string extractedNetlist(const std::string &shortName, const FlowOptions &options,
+                             const std::string &workDir) {
+  const std::string cell = fullCellName(shortName);
+  auto given = [](const std::map<std::string, std::string> &m, const std::string &k) {
+    auto it = m.find(k);
+    return it == m.end() ? std::string() : it->second;
+  };
+  layout::DrcOptions dro;
+  dro.magFile = given(options.layouts, shortName);
+  const layout::DrcResult drc = layout::runCellDrc(cell, workDir, dro);
+  if (!drc.clean()) {
+    const layout::DrcRule &r = drc.rules.front();
+    char box[160];
+    std::snprintf(box, sizeof box, "(%g, %g)-(%g, %g) um", r.first.x1, r.first.y1, r.first.x2,
+                  r.first.y2);
+    throw UserError("LAY", 40, "cell " + shortName + ": DRC of " + drc.layoutFile + " finds " +
+                                   std::to_string(drc.total) + " faults; first: " + r.why +
+                                   " at " + box + " (" + std::to_string(r.count) +
+                                   " boxes); the layout is not characterised");
+  }
+  layout::LvsOptions lvo;
+  lvo.schematicNetlist = given(options.schematics, shortName);
+  lvo.magFile = dro.magFile;
+  const layout::LvsResult lvs = layout::runCellLvs(cell, workDir, lvo);
+  if (!lvs.match()) {
+    std::string first = lvs.verdict;
+    if (!lvs.differences.empty()) {
+      const layout::LvsDifference &d = lvs.differences.front();
+      first = std::string(layout::lvsDifferenceKindName(d.kind)) + " layout '" + d.layout +
+              "' schematic '" + d.schematic + "'";
+      if (!d.property.empty())
+        first += ", " + d.property + " " + d.layoutValue + " against " + d.schematicValue;
+    }
+    throw UserError("LAY", 41, "cell " + shortName + ": LVS against " + lvs.schematicSource +
+                                   " fails; first difference: " + first +
+                                   "; the layout is not characterised");
+  }
+  info("LAY", 42, "cell " + shortName + ": DRC clean beside " + drc.tapCell + ", LVS match (" +
+                      std::to_string(lvs.layoutTransistors) + " transistors); extracting R and C");
+  return extractCellLayout(cell, workDir, dro.magFile);
 }
 
 std::string flowNetlistPath(const std::string &shortName,
@@ -131,8 +189,7 @@ std::string flowNetlistPath(const std::string &shortName,
   if (it != options.netlists.end())
     spiceFile = it->second;
   else if (options.netlistSource == "extracted")
-    spiceFile = extractCellLayout(fullCellName(shortName),
-                                  makeTempDir("yaps-extract", options.workDir));
+    spiceFile = extractedNetlist(shortName, options, makeTempDir("yaps-extract", options.workDir));
   else if (options.netlistSource == "plain")
     spiceFile = spice::cellSpicePath();
   else

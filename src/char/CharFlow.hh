@@ -30,6 +30,10 @@ struct FlowOptions {
   // layout (adds junction areas and wiring capacitance).
   std::string netlistSource = "plain";
   std::string workDir; // scratch for extraction; empty: the temp dir
+  // The extracted path's inputs in place of the kit's (short cell -> file):
+  // a layout (.mag) to check, extract and characterise, and a schematic
+  // netlist to hold it to in LVS.
+  std::map<std::string, std::string> layouts, schematics;
 };
 
 struct CellResult {
@@ -47,6 +51,15 @@ struct FlowResult {
 
 FlowResult characterise(const std::vector<std::string> &cells,
                         const FlowOptions &options);
+
+// The extracted path of one cell, each step a check that stops the run:
+// DRC of the layout beside its tap cell (Magic), LVS against the kit's CDL
+// (Magic and Netgen), then extraction with every net's resistance and
+// capacitance (Magic). Returns the extracted SPICE file in workDir; a DRC
+// fault or an LVS difference is a UserError naming the step, the cell and
+// the first fault (docs/layout.md).
+std::string extractedNetlist(const std::string &shortName, const FlowOptions &options,
+                             const std::string &workDir);
 
 // The two halves of characterise(): the decks of every cell, and the cells
 // built from the decks' results (indexed like FlowPlan::jobs).

@@ -20,18 +20,21 @@ namespace yaps::chr {
 
 namespace fs = std::filesystem;
 
-std::string extractCellLayout(const std::string &cell, const std::string &workDir) {
+std::string extractCellLayout(const std::string &cell, const std::string &workDir,
+                              const std::string &magFile) {
   const std::string kit = spice::pdkRoot();
-  fs::path mag = fs::path(kit) / "libs.ref/sky130_fd_sc_hd/mag" / (cell + ".mag");
+  fs::path mag = magFile.empty() ? fs::path(kit) / "libs.ref/sky130_fd_sc_hd/mag" / (cell + ".mag")
+                                 : fs::path(magFile);
   fs::path rc = fs::path(kit) / "libs.tech/magic/sky130A.magicrc";
   if (!fs::exists(mag))
     throw UserError("CHR", 30, "no layout for " + cell + " at " + mag.string());
   fs::path dir = fs::path(workDir) / ("extract_" + cell);
   fs::create_directories(dir);
-  fs::copy_file(mag, dir / mag.filename(), fs::copy_options::overwrite_existing);
+  // Under the cell's own name: Magic names the extracted subckt after the file.
+  fs::copy_file(mag, dir / (cell + ".mag"), fs::copy_options::overwrite_existing);
   std::string out = cell + ".spice";
   std::string script = spice::DeckTemplate::load("magic_extract.tcl")
-                           .fill({{"mag_file", mag.filename().string()},
+                           .fill({{"mag_file", cell + ".mag"},
                                   {"spice_out", out}});
   spice::writeTextFileAtomic((dir / "extract.tcl").string(), script);
   ProcessResult r = runProcess({"magic", "-dnull", "-noconsole", "-rcfile",

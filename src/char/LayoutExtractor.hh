@@ -11,7 +11,7 @@ namespace yaps::chr {
 // the plain netlist lacks. Works on a copy in a scratch folder so the kit is
 // never written; returns the path of the extracted SPICE file in `workDir`.
 std::string extractCellLayout(const std::string &fullCellName,
-                              const std::string &workDir);
+                              const std::string &workDir, const std::string &magFile = "");
 
 // Shorts the resistors below `ohms` of an extracted subckt, joining their
 // nodes (a port's or a net's own name is kept). Magic's resistance

@@ -368,7 +368,9 @@ LvsResult runCellLvs(const std::string &cell, const std::string &workDir,
                      const LvsOptions &options) {
   using Clock = std::chrono::steady_clock;
   const fs::path kit = spice::pdkRoot();
-  const fs::path mag = kit / "libs.ref/sky130_fd_sc_hd/mag" / (cell + ".mag");
+  const fs::path mag = options.magFile.empty()
+                           ? kit / "libs.ref/sky130_fd_sc_hd/mag" / (cell + ".mag")
+                           : fs::path(options.magFile);
   const fs::path rc = kit / "libs.tech/magic/sky130A.magicrc";
   const fs::path setup = kit / "libs.tech/netgen/sky130A_setup.tcl";
   if (!fs::exists(mag))
@@ -407,9 +409,10 @@ LvsResult runCellLvs(const std::string &cell, const std::string &workDir,
   const std::string layoutName = cell + ".spice";
   const fs::path layout = dir / layoutName;
   fs::remove(layout);
-  fs::copy_file(mag, dir / mag.filename(), fs::copy_options::overwrite_existing);
+  // Under the cell's own name: Magic names the extracted subckt after the file.
+  fs::copy_file(mag, dir / (cell + ".mag"), fs::copy_options::overwrite_existing);
   const std::string script = spice::DeckTemplate::load("magic_extract_lvs.tcl")
-                                 .fill({{"mag_file", mag.filename().string()},
+                                 .fill({{"mag_file", cell + ".mag"},
                                         {"spice_out", layoutName}});
   spice::writeTextFileAtomic((dir / "extract_lvs.tcl").string(), script);
   auto t0 = Clock::now();

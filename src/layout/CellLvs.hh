@@ -16,6 +16,8 @@ struct LvsOptions {
   // A netlist holding the cell's .subckt (the kit's CDL dialect or SPICE),
   // compared instead of the kit's CDL; empty for the kit's.
   std::string schematicNetlist;
+  // A layout (.mag) compared in place of the kit's layout of the cell.
+  std::string magFile;
   // How many differences of each kind the result keeps.
   size_t maxDifferences = 8;
 };

@@ -108,3 +108,28 @@ from it in the cards named (1, 1, 4), so each failure is its change.
 
 All seven match, with the pins in the CDL's order. The six LVS tests take about 10 s; Magic's start
 (Tcl and the sky130A tech file) is most of each cell's second.
+
+## Extraction with R and C
+`chr::extractCellLayout` (`decks/magic_extract.tcl`) extracts the cell with Magic's resistance extraction:
+`extract do resistance`, `extract all`, `ext2sim`, then `extresist tolerance 0` and `extresist all`, so every
+net, supplies included, becomes a network of its wire, contact and via resistors (the tolerance prunes no net
+of these cells: 0.1, 1, 10 and 100 give the same 584 resistors on `lpflow_isobufsrckapwr_16`);
+`ext2spice lvs`, `ext2spice cthresh 0` (every capacitance, however small) and `ext2spice extresist on` write it
+with each device's junction areas and perimeters (ad/as/pd/ps) from the layout. Node names are Magic's:
+`<net>.t<k>` a device terminal, `<net>.n<k>` a wire node; the characteriser reads a device's connections on
+the net they belong to (`CellNetlist`), the decks simulate the nodes.
+
+Resistors below 1 ohm are shorted (`chr::shortSmallResistors`, threshold `kShortedResistorOhms`): Magic writes
+contacts down to 0.02 ohm, and at a DC operating point a 100 S conductance turns the last bit of a 1.8 V node
+voltage into 1e-14 A, so a cell's leakage currents no longer summed to zero (measured on
+`lpflow_inputiso1n_1`: 1.8e-3 of the largest pin current, past the 1e-3 of gate run.current_balance; 5e-6
+with them shorted). Below 1 ohm a resistor's time constant with a node's few fF is under 0.01 ps. Two named
+nets (ports tied inside a cell) are never joined, so each supply keeps its own current.
+
+## The chain (`--netlist-source extracted`)
+`chr::extractedNetlist` runs, per cell and in a run folder of its own (removed once the netlist is read, kept
+with `--keep`): DRC beside the tap (a fault: `LAY-0040`, naming the cell, the count, the first rule and its
+box), LVS against the kit's CDL (a difference: `LAY-0041`, naming the cell and the first difference), then the
+R and C extraction, which the characteriser simulates. Nothing in the kit is written. `--layout CELL=FILE.mag`
+and `--lvs-netlist CELL=FILE` put a layout or a schematic of one's own through the same chain (the planted
+cases of `tests/cases/layout` are run this way by `tests/spice/test_layout_chain.cc`).
