@@ -57,6 +57,10 @@ void addRunner(CLI::App *cmd, CommonArgs &a) {
                   "plain (the kit's SPICE netlist) or extracted (Magic on the "
                   "kit's layout)")
       ->check(CLI::IsMember({"plain", "extracted"}));
+  cmd->add_option("--parasitics", a.parasitics,
+                  "extracted path: rc (default: every net's wire and contact resistance and "
+                  "its capacitance) or c (capacitance only)")
+      ->check(CLI::IsMember({"rc", "c"}));
   cmd->add_option("--tstep", a.tstep,
                   "the largest transient step, s (default 5e-12); each point's "
                   "step is also at most its fastest edge / --steps-per-edge");
@@ -112,6 +116,7 @@ chr::FlowOptions flowOptions(const CommonArgs &a) {
     fo.charOptions.options = a.spiceOptions;
   }
   fo.netlistSource = a.netlistSource;
+  fo.parasitics = a.parasitics;
   auto cellFiles = [](const std::vector<std::string> &items, const std::string &option,
                       std::map<std::string, std::string> &into) {
     for (const auto &n : items) {
@@ -342,6 +347,7 @@ int runVerify(CLI::App &cmd, const CommonArgs &a) {
   o.runner = fo.runner;
   o.netlists = fo.netlists;
   o.netlistSource = fo.netlistSource;
+  o.parasitics = fo.parasitics;
   if (cmd.count("--entries"))
     o.entries = cmd.get_option("--entries")->as<int>();
   if (cmd.count("--seed"))

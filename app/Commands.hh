@@ -23,6 +23,7 @@ struct CommonArgs {
   std::vector<std::string> layouts;  // cell=file.mag (extracted path)
   std::vector<std::string> schematics; // cell=file (extracted path's LVS)
   std::string netlistSource = "plain";
+  std::string parasitics = "rc";
   std::string tstep; // empty: the characteriser's default
   double stepsPerEdge = 0; // 0: the characteriser's default
   int bisections = 0;      // 0: the characteriser's default

@@ -9,16 +9,22 @@
 # ratio of a net's resistance to its driver's below which Magic keeps the net
 # whole) is set to 0, so no net of these cells is left lumped. Capacitance:
 # cthresh 0 keeps every coupling and ground capacitance however small.
+#
+# yaps_r is "on" (the default: R and C) or "off" (`--parasitics c`:
+# capacitance only, every net one node).
 load {{mag_file}}
 select top cell
-extract do resistance
+set yaps_r {{resistance}}
+if {$yaps_r == "on"} { extract do resistance }
 extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 0
-extresist all
+if {$yaps_r == "on"} {
+  ext2sim labels on
+  ext2sim
+  extresist tolerance 0
+  extresist all
+}
 ext2spice lvs
 ext2spice cthresh 0
-ext2spice extresist on
+if {$yaps_r == "on"} { ext2spice extresist on }
 ext2spice -o {{spice_out}}
 quit -noprompt

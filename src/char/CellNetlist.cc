@@ -146,6 +146,8 @@ CellNetlist CellNetlist::parse(const std::string &text,
       d.gate = logicalNet(tok[2]);
       d.source = logicalNet(tok[3]);
       d.bulk = logicalNet(tok[4]);
+      for (int k = 1; k <= 4; ++k)
+        net.nodes_[logicalNet(tok[k])].insert(tok[k]);
       for (size_t i = 6; i < tok.size(); ++i) {
         std::string k = lower(tok[i]);
         // Under the kit's `.option scale=1e-6` a size's SPICE value is in
@@ -165,6 +167,13 @@ CellNetlist CellNetlist::parse(const std::string &text,
                     "cell '" + cellName + "' in " + sourceName +
                         " has no nfet/pfet devices");
   return net;
+}
+
+std::vector<std::string> CellNetlist::nodesOf(const std::string &net) const {
+  auto it = nodes_.find(net);
+  if (it == nodes_.end())
+    return {net};
+  return {it->second.begin(), it->second.end()};
 }
 
 bool CellNetlist::hasPort(const std::string &port) const {

@@ -4,6 +4,7 @@
 #include "sens/Condition.hh"
 
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -55,6 +56,10 @@ public:
   const std::vector<Device> &devices() const { return devices_; }
   const std::string &subcktText() const { return text_; }
   bool hasPort(const std::string &port) const;
+  // The subckt's own nodes of a net: the net itself in a plain netlist; in
+  // a resistance extraction every node Magic split it into (net.t3,
+  // net.n12), which is what a .nodeset must name.
+  std::vector<std::string> nodesOf(const std::string &net) const;
   // True when some device's drain or source sits on `net`.
   bool feedsDevice(const std::string &net) const;
   // The input of the static inverter that drives `net`: the one gate of the
@@ -79,6 +84,7 @@ private:
   std::string name_;
   std::vector<std::string> ports_;
   std::vector<Device> devices_;
+  std::map<std::string, std::set<std::string>> nodes_; // net -> its subckt nodes
   std::string text_;
 };
 

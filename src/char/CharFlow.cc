@@ -178,8 +178,11 @@ std::string extractedNetlist(const std::string &shortName, const FlowOptions &op
                                    "; the layout is not characterised");
   }
   info("LAY", 42, "cell " + shortName + ": DRC clean beside " + drc.tapCell + ", LVS match (" +
-                      std::to_string(lvs.layoutTransistors) + " transistors); extracting R and C");
-  return extractCellLayout(cell, workDir, dro.magFile);
+                      std::to_string(lvs.layoutTransistors) + " transistors); extracting " +
+                      (options.parasitics == "c" ? "C" : "R and C"));
+  if (options.parasitics != "rc" && options.parasitics != "c")
+    throw UserError("CLI", 19, "--parasitics '" + options.parasitics + "': expected rc or c");
+  return extractCellLayout(cell, workDir, dro.magFile, options.parasitics == "rc");
 }
 
 std::string flowNetlistPath(const std::string &shortName,

@@ -34,6 +34,9 @@ struct FlowOptions {
   // a layout (.mag) to check, extract and characterise, and a schematic
   // netlist to hold it to in LVS.
   std::map<std::string, std::string> layouts, schematics;
+  // The extracted path's parasitics: "rc" (every net's resistance and
+  // capacitance) or "c" (capacitance only).
+  std::string parasitics = "rc";
 };
 
 struct CellResult {

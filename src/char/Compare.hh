@@ -17,7 +17,7 @@ namespace yaps::chr {
 // measured integration noise: the largest |default − tight| energy difference
 // over all seven cells at the nominal point, the char defaults (largest step
 // 5 ps and the per-edge rule) against a largest step of 1 ps with reltol 1e-4
-// (`yaps validate --noise-study --tstep 5e-12`, 2026-12-16, after issue 14's
+// (`yaps validate --noise-study --tstep 5e-12`, 2026-12-16, after the per-edge step
 // rule: lpflow_clkinvkapwr_8 Y/A rise_power[2,6], 2.36356 vs 2.36406 pJ;
 // 0.97 fJ at a fixed 5 ps before; docs/transient.md).
 constexpr double kEnergyFloorPj = 4.94e-4;

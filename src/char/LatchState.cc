@@ -55,9 +55,14 @@ std::string latchNodesets(const liberty::Cell &reference,
     }
   }
   std::string line = ".nodeset";
-  for (const auto &[net, high] : value)
-    line += " v(" + std::string(net == out ? "" : "xdut.") + lower(net) + ")=" +
-            spiceNumber(high ? vdd : 0);
+  for (const auto &[net, high] : value) {
+    if (net == out) {
+      line += " v(" + lower(net) + ")=" + spiceNumber(high ? vdd : 0);
+      continue;
+    }
+    for (const std::string &node : netlist.nodesOf(net))
+      line += " v(xdut." + lower(node) + ")=" + spiceNumber(high ? vdd : 0);
+  }
   return line;
 }
 

@@ -21,7 +21,7 @@ namespace yaps::chr {
 namespace fs = std::filesystem;
 
 std::string extractCellLayout(const std::string &cell, const std::string &workDir,
-                              const std::string &magFile) {
+                              const std::string &magFile, bool resistance) {
   const std::string kit = spice::pdkRoot();
   fs::path mag = magFile.empty() ? fs::path(kit) / "libs.ref/sky130_fd_sc_hd/mag" / (cell + ".mag")
                                  : fs::path(magFile);
@@ -35,6 +35,7 @@ std::string extractCellLayout(const std::string &cell, const std::string &workDi
   std::string out = cell + ".spice";
   std::string script = spice::DeckTemplate::load("magic_extract.tcl")
                            .fill({{"mag_file", cell + ".mag"},
+                                  {"resistance", resistance ? "on" : "off"},
                                   {"spice_out", out}});
   spice::writeTextFileAtomic((dir / "extract.tcl").string(), script);
   ProcessResult r = runProcess({"magic", "-dnull", "-noconsole", "-rcfile",

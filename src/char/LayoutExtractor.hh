@@ -10,8 +10,11 @@ namespace yaps::chr {
 // junction areas and perimeters (ad/as/pd/ps) and wiring capacitances, which
 // the plain netlist lacks. Works on a copy in a scratch folder so the kit is
 // never written; returns the path of the extracted SPICE file in `workDir`.
+// `resistance`: every net's wire and contact resistance (extresist), or
+// capacitance only (each net one node).
 std::string extractCellLayout(const std::string &fullCellName,
-                              const std::string &workDir, const std::string &magFile = "");
+                              const std::string &workDir, const std::string &magFile = "",
+                              bool resistance = true);
 
 // Shorts the resistors below `ohms` of an extracted subckt, joining their
 // nodes (a port's or a net's own name is kept). Magic's resistance

@@ -548,7 +548,7 @@ std::string formatVthReport(const VthCheckResult &r, const VthCheckOptions &o) {
   out << " V. Method: `docs/vth_check.md`.\n\n";
 
   out << "## Acceptance\n\n"
-      << "Issue 3: worst |extracted − requested| ≤ " << bound
+      << "Threshold proof: worst |extracted − requested| ≤ " << bound
       << " mV by the constant-current method (I_D = "
       << num(o.currentPerSquare * 1e9) << " nA · W/L) at |V_DS| = " << num(lowVds)
       << " V. The bound is not widened.\n\n"

@@ -129,7 +129,7 @@ struct VthCheckResult {
   double worstCcLowMv(const std::string &model) const;
   // Worst |BSIM4 vth shift − applied delvto| over every |V_DS|.
   double worstModelMv(const std::string &model) const;
-  // The acceptance criterion of issue 3: constant current, low |V_DS|.
+  // The specification's threshold proof: constant current, low |V_DS|.
   bool pass(const VthCheckOptions &options) const;
   // The proof that the delvto lines reach the device: BSIM4's own vth moves
   // by the applied delvto to within the bound for every kind.

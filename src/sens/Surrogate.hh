@@ -52,7 +52,7 @@ struct SurrogateOptions {
   // --noise-study`, docs/sensitivity.md): largest |default - tight|
   // difference of one run of all seven cells at the nominal point, the
   // default (largest step 2 ps, the per-edge rule, 18 bisections) against a
-  // largest step of 1 ps with reltol 1e-4 (2026-12-16, after issue 14's
+  // largest step of 1 ps with reltol 1e-4 (2026-12-16, after the per-edge step rule's
   // transient rule; the latch's tight run completes now that a run stopped
   // short is re-run). Leakage is a DC operating point: its floor is the
   // op's own spread between the two runs' tolerances. The figures are the

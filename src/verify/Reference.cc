@@ -1491,8 +1491,9 @@ VerifyResult verifyModel(const VerifyModel &model, const VerifyOptions &options)
     if (it != options.netlists.end())
       file = it->second;
     else if (options.netlistSource == "extracted")
-      file = chr::extractCellLayout(cell.name, makeTempDir("yaps-verify-extract",
-                                                           options.workDir));
+      file = chr::extractCellLayout(cell.name,
+                                    makeTempDir("yaps-verify-extract", options.workDir), "",
+                                    options.parasitics == "rc");
     else if (options.netlistSource == "plain")
       file = spice::cellSpicePath();
     else

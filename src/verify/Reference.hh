@@ -47,6 +47,7 @@ struct VerifyOptions {
   // short cell -> SPICE file (a planted fault's netlist, or Magic's).
   std::map<std::string, std::string> netlists;
   std::string netlistSource = "plain"; // plain | extracted
+  std::string parasitics = "rc";       // extracted: rc | c (the characterisation's)
   std::string workDir;
   // The transient tolerances of every reference deck.
   std::string options = "method=gear reltol=1e-6 trtol=1";

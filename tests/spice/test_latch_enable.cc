@@ -1,5 +1,5 @@
 // SPDX-License-Identifier: Apache-2.0
-// lpflow_inputisolatch_1's enable (issue 14, finding 3), on ngspice runs: the
+// lpflow_inputisolatch_1's enable on ngspice runs: the
 // SLEEP_B internal_power groups (toggles that do not move Q, per `when`) and
 // min_pulse_width are written, and each agrees with a deck written here,
 // apart from the planner: the closing and opening edges' supply energy with

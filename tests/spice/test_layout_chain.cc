@@ -7,14 +7,18 @@
 #include "TestEnv.hh"
 #include "char/CharFlow.hh"
 #include "char/Compare.hh"
+#include "spice/DeckTemplate.hh"
 #include "liberty/LibertyParser.hh"
 #include "liberty/LibertyReader.hh"
+#include "char/ModelFile.hh"
 #include "util/Gates.hh"
+#include "verify/Reference.hh"
 #include "util/Process.hh"
 
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <iostream>
 
 using namespace yaps;
 namespace fs = std::filesystem;
@@ -115,4 +119,57 @@ TEST(LayoutChain, TenPercentGateFailsOneCellJustPastAndPassesJustInside) {
   EXPECT_TRUE(inside.pass);
   for (const auto &c : inside.cells)
     EXPECT_TRUE(c.pass) << c.cell << " " << c.timingMedian;
+}
+
+// CI's sample of the chain (the full study of all seven cells is
+// reports/vs_shipped_extracted.md): two cells, one of them a KAPWR cell,
+// from their layouts through DRC, LVS and R and C extraction to Liberty,
+// each within the 10% timing and 35% power medians against the kit's tables;
+// then the independent reference plays one extracted Liberty back against
+// the same extracted netlist.
+TEST(LayoutChain, TwoCellsFromTheirLayoutsWithinTheGates) {
+  YAPS_REQUIRE_KIT();
+  const std::vector<std::string> cells{"lpflow_clkbufkapwr_2", "lpflow_clkinvkapwr_8"};
+  chr::FlowOptions fo;
+  fo.netlistSource = "extracted";
+  fo.runner.cacheDir = test::cacheDir();
+  fo.runner.progress = false;
+  const fs::path dir = makeTempDir("yaps-chain-two");
+  // The netlist the chain gives is the layout's: resistors of every net and
+  // the junction areas of every device.
+  const std::string rc = chr::extractedNetlist(cells[0], fo, dir.string());
+  const std::string text = spice::readTextFile(rc);
+  size_t resistors = 0;
+  for (size_t at = text.find("\nR"); at != std::string::npos; at = text.find("\nR", at + 1))
+    ++resistors;
+  EXPECT_GT(resistors, 20u);
+  EXPECT_NE(text.find(" ad="), std::string::npos);
+
+  const chr::FlowResult r = chr::characterise(cells, fo);
+  const chr::CompareSummary s = chr::compareWithShipped(r, true);
+  std::cout << chr::formatCompareSummary(s);
+  ASSERT_EQ(s.cells.size(), 2u);
+  for (const auto &c : s.cells) {
+    EXPECT_LE(c.timingMedian, gate("extracted.timing_median").limit) << c.cell;
+    EXPECT_LE(c.powerMedian, gate("shipped.power_median").limit) << c.cell;
+    EXPECT_GT(c.timingMedian, 0.0) << c.cell; // the layout's numbers, not the kit's
+  }
+  EXPECT_TRUE(s.pass);
+
+  const auto &first = r.cells.front();
+  const std::string lib = (dir / chr::libertyFileName(first.shortName, fo.charOptions.condition)).string();
+  chr::writeCellLibrary(lib, r.header, first.cell, first.shortName, fo.charOptions.condition,
+                        fo.charOptions.delvto.definition(), "characterised");
+  verify::VerifyOptions vo;
+  vo.runner = fo.runner;
+  vo.netlistSource = "extracted";
+  vo.entries = 0; // corners and centre of every table
+  const verify::VerifyResult v = verify::verifyFile(lib, vo);
+  std::cout << verify::formatVerify({v}, false);
+  // Every entry type of the file is played back: timing, energies, leakage, capacitance.
+  for (const char *type : {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                           "rise_power", "fall_power", "leakage_power", "capacitance"})
+    EXPECT_FALSE(v.find(type).empty()) << type;
+  EXPECT_TRUE(v.pass());
+  fs::remove_all(dir);
 }

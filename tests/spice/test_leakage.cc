@@ -1,5 +1,5 @@
 // SPDX-License-Identifier: Apache-2.0
-// Leakage per state (issue 14, finding 1), on ngspice runs: Yaps's leakage
+// Leakage per state, on ngspice runs: Yaps's leakage
 // decks (one DC operating point per state) against decks written here, apart
 // from the planner: an operating point with every pin's current printed, and
 // for a latch's hold states a 1 ms transient into the state.

@@ -1,5 +1,5 @@
 // SPDX-License-Identifier: Apache-2.0
-// Per-cell values are measured, not copied (issue 14, finding 5): Yaps reads
+// Per-cell values are measured, not copied: Yaps reads
 // only the structure of the reference Liberty (pins, functions, which arcs,
 // grids, `when` states). A reference whose values are all wrong (area,
 // timing_sense, capacitances, limits, every table and leakage) must give

@@ -1,6 +1,6 @@
 // SPDX-License-Identifier: Apache-2.0
 // The reduced ring-oscillator study (label spice): the four injected sets of
-// issue 6 recovered through ngspice runs of decks/ring.sp, and two model chips.
+// the specification recovered through ngspice runs of decks/ring.sp, and two model chips.
 // Reduced to fit CI: the first supply point of the pfet- and nfet-limited
 // configurations (kapwr_low, vpwr_low), two decks with the study's own window
 // (20 cycles after 2 settling cycles, 400 steps per period: with the earlier 1

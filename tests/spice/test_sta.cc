@@ -244,7 +244,7 @@ TEST_F(StaProof, ChainDelayAgreesWithNgspice) {
   EXPECT_TRUE(gatePasses(gate("path.delay"), eFall));
 }
 
-// The sensitivity model played back on a whole timed path (issue 5, item 5):
+// The sensitivity model played back on a whole timed path:
 // Liberty predicted by the surrogate at a held-out point, read by OpenSTA,
 // against a direct ngspice run of the chain's transistor netlist at that
 // point (the same delvto on every instance, the same temperature). Anchors

@@ -1,5 +1,5 @@
 // SPDX-License-Identifier: Apache-2.0
-// The transient step (issue 14, finding 2), on ngspice runs: the smallest-slew
+// The transient step, on ngspice runs: the smallest-slew
 // row of lpflow_clkinvkapwr_8 (10 ps input slew, output edges of 8-14 ps at
 // the small loads) against a deck written here, apart from the planner, that
 // runs every point at a fixed 0.25 ps step. Yaps's default controls (the step

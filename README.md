@@ -48,8 +48,16 @@ build/yaps gates                                                         # every
   or `$YAPS_CACHE`; keyed by SHA-256 of deck text + ngspice version), `--no-cache`, `--keep` (keep decks and
   ngspice logs); `--netlist CELL=FILE` takes a cell's subckt from another SPICE file (planted faults);
   `--netlist-source plain|extracted` (default `plain`, the kit's SPICE netlist with junction areas estimated from W
-  by the sky130 diffusion rules, since the netlist gives none (src/char/CellNetlist.hh); `extracted` runs Magic on
-  the kit's layout for junction areas and wiring capacitance, see reports/vs_shipped_extracted.md).
+  by the sky130 diffusion rules, since the netlist gives none (src/char/CellNetlist.hh); `extracted` runs the
+  layout path as a chain of checks: Magic DRC of the kit's layout beside its tap cell, Netgen LVS against the
+  kit's CDL, then Magic's extraction of every net's resistance and capacitance and every junction, and stops with
+  `LAY-0040`/`LAY-0041` naming the cell and the first fault; `--parasitics c` extracts capacitance only;
+  `--layout CELL=FILE.mag` and `--lvs-netlist CELL=FILE` put one's own layout or schematic through it;
+  docs/layout.md, reports/vs_shipped_extracted.md).
+- Bad input (docs/input.md): every number typed is read as a finite number in range, every option error exits 2
+  with a `CLI-00NN` id, Liberty units are read and converted, `--out`, `--report` and the cache are checked
+  before the first deck, SIGINT/SIGTERM remove the scratch and stop ngspice, a run whose decks are all cached
+  needs no ngspice, and no Liberty is written that fails the structural check (liberty/LibertyCheck.hh).
 - Transient controls (docs/transient.md): each table point's largest step is the fastest edge's full ramp / 20
   (`--steps-per-edge`; the input's ramp and, on arcs, the output's as measured: a point whose own output edge
   asks for a finer step is re-run at it), between 0.1 ps and `--tstep` (default 5 ps). Hidden-power decks take

@@ -133,3 +133,28 @@ box), LVS against the kit's CDL (a difference: `LAY-0041`, naming the cell and t
 R and C extraction, which the characteriser simulates. Nothing in the kit is written. `--layout CELL=FILE.mag`
 and `--lvs-netlist CELL=FILE` put a layout or a schematic of one's own through the same chain (the planted
 cases of `tests/cases/layout` are run this way by `tests/spice/test_layout_chain.cc`).
+
+## Against the shipped tables
+`yaps compare --cells all --netlist-source extracted` (2026-12-17, reports/vs_shipped_extracted.md, the R and C
+extraction) and the same with `--parasitics c` and with the plain netlist (reports/vs_shipped.md), medians per
+cell against the kit's tt_025C_1v80 tables; the gate is 10% timing with extracted netlists, 35% power:
+
+| cell | timing plain | timing C | timing R and C | power R and C | leakage (all three) |
+|---|---|---|---|---|---|
+| lpflow_inputiso0p_1 | 10.9% | 5.4% | 9.1% | 3.4% | 29.2% |
+| lpflow_inputiso1n_1 | 5.6% | 12.4% | **14.3%** | 1.8% | 114.6% |
+| lpflow_isobufsrc_4 | 6.4% | 6.9% | **10.8%** | 5.1% | 120.5% |
+| lpflow_isobufsrckapwr_16 | 22.6% | 16.4% | 5.5% | 2.4% | 193.2% |
+| lpflow_clkbufkapwr_2 | 5.9% | 2.8% | 8.2% | 1.4% | 20.3% |
+| lpflow_clkinvkapwr_8 | 9.3% | 7.8% | 7.1% | 7.2% | 166.7% |
+| lpflow_inputisolatch_1 | 11.1% | 4.9% | 8.6% | 3.8% | 49.3% |
+
+The layout's resistance slows every cell; that moves six of them away from the shipped tables and
+`lpflow_isobufsrckapwr_16` (16.4% with C only, ours faster) towards them. Two cells stay above 10% with R and C
+(UNMET.md). `lpflow_inputiso1n_1` is slow at its
+drive-limited entries with every netlist: `cell_rise[0,6]` (fastest input, largest load) is 1.299 ns with the
+plain netlist, 1.340 with C and 1.417 with R and C against the table's 1.096, so the output pull-up the kit's
+netlist and models give is some 18% weaker than the one its tables were made with; parasitics only add to it.
+The leakage medians of the three netlists agree within 0.1% of a cell's median: the layout's junction areas
+do not explain the leakage rows of UNMET.md. Not yet
+measured: the input waveform (a driver cell's edge instead of the linear ramp) on the two cells above 10%.

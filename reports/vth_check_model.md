@@ -4,7 +4,7 @@ Every number below comes from our own ngspice runs (** ngspice-45 : Circuit leve
 
 ## Acceptance
 
-Issue 3: worst |extracted − requested| ≤ 1 mV by the constant-current method (I_D = 100 nA · W/L) at |V_DS| = 0.05 V. The bound is not widened.
+Threshold proof: worst |extracted − requested| ≤ 1 mV by the constant-current method (I_D = 100 nA · W/L) at |V_DS| = 0.05 V. The bound is not widened.
 
 | kind | sizes | cc, low V_DS (mV) | cc verdict | cc, high V_DS | max g_m | delvto − request | BSIM4 vth − delvto | path verdict |
 |---|---|---|---|---|---|---|---|---|
