@@ -50,27 +50,6 @@ std::vector<std::string> ownVariables(const Group &g) {
   return vars;
 }
 
-// What the tables of a timing group hold, by group name; tables outside this
-// list are kept as written while the library is in Yaps's units.
-std::optional<Quantity> timingTableQuantity(const std::string &kind) {
-  static const std::map<std::string, Quantity> known{
-      {"cell_rise", Quantity::Time},          {"cell_fall", Quantity::Time},
-      {"rise_transition", Quantity::Time},    {"fall_transition", Quantity::Time},
-      {"rise_constraint", Quantity::Time},    {"fall_constraint", Quantity::Time},
-      {"rise_propagation", Quantity::Time},   {"fall_propagation", Quantity::Time},
-      {"retaining_rise", Quantity::Time},     {"retaining_fall", Quantity::Time},
-      {"retain_rise_slew", Quantity::Time},   {"retain_fall_slew", Quantity::Time},
-      {"cell_degradation", Quantity::Time},
-      {"receiver_capacitance1_rise", Quantity::Capacitance},
-      {"receiver_capacitance1_fall", Quantity::Capacitance},
-      {"receiver_capacitance2_rise", Quantity::Capacitance},
-      {"receiver_capacitance2_fall", Quantity::Capacitance}};
-  auto it = known.find(kind);
-  if (it == known.end())
-    return std::nullopt;
-  return it->second;
-}
-
 // Reads from one library group, bringing every value from the units its
 // header states into Yaps's (LibertyUnits.hh).
 class Reader {
@@ -179,7 +158,7 @@ public:
     for (const Group &sub : g.groups) {
       if (!sub.findAttribute("values"))
         continue;
-      std::optional<Quantity> q = timingTableQuantity(sub.type);
+      std::optional<Quantity> q = tableValueQuantity(sub.type);
       if (!q && !units_.canonical())
         throw UserError("LIB", 119, at(sub.line) + ": table '" + sub.type +
                                         "' holds values of no unit Yaps knows, so they "

@@ -149,8 +149,15 @@ TEST(BadInputSpice, SigtermLeavesNoScratchAndNoNgspice) {
   for (const auto &e : fs::directory_iterator(dir / "tmp"))
     left.push_back(e.path().filename().string());
   EXPECT_TRUE(left.empty()) << left.size() << " scratch entries left, e.g. " << left.front();
-  ProcessResult ps = runProcess({"pgrep", "-f", (dir / "tmp").string()});
-  EXPECT_NE(ps.exitCode, 0) << "processes still running: " << ps.output;
+  // No process still runs in a folder of the run's TMPDIR (/proc/<pid>/cwd).
+  std::vector<std::string> running;
+  for (const auto &e : fs::directory_iterator("/proc")) {
+    std::error_code ec;
+    const fs::path cwd = fs::read_symlink(e.path() / "cwd", ec);
+    if (!ec && cwd.string().rfind((dir / "tmp").string(), 0) == 0)
+      running.push_back(e.path().filename().string());
+  }
+  EXPECT_TRUE(running.empty()) << running.size() << " processes still run in the scratch";
   EXPECT_FALSE(fs::exists(dir / "out" / "lpflow_inputisolatch_1__n+0mV_p+0mV_25C.lib"));
   fs::remove_all(dir);
 }
