@@ -5,9 +5,11 @@
 # folder holding a copy of the cell's .mag file.
 #
 # Resistance: `extract do resistance` then `extresist all` splits each net
-# into a network of its wire and contact resistances; the tolerance (the
-# ratio of a net's resistance to its driver's below which Magic keeps the net
-# whole) is set to 0, so no net of these cells is left lumped. Capacitance:
+# into a network of its wire and contact resistances (the wiring's only: the
+# run folder's tech copy zeroes the diffusions, their contacts and the
+# wells, chr::wiringResistanceTech). The tolerance (the ratio of a net's
+# resistance to its driver's below which Magic keeps a net whole) is 1;
+# 0.1, 1, 10 and 100 give the same networks on these cells. Capacitance:
 # cthresh 0 keeps every coupling and ground capacitance however small.
 #
 # yaps_r is "on" (the default: R and C) or "off" (`--parasitics c`:
@@ -20,7 +22,7 @@ extract all
 if {$yaps_r == "on"} {
   ext2sim labels on
   ext2sim
-  extresist tolerance 0
+  extresist tolerance 1
   extresist all
 }
 ext2spice lvs

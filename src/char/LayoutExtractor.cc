@@ -30,6 +30,22 @@ std::string extractCellLayout(const std::string &cell, const std::string &workDi
     throw UserError("CHR", 30, "no layout for " + cell + " at " + mag.string());
   fs::path dir = fs::path(workDir) / ("extract_" + cell);
   fs::create_directories(dir);
+  if (resistance) {
+    // The kit's tech and rc, copied into the run folder with the wiring's
+    // resistance only (wiringResistanceTech); the kit is never written.
+    const fs::path tech = fs::path(kit) / "libs.tech/magic/sky130A.tech";
+    spice::writeTextFileAtomic((dir / "sky130A_wiring.tech").string(),
+                               wiringResistanceTech(spice::readTextFile(tech.string())));
+    std::string rcText = spice::readTextFile(rc.string());
+    const std::string load = "tech load $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech";
+    const size_t at = rcText.find(load);
+    if (at == std::string::npos)
+      throw InternalError("CHR", 32, rc.string() + " does not load the tech as '" + load +
+                                         "': the wiring-only tech cannot be put in its place");
+    rcText.replace(at, load.size(), "tech load " + (dir / "sky130A_wiring.tech").string());
+    spice::writeTextFileAtomic((dir / "sky130A_wiring.magicrc").string(), rcText);
+    rc = dir / "sky130A_wiring.magicrc";
+  }
   // Under the cell's own name: Magic names the extracted subckt after the file.
   fs::copy_file(mag, dir / (cell + ".mag"), fs::copy_options::overwrite_existing);
   std::string out = cell + ".spice";
@@ -51,6 +67,44 @@ std::string extractCellLayout(const std::string &cell, const std::string &workDi
                              shortSmallResistors(spice::readTextFile((dir / out).string()),
                                                  kShortedResistorOhms));
   return (dir / merged).string();
+}
+
+std::string wiringResistanceTech(const std::string &tech) {
+  std::istringstream in(tech);
+  std::string line, out;
+  // The typical corner's block: from "variants (),(orig),(si)" to the next
+  // "variants" line.
+  int block = 0;
+  size_t changed = 0;
+  while (std::getline(in, line)) {
+    std::vector<std::string> w = splitWords(line);
+    if (!w.empty() && w[0] == "variants")
+      block = (block == 0 && line.find("(),(orig),(si)") != std::string::npos) ? 1
+              : block == 1                                               ? 2
+                                                                         : block;
+    if (block == 1 && w.size() >= 3 && (w[0] == "resist" || w[0] == "contact")) {
+      const std::string &types = w[1];
+      const bool wellOrDiff =
+          w[0] == "resist" && (types.find("well") != std::string::npos ||
+                               ((types.find("diff") != std::string::npos ||
+                                 types.find("sd") != std::string::npos) &&
+                                types.find("res") == std::string::npos));
+      bool diffContact = false;
+      for (const char *c : {"ndc", "pdc", "nsc", "psc", "ndic", "pdic"})
+        diffContact = diffContact || (w[0] == "contact" && types.find(c) != std::string::npos);
+      if (wellOrDiff || diffContact) {
+        line = " " + w[0] + " " + types + " 0";
+        for (size_t k = 3; k < w.size(); ++k)
+          line += " " + w[k];
+        ++changed;
+      }
+    }
+    out += line + "\n";
+  }
+  if (changed == 0)
+    throw InternalError("CHR", 33, "the kit's Magic tech has no typical-corner resistances "
+                                   "for diffusion, its contacts and the wells");
+  return out;
 }
 
 std::string shortSmallResistors(const std::string &text, double ohms) {

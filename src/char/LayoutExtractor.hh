@@ -16,6 +16,16 @@ std::string extractCellLayout(const std::string &fullCellName,
                               const std::string &workDir, const std::string &magFile = "",
                               bool resistance = true);
 
+// The kit's Magic tech with the resistance of the diffusions, their contacts
+// and the wells set to zero in its typical corner, the wiring's (poly and
+// its contact, li1, mcon, the metals and vias) kept. The device models carry
+// their own source/drain series resistance (rdsw = 532 ohm um on
+// pfet_01v8_hvt, fitted to devices with their contacts): the layout's
+// diffusion (120 / 197 ohm per square) and diffusion contacts (185 / 585 ohm
+// each) would count it twice; a well's resistance lies between a device and
+// the row's taps, outside the cell.
+std::string wiringResistanceTech(const std::string &kitTech);
+
 // Shorts the resistors below `ohms` of an extracted subckt, joining their
 // nodes (a port's or a net's own name is kept). Magic's resistance
 // extraction writes contact and via resistors down to 0.02 ohm; at a DC

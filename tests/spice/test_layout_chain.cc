@@ -19,6 +19,7 @@
 
 #include <filesystem>
 #include <iostream>
+#include <sstream>
 
 using namespace yaps;
 namespace fs = std::filesystem;
@@ -139,10 +140,20 @@ TEST(LayoutChain, TwoCellsFromTheirLayoutsWithinTheGates) {
   // the junction areas of every device.
   const std::string rc = chr::extractedNetlist(cells[0], fo, dir.string());
   const std::string text = spice::readTextFile(rc);
-  size_t resistors = 0;
-  for (size_t at = text.find("\nR"); at != std::string::npos; at = text.find("\nR", at + 1))
-    ++resistors;
-  EXPECT_GT(resistors, 20u);
+  // The wiring's resistors: the input's poly and the output's li1 have
+  // theirs; the wells have none (chr::wiringResistanceTech).
+  size_t onInput = 0, onOutput = 0, onWells = 0;
+  std::istringstream lines(text);
+  for (std::string l; std::getline(lines, l);) {
+    if (l.empty() || l[0] != 'R')
+      continue;
+    onInput += l.find(" A.") != std::string::npos || l.find(" A ") != std::string::npos;
+    onOutput += l.find(" X.") != std::string::npos || l.find(" X ") != std::string::npos;
+    onWells += l.find("VPB") != std::string::npos || l.find("VNB") != std::string::npos;
+  }
+  EXPECT_GT(onInput, 0u) << rc;
+  EXPECT_GT(onOutput, 0u) << rc;
+  EXPECT_EQ(onWells, 0u) << rc;
   EXPECT_NE(text.find(" ad="), std::string::npos);
 
   const chr::FlowResult r = chr::characterise(cells, fo);

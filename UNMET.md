@@ -12,8 +12,7 @@ measurement that meets its bound, written where the row says.
 | leakage median against the shipped tables, lpflow_isobufsrckapwr_16 | 35% (no bound yet; the power bound) | 193.3% | reports/vs_shipped.md, 2026-12-16 |
 | leakage median against the shipped tables, lpflow_clkinvkapwr_8 | 35% (no bound yet; the power bound) | 166.7% | reports/vs_shipped.md, 2026-12-16 |
 | leakage median against the shipped tables, lpflow_inputisolatch_1 | 35% (no bound yet; the power bound) | 49.3% | reports/vs_shipped.md, 2026-12-16 |
-| timing median against the shipped tables with extracted netlists (R and C), lpflow_inputiso1n_1 | 10% (gate extracted.timing_median) | 14.3% (C only 12.4%, plain 5.6%) | reports/vs_shipped_extracted.md, docs/layout.md, 2026-12-17 |
-| timing median against the shipped tables with extracted netlists (R and C), lpflow_isobufsrc_4 | 10% (gate extracted.timing_median) | 10.8% (C only 6.9%, plain 6.4%) | reports/vs_shipped_extracted.md, docs/layout.md, 2026-12-17 |
+| timing median against the shipped tables with extracted netlists (the wiring's R and C), lpflow_isobufsrckapwr_16 | 10% (gate extracted.timing_median) | 14.1% (C only 16.4%, plain 22.6%) | reports/vs_shipped_extracted.md, docs/layout.md, 2026-12-17 |
 | yaps char against the naive way (one ngspice per point, `.lib FILE tt`), all seven cells | 10x (gate bench.naive_ratio) | 7.8x (11.0x before the edge-following step made each point dearer) | reports/bench.md, 2026-12-16 |
 | SPEF and SDF files written, and read by OpenSTA with no error or warning (the specification's CI) | every file written read clean | not built: Yaps writes no SPEF or SDF yet (its timed paths are a chain without wires) | - |
 | the surrogate's base set, in characterisations of the same cells at default controls | 4 (gate bench.base_set_cost) | 27.4 wall / 29.1 CPU (lpflow_clkbufkapwr_2, lpflow_isobufsrckapwr_16, lpflow_inputiso1n_1 from nothing, 6 jobs); all seven cells: 36.8 runs' worth in table points | reports/bench_surrogate.md, reports/validate.md, 2026-12-17 |
@@ -22,9 +21,9 @@ measurement that meets its bound, written where the row says.
 Why (docs/leakage.md, docs/sensitivity.md): the leakage now counts the nwell (VPB) current, which is mostly the reverse current of
 the pFET drain junctions; the plain netlists give no junction areas, so Yaps estimates them from W. The layout's
 junction areas were measured since: the extracted path's leakage medians equal the plain path's within 0.1%
-(docs/layout.md), so they are not the cause. The layout's resistance slows every cell; two stay above the 10%
-timing median with R and C; lpflow_inputiso1n_1 is 18% slow at its drive-limited entries with every netlist
-(docs/layout.md). The input waveform (a driver cell's edge) is the next measurement for those two rows. The naive ratio falls as a point's own simulation
+(docs/layout.md), so they are not the cause. With the wiring's resistance six of seven cells are within the 10%
+timing median; lpflow_isobufsrckapwr_16's output is some 20% stronger than its tables at the drive-limited
+entries (docs/layout.md). The input waveform (a driver cell's edge) is the next measurement for that row. The naive ratio falls as a point's own simulation
 grows against the fixed model load it saves; cheaper points (shorter settling windows at small loads) would
 raise it. The base set's cost: sub-grids of the tables, coarse steps for the differences and designs of 23 and
 31 whole runs were each measured and each missed 5% on the entries near zero (lpflow_clkinvkapwr_8's slow-input

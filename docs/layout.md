@@ -111,9 +111,13 @@ All seven match, with the pins in the CDL's order. The six LVS tests take about 
 
 ## Extraction with R and C
 `chr::extractCellLayout` (`decks/magic_extract.tcl`) extracts the cell with Magic's resistance extraction:
-`extract do resistance`, `extract all`, `ext2sim`, then `extresist tolerance 0` and `extresist all`, so every
+`extract do resistance`, `extract all`, `ext2sim`, then `extresist tolerance 1` and `extresist all`, so every
 net, supplies included, becomes a network of its wire, contact and via resistors (the tolerance prunes no net
-of these cells: 0.1, 1, 10 and 100 give the same 584 resistors on `lpflow_isobufsrckapwr_16`);
+of these cells: 0.1, 1, 10 and 100 give the same networks). Magic reads a copy of the kit's tech in the run
+folder (`chr::wiringResistanceTech`) whose typical corner gives the diffusions, their contacts and the wells no
+resistance: the device models carry their own source/drain resistance (rdsw), fitted to devices with their
+contacts, and a well's resistance lies between a device and the row's taps, outside the cell; poly and its
+contact, li1, mcon, the metals and the vias keep theirs;
 `ext2spice lvs`, `ext2spice cthresh 0` (every capacitance, however small) and `ext2spice extresist on` write it
 with each device's junction areas and perimeters (ad/as/pd/ps) from the layout. Node names are Magic's:
 `<net>.t<k>` a device terminal, `<net>.n<k>` a wire node; the characteriser reads a device's connections on
@@ -135,26 +139,28 @@ and `--lvs-netlist CELL=FILE` put a layout or a schematic of one's own through t
 cases of `tests/cases/layout` are run this way by `tests/spice/test_layout_chain.cc`).
 
 ## Against the shipped tables
-`yaps compare --cells all --netlist-source extracted` (2026-12-17, reports/vs_shipped_extracted.md, the R and C
-extraction) and the same with `--parasitics c` and with the plain netlist (reports/vs_shipped.md), medians per
-cell against the kit's tt_025C_1v80 tables; the gate is 10% timing with extracted netlists, 35% power:
+`yaps compare --cells all --netlist-source extracted` (2026-12-17, reports/vs_shipped_extracted.md: the wiring's
+R and C), the same with every layer's resistance (the kit's tech as it is: diffusions, their contacts and the
+wells too; measured before `wiringResistanceTech`), with `--parasitics c`, and with the plain netlist
+(reports/vs_shipped.md); medians per cell against the kit's tt_025C_1v80 tables. The gate is 10% timing with
+extracted netlists, 35% power:
 
-| cell | timing plain | timing C | timing R and C | power R and C | leakage (all three) |
-|---|---|---|---|---|---|
-| lpflow_inputiso0p_1 | 10.9% | 5.4% | 9.1% | 3.4% | 29.2% |
-| lpflow_inputiso1n_1 | 5.6% | 12.4% | **14.3%** | 1.8% | 114.6% |
-| lpflow_isobufsrc_4 | 6.4% | 6.9% | **10.8%** | 5.1% | 120.5% |
-| lpflow_isobufsrckapwr_16 | 22.6% | 16.4% | 5.5% | 2.4% | 193.2% |
-| lpflow_clkbufkapwr_2 | 5.9% | 2.8% | 8.2% | 1.4% | 20.3% |
-| lpflow_clkinvkapwr_8 | 9.3% | 7.8% | 7.1% | 7.2% | 166.7% |
-| lpflow_inputisolatch_1 | 11.1% | 4.9% | 8.6% | 3.8% | 49.3% |
+| cell | timing plain | timing C | timing R (all layers) and C | **timing R (wiring) and C** | power | leakage (all) |
+|---|---|---|---|---|---|---|
+| lpflow_inputiso0p_1 | 10.9% | 5.4% | 9.1% | **5.0%** | 3.0% | 29.2% |
+| lpflow_inputiso1n_1 | 5.6% | 12.4% | 14.3% | **8.3%** | 1.9% | 114.6% |
+| lpflow_isobufsrc_4 | 6.4% | 6.9% | 10.8% | **4.8%** | 5.1% | 120.5% |
+| lpflow_isobufsrckapwr_16 | 22.6% | 16.4% | 5.5% | **14.1%** | 2.3% | 193.2% |
+| lpflow_clkbufkapwr_2 | 5.9% | 2.8% | 8.2% | **2.9%** | 1.5% | 20.3% |
+| lpflow_clkinvkapwr_8 | 9.3% | 7.8% | 7.1% | **6.0%** | 7.0% | 166.7% |
+| lpflow_inputisolatch_1 | 11.1% | 4.9% | 8.6% | **3.2%** | 3.6% | 49.3% |
 
-The layout's resistance slows every cell; that moves six of them away from the shipped tables and
-`lpflow_isobufsrckapwr_16` (16.4% with C only, ours faster) towards them. Two cells stay above 10% with R and C
-(UNMET.md). `lpflow_inputiso1n_1` is slow at its
-drive-limited entries with every netlist: `cell_rise[0,6]` (fastest input, largest load) is 1.299 ns with the
-plain netlist, 1.340 with C and 1.417 with R and C against the table's 1.096, so the output pull-up the kit's
-netlist and models give is some 18% weaker than the one its tables were made with; parasitics only add to it.
-The leakage medians of the three netlists agree within 0.1% of a cell's median: the layout's junction areas
-do not explain the leakage rows of UNMET.md. Not yet
-measured: the input waveform (a driver cell's edge instead of the linear ramp) on the two cells above 10%.
+With every layer's resistance, six cells moved away from the tables: the device models already carry their
+source/drain series resistance (rdsw 532 ohm um on pfet_01v8_hvt), so the diffusion and its contacts counted
+it twice. With the wiring's resistance only, six of seven cells are within 10%. `lpflow_isobufsrckapwr_16` is
+faster than its tables at its drive-limited entries with every netlist but the double-counting one: at the
+largest load `fall_transition[1,6]` is 0.818 ns against 1.106 and `rise_transition[5,6]` 1.208 against 1.505
+(UNMET.md); the output stage the kit's netlist and models give is some 20% stronger than the one its tables were
+made with. The leakage medians of all netlists agree within 0.1% of a cell's median: the layout's junction
+areas do not explain the leakage rows of UNMET.md. Not yet measured: the input waveform (a driver cell's edge
+instead of the linear ramp) on `lpflow_isobufsrckapwr_16`.
