@@ -40,7 +40,7 @@ std::string extractCellLayout(const std::string &cell, const std::string &workDi
     const std::string load = "tech load $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech";
     const size_t at = rcText.find(load);
     if (at == std::string::npos)
-      throw InternalError("CHR", 32, rc.string() + " does not load the tech as '" + load +
+      throw InternalError("CHR", 34, rc.string() + " does not load the tech as '" + load +
                                          "': the wiring-only tech cannot be put in its place");
     rcText.replace(at, load.size(), "tech load " + (dir / "sky130A_wiring.tech").string());
     spice::writeTextFileAtomic((dir / "sky130A_wiring.magicrc").string(), rcText);
@@ -102,7 +102,7 @@ std::string wiringResistanceTech(const std::string &tech) {
     out += line + "\n";
   }
   if (changed == 0)
-    throw InternalError("CHR", 33, "the kit's Magic tech has no typical-corner resistances "
+    throw InternalError("CHR", 35, "the kit's Magic tech has no typical-corner resistances "
                                    "for diffusion, its contacts and the wells");
   return out;
 }
