@@ -11,9 +11,11 @@
 #include <cctype>
 #include <cstdlib>
 #include <filesystem>
+#include <algorithm>
 #include <functional>
 #include <map>
 #include <sstream>
+#include <tuple>
 #include <vector>
 
 namespace yaps::chr {
@@ -152,22 +154,52 @@ std::string shortSmallResistors(const std::string &text, double ohms) {
     }
     drop[i] = true;
   }
-  std::string out;
+  // Magic writes the coupling capacitors (and some resistors) in an order
+  // and orientation that change from run to run; the same layout must give
+  // the same text, so that a deck's hash (the cache key) and its numbers
+  // repeat. Two-terminal elements are oriented (smaller node first), sorted
+  // and renumbered per kind, and written where the first of them stood.
+  std::map<char, std::vector<std::tuple<std::string, std::string, std::string>>> twoTerminal;
+  std::map<char, size_t> firstAt;
+  std::vector<std::string> kept;
   for (size_t i = 0; i < lines.size(); ++i) {
     if (drop[i])
       continue;
     std::vector<std::string> t = splitWords(lines[i]);
     const char kind = t.empty() ? ' ' : static_cast<char>(std::toupper(t[0][0]));
-    // Terminals: X (a device: d g s b), R and C (two nodes).
-    const size_t nodes = kind == 'X' ? 5 : (kind == 'R' || kind == 'C') ? 3 : 0;
-    if (nodes == 0 || t.size() < nodes) {
-      out += lines[i] + "\n";
+    if ((kind == 'R' || kind == 'C') && t.size() == 4) {
+      std::string a = root(t[1]), b = root(t[2]);
+      if (b < a)
+        std::swap(a, b);
+      if (!firstAt.count(kind)) {
+        firstAt[kind] = kept.size();
+        kept.push_back(std::string(1, kind)); // placeholder
+      }
+      twoTerminal[kind].emplace_back(a, b, t[3]);
       continue;
     }
-    std::string l = t[0];
-    for (size_t k = 1; k < t.size(); ++k)
-      l += " " + (k < nodes ? root(t[k]) : t[k]);
-    out += l + "\n";
+    // A device (d g s b) on the merged nodes; any other line as it is.
+    if (kind == 'X' && t.size() >= 5) {
+      std::string l = t[0];
+      for (size_t k = 1; k < t.size(); ++k)
+        l += " " + (k < 5 ? root(t[k]) : t[k]);
+      kept.push_back(l);
+      continue;
+    }
+    kept.push_back(lines[i]);
+  }
+  std::string out;
+  for (size_t i = 0; i < kept.size(); ++i) {
+    const char kind = kept[i].size() == 1 ? kept[i][0] : ' ';
+    if ((kind == 'R' || kind == 'C') && firstAt.count(kind) && firstAt[kind] == i) {
+      auto &elements = twoTerminal[kind];
+      std::sort(elements.begin(), elements.end());
+      size_t n = 0;
+      for (const auto &[a, b, v] : elements)
+        out += std::string(1, kind) + std::to_string(n++) + " " + a + " " + b + " " + v + "\n";
+      continue;
+    }
+    out += kept[i] + "\n";
   }
   return out;
 }

@@ -34,6 +34,10 @@ std::string wiringResistanceTech(const std::string &kitTech);
 // to zero: measured 1.8e-3 of the largest pin current on
 // lpflow_inputiso1n_1, 5e-6 with the resistors below 1 ohm shorted. Below
 // 1 ohm a resistor's time constant with a node's few fF is below 0.01 ps.
+// The resistors and capacitors are then written in one canonical order
+// (each oriented with its smaller node first, sorted, renumbered): Magic's
+// order changes from run to run, and the same layout must give the same
+// decks (cache keys) and the same numbers.
 std::string shortSmallResistors(const std::string &spiceText, double ohms);
 constexpr double kShortedResistorOhms = 1.0;
 

@@ -140,6 +140,11 @@ TEST(LayoutChain, TwoCellsFromTheirLayoutsWithinTheGates) {
   // the junction areas of every device.
   const std::string rc = chr::extractedNetlist(cells[0], fo, dir.string());
   const std::string text = spice::readTextFile(rc);
+  // The same layout gives the same text (Magic's own order varies from run
+  // to run): the decks' hashes, and so the cache, repeat.
+  const fs::path again = dir / "again";
+  fs::create_directories(again);
+  EXPECT_EQ(spice::readTextFile(chr::extractedNetlist(cells[0], fo, again.string())), text);
   // The wiring's resistors: the input's poly and the output's li1 have
   // theirs; the wells have none (chr::wiringResistanceTech).
   size_t onInput = 0, onOutput = 0, onWells = 0;

@@ -54,13 +54,26 @@ TEST(LayoutExtract, ResistorsBelowOneOhmAreShortedNamedNetsKeptApart) {
                            "C0 X.t0 VPWR.t0 1f\n"
                            ".ends\n";
   const std::string s = chr::shortSmallResistors(text, chr::kShortedResistorOhms);
-  // 0.999 ohm goes, 1.0 ohm stays; the device and capacitor follow the merge.
-  EXPECT_EQ(s.find("R0 "), std::string::npos);
-  EXPECT_NE(s.find("R1 A A.t1 1.0"), std::string::npos);
-  EXPECT_NE(s.find("X0 X A.t1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt"), std::string::npos) << s;
-  EXPECT_NE(s.find("C0 X VPWR 1f"), std::string::npos) << s;
-  // Two ports tied by a small resistor stay two nets.
-  EXPECT_NE(s.find("R4 VPWR VPB 0.1"), std::string::npos) << s;
+  // 0.999 ohm goes, 1.0 ohm stays; the device and capacitor follow the merge;
+  // two ports tied by a small resistor stay two nets. Elements are written
+  // oriented, sorted and renumbered.
+  EXPECT_EQ(s, ".subckt c A VPWR VPB X\n"
+               "X0 X A.t1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+               "R0 A A.t1 1.0\n"
+               "R1 VPB VPWR 0.1\n"
+               "C0 VPWR X 1f\n"
+               ".ends\n");
+  // Magic's run-to-run order does not change the text.
+  const std::string shuffled = ".subckt c A VPWR VPB X\n"
+                               "X0 X.t0 A.t1 VPWR.t0 VPB.t0 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+                               "R7 VPWR VPB 0.1\n"
+                               "R3 VPB.t0 VPB 0.5\n"
+                               "R9 A.t1 A 1.0\n"
+                               "R2 VPWR.t0 VPWR 0.02\n"
+                               "R5 X X.t0 0.999\n"
+                               "C4 VPWR.t0 X.t0 1f\n"
+                               ".ends\n";
+  EXPECT_EQ(chr::shortSmallResistors(shuffled, chr::kShortedResistorOhms), s);
   // The characteriser reads the devices on their nets either way.
   const chr::CellNetlist net = chr::CellNetlist::parse(text, "c", "test");
   ASSERT_EQ(net.devices().size(), 1u);

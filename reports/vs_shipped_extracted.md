@@ -19,7 +19,7 @@ Our ngspice characterisation at the nominal condition (tt, 25 C, 1.8 V, no thres
 | lpflow_inputiso0p_1 | cell_rise | 98 | 6.5% | 16.8% | 18.9% (X A cell_rise[0,6] ours 1.3369 ref 1.1244) |
 | lpflow_inputiso0p_1 | fall_transition | 98 | 3.0% | 4.5% | 5.2% (X SLEEP fall_transition[1,6] ours 0.73192 ref 0.77181) |
 | lpflow_inputiso0p_1 | hidden_power | 28 | 25.4% | 48.3% | 55.3% (SLEEP  rise_power[0,4] ours 0.00095305 ref 0.0021334) |
-| lpflow_inputiso0p_1 | leakage | 4 | 29.2% | 446.3% | 613.4% (!SLEEP&A) |
+| lpflow_inputiso0p_1 | leakage | 4 | 29.2% | 446.2% | 613.3% (!SLEEP&A) |
 | lpflow_inputiso0p_1 | output_power | 196 | 2.2% | 22.2% | 50.3% (X A fall_power[5,2] ours 0.0045855 ref 0.0030516) |
 | lpflow_inputiso0p_1 | rise_transition | 98 | 19.5% | 20.6% | 20.9% (X SLEEP rise_transition[5,4] ours 0.27328 ref 0.22595) |
 | lpflow_inputiso1n_1 | capacitance | 2 | 17.2% | 23.9% | 25.6% (A) |
@@ -43,7 +43,7 @@ Our ngspice characterisation at the nominal condition (tt, 25 C, 1.8 V, no thres
 | lpflow_isobufsrckapwr_16 | cell_rise | 98 | 14.2% | 18.3% | 19.5% (X SLEEP cell_rise[0,6] ours 1.0371 ref 1.2885) |
 | lpflow_isobufsrckapwr_16 | fall_transition | 98 | 15.4% | 25.8% | 26.1% (X SLEEP fall_transition[1,6] ours 0.81758 ref 1.1056) |
 | lpflow_isobufsrckapwr_16 | hidden_power | 28 | 16.3% | 22.9% | 25.2% (A  rise_power[0,2] ours 0.0082315 ref 0.0065748) |
-| lpflow_isobufsrckapwr_16 | leakage | 4 | 193.2% | 360.8% | 397.8% (!A&SLEEP) |
+| lpflow_isobufsrckapwr_16 | leakage | 4 | 193.2% | 360.7% | 397.8% (!A&SLEEP) |
 | lpflow_isobufsrckapwr_16 | output_power | 196 | 2.0% | 5.9% | 9.4% (X SLEEP fall_power[6,4] ours -0.065046 ref -0.059458) |
 | lpflow_isobufsrckapwr_16 | rise_transition | 98 | 17.7% | 19.6% | 19.7% (X A rise_transition[5,6] ours 1.2082 ref 1.5051) |
 | lpflow_clkbufkapwr_2 | capacitance | 1 | 3.2% | 3.2% | 3.2% (A) |
@@ -67,7 +67,7 @@ Our ngspice characterisation at the nominal condition (tt, 25 C, 1.8 V, no thres
 | lpflow_inputisolatch_1 | hidden_power | 28 | 19.7% | 28.4% | 32.7% (D  rise_power[0,6] ours -0.0020135 ref -0.0029935) |
 | lpflow_inputisolatch_1 | hold_falling fall_constraint | 9 | 16.8% | 188.7% | 729.3% (D SLEEP_B fall_constraint (hold_falling)[2,0] ours 0.073242 ref -0.011639) |
 | lpflow_inputisolatch_1 | hold_falling rise_constraint | 9 | 32.7% | 138.5% | 325.4% (D SLEEP_B rise_constraint (hold_falling)[1,2] ours 0.054199 ref -0.024042) |
-| lpflow_inputisolatch_1 | leakage | 6 | 49.3% | 115.3% | 123.2% (D&!SLEEP_B&Q) |
+| lpflow_inputisolatch_1 | leakage | 6 | 49.3% | 115.3% | 123.1% (D&!SLEEP_B&Q) |
 | lpflow_inputisolatch_1 | min_pulse_width rise_constraint | 3 | 0.0% | 23.3% | 29.1% (SLEEP_B SLEEP_B rise_constraint (min_pulse_width)[0,0] ours 0.22077 ref 0.31149) |
 | lpflow_inputisolatch_1 | output_power | 196 | 3.3% | 17.0% | 28.0% (Q SLEEP_B fall_power[4,3] ours 0.0030281 ref 0.0023649) |
 | lpflow_inputisolatch_1 | rise_transition | 98 | 11.2% | 15.5% | 15.7% (Q SLEEP_B rise_transition (rising_edge)[6,6] ours 1.7285 ref 1.4937) |
