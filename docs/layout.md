@@ -164,3 +164,13 @@ largest load `fall_transition[1,6]` is 0.818 ns against 1.106 and `rise_transiti
 made with. The leakage medians of all netlists agree within 0.1% of a cell's median: the layout's junction
 areas do not explain the leakage rows of UNMET.md. Not yet measured: the input waveform (a driver cell's edge
 instead of the linear ramp) on `lpflow_isobufsrckapwr_16`.
+
+## The extracted Liberty against the extracted netlist
+`yaps verify --netlist-source extracted` on the seven cells characterised from their layouts (2026-12-17,
+reports/verify_extracted.md, 1087 entries, 237 reference decks): 1071 within their bounds. The 16 out are
+`lpflow_inputisolatch_1`'s hidden rise_power of D while the latch is closed (15 entries, the model 11-12% below
+the reference; 8.1% with the plain netlist, reports/verify.md): the characteriser's deck closes the latch
+0.25 ns before the edge, so the input tri-state's floating node has not settled, while the reference starts
+from the settled state that the `when` names; and one near-zero `fall_power` of `lpflow_isobufsrc_4`. Both are
+rows of UNMET.md. CI plays one extracted cell back at its tables' corners and centres
+(`LayoutChain.TwoCellsFromTheirLayoutsWithinTheGates`).
