@@ -4,6 +4,7 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
     Every value comes from ngspice runs of the kit's transistor netlist (sky130 tt models).
     Input-pin internal_power: one group per state that holds the output (its `when`, the energy measured there), and one whose `when` is the states in which the pin switches the output:
     that group holds exactly the hidden energy the output arcs' internal_power is net of, so a toggle that switches the output costs hidden + arc = the whole supply energy, once (docs/energy.md).
+    ngspice controls: .option method=gear; largest transient step 5e-12 s, at most 1/20 of the fastest edge; constraint searches: largest step 5e-12 s, 12 bisections.
     Threshold shifts move each device's constant-current threshold (100 nA*W/L at |Vds| = 50 mV) by the request, through calibrated delvto.
   */
   define(yaps_condition, library, string);
@@ -78,11 +79,11 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
     cell_footprint : "sky130_fd_sc_hd__inputisolatch";
     is_isolation_cell : true;
     leakage_power() {
-      value : 0.007178687332;
+      value : 0.007178685771;
       when : "D&SLEEP_B&Q";
     }
     leakage_power() {
-      value : 0.008088536091;
+      value : 0.008088539213;
       when : "!D&!SLEEP_B&!Q";
     }
     leakage_power() {
@@ -90,18 +91,18 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
       when : "!D&SLEEP_B&!Q";
     }
     leakage_power() {
-      value : 0.007218758404;
+      value : 0.007218756842;
       when : "D&!SLEEP_B&Q";
     }
     leakage_power() {
-      value : 0.00815680648;
+      value : 0.008156912645;
       when : "D&!SLEEP_B&!Q";
     }
     leakage_power() {
-      value : 0.007221418775;
+      value : 0.007221417214;
       when : "!D&!SLEEP_B&Q";
     }
-    cell_leakage_power : 0.00765665786;
+    cell_leakage_power : 0.007656675294;
     pg_pin("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -176,11 +177,11 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         when : "!SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001898622412, -0.001910882776, -0.001928145342, -0.001936311247, -0.001938360836, -0.001935835771, -0.001929670833");
+          values("-0.002045967602, -0.002058563619, -0.002076732943, -0.002087494363, -0.002092703991, -0.002096547602, -0.002099584125");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.002057151908, 0.002053129784, 0.002069113758, 0.002080081493, 0.002088238444, 0.002093532449, 0.002097281787");
+          values("0.002059199338, 0.002055131361, 0.002071057097, 0.002081911697, 0.002089906509, 0.002094973798, 0.002098514655");
         }
       }
       internal_power() {
@@ -188,11 +189,11 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         when : "SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001898622412, -0.001910882776, -0.001928145342, -0.001936311247, -0.001938360836, -0.001935835771, -0.001929670833");
+          values("-0.002045967602, -0.002058563619, -0.002076732943, -0.002087494363, -0.002092703991, -0.002096547602, -0.002099584125");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.002057151908, 0.002053129784, 0.002069113758, 0.002080081493, 0.002088238444, 0.002093532449, 0.002097281787");
+          values("0.002059199338, 0.002055131361, 0.002071057097, 0.002081911697, 0.002089906509, 0.002094973798, 0.002098514655");
         }
       }
     }
@@ -308,24 +309,24 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01705775607, 0.01843248451, 0.02200540718, 0.031250759, 0.05514317238, 0.1172758043, 0.2797469888", \
-                 "0.01699790779, 0.01837257271, 0.02194535276, 0.0311909962, 0.05508449549, 0.1172167821, 0.279687307", \
-                 "0.0169576823, 0.01833393346, 0.0218985127, 0.0311396186, 0.05503237519, 0.1171673812, 0.2796393175", \
-                 "0.01689084825, 0.01826484647, 0.02184051275, 0.031061833, 0.05494970262, 0.1171013212, 0.2795864243", \
-                 "0.0168012267, 0.01815938157, 0.02169905921, 0.03088403809, 0.05475843296, 0.1169383529, 0.2794561334", \
-                 "0.01683552439, 0.01816982208, 0.02167158435, 0.03081155385, 0.05465055548, 0.1168423763, 0.2794014453", \
-                 "0.01736013426, 0.01866675, 0.02211997019, 0.03119934578, 0.05497978776, 0.1171485023, 0.2797363598");
+          values("0.01720510126, 0.0185798297, 0.02215275237, 0.03139810419, 0.05529051757, 0.1174231495, 0.2798943339", \
+                 "0.01714558863, 0.01852025355, 0.02209303361, 0.03133867704, 0.05523217633, 0.1173644629, 0.2798349879", \
+                 "0.01710626991, 0.01848252106, 0.0220471003, 0.0312882062, 0.0551809628, 0.1173159688, 0.2797879051", \
+                 "0.01704203136, 0.01841602959, 0.02199169587, 0.03121301612, 0.05510088574, 0.1172525043, 0.2797376074", \
+                 "0.01695556986, 0.01831372473, 0.02185340237, 0.03103838125, 0.05491277611, 0.117092696, 0.2796104765", \
+                 "0.01699623622, 0.01833053391, 0.02183229619, 0.03097226568, 0.05481126731, 0.1170030881, 0.2795621572", \
+                 "0.01753004755, 0.0188366633, 0.02228988348, 0.03136925907, 0.05514970106, 0.1173184156, 0.2799062731");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01554053607, 0.01422589387, 0.01084240082, 0.002006628262, -0.02137422696, -0.08312838189, -0.2453794991", \
-                 "0.01548920305, 0.01417511005, 0.01079192456, 0.001955603022, -0.02142491797, -0.08317879866, -0.24543024", \
-                 "0.01540807598, 0.01408964506, 0.01070696932, 0.001871910559, -0.02150979197, -0.08326471457, -0.2455177688", \
-                 "0.01532014323, 0.01400608265, 0.01062180179, 0.00177872272, -0.02160514032, -0.08335958639, -0.245611626", \
-                 "0.01525005978, 0.01393364649, 0.01054221947, 0.001685751554, -0.0217052083, -0.08344858427, -0.2456911801", \
-                 "0.01533031435, 0.01399182048, 0.01057086321, 0.001662879094, -0.021753385, -0.08348444015, -0.2457058157", \
-                 "0.01592991312, 0.01454305602, 0.01104292589, 0.002052597197, -0.021432252, -0.08316981362, -0.2453688735");
+          values("0.01553848864, 0.01422384644, 0.01084035339, 0.002004580831, -0.02137627439, -0.08313042932, -0.2453815465", \
+                 "0.01548720147, 0.01417310847, 0.01078992299, 0.001953601445, -0.02142691955, -0.08318080024, -0.2454322416", \
+                 "0.01540613265, 0.01408770172, 0.01070502598, 0.00186996722, -0.0215117353, -0.08326665791, -0.2455197121", \
+                 "0.01531831302, 0.01400425245, 0.01061997159, 0.001776892516, -0.02160697052, -0.08336141659, -0.2456134562", \
+                 "0.01524839172, 0.01393197843, 0.01054055141, 0.001684083489, -0.02170687637, -0.08345025234, -0.2456928482", \
+                 "0.015328873, 0.01399037913, 0.01056942187, 0.001661437745, -0.02175482635, -0.0834858815, -0.245707257", \
+                 "0.01592868025, 0.01454182316, 0.01104169302, 0.00205136433, -0.02143348486, -0.08317104649, -0.2453701064");
         }
       }
       internal_power() {
@@ -349,9 +350,9 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
                  "0.01379338721, 0.0124805436, 0.009101650356, 0.0002760655822, -0.02310741373, -0.0848781989, -0.2471470552", \
                  "0.01373580477, 0.01240880138, 0.009008093567, 0.0001818823478, -0.02320031666, -0.08497197034, -0.2472412013", \
                  "0.01363815941, 0.01232568187, 0.008952426374, 0.00012545866, -0.02325848939, -0.08503108227, -0.2473009804", \
-                 "0.01354305714, 0.01222810312, 0.00885176267, 2.195288963e-05, -0.02336339423, -0.08513389888, -0.2474031419", \
-                 "0.01345763378, 0.01214367749, 0.008760307555, -7.469033667e-05, -0.02346342742, -0.08523512235, -0.2475003778", \
-                 "0.01339371293, 0.01207696964, 0.008689218311, -0.0001626165296, -0.02355736936, -0.08532091233, -0.2475822877");
+                 "0.01354305714, 0.01222810312, 0.00885176267, 2.19528896e-05, -0.02336339423, -0.08513389888, -0.2474031419", \
+                 "0.01345763378, 0.01214367749, 0.008760307555, -7.469033668e-05, -0.02346342742, -0.08523512235, -0.2475003778", \
+                 "0.01339371293, 0.01207696964, 0.008689218311, -0.0001626165294, -0.02355736936, -0.08532091233, -0.2475822877");
         }
       }
     }
@@ -383,7 +384,7 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.009270965047, 0.009127761549, 0.008988124072, 0.008876551452, 0.00885563564, 0.009102079593, 0.00994757312");
+          values("0.009270965048, 0.009127761549, 0.008988124072, 0.008876551452, 0.00885563564, 0.009102079593, 0.00994757312");
         }
       }
       internal_power() {
@@ -395,7 +396,7 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.009214987284, 0.009067309893, 0.008925833057, 0.00879475468, 0.008786726333, 0.009032708463, 0.009897650769");
+          values("0.009214987284, 0.009067309893, 0.008925833057, 0.00879475468, 0.008786726333, 0.009032708463, 0.009897650768");
         }
       }
       internal_power() {
@@ -403,7 +404,7 @@ library("yaps_lpflow_inputisolatch_1__nP0mV_pP0mV_25C") {
         when : "!D&Q|D&!Q";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.005861182361, 0.00576614148, 0.005583595635, 0.005424658712, 0.005368602364, 0.005611403234, 0.006557125046");
+          values("0.005861182361, 0.00576614148, 0.005583595635, 0.005424658712, 0.005368602365, 0.005611403234, 0.006557125046");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");

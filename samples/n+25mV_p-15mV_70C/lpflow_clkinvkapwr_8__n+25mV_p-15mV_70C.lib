@@ -2,6 +2,7 @@ library("yaps_lpflow_clkinvkapwr_8__nP25mV_pM15mV_70C") {
   /*
     Yaps characterised model of lpflow_clkinvkapwr_8 at dVthn = +25 mV, dVthp = -15 mV, T = 70 C
     Every value comes from ngspice runs of the kit's transistor netlist (sky130 tt models).
+    ngspice controls: .option method=gear; largest transient step 5e-12 s, at most 1/20 of the fastest edge; constraint searches: largest step 5e-12 s, 12 bisections.
     Threshold shifts move each device's constant-current threshold (100 nA*W/L at |Vds| = 50 mV) by the request, through calibrated delvto.
   */
   define(yaps_condition, library, string);

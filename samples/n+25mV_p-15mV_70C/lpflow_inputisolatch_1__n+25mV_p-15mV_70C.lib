@@ -4,6 +4,7 @@ library("yaps_lpflow_inputisolatch_1__nP25mV_pM15mV_70C") {
     Every value comes from ngspice runs of the kit's transistor netlist (sky130 tt models).
     Input-pin internal_power: one group per state that holds the output (its `when`, the energy measured there), and one whose `when` is the states in which the pin switches the output:
     that group holds exactly the hidden energy the output arcs' internal_power is net of, so a toggle that switches the output costs hidden + arc = the whole supply energy, once (docs/energy.md).
+    ngspice controls: .option method=gear; largest transient step 5e-12 s, at most 1/20 of the fastest edge; constraint searches: largest step 5e-12 s, 12 bisections.
     Threshold shifts move each device's constant-current threshold (100 nA*W/L at |Vds| = 50 mV) by the request, through calibrated delvto.
   */
   define(yaps_condition, library, string);
@@ -176,11 +177,11 @@ library("yaps_lpflow_inputisolatch_1__nP25mV_pM15mV_70C") {
         when : "!SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001983049291, -0.001984720675, -0.001999616269, -0.002011156193, -0.002015262255, -0.002013750564, -0.002007596065");
+          values("-0.002133024887, -0.002134921448, -0.002151245708, -0.002165432305, -0.002173173118, -0.002178694739, -0.002182859648");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.002161167029, 0.002137816625, 0.002144633171, 0.002157525547, 0.002167881945, 0.002174729016, 0.002179710635");
+          values("0.002163418153, 0.002140039672, 0.002146817512, 0.002159554955, 0.002169734582, 0.002176338661, 0.002181094552");
         }
       }
       internal_power() {
@@ -188,11 +189,11 @@ library("yaps_lpflow_inputisolatch_1__nP25mV_pM15mV_70C") {
         when : "SLEEP_B";
         rise_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("-0.001983049291, -0.001984720675, -0.001999616269, -0.002011156193, -0.002015262255, -0.002013750564, -0.002007596065");
+          values("-0.002133024887, -0.002134921448, -0.002151245708, -0.002165432305, -0.002173173118, -0.002178694739, -0.002182859648");
         }
         fall_power("power_inputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values("0.002161167029, 0.002137816625, 0.002144633171, 0.002157525547, 0.002167881945, 0.002174729016, 0.002179710635");
+          values("0.002163418153, 0.002140039672, 0.002146817512, 0.002159554955, 0.002169734582, 0.002176338661, 0.002181094552");
         }
       }
     }
@@ -308,24 +309,24 @@ library("yaps_lpflow_inputisolatch_1__nP25mV_pM15mV_70C") {
         rise_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.0175859396, 0.01894369684, 0.02249729619, 0.03173403912, 0.05563034118, 0.1177729216, 0.2802569364", \
-                 "0.01750975537, 0.0188674383, 0.02242068567, 0.03165759643, 0.05555502035, 0.1176970131, 0.2801804571", \
-                 "0.01746206945, 0.01882007712, 0.02237192479, 0.03160566582, 0.0555008365, 0.1176446791, 0.2801288901", \
-                 "0.01740323173, 0.01876021442, 0.0223146507, 0.03153070895, 0.055421856, 0.1175799153, 0.2800751376", \
-                 "0.01739346844, 0.01873386404, 0.02224094915, 0.03141374232, 0.05528627414, 0.1174683196, 0.2799919462", \
-                 "0.01772044238, 0.01902886262, 0.02249119371, 0.03159439363, 0.05541410631, 0.1176006484, 0.2801605129", \
-                 "0.0191270423, 0.02039123697, 0.02378019016, 0.03278351606, 0.05650405403, 0.1186422906, 0.2812186555");
+          values("0.0177359152, 0.01909367243, 0.02264727179, 0.03188401471, 0.05578031678, 0.1179228972, 0.280406912", \
+                 "0.01765995614, 0.01901763908, 0.02257088645, 0.03180779721, 0.05570522112, 0.1178472139, 0.2803306579", \
+                 "0.01761369889, 0.01897170656, 0.02252355423, 0.03175729526, 0.05565246594, 0.1177963086, 0.2802805195", \
+                 "0.01755750784, 0.01891449053, 0.02246892681, 0.03168498506, 0.05557613211, 0.1177341914, 0.2802294137", \
+                 "0.0175513793, 0.0188917749, 0.02239886001, 0.03157165318, 0.055444185, 0.1176262305, 0.2801498571", \
+                 "0.01788538656, 0.01919380679, 0.02265613788, 0.0317593378, 0.05557905048, 0.1177655926, 0.2803254571", \
+                 "0.01930230588, 0.02056650055, 0.02395545375, 0.03295877965, 0.05667931761, 0.1188175542, 0.2813939191");
         }
         fall_power("power_outputs_1") {
           index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values("0.01627545392, 0.01490344438, 0.01144378419, 0.002546974496, -0.02086015464, -0.08261685632, -0.2448603861", \
-                 "0.01624592191, 0.01487475408, 0.01141547037, 0.002517888012, -0.02088911503, -0.08264564887, -0.244889229", \
-                 "0.01617902387, 0.01480762872, 0.01134575587, 0.002449043342, -0.02095846712, -0.08271626334, -0.2449616361", \
-                 "0.01608767815, 0.01471611482, 0.0112560285, 0.002353549725, -0.02105837676, -0.08281491592, -0.2450591412", \
-                 "0.01602335848, 0.0146492351, 0.01118119565, 0.002256843356, -0.02116439128, -0.08291092127, -0.245144081", \
-                 "0.01640891504, 0.01499750612, 0.01146920943, 0.002468303647, -0.02100574095, -0.08275439476, -0.2449753287", \
-                 "0.01802047466, 0.01653772785, 0.01288969012, 0.003751783344, -0.01983561043, -0.08162573803, -0.2438435375");
+          values("0.0162732028, 0.01490119325, 0.01144153307, 0.002544723372, -0.02086240576, -0.08261910745, -0.2448626372", \
+                 "0.01624369886, 0.01487253104, 0.01141324733, 0.002515664965, -0.02089133808, -0.08264787192, -0.2448914521", \
+                 "0.01617683953, 0.01480544438, 0.01134357153, 0.002446859001, -0.02096065146, -0.08271844768, -0.2449638204", \
+                 "0.01608564874, 0.01471408541, 0.01125399909, 0.002351520317, -0.02106040617, -0.08281694533, -0.2450611706", \
+                 "0.01602150584, 0.01464738246, 0.01117934301, 0.002254990718, -0.02116624392, -0.08291277391, -0.2451459336", \
+                 "0.0164073054, 0.01499589647, 0.01146759978, 0.002466694003, -0.0210073506, -0.08275600441, -0.2449769383", \
+                 "0.01801909074, 0.01653634393, 0.01288830621, 0.003750399427, -0.01983699435, -0.08162712194, -0.2438449214");
         }
       }
       internal_power() {

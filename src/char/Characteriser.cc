@@ -62,14 +62,6 @@ std::string staticSources(const Cell &cell, const PinState &side, double vdd) {
   return out;
 }
 
-// PWL values of a source that holds `before` and steps to `after` at t
-// (0.1 ns edge): how a latch is opened to store a value and then closed.
-std::string stepPwl(double before, double t, double after) {
-  return "0 " + spiceNumber(before) + " " + spiceNumber(t) + " " +
-         spiceNumber(before) + " " + spiceNumber(t + 0.1e-9) + " " +
-         spiceNumber(after);
-}
-
 double median(std::vector<double> v) {
   std::sort(v.begin(), v.end());
   return v.empty() ? 0 : v[v.size() / 2];
@@ -336,16 +328,16 @@ CellPlan Characteriser::plan(const Cell &reference, const CellNetlist &netlist,
         // a D equal to it.
         v["nodesets"] = latchNodesets(reference, netlist, stored->second, vdd);
       } else if (latch && pin == latch->dataIn) {
-        // A closed latch holds whatever the operating point gave it, and on
-        // a bistable loop that is not always a settled state (seen at
-        // +17 mV, -23 mV, 61 C: Q moved by 1 V). Open it at t = 0 so that it
-        // takes D = 0, and close it by 0.25 ns, before the first window.
-        PinState rest = s;
-        rest.erase(latch->enable);
-        v["static_inputs"] = staticSources(reference, rest, vdd) + "v" +
-                             lower(latch->enable) + " " +
-                             lower(latch->enable) + " 0 pwl(" +
-                             stepPwl(vdd, 0.15e-9, 0) + ")\n";
+        // D toggling while the latch is closed: the deck starts from the
+        // settled closed state that the `when` names, the operating point
+        // with Q (and its storage loop) set low by .nodeset. Without the
+        // nodesets the operating point of the bistable loop was not always
+        // a stored state (seen at +17 mV, -23 mV, 61 C: Q moved by 1 V);
+        // opening the latch at t = 0 and closing it 0.25 ns before the
+        // first window instead left the input tri-state's floating node
+        // unsettled (it settles over about 1 ms), and the energy 8-12%
+        // below the settled state's (reports/verify.md, verify_extracted.md).
+        v["nodesets"] = latchNodesets(reference, netlist, false, vdd);
       }
       v["in_node"] = lower(pin);
       v["out_node"] = lower(outPin->name);

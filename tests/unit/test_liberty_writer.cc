@@ -437,6 +437,9 @@ WriteOptions sampleOptions(const LibraryHeader &h) {
                 "dVthp = +0 mV, T = 25 C",
                 "Every value comes from ngspice runs of the kit's transistor netlist "
                 "(sky130 tt models).",
+                "ngspice controls: .option method=gear; largest transient step 5e-12 s, at most "
+                "1/20 of the fastest edge; constraint searches: largest step 5e-12 s, 12 "
+                "bisections.",
                 "Threshold shifts move each device's constant-current threshold "
                 "(100 nA*W/L at |Vds| = 50 mV) by the request, through calibrated delvto."};
   o.temperature = h.nomTemperature;

@@ -13,7 +13,7 @@ measurement that meets its bound, written where the row says.
 | leakage median against the shipped tables, lpflow_clkinvkapwr_8 | 35% (no bound yet; the power bound) | 166.7% | reports/vs_shipped.md, 2026-12-16 |
 | leakage median against the shipped tables, lpflow_inputisolatch_1 | 35% (no bound yet; the power bound) | 49.3% | reports/vs_shipped.md, 2026-12-16 |
 | timing median against the shipped tables with extracted netlists (the wiring's R and C), lpflow_isobufsrckapwr_16 | 10% (gate extracted.timing_median) | 14.1% (C only 16.4%, plain 22.6%) | reports/vs_shipped_extracted.md, docs/layout.md, 2026-12-17 |
-| `yaps verify` of the seven extracted Liberty files against their extracted netlists | every entry within its bound | 1071 of 1087 within; 15 out: lpflow_inputisolatch_1's hidden rise_power of D while closed, 11-12% below the reference (8.1% with the plain netlist): the deck closes the latch 0.25 ns before the edge, so the input tri-state's floating node has not settled, while the reference starts from the settled state that the `when` names; 1 out: lpflow_isobufsrc_4 SLEEP->X fall_power[5,0], -1.6e-4 against -8.1e-5 pJ (floor 7e-5 pJ) | reports/verify_extracted.md, 2026-12-17 |
+| `yaps verify` of the seven extracted Liberty files against their extracted netlists | every entry within its bound | 1086 of 1087 within; out: lpflow_isobufsrc_4 SLEEP->X fall_power[5,0] (slew 0.65 ns, smallest load), -1.62e-4 against -0.81e-4 pJ, 0.81e-4 apart with a floor of 0.70e-4 pJ | reports/verify_extracted.md, 2026-12-17 |
 | yaps char against the naive way (one ngspice per point, `.lib FILE tt`), all seven cells | 10x (gate bench.naive_ratio) | 7.8x (11.0x before the edge-following step made each point dearer) | reports/bench.md, 2026-12-16 |
 | SPEF and SDF files written, and read by OpenSTA with no error or warning (the specification's CI) | every file written read clean | not built: Yaps writes no SPEF or SDF yet (its timed paths are a chain without wires) | - |
 | the surrogate's base set, in characterisations of the same cells at default controls | 4 (gate bench.base_set_cost) | 27.4 wall / 29.1 CPU (lpflow_clkbufkapwr_2, lpflow_isobufsrckapwr_16, lpflow_inputiso1n_1 from nothing, 6 jobs); all seven cells: 36.8 runs' worth in table points | reports/bench_surrogate.md, reports/validate.md, 2026-12-17 |

@@ -167,10 +167,11 @@ instead of the linear ramp) on `lpflow_isobufsrckapwr_16`.
 
 ## The extracted Liberty against the extracted netlist
 `yaps verify --netlist-source extracted` on the seven cells characterised from their layouts (2026-12-17,
-reports/verify_extracted.md, 1087 entries, 237 reference decks): 1071 within their bounds. The 16 out are
-`lpflow_inputisolatch_1`'s hidden rise_power of D while the latch is closed (15 entries, the model 11-12% below
-the reference; 8.1% with the plain netlist, reports/verify.md): the characteriser's deck closes the latch
-0.25 ns before the edge, so the input tri-state's floating node has not settled, while the reference starts
-from the settled state that the `when` names; and one near-zero `fall_power` of `lpflow_isobufsrc_4`. Both are
-rows of UNMET.md. CI plays one extracted cell back at its tables' corners and centres
+reports/verify_extracted.md, 1087 entries, 237 reference decks): 1086 within their bounds. The one out is a
+near-zero `fall_power` of `lpflow_isobufsrc_4` (SLEEP->X at a slow input and the smallest load, -1.62e-4
+against -0.81e-4 pJ, 0.81e-4 apart with a floor of 0.70e-4 pJ; UNMET.md). Before, 15 of the latch's hidden
+rise_power entries of D while closed were 11-12% below the reference (8.1% with the plain netlist): the deck
+closed the latch 0.25 ns before the edge, so the input tri-state's floating node had not settled; it now
+starts from the settled closed state, the operating point with the storage loop set by .nodeset (1.4%
+extracted, 2.0% plain). CI plays one extracted cell back at its tables' corners and centres
 (`LayoutChain.TwoCellsFromTheirLayoutsWithinTheGates`).

@@ -1,14 +1,14 @@
 # yaps verify
 
-- `/tmp/ext28/xlib/lpflow_clkbufkapwr_2__n+0mV_p+0mV_25C.lib`
-- `/tmp/ext28/xlib/lpflow_clkinvkapwr_8__n+0mV_p+0mV_25C.lib`
-- `/tmp/ext28/xlib/lpflow_inputiso0p_1__n+0mV_p+0mV_25C.lib`
-- `/tmp/ext28/xlib/lpflow_inputiso1n_1__n+0mV_p+0mV_25C.lib`
-- `/tmp/ext28/xlib/lpflow_inputisolatch_1__n+0mV_p+0mV_25C.lib`
-- `/tmp/ext28/xlib/lpflow_isobufsrc_4__n+0mV_p+0mV_25C.lib`
-- `/tmp/ext28/xlib/lpflow_isobufsrckapwr_16__n+0mV_p+0mV_25C.lib`
+- `xlib/lpflow_clkbufkapwr_2__n+0mV_p+0mV_25C.lib`
+- `xlib/lpflow_clkinvkapwr_8__n+0mV_p+0mV_25C.lib`
+- `xlib/lpflow_inputiso0p_1__n+0mV_p+0mV_25C.lib`
+- `xlib/lpflow_inputiso1n_1__n+0mV_p+0mV_25C.lib`
+- `xlib/lpflow_inputisolatch_1__n+0mV_p+0mV_25C.lib`
+- `xlib/lpflow_isobufsrc_4__n+0mV_p+0mV_25C.lib`
+- `xlib/lpflow_isobufsrckapwr_16__n+0mV_p+0mV_25C.lib`
 
-1087 entries, 237 reference decks (0 cached), --entries 2 --seed 1: FAIL
+1087 entries, 237 reference decks (237 cached), --entries 2 --seed 1: FAIL
 
 ### dVthn +0 mV, dVthp +0 mV, 25 C
 
@@ -23,10 +23,10 @@
 | fall_power | 10% or 7e-05 pJ | 0.12% (8) | 1.1% (8) | 0.24% (16) | 0.27% (16) | 0.47% (16) | 12% (16) **FAIL** | 4.1% (32) |
 | fall_transition | 5% | 0.47% (8) | 0.27% (8) | 0.53% (16) | 0.39% (16) | 0.16% (16) | 0.48% (16) | 0.56% (16) |
 | function | within ±0.1 VDD | 4.4e-09 VDD (2) | 7.6e-09 VDD (2) | 4.4e-09 VDD (4) | 4.5e-09 VDD (4) | 4.5e-09 VDD (2) | 1.8e-08 VDD (4) | 6.2e-09 VDD (4) |
-| hidden fall_power | 10% or 7e-05 pJ | | | 0.12% (10) | 0.09% (10) | 0.4% (20) | 0.17% (10) | 0.44% (40) |
-| hidden fall_power (switching) | 10% or 7e-05 pJ | | | 0.12% (10) | 0.09% (10) | 0.33% (10) | 0.17% (10) | 0.44% (20) |
-| hidden rise_power | 10% or 7e-05 pJ | | | 0.51% (10) | 1.1% (10) | 12% (20) **FAIL** | 1% (10) | 1% (40) |
-| hidden rise_power (switching) | 10% or 7e-05 pJ | | | 0.51% (10) | 1.1% (10) | 12% (10) **FAIL** | 1% (10) | 1% (20) |
+| hidden fall_power | 10% or 7e-05 pJ | | | 0.12% (10) | 0.09% (10) | 0.32% (20) | 0.17% (10) | 0.44% (40) |
+| hidden fall_power (switching) | 10% or 7e-05 pJ | | | 0.12% (10) | 0.09% (10) | 0.24% (10) | 0.17% (10) | 0.44% (20) |
+| hidden rise_power | 10% or 7e-05 pJ | | | 0.51% (10) | 1.1% (10) | 1.4% (20) | 1% (10) | 1% (40) |
+| hidden rise_power (switching) | 10% or 7e-05 pJ | | | 0.51% (10) | 1.1% (10) | 0.93% (10) | 1% (10) | 1% (20) |
 | latch | within ±0.1 VDD | | | | | 6.9e-08 VDD (7) | | |
 | leakage_power | 15% | 0.025% (2) | 0.17% (2) | 0.007% (4) | 0.0057% (4) | 0.054% (6) | 0.013% (4) | 0.019% (4) |
 | max_capacitance | 5% | 0.035% (1) | 0% (1) | 0.04% (1) | 0.03% (1) | 0.026% (1) | 0% (1) | 0% (1) |
@@ -53,21 +53,6 @@ Bounds (the gate registry, src/util/Gates.cc, `yaps gates`): an entry passes whe
 
 Failures:
 
-- lpflow_inputisolatch_1 hidden rise_power D when !SLEEP_B [0] slew 0.01 D=0 SLEEP_B=0 VPWR = D when !SLEEP_B: model -0.00196801 reference -0.00222213
-- lpflow_inputisolatch_1 hidden rise_power D when !SLEEP_B [0] slew 0.01 D=0 SLEEP_B=0 VPWR = D when !SLEEP_B: model -0.00196801 reference -0.00219972
-- lpflow_inputisolatch_1 hidden rise_power D when !SLEEP_B [6] slew 1.5 D=0 SLEEP_B=0 VPWR = D when !SLEEP_B: model -0.00201354 reference -0.00229945
-- lpflow_inputisolatch_1 hidden rise_power D when !SLEEP_B [6] slew 1.5 D=0 SLEEP_B=0 VPWR = D when !SLEEP_B: model -0.00201354 reference -0.00230005
-- lpflow_inputisolatch_1 hidden rise_power D when !SLEEP_B [3] slew 0.122474 D=0 SLEEP_B=0 VPWR = D when !SLEEP_B: model -0.00201969 reference -0.00228192
-- lpflow_inputisolatch_1 hidden rise_power D when !SLEEP_B [3] slew 0.122474 D=0 SLEEP_B=0 VPWR = D when !SLEEP_B: model -0.00201969 reference -0.00228409
-- lpflow_inputisolatch_1 hidden rise_power D when !SLEEP_B [5] slew 0.650743 D=0 SLEEP_B=0 VPWR = D when !SLEEP_B: model -0.00201935 reference -0.00229509
-- lpflow_inputisolatch_1 hidden rise_power D when !SLEEP_B [5] slew 0.650743 D=0 SLEEP_B=0 VPWR = D when !SLEEP_B: model -0.00201935 reference -0.00229604
-- lpflow_inputisolatch_1 hidden rise_power D when !SLEEP_B [4] slew 0.282311 D=0 SLEEP_B=0 VPWR = D when !SLEEP_B: model -0.00202153 reference -0.00228958
-- lpflow_inputisolatch_1 hidden rise_power D when !SLEEP_B [4] slew 0.282311 D=0 SLEEP_B=0 VPWR = D when !SLEEP_B: model -0.00202153 reference -0.00229095
-- lpflow_inputisolatch_1 hidden rise_power (switching) D when SLEEP_B [0] slew 0.01 VPWR = mean of the held groups: model -0.00196801 reference -0.00221093
-- lpflow_inputisolatch_1 hidden rise_power (switching) D when SLEEP_B [3] slew 0.122474 VPWR = mean of the held groups: model -0.00201969 reference -0.00228301
-- lpflow_inputisolatch_1 hidden rise_power (switching) D when SLEEP_B [4] slew 0.282311 VPWR = mean of the held groups: model -0.00202153 reference -0.00229026
-- lpflow_inputisolatch_1 hidden rise_power (switching) D when SLEEP_B [5] slew 0.650743 VPWR = mean of the held groups: model -0.00201935 reference -0.00229556
-- lpflow_inputisolatch_1 hidden rise_power (switching) D when SLEEP_B [6] slew 1.5 VPWR = mean of the held groups: model -0.00201354 reference -0.00229975
 - lpflow_isobufsrc_4 fall_power SLEEP->X [5,0] slew 0.650743 load 0.0005 VPWR = SLEEP when A + X/SLEEP: model -0.000162156 reference -8.1369e-05
 
 ![error against bound per entry kind](verify_extracted.png)
