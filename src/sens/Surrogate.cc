@@ -2,6 +2,7 @@
 #include "sens/Surrogate.hh"
 
 #include "char/PinLimits.hh"
+#include "sens/BaseDesign.hh"
 #include "sens/CentralDifference.hh"
 #include "sens/FitStore.hh"
 #include "sens/JointQuadratic.hh"
@@ -572,10 +573,15 @@ PredictRunResult predictToLiberty(const std::vector<std::string>& cells,
       r.modelUse[p.cell + " " + m] += n;
     }
     if (so.kvtSign != 1.0) note << "; PLANTED FAULT kvt sign " << so.kvtSign;
+    // The runs it was predicted from name their ngspice controls: the base
+    // set's own (useDesignControls), an anchor's those of this flow.
+    chr::FlowOptions runs = flow;
+    if (!p.design.empty())
+      useDesignControls(runs);
     const std::string path = outDir + "/" + chr::libertyFileName(p.cell, target);
     chr::writeCellLibrary(path, p.header, p.libertyCell, p.cell, target,
                           flow.charOptions.delvto.definition(), "predicted",
-                          {note.str()});
+                          {note.str(), "The runs' " + chr::controlsNote(runs.charOptions)});
     r.files.push_back(path);
     r.transientsSaved += p.transientsSaved;
   }
