@@ -24,7 +24,8 @@ the pFET drain junctions; the plain netlists give no junction areas, so Yaps est
 junction areas were measured since: the extracted path's leakage medians equal the plain path's within 0.1%
 (docs/layout.md), so they are not the cause. With the wiring's resistance six of seven cells are within the 10%
 timing median; lpflow_isobufsrckapwr_16's output is some 20% stronger than its tables at the drive-limited
-entries (docs/layout.md). The input waveform (a driver cell's edge) is the next measurement for that row. The naive ratio falls as a point's own simulation
+entries, where the output transition does not depend on the input slew at all, ours or the kit's, so the
+input waveform cannot close it (docs/layout.md). The naive ratio falls as a point's own simulation
 grows against the fixed model load it saves; cheaper points (shorter settling windows at small loads) would
 raise it. The base set's cost: sub-grids of the tables, coarse steps for the differences and designs of 23 and
 31 whole runs were each measured and each missed 5% on the entries near zero (lpflow_clkinvkapwr_8's slow-input

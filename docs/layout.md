@@ -161,9 +161,10 @@ it twice. With the wiring's resistance only, six of seven cells are within 10%. 
 faster than its tables at its drive-limited entries with every netlist but the double-counting one: at the
 largest load `fall_transition[1,6]` is 0.818 ns against 1.106 and `rise_transition[5,6]` 1.208 against 1.505
 (UNMET.md); the output stage the kit's netlist and models give is some 20% stronger than the one its tables were
-made with. The leakage medians of all netlists agree within 0.1% of a cell's median: the layout's junction
-areas do not explain the leakage rows of UNMET.md. Not yet measured: the input waveform (a driver cell's edge
-instead of the linear ramp) on `lpflow_isobufsrckapwr_16`.
+made with. The input waveform cannot close that gap: at the largest load the output transition is the same
+for every input slew from 0.01 to 1.5 ns, ours (0.8176 ns falling, 1.2082-1.2083 rising) and the kit's
+(1.102-1.106 and 1.498-1.505), so no shape of the input edge moves it. The leakage medians of all netlists agree within 0.1% of a cell's median: the layout's junction
+areas do not explain the leakage rows of UNMET.md.
 
 ## The extracted Liberty against the extracted netlist
 `yaps verify --netlist-source extracted` on the seven cells characterised from their layouts (2026-12-17,
