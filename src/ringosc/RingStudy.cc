@@ -142,6 +142,8 @@ Eigen::MatrixXd RingStudy::jacobian(const Eigen::Vector3d &x,
 }
 
 void RingStudy::anchor() {
+  if (noise_.empty())
+    measureNoise();
   nominal_ = measures(Eigen::Vector3d::Zero());
   jac0_ = jacobian(Eigen::Vector3d::Zero());
   scaled_ = jac0_;
@@ -168,7 +170,7 @@ void RingStudy::anchor() {
 }
 
 bool RingStudy::rowUsable(int row) const {
-  return noise_.empty() || noise_[static_cast<size_t>(row)].worst() < options_.noiseLimit;
+  return !noise_.empty() && noise_[static_cast<size_t>(row)].worst() < options_.noiseLimit;
 }
 
 void RingStudy::measureNoise() {
@@ -290,9 +292,7 @@ StudyReport runRingStudy(RingStudy &study, bool reduced) {
   auto t0 = std::chrono::steady_clock::now();
   StudyReport rep;
   rep.reduced = reduced;
-  if (!reduced)
-    study.measureNoise();
-  study.anchor();
+  study.anchor(); // measures the rows' noise first, reduced or not
   for (const auto &s : injectedSets()) {
     rep.injected.push_back(study.recover(s));
     const auto &r = rep.injected.back();

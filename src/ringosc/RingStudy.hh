@@ -85,17 +85,20 @@ public:
                            const std::vector<int> &needed = {}) const;
 
   // The nominal anchor: measures, Jacobian, scaled relative sensitivities
-  // (per unit) and the triples ranked by cond(A).
+  // (per unit) and the triples ranked by cond(A). The rows' noise is
+  // measured first when it has not been: every path ranks by one rule.
   void anchor();
   const Eigen::VectorXd &nominal() const { return nominal_; }
   const Eigen::MatrixXd &scaledSensitivity() const { return scaled_; }
   const std::vector<RankedTriple> &ranked() const { return ranked_; }
 
   // Measures the noise of every row (2x cycles, step / 2) at the nominal
-  // anchor; rows above options.noiseLimit are dropped from the ranking of
-  // anchor(). Optional: without it every row is ranked.
+  // anchor (its decks cached like any); rows at or above
+  // options.noiseLimit are left out of the ranking of anchor().
   void measureNoise();
   const std::vector<RowNoise> &noise() const { return noise_; }
+  // A row enters the ranking only with its noise measured and below the
+  // limit: a measure whose noise is unknown is not trusted.
   bool rowUsable(int row) const;
 
   // Injected set: "measured" values from a direct run, Newton from the

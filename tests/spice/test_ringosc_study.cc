@@ -16,6 +16,8 @@
 
 #include <gtest/gtest.h>
 
+#include <set>
+
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -93,3 +95,44 @@ TEST(RingStudy, RecoversTheFourInjectedSets) {
 }
 
 } // namespace
+
+namespace {
+
+// Every row a ranked triple uses.
+std::set<int> rankedRows(const yaps::ro::RingStudy &s) {
+  std::set<int> rows;
+  for (const auto &t : s.ranked())
+    rows.insert(t.rows.begin(), t.rows.end());
+  return rows;
+}
+
+} // namespace
+
+// One selection rule on every path: anchor() measures the rows' noise when
+// no one has (`yaps ro-estimate` never did), and a row enters the ranking
+// only below the noise limit, judged at the limit itself: the noisiest
+// usable row is ranked with the limit just above its noise and left out
+// with the limit at its noise.
+TEST(RingStudy, EveryPathRanksOnlyRowsBelowTheirMeasuredNoiseLimit) {
+  yaps::ro::RingStudy study(reducedOptions());
+  study.anchor(); // no measureNoise() before it
+  ASSERT_EQ(study.noise().size(), study.rows().size());
+  int noisiest = -1;
+  for (int r : rankedRows(study)) {
+    EXPECT_LT(study.noise()[static_cast<size_t>(r)].worst(), kNoiseLimit) << study.rows()[r].name;
+    if (noisiest < 0 || study.noise()[static_cast<size_t>(r)].worst() >
+                            study.noise()[static_cast<size_t>(noisiest)].worst())
+      noisiest = r;
+  }
+  ASSERT_GE(noisiest, 0);
+  const double n = study.noise()[static_cast<size_t>(noisiest)].worst();
+  auto ranksWithLimit = [&](double limit) {
+    yaps::ro::StudyOptions o = reducedOptions();
+    o.noiseLimit = limit;
+    yaps::ro::RingStudy s(o);
+    s.anchor();
+    return rankedRows(s).count(noisiest) > 0;
+  };
+  EXPECT_TRUE(ranksWithLimit(n * (1 + 1e-6))) << study.rows()[noisiest].name;
+  EXPECT_FALSE(ranksWithLimit(n)) << study.rows()[noisiest].name;
+}

@@ -39,10 +39,10 @@ at (−28, 28, 38) runs 1.5× faster, got 264 steps a period, and its e_kapwr
 jittered by 0.25–0.46 % and moved 0.6 % when the step was halved; with the
 step following the period, 0.011 %.
 
-Noise (`RingStudy::measureNoise`, run by `ro-report`): every nominal measure
-again with 2× the cycles and with half the step; the relative changes are
-printed (RO-0119) and tabled in reports/ro.md, and rows above 0.1 % are left
-out of the triple ranking.
+Noise (`RingStudy::measureNoise`, run by `anchor()` before every ranking: `ro-estimate`, `ro-report` reduced
+or full, the tests): every nominal measure again with 2× the cycles and with half the step (decks cached like
+any); the relative changes are printed (RO-0119) and tabled in reports/ro.md. A row enters the triple ranking
+only with its noise measured and below 0.1 %; a row whose noise is unknown is not ranked.
 
 ## Configurations
 | name | VPWR/KAPWR (V) | limiting current |
