@@ -8,10 +8,10 @@ bash scripts/test.sh     # installs, builds and runs every test (ctest; unit + n
 ```
 
 CI (`.ci/run` runs the test command, then prints `UNMET.md`, the figures not yet met, and repeats ctest's summary
-as its last line): 188 ctest tests, none disabled. Measured on a clean clone of a845ecb with an empty HOME and
-`taskset -c 0,1 bash .ci/run` on a quiet host, 2026-12-17: 188 passed, 0 failed, ctest 2116 s (ring-oscillator
-study 913 s, the surrogate's base set with the predicted chain 221 s, `yaps verify` at the shifted condition the
-next longest).
+as its last line): 347 ctest tests, none disabled. Measured on a clean clone of ab1c817 with an empty HOME and
+`taskset -c 0,1 bash .ci/run` on a quiet host, 2026-12-17: 347 passed, 0 failed,
+ctest 1860 s, the whole run 38 minutes (ring-oscillator study 704 s, `yaps verify` at the shifted condition 297 s,
+the predicted chain with its base set 201 s, the layout chain on two cells 54 s).
 
 Yaps characterises the sky130_fd_sc_hd lpflow cells with our own ngspice runs and writes Liberty power and timing
 models at a shifted nMOS threshold, pMOS threshold and temperature. The user's requirement is in
