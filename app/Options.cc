@@ -3,6 +3,7 @@
 
 #include "util/Message.hh"
 #include "util/NumberText.hh"
+#include "util/Text.hh"
 
 #include <cerrno>
 #include <cstring>
@@ -20,7 +21,7 @@ CLI::Validator finiteIn(double lo, double hi) {
         std::string p = numberInRangeProblem(text, lo, hi);
         return p;
       },
-      "NUMBER in " + std::to_string(lo) + ".." + std::to_string(hi), "FINITE");
+      "NUMBER in " + formatNumber(lo) + ".." + formatNumber(hi), "FINITE");
 }
 
 CLI::Validator wholeIn(long lo, long hi) {

@@ -36,14 +36,9 @@ const std::vector<std::string> &missionCells() {
 }
 
 std::vector<std::string> resolveCells(const std::string &list) {
-  auto trimmed = [](const std::string &s) {
-    const size_t a = s.find_first_not_of(" \t");
-    return a == std::string::npos ? std::string()
-                                  : s.substr(a, s.find_last_not_of(" \t") - a + 1);
-  };
-  if (trimmed(list) == "all")
+  if (trim(list) == "all")
     return missionCells();
-  if (trimmed(list).empty())
+  if (trim(list).empty())
     throw UserError("CLI", 15, "--cells is empty: expected 'all' or a comma list of "
                                "lpflow cells, for example lpflow_clkbufkapwr_2,lpflow_inputiso1n_1");
   std::vector<std::string> out;
@@ -51,7 +46,7 @@ std::vector<std::string> resolveCells(const std::string &list) {
   std::string item;
   while (std::getline(ss, item, ',')) {
     // "a, b" as lists are written in prose: blanks around a name are not part of it.
-    item = trimmed(item);
+    item = trim(item);
     if (item.empty())
       throw UserError("CLI", 16, "--cells '" + list + "' has an empty item: expected a comma "
                                                       "list of cell names");

@@ -5,6 +5,8 @@
 #include "char/CharFlow.hh"
 #include "spice/DeckTemplate.hh"
 #include "util/Message.hh"
+#include "util/NumberText.hh"
+#include "util/Text.hh"
 
 #include <algorithm>
 #include <chrono>
@@ -35,12 +37,6 @@ std::string fixed(double v, int digits) {
   return buf;
 }
 
-std::string trim(const std::string &s) {
-  size_t b = s.find_first_not_of(" \t");
-  if (b == std::string::npos)
-    return "";
-  return s.substr(b, s.find_last_not_of(" \t") - b + 1);
-}
 
 std::vector<std::string> splitList(const std::string &text) {
   std::vector<std::string> out;
@@ -55,13 +51,12 @@ std::vector<double> parseNumbers(const std::string &text, const char *what,
                                  int idEmpty, int idBad) {
   std::vector<double> out;
   for (const auto &item : splitList(text)) {
-    char *end = nullptr;
-    double v = std::strtod(item.c_str(), &end);
-    if (item.empty() || *end != '\0' || !std::isfinite(v))
+    const std::optional<double> v = readFiniteNumber(item);
+    if (!v)
       throw UserError("VTH", idBad,
                       std::string(what) + " '" + item + "' in '" + text +
                           "' is not a number");
-    out.push_back(v);
+    out.push_back(*v);
   }
   if (out.empty())
     throw UserError("VTH", idEmpty, std::string(what) + " list is empty");

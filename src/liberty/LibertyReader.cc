@@ -3,6 +3,7 @@
 
 #include "liberty/LibertyUnits.hh"
 #include "util/Message.hh"
+#include "util/NumberText.hh"
 
 #include <cmath>
 #include <cstdlib>
@@ -19,18 +20,15 @@ std::string place(const Group &lib, int line) {
 }
 
 double toNumber(const std::string &text, const std::string &context) {
-  const char *begin = text.c_str();
-  char *end = nullptr;
-  double v = std::strtod(begin, &end);
-  while (end && (*end == ' ' || *end == '\t'))
-    ++end;
-  if (end == begin || *end != '\0')
-    throw UserError("LIB", 101, context + ": expected a number got '" + text + "'");
-  // strtod reads "nan", "inf" and overflows such as "1e999"; no Liberty value
+  // "nan", "inf" and overflows such as "1e999" are refused: no Liberty value
   // is infinite, and one would spread through every interpolation.
-  if (!std::isfinite(v))
+  std::string why;
+  const std::optional<double> v = readFiniteNumber(text, &why);
+  if (v)
+    return *v;
+  if (why == "is not a finite number")
     throw UserError("LIB", 116, context + ": expected a finite number got '" + text + "'");
-  return v;
+  throw UserError("LIB", 101, context + ": expected a number got '" + text + "'");
 }
 
 bool boolAttr(const Group &g, const std::string &name) {

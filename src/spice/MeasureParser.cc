@@ -2,24 +2,13 @@
 #include "spice/MeasureParser.hh"
 
 #include "util/Message.hh"
+#include "util/Text.hh"
 
 #include <cmath>
 #include <cstdlib>
 #include <sstream>
 
 namespace yaps::spice {
-
-namespace {
-
-std::string trim(const std::string &s) {
-  size_t b = s.find_first_not_of(" \t\r");
-  if (b == std::string::npos)
-    return "";
-  size_t e = s.find_last_not_of(" \t\r");
-  return s.substr(b, e - b + 1);
-}
-
-} // namespace
 
 std::string ngspiceComplaints(const std::string &output) {
   std::istringstream in(output);

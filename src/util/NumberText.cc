@@ -9,20 +9,8 @@
 
 namespace yaps {
 
-namespace {
-
-std::string trimmed(const std::string &text) {
-  const size_t a = text.find_first_not_of(" \t\r\n");
-  if (a == std::string::npos)
-    return "";
-  const size_t b = text.find_last_not_of(" \t\r\n");
-  return text.substr(a, b - a + 1);
-}
-
-} // namespace
-
 std::optional<double> readFiniteNumber(const std::string &text, std::string *why) {
-  const std::string t = trimmed(text);
+  const std::string t = trim(text);
   char *end = nullptr;
   errno = 0;
   const double v = std::strtod(t.c_str(), &end);
@@ -43,7 +31,7 @@ std::optional<double> readFiniteNumber(const std::string &text, std::string *why
 }
 
 std::optional<long> readWholeNumber(const std::string &text, std::string *why) {
-  const std::string t = trimmed(text);
+  const std::string t = trim(text);
   size_t i = (!t.empty() && (t[0] == '-' || t[0] == '+')) ? 1 : 0;
   bool digits = i < t.size();
   for (size_t k = i; k < t.size(); ++k)

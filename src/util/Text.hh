@@ -20,6 +20,14 @@ inline std::vector<std::string> splitWords(const std::string &line) {
   return words;
 }
 
+// The string without its leading and trailing blanks (space, tab, CR, LF).
+inline std::string trim(const std::string &s) {
+  const size_t b = s.find_first_not_of(" \t\r\n");
+  if (b == std::string::npos)
+    return "";
+  return s.substr(b, s.find_last_not_of(" \t\r\n") - b + 1);
+}
+
 // The string in lower case (ASCII).
 inline std::string lower(std::string s) {
   std::transform(s.begin(), s.end(), s.begin(),
