@@ -8,9 +8,9 @@ bash scripts/test.sh     # installs, builds and runs every test (ctest; unit + n
 ```
 
 CI (`.ci/run` runs the test command, then prints `UNMET.md`, the figures not yet met, and repeats ctest's summary
-as its last line): 347 ctest tests, none disabled. Measured on a clean clone of ab1c817 with an empty HOME and
+as its last line): 347 ctest tests, none disabled. Measured on a clean clone of 99e3a0f with an empty HOME and
 `taskset -c 0,1 bash .ci/run` on a quiet host, 2026-12-17: 347 passed, 0 failed,
-ctest 1860 s, the whole run 38 minutes (ring-oscillator study 704 s, `yaps verify` at the shifted condition 297 s,
+ctest 1815 s, the whole run 37 minutes (ring-oscillator study 704 s, `yaps verify` at the shifted condition 297 s,
 the predicted chain with its base set 201 s, the layout chain on two cells 54 s).
 
 Yaps characterises the sky130_fd_sc_hd lpflow cells with our own ngspice runs and writes Liberty power and timing
