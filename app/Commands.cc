@@ -252,6 +252,8 @@ ro::StudyOptions roOptions(CLI::App &cmd, const CommonArgs &a) {
     o.seed = cmd.get_option("--seed")->as<unsigned>();
   if (cmd.count("--top-m"))
     o.topM = {1, cmd.get_option("--top-m")->as<int>()};
+  if (cmd.count("--copies"))
+    o.copies = cmd.get_option("--copies")->as<int>();
   return o;
 }
 
@@ -267,6 +269,7 @@ int runRoEstimate(CLI::App &cmd, const CommonArgs &a) {
                     cmd.get_option("--dtemp")->as<double>());
   ro::InjectedResult r = study.recover(x);
   const auto &t = study.ranked().front();
+  std::cout.precision(6);
   std::cout << "triple: " << study.rows()[t.rows[0]].name << ", "
             << study.rows()[t.rows[1]].name << ", " << study.rows()[t.rows[2]].name
             << "  cond(A) = " << t.cond << "\n";
@@ -274,9 +277,11 @@ int runRoEstimate(CLI::App &cmd, const CommonArgs &a) {
   for (const auto &it : r.solve.history)
     std::cout << "iteration " << ++k << ": " << it.estimate.transpose()
               << "  step " << it.step.transpose() << "\n";
-  std::cout.precision(6);
   std::cout << "injected  " << x.transpose() << "\nrecovered " << r.recovered.transpose()
-            << "\nerror     " << r.error.transpose() << "\n";
+            << "\nerror     " << r.error.transpose()
+            << "\nuncertainty (1 sigma, from the rows' measured noise) "
+            << r.solve.uncertainty.transpose() << "\nstop: " << inverseStopName(r.solve.stop)
+            << " after " << r.solve.history.size() << " iterations\n";
   if (o.chips > 0) {
     auto chips = study.chipStudy();
     for (size_t c = 0; c < chips.size(); ++c)
@@ -299,8 +304,14 @@ int runRoReport(CLI::App &cmd, const CommonArgs &a) {
   ro::RingStudy study(o);
   ro::StudyReport rep = ro::runRingStudy(study, reduced);
   ro::writeRingReport(out, study, rep);
-  std::cout << "ro-report: " << rep.seconds << " s; wrote " << out << "\n";
-  return 0;
+  std::vector<ro::InjectedResult> all = rep.injected;
+  all.insert(all.end(), rep.box.begin(), rep.box.end());
+  const ro::RecoveryVerdict v = ro::judgeRecovery(all);
+  for (const auto &f : v.failures)
+    std::cout << "ro-report: " << f << "\n";
+  std::cout << "ro-report: " << rep.seconds << " s; recovered sets " << (v.pass ? "PASS" : "FAIL")
+            << "; wrote " << out << "\n";
+  return v.pass ? 0 : 3;
 }
 
 // `yaps gates`: the registry as a Markdown table, or one judgement
@@ -560,6 +571,8 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   roe->add_option("--chips", "model chips with mismatch (default 0)")->check(wholeIn(0, 100000));
   roe->add_option("--seed", "chip random seed (1)")->check(wholeIn(0, 4294967295L));
   roe->add_option("--top-m", "average the top m triples (chips only)")->check(wholeIn(1, 1000));
+  roe->add_option("--copies", "copies of each ring per chip, averaged before solving (1)")
+      ->check(wholeIn(1, 1000));
   roe->add_option("--jobs,-j", a.jobs, "parallel ngspice processes (default 3)")
       ->check(wholeIn(0, 4096));
   roe->add_option("--cache", a.cache, "deck result cache folder");
@@ -575,6 +588,8 @@ void registerCommands(CLI::App &app, CommonArgs &a) {
   ror->add_option("--chips", "model chips (30)")->check(wholeIn(0, 100000));
   ror->add_option("--seed", "chip random seed (1)")->check(wholeIn(0, 4294967295L));
   ror->add_option("--top-m", "largest m besides 1")->check(wholeIn(1, 1000));
+  ror->add_option("--copies", "copies of each ring per chip, averaged before solving (1)")
+      ->check(wholeIn(1, 1000));
   ror->add_option("--jobs,-j", a.jobs, "parallel ngspice processes (default 3)")
       ->check(wholeIn(0, 4096));
   ror->add_option("--cache", a.cache, "deck result cache folder");

@@ -216,16 +216,17 @@ std::string CellNetlist::delvtoLines(const std::string &xinst,
   char buf[512];
   for (const auto &d : devices_) {
     std::string dev = flattenedDeviceName(xinst, d);
-    double requestedMv = d.isNfet() ? c.dVthnMv : c.dVthpMv;
+    const double requestedMv = d.isNfet() ? c.dVthnMv : c.dVthpMv;
+    double extra = 0;
     if (extraMv) {
       auto it = extraMv->find(dev);
       if (it != extraMv->end())
-        requestedMv += it->second;
+        extra = it->second;
     }
-    if (requestedMv == 0)
+    if (requestedMv == 0 && extra == 0)
       continue;
-    double appliedMv = map.appliedMv(DeviceSize{d.model, d.wUm, d.lUm}, c.tempC,
-                                     requestedMv);
+    const double appliedMv =
+        map.appliedMv(DeviceSize{d.model, d.wUm, d.lUm}, c.tempC, requestedMv) + extra;
     double shiftV = (d.isNfet() ? appliedMv : -appliedMv) * 1e-3;
     std::snprintf(buf, sizeof buf,
                   "let yaps_dv = @%s[delvto] + (%.9g)\nalter @%s[delvto] = yaps_dv\n",

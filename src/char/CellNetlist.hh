@@ -71,9 +71,10 @@ public:
 
   // ngspice control lines that add the condition's threshold shifts to the
   // delvto the kit already sets, on every device of instance `xinst`. The
-  // request (ΔVthn on nfets, ΔVthp on pfets, plus a device's own entry in
-  // `extraMv`, keyed by flattened name: a mismatch offset) becomes a delvto
-  // magnitude through `map` (DelvtoMap.hh). It adds to an nfet's delvto;
+  // request (ΔVthn on nfets, ΔVthp on pfets) becomes a delvto magnitude
+  // through `map` (DelvtoMap.hh); a device's own entry in `extraMv`, keyed by
+  // flattened name (a mismatch offset of vth0, as the kit's mismatch term
+  // is), adds to that magnitude as it is. It adds to an nfet's delvto;
   // ΔVthp raises |Vthp|, so it is subtracted from a pfet's (a pMOS threshold
   // is negative in BSIM4).
   std::string delvtoLines(const std::string &xinst, const Condition &condition,

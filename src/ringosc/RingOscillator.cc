@@ -108,7 +108,7 @@ std::vector<RingNetlist::RingDevice> RingNetlist::devices(RingTopology t) const 
   std::vector<RingDevice> out;
   for (const auto &s : stages(t))
     for (const auto &d : cell(s.cell).devices())
-      out.push_back({chr::flattenedDeviceName(s.inst, d), d.isNfet(), d.wUm, d.lUm});
+      out.push_back({chr::flattenedDeviceName(s.inst, d), d.isNfet(), d.wUm, d.lUm, d.model});
   return out;
 }
 
@@ -153,7 +153,7 @@ spice::DeckJob buildRingDeck(const RingNetlist &ring, const RingConfig &config,
       {"models", spice::modelSection()},
       {"cells", ring.subckts()},
       {"temp", fmt(condition.tempC)},
-      {"options", "reltol=1e-4 abstol=1e-14 vntol=1e-7"},
+      {"options", point.spiceOptions},
       {"vpwr", fmt(point.vpwr)},
       {"kapwr", fmt(point.kapwr)},
       {"vpb", fmt(std::max(point.vpwr, point.kapwr))},

@@ -25,6 +25,8 @@ struct SupplyPoint {
   int stepsPerPeriod = 400;
   int skipCycles = 2;
   int cycles = 20;
+  // The deck's .option line.
+  std::string spiceOptions = "reltol=1e-4 abstol=1e-14 vntol=1e-7";
   std::string label() const; // "1.80/1.80"
   double tstep() const { return periodS / stepsPerPeriod; }
   // Stop time covering the settling and measured cycles when the period is
@@ -54,8 +56,9 @@ std::vector<RingConfig> standardConfigs();
 // The measures every (configuration, supply point) deck prints.
 const std::vector<std::string> &ringMeasureNames(); // freq e_vpwr e_kapwr
 
-// Per-device threshold offsets in mV keyed by flattened device name
-// (m.<xinst>.<xdev>.m<model>), for mismatch; added on top of the global shift.
+// Per-device vth0 offsets in mV keyed by flattened device name
+// (m.<xinst>.<xdev>.m<model>), for mismatch: added to the delvto of the
+// global shift as they are (the kit's mismatch term adds to vth0 itself).
 using DeviceOffsets = std::map<std::string, double>;
 
 // The ring's cells and stage instances, loaded once from the kit.
@@ -71,11 +74,12 @@ public:
     return t == RingTopology::Standard ? stages_ : leakStages_;
   }
   const chr::CellNetlist &cell(const std::string &name) const;
-  // Every device of the ring: (flattened name, is nfet, W um, L um).
+  // Every device of the ring: (flattened name, is nfet, W um, L um, model).
   struct RingDevice {
     std::string name;
     bool nfet = false;
     double wUm = 0, lUm = 0;
+    std::string model;
   };
   std::vector<RingDevice> devices(RingTopology t = RingTopology::Standard) const;
   // The distinct device sizes of every ring cell.
@@ -92,9 +96,9 @@ private:
 // periodScale sizes the stop time; stepScale multiplies the step, so that a
 // condition whose ring runs faster or slower keeps point.stepsPerPeriod per
 // period of its own (the energies' step error grew to 0.6 % at 260 steps).
-// Threshold shifts and mismatch offsets are requests that `delvto` turns into
-// applied delvto (chr::DelvtoMap; calibrated for the condition's temperature
-// and deviceSizes()).
+// Threshold shifts are requests that `delvto` turns into applied delvto
+// (chr::DelvtoMap; calibrated for the condition's temperature and
+// deviceSizes()); mismatch offsets add to vth0 as they are.
 spice::DeckJob buildRingDeck(const RingNetlist &ring, const RingConfig &config,
                              const SupplyPoint &point, const Condition &condition,
                              const chr::DelvtoMap &delvto,

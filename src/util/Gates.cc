@@ -57,15 +57,25 @@ const std::vector<Gate> &allGates() {
        "(|V_DS| = 50 mV) moves by the request within 1 mV (measured at most 0.003 mV)",
        "src/char/VthCheck.cc (yaps vth-check), VthCheck.*"},
       // Phase 2.
-      {"ring.vth", F::Band, 1.0, 0, "mV",
-       "the specification: recovered threshold shifts within 1 mV of the injected ones (measured at most 0.133 mV)",
-       "RingStudy.RecoversTheFourInjectedSets, src/ringosc/RingStudy.cc (yaps ro-report)"},
-      {"ring.temp", F::Band, 1.0, 0, "C",
-       "the specification: the recovered temperature within 1 C (measured at most 0.077 C)",
-       "RingStudy.RecoversTheFourInjectedSets, src/ringosc/RingStudy.cc"},
+      {"ring.vth", F::Band, 0.5, 0, "mV",
+       "a recovered threshold shift within 0.5 mV of the injected one: the estimate's uncertainty from "
+       "the rows' measured jitter is at most 0.076 mV over the reduced study's eight sets (errors at "
+       "most 0.095 mV), so an error past 0.5 mV is a fault of the solver or the model, not noise",
+       "RingStudy.RecoversTheInjectedSetsAndTheBox, judgeRecovery (yaps ro-report)"},
+      {"ring.temp", F::Band, 0.5, 0, "C",
+       "the recovered temperature within 0.5 C: uncertainty at most 0.049 C over the reduced study's "
+       "eight sets (errors at most 0.062 C)",
+       "RingStudy.RecoversTheInjectedSetsAndTheBox, judgeRecovery (yaps ro-report)"},
       {"ring.cond", F::Upper, 100.0, 0, "",
        "cond(A) of the best triple: measured 13.44; the bound only catches a lost sensitivity direction",
-       "RingStudy.RecoversTheFourInjectedSets"},
+       "RingStudy.RecoversTheInjectedSetsAndTheBox"},
+      {"ring.jitter", F::Upper, 1e-4, 0, "fraction",
+       "a ring measure's jitter between conditions 0.5 mV / 0.5 C apart is what the solver can resolve: "
+       "at 400 steps a period every drive and sub-threshold row measured at most 0.0074%, but "
+       "vpwr_low@1.00/1.40's rows 0.078-0.164% (4.8 mV uncertainty of the best triple), 0.0017-0.0031% "
+       "at 800 steps; a point with a row above the limit gets twice the steps, once, and a row still "
+       "above is not ranked",
+       "src/ringosc/RingStudy.cc (StudyOptions::jitterLimit)"},
       {"ring.noise", F::Upper, 1e-3, 0, "fraction",
        "a ring measure enters the ranking when it moves by less than 0.1% with twice the cycles and "
        "with half the step (measured at most 0.030%)",

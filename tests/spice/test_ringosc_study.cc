@@ -1,18 +1,18 @@
 // SPDX-License-Identifier: Apache-2.0
 // The reduced ring-oscillator study (label spice): the four injected sets of
-// the specification recovered through ngspice runs of decks/ring.sp, and two model chips.
-// Reduced to fit CI: the first supply point of the pfet- and nfet-limited
-// configurations (kapwr_low, vpwr_low), two decks with the study's own window
-// (20 cycles after 2 settling cycles, 400 steps per period: with the earlier 1
-// + 5 cycles and 100 steps the measures jittered by up to 0.27 % rms between
-// conditions 0.5 mV apart, the energies' sensitivities were off by up to 8x and
-// the chord iteration diverged on all four sets), the step following each
-// condition's predicted period, and chord steps re-linearised only when they
-// stop contracting (Relinearise::WhenSlow: 2-3 Jacobians a set instead of 5-6).
-// Measured 2026-12-17: 5 min 35 s with an empty cache on two pinned cores of
-// the shared machine, 36 s of it the noise check and the anchor.
+// the specification and four across the box recovered through ngspice runs of
+// decks/ring.sp, and two model chips solved to convergence. Reduced to fit CI:
+// the first supply point of the pfet- and nfet-limited configurations
+// (kapwr_low, vpwr_low), two decks with the study's own window (20 cycles
+// after 2 settling cycles, 400 steps per period: with the earlier 1 + 5 cycles
+// and 100 steps the measures jittered by up to 0.27 % rms between conditions
+// 0.5 mV apart), the step following each condition's predicted period, and
+// the study's solver (Broyden updates of the anchor's Jacobian, halved steps,
+// the noise-aware stop; docs/ringosc.md).
 #include "util/Gates.hh"
 #include "ringosc/RingStudy.hh"
+
+#include "PlantedCase.hh"
 
 #include <gtest/gtest.h>
 
@@ -38,25 +38,40 @@ yaps::ro::StudyOptions reducedOptions() {
   o.topM = {1, 3};
   o.configNames = {"kapwr_low", "vpwr_low"};
   o.maxPoints = 1;
-  o.solver.relinearise = yaps::Relinearise::WhenSlow;
   o.solver.maxIterations = 20;
   return o;
 }
 
-// The target for the noise-free sets, met: the measured errors were
-// at most 0.133 mV and 0.077 °C (set (-30, 30, 40)); the "measured" values
-// come from the same decks, so what remains is the measures' jitter between
-// nearby conditions (at most 0.014 % rms) and the 0.1 mV / 0.1 °C stopping step.
-const double kVthBoundMv = gate("ring.vth").limit;
-const double kTempBoundC = gate("ring.temp").limit;
-// The noise limit for a measure: relative change with 2x the cycles
-// and with half the step (measured at most 0.030 %, vpwr_low e_kapwr step/2).
+// A measure's noise limit: relative change with 2x the cycles and with half
+// the step (measured at most 0.030 %, vpwr_low e_kapwr step/2).
 const double kNoiseLimit = gate("ring.noise").limit;
 // cond(A) of the best triple: measured 13.44 (kapwr_low freq, vpwr_low freq,
 // vpwr_low e_kapwr); the bound only catches a lost sensitivity direction.
 const double kCondBound = gate("ring.cond").limit;
 
-TEST(RingStudy, RecoversTheFourInjectedSets) {
+// The verdict is judged by judgeRecovery, the check ro-report uses: one value
+// just past its gate, on either side, fails it while the rest pass, and just
+// inside passes; an unconverged set fails whatever its errors.
+void plantedVerdicts(const std::vector<yaps::ro::InjectedResult> &measured) {
+  ASSERT_FALSE(measured.empty());
+  ASSERT_TRUE(yaps::ro::judgeRecovery(measured).pass);
+  for (int a = 0; a < 3; ++a)
+    for (double side : {-1.0, 1.0}) {
+      const double limit = gate(a < 2 ? "ring.vth" : "ring.temp").limit;
+      auto planted = measured;
+      planted.back().error(a) = side * limit * (1 + 1e-6);
+      const auto v = yaps::ro::judgeRecovery(planted);
+      EXPECT_FALSE(v.pass) << a << " " << side;
+      EXPECT_EQ(v.failures.size(), 1u) << a << " " << side;
+      planted.back().error(a) = side * limit * (1 - 1e-6);
+      EXPECT_TRUE(yaps::ro::judgeRecovery(planted).pass) << a << " " << side;
+    }
+  auto unconverged = measured;
+  unconverged.front().solve.converged = false;
+  EXPECT_FALSE(yaps::ro::judgeRecovery(unconverged).pass);
+}
+
+TEST(RingStudy, RecoversTheInjectedSetsAndTheBox) {
   auto t0 = std::chrono::steady_clock::now();
   auto elapsed = [&] {
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
@@ -72,26 +87,45 @@ TEST(RingStudy, RecoversTheFourInjectedSets) {
                study.rows()[best.rows[0]].name.c_str(), study.rows()[best.rows[1]].name.c_str(),
                study.rows()[best.rows[2]].name.c_str());
   EXPECT_TRUE(gatePasses(gate("ring.cond"), study.ranked().front().cond)) << kCondBound;
-  for (const auto &set : yaps::ro::injectedSets()) {
+  yaps::test::expectPlantedAlone(gate("ring.cond"), {{"best triple", best.cond}}, 0);
+  std::vector<yaps::ro::InjectedResult> results;
+  auto sets = yaps::ro::injectedSets();
+  for (const auto &b : yaps::ro::boxSets())
+    sets.push_back(b);
+  for (const auto &set : sets) {
     yaps::ro::InjectedResult r = study.recover(set);
-    SCOPED_TRACE(::testing::Message() << "set " << set.transpose() << " recovered "
-                                      << r.recovered.transpose());
     std::fprintf(stderr,
                  "[RingStudy] %.0f s: set (%g, %g, %g) recovered (%.4f, %.4f, %.4f) error "
-                 "(%+.4f, %+.4f, %+.4f) iterations %zu converged %d\n",
+                 "(%+.4f, %+.4f, %+.4f) uncertainty (%.4f, %.4f, %.4f) iterations %zu "
+                 "evaluations %d Jacobians %d stop %s\n",
                  elapsed(), set(0), set(1), set(2), r.recovered(0), r.recovered(1),
-                 r.recovered(2), r.error(0), r.error(1), r.error(2), r.solve.history.size(),
-                 r.solve.converged ? 1 : 0);
-    EXPECT_TRUE(r.solve.converged);
-    EXPECT_TRUE(gatePasses(gate("ring.vth"), r.error(0))) << kVthBoundMv;
-    EXPECT_TRUE(gatePasses(gate("ring.vth"), r.error(1))) << kVthBoundMv;
-    EXPECT_TRUE(gatePasses(gate("ring.temp"), r.error(2))) << kTempBoundC;
+                 r.recovered(2), r.error(0), r.error(1), r.error(2), r.solve.uncertainty(0),
+                 r.solve.uncertainty(1), r.solve.uncertainty(2), r.solve.history.size(),
+                 r.solve.evaluations, r.solve.jacobians, yaps::inverseStopName(r.solve.stop));
+    // The first paper needs at most five moves; damping may add halvings,
+    // not iterations beyond eight.
+    EXPECT_LE(r.solve.history.size(), 8u) << set.transpose();
+    results.push_back(r);
   }
+  const auto verdict = yaps::ro::judgeRecovery(results);
+  for (const auto &f : verdict.failures)
+    ADD_FAILURE() << f;
+  plantedVerdicts(results);
+
   auto chips = study.chipStudy();
   ASSERT_EQ(chips.size(), 2u);
-  for (const auto &c : chips)
+  for (const auto &c : chips) {
+    std::fprintf(stderr, "[RingStudy] %.0f s: chip truth (%.2f, %.2f, %.2f)", elapsed(), c.truth(0),
+                 c.truth(1), c.truth(2));
+    for (size_t t = 0; t < c.tripleError.size(); ++t) {
+      std::fprintf(stderr, " triple %zu error (%+.3f, %+.3f, %+.3f) it %d", t, c.tripleError[t](0),
+                   c.tripleError[t](1), c.tripleError[t](2), c.tripleIterations[t]);
+      EXPECT_TRUE(c.tripleConverged[t]) << t;
+    }
+    std::fprintf(stderr, "\n");
     for (const auto &e : c.errorByM)
       EXPECT_TRUE(e.allFinite());
+  }
 }
 
 } // namespace
@@ -135,4 +169,34 @@ TEST(RingStudy, EveryPathRanksOnlyRowsBelowTheirMeasuredNoiseLimit) {
   };
   EXPECT_TRUE(ranksWithLimit(n * (1 + 1e-6))) << study.rows()[noisiest].name;
   EXPECT_FALSE(ranksWithLimit(n)) << study.rows()[noisiest].name;
+}
+
+// The jitter limit, judged at the limit itself like the noise limit: the
+// row of the ranking with the most jitter is ranked with the limit just above
+// its jitter and left out with the limit at it (no refinement, so that the
+// rule alone decides).
+TEST(RingStudy, RanksOnlyRowsBelowTheJitterLimit) {
+  yaps::ro::RingStudy study(reducedOptions());
+  study.anchor();
+  int worst = -1;
+  for (int r : rankedRows(study)) {
+    EXPECT_LT(study.noise()[static_cast<size_t>(r)].jitter, gate("ring.jitter").limit)
+        << study.rows()[r].name;
+    if (worst < 0 || study.noise()[static_cast<size_t>(r)].jitter >
+                         study.noise()[static_cast<size_t>(worst)].jitter)
+      worst = r;
+  }
+  ASSERT_GE(worst, 0);
+  const double j = study.noise()[static_cast<size_t>(worst)].jitter;
+  EXPECT_GT(j, 0.0);
+  auto ranksWithLimit = [&](double limit) {
+    yaps::ro::StudyOptions o = reducedOptions();
+    o.jitterLimit = limit;
+    o.maxRefinements = 0;
+    yaps::ro::RingStudy s(o);
+    s.anchor();
+    return rankedRows(s).count(worst) > 0;
+  };
+  EXPECT_TRUE(ranksWithLimit(j * (1 + 1e-6))) << study.rows()[worst].name;
+  EXPECT_FALSE(ranksWithLimit(j)) << study.rows()[worst].name;
 }

@@ -61,6 +61,7 @@ const std::vector<Case> kCases{
     {"ring.temp", "lower"},
     {"ring.cond", "upper"},
     {"ring.noise", "upper"},
+    {"ring.jitter", "upper"},
     {"verify.timing", "relative above"},
     {"verify.timing", "relative below"},
     {"verify.power", "relative above"},
@@ -199,7 +200,8 @@ TEST(Gates, EveryGateSaysWhyAndWhere) {
   EXPECT_FALSE(gatePasses(gate("ring.vth"), NAN));
 }
 
-// The and the mission's figures, as the registry holds them.
+// The specification's figures and the measured ones, as the registry holds
+// them.
 TEST(Gates, TheMissionsBounds) {
   EXPECT_DOUBLE_EQ(gate("shipped.timing_median").limit, 0.25);
   EXPECT_DOUBLE_EQ(gate("shipped.power_median").limit, 0.35);
@@ -207,8 +209,9 @@ TEST(Gates, TheMissionsBounds) {
   EXPECT_DOUBLE_EQ(gate("heldout.timing").limit, 0.05);
   EXPECT_DOUBLE_EQ(gate("path.delay").limit, 0.10);
   EXPECT_DOUBLE_EQ(gate("vth.cc_shift").limit, 1.0);
-  EXPECT_DOUBLE_EQ(gate("ring.vth").limit, 1.0);
-  EXPECT_DOUBLE_EQ(gate("ring.temp").limit, 1.0);
+  EXPECT_DOUBLE_EQ(gate("ring.vth").limit, 0.5);
+  EXPECT_DOUBLE_EQ(gate("ring.temp").limit, 0.5);
+  EXPECT_DOUBLE_EQ(gate("ring.jitter").limit, 1e-4);
 }
 
 } // namespace

@@ -1,6 +1,7 @@
 // SPDX-License-Identifier: Apache-2.0
 #include "ringosc/ConditionNumber.hh"
 #include "ringosc/InverseSolver.hh"
+#include "ringosc/RingStudy.hh"
 #include "util/Message.hh"
 
 #include <gtest/gtest.h>
@@ -43,7 +44,7 @@ struct ExpModel {
   InverseProblem problem() const {
     return InverseProblem{[this](const Eigen::Vector3d& x) { return measures(x); },
                           [this](const Eigen::Vector3d& x) { return jacobian(x); },
-                          measures(Eigen::Vector3d::Zero())};
+                          measures(Eigen::Vector3d::Zero()), Eigen::VectorXd(), Eigen::MatrixXd()};
   }
 };
 
@@ -109,7 +110,8 @@ TEST(InverseSolve, LinearModelExactInOneStep) {
   a << -2e-3, -1e-3, -1e-3, -0.5e-3, -3e-3, -0.8e-3, 1e-3, 0.5e-3, 4e-3;
   InverseProblem prob{
       [&](const Eigen::Vector3d& x) { return Eigen::VectorXd(m0.cwiseProduct((Eigen::Vector3d::Ones() + a * x))); },
-      [&](const Eigen::Vector3d&) { return Eigen::MatrixXd(m0.asDiagonal() * a); }, m0};
+      [&](const Eigen::Vector3d&) { return Eigen::MatrixXd(m0.asDiagonal() * a); }, m0,
+      Eigen::VectorXd(), Eigen::MatrixXd()};
   const Eigen::Vector3d truth(-20.0, 15.0, 25.0);
   InverseOptions opt;
   opt.maxStepVthMv = opt.maxStepTempC = 1e3;
@@ -185,16 +187,32 @@ TEST(InverseSolve, RelinearisePolicies) {
   EXPECT_EQ(jacobians, 1);
   const InverseResult slow = solve(Relinearise::WhenSlow);
   const int slowJ = jacobians;
+  const InverseResult broyden = solve(Relinearise::Broyden);
+  const int broydenJ = jacobians;
+  std::printf("Jacobians: Newton %d (%zu iterations), WhenSlow %d (%zu), Broyden %d (%zu)\n", newtonJ,
+              newton.history.size(), slowJ, slow.history.size(), broydenJ, broyden.history.size());
+  // Broyden's secant updates take the place of new Jacobians.
+  EXPECT_TRUE(broyden.converged);
+  EXPECT_LT((broyden.estimate - truth).cwiseAbs().maxCoeff(), 0.1);
+  EXPECT_LT(broydenJ, slowJ);
   for (const auto* r : {&newton, &slow}) {
     EXPECT_TRUE(r->converged);
     EXPECT_LT((r->estimate - truth).cwiseAbs().maxCoeff(), 0.1);
   }
   EXPECT_EQ(newtonJ, static_cast<int>(newton.history.size()));
   EXPECT_LT(slowJ, newtonJ);
-  // The nominal Jacobian overshoots in ΔT and the 30 °C step limit turns that
-  // into a cycle between ΔT = 30 and 60: chord iteration alone never settles.
-  EXPECT_FALSE(chord.converged);
-  EXPECT_NEAR(chord.history.back().estimate(2), 60.0, 1e-6);
+  // The nominal Jacobian overshoots in ΔT; undamped, the 30 °C step limit
+  // turned that into a cycle between ΔT = 30 and 60. Halving a step whose
+  // Newton correction does not shrink ends the cycle: on chord's one
+  // Jacobian the correction falls at every step, and chord iteration now
+  // converges, in 13 iterations where Newton takes 5.
+  EXPECT_TRUE(chord.converged);
+  EXPECT_LT((chord.estimate - truth).cwiseAbs().maxCoeff(), 0.1);
+  for (size_t i = 1; i < chord.history.size(); ++i)
+    EXPECT_LT(chord.history[i].correctionNorm, chord.history[i - 1].correctionNorm) << i;
+  int halved = 0;
+  for (const auto& h : chord.history) halved += h.halvings > 0 ? 1 : 0;
+  EXPECT_GT(halved, 0);
   // Chord converges where the curvature is mild.
   InverseOptions chordOpt;
   chordOpt.relinearise = Relinearise::Never;
@@ -207,6 +225,137 @@ TEST(InverseSolve, RelinearisePolicies) {
   for (const auto& h : slow.history) flagged += h.relinearised ? 1 : 0;
   EXPECT_EQ(flagged, slowJ);
   EXPECT_TRUE(slow.history.front().relinearised);
+}
+
+// A linear model m = m0 ∘ (1 + A·x) with each row's relative noise.
+struct LinearModel {
+  Eigen::VectorXd m0 = Eigen::Vector3d(1e8, 5e7, 2e-12);
+  Eigen::Matrix3d a;
+  LinearModel() { a << -2e-3, -1e-3, -1e-3, -0.5e-3, -3e-3, -0.8e-3, 1e-3, 0.5e-3, 4e-3; }
+  Eigen::VectorXd measures(const Eigen::Vector3d& x) const {
+    return m0.cwiseProduct(Eigen::Vector3d::Ones() + a * x);
+  }
+  InverseProblem problem(const Eigen::Vector3d& noise) const {
+    return InverseProblem{[this](const Eigen::Vector3d& x) { return measures(x); },
+                          [this](const Eigen::Vector3d&) { return Eigen::MatrixXd(m0.asDiagonal() * a); },
+                          m0, Eigen::VectorXd(noise), Eigen::MatrixXd()};
+  }
+};
+
+// The estimate's uncertainty is the spread of solutions over noise draws:
+// 4000 targets with Gaussian relative noise of the stated size, each solved,
+// give per-axis standard deviations within 5 % of the propagated ones.
+TEST(InverseSolve, UncertaintyIsTheSpreadOfEstimatesUnderTheNoise) {
+  const LinearModel model;
+  const Eigen::Vector3d noise(2e-4, 5e-4, 1e-4);
+  const InverseProblem prob = model.problem(noise);
+  const Eigen::Vector3d truth(-20.0, 15.0, 25.0);
+  InverseOptions opt;
+  opt.maxStepVthMv = opt.maxStepTempC = 1e3;
+  Draw draw(7u);
+  Eigen::Vector3d sum = Eigen::Vector3d::Zero(), sum2 = Eigen::Vector3d::Zero();
+  const int draws = 4000;
+  Eigen::Vector3d reported = Eigen::Vector3d::Zero();
+  for (int k = 0; k < draws; ++k) {
+    Eigen::VectorXd target = model.measures(truth);
+    for (int i = 0; i < 3; ++i) target(i) += model.m0(i) * noise(i) * 3.0 * draw.normal();
+    // Solved noise-free (to tolerance), so that the spread is the noise's.
+    InverseProblem exact = prob;
+    exact.noise.resize(0);
+    const InverseResult r = solveIterative(exact, target, {0, 1, 2}, Eigen::Vector3d::Zero(), opt);
+    ASSERT_TRUE(r.converged);
+    sum += r.estimate;
+    sum2 += r.estimate.cwiseAbs2();
+    if (k == 0)
+      reported = solveIterative(prob, target, {0, 1, 2}, Eigen::Vector3d::Zero(), opt).uncertainty;
+  }
+  const Eigen::Vector3d mean = sum / draws;
+  const Eigen::Vector3d sd = (sum2 / draws - mean.cwiseAbs2()).cwiseSqrt();
+  // The draws were 3x the stated noise.
+  for (int a = 0; a < 3; ++a) {
+    EXPECT_NEAR(sd(a) / (3.0 * reported(a)), 1.0, 0.05) << a;
+    EXPECT_NEAR(mean(a), truth(a), 4.0 * sd(a) / std::sqrt(double(draws))) << a;
+  }
+  // One row's noise doubled: the reported uncertainty grows, on every axis
+  // that row informs.
+  const Eigen::Vector3d doubled =
+      solveIterative(model.problem(Eigen::Vector3d(4e-4, 5e-4, 1e-4)), model.measures(truth),
+                     {0, 1, 2}, Eigen::Vector3d::Zero(), opt).uncertainty;
+  for (int a = 0; a < 3; ++a) EXPECT_GT(doubled(a), reported(a)) << a;
+}
+
+// Measures that jitter by up to 0.8 of their noise between nearby points (as
+// ring measures do between conditions): with the noise given, Newton stops
+// as soon as the residual is within it, within three uncertainties of the
+// set; without it, the 0.1 mV step rule is below what the jitter allows and
+// the iteration goes on longer.
+TEST(InverseSolve, NoiseAwareStopEndsWhereTheJitterBegins) {
+  const ExpModel model = fiveMeasureModel();
+  const Eigen::VectorXd noise = Eigen::VectorXd::Constant(5, 1e-3);
+  auto jitter = [&](const Eigen::Vector3d& x, int row) {
+    const double h = std::sin(12.9898 * x(0) + 78.233 * x(1) + 37.719 * x(2) + 3.1 * row) * 43758.5453;
+    return 0.8 * noise(row) * (2.0 * (h - std::floor(h)) - 1.0);
+  };
+  InverseProblem prob = model.problem();
+  prob.measures = [&](const Eigen::Vector3d& x) {
+    Eigen::VectorXd m = model.measures(x);
+    for (int i = 0; i < m.size(); ++i) m(i) *= 1.0 + jitter(x, i);
+    return m;
+  };
+  const Eigen::Vector3d truth(40.0, -30.0, 40.0);
+  const Eigen::VectorXd target = model.measures(truth);
+  InverseProblem noisy = prob;
+  noisy.noise = noise;
+  const InverseResult r = solveIterative(noisy, target, {0, 1, 2}, Eigen::Vector3d::Zero());
+  EXPECT_TRUE(r.converged);
+  EXPECT_TRUE(r.stop == InverseStop::ResidualWithinNoise || r.stop == InverseStop::StepWithinUncertainty)
+      << inverseStopName(r.stop);
+  EXPECT_LE(r.history.size(), 6u);
+  for (int a = 0; a < 3; ++a) {
+    EXPECT_GT(r.uncertainty(a), 0.0);
+    EXPECT_LT(std::abs(r.estimate(a) - truth(a)), 3.0 * r.uncertainty(a)) << a;
+  }
+  const InverseResult blind = solveIterative(prob, target, {0, 1, 2}, Eigen::Vector3d::Zero());
+  std::printf("noise-aware: %zu iterations, %d evaluations; blind: %zu, %d (%s)\n", r.history.size(),
+              r.evaluations, blind.history.size(), blind.evaluations, inverseStopName(blind.stop));
+  EXPECT_LT(r.evaluations, blind.evaluations);
+  EXPECT_TRUE(blind.uncertainty.isZero());
+  // A noise that is not positive is the caller's mistake.
+  noisy.noise(1) = 0.0;
+  EXPECT_THROW(solveIterative(noisy, target, {0, 1, 2}, Eigen::Vector3d::Zero()), UserError);
+  noisy.noise = Eigen::VectorXd::Constant(4, 3e-4);
+  EXPECT_THROW(solveIterative(noisy, target, {0, 1, 2}, Eigen::Vector3d::Zero()), UserError);
+}
+
+// Newton on atan from beyond |x| = 1.39 of its scale overshoots to the other
+// side, farther away each time (a classic divergence). Halving the steps
+// that do not lower the residual converges, the residual falling at every
+// step.
+TEST(InverseSolve, HalvingStopsANewtonThatWouldDiverge) {
+  const Eigen::Vector3d m0(1e8, 5e7, 2e-12);
+  InverseProblem prob;
+  prob.nominal = m0;
+  prob.measures = [&](const Eigen::Vector3d& x) {
+    return Eigen::VectorXd(m0.cwiseProduct(Eigen::Vector3d::Ones() + 0.1 * (x / 10.0).unaryExpr([](double v) { return std::atan(v); })));
+  };
+  prob.jacobian = [&](const Eigen::Vector3d& x) {
+    Eigen::Vector3d d = (x / 10.0).unaryExpr([](double v) { return 0.01 / (1.0 + v * v); });
+    return Eigen::MatrixXd(m0.cwiseProduct(d).asDiagonal());
+  };
+  const Eigen::Vector3d truth(0.0, 0.0, 0.0);
+  const Eigen::Vector3d start(25.0, -25.0, 25.0);
+  InverseOptions opt;
+  opt.maxStepVthMv = opt.maxStepTempC = 1e3;
+  const InverseResult r = solveIterative(prob, prob.measures(truth), {0, 1, 2}, start, opt);
+  EXPECT_TRUE(r.converged);
+  EXPECT_LT((r.estimate - truth).cwiseAbs().maxCoeff(), 0.1);
+  ASSERT_FALSE(r.history.empty());
+  EXPECT_GT(r.history.front().halvings, 0);
+  for (size_t i = 1; i < r.history.size(); ++i)
+    EXPECT_LT(r.history[i].residualNorm, r.history[i - 1].residualNorm) << i;
+  // Undamped, the first step would land at |x| > 25 on the other side.
+  const double undamped = 25.0 - (std::atan(2.5) * (1.0 + 2.5 * 2.5)) * 10.0;
+  EXPECT_GT(std::abs(undamped), 25.0);
 }
 
 TEST(InverseAverage, TopMNarrowsSpreadOverChips) {
@@ -263,4 +412,33 @@ TEST(InverseAverage, ThrowsWhenNothingConverges) {
   EXPECT_THROW(averageTopM(prob, model.measures(Eigen::Vector3d(30, 30, 60)), ranked, 3,
                            Eigen::Vector3d::Zero(), opt),
                InternalError);
+}
+
+// The points measureNoise refines: a row under the noise limit whose jitter
+// is at or past the jitter limit marks its point, once however many rows do;
+// a row past the noise limit marks nothing (it is left out, not refined).
+TEST(RingNoise, PointsToRefine) {
+  using yaps::ro::MeasureRow;
+  using yaps::ro::RowNoise;
+  const std::vector<MeasureRow> rows{{0, 0, 0, "a@1:freq"}, {0, 0, 1, "a@1:e_vpwr"},
+                                     {0, 1, 0, "a@2:freq"}, {1, 0, 0, "b@1:freq"},
+                                     {1, 0, 1, "b@1:e_vpwr"}};
+  auto noise = [](double step2x, double jitter) {
+    RowNoise n;
+    n.step2x = step2x;
+    n.jitter = jitter;
+    return n;
+  };
+  const double nl = 1e-3, jl = 1e-4;
+  std::vector<RowNoise> n{noise(1e-5, jl * (1 - 1e-6)), noise(1e-5, jl), noise(1e-5, 2 * jl),
+                          noise(nl, 5 * jl), noise(nl * (1 - 1e-6), jl * (1 - 1e-6))};
+  const auto refine = yaps::ro::pointsToRefine(rows, n, nl, jl);
+  EXPECT_EQ(refine, (std::set<std::pair<int, int>>{{0, 0}, {0, 1}}));
+  n[1].jitter = jl * (1 - 1e-6);
+  n[2].jitter = jl * (1 - 1e-6);
+  EXPECT_TRUE(yaps::ro::pointsToRefine(rows, n, nl, jl).empty());
+  n[4].jitter = jl;
+  EXPECT_EQ(yaps::ro::pointsToRefine(rows, n, nl, jl), (std::set<std::pair<int, int>>{{1, 0}}));
+  n.pop_back();
+  EXPECT_THROW(yaps::ro::pointsToRefine(rows, n, nl, jl), yaps::InternalError);
 }

@@ -1,4 +1,4 @@
-# Ring oscillators of lpflow cells (issue 6, phase 2)
+# Ring oscillators of lpflow cells (phase 2)
 
 ## The ring
 `decks/ring.sp`, filled by `src/ringosc/RingOscillator.cc`: three
@@ -6,10 +6,16 @@
 and `lpflow_inputiso0p_1` between them (three inversions, odd). SLEEP = 0 and
 SLEEP_B = VPWR make every isolation cell pass. The inverters' pull-ups hang on
 KAPWR, everything else on VPWR; the n-well (VPB) sits at the higher of the two.
-Threshold shifts go through `CellNetlist::delvtoLines` on every stage instance;
-a chip's mismatch offset adds to its device's request, and both become delvto
-through the same calibration (docs/vth_check.md: by default a request moves the
-constant-current threshold), calibrated for each temperature the study reaches.
+Threshold shifts go through `CellNetlist::delvtoLines` on every stage instance
+and become delvto through the calibration (docs/vth_check.md: by default a
+request moves the constant-current threshold), calibrated for each temperature
+the study reaches. A chip's mismatch offset is the kit's own: each model bin of
+the sky130 device files adds MC_MM_SWITCH·AGAUSS(0,1,1)·slope/sqrt(l·w·mult) to
+vth0, the slope (V·µm) from the device's mismatch corner file and named by the
+bin (`ring/KitMismatch`: nfet_01v8 3.356 mV·µm, 7.356 in bins 29, 31 and 38;
+pfet_01v8_hvt 5.5 mV·µm); Yaps draws the Gaussian per device and adds the
+offset to that device's delvto as it is, since delvto adds to vth0 as the
+kit's term does.
 
 Measures per deck: frequency over 20 cycles after 2 settling cycles (crossings
 of VPWR/2 on node n0), and the energy per cycle drawn from VPWR and from KAPWR,
@@ -40,9 +46,19 @@ jittered by 0.25–0.46 % and moved 0.6 % when the step was halved; with the
 step following the period, 0.011 %.
 
 Noise (`RingStudy::measureNoise`, run by `anchor()` before every ranking: `ro-estimate`, `ro-report` reduced
-or full, the tests): every nominal measure again with 2× the cycles and with half the step (decks cached like
-any); the relative changes are printed (RO-0119) and tabled in reports/ro.md. A row enters the triple ranking
-only with its noise measured and below 0.1 %; a row whose noise is unknown is not ranked.
+or full, the tests): every nominal measure again with 2× the cycles and with half the step (how far a measure
+is from converged controls), and the jitter: the measures at nine conditions (k, k, k)·0.5 mV/°C, k = −4..4,
+the rms residual of a quadratic in k (6 degrees of freedom). The jitter is what the solver can resolve: an
+injected set's target and the model at an estimate come from the same controls, so a bias of the controls
+cancels and only the jitter stays in the residual. All are printed (RO-0119) and tabled in reports/ro.md,
+decks cached like any. A row enters the triple ranking only with its noise measured, below 0.1 % (gate
+ring.noise) and jittering below 0.01 % (gate ring.jitter); a row whose noise is unknown is not ranked.
+A supply point with a row under the noise limit but over the jitter limit gets twice the steps per period
+and is measured again, once (`maxRefinements`). Measured: at 400 steps every drive and sub-threshold row
+jitters by at most 0.0074 % except vpwr_low 1.00/1.40's three, 0.078 % (freq), 0.164 % (e_vpwr) and 0.102 %
+(e_kapwr), although their 2× cycles and step/2 changes are only 0.0004–0.034 %: along the nine conditions the
+frequency steps alternate by 0.18 and 0.35 MHz; at 800 steps they are 0.0020 %, 0.0031 % and 0.0017 % and the
+steps are even (0.253 MHz). That point now runs at 800 steps, leak_en at 4 400 (its e_vpwr jittered 0.025 %).
 
 ## Configurations
 | name | VPWR/KAPWR (V) | limiting current |
@@ -86,18 +102,57 @@ sub-threshold but set by the supply level, not by an enable.
 ## Solve
 Relative sensitivities by central differences (±5 mV, ±5 mV, ±5 °C) around
 (0, 0, 25 °C), columns scaled per 10 mV, 10 mV, 10 °C; `rankTriples` and
-`solveIterative` (src/ringosc/InverseSolver) do the ranking and the Newton
-iterations, with the Jacobian (six runs of the chosen triple's decks)
-re-simulated as `InverseOptions::relinearise` says: `ro-report` and
-`ro-estimate` re-linearise at every estimate (Newton, the issue's method); the
-CI test (tests/spice/test_ringosc_study.cc) uses `WhenSlow`, chord steps on the
-last Jacobian and a new one only when a step is more than half the one before
-(2–3 Jacobians a set instead of 5–6, same fixed point). Pure chord iteration on
-the nominal Jacobian (`Never`, what the CI test did before) does not converge
-on set (−30, −30, 50): the iteration contracts by only 0.95 a step (measured,
-kapwr_low + vpwr_low triple, 30 iterations, still 0.9 mV away). Chips use the
-nominal-anchor linearisation of each of the top m triples (`averageTopM`), the
-second paper's one-shot estimate.
+`solveIterative` (src/ringosc/InverseSolver) do the ranking and the
+iterations on the triple with the lowest cond(A).
+
+- **Jacobian**: by default (`Relinearise::Broyden`) the anchor's Jacobian,
+  which costs nothing more, updated by rank one from every accepted step (the
+  secant through the two estimates); a step within ten uncertainties updates
+  nothing, since its secant would be the jitter's. A new Jacobian (six runs of
+  the triple's decks) is simulated only where a reused one gives a step that
+  does not lower the residual. `Always` (a Jacobian at every estimate, Newton),
+  `WhenSlow` and `Never` (chord) remain; InverseSolve.RelinearisePolicies counts
+  their Jacobians on a model (Newton 5, WhenSlow 3, Broyden 1).
+- **Step control** (Deuflhard's natural monotonicity test): a step (limited to
+  30 mV / 30 °C as a whole) is taken when the Newton correction at its end, on
+  the same Jacobian, is smaller than the one at its start; otherwise, after a
+  new Jacobian where the last was reused, it is halved, at most six times. The
+  test does not depend on how the rows are scaled: a merit in units of each
+  row's jitter let the frequency rows (jitter 1e-7) hold the iterates back,
+  26 iterations from (0, 0, 0) towards (40, −30, 40) reaching 28 mV. The
+  iterates cannot cycle: undamped, chord iteration cycled between ΔT = 30 and
+  60 °C on a model, and now converges there; the full study's Newton had
+  wandered ±1 mV for 30 iterations on set (−30, 30, 40).
+- **Stop**: converged when every row's residual is within its jitter, when the
+  step is within the estimate's uncertainty, or (noise-free problems) when an
+  unlimited step is below 0.1 mV / 0.1 °C; a step halved six times without
+  passing the step control is "stalled", not converged. A small step from a
+  reused Jacobian is not trusted as it is: a Jacobian that overstates a
+  sensitivity gives a step too short in that direction (the full study once
+  stopped 2 mV from set (40, −30, 40) so). The step is taken (one evaluation)
+  and the iteration stops only if the next correction on the same Jacobian is
+  small enough to stop on and at most half this one, or the residual is
+  within the noise; otherwise a new Jacobian is simulated at the estimate.
+- **Chips** start each triple after the first from the chip's first
+  converged estimate, on the anchor's Jacobian (`initialJacobian`): the
+  converged estimate does not depend on the start, the iterations do.
+- **Uncertainty**: one standard deviation of the estimate from the rows' jitter
+  through the last Jacobian, sqrt(diag(J⁻¹·diag(σ²)·J⁻ᵀ)), reported per set
+  (InverseSolve.UncertaintyIsTheSpreadOfEstimatesUnderTheNoise checks it against
+  the spread of 4 000 solves under drawn noise, within 5 %).
+- **Verdict**: `judgeRecovery` (used by `ro-report`, exit 3 on a miss, and the
+  test): every set converged and each error within 0.5 mV / 0.5 °C (gates
+  ring.vth, ring.temp).
+
+Chips (`RingStudy::chipStudy`): per chip a global (ΔVthn, ΔVthp, ΔT) drawn
+from N(0, 20 mV, 20 mV, 15 °C), the kit's mismatch on every device of
+`copies` copies of each ring (their measures averaged, the second paper's s
+sensors), a 10 ms frequency counter per copy; then each of the top 10
+triples solved by the same solver on simulated measures from the nominal
+anchor to convergence, and averaged over the top m = 1, 3, 5, 10; the
+one-shot estimate (the nominal linearisation, the second paper's C1) beside
+it. Chips run in parallel, one ngspice each, with their own random stream
+(seed, chip), so the result does not depend on the number of jobs.
 
 ## Results (reports/ro.md, 2026-12-16, shifts as constant-current shifts)
 Best triple bal 1.80/1.80 freq, vpwr_low 1.00/1.40 e_vpwr and e_kapwr, cond(A)
