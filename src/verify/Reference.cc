@@ -222,6 +222,12 @@ struct TruthPlan {
 
 } // namespace
 
+void judgeEntry(VerifiedEntry &e) {
+  const EntryBound &b = boundOf(e.kind);
+  e.error = boundError(b, e.model, e.reference);
+  e.pass = withinBound(b, e.model, e.reference);
+}
+
 bool VerifyResult::pass() const {
   for (const auto &e : entries)
     if (!e.pass)
@@ -452,9 +458,7 @@ private:
     e.kind = kind;
     e.model = model;
     e.reference = reference;
-    const EntryBound &b = boundOf(kind);
-    e.error = boundError(b, model, reference);
-    e.pass = withinBound(b, model, reference);
+    judgeEntry(e);
     out_->push_back(e);
   }
 

@@ -82,6 +82,11 @@ struct VerifiedEntry {
   double noise = 0; // |reference - finer reference| (with --noise)
 };
 
+// The verdict on one entry: its error and pass from model, reference and
+// the gate of its kind (VerifyBounds.hh). Every entry verify compares is
+// judged here.
+void judgeEntry(VerifiedEntry &e);
+
 struct VerifyResult {
   std::string path;
   std::string condition; // dVthn +25 mV, dVthp -15 mV, 70 C

@@ -7,6 +7,7 @@
 #include "char/Compare.hh"
 #include "util/Process.hh"
 
+#include "PlantedCase.hh"
 #include "TestEnv.hh"
 
 #include <gtest/gtest.h>
@@ -100,6 +101,14 @@ TEST_F(SampleChar, KapwrEnergyConventionOnClkbufkapwr2) {
   const auto &refRise = rx->internalPowers[0].risePower.values;
   const auto &refFall = rx->internalPowers[0].fallPower.values;
   const int last = static_cast<int>(rise.cols()) - 1;
+  std::vector<test::Item> largest;
+  for (int i = 0; i < rise.rows(); ++i) {
+    largest.push_back({"rise_power[" + std::to_string(i) + "]", rise(i, last), refRise(i, last)});
+    largest.push_back({"fall_power[" + std::to_string(i) + "]", fall(i, last), refFall(i, last)});
+  }
+  // Check-level cases: one entry (the slowest slew's fall_power) just past
+  // 10% and just inside, each side.
+  test::expectPlantedAlone(gate("sample.kapwr_largest_load"), largest, largest.size() - 1);
   for (int i = 0; i < rise.rows(); ++i) {
     // Rise grows and fall drops with the load, as in the shipped tables;
     // fall_power is negative at the largest load.

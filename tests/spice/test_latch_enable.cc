@@ -9,6 +9,7 @@
 
 #include "OwnDeck.hh"
 
+#include "PlantedCase.hh"
 #include "TestEnv.hh"
 
 #include <gtest/gtest.h>
@@ -116,8 +117,17 @@ TEST_F(LatchEnable, SleepBEnergyPerStateAgainstOwnDeck) {
   std::cout << "SLEEP_B D&Q at slew " << slew << " ns: rise_power " << rise
             << " pJ (own deck " << v["e_open"] << "), fall_power " << fall
             << " pJ (own deck " << v["e_close"] << ")\n";
-  EXPECT_TRUE(gatePasses(gate("latch.sleepb_energy"), rise, v["e_open"]));
-  EXPECT_TRUE(gatePasses(gate("latch.sleepb_energy"), fall, v["e_close"]));
+  const std::vector<test::Item> edges{{"rise_power", rise, v["e_open"]},
+                                      {"fall_power", fall, v["e_close"]}};
+  EXPECT_TRUE(test::failingItems(gate("latch.sleepb_energy"), edges).empty());
+  // Check-level cases: each edge just past and just inside, each side and
+  // term (the floor on a copy whose reference is where the floor governs).
+  for (size_t k = 0; k < edges.size(); ++k) {
+    test::expectPlantedAlone(gate("latch.sleepb_energy"), edges, k);
+    std::vector<test::Item> nearZero = edges;
+    nearZero[k].reference = nearZero[k].value = test::floorGovernedReference(gate("latch.sleepb_energy"));
+    test::expectPlantedAlone(gate("latch.sleepb_energy"), nearZero, k);
+  }
 }
 
 TEST_F(LatchEnable, MinPulseWidthAgainstOwnPulses) {

@@ -4,17 +4,20 @@
 // from the planner: an operating point with every pin's current printed, and
 // for a latch's hold states a 1 ms transient into the state.
 #include "util/Gates.hh"
+#include "util/Message.hh"
 #include "char/CharFlow.hh"
 #include "char/LeakagePlanner.hh"
 #include "liberty/LibertyParser.hh"
 #include "liberty/LibertyReader.hh"
 
 #include "OwnDeck.hh"
+#include "PlantedCase.hh"
 #include "TestEnv.hh"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <functional>
 #include <cstdlib>
 #include <iostream>
 #include <map>
@@ -35,6 +38,25 @@ spice::RunnerConfig runnerConfig() {
   rc.cacheDir = test::cacheDir();
   rc.progress = false;
   return rc;
+}
+
+// The plan and the decks' results of a cell's leakage states, before
+// assembleLeakage judges them.
+struct LeakageRun {
+  liberty::Cell reference;
+  chr::LeakagePlan plan;
+  std::vector<spice::DeckResult> results;
+};
+
+LeakageRun leakageRunOf(const std::string &shortCell) {
+  liberty::Group lib = liberty::parseLibertyFile(chr::shippedLibertyPath());
+  LeakageRun out{liberty::readCell(lib, chr::fullCellName(shortCell)), {}, {}};
+  const chr::CellNetlist net =
+      chr::CellNetlist::load(spice::cellSpicePath(), chr::fullCellName(shortCell));
+  std::vector<spice::DeckJob> jobs;
+  out.plan = chr::planLeakage(chr::CharOptions(), out.reference, net, jobs);
+  out.results = spice::NgspiceRunner(runnerConfig()).run(jobs);
+  return out;
 }
 
 Leakage leakageOf(const std::string &shortCell, const chr::CharOptions &options) {
@@ -111,19 +133,25 @@ TEST(Leakage, ClkinvkapwrCountsTheNwellAndIgnoresGmin) {
   std::cout << "clkinvkapwr_8 A: Yaps " << a.total << " nW (nwell " << a.vpb
             << ", KAPWR " << a.kapwr << "), reference deck " << v["p_all"]
             << " nW (nwell " << v["p_nw"] << ")\n";
-  EXPECT_TRUE(gatePasses(gate("leakage.own_deck"), a.total, v["p_all"]));
-  EXPECT_TRUE(gatePasses(gate("leakage.own_deck"), a.vpb, v["p_nw"]));
+  const std::vector<test::Item> own{{"total", a.total, v["p_all"]}, {"nwell", a.vpb, v["p_nw"]}};
+  EXPECT_TRUE(test::failingItems(gate("leakage.own_deck"), own).empty());
+  // Check-level cases: each item just past and just inside, each side.
+  for (size_t k = 0; k < own.size(); ++k)
+    test::expectPlantedAlone(gate("leakage.own_deck"), own, k);
 
   chr::CharOptions tenfold = o;
   tenfold.gmin = o.gmin / 10;
   Leakage lower = leakageOf("lpflow_clkinvkapwr_8", tenfold);
   ASSERT_EQ(lower.states.size(), l.states.size());
+  std::vector<test::Item> states;
   for (size_t k = 0; k < l.states.size(); ++k) {
     std::cout << l.states[k].when << ": gmin " << o.gmin << " " << l.states[k].total
               << " nW, gmin " << tenfold.gmin << " " << lower.states[k].total << " nW\n";
-    EXPECT_TRUE(gatePasses(gate("leakage.gmin"), lower.states[k].total, l.states[k].total))
-        << l.states[k].when;
+    states.push_back({l.states[k].when, lower.states[k].total, l.states[k].total});
   }
+  EXPECT_TRUE(test::failingItems(gate("leakage.gmin"), states).empty());
+  // Check-level cases: the last state just past and just inside, each side.
+  test::expectPlantedAlone(gate("leakage.gmin"), states, states.size() - 1);
 }
 
 // The latch's hold states (SLEEP_B low) read at their operating point equal
@@ -135,6 +163,7 @@ TEST(Leakage, LatchHoldStatesEqualTheirSettledTransient) {
   Leakage l = leakageOf("lpflow_inputisolatch_1", o);
   spice::NgspiceRunner runner(runnerConfig());
   int hold = 0;
+  std::vector<test::Item> states;
   for (const auto &s : l.states) {
     // "D&!SLEEP_B&!Q": D, then the stored Q.
     if (s.when.find("!SLEEP_B") == std::string::npos)
@@ -157,9 +186,13 @@ TEST(Leakage, LatchHoldStatesEqualTheirSettledTransient) {
     std::cout << s.when << ": operating point " << s.total << " nW, 1 ms transient "
               << v["p_end"] << " nW, Q " << v["q_end"] << " V\n";
     EXPECT_NEAR(v["q_end"], q ? 1.8 : 0.0, 0.1) << s.when;
-    EXPECT_TRUE(gatePasses(gate("leakage.latch_transient"), s.total, v["p_end"])) << s.when;
+    states.push_back({s.when, s.total, v["p_end"]});
   }
   EXPECT_EQ(hold, 4);
+  EXPECT_TRUE(test::failingItems(gate("leakage.latch_transient"), states).empty());
+  // Check-level cases: one hold state just past and just inside, each side.
+  ASSERT_FALSE(states.empty());
+  test::expectPlantedAlone(gate("leakage.latch_transient"), states, 1 % states.size());
 }
 
 // A closed latch is bistable: every state must come out storing its own Q
@@ -180,3 +213,63 @@ TEST(Leakage, LatchStoresEveryStateAtTheColdHighThresholdCorner) {
 }
 
 } // namespace
+
+// The runs' sanity checks at their own limits, where assembleLeakage judges
+// each state of a cell (lpflow_isobufsrc_4, four states): one state's held
+// output moved just past 10% of VDD off its level (each side where the level
+// allows), or its pin currents' sum just past 1e-3 of the largest (each
+// side, relative and floor terms), while the other states stay as measured:
+// the check stops the run naming that state's deck; just inside, it passes.
+TEST(Leakage, OneStateJustPastItsSanityCheckStopsTheRunNamingIt) {
+  YAPS_REQUIRE_KIT();
+  const LeakageRun run = leakageRunOf("lpflow_isobufsrc_4");
+  ASSERT_EQ(run.plan.states.size(), 4u);
+  liberty::Cell cell;
+  ASSERT_NO_THROW(chr::assembleLeakage(run.plan, run.reference, 1.8, run.results, cell));
+  const chr::LeakageState &st = run.plan.states.at(2);
+  auto judged = [&](const std::function<void(spice::PointMeasures &)> &plant) -> std::string {
+    std::vector<spice::DeckResult> results = run.results;
+    plant(results.at(st.job).points.at(st.point));
+    liberty::Cell c;
+    try {
+      chr::assembleLeakage(run.plan, run.reference, 1.8, results, c);
+    } catch (const InternalError &e) {
+      return e.what();
+    }
+    return "";
+  };
+  const std::string where = "state " + st.when;
+  // Held output: |vout - level| / VDD against 0.1, from the measured level
+  // towards the other rail (the only side a rail-held output can move).
+  const double vout = run.results.at(st.job).points.at(st.point).at("vout");
+  const double level = vout > 0.9 ? 1.8 : 0.0, toward = level > 0 ? -1.0 : 1.0;
+  for (const auto &p : test::plantsFor(gate("run.held_output"))) {
+    const std::string e = judged([&](spice::PointMeasures &m) {
+      m["vout"] = level + toward * p.value * 1.8;
+    });
+    EXPECT_EQ(e.empty(), p.passes) << "held output " << p.label << ": " << e;
+    if (!p.passes)
+      EXPECT_NE(e.find(where), std::string::npos) << e;
+  }
+  // Current balance: the sum of the six pin currents, planted through the
+  // input's current; the floor term on a copy scaled down to 1e-17 A.
+  for (double scale : {1.0, 1e-5}) {
+    const spice::PointMeasures &m0 = run.results.at(st.job).points.at(st.point);
+    double largest = 0;
+    for (const char *k : {"i_vpwr", "i_kapwr", "i_vpb", "i_vnb", "i_vgnd", "i_in"})
+      largest = std::max(largest, std::fabs(scale * m0.at(k)));
+    for (const auto &p : test::plantsFor(gate("run.current_balance"), largest)) {
+      const std::string e = judged([&](spice::PointMeasures &m) {
+        double total = 0;
+        for (const char *k : {"i_vpwr", "i_kapwr", "i_vpb", "i_vnb", "i_vgnd", "i_in"}) {
+          m[k] *= scale;
+          total += m[k];
+        }
+        m["i_in"] += (p.value - largest) - total;
+      });
+      EXPECT_EQ(e.empty(), p.passes) << "balance x" << scale << " " << p.label << ": " << e;
+      if (!p.passes)
+        EXPECT_NE(e.find(where), std::string::npos) << e;
+    }
+  }
+}

@@ -18,6 +18,7 @@
 #include "util/Process.hh"
 #include "util/Text.hh"
 
+#include "PlantedCase.hh"
 #include "TestEnv.hh"
 
 #include <gtest/gtest.h>
@@ -172,8 +173,11 @@ TEST_F(StaProof, ReportPowerAgreesWithNgspiceOnMappedDesign) {
               internal, switching, leakage, staTotal, -kVdd * m.at("i_vpwr"),
               -kVdd * m.at("i_kapwr"), supplies, internal, directInternal,
               100 * errInternal, 100 * errTotal);
-  EXPECT_TRUE(gatePasses(gate("path.report_power"), errInternal));
-  EXPECT_TRUE(gatePasses(gate("path.report_power"), errTotal));
+  const std::vector<test::Item> power{{"internal", errInternal}, {"total", errTotal}};
+  EXPECT_TRUE(test::failingItems(gate("path.report_power"), power).empty());
+  // Check-level cases: each figure just past 10% and just inside, each side.
+  for (size_t k = 0; k < power.size(); ++k)
+    test::expectPlantedAlone(gate("path.report_power"), power, k);
 }
 
 // STA's data arrival at `out` for a rising and a falling launch at `in`
@@ -240,8 +244,12 @@ TEST_F(StaProof, ChainDelayAgreesWithNgspice) {
   auto [eRise, eFall] = chainDelayError(
       proof::mergedLibrary(), proof::kSrc + "/tests/cases/designs/chain.v",
       proof::kSrc + "/tests/cases/designs/chain.sdc", Condition{}, false, "chain_delay");
-  EXPECT_TRUE(gatePasses(gate("path.delay"), eRise));
-  EXPECT_TRUE(gatePasses(gate("path.delay"), eFall));
+  const std::vector<test::Item> paths{{"rise launch", eRise}, {"fall launch", eFall}};
+  EXPECT_TRUE(test::failingItems(gate("path.delay"), paths).empty());
+  // Check-level cases: each launch's error just past 10% and just inside,
+  // each side.
+  for (size_t k = 0; k < paths.size(); ++k)
+    test::expectPlantedAlone(gate("path.delay"), paths, k);
 }
 
 // The sensitivity model played back on a whole timed path:

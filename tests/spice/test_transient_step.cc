@@ -10,6 +10,7 @@
 
 #include "OwnDeck.hh"
 
+#include "PlantedCase.hh"
 #include "TestEnv.hh"
 
 #include <gtest/gtest.h>
@@ -108,10 +109,14 @@ TEST(TransientStep, SmallestSlewRowWithinTwoPercentOfQuarterPicosecond) {
       {"fall_transition", worstRowError(arc, "fall_transition", ref.fallTransition)},
       {"cell_rise", worstRowError(arc, "cell_rise", ref.cellRise)},
       {"cell_fall", worstRowError(arc, "cell_fall", ref.cellFall)}};
+  std::vector<test::Item> tables;
   for (const auto &[table, e] : worst) {
     std::cout << table << " row 0: worst " << 100 * e << "% against 0.25 ps\n";
-    EXPECT_TRUE(gatePasses(gate("transient.quarter_ps"), e)) << table;
+    tables.push_back({table, e});
   }
+  EXPECT_TRUE(test::failingItems(gate("transient.quarter_ps"), tables).empty());
+  // Check-level cases: one table's worst error just past 2% and just inside.
+  test::expectPlantedAlone(gate("transient.quarter_ps"), tables, 0);
 
   // A fixed 5 ps step (one step per edge, capped at 5 ps) misses by more.
   chr::FlowOptions coarse = flow();

@@ -8,11 +8,13 @@
 #include "char/CharFlow.hh"
 #include "verify/Reference.hh"
 
+#include "PlantedCase.hh"
 #include "TestEnv.hh"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <functional>
 #include <cmath>
 #include <iostream>
 #include <set>
@@ -287,3 +289,82 @@ TEST_F(Verify, DoubledPullUpLengthInTheReferenceNetlistIsCaught) {
 }
 
 } // namespace
+
+// Check-level cases on the entries of real runs: per entry group (timing,
+// arc power per related_pg_pin, hidden power, capacitance, leakage,
+// constraint, min_pulse_width, max_capacitance, sense, level) one entry is
+// moved just past its bound and just inside, on each side and for each term
+// (relative and floor), every entry is judged again as verify judges, and
+// the verdict fails naming that entry alone, or passes. A gate's floor is
+// planted on a real entry with its reference set where the floor governs.
+TEST_F(Verify, OneEntryJustPastItsBoundFailsAloneEachGroupSideAndTerm) {
+  std::vector<verify::VerifiedEntry> all;
+  for (const char *cell : {"lpflow_inputisolatch_1", "lpflow_isobufsrckapwr_16"}) {
+    verify::VerifyResult r = verify::verifyModel(verify::readVerifyModel(sample(cell)), options());
+    ASSERT_TRUE(r.pass()) << cell;
+    all.insert(all.end(), r.entries.begin(), r.entries.end());
+  }
+  struct Group {
+    const char *name;
+    verify::EntryKind kind;
+    std::function<bool(const verify::VerifiedEntry &)> is;
+  };
+  auto hidden = [](const verify::VerifiedEntry &e) { return e.type.rfind("hidden", 0) == 0; };
+  const std::vector<Group> groups{
+      {"timing", verify::EntryKind::Timing, [](const auto &) { return true; }},
+      {"arc power VPWR", verify::EntryKind::Power,
+       [&](const auto &e) { return !hidden(e) && e.where.find(" VPWR = ") != std::string::npos; }},
+      {"arc power KAPWR", verify::EntryKind::Power,
+       [&](const auto &e) { return !hidden(e) && e.where.find(" KAPWR = ") != std::string::npos; }},
+      {"hidden power", verify::EntryKind::Power, hidden},
+      {"capacitance", verify::EntryKind::Capacitance, [](const auto &) { return true; }},
+      {"leakage", verify::EntryKind::Leakage, [](const auto &) { return true; }},
+      {"constraint", verify::EntryKind::Constraint, [](const auto &) { return true; }},
+      {"min_pulse_width", verify::EntryKind::PulseWidth, [](const auto &) { return true; }},
+      {"max_capacitance", verify::EntryKind::MaxCap, [](const auto &) { return true; }},
+      {"sense", verify::EntryKind::Sense, [](const auto &) { return true; }},
+      {"level", verify::EntryKind::Level, [](const auto &) { return true; }},
+  };
+  // Every entry judged again with entry i at (model, reference).
+  auto verdict = [&](size_t i, double model, double reference) {
+    verify::VerifyResult v;
+    v.entries = all;
+    v.entries[i].model = model;
+    v.entries[i].reference = reference;
+    for (auto &e : v.entries)
+      verify::judgeEntry(e);
+    return v;
+  };
+  auto check = [&](const std::string &what, size_t i, double reference) {
+    for (const auto &p : test::plantsFor(verify::boundOf(all[i].kind), reference)) {
+      const verify::VerifyResult v = verdict(i, p.value, reference);
+      EXPECT_EQ(v.pass(), p.passes) << what << ": " << p.label << " on " << all[i].where;
+      size_t failing = 0;
+      for (size_t k = 0; k < v.entries.size(); ++k)
+        if (!v.entries[k].pass) {
+          ++failing;
+          EXPECT_EQ(k, i) << what << ": " << p.label << ": " << v.entries[k].where << " fails too";
+        }
+      EXPECT_EQ(failing, p.passes ? 0u : 1u) << what << ": " << p.label;
+    }
+  };
+  for (const auto &g : groups) {
+    const Gate &gate = verify::boundOf(g.kind);
+    long relative = -1, any = -1;
+    for (size_t i = 0; i < all.size(); ++i) {
+      if (all[i].kind != g.kind || !g.is(all[i]))
+        continue;
+      any = any < 0 ? static_cast<long>(i) : any;
+      const double ref = all[i].reference;
+      if (relative < 0 && (gate.form != GateForm::Relative ||
+                           (ref != 0 && std::fabs(ref) * gate.limit >= gate.floor)))
+        relative = static_cast<long>(i);
+    }
+    ASSERT_GE(any, 0) << "no entry of group " << g.name;
+    ASSERT_GE(relative, 0) << "no entry of group " << g.name << " where the relative term governs";
+    check(g.name, static_cast<size_t>(relative), all[static_cast<size_t>(relative)].reference);
+    if (gate.form == GateForm::Relative && gate.floor > 0)
+      check(std::string(g.name) + " (floor)", static_cast<size_t>(any),
+            test::floorGovernedReference(gate));
+  }
+}

@@ -8,6 +8,7 @@
 // request, nfet less).
 #include "char/VthCheck.hh"
 
+#include "PlantedCase.hh"
 #include "TestEnv.hh"
 
 #include <gtest/gtest.h>
@@ -98,6 +99,29 @@ TEST(VthCheck, ConstantCurrentShiftMeetsTheRequestWithinOneMillivolt) {
   EXPECT_NE(text.find("Path proof, BSIM4's own `vth` moves by the applied delvto "
                       "within 1 mV: PASS"),
             std::string::npos);
+
+  // Check-level cases: one row of one device (the last kind, a shift at
+  // the lowest |V_DS|) moved just past the 1 mV band and just inside, on
+  // each side, the other 293 rows as measured: the verdict and the exit
+  // status follow that row alone. The same for BSIM4's own vth (exit 4).
+  size_t planted = r.rows.size();
+  for (size_t k = 0; k < r.rows.size(); ++k)
+    if (r.rows[k].device == devices.size() - 1 && r.rows[k].vdsV < 0.1 &&
+        r.rows[k].requestedMv != 0)
+      planted = k;
+  ASSERT_LT(planted, r.rows.size());
+  for (const auto &p : test::plantsFor(gate("vth.cc_shift"), r.rows[planted].requestedMv)) {
+    VthCheckResult q = r;
+    q.rows[planted].ccMv = p.value;
+    EXPECT_EQ(q.pass(o), p.passes) << "cc " << p.label;
+    EXPECT_EQ(vthCheckExitCode(q, o), p.passes ? 0 : 3) << "cc " << p.label;
+  }
+  for (const auto &p : test::plantsFor(gate("vth.cc_shift"), r.rows[planted].appliedMv)) {
+    VthCheckResult q = r;
+    q.rows[planted].modelMv = p.value;
+    EXPECT_EQ(q.thresholdProofHolds(o), p.passes) << "model " << p.label;
+    EXPECT_EQ(vthCheckExitCode(q, o), p.passes ? 0 : 4) << "model " << p.label;
+  }
 }
 
 } // namespace

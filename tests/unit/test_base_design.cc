@@ -263,6 +263,27 @@ TEST(HeldOutVerdict, OneEntryJustPastTheBoundFailsEachSideAndTerm) {
       }
     }
   }
+  // A setup/hold constraint entry: judged with its own floor (gate
+  // heldout.constraint), on each side, relative and floor terms.
+  const Gate &cg = gate("heldout.constraint");
+  for (double sign : {+1.0, -1.0})
+    for (double f : {1.002, 0.998}) {
+      ValidateResult r = scored(0.999 * bound, so), q = scored(0.999 * bound, so);
+      for (ValidateResult *v : {&r, &q})
+        for (EntryError& e : v->errors)
+          if (e.info.kind == EntryKind::Timing && e.info.row == 7) {
+            e.info.table = "rise_constraint";
+            const bool floor = v == &q;
+            const double direct = floor ? 0.1 * so.floorConstraintNs : e.direct;
+            const double off = floor ? f * so.floorConstraintNs : f * cg.limit * direct;
+            e = scoreEntry(e.info, direct + sign * off, direct, so, bound);
+            e.model = "design";
+          }
+      judgeHeldOut(r, bound);
+      judgeHeldOut(q, bound);
+      EXPECT_EQ(r.pass, f < 1) << "constraint relative sign " << sign << " x" << f << ": " << r.verdict;
+      EXPECT_EQ(q.pass, f < 1) << "constraint floor sign " << sign << " x" << f << ": " << q.verdict;
+    }
   // A prediction that is not a number fails.
   ValidateResult nan = scored(0.0, so);
   nan.errors[5] = scoreEntry(nan.errors[5].info, std::nan(""), 0.1, so, bound);
