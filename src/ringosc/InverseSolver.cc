@@ -203,7 +203,11 @@ InverseResult solveIterative(const InverseProblem& problem,
     for (;;) {
       xt = x + step;
       rt = residual(xt);
-      if (correction(rt) < rec.correctionNorm || withinNoise(rt))
+      // Taken also where the correction left is within the uncertainty: at
+      // the noise floor the test itself is noise, and halving there would
+      // spend evaluations on the jitter.
+      if (correction(rt) < rec.correctionNorm || withinNoise(rt) ||
+          (noisy && within(j.fullPivLu().solve(rt), propagatedUncertainty(j, noise))))
         break;
       if (!fresh && options.relinearise != Relinearise::Never) {
         linearise(x);

@@ -111,16 +111,33 @@ std::vector<Eigen::VectorXd> RingStudy::measuresAt(const std::vector<MeasureRequ
     for (auto [c, p] : points)
       decks.push_back({q, c, p});
   }
-  auto build = [&](double extra) {
-    // The delvto map is calibrated and read under one lock: the chip study
-    // runs measures() from several threads.
-    std::lock_guard<std::mutex> guard(*delvtoLock_);
+  const spice::NgspiceRunner &pool = runner ? *runner : runner_;
+  // The temperatures the delvto map lacks are calibrated into a map of
+  // their own on this pool, outside the lock, then added: the chip study
+  // runs measures() from several threads, which share the map.
+  {
     std::vector<double> temps;
-    for (const auto &q : requests)
-      if (q.x(0) != 0 || q.x(1) != 0)
-        temps.push_back(toCondition(q.x).tempC);
-    if (!temps.empty())
-      chr::calibrateDelvto(delvto_, ring_.deviceSizes(), temps, options_.runner);
+    const auto sizes = ring_.deviceSizes();
+    {
+      std::lock_guard<std::mutex> guard(*delvtoLock_);
+      for (const auto &q : requests)
+        if ((q.x(0) != 0 || q.x(1) != 0) &&
+            std::any_of(sizes.begin(), sizes.end(), [&](const chr::DeviceSize &d) {
+              return !delvto_.has(d, toCondition(q.x).tempC);
+            }))
+          temps.push_back(toCondition(q.x).tempC);
+    }
+    if (!temps.empty()) {
+      chr::DelvtoMap fresh(delvto_.definition());
+      chr::calibrateDelvto(fresh, sizes, temps, pool.config());
+      std::lock_guard<std::mutex> guard(*delvtoLock_);
+      for (const auto &[key, curve] : fresh.curves())
+        if (!delvto_.has(key.first, key.second))
+          delvto_.add(key.first, key.second, curve);
+    }
+  }
+  auto build = [&](double extra) {
+    std::lock_guard<std::mutex> guard(*delvtoLock_);
     std::vector<spice::DeckJob> jobs;
     for (const Deck &d : decks) {
       const MeasureRequest &q = requests[d.request];
@@ -137,7 +154,6 @@ std::vector<Eigen::VectorXd> RingStudy::measuresAt(const std::vector<MeasureRequ
     }
     return jobs;
   };
-  const spice::NgspiceRunner &pool = runner ? *runner : runner_;
   std::vector<spice::DeckResult> res;
   try {
     res = pool.run(build(1.0));
