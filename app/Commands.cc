@@ -168,10 +168,15 @@ int runChar(const CommonArgs &a) {
   for (const auto &c : r.cells) {
     std::string path = a.out + "/" +
                        chr::libertyFileName(c.shortName, fo.charOptions.condition);
+    std::vector<std::string> notes{chr::controlsNote(fo.charOptions)};
+    if (fo.netlistSource == "extracted")
+      notes.push_back("The transistor netlist is the kit's layout (libs.ref/sky130_fd_sc_hd/mag) after "
+                      "DRC and LVS, extracted by Magic with the wiring's " +
+                      std::string(fo.parasitics == "rc" ? "resistance and capacitance" : "capacitance") +
+                      " (docs/layout.md).");
     chr::writeCellLibrary(path, r.header, c.cell, c.shortName,
                           fo.charOptions.condition,
-                          fo.charOptions.delvto.definition(), "characterised",
-                          {chr::controlsNote(fo.charOptions)});
+                          fo.charOptions.delvto.definition(), "characterised", notes);
     std::cout << "wrote " << path << "\n";
   }
   double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0)

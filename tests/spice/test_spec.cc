@@ -251,7 +251,7 @@ TEST_F(Spec, OurLibertyHeadersAreTheShippedOnes) {
     for (const auto &m : headerMismatches(lib))
       ADD_FAILURE() << fs::relative(p, kSrc).string() << ": " << m;
   }
-  EXPECT_GE(n, 19u); // 14 samples, 4 fault cases, the golden
+  EXPECT_GE(n, 26u); // 21 samples, 4 fault cases, the golden
 }
 
 TEST_F(Spec, AHeaderValueMovedByOneStepFails) {

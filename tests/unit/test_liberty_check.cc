@@ -146,7 +146,7 @@ TEST(LibertyCheck, EverySamplePasses) {
     EXPECT_TRUE(ps.empty()) << e.path() << ":\n" << listed(ps);
   }
   EXPECT_EQ(top, 7u);
-  EXPECT_EQ(nested, 7u);
+  EXPECT_EQ(nested, 14u); // the shifted condition, and the cells from their layouts
 }
 
 TEST(LibertyCheck, TheSmallTextPasses) {

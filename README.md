@@ -122,9 +122,15 @@ Every pass/fail bound lives once, in the gate registry (`src/util/Gates.cc`; `ya
 relative with an absolute floor), limit, floor, the measured reason and where it applies. The checks read their
 bounds there: the medians against the shipped tables (25% timing, 35% power; 10% timing with extracted netlists),
 the surrogate's held-out entries (5% with the measured noise floors), whole timed paths and report_power (10%),
-the threshold check (1 mV), the ring-oscillator recovery (1 mV, 1 °C) and cond(A), `yaps verify`'s per-type
-bounds, the tests' own decks, the runs' sanity checks and the benchmark's targets. The suite `Gates` feeds each
-gate a value just inside and just past every side and kind of its bound, and fails when a gate lacks its cases.
+the threshold check (1 mV), the ring-oscillator recovery (0.5 mV, 0.5 °C), cond(A) and the ring measures' noise
+and jitter, `yaps verify`'s per-type bounds, the tests' own decks, the runs' sanity checks and the benchmark's
+targets. The suite `Gates` feeds each gate a value just inside and just past every side and kind of its bound,
+and fails when a gate lacks its cases. Where a check judges many items, a check-level case plants one item just
+past its gate (and one just inside), each side and term, on a real run's items, and the verdict must fail naming
+that item alone (`tests/PlantedCase.hh`): `yaps verify` per entry group (`Verify.OneEntryJustPast...`),
+`yaps compare`'s medians per cell (`CompareCheck.*`), the held-out surrogate (`HeldOutVerdict.*`), the ring
+study's sets and row filters (`RingStudy.*`). `CheckCases.*` fails when a gate has no such case and does not
+stand, by name, on UNMET.md.
 `Spec.*` compares every SDC under tests/cases with the boundary stated once in
 `tests/cases/designs/boundary.spec` (StaProof's ngspice decks read the SDC files themselves) and every Liberty file
 we commit with the shipped header (units, thresholds, derate, default_max_transition, nom voltage and process,
@@ -155,6 +161,27 @@ own `vth` moves by the applied delvto within 1 mV; **4** when that fails, i.e. t
 device. It exits 0: worst 0.003 mV (reports/vth_check.md). With `--vth-definition model` it exits 3 (1.66 mV nfet,
 1.81 mV special_nfet, 8.45 mV pfet_01v8_hvt: the mobility term, reports/vth_check_model.md).
 
+### Place and route (`flow/run.sh`)
+
+`bash flow/run.sh [LIB_DIR [OUT_DIR]]` takes a folder of Yaps's Liberty files (default `samples/`, the seven
+cells at the nominal condition) through OpenROAD-flow-scripts on sky130hd: the kit's shipped
+tt_025C_1v80 Liberty with those cells replaced by Yaps's (OpenSTA links the first library read, so a second
+library would be ignored), a small design that puts each of the seven cells on a timed path
+(`flow/designs/lpflow_block`), GDS, ODB and SPEF (OpenRCX); then the checks, each failing the run on a
+miss: the merged Liberty read by OpenSTA with no warning, the power grid's connectivity (PSM), DRC
+(KLayout, the kit's `sky130A_mr.drc`: 0 violations), LVS (Magic extraction, Netgen with the kit's setup:
+unique match), and sign-off timing with the SPEF and with an SDF that OpenSTA writes and reads back (no
+warning, nothing unannotated, every slack met). With `--spice` it also simulates the routed design's
+extracted layout (Magic R and C, ngspice with the SDC's stimulus) and holds every register-to-register path
+and launch to OpenSTA's arrival with Yaps's Liberty and the SPEF within 10%, and report_power within 10%.
+It writes `reports/flow.md` (figures, run time per step, worst paths); ctest runs it with `--spice` on
+`samples/extracted`, the seven cells characterised from their layouts (`Flow.LpflowBlockSignsOff`, label
+`spice`, about 4 minutes on 2 cores: worst path 2.9%, report_power −2.8%; the plain netlists' samples miss
+by up to 14.3%, having no wiring), and the planted faults of `tests/cases/flow` through the same checks
+(`--plant CASE --from OUT_DIR`: a narrowed wire, two swapped pins, one path just past 10%). How each
+flow fact (dont_use lpflow cells, the KAPWR clock buffer's dont_touch, KAPWR and the power grid, pins on
+GDS datatype 16, the netlist with supplies for LVS) is handled: docs/flow.md.
+
 ## Layout
 
 | folder | what |
@@ -166,6 +193,7 @@ device. It exits 0: worst 0.003 mV (reports/vth_check.md). With `--vth-definitio
 | `src/ringosc/` | phase 2: inverse problem (cond(A), triple selection, iterative solve) |
 | `app/` | the `yaps` CLI (parsing and dispatch only) |
 | `decks/` | ngspice deck templates (`{{key}}` placeholders) |
+| `flow/` | the place-and-route flow: `run.sh`, the design for ORFS, the hooks and checks in `scripts/` |
 | `sta/`, `synth/` | OpenSTA Tcl and Yosys scripts |
 | `tests/unit`, `tests/spice` | GoogleTest; `spice` label tests run ngspice, sta, yosys |
 | `tests/cases/`, `tests/fixtures/` | inputs we wrote / files taken from elsewhere |
