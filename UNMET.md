@@ -15,7 +15,7 @@ measurement that meets its bound, written where the row says.
 | timing median against the shipped tables with extracted netlists (the wiring's R and C), lpflow_isobufsrckapwr_16 | 10% (gate extracted.timing_median) | 14.1% (C only 16.4%, plain 22.6%) | reports/vs_shipped_extracted.md, docs/layout.md, 2026-12-17 |
 | `yaps verify` of the seven extracted Liberty files against their extracted netlists | every entry within its bound | 1086 of 1087 within; out: lpflow_isobufsrc_4 SLEEP->X fall_power[5,0] (slew 0.65 ns, smallest load), -1.62e-4 against -0.81e-4 pJ, 0.81e-4 apart with a floor of 0.70e-4 pJ | reports/verify_extracted.md, 2026-12-17 |
 | yaps char against the naive way (one ngspice per point, `.lib FILE tt`), all seven cells | 10x (gate bench.naive_ratio) | 7.8x (11.0x before the edge-following step made each point dearer) | reports/bench.md, 2026-12-16 |
-| whole timed paths of a placed and routed design (with its wires) against ngspice of its extracted layout, and its report_power per rail | 10% (gate path.delay; the specification's whole-path bound) | not built yet: the flow (flow/run.sh) writes SPEF and SDF and OpenSTA reads them with no warning (reports/flow.md), but no path of the routed design is simulated | reports/flow.md, 2026-12-17 |
+| the flow's extraction corner paired with its Liberty corner, checked by the spec test (the specification: corner/RC pairs compared with its values) | a test comparing the pair | not built: the flow extracts at the platform's one RC corner beside the tt Liberty, with no test of the pairing | docs/flow.md, 2026-12-17 |
 | check-level cases not yet built: a test planting one item just past each of these gates (and one just inside), each side and term, at the check that gives its verdict over many items | every gate (CheckCases.EveryGateHasACheckLevelCaseOrStandsInUnmet) | 3 gates without one: `run.settled_current` (char and verify), `run.held_output` (hidden power and the latch's closed state; the leakage states have theirs), `run.settled_level`; each is judged by gatePasses, whose sides and terms the suite Gates plants | tests/unit/test_check_cases.cc, 2026-12-17 |
 | the surrogate's base set, in characterisations of the same cells at default controls | 4 (gate bench.base_set_cost) | 27.4 wall / 29.1 CPU (lpflow_clkbufkapwr_2, lpflow_isobufsrckapwr_16, lpflow_inputiso1n_1 from nothing, 6 jobs); all seven cells: 36.8 runs' worth in table points | reports/bench_surrogate.md, reports/validate.md, 2026-12-17 |
 | break-even: the point from which `yaps predict` is the cheaper way | 4 (gate bench.break_even) | 28 (wall), 30 (CPU), the same three cells | reports/bench_surrogate.md, 2026-12-17 |
