@@ -405,7 +405,13 @@ std::vector<ChipResult> RingStudy::chipStudy() const {
     if (std::none_of(devices.begin(), devices.end(), [&](const auto &e) { return e.name == d.name; }))
       devices.push_back(d);
   const Eigen::VectorXd noise = rowNoise();
-  const InverseOptions &so = options_.solver;
+  // A chip's triple whose solution lies far outside the anchor's region
+  // (mismatch can put it there) would spend up to 30 iterations of halvings
+  // and new Jacobians: at most 12 iterations and 3 halvings a step, and an
+  // unconverged triple is left out of the chip's averages (and counted).
+  InverseOptions so = options_.solver;
+  so.maxIterations = std::min(so.maxIterations, 12);
+  so.maxHalvings = std::min(so.maxHalvings, 3);
 
   auto solveChip = [&](int chip, const spice::NgspiceRunner &runner) {
     // One generator per chip: the draws do not depend on the thread.
@@ -483,11 +489,16 @@ std::vector<ChipResult> RingStudy::chipStudy() const {
     for (int m : options_.topM) {
       const size_t count = std::min(static_cast<size_t>(m), maxM);
       Eigen::Vector3d a = Eigen::Vector3d::Zero(), b = Eigen::Vector3d::Zero();
+      int used = 0;
       for (size_t t = 0; t < count; ++t) {
-        a += iterated[t];
+        if (cr.tripleConverged[t]) {
+          a += iterated[t];
+          ++used;
+        }
         b += oneShot[t];
       }
-      cr.errorByM.push_back(a / static_cast<double>(count) - cr.truth);
+      cr.errorByM.push_back(used > 0 ? Eigen::Vector3d(a / used - cr.truth)
+                                     : Eigen::Vector3d::Constant(std::nan("")));
       cr.oneShotErrorByM.push_back(b / static_cast<double>(count) - cr.truth);
     }
     return cr;
@@ -632,7 +643,8 @@ void writeChipSection(std::ostringstream &md, const std::string &path, const Rin
      << "the nominal anchor by the injected sets' solver and stopping rule: "
      << converged << " of " << solves << " solves converged, " << f3(itSum / solves, "%.1f")
      << " iterations on average (at most " << itMax << "), " << f3(evSum / solves, "%.1f")
-     << " evaluations. One-shot: the nominal-anchor linearisation of each triple (the second "
+     << " evaluations (at most 12 iterations and 3 halvings a step; an unconverged triple is left "
+     << "out of its chip's iterated averages). One-shot: the nominal-anchor linearisation of each triple (the second "
      << "paper's C1 for m = 1; its proposed method averages these over m = 10, section 4.3).\n\n"
      << "Mean error with its standard error (σ/√chips): an estimate is unbiased when the mean lies "
      << "within two standard errors of zero.\n\n"
@@ -646,8 +658,11 @@ void writeChipSection(std::ostringstream &md, const std::string &path, const Rin
     for (size_t k = 0; k < o.topM.size(); ++k)
       for (int a = 0; a < 3; ++a) {
         std::vector<double> e;
-        for (const auto &c : chips)
-          e.push_back((kind == 0 ? c.errorByM : c.oneShotErrorByM)[k](a));
+        for (const auto &c : chips) {
+          const double v = (kind == 0 ? c.errorByM : c.oneShotErrorByM)[k](a);
+          if (std::isfinite(v)) // a chip none of whose top m converged
+            e.push_back(v);
+        }
         const Spread sp = spreadOf(e);
         md << "| " << (kind == 0 ? "iterated" : "one-shot") << " | " << o.topM[k] << " | " << pn[a]
            << " | " << f3(sp.mean, "%+.2f") << " | " << f3(sp.se, "%.2f") << " | "
@@ -662,10 +677,15 @@ void writeChipSection(std::ostringstream &md, const std::string &path, const Rin
      << "| m | iterated | one-shot |\n|---|---|---|\n";
   for (size_t k = 0; k < o.topM.size(); ++k) {
     double ni = 0, no = 0;
+    int usedI = 0;
     for (const auto &c : chips) {
-      ni += c.errorByM[k].cwiseQuotient(scale).norm() / static_cast<double>(chips.size());
+      if (c.errorByM[k].allFinite()) {
+        ni += c.errorByM[k].cwiseQuotient(scale).norm();
+        ++usedI;
+      }
       no += c.oneShotErrorByM[k].cwiseQuotient(scale).norm() / static_cast<double>(chips.size());
     }
+    ni /= std::max(usedI, 1);
     norms.push_back({ni, no});
     md << "| " << o.topM[k] << " | " << f3(ni, "%.4f") << " | " << f3(no, "%.4f") << " |\n";
     dat << o.topM[k] << " " << ni << " " << no << "\n";
@@ -695,10 +715,15 @@ void writeChipSection(std::ostringstream &md, const std::string &path, const Rin
     for (int a = 0; a < 3; ++a) {
       double rho = 0;
       int pairs = 0;
+      // Over the chips whose top triples all converged.
+      std::vector<const ChipResult *> whole;
+      for (const auto &c : chips)
+        if (std::all_of(c.tripleConverged.begin(), c.tripleConverged.end(), [](bool b) { return b; }))
+          whole.push_back(&c);
       std::vector<std::vector<double>> per(tripleCount);
       for (size_t t = 0; t < tripleCount; ++t)
-        for (const auto &c : chips)
-          per[t].push_back(c.tripleError[t](a));
+        for (const ChipResult *c : whole)
+          per[t].push_back(c->tripleError[t](a));
       for (size_t t = 0; t < tripleCount; ++t)
         for (size_t u = t + 1; u < tripleCount; ++u) {
           rho += correlation(per[t], per[u]);
@@ -707,10 +732,10 @@ void writeChipSection(std::ostringstream &md, const std::string &path, const Rin
       rho /= pairs;
       const double m = static_cast<double>(tripleCount);
       std::vector<double> avg;
-      for (const auto &c : chips) {
+      for (const ChipResult *c : whole) {
         double v = 0;
         for (size_t t = 0; t < tripleCount; ++t)
-          v += c.tripleError[t](a) / m;
+          v += c->tripleError[t](a) / m;
         avg.push_back(v);
       }
       md << "| " << pn[a] << " | " << f3(rho, "%.3f") << " | "
@@ -791,6 +816,12 @@ void writeRingReport(const std::string &path, const RingStudy &study,
           ? "a new Jacobian (six runs) at every estimate (Newton)"
       : o.solver.relinearise == Relinearise::Never
           ? "the nominal-anchor Jacobian throughout (chord iteration)"
+      : o.solver.relinearise == Relinearise::Broyden
+          ? "the nominal-anchor Jacobian updated by rank one from each step (Broyden: the secant "
+            "through the two estimates, no run; steps within " +
+                f3(o.solver.broydenMinSteps, "%g") +
+                " uncertainties update nothing), a new one (six runs) only where a step fails the "
+                "step control"
           : "chord steps on the last Jacobian, a new one (six runs) at the estimate when a "
             "step is more than " + f3(o.solver.slowRatio, "%.2g") +
                 " times the one before";
@@ -828,11 +859,14 @@ void writeRingReport(const std::string &path, const RingStudy &study,
     md << "```\n";
   };
   md << "\n## Injected sets (best triple, iterated from the nominal anchor)\n\n"
-     << "Linearisation: " << policy << ". A step that does not lower the residual (in units "
-     << "of each row's noise) is halved, at most " << o.solver.maxHalvings
-     << " times, after a new Jacobian where the last was reused. Stops, converged, when every "
-     << "row's residual is within its measured noise, when the step is within the estimate's "
-     << "uncertainty (the rows' noise through the Jacobian), or when an unlimited step is below "
+     << "Linearisation: " << policy << ". Step control (Deuflhard's natural monotonicity "
+     << "test): a step is taken when the Newton correction at its end, on the same Jacobian, is "
+     << "smaller than at its start, or is within the uncertainty; otherwise, after a new Jacobian "
+     << "where the last was reused, it is halved, at most " << o.solver.maxHalvings
+     << " times. Stops, converged, when every row's residual is within its measured jitter, when "
+     << "the step is within the estimate's uncertainty (the rows' jitter through the Jacobian; a "
+     << "small step from a reused Jacobian is taken and confirmed first), or when an unlimited "
+     << "step is below "
      << o.solver.toleranceVthMv << " mV / " << o.solver.toleranceTempC << " °C; step limits "
      << o.solver.maxStepVthMv << " mV / " << o.solver.maxStepTempC << " °C. The first paper "
      << "(A Method of Estimating Process Variation and Chip Temperature Using a Reconfigurable "

@@ -59,7 +59,7 @@ const std::vector<Gate> &allGates() {
       // Phase 2.
       {"ring.vth", F::Band, 0.5, 0, "mV",
        "a recovered threshold shift within 0.5 mV of the injected one: the estimate's uncertainty from "
-       "the rows' measured jitter is at most 0.076 mV over the reduced study's eight sets (errors at "
+       "the rows' measured jitter was at most 0.076 mV over the reduced study on the specification's four sets and four across the box (errors at "
        "most 0.095 mV), so an error past 0.5 mV is a fault of the solver or the model, not noise",
        "RingStudy.RecoversTheInjectedSetsAndTheBox, judgeRecovery (yaps ro-report)"},
       {"ring.temp", F::Band, 0.5, 0, "C",

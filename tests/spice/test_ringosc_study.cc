@@ -1,7 +1,7 @@
 // SPDX-License-Identifier: Apache-2.0
 // The reduced ring-oscillator study (label spice): the four injected sets of
-// the specification and four across the box recovered through ngspice runs of
-// decks/ring.sp, and two model chips solved to convergence. Reduced to fit CI:
+// the specification and two across the box recovered through ngspice runs of
+// decks/ring.sp, and one model chip solved to convergence. Reduced to fit CI:
 // the first supply point of the pfet- and nfet-limited configurations
 // (kapwr_low, vpwr_low), two decks with the study's own window (20 cycles
 // after 2 settling cycles, 400 steps per period: with the earlier 1 + 5 cycles
@@ -34,8 +34,10 @@ yaps::ro::StudyOptions reducedOptions() {
   if (const char *c = std::getenv("YAPS_CACHE"))
     o.runner.cacheDir = c;
   o.runner.progress = false;
-  o.chips = 2;
-  o.topM = {1, 3};
+  // One chip, its best triple: the solver on a mismatched chip's measures
+  // (the chip study of 30 chips and the top-m averages is reports/ro.md).
+  o.chips = 1;
+  o.topM = {1};
   o.configNames = {"kapwr_low", "vpwr_low"};
   o.maxPoints = 1;
   o.solver.maxIterations = 20;
@@ -89,9 +91,12 @@ TEST(RingStudy, RecoversTheInjectedSetsAndTheBox) {
   EXPECT_TRUE(gatePasses(gate("ring.cond"), study.ranked().front().cond)) << kCondBound;
   yaps::test::expectPlantedAlone(gate("ring.cond"), {{"best triple", best.cond}}, 0);
   std::vector<yaps::ro::InjectedResult> results;
+  // The specification's four and two across the box, one below 25 °C
+  // (reports/ro.md holds all four of boxSets()).
   auto sets = yaps::ro::injectedSets();
-  for (const auto &b : yaps::ro::boxSets())
-    sets.push_back(b);
+  sets.push_back(yaps::ro::boxSets().at(0));
+  sets.push_back(yaps::ro::boxSets().at(1));
+  ASSERT_LT(sets[4](2), 0.0);
   for (const auto &set : sets) {
     yaps::ro::InjectedResult r = study.recover(set);
     std::fprintf(stderr,
@@ -113,7 +118,7 @@ TEST(RingStudy, RecoversTheInjectedSetsAndTheBox) {
   plantedVerdicts(results);
 
   auto chips = study.chipStudy();
-  ASSERT_EQ(chips.size(), 2u);
+  ASSERT_EQ(chips.size(), 1u);
   for (const auto &c : chips) {
     std::fprintf(stderr, "[RingStudy] %.0f s: chip truth (%.2f, %.2f, %.2f)", elapsed(), c.truth(0),
                  c.truth(1), c.truth(2));
