@@ -26,7 +26,7 @@ build/yaps predict --cells all --dvthn 20 --dvthp -10 --temp 85 --out p  # sensi
 build/yaps validate --cells lpflow_clkbufkapwr_2 --points 8 --seed 1     # surrogate against direct runs at held-out points
 build/yaps verify --lib samples/lpflow_clkbufkapwr_2__n+0mV_p+0mV_25C.lib --report v.md  # independent SPICE reference, every entry type
 build/yaps vth-check --out reports/vth_check.md                          # prove the threshold shift with V_GS sweeps
-build/yaps ro-report --out reports/ro.md                                 # phase 2: ring oscillators, inverse problem (84 min, 3 workers, busy 8-core host)
+build/yaps ro-report --out reports/ro.md                                 # phase 2: ring oscillators, inverse problem, model chips (30 by default; reports/ro.md ran --chips 12, about 1 h on 6 workers)
 build/yaps plan --cells all --conditions conds.txt --out plan            # job list for GNU parallel / Slurm (then collect)
 build/yaps gates                                                         # every pass/fail bound, its reason and where it applies
 ```

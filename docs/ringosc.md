@@ -154,16 +154,35 @@ one-shot estimate (the nominal linearisation, the second paper's C1) beside
 it. Chips run in parallel, one ngspice each, with their own random stream
 (seed, chip), so the result does not depend on the number of jobs.
 
-## Results (reports/ro.md, 2026-12-16, shifts as constant-current shifts)
-Best triple bal 1.80/1.80 freq, vpwr_low 1.00/1.40 e_vpwr and e_kapwr, cond(A)
-5.4 at the anchor. The four sets are recovered within 0.77 mV and 0.22 °C
-(target 1 mV / 1 °C). The remaining error lies along (+ΔVthn, −ΔVthp): the
-triple's Jacobian near the injected sets has cond 7–80, and near the solution
-Newton's steps wander by up to 2.3 mV in that direction with the residual at
-1e-4, the level an energy jitter of ~0.01 % (measured above) gives. Set
-(−30, 30, 40) never met the 0.1 mV step criterion in 30 iterations (reported
-as not converged, stopped 0.65 mV away); the other three converged in 6–7.
-Before the shifts were calibrated (delvto = request) the same study gave
-0.54 mV / 0.13 °C with all four converged: the difference is that wander, not
-a bias. The reduced CI test (kapwr_low, vpwr_low, first points) recovers them
-within 0.0035 mV and 0.0025 °C (cond 13.4).
+## Results (reports/ro.md, 2026-12-17)
+Rows and points: vpwr_low 1.00/1.40 runs at 800 steps a period (its rows jittered 0.08-0.16% at 400),
+leak_en at 4 400 (its rows stay out: 0.10-1.97% jitter). Best triple bal 1.80/1.80 freq,
+kapwr_low 1.40/1.00 e_kapwr, vpwr_low 1.30/1.80 e_kapwr, cond(A) 10.39 at the anchor.
+
+Sets (reports/ro.md has every iteration): (−30, 30, 40), (25, 40, 80), (−30, −30, 50), (−45, 45, 75),
+(45, 45, 60) and (−45, −45, −20) within 0.20 mV and 0.04 °C, in 5-9 iterations with one simulated
+Jacobian each (the anchor's, updated by Broyden, served the rest). Two miss, both along (+ΔVthn, −ΔVthp): (40, −30, 40) by (−2.07, +2.01, +0.44) and
+(45, −45, −35) by (−2.60, +1.89, +0.10), each stopped with its step within the uncertainty computed
+from the anchor's jitter (0.64 and 0.24 mV). Measured along the segment from the first's estimate to
+the set (five conditions 0.7 mV apart): the triple's energies change by 0.001% (kapwr_low e_kapwr)
+over the whole 2.9 mV while jittering by ±0.005% there (0.002% at the anchor), so the Jacobian's
+central differences (±5 mV) see noise in that direction, and the estimate's uncertainty is
+understated. Tried and measured on that segment: reltol 1e-5 and Gear integration leave the jitter as
+it is; twice the cycles do not lower it; half the step lowers vpwr_low 1.00/1.40's fifty-fold but
+kapwr_low's e_kapwr only 1.7-fold. The reduced CI study (kapwr_low 1.80/1.30 and vpwr_low 1.30/1.80,
+two frequencies and an energy, cond 13.8) recovers the specification's four and four across the box
+within 0.11 mV and 0.07 °C (uncertainty at most 0.08 mV), in 3-8 iterations.
+
+Chips (12 of the 30 asked; a run of 30 did not finish in the session: six chips held triples whose
+solves took 20-40 minutes each on one core): 120 of 120 triple solves converged, 2.9 iterations on
+average. Kit mismatch with one copy of each ring is large against the global σ (σ 10.7-21.9 mV per
+device), so each estimate's error σ is 9.5-12 mV on the thresholds and 1.7-2.3 °C. Iterated means are
+within two standard errors of zero (|mean/SE| at most 1.7, ΔT at m = 5); one-shot means are not on ΔT
+(3.4 and 3.7 SE at m = 5 and 10): iterating removes the linearisation's bias. Averaging hardly narrows:
+normalised error norm 0.664 at m = 1, 0.656 at m = 10 (−1.2%; one-shot −4.1%), against the second paper's
+−49% (0.185 to 0.0943, with 100 sensors a chip averaged first). Why, measured: the top 10 triples share
+rows (9 distinct measures, bal 1.80/1.80 freq in 7), and their errors correlate across chips (mean
+pairwise ρ 0.75, 0.65 and 0.41 on ΔVthn, ΔVthp, ΔT: a predicted σ ratio of 0.88, 0.83 and 0.68 at m = 10,
+measured 1.11, 0.92 and 0.76). The mismatch of one chip's devices moves every triple the same way. The
+second paper's remedy (each configuration averaged over a chip's copies before solving) is built
+(`--copies N`) but its run at scale did not fit the session (UNMET.md).
