@@ -69,10 +69,18 @@ calibrated delvto (docs/vth_check.md): worst |constant-current ΔVth − request
 1 mV); BSIM4's vth moves by the applied delvto (0.000 mV). With delvto = request (`--vth-definition model`) the same
 check misses by 8.45 mV on pfet_01v8_hvt (asserted > 5 mV at +60 mV, 125 °C).
 
-## Ring oscillators (`RingStudy.RecoversTheFourInjectedSets`, reduced)
+## Ring oscillators (`RingStudy.RecoversTheInjectedSetsAndTheBox`, reduced)
 
-The four injected sets recovered within 0.0035 mV / 0.0025 °C (kapwr_low + vpwr_low, shifts as measured
-constant-current shifts).
+The specification's four injected sets and two across the box (one at ΔT = −35 °C) recovered within 0.11 mV /
+0.07 °C by the noise-aware solver (kapwr_low + vpwr_low, shifts as measured constant-current shifts), each with
+its uncertainty from the rows' jitter (at most 0.08 mV); one model chip with the kit's mismatch solved to
+convergence; the verdict (judgeRecovery) planted just past and just inside 0.5 mV / 0.5 °C on each value.
+
+## Check-level cases and the flow
+
+Every gate but three (UNMET.md) has a case planted on a real run's items at the check that judges them
+(`CheckCases.*`). `Flow.LpflowBlockSignsOff` runs the place-and-route flow on samples/extracted with the ngspice
+step: DRC 0, LVS match, SPEF and SDF read with no warning, worst path 2.9%, report_power −2.8% (reports/flow.md).
 
 ## Time (clean clone, empty HOME, `taskset -c 0,1 bash .ci/run`, 2026-12-17)
 
