@@ -8,10 +8,10 @@ bash scripts/test.sh     # installs, builds and runs every test (ctest; unit + n
 ```
 
 CI (`.ci/run` runs the test command, then prints `UNMET.md`, the figures not yet met, and repeats ctest's summary
-as its last line): 347 ctest tests, none disabled. Measured on a clean clone of 99e3a0f with an empty HOME and
-`taskset -c 0,1 bash .ci/run` on a quiet host, 2026-12-17: 347 passed, 0 failed,
-ctest 1815 s, the whole run 37 minutes (ring-oscillator study 704 s, `yaps verify` at the shifted condition 297 s,
-the predicted chain with its base set 201 s, the layout chain on two cells 54 s).
+as its last line): 365 ctest tests, none disabled. Measured on a clean clone of 67e6ebd with an empty HOME and
+`taskset -c 0,1 bash .ci/run`, 2026-12-17 (a long ngspice study on the other six cores): 365 passed, 0 failed,
+ctest 2899 s, the whole run 57 minutes (ring-oscillator study 1021 s, `yaps verify` at the shifted condition
+369 s, the predicted chain with its base set 293 s, the place-and-route flow with its ngspice step 257 s).
 
 Yaps characterises the sky130_fd_sc_hd lpflow cells with our own ngspice runs and writes Liberty power and timing
 models at a shifted nMOS threshold, pMOS threshold and temperature. The user's requirement is in
