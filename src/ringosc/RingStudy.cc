@@ -24,6 +24,13 @@ namespace yaps::ro {
 
 namespace {
 
+// The papers the study follows, cited by title.
+constexpr const char *kIteratingPaper =
+    "A Method of Estimating Process Variation and Chip Temperature Using a Reconfigurable Ring "
+    "Oscillator";
+constexpr const char *kAveragingPaper =
+    "Area Efficient Device-Parameter Estimation using Sensitivity-Configurable Ring Oscillator";
+
 Condition toCondition(const Eigen::Vector3d &x) {
   return Condition{x(0), x(1), Condition::kReferenceTempC + x(2)};
 }
@@ -604,7 +611,7 @@ double correlation(const std::vector<double> &a, const std::vector<double> &b) {
 }
 
 // The chip study: spreads per m and kind of estimate, the normalised error
-// norm against the second paper's Table 1, the triples' error correlation,
+// norm against Table 1 of kAveragingPaper, the triples' error correlation,
 // and the plot.
 void writeChipSection(std::ostringstream &md, const std::string &path, const RingStudy &study,
                       const std::vector<ChipResult> &chips) {
@@ -629,14 +636,14 @@ void writeChipSection(std::ostringstream &md, const std::string &path, const Rin
      << " chips)\n\n"
      << "Chip = a global (ΔVthn, ΔVthp, ΔT) ~ N(0, " << f3(o.globalSigmaMv, "%g") << " mV, "
      << f3(o.globalSigmaMv, "%g") << " mV, " << f3(o.globalSigmaC, "%g")
-     << " °C) (the second paper's 20 mV global σ, section 4.1) + the kit's own vth0 mismatch on "
+     << " °C) (the 20 mV global σ of " << kAveragingPaper << ", section 4.1) + the kit's own vth0 mismatch on "
      << "every transistor: the term MC_MM_SWITCH·AGAUSS(0,1,1)·slope/sqrt(l·w·mult) of the device's "
      << "model bin, its slope from the kit's mismatch corner file (nfet_01v8 3.356 mV·µm, "
      << "pfet_01v8_hvt 5.5 mV·µm, ring/KitMismatch), drawn per device and added to delvto as the kit "
      << "adds it to vth0: σ " << f3(lo, "%.1f") << ".." << f3(hi, "%.1f") << " mV over the ring's "
      << study.mismatchSigmaMv().size() << " devices. " << o.copies << " cop"
      << (o.copies == 1 ? "y" : "ies") << " of each ring per chip"
-     << (o.copies > 1 ? ", their measures averaged before solving (the second paper's s sensors)" : "")
+     << (o.copies > 1 ? ", their measures averaged before solving (the s sensors of " + std::string(kAveragingPaper) + ", section 3)" : "")
      << "; a frequency counter of " << f3(o.counterGateS * 1e3, "%g")
      << " ms gate per copy (whole counts, random phase).\n\n"
      << "Estimates: each of the top " << tripleCount << " triples solved on simulated measures from "
@@ -644,8 +651,8 @@ void writeChipSection(std::ostringstream &md, const std::string &path, const Rin
      << converged << " of " << solves << " solves converged, " << f3(itSum / solves, "%.1f")
      << " iterations on average (at most " << itMax << "), " << f3(evSum / solves, "%.1f")
      << " evaluations (at most 12 iterations and 3 halvings a step; an unconverged triple is left "
-     << "out of its chip's iterated averages). One-shot: the nominal-anchor linearisation of each triple (the second "
-     << "paper's C1 for m = 1; its proposed method averages these over m = 10, section 4.3).\n\n"
+     << "out of its chip's iterated averages). One-shot: the nominal-anchor linearisation of each triple (C1 "
+     << "for m = 1 in " << kAveragingPaper << "; its proposed method averages these over m = 10, section 4.3).\n\n"
      << "Mean error with its standard error (σ/√chips): an estimate is unbiased when the mean lies "
      << "within two standard errors of zero.\n\n"
      << "| estimate | m | param | mean error | standard error | mean/SE | σ | mean |error| | worst |error| |\n"
@@ -671,8 +678,8 @@ void writeChipSection(std::ostringstream &md, const std::string &path, const Rin
       }
   md << "\nNormalised error norm: the mean over chips of ‖error ./ (" << f3(o.globalSigmaMv, "%g")
      << " mV, " << f3(o.globalSigmaMv, "%g") << " mV, " << f3(o.globalSigmaC, "%g")
-     << " °C)‖, the global σ of each parameter (the second paper's measure, section 4.2; its "
-     << "third parameter is L, ours ΔT). The second paper's Table 1: C1 (one-shot, m = 1) 0.185, "
+     << " °C)‖, the global σ of each parameter (the measure of " << kAveragingPaper << ", section 4.2; its "
+     << "third parameter is L, ours ΔT). Its Table 1 (section 4.3): C1 (one-shot, m = 1) 0.185, "
      << "C2 (iterated, m = 1) 0.123, its proposed method (one-shot, m = 10) 0.0943, a cut of 49%.\n\n"
      << "| m | iterated | one-shot |\n|---|---|---|\n";
   for (size_t k = 0; k < o.topM.size(); ++k) {
@@ -694,7 +701,7 @@ void writeChipSection(std::ostringstream &md, const std::string &path, const Rin
     md << "\nAveraging over m = " << o.topM.back() << " against m = " << o.topM.front()
        << ": the iterated norm changes by " << f3(100 * (norms.back()[0] / norms.front()[0] - 1), "%+.1f")
        << "%, the one-shot norm by " << f3(100 * (norms.back()[1] / norms.front()[1] - 1), "%+.1f")
-       << "% (the second paper: −49%).\n";
+       << "% (" << kAveragingPaper << ", Table 1: −49%).\n";
   // Why averaging narrows as much as it does: estimates of correlated
   // triples average to less; with a mean pairwise correlation ρ the σ of an
   // m-average is σ₁·sqrt((1 + (m−1)ρ)/m).
@@ -752,7 +759,7 @@ void writeChipSection(std::ostringstream &md, const std::string &path, const Rin
       "'\nset xlabel 'top m triples averaged'\nset ylabel 'normalised error norm'\n"
       "set key top right\nset grid\nset logscale x\nset xrange [0.8:12]\n"
       "plot 'topm.dat' u 1:2 w lp t 'Yaps, iterated', '' u 1:3 w lp t 'Yaps, one-shot', "
-      "'-' u 1:2 w p pt 7 ps 1.5 t 'second paper, Table 1 (C1, C2 at m=1; proposed at m=10)'\n"
+      "'-' u 1:2 w p pt 7 ps 1.5 t 'Table 1 of the averaging paper (C1, C2 at m=1; proposed at m=10)'\n"
       "1 0.185\n1 0.123\n10 0.0943\ne\n";
   spice::writeTextFileAtomic((tmp / "topm.gp").string(), gp);
   ProcessResult pr = runProcess({"gnuplot", "topm.gp"}, tmp.string());
@@ -868,9 +875,7 @@ void writeRingReport(const std::string &path, const RingStudy &study,
      << "small step from a reused Jacobian is taken and confirmed first), or when an unlimited "
      << "step is below "
      << o.solver.toleranceVthMv << " mV / " << o.solver.toleranceTempC << " °C; step limits "
-     << o.solver.maxStepVthMv << " mV / " << o.solver.maxStepTempC << " °C. The first paper "
-     << "(A Method of Estimating Process Variation and Chip Temperature Using a Reconfigurable "
-     << "Ring Oscillator, section 5, Table 5) needs at most five moves.\n\n";
+     << o.solver.maxStepVthMv << " mV / " << o.solver.maxStepTempC << " °C. " << kIteratingPaper << " (section 5, Table 5) needs at most five moves.\n\n";
   setTable(rep.injected);
   if (!rep.box.empty()) {
     md << "\n## Sets across the box (ΔVth ±45 mV, ΔT −35..+75 °C)\n\n";

@@ -37,16 +37,17 @@ struct StudyOptions {
   // secant of every step, a simulated one only where a step fails to lower
   // the residual.
   InverseOptions solver = broydenSolver();
-  // Chip model: a global shift per chip (the second paper's 20 mV for
-  // each threshold, section 4.1) and temperature, the kit's own vth0
-  // mismatch per device (KitMismatch), and a frequency counter.
+  // Chip model: a global shift per chip (20 mV on each threshold, as in
+  // "Area Efficient Device-Parameter Estimation using Sensitivity-
+  // Configurable Ring Oscillator", section 4.1) and temperature, the kit's
+  // own vth0 mismatch per device (KitMismatch), and a frequency counter.
   int chips = 30;
   unsigned seed = 1;
   double globalSigmaMv = 20.0; // chip-to-chip ΔVthn, ΔVthp
   double globalSigmaC = 15.0;  // ΔT
   double counterGateS = 10e-3; // frequency counter gate time
   // Copies of every ring on a chip, each with its own mismatch; a chip's
-  // measures are their mean (the second paper's s sensors, section 3).
+  // measures are their mean (the s sensors of that paper, section 3).
   int copies = 1;
   std::vector<int> topM{1, 3, 5, 10};
   // Configurations to use (by name); empty: all of standardConfigs().
@@ -109,7 +110,8 @@ struct ChipResult {
   Eigen::Vector3d truth;
   // Per StudyOptions::topM: the mean over the top m triples of each triple's
   // estimate iterated to convergence, and of its one-shot estimate (the
-  // nominal-anchor linearisation, the second paper's C1) minus the truth.
+  // nominal-anchor linearisation, C1 of the same paper, section 4.3) minus
+  // the truth.
   std::vector<Eigen::Vector3d> errorByM, oneShotErrorByM;
   // Per triple (the top max(topM)): iterated estimate minus truth, its
   // iterations, evaluations and whether it converged.

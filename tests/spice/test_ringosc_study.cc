@@ -107,7 +107,7 @@ TEST(RingStudy, RecoversTheInjectedSetsAndTheBox) {
                  r.recovered(2), r.error(0), r.error(1), r.error(2), r.solve.uncertainty(0),
                  r.solve.uncertainty(1), r.solve.uncertainty(2), r.solve.history.size(),
                  r.solve.evaluations, r.solve.jacobians, yaps::inverseStopName(r.solve.stop));
-    // The first paper needs at most five moves; damping may add halvings,
+    // A Method of Estimating Process Variation and Chip Temperature Using a Reconfigurable Ring Oscillator (section 5) needs at most five moves; damping may add halvings,
     // not iterations beyond eight.
     EXPECT_LE(r.solve.history.size(), 8u) << set.transpose();
     results.push_back(r);

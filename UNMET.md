@@ -15,9 +15,9 @@ measurement that meets its bound, written where the row says.
 | timing median against the shipped tables with extracted netlists (the wiring's R and C), lpflow_isobufsrckapwr_16 | 10% (gate extracted.timing_median) | 14.1% (C only 16.4%, plain 22.6%) | reports/vs_shipped_extracted.md, docs/layout.md, 2026-12-17 |
 | `yaps verify` of the seven extracted Liberty files against their extracted netlists | every entry within its bound | 1086 of 1087 within; out: lpflow_isobufsrc_4 SLEEP->X fall_power[5,0] (slew 0.65 ns, smallest load), -1.62e-4 against -0.81e-4 pJ, 0.81e-4 apart with a floor of 0.70e-4 pJ | reports/verify_extracted.md, 2026-12-17 |
 | yaps char against the naive way (one ngspice per point, `.lib FILE tt`), all seven cells | 10x (gate bench.naive_ratio) | 7.8x (11.0x before the edge-following step made each point dearer) | reports/bench.md, 2026-12-16 |
-| the flow's extraction corner paired with its Liberty corner, checked by the spec test (the specification: corner/RC pairs compared with its values) | a test comparing the pair | not built: the flow extracts at the platform's one RC corner beside the tt Liberty, with no test of the pairing | docs/flow.md, 2026-12-17 |
+| the SPEF and SDF files the specification's CI reads: Yaps writes neither itself (the flow's OpenRCX writes the SPEF and OpenSTA the SDF, read with no warning, reports/flow.md), and the flow's extraction corner is not checked against its Liberty corner by the spec test | a test comparing the RC corner of the SPEF with the Liberty's | not built: the flow extracts at the platform's one RC rule set beside the tt Liberty, with no test of the pairing | docs/flow.md, 2026-12-17 |
 | phase 2, full study: every set (the specification's four and four across the box) recovered within 0.5 mV / 0.5 C | 0.5 mV (gate ring.vth) | six of eight within 0.20 mV; (40, -30, 40) off by 2.07 mV and (45, -45, -35) by 2.60 mV, both along (+dVthn, -dVthp), where the best triple's energies change 0.001% over 2.9 mV while jittering 0.005% (the reduced CI study: all within 0.11 mV) | reports/ro.md, docs/ringosc.md, 2026-12-17 |
-| phase 2 chip study over 30 chips, top-m averaging narrowing as the second paper's (-49% normalised error norm) | 30 chips; the paper's -49% | 12 chips run (a 30-chip run did not finish: some triples' solves take 20-40 min on one core); averaging narrows by 1.2% (triples' errors correlate, rho 0.41-0.75; one copy per chip); the remedy (copies averaged before solving, --copies) is built but not run at scale | reports/ro.md, 2026-12-17 |
+| phase 2 chip study over 30 chips, top-m averaging narrowing as in Area Efficient Device-Parameter Estimation using Sensitivity-Configurable Ring Oscillator (section 4.3, Table 1: -49% normalised error norm) | 30 chips; that paper's -49% | 12 chips run (a 30-chip run did not finish: some triples' solves take 20-40 min on one core); averaging narrows by 1.2% (triples' errors correlate, rho 0.41-0.75; one copy per chip); the remedy (copies averaged before solving, --copies) is built but not run at scale | reports/ro.md, 2026-12-17 |
 | check-level cases not yet built: a test planting one item just past each of these gates (and one just inside), each side and term, at the check that gives its verdict over many items | every gate (CheckCases.EveryGateHasACheckLevelCaseOrStandsInUnmet) | 3 gates without one: `run.settled_current` (char and verify), `run.held_output` (hidden power and the latch's closed state; the leakage states have theirs), `run.settled_level`; each is judged by gatePasses, whose sides and terms the suite Gates plants | tests/unit/test_check_cases.cc, 2026-12-17 |
 | the surrogate's base set, in characterisations of the same cells at default controls | 4 (gate bench.base_set_cost) | 27.4 wall / 29.1 CPU (lpflow_clkbufkapwr_2, lpflow_isobufsrckapwr_16, lpflow_inputiso1n_1 from nothing, 6 jobs); all seven cells: 36.8 runs' worth in table points | reports/bench_surrogate.md, reports/validate.md, 2026-12-17 |
 | break-even: the point from which `yaps predict` is the cheaper way | 4 (gate bench.break_even) | 28 (wall), 30 (CPU), the same three cells | reports/bench_surrogate.md, 2026-12-17 |

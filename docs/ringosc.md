@@ -95,7 +95,7 @@ pA/µm, so the stage's own off pull-up fights the footer; with 13.4 µm of
 footer the output parks at 0.81 V (the next stage's threshold) and drifts by
 0.2 mV/µs, i.e. no stable oscillation within 200 µs; with the isobufsrckapwr
 footer the virtual ground rises (junction leakage of its 24 µm of pfet at the
-node). As in the first paper's Pleak, the configuration is dropped; the
+node). As in the Pleak of A Method of Estimating Process Variation and Chip Temperature Using a Reconfigurable Ring Oscillator,, the configuration is dropped; the
 leakage-sensitive row set comes from near_vt instead, whose currents are
 sub-threshold but set by the supply level, not by an enable.
 
@@ -146,12 +146,13 @@ iterations on the triple with the lowest cond(A).
 
 Chips (`RingStudy::chipStudy`): per chip a global (ΔVthn, ΔVthp, ΔT) drawn
 from N(0, 20 mV, 20 mV, 15 °C), the kit's mismatch on every device of
-`copies` copies of each ring (their measures averaged, the second paper's s
-sensors), a 10 ms frequency counter per copy; then each of the top 10
+`copies` copies of each ring (their measures averaged: the s sensors of
+"Area Efficient Device-Parameter Estimation using Sensitivity-Configurable
+Ring Oscillator", section 3), a 10 ms frequency counter per copy; then each of the top 10
 triples solved by the same solver on simulated measures from the nominal
 anchor to convergence, and averaged over the top m = 1, 3, 5, 10; the
-one-shot estimate (the nominal linearisation, the second paper's C1) beside
-it. Chips run in parallel, one ngspice each, with their own random stream
+one-shot estimate (the nominal linearisation, that paper's C1, section 4.3)
+beside it. Chips run in parallel, one ngspice each, with their own random stream
 (seed, chip), so the result does not depend on the number of jobs.
 
 ## Results (reports/ro.md, 2026-12-17)
@@ -179,10 +180,10 @@ average. Kit mismatch with one copy of each ring is large against the global σ 
 device), so each estimate's error σ is 9.5-12 mV on the thresholds and 1.7-2.3 °C. Iterated means are
 within two standard errors of zero (|mean/SE| at most 1.7, ΔT at m = 5); one-shot means are not on ΔT
 (3.4 and 3.7 SE at m = 5 and 10): iterating removes the linearisation's bias. Averaging hardly narrows:
-normalised error norm 0.664 at m = 1, 0.656 at m = 10 (−1.2%; one-shot −4.1%), against the second paper's
-−49% (0.185 to 0.0943, with 100 sensors a chip averaged first). Why, measured: the top 10 triples share
+normalised error norm 0.664 at m = 1, 0.656 at m = 10 (−1.2%; one-shot −4.1%), against
+"Area Efficient Device-Parameter Estimation using Sensitivity-Configurable Ring Oscillator" (section 4.3, Table 1): −49% (0.185 to 0.0943, with 100 sensors a chip averaged first). Why, measured: the top 10 triples share
 rows (9 distinct measures, bal 1.80/1.80 freq in 7), and their errors correlate across chips (mean
 pairwise ρ 0.75, 0.65 and 0.41 on ΔVthn, ΔVthp, ΔT: a predicted σ ratio of 0.88, 0.83 and 0.68 at m = 10,
 measured 1.11, 0.92 and 0.76). The mismatch of one chip's devices moves every triple the same way. The
-second paper's remedy (each configuration averaged over a chip's copies before solving) is built
+remedy of that paper (each configuration averaged over a chip's copies before solving) is built
 (`--copies N`) but its run at scale did not fit the session (UNMET.md).
